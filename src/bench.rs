@@ -1,0 +1,313 @@
+// ============================================================================
+// bench.rs    cell testbench: deck, requests and decoding
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::sync::Arc as Shared;
+
+use anyhow::{bail, Result};
+
+use crate::cell::{Arc, Edge};
+use crate::kit::{Corner, Subckt};
+use crate::spice::pool::Request;
+use crate::spice::wave::{Measure, Which};
+
+const TEMPLATE: &str = include_str!("../decks/cell.sp");
+
+/// Simulator options of every walef run; signoff/walef.toml gives signoff the same.
+pub const OPTIONS: &str = "method=gear reltol=1e-4";
+
+/// Start of the first input edge, as in the deck.
+const T1: f64 = 20e-12;
+/// Time given to the output after an input edge before the next.
+const SETTLE: f64 = 1.5e-9;
+/// Largest time step, against which crossings are interpolated.
+const STEP: f64 = 1e-12;
+
+// ----------------------------------------------------------------------------
+// Thresholds
+// ----------------------------------------------------------------------------
+
+/// Liberty thresholds as fractions of the swing, indexed by edge (rise, fall).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Thresholds {
+    pub input: [f64; 2],
+    pub output: [f64; 2],
+    pub lower: [f64; 2],
+    pub upper: [f64; 2],
+    pub derate: f64,
+}
+
+fn slot(edge: Edge) -> usize {
+    match edge {
+        Edge::Rise => 0,
+        Edge::Fall => 1,
+    }
+}
+
+impl Thresholds {
+    /// Full-swing time of a straight ramp whose Liberty slew is `slew`.
+    /// The time between the trip points is the table's slew times the derate.
+    pub fn full_ramp(&self, slew: f64, edge: Edge) -> f64 {
+        let index = slot(edge);
+        slew * self.derate / (self.upper[index] - self.lower[index])
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Bench
+// ----------------------------------------------------------------------------
+
+pub struct Bench {
+    pub cell: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub vdd: f64,
+    pub thresholds: Thresholds,
+    circuit: Shared<Vec<String>>,
+}
+
+/// One transient of one arc: the input makes its first edge, then returns.
+#[derive(Clone, Debug, Default)]
+pub struct ArcRun {
+    pub delay: BTreeMap<Edge, f64>,
+    pub out_slew: BTreeMap<Edge, f64>,
+    /// Charge drawn from the switching input's source, by input edge (coulombs).
+    pub charge: BTreeMap<Edge, f64>,
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+impl Bench {
+    pub fn new(
+        subckt: &Subckt,
+        inputs: &[String],
+        outputs: &[String],
+        corner: &Corner,
+        models: &str,
+        thresholds: Thresholds,
+    ) -> Result<Bench> {
+        for pin in inputs.iter().chain(outputs) {
+            if !subckt.ports.iter().any(|port| port == pin) {
+                bail!("{} has no port {pin}", subckt.name);
+            }
+        }
+        let params: Vec<String> = inputs
+            .iter()
+            .map(|pin| format!(".param from_{0}=0 to_{0}=0", node(pin)))
+            .chain(outputs.iter().map(|pin| format!(".param load_{}=1f", node(pin))))
+            .collect();
+        let sources: Vec<String> = inputs
+            .iter()
+            .map(|pin| {
+                let n = node(pin);
+                format!(
+                    "v{n} {n} 0 pwl(0 {{from_{n}}} {{t1}} {{from_{n}}} {{t1+ramp1}} {{to_{n}}} {{t2}} {{to_{n}}} {{t2+ramp2}} {{from_{n}}})"
+                )
+            })
+            .collect();
+        let loads: Vec<String> = outputs.iter().map(|pin| format!("cload_{0} {0} 0 {{load_{0}}}", node(pin))).collect();
+        let ports: Vec<String> = subckt.ports.iter().map(|port| node(port)).collect();
+
+        let deck = TEMPLATE
+            .replace("%CELL%", &subckt.name)
+            .replace("%CORNER%", corner.name)
+            .replace("%SECTION%", corner.section)
+            .replace("%VDD%", &format!("{}", corner.vdd))
+            .replace("%TEMP%", &format!("{}", corner.temp))
+            .replace("%MODELS%", models)
+            .replace("%OPTIONS%", OPTIONS)
+            .replace("%PARAMS%", &params.join("\n"))
+            .replace("%NETLIST%", subckt.text.trim_end())
+            .replace("%SOURCES%", &sources.join("\n"))
+            .replace("%LOADS%", &loads.join("\n"))
+            .replace("%PORTS%", &ports.join(" "));
+        if let Some(left) = leftover(&deck) {
+            bail!("deck template left the placeholder {left}");
+        }
+
+        Ok(Bench {
+            cell: subckt.name.clone(),
+            inputs: inputs.to_vec(),
+            outputs: outputs.to_vec(),
+            vdd: corner.vdd,
+            thresholds,
+            circuit: Shared::new(deck.lines().map(str::to_string).collect()),
+        })
+    }
+
+    pub fn deck(&self) -> String {
+        self.circuit.join("\n")
+    }
+
+    fn levels(&self, levels: &BTreeMap<String, (f64, f64)>, loads: f64) -> Vec<(String, f64)> {
+        let mut alter = Vec::new();
+        for pin in &self.inputs {
+            let (from, to) = levels.get(pin).copied().unwrap_or((0.0, 0.0));
+            alter.push((format!("from_{}", node(pin)), from));
+            alter.push((format!("to_{}", node(pin)), to));
+        }
+        for pin in &self.outputs {
+            alter.push((format!("load_{}", node(pin)), loads));
+        }
+        alter
+    }
+
+    // ------------------------------------------------------------------------
+    // Operating points
+    // ------------------------------------------------------------------------
+
+    /// Output voltages with the inputs held at the given logic levels.
+    pub fn op_request(&self, levels: &BTreeMap<String, bool>) -> Request {
+        let held: BTreeMap<String, (f64, f64)> = levels
+            .iter()
+            .map(|(pin, &level)| {
+                let volts = if level { self.vdd } else { 0.0 };
+                (pin.clone(), (volts, volts))
+            })
+            .collect();
+        Request {
+            circuit: self.circuit.clone(),
+            alter: self.levels(&held, 1e-15),
+            save: self.outputs.iter().map(|pin| format!("v({})", node(pin))).collect(),
+            analysis: "op".into(),
+            measures: self.outputs.iter().map(|pin| Measure::At { vector: format!("v({})", node(pin)), time: None }).collect(),
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Arc transients
+    // ------------------------------------------------------------------------
+
+    fn times(&self, slew: f64, first: Edge) -> (f64, f64, f64, f64) {
+        let ramp1 = self.thresholds.full_ramp(slew, first);
+        let ramp2 = self.thresholds.full_ramp(slew, first.other());
+        let t2 = T1 + ramp1 + SETTLE;
+        let end = t2 + ramp2 + SETTLE;
+        (ramp1, ramp2, t2, end)
+    }
+
+    /// The arc's input rises then falls (or falls then rises where it starts high),
+    /// with the other inputs held at the side state and `load` on the output.
+    pub fn arc_request(&self, arc: &Arc, slew: f64, load: f64, first: Edge) -> Result<Request> {
+        if !self.inputs.contains(&arc.input) || !self.outputs.contains(&arc.output) {
+            bail!("{} has no arc {}", self.cell, arc.label());
+        }
+        let mut levels: BTreeMap<String, (f64, f64)> = BTreeMap::new();
+        for (pin, &level) in &arc.side {
+            let volts = if level { self.vdd } else { 0.0 };
+            levels.insert(pin.clone(), (volts, volts));
+        }
+        let (low, high) = (0.0, self.vdd);
+        let swing = if first == Edge::Rise { (low, high) } else { (high, low) };
+        levels.insert(arc.input.clone(), swing);
+
+        let (ramp1, ramp2, t2, end) = self.times(slew, first);
+        let mut alter = self.levels(&levels, load);
+        alter.extend([("ramp1".into(), ramp1), ("ramp2".into(), ramp2), ("settle".into(), SETTLE)]);
+
+        let input = format!("v({})", node(&arc.input));
+        let output = format!("v({})", node(&arc.output));
+        let source = format!("i(v{})", node(&arc.input));
+        let th = &self.thresholds;
+        let mut measures = Vec::new();
+        for (edge, from, to, ramp) in [(first, T1, t2, ramp1), (first.other(), t2, end, ramp2)] {
+            let out_edge = arc.sense.output_edge(edge);
+            let (lower, upper) = (th.lower[slot(out_edge)] * self.vdd, th.upper[slot(out_edge)] * self.vdd);
+            let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+            measures.push(Measure::Cross {
+                vector: input.clone(),
+                level: th.input[slot(edge)] * self.vdd,
+                edge,
+                which: Which::First,
+                from,
+                to,
+            });
+            for level in [th.output[slot(out_edge)] * self.vdd, early, late] {
+                measures.push(Measure::Cross { vector: output.clone(), level, edge: out_edge, which: Which::Last, from, to });
+            }
+            // Pin charge is counted over the input's own swing, where it loads the driver.
+            measures.push(Measure::Integral { vector: source.clone(), from, to: from + ramp });
+            measures.push(Measure::At { vector: output.clone(), time: Some(to) });
+        }
+
+        Ok(Request {
+            circuit: self.circuit.clone(),
+            alter,
+            save: vec![input, output, source],
+            analysis: format!("tran {STEP:e} {end:e} 0 {STEP:e}"),
+            measures,
+        })
+    }
+
+    pub fn decode_arc(&self, arc: &Arc, first: Edge, values: &[f64]) -> Result<ArcRun> {
+        if values.len() != 12 {
+            bail!("an arc run gave {} values, not 12", values.len());
+        }
+        let mut run = ArcRun::default();
+        for (half, edge) in [first, first.other()].into_iter().enumerate() {
+            let part = &values[half * 6..half * 6 + 6];
+            let out_edge = arc.sense.output_edge(edge);
+            let (t_in, t_out, t_early, t_late, charge, settled) = (part[0], part[1], part[2], part[3], part[4], part[5]);
+            let rail = if out_edge == Edge::Rise { self.vdd } else { 0.0 };
+            if (settled - rail).abs() > 0.02 * self.vdd {
+                bail!(
+                    "{} output {} had not settled after the input {} edge: {:.4} V against {:.4} V",
+                    self.cell,
+                    arc.output,
+                    edge.name(),
+                    settled,
+                    rail
+                );
+            }
+            let slew = (t_late - t_early) / self.thresholds.derate;
+            if slew <= 0.0 {
+                bail!("{} output {} slew is not positive", self.cell, arc.output);
+            }
+            run.delay.insert(out_edge, t_out - t_in);
+            run.out_slew.insert(out_edge, slew);
+            // The source current flows into its positive node, so the charge into the pin is its negative.
+            run.charge.insert(edge, -charge);
+        }
+        Ok(run)
+    }
+}
+
+/// A `%NAME%` placeholder that no value replaced.
+fn leftover(deck: &str) -> Option<String> {
+    let mut parts = deck.split('%');
+    parts.next();
+    parts
+        .find(|part| !part.is_empty() && part.chars().all(|c| c.is_ascii_uppercase() || c == '_'))
+        .map(|part| format!("%{part}%"))
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ramp_of_a_slew() {
+        // 20 to 80 % with no derate: 60 ps of slew is a 100 ps ramp
+        let plain = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
+        assert!((plain.full_ramp(60e-12, Edge::Rise) - 100e-12).abs() < 1e-24);
+        // a table slew of 40 ps derated by 0.5 is 20 ps between 10 and 90 %, so 25 ps of ramp;
+        // the fall edge's 30 to 70 % makes it 50 ps
+        let derated = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.1, 0.3], upper: [0.9, 0.7], derate: 0.5 };
+        assert!((derated.full_ramp(40e-12, Edge::Rise) - 25e-12).abs() < 1e-24);
+        assert!((derated.full_ramp(40e-12, Edge::Fall) - 50e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn leftover_placeholders_are_found() {
+        assert_eq!(leftover("vdd 1.2 %VDD% x"), Some("%VDD%".into()));
+        assert_eq!(leftover("a 50% b 20% c"), None);
+        assert_eq!(leftover("no placeholder"), None);
+    }
+}

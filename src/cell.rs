@@ -1,0 +1,232 @@
+// ============================================================================
+// cell.rs    edges, senses, arcs and fit files of a cell
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+// ----------------------------------------------------------------------------
+// Edges and senses
+// ----------------------------------------------------------------------------
+
+#[derive(Serialize, Deserialize, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Debug)]
+#[serde(rename_all = "lowercase")]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub const BOTH: [Edge; 2] = [Edge::Rise, Edge::Fall];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+
+    pub fn other(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+}
+
+#[derive(Serialize, Deserialize, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Debug)]
+#[serde(rename_all = "snake_case")]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl Sense {
+    pub fn name(self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+        }
+    }
+
+    /// The output edge that an input edge gives.
+    pub fn output_edge(self, input: Edge) -> Edge {
+        match self {
+            Sense::PositiveUnate => input,
+            Sense::NegativeUnate => input.other(),
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Arcs
+// ----------------------------------------------------------------------------
+
+/// One input to one output in one side state (the levels of the other inputs).
+#[derive(Serialize, Deserialize, Clone, PartialEq, Eq, Debug)]
+pub struct Arc {
+    pub input: String,
+    pub output: String,
+    pub sense: Sense,
+    pub side: BTreeMap<String, bool>,
+}
+
+impl Arc {
+    /// A short name such as `B>Y A=1 C=1`.
+    pub fn label(&self) -> String {
+        let mut text = format!("{}>{}", self.input, self.output);
+        for (pin, level) in &self.side {
+            text.push_str(&format!(" {}={}", pin, u8::from(*level)));
+        }
+        text
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Fit files
+// ----------------------------------------------------------------------------
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct InputPin {
+    pub name: String,
+    /// Farads, by charge over the swing.
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+impl InputPin {
+    /// C_in, the mean of rise and fall, which turns electrical effort into load.
+    pub fn c_in(&self) -> f64 {
+        0.5 * (self.rise_capacitance + self.fall_capacitance)
+    }
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct OutputPin {
+    pub name: String,
+    /// Liberty function string, a minimal sum of products.
+    pub function: String,
+}
+
+/// The fitted domain: electrical effort and input slew (seconds).
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq)]
+pub struct Domain {
+    pub h_min: f64,
+    pub h_max: f64,
+    pub slew_min: f64,
+    pub slew_max: f64,
+    pub s_ref: f64,
+}
+
+/// The fit lattice, which is also the Liberty grid. Slews in seconds, h bare.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Grid {
+    pub slew: Vec<f64>,
+    pub h: Vec<f64>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Copy, PartialEq, Eq, Debug)]
+#[serde(rename_all = "lowercase")]
+pub enum PointKind {
+    Grid,
+    Midpoint,
+    Drawn,
+}
+
+/// One simulated point of one arc: both output edges come from the same transient.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Point {
+    pub kind: PointKind,
+    pub h: f64,
+    pub slew: f64,
+    /// Seconds, by output edge; absent where the run failed.
+    pub delay: BTreeMap<Edge, f64>,
+    pub out_slew: BTreeMap<Edge, f64>,
+    /// Why the run gave no value.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub failed: Option<String>,
+}
+
+/// A fitted model; the meaning of `params` belongs to the form.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Model {
+    pub form: String,
+    pub params: Vec<f64>,
+}
+
+/// The worst error of one quantity of one edge, as a share of the bound.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Worst {
+    /// Error over the acceptance bound at that point; 1.0 is on the bound.
+    pub ratio: f64,
+    /// Error in percent of the simulated value, and in picoseconds.
+    pub percent: f64,
+    pub ps: f64,
+    pub h: f64,
+    pub slew: f64,
+    /// model or table, and the kind of point.
+    pub source: String,
+    pub kind: PointKind,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct EdgeFit {
+    pub delay: Model,
+    pub slew: Model,
+    pub delay_worst: Worst,
+    pub slew_worst: Worst,
+    pub accepted: bool,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct ArcFit {
+    pub arc: Arc,
+    /// C_in of the input pin (farads); load = h * c_in.
+    pub c_in: f64,
+    /// By output edge. An edge whose fit could not be made is absent, with its reason.
+    pub edges: BTreeMap<Edge, EdgeFit>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub unfitted: BTreeMap<Edge, String>,
+    pub points: Vec<Point>,
+}
+
+impl ArcFit {
+    pub fn accepted(&self) -> bool {
+        Edge::BOTH.iter().all(|edge| self.edges.get(edge).is_some_and(|fit| fit.accepted))
+    }
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct FitFile {
+    pub generator: String,
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    /// Square micrometres, from the kit LEF.
+    pub area: f64,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+    pub domain: Domain,
+    pub grid: Grid,
+    pub arcs: Vec<ArcFit>,
+}
+
+impl FitFile {
+    pub fn read(path: &Path) -> Result<FitFile> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read fit file {}", path.display()))?;
+        let fit: FitFile =
+            serde_json::from_str(&text).with_context(|| format!("fit file {} is not a walef fit file", path.display()))?;
+        if fit.grid.slew.len() < 2 || fit.grid.h.len() < 2 {
+            bail!("fit file {} has a grid of fewer than 2 points on an axis", path.display());
+        }
+        Ok(fit)
+    }
+
+    pub fn input(&self, name: &str) -> Option<&InputPin> {
+        self.inputs.iter().find(|pin| pin.name == name)
+    }
+}

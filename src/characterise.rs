@@ -1,0 +1,696 @@
+// ============================================================================
+// characterise.rs    walef fit: logic, capacitance, domain, points, fit
+// ============================================================================
+
+use std::collections::{BTreeMap, HashMap};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::bench::{ArcRun, Bench, Thresholds};
+use crate::cell::{
+    Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, InputPin, OutputPin, Point, PointKind, Worst,
+};
+use crate::fit::{self, Sample};
+use crate::kit::{self, Corner, Kit, Subckt};
+use crate::liberty::{writer, Header};
+use crate::logic::{self, TruthTable};
+use crate::spice::pool::{self, Pool};
+use crate::{cells, report};
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+
+pub const REFERENCE: &str = "sg13g2_inv_1";
+pub const H_MIN: f64 = 0.25;
+pub const H_MAX: f64 = 8.0;
+/// Electrical effort at which pin capacitance and s_ref are taken.
+pub const H_REF: f64 = 4.0;
+pub const MAX_AXIS: usize = 15;
+pub const DRAWN: usize = 8;
+pub const SEED: u64 = 20261219;
+const FIXED_POINT_ROUNDS: usize = 3;
+const FIRST_SLEW: f64 = 40e-12;
+const FIRST_C_IN: f64 = 2e-15;
+
+pub fn generator() -> String {
+    format!("walef {}", env!("CARGO_PKG_VERSION"))
+}
+
+// ----------------------------------------------------------------------------
+// Cells
+// ----------------------------------------------------------------------------
+
+struct Cell {
+    name: String,
+    area: f64,
+    bench: Bench,
+    outputs: Vec<OutputPin>,
+    arcs: Vec<Arc>,
+    pins: Vec<InputPin>,
+    grid: Grid,
+}
+
+/// Inputs drive only gates; outputs reach a drain or source.
+fn classify_ports(subckt: &Subckt) -> Result<(Vec<String>, Vec<String>)> {
+    let (mut inputs, mut outputs) = (Vec::new(), Vec::new());
+    for port in &subckt.ports {
+        if port == "VDD" || port == "VSS" {
+            continue;
+        }
+        let at_gate = subckt.devices.iter().any(|device| device.nodes.get(1) == Some(port));
+        let at_channel = subckt
+            .devices
+            .iter()
+            .any(|device| device.nodes.first() == Some(port) || device.nodes.get(2) == Some(port));
+        match (at_gate, at_channel) {
+            (true, false) => inputs.push(port.clone()),
+            (_, true) => outputs.push(port.clone()),
+            (false, false) => bail!("{}: port {port} reaches no transistor", subckt.name),
+        }
+    }
+    if inputs.is_empty() || outputs.is_empty() {
+        bail!("{}: walef needs at least one input and one output", subckt.name);
+    }
+    Ok((inputs, outputs))
+}
+
+fn thresholds(header: &Header) -> Thresholds {
+    let pair = |get: fn(&Header, Edge) -> f64| [get(header, Edge::Rise), get(header, Edge::Fall)];
+    Thresholds {
+        input: pair(Header::input_threshold),
+        output: pair(Header::output_threshold),
+        lower: pair(Header::slew_lower),
+        upper: pair(Header::slew_upper),
+        derate: header.slew_derate_from_library,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+
+/// An arc transient to make: cell, arc, input slew and load.
+struct Job<'a> {
+    cell: &'a Cell,
+    arc: &'a Arc,
+    slew: f64,
+    load: f64,
+}
+
+fn arc_runs(pool: &Pool, jobs: &[Job], label: &str) -> Result<Vec<Result<ArcRun, String>>> {
+    let requests = jobs
+        .iter()
+        .map(|job| job.cell.bench.arc_request(job.arc, job.slew, job.load, Edge::Rise))
+        .collect::<Result<Vec<_>>>()?;
+    let outcomes = pool.run(&requests, label);
+    Ok(jobs
+        .iter()
+        .zip(outcomes)
+        .map(|(job, outcome)| {
+            outcome.and_then(|values| {
+                job.cell.bench.decode_arc(job.arc, Edge::Rise, &values).map_err(|error| format!("{error:#}"))
+            })
+        })
+        .collect())
+}
+
+/// Runs that a later step can't do without: any failure stops the fit.
+fn required(runs: Vec<Result<ArcRun, String>>, jobs: &[Job], what: &str) -> Result<Vec<ArcRun>> {
+    runs.into_iter()
+        .zip(jobs)
+        .map(|(run, job)| {
+            run.map_err(|reason| {
+                anyhow!("{what} of {} {} failed: {reason}", job.cell.name, job.arc.label())
+            })
+        })
+        .collect()
+}
+
+fn mean_slew(run: &ArcRun) -> f64 {
+    run.out_slew.values().sum::<f64>() / run.out_slew.len() as f64
+}
+
+// ----------------------------------------------------------------------------
+// Logic
+// ----------------------------------------------------------------------------
+
+fn find_logic(pool: &Pool, cells: &mut [Cell]) -> Result<()> {
+    let mut requests = Vec::new();
+    let mut owners = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        for vector in 0..1usize << cell.bench.inputs.len() {
+            requests.push(cell.bench.op_request(&logic::levels(&cell.bench.inputs, vector)));
+            owners.push((index, vector));
+        }
+    }
+    let outcomes = pool.run(&requests, "logic");
+
+    let mut rows: Vec<Vec<Vec<bool>>> =
+        cells.iter().map(|cell| vec![Vec::new(); 1 << cell.bench.inputs.len()]).collect();
+    for ((index, vector), outcome) in owners.into_iter().zip(outcomes) {
+        let cell = &cells[index];
+        let volts = outcome.map_err(|reason| anyhow!("operating point of {} failed: {reason}", cell.name))?;
+        let vdd = cell.bench.vdd;
+        for (pin, &value) in cell.bench.outputs.iter().zip(&volts) {
+            if value > 0.1 * vdd && value < 0.9 * vdd {
+                bail!(
+                    "{} output {pin} sits at {value:.3} V, not within 10 % of a rail, for inputs {:?}",
+                    cell.name,
+                    logic::levels(&cell.bench.inputs, vector)
+                );
+            }
+            rows[index][vector].push(value > 0.5 * vdd);
+        }
+    }
+
+    for (cell, rows) in cells.iter_mut().zip(rows) {
+        let table = TruthTable::new(cell.bench.inputs.clone(), cell.bench.outputs.clone(), rows)?;
+        cell.outputs = cell
+            .bench
+            .outputs
+            .iter()
+            .map(|pin| Ok(OutputPin { name: pin.clone(), function: logic::function(&table, pin)? }))
+            .collect::<Result<_>>()?;
+        cell.arcs = logic::arcs(&table).with_context(|| format!("cell {}", cell.name))?;
+        let functions: Vec<String> = cell.outputs.iter().map(|pin| format!("{} = {}", pin.name, pin.function)).collect();
+        eprintln!("walef: {}: {}, {} arcs", cell.name, functions.join(", "), cell.arcs.len());
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Pin capacitance and the reference slew
+// ----------------------------------------------------------------------------
+
+/// C_in by the charge over the swing, rise and fall, at load H_REF * C_in.
+fn measure_pins(pool: &Pool, cells: &mut [Cell], slew: f64, guess: f64) -> Result<()> {
+    let mut estimates: Vec<Vec<f64>> = cells.iter().map(|cell| vec![guess; cell.bench.inputs.len()]).collect();
+    let mut found: Vec<Vec<InputPin>> = Vec::new();
+    for round in 0..2 {
+        let mut jobs = Vec::new();
+        for (index, cell) in cells.iter().enumerate() {
+            for (pin_index, pin) in cell.bench.inputs.iter().enumerate() {
+                let arc = cell
+                    .arcs
+                    .iter()
+                    .find(|arc| &arc.input == pin)
+                    .ok_or_else(|| anyhow!("{} input {pin} has no arc", cell.name))?;
+                jobs.push(Job { cell, arc, slew, load: H_REF * estimates[index][pin_index] });
+            }
+        }
+        let runs = required(arc_runs(pool, &jobs, &format!("pin capacitance, round {}", round + 1))?, &jobs, "pin capacitance")?;
+        found = cells.iter().map(|_| Vec::new()).collect();
+        let mut at = 0;
+        for (index, cell) in cells.iter().enumerate() {
+            for pin_index in 0..cell.bench.inputs.len() {
+                let run = &runs[at];
+                at += 1;
+                let swing = cell.bench.vdd;
+                let pin = InputPin {
+                    name: cell.bench.inputs[pin_index].clone(),
+                    rise_capacitance: run.charge[&Edge::Rise].abs() / swing,
+                    fall_capacitance: run.charge[&Edge::Fall].abs() / swing,
+                };
+                estimates[index][pin_index] = pin.c_in();
+                found[index].push(pin);
+            }
+        }
+    }
+    for (cell, pins) in cells.iter_mut().zip(found) {
+        cell.pins = pins;
+    }
+    Ok(())
+}
+
+/// The output slew of the reference inverter at h = 4 driven by that same slew.
+fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
+    let arc = &reference.arcs[0];
+    let load = H_REF * reference.pins[0].c_in();
+    let mut slew = FIRST_SLEW;
+    for round in 0..FIXED_POINT_ROUNDS {
+        let jobs = [Job { cell: reference, arc, slew, load }];
+        let runs = required(arc_runs(pool, &jobs, &format!("s_ref, round {}", round + 1))?, &jobs, "s_ref")?;
+        slew = mean_slew(&runs[0]);
+    }
+    Ok(slew)
+}
+
+/// The largest output slew of the cells at h = 8, driven by that same slew.
+fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<f64> {
+    let mut slew = s_ref;
+    for round in 0..FIXED_POINT_ROUNDS {
+        let mut jobs = Vec::new();
+        for cell in cells {
+            for arc in &cell.arcs {
+                let pin = pin_of(cell, &arc.input)?;
+                jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
+            }
+        }
+        let runs = required(arc_runs(pool, &jobs, &format!("s_max probe, round {}", round + 1))?, &jobs, "s_max probe")?;
+        slew = runs.iter().flat_map(|run| run.out_slew.values().copied()).fold(slew, f64::max);
+    }
+    Ok(slew)
+}
+
+fn pin_of<'a>(cell: &'a Cell, name: &str) -> Result<&'a InputPin> {
+    cell.pins.iter().find(|pin| pin.name == name).ok_or_else(|| anyhow!("{} has no input {name}", cell.name))
+}
+
+// ----------------------------------------------------------------------------
+// Lattice and proof points
+// ----------------------------------------------------------------------------
+
+fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
+    (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
+}
+
+fn midpoints(axis: &[f64]) -> Vec<f64> {
+    axis.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
+}
+
+/// SplitMix64, so that the drawn points never depend on a crate's version.
+pub struct Draw(u64);
+
+impl Draw {
+    pub fn new(seed: u64) -> Draw {
+        Draw(seed)
+    }
+
+    pub fn next(&mut self) -> u64 {
+        self.0 = self.0.wrapping_add(0x9E37_79B9_7F4A_7C15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xBF58_476D_1CE4_E5B9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94D0_49BB_1331_11EB);
+        z ^ (z >> 31)
+    }
+
+    /// Uniform in [0, 1).
+    pub fn uniform(&mut self) -> f64 {
+        (self.next() >> 11) as f64 / (1u64 << 53) as f64
+    }
+}
+
+/// Points drawn uniformly in log space over the domain, the same for every arc.
+pub fn drawn_points(domain: &Domain) -> Vec<(f64, f64)> {
+    let mut draw = Draw::new(SEED);
+    (0..DRAWN)
+        .map(|_| {
+            let slew = domain.slew_min * (domain.slew_max / domain.slew_min).powf(draw.uniform());
+            let h = domain.h_min * (domain.h_max / domain.h_min).powf(draw.uniform());
+            (slew, h)
+        })
+        .collect()
+}
+
+/// Every point of a lattice: grid, the arithmetic midpoints of every interval, drawn.
+fn lattice_points(grid: &Grid, drawn: &[(f64, f64)]) -> Vec<(PointKind, f64, f64)> {
+    let mut points = Vec::new();
+    for &slew in &grid.slew {
+        for &h in &grid.h {
+            points.push((PointKind::Grid, slew, h));
+        }
+    }
+    for slew in midpoints(&grid.slew) {
+        for h in midpoints(&grid.h) {
+            points.push((PointKind::Midpoint, slew, h));
+        }
+    }
+    points.extend(drawn.iter().map(|&(slew, h)| (PointKind::Drawn, slew, h)));
+    points
+}
+
+// ----------------------------------------------------------------------------
+// Fit and acceptance
+// ----------------------------------------------------------------------------
+
+type Key = (usize, usize, u64, u64);
+
+fn key(cell: usize, arc: usize, slew: f64, h: f64) -> Key {
+    (cell, arc, slew.to_bits(), h.to_bits())
+}
+
+fn point_of(kind: PointKind, slew: f64, h: f64, run: &Result<ArcRun, String>) -> Point {
+    match run {
+        Ok(run) => Point { kind, h, slew, delay: run.delay.clone(), out_slew: run.out_slew.clone(), failed: None },
+        Err(reason) => {
+            Point { kind, h, slew, delay: BTreeMap::new(), out_slew: BTreeMap::new(), failed: Some(reason.clone()) }
+        }
+    }
+}
+
+fn samples(points: &[Point], c_in: f64, edge: Edge, slew: bool) -> Vec<Sample> {
+    points
+        .iter()
+        .filter(|point| point.kind == PointKind::Grid)
+        .filter_map(|point| {
+            let values = if slew { &point.out_slew } else { &point.delay };
+            values.get(&edge).map(|&value| Sample { load: point.h * c_in, slew: point.slew, value })
+        })
+        .collect()
+}
+
+fn worst_of(candidates: impl Iterator<Item = Worst>) -> Option<Worst> {
+    candidates.fold(None, |best: Option<Worst>, next| match best {
+        Some(best) if best.ratio >= next.ratio => Some(best),
+        _ => Some(next),
+    })
+}
+
+fn worst_at(predicted: f64, simulated: f64, point: &Point, source: &str) -> Worst {
+    Worst {
+        ratio: fit::ratio(predicted, simulated),
+        percent: 100.0 * (predicted - simulated) / simulated,
+        ps: (predicted - simulated) * 1e12,
+        h: point.h,
+        slew: point.slew,
+        source: source.into(),
+        kind: point.kind,
+    }
+}
+
+/// Fits both models of both edges of one arc and checks them at every point.
+fn fit_arc(arc: &Arc, c_in: f64, points: Vec<Point>) -> ArcFit {
+    let mut fitted = ArcFit { arc: arc.clone(), c_in, edges: BTreeMap::new(), unfitted: BTreeMap::new(), points };
+    let failed: Vec<&Point> = fitted.points.iter().filter(|point| point.failed.is_some()).collect();
+    for edge in Edge::BOTH {
+        if let Some(point) = failed.first() {
+            fitted.unfitted.insert(
+                edge,
+                format!(
+                    "{} of {} runs failed, first at h {:.4}, slew {:.2} ps: {}",
+                    failed.len(),
+                    fitted.points.len(),
+                    point.h,
+                    point.slew * 1e12,
+                    point.failed.as_deref().unwrap_or("")
+                ),
+            );
+            continue;
+        }
+        let models = fit::fit_delay(&samples(&fitted.points, c_in, edge, false))
+            .and_then(|delay| Ok((delay, fit::fit_slew(&samples(&fitted.points, c_in, edge, true))?)));
+        let (delay, slew) = match models {
+            Ok(models) => models,
+            Err(error) => {
+                fitted.unfitted.insert(edge, format!("{error:#}"));
+                continue;
+            }
+        };
+        let check = |model: &crate::cell::Model, slew_kind: bool| -> Result<Worst> {
+            let mut found = Vec::new();
+            for point in &fitted.points {
+                let values = if slew_kind { &point.out_slew } else { &point.delay };
+                let simulated = values[&edge];
+                found.push(worst_at(model.eval(point.h * c_in, point.slew)?, simulated, point, "model"));
+            }
+            worst_of(found.into_iter()).ok_or_else(|| anyhow!("no points"))
+        };
+        match (check(&delay, false), check(&slew, true)) {
+            (Ok(delay_worst), Ok(slew_worst)) => {
+                let accepted = delay_worst.ratio <= 1.0 && slew_worst.ratio <= 1.0;
+                fitted.edges.insert(edge, EdgeFit { delay, slew, delay_worst, slew_worst, accepted });
+            }
+            (Err(error), _) | (_, Err(error)) => {
+                fitted.unfitted.insert(edge, format!("{error:#}"));
+            }
+        }
+    }
+    fitted
+}
+
+/// A proof point where a written table misses though the model holds there.
+struct TableMiss {
+    slew: f64,
+    h: f64,
+}
+
+/// Checks every timing group's written tables against the slowest simulated
+/// side state at every proof point, and folds the result into each arc.
+fn check_tables(fit: &mut FitFile) -> Result<Vec<TableMiss>> {
+    let mut misses = Vec::new();
+    let mut verdicts: Vec<(usize, Edge, bool, Worst)> = Vec::new();
+    let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
+    for output in &outputs {
+        for group in writer::timing_groups(fit, output)? {
+            if !group.arcs.iter().all(|arc| arc.unfitted.is_empty() && arc.edges.len() == 2) {
+                continue;
+            }
+            let tables = writer::group_tables(fit, &group.arcs)?;
+            let first = group.arcs[0];
+            for (table, (_, edge, quantity)) in tables.iter().zip(writer::TABLES.iter()) {
+                let is_slew = *quantity == writer::Quantity::Slew;
+                let value = |arc: &ArcFit, index: usize| {
+                    let point = &arc.points[index];
+                    if is_slew { point.out_slew[edge] } else { point.delay[edge] }
+                };
+                let mut found = Vec::new();
+                for (index, point) in first.points.iter().enumerate() {
+                    if point.kind == PointKind::Grid {
+                        continue;
+                    }
+                    let simulated = group.arcs.iter().map(|arc| value(arc, index)).fold(f64::NEG_INFINITY, f64::max);
+                    let load = point.h * first.c_in;
+                    let worst = worst_at(table.at(point.slew, load)?, simulated, point, "table");
+                    if worst.ratio > 1.0 {
+                        let model_holds = group.arcs.iter().all(|arc| {
+                            let model = if is_slew { &arc.edges[edge].slew } else { &arc.edges[edge].delay };
+                            model.eval(load, point.slew).is_ok_and(|m| fit::ratio(m, value(arc, index)) <= 1.0)
+                        });
+                        if model_holds {
+                            misses.push(TableMiss { slew: point.slew, h: point.h });
+                        }
+                    }
+                    found.push(worst);
+                }
+                let worst = worst_of(found.into_iter()).ok_or_else(|| anyhow!("{}: no proof points", fit.cell))?;
+                for arc in &group.arcs {
+                    let index = fit.arcs.iter().position(|candidate| candidate.arc == arc.arc).unwrap_or(usize::MAX);
+                    verdicts.push((index, *edge, is_slew, worst.clone()));
+                }
+            }
+        }
+    }
+
+    for (index, edge, is_slew, worst) in verdicts {
+        let Some(edge_fit) = fit.arcs.get_mut(index).and_then(|arc| arc.edges.get_mut(&edge)) else {
+            continue;
+        };
+        let slot = if is_slew { &mut edge_fit.slew_worst } else { &mut edge_fit.delay_worst };
+        if worst.ratio > slot.ratio {
+            *slot = worst;
+        }
+        edge_fit.accepted = edge_fit.delay_worst.ratio <= 1.0 && edge_fit.slew_worst.ratio <= 1.0;
+    }
+    Ok(misses)
+}
+
+/// Adds the arithmetic midpoint of the interval that holds `value`.
+fn refine(axis: &mut Vec<f64>, value: f64) -> bool {
+    if axis.len() >= MAX_AXIS {
+        return false;
+    }
+    let Some(index) = axis.windows(2).position(|pair| value > pair[0] && value < pair[1]) else {
+        return false;
+    };
+    axis.insert(index + 1, 0.5 * (axis[index] + axis[index + 1]));
+    true
+}
+
+// ----------------------------------------------------------------------------
+// Command
+// ----------------------------------------------------------------------------
+
+pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str, jobs: Option<usize>, lattice: usize) -> Result<()> {
+    let kit = Kit::open(kit_name)?;
+    let corner = kit::corner(corner_name)?;
+    let mut names = cells::read(cells_argument)?;
+    if !(2..=MAX_AXIS).contains(&lattice) {
+        bail!("--lattice {lattice}: a lattice has 2 to {MAX_AXIS} points an axis");
+    }
+    if !names.iter().any(|name| name == REFERENCE) {
+        eprintln!("walef: adding {REFERENCE}, the reference for tau and s_ref");
+        names.insert(0, REFERENCE.to_string());
+    }
+    let header = Header::read(&kit.liberty(corner))?;
+    let mut cells = names
+        .iter()
+        .map(|name| prepare(&kit, corner, name, thresholds(&header)))
+        .collect::<Result<Vec<Cell>>>()?;
+    let jobs = pool::jobs(jobs)?;
+
+    let folder = build.join(corner.name);
+    let fit_folder = folder.join("fit");
+    fs::create_dir_all(&fit_folder).with_context(|| format!("cannot make {}", fit_folder.display()))?;
+    for cell in &cells {
+        remove(&fit_folder.join(format!("{}.json", cell.name)))?;
+    }
+    report::clear(&folder)?;
+    let pool = Pool::new(&folder.join("run"), jobs, &kit.spiceinit())?;
+    eprintln!("walef: fit {} at {} on {jobs} workers: {}", cells.len(), corner.name, names.join(", "));
+
+    // logic, capacitance and the domain
+    find_logic(&pool, &mut cells)?;
+    let reference = cells.iter().position(|cell| cell.name == REFERENCE).unwrap_or(0);
+    measure_pins(&pool, std::slice::from_mut(&mut cells[reference]), FIRST_SLEW, FIRST_C_IN)?;
+    let s_ref = reference_slew(&pool, &cells[reference])?;
+    let c_inv = cells[reference].pins[0].c_in();
+    measure_pins(&pool, &mut cells, s_ref, c_inv)?;
+    let s_max = largest_slew(&pool, &cells, s_ref)?;
+    let domain = Domain { h_min: H_MIN, h_max: H_MAX, slew_min: s_ref / 4.0, slew_max: s_max, s_ref };
+    eprintln!(
+        "walef: s_ref {:.2} ps, domain h {H_MIN} to {H_MAX}, slew {:.2} to {:.2} ps",
+        s_ref * 1e12,
+        domain.slew_min * 1e12,
+        s_max * 1e12
+    );
+    for cell in &mut cells {
+        cell.grid = Grid {
+            slew: geometric(domain.slew_min, domain.slew_max, lattice),
+            h: geometric(domain.h_min, domain.h_max, lattice),
+        };
+    }
+    let drawn = drawn_points(&domain);
+
+    // points, fit and refinement
+    let mut runs: HashMap<Key, Result<ArcRun, String>> = HashMap::new();
+    let mut settled = vec![false; cells.len()];
+    let mut fits: Vec<Option<FitFile>> = vec![None; cells.len()];
+    for round in 1.. {
+        let mut jobs_wanted = Vec::new();
+        let mut keys = Vec::new();
+        for (index, cell) in cells.iter().enumerate() {
+            if settled[index] {
+                continue;
+            }
+            for (arc_index, arc) in cell.arcs.iter().enumerate() {
+                let c_in = pin_of(cell, &arc.input)?.c_in();
+                for (_, slew, h) in lattice_points(&cell.grid, &drawn) {
+                    let key = key(index, arc_index, slew, h);
+                    if !runs.contains_key(&key) && !keys.contains(&key) {
+                        keys.push(key);
+                        jobs_wanted.push(Job { cell, arc, slew, load: h * c_in });
+                    }
+                }
+            }
+        }
+        if jobs_wanted.is_empty() {
+            break;
+        }
+        let outcomes = arc_runs(&pool, &jobs_wanted, &format!("arcs, round {round}"))?;
+        runs.extend(keys.into_iter().zip(outcomes));
+
+        for (index, cell) in cells.iter_mut().enumerate() {
+            if settled[index] {
+                continue;
+            }
+            let mut fit = fit_cell(index, cell, corner, &domain, &drawn, &runs)?;
+            let misses = check_tables(&mut fit)?;
+            let mut grew = false;
+            for miss in &misses {
+                grew |= refine(&mut cell.grid.slew, miss.slew);
+                grew |= refine(&mut cell.grid.h, miss.h);
+            }
+            if grew {
+                eprintln!(
+                    "walef: {}: tables miss between grid points, lattice now {} x {}",
+                    cell.name,
+                    cell.grid.slew.len(),
+                    cell.grid.h.len()
+                );
+            } else {
+                settled[index] = true;
+            }
+            fits[index] = Some(fit);
+        }
+    }
+
+    // results
+    for fit in fits.iter().flatten() {
+        write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
+    }
+    report::write(&folder, corner.name)?;
+    Ok(())
+}
+
+fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Result<Cell> {
+    let subckt = kit.subckt(name)?;
+    let area = kit.area(name)?;
+    let (inputs, outputs) = classify_ports(&subckt)?;
+    let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds)?;
+    Ok(Cell {
+        name: name.to_string(),
+        area,
+        bench,
+        outputs: Vec::new(),
+        arcs: Vec::new(),
+        pins: Vec::new(),
+        grid: Grid { slew: Vec::new(), h: Vec::new() },
+    })
+}
+
+fn fit_cell(
+    index: usize,
+    cell: &Cell,
+    corner: &Corner,
+    domain: &Domain,
+    drawn: &[(f64, f64)],
+    runs: &HashMap<Key, Result<ArcRun, String>>,
+) -> Result<FitFile> {
+    let mut arcs = Vec::new();
+    for (arc_index, arc) in cell.arcs.iter().enumerate() {
+        let c_in = pin_of(cell, &arc.input)?.c_in();
+        let points: Vec<Point> = lattice_points(&cell.grid, drawn)
+            .into_iter()
+            .map(|(kind, slew, h)| {
+                let run = runs
+                    .get(&key(index, arc_index, slew, h))
+                    .ok_or_else(|| anyhow!("{} {}: a point was never run", cell.name, arc.label()))?;
+                Ok(point_of(kind, slew, h, run))
+            })
+            .collect::<Result<_>>()?;
+        arcs.push(fit_arc(arc, c_in, points));
+    }
+    Ok(FitFile {
+        generator: generator(),
+        cell: cell.name.clone(),
+        corner: corner.name.to_string(),
+        vdd: corner.vdd,
+        temp: corner.temp,
+        area: cell.area,
+        inputs: cell.pins.clone(),
+        outputs: cell.outputs.clone(),
+        domain: *domain,
+        grid: cell.grid.clone(),
+        arcs,
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Files
+// ----------------------------------------------------------------------------
+
+pub fn remove(path: &Path) -> Result<()> {
+    match fs::remove_file(path) {
+        Ok(()) => Ok(()),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(()),
+        Err(error) => Err(error).with_context(|| format!("cannot remove {}", path.display())),
+    }
+}
+
+/// Writes beside the target and renames, so that no half-written file is taken as complete.
+pub fn write_text(path: &Path, text: &str) -> Result<()> {
+    let mut temporary = PathBuf::from(path);
+    temporary.set_extension("tmp");
+    fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
+}
+
+fn write_json(path: &Path, fit: &FitFile) -> Result<()> {
+    let text = serde_json::to_string_pretty(fit).context("cannot encode a fit file")?;
+    write_text(path, &text)?;
+    eprintln!("walef: wrote {}", path.display());
+    Ok(())
+}

@@ -1,0 +1,265 @@
+// ============================================================================
+// merge.rs    per-cell libraries joined into one library
+// ============================================================================
+
+use std::collections::BTreeSet;
+
+use anyhow::{bail, Context, Result};
+
+use super::writer::identifier;
+
+// ----------------------------------------------------------------------------
+// Layout
+// ----------------------------------------------------------------------------
+
+/// A library text cut into the header, the cell groups and the closing brace.
+/// Each cell group runs from the start of its `cell` line to the end of the
+/// line of its closing brace.
+struct Layout<'a> {
+    header: &'a str,
+    cells: Vec<&'a str>,
+}
+
+fn layout(text: &str) -> Result<Layout<'_>> {
+    let bytes = text.as_bytes();
+    let line_of = |at: usize| 1 + bytes[..at].iter().filter(|&&b| b == b'\n').count();
+    if let Some(at) = bytes.iter().position(|b| !b.is_ascii()) {
+        bail!("line {}: character that is not ASCII", line_of(at));
+    }
+    let mut depth = 0usize;
+    let mut cell: Option<usize> = None;
+    let mut spans: Vec<(usize, usize)> = Vec::new();
+    let mut closed = false;
+    let mut at = 0;
+
+    while at < bytes.len() {
+        let b = bytes[at];
+        let rest = &text[at..];
+
+        // comments and strings
+        if rest.starts_with("/*") {
+            let Some(end) = rest.find("*/") else {
+                bail!("line {}: comment is not closed", line_of(at));
+            };
+            at += end + 2;
+            continue;
+        }
+        if rest.starts_with("//") {
+            at += rest.find('\n').unwrap_or(rest.len());
+            continue;
+        }
+        if b == b'"' {
+            let Some(end) = rest[1..].find('"') else {
+                bail!("line {}: string is not closed", line_of(at));
+            };
+            at += end + 2;
+            continue;
+        }
+        if closed && !b.is_ascii_whitespace() {
+            bail!("line {}: text after the end of the library", line_of(at));
+        }
+
+        // braces
+        if b == b'{' {
+            depth += 1;
+        } else if b == b'}' {
+            if depth == 0 {
+                bail!("line {}: '}}' closes no group", line_of(at));
+            }
+            depth -= 1;
+            if depth == 1 {
+                if let Some(start) = cell.take() {
+                    let end = if rest[1..].starts_with('\n') { at + 2 } else { at + 1 };
+                    spans.push((start, end));
+                    at = end;
+                    continue;
+                }
+            }
+            closed = depth == 0;
+        }
+
+        // words
+        if b.is_ascii_alphanumeric() || b == b'_' {
+            let length = rest.bytes().take_while(|c| c.is_ascii_alphanumeric() || *c == b'_').count();
+            if depth == 1 && &rest[..length] == "cell" && cell.is_none() {
+                let start = text[..at].rfind('\n').map_or(0, |k| k + 1);
+                if !text[start..at].trim().is_empty() {
+                    bail!("line {}: cell group does not begin its line", line_of(at));
+                }
+                if let Some(&(_, end)) = spans.last() {
+                    if !text[end..start].trim().is_empty() {
+                        bail!("line {}: text between cell groups", line_of(end));
+                    }
+                }
+                cell = Some(start);
+            } else if depth == 1 && !spans.is_empty() && cell.is_none() {
+                bail!("line {}: library attribute after a cell group", line_of(at));
+            }
+            at += length;
+            continue;
+        }
+        at += 1;
+    }
+
+    if !closed {
+        bail!("library group is not closed");
+    }
+    let header = match spans.first() {
+        Some(&(start, _)) => &text[..start],
+        None => bail!("no cell group"),
+    };
+    Ok(Layout { header, cells: spans.iter().map(|&(start, end)| &text[start..end]).collect() })
+}
+
+/// The one cell group of a library text, from its `cell` line to its
+/// closing brace and newline.
+pub fn cell_group(text: &str) -> Result<&str> {
+    match layout(text)?.cells.as_slice() {
+        [one] => Ok(one),
+        cells => bail!("library holds {} cell groups where one is expected", cells.len()),
+    }
+}
+
+/// Every cell group of a library text, in order.
+pub fn cell_groups(text: &str) -> Result<Vec<&str>> {
+    Ok(layout(text)?.cells)
+}
+
+/// The name in `cell (name) {`.
+pub fn cell_name(group: &str) -> Result<&str> {
+    let line = group.lines().next().unwrap_or_default().trim();
+    let name = line
+        .strip_prefix("cell")
+        .and_then(|rest| rest.trim_start().strip_prefix('('))
+        .and_then(|rest| rest.split_once(')'))
+        .map(|(name, _)| name.trim().trim_matches('"'));
+    match name {
+        Some(name) if !name.is_empty() => Ok(name),
+        _ => bail!("cannot read the cell name from '{line}'"),
+    }
+}
+
+/// The header around its `library (...) {` line.
+fn split_header(header: &str) -> Result<(&str, &str)> {
+    let mut start = 0;
+    for line in header.split_inclusive('\n') {
+        let trimmed = line.trim_start();
+        if trimmed.strip_prefix("library").is_some_and(|rest| rest.trim_start().starts_with('(')) {
+            return Ok((&header[..start], &header[start + line.len()..]));
+        }
+        start += line.len();
+    }
+    bail!("header has no library line")
+}
+
+// ----------------------------------------------------------------------------
+// Merge
+// ----------------------------------------------------------------------------
+
+/// One library named `library` from (cell, per-cell library text) pairs. The
+/// headers must agree apart from the library line. Cell groups are copied
+/// unchanged, in the order given.
+pub fn merge(library: &str, libraries: &[(String, String)]) -> Result<String> {
+    let library = identifier("library", library)?;
+    let Some((first_cell, first_text)) = libraries.first() else {
+        bail!("no per-cell library to merge");
+    };
+    let first = layout(first_text).with_context(|| format!("{first_cell}.lib"))?;
+    let (before, after) = split_header(first.header).with_context(|| format!("{first_cell}.lib"))?;
+
+    let mut merged = format!("{before}library ({library}) {{\n{after}");
+    let mut seen = BTreeSet::new();
+    for (cell, text) in libraries {
+        let file = format!("{cell}.lib");
+        let layout = layout(text).with_context(|| file.clone())?;
+        let [group] = layout.cells.as_slice() else {
+            bail!("{file}: holds {} cell groups where one is expected", layout.cells.len());
+        };
+        let name = cell_name(group).with_context(|| file.clone())?;
+        if name != cell {
+            bail!("{file}: holds cell {name}");
+        }
+        if !seen.insert(cell.as_str()) {
+            bail!("{file}: cell {cell} is given twice");
+        }
+
+        // header check
+        let (head, tail) = split_header(layout.header).with_context(|| file.clone())?;
+        if head != before || tail != after {
+            let line = first_difference(layout.header, first.header);
+            bail!("{file}: header differs from that of {first_cell}.lib at line {line}");
+        }
+
+        merged.push_str(group);
+    }
+    merged.push_str("}\n");
+    Ok(merged)
+}
+
+fn first_difference(a: &str, b: &str) -> usize {
+    let mut a_lines = a.lines();
+    let mut b_lines = b.lines();
+    let mut line = 1;
+    loop {
+        match (a_lines.next(), b_lines.next()) {
+            (Some(x), Some(y)) if x == y || x.trim_start().starts_with("library") => line += 1,
+            _ => return line,
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn library(name: &str, cell: &str, extra: &str) -> String {
+        format!(
+            "/* test header */\nlibrary ({name}) {{\n  time_unit : \"1ns\";\n{extra}  lu_table_template (t) {{\n    \
+             index_1 (\"1, 2\");\n  }}\n  cell ({cell}) {{\n    area : 1;\n    pin (A) {{\n      \
+             function : \"{{}}\";\n    }}\n  }}\n}}\n"
+        )
+    }
+
+    #[test]
+    fn liberty_merge_copies_cell_groups() {
+        let libraries = vec![
+            ("inv_a".to_string(), library("walef_inv_a_tt", "inv_a", "")),
+            ("nand_b".to_string(), library("walef_nand_b_tt", "nand_b", "")),
+        ];
+        let merged = merge("walef_sg13g2_tt", &libraries).unwrap();
+        assert!(merged.contains("\nlibrary (walef_sg13g2_tt) {\n"));
+        let groups = cell_groups(&merged).unwrap();
+        assert_eq!(groups.len(), 2);
+        for ((cell, text), group) in libraries.iter().zip(&groups) {
+            assert_eq!(*group, cell_group(text).unwrap());
+            assert_eq!(cell_name(group).unwrap(), cell);
+        }
+        assert!(cell_group(&libraries[0].1).unwrap().starts_with("  cell (inv_a) {\n"));
+        assert!(cell_group(&libraries[0].1).unwrap().ends_with("\n  }\n"));
+    }
+
+    #[test]
+    fn liberty_merge_header_differs() {
+        let libraries = vec![
+            ("inv_a".to_string(), library("walef_inv_a_tt", "inv_a", "")),
+            ("nand_b".to_string(), library("walef_nand_b_tt", "nand_b", "  nom_voltage : 1.2;\n")),
+        ];
+        let error = format!("{:#}", merge("walef_sg13g2_tt", &libraries).unwrap_err());
+        assert!(error.contains("nand_b.lib") && error.contains("line 4"), "{error}");
+    }
+
+    #[test]
+    fn liberty_merge_bad_input() {
+        let good = library("walef_inv_a_tt", "inv_a", "");
+        assert!(merge("walef_sg13g2_tt", &[]).is_err());
+        assert!(merge("walef_sg13g2_tt", &[("nand_b".into(), good.clone())]).is_err());
+        assert!(cell_group(&good[..good.len() - 2]).is_err());
+        assert!(cell_group(&good.replace("  cell (inv_a) {\n    area : 1;\n", "")).is_err());
+        assert!(cell_group(&format!("{good}x")).is_err());
+        assert!(cell_group(&good.replace("area : 1", "area : 1\u{b5}")).is_err());
+    }
+}

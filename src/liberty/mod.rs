@@ -1,0 +1,124 @@
+// ============================================================================
+// mod.rs    Liberty header, tables, writer and merge
+// ============================================================================
+
+pub mod header;
+pub mod merge;
+pub mod table;
+pub mod writer;
+
+use std::collections::BTreeSet;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use crate::cell::FitFile;
+use crate::kit::{self, Kit};
+
+pub use header::Header;
+pub use writer::{cell_library, NoAcceptedArc};
+
+// ----------------------------------------------------------------------------
+// Files
+// ----------------------------------------------------------------------------
+
+/// Files of a folder with one extension, in name order.
+fn files(folder: &Path, extension: &str) -> Result<Vec<PathBuf>> {
+    let entries = fs::read_dir(folder).with_context(|| format!("cannot read folder {}", folder.display()))?;
+    let mut paths = Vec::new();
+    for entry in entries {
+        let path = entry.with_context(|| format!("cannot read folder {}", folder.display()))?.path();
+        if path.is_file() && path.extension().is_some_and(|found| found == extension) {
+            paths.push(path);
+        }
+    }
+    paths.sort();
+    Ok(paths)
+}
+
+/// Writes a temporary file beside the target and renames it, so that an
+/// interrupted run never leaves a partial library under the real name.
+fn write_file(path: &Path, text: &str) -> Result<()> {
+    let name = path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
+    let temporary = path.with_file_name(format!("{name}.tmp"));
+    fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
+}
+
+// ----------------------------------------------------------------------------
+// Commands
+// ----------------------------------------------------------------------------
+
+/// Writes build/<corner>/cells/<cell>.lib from every fit file of the corner.
+pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
+    let kit = Kit::open(kit_name)?;
+    let corner = kit::corner(corner_name)?;
+    let header = Header::read(&kit.liberty(corner))?;
+
+    let folder = build.join(corner.name).join("fit");
+    let fits = files(&folder, "json")?;
+    if fits.is_empty() {
+        bail!("no fit files in {}", folder.display());
+    }
+
+    // Stale libraries of cells that no longer pass would otherwise be merged.
+    let cells = build.join(corner.name).join("cells");
+    if cells.exists() {
+        fs::remove_dir_all(&cells).with_context(|| format!("cannot remove {}", cells.display()))?;
+    }
+    fs::create_dir_all(&cells).with_context(|| format!("cannot create {}", cells.display()))?;
+
+    let mut seen = BTreeSet::new();
+    for path in fits {
+        let fit = FitFile::read(&path)?;
+        if fit.corner != corner.name {
+            bail!("fit file {} is of corner {}, not {}", path.display(), fit.corner, corner.name);
+        }
+        if !seen.insert(fit.cell.clone()) {
+            bail!("fit file {} repeats cell {}", path.display(), fit.cell);
+        }
+
+        let library = format!("walef_{}_{}", fit.cell, corner.name);
+        match cell_library(&header, &fit, &library) {
+            Ok(text) => {
+                let target = cells.join(format!("{}.lib", fit.cell));
+                write_file(&target, &text)?;
+                println!("wrote {}", target.display());
+            }
+            Err(error) if error.is::<NoAcceptedArc>() => {
+                eprintln!("walef: {error}, so no Liberty file is written for it");
+            }
+            Err(error) => return Err(error.context(format!("cannot write Liberty from {}", path.display()))),
+        }
+    }
+    Ok(())
+}
+
+/// Merges build/<corner>/cells/*.lib into build/lib/<corner>/walef_sg13g2_<corner>.lib.
+pub fn run_merge(build: &Path, corner: &str) -> Result<()> {
+    let folder = build.join(corner).join("cells");
+    let paths = files(&folder, "lib")?;
+    if paths.is_empty() {
+        bail!("no per-cell Liberty files in {}", folder.display());
+    }
+
+    let mut libraries = Vec::new();
+    for path in &paths {
+        let cell = path.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+        let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        libraries.push((cell, text));
+    }
+    let name = format!("walef_sg13g2_{corner}");
+    let merged = merge::merge(&name, &libraries).with_context(|| format!("cannot merge {}", folder.display()))?;
+
+    let target_folder = build.join("lib").join(corner);
+    fs::create_dir_all(&target_folder).with_context(|| format!("cannot create {}", target_folder.display()))?;
+    let target = target_folder.join(format!("{name}.lib"));
+    if target.exists() {
+        fs::remove_file(&target).with_context(|| format!("cannot remove {}", target.display()))?;
+    }
+    write_file(&target, &merged)?;
+    println!("wrote {} ({} cells)", target.display(), libraries.len());
+    Ok(())
+}

@@ -1,0 +1,98 @@
+// ============================================================================
+// main.rs    walef command line
+// ============================================================================
+
+mod bench;
+mod cell;
+mod cells;
+mod characterise;
+mod effort;
+mod fit;
+mod kit;
+mod liberty;
+mod logic;
+mod misses;
+mod report;
+mod spice;
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+#[derive(Parser)]
+#[command(name = "walef", version, about = "Logical-effort delay calculator for the IHP SG13G2 standard cells")]
+struct Cli {
+    /// Process kit under $PDK_ROOT
+    #[arg(long, global = true, default_value = kit::KIT)]
+    kit: String,
+
+    /// Build folder
+    #[arg(long, global = true, default_value = "build")]
+    build: PathBuf,
+
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise cells and fit g, p, the slew term and the output slew of every arc
+    Fit {
+        /// Cells file (one name a line, # comments) or a comma-separated list of cells
+        #[arg(long)]
+        cells: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Points per axis of the starting lattice
+        #[arg(long, default_value_t = 8)]
+        lattice: usize,
+    },
+    /// Write one Liberty library per cell from the fit files
+    Liberty {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Merge the per-cell Liberty files of a corner into one library
+    Merge {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Compare the misses of a fit with the pending list
+    Misses {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
+    /// Serve ngspice runs over standard input and output (started by walef itself)
+    #[command(hide = true)]
+    Worker {
+        /// Run folder of this worker
+        #[arg(long)]
+        folder: PathBuf,
+    },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let outcome = match cli.command {
+        Command::Fit { cells, corner, jobs, lattice } => {
+            characterise::run(&cli.kit, &cli.build, &cells, &corner, jobs, lattice)
+        }
+        Command::Liberty { corner } => liberty::run_liberty(&cli.kit, &cli.build, &corner),
+        Command::Merge { corner } => liberty::run_merge(&cli.build, &corner),
+        Command::Misses { corner, pending } => misses::run(&cli.build, &corner, &pending),
+        Command::Worker { folder } => spice::pool::serve(&folder),
+    };
+    match outcome {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("walef: error: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}

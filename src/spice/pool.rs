@@ -1,0 +1,248 @@
+// ============================================================================
+// pool.rs    worker processes, one ngspice instance each
+// ============================================================================
+
+use std::fs::{self, File, OpenOptions};
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Mutex};
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use super::engine::Engine;
+use super::wave::Measure;
+
+// ----------------------------------------------------------------------------
+// Protocol
+// ----------------------------------------------------------------------------
+
+/// One run: the bench circuit, its parameters, one analysis and what to measure.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Request {
+    pub circuit: Arc<Vec<String>>,
+    pub alter: Vec<(String, f64)>,
+    pub save: Vec<String>,
+    pub analysis: String,
+    pub measures: Vec<Measure>,
+}
+
+#[derive(Serialize, Deserialize, Debug)]
+enum Response {
+    Done(Vec<f64>),
+    Failed(String),
+}
+
+pub type Outcome = std::result::Result<Vec<f64>, String>;
+
+// ----------------------------------------------------------------------------
+// Worker side
+// ----------------------------------------------------------------------------
+
+/// Serves requests line by line. The parent has made the run folder the current one.
+pub fn serve(folder: &Path) -> Result<()> {
+    std::env::set_current_dir(folder).with_context(|| format!("cannot enter run folder {}", folder.display()))?;
+    let mut engine = Engine::start()?;
+    let stdin = std::io::stdin();
+    let mut stdout = std::io::stdout().lock();
+
+    for line in stdin.lock().lines() {
+        let line = line.context("reading a request")?;
+        if line.trim().is_empty() {
+            continue;
+        }
+        let request: Request = serde_json::from_str(&line).context("a request is not valid JSON")?;
+        let response = match handle(&mut engine, &request) {
+            Ok(values) => Response::Done(values),
+            Err(error) => Response::Failed(format!("{error:#}")),
+        };
+
+        // An instance that called its exit callback is not used again; the parent restarts it.
+        if engine.is_dead() {
+            bail!("ngspice called its exit callback: {:?}", response);
+        }
+        serde_json::to_writer(&mut stdout, &response)?;
+        stdout.write_all(b"\n")?;
+        stdout.flush()?;
+    }
+    Ok(())
+}
+
+fn handle(engine: &mut Engine, request: &Request) -> Result<Vec<f64>> {
+    if !engine.is_loaded(&request.circuit) {
+        engine.load(&request.circuit)?;
+    }
+    for (name, value) in &request.alter {
+        engine.command(&format!("alterparam {name}={value:.12e}"))?;
+    }
+    engine.command("reset")?;
+    if !request.save.is_empty() {
+        engine.command(&format!("save {}", request.save.join(" ")))?;
+    }
+    let waves = engine.analyse(&request.analysis);
+    let values = waves.and_then(|waves| {
+        request
+            .measures
+            .iter()
+            .map(|measure| waves.measure(measure))
+            .collect::<Result<Vec<f64>>>()
+    });
+    engine.command("destroy all")?;
+    values
+}
+
+// ----------------------------------------------------------------------------
+// Parent side
+// ----------------------------------------------------------------------------
+
+struct Worker {
+    child: Child,
+    input: ChildStdin,
+    output: BufReader<ChildStdout>,
+}
+
+impl Worker {
+    fn spawn(folder: &Path) -> Result<Worker> {
+        let exe = std::env::current_exe().context("cannot find the walef executable")?;
+        let log = OpenOptions::new()
+            .create(true)
+            .append(true)
+            .open(folder.join("worker.log"))
+            .with_context(|| format!("cannot open the log of {}", folder.display()))?;
+        let mut child = Command::new(exe)
+            .args(["worker", "--folder", "."])
+            .current_dir(folder)
+            .env("PDK", crate::kit::KIT)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .stderr(Stdio::from(log))
+            .spawn()
+            .with_context(|| format!("cannot start a worker in {}", folder.display()))?;
+        let input = child.stdin.take().ok_or_else(|| anyhow!("worker has no stdin"))?;
+        let output = BufReader::new(child.stdout.take().ok_or_else(|| anyhow!("worker has no stdout"))?);
+        Ok(Worker { child, input, output })
+    }
+
+    /// None where the worker died before it answered.
+    fn ask(&mut self, request: &Request) -> Option<Outcome> {
+        let mut line = serde_json::to_string(request).ok()?;
+        line.push('\n');
+        self.input.write_all(line.as_bytes()).ok()?;
+        self.input.flush().ok()?;
+        let mut answer = String::new();
+        match self.output.read_line(&mut answer) {
+            Ok(0) | Err(_) => None,
+            Ok(_) => match serde_json::from_str::<Response>(&answer) {
+                Ok(Response::Done(values)) => Some(Ok(values)),
+                Ok(Response::Failed(reason)) => Some(Err(reason)),
+                Err(error) => Some(Err(format!("garbled answer from a worker: {error}"))),
+            },
+        }
+    }
+}
+
+impl Drop for Worker {
+    fn drop(&mut self) {
+        let _ = self.child.kill();
+        let _ = self.child.wait();
+    }
+}
+
+/// The number of workers: --jobs, else $WALEF_JOBS, else the number of cores.
+pub fn jobs(given: Option<usize>) -> Result<usize> {
+    let count = match given {
+        Some(count) => count,
+        None => match std::env::var("WALEF_JOBS") {
+            Ok(text) => text.trim().parse().map_err(|_| anyhow!("WALEF_JOBS={text} is not a count of workers"))?,
+            Err(_) => std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1),
+        },
+    };
+    if count == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    Ok(count)
+}
+
+pub struct Pool {
+    folders: Vec<PathBuf>,
+}
+
+impl Pool {
+    /// Makes one run folder a worker, each with a copy of the kit's .spiceinit.
+    pub fn new(base: &Path, jobs: usize, spiceinit: &Path) -> Result<Pool> {
+        let mut folders = Vec::new();
+        for index in 0..jobs {
+            let folder = base.join(format!("worker-{index}"));
+            fs::create_dir_all(&folder).with_context(|| format!("cannot make run folder {}", folder.display()))?;
+            fs::copy(spiceinit, folder.join(".spiceinit"))
+                .with_context(|| format!("cannot copy {} into {}", spiceinit.display(), folder.display()))?;
+            File::create(folder.join("worker.log"))?;
+            folders.push(folder);
+        }
+        Ok(Pool { folders })
+    }
+
+    /// Runs every request; a worker that dies is restarted and its request tried once more.
+    pub fn run(&self, requests: &[Request], label: &str) -> Vec<Outcome> {
+        let total = requests.len();
+        let next = AtomicUsize::new(0);
+        let done = AtomicUsize::new(0);
+        let results: Mutex<Vec<Option<Outcome>>> = Mutex::new(vec![None; total]);
+        let step = (total / 10).max(1);
+
+        std::thread::scope(|scope| {
+            for folder in self.folders.iter().take(total.max(1)) {
+                let (next, done, results) = (&next, &done, &results);
+                scope.spawn(move || {
+                    let mut worker: Option<Worker> = None;
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        if index >= total {
+                            break;
+                        }
+                        let outcome = attempt(folder, &mut worker, &requests[index]);
+                        results.lock().unwrap()[index] = Some(outcome);
+                        let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+                        if count % step == 0 || count == total {
+                            eprintln!("walef: {label}: {count}/{total} runs");
+                        }
+                    }
+                });
+            }
+        });
+
+        results
+            .into_inner()
+            .unwrap()
+            .into_iter()
+            .map(|outcome| outcome.unwrap_or_else(|| Err("the run was never made".into())))
+            .collect()
+    }
+}
+
+fn attempt(folder: &Path, worker: &mut Option<Worker>, request: &Request) -> Outcome {
+    let mut last = String::new();
+    for _ in 0..2 {
+        if worker.is_none() {
+            match Worker::spawn(folder) {
+                Ok(started) => *worker = Some(started),
+                Err(error) => return Err(format!("{error:#}")),
+            }
+        }
+        if let Some(outcome) = worker.as_mut().and_then(|worker| worker.ask(request)) {
+            return outcome;
+        }
+        *worker = None;
+        last = log_tail(&folder.join("worker.log"));
+    }
+    Err(format!("the ngspice worker died twice on this run: {last}"))
+}
+
+fn log_tail(path: &Path) -> String {
+    let text = fs::read_to_string(path).unwrap_or_default();
+    let lines: Vec<&str> = text.lines().collect();
+    lines[lines.len().saturating_sub(3)..].join(" / ")
+}
