@@ -6,33 +6,45 @@ CORNER ?= tt
 CELLS  ?= tests/cases/cells.txt
 WALEF  := build/cargo/release/walef
 
-.PHONY: all build fit lib misses unit signoff test benchmark clean
+STAMP   = @echo "== $$(date -u +%T) $@"
+
+.PHONY: all build fit lib misses crosscheck unit signoff test benchmark clean
 
 all: build fit lib
 
 build:
+	$(STAMP)
 	cargo build --release
 
 # A full fit starts from an empty corner folder, so that no fit file of an
 # earlier cell list is merged into the library.
 fit: build
+	$(STAMP)
 	rm -rf build/$(CORNER)
 	$(WALEF) fit --cells $(CELLS) --corner $(CORNER)
 
 lib: build
+	$(STAMP)
 	$(WALEF) liberty --corner $(CORNER)
 	$(WALEF) merge --corner $(CORNER)
 
 misses: build
+	$(STAMP)
 	$(WALEF) misses --corner $(CORNER)
 
+crosscheck: build
+	$(STAMP)
+	$(WALEF) crosscheck --corner $(CORNER)
+
 unit:
+	$(STAMP)
 	cargo test --release
 
 signoff:
+	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit fit lib misses signoff
+test: unit fit lib misses crosscheck signoff
 
 benchmark: build
 	$(WALEF) benchmark --cell sg13g2_inv_1

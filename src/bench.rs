@@ -19,8 +19,12 @@ pub const OPTIONS: &str = "method=gear reltol=1e-4";
 
 /// Start of the first input edge, as in the deck.
 const T1: f64 = 20e-12;
-/// Time given to the output after an input edge before the next.
+/// Time given to the output after an input edge before the next, until the
+/// domain is known. An output that has not settled fails its run.
 const SETTLE: f64 = 1.5e-9;
+/// Once the largest output slew is known, the settle time is this many of it.
+const SETTLE_SLEWS: f64 = 4.5;
+const SETTLE_LEAST: f64 = 0.5e-9;
 /// Largest time step, against which crossings are interpolated.
 const STEP: f64 = 1e-12;
 
@@ -64,6 +68,7 @@ pub struct Bench {
     pub outputs: Vec<String>,
     pub vdd: f64,
     pub thresholds: Thresholds,
+    settle: f64,
     circuit: Shared<Vec<String>>,
 }
 
@@ -134,8 +139,14 @@ impl Bench {
             outputs: outputs.to_vec(),
             vdd: corner.vdd,
             thresholds,
+            settle: SETTLE,
             circuit: Shared::new(deck.lines().map(str::to_string).collect()),
         })
+    }
+
+    /// Shortens the runs once the largest output slew of the domain is known.
+    pub fn fit_settle(&mut self, largest_slew: f64) {
+        self.settle = (SETTLE_SLEWS * largest_slew).max(SETTLE_LEAST);
     }
 
     pub fn deck(&self) -> String {
@@ -184,8 +195,8 @@ impl Bench {
     fn times(&self, slew: f64, first: Edge) -> (f64, f64, f64, f64) {
         let ramp1 = self.thresholds.full_ramp(slew, first);
         let ramp2 = self.thresholds.full_ramp(slew, first.other());
-        let t2 = T1 + ramp1 + SETTLE;
-        let end = t2 + ramp2 + SETTLE;
+        let t2 = T1 + ramp1 + self.settle;
+        let end = t2 + ramp2 + self.settle;
         (ramp1, ramp2, t2, end)
     }
 
@@ -206,7 +217,7 @@ impl Bench {
 
         let (ramp1, ramp2, t2, end) = self.times(slew, first);
         let mut alter = self.levels(&levels, load);
-        alter.extend([("ramp1".into(), ramp1), ("ramp2".into(), ramp2), ("settle".into(), SETTLE)]);
+        alter.extend([("ramp1".into(), ramp1), ("ramp2".into(), ramp2), ("settle".into(), self.settle)]);
 
         let input = format!("v({})", node(&arc.input));
         let output = format!("v({})", node(&arc.output));
@@ -302,6 +313,77 @@ mod tests {
         let derated = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.1, 0.3], upper: [0.9, 0.7], derate: 0.5 };
         assert!((derated.full_ramp(40e-12, Edge::Rise) - 25e-12).abs() < 1e-24);
         assert!((derated.full_ramp(40e-12, Edge::Fall) - 50e-12).abs() < 1e-24);
+    }
+
+    fn inverter() -> (Bench, Arc) {
+        let subckt = Subckt {
+            name: "sg13g2_inv_1".into(),
+            ports: ["Y", "A", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+            text: ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n".into(),
+            devices: Vec::new(),
+        };
+        let thresholds = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
+        let corner = crate::kit::corner("tt").unwrap();
+        let bench = Bench::new(&subckt, &["A".into()], &["Y".into()], corner, "models.lib", thresholds).unwrap();
+        let arc = Arc { input: "A".into(), output: "Y".into(), sense: crate::cell::Sense::NegativeUnate, side: BTreeMap::new() };
+        (bench, arc)
+    }
+
+    // Input rise at 100 ps, output falls (50 % at 130 ps, 80 % to 20 % over 120 to 140 ps);
+    // input fall at 2 ns, output rises (50 % at 2.04 ns, 20 % to 80 % over 2.03 to 2.055 ns).
+    fn values(settled_low: f64, settled_high: f64) -> Vec<f64> {
+        vec![
+            100e-12, 130e-12, 120e-12, 140e-12, -3.6e-15, settled_low,
+            2.0e-9, 2.04e-9, 2.03e-9, 2.055e-9, 3.4e-15, settled_high,
+        ]
+    }
+
+    #[test]
+    fn decoded_edges_follow_the_sense() {
+        let (bench, arc) = inverter();
+        let run = bench.decode_arc(&arc, Edge::Rise, &values(0.0, 1.2)).unwrap();
+        assert!((run.delay[&Edge::Fall] - 30e-12).abs() < 1e-18);
+        assert!((run.out_slew[&Edge::Fall] - 20e-12).abs() < 1e-18);
+        assert!((run.delay[&Edge::Rise] - 40e-12).abs() < 1e-18);
+        assert!((run.out_slew[&Edge::Rise] - 25e-12).abs() < 1e-18);
+        // the source delivers charge on the input's rise, so its current integral is negative
+        assert!((run.charge[&Edge::Rise] - 3.6e-15).abs() < 1e-24);
+        assert!((run.charge[&Edge::Fall] + 3.4e-15).abs() < 1e-24);
+    }
+
+    #[test]
+    fn unsettled_outputs_fail() {
+        let (bench, arc) = inverter();
+        // 2 % of 1.2 V is 24 mV
+        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.023, 1.177)).is_ok());
+        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.025, 1.2)).is_err());
+        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.0, 1.175)).is_err());
+        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.0, 1.2)[..11]).is_err());
+    }
+
+    #[test]
+    fn requests_name_the_arc_pins() {
+        let (bench, arc) = inverter();
+        let request = bench.arc_request(&arc, 40e-12, 4e-15, Edge::Rise).unwrap();
+        assert_eq!(request.measures.len(), 12);
+        assert!(request.alter.contains(&("from_a".to_string(), 0.0)));
+        assert!(request.alter.contains(&("to_a".to_string(), 1.2)));
+        assert!(request.alter.contains(&("load_y".to_string(), 4e-15)));
+        let wrong = Arc { input: "B".into(), ..arc };
+        assert!(bench.arc_request(&wrong, 40e-12, 4e-15, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn signoff_simulates_with_the_same_options() {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/walef.toml");
+        let text = std::fs::read_to_string(path).expect("signoff/walef.toml must be readable");
+        let section = text.split("[spice]").nth(1).expect("signoff/walef.toml has no [spice] table");
+        let line = section
+            .lines()
+            .find(|line| line.trim_start().starts_with("options"))
+            .expect("the [spice] table has no options");
+        let value = line.split_once('=').map(|(_, value)| value.trim().trim_matches('"')).unwrap_or("");
+        assert_eq!(value, OPTIONS);
     }
 
     #[test]

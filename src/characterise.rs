@@ -17,7 +17,7 @@ use crate::kit::{self, Corner, Kit, Subckt};
 use crate::liberty::{writer, Header};
 use crate::logic::{self, TruthTable};
 use crate::spice::pool::{self, Pool};
-use crate::{cells, report};
+use crate::{cells, files, report};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -137,6 +137,14 @@ fn mean_slew(run: &ArcRun) -> f64 {
 // Logic
 // ----------------------------------------------------------------------------
 
+/// An output must settle within 10 % of a rail; 1 above half the supply.
+pub fn logic_level(volts: f64, vdd: f64) -> Result<bool> {
+    if !volts.is_finite() || (volts > 0.1 * vdd && volts < 0.9 * vdd) {
+        bail!("sits at {volts:.3} V, not within 10 % of a rail");
+    }
+    Ok(volts > 0.5 * vdd)
+}
+
 fn find_logic(pool: &Pool, cells: &mut [Cell]) -> Result<()> {
     let mut requests = Vec::new();
     let mut owners = Vec::new();
@@ -153,16 +161,11 @@ fn find_logic(pool: &Pool, cells: &mut [Cell]) -> Result<()> {
     for ((index, vector), outcome) in owners.into_iter().zip(outcomes) {
         let cell = &cells[index];
         let volts = outcome.map_err(|reason| anyhow!("operating point of {} failed: {reason}", cell.name))?;
-        let vdd = cell.bench.vdd;
         for (pin, &value) in cell.bench.outputs.iter().zip(&volts) {
-            if value > 0.1 * vdd && value < 0.9 * vdd {
-                bail!(
-                    "{} output {pin} sits at {value:.3} V, not within 10 % of a rail, for inputs {:?}",
-                    cell.name,
-                    logic::levels(&cell.bench.inputs, vector)
-                );
-            }
-            rows[index][vector].push(value > 0.5 * vdd);
+            let level = logic_level(value, cell.bench.vdd).with_context(|| {
+                format!("{} output {pin} for inputs {:?}", cell.name, logic::levels(&cell.bench.inputs, vector))
+            })?;
+            rows[index][vector].push(level);
         }
     }
 
@@ -524,8 +527,9 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
     let folder = build.join(corner.name);
     let fit_folder = folder.join("fit");
     fs::create_dir_all(&fit_folder).with_context(|| format!("cannot make {}", fit_folder.display()))?;
+    files::remove(&done_stamp(&folder))?;
     for cell in &cells {
-        remove(&fit_folder.join(format!("{}.json", cell.name)))?;
+        files::remove(&fit_folder.join(format!("{}.json", cell.name)))?;
     }
     report::clear(&folder)?;
     let pool = Pool::new(&folder.join("run"), jobs, &kit.spiceinit())?;
@@ -547,6 +551,7 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
         s_max * 1e12
     );
     for cell in &mut cells {
+        cell.bench.fit_settle(s_max);
         cell.grid = Grid {
             slew: geometric(domain.slew_min, domain.slew_max, lattice),
             h: geometric(domain.h_min, domain.h_max, lattice),
@@ -612,7 +617,17 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
         write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
     }
     report::write(&folder, corner.name)?;
+    files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", generator(), names.join(" "), corner.name))?;
     Ok(())
+}
+
+/// Written last by a fit that finished; the Liberty step refuses to start without it.
+pub fn done_stamp(folder: &Path) -> PathBuf {
+    folder.join("fit.done")
+}
+
+pub fn require_done(folder: &Path) -> Result<()> {
+    files::require(&done_stamp(folder), "walef fit there")
 }
 
 fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Result<Cell> {
@@ -672,25 +687,84 @@ fn fit_cell(
 // Files
 // ----------------------------------------------------------------------------
 
-pub fn remove(path: &Path) -> Result<()> {
-    match fs::remove_file(path) {
-        Ok(()) => Ok(()),
-        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(()),
-        Err(error) => Err(error).with_context(|| format!("cannot remove {}", path.display())),
-    }
-}
-
-/// Writes beside the target and renames, so that no half-written file is taken as complete.
-pub fn write_text(path: &Path, text: &str) -> Result<()> {
-    let mut temporary = PathBuf::from(path);
-    temporary.set_extension("tmp");
-    fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
-}
-
 fn write_json(path: &Path, fit: &FitFile) -> Result<()> {
     let text = serde_json::to_string_pretty(fit).context("cannot encode a fit file")?;
-    write_text(path, &text)?;
+    files::write(path, &text)?;
     eprintln!("walef: wrote {}", path.display());
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn worst(ratio: f64) -> Worst {
+        Worst { ratio, percent: 0.0, ps: 0.0, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }
+    }
+
+    #[test]
+    fn logic_levels_near_the_rails() {
+        assert!(!logic_level(0.119, 1.2).unwrap());
+        assert!(logic_level(1.081, 1.2).unwrap());
+        assert!(logic_level(0.121, 1.2).is_err());
+        assert!(logic_level(1.079, 1.2).is_err());
+        assert!(logic_level(f64::NAN, 1.2).is_err());
+    }
+
+    #[test]
+    fn worst_is_the_largest_in_either_order() {
+        let found = worst_of([worst(0.4), worst(1.2)].into_iter()).unwrap();
+        assert_eq!(found.ratio, 1.2);
+        let found = worst_of([worst(1.2), worst(0.4)].into_iter()).unwrap();
+        assert_eq!(found.ratio, 1.2);
+        assert!(worst_of(std::iter::empty()).is_none());
+    }
+
+    #[test]
+    fn refinement_stops_at_the_axis_limit() {
+        let mut axis = geometric(1.0, 8.0, MAX_AXIS - 1);
+        let inside = 0.5 * (axis[2] + axis[3]) + 1e-6;
+        assert!(refine(&mut axis, inside));
+        assert_eq!(axis.len(), MAX_AXIS);
+        assert!((axis[3] - 0.5 * (axis[2] + axis[4])).abs() < 1e-12);
+        let again = 0.5 * (axis[5] + axis[6]) + 1e-6;
+        assert!(!refine(&mut axis, again));
+        assert_eq!(axis.len(), MAX_AXIS);
+        assert!(!refine(&mut geometric(1.0, 8.0, 4), 9.0));
+    }
+
+    #[test]
+    fn lattice_holds_grid_midpoints_and_drawn_points() {
+        let domain = Domain { h_min: H_MIN, h_max: H_MAX, slew_min: 10e-12, slew_max: 300e-12, s_ref: 40e-12 };
+        let grid = Grid { slew: geometric(10e-12, 300e-12, 8), h: geometric(H_MIN, H_MAX, 8) };
+        let drawn = drawn_points(&domain);
+        let points = lattice_points(&grid, &drawn);
+        let count = |kind| points.iter().filter(|point| point.0 == kind).count();
+        assert_eq!((count(PointKind::Grid), count(PointKind::Midpoint), count(PointKind::Drawn)), (64, 49, 8));
+        assert!((grid.h[7] - 8.0).abs() < 1e-12 && (grid.slew[0] - 10e-12).abs() < 1e-24);
+
+        // the last interval's arithmetic midpoint of each axis is a proof point
+        let last = (0.5 * (grid.slew[6] + grid.slew[7]), 0.5 * (grid.h[6] + grid.h[7]));
+        assert!(points.iter().any(|p| p.0 == PointKind::Midpoint && p.1 == last.0 && p.2 == last.1));
+
+        // drawn points repeat, and lie inside the domain
+        assert_eq!(drawn, drawn_points(&domain));
+        for (slew, h) in drawn {
+            assert!((10e-12..=300e-12).contains(&slew) && (H_MIN..=H_MAX).contains(&h));
+        }
+    }
+
+    #[test]
+    fn draws_are_fixed_by_the_seed() {
+        let mut first = Draw::new(SEED);
+        let mut second = Draw::new(SEED);
+        let a: Vec<u64> = (0..4).map(|_| first.next()).collect();
+        let b: Vec<u64> = (0..4).map(|_| second.next()).collect();
+        assert_eq!(a, b);
+        assert_ne!(a[0], Draw::new(SEED + 1).next());
+    }
 }

@@ -5,8 +5,11 @@
 mod bench;
 mod cell;
 mod cells;
+mod benchmark;
 mod characterise;
+mod crosscheck;
 mod effort;
+mod files;
 mod fit;
 mod kit;
 mod liberty;
@@ -68,6 +71,21 @@ enum Command {
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
     },
+    /// Check fitted figures at one point against separate ngspice -b runs
+    Crosscheck {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Time in-process runs against one ngspice -b process per deck
+    Benchmark {
+        #[arg(long, default_value = "sg13g2_inv_1")]
+        cell: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Points per axis of the lattice timed
+        #[arg(long, default_value_t = 8)]
+        lattice: usize,
+    },
     /// Serve ngspice runs over standard input and output (started by walef itself)
     #[command(hide = true)]
     Worker {
@@ -86,6 +104,8 @@ fn main() -> ExitCode {
         Command::Liberty { corner } => liberty::run_liberty(&cli.kit, &cli.build, &corner),
         Command::Merge { corner } => liberty::run_merge(&cli.build, &corner),
         Command::Misses { corner, pending } => misses::run(&cli.build, &corner, &pending),
+        Command::Crosscheck { corner } => crosscheck::run(&cli.kit, &cli.build, &corner),
+        Command::Benchmark { cell, corner, lattice } => benchmark::run(&cli.kit, &cli.build, &cell, &corner, lattice),
         Command::Worker { folder } => spice::pool::serve(&folder),
     };
     match outcome {

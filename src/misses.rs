@@ -118,10 +118,13 @@ pub fn run(build: &Path, corner: &str, pending: &Path) -> Result<()> {
     let faults = compare(&rows, &misses, corner, &fitted);
     println!("{} misses at {corner}, {} pending rows", misses.len(), rows.len());
     if !faults.is_empty() {
-        for fault in &faults {
-            println!("  {fault}");
-        }
-        bail!("{} faults between {} and {}", faults.len(), misses_path.display(), pending.display());
+        bail!(
+            "{} faults between {} and {}:\n  {}",
+            faults.len(),
+            misses_path.display(),
+            pending.display(),
+            faults.join("\n  ")
+        );
     }
     Ok(())
 }

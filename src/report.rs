@@ -8,7 +8,7 @@ use std::path::Path;
 use anyhow::{anyhow, Result};
 
 use crate::cell::{ArcFit, Edge, FitFile, PointKind, Worst};
-use crate::characterise::{remove, write_text};
+use crate::files;
 use crate::effort::{self, EdgeEffort};
 use crate::fit;
 use crate::liberty::writer::{self, Quantity};
@@ -17,7 +17,7 @@ pub const FILES: [&str; 5] = ["misses.txt", "unseen.csv", "effort.csv", "effort.
 
 pub fn clear(folder: &Path) -> Result<()> {
     for name in FILES {
-        remove(&folder.join(name))?;
+        files::remove(&folder.join(name))?;
     }
     Ok(())
 }
@@ -25,12 +25,7 @@ pub fn clear(folder: &Path) -> Result<()> {
 /// Every fit file of a corner, in name order.
 pub fn read_fits(folder: &Path) -> Result<Vec<FitFile>> {
     let fit_folder = folder.join("fit");
-    let mut paths: Vec<_> = std::fs::read_dir(&fit_folder)
-        .map_err(|error| anyhow!("cannot read {}: {error}", fit_folder.display()))?
-        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
-        .collect();
-    paths.sort();
+    let paths = files::list(&fit_folder, "json")?;
     if paths.is_empty() {
         return Err(anyhow!("no fit files in {}", fit_folder.display()));
     }
@@ -286,12 +281,12 @@ pub fn write(folder: &Path, corner: &str) -> Result<()> {
         misses_text.push_str(&line);
         misses_text.push('\n');
     }
-    write_text(&folder.join("unseen.csv"), &unseen(&fits)?)?;
-    write_text(&folder.join("accuracy.md"), &accuracy(&fits, corner))?;
+    files::write(&folder.join("unseen.csv"), &unseen(&fits)?)?;
+    files::write(&folder.join("accuracy.md"), &accuracy(&fits, corner))?;
     let (csv, md) = effort_files(&fits)?;
-    write_text(&folder.join("effort.csv"), &csv)?;
-    write_text(&folder.join("effort.md"), &md)?;
-    write_text(&folder.join("misses.txt"), &misses_text)?;
+    files::write(&folder.join("effort.csv"), &csv)?;
+    files::write(&folder.join("effort.md"), &md)?;
+    files::write(&folder.join("misses.txt"), &misses_text)?;
     let count = misses_text.lines().count();
     eprintln!("walef: {} misses written to {}", count, folder.join("misses.txt").display());
     Ok(())

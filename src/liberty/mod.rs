@@ -14,37 +14,11 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use crate::cell::FitFile;
+use crate::files;
 use crate::kit::{self, Kit};
 
 pub use header::Header;
 pub use writer::{cell_library, NoAcceptedArc};
-
-// ----------------------------------------------------------------------------
-// Files
-// ----------------------------------------------------------------------------
-
-/// Files of a folder with one extension, in name order.
-fn files(folder: &Path, extension: &str) -> Result<Vec<PathBuf>> {
-    let entries = fs::read_dir(folder).with_context(|| format!("cannot read folder {}", folder.display()))?;
-    let mut paths = Vec::new();
-    for entry in entries {
-        let path = entry.with_context(|| format!("cannot read folder {}", folder.display()))?.path();
-        if path.is_file() && path.extension().is_some_and(|found| found == extension) {
-            paths.push(path);
-        }
-    }
-    paths.sort();
-    Ok(paths)
-}
-
-/// Writes a temporary file beside the target and renames it, so that an
-/// interrupted run never leaves a partial library under the real name.
-fn write_file(path: &Path, text: &str) -> Result<()> {
-    let name = path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
-    let temporary = path.with_file_name(format!("{name}.tmp"));
-    fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
-}
 
 // ----------------------------------------------------------------------------
 // Commands
@@ -56,13 +30,15 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()
     let corner = kit::corner(corner_name)?;
     let header = Header::read(&kit.liberty(corner))?;
 
+    crate::characterise::require_done(&build.join(corner.name))?;
     let folder = build.join(corner.name).join("fit");
-    let fits = files(&folder, "json")?;
+    let fits = files::list(&folder, "json")?;
     if fits.is_empty() {
         bail!("no fit files in {}", folder.display());
     }
 
     // Stale libraries of cells that no longer pass would otherwise be merged.
+    files::remove(&merged_path(build, corner.name))?;
     let cells = build.join(corner.name).join("cells");
     if cells.exists() {
         fs::remove_dir_all(&cells).with_context(|| format!("cannot remove {}", cells.display()))?;
@@ -83,7 +59,7 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()
         match cell_library(&header, &fit, &library) {
             Ok(text) => {
                 let target = cells.join(format!("{}.lib", fit.cell));
-                write_file(&target, &text)?;
+                files::write(&target, &text)?;
                 println!("wrote {}", target.display());
             }
             Err(error) if error.is::<NoAcceptedArc>() => {
@@ -92,13 +68,21 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()
             Err(error) => return Err(error.context(format!("cannot write Liberty from {}", path.display()))),
         }
     }
-    Ok(())
+    files::write(&cells.join(DONE), "walef liberty\n")
+}
+
+/// Written last by walef liberty into the per-cell folder.
+const DONE: &str = "liberty.done";
+
+pub fn merged_path(build: &Path, corner: &str) -> PathBuf {
+    build.join("lib").join(corner).join(format!("walef_sg13g2_{corner}.lib"))
 }
 
 /// Merges build/<corner>/cells/*.lib into build/lib/<corner>/walef_sg13g2_<corner>.lib.
 pub fn run_merge(build: &Path, corner: &str) -> Result<()> {
     let folder = build.join(corner).join("cells");
-    let paths = files(&folder, "lib")?;
+    files::require(&folder.join(DONE), "walef liberty there")?;
+    let paths = files::list(&folder, "lib")?;
     if paths.is_empty() {
         bail!("no per-cell Liberty files in {}", folder.display());
     }
@@ -112,13 +96,12 @@ pub fn run_merge(build: &Path, corner: &str) -> Result<()> {
     let name = format!("walef_sg13g2_{corner}");
     let merged = merge::merge(&name, &libraries).with_context(|| format!("cannot merge {}", folder.display()))?;
 
-    let target_folder = build.join("lib").join(corner);
-    fs::create_dir_all(&target_folder).with_context(|| format!("cannot create {}", target_folder.display()))?;
-    let target = target_folder.join(format!("{name}.lib"));
-    if target.exists() {
-        fs::remove_file(&target).with_context(|| format!("cannot remove {}", target.display()))?;
+    let target = merged_path(build, corner);
+    if let Some(parent) = target.parent() {
+        fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
     }
-    write_file(&target, &merged)?;
+    files::remove(&target)?;
+    files::write(&target, &merged)?;
     println!("wrote {} ({} cells)", target.display(), libraries.len());
     Ok(())
 }

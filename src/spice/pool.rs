@@ -144,6 +144,17 @@ impl Worker {
     }
 }
 
+impl Worker {
+    /// How a worker that stopped answering ended.
+    fn end(mut self) -> String {
+        let _ = self.child.kill();
+        match self.child.wait() {
+            Ok(status) => format!("it ended with {status}"),
+            Err(error) => format!("it could not be waited for: {error}"),
+        }
+    }
+}
+
 impl Drop for Worker {
     fn drop(&mut self) {
         let _ = self.child.kill();
@@ -235,8 +246,8 @@ fn attempt(folder: &Path, worker: &mut Option<Worker>, request: &Request) -> Out
         if let Some(outcome) = worker.as_mut().and_then(|worker| worker.ask(request)) {
             return outcome;
         }
-        *worker = None;
-        last = log_tail(&folder.join("worker.log"));
+        let ending = worker.take().map(Worker::end).unwrap_or_default();
+        last = format!("{ending}; {}", log_tail(&folder.join("worker.log")));
     }
     Err(format!("the ngspice worker died twice on this run: {last}"))
 }
@@ -244,5 +255,8 @@ fn attempt(folder: &Path, worker: &mut Option<Worker>, request: &Request) -> Out
 fn log_tail(path: &Path) -> String {
     let text = fs::read_to_string(path).unwrap_or_default();
     let lines: Vec<&str> = text.lines().collect();
+    if lines.is_empty() {
+        return format!("{} is empty", path.display());
+    }
     lines[lines.len().saturating_sub(3)..].join(" / ")
 }

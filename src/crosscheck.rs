@@ -1,0 +1,777 @@
+// ============================================================================
+// crosscheck.rs    fitted figures against separate ngspice runs
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::bench::{Bench, Thresholds};
+use crate::cell::{Arc, ArcFit, Edge, FitFile};
+use crate::characterise::{self, H_REF, REFERENCE};
+use crate::effort::{self, EdgeEffort};
+use crate::files;
+use crate::kit::{self, Corner, Kit};
+use crate::liberty::Header;
+use crate::spice::pool::Request;
+use crate::spice::wave::Measure;
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+
+const NGSPICE: &str = "ngspice";
+const GATE: &str = "sg13g2_nand3_1";
+const GATE_INPUT: &str = "B";
+const LINE_H: [f64; 8] = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0];
+/// The slew term is taken over s_ref -10 % to +10 %.
+const SLEW_STEP: f64 = 0.1;
+
+// Bounds in percent of the direct value. A fitted model may miss a simulated
+// point by up to 4.5 %, so a figure read from the models can differ from the
+// direct one by about that much. tau and g are slopes over eight points and get
+// 3 % and 5 %, which still catches a factor of 2 or the rise and fall g of
+// nand3_1 (about 2 apart) swapped. p and the slew term are small differences of
+// larger delays and get 10 %. The output slew gets 3 %, against rise and fall
+// slews some 35 % apart. The pin capacitance is the same charge integrated by
+// another program, so 2 %.
+const TAU_BOUND: f64 = 3.0;
+const G_BOUND: f64 = 5.0;
+const P_BOUND: f64 = 10.0;
+const SLEW_TERM_BOUND: f64 = 10.0;
+const OUT_SLEW_BOUND: f64 = 3.0;
+const PIN_BOUND: f64 = 2.0;
+
+// ----------------------------------------------------------------------------
+// Benches and standalone decks
+// ----------------------------------------------------------------------------
+
+fn thresholds(header: &Header) -> Thresholds {
+    let pair = |get: fn(&Header, Edge) -> f64| [get(header, Edge::Rise), get(header, Edge::Fall)];
+    Thresholds {
+        input: pair(Header::input_threshold),
+        output: pair(Header::output_threshold),
+        lower: pair(Header::slew_lower),
+        upper: pair(Header::slew_upper),
+        derate: header.slew_derate_from_library,
+    }
+}
+
+/// The fit's own bench: kit netlist, the fit's pins and the kit Liberty thresholds.
+pub fn bench_of(kit: &Kit, corner: &Corner, fit: &FitFile) -> Result<Bench> {
+    if fit.corner != corner.name {
+        bail!("the fit file of {} is of corner {}, not {}", fit.cell, fit.corner, corner.name);
+    }
+    let header = Header::read(&kit.liberty(corner))?;
+    let subckt = kit.subckt(&fit.cell)?;
+    let inputs: Vec<String> = fit.inputs.iter().map(|pin| pin.name.clone()).collect();
+    let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
+    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds(&header))
+}
+
+pub fn read_fit(folder: &Path, cell: &str) -> Result<FitFile> {
+    FitFile::read(&folder.join("fit").join(format!("{cell}.json")))
+}
+
+/// A run folder for ngspice -b, with the kit's .spiceinit.
+pub fn run_folder(folder: &Path, kit: &Kit) -> Result<()> {
+    fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let spiceinit = kit.spiceinit();
+    fs::copy(&spiceinit, folder.join(".spiceinit"))
+        .with_context(|| format!("cannot copy {} into {}", spiceinit.display(), folder.display()))?;
+    Ok(())
+}
+
+/// The bench deck with a run's values written into its .param lines and the
+/// given control lines placed before .end. Every value must land exactly once.
+pub fn standalone(deck: &str, alter: &[(String, f64)], control: &[String]) -> Result<String> {
+    let mut lines: Vec<String> = deck.lines().map(str::to_string).collect();
+    if lines.last().map(|line| line.trim().to_ascii_lowercase()) != Some(".end".into()) {
+        bail!("the bench deck does not end in .end");
+    }
+    lines.pop();
+
+    let mut placed: BTreeMap<&str, usize> = alter.iter().map(|(name, _)| (name.as_str(), 0)).collect();
+    for line in &mut lines {
+        let mut words = line.split_whitespace();
+        if !words.next().is_some_and(|word| word.eq_ignore_ascii_case(".param")) {
+            continue;
+        }
+        let mut rewritten = vec![".param".to_string()];
+        for word in words {
+            let name = word.split('=').next().unwrap_or("");
+            match alter.iter().find(|(wanted, _)| wanted.eq_ignore_ascii_case(name)) {
+                Some((wanted, value)) => {
+                    rewritten.push(format!("{name}={value:.12e}"));
+                    *placed.get_mut(wanted.as_str()).unwrap() += 1;
+                }
+                None => rewritten.push(word.to_string()),
+            }
+        }
+        *line = rewritten.join(" ");
+    }
+    if let Some((name, count)) = placed.iter().find(|(_, &count)| count != 1) {
+        bail!("parameter {name} is set {count} times in the bench deck, not once");
+    }
+
+    lines.push(".control".into());
+    lines.push("set num_threads=1".into());
+    lines.extend(control.iter().cloned());
+    lines.push(".endc".into());
+    lines.push(".end".into());
+    Ok(lines.join("\n") + "\n")
+}
+
+/// Lines of ngspice output that mean the run went wrong. A failed measure is
+/// left to its own `failed!` line, so that the error names the measure.
+fn faults(text: &str) -> Vec<&str> {
+    text.lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            !lower.trim_start().starts_with("error: measure")
+                && ["error", "aborted", "timestep too small", "singular matrix", "can't find", "could not find"]
+                    .iter()
+                    .any(|word| lower.contains(word))
+        })
+        .collect()
+}
+
+/// Writes `<name>.sp` and runs `ngspice -b` on it in its folder; gives standard output.
+/// Both streams are kept in `<name>.log`.
+pub fn batch(folder: &Path, name: &str, deck: &str) -> Result<String> {
+    let deck_path = folder.join(format!("{name}.sp"));
+    fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
+    batch_file(folder, name)
+}
+
+/// Runs an existing `<name>.sp`.
+pub fn batch_file(folder: &Path, name: &str) -> Result<String> {
+    let output = Command::new(NGSPICE)
+        .arg("-b")
+        .arg(format!("{name}.sp"))
+        .current_dir(folder)
+        .env("PDK", kit::KIT)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .with_context(|| format!("cannot start {NGSPICE} in {}", folder.display()))?;
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+    let log = folder.join(format!("{name}.log"));
+    fs::write(&log, format!("{stdout}\n{stderr}")).with_context(|| format!("cannot write {}", log.display()))?;
+
+    if !output.status.success() {
+        bail!("{NGSPICE} -b {name}.sp ended with {}: see {}", output.status, log.display());
+    }
+    let found: Vec<&str> = faults(&stdout).into_iter().chain(faults(&stderr)).collect();
+    if !found.is_empty() {
+        bail!("{NGSPICE} -b {name}.sp reported: {}", found.join(" / "));
+    }
+    Ok(stdout)
+}
+
+// ----------------------------------------------------------------------------
+// Measure output
+// ----------------------------------------------------------------------------
+
+/// One `meas` result from ngspice's printed output, such as
+/// `delay_fall          =  5.431712e-11 targ=  1.12e-10 trig=  5.81e-11`.
+pub fn measured(output: &str, name: &str) -> Result<f64> {
+    let mut found = None;
+    for line in output.lines() {
+        let text = line.trim();
+        let words: Vec<&str> = text.split_whitespace().collect();
+        let is_meas = words.first().is_some_and(|word| word.eq_ignore_ascii_case("meas") || word.eq_ignore_ascii_case(".meas"));
+        if is_meas && words.get(2).is_some_and(|word| word.eq_ignore_ascii_case(name)) && text.ends_with("failed!") {
+            bail!("measure {name} failed");
+        }
+        let Some((left, right)) = text.split_once('=') else { continue };
+        if !left.trim().eq_ignore_ascii_case(name) {
+            continue;
+        }
+        let word = right.split_whitespace().next().unwrap_or("");
+        if word.eq_ignore_ascii_case("failed") {
+            bail!("measure {name} failed");
+        }
+        let value: f64 = word.parse().map_err(|_| anyhow!("measure {name} printed {word:?}, not a number"))?;
+        if !value.is_finite() {
+            bail!("measure {name} printed {word}");
+        }
+        if found.is_some() {
+            bail!("measure {name} was printed twice");
+        }
+        found = Some(value);
+    }
+    found.ok_or_else(|| anyhow!("ngspice printed no measure {name}"))
+}
+
+// ----------------------------------------------------------------------------
+// Direct runs
+// ----------------------------------------------------------------------------
+
+fn slot(edge: Edge) -> usize {
+    match edge {
+        Edge::Rise => 0,
+        Edge::Fall => 1,
+    }
+}
+
+fn ngspice_edge(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+/// One arc transient as the fit makes it: the input rises, then falls.
+struct Direct<'a> {
+    name: String,
+    bench: &'a Bench,
+    arc: &'a Arc,
+    slew: f64,
+    load: f64,
+}
+
+/// Delay and output slew by output edge; charge of the input source by input edge.
+#[derive(Clone, Debug)]
+struct Measured {
+    delay: BTreeMap<Edge, f64>,
+    out_slew: BTreeMap<Edge, f64>,
+    charge: BTreeMap<Edge, f64>,
+}
+
+/// The bench's own charge windows, first edge then second.
+fn charge_windows(request: &Request) -> Result<[(f64, f64); 2]> {
+    let windows: Vec<(f64, f64)> = request
+        .measures
+        .iter()
+        .filter_map(|measure| match measure {
+            Measure::Integral { from, to, .. } => Some((*from, *to)),
+            _ => None,
+        })
+        .collect();
+    match windows.as_slice() {
+        [first, second] => Ok([*first, *second]),
+        _ => bail!("an arc request holds {} charge windows, not 2", windows.len()),
+    }
+}
+
+/// The bench deck with the cell's netlist block swapped for an .include of the kit netlist.
+fn kit_netlist(deck: &str, cell: &str, netlist: &Path) -> Result<String> {
+    let lines: Vec<&str> = deck.lines().collect();
+    let opens = |line: &&str| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        words.len() > 1 && words[0].eq_ignore_ascii_case(".subckt") && words[1].eq_ignore_ascii_case(cell)
+    };
+    let starts: Vec<usize> = (0..lines.len()).filter(|&index| opens(&lines[index])).collect();
+    let [start] = starts.as_slice() else {
+        bail!("the bench deck holds {} netlist blocks of {cell}, not 1", starts.len());
+    };
+    let length = lines[*start..]
+        .iter()
+        .position(|line| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends")))
+        .ok_or_else(|| anyhow!("the netlist block of {cell} in the bench deck has no .ends"))?;
+    let mut text: Vec<String> = lines[..*start].iter().map(|line| line.to_string()).collect();
+    text.push(format!(".include \"{}\"", netlist.display()));
+    text.extend(lines[start + length + 1..].iter().map(|line| line.to_string()));
+    Ok(text.join("\n"))
+}
+
+// The deck is Bench::deck() with the cell's block replaced by an .include of
+// the kit netlist, so that walef's netlist reader is left out, the run's values
+// written into its .param lines, and tran and meas lines in a .control section.
+fn direct_deck(run: &Direct, netlist: &Path) -> Result<String> {
+    let (bench, arc) = (run.bench, run.arc);
+    let request = bench.arc_request(arc, run.slew, run.load, Edge::Rise)?;
+    let windows = charge_windows(&request)?;
+    let input = format!("v({})", arc.input.to_ascii_lowercase());
+    let output = format!("v({})", arc.output.to_ascii_lowercase());
+    let source = format!("i(v{})", arc.input.to_ascii_lowercase());
+    let (th, vdd) = (&bench.thresholds, bench.vdd);
+
+    let mut control = vec![request.analysis.clone()];
+    for (in_edge, (from, to)) in [Edge::Rise, Edge::Fall].into_iter().zip(windows) {
+        let out_edge = arc.sense.output_edge(in_edge);
+        let (lower, upper) = (th.lower[slot(out_edge)] * vdd, th.upper[slot(out_edge)] * vdd);
+        let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+        let (ie, oe) = (ngspice_edge(in_edge), ngspice_edge(out_edge));
+        control.push(format!(
+            "meas tran delay_{oe} trig {input} val={:.6e} {ie}=1 targ {output} val={:.6e} {oe}=1",
+            th.input[slot(in_edge)] * vdd,
+            th.output[slot(out_edge)] * vdd
+        ));
+        control.push(format!("meas tran slew_{oe} trig {output} val={early:.6e} {oe}=1 targ {output} val={late:.6e} {oe}=1"));
+        control.push(format!("meas tran charge_{ie} integ {source} from={from:.12e} to={to:.12e}"));
+    }
+    standalone(&kit_netlist(&bench.deck(), &bench.cell, netlist)?, &request.alter, &control)
+}
+
+fn read_measures(output: &str, derate: f64) -> Result<Measured> {
+    let mut result = Measured { delay: BTreeMap::new(), out_slew: BTreeMap::new(), charge: BTreeMap::new() };
+    for edge in Edge::BOTH {
+        let name = ngspice_edge(edge);
+        result.delay.insert(edge, measured(output, &format!("delay_{name}"))?);
+        let slew = measured(output, &format!("slew_{name}"))? / derate;
+        if slew <= 0.0 {
+            bail!("slew_{name} is not positive");
+        }
+        result.out_slew.insert(edge, slew);
+        result.charge.insert(edge, measured(output, &format!("charge_{name}"))?);
+    }
+    Ok(result)
+}
+
+fn run_direct(folder: &Path, netlist: &Path, run: &Direct) -> Result<Measured> {
+    let deck = direct_deck(run, netlist)?;
+    let output = batch(folder, &run.name, &deck)?;
+    read_measures(&output, run.bench.thresholds.derate).with_context(|| format!("run {}", run.name))
+}
+
+// ----------------------------------------------------------------------------
+// Figures
+// ----------------------------------------------------------------------------
+
+/// Least-squares line through (x, y): (slope, intercept).
+fn line(points: &[(f64, f64)]) -> Result<(f64, f64)> {
+    if points.len() < 2 {
+        bail!("a line needs at least two points");
+    }
+    let count = points.len() as f64;
+    let mean_x = points.iter().map(|p| p.0).sum::<f64>() / count;
+    let mean_y = points.iter().map(|p| p.1).sum::<f64>() / count;
+    let sxx: f64 = points.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
+    let sxy: f64 = points.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum();
+    if sxx <= 0.0 {
+        bail!("the points of a line share one abscissa");
+    }
+    let slope = sxy / sxx;
+    Ok((slope, mean_y - slope * mean_x))
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Unit {
+    Ps,
+    Ff,
+    Bare,
+}
+
+impl Unit {
+    fn show(self, value: f64) -> String {
+        match self {
+            Unit::Ps => format!("{:.3} ps", value * 1e12),
+            Unit::Ff => format!("{:.4} fF", value * 1e15),
+            Unit::Bare => format!("{value:.4}"),
+        }
+    }
+}
+
+/// Difference of the walef figure from the direct one, in percent of the direct.
+fn difference(walef: f64, direct: f64) -> Result<f64> {
+    if !walef.is_finite() || !direct.is_finite() || direct == 0.0 {
+        bail!("walef {walef:e} against direct {direct:e} gives no difference");
+    }
+    Ok(100.0 * (walef - direct) / direct.abs())
+}
+
+fn within(walef: f64, direct: f64, bound: f64) -> Result<bool> {
+    Ok(difference(walef, direct)?.abs() <= bound)
+}
+
+struct Check {
+    figure: String,
+    unit: Unit,
+    bound: f64,
+    /// walef and direct values
+    values: Result<(f64, f64)>,
+}
+
+impl Check {
+    fn new(figure: impl Into<String>, unit: Unit, bound: f64, values: Result<(f64, f64)>) -> Check {
+        Check { figure: figure.into(), unit, bound, values }
+    }
+
+    /// Walef value, direct value, difference and verdict, or the reason there are none.
+    fn cells(&self) -> [String; 4] {
+        match &self.values {
+            Ok((walef, direct)) => match difference(*walef, *direct) {
+                Ok(percent) => [
+                    self.unit.show(*walef),
+                    self.unit.show(*direct),
+                    format!("{percent:+.2} %"),
+                    if percent.abs() <= self.bound { "pass".into() } else { "fail".into() },
+                ],
+                Err(error) => [self.unit.show(*walef), self.unit.show(*direct), "-".into(), format!("fail: {error:#}")],
+            },
+            Err(error) => ["-".into(), "-".into(), "-".into(), format!("fail: {error:#}")],
+        }
+    }
+
+    fn passes(&self) -> bool {
+        self.values.as_ref().is_ok_and(|(walef, direct)| within(*walef, *direct, self.bound).unwrap_or(false))
+    }
+}
+
+type Runs = BTreeMap<String, Result<Measured, String>>;
+
+fn taken<'a>(runs: &'a Runs, name: &str) -> Result<&'a Measured> {
+    match runs.get(name) {
+        Some(Ok(measured)) => Ok(measured),
+        Some(Err(reason)) => Err(anyhow!("direct run {name} failed: {reason}")),
+        None => Err(anyhow!("direct run {name} was never made")),
+    }
+}
+
+/// Slope and intercept of the delay over LINE_H, by output edge.
+fn direct_line(runs: &Runs, prefix: &str, edge: Edge) -> Result<(f64, f64)> {
+    let points = LINE_H
+        .iter()
+        .map(|&h| Ok((h, taken(runs, &format!("{prefix}-h{h}"))?.delay[&edge])))
+        .collect::<Result<Vec<_>>>()?;
+    line(&points)
+}
+
+fn direct_tau(runs: &Runs, prefix: &str) -> Result<f64> {
+    let rise = direct_line(runs, prefix, Edge::Rise)?.0;
+    let fall = direct_line(runs, prefix, Edge::Fall)?.0;
+    Ok(0.5 * (rise + fall))
+}
+
+fn arc_of<'a>(fit: &'a FitFile, input: &str) -> Result<&'a ArcFit> {
+    fit.arcs.iter().find(|arc| arc.arc.input == input).ok_or_else(|| anyhow!("{} has no arc from {input}", fit.cell))
+}
+
+/// The effort table's figures of one arc, rise and fall.
+fn table_row(fit: &FitFile, input: &str) -> Result<(EdgeEffort, EdgeEffort)> {
+    let rows = effort::table(std::slice::from_ref(fit))?;
+    let row = rows
+        .iter()
+        .find(|row| row.arc.arc.input == input)
+        .ok_or_else(|| anyhow!("the effort table has no accepted {} arc from {input}", fit.cell))?;
+    Ok((row.rise, row.fall))
+}
+
+/// A shared result once more, for a figure that needs it.
+fn again<T: Copy>(value: &Result<T>) -> Result<T> {
+    value.as_ref().copied().map_err(|error| anyhow!("{error:#}"))
+}
+
+fn by_edge(pair: (EdgeEffort, EdgeEffort), edge: Edge) -> EdgeEffort {
+    match edge {
+        Edge::Rise => pair.0,
+        Edge::Fall => pair.1,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------------
+
+const HEADINGS: [&str; 6] = ["figure", "walef", "direct", "difference", "bound", "result"];
+
+fn rows(checks: &[Check]) -> Vec<[String; 6]> {
+    checks
+        .iter()
+        .map(|check| {
+            let [walef, direct, difference, verdict] = check.cells();
+            [check.figure.clone(), walef, direct, difference, format!("{} %", check.bound), verdict]
+        })
+        .collect()
+}
+
+fn console(checks: &[Check]) -> String {
+    let table = rows(checks);
+    let mut widths = HEADINGS.map(str::len);
+    for row in &table {
+        for (width, cell) in widths.iter_mut().zip(row) {
+            *width = (*width).max(cell.len());
+        }
+    }
+    let mut text = String::new();
+    for row in std::iter::once(HEADINGS.map(String::from)).chain(table) {
+        let cells: Vec<String> = row.iter().zip(widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
+        let _ = writeln!(text, "{}", cells.join("  ").trim_end());
+    }
+    text
+}
+
+fn markdown(checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> String {
+    let mut text = format!("# walef crosscheck at {corner}\n\n## 1. Method\n\n");
+    text.push_str(&format!(
+        "Every figure that the sign-off tool does not simulate again is compared at one point with separate \
+         `ngspice -b` runs of the kit netlist on the walef bench. Delay and slew are measured by `.meas` trig and \
+         targ at the Liberty thresholds and pin charge by `.meas integ` of the input source current. The walef \
+         figures are computed from the fit files at s_ref = {:.2} ps. tau, g and p come from least-squares lines \
+         over h = 1 to 8, the slew term from s_ref -10 % to +10 % at h = 4, and the output slew and pin \
+         capacitance at h = 4.\n\n",
+        s_ref * 1e12
+    ));
+    if let Some(tau) = tau {
+        text.push_str(&format!("The direct tau of {:.3} ps turns the direct slopes and intercepts into g and p.\n\n", tau * 1e12));
+    }
+    text.push_str("## 2. Results\n\nThe table gives each figure with its difference from the direct value in percent of the direct value.\n\n");
+    text.push_str("| figure | walef | direct | difference | bound | result |\n|---|---|---|---|---|---|\n");
+    for row in rows(checks) {
+        let _ = writeln!(text, "| {} |", row.join(" | "));
+    }
+    text
+}
+
+// ----------------------------------------------------------------------------
+// Command
+// ----------------------------------------------------------------------------
+
+pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
+    let kit = Kit::open(kit_name)?;
+    let corner = kit::corner(corner_name)?;
+    let folder = build.join(corner.name);
+    characterise::require_done(&folder)?;
+    let report: PathBuf = folder.join("crosscheck.md");
+    files::remove(&report)?;
+
+    let inverter = read_fit(&folder, REFERENCE)?;
+    let gate = read_fit(&folder, GATE)?;
+    let inverter_bench = bench_of(&kit, corner, &inverter)?;
+    let gate_bench = bench_of(&kit, corner, &gate)?;
+    let inverter_arc = inverter.arcs.first().ok_or_else(|| anyhow!("{REFERENCE} has no arc"))?;
+    let gate_arc = arc_of(&gate, GATE_INPUT)?;
+    let s_ref = inverter.domain.s_ref;
+
+    // direct runs
+    let mut plan = Vec::new();
+    for h in LINE_H {
+        plan.push(Direct {
+            name: format!("inv-h{h}"),
+            bench: &inverter_bench,
+            arc: &inverter_arc.arc,
+            slew: s_ref,
+            load: h * inverter_arc.c_in,
+        });
+        plan.push(Direct {
+            name: format!("gate-h{h}"),
+            bench: &gate_bench,
+            arc: &gate_arc.arc,
+            slew: s_ref,
+            load: h * gate_arc.c_in,
+        });
+    }
+    for (name, factor) in [("inv-fast", 1.0 - SLEW_STEP), ("inv-slow", 1.0 + SLEW_STEP)] {
+        plan.push(Direct {
+            name: name.into(),
+            bench: &inverter_bench,
+            arc: &inverter_arc.arc,
+            slew: factor * s_ref,
+            load: H_REF * inverter_arc.c_in,
+        });
+    }
+    let runs_folder = folder.join("crosscheck");
+    run_folder(&runs_folder, &kit)?;
+    eprintln!("walef: crosscheck: {} ngspice -b runs in {}", plan.len(), runs_folder.display());
+    let mut runs: Runs = BTreeMap::new();
+    for run in &plan {
+        let outcome = run_direct(&runs_folder, &kit.stdcell_spice(), run).map_err(|error| format!("{error:#}"));
+        if let Err(reason) = &outcome {
+            eprintln!("walef: crosscheck: run {} failed: {reason}", run.name);
+        }
+        runs.insert(run.name.clone(), outcome);
+    }
+
+    // figures
+    let tau = effort::tau(&inverter);
+    let tau_direct = direct_tau(&runs, "inv");
+    let gate_table = table_row(&gate, GATE_INPUT);
+    let inverter_table = table_row(&inverter, &inverter_arc.arc.input);
+    let mut checks = Vec::new();
+
+    let tau_pair = || Ok((again(&tau)?, again(&tau_direct)?));
+    checks.push(Check::new(format!("tau, {REFERENCE} A>Y"), Unit::Ps, TAU_BOUND, tau_pair()));
+
+    let label = gate_arc.arc.label();
+    for edge in [Edge::Fall, Edge::Rise] {
+        let effort = || -> Result<((f64, f64), (f64, f64))> {
+            let (tau, tau_direct) = (again(&tau)?, again(&tau_direct)?);
+            let walef = by_edge(again(&gate_table)?, edge);
+            let (slope, intercept) = direct_line(&runs, "gate", edge)?;
+            Ok(((walef.slope / tau, slope / tau_direct), (walef.intercept / tau, intercept / tau_direct)))
+        };
+        let (g, p) = match effort() {
+            Ok((g, p)) => (Ok(g), Ok(p)),
+            Err(error) => (Err(anyhow!("{error:#}")), Err(error)),
+        };
+        checks.push(Check::new(format!("g, {GATE} {label}, output {}", edge.name()), Unit::Bare, G_BOUND, g));
+        checks.push(Check::new(format!("p, {GATE} {label}, output {}", edge.name()), Unit::Bare, P_BOUND, p));
+    }
+
+    let slew_term = || -> Result<(f64, f64)> {
+        let walef = by_edge(again(&inverter_table)?, Edge::Fall).slew_term;
+        let slow = taken(&runs, "inv-slow")?.delay[&Edge::Fall];
+        let fast = taken(&runs, "inv-fast")?.delay[&Edge::Fall];
+        Ok((walef, (slow - fast) / (2.0 * SLEW_STEP * s_ref)))
+    };
+    checks.push(Check::new(format!("slew term, {REFERENCE} A>Y, output fall"), Unit::Bare, SLEW_TERM_BOUND, slew_term()));
+
+    let at_h_ref = format!("inv-h{H_REF}");
+    for edge in Edge::BOTH {
+        let out_slew = || -> Result<(f64, f64)> {
+            let walef = by_edge(again(&inverter_table)?, edge).out_slew;
+            Ok((walef, taken(&runs, &at_h_ref)?.out_slew[&edge]))
+        };
+        let figure = format!("output slew, {REFERENCE} A>Y, output {}", edge.name());
+        checks.push(Check::new(figure, Unit::Ps, OUT_SLEW_BOUND, out_slew()));
+    }
+
+    let pin = inverter
+        .input(&inverter_arc.arc.input)
+        .ok_or_else(|| anyhow!("{REFERENCE} has no input {}", inverter_arc.arc.input))?;
+    for edge in Edge::BOTH {
+        let capacitance = || -> Result<(f64, f64)> {
+            let stored = if edge == Edge::Rise { pin.rise_capacitance } else { pin.fall_capacitance };
+            // The source current is negative while it charges the pin on a rise, positive on a fall.
+            let charge = taken(&runs, &at_h_ref)?.charge[&edge];
+            let into_pin = if edge == Edge::Rise { -charge } else { charge };
+            if into_pin <= 0.0 {
+                bail!("the input source charge on the {} edge has the wrong sign ({charge:e} C)", edge.name());
+            }
+            Ok((stored, into_pin / inverter_bench.vdd))
+        };
+        checks.push(Check::new(format!("{} capacitance, {REFERENCE} {}", edge.name(), pin.name), Unit::Ff, PIN_BOUND, capacitance()));
+    }
+
+    // report
+    print!("{}", console(&checks));
+    files::write(&report, &markdown(&checks, corner.name, s_ref, tau_direct.as_ref().ok().copied()))?;
+    eprintln!("walef: wrote {}", report.display());
+    let failed: Vec<&str> = checks.iter().filter(|check| !check.passes()).map(|check| check.figure.as_str()).collect();
+    if !failed.is_empty() {
+        bail!("crosscheck failed for {}", failed.join("; "));
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PRINTED: &str = "\
+No. of Data Rows : 3220
+delay_fall          =  5.431712e-11 targ=  1.123978e-10 trig=  5.808067e-11
+ meas tran slew_rise trig v(y) val=2.4e-01 rise=1 targ v(y) val=9.6e-01 rise=1 failed!
+charge_rise         =  -3.52580e-15 from=  2.00000e-11 to=  9.61600e-11
+slew_fall           =  failed
+delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
+";
+
+    #[test]
+    fn crosscheck_reads_a_good_measure() {
+        assert_eq!(measured(PRINTED, "delay_fall").unwrap(), 5.431712e-11);
+        assert_eq!(measured(PRINTED, "charge_rise").unwrap(), -3.52580e-15);
+        assert_eq!(measured(PRINTED, "DELAY_FALL").unwrap(), 5.431712e-11);
+    }
+
+    #[test]
+    fn crosscheck_rejects_bad_measures() {
+        let missing = measured(PRINTED, "charge_fall").unwrap_err().to_string();
+        assert!(missing.contains("no measure charge_fall"), "{missing}");
+        let failed = measured(PRINTED, "slew_rise").unwrap_err().to_string();
+        assert!(failed.contains("failed"), "{failed}");
+        assert!(measured(PRINTED, "slew_fall").unwrap_err().to_string().contains("failed"));
+        let garbled = measured(PRINTED, "delay_rise").unwrap_err().to_string();
+        assert!(garbled.contains("not a number"), "{garbled}");
+        assert!(measured("delay_fall = nan targ= 1", "delay_fall").is_err());
+        assert!(measured("delay_fall = 1e-11\ndelay_fall = 2e-11", "delay_fall").is_err());
+        assert!(measured("", "delay_fall").is_err());
+    }
+
+    #[test]
+    fn crosscheck_bounds_both_ways() {
+        for bound in [TAU_BOUND, G_BOUND, P_BOUND, SLEW_TERM_BOUND, OUT_SLEW_BOUND, PIN_BOUND] {
+            for direct in [7.5e-12, -2.0] {
+                for sign in [1.0, -1.0] {
+                    let inside = direct * (1.0 + sign * (bound - 0.01) / 100.0);
+                    let past = direct * (1.0 + sign * (bound + 0.01) / 100.0);
+                    assert!(within(inside, direct, bound).unwrap(), "{inside} {direct} {bound}");
+                    assert!(!within(past, direct, bound).unwrap(), "{past} {direct} {bound}");
+                }
+            }
+        }
+        assert!(within(2.0 * 7.5e-12, 7.5e-12, TAU_BOUND).is_ok_and(|pass| !pass));
+        assert!(within(1.0, 0.0, TAU_BOUND).is_err());
+        assert!(within(f64::NAN, 1.0, TAU_BOUND).is_err());
+    }
+
+    #[test]
+    fn crosscheck_check_verdicts() {
+        let pass = Check::new("tau", Unit::Ps, TAU_BOUND, Ok((7.6e-12, 7.5e-12)));
+        assert!(pass.passes());
+        assert_eq!(pass.cells()[3], "pass");
+        let fail = Check::new("tau", Unit::Ps, TAU_BOUND, Ok((7.5e-12, 7.8e-12)));
+        assert!(!fail.passes());
+        assert_eq!(fail.cells()[3], "fail");
+        let missing = Check::new("tau", Unit::Ps, TAU_BOUND, Err(anyhow!("measure delay_fall failed")));
+        assert!(!missing.passes());
+        assert!(missing.cells()[3].contains("delay_fall"));
+    }
+
+    #[test]
+    fn crosscheck_line_by_hand() {
+        // 7 h + 28 with residuals +1, -1, -1, +1, whose sum and h-weighted sum are zero
+        let points = [(1.0, 36.0), (2.0, 41.0), (3.0, 48.0), (4.0, 57.0)];
+        let (slope, intercept) = line(&points).unwrap();
+        assert!((slope - 7.0).abs() < 1e-12 && (intercept - 28.0).abs() < 1e-12, "{slope} {intercept}");
+        // 1, 3, 2, 5 over x = 0 to 3: slope 1.1, intercept 1.1
+        let (slope, intercept) = line(&[(0.0, 1.0), (1.0, 3.0), (2.0, 2.0), (3.0, 5.0)]).unwrap();
+        assert!((slope - 1.1).abs() < 1e-12 && (intercept - 1.1).abs() < 1e-12, "{slope} {intercept}");
+        assert!(line(&[(1.0, 2.0)]).is_err());
+        assert!(line(&[(2.0, 1.0), (2.0, 3.0)]).is_err());
+    }
+
+    #[test]
+    fn crosscheck_tau_is_the_mean_of_both_slopes() {
+        let mut runs: Runs = BTreeMap::new();
+        for h in LINE_H {
+            let delay = BTreeMap::from([(Edge::Rise, 8e-12 * h + 20e-12), (Edge::Fall, 6e-12 * h + 25e-12)]);
+            let measured = Measured { delay, out_slew: BTreeMap::new(), charge: BTreeMap::new() };
+            runs.insert(format!("inv-h{h}"), Ok(measured));
+        }
+        assert!((direct_tau(&runs, "inv").unwrap() - 7e-12).abs() < 1e-20);
+        runs.insert("inv-h3".into(), Err("measure delay_fall failed".into()));
+        assert!(direct_tau(&runs, "inv").unwrap_err().to_string().contains("inv-h3"));
+        runs.remove("inv-h3");
+        assert!(direct_tau(&runs, "inv").is_err());
+    }
+
+    #[test]
+    fn crosscheck_deck_values_land_once() {
+        let deck = "* title\n.param t1=20p ramp1=60p\n.param from_a=0 to_a=0\n.param load_y=1f\nva a 0 0\n.end";
+        let alter = vec![("ramp1".to_string(), 76e-12), ("to_a".to_string(), 1.2), ("load_y".to_string(), 4e-15)];
+        let text = standalone(deck, &alter, &["tran 1e-12 1e-9".into()]).unwrap();
+        assert!(text.contains(".param t1=20p ramp1=7.600000000000e-11"), "{text}");
+        assert!(text.contains(".param from_a=0 to_a=1.200000000000e0"), "{text}");
+        assert!(text.ends_with("set num_threads=1\ntran 1e-12 1e-9\n.endc\n.end\n"), "{text}");
+        let unknown = vec![("ramp3".to_string(), 1e-12)];
+        assert!(standalone(deck, &unknown, &[]).is_err());
+        assert!(standalone("* title\n.param a=1", &[], &[]).is_err());
+    }
+
+    #[test]
+    fn crosscheck_deck_includes_the_kit_netlist() {
+        let deck = "* title\n.subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends\nxdut y a vdd vss sg13g2_inv_1\n.end";
+        let text = kit_netlist(deck, "sg13g2_inv_1", Path::new("/kit/cells.spice")).unwrap();
+        assert_eq!(text, "* title\n.include \"/kit/cells.spice\"\nxdut y a vdd vss sg13g2_inv_1\n.end");
+        assert!(kit_netlist(deck, "sg13g2_inv_2", Path::new("/kit/cells.spice")).is_err());
+        assert!(kit_netlist("* title\n.subckt sg13g2_inv_1 Y A\n.end", "sg13g2_inv_1", Path::new("x")).is_err());
+    }
+
+    #[test]
+    fn crosscheck_faults_leave_measures_to_their_lines() {
+        assert!(faults("Error: measure  bad  trig(TRIG) : out of interval").is_empty());
+        assert_eq!(faults("Note: ok\nError: unknown subckt: xdut").len(), 1);
+        assert_eq!(faults("doAnalyses: TRAN:  Timestep too small").len(), 1);
+    }
+}

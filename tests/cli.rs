@@ -1,0 +1,459 @@
+// ============================================================================
+// cli.rs    walef command line on bad inputs and broken steps
+// ============================================================================
+
+use std::fs;
+use std::io::Read;
+use std::path::{Path, PathBuf};
+use std::process::{Command, ExitStatus, Stdio};
+use std::thread;
+use std::time::{Duration, Instant};
+
+const WALEF: &str = env!("CARGO_BIN_EXE_walef");
+const KIT: &str = "ihp-sg13g2";
+const NETLIST: &str = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+
+/// A walef run that hangs is killed and fails the test after this long.
+const TIME_LIMIT: Duration = Duration::from_secs(120);
+
+/// Smallest fit file that walef reads: one cell, a 2 x 2 grid and no arcs.
+const FIT_FILE: &str = r#"{
+  "generator": "walef test",
+  "cell": "sg13g2_inv_1",
+  "corner": "tt",
+  "vdd": 1.2,
+  "temp": 25.0,
+  "area": 4.5,
+  "inputs": [],
+  "outputs": [],
+  "domain": { "h_min": 0.25, "h_max": 8.0, "slew_min": 1e-11, "slew_max": 1e-10, "s_ref": 4e-11 },
+  "grid": { "slew": [1e-11, 1e-10], "h": [0.25, 8.0] },
+  "arcs": []
+}
+"#;
+
+// ----------------------------------------------------------------------------
+// Scratch folders
+// ----------------------------------------------------------------------------
+
+struct Scratch {
+    root: PathBuf,
+}
+
+impl Scratch {
+    fn new(test: &str) -> Scratch {
+        let root = std::env::temp_dir().join(format!("walef-cli-{}-{test}", std::process::id()));
+        let _ = fs::remove_dir_all(&root);
+        fs::create_dir_all(&root).unwrap_or_else(|error| panic!("cannot make {}: {error}", root.display()));
+        Scratch { root }
+    }
+
+    fn build(&self) -> PathBuf {
+        self.root.join("build")
+    }
+
+    fn path(&self, relative: &str) -> PathBuf {
+        self.root.join(relative)
+    }
+
+    fn write(&self, relative: &str, text: &str) -> PathBuf {
+        let path = self.path(relative);
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(&path, text).unwrap_or_else(|error| panic!("cannot write {}: {error}", path.display()));
+        path
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.root);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Kit and inputs
+// ----------------------------------------------------------------------------
+
+/// The PDK root of the suite. Tests that need the kit fail here when it is absent.
+fn pdk_root() -> PathBuf {
+    let root = match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => PathBuf::from(root),
+        _ => panic!("PDK_ROOT is not set: these tests run walef on {KIT}, so set PDK_ROOT to the folder that holds it"),
+    };
+    let kit = root.join(KIT);
+    assert!(kit.is_dir(), "PDK_ROOT is {}, but {} does not exist", root.display(), kit.display());
+    root
+}
+
+fn bad_case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/bad").join(name)
+}
+
+fn text(path: &Path) -> String {
+    path.to_str().unwrap().to_string()
+}
+
+/// Files of a folder with one extension; none where the folder is absent.
+fn files_ending(folder: &Path, extension: &str) -> Vec<PathBuf> {
+    let Ok(entries) = fs::read_dir(folder) else {
+        return Vec::new();
+    };
+    entries
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|found| found == extension))
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Running walef
+// ----------------------------------------------------------------------------
+
+struct Outcome {
+    status: ExitStatus,
+    stdout: String,
+    stderr: String,
+}
+
+/// walef with --build in the scratch folder, started from the scratch folder.
+fn walef(scratch: &Scratch, arguments: &[&str]) -> Command {
+    let mut command = Command::new(WALEF);
+    command.arg("--build").arg(scratch.build()).args(arguments).current_dir(&scratch.root);
+    command
+}
+
+/// As walef(), with PDK_ROOT set to the kit of the suite.
+fn walef_kit(scratch: &Scratch, arguments: &[&str]) -> Command {
+    let mut command = walef(scratch, arguments);
+    command.env("PDK_ROOT", pdk_root());
+    command
+}
+
+fn run(mut command: Command) -> Outcome {
+    let shown = format!("{command:?}");
+    command.stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped());
+    let mut child = command.spawn().unwrap_or_else(|error| panic!("cannot start {shown}: {error}"));
+
+    // Pipes are drained on their own threads so that a full pipe never stalls walef.
+    let drain = |mut pipe: Box<dyn Read + Send>| {
+        thread::spawn(move || {
+            let mut bytes = Vec::new();
+            let _ = pipe.read_to_end(&mut bytes);
+            String::from_utf8_lossy(&bytes).into_owned()
+        })
+    };
+    let stdout = drain(Box::new(child.stdout.take().unwrap()));
+    let stderr = drain(Box::new(child.stderr.take().unwrap()));
+
+    let deadline = Instant::now() + TIME_LIMIT;
+    let status = loop {
+        if let Some(status) = child.try_wait().unwrap() {
+            break status;
+        }
+        if Instant::now() > deadline {
+            let _ = child.kill();
+            let _ = child.wait();
+            panic!("{shown} ran longer than {} s and was killed", TIME_LIMIT.as_secs());
+        }
+        thread::sleep(Duration::from_millis(20));
+    };
+    Outcome { status, stdout: stdout.join().unwrap(), stderr: stderr.join().unwrap() }
+}
+
+/// Runs walef, which must fail with a message on stderr that holds every needle.
+fn fails(command: Command, needles: &[&str]) -> Outcome {
+    let shown = format!("{command:?}");
+    let outcome = run(command);
+    let report = format!("{shown}\nstatus: {}\nstdout:\n{}\nstderr:\n{}", outcome.status, outcome.stdout, outcome.stderr);
+    assert!(matches!(outcome.status.code(), Some(code) if code != 0), "walef did not fail\n{report}");
+    assert!(!outcome.stderr.contains("panicked"), "walef panicked instead of reporting an error\n{report}");
+    for needle in needles {
+        assert!(outcome.stderr.contains(needle), "stderr does not say {needle:?}\n{report}");
+    }
+    outcome
+}
+
+fn succeeds(command: Command) -> Outcome {
+    let shown = format!("{command:?}");
+    let outcome = run(command);
+    assert!(
+        outcome.status.success(),
+        "walef failed\n{shown}\nstatus: {}\nstdout:\n{}\nstderr:\n{}",
+        outcome.status,
+        outcome.stdout,
+        outcome.stderr
+    );
+    outcome
+}
+
+// ----------------------------------------------------------------------------
+// Kit
+// ----------------------------------------------------------------------------
+
+#[test]
+fn pdk_root_unset() {
+    let scratch = Scratch::new("pdk_root_unset");
+    let mut command = walef(&scratch, &["fit", "--cells", "sg13g2_inv_1"]);
+    command.env_remove("PDK_ROOT");
+    fails(command, &["PDK_ROOT"]);
+    assert!(!scratch.build().exists(), "a fit without PDK_ROOT made {}", scratch.build().display());
+}
+
+#[test]
+fn unknown_kit() {
+    let scratch = Scratch::new("unknown_kit");
+    fails(walef_kit(&scratch, &["--kit", "nokit", "fit", "--cells", "sg13g2_inv_1"]), &["nokit"]);
+    fails(walef_kit(&scratch, &["--kit", "nokit", "liberty"]), &["nokit"]);
+    assert!(!scratch.build().exists(), "a run on kit nokit made {}", scratch.build().display());
+}
+
+// ----------------------------------------------------------------------------
+// Cells
+// ----------------------------------------------------------------------------
+
+#[test]
+fn unknown_cell() {
+    let scratch = Scratch::new("unknown_cell");
+    fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_nocell_1"]), &["unknown cell sg13g2_nocell_1"]);
+}
+
+#[test]
+fn garbled_cells_files() {
+    let scratch = Scratch::new("garbled_cells_files");
+
+    // file and line of the garbled line
+    for (name, line) in [("two_words.txt", 3), ("semicolon.txt", 3)] {
+        let path = text(&bad_case(name));
+        fails(walef_kit(&scratch, &["fit", "--cells", &path]), &[&format!("{path}:{line}:")]);
+    }
+
+    // no cells at all
+    for name in ["empty.txt", "comments.txt"] {
+        let path = text(&bad_case(name));
+        fails(walef_kit(&scratch, &["fit", "--cells", &path]), &[&path, "no cells"]);
+    }
+}
+
+#[test]
+fn missing_cells_file() {
+    let scratch = Scratch::new("missing_cells_file");
+    let relative = "tests/cases/bad/none.txt";
+    let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+    assert!(!project.join(relative).exists(), "{relative} must not exist for this test");
+
+    // Started from the project so that the relative path is the one a user types.
+    let mut command = walef_kit(&scratch, &["fit", "--cells", relative]);
+    command.current_dir(project);
+    fails(command, &[relative, "does not exist"]);
+}
+
+// ----------------------------------------------------------------------------
+// Corner and lattice
+// ----------------------------------------------------------------------------
+
+#[test]
+fn unknown_corner() {
+    let scratch = Scratch::new("unknown_corner");
+    fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--corner", "xx"]), &["unknown corner xx"]);
+}
+
+#[test]
+fn lattice_limits() {
+    let scratch = Scratch::new("lattice_limits");
+    for lattice in ["1", "16"] {
+        fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--lattice", lattice]), &[&format!("--lattice {lattice}")]);
+    }
+
+    // The limits themselves pass the argument check. The unknown cell then
+    // stops the fit before any simulation, and its error must be the one shown.
+    for lattice in ["2", "15"] {
+        let outcome = fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_nocell_1", "--lattice", lattice]), &["sg13g2_nocell_1"]);
+        assert!(!outcome.stderr.contains("--lattice"), "--lattice {lattice} was refused:\n{}", outcome.stderr);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Stamps between steps
+// ----------------------------------------------------------------------------
+
+#[test]
+fn later_steps_refuse_without_stamps() {
+    let scratch = Scratch::new("later_steps_refuse_without_stamps");
+    let build = scratch.build();
+    fs::create_dir_all(&build).unwrap();
+    let pending = scratch.write("pending", "# nothing pending\n");
+    let cells = build.join("tt/cells");
+    let merged = build.join("lib/tt");
+
+    // empty build folder
+    fails(walef_kit(&scratch, &["liberty"]), &["fit.done"]);
+    assert!(files_ending(&cells, "lib").is_empty(), "liberty without fit.done wrote into {}", cells.display());
+    fails(walef(&scratch, &["merge"]), &["liberty.done"]);
+    assert!(files_ending(&merged, "lib").is_empty(), "merge without liberty.done wrote into {}", merged.display());
+    fails(walef(&scratch, &["misses", "--pending", &text(&pending)]), &["misses.txt"]);
+
+    // Leftovers of an interrupted run, each step without the stamp of the one before
+    scratch.write("build/tt/fit/sg13g2_inv_1.json", FIT_FILE);
+    let leftover = "library (leftover) { }\n";
+    scratch.write("build/tt/cells/sg13g2_inv_1.lib", leftover);
+    fails(walef_kit(&scratch, &["liberty"]), &["fit.done"]);
+    assert_eq!(fs::read_to_string(cells.join("sg13g2_inv_1.lib")).unwrap(), leftover, "liberty without fit.done rewrote a library");
+    assert!(!cells.join("liberty.done").exists(), "liberty without fit.done wrote liberty.done");
+    fails(walef(&scratch, &["merge"]), &["liberty.done"]);
+    assert!(files_ending(&merged, "lib").is_empty(), "merge without liberty.done wrote into {}", merged.display());
+}
+
+#[test]
+fn bad_input_leaves_earlier_fit() {
+    let scratch = Scratch::new("bad_input_leaves_earlier_fit");
+    let stamp_text = "walef fit sg13g2_inv_1 at tt (before)\n";
+    let stamp = scratch.write("build/tt/fit.done", stamp_text);
+    let other = scratch.write("build/tt/fit/x.json", FIT_FILE);
+    let reference = scratch.write("build/tt/fit/sg13g2_inv_1.json", FIT_FILE);
+    let garbled = text(&bad_case("two_words.txt"));
+
+    let mut cases: Vec<(Command, &str)> = vec![
+        (walef_kit(&scratch, &["fit", "--cells", &garbled]), "two_words.txt:3:"),
+        (walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1,sg13g2_nocell_1"]), "sg13g2_nocell_1"),
+        (walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--lattice", "16"]), "--lattice 16"),
+        (walef_kit(&scratch, &["--kit", "nokit", "fit", "--cells", "sg13g2_inv_1"]), "nokit"),
+    ];
+    let mut unset = walef(&scratch, &["fit", "--cells", "sg13g2_inv_1"]);
+    unset.env_remove("PDK_ROOT");
+    cases.push((unset, "PDK_ROOT"));
+
+    for (command, needle) in cases {
+        fails(command, &[needle]);
+        for (path, expected) in [(&stamp, stamp_text), (&other, FIT_FILE), (&reference, FIT_FILE)] {
+            let found = fs::read_to_string(path).unwrap_or_else(|error| panic!("after a fit that stopped on {needle}, {}: {error}", path.display()));
+            assert_eq!(found, expected, "a fit that stopped on {needle} changed {}", path.display());
+        }
+        assert!(!scratch.path("build/tt/run").exists(), "a fit that stopped on {needle} made run folders");
+    }
+}
+
+/// A PDK root of symbolic links to the kit, except the cell netlist, whose
+/// sg13g2_inv_1 nMOS names a model that does not exist.
+fn broken_kit(scratch: &Scratch) -> PathBuf {
+    let real = pdk_root().join(KIT);
+    let root = scratch.path("pdk");
+    link_tree(&real, &root.join(KIT), Path::new(NETLIST));
+
+    let netlist = fs::read_to_string(real.join(NETLIST)).unwrap();
+    let start = netlist.find(".subckt sg13g2_inv_1 ").expect("the kit netlist has no .subckt sg13g2_inv_1");
+    let length = netlist[start..].find(".ends").expect("sg13g2_inv_1 has no .ends");
+    let block = &netlist[start..start + length];
+    assert_eq!(block.matches(" sg13_lv_nmos ").count(), 1, "sg13g2_inv_1 must hold exactly one sg13_lv_nmos:\n{block}");
+    let broken = block.replace(" sg13_lv_nmos ", " sg13_lv_nmosx ");
+    let text = format!("{}{broken}{}", &netlist[..start], &netlist[start + length..]);
+    fs::write(root.join(KIT).join(NETLIST), text).unwrap();
+    root
+}
+
+/// Mirrors `real` into `fake` by links. Folders on the way to `replaced` are
+/// made and entered; the replaced file itself is left out for the caller.
+fn link_tree(real: &Path, fake: &Path, replaced: &Path) {
+    fs::create_dir_all(fake).unwrap();
+    let mut parts = replaced.components();
+    let Some(first) = parts.next() else { return };
+    let rest = parts.as_path();
+    for entry in fs::read_dir(real).unwrap() {
+        let entry = entry.unwrap();
+        let name = entry.file_name();
+        if name == first.as_os_str() {
+            if !rest.as_os_str().is_empty() {
+                link_tree(&entry.path(), &fake.join(&name), rest);
+            }
+            continue;
+        }
+        std::os::unix::fs::symlink(entry.path(), fake.join(&name)).unwrap();
+    }
+}
+
+#[test]
+fn failed_fit_leaves_no_stamp() {
+    let scratch = Scratch::new("failed_fit_leaves_no_stamp");
+    let root = broken_kit(&scratch);
+    let stamp = scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt (before)\n");
+    scratch.write("build/tt/fit/x.json", FIT_FILE);
+
+    let mut command = walef(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--jobs", "1", "--lattice", "2"]);
+    command.env("PDK_ROOT", &root);
+    fails(command, &["of sg13g2_inv_1", "failed:", "sg13_lv_nmosx"]);
+    assert!(!stamp.exists(), "a fit that failed left {}", stamp.display());
+
+    let mut command = walef(&scratch, &["liberty"]);
+    command.env("PDK_ROOT", &root);
+    fails(command, &["fit.done"]);
+    let cells = scratch.path("build/tt/cells");
+    assert!(files_ending(&cells, "lib").is_empty(), "liberty after a failed fit wrote into {}", cells.display());
+}
+
+#[test]
+fn complete_fit_writes_stamps() {
+    let scratch = Scratch::new("complete_fit_writes_stamps");
+    let build = scratch.build();
+
+    // Lattices 2 and 3 leave the reference inverter outside its bound, so the
+    // fit stops at the report. Lattice 5 is the quickest that completes.
+    succeeds(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--jobs", "2", "--lattice", "5"]));
+    for file in ["tt/fit.done", "tt/fit/sg13g2_inv_1.json", "tt/misses.txt"] {
+        assert!(build.join(file).is_file(), "a complete fit did not write {file}");
+    }
+
+    succeeds(walef_kit(&scratch, &["liberty"]));
+    for file in ["tt/cells/sg13g2_inv_1.lib", "tt/cells/liberty.done"] {
+        assert!(build.join(file).is_file(), "liberty after a complete fit did not write {file}");
+    }
+
+    succeeds(walef(&scratch, &["merge"]));
+    assert!(build.join("lib/tt/walef_sg13g2_tt.lib").is_file(), "merge did not write lib/tt/walef_sg13g2_tt.lib");
+}
+
+// ----------------------------------------------------------------------------
+// Pending list
+// ----------------------------------------------------------------------------
+
+#[test]
+fn accuracy_row_in_pending_list() {
+    let scratch = Scratch::new("accuracy_row_in_pending_list");
+    scratch.write("build/tt/fit/sg13g2_inv_1.json", FIT_FILE);
+    scratch.write("build/tt/misses.txt", "");
+
+    // control, the same folder with nothing pending
+    let empty = scratch.write("empty", "# nothing pending\n");
+    succeeds(walef(&scratch, &["misses", "--pending", &text(&empty)]));
+
+    let pending = scratch.write("pending", "walef:accuracy  bound not met yet\n");
+    let outcome = fails(walef(&scratch, &["misses", "--pending", &text(&pending)]), &[]);
+
+    // The scratch path holds the word accuracy, so the row key is looked for.
+    assert!(
+        outcome.stderr.contains("walef:accuracy names an accuracy check"),
+        "the error on stderr does not name the accuracy row\nstderr:\n{}\nstdout:\n{}",
+        outcome.stderr,
+        outcome.stdout
+    );
+}
+
+/// A PDK root of symbolic links to the kit, except the ngspice start-up file,
+/// which ends in `quit`, so that every ngspice instance exits as it starts.
+fn quitting_kit(scratch: &Scratch) -> PathBuf {
+    let real = pdk_root().join(KIT);
+    let root = scratch.path("pdk");
+    let start_up = Path::new("libs.tech/ngspice/.spiceinit");
+    link_tree(&real, &root.join(KIT), start_up);
+    let text = fs::read_to_string(real.join(start_up)).unwrap();
+    fs::write(root.join(KIT).join(start_up), format!("{text}\nquit\n")).unwrap();
+    root
+}
+
+#[test]
+fn dead_worker_is_restarted_once() {
+    let scratch = Scratch::new("dead_worker_is_restarted_once");
+    let root = quitting_kit(&scratch);
+
+    let mut command = walef(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--jobs", "1", "--lattice", "2"]);
+    command.env("PDK_ROOT", &root);
+    fails(command, &["operating point of sg13g2_inv_1 failed", "died twice", "it ended with"]);
+    assert!(!scratch.path("build/tt/fit.done").exists());
+}
