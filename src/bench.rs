@@ -42,7 +42,7 @@ pub struct Thresholds {
     pub derate: f64,
 }
 
-fn slot(edge: Edge) -> usize {
+pub fn slot(edge: Edge) -> usize {
     match edge {
         Edge::Rise => 0,
         Edge::Fall => 1,

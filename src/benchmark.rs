@@ -10,7 +10,7 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{ArcRun, Bench};
-use crate::cell::{Arc, Domain, Edge};
+use crate::cell::{Arc, Domain, Edge, Grid};
 use crate::characterise::{self, MAX_AXIS};
 use crate::crosscheck;
 use crate::files;
@@ -24,31 +24,14 @@ const WAVES: &str = "waves";
 // Points
 // ----------------------------------------------------------------------------
 
-fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
-    (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
-}
-
-fn midpoints(axis: &[f64]) -> Vec<f64> {
-    axis.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
-}
-
 /// The fit's starting lattice over a domain: grid points, then the arithmetic
 /// midpoints of every interval. Pairs of (slew, h).
 fn lattice_points(domain: &Domain, size: usize) -> Vec<(f64, f64)> {
-    let slews = geometric(domain.slew_min, domain.slew_max, size);
-    let efforts = geometric(domain.h_min, domain.h_max, size);
-    let mut points = Vec::new();
-    for &slew in &slews {
-        for &h in &efforts {
-            points.push((slew, h));
-        }
-    }
-    for slew in midpoints(&slews) {
-        for h in midpoints(&efforts) {
-            points.push((slew, h));
-        }
-    }
-    points
+    let grid = Grid {
+        slew: characterise::geometric(domain.slew_min, domain.slew_max, size),
+        h: characterise::geometric(domain.h_min, domain.h_max, size),
+    };
+    characterise::lattice_points(&grid, &[]).into_iter().map(|(_, slew, h)| (slew, h)).collect()
 }
 
 // ----------------------------------------------------------------------------
@@ -57,10 +40,13 @@ fn lattice_points(domain: &Domain, size: usize) -> Vec<(f64, f64)> {
 
 /// A standalone deck of one arc run: the bench circuit with the run's values
 /// fixed, the request's own tran, and its saved vectors written out by wrdata.
+/// wrdata writes 9 digits unless numdgt is raised, and the last time then falls
+/// short of the run's end by more than the rounding the measures allow.
 fn point_deck(bench: &Bench, request: &Request, name: &str) -> Result<String> {
     let control = vec![
         format!("save {}", request.save.join(" ")),
         request.analysis.clone(),
+        "set numdgt=15".into(),
         "set wr_singlescale".into(),
         "set wr_vecnames".into(),
         format!("wrdata {name}.{WAVES} {}", request.save.join(" ")),
@@ -170,8 +156,8 @@ fn report(cell: &str, corner: &str, lattice: usize, timings: &[Timing; 2], cores
          The table gives the largest difference between the two methods over every point and both output edges.\n\n\
          | quantity | largest difference (ps) |\n\
          |---|---|\n\
-         | delay | {:.6} |\n\
-         | output slew | {:.6} |\n",
+         | delay | {:.3e} |\n\
+         | output slew | {:.3e} |\n",
         differences.0 * 1e12,
         differences.1 * 1e12
     );
@@ -259,7 +245,7 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     }
     println!("speed ratio            {:.2}", timings[0].rate() / timings[1].rate());
     println!("cores                  {cores}");
-    println!("largest difference     delay {:.6} ps, slew {:.6} ps", differences.0 * 1e12, differences.1 * 1e12);
+    println!("largest difference     delay {:.3e} ps, slew {:.3e} ps", differences.0 * 1e12, differences.1 * 1e12);
     files::write(&report_path, &report(cell, corner.name, lattice, &timings, cores, differences))?;
     eprintln!("walef: wrote {}", report_path.display());
     Ok(())
@@ -275,7 +261,7 @@ mod tests {
     use std::collections::BTreeMap;
 
     #[test]
-    fn benchmark_reads_wrdata() {
+    fn reads_wrdata() {
         let text = " time            v(a)            v(y)            i(va)          \n \
                     0.00000000e+00  0.00000000e+00  1.19999996e+00  1.84563854e-11 \n \
                     1.00000000e-12  6.00000000e-01  1.10000000e+00 -2.00000000e-06 \n \
@@ -294,7 +280,7 @@ mod tests {
     }
 
     #[test]
-    fn benchmark_rejects_bad_wrdata() {
+    fn rejects_bad_wrdata() {
         let header = " time  v(a)  v(y)\n";
         let short = format!("{header} 0.0 0.0 1.2\n 1e-12 0.6\n");
         assert!(failure(&short).contains("row 2 has 2 values"));
@@ -307,7 +293,7 @@ mod tests {
     }
 
     #[test]
-    fn benchmark_lattice_has_grid_and_midpoints() {
+    fn lattice_has_grid_and_midpoints() {
         let domain = Domain { h_min: 0.25, h_max: 8.0, slew_min: 10e-12, slew_max: 160e-12, s_ref: 40e-12 };
         let points = lattice_points(&domain, 3);
         assert_eq!(points.len(), 9 + 4);
@@ -327,7 +313,7 @@ mod tests {
     }
 
     #[test]
-    fn benchmark_largest_difference_either_order() {
+    fn largest_difference_either_order() {
         let first = vec![run_of([10e-12, 20e-12], [30e-12, 40e-12]), run_of([11e-12, 21e-12], [31e-12, 41e-12])];
         let second = vec![run_of([10.5e-12, 20e-12], [30e-12, 39.8e-12]), run_of([11e-12, 20.9e-12], [31.3e-12, 41e-12])];
         for (one, other) in [(&first, &second), (&second, &first)] {

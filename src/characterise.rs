@@ -77,7 +77,7 @@ fn classify_ports(subckt: &Subckt) -> Result<(Vec<String>, Vec<String>)> {
     Ok((inputs, outputs))
 }
 
-fn thresholds(header: &Header) -> Thresholds {
+pub fn thresholds(header: &Header) -> Thresholds {
     let pair = |get: fn(&Header, Edge) -> f64| [get(header, Edge::Rise), get(header, Edge::Fall)];
     Thresholds {
         input: pair(Header::input_threshold),
@@ -266,11 +266,11 @@ fn pin_of<'a>(cell: &'a Cell, name: &str) -> Result<&'a InputPin> {
 // Lattice and proof points
 // ----------------------------------------------------------------------------
 
-fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
+pub fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
     (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
 }
 
-fn midpoints(axis: &[f64]) -> Vec<f64> {
+pub fn midpoints(axis: &[f64]) -> Vec<f64> {
     axis.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
 }
 
@@ -309,7 +309,7 @@ pub fn drawn_points(domain: &Domain) -> Vec<(f64, f64)> {
 }
 
 /// Every point of a lattice: grid, the arithmetic midpoints of every interval, drawn.
-fn lattice_points(grid: &Grid, drawn: &[(f64, f64)]) -> Vec<(PointKind, f64, f64)> {
+pub fn lattice_points(grid: &Grid, drawn: &[(f64, f64)]) -> Vec<(PointKind, f64, f64)> {
     let mut points = Vec::new();
     for &slew in &grid.slew {
         for &h in &grid.h {

@@ -10,10 +10,10 @@ use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bench::{Bench, Thresholds};
+use crate::bench::{slot, Bench};
 use crate::cell::{Arc, ArcFit, Edge, FitFile};
 use crate::characterise::{self, H_REF, REFERENCE};
-use crate::effort::{self, EdgeEffort};
+use crate::effort::{self, line, EdgeEffort};
 use crate::files;
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::Header;
@@ -50,17 +50,6 @@ const PIN_BOUND: f64 = 2.0;
 // Benches and standalone decks
 // ----------------------------------------------------------------------------
 
-fn thresholds(header: &Header) -> Thresholds {
-    let pair = |get: fn(&Header, Edge) -> f64| [get(header, Edge::Rise), get(header, Edge::Fall)];
-    Thresholds {
-        input: pair(Header::input_threshold),
-        output: pair(Header::output_threshold),
-        lower: pair(Header::slew_lower),
-        upper: pair(Header::slew_upper),
-        derate: header.slew_derate_from_library,
-    }
-}
-
 /// The fit's own bench: kit netlist, the fit's pins and the kit Liberty thresholds.
 pub fn bench_of(kit: &Kit, corner: &Corner, fit: &FitFile) -> Result<Bench> {
     if fit.corner != corner.name {
@@ -70,7 +59,7 @@ pub fn bench_of(kit: &Kit, corner: &Corner, fit: &FitFile) -> Result<Bench> {
     let subckt = kit.subckt(&fit.cell)?;
     let inputs: Vec<String> = fit.inputs.iter().map(|pin| pin.name.clone()).collect();
     let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
-    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds(&header))
+    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), characterise::thresholds(&header))
 }
 
 pub fn read_fit(folder: &Path, cell: &str) -> Result<FitFile> {
@@ -212,13 +201,6 @@ pub fn measured(output: &str, name: &str) -> Result<f64> {
 // Direct runs
 // ----------------------------------------------------------------------------
 
-fn slot(edge: Edge) -> usize {
-    match edge {
-        Edge::Rise => 0,
-        Edge::Fall => 1,
-    }
-}
-
 fn ngspice_edge(edge: Edge) -> &'static str {
     match edge {
         Edge::Rise => "rise",
@@ -333,23 +315,6 @@ fn run_direct(folder: &Path, netlist: &Path, run: &Direct) -> Result<Measured> {
 // ----------------------------------------------------------------------------
 // Figures
 // ----------------------------------------------------------------------------
-
-/// Least-squares line through (x, y): (slope, intercept).
-fn line(points: &[(f64, f64)]) -> Result<(f64, f64)> {
-    if points.len() < 2 {
-        bail!("a line needs at least two points");
-    }
-    let count = points.len() as f64;
-    let mean_x = points.iter().map(|p| p.0).sum::<f64>() / count;
-    let mean_y = points.iter().map(|p| p.1).sum::<f64>() / count;
-    let sxx: f64 = points.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
-    let sxy: f64 = points.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum();
-    if sxx <= 0.0 {
-        bail!("the points of a line share one abscissa");
-    }
-    let slope = sxy / sxx;
-    Ok((slope, mean_y - slope * mean_x))
-}
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Unit {
@@ -503,9 +468,9 @@ fn markdown(checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> Str
         "Every figure that the sign-off tool does not simulate again is compared at one point with separate \
          `ngspice -b` runs of the kit netlist on the walef bench. Delay and slew are measured by `.meas` trig and \
          targ at the Liberty thresholds and pin charge by `.meas integ` of the input source current. The walef \
-         figures are computed from the fit files at s_ref = {:.2} ps. tau, g and p come from least-squares lines \
-         over h = 1 to 8, the slew term from s_ref -10 % to +10 % at h = 4, and the output slew and pin \
-         capacitance at h = 4.\n\n",
+         figures are computed from the fit files by the effort module at s_ref = {:.2} ps. The direct tau, g and p \
+         come from least-squares lines through the delays at h = 1 to 8, the direct slew term from the delays at \
+         s_ref -10 % and +10 % with h = 4, and the direct output slew and pin capacitance from the run at h = 4.\n\n",
         s_ref * 1e12
     ));
     if let Some(tau) = tau {
@@ -668,14 +633,14 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
 ";
 
     #[test]
-    fn crosscheck_reads_a_good_measure() {
+    fn reads_a_good_measure() {
         assert_eq!(measured(PRINTED, "delay_fall").unwrap(), 5.431712e-11);
         assert_eq!(measured(PRINTED, "charge_rise").unwrap(), -3.52580e-15);
         assert_eq!(measured(PRINTED, "DELAY_FALL").unwrap(), 5.431712e-11);
     }
 
     #[test]
-    fn crosscheck_rejects_bad_measures() {
+    fn rejects_bad_measures() {
         let missing = measured(PRINTED, "charge_fall").unwrap_err().to_string();
         assert!(missing.contains("no measure charge_fall"), "{missing}");
         let failed = measured(PRINTED, "slew_rise").unwrap_err().to_string();
@@ -689,7 +654,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_bounds_both_ways() {
+    fn bounds_both_ways() {
         for bound in [TAU_BOUND, G_BOUND, P_BOUND, SLEW_TERM_BOUND, OUT_SLEW_BOUND, PIN_BOUND] {
             for direct in [7.5e-12, -2.0] {
                 for sign in [1.0, -1.0] {
@@ -706,7 +671,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_check_verdicts() {
+    fn check_verdicts() {
         let pass = Check::new("tau", Unit::Ps, TAU_BOUND, Ok((7.6e-12, 7.5e-12)));
         assert!(pass.passes());
         assert_eq!(pass.cells()[3], "pass");
@@ -719,7 +684,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_line_by_hand() {
+    fn line_by_hand() {
         // 7 h + 28 with residuals +1, -1, -1, +1, whose sum and h-weighted sum are zero
         let points = [(1.0, 36.0), (2.0, 41.0), (3.0, 48.0), (4.0, 57.0)];
         let (slope, intercept) = line(&points).unwrap();
@@ -732,7 +697,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_tau_is_the_mean_of_both_slopes() {
+    fn tau_is_the_mean_of_both_slopes() {
         let mut runs: Runs = BTreeMap::new();
         for h in LINE_H {
             let delay = BTreeMap::from([(Edge::Rise, 8e-12 * h + 20e-12), (Edge::Fall, 6e-12 * h + 25e-12)]);
@@ -747,7 +712,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_deck_values_land_once() {
+    fn deck_values_land_once() {
         let deck = "* title\n.param t1=20p ramp1=60p\n.param from_a=0 to_a=0\n.param load_y=1f\nva a 0 0\n.end";
         let alter = vec![("ramp1".to_string(), 76e-12), ("to_a".to_string(), 1.2), ("load_y".to_string(), 4e-15)];
         let text = standalone(deck, &alter, &["tran 1e-12 1e-9".into()]).unwrap();
@@ -760,7 +725,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_deck_includes_the_kit_netlist() {
+    fn deck_includes_the_kit_netlist() {
         let deck = "* title\n.subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends\nxdut y a vdd vss sg13g2_inv_1\n.end";
         let text = kit_netlist(deck, "sg13g2_inv_1", Path::new("/kit/cells.spice")).unwrap();
         assert_eq!(text, "* title\n.include \"/kit/cells.spice\"\nxdut y a vdd vss sg13g2_inv_1\n.end");
@@ -769,7 +734,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn crosscheck_faults_leave_measures_to_their_lines() {
+    fn faults_leave_measures_to_their_lines() {
         assert!(faults("Error: measure  bad  trig(TRIG) : out of interval").is_empty());
         assert_eq!(faults("Note: ok\nError: unknown subckt: xdut").len(), 1);
         assert_eq!(faults("doAnalyses: TRAN:  Timestep too small").len(), 1);

@@ -84,6 +84,7 @@ impl TruthTable {
         Ok(())
     }
 
+    #[cfg(test)]
     pub fn vector(&self, levels: &BTreeMap<String, bool>) -> Result<usize> {
         vector(&self.inputs, levels)
     }

@@ -113,6 +113,7 @@ fn layout(text: &str) -> Result<Layout<'_>> {
 
 /// The one cell group of a library text, from its `cell` line to its
 /// closing brace and newline.
+#[cfg(test)]
 pub fn cell_group(text: &str) -> Result<&str> {
     match layout(text)?.cells.as_slice() {
         [one] => Ok(one),
@@ -121,6 +122,7 @@ pub fn cell_group(text: &str) -> Result<&str> {
 }
 
 /// Every cell group of a library text, in order.
+#[cfg(test)]
 pub fn cell_groups(text: &str) -> Result<Vec<&str>> {
     Ok(layout(text)?.cells)
 }
