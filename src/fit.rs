@@ -148,8 +148,11 @@ fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
     (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
 }
 
-/// Coarse grid search over two parameters, then a shrinking pattern search around the best.
+/// Coarse grid search over two parameters, then a shrinking pattern search
+/// around the best that stays inside the ranges of the grid.
 fn search2(first: &[f64], second: &[f64], objective: impl Fn(f64, f64) -> Option<f64>) -> Result<(f64, f64)> {
+    let range = |axis: &[f64]| (axis.iter().copied().fold(f64::INFINITY, f64::min), axis.iter().copied().fold(f64::NEG_INFINITY, f64::max));
+    let ((low_a, high_a), (low_b, high_b)) = (range(first), range(second));
     let mut best: Option<(f64, f64, f64)> = None;
     for &a in first {
         for &b in second {
@@ -168,7 +171,8 @@ fn search2(first: &[f64], second: &[f64], objective: impl Fn(f64, f64) -> Option
     let mut step_b = if second.len() > 1 { second[1] - second[0] } else { 0.0 };
     for _ in 0..60 {
         let mut moved = false;
-        for (trial_a, trial_b) in [(a * step_a, b), (a / step_a, b), (a, b + step_b), (a, (b - step_b).max(0.0))] {
+        for (trial_a, trial_b) in [(a * step_a, b), (a / step_a, b), (a, b + step_b), (a, b - step_b)] {
+            let (trial_a, trial_b) = (trial_a.clamp(low_a, high_a), trial_b.clamp(low_b, high_b));
             if let Some(value) = objective(trial_a, trial_b) {
                 if value < least {
                     (a, b, least, moved) = (trial_a, trial_b, value, true);

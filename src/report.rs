@@ -7,7 +7,7 @@ use std::path::Path;
 
 use anyhow::{anyhow, Result};
 
-use crate::cell::{ArcFit, Edge, FitFile, PointKind, Worst};
+use crate::cell::{ArcFit, Edge, FitFile, Point, PointKind, Worst};
 use crate::files;
 use crate::effort::{self, EdgeEffort};
 use crate::fit;
@@ -106,10 +106,21 @@ pub fn misses(fits: &[FitFile]) -> Vec<String> {
 // Proof results
 // ----------------------------------------------------------------------------
 
-fn unseen(fits: &[FitFile]) -> Result<String> {
-    let mut text = String::from(
-        "cell,arc,edge,quantity,kind,h,slew_ps,load_ff,spice_ps,model_ps,model_error_pct,model_ratio,table_ps,table_error_pct,table_ratio\n",
-    );
+/// One arc edge and quantity at one proof point: ngspice, the model and the written table.
+struct Proof<'a> {
+    cell: &'a str,
+    arc: &'a ArcFit,
+    edge: Edge,
+    quantity: &'static str,
+    point: &'a Point,
+    load: f64,
+    spice: f64,
+    model: f64,
+    table: Option<f64>,
+}
+
+fn proofs(fits: &[FitFile]) -> Result<Vec<Proof<'_>>> {
+    let mut found = Vec::new();
     for fit in fits {
         for pin in &fit.outputs {
             for group in writer::timing_groups(fit, &pin.name)? {
@@ -126,82 +137,120 @@ fn unseen(fits: &[FitFile]) -> Result<String> {
                             let values = if *quantity == Quantity::Slew { &point.out_slew } else { &point.delay };
                             let Some(&spice) = values.get(edge) else { continue };
                             let load = point.h * arc.c_in;
-                            let predicted = model.eval(load, point.slew)?;
                             let table = match &tables {
-                                Some(tables) => {
-                                    let written = tables[index].at(point.slew, load)?;
-                                    format!(
-                                        "{:.4},{:.3},{:.4}",
-                                        written * 1e12,
-                                        100.0 * (written - spice) / spice,
-                                        fit::ratio(written, spice)
-                                    )
-                                }
-                                None => ",,".into(),
+                                Some(tables) => Some(tables[index].at(point.slew, load)?),
+                                None => None,
                             };
-                            writeln!(
-                                text,
-                                "{},{},{},{},{},{:.5},{:.4},{:.5},{:.4},{:.4},{:.3},{:.4},{}",
-                                fit.cell,
-                                arc.arc.label(),
-                                edge.name(),
-                                name,
-                                kind_name(point.kind),
-                                point.h,
-                                point.slew * 1e12,
-                                load * 1e15,
-                                spice * 1e12,
-                                predicted * 1e12,
-                                100.0 * (predicted - spice) / spice,
-                                fit::ratio(predicted, spice),
-                                table
-                            )?;
+                            found.push(Proof {
+                                cell: &fit.cell,
+                                arc,
+                                edge: *edge,
+                                quantity: name,
+                                point,
+                                load,
+                                spice,
+                                model: model.eval(load, point.slew)?,
+                                table,
+                            });
                         }
                     }
                 }
             }
         }
     }
+    Ok(found)
+}
+
+fn unseen(proofs: &[Proof]) -> Result<String> {
+    let mut text = String::from(
+        "cell,arc,edge,quantity,kind,h,slew_ps,load_ff,spice_ps,model_ps,model_error_pct,model_ratio,table_ps,table_error_pct,table_ratio\n",
+    );
+    for proof in proofs {
+        let table = match proof.table {
+            Some(written) => format!(
+                "{:.4},{:.3},{:.4}",
+                written * 1e12,
+                100.0 * (written - proof.spice) / proof.spice,
+                fit::ratio(written, proof.spice)
+            ),
+            None => ",,".into(),
+        };
+        writeln!(
+            text,
+            "{},{},{},{},{},{:.5},{:.4},{:.5},{:.4},{:.4},{:.3},{:.4},{}",
+            proof.cell,
+            proof.arc.arc.label(),
+            proof.edge.name(),
+            proof.quantity,
+            kind_name(proof.point.kind),
+            proof.point.h,
+            proof.point.slew * 1e12,
+            proof.load * 1e15,
+            proof.spice * 1e12,
+            proof.model * 1e12,
+            100.0 * (proof.model - proof.spice) / proof.spice,
+            fit::ratio(proof.model, proof.spice),
+            table
+        )?;
+    }
     Ok(text)
 }
 
-/// The worst error of every arc edge, delay and slew, for the datasheet.
-fn accuracy(fits: &[FitFile], corner: &str) -> String {
+/// The proof point of largest error over the bound, as "+2.33 % (+2.59 ps)".
+fn worst_proof<'a>(proofs: impl Iterator<Item = (&'a Proof<'a>, f64)>) -> String {
+    let worst = proofs.fold(None, |best: Option<(&Proof, f64)>, (proof, value)| {
+        let ratio = fit::ratio(value, proof.spice);
+        match best {
+            Some((held, held_value)) if fit::ratio(held_value, held.spice) >= ratio => Some((held, held_value)),
+            _ => Some((proof, value)),
+        }
+    });
+    match worst {
+        Some((proof, value)) => format!(
+            "{:+.2} % ({:+.2} ps)",
+            100.0 * (value - proof.spice) / proof.spice,
+            (value - proof.spice) * 1e12
+        ),
+        None => "none".into(),
+    }
+}
+
+/// The worst proof-point error of every arc edge, delay and slew, for the datasheet.
+fn accuracy(fits: &[FitFile], proofs: &[Proof], corner: &str) -> String {
     let mut text = format!(
-        "Worst error of each arc at {corner} over its grid and proof points, model and written table, \
-         as a share of the acceptance bound (4.5 % or 1.8 ps) and in percent.\n\n\
-         | cell | arc | edge | delay ratio | delay error | slew ratio | slew error | accepted |\n\
-         |---|---|---|---|---|---|---|---|\n"
+        "Worst error of each arc at {corner} over its proof points (every arithmetic midpoint of the \
+         lattice and the drawn points), of the model and of the written table, against the acceptance \
+         bound of 4.5 % or 1.8 ps. The bound column gives the largest error over grid and proof points \
+         as a share of that bound.\n\n\
+         | cell | arc | edge | delay, model | delay, table | slew, model | slew, table | share of bound | accepted |\n\
+         |---|---|---|---|---|---|---|---|---|\n"
     );
     for fit in fits {
         for arc in &fit.arcs {
             for edge in Edge::BOTH {
-                match arc.edges.get(&edge) {
-                    Some(fitted) => {
-                        let _ = writeln!(
-                            text,
-                            "| {} | {} | {} | {:.3} | {:+.2} % ({:+.2} ps, {} {}) | {:.3} | {:+.2} % ({:+.2} ps, {} {}) | {} |",
-                            fit.cell,
-                            arc.arc.label(),
-                            edge.name(),
-                            fitted.delay_worst.ratio,
-                            fitted.delay_worst.percent,
-                            fitted.delay_worst.ps,
-                            fitted.delay_worst.source,
-                            kind_name(fitted.delay_worst.kind),
-                            fitted.slew_worst.ratio,
-                            fitted.slew_worst.percent,
-                            fitted.slew_worst.ps,
-                            fitted.slew_worst.source,
-                            kind_name(fitted.slew_worst.kind),
-                            if fitted.accepted { "yes" } else { "no" }
-                        );
-                    }
-                    None => {
-                        let reason = arc.unfitted.get(&edge).map(String::as_str).unwrap_or("no fit");
-                        let _ = writeln!(text, "| {} | {} | {} | | | | | no: {reason} |", fit.cell, arc.arc.label(), edge.name());
-                    }
-                }
+                let Some(fitted) = arc.edges.get(&edge) else {
+                    let reason = arc.unfitted.get(&edge).map(String::as_str).unwrap_or("no fit");
+                    let _ = writeln!(text, "| {} | {} | {} | | | | | | no: {reason} |", fit.cell, arc.arc.label(), edge.name());
+                    continue;
+                };
+                let of = |quantity: &'static str| {
+                    proofs.iter().filter(move |proof| {
+                        std::ptr::eq(proof.arc, arc) && proof.edge == edge && proof.quantity == quantity
+                    })
+                };
+                let _ = writeln!(
+                    text,
+                    "| {} | {} | {} | {} | {} | {} | {} | {:.3} | {} |",
+                    fit.cell,
+                    arc.arc.label(),
+                    edge.name(),
+                    worst_proof(of("delay").map(|proof| (proof, proof.model))),
+                    worst_proof(of("delay").filter_map(|proof| proof.table.map(|table| (proof, table)))),
+                    worst_proof(of("slew").map(|proof| (proof, proof.model))),
+                    worst_proof(of("slew").filter_map(|proof| proof.table.map(|table| (proof, table)))),
+                    fitted.delay_worst.ratio.max(fitted.slew_worst.ratio),
+                    if fitted.accepted { "yes" } else { "no" }
+                );
             }
         }
     }
@@ -281,8 +330,9 @@ pub fn write(folder: &Path, corner: &str) -> Result<()> {
         misses_text.push_str(&line);
         misses_text.push('\n');
     }
-    files::write(&folder.join("unseen.csv"), &unseen(&fits)?)?;
-    files::write(&folder.join("accuracy.md"), &accuracy(&fits, corner))?;
+    let proofs = proofs(&fits)?;
+    files::write(&folder.join("unseen.csv"), &unseen(&proofs)?)?;
+    files::write(&folder.join("accuracy.md"), &accuracy(&fits, &proofs, corner))?;
     let (csv, md) = effort_files(&fits)?;
     files::write(&folder.join("effort.csv"), &csv)?;
     files::write(&folder.join("effort.md"), &md)?;
@@ -290,4 +340,91 @@ pub fn write(folder: &Path, corner: &str) -> Result<()> {
     let count = misses_text.lines().count();
     eprintln!("walef: {} misses written to {}", count, folder.join("misses.txt").display());
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, Model, OutputPin, Sense};
+    use std::collections::BTreeMap;
+
+    fn worst(ratio: f64) -> Worst {
+        Worst { ratio, percent: 5.2, ps: 2.6, h: 4.0, slew: 5e-11, source: "table".into(), kind: PointKind::Midpoint }
+    }
+
+    fn point() -> Point {
+        Point { kind: PointKind::Midpoint, h: 1.0, slew: 1e-11, delay: BTreeMap::new(), out_slew: BTreeMap::new(), failed: None }
+    }
+
+    fn nand3(accepted: bool) -> FitFile {
+        let model = Model { form: crate::fit::DELAY_FORM.into(), params: vec![10.0, 1.0, 0.1, 0.0, 1.0, 0.0] };
+        let fitted = |ratio: f64| EdgeFit {
+            delay: model.clone(),
+            slew: model.clone(),
+            delay_worst: worst(ratio),
+            slew_worst: worst(0.5),
+            accepted: ratio <= 1.0,
+        };
+        let side: BTreeMap<String, bool> = [("B".to_string(), true), ("C".to_string(), true)].into_iter().collect();
+        let arc = ArcFit {
+            arc: Arc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side },
+            c_in: 2e-15,
+            edges: [(Edge::Rise, fitted(if accepted { 0.9 } else { 1.2 })), (Edge::Fall, fitted(0.8))].into_iter().collect(),
+            unfitted: BTreeMap::new(),
+            points: vec![point()],
+        };
+        FitFile {
+            generator: "walef test".into(),
+            cell: "sg13g2_nand3_1".into(),
+            corner: "tt".into(),
+            vdd: 1.2,
+            temp: 25.0,
+            area: 9.072,
+            inputs: ["A", "B", "C"]
+                .iter()
+                .map(|name| InputPin { name: name.to_string(), rise_capacitance: 2e-15, fall_capacitance: 2e-15 })
+                .collect(),
+            outputs: vec![OutputPin { name: "Y".into(), function: "!A | !B | !C".into() }],
+            domain: Domain { h_min: 0.25, h_max: 8.0, slew_min: 1e-11, slew_max: 2e-10, s_ref: 4e-11 },
+            grid: Grid { slew: vec![1e-11, 2e-10], h: vec![0.25, 8.0] },
+            arcs: vec![arc],
+        }
+    }
+
+    #[test]
+    fn miss_keys_name_cell_corner_arc_and_edge() {
+        let fit = nand3(false);
+        assert_eq!(arc_key(&fit, &fit.arcs[0], Edge::Rise), "arc:sg13g2_nand3_1/tt/A>Y[B=1,C=1]/rise");
+        let lines = misses(&[fit]);
+        assert_eq!(lines.len(), 2, "{lines:?}");
+        assert!(lines[0].starts_with("arc:sg13g2_nand3_1/tt/A>Y[B=1,C=1]/rise delay +5.20 % (+2.60 ps)"), "{}", lines[0]);
+        assert!(lines[1].starts_with("walef:liberty:sg13g2_nand3_1/tt/present"), "{}", lines[1]);
+        assert!(misses(&[nand3(true)]).is_empty());
+    }
+
+    #[test]
+    fn worst_proof_in_either_order() {
+        let fit = nand3(true);
+        let (first, second) = (point(), point());
+        let proof = |point| Proof {
+            cell: "sg13g2_nand3_1",
+            arc: &fit.arcs[0],
+            edge: Edge::Rise,
+            quantity: "delay",
+            point,
+            load: 2e-15,
+            spice: 100e-12,
+            model: 100e-12,
+            table: None,
+        };
+        let (a, b) = (proof(&first), proof(&second));
+        // 102 ps is 2 % off, 96 ps is 4 % off
+        assert_eq!(worst_proof([(&a, 102e-12), (&b, 96e-12)].into_iter()), "-4.00 % (-4.00 ps)");
+        assert_eq!(worst_proof([(&b, 96e-12), (&a, 102e-12)].into_iter()), "-4.00 % (-4.00 ps)");
+        assert_eq!(worst_proof(std::iter::empty()), "none");
+    }
 }
