@@ -177,7 +177,8 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     let corner_folder = build.join(corner.name);
     characterise::require_done(&corner_folder)?;
     let fit = crosscheck::read_fit(&corner_folder, cell)?;
-    let bench = crosscheck::bench_of(&kit, corner, &fit)?;
+    let mut bench = crosscheck::bench_of(&kit, corner, &fit)?;
+    bench.fit_settle(fit.domain.slew_max);
 
     let folder = build.join("benchmark");
     let report_path = folder.join("benchmark.md");
