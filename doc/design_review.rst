@@ -5,9 +5,9 @@ walef design review findings
 1 Findings of the first review
 ==============================
 
-The plan was reviewed before any design work. Each finding below gives the failing case, its severity,
-the fix taken into the design, and the test or run that covers it. A finding whose part is not built
-yet says so, and its part stands on ``signoff/pending``.
+The findings below come from the design review of the plan, held before any design work. Each gives
+the failing case, its severity, the fix taken into the design, and the test or run that covers it. A
+finding whose part is not built yet says so, and its part stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

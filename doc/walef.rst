@@ -1,6 +1,6 @@
-=====================================
+======================================
 walef: logical-effort models of SG13G2
-=====================================
+======================================
 
 1 Design
 ========
@@ -32,12 +32,12 @@ The flow has three steps, each a command that reads the files of the one before.
 2 Simulation engine
 ===================
 
-walef links libngspice and declares its shared API by hand. The output callback collects the
-simulator's text, the data callbacks stream the saved vectors of every accepted time point, and the
-exit callback marks the instance dead. Work is spread over ``walef worker`` processes, one ngspice
-instance each, which exchange one JSON line per run with the parent. Each worker runs in its own
-folder under ``build/tt/run/`` with a copy of the kit's ``.spiceinit``, ``PDK=ihp-sg13g2``,
-``OMP_NUM_THREADS=1`` and ``set num_threads=1``.
+walef links libngspice and declares its shared API in one FFI module, from sharedspice.h. The output
+callback collects the simulator's text, the data callbacks stream the saved vectors of every
+accepted time point, and the exit callback marks the instance dead. Work is spread over ``walef
+worker`` processes, one ngspice instance each, which exchange one JSON line per run with the parent.
+Each worker runs in its own folder under ``build/tt/run/`` with a copy of the kit's ``.spiceinit``,
+``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``.
 
 One bench circuit per cell is loaded once. Every input of the cell is a two-edge ramp between its own
 ``from`` and ``to`` levels, so logic, pin-capacitance and arc runs all change the same circuit by

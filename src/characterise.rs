@@ -2,7 +2,7 @@
 // characterise.rs    walef fit: logic, capacitance, domain, points, fit
 // ============================================================================
 
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, HashMap, HashSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -566,6 +566,7 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
     for round in 1.. {
         let mut jobs_wanted = Vec::new();
         let mut keys = Vec::new();
+        let mut wanted = HashSet::new();
         for (index, cell) in cells.iter().enumerate() {
             if settled[index] {
                 continue;
@@ -574,7 +575,7 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
                 let c_in = pin_of(cell, &arc.input)?.c_in();
                 for (_, slew, h) in lattice_points(&cell.grid, &drawn) {
                     let key = key(index, arc_index, slew, h);
-                    if !runs.contains_key(&key) && !keys.contains(&key) {
+                    if !runs.contains_key(&key) && wanted.insert(key) {
                         keys.push(key);
                         jobs_wanted.push(Job { cell, arc, slew, load: h * c_in });
                     }
