@@ -212,3 +212,23 @@ fn tail(lines: &[String]) -> String {
     let start = lines.len().saturating_sub(6);
     lines[start..].join(" / ")
 }
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn fault_lines_are_told_from_notes() {
+        assert!(is_fault("Error: no such vector y"));
+        assert!(is_fault("doAnalyses: TRAN:  Timestep too small; time = 1e-10"));
+        assert!(is_fault("simulation(s) aborted"));
+        assert!(is_fault("Warning: singular matrix:  check node y"));
+        assert!(!is_fault("Note: Simulation executed from .control section"));
+        assert!(!is_fault("Reset re-loads circuit * walef cell bench"));
+        assert!(!is_fault("Using SPARSE 1.3 as Direct Linear Solver"));
+    }
+}

@@ -164,15 +164,18 @@ impl Drop for Worker {
 
 /// The number of workers: --jobs, else $WALEF_JOBS, else the number of cores.
 pub fn jobs(given: Option<usize>) -> Result<usize> {
-    let count = match given {
-        Some(count) => count,
-        None => match std::env::var("WALEF_JOBS") {
-            Ok(text) => text.trim().parse().map_err(|_| anyhow!("WALEF_JOBS={text} is not a count of workers"))?,
-            Err(_) => std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1),
-        },
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    choose_jobs(given, std::env::var("WALEF_JOBS").ok(), cores)
+}
+
+fn choose_jobs(given: Option<usize>, variable: Option<String>, cores: usize) -> Result<usize> {
+    let count = match (given, variable) {
+        (Some(count), _) => count,
+        (None, Some(text)) => text.trim().parse().map_err(|_| anyhow!("WALEF_JOBS={text} is not a count of workers"))?,
+        (None, None) => cores,
     };
     if count == 0 {
-        bail!("--jobs must be at least 1");
+        bail!("the number of workers must be at least 1");
     }
     Ok(count)
 }
@@ -259,4 +262,23 @@ fn log_tail(path: &Path) -> String {
         return format!("{} is empty", path.display());
     }
     lines[lines.len().saturating_sub(3)..].join(" / ")
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn jobs_come_from_the_option_then_the_variable_then_the_cores() {
+        assert_eq!(choose_jobs(Some(3), Some("5".into()), 8).unwrap(), 3);
+        assert_eq!(choose_jobs(None, Some(" 5 ".into()), 8).unwrap(), 5);
+        assert_eq!(choose_jobs(None, None, 8).unwrap(), 8);
+        assert!(choose_jobs(None, Some("many".into()), 8).is_err());
+        assert!(choose_jobs(None, Some("0".into()), 8).is_err());
+        assert!(choose_jobs(Some(0), None, 8).is_err());
+    }
 }
