@@ -244,7 +244,7 @@ and faults passed, and liberty failed only on the items that stand on ``signoff/
 cells and two corners not characterised yet). The arcs check simulated 32 delay and slew items at one
 grid point and one point between grid points of every table. The largest differences were -3.73 %
 (nand3_1 A>Y fall slew between grid points, 47.69 ps against 49.54 ps) and -3.09 % (nand3_1 C>Y rise
-slew at a grid point). The median error against the kit's own tables was 3.42 %, against a bound of
+slew at a grid point). The median error against the kit's own tables was 3.39 %, against a bound of
 25 % for plain netlists.
 
 The three fault patches of ``tests/faults/`` were each caught by the arcs check, on the value that
@@ -416,29 +416,29 @@ was fetched and built, once with the machine's 8 cores and once pinned to 2 core
      - 8 cores
      - 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 35 s
-     - 75 s
+     - 32 s
+     - 82 s
    * - release build
-     - 15 s
-     - 27 s
+     - 13 s
+     - 25 s
    * - fit of inv_1 and nand3_1
      - 34 s
-     - 99 s
+     - 77 s
    * - Liberty, merge and misses
      - 1 s
      - 1 s
    * - crosscheck
+     - 7 s
      - 9 s
-     - 11 s
    * - ``signoff run`` with its three faults
-     - 39 s
-     - 94 s
+     - 43 s
+     - 75 s
    * - whole run
-     - 2 min 12 s
-     - 5 min 7 s
+     - 2 min 9 s
+     - 4 min 28 s
 
 Six cells would hold 36 side states against the 4 of this release, so the fit would take about 9 times
-as long, about 15 minutes on 2 cores, which stays inside the 60 minutes of a CI run.
+as long, about 12 minutes on 2 cores, which stays inside the 60 minutes of a CI run.
 
 7 Changes to the plan
 =====================
