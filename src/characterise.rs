@@ -490,16 +490,21 @@ fn check_tables(fit: &mut FitFile) -> Result<Vec<TableMiss>> {
     Ok(misses)
 }
 
-/// Adds the arithmetic midpoint of the interval that holds `value`.
-fn refine(axis: &mut Vec<f64>, value: f64) -> bool {
-    if axis.len() >= MAX_AXIS {
-        return false;
+/// Adds the arithmetic midpoint of every interval that holds one of `values`,
+/// as far as the axis limit allows.
+fn refine(axis: &mut Vec<f64>, values: &[f64]) -> bool {
+    let mut intervals: Vec<usize> = values
+        .iter()
+        .filter_map(|&value| axis.windows(2).position(|pair| value > pair[0] && value < pair[1]))
+        .collect();
+    intervals.sort_unstable();
+    intervals.dedup();
+    intervals.truncate(MAX_AXIS.saturating_sub(axis.len()));
+    for (inserted, index) in intervals.iter().enumerate() {
+        let at = index + inserted;
+        axis.insert(at + 1, 0.5 * (axis[at] + axis[at + 1]));
     }
-    let Some(index) = axis.windows(2).position(|pair| value > pair[0] && value < pair[1]) else {
-        return false;
-    };
-    axis.insert(index + 1, 0.5 * (axis[index] + axis[index + 1]));
-    true
+    !intervals.is_empty()
 }
 
 // ----------------------------------------------------------------------------
@@ -594,11 +599,9 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
             }
             let mut fit = fit_cell(index, cell, corner, &domain, &drawn, &runs)?;
             let misses = check_tables(&mut fit)?;
-            let mut grew = false;
-            for miss in &misses {
-                grew |= refine(&mut cell.grid.slew, miss.slew);
-                grew |= refine(&mut cell.grid.h, miss.h);
-            }
+            let slews: Vec<f64> = misses.iter().map(|miss| miss.slew).collect();
+            let efforts: Vec<f64> = misses.iter().map(|miss| miss.h).collect();
+            let grew = refine(&mut cell.grid.slew, &slews) | refine(&mut cell.grid.h, &efforts);
             if grew {
                 eprintln!(
                     "walef: {}: tables miss between grid points, lattice now {} x {}",
@@ -727,15 +730,27 @@ mod tests {
 
     #[test]
     fn refinement_stops_at_the_axis_limit() {
+        // two misses in one interval add one point; a miss outside the axis adds none
+        let mut axis = vec![1.0, 2.0, 4.0, 8.0];
+        assert!(refine(&mut axis, &[2.5, 3.5, 9.0]));
+        assert_eq!(axis, vec![1.0, 2.0, 3.0, 4.0, 8.0]);
+
+        // misses in two intervals, given in either order
+        let mut forward = vec![1.0, 2.0, 4.0, 8.0];
+        let mut backward = forward.clone();
+        refine(&mut forward, &[1.5, 6.0]);
+        refine(&mut backward, &[6.0, 1.5]);
+        assert_eq!(forward, vec![1.0, 1.5, 2.0, 4.0, 6.0, 8.0]);
+        assert_eq!(forward, backward);
+
+        // one short of the limit takes one more point, then none
         let mut axis = geometric(1.0, 8.0, MAX_AXIS - 1);
-        let inside = 0.5 * (axis[2] + axis[3]) + 1e-6;
-        assert!(refine(&mut axis, inside));
+        let (first, second) = (0.5 * (axis[2] + axis[3]) + 1e-6, 0.5 * (axis[8] + axis[9]));
+        assert!(refine(&mut axis, &[first, second]));
         assert_eq!(axis.len(), MAX_AXIS);
-        assert!((axis[3] - 0.5 * (axis[2] + axis[4])).abs() < 1e-12);
-        let again = 0.5 * (axis[5] + axis[6]) + 1e-6;
-        assert!(!refine(&mut axis, again));
+        let inside = 0.5 * (axis[5] + axis[6]);
+        assert!(!refine(&mut axis, &[inside]));
         assert_eq!(axis.len(), MAX_AXIS);
-        assert!(!refine(&mut geometric(1.0, 8.0, 4), 9.0));
     }
 
     #[test]
