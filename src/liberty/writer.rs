@@ -517,6 +517,26 @@ mod tests {
     }
 
     #[test]
+    fn liberty_writer_max_capacitance_is_the_least_top_load() {
+        // A (2 fF) and B (3 fF) both accepted: the top loads are 8 and 12 fF, so 0.008 pF in either order
+        for order in [["A", "B"], ["B", "A"]] {
+            let inputs: Vec<InputPin> =
+                order.iter().map(|name| if *name == "A" { pin("A", 2e-15, 2e-15) } else { pin("B", 3e-15, 3e-15) }).collect();
+            let arcs: Vec<ArcFit> = order
+                .iter()
+                .map(|name| {
+                    let (other, c_in) = if *name == "A" { ("B", 2e-15) } else { ("A", 3e-15) };
+                    arc(name, Sense::NegativeUnate, &[(other, true)], edge([10.0, 1.0, 0.1], 9.0, true), edge([10.0, 1.0, 0.1], 9.0, true), c_in)
+                })
+                .collect();
+            let fit = fit_file("test_nand2", inputs, "!A | !B", arcs);
+            let text = cell_library(&header(), &fit, "walef_test_nand2_tt").unwrap();
+            let y = cell(&text, "test_nand2").get_pin("Y").unwrap().clone();
+            assert!(close(number(&y, "max_capacitance"), 0.008), "{order:?}");
+        }
+    }
+
+    #[test]
     fn liberty_writer_cell() {
         let fit = oai();
         let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
