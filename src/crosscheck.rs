@@ -17,6 +17,7 @@ use crate::effort::{self, line, EdgeEffort};
 use crate::files;
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::Header;
+use crate::spice::engine;
 use crate::spice::pool::Request;
 use crate::spice::wave::Measure;
 
@@ -119,13 +120,7 @@ pub fn standalone(deck: &str, alter: &[(String, f64)], control: &[String]) -> Re
 /// left to its own `failed!` line, so that the error names the measure.
 fn faults(text: &str) -> Vec<&str> {
     text.lines()
-        .filter(|line| {
-            let lower = line.to_ascii_lowercase();
-            !lower.trim_start().starts_with("error: measure")
-                && ["error", "aborted", "timestep too small", "singular matrix", "can't find", "could not find"]
-                    .iter()
-                    .any(|word| lower.contains(word))
-        })
+        .filter(|line| !line.trim_start().to_ascii_lowercase().starts_with("error: measure") && engine::is_fault(line))
         .collect()
 }
 
@@ -201,13 +196,6 @@ pub fn measured(output: &str, name: &str) -> Result<f64> {
 // Direct runs
 // ----------------------------------------------------------------------------
 
-fn ngspice_edge(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 /// One arc transient as the fit makes it: the input rises, then falls.
 struct Direct<'a> {
     name: String,
@@ -279,7 +267,7 @@ fn direct_deck(run: &Direct, netlist: &Path) -> Result<String> {
         let out_edge = arc.sense.output_edge(in_edge);
         let (lower, upper) = (th.lower[slot(out_edge)] * vdd, th.upper[slot(out_edge)] * vdd);
         let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
-        let (ie, oe) = (ngspice_edge(in_edge), ngspice_edge(out_edge));
+        let (ie, oe) = (in_edge.name(), out_edge.name());
         control.push(format!(
             "meas tran delay_{oe} trig {input} val={:.6e} {ie}=1 targ {output} val={:.6e} {oe}=1",
             th.input[slot(in_edge)] * vdd,
@@ -294,7 +282,7 @@ fn direct_deck(run: &Direct, netlist: &Path) -> Result<String> {
 fn read_measures(output: &str, derate: f64) -> Result<Measured> {
     let mut result = Measured { delay: BTreeMap::new(), out_slew: BTreeMap::new(), charge: BTreeMap::new() };
     for edge in Edge::BOTH {
-        let name = ngspice_edge(edge);
+        let name = edge.name();
         result.delay.insert(edge, measured(output, &format!("delay_{name}"))?);
         let slew = measured(output, &format!("slew_{name}"))? / derate;
         if slew <= 0.0 {
@@ -507,20 +495,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
     // direct runs
     let mut plan = Vec::new();
     for h in LINE_H {
-        plan.push(Direct {
-            name: format!("inv-h{h}"),
-            bench: &inverter_bench,
-            arc: &inverter_arc.arc,
-            slew: s_ref,
-            load: h * inverter_arc.c_in,
-        });
-        plan.push(Direct {
-            name: format!("gate-h{h}"),
-            bench: &gate_bench,
-            arc: &gate_arc.arc,
-            slew: s_ref,
-            load: h * gate_arc.c_in,
-        });
+        for (prefix, bench, arc) in [("inv", &inverter_bench, inverter_arc), ("gate", &gate_bench, gate_arc)] {
+            plan.push(Direct { name: format!("{prefix}-h{h}"), bench, arc: &arc.arc, slew: s_ref, load: h * arc.c_in });
+        }
     }
     for (name, factor) in [("inv-fast", 1.0 - SLEW_STEP), ("inv-slow", 1.0 + SLEW_STEP)] {
         plan.push(Direct {

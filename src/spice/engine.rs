@@ -34,7 +34,7 @@ fn shared() -> std::sync::MutexGuard<'static, Shared> {
 }
 
 /// Lines that mean a run went wrong, though ngspice may still return 0.
-fn is_fault(text: &str) -> bool {
+pub fn is_fault(text: &str) -> bool {
     let lower = text.to_ascii_lowercase();
     ["error", "aborted", "timestep too small", "singular matrix", "can't find", "could not find", "unknown"]
         .iter()
