@@ -2,19 +2,24 @@
 # Makefile    build, fit, Liberty and sign-off of walef
 # ============================================================================
 
-CORNER ?= tt
-CELLS  ?= tests/cases/cells.txt
-WALEF  := build/cargo/release/walef
+CORNER   ?= tt
+CELLS    ?= tests/cases/cells.txt
+SECTIONS ?= mos_tt,mos_ff,mos_ss
+WALEF    := build/cargo/release/walef
 
-STAMP   = @echo "== $$(date -u +%T) $@"
+STAMP    = @echo "== $$(date -u +%T) $@"
 
-.PHONY: all build fit lib misses crosscheck unit signoff test benchmark clean
+.PHONY: all build devices fit lib misses crosscheck unit signoff test benchmark clean
 
-all: build fit lib
+all: build devices fit lib
 
 build:
 	$(STAMP)
 	cargo build --release
+
+devices: build
+	$(STAMP)
+	$(WALEF) devices --corner $(SECTIONS)
 
 # A full fit starts from an empty corner folder, so that no fit file of an
 # earlier cell list is merged into the library.
@@ -44,7 +49,7 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit fit lib misses crosscheck signoff
+test: unit devices fit lib misses crosscheck signoff
 
 benchmark: build
 	$(WALEF) benchmark --cell sg13g2_inv_1

@@ -287,7 +287,7 @@ impl Bench {
 }
 
 /// A `%NAME%` placeholder that no value replaced.
-fn leftover(deck: &str) -> Option<String> {
+pub fn leftover(deck: &str) -> Option<String> {
     let mut parts = deck.split('%');
     parts.next();
     parts

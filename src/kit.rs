@@ -134,6 +134,17 @@ impl Kit {
         self.root.join("libs.tech").join("ngspice").join("models").join("cornerMOSlv.lib")
     }
 
+    /// The model sections of cornerMOSlv.lib, in file order.
+    pub fn sections(&self) -> Result<Vec<String>> {
+        let path = self.models();
+        let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let sections = parse_sections(&text);
+        if sections.is_empty() {
+            bail!("{} holds no .LIB section", path.display());
+        }
+        Ok(sections)
+    }
+
     pub fn subckt(&self, cell: &str) -> Result<Subckt> {
         let path = self.stdcell_spice();
         let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -320,6 +331,16 @@ pub fn spice_number(text: &str) -> Option<f64> {
     // One decimal parse keeps 740.00n at the double nearest 7.4e-7.
     let value: f64 = format!("{significand}e{}", exponent + scale).parse().ok()?;
     value.is_finite().then_some(value)
+}
+
+/// Names of `.LIB name` sections; a `.lib file section` line is an include, not a section.
+fn parse_sections(text: &str) -> Vec<String> {
+    text.lines()
+        .filter_map(|line| match line.split_whitespace().collect::<Vec<_>>().as_slice() {
+            [keyword, name] if keyword.eq_ignore_ascii_case(".lib") => Some(name.to_string()),
+            _ => None,
+        })
+        .collect()
 }
 
 // ----------------------------------------------------------------------------
@@ -533,6 +554,16 @@ XN0 Y A VDD VDD sg13_lv_nmos w=1u l=130n
         assert!(error.contains("no VSS port"), "{error}");
         let garbled = text.replace("w=1u l=130n ng=2", "w=1x l=130n");
         assert!(parse_subckt(&garbled, "cell_a", source).is_err());
+    }
+
+    #[test]
+    fn kit_model_sections() {
+        let text = ".LIB mos_tt\n  .include mod.lib\n.ENDL mos_tt\n.lib other.lib mos_ss\n.lib mos_ff\n.endl\n";
+        assert_eq!(parse_sections(text), ["mos_tt", "mos_ff"]);
+        let sections = kit().sections().unwrap();
+        for wanted in ["mos_tt", "mos_ss", "mos_ff"] {
+            assert!(sections.iter().any(|section| section == wanted), "{wanted} not among {sections:?}");
+        }
     }
 
     #[test]

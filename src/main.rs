@@ -8,6 +8,7 @@ mod cells;
 mod benchmark;
 mod characterise;
 mod crosscheck;
+mod devices;
 mod effort;
 mod files;
 mod fit;
@@ -40,6 +41,21 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// K, µCox and Vth of the lv devices from a diode-connected current sweep
+    Devices {
+        /// Model sections of cornerMOSlv.lib, comma-separated (mos_tt,mos_ff,mos_ss)
+        #[arg(long, default_value = "mos_tt")]
+        corner: String,
+        /// The two sweep currents of the formula
+        #[arg(long, value_name = "ID1,ID2", default_value = "100u,250u")]
+        points: String,
+        /// Degrees Celsius
+        #[arg(long, default_value_t = devices::TEMP, allow_negative_numbers = true)]
+        temp: f64,
+        /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Characterise cells and fit g, p, the slew term and the output slew of every arc
     Fit {
         /// Cells file (one name a line, # comments) or a comma-separated list of cells
@@ -98,6 +114,7 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let outcome = match cli.command {
+        Command::Devices { corner, points, temp, jobs } => devices::run(&cli.kit, &cli.build, &corner, &points, temp, jobs),
         Command::Fit { cells, corner, jobs, lattice } => {
             characterise::run(&cli.kit, &cli.build, &cells, &corner, jobs, lattice)
         }

@@ -207,6 +207,123 @@ fn unknown_kit() {
 }
 
 // ----------------------------------------------------------------------------
+// Devices
+// ----------------------------------------------------------------------------
+
+#[test]
+fn devices_refuse_bad_input() {
+    let scratch = Scratch::new("devices_refuse_bad_input");
+    let cases: [(&[&str], &str); 6] = [
+        (&["devices", "--corner", "mos_xx"], "unknown model section mos_xx"),
+        (&["devices", "--corner", "mos_tt,mos_xx"], "unknown model section mos_xx"),
+        (&["devices", "--corner", "mos_tt,mos_tt"], "named twice"),
+        (&["--kit", "nokit", "devices"], "nokit"),
+        (&["devices", "--points", "105u,250u"], "105.0000 µA is not a point of the sweep"),
+        (&["devices", "--points", "250u"], "give two currents"),
+    ];
+    for (arguments, needle) in cases {
+        fails(walef_kit(&scratch, arguments), &[needle]);
+        assert!(!scratch.path("build/devices").exists(), "walef {arguments:?} made build/devices");
+    }
+}
+
+#[test]
+fn devices_failed_sweeps_write_nothing() {
+    let scratch = Scratch::new("devices_failed_sweeps_write_nothing");
+    let root = quitting_kit(&scratch);
+    let stale = scratch.write("build/devices/devices.csv", "section\nstale\n");
+
+    let mut command = walef(&scratch, &["devices", "--corner", "mos_tt", "--jobs", "1"]);
+    command.env("PDK_ROOT", &root);
+    fails(command, &["4 of 4 device sweeps failed", "no figure was written", "died twice"]);
+    assert!(!stale.exists(), "a devices run that failed left {}", stale.display());
+    assert!(!scratch.path("build/devices/devices.md").exists());
+}
+
+/// A value that ngspice prints as `name = 4.241057e-01`.
+fn printed(output: &str, name: &str) -> f64 {
+    let values: Vec<f64> = output
+        .lines()
+        .filter_map(|line| line.split_once(" = "))
+        .filter(|(left, _)| left.trim().eq_ignore_ascii_case(name))
+        .map(|(_, right)| right.trim().parse().unwrap_or_else(|_| panic!("{name} printed {right:?}")))
+        .collect();
+    match values.as_slice() {
+        [value] => *value,
+        _ => panic!("ngspice printed {name} {} times, not once:\n{output}", values.len()),
+    }
+}
+
+/// The figure of one sweep point of build/devices/sweeps.csv.
+fn swept(csv: &str, device: &str, column: &str) -> f64 {
+    let mut lines = csv.lines();
+    let header: Vec<&str> = lines.next().expect("sweeps.csv is empty").split(',').collect();
+    let at = |name: &str| header.iter().position(|found| *found == name).unwrap_or_else(|| panic!("sweeps.csv has no column {name}"));
+    let rows: Vec<Vec<&str>> = lines
+        .map(|line| line.split(',').collect::<Vec<&str>>())
+        .filter(|row| row[at("section")] == "mos_tt" && row[at("device")] == device && row[at("geometry")] == "reference" && row[at("id_ua")] == "100.0")
+        .collect();
+    assert_eq!(rows.len(), 1, "sweeps.csv holds {} rows of {device} at 100 µA", rows.len());
+    rows[0][at(column)].parse().unwrap()
+}
+
+/// Vgs at 100 µA against an operating point of a deck of its own, run by ngspice -b.
+#[test]
+fn devices_point_against_second_simulation() {
+    let scratch = Scratch::new("devices_point_against_second_simulation");
+    succeeds(walef_kit(&scratch, &["devices", "--corner", "mos_tt", "--jobs", "1"]));
+    let csv = fs::read_to_string(scratch.path("build/devices/sweeps.csv")).unwrap();
+    for file in ["devices.csv", "devices.md"] {
+        assert!(scratch.path("build/devices").join(file).is_file(), "walef devices did not write {file}");
+    }
+
+    let kit = pdk_root().join(KIT);
+    let folder = scratch.path("second");
+    fs::create_dir_all(&folder).unwrap();
+    fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
+    let models = kit.join("libs.tech/ngspice/models/cornerMOSlv.lib");
+    let deck = format!(
+        "* one point of the device sweep, as an operating point
+.lib {} mos_tt
+.temp 27
+xn d d 0 0 sg13_lv_nmos w=10u l=0.5u
+in 0 d dc 100u
+vs s 0 1.5
+xp g g s s sg13_lv_pmos w=10u l=0.5u
+ip g 0 dc 100u
+.control
+op
+print v(d) v(g) @n.xn.nsg13_lv_nmos[vth] @n.xp.nsg13_lv_pmos[vth]
+.endc
+.end
+",
+        models.display()
+    );
+    fs::write(folder.join("point.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "point.sp"])
+        .current_dir(&folder)
+        .env("PDK", KIT)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH for this test");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "ngspice -b point.sp failed:\n{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+
+    // The pMOS source sits at 1.5 V here and at 1.2 V in walef's bench, so its Vgs is compared.
+    let pairs = [
+        ("nMOS Vgs", swept(&csv, "sg13g2_lv_nmos", "vgs_v"), printed(&stdout, "v(d)")),
+        ("pMOS Vgs", swept(&csv, "sg13g2_lv_pmos", "vgs_v"), 1.5 - printed(&stdout, "v(g)")),
+        ("nMOS PSP vth", swept(&csv, "sg13g2_lv_nmos", "psp_vth_v"), printed(&stdout, "@n.xn.nsg13_lv_nmos[vth]")),
+        ("pMOS PSP vth", swept(&csv, "sg13g2_lv_pmos", "psp_vth_v"), printed(&stdout, "@n.xp.nsg13_lv_pmos[vth]")),
+    ];
+    for (figure, walef, second) in pairs {
+        eprintln!("{figure} at 100 µA: walef {walef:.6} V, second simulation {second:.6} V");
+        assert!((walef - second).abs() <= 1e-3, "{figure} at 100 µA: walef {walef:.6} V, second simulation {second:.6} V");
+    }
+}
+
+// ----------------------------------------------------------------------------
 // Cells
 // ----------------------------------------------------------------------------
 

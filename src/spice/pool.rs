@@ -201,27 +201,37 @@ impl Pool {
 
     /// Runs every request; a worker that dies is restarted and its request tried once more.
     pub fn run(&self, requests: &[Request], label: &str) -> Vec<Outcome> {
-        let total = requests.len();
+        let groups: Vec<&[Request]> = requests.chunks(1).collect();
+        self.run_groups(&groups, label).into_iter().flatten().collect()
+    }
+
+    /// Runs groups of requests. One worker takes a whole group and runs it in
+    /// order, so that the requests of a group that share a circuit load it once.
+    pub fn run_groups(&self, groups: &[&[Request]], label: &str) -> Vec<Vec<Outcome>> {
+        let total: usize = groups.iter().map(|group| group.len()).sum();
         let next = AtomicUsize::new(0);
         let done = AtomicUsize::new(0);
-        let results: Mutex<Vec<Option<Outcome>>> = Mutex::new(vec![None; total]);
+        let results: Mutex<Vec<Vec<Option<Outcome>>>> =
+            Mutex::new(groups.iter().map(|group| vec![None; group.len()]).collect());
         let step = (total / 10).max(1);
 
         std::thread::scope(|scope| {
-            for folder in self.folders.iter().take(total.max(1)) {
+            for folder in self.folders.iter().take(groups.len().max(1)) {
                 let (next, done, results) = (&next, &done, &results);
                 scope.spawn(move || {
                     let mut worker: Option<Worker> = None;
                     loop {
-                        let index = next.fetch_add(1, Ordering::SeqCst);
-                        if index >= total {
+                        let group = next.fetch_add(1, Ordering::SeqCst);
+                        if group >= groups.len() {
                             break;
                         }
-                        let outcome = attempt(folder, &mut worker, &requests[index]);
-                        results.lock().unwrap()[index] = Some(outcome);
-                        let count = done.fetch_add(1, Ordering::SeqCst) + 1;
-                        if count % step == 0 || count == total {
-                            eprintln!("walef: {label}: {count}/{total} runs");
+                        for (index, request) in groups[group].iter().enumerate() {
+                            let outcome = attempt(folder, &mut worker, request);
+                            results.lock().unwrap()[group][index] = Some(outcome);
+                            let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+                            if count % step == 0 || count == total {
+                                eprintln!("walef: {label}: {count}/{total} runs");
+                            }
                         }
                     }
                 });
@@ -232,7 +242,12 @@ impl Pool {
             .into_inner()
             .unwrap()
             .into_iter()
-            .map(|outcome| outcome.unwrap_or_else(|| Err("the run was never made".into())))
+            .map(|group| {
+                group
+                    .into_iter()
+                    .map(|outcome| outcome.unwrap_or_else(|| Err("the run was never made".into())))
+                    .collect()
+            })
             .collect()
     }
 }

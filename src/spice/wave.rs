@@ -60,6 +60,14 @@ impl Waves {
                     Some(time) => value_at(self.time()?, values, *time),
                 }
             }
+            Measure::Sample { vector, index } => {
+                let values = self.get(vector)?;
+                match values.get(*index) {
+                    Some(value) if value.is_finite() => Ok(*value),
+                    Some(value) => bail!("point {index} of vector {vector} is {value}"),
+                    None => bail!("vector {vector} has {} points, so no point {index}", values.len()),
+                }
+            }
         }
     }
 }
@@ -84,6 +92,8 @@ pub enum Measure {
     Integral { vector: String, from: f64, to: f64 },
     /// Value at a time, or the last value of an operating point or transient.
     At { vector: String, time: Option<f64> },
+    /// Value at one point of a sweep, counted from 0.
+    Sample { vector: String, index: usize },
 }
 
 fn check_lengths(time: &[f64], values: &[f64]) -> Result<()> {
@@ -244,6 +254,17 @@ mod tests {
         let area = integral(&time, &values, 15e-12, 50e-12).unwrap();
         assert!((area - 40.5e-12).abs() < 1e-24);
         assert!(integral(&time, &values, 0.0, 1.0).is_err());
+    }
+
+    #[test]
+    fn samples_of_a_sweep() {
+        let waves = Waves::new(vec!["i-sweep".into(), "dn".into()], vec![vec![50e-6, 60e-6], vec![0.36, f64::NAN]]);
+        let sample = |vector: &str, index| waves.measure(&Measure::Sample { vector: vector.into(), index });
+        assert_eq!(sample("i-sweep", 1).unwrap(), 60e-6);
+        assert_eq!(sample("v(dn)", 0).unwrap(), 0.36);
+        assert!(sample("v(dn)", 1).is_err());
+        assert!(sample("v(dn)", 2).is_err());
+        assert!(sample("v(dp)", 0).is_err());
     }
 
     #[test]

@@ -1,0 +1,886 @@
+// ============================================================================
+// devices.rs    walef devices: K, µCox and Vth of the lv devices
+// ============================================================================
+
+use std::collections::BTreeSet;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+use std::sync::Arc;
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::bench::{self, OPTIONS};
+use crate::characterise::REFERENCE;
+use crate::files;
+use crate::kit::{spice_number, Kit};
+use crate::spice::pool::{self, Pool, Request};
+use crate::spice::wave::Measure;
+
+const TEMPLATE: &str = include_str!("../decks/device.sp");
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+
+pub const SWEEP_FROM: f64 = 50e-6;
+pub const SWEEP_STEP: f64 = 10e-6;
+pub const SWEEP_POINTS: usize = 21;
+/// The models' TNOM.
+pub const TEMP: f64 = 27.0;
+const REFERENCE_W: f64 = 10e-6;
+const REFERENCE_L: f64 = 0.5e-6;
+/// Source and bulk of the pMOS; only its gate's distance below this counts.
+const SUPPLY: f64 = 1.2;
+/// Corners whose Vgs at the upper point lie closer than this rank equal. A DC
+/// operating point at reltol 1e-4 settles Vgs to about 50 µV.
+pub const TIE: f64 = 0.1e-3;
+/// A sweep current may differ from its nominal value by this share of a step.
+const CURRENT_SLACK: f64 = 1e-3;
+
+pub const FILES: [&str; 3] = ["devices.csv", "sweeps.csv", "devices.md"];
+
+// ----------------------------------------------------------------------------
+// Devices
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    /// Subcircuit of the kit's models.
+    pub fn model(self) -> &'static str {
+        match self {
+            Polarity::N => "sg13_lv_nmos",
+            Polarity::P => "sg13_lv_pmos",
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Polarity::N => "sg13g2_lv_nmos",
+            Polarity::P => "sg13g2_lv_pmos",
+        }
+    }
+
+    fn letter(self) -> char {
+        match self {
+            Polarity::N => 'n',
+            Polarity::P => 'p',
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub polarity: Polarity,
+    /// `reference` (the note's 10 µm by 0.5 µm) or `cell` (inv_1's own devices).
+    pub geometry: &'static str,
+    /// Metres.
+    pub w: f64,
+    pub l: f64,
+}
+
+impl Device {
+    fn node(&self) -> String {
+        format!("{}_{}", self.polarity.letter(), self.geometry)
+    }
+
+    fn source(&self) -> String {
+        format!("i{}", self.node())
+    }
+
+    fn vth_vector(&self) -> String {
+        format!("@n.x{}.n{}[vth]", self.node(), self.polarity.model())
+    }
+
+    fn lines(&self) -> [String; 2] {
+        let node = self.node();
+        let (model, w, l) = (self.polarity.model(), self.w, self.l);
+        match self.polarity {
+            Polarity::N => [
+                format!("x{node} {node} {node} 0 0 {model} w={w:e} l={l:e}"),
+                format!("{} 0 {node} dc {SWEEP_FROM:e}", self.source()),
+            ],
+            Polarity::P => [
+                format!("x{node} {node} {node} supply supply {model} w={w:e} l={l:e}"),
+                format!("{} {node} 0 dc {SWEEP_FROM:e}", self.source()),
+            ],
+        }
+    }
+
+    pub fn size(&self) -> String {
+        format!("{} / {}", microns(self.w), microns(self.l))
+    }
+}
+
+/// The note's geometry for both devices, then inv_1's own nMOS and pMOS.
+pub fn devices(kit: &Kit) -> Result<Vec<Device>> {
+    let mut devices: Vec<Device> = [Polarity::N, Polarity::P]
+        .into_iter()
+        .map(|polarity| Device { polarity, geometry: "reference", w: REFERENCE_W, l: REFERENCE_L })
+        .collect();
+    let inverter = kit.subckt(REFERENCE)?;
+    for polarity in [Polarity::N, Polarity::P] {
+        let found: Vec<_> = inverter.devices.iter().filter(|device| device.model == polarity.model()).collect();
+        let [device] = found.as_slice() else {
+            bail!("{REFERENCE} holds {} {} devices, where walef takes the cell geometry from one", found.len(), polarity.model());
+        };
+        if device.ng != 1 || device.m != 1 {
+            bail!("{REFERENCE} {} has ng={} m={}, where walef reads one finger", device.name, device.ng, device.m);
+        }
+        devices.push(Device { polarity, geometry: "cell", w: device.w, l: device.l });
+    }
+    Ok(devices)
+}
+
+// ----------------------------------------------------------------------------
+// Formula
+// ----------------------------------------------------------------------------
+
+/// Square-law figures of two points: Id = K (Vgs - Vth)^2 and µCox = 2 K L / W.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Extraction {
+    /// Slope of sqrt(Id) against Vgs, sqrt(A)/V.
+    pub m: f64,
+    /// A/V^2.
+    pub k: f64,
+    pub vth: f64,
+    /// A/V^2.
+    pub ucox: f64,
+}
+
+/// The two-point formula, with no check of its inputs: the sweep is checked
+/// before it is called.
+pub fn extract(id1: f64, vgs1: f64, id2: f64, vgs2: f64, w: f64, l: f64) -> Extraction {
+    let m = (id1.sqrt() - id2.sqrt()) / (vgs1 - vgs2);
+    let k = m * m;
+    Extraction { m, k, vth: vgs1 - id1.sqrt() / m, ucox: 2.0 * k * l / w }
+}
+
+// ----------------------------------------------------------------------------
+// Sweep
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sweep {
+    /// Amperes, volts and PSP's operating-point vth, one entry a sweep point.
+    pub current: Vec<f64>,
+    pub vgs: Vec<f64>,
+    pub vth_op: Vec<f64>,
+}
+
+fn nominal(index: usize) -> f64 {
+    SWEEP_FROM + index as f64 * SWEEP_STEP
+}
+
+impl Sweep {
+    /// The values of one sweep run: currents, node voltages, then PSP's vth.
+    fn decode(device: &Device, values: &[f64]) -> Result<Sweep> {
+        if values.len() != 3 * SWEEP_POINTS {
+            bail!("a sweep run gave {} values, not {}", values.len(), 3 * SWEEP_POINTS);
+        }
+        let current = values[..SWEEP_POINTS].to_vec();
+        for (index, &found) in current.iter().enumerate() {
+            if (found - nominal(index)).abs() > CURRENT_SLACK * SWEEP_STEP {
+                bail!("sweep point {index} ran at {:.4} µA, not {:.1} µA", found * 1e6, nominal(index) * 1e6);
+            }
+        }
+        let node = &values[SWEEP_POINTS..2 * SWEEP_POINTS];
+        let vgs = match device.polarity {
+            Polarity::N => node.to_vec(),
+            Polarity::P => node.iter().map(|volts| SUPPLY - volts).collect(),
+        };
+        Ok(Sweep { current, vgs, vth_op: values[2 * SWEEP_POINTS..].to_vec() })
+    }
+
+    /// Vgs must rise with Id over the whole sweep, or the square law has nothing to stand on.
+    pub fn check(&self) -> Result<()> {
+        let count = self.current.len();
+        if count == 0 {
+            bail!("the sweep holds no points");
+        }
+        if self.vgs.len() != count || self.vth_op.len() != count {
+            bail!("the sweep is garbled: {count} currents, {} Vgs and {} vth values", self.vgs.len(), self.vth_op.len());
+        }
+        if count < 2 {
+            bail!("the sweep holds one point, and the method needs two");
+        }
+        let values = self.current.iter().chain(&self.vgs).chain(&self.vth_op);
+        if let Some(value) = values.into_iter().find(|value| !value.is_finite()) {
+            bail!("the sweep holds a value that is not finite ({value})");
+        }
+        for index in 1..count {
+            let (id0, id1) = (self.current[index - 1], self.current[index]);
+            let (vgs0, vgs1) = (self.vgs[index - 1], self.vgs[index]);
+            if id1 <= id0 {
+                bail!("the sweep current does not rise from {:.2} µA to {:.2} µA", id0 * 1e6, id1 * 1e6);
+            }
+            if vgs1 <= vgs0 {
+                bail!(
+                    "Vgs does not rise with Id: {:.6} V at {:.2} µA, then {:.6} V at {:.2} µA",
+                    vgs0,
+                    id0 * 1e6,
+                    vgs1,
+                    id1 * 1e6
+                );
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Index of a sweep current; a current between sweep points is refused.
+pub fn sweep_index(current: f64) -> Result<usize> {
+    let position = (current - SWEEP_FROM) / SWEEP_STEP;
+    let index = position.round();
+    if !position.is_finite() || (position - index).abs() > CURRENT_SLACK || index < 0.0 || index >= SWEEP_POINTS as f64 {
+        bail!(
+            "{:.4} µA is not a point of the sweep, which runs from {:.0} to {:.0} µA in {:.0} µA steps",
+            current * 1e6,
+            SWEEP_FROM * 1e6,
+            nominal(SWEEP_POINTS - 1) * 1e6,
+            SWEEP_STEP * 1e6
+        );
+    }
+    Ok(index as usize)
+}
+
+/// `--points`: two different sweep currents such as `100u,250u` or `100uA,250uA`.
+pub fn parse_points(text: &str) -> Result<[usize; 2]> {
+    let words: Vec<&str> = text.split(',').map(str::trim).collect();
+    let [first, second] = words.as_slice() else {
+        bail!("--points {text}: give two currents, such as 100u,250u");
+    };
+    let index = |word: &str| -> Result<usize> {
+        let number = word.strip_suffix('A').unwrap_or(word);
+        let current = spice_number(number).ok_or_else(|| anyhow!("--points {text}: {word} is not a current"))?;
+        sweep_index(current).with_context(|| format!("--points {text}"))
+    };
+    let points = [index(first)?, index(second)?];
+    if points[0] == points[1] {
+        bail!("--points {text}: the two points must differ");
+    }
+    Ok(points)
+}
+
+/// The model sections asked for, each a section of cornerMOSlv.lib, none twice.
+pub fn choose_sections(known: &[String], text: &str) -> Result<Vec<String>> {
+    let mut chosen: Vec<String> = Vec::new();
+    for word in text.split(',').map(str::trim) {
+        if word.is_empty() {
+            bail!("--corner {text}: an empty model section");
+        }
+        if !known.iter().any(|section| section == word) {
+            bail!("unknown model section {word}: cornerMOSlv.lib holds {}", known.join(", "));
+        }
+        if chosen.iter().any(|section| section == word) {
+            bail!("--corner {text}: {word} is named twice");
+        }
+        chosen.push(word.to_string());
+    }
+    Ok(chosen)
+}
+
+// ----------------------------------------------------------------------------
+// Rows
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub section: String,
+    pub device: Device,
+    pub temp: f64,
+    pub id: [f64; 2],
+    pub vgs: [f64; 2],
+    /// PSP's own vth at the two points, for comparison only.
+    pub vth_op: [f64; 2],
+    pub extraction: Extraction,
+}
+
+impl Row {
+    pub fn new(section: &str, device: &Device, temp: f64, sweep: &Sweep, points: [usize; 2]) -> Result<Row> {
+        sweep.check()?;
+        let [first, second] = points;
+        if first.max(second) >= sweep.current.len() {
+            bail!("the sweep holds {} points, so no point {}", sweep.current.len(), first.max(second));
+        }
+        let id = [sweep.current[first], sweep.current[second]];
+        let vgs = [sweep.vgs[first], sweep.vgs[second]];
+        Ok(Row {
+            section: section.to_string(),
+            device: device.clone(),
+            temp,
+            id,
+            vgs,
+            vth_op: [sweep.vth_op[first], sweep.vth_op[second]],
+            extraction: extract(id[0], vgs[0], id[1], vgs[1], device.w, device.l),
+        })
+    }
+
+    /// Vgs at the larger of the two currents.
+    pub fn upper_vgs(&self) -> f64 {
+        if self.id[1] >= self.id[0] {
+            self.vgs[1]
+        } else {
+            self.vgs[0]
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Corners
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ranking {
+    /// Names in name order; more than one where they tie within TIE.
+    pub fastest: Vec<String>,
+    pub slowest: Vec<String>,
+}
+
+/// The current at the upper point is forced, so the corner that needs the
+/// lowest Vgs there holds the strongest device.
+pub fn rank(corners: &[(String, f64)]) -> Result<Ranking> {
+    if corners.len() < 2 {
+        bail!("a ranking needs two corners or more, not {}", corners.len());
+    }
+    if let Some((name, value)) = corners.iter().find(|(_, value)| !value.is_finite()) {
+        bail!("corner {name} has a Vgs that is not finite ({value})");
+    }
+    let lowest = corners.iter().map(|(_, value)| *value).fold(f64::INFINITY, f64::min);
+    let highest = corners.iter().map(|(_, value)| *value).fold(f64::NEG_INFINITY, f64::max);
+    let named = |near: &dyn Fn(f64) -> bool| -> Vec<String> {
+        let set: BTreeSet<&String> = corners.iter().filter(|(_, value)| near(*value)).map(|(name, _)| name).collect();
+        set.into_iter().cloned().collect()
+    };
+    Ok(Ranking { fastest: named(&|value| value - lowest < TIE), slowest: named(&|value| highest - value < TIE) })
+}
+
+// ----------------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------------
+
+fn micro(amperes: f64) -> String {
+    format!("{:.1}", amperes * 1e6)
+}
+
+/// Metres in µm, to the nanometre, without trailing zeros.
+fn microns(metres: f64) -> String {
+    let text = format!("{:.3}", metres * 1e6);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// Rows of one device and geometry, in section order.
+fn groups(rows: &[Row]) -> Vec<Vec<&Row>> {
+    let mut groups: Vec<Vec<&Row>> = Vec::new();
+    for row in rows {
+        match groups.iter_mut().find(|group| group[0].device == row.device) {
+            Some(group) => group.push(row),
+            None => groups.push(vec![row]),
+        }
+    }
+    groups
+}
+
+pub fn report(rows: &[Row]) -> Result<String> {
+    let Some(first) = rows.first() else {
+        bail!("no device rows to report");
+    };
+    let mut text = String::new();
+    writeln!(
+        text,
+        "walef devices: diode-connected sweep {} to {} µA in {} µA steps at {} °C, points {} and {} µA",
+        micro(SWEEP_FROM),
+        micro(nominal(SWEEP_POINTS - 1)),
+        micro(SWEEP_STEP),
+        first.temp,
+        micro(first.id[0]),
+        micro(first.id[1])
+    )?;
+    writeln!(text)?;
+    writeln!(
+        text,
+        "{:<8}  {:<14}  {:<11}  {:>8}  {:>8}  {:>8}  {:>8}  {:>11}  {:>12}  {:>8}  {:>17}",
+        "section", "device", "W / L (µm)", "Id1 (µA)", "Vgs1 (V)", "Id2 (µA)", "Vgs2 (V)", "K (A/V²)", "µCox (A/V²)", "Vth (V)", "PSP vth (V) 1 / 2"
+    )?;
+    for row in rows {
+        let figures = &row.extraction;
+        writeln!(
+            text,
+            "{:<8}  {:<14}  {:<11}  {:>8}  {:>8.4}  {:>8}  {:>8.4}  {:>11.4e}  {:>12.4e}  {:>8.4}  {:>8.4} / {:.4}",
+            row.section,
+            row.device.polarity.name(),
+            row.device.size(),
+            micro(row.id[0]),
+            row.vgs[0],
+            micro(row.id[1]),
+            row.vgs[1],
+            figures.k,
+            figures.ucox,
+            figures.vth,
+            row.vth_op[0],
+            row.vth_op[1]
+        )?;
+    }
+    writeln!(text)?;
+    writeln!(text, "PSP vth is the simulator's operating-point threshold at the two points, given as a comparison only.")?;
+
+    let sections: Vec<&str> = groups(rows).first().map(|group| group.iter().map(|row| row.section.as_str()).collect()).unwrap_or_default();
+    if sections.len() < 2 {
+        return Ok(text);
+    }
+    writeln!(text)?;
+    writeln!(text, "Spread over {}; fastest and slowest by Vgs at the upper point, the lowest being the fastest.", sections.join(", "))?;
+    writeln!(text)?;
+    writeln!(text, "{:<14}  {:<11}  {:<12}  {:>11}  {:>11}  {:>10}", "device", "W / L (µm)", "figure", "min", "max", "spread")?;
+    for group in groups(rows) {
+        let device = &group[0].device;
+        let figures: [(&str, fn(&Row) -> f64, bool); 4] = [
+            ("K (A/V²)", |row| row.extraction.k, true),
+            ("µCox (A/V²)", |row| row.extraction.ucox, true),
+            ("Vth (V)", |row| row.extraction.vth, false),
+            ("Vgs2 (V)", Row::upper_vgs, false),
+        ];
+        for (index, (figure, value, relative)) in figures.iter().enumerate() {
+            let values: Vec<f64> = group.iter().map(|row| value(row)).collect();
+            let low = values.iter().copied().fold(f64::INFINITY, f64::min);
+            let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            let mean = values.iter().sum::<f64>() / values.len() as f64;
+            let (name, size) = if index == 0 { (device.polarity.name(), device.size()) } else { ("", String::new()) };
+            let spread = if *relative {
+                format!("{:.1} %", 100.0 * (high - low) / mean)
+            } else {
+                format!("{:.1} mV", 1e3 * (high - low))
+            };
+            if *relative {
+                writeln!(text, "{name:<14}  {size:<11}  {figure:<12}  {low:>11.4e}  {high:>11.4e}  {spread:>10}")?;
+            } else {
+                writeln!(text, "{name:<14}  {size:<11}  {figure:<12}  {low:>11.4}  {high:>11.4}  {spread:>10}")?;
+            }
+        }
+        let corners: Vec<(String, f64)> = group.iter().map(|row| (row.section.clone(), row.upper_vgs())).collect();
+        let ranking = rank(&corners)?;
+        writeln!(text, "{:<14}  {:<11}  fastest {}, slowest {}", "", "", ranking.fastest.join(" = "), ranking.slowest.join(" = "))?;
+    }
+    Ok(text)
+}
+
+fn rows_csv(rows: &[Row]) -> String {
+    let mut text = String::from(
+        "section,temp_c,device,geometry,w_um,l_um,id1_ua,vgs1_v,id2_ua,vgs2_v,m_sqrt_a_per_v,k_a_per_v2,ucox_a_per_v2,vth_v,psp_vth1_v,psp_vth2_v\n",
+    );
+    for row in rows {
+        let figures = &row.extraction;
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{},{},{:.9},{},{:.9},{:.9e},{:.9e},{:.9e},{:.9},{:.9},{:.9}",
+            row.section,
+            row.temp,
+            row.device.polarity.name(),
+            row.device.geometry,
+            microns(row.device.w),
+            microns(row.device.l),
+            micro(row.id[0]),
+            row.vgs[0],
+            micro(row.id[1]),
+            row.vgs[1],
+            figures.m,
+            figures.k,
+            figures.ucox,
+            figures.vth,
+            row.vth_op[0],
+            row.vth_op[1]
+        );
+    }
+    text
+}
+
+fn sweeps_csv(sweeps: &[(&Row, Sweep)]) -> String {
+    let mut text = String::from("section,device,geometry,id_ua,vgs_v,psp_vth_v\n");
+    for (row, sweep) in sweeps {
+        for index in 0..sweep.current.len() {
+            let _ = writeln!(
+                text,
+                "{},{},{},{},{:.9},{:.9}",
+                row.section,
+                row.device.polarity.name(),
+                row.device.geometry,
+                micro(sweep.current[index]),
+                sweep.vgs[index],
+                sweep.vth_op[index]
+            );
+        }
+    }
+    text
+}
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+
+fn deck(kit: &Kit, section: &str, temp: f64, devices: &[Device]) -> Result<Arc<Vec<String>>> {
+    let lines: Vec<String> = devices.iter().flat_map(Device::lines).collect();
+    let deck = TEMPLATE
+        .replace("%SECTION%", section)
+        .replace("%TEMP%", &format!("{temp}"))
+        .replace("%MODELS%", &kit.models().display().to_string())
+        .replace("%OPTIONS%", OPTIONS)
+        .replace("%SUPPLY%", &format!("{SUPPLY}"))
+        .replace("%DEVICES%", &lines.join("\n"));
+    if let Some(left) = bench::leftover(&deck) {
+        bail!("device deck template left the placeholder {left}");
+    }
+    Ok(Arc::new(deck.lines().map(str::to_string).collect()))
+}
+
+fn sweep_request(circuit: &Arc<Vec<String>>, device: &Device, devices: &[Device]) -> Request {
+    let node = format!("v({})", device.node());
+    let mut measures = Vec::new();
+    for vector in ["i-sweep".to_string(), node, device.vth_vector()] {
+        measures.extend((0..SWEEP_POINTS).map(|index| Measure::Sample { vector: vector.clone(), index }));
+    }
+    Request {
+        circuit: circuit.clone(),
+        alter: Vec::new(),
+        save: devices.iter().flat_map(|device| [format!("v({})", device.node()), device.vth_vector()]).collect(),
+        analysis: format!("dc {} {SWEEP_FROM:e} {:e} {SWEEP_STEP:e}", device.source(), nominal(SWEEP_POINTS - 1)),
+        measures,
+    }
+}
+
+pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64, jobs: Option<usize>) -> Result<()> {
+    let kit = Kit::open(kit_name)?;
+    let sections = choose_sections(&kit.sections()?, corners)?;
+    let points = parse_points(points)?;
+    if !(temp.is_finite() && temp > -273.15) {
+        bail!("--temp {temp}: not a temperature in degrees Celsius");
+    }
+    let devices = devices(&kit)?;
+    let jobs = pool::jobs(jobs)?.min(sections.len());
+
+    let folder = build.join("devices");
+    fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    for name in FILES {
+        files::remove(&folder.join(name))?;
+    }
+    let pool = Pool::new(&folder.join("run"), jobs, &kit.spiceinit())?;
+    eprintln!("walef: devices at {} and {temp} °C on {jobs} workers", sections.join(", "));
+
+    // one circuit a section, loaded once for its four sweeps
+    let mut requests = Vec::new();
+    for section in &sections {
+        let circuit = deck(&kit, section, temp, &devices)?;
+        requests.push(devices.iter().map(|device| sweep_request(&circuit, device, &devices)).collect::<Vec<_>>());
+    }
+    let groups: Vec<&[Request]> = requests.iter().map(Vec::as_slice).collect();
+    let outcomes = pool.run_groups(&groups, "devices");
+
+    let mut rows = Vec::new();
+    let mut sweeps = Vec::new();
+    let mut failures = Vec::new();
+    for (section, outcomes) in sections.iter().zip(outcomes) {
+        for (device, outcome) in devices.iter().zip(outcomes) {
+            let measured = outcome
+                .map_err(|reason| anyhow!(reason))
+                .and_then(|values| Sweep::decode(device, &values))
+                .and_then(|sweep| Ok((Row::new(section, device, temp, &sweep, points)?, sweep)));
+            match measured {
+                Ok((row, sweep)) => {
+                    rows.push(row);
+                    sweeps.push(sweep);
+                }
+                Err(error) => failures.push(format!(
+                    "{} {} ({} µm) at {section}: {error:#}",
+                    device.polarity.name(),
+                    device.geometry,
+                    device.size()
+                )),
+            }
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} device sweeps failed, and no figure was written:\n  {}", failures.len(), sections.len() * devices.len(), failures.join("\n  "));
+    }
+
+    let text = report(&rows)?;
+    let pairs: Vec<(&Row, Sweep)> = rows.iter().zip(sweeps).collect();
+    files::write(&folder.join("devices.csv"), &rows_csv(&rows))?;
+    files::write(&folder.join("sweeps.csv"), &sweeps_csv(&pairs))?;
+    files::write(&folder.join("devices.md"), &text)?;
+    print!("{text}");
+    eprintln!("walef: wrote {}", folder.join("devices.csv").display());
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn corners(list: &[(&str, f64)]) -> Vec<(String, f64)> {
+        list.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    // Worked cases of "Estimating Hand Calculation Parameters (K, µCox, Vth)",
+    // printed there to ten significant digits. Each tolerance is half a unit of
+    // the tenth digit, so a changed tenth digit fails.
+
+    #[test]
+    fn worked_pmos_case() {
+        let figures = extract(89.3257e-6, 1.5 - 0.926157, 245.615e-6, 1.5 - 0.680814, 10e-6, 0.5e-6);
+        assert!((figures.k - 0.0006429193863).abs() <= 0.5e-13, "K of the worked pMOS case is {:.12e}", figures.k);
+        assert!(
+            (figures.vth - 0.2010996077).abs() <= 0.5e-10,
+            "Vth of the worked pMOS case moved: {:.10} V, not 0.2010996077 V",
+            figures.vth
+        );
+        assert!((figures.ucox - 6.429193863e-5).abs() <= 0.5e-14, "µCox of the worked pMOS case is {:.12e}", figures.ucox);
+    }
+
+    #[test]
+    fn worked_nmos_case() {
+        let figures = extract(121.603e-6, 404.311e-3, 244.195e-6, 484.484e-3, 10e-6, 0.5e-6);
+        assert!((figures.k - 0.003291087727).abs() <= 0.5e-12, "K {:.12e}", figures.k);
+        assert!((figures.vth - 0.2120892994).abs() <= 0.5e-10, "Vth {:.12}", figures.vth);
+        assert!((figures.ucox - 0.0003291087727).abs() <= 0.5e-13, "µCox {:.12e}", figures.ucox);
+    }
+
+    #[test]
+    fn either_point_gives_the_same_vth() {
+        let (id1, vgs1, id2, vgs2) = (89.3257e-6, 0.573843, 245.615e-6, 0.819186);
+        let forward = extract(id1, vgs1, id2, vgs2, 10e-6, 0.5e-6);
+        let backward = extract(id2, vgs2, id1, vgs1, 10e-6, 0.5e-6);
+        assert!((forward.vth - backward.vth).abs() < 1e-12 && (forward.k - backward.k).abs() < 1e-15);
+        assert!(forward.m > 0.0);
+    }
+
+    // Ranking
+
+    #[test]
+    fn ranking_in_both_orders() {
+        // Vgs at 250 µA of a review run: ff 0.483 V, tt 0.530 V, ss 0.579 V
+        let given = corners(&[("mos_tt", 0.530), ("mos_ff", 0.483), ("mos_ss", 0.579)]);
+        let mut reversed = given.clone();
+        reversed.reverse();
+        for list in [given, reversed] {
+            let ranking = rank(&list).unwrap();
+            assert_eq!(ranking.fastest, names(&["mos_ff"]), "{list:?}");
+            assert_eq!(ranking.slowest, names(&["mos_ss"]), "{list:?}");
+        }
+        let pair = rank(&corners(&[("mos_ss", 0.579), ("mos_ff", 0.483)])).unwrap();
+        assert_eq!((pair.fastest, pair.slowest), (names(&["mos_ff"]), names(&["mos_ss"])));
+    }
+
+    #[test]
+    fn ranking_ties() {
+        // Equal values tie and are named together, in name order, whatever the order given.
+        for list in [[("mos_tt", 0.5), ("mos_ff", 0.5)], [("mos_ff", 0.5), ("mos_tt", 0.5)]] {
+            let ranking = rank(&corners(&list)).unwrap();
+            assert_eq!(ranking.fastest, names(&["mos_ff", "mos_tt"]));
+            assert_eq!(ranking.slowest, names(&["mos_ff", "mos_tt"]));
+        }
+
+        // just inside and just past the tie limit of 0.1 mV
+        let inside = rank(&corners(&[("mos_tt", 0.50009), ("mos_ff", 0.5), ("mos_ss", 0.6)])).unwrap();
+        assert_eq!(inside.fastest, names(&["mos_ff", "mos_tt"]));
+        let past = rank(&corners(&[("mos_tt", 0.50011), ("mos_ff", 0.5), ("mos_ss", 0.6)])).unwrap();
+        assert_eq!(past.fastest, names(&["mos_ff"]));
+        assert_eq!(past.slowest, names(&["mos_ss"]));
+    }
+
+    #[test]
+    fn ranking_refuses_bad_input() {
+        assert!(rank(&corners(&[("mos_tt", 0.5)])).is_err());
+        assert!(rank(&[]).is_err());
+        assert!(rank(&corners(&[("mos_tt", 0.5), ("mos_ff", f64::NAN)])).is_err());
+    }
+
+    // Sweeps
+
+    fn sweep(vgs: &[f64]) -> Sweep {
+        Sweep {
+            current: (0..vgs.len()).map(nominal).collect(),
+            vgs: vgs.to_vec(),
+            vth_op: vec![0.25; vgs.len()],
+        }
+    }
+
+    fn message(outcome: Result<()>) -> String {
+        format!("{:#}", outcome.expect_err("the sweep was accepted"))
+    }
+
+    #[test]
+    fn rising_sweep_passes() {
+        assert!(sweep(&[0.36, 0.38, 0.39]).check().is_ok());
+    }
+
+    #[test]
+    fn falling_sweep_fails() {
+        let error = message(sweep(&[0.36, 0.38, 0.37, 0.40]).check());
+        assert!(error.contains("Vgs does not rise with Id") && error.contains("70.00 µA"), "{error}");
+        // a flat step is no rise either
+        assert!(sweep(&[0.36, 0.36]).check().is_err());
+    }
+
+    #[test]
+    fn empty_and_garbled_sweeps_fail() {
+        assert!(message(sweep(&[]).check()).contains("no points"));
+        assert!(message(sweep(&[0.4]).check()).contains("one point"));
+        let mut short = sweep(&[0.36, 0.38]);
+        short.vth_op.pop();
+        assert!(message(short.check()).contains("garbled"));
+        assert!(message(sweep(&[0.36, f64::NAN]).check()).contains("not finite"));
+        let mut falling_current = sweep(&[0.36, 0.38]);
+        falling_current.current.reverse();
+        assert!(message(falling_current.check()).contains("current does not rise"));
+    }
+
+    fn device(polarity: Polarity) -> Device {
+        Device { polarity, geometry: "reference", w: REFERENCE_W, l: REFERENCE_L }
+    }
+
+    fn values(node: impl Fn(usize) -> f64) -> Vec<f64> {
+        let mut values: Vec<f64> = (0..SWEEP_POINTS).map(nominal).collect();
+        values.extend((0..SWEEP_POINTS).map(node));
+        values.extend(vec![0.3; SWEEP_POINTS]);
+        values
+    }
+
+    #[test]
+    fn decoded_vgs_follows_the_polarity() {
+        let rising = |index: usize| 0.4 + 0.01 * index as f64;
+        let nmos = Sweep::decode(&device(Polarity::N), &values(rising)).unwrap();
+        assert!((nmos.vgs[5] - 0.45).abs() < 1e-12);
+        assert!(nmos.check().is_ok());
+
+        // the pMOS gate falls below its 1.2 V source as the current rises
+        let falling = |index: usize| 0.8 - 0.01 * index as f64;
+        let pmos = Sweep::decode(&device(Polarity::P), &values(falling)).unwrap();
+        assert!((pmos.vgs[5] - 0.45).abs() < 1e-12);
+        assert!(pmos.check().is_ok());
+        let wrong = Sweep::decode(&device(Polarity::P), &values(rising)).unwrap();
+        assert!(wrong.check().is_err());
+    }
+
+    #[test]
+    fn decode_refuses_garbled_runs() {
+        let rising = |index: usize| 0.4 + 0.01 * index as f64;
+        let mut values = values(rising);
+        assert!(Sweep::decode(&device(Polarity::N), &values[..values.len() - 1]).is_err());
+        values[3] += 0.002 * SWEEP_STEP;
+        let error = format!("{:#}", Sweep::decode(&device(Polarity::N), &values).unwrap_err());
+        assert!(error.contains("sweep point 3"), "{error}");
+    }
+
+    #[test]
+    fn row_takes_the_two_points() {
+        let data = Sweep {
+            current: (0..SWEEP_POINTS).map(nominal).collect(),
+            vgs: (0..SWEEP_POINTS).map(|index| 0.2 + (nominal(index) / 1e-3).sqrt()).collect(),
+            vth_op: (0..SWEEP_POINTS).map(|index| 0.25 + 1e-3 * index as f64).collect(),
+        };
+        // Id = 1e-3 (Vgs - 0.2)^2 exactly, so K = 1 mA/V^2 and Vth = 0.2 V at any two points
+        let row = Row::new("mos_tt", &device(Polarity::N), 27.0, &data, [5, 20]).unwrap();
+        assert_eq!(row.id, [100e-6, 250e-6]);
+        assert!((row.extraction.k - 1e-3).abs() < 1e-12, "{}", row.extraction.k);
+        assert!((row.extraction.vth - 0.2).abs() < 1e-9, "{}", row.extraction.vth);
+        assert!((row.extraction.ucox - 1e-4).abs() < 1e-12);
+        assert!((row.vth_op[0] - 0.255).abs() < 1e-12 && (row.vth_op[1] - 0.27).abs() < 1e-12, "{:?}", row.vth_op);
+        assert_eq!(row.upper_vgs(), row.vgs[1]);
+        let swapped = Row::new("mos_tt", &device(Polarity::N), 27.0, &data, [20, 5]).unwrap();
+        assert_eq!(swapped.upper_vgs(), row.vgs[1]);
+        assert!(Row::new("mos_tt", &device(Polarity::N), 27.0, &data, [5, 21]).is_err());
+    }
+
+    // Points, sections and deck
+
+    #[test]
+    fn sweep_points() {
+        assert_eq!(sweep_index(50e-6).unwrap(), 0);
+        assert_eq!(sweep_index(100e-6).unwrap(), 5);
+        assert_eq!(sweep_index(250e-6).unwrap(), 20);
+        for outside in [40e-6, 260e-6, 105e-6, 250.5e-6, f64::NAN] {
+            assert!(sweep_index(outside).is_err(), "{outside}");
+        }
+        assert_eq!(parse_points("100u,250u").unwrap(), [5, 20]);
+        assert_eq!(parse_points("250uA, 100uA").unwrap(), [20, 5]);
+        assert_eq!(parse_points("1e-4,1.5e-4").unwrap(), [5, 10]);
+        for garbled in ["", "100u", "100u,100u", "100u,250u,200u", "100u,x", "100u,255u", "100u,260u"] {
+            assert!(parse_points(garbled).is_err(), "{garbled}");
+        }
+    }
+
+    #[test]
+    fn sections_are_the_kit_files() {
+        let known = names(&["mos_tt", "mos_ss", "mos_ff"]);
+        assert_eq!(choose_sections(&known, "mos_tt,mos_ff, mos_ss").unwrap(), names(&["mos_tt", "mos_ff", "mos_ss"]));
+        let error = format!("{:#}", choose_sections(&known, "mos_tt,mos_xx").unwrap_err());
+        assert!(error.contains("unknown model section mos_xx") && error.contains("mos_ss"), "{error}");
+        assert!(choose_sections(&known, "mos_tt,mos_tt").is_err());
+        assert!(choose_sections(&known, "").is_err());
+        assert!(choose_sections(&known, "mos_tt,").is_err());
+    }
+
+    #[test]
+    fn sizes_in_microns() {
+        assert_eq!(microns(10e-6), "10");
+        assert_eq!(microns(0.74e-6), "0.74");
+        assert_eq!(microns(0.13e-6), "0.13");
+        assert_eq!(device(Polarity::N).size(), "10 / 0.5");
+    }
+
+    #[test]
+    fn device_lines() {
+        let [nmos, source] = device(Polarity::N).lines();
+        assert_eq!(nmos, "xn_reference n_reference n_reference 0 0 sg13_lv_nmos w=1e-5 l=5e-7");
+        assert_eq!(source, "in_reference 0 n_reference dc 5e-5");
+        let [pmos, source] = device(Polarity::P).lines();
+        assert_eq!(pmos, "xp_reference p_reference p_reference supply supply sg13_lv_pmos w=1e-5 l=5e-7");
+        assert_eq!(source, "ip_reference p_reference 0 dc 5e-5");
+        assert_eq!(device(Polarity::P).vth_vector(), "@n.xp_reference.nsg13_lv_pmos[vth]");
+        let request = sweep_request(&Arc::new(Vec::new()), &device(Polarity::N), &[device(Polarity::N)]);
+        assert_eq!(request.analysis, "dc in_reference 5e-5 2.5e-4 1e-5");
+        assert_eq!(request.measures.len(), 3 * SWEEP_POINTS);
+    }
+
+    // Report
+
+    fn row(section: &str, vgs2: f64, k: f64) -> Row {
+        Row {
+            section: section.into(),
+            device: device(Polarity::N),
+            temp: 27.0,
+            id: [100e-6, 250e-6],
+            vgs: [vgs2 - 0.1, vgs2],
+            vth_op: [0.25, 0.25],
+            extraction: Extraction { m: k.sqrt(), k, vth: 0.2, ucox: k / 10.0 },
+        }
+    }
+
+    #[test]
+    fn report_names_corners_in_either_order() {
+        let rows = vec![row("mos_tt", 0.530, 3.2e-3), row("mos_ff", 0.483, 3.6e-3), row("mos_ss", 0.579, 2.8e-3)];
+        let mut reversed = rows.clone();
+        reversed.reverse();
+        for list in [rows, reversed] {
+            let text = report(&list).unwrap();
+            assert!(text.contains("fastest mos_ff, slowest mos_ss"), "{text}");
+            // (3.6 - 2.8) / 3.2 of K; 579 - 483 mV of Vgs
+            assert!(text.contains("25.0 %") && text.contains("96.0 mV"), "{text}");
+        }
+        let single = report(&[row("mos_tt", 0.530, 3.2e-3)]).unwrap();
+        assert!(!single.contains("fastest") && single.contains("comparison only"), "{single}");
+        assert!(report(&[]).is_err());
+    }
+}
