@@ -13,6 +13,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::bench::{self, OPTIONS};
 use crate::characterise::REFERENCE;
 use crate::files;
+use crate::plot::{self, Panel, Series, Style};
 use crate::kit::{spice_number, Kit};
 use crate::spice::pool::{self, Pool, Request};
 use crate::spice::wave::Measure;
@@ -38,7 +39,7 @@ pub const TIE: f64 = 0.1e-3;
 /// A sweep current may differ from its nominal value by this share of a step.
 const CURRENT_SLACK: f64 = 1e-3;
 
-pub const FILES: [&str; 3] = ["devices.csv", "sweeps.csv", "devices.md"];
+pub const FILES: [&str; 4] = ["devices.csv", "sweeps.csv", "devices.md", "sqrt_id.svg"];
 
 // ----------------------------------------------------------------------------
 // Devices
@@ -518,6 +519,45 @@ fn sweeps_csv(sweeps: &[(&Row, Sweep)]) -> String {
     text
 }
 
+/// sqrt(Id) against Vgs for each device, a colour a section, with the two points
+/// and the line through them down to Vth, as the note draws them.
+fn chart(pairs: &[(&Row, Sweep)]) -> String {
+    let rows: Vec<Row> = pairs.iter().map(|(row, _)| (*row).clone()).collect();
+    let mut panels = Vec::new();
+    for group in groups(&rows) {
+        let device = &group[0].device;
+        let mut series = Vec::new();
+        for (colour, row) in group.iter().enumerate() {
+            let Some((_, sweep)) = pairs.iter().find(|(paired, _)| paired.section == row.section && paired.device == row.device) else {
+                continue;
+            };
+            let root = |amperes: f64| (amperes * 1e6).sqrt();
+            let curve = sweep.vgs.iter().zip(&sweep.current).map(|(&vgs, &id)| (vgs, root(id))).collect();
+            let chosen = (0..2).map(|index| (row.vgs[index], root(row.id[index]))).collect();
+            let top = sweep.vgs.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            let figures = &row.extraction;
+            let line = vec![(figures.vth, 0.0), (top, 1e3 * figures.m * (top - figures.vth))];
+            for (style, points) in [(Style::Line, curve), (Style::Markers, chosen), (Style::Dashed, line)] {
+                series.push(Series { name: row.section.clone(), colour, style, points });
+            }
+        }
+        panels.push(Panel {
+            title: format!("{}, W / L {} µm", device.polarity.name(), device.size()),
+            x_label: "Vgs (V)".into(),
+            y_label: "√Id (√µA)".into(),
+            series,
+        });
+    }
+    let first = &rows[0];
+    let note = format!(
+        "walef devices at {} °C: sweep (line), points at {} and {} µA (circles), line through them to Vth (dashed)",
+        first.temp,
+        micro(first.id[0]),
+        micro(first.id[1])
+    );
+    plot::svg(&panels, 2, &note)
+}
+
 // ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
@@ -611,6 +651,7 @@ pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64,
     files::write(&folder.join("devices.csv"), &rows_csv(&rows))?;
     files::write(&folder.join("sweeps.csv"), &sweeps_csv(&pairs))?;
     files::write(&folder.join("devices.md"), &text)?;
+    files::write(&folder.join("sqrt_id.svg"), &chart(&pairs))?;
     print!("{text}");
     eprintln!("walef: wrote {}", folder.join("devices.csv").display());
     Ok(())
@@ -866,6 +907,24 @@ mod tests {
             vth_op: [0.25, 0.25],
             extraction: Extraction { m: k.sqrt(), k, vth: 0.2, ucox: k / 10.0 },
         }
+    }
+
+    #[test]
+    fn chart_draws_each_device_and_section() {
+        let data = Sweep {
+            current: (0..SWEEP_POINTS).map(nominal).collect(),
+            vgs: (0..SWEEP_POINTS).map(|index| 0.2 + (nominal(index) / 1e-3).sqrt()).collect(),
+            vth_op: vec![0.25; SWEEP_POINTS],
+        };
+        let tt = Row::new("mos_tt", &device(Polarity::N), 27.0, &data, [5, 20]).unwrap();
+        let ff = Row::new("mos_ff", &device(Polarity::N), 27.0, &data, [5, 20]).unwrap();
+        let text = chart(&[(&tt, data.clone()), (&ff, data.clone())]);
+        assert_eq!(text.matches("sg13g2_lv_nmos, W / L 10 / 0.5 µm").count(), 1, "{text}");
+        // a sweep and a dashed line a section, and two circles
+        assert_eq!(text.matches("<polyline").count(), 4);
+        assert_eq!(text.matches("stroke-dasharray").count(), 2);
+        assert_eq!(text.matches("<circle").count(), 4);
+        assert!(text.contains(">mos_tt<") && text.contains(">mos_ff<"));
     }
 
     #[test]

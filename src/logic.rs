@@ -84,11 +84,6 @@ impl TruthTable {
         Ok(())
     }
 
-    #[cfg(test)]
-    pub fn vector(&self, levels: &BTreeMap<String, bool>) -> Result<usize> {
-        vector(&self.inputs, levels)
-    }
-
     pub fn output_index(&self, output: &str) -> Result<usize> {
         match self.outputs.iter().position(|name| name == output) {
             Some(index) => Ok(index),

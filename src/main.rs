@@ -16,6 +16,7 @@ mod kit;
 mod liberty;
 mod logic;
 mod misses;
+mod plot;
 mod report;
 mod spice;
 
