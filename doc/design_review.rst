@@ -68,25 +68,56 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
    * - 1.7
      - Ranking corners by the current at the upper point always tied.
      - medium
-     - Corners are to be ranked by Vgs at the upper point, lowest fastest.
-     - Not built yet (``walef-spec:devices``).
+     - Sections are ranked by Vgs at the upper point, lowest fastest. Sections within 0.1 mV of each
+       other are named together, in name order.
+     - Unit tests ``ranking_in_both_orders``, ``ranking_ties`` and
+       ``report_names_corners_in_either_order``, and ``walef devices`` at mos_tt, mos_ff and mos_ss in
+       ``make test`` (0.4828, 0.5300 and 0.5794 V for the nMOS at 250 µA).
    * - 1.8
      - The K-formula fault died at the slope guard instead of on Vth.
      - medium
-     - The formula is to be a pure function with no check; the sweep checks its data.
-     - Not built yet (``walef-spec:devices``, ``walef-spec:fault-k-formula``).
+     - The formula is one function with no check. The sweep is checked before it is called: every
+       point present and finite, Vgs rising with Id.
+     - Unit test ``worked_pmos_case``, with K and Vth asserted apart, run by the
+       ``k_formula_roots_swapped`` fault of ``signoff``; unit tests ``falling_sweep_fails`` and
+       ``empty_and_garbled_sweeps_fail``.
    * - 1.9
      - The whole library does not fit a CI run, and ``[[rebuilt]]`` blocked sampling.
      - medium, later
      - CI characterises the fixed sample of ``tests/cases/cells.txt``, and ``[[rebuilt]]`` holds that
        sample's library.
-     - The CI times of section 6 of the datasheet.
+     - The CI times of section 7 of the datasheet.
    * - 1.10
      - ``signoff`` gives each fault check one core while ``--jobs`` took every core.
      - low
      - The inv_1 fault builds with ``--jobs 1``, and ``--jobs`` defaults to ``WALEF_JOBS`` before the
        core count.
      - The ``signoff`` faults check, and ``pool::jobs``.
+
+The reviewers also found four parts of the plan sound. The following table gives the figure of the
+review and the run of this release that bears on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - Review figure
+     - This release
+   * - Cost of the fit transients
+     - 2,484 transients took about 220 s on one core at tt.
+     - The fit of inv_1 and nand3_1 (484 arc runs) took 34 s on 8 workers (datasheet, section 7).
+   * - Starting fit forms over 10 ps to 160 ps
+     - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
+     - Over 11.4 ps to 214.2 ps every model held within 4.66 % or 1.8 ps (datasheet, section 5.1).
+       a221oi_1 is not characterised yet (``walef:liberty:sg13g2_a221oi_1/tt/present``).
+   * - Table refinement
+     - About 11 points an axis are needed.
+     - No refinement was needed at tt on the two cells of this release. The refinement is held by the
+       unit test ``refinement_stops_at_the_axis_limit``.
+   * - Plain netlists against the kit's tables
+     - 4.1 % to 6.7 % at the median.
+     - 3.39 % at the median, from the ``reference`` check of ``signoff`` (datasheet, section 5.2).
 
 2 Cases of the second review
 ============================
@@ -122,3 +153,111 @@ the pending rows of that part.
        measured error, with a test on one rejected arc.
      - The fit file's acceptance is written by ``walef fit`` now; the calculator is not built yet
        (``walef-spec:delay-rejected-arc``).
+
+3 Review of the plan changes for state groups, hand estimates and the calculator
+================================================================================
+
+These findings come from a review of the plan's sections on pin capacitance, the fit points, the
+models, the hand estimates, acceptance, the Liberty groups and tables, and the path calculator. Most
+of them concern cells that this release does not characterise yet, and each such row names its
+pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 3.1
+     - xnor2_1 A, output rise: the slowest side state changes at 7.5 fF, between lattice points, so a
+       group without ``when`` that follows the slowest state interpolates 76.9 ps at 8.2 fF against
+       97.0 ps simulated (21 % low).
+     - high
+     - A pin of several states is to get one group per state, each with ``when`` and ``sdf_cond``, and
+       no group without ``when``.
+     - Not built yet: the writer groups the arcs of a pin by sense, and a221oi_1, mux2_1 and xnor2_1
+       are not characterised (``walef:liberty:sg13g2_a221oi_1/tt/present``,
+       ``walef:liberty:sg13g2_mux2_1/tt/present``, ``walef:liberty:sg13g2_xnor2_1/tt/present``).
+   * - 3.2
+     - Where one missed state of xnor2_1 A is dropped alone, OpenSTA never times a rising A to a rising
+       Y, and for a221oi_1 C1 the next-slowest state is 4.6 % optimistic.
+     - high
+     - A miss in any state is to leave out every group of that related pin to that output, each listed
+       by name with its measured error.
+     - Not built yet: a miss leaves out its own group, which holds every state of one sense, and the
+       cells with several states of a pin are not characterised (the three rows of 3.1).
+   * - 3.3
+     - a221oi_1 A1 into inv_1: the locally faster state hands on a larger slew and makes the whole path
+       about 2 ps (1.4 %) slower.
+     - medium
+     - ``walef delay`` is to carry every (edge, state) candidate forward, drop a candidate dominated in
+       arrival and slew, and print the slowest whole path with every state named.
+     - Not built yet (``walef-spec:delay``, ``walef-spec:delay-both-edges``).
+   * - 3.4
+     - The single-stage rule gives xnor2_1 A with B = 1 a hand g of 3.59, where Y rises through P4 after
+       net1 falls and the kit's slopes agree with 1.80.
+     - medium
+     - The hand-g rule is to be chosen per state from the devices that switch the output in it.
+     - Not built yet (``walef-spec:hand-estimates``).
+   * - 3.5
+     - A tau taken as the sum of rise and fall halves every g, and swapped edges print nand3_1 B rise g
+       2.2 and fall 1.1.
+     - medium
+     - None needed: ``walef crosscheck`` compares tau, g and p of nand3_1 B per edge with separate
+       ``ngspice -b`` runs.
+     - ``walef crosscheck`` in ``make test`` (tau within 3 %, g within 5 %; datasheet, section 5.4).
+       The hand estimates and their tests are not built yet (``walef-spec:hand-estimates``).
+
+4 Review of the fit over the wider domain
+=========================================
+
+These findings come from a review of the plan's sections on the domain, the models, acceptance and
+the tables, after a run on four cells widened the slew axis to 366 ps. They concern a221oi_1 and buf_8,
+which this release does not characterise, and the rows of those cells stand pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 4.1
+     - Two slew bands split at 64.6 ps with errors of +0.3 and -0.3 of the bound make a 2.7 % step,
+       and a table line on each side interpolates across it with half the step as error.
+     - high
+     - The bands are to be blended across their overlap with a weight linear in log s.
+     - Not built yet: the slew model of this release has one band
+       (``walef:liberty:sg13g2_a221oi_1/tt/present``, ``walef:liberty:sg13g2_buf_8/tt/present``).
+   * - 4.2
+     - An 8 × 8 grid apart from the lattice holds 64 entries a table with no run behind them.
+     - high
+     - The grid stays the fit lattice, so every entry is a simulated fit point.
+     - Built: ``walef fit`` accepts the model at every grid point (``build/tt/accuracy.md``), and the
+       ``signoff`` arcs check simulates one grid point of every table.
+   * - 4.3
+     - An interpolation share fixed in advance removes buf_8 at 1.06 of the bound, where one more line
+       would cut the interpolation error about fourfold.
+     - medium
+     - A table miss where the model holds adds a lattice line.
+     - Built: the refinement of ``walef fit`` and the unit test ``refinement_stops_at_the_axis_limit``.
+       It did not run at tt on this release's two cells.
+   * - 4.4
+     - 36 side states at 12 × 12 with grid points simulated need up to 67 minutes of a 2-core CI.
+     - medium
+     - Refinement is to stop at 11 points an axis (229 runs a side state); a table that still misses
+       is a listed miss.
+     - Not built yet: this release stops at 15 points an axis, which its two cells never reached
+       (``walef:liberty:sg13g2_a221oi_1/tt/present``, ``walef:liberty:sg13g2_buf_8/tt/present``).
+   * - 4.5
+     - The input slew of buf_8 acts on its first stage, so holding the saturating term within 10 % needs
+       C0 near ten times the top load, beyond any range set from the load.
+     - high
+     - The time constant is to be searched as t0 + t1 C / C_top, with t0 and t1 from 0 to 20 s_max, and
+       a search that ends on a range edge is to be named.
+     - Not built yet: this release searches C0 from 0 to 30 fF (``walef:liberty:sg13g2_buf_8/tt/present``).

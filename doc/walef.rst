@@ -9,9 +9,11 @@ walef characterises the combinational cells of the IHP SG13G2 library (ihp-sg13g
 ngspice runs and fits two models to every arc: a delay model and an output-slew model, both over
 electrical effort h and input slew. Liberty tables, the logical-effort figures and the misses list are
 all read from those fits. This release holds sg13g2_inv_1, the reference for tau and for the
-reference slew, and sg13g2_nand3_1, at the typical corner (mos_tt, 1.20 V, 25 °C).
+reference slew, and sg13g2_nand3_1, at the typical corner (mos_tt, 1.20 V, 25 °C). Beside the cells,
+walef extracts the hand-calculation parameters K, µCox and Vth of the lv devices at the tt, ff and ss
+model sections.
 
-The flow has three steps, each a command that reads the files of the one before.
+The flow has four steps. The first stands alone, and each later one reads the files of the one before.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +22,15 @@ The flow has three steps, each a command that reads the files of the one before.
      - Command
      - Result
    * - 1
+     - ``walef devices --corner mos_tt,mos_ff,mos_ss``
+     - K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos, their spread over the sections
+   * - 2
      - ``walef fit --cells tests/cases/cells.txt``
      - one fit file per cell, effort table, proof results, misses
-   * - 2
+   * - 3
      - ``walef liberty``, then ``walef merge`` (``make lib``)
      - one whole library per cell, merged into ``walef_sg13g2_tt.lib``
-   * - 3
+   * - 4
      - ``signoff run signoff/walef.toml``
      - the sign-off verdict on the merged library
 
@@ -74,10 +79,264 @@ With a 1 ps largest step, delays and slews of inv_1 over 16 points of the domain
 0.062 ps of a run with a 0.1 ps step and ``reltol=1e-6``. A 2 ps step gave 0.24 ps and no step limit
 3.4 ps.
 
-3 Characterisation
+3 Device parameters
+===================
+
+3.1 Method
+----------
+
+``walef devices`` repeats the diode-connected sweep of "Estimating Hand Calculation Parameters (K, µCox,
+Vth)" on the kit's lv devices (subcircuits sg13_lv_nmos and sg13_lv_pmos of ``cornerMOSlv.lib``). Each
+device has its gate tied to its drain and is fed by an ideal current source, swept by a DC analysis from
+50 µA to 250 µA in 10 µA steps. The pMOS source and bulk sit at 1.2 V, and its Vgs is that supply less
+the gate voltage. Two points of the sweep, 100 µA and 250 µA unless ``--points`` names others, give
+
+.. code-block:: text
+
+   m    = (sqrt(Id1) - sqrt(Id2)) / (Vgs1 - Vgs2)
+   K    = m^2
+   Vth  = Vgs1 - sqrt(Id1) / m
+   µCox = 2 K L / W
+
+with Id = K (Vgs - Vth)^2 in saturation. The formula is one function that checks nothing. Before it is
+called, the sweep must hold every point, and Vgs must rise with Id over the whole sweep, else the run
+is an error and no figure is written. Beside the extracted Vth, the report gives PSP's own
+operating-point ``vth`` at both points, as a comparison only.
+
+Two geometries are extracted. The reference geometry is that of the note (W = 10 µm, L = 0.5 µm). The
+cell geometry is that of the devices of sg13g2_inv_1, read from the kit netlist (nMOS 0.74 µm, pMOS
+1.12 µm, both 0.13 µm long). The run is at 27 °C, the models' TNOM, unless ``--temp`` is given. All four
+devices of one model section stand in one circuit, each with its own source and its own DC sweep, and one
+worker runs the four sweeps of a section in turn, so that the models of a section load once.
+
+Given several sections, the report adds the spread of each figure and names the fastest and slowest
+section of each device by Vgs at the upper point. The current there is forced, so the lowest Vgs marks
+the strongest device. Sections whose Vgs lie within 0.1 mV of each other are named together, because a
+DC operating point at ``reltol=1e-4`` settles Vgs to about 50 µV. ``build/devices/`` receives the
+figures (``devices.csv``), every sweep point (``sweeps.csv``), the printed report (``devices.md``) and a
+chart of sqrt(Id) against Vgs with the two points and the line through them (``sqrt_id.svg``).
+
+3.2 Results
+-----------
+
+The following table gives the figures of ``walef devices --corner mos_tt,mos_ff,mos_ss`` at 27 °C
+(walef 0.1.0, the ``devices`` step of ``make test``, 2026-12-20; ``build/devices/devices.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Device
+     - W / L (µm)
+     - Vgs at 100 / 250 µA (V)
+     - K (A/V²)
+     - µCox (A/V²)
+     - Vth (V)
+     - PSP vth at 100 / 250 µA (V)
+   * - mos_tt
+     - lv_nmos
+     - 10 / 0.5
+     - 0.4241 / 0.5300
+     - 3.011e-3
+     - 3.011e-4
+     - 0.2419
+     - 0.2543 / 0.2543
+   * - mos_tt
+     - lv_pmos
+     - 10 / 0.5
+     - 0.7199 / 0.9357
+     - 7.248e-4
+     - 7.248e-5
+     - 0.3484
+     - 0.3657 / 0.3668
+   * - mos_tt
+     - lv_nmos
+     - 0.74 / 0.13
+     - 0.8809 / 1.1405
+     - 5.011e-4
+     - 1.760e-4
+     - 0.4341
+     - 0.4568 / 0.4562
+   * - mos_tt
+     - lv_pmos
+     - 1.12 / 0.13
+     - 0.9153 / 1.2244
+     - 3.537e-4
+     - 8.210e-5
+     - 0.3836
+     - 0.4085 / 0.3992
+   * - mos_ff
+     - lv_nmos
+     - 10 / 0.5
+     - 0.3786 / 0.4828
+     - 3.108e-3
+     - 3.108e-4
+     - 0.1992
+     - 0.2100 / 0.2100
+   * - mos_ff
+     - lv_pmos
+     - 10 / 0.5
+     - 0.6677 / 0.8804
+     - 7.462e-4
+     - 7.462e-5
+     - 0.3016
+     - 0.3194 / 0.3204
+   * - mos_ff
+     - lv_nmos
+     - 0.74 / 0.13
+     - 0.8153 / 1.0573
+     - 5.767e-4
+     - 2.026e-4
+     - 0.3989
+     - 0.3992 / 0.3986
+   * - mos_ff
+     - lv_pmos
+     - 1.12 / 0.13
+     - 0.8347 / 1.1165
+     - 4.252e-4
+     - 9.871e-5
+     - 0.3497
+     - 0.3479 / 0.3394
+   * - mos_ss
+     - lv_nmos
+     - 10 / 0.5
+     - 0.4717 / 0.5794
+     - 2.915e-3
+     - 2.915e-4
+     - 0.2865
+     - 0.3004 / 0.3004
+   * - mos_ss
+     - lv_pmos
+     - 10 / 0.5
+     - 0.7685 / 0.9850
+     - 7.207e-4
+     - 7.207e-5
+     - 0.3960
+     - 0.4104 / 0.4115
+   * - mos_ss
+     - lv_nmos
+     - 0.74 / 0.13
+     - 0.9468 / 1.2390
+     - 3.956e-4
+     - 1.390e-4
+     - 0.4440
+     - 0.5098 / 0.5090
+   * - mos_ss
+     - lv_pmos
+     - 1.12 / 0.13
+     - 0.9926 / 1.3172
+     - 3.206e-4
+     - 7.443e-5
+     - 0.4341
+     - 0.4739 / 0.4642
+
+The following table gives the spread of the same run over the three sections. The spread of K is
+given in percent of its mean, and that of a voltage in mV. mos_ff is the fastest and mos_ss the
+slowest section of every device and geometry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (µm)
+     - K, min to max (spread)
+     - Vth, min to max (spread)
+     - Vgs at 250 µA, ff / tt / ss (V)
+   * - lv_nmos
+     - 10 / 0.5
+     - 2.915e-3 to 3.108e-3 (6.4 %)
+     - 0.1992 to 0.2865 V (87.3 mV)
+     - 0.4828 / 0.5300 / 0.5794
+   * - lv_pmos
+     - 10 / 0.5
+     - 7.207e-4 to 7.462e-4 (3.5 %)
+     - 0.3016 to 0.3960 V (94.4 mV)
+     - 0.8804 / 0.9357 / 0.9850
+   * - lv_nmos
+     - 0.74 / 0.13
+     - 3.956e-4 to 5.767e-4 (36.9 %)
+     - 0.3989 to 0.4440 V (45.1 mV)
+     - 1.0573 / 1.1405 / 1.2390
+   * - lv_pmos
+     - 1.12 / 0.13
+     - 3.206e-4 to 4.252e-4 (28.5 %)
+     - 0.3497 to 0.4341 V (84.4 mV)
+     - 1.1165 / 1.2244 / 1.3172
+
+The corners move mainly Vth at the reference geometry, where K changes by 3.5 % to 6.4 %. At the cell
+geometry the square law holds less well. The upper point needs a Vgs near or above the 1.2 V supply,
+where velocity saturation bends sqrt(Id) below the straight line of the lower currents, so the
+extracted K is lower and the extracted Vth higher than at the long channel. These are the figures that
+a hand estimate of an inverter's delay can use, with that caveat.
+
+For scale, the following table sets the tt figures of the reference geometry beside those of the
+note's own worked cases, which come from a commercial 130 nm process at a 1.5 V supply, each at the
+note's two points (nMOS 121.6 and 244.2 µA, pMOS 89.3 and 245.6 µA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, W / L 10 / 0.5 µm
+     - K (A/V²)
+     - µCox (A/V²)
+     - Vth (V)
+     - Simulator's threshold (V)
+   * - SG13G2 lv_nmos, mos_tt
+     - 3.011e-3
+     - 3.011e-4
+     - 0.2419
+     - 0.2543 (PSP vth)
+   * - 130 nm nMOS of the note
+     - 3.291e-3
+     - 3.291e-4
+     - 0.2121
+     - 0.2567
+   * - SG13G2 lv_pmos, mos_tt
+     - 7.248e-4
+     - 7.248e-5
+     - 0.3484
+     - 0.3657 (PSP vth)
+   * - 130 nm pMOS of the note
+     - 6.429e-4
+     - 6.429e-5
+     - 0.2011
+     - 0.2494
+
+3.3 Checks
+----------
+
+The formula is held to the note's worked cases by the unit tests ``worked_pmos_case`` and
+``worked_nmos_case``, each figure to half a unit of its tenth significant digit (pMOS: K 6.429193863e-4,
+Vth 0.2010996077 V, µCox 6.429193863e-5). The ranking is tested on unequal Vgs given in both orders, on
+equal Vgs (both sections named, in name order) and on values 0.09 mV and 0.11 mV apart, just inside and
+just past the tie limit. One point of the sweep is compared with a second simulation by the
+command-line test ``devices_point_against_second_simulation``: a deck of its own, with the pMOS source
+at 1.5 V and ngspice's default options, solves the operating point at 100 µA with ``ngspice -b``. The
+following table gives its result at mos_tt, where the bound is 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 100 µA
+     - walef
+     - Second simulation
+   * - Vgs, lv_nmos 10 / 0.5
+     - 0.424106 V
+     - 0.424106 V
+   * - Vgs, lv_pmos 10 / 0.5
+     - 0.719862 V
+     - 0.719861 V
+   * - PSP vth, lv_nmos
+     - 0.254325 V
+     - 0.254325 V
+   * - PSP vth, lv_pmos
+     - 0.365712 V
+     - 0.365712 V
+
+4 Characterisation
 ==================
 
-3.1 Logic and arcs
+4.1 Logic and arcs
 ------------------
 
 Every input vector is applied as an operating point. An output must settle within 10 % of a rail,
@@ -86,7 +345,7 @@ the arcs: an input has an arc to an output in every side state where the output 
 that drive only gates are inputs. inv_1 has one arc and nand3_1 three (each input with the other two
 high), all negative unate.
 
-3.2 Domain and lattice
+4.2 Domain and lattice
 ----------------------
 
 s_ref is the output slew of inv_1 at h = 4 driven by a ramp of that same slew, after three
@@ -114,7 +373,7 @@ The figures of the domain at tt are given in the following table.
    * - runs per arc
      - 121 (64 grid, 49 midpoints, 8 drawn), both output edges in each run
 
-3.3 Models
+4.3 Models
 ----------
 
 The delay model of each arc and output edge is
@@ -135,7 +394,7 @@ each point weighted by 1 / max(y, 40 ps)). k and C0 (from 0.1 to 1000 and 0 to 3
 1e-4 to 10) are found by a grid search followed by a pattern search inside those ranges. The delay
 model holds 6 parameters and the slew model 8.
 
-3.4 Acceptance
+4.4 Acceptance
 --------------
 
 The specification's bound on unseen points is 5 % or 2 ps, whichever is larger. walef accepts an arc
@@ -146,10 +405,10 @@ that interval on both axes and the arc is fitted again, up to 15 points an axis.
 left out of the Liberty and the effort table, and its key and measured error are written to
 ``build/tt/misses.txt``. ``walef misses`` fails CI where that list and ``signoff/pending`` disagree.
 
-4 Results at tt
+5 Results at tt
 ===============
 
-4.1 Accuracy on unseen points
+5.1 Accuracy on unseen points
 -----------------------------
 
 The following table gives the worst proof-point error of every arc, from ``make`` (walef 0.1.0, 8
@@ -236,7 +495,7 @@ acceptance bound.
 Note that an error above 4.5 % can lie within the bound where it is under 1.8 ps (nand3_1 B, output
 rise slew, +4.66 % on a 26.6 ps slew).
 
-4.2 Sign-off
+5.2 Sign-off
 ------------
 
 ``signoff run signoff/walef.toml`` ended with ``SIGNOFF OPEN``: lock, logic, arcs, reference, rebuilt
@@ -247,8 +506,10 @@ grid point and one point between grid points of every table. The largest differe
 slew at a grid point). The median error against the kit's own tables was 3.39 %, against a bound of
 25 % for plain netlists.
 
-The three fault patches of ``tests/faults/`` were each caught by the arcs check, on the value that
-they move, as given in the following table.
+The four fault patches of ``tests/faults/`` were each caught on the value that they move, as given in
+the following table. The three in the writer and the netlist reader were caught by the arcs check. The
+K-formula fault was caught by the unit test ``worked_pmos_case``, which its ``[[fault]]`` entry runs
+and whose Vth assertion it must print.
 
 .. list-table::
    :header-rows: 1
@@ -265,13 +526,16 @@ they move, as given in the following table.
    * - inv_1 nMOS length doubled in the netlist reader
      - inv_1 delay A-Y fall
      - table 124 ps against 115.3 ps (+7.5 %)
+   * - square roots swapped in the K formula
+     - unit test ``worked_pmos_case``, on Vth
+     - Vth 0.9466 V against 0.2011 V, K unchanged
 
 The arcs check measures pin charge over a longer window than walef, so its 3.748 fF for inv_1 A
 includes Miller charge drawn after the input ramp has ended. walef's 2.894 fF lies within 1 % of the
 kit's own 2.867 fF, and within the check's factor of 1.35 of its own figure (1.295). The capacitance
-is proved tighter by the crosscheck of section 4.4.
+is proved tighter by the crosscheck of section 5.4.
 
-4.3 Logical effort
+5.3 Logical effort
 ------------------
 
 tau is the slope per unit h of inv_1's delay at s_ref over h = 1 to 8, mean of rise and fall:
@@ -326,7 +590,7 @@ gives the figures of the same run (``build/tt/effort.md``).
 The kit's nand3_1 keeps the inverter's 0.74 µm nMOS in a stack of three, so its output fall has about
 twice the effort of its rise. The hand estimates of g and tau are not built yet.
 
-4.4 Crosscheck
+5.4 Crosscheck
 --------------
 
 ``walef crosscheck`` compares each figure that ``signoff`` does not simulate again with separate
@@ -373,7 +637,7 @@ through direct delays at h = 1 to 8.
      - 0.00 %
      - 2 %
 
-5 Engine speed
+6 Engine speed
 ==============
 
 ``make benchmark`` (``walef benchmark --cell sg13g2_inv_1``) ran the 113 grid and midpoint runs of the
@@ -401,7 +665,7 @@ to within 1e-12 ps on every delay and slew.
 
 The in-process engine made 2.23 times as many runs per second.
 
-6 CI budget
+7 CI budget
 ===========
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
@@ -440,7 +704,7 @@ was fetched and built, once with the machine's 8 cores and once pinned to 2 core
 Six cells would hold 36 side states against the 4 of this release, so the fit would take about 9 times
 as long, about 12 minutes on 2 cores, which stays inside the 60 minutes of a CI run.
 
-7 Changes to the plan
+8 Changes to the plan
 =====================
 
 The following changes were made to the plan while it was built.
@@ -476,11 +740,18 @@ The following changes were made to the plan while it was built.
      - ``walef fit`` writes ``build/tt/fit.done`` last and ``walef liberty`` writes ``liberty.done``
        last; the next step refuses to start without it.
      - A run that stops half way leaves nothing that a later step takes as complete.
+   * - The device sweep uses the worker pool.
+     - A worker takes the four sweeps of one model section as a group and runs them in turn.
+     - The pool handed out single runs, so each worker could load the models of every section.
+   * - The fastest and slowest sections by the lowest and highest Vgs.
+     - Sections within 0.1 mV of each other are named together, in name order.
+     - The plan gave no rule for equal values, and a rule that followed the order given would let two
+       sections change places with the order of ``--corner``.
 
-8 Open items
+9 Open items
 ============
 
 ``signoff/pending`` lists every part of the specification not built yet: the other four cells, the
-ss and ff corners, ``walef devices``, the hand estimates, ``walef delay`` with the two rules of the
-second review, ``walef check``, the Yosys mapping, the error histograms, the xnor2_1 sense fault and
-the K-formula fault, sizing by effort, and the high-voltage devices.
+ss and ff corners, the hand estimates, ``walef delay`` with the two rules of the second review,
+``walef check``, the Yosys mapping, the error histograms, the xnor2_1 sense fault, sizing by effort,
+and the high-voltage devices.

@@ -3,7 +3,8 @@
 walef is a logical-effort delay calculator for the IHP SG13G2 standard cells. It drives ngspice in
 process through libngspice, characterises each timing arc of a cell on a lattice of electrical effort
 and input slew, fits a delay model and an output-slew model to every arc, and writes Liberty from that
-fit. Every number in a written model comes from walef's own ngspice runs on the kit's cell netlists.
+fit. It also extracts the hand-calculation parameters K, µCox and Vth of the kit's lv devices from a
+diode-connected current sweep. Every number in a written model comes from walef's own ngspice runs on the kit's cell netlists.
 Only the header of the kit's Liberty (thresholds, units, operating conditions) is read.
 
 The results, the method and the measured errors are in [doc/walef.rst](doc/walef.rst). The findings
@@ -15,13 +16,14 @@ The following two commands set everything up on a machine that has the tools of 
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds walef, fits the cells of `tests/cases/cells.txt` at tt and writes `build/lib/tt/walef_sg13g2_tt.lib` |
-| `make test` | unit and command-line tests, the fit, the library, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
+| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the cells of `tests/cases/cells.txt` at tt and writes `build/lib/tt/walef_sg13g2_tt.lib` |
+| `make test` | unit and command-line tests, the device parameters, the fit, the library, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
 
 The steps can also be run alone.
 
 | command | reads | writes |
 |---|---|---|
+| `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
 | `walef fit --cells FILE --corner tt [--jobs N]` | kit netlist, LEF and Liberty header | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt` | the fit files | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
@@ -29,8 +31,11 @@ The steps can also be run alone.
 | `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
 
-`make lib` runs `walef liberty` and `walef merge`. `--jobs` defaults to `WALEF_JOBS`, else the number
-of cores. A cells file holds one cell a line (`inv_1` or `sg13g2_inv_1`) and `#` comments. The
+`walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
+"Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
+several model sections, it adds the spread of each figure and the fastest and slowest section of each
+device. `make lib` runs `walef liberty` and `walef merge`. `--jobs` defaults to `WALEF_JOBS`, else the
+number of cores. A cells file holds one cell a line (`inv_1` or `sg13g2_inv_1`) and `#` comments. The
 reference inverter sg13g2_inv_1 is always characterised, because tau and the reference slew come from it.
 
 ## 2 Tools
@@ -58,7 +63,7 @@ header cleanly. It is kept as a test dependency, where it reads back the librari
 | folder | holds |
 |---|---|
 | `src/` | the `walef` crate; `spice/` holds the FFI, the engine, the worker pool and the waveform measurement |
-| `decks/` | the SPICE deck template of the cell testbench |
+| `decks/` | the SPICE deck templates of the cell testbench and the device sweep |
 | `tests/cases/` | inputs that the project writes (`cells.txt`, bad inputs) |
 | `tests/faults/` | deliberate test bugs, applied by `signoff` to a copy of the project |
 | `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `pending`, the list of unmet figures |
