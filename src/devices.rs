@@ -375,13 +375,13 @@ fn microns(metres: f64) -> String {
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
-/// Rows of one device and geometry, in section order.
-fn groups(rows: &[Row]) -> Vec<Vec<&Row>> {
-    let mut groups: Vec<Vec<&Row>> = Vec::new();
-    for row in rows {
-        match groups.iter_mut().find(|group| group[0].device == row.device) {
-            Some(group) => group.push(row),
-            None => groups.push(vec![row]),
+/// Indices of the rows of each device and geometry, in section order.
+fn groups(rows: &[Row]) -> Vec<Vec<usize>> {
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    for (index, row) in rows.iter().enumerate() {
+        match groups.iter_mut().find(|group| rows[group[0]].device == row.device) {
+            Some(group) => group.push(index),
+            None => groups.push(vec![index]),
         }
     }
     groups
@@ -430,7 +430,7 @@ pub fn report(rows: &[Row]) -> Result<String> {
     writeln!(text)?;
     writeln!(text, "PSP vth is the simulator's operating-point threshold at the two points, given as a comparison only.")?;
 
-    let sections: Vec<&str> = groups(rows).first().map(|group| group.iter().map(|row| row.section.as_str()).collect()).unwrap_or_default();
+    let sections: Vec<&str> = groups(rows).first().map(|group| group.iter().map(|&index| rows[index].section.as_str()).collect()).unwrap_or_default();
     if sections.len() < 2 {
         return Ok(text);
     }
@@ -438,7 +438,8 @@ pub fn report(rows: &[Row]) -> Result<String> {
     writeln!(text, "Spread over {}; fastest and slowest by Vgs at the upper point, the lowest being the fastest.", sections.join(", "))?;
     writeln!(text)?;
     writeln!(text, "{:<14}  {:<11}  {:<12}  {:>11}  {:>11}  {:>10}", "device", "W / L (µm)", "figure", "min", "max", "spread")?;
-    for group in groups(rows) {
+    for indices in groups(rows) {
+        let group: Vec<&Row> = indices.iter().map(|&index| &rows[index]).collect();
         let device = &group[0].device;
         let figures: [(&str, fn(&Row) -> f64, bool); 4] = [
             ("K (A/V²)", |row| row.extraction.k, true),
@@ -500,9 +501,9 @@ fn rows_csv(rows: &[Row]) -> String {
     text
 }
 
-fn sweeps_csv(sweeps: &[(&Row, Sweep)]) -> String {
+fn sweeps_csv(rows: &[Row], sweeps: &[Sweep]) -> String {
     let mut text = String::from("section,device,geometry,id_ua,vgs_v,psp_vth_v\n");
-    for (row, sweep) in sweeps {
+    for (row, sweep) in rows.iter().zip(sweeps) {
         for index in 0..sweep.current.len() {
             let _ = writeln!(
                 text,
@@ -521,16 +522,13 @@ fn sweeps_csv(sweeps: &[(&Row, Sweep)]) -> String {
 
 /// sqrt(Id) against Vgs for each device, a colour a section, with the two points
 /// and the line through them down to Vth, as the note draws them.
-fn chart(pairs: &[(&Row, Sweep)]) -> String {
-    let rows: Vec<Row> = pairs.iter().map(|(row, _)| (*row).clone()).collect();
+fn chart(rows: &[Row], sweeps: &[Sweep]) -> String {
     let mut panels = Vec::new();
-    for group in groups(&rows) {
-        let device = &group[0].device;
+    for indices in groups(rows) {
+        let device = &rows[indices[0]].device;
         let mut series = Vec::new();
-        for (colour, row) in group.iter().enumerate() {
-            let Some((_, sweep)) = pairs.iter().find(|(paired, _)| paired.section == row.section && paired.device == row.device) else {
-                continue;
-            };
+        for (colour, &index) in indices.iter().enumerate() {
+            let (row, sweep) = (&rows[index], &sweeps[index]);
             let root = |amperes: f64| (amperes * 1e6).sqrt();
             let curve = sweep.vgs.iter().zip(&sweep.current).map(|(&vgs, &id)| (vgs, root(id))).collect();
             let chosen = (0..2).map(|index| (row.vgs[index], root(row.id[index]))).collect();
@@ -647,11 +645,10 @@ pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64,
     }
 
     let text = report(&rows)?;
-    let pairs: Vec<(&Row, Sweep)> = rows.iter().zip(sweeps).collect();
     files::write(&folder.join("devices.csv"), &rows_csv(&rows))?;
-    files::write(&folder.join("sweeps.csv"), &sweeps_csv(&pairs))?;
+    files::write(&folder.join("sweeps.csv"), &sweeps_csv(&rows, &sweeps))?;
     files::write(&folder.join("devices.md"), &text)?;
-    files::write(&folder.join("sqrt_id.svg"), &chart(&pairs))?;
+    files::write(&folder.join("sqrt_id.svg"), &chart(&rows, &sweeps))?;
     print!("{text}");
     eprintln!("walef: wrote {}", folder.join("devices.csv").display());
     Ok(())
@@ -918,7 +915,7 @@ mod tests {
         };
         let tt = Row::new("mos_tt", &device(Polarity::N), 27.0, &data, [5, 20]).unwrap();
         let ff = Row::new("mos_ff", &device(Polarity::N), 27.0, &data, [5, 20]).unwrap();
-        let text = chart(&[(&tt, data.clone()), (&ff, data.clone())]);
+        let text = chart(&[tt, ff], &[data.clone(), data]);
         assert_eq!(text.matches("sg13g2_lv_nmos, W / L 10 / 0.5 µm").count(), 1, "{text}");
         // a sweep and a dashed line a section, and two circles
         assert_eq!(text.matches("<polyline").count(), 4);
