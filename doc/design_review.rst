@@ -106,7 +106,8 @@ review and the run of this release that bears on it.
      - This release
    * - Cost of the fit transients
      - 2,484 transients took about 220 s on one core at tt.
-     - The fit of inv_1 and nand3_1 (484 arc runs) took 34 s on 8 workers (datasheet, section 7).
+     - The fit of inv_1 and nand3_1 (484 arc runs) took 24 s on 8 workers and 67 s pinned to 2 cores
+       (datasheet, section 7).
    * - Starting fit forms over 10 ps to 160 ps
      - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
      - Over 11.4 ps to 214.2 ps every model held within 4.66 % or 1.8 ps (datasheet, section 5.1).

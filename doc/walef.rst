@@ -670,8 +670,9 @@ The in-process engine made 2.23 times as many runs per second.
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
 gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate
-was fetched and built, once with the machine's 8 cores and once pinned to 2 cores with
-``taskset -c 0,1`` (2026-12-20).
+was fetched and built, once with the machine's 8 cores (commit 77aae95) and once pinned to 2 cores
+with ``taskset -c 0,1`` (commit c510019, which changes only how the device chart is drawn), both on
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -680,29 +681,32 @@ was fetched and built, once with the machine's 8 cores and once pinned to 2 core
      - 8 cores
      - 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 32 s
-     - 82 s
+     - 31 s
+     - 78 s
    * - release build
-     - 13 s
+     - 11 s
      - 25 s
+   * - device parameters at three model sections (12 sweeps)
+     - 1 s
+     - under 1 s
    * - fit of inv_1 and nand3_1
-     - 34 s
-     - 77 s
+     - 24 s
+     - 67 s
    * - Liberty, merge and misses
-     - 1 s
-     - 1 s
+     - under 1 s
+     - under 1 s
    * - crosscheck
      - 7 s
-     - 9 s
-   * - ``signoff run`` with its three faults
-     - 43 s
-     - 75 s
+     - 7 s
+   * - ``signoff run`` with its four faults
+     - 38 s
+     - 74 s
    * - whole run
-     - 2 min 9 s
-     - 4 min 28 s
+     - 1 min 52 s
+     - 4 min 11 s
 
 Six cells would hold 36 side states against the 4 of this release, so the fit would take about 9 times
-as long, about 12 minutes on 2 cores, which stays inside the 60 minutes of a CI run.
+as long, about 10 minutes on 2 cores, which stays inside the 60 minutes of a CI run.
 
 8 Changes to the plan
 =====================
