@@ -5,11 +5,12 @@
 CORNER   ?= tt
 CELLS    ?= tests/cases/cells.txt
 SECTIONS ?= mos_tt,mos_ff,mos_ss
+JOBS     ?= 8
 WALEF    := build/cargo/release/walef
 
 STAMP    = @echo "== $$(date -u +%T) $@"
 
-.PHONY: all build devices fit lib misses crosscheck unit signoff test benchmark clean
+.PHONY: all build devices fit lib misses crosscheck unit signoff test benchmark fit-time clean
 
 all: build devices fit lib
 
@@ -53,6 +54,13 @@ test: unit devices fit lib misses crosscheck signoff
 
 benchmark: build
 	$(WALEF) benchmark --cell sg13g2_inv_1
+
+# Wall and CPU time of a whole fit of the cell list on JOBS workers, in a
+# folder of its own so that the corner's files are left alone.
+fit-time: build
+	$(STAMP)
+	rm -rf build/fit-time
+	bash -c 'time $(WALEF) --build build/fit-time fit --cells $(CELLS) --corner $(CORNER) --jobs $(JOBS)'
 
 clean:
 	rm -rf build

@@ -25,6 +25,8 @@ const SETTLE: f64 = 1.5e-9;
 /// Once the largest output slew is known, the settle time is this many of it.
 const SETTLE_SLEWS: f64 = 4.5;
 const SETTLE_LEAST: f64 = 0.5e-9;
+/// A run stops once its output is this share of the supply from its rail.
+const STOP: f64 = 0.01;
 /// Largest time step, against which crossings are interpolated.
 const STEP: f64 = 1e-12;
 
@@ -79,6 +81,24 @@ pub struct ArcRun {
     pub out_slew: BTreeMap<Edge, f64>,
     /// Charge drawn from the switching input's source, by input edge (coulombs).
     pub charge: BTreeMap<Edge, f64>,
+}
+
+impl ArcRun {
+    /// The two runs of one point, one input edge each, as one.
+    pub fn merge(mut self, other: ArcRun) -> Result<ArcRun> {
+        for (edge, value) in other.delay {
+            if self.delay.insert(edge, value).is_some() {
+                bail!("two runs of one point both give the output {} edge", edge.name());
+            }
+        }
+        self.out_slew.extend(other.out_slew);
+        for (edge, value) in other.charge {
+            if self.charge.insert(edge, value).is_some() {
+                bail!("two runs of one point both give the input {} edge", edge.name());
+            }
+        }
+        Ok(self)
+    }
 }
 
 fn node(pin: &str) -> String {
@@ -184,6 +204,7 @@ impl Bench {
             alter: self.levels(&held, 1e-15),
             save: self.outputs.iter().map(|pin| format!("v({})", node(pin))).collect(),
             analysis: "op".into(),
+            stop: None,
             measures: self.outputs.iter().map(|pin| Measure::At { vector: format!("v({})", node(pin)), time: None }).collect(),
         }
     }
@@ -192,96 +213,94 @@ impl Bench {
     // Arc transients
     // ------------------------------------------------------------------------
 
-    fn times(&self, slew: f64, first: Edge) -> (f64, f64, f64, f64) {
-        let ramp1 = self.thresholds.full_ramp(slew, first);
-        let ramp2 = self.thresholds.full_ramp(slew, first.other());
-        let t2 = T1 + ramp1 + self.settle;
-        let end = t2 + ramp2 + self.settle;
-        (ramp1, ramp2, t2, end)
-    }
-
-    /// The arc's input rises then falls (or falls then rises where it starts high),
-    /// with the other inputs held at the side state and `load` on the output.
-    pub fn arc_request(&self, arc: &Arc, slew: f64, load: f64, first: Edge) -> Result<Request> {
+    /// One input edge of the arc from the DC state before it, with the other
+    /// inputs held at the side state and `load` on the output. The run stops
+    /// once the output is within STOP of its rail, or at the settle time.
+    pub fn arc_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge) -> Result<Request> {
         if !self.inputs.contains(&arc.input) || !self.outputs.contains(&arc.output) {
             bail!("{} has no arc {}", self.cell, arc.label());
         }
+        let settle = self.settle;
         let mut levels: BTreeMap<String, (f64, f64)> = BTreeMap::new();
         for (pin, &level) in &arc.side {
             let volts = if level { self.vdd } else { 0.0 };
             levels.insert(pin.clone(), (volts, volts));
         }
-        let (low, high) = (0.0, self.vdd);
-        let swing = if first == Edge::Rise { (low, high) } else { (high, low) };
+        let swing = if edge == Edge::Rise { (0.0, self.vdd) } else { (self.vdd, 0.0) };
         levels.insert(arc.input.clone(), swing);
 
-        let (ramp1, ramp2, t2, end) = self.times(slew, first);
+        // The deck's return edge is put well past the end, because a source
+        // breakpoint at the end time stops the transient on a too small step.
+        let ramp = self.thresholds.full_ramp(slew, edge);
+        let end = T1 + ramp + settle;
         let mut alter = self.levels(&levels, load);
-        alter.extend([("ramp1".into(), ramp1), ("ramp2".into(), ramp2), ("settle".into(), self.settle)]);
+        alter.extend([("ramp1".into(), ramp), ("ramp2".into(), ramp), ("settle".into(), 2.0 * settle)]);
 
         let input = format!("v({})", node(&arc.input));
         let output = format!("v({})", node(&arc.output));
         let source = format!("i(v{})", node(&arc.input));
         let th = &self.thresholds;
-        let mut measures = Vec::new();
-        for (edge, from, to, ramp) in [(first, T1, t2, ramp1), (first.other(), t2, end, ramp2)] {
-            let out_edge = arc.sense.output_edge(edge);
-            let (lower, upper) = (th.lower[slot(out_edge)] * self.vdd, th.upper[slot(out_edge)] * self.vdd);
-            let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
-            measures.push(Measure::Cross {
-                vector: input.clone(),
-                level: th.input[slot(edge)] * self.vdd,
-                edge,
-                which: Which::First,
-                from,
-                to,
-            });
-            for level in [th.output[slot(out_edge)] * self.vdd, early, late] {
-                measures.push(Measure::Cross { vector: output.clone(), level, edge: out_edge, which: Which::Last, from, to });
-            }
-            // Pin charge is counted over the input's own swing, where it loads the driver.
-            measures.push(Measure::Integral { vector: source.clone(), from, to: from + ramp });
-            measures.push(Measure::At { vector: output.clone(), time: Some(to) });
+        let out_edge = arc.sense.output_edge(edge);
+        let (lower, upper) = (th.lower[slot(out_edge)] * self.vdd, th.upper[slot(out_edge)] * self.vdd);
+        let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+        let mut measures = vec![Measure::Cross {
+            vector: input.clone(),
+            level: th.input[slot(edge)] * self.vdd,
+            edge,
+            which: Which::First,
+            from: T1,
+            to: end,
+        }];
+        for level in [th.output[slot(out_edge)] * self.vdd, early, late] {
+            measures.push(Measure::Cross { vector: output.clone(), level, edge: out_edge, which: Which::Last, from: T1, to: end });
         }
+        // Pin charge is counted over the input's own swing, where it loads the driver.
+        measures.push(Measure::Integral { vector: source.clone(), from: T1, to: T1 + ramp });
+        measures.push(Measure::At { vector: output.clone(), time: None });
+        // The run may stop only after the input ramp, over which the charge is
+        // taken, and two steps later, so that rounding never ends it inside the ramp.
+        let settled = if out_edge == Edge::Rise {
+            format!("{output} > {:.6e}", (1.0 - STOP) * self.vdd)
+        } else {
+            format!("{output} < {:.6e}", STOP * self.vdd)
+        };
+        let stop = format!("time > {:.9e} when {settled}", T1 + ramp + 2.0 * STEP);
 
         Ok(Request {
             circuit: self.circuit.clone(),
             alter,
             save: vec![input, output, source],
             analysis: format!("tran {STEP:e} {end:e} 0 {STEP:e}"),
+            stop: Some(stop),
             measures,
         })
     }
 
-    pub fn decode_arc(&self, arc: &Arc, first: Edge, values: &[f64]) -> Result<ArcRun> {
-        if values.len() != 12 {
-            bail!("an arc run gave {} values, not 12", values.len());
+    pub fn decode_arc(&self, arc: &Arc, edge: Edge, values: &[f64]) -> Result<ArcRun> {
+        let [t_in, t_out, t_early, t_late, charge, settled] = values else {
+            bail!("an arc run gave {} values, not 6", values.len());
+        };
+        let out_edge = arc.sense.output_edge(edge);
+        let rail = if out_edge == Edge::Rise { self.vdd } else { 0.0 };
+        if (settled - rail).abs() > 0.02 * self.vdd {
+            bail!(
+                "{} output {} had not settled after the input {} edge: {:.4} V against {:.4} V",
+                self.cell,
+                arc.output,
+                edge.name(),
+                settled,
+                rail
+            );
+        }
+        let slew = (t_late - t_early) / self.thresholds.derate;
+        if slew <= 0.0 {
+            bail!("{} output {} slew is not positive", self.cell, arc.output);
         }
         let mut run = ArcRun::default();
-        for (half, edge) in [first, first.other()].into_iter().enumerate() {
-            let part = &values[half * 6..half * 6 + 6];
-            let out_edge = arc.sense.output_edge(edge);
-            let (t_in, t_out, t_early, t_late, charge, settled) = (part[0], part[1], part[2], part[3], part[4], part[5]);
-            let rail = if out_edge == Edge::Rise { self.vdd } else { 0.0 };
-            if (settled - rail).abs() > 0.02 * self.vdd {
-                bail!(
-                    "{} output {} had not settled after the input {} edge: {:.4} V against {:.4} V",
-                    self.cell,
-                    arc.output,
-                    edge.name(),
-                    settled,
-                    rail
-                );
-            }
-            let slew = (t_late - t_early) / self.thresholds.derate;
-            if slew <= 0.0 {
-                bail!("{} output {} slew is not positive", self.cell, arc.output);
-            }
-            run.delay.insert(out_edge, t_out - t_in);
-            run.out_slew.insert(out_edge, slew);
-            // The source current flows into its positive node, so the charge into the pin is its negative.
-            run.charge.insert(edge, -charge);
-        }
+        run.delay.insert(out_edge, t_out - t_in);
+        run.out_slew.insert(out_edge, slew);
+        // The source current flows into its positive node, so the charge into the pin is its negative.
+        run.charge.insert(edge, -charge);
         Ok(run)
     }
 }
@@ -330,18 +349,22 @@ mod tests {
     }
 
     // Input rise at 100 ps, output falls (50 % at 130 ps, 80 % to 20 % over 120 to 140 ps);
-    // input fall at 2 ns, output rises (50 % at 2.04 ns, 20 % to 80 % over 2.03 to 2.055 ns).
-    fn values(settled_low: f64, settled_high: f64) -> Vec<f64> {
-        vec![
-            100e-12, 130e-12, 120e-12, 140e-12, -3.6e-15, settled_low,
-            2.0e-9, 2.04e-9, 2.03e-9, 2.055e-9, 3.4e-15, settled_high,
-        ]
+    // input fall at 100 ps from the other DC state, output rises (50 % at 140 ps, 20 % to 80 % over 130 to 155 ps).
+    fn rise_values(settled: f64) -> Vec<f64> {
+        vec![100e-12, 130e-12, 120e-12, 140e-12, -3.6e-15, settled]
+    }
+
+    fn fall_values(settled: f64) -> Vec<f64> {
+        vec![100e-12, 140e-12, 130e-12, 155e-12, 3.4e-15, settled]
     }
 
     #[test]
     fn decoded_edges_follow_the_sense() {
         let (bench, arc) = inverter();
-        let run = bench.decode_arc(&arc, Edge::Rise, &values(0.0, 1.2)).unwrap();
+        let rise = bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)).unwrap();
+        let fall = bench.decode_arc(&arc, Edge::Fall, &fall_values(1.2)).unwrap();
+        assert_eq!((rise.delay.len(), fall.delay.len()), (1, 1));
+        let run = rise.merge(fall).unwrap();
         assert!((run.delay[&Edge::Fall] - 30e-12).abs() < 1e-18);
         assert!((run.out_slew[&Edge::Fall] - 20e-12).abs() < 1e-18);
         assert!((run.delay[&Edge::Rise] - 40e-12).abs() < 1e-18);
@@ -349,27 +372,41 @@ mod tests {
         // the source delivers charge on the input's rise, so its current integral is negative
         assert!((run.charge[&Edge::Rise] - 3.6e-15).abs() < 1e-24);
         assert!((run.charge[&Edge::Fall] + 3.4e-15).abs() < 1e-24);
+
+        // two runs of the same edge are not one point
+        let once = bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)).unwrap();
+        let twice = bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)).unwrap();
+        assert!(once.merge(twice).is_err());
     }
 
     #[test]
     fn unsettled_outputs_fail() {
         let (bench, arc) = inverter();
         // 2 % of 1.2 V is 24 mV
-        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.023, 1.177)).is_ok());
-        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.025, 1.2)).is_err());
-        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.0, 1.175)).is_err());
-        assert!(bench.decode_arc(&arc, Edge::Rise, &values(0.0, 1.2)[..11]).is_err());
+        assert!(bench.decode_arc(&arc, Edge::Rise, &rise_values(0.023)).is_ok());
+        assert!(bench.decode_arc(&arc, Edge::Fall, &fall_values(1.177)).is_ok());
+        let error = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, &rise_values(0.025)).unwrap_err());
+        assert!(error.contains("had not settled"), "{error}");
+        assert!(bench.decode_arc(&arc, Edge::Fall, &fall_values(1.175)).is_err());
+        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)[..5]).unwrap_err());
+        assert!(garbled.contains("not 6"), "{garbled}");
     }
 
     #[test]
     fn requests_name_the_arc_pins() {
         let (bench, arc) = inverter();
-        let request = bench.arc_request(&arc, 40e-12, 4e-15, Edge::Rise).unwrap();
-        assert_eq!(request.measures.len(), 12);
-        assert!(request.alter.contains(&("from_a".to_string(), 0.0)));
-        assert!(request.alter.contains(&("to_a".to_string(), 1.2)));
+        let request = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Fall).unwrap();
+        assert_eq!(request.measures.len(), 6);
+        assert!(request.alter.contains(&("from_a".to_string(), 1.2)));
+        assert!(request.alter.contains(&("to_a".to_string(), 0.0)));
         assert!(request.alter.contains(&("load_y".to_string(), 4e-15)));
-        let wrong = Arc { input: "B".into(), ..arc };
+        // 60 ps of 20 to 80 % slew is a 100 ps ramp, so the run ends at 20 + 100 + 1500 ps at most,
+        // and stops early once the rising output is within 12 mV of 1.2 V
+        assert_eq!(request.analysis, format!("tran {STEP:e} {:e} 0 {STEP:e}", 20e-12 + 100e-12 + 1.5e-9));
+        assert_eq!(request.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) > 1.188000e0"));
+        let falling = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Rise).unwrap();
+        assert_eq!(falling.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) < 1.200000e-2"));
+        let wrong = Arc { input: "B".into(), ..arc.clone() };
         assert!(bench.arc_request(&wrong, 40e-12, 4e-15, Edge::Rise).is_err());
     }
 

@@ -86,20 +86,33 @@ fn parse_wrdata(text: &str) -> Result<Waves> {
     Ok(Waves::new(names, data))
 }
 
-fn measure_deck(folder: &Path, name: &str, bench: &Bench, arc: &Arc, request: &Request) -> Result<ArcRun> {
+fn measure_deck(folder: &Path, name: &str, bench: &Bench, arc: &Arc, edge: Edge, request: &Request) -> Result<ArcRun> {
     crosscheck::batch_file(folder, name)?;
     let path = folder.join(format!("{name}.{WAVES}"));
     let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let waves = parse_wrdata(&text).with_context(|| format!("{}", path.display()))?;
     let values = request.measures.iter().map(|measure| waves.measure(measure)).collect::<Result<Vec<f64>>>()?;
-    bench.decode_arc(arc, Edge::Rise, &values)
+    bench.decode_arc(arc, edge, &values)
 }
 
 // ----------------------------------------------------------------------------
 // Comparison
 // ----------------------------------------------------------------------------
 
-/// Largest difference of delay and of output slew between two lists of runs, seconds.
+/// The runs of each point, one an input edge and in the order made, as one.
+fn points(runs: Vec<ArcRun>) -> Result<Vec<ArcRun>> {
+    if runs.len() % 2 != 0 {
+        bail!("{} runs are not whole points of two runs", runs.len());
+    }
+    let mut runs = runs.into_iter();
+    let mut merged = Vec::new();
+    while let (Some(first), Some(second)) = (runs.next(), runs.next()) {
+        merged.push(first.merge(second)?);
+    }
+    Ok(merged)
+}
+
+/// Largest difference of delay and of output slew between two lists of points, seconds.
 fn largest_differences(first: &[ArcRun], second: &[ArcRun]) -> Result<(f64, f64)> {
     if first.len() != second.len() {
         bail!("{} runs against {}", first.len(), second.len());
@@ -120,13 +133,13 @@ fn largest_differences(first: &[ArcRun], second: &[ArcRun]) -> Result<(f64, f64)
 
 struct Timing {
     method: &'static str,
-    points: usize,
+    runs: usize,
     seconds: f64,
 }
 
 impl Timing {
     fn rate(&self) -> f64 {
-        self.points as f64 / self.seconds
+        self.runs as f64 / self.seconds
     }
 }
 
@@ -136,22 +149,22 @@ fn report(cell: &str, corner: &str, lattice: usize, timings: &[Timing; 2], cores
     let _ = write!(
         text,
         "The same arc runs of {cell} were made two ways. The points are the fit lattice of {lattice} points an axis \
-         over the domain of the cell's fit file, grid points and arithmetic midpoints, one transient each. In process, \
+         over the domain of the cell's fit file, grid points and arithmetic midpoints, two transients each (one an input edge from its DC state). In process, \
          one walef worker loads the bench circuit once and changes it by alterparam and reset, and the time runs from \
-         the start of the pool run to its end. Per deck, every point has its own deck with its values fixed, run by \
+         the start of the pool run to its end. Per deck, every run has its own deck with its values fixed, run by \
          `ngspice -b` one after the other, so the time includes every process start and model load. Both methods \
          measure with the same crossing and integral code.\n\n\
          ## 2. Speed\n\n\
          The table gives the time of each method on a machine of {cores} cores.\n\n\
-         | method | points | seconds | points per second |\n\
+         | method | runs | seconds | runs per second |\n\
          |---|---|---|---|\n"
     );
     for timing in timings {
-        let _ = writeln!(text, "| {} | {} | {:.2} | {:.2} |", timing.method, timing.points, timing.seconds, timing.rate());
+        let _ = writeln!(text, "| {} | {} | {:.2} | {:.2} |", timing.method, timing.runs, timing.seconds, timing.rate());
     }
     let _ = write!(
         text,
-        "\nThe in-process engine made {ratio:.2} times as many points per second.\n\n\
+        "\nThe in-process engine made {ratio:.2} times as many runs per second.\n\n\
          ## 3. Agreement\n\n\
          The table gives the largest difference between the two methods over every point and both output edges.\n\n\
          | quantity | largest difference (ps) |\n\
@@ -175,8 +188,8 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     let kit = Kit::open(kit_name)?;
     let corner = kit::corner(corner_name)?;
     let corner_folder = build.join(corner.name);
-    characterise::require_done(&corner_folder)?;
-    let fit = crosscheck::read_fit(&corner_folder, cell)?;
+    crate::cell::require_done(&corner_folder)?;
+    let fit = crate::cell::read_fit(&corner_folder, cell)?;
     let mut bench = crosscheck::bench_of(&kit, corner, &fit)?;
     bench.fit_settle(fit.domain.slew_max);
 
@@ -193,10 +206,12 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     let mut jobs = Vec::new();
     for arc in &fit.arcs {
         for (slew, h) in lattice_points(&fit.domain, lattice) {
-            jobs.push((&arc.arc, bench.arc_request(&arc.arc, slew, h * arc.c_in, Edge::Rise)?));
+            for edge in Edge::BOTH {
+                jobs.push((&arc.arc, edge, bench.arc_request(&arc.arc, slew, h * arc.c_in, edge)?));
+            }
         }
     }
-    let requests: Vec<Request> = jobs.iter().map(|(_, request)| request.clone()).collect();
+    let requests: Vec<Request> = jobs.iter().map(|(_, _, request)| request.clone()).collect();
     let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     eprintln!("walef: benchmark: {} points of {cell} at {}", jobs.len(), corner.name);
 
@@ -209,10 +224,10 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
         .iter()
         .zip(outcomes)
         .enumerate()
-        .map(|(index, ((arc, _), outcome))| {
+        .map(|(index, ((arc, edge, _), outcome))| {
             outcome
                 .map_err(|reason| anyhow!(reason))
-                .and_then(|values| bench.decode_arc(arc, Edge::Rise, &values))
+                .and_then(|values| bench.decode_arc(arc, *edge, &values))
                 .with_context(|| format!("in-process point {index}"))
         })
         .collect::<Result<Vec<ArcRun>>>()?;
@@ -220,7 +235,7 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     // per deck
     crosscheck::run_folder(&decks, &kit)?;
     let mut names = Vec::new();
-    for (index, (_, request)) in jobs.iter().enumerate() {
+    for (index, (_, _, request)) in jobs.iter().enumerate() {
         let name = format!("point-{index:04}");
         let deck = point_deck(&bench, request, &name)?;
         let path = decks.join(format!("{name}.sp"));
@@ -229,20 +244,20 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     }
     let start = Instant::now();
     let mut per_deck = Vec::new();
-    for (name, (arc, request)) in names.iter().zip(&jobs) {
-        let run = measure_deck(&decks, name, &bench, arc, request).with_context(|| format!("deck {name}"))?;
+    for (name, (arc, edge, request)) in names.iter().zip(&jobs) {
+        let run = measure_deck(&decks, name, &bench, arc, *edge, request).with_context(|| format!("deck {name}"))?;
         per_deck.push(run);
     }
     let per_deck_seconds = start.elapsed().as_secs_f64();
 
     // report
     let timings = [
-        Timing { method: "in process, 1 worker", points: in_process.len(), seconds: in_process_seconds },
-        Timing { method: "ngspice -b per deck", points: per_deck.len(), seconds: per_deck_seconds },
+        Timing { method: "in process, 1 worker", runs: in_process.len(), seconds: in_process_seconds },
+        Timing { method: "ngspice -b per deck", runs: per_deck.len(), seconds: per_deck_seconds },
     ];
-    let differences = largest_differences(&in_process, &per_deck)?;
+    let differences = largest_differences(&points(in_process)?, &points(per_deck)?)?;
     for timing in &timings {
-        println!("{:<22} {:>5} points {:>9.2} s {:>9.2} points/s", timing.method, timing.points, timing.seconds, timing.rate());
+        println!("{:<22} {:>5} points {:>9.2} s {:>9.2} points/s", timing.method, timing.runs, timing.seconds, timing.rate());
     }
     println!("speed ratio            {:.2}", timings[0].rate() / timings[1].rate());
     println!("cores                  {cores}");

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -155,6 +155,9 @@ pub struct Point {
 pub struct Model {
     pub form: String,
     pub params: Vec<f64>,
+    /// Searched parameters that ended on an edge of their range.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub at_range_edge: Vec<String>,
 }
 
 /// The worst error of one quantity of one edge, as a share of the bound.
@@ -229,4 +232,35 @@ impl FitFile {
     pub fn input(&self, name: &str) -> Option<&InputPin> {
         self.inputs.iter().find(|pin| pin.name == name)
     }
+}
+
+// ----------------------------------------------------------------------------
+// Fit folder
+// ----------------------------------------------------------------------------
+
+/// The inverter that sets tau and s_ref.
+pub const REFERENCE: &str = "sg13g2_inv_1";
+
+/// Written last by a fit that finished; the later steps refuse to start without it.
+pub fn done_stamp(folder: &Path) -> PathBuf {
+    folder.join("fit.done")
+}
+
+pub fn require_done(folder: &Path) -> Result<()> {
+    crate::files::require(&done_stamp(folder), "walef fit there")
+}
+
+/// The fit file of one cell in a corner folder.
+pub fn read_fit(folder: &Path, cell: &str) -> Result<FitFile> {
+    FitFile::read(&folder.join("fit").join(format!("{cell}.json")))
+}
+
+/// Every fit file of a corner folder, in name order.
+pub fn read_fits(folder: &Path) -> Result<Vec<FitFile>> {
+    let fit_folder = folder.join("fit");
+    let paths = crate::files::list(&fit_folder, "json")?;
+    if paths.is_empty() {
+        bail!("no fit files in {}", fit_folder.display());
+    }
+    paths.iter().map(|path| FitFile::read(path)).collect()
 }

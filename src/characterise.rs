@@ -4,13 +4,15 @@
 
 use std::collections::{BTreeMap, HashMap, HashSet};
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{ArcRun, Bench, Thresholds};
 use crate::cell::{
-    Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, InputPin, OutputPin, Point, PointKind, Worst,
+    done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, InputPin, OutputPin, Point, PointKind, Worst,
+    REFERENCE,
 };
 use crate::fit::{self, Sample};
 use crate::kit::{self, Corner, Kit, Subckt};
@@ -23,12 +25,11 @@ use crate::{cells, files, report};
 // Settings
 // ----------------------------------------------------------------------------
 
-pub const REFERENCE: &str = "sg13g2_inv_1";
 pub const H_MIN: f64 = 0.25;
 pub const H_MAX: f64 = 8.0;
 /// Electrical effort at which pin capacitance and s_ref are taken.
 pub const H_REF: f64 = 4.0;
-pub const MAX_AXIS: usize = 15;
+pub const MAX_AXIS: usize = 11;
 pub const DRAWN: usize = 8;
 pub const SEED: u64 = 20261219;
 const FIXED_POINT_ROUNDS: usize = 3;
@@ -92,7 +93,7 @@ pub fn thresholds(header: &Header) -> Thresholds {
 // Runs
 // ----------------------------------------------------------------------------
 
-/// An arc transient to make: cell, arc, input slew and load.
+/// An arc point to run: cell, arc, input slew and load.
 struct Job<'a> {
     cell: &'a Cell,
     arc: &'a Arc,
@@ -100,21 +101,24 @@ struct Job<'a> {
     load: f64,
 }
 
+/// Each point is two runs, one input edge each from its own DC state.
 fn arc_runs(pool: &Pool, jobs: &[Job], label: &str) -> Result<Vec<Result<ArcRun, String>>> {
-    let requests = jobs
-        .iter()
-        .map(|job| job.cell.bench.arc_request(job.arc, job.slew, job.load, Edge::Rise))
-        .collect::<Result<Vec<_>>>()?;
+    let mut requests = Vec::new();
+    for job in jobs {
+        for edge in Edge::BOTH {
+            requests.push(job.cell.bench.arc_request(job.arc, job.slew, job.load, edge)?);
+        }
+    }
     let outcomes = pool.run(&requests, label);
-    Ok(jobs
-        .iter()
-        .zip(outcomes)
-        .map(|(job, outcome)| {
-            outcome.and_then(|values| {
-                job.cell.bench.decode_arc(job.arc, Edge::Rise, &values).map_err(|error| format!("{error:#}"))
-            })
-        })
-        .collect())
+    let mut decoded = jobs.iter().flat_map(|job| Edge::BOTH.map(|edge| (job, edge))).zip(outcomes).map(|((job, edge), outcome)| {
+        outcome.map_err(|reason| anyhow!(reason)).and_then(|values| job.cell.bench.decode_arc(job.arc, edge, &values))
+    });
+    let mut runs = Vec::new();
+    while let (Some(first), Some(second)) = (decoded.next(), decoded.next()) {
+        let run = first.and_then(|first| first.merge(second?));
+        runs.push(run.map_err(|error| format!("{error:#}")));
+    }
+    Ok(runs)
 }
 
 /// Runs that a later step can't do without: any failure stops the fit.
@@ -430,50 +434,31 @@ struct TableMiss {
     h: f64,
 }
 
-/// Checks every timing group's written tables against the slowest simulated
-/// side state at every proof point, and folds the result into each arc.
+/// Checks the written tables of every side state against its own runs at every
+/// proof point, and folds the result into each arc edge.
 fn check_tables(fit: &mut FitFile) -> Result<Vec<TableMiss>> {
     let mut misses = Vec::new();
     let mut verdicts: Vec<(usize, Edge, bool, Worst)> = Vec::new();
-    let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
-    for output in &outputs {
-        for group in writer::timing_groups(fit, output)? {
-            if !group.arcs.iter().all(|arc| arc.unfitted.is_empty() && arc.edges.len() == 2) {
-                continue;
-            }
-            let tables = writer::group_tables(fit, &group.arcs)?;
-            let first = group.arcs[0];
-            for (table, (_, edge, quantity)) in tables.iter().zip(writer::TABLES.iter()) {
-                let is_slew = *quantity == writer::Quantity::Slew;
-                let value = |arc: &ArcFit, index: usize| {
-                    let point = &arc.points[index];
-                    if is_slew { point.out_slew[edge] } else { point.delay[edge] }
-                };
-                let mut found = Vec::new();
-                for (index, point) in first.points.iter().enumerate() {
-                    if point.kind == PointKind::Grid {
-                        continue;
-                    }
-                    let simulated = group.arcs.iter().map(|arc| value(arc, index)).fold(f64::NEG_INFINITY, f64::max);
-                    let load = point.h * first.c_in;
-                    let worst = worst_at(table.at(point.slew, load)?, simulated, point, "table");
-                    if worst.ratio > 1.0 {
-                        let model_holds = group.arcs.iter().all(|arc| {
-                            let model = if is_slew { &arc.edges[edge].slew } else { &arc.edges[edge].delay };
-                            model.eval(load, point.slew).is_ok_and(|m| fit::ratio(m, value(arc, index)) <= 1.0)
-                        });
-                        if model_holds {
-                            misses.push(TableMiss { slew: point.slew, h: point.h });
-                        }
-                    }
-                    found.push(worst);
+    for (index, arc) in fit.arcs.iter().enumerate() {
+        if !(arc.unfitted.is_empty() && arc.edges.len() == 2) {
+            continue;
+        }
+        let tables = writer::group_tables(fit, arc)?;
+        for (table, (_, edge, quantity)) in tables.iter().zip(writer::TABLES.iter()) {
+            let is_slew = *quantity == writer::Quantity::Slew;
+            let model = if is_slew { &arc.edges[edge].slew } else { &arc.edges[edge].delay };
+            let mut found = Vec::new();
+            for point in arc.points.iter().filter(|point| point.kind != PointKind::Grid) {
+                let simulated = if is_slew { point.out_slew[edge] } else { point.delay[edge] };
+                let load = point.h * arc.c_in;
+                let worst = worst_at(table.at(point.slew, load)?, simulated, point, "table");
+                if worst.ratio > 1.0 && model.eval(load, point.slew).is_ok_and(|m| fit::ratio(m, simulated) <= 1.0) {
+                    misses.push(TableMiss { slew: point.slew, h: point.h });
                 }
-                let worst = worst_of(found.into_iter()).ok_or_else(|| anyhow!("{}: no proof points", fit.cell))?;
-                for arc in &group.arcs {
-                    let index = fit.arcs.iter().position(|candidate| candidate.arc == arc.arc).unwrap_or(usize::MAX);
-                    verdicts.push((index, *edge, is_slew, worst.clone()));
-                }
+                found.push(worst);
             }
+            let worst = worst_of(found.into_iter()).ok_or_else(|| anyhow!("{}: no proof points", fit.cell))?;
+            verdicts.push((index, *edge, is_slew, worst));
         }
     }
 
@@ -593,11 +578,26 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
         let outcomes = arc_runs(&pool, &jobs_wanted, &format!("arcs, round {round}"))?;
         runs.extend(keys.into_iter().zip(outcomes));
 
-        for (index, cell) in cells.iter_mut().enumerate() {
+        // every arc of the cells still refining, fitted side by side
+        let mut tasks = Vec::new();
+        for (index, cell) in cells.iter().enumerate().filter(|(index, _)| !settled[*index]) {
+            for (arc_index, (c_in, points)) in arc_points(index, cell, &drawn, &runs)?.into_iter().enumerate() {
+                tasks.push((index, arc_index, c_in, points));
+            }
+        }
+        let fitted = parallel(&tasks, jobs, |(index, arc_index, c_in, points)| {
+            fit_arc(&cells[*index].arcs[*arc_index], *c_in, points.clone())
+        })?;
+        let mut by_cell: Vec<Vec<ArcFit>> = cells.iter().map(|_| Vec::new()).collect();
+        for ((index, _, _, _), arc) in tasks.iter().zip(fitted) {
+            by_cell[*index].push(arc);
+        }
+
+        for ((index, cell), arcs) in cells.iter_mut().enumerate().zip(by_cell) {
             if settled[index] {
                 continue;
             }
-            let mut fit = fit_cell(index, cell, corner, &domain, &drawn, &runs)?;
+            let mut fit = fit_file(cell, corner, &domain, arcs);
             let misses = check_tables(&mut fit)?;
             let slews: Vec<f64> = misses.iter().map(|miss| miss.slew).collect();
             let efforts: Vec<f64> = misses.iter().map(|miss| miss.h).collect();
@@ -618,20 +618,18 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
 
     // results
     for fit in fits.iter().flatten() {
+        for arc in &fit.arcs {
+            for (edge, fitted) in &arc.edges {
+                for note in fitted.delay.at_range_edge.iter().map(|note| ("delay", note)).chain(fitted.slew.at_range_edge.iter().map(|note| ("slew", note))) {
+                    eprintln!("walef: {} {} output {}: {} {}", fit.cell, arc.arc.label(), edge.name(), note.0, note.1);
+                }
+            }
+        }
         write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
     }
     report::write(&folder, corner.name)?;
     files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", generator(), names.join(" "), corner.name))?;
     Ok(())
-}
-
-/// Written last by a fit that finished; the Liberty step refuses to start without it.
-pub fn done_stamp(folder: &Path) -> PathBuf {
-    folder.join("fit.done")
-}
-
-pub fn require_done(folder: &Path) -> Result<()> {
-    files::require(&done_stamp(folder), "walef fit there")
 }
 
 fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Result<Cell> {
@@ -650,14 +648,13 @@ fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Re
     })
 }
 
-fn fit_cell(
+/// The points of every arc of a cell on its present lattice.
+fn arc_points(
     index: usize,
     cell: &Cell,
-    corner: &Corner,
-    domain: &Domain,
     drawn: &[(f64, f64)],
     runs: &HashMap<Key, Result<ArcRun, String>>,
-) -> Result<FitFile> {
+) -> Result<Vec<(f64, Vec<Point>)>> {
     let mut arcs = Vec::new();
     for (arc_index, arc) in cell.arcs.iter().enumerate() {
         let c_in = pin_of(cell, &arc.input)?.c_in();
@@ -670,9 +667,13 @@ fn fit_cell(
                 Ok(point_of(kind, slew, h, run))
             })
             .collect::<Result<_>>()?;
-        arcs.push(fit_arc(arc, c_in, points));
+        arcs.push((c_in, points));
     }
-    Ok(FitFile {
+    Ok(arcs)
+}
+
+fn fit_file(cell: &Cell, corner: &Corner, domain: &Domain, arcs: Vec<ArcFit>) -> FitFile {
+    FitFile {
         generator: generator(),
         cell: cell.name.clone(),
         corner: corner.name.to_string(),
@@ -684,7 +685,36 @@ fn fit_cell(
         domain: *domain,
         grid: cell.grid.clone(),
         arcs,
-    })
+    }
+}
+
+/// Maps items on up to `threads` threads, keeping their order.
+fn parallel<T: Sync, R: Send>(items: &[T], threads: usize, work: impl Fn(&T) -> R + Sync) -> Result<Vec<R>> {
+    let next = AtomicUsize::new(0);
+    let mut slots: Vec<Option<R>> = items.iter().map(|_| None).collect();
+    let done = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..threads.clamp(1, items.len().max(1)))
+            .map(|_| {
+                scope.spawn(|| {
+                    let mut done = Vec::new();
+                    loop {
+                        let index = next.fetch_add(1, Ordering::Relaxed);
+                        let Some(item) = items.get(index) else { break };
+                        done.push((index, work(item)));
+                    }
+                    done
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join()).collect::<Vec<_>>()
+    });
+    for outcome in done {
+        let outcome = outcome.map_err(|_| anyhow!("a fit thread panicked"))?;
+        for (index, result) in outcome {
+            slots[index] = Some(result);
+        }
+    }
+    slots.into_iter().map(|slot| slot.ok_or_else(|| anyhow!("a fit was never made"))).collect()
 }
 
 // ----------------------------------------------------------------------------
@@ -751,6 +781,73 @@ mod tests {
         let inside = 0.5 * (axis[5] + axis[6]);
         assert!(!refine(&mut axis, &[inside]));
         assert_eq!(axis.len(), MAX_AXIS);
+    }
+
+    /// One arc of a made-up cell on a full slew axis whose last interval is wide,
+    /// with a delay model curved in slew and every run equal to the model.
+    fn curved_fit() -> FitFile {
+        use crate::cell::{Model, Sense};
+        // d = 10 ps + s^2 / (s + 1000 ps), both edges; the slew model is flat at 20 ps
+        let delay = Model::new(fit::DELAY_FORM, vec![10.0, 0.0, 0.0, 1.0, 1000.0, 0.0, 8.0]);
+        let flat = fit::slew_square(400.0, 0.0);
+        let mut slews: Vec<f64> = (10..19).map(|ps| ps as f64 * 1e-12).collect();
+        slews.extend([19e-12, 400e-12]);
+        assert_eq!(slews.len(), MAX_AXIS);
+        let grid = Grid { slew: slews, h: vec![1.0, 4.0] };
+        let c_in = 2e-15;
+        let at = |kind, slew: f64, h: f64| {
+            let value = |model: &Model| Edge::BOTH.iter().map(|&edge| (edge, model.eval(h * c_in, slew).unwrap())).collect();
+            Point { kind, h, slew, delay: value(&delay), out_slew: value(&flat), failed: None }
+        };
+        let mut points: Vec<Point> = Vec::new();
+        for &s in &grid.slew {
+            for &h in &grid.h {
+                points.push(at(PointKind::Grid, s, h));
+            }
+        }
+        points.push(at(PointKind::Midpoint, 0.5 * (19e-12 + 400e-12), 2.5));
+        let worst = Worst { ratio: 0.0, percent: 0.0, ps: 0.0, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid };
+        let edge = EdgeFit { delay: delay.clone(), slew: flat.clone(), delay_worst: worst.clone(), slew_worst: worst, accepted: true };
+        let arc = ArcFit {
+            arc: Arc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side: BTreeMap::new() },
+            c_in,
+            edges: Edge::BOTH.iter().map(|&e| (e, edge.clone())).collect(),
+            unfitted: BTreeMap::new(),
+            points,
+        };
+        FitFile {
+            generator: "walef test".into(),
+            cell: "test_inv".into(),
+            corner: "tt".into(),
+            vdd: 1.2,
+            temp: 25.0,
+            area: 4.0,
+            inputs: vec![InputPin { name: "A".into(), rise_capacitance: c_in, fall_capacitance: c_in }],
+            outputs: vec![OutputPin { name: "Y".into(), function: "!A".into() }],
+            domain: Domain { h_min: 1.0, h_max: 4.0, slew_min: 10e-12, slew_max: 400e-12, s_ref: 40e-12 },
+            grid,
+            arcs: vec![arc],
+        }
+    }
+
+    #[test]
+    fn table_that_still_misses_at_the_axis_limit_is_listed() {
+        let mut fit = curved_fit();
+        let misses = check_tables(&mut fit).unwrap();
+
+        // at 209.5 ps the model gives 46.3 ps and the table line from 19 to 400 ps 67.3 ps
+        assert_eq!(misses.len(), 2, "one miss a delay table");
+        assert!(misses.iter().all(|miss| (miss.slew - 209.5e-12).abs() < 1e-18));
+        let edge = &fit.arcs[0].edges[&Edge::Rise];
+        assert!(!edge.accepted && edge.delay_worst.source == "table", "{:?}", edge.delay_worst);
+        assert!((edge.delay_worst.percent - 100.0 * (67.27 - 46.25) / 46.25).abs() < 0.5, "{:?}", edge.delay_worst);
+
+        // the slew axis is full, so the lattice does not grow and the arc is listed
+        let slews: Vec<f64> = misses.iter().map(|miss| miss.slew).collect();
+        assert!(!refine(&mut fit.grid.slew, &slews));
+        assert_eq!(fit.grid.slew.len(), MAX_AXIS);
+        let lines = report::misses(&[fit]).unwrap();
+        assert!(lines.iter().any(|line| line.starts_with("arc:test_inv/tt/A>Y/rise delay") && line.contains("(table, midpoint)")), "{lines:?}");
     }
 
     #[test]

@@ -12,7 +12,8 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{slot, Bench};
 use crate::cell::{Arc, ArcFit, Edge, FitFile};
-use crate::characterise::{self, H_REF, REFERENCE};
+use crate::cell::{read_fit, require_done, REFERENCE};
+use crate::characterise::{self, H_REF};
 use crate::effort::{self, line, EdgeEffort};
 use crate::files;
 use crate::kit::{self, Corner, Kit};
@@ -61,10 +62,6 @@ pub fn bench_of(kit: &Kit, corner: &Corner, fit: &FitFile) -> Result<Bench> {
     let inputs: Vec<String> = fit.inputs.iter().map(|pin| pin.name.clone()).collect();
     let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
     Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), characterise::thresholds(&header))
-}
-
-pub fn read_fit(folder: &Path, cell: &str) -> Result<FitFile> {
-    FitFile::read(&folder.join("fit").join(format!("{cell}.json")))
 }
 
 /// A run folder for ngspice -b, with the kit's .spiceinit.
@@ -196,7 +193,7 @@ pub fn measured(output: &str, name: &str) -> Result<f64> {
 // Direct runs
 // ----------------------------------------------------------------------------
 
-/// One arc transient as the fit makes it: the input rises, then falls.
+/// One arc point as the fit makes it: a run for each input edge.
 struct Direct<'a> {
     name: String,
     bench: &'a Bench,
@@ -213,8 +210,8 @@ struct Measured {
     charge: BTreeMap<Edge, f64>,
 }
 
-/// The bench's own charge windows, first edge then second.
-fn charge_windows(request: &Request) -> Result<[(f64, f64); 2]> {
+/// The bench's own charge window of a one-edge run.
+fn charge_window(request: &Request) -> Result<(f64, f64)> {
     let windows: Vec<(f64, f64)> = request
         .measures
         .iter()
@@ -224,8 +221,8 @@ fn charge_windows(request: &Request) -> Result<[(f64, f64); 2]> {
         })
         .collect();
     match windows.as_slice() {
-        [first, second] => Ok([*first, *second]),
-        _ => bail!("an arc request holds {} charge windows, not 2", windows.len()),
+        [window] => Ok(*window),
+        _ => bail!("an arc request holds {} charge windows, not 1", windows.len()),
     }
 }
 
@@ -253,51 +250,56 @@ fn kit_netlist(deck: &str, cell: &str, netlist: &Path) -> Result<String> {
 // The deck is Bench::deck() with the cell's block replaced by an .include of
 // the kit netlist, so that walef's netlist reader is left out, the run's values
 // written into its .param lines, and tran and meas lines in a .control section.
-fn direct_deck(run: &Direct, netlist: &Path) -> Result<String> {
+// As in the fit, each input edge is a run of its own from its DC state.
+fn direct_deck(run: &Direct, netlist: &Path, in_edge: Edge) -> Result<String> {
     let (bench, arc) = (run.bench, run.arc);
-    let request = bench.arc_request(arc, run.slew, run.load, Edge::Rise)?;
-    let windows = charge_windows(&request)?;
+    let request = bench.arc_request(arc, run.slew, run.load, in_edge)?;
+    let (from, to) = charge_window(&request)?;
     let input = format!("v({})", arc.input.to_ascii_lowercase());
     let output = format!("v({})", arc.output.to_ascii_lowercase());
     let source = format!("i(v{})", arc.input.to_ascii_lowercase());
     let (th, vdd) = (&bench.thresholds, bench.vdd);
 
-    let mut control = vec![request.analysis.clone()];
-    for (in_edge, (from, to)) in [Edge::Rise, Edge::Fall].into_iter().zip(windows) {
-        let out_edge = arc.sense.output_edge(in_edge);
-        let (lower, upper) = (th.lower[slot(out_edge)] * vdd, th.upper[slot(out_edge)] * vdd);
-        let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
-        let (ie, oe) = (in_edge.name(), out_edge.name());
-        control.push(format!(
+    let out_edge = arc.sense.output_edge(in_edge);
+    let (lower, upper) = (th.lower[slot(out_edge)] * vdd, th.upper[slot(out_edge)] * vdd);
+    let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+    let (ie, oe) = (in_edge.name(), out_edge.name());
+    let control = vec![
+        request.analysis.clone(),
+        format!(
             "meas tran delay_{oe} trig {input} val={:.6e} {ie}=1 targ {output} val={:.6e} {oe}=1",
             th.input[slot(in_edge)] * vdd,
             th.output[slot(out_edge)] * vdd
-        ));
-        control.push(format!("meas tran slew_{oe} trig {output} val={early:.6e} {oe}=1 targ {output} val={late:.6e} {oe}=1"));
-        control.push(format!("meas tran charge_{ie} integ {source} from={from:.12e} to={to:.12e}"));
-    }
+        ),
+        format!("meas tran slew_{oe} trig {output} val={early:.6e} {oe}=1 targ {output} val={late:.6e} {oe}=1"),
+        format!("meas tran charge_{ie} integ {source} from={from:.12e} to={to:.12e}"),
+    ];
     standalone(&kit_netlist(&bench.deck(), &bench.cell, netlist)?, &request.alter, &control)
 }
 
-fn read_measures(output: &str, derate: f64) -> Result<Measured> {
-    let mut result = Measured { delay: BTreeMap::new(), out_slew: BTreeMap::new(), charge: BTreeMap::new() };
-    for edge in Edge::BOTH {
-        let name = edge.name();
-        result.delay.insert(edge, measured(output, &format!("delay_{name}"))?);
-        let slew = measured(output, &format!("slew_{name}"))? / derate;
-        if slew <= 0.0 {
-            bail!("slew_{name} is not positive");
-        }
-        result.out_slew.insert(edge, slew);
-        result.charge.insert(edge, measured(output, &format!("charge_{name}"))?);
+fn read_measures(output: &str, derate: f64, arc: &Arc, in_edge: Edge, into: &mut Measured) -> Result<()> {
+    let out_edge = arc.sense.output_edge(in_edge);
+    let name = out_edge.name();
+    into.delay.insert(out_edge, measured(output, &format!("delay_{name}"))?);
+    let slew = measured(output, &format!("slew_{name}"))? / derate;
+    if slew <= 0.0 {
+        bail!("slew_{name} is not positive");
     }
-    Ok(result)
+    into.out_slew.insert(out_edge, slew);
+    into.charge.insert(in_edge, measured(output, &format!("charge_{}", in_edge.name()))?);
+    Ok(())
 }
 
 fn run_direct(folder: &Path, netlist: &Path, run: &Direct) -> Result<Measured> {
-    let deck = direct_deck(run, netlist)?;
-    let output = batch(folder, &run.name, &deck)?;
-    read_measures(&output, run.bench.thresholds.derate).with_context(|| format!("run {}", run.name))
+    let mut result = Measured { delay: BTreeMap::new(), out_slew: BTreeMap::new(), charge: BTreeMap::new() };
+    for in_edge in Edge::BOTH {
+        let name = format!("{}-{}", run.name, in_edge.name());
+        let deck = direct_deck(run, netlist, in_edge)?;
+        let output = batch(folder, &name, &deck)?;
+        read_measures(&output, run.bench.thresholds.derate, run.arc, in_edge, &mut result)
+            .with_context(|| format!("run {name}"))?;
+    }
+    Ok(result)
 }
 
 // ----------------------------------------------------------------------------
@@ -403,7 +405,7 @@ fn table_row(fit: &FitFile, input: &str) -> Result<(EdgeEffort, EdgeEffort)> {
         .iter()
         .find(|row| row.arc.arc.input == input)
         .ok_or_else(|| anyhow!("the effort table has no accepted {} arc from {input}", fit.cell))?;
-    Ok((row.rise, row.fall))
+    Ok((row.edges[0], row.edges[1]))
 }
 
 /// A shared result once more, for a figure that needs it.
@@ -480,7 +482,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
     let kit = Kit::open(kit_name)?;
     let corner = kit::corner(corner_name)?;
     let folder = build.join(corner.name);
-    characterise::require_done(&folder)?;
+    require_done(&folder)?;
     let report: PathBuf = folder.join("crosscheck.md");
     files::remove(&report)?;
 

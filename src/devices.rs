@@ -11,7 +11,7 @@ use std::sync::Arc;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{self, OPTIONS};
-use crate::characterise::REFERENCE;
+use crate::cell::REFERENCE;
 use crate::files;
 use crate::plot::{self, Panel, Series, Style};
 use crate::kit::{spice_number, Kit};
@@ -582,6 +582,7 @@ fn sweep_request(circuit: &Arc<Vec<String>>, device: &Device, devices: &[Device]
         measures.extend((0..SWEEP_POINTS).map(|index| Measure::Sample { vector: vector.clone(), index }));
     }
     Request {
+        stop: None,
         circuit: circuit.clone(),
         alter: Vec::new(),
         save: devices.iter().flat_map(|device| [format!("v({})", device.node()), device.vth_vector()]).collect(),

@@ -2,7 +2,7 @@
 // fit.rs    delay and output-slew model forms and their fit
 // ============================================================================
 
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
 use crate::cell::Model;
 
@@ -10,11 +10,20 @@ use crate::cell::Model;
 // Forms
 // ----------------------------------------------------------------------------
 
-/// Delay: d = c0 + c1 C + c2 s + c3 s^2 / (s + k (C + C0)), in ps and fF.
-pub const DELAY_FORM: &str = "delay.v1";
-/// Output slew: o^2 = a0 + a1 C + a2 C^2 + a3 s + a4 s^2 + a5 s C + a6 s^2 C / (C + k' s).
-pub const SLEW_FORM: &str = "slew.v1";
+/// Delay: d = c0 + c1 C + c2 s + c3 s^2 / (s + t0 + t1 C / C_top), in ps and fF.
+/// Parameters c0 to c3, t0, t1, and the arc's top load C_top, which is not fitted.
+pub const DELAY_FORM: &str = "delay.v2";
+/// Output slew in two slew bands blended across their overlap, each band
+/// o^2 = a0 + a1 C + a2 C^2 + a3 s + a4 s^2 + a5 s C + a6 s^2 C / (C + k s + C1).
+/// Parameters: the overlap's low and high slew, then a0 to a6, k and C1 of each band.
+pub const SLEW_FORM: &str = "slew.v2";
 
+/// The delay form's t0 and t1 are searched from 0 to this many s_max.
+pub const TIME_RANGE: f64 = 20.0;
+/// Each slew band reaches this factor past the geometric middle of the slew axis.
+pub const BAND_REACH: f64 = 1.7;
+
+const BAND: usize = 9;
 const PS: f64 = 1e-12;
 const FF: f64 = 1e-15;
 
@@ -40,21 +49,48 @@ pub fn bound(simulated: f64) -> f64 {
 // Evaluation
 // ----------------------------------------------------------------------------
 
-fn delay_terms(c: f64, s: f64, k: f64, c0: f64) -> [f64; 4] {
-    [1.0, c, s, s * s / (s + k * (c + c0))]
+fn delay_terms(c: f64, s: f64, t0: f64, t1: f64, c_top: f64) -> [f64; 4] {
+    [1.0, c, s, s * s / (s + t0 + t1 * c / c_top)]
 }
 
-fn slew_terms(c: f64, s: f64, k: f64) -> [f64; 7] {
-    [1.0, c, c * c, s, s * s, s * c, s * s * c / (c + k * s)]
+fn slew_terms(c: f64, s: f64, k: f64, c1: f64) -> [f64; 7] {
+    [1.0, c, c * c, s, s * s, s * c, s * s * c / (c + k * s + c1)]
+}
+
+/// One band's output slew, in ps.
+fn band_value(p: &[f64], c: f64, s: f64) -> f64 {
+    dot(&slew_terms(c, s, p[7], p[8]), &p[..7]).max(0.0).sqrt()
+}
+
+/// Share of the upper band, linear in log s across the overlap.
+pub fn blend_weight(s: f64, low: f64, high: f64) -> f64 {
+    if s <= low {
+        0.0
+    } else if s >= high {
+        1.0
+    } else {
+        (s / low).ln() / (high / low).ln()
+    }
 }
 
 impl Model {
+    pub fn new(form: &str, params: Vec<f64>) -> Model {
+        Model { form: form.into(), params, at_range_edge: Vec::new() }
+    }
+
     /// The model at a load (farads) and input slew (seconds), in seconds.
     pub fn eval(&self, load: f64, slew: f64) -> Result<f64> {
         let (c, s, p) = (load / FF, slew / PS, &self.params);
         let value = match (self.form.as_str(), p.len()) {
-            (DELAY_FORM, 6) => dot(&delay_terms(c, s, p[4], p[5]), &p[..4]),
-            (SLEW_FORM, 8) => dot(&slew_terms(c, s, p[7]), &p[..7]).max(0.0).sqrt(),
+            (DELAY_FORM, 7) => dot(&delay_terms(c, s, p[4], p[5], p[6]), &p[..4]),
+            (SLEW_FORM, 20) => {
+                let (low, high) = (&p[2..2 + BAND], &p[2 + BAND..]);
+                match blend_weight(s, p[0], p[1]) {
+                    0.0 => band_value(low, c, s),
+                    1.0 => band_value(high, c, s),
+                    w => (1.0 - w) * band_value(low, c, s) + w * band_value(high, c, s),
+                }
+            }
             (form, count) => bail!("unknown model form {form} with {count} parameters"),
         };
         if !value.is_finite() {
@@ -66,6 +102,19 @@ impl Model {
 
 fn dot(terms: &[f64], coefficients: &[f64]) -> f64 {
     terms.iter().zip(coefficients).map(|(term, coefficient)| term * coefficient).sum()
+}
+
+/// Delay c0 + c1 C + c2 s (ps, fF), for tests that work a value by hand.
+#[cfg(test)]
+pub fn delay_line(c0: f64, c1: f64, c2: f64) -> Model {
+    Model::new(DELAY_FORM, vec![c0, c1, c2, 0.0, 1.0, 0.0, 1.0])
+}
+
+/// Output slew with o^2 = a0 + a2 C^2 in both bands (ps, fF).
+#[cfg(test)]
+pub fn slew_square(a0: f64, a2: f64) -> Model {
+    let band = [a0, 0.0, a2, 0.0, 0.0, 0.0, 0.0, 1.0, 0.0];
+    Model::new(SLEW_FORM, [&[10.0, 20.0][..], &band, &band].concat())
 }
 
 // ----------------------------------------------------------------------------
@@ -90,69 +139,132 @@ fn checked(samples: &[Sample], least: usize) -> Result<()> {
     Ok(())
 }
 
-/// Fits the delay form; k and C0 by search, the rest by minimax linear fit.
+/// Points in ps and fF.
+fn scaled(samples: &[Sample]) -> Vec<(f64, f64, f64)> {
+    samples.iter().map(|s| (s.load / FF, s.slew / PS, s.value / PS)).collect()
+}
+
+fn largest(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::NEG_INFINITY, f64::max)
+}
+
+/// Fits the delay form: t0 and t1 by search over 0 to TIME_RANGE s_max, the
+/// rest by minimax linear fit. s_max and C_top are the largest slew and load
+/// among the samples.
 pub fn fit_delay(samples: &[Sample]) -> Result<Model> {
     checked(samples, 8)?;
-    let points: Vec<(f64, f64, f64)> = samples.iter().map(|s| (s.load / FF, s.slew / PS, s.value / PS)).collect();
-    let weights: Vec<f64> = points.iter().map(|p| 1.0 / bound(p.2 * PS) * PS).collect();
+    let points = scaled(samples);
+    let c_top = largest(points.iter().map(|p| p.0));
+    let top = TIME_RANGE * largest(points.iter().map(|p| p.1));
+    let weights: Vec<f64> = points.iter().map(|p| PS / bound(p.2 * PS)).collect();
     let values: Vec<f64> = points.iter().map(|p| p.2).collect();
 
-    let solve = |k: f64, c0: f64| -> Option<(f64, Vec<f64>)> {
-        let rows: Vec<Vec<f64>> = points.iter().map(|p| delay_terms(p.0, p.1, k, c0).to_vec()).collect();
+    let solve = |t0: f64, t1: f64| -> Option<(f64, Vec<f64>)> {
+        let mut rows = Rows::new(4);
+        for p in &points {
+            rows.push(&delay_terms(p.0, p.1, t0, t1, c_top));
+        }
         let coefficients = minimax(&rows, &values, &weights)?;
-        let worst = rows
-            .iter()
-            .zip(&values)
-            .zip(&weights)
-            .map(|((row, value), weight)| (dot(row, &coefficients) - value).abs() * weight)
-            .fold(0.0, f64::max);
+        let worst = largest((0..rows.count()).map(|i| (dot(rows.row(i), &coefficients) - values[i]).abs() * weights[i]));
         Some((worst, coefficients))
     };
 
-    let ks = geometric(0.1, 1000.0, 41);
-    let c0s: Vec<f64> = (0..=20).map(|i| 1.5 * i as f64).collect();
-    let (k, c0) = search2(&ks, &c0s, |k, c0| solve(k, c0).map(|found| found.0))?;
-    let (_, coefficients) = solve(k, c0).ok_or_else(|| anyhow::anyhow!("delay fit is singular"))?;
-    let mut params = coefficients;
-    params.extend([k, c0]);
-    Ok(Model { form: DELAY_FORM.into(), params })
+    let axis = search_axis(top);
+    let (t0, t1) = search2(&axis, &axis, |t0, t1| solve(t0, t1).map(|found| found.0))?;
+    let (_, coefficients) = solve(t0, t1).ok_or_else(|| anyhow!("delay fit is singular"))?;
+    let mut model = Model::new(DELAY_FORM, coefficients);
+    model.params.extend([t0, t1, c_top]);
+    for (name, value) in [("t0", t0), ("t1", t1)] {
+        if value >= top * (1.0 - 1e-9) {
+            model.at_range_edge.push(format!("{name} ends on the top of its range, {TIME_RANGE} s_max ({top:.1} ps)"));
+        } else if value == 0.0 {
+            model.at_range_edge.push(format!("{name} ends on the floor of its range, 0 ps"));
+        }
+    }
+    Ok(model)
 }
 
-/// Fits the slew form on o squared, weighted so that the error in o counts.
+/// Fits the slew model: each band on the samples inside it, its seven
+/// coefficients by minimax on o squared, k and C1 by search.
 pub fn fit_slew(samples: &[Sample]) -> Result<Model> {
-    checked(samples, 10)?;
-    let points: Vec<(f64, f64, f64)> = samples.iter().map(|s| (s.load / FF, s.slew / PS, s.value / PS)).collect();
+    checked(samples, 2 * (BAND + 1))?;
+    let points = scaled(samples);
+    let least = points.iter().map(|p| p.1).fold(f64::INFINITY, f64::min);
+    let most = largest(points.iter().map(|p| p.1));
+    let middle = (least * most).sqrt();
+    let (low, high) = (middle / BAND_REACH, middle * BAND_REACH);
+    let inside = |from: f64, to: f64| -> Vec<(f64, f64, f64)> {
+        points.iter().copied().filter(|p| p.1 >= from * (1.0 - 1e-9) && p.1 <= to * (1.0 + 1e-9)).collect()
+    };
+
+    let mut model = Model::new(SLEW_FORM, vec![low, high]);
+    for (name, band) in [("lower band", inside(least, high)), ("upper band", inside(low, most))] {
+        let (params, edges) = fit_band(&band).map_err(|error| anyhow!("slew {name}: {error}"))?;
+        model.params.extend(params);
+        model.at_range_edge.extend(edges.into_iter().map(|edge| format!("{name}: {edge}")));
+    }
+    Ok(model)
+}
+
+/// k in fF/ps and C1 in fF of one band, searched over ranges set by the band's
+/// top load and slew.
+fn fit_band(points: &[(f64, f64, f64)]) -> Result<(Vec<f64>, Vec<String>)> {
+    if points.len() < BAND + 1 {
+        bail!("{} points are too few for a fit of {BAND} parameters", points.len());
+    }
+    let c_top = largest(points.iter().map(|p| p.0));
+    let s_top = largest(points.iter().map(|p| p.1));
     let weights: Vec<f64> = points.iter().map(|p| PS / bound(p.2 * PS) / (2.0 * p.2)).collect();
     let squares: Vec<f64> = points.iter().map(|p| p.2 * p.2).collect();
 
-    let solve = |k: f64| -> Option<(f64, Vec<f64>)> {
-        let rows: Vec<Vec<f64>> = points.iter().map(|p| slew_terms(p.0, p.1, k).to_vec()).collect();
+    let solve = |k: f64, c1: f64| -> Option<(f64, Vec<f64>)> {
+        let mut rows = Rows::new(7);
+        for p in points {
+            rows.push(&slew_terms(p.0, p.1, k, c1));
+        }
         let coefficients = minimax(&rows, &squares, &weights)?;
-        let worst = rows
-            .iter()
-            .zip(&points)
-            .map(|(row, p)| (dot(row, &coefficients).max(0.0).sqrt() - p.2).abs() * PS / bound(p.2 * PS))
-            .fold(0.0, f64::max);
+        let worst = largest(
+            points.iter().enumerate().map(|(i, p)| (dot(rows.row(i), &coefficients).max(0.0).sqrt() - p.2).abs() * PS / bound(p.2 * PS)),
+        );
         Some((worst, coefficients))
     };
 
-    let ks = geometric(1e-4, 10.0, 61);
-    let (k, _) = search2(&ks, &[0.0], |k, _| solve(k).map(|found| found.0))?;
-    let (_, coefficients) = solve(k).ok_or_else(|| anyhow::anyhow!("slew fit is singular"))?;
-    let mut params = coefficients;
-    params.push(k);
-    Ok(Model { form: SLEW_FORM.into(), params })
+    let k_scale = c_top / s_top;
+    let ks: Vec<f64> = geometric(1e-3, 1e3, 13).into_iter().map(|k| k * k_scale).collect();
+    let c1s = search_axis(SLEW_C1_RANGE * c_top);
+    let (k, c1) = search2(&ks, &c1s, |k, c1| solve(k, c1).map(|found| found.0))?;
+    let (_, mut params) = solve(k, c1).ok_or_else(|| anyhow!("fit is singular"))?;
+    params.extend([k, c1]);
+    let mut edges = Vec::new();
+    if k >= ks[ks.len() - 1] * (1.0 - 1e-9) || k <= ks[0] * (1.0 + 1e-9) {
+        edges.push(format!("k ends on an edge of its range, {k:.4e} fF/ps"));
+    }
+    if c1 >= SLEW_C1_RANGE * c_top * (1.0 - 1e-9) {
+        edges.push(format!("C1 ends on the top of its range, {SLEW_C1_RANGE} C_top ({c1:.2} fF)"));
+    }
+    Ok((params, edges))
+}
+
+/// C1 of a slew band is searched from 0 to this many times the band's top load.
+const SLEW_C1_RANGE: f64 = 20.0;
+
+/// Zero and 24 steps log-spaced from top / 10^4 to top.
+fn search_axis(top: f64) -> Vec<f64> {
+    std::iter::once(0.0).chain(geometric(top * 1e-4, top, 12)).collect()
 }
 
 fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
     (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
 }
 
-/// Coarse grid search over two parameters, then a shrinking pattern search
-/// around the best that stays inside the ranges of the grid.
+/// Grid search over two parameters, then a shrinking pattern search around the
+/// best that stays inside the ranges of the grid. Steps are by factors, and a
+/// parameter may also move to zero or, from zero, to the least nonzero value.
 fn search2(first: &[f64], second: &[f64], objective: impl Fn(f64, f64) -> Option<f64>) -> Result<(f64, f64)> {
-    let range = |axis: &[f64]| (axis.iter().copied().fold(f64::INFINITY, f64::min), axis.iter().copied().fold(f64::NEG_INFINITY, f64::max));
+    let range = |axis: &[f64]| (axis.iter().copied().fold(f64::INFINITY, f64::min), largest(axis.iter().copied()));
+    let least_nonzero = |axis: &[f64]| axis.iter().copied().filter(|&v| v > 0.0).fold(f64::INFINITY, f64::min);
     let ((low_a, high_a), (low_b, high_b)) = (range(first), range(second));
+    let (floor_a, floor_b) = (least_nonzero(first), least_nonzero(second));
     let mut best: Option<(f64, f64, f64)> = None;
     for &a in first {
         for &b in second {
@@ -167,11 +279,22 @@ fn search2(first: &[f64], second: &[f64], objective: impl Fn(f64, f64) -> Option
         bail!("no parameter set gave a fit");
     };
 
-    let mut step_a = (first[first.len().min(2) - 1] / first[0]).max(1.01);
-    let mut step_b = if second.len() > 1 { second[1] - second[0] } else { 0.0 };
-    for _ in 0..60 {
+    let ratio = |axis: &[f64]| {
+        let nonzero: Vec<f64> = axis.iter().copied().filter(|&v| v > 0.0).collect();
+        if nonzero.len() > 1 { (nonzero[1] / nonzero[0]).max(1.01) } else { 1.0 }
+    };
+    let (mut step_a, mut step_b) = (ratio(first), ratio(second));
+    let moves = |value: f64, step: f64, floor: f64| -> Vec<f64> {
+        if value == 0.0 { vec![floor] } else { vec![value * step, value / step, 0.0] }
+    };
+    for _ in 0..40 {
         let mut moved = false;
-        for (trial_a, trial_b) in [(a * step_a, b), (a / step_a, b), (a, b + step_b), (a, b - step_b)] {
+        let trials: Vec<(f64, f64)> = moves(a, step_a, floor_a)
+            .into_iter()
+            .map(|trial| (trial, b))
+            .chain(moves(b, step_b, floor_b).into_iter().map(|trial| (a, trial)))
+            .collect();
+        for (trial_a, trial_b) in trials {
             let (trial_a, trial_b) = (trial_a.clamp(low_a, high_a), trial_b.clamp(low_b, high_b));
             if let Some(value) = objective(trial_a, trial_b) {
                 if value < least {
@@ -181,7 +304,10 @@ fn search2(first: &[f64], second: &[f64], objective: impl Fn(f64, f64) -> Option
         }
         if !moved {
             step_a = step_a.sqrt();
-            step_b *= 0.5;
+            step_b = step_b.sqrt();
+            if step_a < 1.0005 && step_b < 1.0005 {
+                break;
+            }
         }
     }
     Ok((a, b))
@@ -191,77 +317,112 @@ fn search2(first: &[f64], second: &[f64], objective: impl Fn(f64, f64) -> Option
 // Linear algebra
 // ----------------------------------------------------------------------------
 
+/// A matrix of `columns` columns, row after row.
+pub struct Rows {
+    pub columns: usize,
+    pub data: Vec<f64>,
+}
+
+impl Rows {
+    pub fn new(columns: usize) -> Rows {
+        Rows { columns, data: Vec::new() }
+    }
+
+    pub fn push(&mut self, row: &[f64]) {
+        debug_assert_eq!(row.len(), self.columns);
+        self.data.extend_from_slice(row);
+    }
+
+    pub fn count(&self) -> usize {
+        self.data.len() / self.columns
+    }
+
+    fn row(&self, index: usize) -> &[f64] {
+        &self.data[index * self.columns..(index + 1) * self.columns]
+    }
+}
+
 /// Least squares of rows * x = values with each row weighted, by Householder QR
 /// on scaled columns. None where the system is singular.
-pub fn least_squares(rows: &[Vec<f64>], values: &[f64], weights: &[f64]) -> Option<Vec<f64>> {
-    let (m, n) = (rows.len(), rows.first()?.len());
-    if m < n {
+pub fn least_squares(rows: &Rows, values: &[f64], weights: &[f64]) -> Option<Vec<f64>> {
+    let (m, n) = (rows.count(), rows.columns);
+    if m < n || n == 0 {
         return None;
     }
     let mut scale = vec![0.0; n];
-    for row in rows {
-        for (j, value) in row.iter().enumerate() {
+    for i in 0..m {
+        for (j, value) in rows.row(i).iter().enumerate() {
             scale[j] = f64::max(scale[j], value.abs());
         }
     }
     if scale.iter().any(|&s| s == 0.0) {
         return None;
     }
-    let mut a: Vec<Vec<f64>> = rows
-        .iter()
-        .zip(weights)
-        .map(|(row, w)| row.iter().zip(&scale).map(|(value, s)| value / s * w).collect())
-        .collect();
+
+    // column-major copy, scaled and weighted
+    let mut a = vec![0.0; m * n];
+    for i in 0..m {
+        for (j, value) in rows.row(i).iter().enumerate() {
+            a[j * m + i] = value / scale[j] * weights[i];
+        }
+    }
     let mut b: Vec<f64> = values.iter().zip(weights).map(|(value, w)| value * w).collect();
 
+    let mut v = vec![0.0; m];
     for k in 0..n {
-        let norm = (k..m).map(|i| a[i][k] * a[i][k]).sum::<f64>().sqrt();
+        let column = &a[k * m..(k + 1) * m];
+        let norm = column[k..].iter().map(|x| x * x).sum::<f64>().sqrt();
         if norm < 1e-13 {
             return None;
         }
-        let alpha = if a[k][k] > 0.0 { -norm } else { norm };
-        let mut v: Vec<f64> = (k..m).map(|i| a[i][k]).collect();
-        v[0] -= alpha;
-        let vnorm = v.iter().map(|x| x * x).sum::<f64>();
+        let alpha = if column[k] > 0.0 { -norm } else { norm };
+        v[k..].copy_from_slice(&column[k..]);
+        v[k] -= alpha;
+        let vnorm = v[k..].iter().map(|x| x * x).sum::<f64>();
         if vnorm == 0.0 {
             continue;
         }
         for j in k..n {
-            let dot: f64 = (k..m).map(|i| v[i - k] * a[i][j]).sum();
-            let factor = 2.0 * dot / vnorm;
+            let column = &mut a[j * m..(j + 1) * m];
+            let factor = 2.0 * (k..m).map(|i| v[i] * column[i]).sum::<f64>() / vnorm;
             for i in k..m {
-                a[i][j] -= factor * v[i - k];
+                column[i] -= factor * v[i];
             }
         }
-        let dot: f64 = (k..m).map(|i| v[i - k] * b[i]).sum();
-        let factor = 2.0 * dot / vnorm;
+        let factor = 2.0 * (k..m).map(|i| v[i] * b[i]).sum::<f64>() / vnorm;
         for i in k..m {
-            b[i] -= factor * v[i - k];
+            b[i] -= factor * v[i];
         }
     }
 
     let mut x = vec![0.0; n];
     for k in (0..n).rev() {
-        let sum: f64 = (k + 1..n).map(|j| a[k][j] * x[j]).sum();
-        if a[k][k].abs() < 1e-13 {
+        let sum: f64 = (k + 1..n).map(|j| a[j * m + k] * x[j]).sum();
+        let diagonal = a[k * m + k];
+        if diagonal.abs() < 1e-13 {
             return None;
         }
-        x[k] = (b[k] - sum) / a[k][k];
+        x[k] = (b[k] - sum) / diagonal;
     }
     Some(x.iter().zip(&scale).map(|(value, s)| value / s).collect())
 }
 
 /// Least largest weighted error, by Lawson's iteratively reweighted least squares.
-pub fn minimax(rows: &[Vec<f64>], values: &[f64], weights: &[f64]) -> Option<Vec<f64>> {
-    let m = rows.len();
+pub fn minimax(rows: &Rows, values: &[f64], weights: &[f64]) -> Option<Vec<f64>> {
+    let m = rows.count();
     let mut lawson = vec![1.0 / m as f64; m];
+    let mut combined = vec![0.0; m];
+    let mut errors = vec![0.0; m];
     let mut best: Option<(f64, Vec<f64>)> = None;
-    for _ in 0..60 {
-        let combined: Vec<f64> = weights.iter().zip(&lawson).map(|(w, u)| w * u.sqrt()).collect();
+    for _ in 0..LAWSON_ROUNDS {
+        for ((c, w), u) in combined.iter_mut().zip(weights).zip(&lawson) {
+            *c = w * u.sqrt();
+        }
         let x = least_squares(rows, values, &combined)?;
-        let errors: Vec<f64> =
-            rows.iter().zip(values).zip(weights).map(|((row, value), w)| (dot(row, &x) - value).abs() * w).collect();
-        let worst = errors.iter().copied().fold(0.0, f64::max);
+        for (i, error) in errors.iter_mut().enumerate() {
+            *error = (dot(rows.row(i), &x) - values[i]).abs() * weights[i];
+        }
+        let worst = largest(errors.iter().copied());
         if best.as_ref().is_none_or(|(least, _)| worst < *least) {
             best = Some((worst, x));
         }
@@ -275,6 +436,8 @@ pub fn minimax(rows: &[Vec<f64>], values: &[f64], weights: &[f64]) -> Option<Vec
     }
     best.map(|(_, x)| x)
 }
+
+const LAWSON_ROUNDS: usize = 60;
 
 // ----------------------------------------------------------------------------
 // Tests
@@ -298,23 +461,24 @@ mod tests {
 
     #[test]
     fn least_squares_solves_a_line() {
-        let rows = vec![vec![1.0, 0.0], vec![1.0, 1.0], vec![1.0, 2.0]];
+        let rows = Rows { columns: 2, data: vec![1.0, 0.0, 1.0, 1.0, 1.0, 2.0] };
         let x = least_squares(&rows, &[1.0, 3.0, 5.0], &[1.0; 3]).unwrap();
         assert!((x[0] - 1.0).abs() < 1e-12 && (x[1] - 2.0).abs() < 1e-12);
-        assert!(least_squares(&[vec![1.0, 1.0], vec![2.0, 2.0]], &[1.0, 2.0], &[1.0; 2]).is_none());
+        let singular = Rows { columns: 2, data: vec![1.0, 1.0, 2.0, 2.0] };
+        assert!(least_squares(&singular, &[1.0, 2.0], &[1.0; 2]).is_none());
     }
 
     #[test]
     fn minimax_levels_the_errors() {
         // A constant through 0, 1 and 3: least squares gives 4/3, minimax 1.5
-        let rows = vec![vec![1.0]; 3];
+        let rows = Rows { columns: 1, data: vec![1.0; 3] };
         let x = minimax(&rows, &[0.0, 1.0, 3.0], &[1.0; 3]).unwrap();
         assert!((x[0] - 1.5).abs() < 1e-3, "{}", x[0]);
     }
 
     #[test]
     fn delay_form_recovers_its_own_model() {
-        let truth = Model { form: DELAY_FORM.into(), params: vec![8.0, 3.5, 0.12, 0.3, 6.0, 2.0] };
+        let truth = Model::new(DELAY_FORM, vec![8.0, 3.5, 0.12, 0.3, 12.0, 60.0, 13.0]);
         let mut samples = Vec::new();
         for i in 0..8 {
             for j in 0..8 {
@@ -329,6 +493,85 @@ mod tests {
         }
     }
 
+    /// An 8 x 8 lattice over 11.4 to 366 ps and loads up to `c_top`, from a model.
+    fn lattice(truth: &Model, c_top: f64) -> Vec<Sample> {
+        let mut samples = Vec::new();
+        for i in 0..8 {
+            for j in 0..8 {
+                let load = c_top / 32.0 * 32f64.powf(i as f64 / 7.0);
+                let slew = 11.4e-12 * (366.0f64 / 11.4).powf(j as f64 / 7.0);
+                samples.push(Sample { load, slew, value: truth.eval(load, slew).unwrap() });
+            }
+        }
+        samples
+    }
+
+    fn worst_ratio(model: &Model, samples: &[Sample]) -> f64 {
+        samples.iter().map(|sample| ratio(model.eval(sample.load, sample.slew).unwrap(), sample.value)).fold(0.0, f64::max)
+    }
+
+    #[test]
+    fn delay_time_constant_far_past_a_fixed_capacitance() {
+        // t0 = 3 ns and t1 = 0.5 ns at C_top = 24 fF: as k (C + C0) that is C0 = 144 fF,
+        // far past the 30 fF that bounded C0 before
+        let truth = Model::new(DELAY_FORM, vec![30.0, 2.0, 0.05, 1.0, 3000.0, 500.0, 24.0]);
+        let samples = lattice(&truth, 24e-15);
+        let model = fit_delay(&samples).unwrap();
+        assert!(worst_ratio(&model, &samples) < 0.02, "{model:?}");
+        assert!((model.params[6] - 24.0).abs() < 1e-9);
+        assert!(model.at_range_edge.iter().all(|note| !note.contains("top")), "{:?}", model.at_range_edge);
+    }
+
+    #[test]
+    fn delay_time_constant_past_the_range_is_named() {
+        // t0 = 30 s_max, past the top of 20 s_max (7.32 ns)
+        let truth = Model::new(DELAY_FORM, vec![30.0, 2.0, 0.05, 3.0, 30.0 * 366.0, 0.0, 24.0]);
+        let samples = lattice(&truth, 24e-15);
+        let model = fit_delay(&samples).unwrap();
+        assert!((model.params[4] - 20.0 * 366.0).abs() < 1e-6, "{model:?}");
+        assert!(model.at_range_edge.iter().any(|note| note.starts_with("t0 ends on the top of its range")), "{:?}", model.at_range_edge);
+    }
+
+    #[test]
+    fn blend_weight_in_log_slew() {
+        assert_eq!(blend_weight(10.0, 20.0, 80.0), 0.0);
+        assert_eq!(blend_weight(20.0, 20.0, 80.0), 0.0);
+        assert_eq!(blend_weight(80.0, 20.0, 80.0), 1.0);
+        assert_eq!(blend_weight(100.0, 20.0, 80.0), 1.0);
+        // 40 ps is the geometric middle of 20 and 80 ps
+        assert!((blend_weight(40.0, 20.0, 80.0) - 0.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn blended_slew_has_no_step() {
+        // lower band 20 ps and upper band 30 ps flat, blended from 30 to 80 ps
+        let band = |value: f64| [value * value, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0, 0.0];
+        let model = Model::new(SLEW_FORM, [&[30.0, 80.0][..], &band(20.0), &band(30.0)].concat());
+        let at = |slew_ps: f64| model.eval(2e-15, slew_ps * 1e-12).unwrap() * 1e12;
+
+        // both ends of the overlap and the band edge at their geometric middle, 48.99 ps
+        assert!((at(30.0) - 20.0).abs() < 1e-9);
+        assert!((at(80.0) - 30.0).abs() < 1e-9);
+        assert!((at((30.0f64 * 80.0).sqrt()) - 25.0).abs() < 1e-9);
+        for edge in [30.0, (30.0f64 * 80.0).sqrt(), 80.0] {
+            let step = at(edge * (1.0 + 1e-9)) - at(edge * (1.0 - 1e-9));
+            assert!(step.abs() < 1e-6, "step of {step} ps at {edge} ps");
+        }
+    }
+
+    #[test]
+    fn slew_form_recovers_its_own_model() {
+        // the same band on both sides, so the blend is that band everywhere
+        let band = [90.0, 20.0, 4.0, 0.5, 0.02, 0.3, 0.01, 0.05, 2.0];
+        let truth = Model::new(SLEW_FORM, [&[30.0, 80.0][..], &band, &band].concat());
+        let samples = lattice(&truth, 16e-15);
+        let model = fit_slew(&samples).unwrap();
+        assert!(worst_ratio(&model, &samples) < 0.05, "{model:?}");
+        // the overlap reaches 1.7 times either side of the geometric middle of 11.4 and 366 ps
+        let middle = (11.4f64 * 366.0).sqrt();
+        assert!((model.params[0] - middle / 1.7).abs() < 1e-6 && (model.params[1] - middle * 1.7).abs() < 1e-6);
+    }
+
     #[test]
     fn garbled_samples_fail() {
         let sample = Sample { load: 1e-15, slew: 1e-11, value: 1e-11 };
@@ -337,6 +580,7 @@ mod tests {
         samples[3].value = f64::NAN;
         assert!(fit_delay(&samples).is_err());
         assert!(fit_slew(&samples).is_err());
-        assert!(Model { form: "delay.v0".into(), params: vec![0.0; 6] }.eval(1e-15, 1e-11).is_err());
+        assert!(Model::new("delay.v0", vec![0.0; 7]).eval(1e-15, 1e-11).is_err());
+        assert!(Model::new(DELAY_FORM, vec![0.0; 6]).eval(1e-15, 1e-11).is_err());
     }
 }

@@ -16,7 +16,7 @@ pub const MAX_INPUTS: usize = 8;
 // ----------------------------------------------------------------------------
 
 // Bit i of an input vector is the level of inputs[i], so the first input is the
-// least significant bit. Use level, levels and vector rather than the bits.
+// least significant bit. Use level and levels rather than the bits.
 
 pub fn level(vector: usize, input_index: usize) -> bool {
     (vector >> input_index) & 1 == 1
@@ -24,22 +24,6 @@ pub fn level(vector: usize, input_index: usize) -> bool {
 
 pub fn levels(inputs: &[String], vector: usize) -> BTreeMap<String, bool> {
     inputs.iter().enumerate().map(|(index, name)| (name.clone(), level(vector, index))).collect()
-}
-
-/// The vector of a set of levels, which must name every input and nothing else.
-pub fn vector(inputs: &[String], levels: &BTreeMap<String, bool>) -> Result<usize> {
-    if let Some(name) = levels.keys().find(|name| !inputs.contains(name)) {
-        bail!("{name} is not one of the inputs {}", inputs.join(", "));
-    }
-    let mut vector = 0;
-    for (index, name) in inputs.iter().enumerate() {
-        match levels.get(name) {
-            Some(true) => vector |= 1 << index,
-            Some(false) => {}
-            None => bail!("no level given for input {name}"),
-        }
-    }
-    Ok(vector)
 }
 
 // ----------------------------------------------------------------------------
@@ -93,7 +77,7 @@ impl TruthTable {
 }
 
 // ----------------------------------------------------------------------------
-// Function strings and when conditions
+// Function strings
 // ----------------------------------------------------------------------------
 
 /// The minimal sum of products of an output, such as (A1&A2) | (B1&B2) | C1.
@@ -105,21 +89,6 @@ pub fn function(table: &TruthTable, output: &str) -> Result<String> {
         bail!("output {output} is constant {}, so it is not a logic output", u8::from(!ones.is_empty()));
     }
     Ok(sum_of_products(&table.inputs, &ones))
-}
-
-/// The minimal sum of products true in exactly the given side states.
-pub fn when(inputs: &[String], sides: &[BTreeMap<String, bool>]) -> Result<String> {
-    if inputs.len() > MAX_INPUTS {
-        bail!("{} side inputs, walef reads at most {MAX_INPUTS}", inputs.len());
-    }
-    if sides.is_empty() {
-        bail!("no side states to write a when condition for");
-    }
-    let ones: BTreeSet<usize> = sides.iter().map(|side| vector(inputs, side)).collect::<Result<_>>()?;
-    if ones.len() == 1 << inputs.len() {
-        bail!("the side states are every state of {}, so they need no when condition", inputs.join(", "));
-    }
-    Ok(sum_of_products(inputs, &ones.into_iter().collect::<Vec<_>>()))
 }
 
 // ----------------------------------------------------------------------------
@@ -322,12 +291,8 @@ mod tests {
     fn logic_vectors() {
         let inputs = names(&["A", "B", "C"]);
         let levels = state(&[("A", true), ("B", false), ("C", true)]);
-        let vector = vector(&inputs, &levels).unwrap();
-        assert_eq!(vector, 0b101);
-        assert!(level(vector, 0) && !level(vector, 1) && level(vector, 2));
-        assert_eq!(super::levels(&inputs, vector), levels);
-        assert!(super::vector(&inputs, &state(&[("A", true), ("B", false)])).is_err());
-        assert!(super::vector(&inputs, &state(&[("A", true), ("B", false), ("C", true), ("D", true)])).is_err());
+        assert!(level(0b101, 0) && !level(0b101, 1) && level(0b101, 2));
+        assert_eq!(super::levels(&inputs, 0b101), levels);
     }
 
     #[test]
@@ -363,7 +328,6 @@ mod tests {
         assert_eq!(sides(&arcs, "A", Sense::PositiveUnate), [state(&[("B", true)])]);
         assert_eq!(sides(&arcs, "B", Sense::NegativeUnate), [state(&[("A", false)])]);
         assert_eq!(sides(&arcs, "B", Sense::PositiveUnate), [state(&[("A", true)])]);
-        assert_eq!(when(&names(&["B"]), &sides(&arcs, "A", Sense::NegativeUnate)).unwrap(), "!B");
     }
 
     #[test]
@@ -377,7 +341,6 @@ mod tests {
         assert_eq!(sides(&arcs, "A0", Sense::PositiveUnate).len(), 2);
         assert_eq!(sides(&arcs, "A1", Sense::PositiveUnate).len(), 2);
         assert_eq!(arcs.len(), 6);
-        assert_eq!(when(&names(&["A0", "A1"]), &sides(&arcs, "S", Sense::NegativeUnate)).unwrap(), "(A0&!A1)");
     }
 
     #[test]
@@ -398,8 +361,6 @@ mod tests {
         for (input, count) in [("A1", 3), ("A2", 3), ("B1", 3), ("B2", 3), ("C1", 9)] {
             assert_eq!(sides(&arcs, input, Sense::NegativeUnate).len(), count, "{input}");
         }
-        let condition = when(&names(&["A1", "A2", "B1", "B2"]), &sides(&arcs, "C1", Sense::NegativeUnate)).unwrap();
-        assert_eq!(condition, "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)");
     }
 
     #[test]

@@ -113,7 +113,7 @@ pub fn run(build: &Path, corner: &str, pending: &Path) -> Result<()> {
     let misses_text = std::fs::read_to_string(&misses_path)
         .with_context(|| format!("cannot read {} (run walef fit first)", misses_path.display()))?;
     let misses = parse_misses(&misses_text, &misses_path.display().to_string())?;
-    let fitted: BTreeSet<String> = crate::report::read_fits(&folder)?.into_iter().map(|fit| fit.cell).collect();
+    let fitted: BTreeSet<String> = crate::cell::read_fits(&folder)?.into_iter().map(|fit| fit.cell).collect();
 
     let faults = compare(&rows, &misses, corner, &fitted);
     println!("{} misses at {corner}, {} pending rows", misses.len(), rows.len());

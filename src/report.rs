@@ -9,7 +9,7 @@ use anyhow::{anyhow, Result};
 
 use crate::cell::{ArcFit, Edge, FitFile, Point, PointKind, Worst};
 use crate::files;
-use crate::effort::{self, EdgeEffort};
+use crate::effort;
 use crate::fit;
 use crate::liberty::writer::{self, Quantity};
 
@@ -20,16 +20,6 @@ pub fn clear(folder: &Path) -> Result<()> {
         files::remove(&folder.join(name))?;
     }
     Ok(())
-}
-
-/// Every fit file of a corner, in name order.
-pub fn read_fits(folder: &Path) -> Result<Vec<FitFile>> {
-    let fit_folder = folder.join("fit");
-    let paths = files::list(&fit_folder, "json")?;
-    if paths.is_empty() {
-        return Err(anyhow!("no fit files in {}", fit_folder.display()));
-    }
-    paths.iter().map(|path| FitFile::read(path)).collect()
 }
 
 // ----------------------------------------------------------------------------
@@ -67,39 +57,48 @@ fn kind_name(kind: PointKind) -> &'static str {
     }
 }
 
-/// One line a missed arc edge, and one a cell left out whole.
-pub fn misses(fits: &[FitFile]) -> Vec<String> {
+/// One line an arc edge left out of the library, and one a cell left out whole.
+/// Every state of a related pin is left out where one of them missed, each
+/// with its own measured error.
+pub fn misses(fits: &[FitFile]) -> Result<Vec<String>> {
     let mut lines = Vec::new();
     for fit in fits {
-        for arc in &fit.arcs {
-            for edge in Edge::BOTH {
-                if let Some(reason) = arc.unfitted.get(&edge) {
-                    lines.push(format!("{} not fitted: {reason}", arc_key(fit, arc, edge)));
+        let mut written = false;
+        for output in &fit.outputs {
+            for pin in writer::pin_groups(fit, &output.name)? {
+                if pin.accepted() {
+                    written = true;
                     continue;
                 }
-                let Some(fitted) = arc.edges.get(&edge) else { continue };
-                if fitted.accepted {
-                    continue;
+                let missed = pin.groups.iter().find(|group| !group.arc.accepted()).map(|group| group.arc.arc.label());
+                for group in &pin.groups {
+                    let arc = group.arc;
+                    for edge in Edge::BOTH {
+                        let key = arc_key(fit, arc, edge);
+                        if let Some(reason) = arc.unfitted.get(&edge) {
+                            lines.push(format!("{key} not fitted: {reason}"));
+                            continue;
+                        }
+                        let Some(fitted) = arc.edges.get(&edge) else {
+                            lines.push(format!("{key} not fitted: no fit of this edge"));
+                            continue;
+                        };
+                        let measured = format!("{}; {}", describe("delay", &fitted.delay_worst), describe("slew", &fitted.slew_worst));
+                        if fitted.accepted {
+                            let missed = missed.as_deref().unwrap_or("");
+                            lines.push(format!("{key} left out with {}, which missed in {missed}; own worst {measured}", pin.label()));
+                        } else {
+                            lines.push(format!("{key} {measured}"));
+                        }
+                    }
                 }
-                let mut parts = Vec::new();
-                if fitted.delay_worst.ratio > 1.0 {
-                    parts.push(describe("delay", &fitted.delay_worst));
-                }
-                if fitted.slew_worst.ratio > 1.0 {
-                    parts.push(describe("slew", &fitted.slew_worst));
-                }
-                lines.push(format!("{} {}", arc_key(fit, arc, edge), parts.join("; ")));
             }
         }
-        let written = fit
-            .outputs
-            .iter()
-            .any(|pin| writer::timing_groups(fit, &pin.name).is_ok_and(|groups| groups.iter().any(|g| g.accepted())));
         if !written {
             lines.push(format!("{} no timing group of the cell met the bound", cell_key(fit)));
         }
     }
-    lines
+    Ok(lines)
 }
 
 // ----------------------------------------------------------------------------
@@ -122,38 +121,33 @@ struct Proof<'a> {
 fn proofs(fits: &[FitFile]) -> Result<Vec<Proof<'_>>> {
     let mut found = Vec::new();
     for fit in fits {
-        for pin in &fit.outputs {
-            for group in writer::timing_groups(fit, &pin.name)? {
-                let complete = group.arcs.iter().all(|arc| arc.edges.len() == 2);
-                let tables = if complete { Some(writer::group_tables(fit, &group.arcs)?) } else { None };
-                for arc in &group.arcs {
-                    for (index, (_, edge, quantity)) in writer::TABLES.iter().enumerate() {
-                        let Some(fitted) = arc.edges.get(edge) else { continue };
-                        let (model, name) = match quantity {
-                            Quantity::Delay => (&fitted.delay, "delay"),
-                            Quantity::Slew => (&fitted.slew, "slew"),
-                        };
-                        for point in arc.points.iter().filter(|point| point.kind != PointKind::Grid) {
-                            let values = if *quantity == Quantity::Slew { &point.out_slew } else { &point.delay };
-                            let Some(&spice) = values.get(edge) else { continue };
-                            let load = point.h * arc.c_in;
-                            let table = match &tables {
-                                Some(tables) => Some(tables[index].at(point.slew, load)?),
-                                None => None,
-                            };
-                            found.push(Proof {
-                                cell: &fit.cell,
-                                arc,
-                                edge: *edge,
-                                quantity: name,
-                                point,
-                                load,
-                                spice,
-                                model: model.eval(load, point.slew)?,
-                                table,
-                            });
-                        }
-                    }
+        for arc in &fit.arcs {
+            let tables = if arc.edges.len() == 2 { Some(writer::group_tables(fit, arc)?) } else { None };
+            for (index, (_, edge, quantity)) in writer::TABLES.iter().enumerate() {
+                let Some(fitted) = arc.edges.get(edge) else { continue };
+                let (model, name) = match quantity {
+                    Quantity::Delay => (&fitted.delay, "delay"),
+                    Quantity::Slew => (&fitted.slew, "slew"),
+                };
+                for point in arc.points.iter().filter(|point| point.kind != PointKind::Grid) {
+                    let values = if *quantity == Quantity::Slew { &point.out_slew } else { &point.delay };
+                    let Some(&spice) = values.get(edge) else { continue };
+                    let load = point.h * arc.c_in;
+                    let table = match &tables {
+                        Some(tables) => Some(tables[index].at(point.slew, load)?),
+                        None => None,
+                    };
+                    found.push(Proof {
+                        cell: &fit.cell,
+                        arc,
+                        edge: *edge,
+                        quantity: name,
+                        point,
+                        load,
+                        spice,
+                        model: model.eval(load, point.slew)?,
+                        table,
+                    });
                 }
             }
         }
@@ -264,54 +258,52 @@ fn accuracy(fits: &[FitFile], proofs: &[Proof], corner: &str) -> String {
 fn effort_files(fits: &[FitFile]) -> Result<(String, String)> {
     let reference = fits
         .iter()
-        .find(|fit| fit.cell == crate::characterise::REFERENCE)
-        .ok_or_else(|| anyhow!("the effort table needs {} among the fit files", crate::characterise::REFERENCE))?;
+        .find(|fit| fit.cell == crate::cell::REFERENCE)
+        .ok_or_else(|| anyhow!("the effort table needs {} among the fit files", crate::cell::REFERENCE))?;
     let tau = effort::tau(reference)?;
     let rows = effort::table(fits)?;
 
-    let mut csv = String::from("cell,arc,sense,edge,g,p,slew_term,out_slew_ps,out_slew_per_h_ps,tau_ps\n");
+    let mut csv = String::from("cell,pin,state,sense,edge,g,p,slew_term,out_slew_ps,out_slew_per_h_ps,delay_ps,slowest,tau_ps\n");
     let mut md = format!(
         "Logical effort at {} from the fitted models: tau = {:.3} ps, the slope per unit h of {}'s delay at \
          s_ref = {:.2} ps over h = 1 to 8, mean of rise and fall. g and p come from the straight line through \
          d(h, s_ref) over h = 1 to 8, the slew term is d delay / d slew at h = 4, and the output slew is o(4, s_ref) \
-         with its slope per unit h. Only accepted arcs are listed.\n\n\
-         | cell | arc | sense | edge | g | p | slew term | out slew (ps) | out slew / h (ps) |\n\
-         |---|---|---|---|---|---|---|---|---|\n",
+         with its slope per unit h. Each side state of a pin has its own rows, and the slowest state of each pin \
+         by d(4, s_ref) is marked on each edge (every state that ties is marked). Only pins that the library \
+         holds are listed.\n\n\
+         | cell | pin | state | sense | edge | g | p | slew term | out slew (ps) | out slew / h (ps) | d(4, s_ref) (ps) | slowest |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|\n",
         reference.corner,
         tau * 1e12,
         reference.cell,
         reference.domain.s_ref * 1e12
     );
     for row in &rows {
-        let mean = EdgeEffort {
-            slope: 0.5 * (row.rise.slope + row.fall.slope),
-            intercept: 0.5 * (row.rise.intercept + row.fall.intercept),
-            slew_term: 0.5 * (row.rise.slew_term + row.fall.slew_term),
-            out_slew: 0.5 * (row.rise.out_slew + row.fall.out_slew),
-            out_slew_per_h: 0.5 * (row.rise.out_slew_per_h + row.fall.out_slew_per_h),
-        };
-        for (edge, figures) in [("rise", row.rise), ("fall", row.fall), ("mean", mean)] {
+        let pin = format!("{}>{}", row.arc.arc.input, row.arc.arc.output);
+        let state = row.when.as_deref().unwrap_or("any");
+        for ((edge, figures), slowest) in effort::EDGES.iter().zip(&row.edges).zip(row.slowest) {
             let (g, p) = (figures.slope / tau, figures.intercept / tau);
+            let mark = if slowest { "yes" } else { "" };
             writeln!(
                 csv,
-                "{},{},{},{edge},{g:.4},{p:.4},{:.4},{:.3},{:.3},{:.4}",
+                "{},{pin},{state},{},{edge},{g:.4},{p:.4},{:.4},{:.3},{:.3},{:.3},{mark},{:.4}",
                 row.cell,
-                row.arc.arc.label(),
                 row.arc.arc.sense.name(),
                 figures.slew_term,
                 figures.out_slew * 1e12,
                 figures.out_slew_per_h * 1e12,
+                figures.delay * 1e12,
                 tau * 1e12
             )?;
             writeln!(
                 md,
-                "| {} | {} | {} | {edge} | {g:.3} | {p:.3} | {:.3} | {:.2} | {:.2} |",
+                "| {} | {pin} | {state} | {} | {edge} | {g:.3} | {p:.3} | {:.3} | {:.2} | {:.2} | {:.2} | {mark} |",
                 row.cell,
-                row.arc.arc.label(),
                 row.arc.arc.sense.name(),
                 figures.slew_term,
                 figures.out_slew * 1e12,
-                figures.out_slew_per_h * 1e12
+                figures.out_slew_per_h * 1e12,
+                figures.delay * 1e12
             )?;
         }
     }
@@ -324,9 +316,9 @@ fn effort_files(fits: &[FitFile]) -> Result<(String, String)> {
 
 /// Writes the corner's summaries from every fit file in its folder.
 pub fn write(folder: &Path, corner: &str) -> Result<()> {
-    let fits = read_fits(folder)?;
+    let fits = crate::cell::read_fits(folder)?;
     let mut misses_text = String::new();
-    for line in misses(&fits) {
+    for line in misses(&fits)? {
         misses_text.push_str(&line);
         misses_text.push('\n');
     }
@@ -349,7 +341,7 @@ pub fn write(folder: &Path, corner: &str) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, Model, OutputPin, Sense};
+    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, OutputPin, Sense};
     use std::collections::BTreeMap;
 
     fn worst(ratio: f64) -> Worst {
@@ -361,7 +353,7 @@ mod tests {
     }
 
     fn nand3(accepted: bool) -> FitFile {
-        let model = Model { form: crate::fit::DELAY_FORM.into(), params: vec![10.0, 1.0, 0.1, 0.0, 1.0, 0.0] };
+        let model = crate::fit::delay_line(10.0, 1.0, 0.1);
         let fitted = |ratio: f64| EdgeFit {
             delay: model.clone(),
             slew: model.clone(),
@@ -399,11 +391,16 @@ mod tests {
     fn miss_keys_name_cell_corner_arc_and_edge() {
         let fit = nand3(false);
         assert_eq!(arc_key(&fit, &fit.arcs[0], Edge::Rise), "arc:sg13g2_nand3_1/tt/A>Y[B=1,C=1]/rise");
-        let lines = misses(&[fit]);
-        assert_eq!(lines.len(), 2, "{lines:?}");
+        let lines = misses(&[fit]).unwrap();
+        assert_eq!(lines.len(), 3, "{lines:?}");
         assert!(lines[0].starts_with("arc:sg13g2_nand3_1/tt/A>Y[B=1,C=1]/rise delay +5.20 % (+2.60 ps)"), "{}", lines[0]);
-        assert!(lines[1].starts_with("walef:liberty:sg13g2_nand3_1/tt/present"), "{}", lines[1]);
-        assert!(misses(&[nand3(true)]).is_empty());
+        assert!(
+            lines[1].starts_with("arc:sg13g2_nand3_1/tt/A>Y[B=1,C=1]/fall left out with A>Y, which missed in A>Y B=1 C=1; own worst delay"),
+            "{}",
+            lines[1]
+        );
+        assert!(lines[2].starts_with("walef:liberty:sg13g2_nand3_1/tt/present"), "{}", lines[2]);
+        assert!(misses(&[nand3(true)]).unwrap().is_empty());
     }
 
     #[test]

@@ -376,13 +376,13 @@ fn unknown_corner() {
 #[test]
 fn lattice_limits() {
     let scratch = Scratch::new("lattice_limits");
-    for lattice in ["1", "16"] {
+    for lattice in ["1", "12"] {
         fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--lattice", lattice]), &[&format!("--lattice {lattice}")]);
     }
 
     // The limits themselves pass the argument check. The unknown cell then
     // stops the fit before any simulation, and its error must be the one shown.
-    for lattice in ["2", "15"] {
+    for lattice in ["2", "11"] {
         let outcome = fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_nocell_1", "--lattice", lattice]), &["sg13g2_nocell_1"]);
         assert!(!outcome.stderr.contains("--lattice"), "--lattice {lattice} was refused:\n{}", outcome.stderr);
     }
@@ -431,7 +431,7 @@ fn bad_input_leaves_earlier_fit() {
     let mut cases: Vec<(Command, &str)> = vec![
         (walef_kit(&scratch, &["fit", "--cells", &garbled]), "two_words.txt:3:"),
         (walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1,sg13g2_nocell_1"]), "sg13g2_nocell_1"),
-        (walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--lattice", "16"]), "--lattice 16"),
+        (walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--lattice", "12"]), "--lattice 12"),
         (walef_kit(&scratch, &["--kit", "nokit", "fit", "--cells", "sg13g2_inv_1"]), "nokit"),
     ];
     let mut unset = walef(&scratch, &["fit", "--cells", "sg13g2_inv_1"]);
@@ -510,7 +510,7 @@ fn complete_fit_writes_stamps() {
     let scratch = Scratch::new("complete_fit_writes_stamps");
     let build = scratch.build();
 
-    // Lattices 2 and 3 leave the reference inverter outside its bound, so the
+    // Lattices 2 to 4 leave the reference inverter outside its bound, so the
     // fit stops at the report. Lattice 5 is the quickest that completes.
     succeeds(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--jobs", "2", "--lattice", "5"]));
     for file in ["tt/fit.done", "tt/fit/sg13g2_inv_1.json", "tt/misses.txt"] {

@@ -30,7 +30,7 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()
     let corner = kit::corner(corner_name)?;
     let header = Header::read(&kit.liberty(corner))?;
 
-    crate::characterise::require_done(&build.join(corner.name))?;
+    crate::cell::require_done(&build.join(corner.name))?;
     let folder = build.join(corner.name).join("fit");
     let fits = files::list(&folder, "json")?;
     if fits.is_empty() {

@@ -2,14 +2,13 @@
 // writer.rs    Liberty text of one cell from its fit file
 // ============================================================================
 
-use std::collections::BTreeMap;
 use std::fmt;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::header::Header;
 use super::table::Table;
-use crate::cell::{ArcFit, Edge, FitFile, Model, Sense};
+use crate::cell::{ArcFit, Edge, FitFile, Model};
 
 pub const TEMPLATE: &str = "delay_template";
 
@@ -37,99 +36,105 @@ pub const TABLES: [(&str, Edge, Quantity); 4] = [
     ("fall_transition", Edge::Fall, Quantity::Slew),
 ];
 
-/// The arcs of one related pin and sense to one output.
+/// One side state of a related pin to one output, written as a timing group of its own.
 #[derive(Debug)]
 pub struct TimingGroup<'a> {
+    pub arc: &'a ArcFit,
+    /// The state as `when` and `sdf_cond`, set where the pin has several states.
+    pub condition: Option<(String, String)>,
+}
+
+/// Every state of one related pin to one output. A miss in any state leaves out
+/// every group of the pin, because STA would otherwise take a faster state.
+#[derive(Debug)]
+pub struct PinGroups<'a> {
     pub input: &'a str,
-    pub sense: Sense,
-    pub arcs: Vec<&'a ArcFit>,
-    /// Side-state condition, set where the related pin has arcs of both senses.
-    pub when: Option<String>,
+    pub output: &'a str,
+    pub groups: Vec<TimingGroup<'a>>,
 }
 
-impl TimingGroup<'_> {
+impl PinGroups<'_> {
     pub fn accepted(&self) -> bool {
-        self.arcs.iter().all(|arc| arc.accepted())
+        self.groups.iter().all(|group| group.arc.accepted())
+    }
+
+    /// `C1>Y`, as the misses name the pin.
+    pub fn label(&self) -> String {
+        format!("{}>{}", self.input, self.output)
     }
 }
 
-/// Every timing group of an output, accepted or not, by input pin order and sense.
-pub fn timing_groups<'a>(fit: &'a FitFile, output: &str) -> Result<Vec<TimingGroup<'a>>> {
-    let mut groups = Vec::new();
+/// The groups of every related pin of an output, accepted or not, in input pin order.
+pub fn pin_groups<'a>(fit: &'a FitFile, output: &'a str) -> Result<Vec<PinGroups<'a>>> {
+    let mut pins = Vec::new();
     for pin in &fit.inputs {
-        let mut senses: BTreeMap<Sense, Vec<&ArcFit>> = BTreeMap::new();
-        for arc in fit.arcs.iter().filter(|arc| arc.arc.output == output && arc.arc.input == pin.name) {
-            senses.entry(arc.arc.sense).or_default().push(arc);
+        let arcs: Vec<&ArcFit> =
+            fit.arcs.iter().filter(|arc| arc.arc.output == output && arc.arc.input == pin.name).collect();
+        if arcs.is_empty() {
+            continue;
         }
-        let both = senses.len() > 1;
-        for (sense, arcs) in senses {
-            let when = if both { Some(when(fit, &arcs)?) } else { None };
-            groups.push(TimingGroup { input: &pin.name, sense, arcs, when });
-        }
+        let several = arcs.len() > 1;
+        let groups = arcs
+            .into_iter()
+            .map(|arc| Ok(TimingGroup { arc, condition: if several { Some(condition(fit, arc)?) } else { None } }))
+            .collect::<Result<_>>()?;
+        pins.push(PinGroups { input: &pin.name, output, groups });
     }
-    Ok(groups)
+    Ok(pins)
 }
 
-/// The side states of a group as a minimal sum of products, such as `(A0&!A1) | (!A0&A1)`.
-pub fn when(fit: &FitFile, arcs: &[&ArcFit]) -> Result<String> {
-    let Some(first) = arcs.first() else {
-        bail!("cell {}: a timing group has no arcs", fit.cell);
-    };
-    let others: Vec<String> =
-        fit.inputs.iter().map(|pin| pin.name.clone()).filter(|name| *name != first.arc.input).collect();
-    let sides: Vec<BTreeMap<String, bool>> = arcs.iter().map(|arc| arc.arc.side.clone()).collect();
-    crate::logic::when(&others, &sides).with_context(|| format!("cell {}: when of {}", fit.cell, first.arc.label()))
+/// The side state of an arc as a `when` product such as `A2&!B1&!B2&!C1` and the
+/// matching `sdf_cond`, pins in the cell's order. The state must name every
+/// other input of the cell and nothing else.
+pub fn condition(fit: &FitFile, arc: &ArcFit) -> Result<(String, String)> {
+    let others: Vec<&str> =
+        fit.inputs.iter().map(|pin| pin.name.as_str()).filter(|name| *name != arc.arc.input).collect();
+    if let Some(stranger) = arc.arc.side.keys().find(|pin| !others.contains(&pin.as_str())) {
+        bail!("cell {}: arc {} names {stranger}, which is not another input of the cell", fit.cell, arc.arc.label());
+    }
+    let mut when = Vec::new();
+    let mut sdf = Vec::new();
+    for pin in others {
+        let level = *arc.arc.side.get(pin).ok_or_else(|| {
+            anyhow!("cell {}: arc {} gives no level of input {pin}", fit.cell, arc.arc.label())
+        })?;
+        identifier("pin", pin)?;
+        when.push(if level { pin.to_string() } else { format!("!{pin}") });
+        sdf.push(format!("{pin} == 1'b{}", u8::from(level)));
+    }
+    if when.is_empty() {
+        bail!("cell {}: arc {} has no side inputs to write a condition for", fit.cell, arc.arc.label());
+    }
+    Ok((when.join("&"), sdf.join(" && ")))
 }
 
-/// cell_rise, cell_fall, rise_transition and fall_transition of one group, in
-/// seconds and farads. Each entry is the largest over the arcs of the group.
-pub fn group_tables(fit: &FitFile, arcs: &[&ArcFit]) -> Result<[Table; 4]> {
-    let Some(first) = arcs.first() else {
-        bail!("cell {}: a timing group has no arcs", fit.cell);
-    };
+/// cell_rise, cell_fall, rise_transition and fall_transition of one side state,
+/// in seconds and farads, from its fitted models at the lattice points.
+pub fn group_tables(fit: &FitFile, arc: &ArcFit) -> Result<[Table; 4]> {
     let pin = fit
-        .input(&first.arc.input)
-        .ok_or_else(|| anyhow!("cell {}: arc {} names no input of the cell", fit.cell, first.arc.label()))?;
-    for arc in arcs {
-        if arc.arc.input != first.arc.input || arc.arc.output != first.arc.output {
-            bail!("cell {}: arcs {} and {} share a timing group", fit.cell, first.arc.label(), arc.arc.label());
-        }
-        if (arc.c_in - pin.c_in()).abs() > 1e-6 * pin.c_in().abs() {
-            bail!(
-                "cell {}: arc {} has c_in {:e} F but pin {} has {:e} F",
-                fit.cell,
-                arc.arc.label(),
-                arc.c_in,
-                pin.name,
-                pin.c_in()
-            );
-        }
+        .input(&arc.arc.input)
+        .ok_or_else(|| anyhow!("cell {}: arc {} names no input of the cell", fit.cell, arc.arc.label()))?;
+    if (arc.c_in - pin.c_in()).abs() > 1e-6 * pin.c_in().abs() {
+        bail!("cell {}: arc {} has c_in {:e} F but pin {} has {:e} F", fit.cell, arc.arc.label(), arc.c_in, pin.name, pin.c_in());
     }
 
     // axes
     let slews = fit.grid.slew.clone();
-    let loads: Vec<f64> = fit.grid.h.iter().map(|h| h * first.c_in).collect();
+    let loads: Vec<f64> = fit.grid.h.iter().map(|h| h * arc.c_in).collect();
 
-    // slowest over the side states
     let table = |edge: Edge, quantity: Quantity| -> Result<Table> {
-        let mut values = vec![vec![f64::NEG_INFINITY; loads.len()]; slews.len()];
-        for arc in arcs {
-            let fitted = arc.edges.get(&edge).ok_or_else(|| {
-                anyhow!("cell {}: arc {} has no fit of the {} edge", fit.cell, arc.arc.label(), edge.name())
-            })?;
-            let model: &Model = match quantity {
-                Quantity::Delay => &fitted.delay,
-                Quantity::Slew => &fitted.slew,
-            };
-            for (row, &slew) in values.iter_mut().zip(&slews) {
-                for (entry, &load) in row.iter_mut().zip(&loads) {
-                    let value = model
-                        .eval(load, slew)
-                        .with_context(|| format!("cell {}: arc {}", fit.cell, arc.arc.label()))?;
-                    *entry = entry.max(value);
-                }
-            }
-        }
+        let fitted = arc.edges.get(&edge).ok_or_else(|| {
+            anyhow!("cell {}: arc {} has no fit of the {} edge", fit.cell, arc.arc.label(), edge.name())
+        })?;
+        let model: &Model = match quantity {
+            Quantity::Delay => &fitted.delay,
+            Quantity::Slew => &fitted.slew,
+        };
+        let values = slews
+            .iter()
+            .map(|&slew| loads.iter().map(|&load| model.eval(load, slew)).collect::<Result<Vec<f64>>>())
+            .collect::<Result<Vec<_>>>()
+            .with_context(|| format!("cell {}: arc {}", fit.cell, arc.arc.label()))?;
         let table = Table { index_1: slews.clone(), index_2: loads.clone(), values };
         table.check().with_context(|| format!("cell {}", fit.cell))?;
         Ok(table)
@@ -337,9 +342,12 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
     let mut written = 0;
     for pin in &fit.outputs {
         let mut groups = Vec::new();
-        for group in timing_groups(fit, &pin.name)? {
-            if group.accepted() {
-                let tables = group_tables(fit, &group.arcs)?;
+        for pin_groups in pin_groups(fit, &pin.name)? {
+            if !pin_groups.accepted() {
+                continue;
+            }
+            for group in pin_groups.groups {
+                let tables = group_tables(fit, group.arc)?;
                 groups.push((group, tables));
             }
         }
@@ -356,11 +364,12 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
         }
         for (group, tables) in &groups {
             text.line(3, "timing () {");
-            text.line(4, format!("related_pin : \"{}\";", group.input));
-            text.line(4, format!("timing_sense : {};", group.sense.name()));
+            text.line(4, format!("related_pin : \"{}\";", group.arc.arc.input));
+            text.line(4, format!("timing_sense : {};", group.arc.arc.sense.name()));
             text.line(4, "timing_type : combinational;");
-            if let Some(when) = &group.when {
+            if let Some((when, sdf_cond)) = &group.condition {
                 text.line(4, format!("when : \"{when}\";"));
+                text.line(4, format!("sdf_cond : \"{sdf_cond}\";"));
             }
             for ((name, _, _), table) in TABLES.iter().zip(tables) {
                 write_table(&mut text, name, table)?;
@@ -385,8 +394,9 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, OutputPin, PointKind, Worst};
-    use crate::fit::{DELAY_FORM, SLEW_FORM};
+    use std::collections::BTreeMap;
+    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, OutputPin, PointKind, Sense, Worst};
+    use crate::fit::{delay_line, slew_square};
     use crate::liberty::header::{self, OperatingConditions, Thresholds};
     use liberty_parser::Value;
 
@@ -423,8 +433,8 @@ mod tests {
     /// Delay c0 + c1 C + c2 s (ps, fF) and output slew sqrt(a) C.
     fn edge(delay: [f64; 3], square: f64, accepted: bool) -> EdgeFit {
         EdgeFit {
-            delay: Model { form: DELAY_FORM.into(), params: vec![delay[0], delay[1], delay[2], 0.0, 1.0, 0.0] },
-            slew: Model { form: SLEW_FORM.into(), params: vec![0.0, 0.0, square, 0.0, 0.0, 0.0, 0.0, 1.0] },
+            delay: delay_line(delay[0], delay[1], delay[2]),
+            slew: slew_square(0.0, square),
             delay_worst: worst(),
             slew_worst: worst(),
             accepted,
@@ -500,20 +510,22 @@ mod tests {
     #[test]
     fn liberty_writer_tables_by_hand() {
         let fit = oai();
-        let arcs: Vec<&ArcFit> = fit.arcs[..2].iter().collect();
-        let [cell_rise, cell_fall, rise_transition, fall_transition] = group_tables(&fit, &arcs).unwrap();
+        let [cell_rise, cell_fall, rise_transition, fall_transition] = group_tables(&fit, &fit.arcs[0]).unwrap();
 
-        // slew 100 ps, load 2 fF: max(10+6+10, 15+2+10) = 27 ps
-        assert!(close(cell_rise.values[1][0], 27e-12));
-        // slew 100 ps, load 8 fF: max(10+24+10, 15+8+10) = 44 ps, the other arc
+        // slew 100 ps, load 2 fF: 10 + 3 * 2 + 0.1 * 100 = 26 ps; at 8 fF 44 ps
+        assert!(close(cell_rise.values[1][0], 26e-12));
         assert!(close(cell_rise.values[1][1], 44e-12));
-        // fall at 2 fF: max(40+2+20, 30+4+20) = 62 ps
+        // fall at 2 fF: 40 + 2 + 0.2 * 100 = 62 ps
         assert!(close(cell_fall.values[1][0], 62e-12));
-        // transitions at 8 fF: rise max(3C, 4C) = 32 ps, fall max(6C, 5C) = 48 ps
-        assert!(close(rise_transition.values[0][1], 32e-12));
+        // transitions at 8 fF: rise 3 C = 24 ps, fall 6 C = 48 ps
+        assert!(close(rise_transition.values[0][1], 24e-12));
         assert!(close(fall_transition.values[0][1], 48e-12));
         assert!(close(cell_rise.index_2[1], 8e-15));
         assert_eq!(cell_rise.index_1, vec![10e-12, 100e-12]);
+
+        // the other state's own tables: 15 + 1 * 8 + 10 = 33 ps
+        let [other_rise, ..] = group_tables(&fit, &fit.arcs[1]).unwrap();
+        assert!(close(other_rise.values[1][1], 33e-12));
     }
 
     #[test]
@@ -536,6 +548,17 @@ mod tests {
         }
     }
 
+    fn timings(text: &str, cell_name: &str) -> Vec<liberty_parser::liberty::Group> {
+        cell(text, cell_name).get_pin("Y").unwrap().iter_subgroups_of_type("timing").cloned().collect()
+    }
+
+    fn attribute(group: &liberty_parser::liberty::Group, name: &str) -> Option<String> {
+        group.simple_attribute(name).map(|value| match value {
+            Value::String(text) | Value::Expression(text) => text.clone(),
+            other => format!("{other:?}"),
+        })
+    }
+
     #[test]
     fn liberty_writer_cell() {
         let fit = oai();
@@ -550,25 +573,31 @@ mod tests {
         assert!(close(number(a, "rise_capacitance"), 0.0019));
         assert!(close(number(a, "fall_capacitance"), 0.0021));
 
-        // only the accepted group of A
+        // A's two states each in a group of its own; B missed its fall edge and is left out
         let y = cell.get_pin("Y").unwrap();
-        let timings: Vec<_> = y.iter_subgroups_of_type("timing").collect();
-        assert_eq!(timings.len(), 1);
-        assert_eq!(timings[0].simple_attribute("related_pin"), Some(&Value::String("A".into())));
-        assert!(timings[0].simple_attribute("when").is_none());
+        let groups = timings(&text, "test_oai21");
+        assert_eq!(groups.len(), 2);
+        for timing in &groups {
+            assert_eq!(attribute(timing, "related_pin").as_deref(), Some("A"));
+        }
+        assert_eq!(attribute(&groups[0], "when").as_deref(), Some("B&!C"));
+        assert_eq!(attribute(&groups[0], "sdf_cond").as_deref(), Some("B == 1'b1 && C == 1'b0"));
+        assert_eq!(attribute(&groups[1], "when").as_deref(), Some("!B&C"));
         assert!(close(number(y, "max_capacitance"), 0.008));
 
-        // values read back in ns, rise and fall apart
-        assert!(close(rows(timings[0], "cell_rise")[1][0], 0.027));
-        assert!(close(rows(timings[0], "cell_fall")[1][0], 0.062));
-        assert!(close(rows(timings[0], "rise_transition")[0][1], 0.032));
-        assert!(close(rows(timings[0], "fall_transition")[0][1], 0.048));
-        let arcs: Vec<&ArcFit> = fit.arcs[..2].iter().collect();
-        let tables = group_tables(&fit, &arcs).unwrap();
-        for ((name, _, _), table) in TABLES.iter().zip(&tables) {
-            for (read, row) in rows(timings[0], name).iter().zip(&table.values) {
-                for (read, value) in read.iter().zip(row) {
-                    assert!((read - value * NS).abs() <= 1e-6 * (value * NS).abs(), "{name}: {read} against {value}");
+        // values read back in ns, rise and fall apart, each state its own
+        assert!(close(rows(&groups[0], "cell_rise")[1][0], 0.026));
+        assert!(close(rows(&groups[0], "cell_fall")[1][0], 0.062));
+        assert!(close(rows(&groups[1], "cell_rise")[1][1], 0.033));
+        assert!(close(rows(&groups[0], "rise_transition")[0][1], 0.024));
+        assert!(close(rows(&groups[0], "fall_transition")[0][1], 0.048));
+        for (timing, arc) in groups.iter().zip(&fit.arcs) {
+            let tables = group_tables(&fit, arc).unwrap();
+            for ((name, _, _), table) in TABLES.iter().zip(&tables) {
+                for (read, row) in rows(timing, name).iter().zip(&table.values) {
+                    for (read, value) in read.iter().zip(row) {
+                        assert!((read - value * NS).abs() <= 1e-6 * (value * NS).abs(), "{name}: {read} against {value}");
+                    }
                 }
             }
         }
@@ -577,6 +606,26 @@ mod tests {
         let mut read = header::parse(text.as_bytes(), "written").unwrap();
         read.library = "test_lib".into();
         assert_eq!(read, header());
+    }
+
+    #[test]
+    fn liberty_writer_one_missed_state_leaves_out_the_pin() {
+        // A's second state misses on its rise edge, B now holds
+        let mut fit = oai();
+        fit.arcs[1].edges.get_mut(&Edge::Rise).unwrap().accepted = false;
+        fit.arcs[2].edges.get_mut(&Edge::Fall).unwrap().accepted = true;
+        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
+        let groups = timings(&text, "test_oai21");
+        assert_eq!(groups.len(), 1);
+        assert_eq!(attribute(&groups[0], "related_pin").as_deref(), Some("B"));
+        assert_eq!(attribute(&groups[0], "when"), None);
+        assert_eq!(attribute(&groups[0], "sdf_cond"), None);
+
+        // the same with the missed state first
+        fit.arcs.swap(0, 1);
+        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
+        let pins: Vec<_> = timings(&text, "test_oai21").iter().map(|timing| attribute(timing, "related_pin")).collect();
+        assert_eq!(pins, vec![Some("B".to_string())]);
     }
 
     #[test]
@@ -589,29 +638,48 @@ mod tests {
         ];
         let fit = fit_file("test_xnor2", inputs, "!(A^B)", arcs);
         let text = cell_library(&header(), &fit, "walef_test_xnor2_tt").unwrap();
-        let cell = cell(&text, "test_xnor2");
-        let y = cell.get_pin("Y").unwrap();
-        let found: Vec<(Value, Value)> = y
-            .iter_subgroups_of_type("timing")
-            .map(|timing| (timing.simple_attribute("timing_sense").unwrap().clone(), timing.simple_attribute("when").unwrap().clone()))
+        let found: Vec<(Option<String>, Option<String>, Option<String>)> = timings(&text, "test_xnor2")
+            .iter()
+            .map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"), attribute(timing, "sdf_cond")))
             .collect();
+        let some = |text: &str| Some(text.to_string());
         assert_eq!(
             found,
             vec![
-                (Value::Expression("positive_unate".into()), Value::String("B".into())),
-                (Value::Expression("negative_unate".into()), Value::String("!B".into())),
+                (some("positive_unate"), some("B"), some("B == 1'b1")),
+                (some("negative_unate"), some("!B"), some("B == 1'b0")),
             ]
         );
     }
 
     #[test]
-    fn liberty_writer_when() {
-        let fit = oai();
-        assert_eq!(when(&fit, &[&fit.arcs[0]]).unwrap(), "(B&!C)");
-        assert_eq!(when(&fit, &[&fit.arcs[0], &fit.arcs[1]]).unwrap(), "(B&!C) | (!B&C)");
-        let mut single = fit.arcs[0].clone();
-        single.arc.side.remove("C");
-        assert!(when(&fit, &[&single]).is_err());
+    fn liberty_writer_conditions_of_a221oi() {
+        let inputs: Vec<InputPin> = ["A1", "A2", "B1", "B2", "C1"].iter().map(|name| pin(name, 2e-15, 2e-15)).collect();
+        let negative = Sense::NegativeUnate;
+        let fitted = || edge([10.0, 1.0, 0.1], 9.0, true);
+        let c1 = arc("C1", negative, &[("A1", false), ("A2", true), ("B1", true), ("B2", false)], fitted(), fitted(), 2e-15);
+        let a1 = arc("A1", negative, &[("A2", true), ("B1", false), ("B2", false), ("C1", false)], fitted(), fitted(), 2e-15);
+        let fit = fit_file("test_a221oi", inputs, "!((A1&A2) | (B1&B2) | C1)", vec![c1, a1]);
+
+        let (when, sdf_cond) = condition(&fit, &fit.arcs[0]).unwrap();
+        assert_eq!(when, "!A1&A2&B1&!B2");
+        assert_eq!(sdf_cond, "A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0");
+        let (when, sdf_cond) = condition(&fit, &fit.arcs[1]).unwrap();
+        assert_eq!(when, "A2&!B1&!B2&!C1");
+        assert_eq!(sdf_cond, "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0 && C1 == 1'b0");
+
+        // a state that names a pin the cell lacks, or leaves one out
+        let mut stranger = fit.arcs[1].clone();
+        stranger.arc.side.insert("D1".into(), true);
+        let error = format!("{:#}", condition(&fit, &stranger).unwrap_err());
+        assert!(error.contains("D1"), "{error}");
+        let mut short = fit.arcs[1].clone();
+        short.arc.side.remove("C1");
+        let error = format!("{:#}", condition(&fit, &short).unwrap_err());
+        assert!(error.contains("C1"), "{error}");
+        let mut itself = fit.arcs[1].clone();
+        itself.arc.side.insert("A1".into(), true);
+        assert!(condition(&fit, &itself).is_err());
     }
 
     #[test]

@@ -26,6 +26,10 @@ pub struct Request {
     pub alter: Vec<(String, f64)>,
     pub save: Vec<String>,
     pub analysis: String,
+    /// Conditions on the saved vectors, all of which stop the analysis early,
+    /// in ngspice's form `A > x when B < y`.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub stop: Option<String>,
     pub measures: Vec<Measure>,
 }
 
@@ -81,7 +85,13 @@ fn handle(engine: &mut Engine, request: &Request) -> Result<Vec<f64>> {
     if !request.save.is_empty() {
         engine.command(&format!("save {}", request.save.join(" ")))?;
     }
+    if let Some(condition) = &request.stop {
+        engine.command(&format!("stop when {condition}"))?;
+    }
     let waves = engine.analyse(&request.analysis);
+    if request.stop.is_some() {
+        engine.command("delete all")?;
+    }
     let values = waves.and_then(|waves| {
         request
             .measures
