@@ -1,11 +1,10 @@
 * walef cell bench: %CELL% at %CORNER% (%SECTION%, %VDD% V, %TEMP% C)
-* Every input is a two-edge ramp between its own from and to levels, so one
-* circuit serves logic, capacitance and arc runs by alterparam and reset.
+* Every input is a ramp between its own from and to levels, so one circuit
+* serves logic, capacitance and arc runs by alterparam and reset.
 .lib %MODELS% %SECTION%
 .temp %TEMP%
 .option %OPTIONS%
-.param t1=20p ramp1=60p ramp2=60p settle=1.5n
-.param t2='t1+ramp1+settle'
+.param t1=20p ramp=60p
 %PARAMS%
 %NETLIST%
 vvdd vdd 0 %VDD%

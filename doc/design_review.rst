@@ -40,7 +40,7 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - The Liberty grid is the fit lattice. Every arithmetic midpoint is a proof point. The 4.5 % or
        1.8 ps bound is applied to the model at grid and proof points and to the written table
        (bilinear, through the writer's own ``group_tables``) at every proof point. A table miss where
-       the model holds adds a grid point in that interval, up to 15 an axis.
+       the model holds adds a grid point in that interval, up to 11 an axis.
      - ``walef fit`` acceptance (``build/tt/accuracy.md``), the ``signoff`` arcs check between grid
        points, and the unit tests ``refinement_stops_at_the_axis_limit`` and
        ``lattice_holds_grid_midpoints_and_drawn_points``.
@@ -62,9 +62,11 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - medium-high
      - h runs from 0.25 to 8 and slew from s_ref / 4 to s_max, the largest output slew of the
        characterised cells at h = 8, found as the fixed point of three probe rounds driven by their
-       own slew. At tt with inv_1 and nand3_1 the domain is 11.4 ps to 214.2 ps.
-     - ``walef fit`` at tt (the domain line of its log and the fit files). The path cases that use it
-       are not built yet (``walef-spec:check``).
+       own slew. At tt with inv_1, nand3_1, a221oi_1 and buf_8 the domain is 11.42 ps to 367.79 ps,
+       set by a221oi_1 A2>Y (A1 = 1, B1 = 1, B2 = 0, C1 = 0) rising, and buf_8 driving inv_1 has
+       h = 0.360.
+     - ``walef fit`` at tt (the domain line of its log, which names the arc edge that sets s_max, and
+       the fit files). The path cases that use it are not built yet (``walef-spec:check``).
    * - 1.7
      - Ranking corners by the current at the upper point always tied.
      - medium
@@ -106,19 +108,22 @@ review and the run of this release that bears on it.
      - This release
    * - Cost of the fit transients
      - 2,484 transients took about 220 s on one core at tt.
-     - The fit of inv_1 and nand3_1 (484 arc runs) took 24 s on 8 workers and 67 s pinned to 2 cores
-       (datasheet, section 7).
+     - The fit of inv_1, nand3_1, a221oi_1 and buf_8 (6,292 arc runs, one input edge each) took
+       2 min 1 s on 8 workers and 15 min 42 s of CPU (``make fit-time``), and 9 min 44 s in a CI run
+       pinned to 2 cores (datasheet, section 7).
    * - Starting fit forms over 10 ps to 160 ps
      - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
-     - Over 11.4 ps to 214.2 ps every model held within 4.66 % or 1.8 ps (datasheet, section 5.1).
-       a221oi_1 is not characterised yet (``walef:liberty:sg13g2_a221oi_1/tt/present``).
+     - Over 11.42 ps to 367.79 ps the starting forms missed on a221oi_1, nand3_1 and buf_8 (1.23, 1.08
+       and 1.32 of the bound). The forms of this release held every arc edge of the four cells within
+       0.615 of the bound (datasheet, sections 4.3 and 5.1).
    * - Table refinement
      - About 11 points an axis are needed.
-     - No refinement was needed at tt on the two cells of this release. The refinement is held by the
-       unit test ``refinement_stops_at_the_axis_limit``.
+     - No refinement was needed at tt on the four cells of this release. The refinement is held by the
+       unit tests ``refinement_stops_at_the_axis_limit`` and
+       ``table_that_still_misses_at_the_axis_limit_is_listed``.
    * - Plain netlists against the kit's tables
      - 4.1 % to 6.7 % at the median.
-     - 3.39 % at the median, from the ``reference`` check of ``signoff`` (datasheet, section 5.2).
+     - 4.28 % at the median, from the ``reference`` check of ``signoff`` (datasheet, section 5.2).
 
 2 Cases of the second review
 ============================
@@ -177,19 +182,22 @@ pending row.
        group without ``when`` that follows the slowest state interpolates 76.9 ps at 8.2 fF against
        97.0 ps simulated (21 % low).
      - high
-     - A pin of several states is to get one group per state, each with ``when`` and ``sdf_cond``, and
-       no group without ``when``.
-     - Not built yet: the writer groups the arcs of a pin by sense, and a221oi_1, mux2_1 and xnor2_1
-       are not characterised (``walef:liberty:sg13g2_a221oi_1/tt/present``,
-       ``walef:liberty:sg13g2_mux2_1/tt/present``, ``walef:liberty:sg13g2_xnor2_1/tt/present``).
+     - A pin of several states gets one group per state, each with ``when`` and ``sdf_cond``, and no
+       group without ``when``. A pin of one state keeps one group without them.
+     - Built for a221oi_1: the ``signoff`` arcs check on all 26 groups of the library, each simulated
+       in the state of its ``when`` (218 items), and the writer's unit tests ``liberty_writer_cell``,
+       ``liberty_writer_both_senses`` and ``liberty_writer_conditions_of_a221oi``. mux2_1 and xnor2_1
+       are not characterised yet (``walef:liberty:sg13g2_mux2_1/tt/present``,
+       ``walef:liberty:sg13g2_xnor2_1/tt/present``).
    * - 3.2
      - Where one missed state of xnor2_1 A is dropped alone, OpenSTA never times a rising A to a rising
        Y, and for a221oi_1 C1 the next-slowest state is 4.6 % optimistic.
      - high
-     - A miss in any state is to leave out every group of that related pin to that output, each listed
-       by name with its measured error.
-     - Not built yet: a miss leaves out its own group, which holds every state of one sense, and the
-       cells with several states of a pin are not characterised (the three rows of 3.1).
+     - A miss in any state leaves out every group of that related pin to that output, and each arc edge
+       of the pin is listed by name with its own measured error.
+     - The writer's unit test ``liberty_writer_one_missed_state_leaves_out_the_pin`` (the missed state
+       given first and last), and the report's unit test ``miss_keys_name_cell_corner_arc_and_edge``.
+       No state missed at tt in this release.
    * - 3.3
      - a221oi_1 A1 into inv_1: the locally faster state hands on a larger slew and makes the whole path
        about 2 ps (1.4 %) slower.
@@ -210,14 +218,16 @@ pending row.
      - None needed: ``walef crosscheck`` compares tau, g and p of nand3_1 B per edge with separate
        ``ngspice -b`` runs.
      - ``walef crosscheck`` in ``make test`` (tau within 3 %, g within 5 %; datasheet, section 5.4).
-       The hand estimates and their tests are not built yet (``walef-spec:hand-estimates``).
+       The hand estimates and their tests are not built yet (``walef-spec:hand-estimates``). The effort
+       table now gives one row per side state and edge, with the slowest state of each pin marked
+       (unit tests ``slowest_state_in_either_order`` and ``slowest_state_marked_in_the_table``).
 
 4 Review of the fit over the wider domain
 =========================================
 
 These findings come from a review of the plan's sections on the domain, the models, acceptance and
 the tables, after a run on four cells widened the slew axis to 366 ps. They concern a221oi_1 and buf_8,
-which this release does not characterise, and the rows of those cells stand pending.
+which this release characterises at tt.
 
 .. list-table::
    :header-rows: 1
@@ -232,9 +242,10 @@ which this release does not characterise, and the rows of those cells stand pend
      - Two slew bands split at 64.6 ps with errors of +0.3 and -0.3 of the bound make a 2.7 % step,
        and a table line on each side interpolates across it with half the step as error.
      - high
-     - The bands are to be blended across their overlap with a weight linear in log s.
-     - Not built yet: the slew model of this release has one band
-       (``walef:liberty:sg13g2_a221oi_1/tt/present``, ``walef:liberty:sg13g2_buf_8/tt/present``).
+     - The bands are blended across their overlap with a weight linear in log s.
+     - Unit tests ``blended_slew_has_no_step`` (at the band edge and both ends of the overlap, within
+       1e-6 ps) and ``blend_weight_in_log_slew``. At tt the blended model held every arc edge within
+       0.564 of the bound (datasheet, section 4.3).
    * - 4.2
      - An 8 × 8 grid apart from the lattice holds 64 entries a table with no run behind them.
      - high
@@ -247,18 +258,22 @@ which this release does not characterise, and the rows of those cells stand pend
      - medium
      - A table miss where the model holds adds a lattice line.
      - Built: the refinement of ``walef fit`` and the unit test ``refinement_stops_at_the_axis_limit``.
-       It did not run at tt on this release's two cells.
+       It did not run at tt on this release's four cells, whose tables held at 8 × 8 (buf_8 within
+       0.574 of the bound).
    * - 4.4
      - 36 side states at 12 × 12 with grid points simulated need up to 67 minutes of a 2-core CI.
      - medium
-     - Refinement is to stop at 11 points an axis (229 runs a side state); a table that still misses
-       is a listed miss.
-     - Not built yet: this release stops at 15 points an axis, which its two cells never reached
-       (``walef:liberty:sg13g2_a221oi_1/tt/present``, ``walef:liberty:sg13g2_buf_8/tt/present``).
+     - Refinement stops at 11 points an axis (229 points a side state); a table that still misses is a
+       listed miss.
+     - Unit test ``table_that_still_misses_at_the_axis_limit_is_listed`` and the CI step times of the
+       datasheet, section 7.
    * - 4.5
      - The input slew of buf_8 acts on its first stage, so holding the saturating term within 10 % needs
        C0 near ten times the top load, beyond any range set from the load.
      - high
-     - The time constant is to be searched as t0 + t1 C / C_top, with t0 and t1 from 0 to 20 s_max, and
-       a search that ends on a range edge is to be named.
-     - Not built yet: this release searches C0 from 0 to 30 fF (``walef:liberty:sg13g2_buf_8/tt/present``).
+     - The time constant is searched as t0 + t1 C / C_top, with t0 and t1 from 0 to 20 s_max, and a
+       search that ends on a range edge is named in the fit log and the fit file.
+     - Unit tests ``delay_time_constant_far_past_a_fixed_capacitance`` and
+       ``delay_time_constant_past_the_range_is_named``. At tt buf_8's delay held within 0.557 of the
+       bound, rise at t0 = 3.43 ns and t1 = 0.65 ns, fall with t0 on the top of its range (datasheet,
+       section 4.3).

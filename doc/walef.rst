@@ -9,7 +9,8 @@ walef characterises the combinational cells of the IHP SG13G2 library (ihp-sg13g
 ngspice runs and fits two models to every arc: a delay model and an output-slew model, both over
 electrical effort h and input slew. Liberty tables, the logical-effort figures and the misses list are
 all read from those fits. This release holds sg13g2_inv_1, the reference for tau and for the
-reference slew, and sg13g2_nand3_1, at the typical corner (mos_tt, 1.20 V, 25 °C). Beside the cells,
+reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states and the two-stage
+sg13g2_buf_8, at the typical corner (mos_tt, 1.20 V, 25 °C). Beside the cells,
 walef extracts the hand-calculation parameters K, µCox and Vth of the lv devices at the tt, ff and ss
 model sections.
 
@@ -44,12 +45,15 @@ worker`` processes, one ngspice instance each, which exchange one JSON line per 
 Each worker runs in its own folder under ``build/tt/run/`` with a copy of the kit's ``.spiceinit``,
 ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``.
 
-One bench circuit per cell is loaded once. Every input of the cell is a two-edge ramp between its own
+One bench circuit per cell is loaded once. Every input of the cell is a ramp between its own
 ``from`` and ``to`` levels, so logic, pin-capacitance and arc runs all change the same circuit by
-``alterparam`` and ``reset``. A run fails on a non-zero return, an error line, a call of the exit
-callback, a missing crossing or an output that has not settled within 2 % of its rail before the
-next edge. A failed run is kept with its reason and is given no value. A worker that dies is started
-again and its run tried once more.
+``alterparam`` and ``reset``. Each arc point is two runs, one for each input edge, and each run starts
+from the DC operating point of the state before its edge. A run stops at the first time point after
+the input ramp where the output lies within 1 % of its rail (ngspice ``stop when``), and at the latest
+after a settle time of 4.5 s_max. A run fails on a non-zero return, an error line, a call of the exit
+callback, a missing crossing, or an output that is not within 2 % of its rail where the run ends. A
+failed run is kept with its reason and is given no value. A worker that dies is started again and its
+run tried once more.
 
 The bench conventions are given in the following table.
 
@@ -59,7 +63,8 @@ The bench conventions are given in the following table.
    * - Quantity
      - Definition
    * - input edge
-     - straight ramp, full swing in slew / 0.6 (the 20 to 80 % thresholds of the kit header)
+     - straight ramp, full swing in slew / 0.6 (the 20 to 80 % thresholds of the kit header), from the
+       DC state of the side inputs and the input's starting level
    * - delay
      - input 50 % to output 50 %
    * - output slew
@@ -77,7 +82,51 @@ The bench conventions are given in the following table.
 
 With a 1 ps largest step, delays and slews of inv_1 over 16 points of the domain were within
 0.062 ps of a run with a 0.1 ps step and ``reltol=1e-6``. A 2 ps step gave 0.24 ps and no step limit
-3.4 ps.
+3.4 ps. A one-off run of the same kind on a221oi_1 A1>Y (A2 = 1, B1 = B2 = C1 = 0) at five points
+(slew 11.4 ps and 366 ps at h = 0.25 and 8, and 60 ps at h = 2), through the in-process engine with
+the step changed and not kept as a command, found the 1 ps step within 0.026 ps of a 0.5 ps step and
+a 2 ps step within 0.13 ps. At these steps ngspice takes every step at the limit, so the run time
+follows the simulated time, which the early stop cuts.
+
+Earlier releases measured both edges in one transient, the second edge after a settle time of 4.5
+s_max. On a221oi_1 the second edge then depends on how long an internal node of the pull-up has been
+left floating. The same one-off run gave the output rise delays of the following table for A1>Y
+(A2 = 1, B1 = B2 = C1 = 0), against a run of that edge alone from its DC state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - After 0.8 ns
+     - After 1.65 ns
+     - After 3 ns
+     - After 6 ns
+     - From the DC state
+   * - slew 11.4 ps, h = 0.25
+     - 69.17 ps
+     - 70.44 ps
+     - 71.29 ps
+     - 72.17 ps
+     - 78.54 ps
+   * - slew 366 ps, h = 0.25
+     - 148.94 ps
+     - 150.99 ps
+     - 152.70 ps
+     - 154.65 ps
+     - 169.70 ps
+   * - slew 60 ps, h = 2
+     - 123.08 ps
+     - 124.48 ps
+     - 125.43 ps
+     - 126.41 ps
+     - 133.32 ps
+
+The edge that starts from its DC state does not depend on any time chosen by walef, and ``signoff``
+starts its own runs from the side state (its report names the state, such as ``from A=0 B=1 C=1``).
+Stopping once the output has settled moved no delay or slew by more than 0.015 ps. Two runs of
+``walef fit`` on the four cells of this release, one that ended each run at a settle time scaled with
+its load and one with the stop, agreed within 0.015 ps on every point (2026-12-20, 8 workers), and the
+CPU time of the fit fell from 28 min 27 s to 15 min 45 s.
 
 3 Device parameters
 ===================
@@ -342,8 +391,35 @@ following table gives its result at mos_tt, where the bound is 1 mV.
 Every input vector is applied as an operating point. An output must settle within 10 % of a rail,
 and reads 1 above VDD/2. The truth table gives the Liberty function as a minimal sum of products and
 the arcs: an input has an arc to an output in every side state where the output depends on it. Ports
-that drive only gates are inputs. inv_1 has one arc and nand3_1 three (each input with the other two
-high), all negative unate.
+that drive only gates are inputs. The side states of this release are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Side states
+     - Sense
+   * - inv_1
+     - A
+     - 1
+     - negative
+   * - nand3_1
+     - A, B, C
+     - 1 each (the other two high)
+     - negative
+   * - a221oi_1
+     - A1, A2, B1, B2
+     - 3 each (the partner high, C1 low, the other pair not both high)
+     - negative
+   * - a221oi_1
+     - C1
+     - 9 (neither pair both high)
+     - negative
+   * - buf_8
+     - A
+     - 1
+     - positive
 
 4.2 Domain and lattice
 ----------------------
@@ -351,11 +427,12 @@ high), all negative unate.
 s_ref is the output slew of inv_1 at h = 4 driven by a ramp of that same slew, after three
 fixed-point rounds. s_max is the largest output slew of the characterised cells at h = 8 driven by
 that same slew, after three rounds of a probe over every arc. The domain is h from 0.25 to 8 and input
-slew from s_ref / 4 to s_max. The fit lattice is 8 × 8 points, log-spaced on both axes, and is also
-the Liberty grid. Proof points are the arithmetic midpoint of every interval in both axes (49) and 8
-points drawn uniformly in log space with the seed 20261219.
+slew from s_ref / 4 to s_max. The fit lattice starts at 8 × 8 points, log-spaced on both axes, and is
+also the Liberty grid. Proof points are the arithmetic midpoint of every interval in both axes (49 at
+8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
-The figures of the domain at tt are given in the following table.
+The figures of the domain at tt, from ``make`` at commit 1f6dff3 (8 workers, 2026-12-20), are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -364,46 +441,136 @@ The figures of the domain at tt are given in the following table.
      - Value
    * - C_in of inv_1 A, rise / fall
      - 2.938 fF / 2.849 fF
+   * - C_in of buf_8 A, mean of rise and fall
+     - 8.044 fF
    * - s_ref
      - 45.70 ps
    * - slew axis
-     - 11.42 ps to 214.17 ps
+     - 11.42 ps to 367.79 ps
+   * - arc edge that sets s_max
+     - a221oi_1 A2>Y (A1 = 1, B1 = 1, B2 = 0, C1 = 0), output rise
    * - h axis
      - 0.25 to 8
-   * - runs per arc
-     - 121 (64 grid, 49 midpoints, 8 drawn), both output edges in each run
+   * - h of buf_8 driving inv_1
+     - 0.360 (2.894 fF / 8.044 fF), inside the axis
+   * - points per side state
+     - 121 (64 grid, 49 midpoints, 8 drawn), two runs each
 
 4.3 Models
 ----------
 
-The delay model of each arc and output edge is
+The delay model of each side state and output edge is
 
 .. code-block:: text
 
-   d(C, s) = c0 + c1 C + c2 s + c3 s^2 / (s + k (C + C0))
+   d(C, s) = c0 + c1 C + c2 s + c3 s^2 / (s + t0 + t1 C / C_top)
 
-and the output-slew model is
+with C = h · C_in in fF, s in ps and C_top the top load of the arc. t0 and t1 are searched from 0 to
+20 s_max (7.36 ns at tt), so that no range is in fF. The output-slew model is fitted in two slew bands
+split at the geometric middle of the slew axis, each reaching 1.7 times past the split, and each band is
 
 .. code-block:: text
 
-   o(C, s)^2 = a0 + a1 C + a2 C^2 + a3 s + a4 s^2 + a5 s C + a6 s^2 C / (C + k' s)
+   o(C, s)^2 = a0 + a1 C + a2 C^2 + a3 s + a4 s^2 + a5 s C + a6 s^2 C / (C + k s + C1)
 
-with C = h · C_in in fF and s in ps. The linear coefficients are fitted on the 64 grid points so that
-the largest error over the acceptance bound is least (Lawson's iteratively reweighted least squares,
-each point weighted by 1 / max(y, 40 ps)). k and C0 (from 0.1 to 1000 and 0 to 30 fF) and k' (from
-1e-4 to 10) are found by a grid search followed by a pattern search inside those ranges. The delay
-model holds 6 parameters and the slew model 8.
+Across the overlap (38.13 ps to 110.19 ps around 64.82 ps at tt) the two bands' slews are blended with
+a weight linear in log s, so the model has no step. The linear coefficients are fitted on the grid
+points so that the largest error over the acceptance bound is least (Lawson's iteratively reweighted
+least squares, each point weighted by 1 / max(y, 40 ps)). t0 and t1, and k (from 10^-3 to 10^3 times
+the band's top load over its top slew) and C1 (0 to 20 times the band's top load) of each band, are
+found by a grid search followed by a pattern search inside those ranges. A search that ends on an edge
+of its range is named in the fit log and in the fit file (``at_range_edge``). The delay model holds 6
+fitted parameters and each slew band 9.
+
+Five forms were fitted to the same points. The following table gives the worst error of each over
+every grid and proof point of each cell, as a share of the acceptance bound. The points are those of
+``walef fit`` on the four cells at commit 1f6dff3 (8 × 8 lattice), refitted by a one-off harness that is
+not kept as a command. The first delay row and the first slew row are the forms of the release before
+this one, whose delay model bounded the time constant as k (C + C0) with C0 at most 30 fF and whose
+slew model was one band without C1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forms
+     - inv_1
+     - nand3_1
+     - a221oi_1
+     - buf_8
+   * - delay, k (C + C0), C0 up to 30 fF
+     - 0.339
+     - 0.440
+     - 0.547
+     - 1.324
+   * - delay, t0 + t1 C / C_top
+     - 0.345
+     - 0.447
+     - 0.547
+     - 0.557
+   * - slew, one band, C + k s
+     - 0.797
+     - 1.081
+     - 1.227
+     - 0.433
+   * - slew, one band, C + k s + C1
+     - 0.516
+     - 0.884
+     - 1.042
+     - 0.416
+   * - slew, two blended bands, C + k s + C1
+     - 0.314
+     - 0.351
+     - 0.564
+     - 0.344
+
+The same harness on the points of the release before, measured with two edges in one transient, gave
+the same ranking (two blended bands 0.313 to 0.565, one band with C1 0.418 to 1.020).
+
+The search ended on an edge of its range 48 times on 39 of the 52 arc edges of the final fit, as
+given in the following table. No search ended on the floor of 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, edge of its range
+     - a221oi_1 rise / fall
+     - nand3_1 rise / fall
+     - buf_8 rise / fall
+   * - delay t1, top (20 s_max)
+     - 15 / 4
+     - 0 / 1
+     - 0 / 0
+   * - delay t0, top (20 s_max)
+     - 1 / 0
+     - 0 / 0
+     - 0 / 1
+   * - lower slew band k, either end
+     - 5 / 14
+     - 2 / 1
+     - 0 / 1
+   * - lower slew band C1, top (20 C_top)
+     - 1 / 1
+     - 0 / 0
+     - 1 / 0
+
+Where t0 or t1 ends at its top, the saturating term is nearly s^2 / t, which the other terms absorb,
+and every such delay model holds within 0.615 of the bound. buf_8 fall ended at t0 = 7.36 ns and t1 =
+1.12 ns, and buf_8 rise settled inside the range at t0 = 3.43 ns and t1 = 0.65 ns. Where k ends at
+either end, the last term of the band has become nearly linear in s C or in s^2, which another term of
+the band repeats.
 
 4.4 Acceptance
 --------------
 
 The specification's bound on unseen points is 5 % or 2 ps, whichever is larger. walef accepts an arc
-edge at 4.5 % or 1.8 ps, for the model at every grid and proof point and for the written table
-(bilinear between grid entries, from the same routine that writes the Liberty) at every proof point.
-Where the table misses at a proof point and the model holds there, the lattice gains the midpoint of
-that interval on both axes and the arc is fitted again, up to 15 points an axis. An arc that misses is
-left out of the Liberty and the effort table, and its key and measured error are written to
-``build/tt/misses.txt``. ``walef misses`` fails CI where that list and ``signoff/pending`` disagree.
+edge at 4.5 % or 1.8 ps, for the model at every grid and proof point and for the written table of its
+own side state (bilinear between grid entries, from the same routine that writes the Liberty) at every
+proof point. Where the table misses at a proof point and the model holds there, the lattice gains the
+midpoint of that interval and the cell is fitted again, up to 11 points an axis (229 points a side
+state). A table that still misses is a listed miss. A miss in any side state leaves out every group of
+that related pin to that output, and each of the pin's arc edges is written to ``build/tt/misses.txt``
+with its key and its own measured error, the ones that held marked as left out with the pin. ``walef
+misses`` fails CI where that list and ``signoff/pending`` disagree.
 
 5 Results at tt
 ===============
@@ -411,100 +578,107 @@ left out of the Liberty and the effort table, and its key and measured error are
 5.1 Accuracy on unseen points
 -----------------------------
 
-The following table gives the worst proof-point error of every arc, from ``make`` (walef 0.1.0, 8
-workers, 2026-12-20; ``build/tt/accuracy.md``). No arc missed, and no refinement of the lattice was
-needed. The last column is the largest error over every grid and proof point as a share of the
-acceptance bound.
+The following table gives the worst proof-point error of every side state and output edge, from
+``make`` at commit 1f6dff3 (8 workers, 2026-12-20; ``build/tt/accuracy.md``). No arc edge missed, no
+table needed a finer lattice, and every pin of the four cells stands in the library. The last column is
+the largest error over every grid and proof point as a share of the acceptance bound, at most 0.615
+(a221oi_1 C1>Y, output rise).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
+   :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   * - Cell
-     - Arc
-     - Output
-     - Delay, model
-     - Delay, table
-     - Slew, model
-     - Slew, table
-     - Share of bound
-   * - inv_1
-     - A>Y
-     - rise
-     - -1.55 % (-1.44 ps)
-     - -2.33 % (-2.59 ps)
-     - -2.89 % (-2.18 ps)
-     - +3.45 % (+1.90 ps)
-     - 0.766
-   * - inv_1
-     - A>Y
-     - fall
-     - -1.33 % (-1.70 ps)
-     - -2.06 % (-2.63 ps)
-     - +2.54 % (+1.08 ps)
-     - +3.61 % (+1.53 ps)
-     - 0.802
-   * - nand3_1
-     - A>Y (B=1, C=1)
-     - rise
-     - -1.28 % (-1.24 ps)
-     - -1.92 % (-2.21 ps)
-     - -3.61 % (-2.82 ps)
-     - +3.71 % (+2.16 ps)
-     - 0.825
-   * - nand3_1
-     - A>Y (B=1, C=1)
-     - fall
-     - +1.74 % (+0.81 ps)
-     - -1.83 % (-2.41 ps)
-     - -3.41 % (-1.68 ps)
-     - -3.14 % (-1.55 ps)
-     - 0.758
-   * - nand3_1
-     - B>Y (A=1, C=1)
-     - rise
-     - -1.22 % (-1.06 ps)
-     - -1.69 % (-2.09 ps)
-     - +4.66 % (+1.24 ps)
-     - +4.41 % (+1.32 ps)
-     - 0.732
-   * - nand3_1
-     - B>Y (A=1, C=1)
-     - fall
-     - -0.83 % (-0.80 ps)
-     - -1.06 % (-1.02 ps)
-     - +1.78 % (+0.87 ps)
-     - +2.09 % (+1.02 ps)
-     - 0.464
-   * - nand3_1
-     - C>Y (A=1, B=1)
-     - rise
-     - -1.37 % (-0.78 ps)
-     - -1.69 % (-0.97 ps)
-     - -3.03 % (-1.26 ps)
-     - +3.28 % (+3.27 ps)
-     - 0.730
-   * - nand3_1
-     - C>Y (A=1, B=1)
-     - fall
-     - -0.87 % (-0.88 ps)
-     - -1.17 % (-1.50 ps)
-     - +1.53 % (+0.63 ps)
-     - +1.78 % (+0.73 ps)
-     - 0.395
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.04 % (-1.55 ps),-1.63 % (-3.48 ps),+1.34 % (+0.64 ps),+1.84 % (+0.88 ps),0.409
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.31 % (-2.94 ps),-2.64 % (-3.36 ps),-2.03 % (-1.29 ps),+2.25 % (+1.29 ps),0.586
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.92 % (-2.00 ps),-1.29 % (-3.12 ps),-1.30 % (-1.16 ps),+0.86 % (+1.69 ps),0.288
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.31 % (-2.90 ps),-2.67 % (-3.35 ps),+1.96 % (+1.35 ps),+2.26 % (+1.56 ps),0.593
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-1.07 % (-1.69 ps),-1.56 % (-3.49 ps),-1.52 % (-1.37 ps),+1.06 % (+0.60 ps),0.346
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-2.30 % (-2.87 ps),-2.67 % (-3.33 ps),-2.11 % (-1.32 ps),+2.29 % (+1.41 ps),0.593
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.93 % (-2.23 ps),-1.46 % (-3.05 ps),-1.17 % (-1.06 ps),+1.09 % (+1.90 ps),0.325
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.84 % (-1.59 ps),-2.27 % (-4.10 ps),+1.66 % (+0.85 ps),+1.96 % (+1.00 ps),0.504
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,+0.90 % (+1.82 ps),-0.81 % (-1.95 ps),-0.90 % (-0.86 ps),+0.94 % (+0.91 ps),0.208
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.77 % (-1.50 ps),-2.19 % (-3.90 ps),+1.42 % (+0.84 ps),+1.65 % (+0.98 ps),0.486
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.95 % (-2.12 ps),-1.19 % (-2.93 ps),-1.04 % (-0.95 ps),+0.83 % (+1.72 ps),0.264
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.85 % (-2.36 ps),-2.20 % (-2.81 ps),+1.56 % (+0.77 ps),+1.84 % (+0.91 ps),0.490
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,+1.13 % (+1.47 ps),-1.55 % (-2.91 ps),-2.30 % (-1.36 ps),-1.88 % (-1.11 ps),0.512
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.64 % (-2.10 ps),-2.12 % (-2.71 ps),-1.87 % (-1.11 ps),-1.98 % (-1.12 ps),0.471
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-1.23 % (-1.82 ps),-1.51 % (-2.22 ps),-1.79 % (-2.00 ps),+2.04 % (+1.43 ps),0.454
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-1.54 % (-1.99 ps),-2.02 % (-2.61 ps),-1.73 % (-1.21 ps),+1.92 % (+3.08 ps),0.450
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,-1.19 % (-1.85 ps),-1.67 % (-3.48 ps),+2.05 % (+1.34 ps),+2.35 % (+1.79 ps),0.523
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-1.56 % (-2.00 ps),-2.05 % (-2.63 ps),-1.90 % (-1.12 ps),-1.97 % (-1.11 ps),0.456
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.90 % (-1.40 ps),-1.40 % (-2.90 ps),+1.62 % (+1.21 ps),+1.92 % (+1.43 ps),0.428
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-1.07 % (-0.82 ps),-1.81 % (-2.98 ps),-1.12 % (-0.53 ps),+1.38 % (+2.03 ps),0.402
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.74 % (-1.84 ps),-1.14 % (-2.52 ps),-1.39 % (-1.57 ps),+1.12 % (+0.94 ps),0.310
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-1.10 % (-1.46 ps),-1.86 % (-3.08 ps),+1.24 % (+0.65 ps),+1.55 % (+0.89 ps),0.413
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.84 % (-1.33 ps),-1.30 % (-2.64 ps),-1.64 % (-1.87 ps),+1.88 % (+1.34 ps),0.419
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-1.16 % (-1.54 ps),-1.77 % (-2.92 ps),-1.15 % (-0.54 ps),+1.40 % (+2.06 ps),0.394
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.94 % (-2.47 ps),-2.60 % (-4.95 ps),-1.58 % (-1.33 ps),+1.67 % (+3.20 ps),0.578
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.34 % (-1.75 ps),-2.16 % (-1.56 ps),-1.03 % (-0.42 ps),+2.16 % (+0.70 ps),0.480
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-2.10 % (-2.51 ps),-2.50 % (-2.98 ps),-2.35 % (-1.81 ps),-2.33 % (-1.80 ps),0.556
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+1.37 % (+1.41 ps),-2.14 % (-1.56 ps),-1.33 % (-0.87 ps),-1.65 % (-1.08 ps),0.477
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+2.38 % (+2.48 ps),-2.56 % (-5.32 ps),-1.67 % (-1.40 ps),+1.86 % (+4.27 ps),0.568
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,+1.36 % (+1.38 ps),-2.15 % (-1.56 ps),-1.02 % (-0.42 ps),+2.14 % (+0.69 ps),0.478
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-2.01 % (-2.27 ps),-2.38 % (-2.89 ps),-2.54 % (-1.96 ps),-2.55 % (-1.97 ps),0.566
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,+1.35 % (+1.39 ps),-2.13 % (-1.55 ps),-1.37 % (-0.90 ps),-1.69 % (-1.11 ps),0.474
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.94 % (-2.58 ps),-2.09 % (-2.79 ps),+2.37 % (+1.98 ps),+2.48 % (+2.06 ps),0.551
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,+1.39 % (+0.88 ps),-2.14 % (-1.57 ps),-1.46 % (-1.06 ps),-1.69 % (-1.07 ps),0.475
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.28 % (-2.76 ps),-2.56 % (-3.10 ps),+2.04 % (+1.61 ps),+2.18 % (+1.95 ps),0.568
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,+1.40 % (+0.87 ps),-2.15 % (-1.57 ps),-1.27 % (-0.83 ps),+2.06 % (+0.64 ps),0.477
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,-2.16 % (-1.58 ps),-2.59 % (-1.88 ps),-1.48 % (-1.25 ps),+1.67 % (+1.35 ps),0.575
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,+1.35 % (+1.37 ps),-2.14 % (-1.55 ps),-1.02 % (-0.41 ps),+2.18 % (+0.70 ps),0.476
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.28 % (-2.76 ps),-2.56 % (-3.10 ps),+2.04 % (+1.61 ps),+2.18 % (+1.95 ps),0.568
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,+1.40 % (+0.87 ps),-2.15 % (-1.57 ps),-1.27 % (-0.83 ps),+2.06 % (+0.64 ps),0.477
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,-2.46 % (-1.91 ps),-2.77 % (-2.15 ps),-1.84 % (-1.57 ps),-2.03 % (-1.72 ps),0.615
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+1.39 % (+0.86 ps),-2.16 % (-1.57 ps),-1.00 % (-0.41 ps),+2.18 % (+0.70 ps),0.479
+   buf_8,A>X,,rise,-2.10 % (-1.94 ps),-2.47 % (-2.29 ps),-1.86 % (-0.36 ps),+1.22 % (+0.43 ps),0.549
+   buf_8,A>X,,fall,+2.51 % (+3.47 ps),-2.58 % (-2.56 ps),+1.95 % (+0.62 ps),+2.00 % (+0.63 ps),0.574
+   inv_1,A>Y,,rise,-1.55 % (-1.13 ps),-2.62 % (-4.63 ps),+4.08 % (+0.57 ps),+1.76 % (+0.68 ps),0.583
+   inv_1,A>Y,,fall,+1.43 % (+1.13 ps),-2.30 % (-2.97 ps),-1.14 % (-0.44 ps),+1.57 % (+0.64 ps),0.511
+   nand3_1,A>Y,"B=1, C=1",rise,+1.50 % (+0.95 ps),-2.37 % (-4.23 ps),-1.41 % (-0.38 ps),+1.57 % (+0.67 ps),0.526
+   nand3_1,A>Y,"B=1, C=1",fall,-2.01 % (-1.44 ps),-2.45 % (-4.84 ps),-1.28 % (-2.12 ps),+1.89 % (+3.49 ps),0.545
+   nand3_1,B>Y,"A=1, C=1",rise,-1.41 % (-1.76 ps),-2.19 % (-2.73 ps),-1.29 % (-0.93 ps),-1.66 % (-1.07 ps),0.487
+   nand3_1,B>Y,"A=1, C=1",fall,-0.82 % (-0.72 ps),-1.16 % (-2.41 ps),-1.58 % (-0.91 ps),+1.81 % (+0.74 ps),0.403
+   nand3_1,C>Y,"A=1, B=1",rise,-1.71 % (-1.35 ps),-2.24 % (-1.77 ps),-1.49 % (-0.99 ps),-1.79 % (-1.09 ps),0.497
+   nand3_1,C>Y,"A=1, B=1",fall,-1.02 % (-0.94 ps),-1.38 % (-2.42 ps),-1.24 % (-0.65 ps),+1.32 % (+0.48 ps),0.308
 
-Note that an error above 4.5 % can lie within the bound where it is under 1.8 ps (nand3_1 B, output
-rise slew, +4.66 % on a 26.6 ps slew).
+Note that an error above 4.5 % can lie within the bound where it is under 1.8 ps (inv_1, output rise
+slew, +4.08 % on a 14 ps slew).
 
 5.2 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` ended with ``SIGNOFF OPEN``: lock, logic, arcs, reference, rebuilt
-and faults passed, and liberty failed only on the items that stand on ``signoff/pending`` (the four
-cells and two corners not characterised yet). The arcs check simulated 32 delay and slew items at one
-grid point and one point between grid points of every table. The largest differences were -3.73 %
-(nand3_1 A>Y fall slew between grid points, 47.69 ps against 49.54 ps) and -3.09 % (nand3_1 C>Y rise
-slew at a grid point). The median error against the kit's own tables was 3.39 %, against a bound of
-25 % for plain netlists.
+``signoff run signoff/walef.toml`` (``make signoff`` at commit 1f6dff3, 2026-12-20) ended with
+``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty failed only on
+the items that stand on ``signoff/pending`` (mux2_1, xnor2_1 and two corners not characterised yet).
+The arcs check passed 218 items: a delay and a slew of every table at one grid point and one point
+between grid points, over all 26 timing groups, each group simulated from the side state that its
+``when`` names. The largest differences are given in the following table. The median error against
+the kit's own tables was 4.28 % (``kit_median_error_tt_plain_pct``), against a bound of 25 % for plain
+netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Table
+     - ngspice
+     - Difference
+   * - a221oi_1 C1-Y (!A1&!A2&!B1&B2) delay rise, between grid points
+     - 205.3 ps
+     - 210.8 ps
+     - -2.59 %
+   * - buf_8 A-X slew fall, grid point
+     - 21.80 ps
+     - 22.34 ps
+     - -2.45 % (-0.55 ps)
+   * - buf_8 A-X slew fall, between grid points
+     - 19.33 ps
+     - 19.75 ps
+     - -2.12 % (-0.42 ps)
+   * - a221oi_1 A1-Y (A2&B1&!B2&!C1) slew fall, between grid points
+     - 70.31 ps
+     - 68.90 ps
+     - +2.05 %
 
 The four fault patches of ``tests/faults/`` were each caught on the value that they move, as given in
 the following table. The three in the writer and the netlist reader were caught by the arcs check. The
@@ -519,7 +693,7 @@ and whose Vth assertion it must print.
      - Measured
    * - nand3_1 rise and fall swapped in the writer
      - nand3_1 delay A-Y fall
-     - table 78.33 ps against 131.7 ps in ngspice (-40.5 %)
+     - table 87.85 ps against 139.2 ps in ngspice (-36.9 %)
    * - pin capacitance in pF written as fF
      - inv_1 capacitance A
      - 2894 fF against 3.748 fF
@@ -539,56 +713,34 @@ is proved tighter by the crosscheck of section 5.4.
 ------------------
 
 tau is the slope per unit h of inv_1's delay at s_ref over h = 1 to 8, mean of rise and fall:
-7.473 ps. g and p come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term is
-∂d/∂s at h = 4, and the output slew is o(4, s_ref) with its slope per unit h. The following table
-gives the figures of the same run (``build/tt/effort.md``).
+7.472 ps. g and p come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term is
+∂d/∂s at h = 4, and the output slew is o(4, s_ref) with its slope per unit h. ``build/tt/effort.md``
+holds one row per side state and output edge (rise, fall and their mean) with every figure, and marks
+the slowest state of each pin on each edge by d(4, s_ref). Where states tie, each of them is marked.
+The following table condenses it for the same run: g / p of the slowest state on each edge, the range
+of g over the pin's states, and the slowest state on the mean.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "Cell", "Pin", "States", "Rise g / p", "Rise g range", "Fall g / p", "Fall g range", "Mean g / p", "Mean g range", "Slowest state (mean)"
+   :widths: 8, 6, 5, 10, 9, 10, 9, 10, 9, 14
 
-   * - Cell
-     - Arc
-     - Output
-     - g
-     - p
-     - Slew term
-     - Output slew (ps)
-     - Per unit h (ps)
-   * - inv_1
-     - A>Y
-     - rise / fall / mean
-     - 1.107 / 0.893 / 1.000
-     - 3.800 / 3.729 / 3.764
-     - 0.436 / 0.451 / 0.444
-     - 53.85 / 40.08 / 46.97
-     - 11.17 / 8.06 / 9.61
-   * - nand3_1
-     - A>Y
-     - rise / fall / mean
-     - 1.028 / 2.240 / 1.634
-     - 4.542 / 6.216 / 5.379
-     - 0.440 / 0.347 / 0.393
-     - 57.52 / 113.46 / 85.49
-     - 10.58 / 21.42 / 16.00
-   * - nand3_1
-     - B>Y
-     - rise / fall / mean
-     - 1.091 / 2.312 / 1.701
-     - 5.110 / 7.747 / 6.429
-     - 0.443 / 0.357 / 0.400
-     - 64.18 / 118.01 / 91.10
-     - 11.58 / 22.47 / 17.02
-   * - nand3_1
-     - C>Y
-     - rise / fall / mean
-     - 1.140 / 2.349 / 1.745
-     - 5.398 / 8.403 / 6.900
-     - 0.445 / 0.350 / 0.398
-     - 68.95 / 119.79 / 94.37
-     - 11.97 / 22.96 / 17.47
+   a221oi_1,A1>Y,3,"3.320 / 14.805","2.72 to 3.32","1.726 / 7.402","1.72 to 1.73","2.519 / 11.000","2.22 to 2.52",A2&B1&!B2&!C1
+   a221oi_1,A2>Y,3,"3.562 / 16.806","2.92 to 3.56","1.847 / 8.057","1.84 to 1.85","2.700 / 12.325","2.38 to 2.70",A1&B1&!B2&!C1
+   a221oi_1,B1>Y,3,"3.278 / 12.742","2.69 to 3.29","1.583 / 6.596","1.58 to 1.58","2.431 / 9.669","2.14 to 2.43",A1&!A2&B2&!C1
+   a221oi_1,B2>Y,3,"3.517 / 14.717","2.89 to 3.52","1.697 / 7.271","1.69 to 1.70","2.607 / 10.994","2.29 to 2.61",A1&!A2&B1&!C1
+   a221oi_1,C1>Y,9,"3.342 / 11.028","2.16 to 3.34","0.837 / 4.345","0.83 to 0.84","2.089 / 7.686","1.50 to 2.09",A1&!A2&B1&!B2
+   buf_8,A>X,1,"0.466 / 7.625",,"0.449 / 8.587",,"0.457 / 8.106",,"one state"
+   inv_1,A>Y,1,"1.107 / 3.808",,"0.893 / 3.734",,"1.000 / 3.771",,"one state"
+   nand3_1,A>Y,1,"1.028 / 4.556",,"2.236 / 6.253",,"1.632 / 5.404",,"one state"
+   nand3_1,B>Y,1,"1.088 / 5.139",,"2.312 / 7.756",,"1.700 / 6.448",,"one state"
+   nand3_1,C>Y,1,"1.141 / 5.409",,"2.348 / 8.388",,"1.745 / 6.898",,"one state"
 
 The kit's nand3_1 keeps the inverter's 0.74 µm nMOS in a stack of three, so its output fall has about
-twice the effort of its rise. The hand estimates of g and tau are not built yet.
+twice the effort of its rise. The a221oi_1 pull-up is three pMOS deep, so its output rise carries most
+of the effort, and the state of the other pair sets it: the rise g of C1 spans 2.16 to 3.34 over its
+nine states, while the fall g of every pin stays within 0.01 over its states. buf_8 drives its output
+from a second stage, so its g of about 0.46 lies well under the inverter's. The hand estimates of g
+and tau are not built yet.
 
 5.4 Crosscheck
 --------------
@@ -607,29 +759,29 @@ through direct delays at h = 1 to 8.
      - Difference
      - Bound
    * - tau, inv_1
-     - 7.473 ps
+     - 7.472 ps
      - 7.333 ps
-     - +1.92 %
+     - +1.89 %
      - 3 %
    * - g / p, nand3_1 B>Y output fall
-     - 2.312 / 7.747
+     - 2.312 / 7.757
      - 2.359 / 7.910
-     - -1.96 % / -2.06 %
+     - -1.99 % / -1.94 %
      - 5 % / 10 %
    * - g / p, nand3_1 B>Y output rise
-     - 1.091 / 5.110
+     - 1.088 / 5.139
      - 1.103 / 5.179
-     - -1.12 % / -1.33 %
+     - -1.33 % / -0.78 %
      - 5 % / 10 %
    * - slew term, inv_1 output fall
-     - 0.4509
+     - 0.4511
      - 0.4466
-     - +0.94 %
+     - +0.99 %
      - 10 %
    * - output slew, inv_1 rise / fall
-     - 53.86 / 40.08 ps
+     - 52.58 / 39.43 ps
      - 52.98 / 39.44 ps
-     - +1.65 % / +1.62 %
+     - -0.75 % / -0.04 %
      - 3 %
    * - pin capacitance, inv_1 A rise / fall
      - 2.9381 / 2.8493 fF
@@ -637,15 +789,20 @@ through direct delays at h = 1 to 8.
      - 0.00 %
      - 2 %
 
+The direct runs follow the fit's bench, one input edge a deck from its DC state, but run to the full
+settle time without the early stop.
+
 6 Engine speed
 ==============
 
-``make benchmark`` (``walef benchmark --cell sg13g2_inv_1``) ran the 113 grid and midpoint runs of the
-inv_1 lattice both ways on the 8-core machine, one run at a time, with the settling time of the fit.
-The in-process worker loads the bench once and changes it by ``alterparam`` and ``reset``. The
-per-deck method starts ``ngspice -b`` with a deck of its own for every point, so every run pays for
-the process start and the model load. The following table gives the result. The two methods agreed
-to within 1e-12 ps on every delay and slew.
+``make benchmark`` (``walef benchmark --cell sg13g2_inv_1``) ran the 113 grid and midpoint points of the
+inv_1 lattice both ways, two runs a point, one run at a time, pinned to 4 of the machine's cores with
+``taskset -c 4-7`` while a CI run held two others (2026-12-20, after commit 1f6dff3 with the stop
+condition added to the benchmark's decks). The in-process worker loads the bench once and changes it by
+``alterparam`` and ``reset``. The per-deck method starts ``ngspice -b`` with a deck of its own for every
+run, so every run pays for the process start and the model load. Both methods stop a run once its
+output has settled. The following table gives the result. The two methods agreed to within 1.6e-13 ps
+on every delay and slew.
 
 .. list-table::
    :header-rows: 1
@@ -655,24 +812,25 @@ to within 1e-12 ps on every delay and slew.
      - Seconds
      - Runs per second
    * - in process, one worker
-     - 113
-     - 13.73
-     - 8.23
+     - 226
+     - 7.63
+     - 29.63
    * - ``ngspice -b`` per deck
-     - 113
-     - 30.57
-     - 3.70
+     - 226
+     - 60.47
+     - 3.74
 
-The in-process engine made 2.23 times as many runs per second.
+The in-process engine made 7.93 times as many runs per second. The early stop shortens each run, so
+the model load that every deck pays weighs more than in earlier releases (2.23 times).
 
 7 CI budget
 ===========
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
-gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate
-was fetched and built, once with the machine's 8 cores (commit 77aae95) and once pinned to 2 cores
-with ``taskset -c 0,1`` (commit c510019, which changes only how the device chart is drawn), both on
-2026-12-20.
+gives the time of each step of ``.ci/run`` at commit 1f6dff3 on a clean clone with an empty HOME, so
+that every crate was fetched and built, once with the machine's 8 cores and once pinned to 2 cores
+with ``taskset -c 0,1``, both on 2026-12-20. Light edits and one release build ran beside the 8-core
+run, and nothing but a 4-core benchmark beside the 2-core one.
 
 .. list-table::
    :header-rows: 1
@@ -681,32 +839,34 @@ with ``taskset -c 0,1`` (commit c510019, which changes only how the device chart
      - 8 cores
      - 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 31 s
-     - 78 s
+     - 46 s
+     - 1 min 50 s
    * - release build
-     - 11 s
-     - 25 s
+     - 18 s
+     - 43 s
    * - device parameters at three model sections (12 sweeps)
-     - 1 s
      - under 1 s
-   * - fit of inv_1 and nand3_1
-     - 24 s
-     - 67 s
+     - under 1 s
+   * - fit of inv_1, nand3_1, a221oi_1 and buf_8 (26 side states, 6,292 runs)
+     - 2 min 16 s
+     - 9 min 44 s
    * - Liberty, merge and misses
      - under 1 s
      - under 1 s
    * - crosscheck
-     - 7 s
-     - 7 s
+     - 14 s
+     - 15 s
    * - ``signoff run`` with its four faults
-     - 38 s
-     - 74 s
+     - 60 s
+     - 2 min 34 s
    * - whole run
-     - 1 min 52 s
-     - 4 min 11 s
+     - 4 min 34 s
+     - 15 min 6 s
 
-Six cells would hold 36 side states against the 4 of this release, so the fit would take about 9 times
-as long, about 10 minutes on 2 cores, which stays inside the 60 minutes of a CI run.
+On a quiet machine ``make fit-time`` (8 workers, after commit 1f6dff3 with the deck's unused return
+edge removed, which left the library byte for byte the same) took 2 min 1 s and 15 min 42 s of CPU.
+The six cells of the specification hold 36 side states against 26, so the fit would take about 13 min
+30 s on 2 cores and the whole run about 20 minutes, inside the 60 minutes of a CI run.
 
 8 Changes to the plan
 =====================
@@ -737,9 +897,26 @@ The following changes were made to the plan while it was built.
      - inv_1 is always characterised.
      - tau and s_ref come from it.
    * - An arc that misses is left out of the Liberty.
-     - A timing group is left out whole when any of its arcs misses, and a cell with no group left is
-       left out and listed as ``walef:liberty:CELL/tt/present``.
-     - A group whose tables held only some of its side states would not be the slowest state.
+     - Every group of a related pin to an output is left out when any of its side states misses, each
+       of the pin's arc edges is listed in ``misses.txt`` (those that held as left out with the pin),
+       and a cell with no group left is left out and listed as ``walef:liberty:CELL/tt/present``.
+     - The states left would let STA take a faster state than the one that missed, and every arc
+       edge missing from the library must stand on ``signoff/pending`` by name.
+   * - Every (slew, load) point is served by one transient.
+     - Each point is two runs, one input edge each from the DC state before it, and a run stops once
+       its output is within 1 % of its rail after the input ramp.
+     - A second edge in the same transient depends on how long an internal node has floated: up to
+       11.0 % on a221oi_1 after the 1.65 ns of earlier releases (section 2). The stop moves no
+       crossing by more than 0.015 ps and cut the CPU time of the fit by 45 %.
+   * - k and C0 of the delay, and k' of the slew, by grid and pattern search.
+     - The slew bands' k from 10^-3 to 10^3 times the band's top load over its top slew, and C1 from 0
+       to 20 times its top load.
+     - The plan gives the delay's ranges in the domain's own units and none for the slew, so the slew
+       ranges follow the band's own load and slew in the same way.
+   * - The slowest state of each pin is marked in the effort table.
+     - Every state that ties with the slowest is marked.
+     - The plan gives no rule for equal delays, and a rule that took the first would follow the order
+       of the fit file.
    * - The steps read each other's files.
      - ``walef fit`` writes ``build/tt/fit.done`` last and ``walef liberty`` writes ``liberty.done``
        last; the next step refuses to start without it.
@@ -755,7 +932,7 @@ The following changes were made to the plan while it was built.
 9 Open items
 ============
 
-``signoff/pending`` lists every part of the specification not built yet: the other four cells, the
-ss and ff corners, the hand estimates, ``walef delay`` with the two rules of the second review,
-``walef check``, the Yosys mapping, the error histograms, the xnor2_1 sense fault, sizing by effort,
-and the high-voltage devices.
+``signoff/pending`` lists every part of the specification not built yet: mux2_1 and xnor2_1, the ss and
+ff corners, the hand estimates, ``walef delay`` with the two rules of the second review, ``walef
+check``, the Yosys mapping, the error histograms, the xnor2_1 sense fault, sizing by effort, and the
+high-voltage devices.

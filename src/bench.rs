@@ -74,7 +74,7 @@ pub struct Bench {
     circuit: Shared<Vec<String>>,
 }
 
-/// One transient of one arc: the input makes its first edge, then returns.
+/// The figures of one arc point by edge. A run gives one edge, and merge joins the two.
 #[derive(Clone, Debug, Default)]
 pub struct ArcRun {
     pub delay: BTreeMap<Edge, f64>,
@@ -129,7 +129,7 @@ impl Bench {
             .map(|pin| {
                 let n = node(pin);
                 format!(
-                    "v{n} {n} 0 pwl(0 {{from_{n}}} {{t1}} {{from_{n}}} {{t1+ramp1}} {{to_{n}}} {{t2}} {{to_{n}}} {{t2+ramp2}} {{from_{n}}})"
+                    "v{n} {n} 0 pwl(0 {{from_{n}}} {{t1}} {{from_{n}}} {{t1+ramp}} {{to_{n}}})"
                 )
             })
             .collect();
@@ -229,12 +229,10 @@ impl Bench {
         let swing = if edge == Edge::Rise { (0.0, self.vdd) } else { (self.vdd, 0.0) };
         levels.insert(arc.input.clone(), swing);
 
-        // The deck's return edge is put well past the end, because a source
-        // breakpoint at the end time stops the transient on a too small step.
         let ramp = self.thresholds.full_ramp(slew, edge);
         let end = T1 + ramp + settle;
         let mut alter = self.levels(&levels, load);
-        alter.extend([("ramp1".into(), ramp), ("ramp2".into(), ramp), ("settle".into(), 2.0 * settle)]);
+        alter.push(("ramp".into(), ramp));
 
         let input = format!("v({})", node(&arc.input));
         let output = format!("v({})", node(&arc.output));

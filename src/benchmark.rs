@@ -39,18 +39,18 @@ fn lattice_points(domain: &Domain, size: usize) -> Vec<(f64, f64)> {
 // ----------------------------------------------------------------------------
 
 /// A standalone deck of one arc run: the bench circuit with the run's values
-/// fixed, the request's own tran, and its saved vectors written out by wrdata.
-/// wrdata writes 9 digits unless numdgt is raised, and the last time then falls
-/// short of the run's end by more than the rounding the measures allow.
+/// fixed, the request's own stop and tran, and its saved vectors written out by wrdata.
+/// wrdata writes 9 digits unless numdgt is raised, so it is raised to 15.
 fn point_deck(bench: &Bench, request: &Request, name: &str) -> Result<String> {
-    let control = vec![
-        format!("save {}", request.save.join(" ")),
+    let mut control = vec![format!("save {}", request.save.join(" "))];
+    control.extend(request.stop.iter().map(|condition| format!("stop when {condition}")));
+    control.extend([
         request.analysis.clone(),
         "set numdgt=15".into(),
         "set wr_singlescale".into(),
         "set wr_vecnames".into(),
         format!("wrdata {name}.{WAVES} {}", request.save.join(" ")),
-    ];
+    ]);
     crosscheck::standalone(&bench.deck(), &request.alter, &control)
 }
 

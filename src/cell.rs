@@ -136,7 +136,7 @@ pub enum PointKind {
     Drawn,
 }
 
-/// One simulated point of one arc: both output edges come from the same transient.
+/// One simulated point of one arc: both output edges, each from a run of its own.
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct Point {
     pub kind: PointKind,

@@ -245,10 +245,12 @@ fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
     Ok(slew)
 }
 
-/// The largest output slew of the cells at h = 8, driven by that same slew.
-fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<f64> {
-    let mut slew = s_ref;
+/// The largest output slew of the cells at h = 8, driven by that same slew,
+/// and the arc edge that gave it.
+fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String)> {
+    let mut largest = (s_ref, format!("s_ref of {REFERENCE}"));
     for round in 0..FIXED_POINT_ROUNDS {
+        let slew = largest.0;
         let mut jobs = Vec::new();
         for cell in cells {
             for arc in &cell.arcs {
@@ -257,9 +259,15 @@ fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<f64> {
             }
         }
         let runs = required(arc_runs(pool, &jobs, &format!("s_max probe, round {}", round + 1))?, &jobs, "s_max probe")?;
-        slew = runs.iter().flat_map(|run| run.out_slew.values().copied()).fold(slew, f64::max);
+        for (job, run) in jobs.iter().zip(&runs) {
+            for (edge, &value) in &run.out_slew {
+                if value > largest.0 {
+                    largest = (value, format!("{} {} output {}", job.cell.name, job.arc.label(), edge.name()));
+                }
+            }
+        }
     }
-    Ok(slew)
+    Ok(largest)
 }
 
 fn pin_of<'a>(cell: &'a Cell, name: &str) -> Result<&'a InputPin> {
@@ -532,10 +540,10 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
     let s_ref = reference_slew(&pool, &cells[reference])?;
     let c_inv = cells[reference].pins[0].c_in();
     measure_pins(&pool, &mut cells, s_ref, c_inv)?;
-    let s_max = largest_slew(&pool, &cells, s_ref)?;
+    let (s_max, setter) = largest_slew(&pool, &cells, s_ref)?;
     let domain = Domain { h_min: H_MIN, h_max: H_MAX, slew_min: s_ref / 4.0, slew_max: s_max, s_ref };
     eprintln!(
-        "walef: s_ref {:.2} ps, domain h {H_MIN} to {H_MAX}, slew {:.2} to {:.2} ps",
+        "walef: s_ref {:.2} ps, domain h {H_MIN} to {H_MAX}, slew {:.2} to {:.2} ps (s_max from {setter})",
         s_ref * 1e12,
         domain.slew_min * 1e12,
         s_max * 1e12
@@ -738,6 +746,15 @@ mod tests {
 
     fn worst(ratio: f64) -> Worst {
         Worst { ratio, percent: 0.0, ps: 0.0, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }
+    }
+
+    #[test]
+    fn parallel_keeps_the_order() {
+        let items: Vec<usize> = (0..10).collect();
+        for threads in [1, 3, 16] {
+            assert_eq!(parallel(&items, threads, |item| item * item).unwrap(), items.iter().map(|i| i * i).collect::<Vec<_>>());
+        }
+        assert!(parallel(&[] as &[usize], 4, |item| *item).unwrap().is_empty());
     }
 
     #[test]

@@ -104,7 +104,7 @@ fn dot(terms: &[f64], coefficients: &[f64]) -> f64 {
     terms.iter().zip(coefficients).map(|(term, coefficient)| term * coefficient).sum()
 }
 
-/// Delay c0 + c1 C + c2 s (ps, fF), for tests that work a value by hand.
+/// Delay c0 + c1 C + c2 s (ps, fF), a line whose values a test can state exactly.
 #[cfg(test)]
 pub fn delay_line(c0: f64, c1: f64, c2: f64) -> Model {
     Model::new(DELAY_FORM, vec![c0, c1, c2, 0.0, 1.0, 0.0, 1.0])
@@ -248,7 +248,7 @@ fn fit_band(points: &[(f64, f64, f64)]) -> Result<(Vec<f64>, Vec<String>)> {
 /// C1 of a slew band is searched from 0 to this many times the band's top load.
 const SLEW_C1_RANGE: f64 = 20.0;
 
-/// Zero and 24 steps log-spaced from top / 10^4 to top.
+/// Zero and 12 values log-spaced from top / 10^4 to top.
 fn search_axis(top: f64) -> Vec<f64> {
     std::iter::once(0.0).chain(geometric(top * 1e-4, top, 12)).collect()
 }
@@ -570,6 +570,19 @@ mod tests {
         // the overlap reaches 1.7 times either side of the geometric middle of 11.4 and 366 ps
         let middle = (11.4f64 * 366.0).sqrt();
         assert!((model.params[0] - middle / 1.7).abs() < 1e-6 && (model.params[1] - middle * 1.7).abs() < 1e-6);
+    }
+
+    #[test]
+    fn slew_band_constant_past_its_range_is_named() {
+        // C1 = 60 C_top in both bands, past the top of 20 C_top
+        let band = [90.0, 20.0, 4.0, 0.5, 0.02, 0.3, 5.0, 0.05, 60.0 * 16.0];
+        let truth = Model::new(SLEW_FORM, [&[30.0, 80.0][..], &band, &band].concat());
+        let model = fit_slew(&lattice(&truth, 16e-15)).unwrap();
+        assert!(
+            model.at_range_edge.iter().any(|note| note.contains("C1 ends on the top of its range")),
+            "{:?}",
+            model.at_range_edge
+        );
     }
 
     #[test]

@@ -34,7 +34,8 @@ The steps can also be run alone.
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
 several model sections, it adds the spread of each figure and the fastest and slowest section of each
-device. `make lib` runs `walef liberty` and `walef merge`. `--jobs` defaults to `WALEF_JOBS`, else the
+device. `make lib` runs `walef liberty` and `walef merge`, and `make fit-time` times a whole fit of the
+cell list on `JOBS` workers (8 unless given) in a folder of its own, `build/fit-time/`. `--jobs` defaults to `WALEF_JOBS`, else the
 number of cores. A cells file holds one cell a line (`inv_1` or `sg13g2_inv_1`) and `#` comments. The
 reference inverter sg13g2_inv_1 is always characterised, because tau and the reference slew come from it.
 
