@@ -28,8 +28,8 @@ const WAVES: &str = "waves";
 /// midpoints of every interval. Pairs of (slew, h).
 fn lattice_points(domain: &Domain, size: usize) -> Vec<(f64, f64)> {
     let grid = Grid {
-        slew: characterise::geometric(domain.slew_min, domain.slew_max, size),
-        h: characterise::geometric(domain.h_min, domain.h_max, size),
+        slew: crate::fit::geometric(domain.slew_min, domain.slew_max, size),
+        h: crate::fit::geometric(domain.h_min, domain.h_max, size),
     };
     characterise::lattice_points(&grid, &[]).into_iter().map(|(_, slew, h)| (slew, h)).collect()
 }

@@ -14,7 +14,7 @@ use crate::cell::{
     done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, InputPin, OutputPin, Point, PointKind, Worst,
     REFERENCE,
 };
-use crate::fit::{self, Sample};
+use crate::fit::{self, geometric, Sample};
 use crate::kit::{self, Corner, Kit, Subckt};
 use crate::liberty::{writer, Header};
 use crate::logic::{self, TruthTable};
@@ -277,10 +277,6 @@ fn pin_of<'a>(cell: &'a Cell, name: &str) -> Result<&'a InputPin> {
 // ----------------------------------------------------------------------------
 // Lattice and proof points
 // ----------------------------------------------------------------------------
-
-pub fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
-    (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
-}
 
 pub fn midpoints(axis: &[f64]) -> Vec<f64> {
     axis.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()

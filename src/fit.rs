@@ -253,7 +253,8 @@ fn search_axis(top: f64) -> Vec<f64> {
     std::iter::once(0.0).chain(geometric(top * 1e-4, top, 12)).collect()
 }
 
-fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
+/// `count` values from `low` to `high`, both included, in equal ratios.
+pub fn geometric(low: f64, high: f64, count: usize) -> Vec<f64> {
     (0..count).map(|i| low * (high / low).powf(i as f64 / (count - 1) as f64)).collect()
 }
 
