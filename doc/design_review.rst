@@ -26,13 +26,17 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
        The writer faults build with ``cargo build --release && make lib``. The inv_1 fault refits
        inv_1 alone with ``--jobs 1``.
      - ``signoff`` faults check: ``nand3_rise_fall_swapped``, ``capacitance_pf_as_ff`` and
-       ``inv1_nmos_length``, each caught by ``arcs``.
+       ``inv1_nmos_length``, each caught by ``arcs``, and ``xnor2_sense_flipped``, caught by
+       ``liberty``.
    * - 1.2
      - A sense flipped in the arc derivation waits for an output edge that never comes, so the arc is
        dropped and no sense is left to judge.
      - high
-     - The sense fault is to be planted in the writer's ``timing_sense``.
-     - Not built yet: xnor2_1 is not characterised (``walef-spec:fault-xnor2-sense``).
+     - The sense fault is planted in the writer's ``timing_sense``: the group of xnor2_1 A with
+       ``when`` "B" is written negative_unate.
+     - ``signoff`` faults check, ``xnor2_sense_flipped``: caught by the liberty item
+       ``sg13g2_xnor2_1/tt/senses`` (A-Y@B negative_unate against the function, both edges; datasheet,
+       section 5.2).
    * - 1.3
      - An arc accepted at 4.8 % plus table interpolation gave 5.3 % between grid points, and the
        plan's proof points missed the arithmetic midpoints that ``signoff`` uses.
@@ -62,9 +66,8 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - medium-high
      - h runs from 0.25 to 8 and slew from s_ref / 4 to s_max, the largest output slew of the
        characterised cells at h = 8, found as the fixed point of three probe rounds driven by their
-       own slew. At tt with inv_1, nand3_1, a221oi_1 and buf_8 the domain is 11.42 ps to 367.79 ps,
-       set by a221oi_1 A2>Y (A1 = 1, B1 = 1, B2 = 0, C1 = 0) rising, and buf_8 driving inv_1 has
-       h = 0.360.
+       own slew. At tt with the six cells the domain is 11.42 ps to 382.69 ps, set by xnor2_1 A>Y
+       (B = 0) rising, and buf_8 driving inv_1 has h = 0.360.
      - ``walef fit`` at tt (the domain line of its log, which names the arc edge that sets s_max, and
        the fit files). The path cases that use it are not built yet (``walef-spec:check``).
    * - 1.7
@@ -108,22 +111,23 @@ review and the run of this release that bears on it.
      - This release
    * - Cost of the fit transients
      - 2,484 transients took about 220 s on one core at tt.
-     - The fit of inv_1, nand3_1, a221oi_1 and buf_8 (6,292 arc runs, one input edge each) took
-       2 min 1 s on 8 workers and 15 min 42 s of CPU (``make fit-time``), and 9 min 44 s in a CI run
-       pinned to 2 cores (datasheet, section 7).
+     - The fit of the six cells (36 side states, 9,240 arc runs, one input edge each) took
+       @FITTIME@ (``make fit-time``), and @FIT2@ in a CI run pinned to 2 cores (datasheet, section 7).
    * - Starting fit forms over 10 ps to 160 ps
      - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
      - Over 11.42 ps to 367.79 ps the starting forms missed on a221oi_1, nand3_1 and buf_8 (1.23, 1.08
-       and 1.32 of the bound). The forms of this release held every arc edge of the four cells within
-       0.615 of the bound (datasheet, sections 4.3 and 5.1).
+       and 1.32 of the bound). The forms of this release held every arc edge of the six cells within
+       0.948 of the bound over 11.42 ps to 382.69 ps, mux2_1 A0 and A1 falling the closest (datasheet,
+       sections 4.3 and 5.1).
    * - Table refinement
      - About 11 points an axis are needed.
-     - No refinement was needed at tt on the four cells of this release. The refinement is held by the
-       unit tests ``refinement_stops_at_the_axis_limit`` and
+     - At tt the refinement grew mux2_1's lattice to 9 × 9, and the other five cells held at 8 × 8. The
+       refinement is held by the unit tests ``refinement_stops_at_the_axis_limit`` and
        ``table_that_still_misses_at_the_axis_limit_is_listed``.
    * - Plain netlists against the kit's tables
      - 4.1 % to 6.7 % at the median.
-     - 4.28 % at the median, from the ``reference`` check of ``signoff`` (datasheet, section 5.2).
+     - 3.55 % at the median over the six cells, from the ``reference`` check of ``signoff`` (datasheet,
+       section 5.2).
 
 2 Cases of the second review
 ============================
@@ -164,9 +168,8 @@ the pending rows of that part.
 ================================================================================
 
 These findings come from a review of the plan's sections on pin capacitance, the fit points, the
-models, the hand estimates, acceptance, the Liberty groups and tables, and the path calculator. Most
-of them concern cells that this release does not characterise yet, and each such row names its
-pending row.
+models, the hand estimates, acceptance, the Liberty groups and tables, and the path calculator. A row
+whose part is not built yet names its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -184,11 +187,11 @@ pending row.
      - high
      - A pin of several states gets one group per state, each with ``when`` and ``sdf_cond``, and no
        group without ``when``. A pin of one state keeps one group without them.
-     - Built for a221oi_1: the ``signoff`` arcs check on all 26 groups of the library, each simulated
-       in the state of its ``when`` (218 items), and the writer's unit tests ``liberty_writer_cell``,
-       ``liberty_writer_both_senses`` and ``liberty_writer_conditions_of_a221oi``. mux2_1 and xnor2_1
-       are not characterised yet (``walef:liberty:sg13g2_mux2_1/tt/present``,
-       ``walef:liberty:sg13g2_xnor2_1/tt/present``).
+     - The ``signoff`` arcs check on all 36 groups of the six cells, each simulated in the state of its
+       ``when`` (303 items, among them the positive and negative groups of xnor2_1 A and B and of
+       mux2_1 S), its liberty check on the sense of every group, and the writer's unit tests
+       ``liberty_writer_cell``, ``liberty_writer_both_senses`` (both states in either order),
+       ``liberty_writer_conditions_of_mux2_s`` and ``liberty_writer_conditions_of_a221oi``.
    * - 3.2
      - Where one missed state of xnor2_1 A is dropped alone, OpenSTA never times a rising A to a rising
        Y, and for a221oi_1 C1 the next-slowest state is 4.6 % optimistic.
@@ -197,7 +200,7 @@ pending row.
        of the pin is listed by name with its own measured error.
      - The writer's unit test ``liberty_writer_one_missed_state_leaves_out_the_pin`` (the missed state
        given first and last), and the report's unit test ``miss_keys_name_cell_corner_arc_and_edge``.
-       No state missed at tt in this release.
+       No state missed at tt in this release, on six cells.
    * - 3.3
      - a221oi_1 A1 into inv_1: the locally faster state hands on a larger slew and makes the whole path
        about 2 ps (1.4 %) slower.
@@ -209,8 +212,13 @@ pending row.
      - The single-stage rule gives xnor2_1 A with B = 1 a hand g of 3.59, where Y rises through P4 after
        net1 falls and the kit's slopes agree with 1.80.
      - medium
-     - The hand-g rule is to be chosen per state from the devices that switch the output in it.
-     - Not built yet (``walef-spec:hand-estimates``).
+     - The hand-g rule is chosen per state from the transistors that carry the output's current in
+       it, by switch levels on the netlist's stages. Where the output moves only through an earlier
+       stage, the output stage's own g on the edge multiplies the width ratio.
+     - Unit tests ``hand_g_of_xnor2_a`` (1.80 on the rise with B = 1, 3.59 on the fall and with
+       B = 0), ``hand_g_of_nand3_b``, ``hand_g_of_buf_8``, ``hand_g_of_mux2`` and
+       ``hand_g_of_a221oi_a1_counts_parallel_paths`` on the kit's netlists. At tt xnor2_1 A with B = 1
+       rising fitted g 2.08 against the hand 1.80 (datasheet, section 5.3).
    * - 3.5
      - A tau taken as the sum of rise and fall halves every g, and swapped edges print nand3_1 B rise g
        2.2 and fall 1.1.
@@ -218,16 +226,17 @@ pending row.
      - None needed: ``walef crosscheck`` compares tau, g and p of nand3_1 B per edge with separate
        ``ngspice -b`` runs.
      - ``walef crosscheck`` in ``make test`` (tau within 3 %, g within 5 %; datasheet, section 5.4).
-       The hand estimates and their tests are not built yet (``walef-spec:hand-estimates``). The effort
-       table now gives one row per side state and edge, with the slowest state of each pin marked
-       (unit tests ``slowest_state_in_either_order`` and ``slowest_state_marked_in_the_table``).
+       The hand estimates stand beside the fitted figures in the effort table, with the unit tests
+       ``hand_tau_by_hand`` and ``effort_table_gives_hand_figures_beside_fitted``. The effort table
+       gives one row per side state and edge, with the slowest state of each pin marked (unit tests
+       ``slowest_state_in_either_order`` and ``slowest_state_marked_in_the_table``).
 
 4 Review of the fit over the wider domain
 =========================================
 
 These findings come from a review of the plan's sections on the domain, the models, acceptance and
-the tables, after a run on four cells widened the slew axis to 366 ps. They concern a221oi_1 and buf_8,
-which this release characterises at tt.
+the tables, after a run on four cells widened the slew axis to 366 ps. They concern a221oi_1 and buf_8, and
+hold as well for mux2_1 and xnor2_1, which this release adds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +253,8 @@ which this release characterises at tt.
      - high
      - The bands are blended across their overlap with a weight linear in log s.
      - Unit tests ``blended_slew_has_no_step`` (at the band edge and both ends of the overlap, within
-       1e-6 ps) and ``blend_weight_in_log_slew``. At tt the blended model held every arc edge within
-       0.564 of the bound (datasheet, section 4.3).
+       1e-6 ps) and ``blend_weight_in_log_slew``. At tt the blended slew model held every arc edge of the
+       six cells within 0.569 of the bound (a221oi_1 C1, rise; datasheet, section 5.1).
    * - 4.2
      - An 8 × 8 grid apart from the lattice holds 64 entries a table with no run behind them.
      - high
@@ -258,8 +267,8 @@ which this release characterises at tt.
      - medium
      - A table miss where the model holds adds a lattice line.
      - Built: the refinement of ``walef fit`` and the unit test ``refinement_stops_at_the_axis_limit``.
-       It did not run at tt on this release's four cells, whose tables held at 8 × 8 (buf_8 within
-       0.574 of the bound).
+       At tt it grew mux2_1 to 9 × 9, and the other cells held at 8 × 8 (buf_8 within 0.591 of the
+       bound).
    * - 4.4
      - 36 side states at 12 × 12 with grid points simulated need up to 67 minutes of a 2-core CI.
      - medium
@@ -274,6 +283,7 @@ which this release characterises at tt.
      - The time constant is searched as t0 + t1 C / C_top, with t0 and t1 from 0 to 20 s_max, and a
        search that ends on a range edge is named in the fit log and the fit file.
      - Unit tests ``delay_time_constant_far_past_a_fixed_capacitance`` and
-       ``delay_time_constant_past_the_range_is_named``. At tt buf_8's delay held within 0.557 of the
-       bound, rise at t0 = 3.43 ns and t1 = 0.65 ns, fall with t0 on the top of its range (datasheet,
-       section 4.3).
+       ``delay_time_constant_past_the_range_is_named``. At tt buf_8's delay held within 0.591 of the
+       bound, rise at t0 = 1.86 ns and t1 = 0.37 ns, fall with t0 on the top of its range (datasheet,
+       section 4.3). mux2_1, also driven through an output inverter, ended t0 or t1 on the top on all
+       eight of its A0 and A1 edges and held within 0.948.

@@ -8,11 +8,12 @@ walef: logical-effort models of SG13G2
 walef characterises the combinational cells of the IHP SG13G2 library (ihp-sg13g2 0.3.0) with its own
 ngspice runs and fits two models to every arc: a delay model and an output-slew model, both over
 electrical effort h and input slew. Liberty tables, the logical-effort figures and the misses list are
-all read from those fits. This release holds sg13g2_inv_1, the reference for tau and for the
-reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states and the two-stage
-sg13g2_buf_8, at the typical corner (mos_tt, 1.20 V, 25 °C). Beside the cells,
-walef extracts the hand-calculation parameters K, µCox and Vth of the lv devices at the tt, ff and ss
-model sections.
+all read from those fits, and hand estimates of g and tau from the netlist stand beside them. This
+release holds the six cells of the specification at the typical corner (mos_tt, 1.20 V, 25 °C):
+sg13g2_inv_1, the reference for tau and for the reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with
+its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose select and data pins have both senses, and
+the two-stage sg13g2_buf_8. Beside the cells, walef extracts the hand-calculation parameters K, µCox
+and Vth of the lv devices at the tt, ff and ss model sections.
 
 The flow has four steps. The first stands alone, and each later one reads the files of the one before.
 
@@ -124,7 +125,7 @@ left floating. The same one-off run gave the output rise delays of the following
 The edge that starts from its DC state does not depend on any time chosen by walef, and ``signoff``
 starts its own runs from the side state (its report names the state, such as ``from A=0 B=1 C=1``).
 Stopping once the output has settled moved no delay or slew by more than 0.015 ps. Two runs of
-``walef fit`` on the four cells of this release, one that ended each run at a settle time scaled with
+``walef fit`` on the four cells of the release before, one that ended each run at a settle time scaled with
 its load and one with the stop, agreed within 0.015 ps on every point (2026-12-20, 8 workers), and the
 CPU time of the fit fell from 28 min 27 s to 15 min 45 s.
 
@@ -416,10 +417,30 @@ that drive only gates are inputs. The side states of this release are given in t
      - C1
      - 9 (neither pair both high)
      - negative
+   * - mux2_1
+     - A0
+     - 2 (S low, A1 either)
+     - positive
+   * - mux2_1
+     - A1
+     - 2 (S high, A0 either)
+     - positive
+   * - mux2_1
+     - S
+     - 1 (A0 high, A1 low) / 1 (A0 low, A1 high)
+     - negative / positive
+   * - xnor2_1
+     - A, B
+     - 1 (the other low) / 1 (the other high)
+     - negative / positive
    * - buf_8
      - A
      - 1
      - positive
+
+The six cells hold 36 side states and 72 arc edges. Before any run, the netlist is split into
+channel-connected stages, and a cell whose stages feed back on themselves (a latch or flip-flop such
+as dfrbp_1) is refused, as is a cells file that names a cell twice.
 
 4.2 Domain and lattice
 ----------------------
@@ -431,8 +452,8 @@ slew from s_ref / 4 to s_max. The fit lattice starts at 8 × 8 points, log-space
 also the Liberty grid. Proof points are the arithmetic midpoint of every interval in both axes (49 at
 8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
-The figures of the domain at tt, from ``make`` at commit 1f6dff3 (8 workers, 2026-12-20), are given in
-the following table.
+The figures of the domain at tt, from ``make fit lib`` on the six cells at commit @CODE@ (8 workers,
+2026-12-20), are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -446,15 +467,15 @@ the following table.
    * - s_ref
      - 45.70 ps
    * - slew axis
-     - 11.42 ps to 367.79 ps
+     - 11.42 ps to 382.69 ps
    * - arc edge that sets s_max
-     - a221oi_1 A2>Y (A1 = 1, B1 = 1, B2 = 0, C1 = 0), output rise
+     - xnor2_1 A>Y (B = 0), output rise
    * - h axis
      - 0.25 to 8
    * - h of buf_8 driving inv_1
      - 0.360 (2.894 fF / 8.044 fF), inside the axis
    * - points per side state
-     - 121 (64 grid, 49 midpoints, 8 drawn), two runs each
+     - 121 (64 grid, 49 midpoints, 8 drawn), two runs each; 153 on mux2_1's 9 × 9 lattice
 
 4.3 Models
 ----------
@@ -466,14 +487,14 @@ The delay model of each side state and output edge is
    d(C, s) = c0 + c1 C + c2 s + c3 s^2 / (s + t0 + t1 C / C_top)
 
 with C = h · C_in in fF, s in ps and C_top the top load of the arc. t0 and t1 are searched from 0 to
-20 s_max (7.36 ns at tt), so that no range is in fF. The output-slew model is fitted in two slew bands
+20 s_max (7.65 ns at tt), so that no range is in fF. The output-slew model is fitted in two slew bands
 split at the geometric middle of the slew axis, each reaching 1.7 times past the split, and each band is
 
 .. code-block:: text
 
    o(C, s)^2 = a0 + a1 C + a2 C^2 + a3 s + a4 s^2 + a5 s C + a6 s^2 C / (C + k s + C1)
 
-Across the overlap (38.13 ps to 110.19 ps around 64.82 ps at tt) the two bands' slews are blended with
+Across the overlap (38.89 ps to 112.40 ps around 66.12 ps at tt) the two bands' slews are blended with
 a weight linear in log s, so the model has no step. The linear coefficients are fitted on the grid
 points so that the largest error over the acceptance bound is least (Lawson's iteratively reweighted
 least squares, each point weighted by 1 / max(y, 40 ps)). t0 and t1, and k (from 10^-3 to 10^3 times
@@ -526,38 +547,61 @@ slew model was one band without C1.
 The same harness on the points of the release before, measured with two edges in one transient, gave
 the same ranking (two blended bands 0.313 to 0.565, one band with C1 0.418 to 1.020).
 
-The search ended on an edge of its range 48 times on 39 of the 52 arc edges of the final fit, as
-given in the following table. No search ended on the floor of 0.
+The search ended on an edge of its range 77 times on 54 of the 72 arc edges of that run, as given in the
+following table (rise / fall). No search ended on the floor of 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter, edge of its range
-     - a221oi_1 rise / fall
-     - nand3_1 rise / fall
-     - buf_8 rise / fall
+     - a221oi_1
+     - nand3_1
+     - buf_8
+     - mux2_1
+     - xnor2_1
    * - delay t1, top (20 s_max)
-     - 15 / 4
+     - 14 / 4
      - 0 / 1
      - 0 / 0
+     - 0 / 2
+     - 1 / 1
    * - delay t0, top (20 s_max)
-     - 1 / 0
+     - 0 / 0
      - 0 / 0
      - 0 / 1
+     - 4 / 2
+     - 1 / 1
    * - lower slew band k, either end
-     - 5 / 14
+     - 7 / 12
      - 2 / 1
      - 0 / 1
-   * - lower slew band C1, top (20 C_top)
+     - 6 / 3
+     - 3 / 3
+   * - upper slew band k, either end
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      - 1 / 1
+     - 0 / 1
+   * - lower slew band C1, top (20 C_top)
+     - 1 / 2
      - 0 / 0
      - 1 / 0
+     - 0 / 0
+     - 0 / 0
 
-Where t0 or t1 ends at its top, the saturating term is nearly s^2 / t, which the other terms absorb,
-and every such delay model holds within 0.615 of the bound. buf_8 fall ended at t0 = 7.36 ns and t1 =
-1.12 ns, and buf_8 rise settled inside the range at t0 = 3.43 ns and t1 = 0.65 ns. Where k ends at
-either end, the last term of the band has become nearly linear in s C or in s^2, which another term of
-the band repeats.
+Where t0 or t1 ends at its top, the saturating term is nearly s^2 / t, which the other terms absorb.
+buf_8 fall ended at t0 = 7.65 ns and t1 = 1.16 ns, and buf_8 rise settled inside the range at t0 =
+1.86 ns and t1 = 0.37 ns. Where k ends at either end, the last term of the band has become nearly
+linear in s C or in s^2, which another term of the band repeats.
+
+The delay form is weakest on mux2_1, whose output inverter is driven by the fixed slew of the
+internal net6. At fast inputs the delay of A0 and A1 is concave in C (the slope falls from 7.3 ps/fF
+at 0.6 fF to 2.8 ps/fF at 20 fF on A0, output fall, at 11.4 ps), while the form is linear in C once
+the saturating term has faded. The model of A0 and A1, output fall, lies 4.2 % low at the h midpoint
+2.39 at every slew, which is 0.948 of the acceptance bound, and the lattice grew to 9 × 9 on mux2_1.
+This is the closest that any arc edge comes to the bound, and a form with a term concave in C has not
+been tried yet.
 
 4.4 Acceptance
 --------------
@@ -572,6 +616,81 @@ that related pin to that output, and each of the pin's arc edges is written to `
 with its key and its own measured error, the ones that held marked as left out with the pin. ``walef
 misses`` fails CI where that list and ``signoff/pending`` disagree.
 
+4.5 Hand estimates
+------------------
+
+Two estimates from the netlist stand beside the fitted figures and are not gated. Both are written
+into the fit files (``hand_g`` of every arc edge, ``hand_tau`` in the file of inv_1) and into the
+effort table.
+
+The hand g of a side state and output edge is found by switch levels. The netlist is split into
+channel-connected stages, and the levels of each stage's nets follow from the inputs in signal order.
+In the state after the input edge, the on channels between the output and its rail (VDD for a rise,
+VSS for a fall) are taken as conductances in proportion to width (w times m), so that series widths
+add as 1/W and parallel widths add. Where a transistor of the pin carries current in that network,
+the hand g is the pin's gate width (every nMOS and pMOS gate that it drives) over the gate width of an
+inverter at inv_1's p/n ratio (1.12 µm / 0.74 µm) whose pull-up or pull-down equals the network.
+Otherwise the output moves only through an earlier stage, and the hand g is the pin's gate width over
+the gate width of the output stage's transistors whose gate net switches, times the output stage's own
+g on that edge. That own g is 1 where the output stage is an inverter at inv_1's ratio (buf_8, mux2_1,
+xnor2_1 output rise), and 2 where xnor2_1's Y falls through N3 and N4 in series. The switch levels must
+agree with the simulated arc, or the fit stops. The unit tests of ``src/hand.rs`` hold the rule to
+the hand calculations given in the following table, on the kit's netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and state
+     - Rule
+     - Calculation
+     - Hand g
+   * - nand3_1 B, output rise
+     - own path
+     - 1.86 µm over 1.12 + 0.74 µm
+     - 1.0
+   * - nand3_1 B, output fall
+     - own path
+     - 1.86 µm over 0.74 / 3 µm times (1 + 1.12 / 0.74)
+     - 3.0
+   * - a221oi_1 A1 (A2 = 1, B1 = B2 = C1 = 0), rise / fall
+     - own path
+     - P0, P1 beside P4, then P2, is 0.448 µm / N0 and N1 in series
+     - 2.5 / 2.0
+   * - a221oi_1 A1 (A2 = 1, B1 = 1, B2 = C1 = 0), rise
+     - own path
+     - three 1.12 µm pMOS in series
+     - 3.0
+   * - buf_8 A
+     - earlier stage
+     - 2.22 + 3.36 µm over 5.92 + 8.96 µm
+     - 0.375
+   * - xnor2_1 A (B = 1), output rise
+     - earlier stage
+     - 3.34 µm over P4 and N3, 1.86 µm
+     - 1.80
+   * - xnor2_1 A (B = 1), output fall
+     - earlier stage
+     - 1.80 times the own g of N3 and N4 in series, 1.86 / 0.93
+     - 3.59
+   * - xnor2_1 A (B = 0), both edges
+     - own path
+     - 3.34 µm over 0.56 + 0.37 µm
+     - 3.59
+   * - mux2_1 A0 (S = 0, A1 either), both edges
+     - earlier stage
+     - 1.00 + 0.74 µm over 1.86 µm
+     - 0.935
+   * - mux2_1 S, both senses and edges
+     - earlier stage
+     - 1.00 + 0.84 + 0.74 + 0.55 µm over 1.86 µm
+     - 1.683
+
+The hand tau is C_inv VDD / (K_n (VDD - Vth_n)^2). The fit runs the diode-connected sweep of ``walef
+devices`` on inv_1's own nMOS (0.74 µm / 0.13 µm) at the corner's model section and temperature
+(``mos_tt`` and 25 °C at tt) with the same two points (100 µA and 250 µA), and takes C_inv from its own
+measurement of inv_1 A. The unit test ``hand_tau_by_hand`` holds the formula to 4.8066 ps for 2.894 fF,
+1.2 V, 1.0e-3 A/V^2 and 0.35 V.
+
 5 Results at tt
 ===============
 
@@ -579,82 +698,125 @@ misses`` fails CI where that list and ``signoff/pending`` disagree.
 -----------------------------
 
 The following table gives the worst proof-point error of every side state and output edge, from
-``make`` at commit 1f6dff3 (8 workers, 2026-12-20; ``build/tt/accuracy.md``). No arc edge missed, no
-table needed a finer lattice, and every pin of the four cells stands in the library. The last column is
-the largest error over every grid and proof point as a share of the acceptance bound, at most 0.615
-(a221oi_1 C1>Y, output rise).
+``make fit lib`` at commit @CODE@ (8 workers, 2026-12-20; ``build/tt/accuracy.md``). No arc edge
+missed, and every pin of the six cells stands in the library. mux2_1's tables missed between grid
+points where its model held, so its lattice grew to 9 × 9 (a slew line at 186.03 ps and an h line at
+1.458), and the other cells held at 8 × 8. The last column is the largest error over every grid and
+proof point as a share of the acceptance bound, at most 0.948 (mux2_1 A1>X, A0 = 0, S = 1, output
+fall, section 4.3).
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
    :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.04 % (-1.55 ps),-1.63 % (-3.48 ps),+1.34 % (+0.64 ps),+1.84 % (+0.88 ps),0.409
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.31 % (-2.94 ps),-2.64 % (-3.36 ps),-2.03 % (-1.29 ps),+2.25 % (+1.29 ps),0.586
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.92 % (-2.00 ps),-1.29 % (-3.12 ps),-1.30 % (-1.16 ps),+0.86 % (+1.69 ps),0.288
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.31 % (-2.90 ps),-2.67 % (-3.35 ps),+1.96 % (+1.35 ps),+2.26 % (+1.56 ps),0.593
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-1.07 % (-1.69 ps),-1.56 % (-3.49 ps),-1.52 % (-1.37 ps),+1.06 % (+0.60 ps),0.346
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-2.30 % (-2.87 ps),-2.67 % (-3.33 ps),-2.11 % (-1.32 ps),+2.29 % (+1.41 ps),0.593
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.93 % (-2.23 ps),-1.46 % (-3.05 ps),-1.17 % (-1.06 ps),+1.09 % (+1.90 ps),0.325
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.84 % (-1.59 ps),-2.27 % (-4.10 ps),+1.66 % (+0.85 ps),+1.96 % (+1.00 ps),0.504
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,+0.90 % (+1.82 ps),-0.81 % (-1.95 ps),-0.90 % (-0.86 ps),+0.94 % (+0.91 ps),0.208
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.77 % (-1.50 ps),-2.19 % (-3.90 ps),+1.42 % (+0.84 ps),+1.65 % (+0.98 ps),0.486
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.95 % (-2.12 ps),-1.19 % (-2.93 ps),-1.04 % (-0.95 ps),+0.83 % (+1.72 ps),0.264
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.85 % (-2.36 ps),-2.20 % (-2.81 ps),+1.56 % (+0.77 ps),+1.84 % (+0.91 ps),0.490
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,+1.13 % (+1.47 ps),-1.55 % (-2.91 ps),-2.30 % (-1.36 ps),-1.88 % (-1.11 ps),0.512
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.64 % (-2.10 ps),-2.12 % (-2.71 ps),-1.87 % (-1.11 ps),-1.98 % (-1.12 ps),0.471
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-1.23 % (-1.82 ps),-1.51 % (-2.22 ps),-1.79 % (-2.00 ps),+2.04 % (+1.43 ps),0.454
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-1.54 % (-1.99 ps),-2.02 % (-2.61 ps),-1.73 % (-1.21 ps),+1.92 % (+3.08 ps),0.450
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,-1.19 % (-1.85 ps),-1.67 % (-3.48 ps),+2.05 % (+1.34 ps),+2.35 % (+1.79 ps),0.523
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-1.56 % (-2.00 ps),-2.05 % (-2.63 ps),-1.90 % (-1.12 ps),-1.97 % (-1.11 ps),0.456
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.90 % (-1.40 ps),-1.40 % (-2.90 ps),+1.62 % (+1.21 ps),+1.92 % (+1.43 ps),0.428
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-1.07 % (-0.82 ps),-1.81 % (-2.98 ps),-1.12 % (-0.53 ps),+1.38 % (+2.03 ps),0.402
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.74 % (-1.84 ps),-1.14 % (-2.52 ps),-1.39 % (-1.57 ps),+1.12 % (+0.94 ps),0.310
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-1.10 % (-1.46 ps),-1.86 % (-3.08 ps),+1.24 % (+0.65 ps),+1.55 % (+0.89 ps),0.413
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.84 % (-1.33 ps),-1.30 % (-2.64 ps),-1.64 % (-1.87 ps),+1.88 % (+1.34 ps),0.419
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-1.16 % (-1.54 ps),-1.77 % (-2.92 ps),-1.15 % (-0.54 ps),+1.40 % (+2.06 ps),0.394
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.94 % (-2.47 ps),-2.60 % (-4.95 ps),-1.58 % (-1.33 ps),+1.67 % (+3.20 ps),0.578
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.34 % (-1.75 ps),-2.16 % (-1.56 ps),-1.03 % (-0.42 ps),+2.16 % (+0.70 ps),0.480
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-2.10 % (-2.51 ps),-2.50 % (-2.98 ps),-2.35 % (-1.81 ps),-2.33 % (-1.80 ps),0.556
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+1.37 % (+1.41 ps),-2.14 % (-1.56 ps),-1.33 % (-0.87 ps),-1.65 % (-1.08 ps),0.477
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+2.38 % (+2.48 ps),-2.56 % (-5.32 ps),-1.67 % (-1.40 ps),+1.86 % (+4.27 ps),0.568
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,+1.36 % (+1.38 ps),-2.15 % (-1.56 ps),-1.02 % (-0.42 ps),+2.14 % (+0.69 ps),0.478
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-2.01 % (-2.27 ps),-2.38 % (-2.89 ps),-2.54 % (-1.96 ps),-2.55 % (-1.97 ps),0.566
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,+1.35 % (+1.39 ps),-2.13 % (-1.55 ps),-1.37 % (-0.90 ps),-1.69 % (-1.11 ps),0.474
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.94 % (-2.58 ps),-2.09 % (-2.79 ps),+2.37 % (+1.98 ps),+2.48 % (+2.06 ps),0.551
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,+1.39 % (+0.88 ps),-2.14 % (-1.57 ps),-1.46 % (-1.06 ps),-1.69 % (-1.07 ps),0.475
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.28 % (-2.76 ps),-2.56 % (-3.10 ps),+2.04 % (+1.61 ps),+2.18 % (+1.95 ps),0.568
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,+1.40 % (+0.87 ps),-2.15 % (-1.57 ps),-1.27 % (-0.83 ps),+2.06 % (+0.64 ps),0.477
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,-2.16 % (-1.58 ps),-2.59 % (-1.88 ps),-1.48 % (-1.25 ps),+1.67 % (+1.35 ps),0.575
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,+1.35 % (+1.37 ps),-2.14 % (-1.55 ps),-1.02 % (-0.41 ps),+2.18 % (+0.70 ps),0.476
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.28 % (-2.76 ps),-2.56 % (-3.10 ps),+2.04 % (+1.61 ps),+2.18 % (+1.95 ps),0.568
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,+1.40 % (+0.87 ps),-2.15 % (-1.57 ps),-1.27 % (-0.83 ps),+2.06 % (+0.64 ps),0.477
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,-2.46 % (-1.91 ps),-2.77 % (-2.15 ps),-1.84 % (-1.57 ps),-2.03 % (-1.72 ps),0.615
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+1.39 % (+0.86 ps),-2.16 % (-1.57 ps),-1.00 % (-0.41 ps),+2.18 % (+0.70 ps),0.479
-   buf_8,A>X,,rise,-2.10 % (-1.94 ps),-2.47 % (-2.29 ps),-1.86 % (-0.36 ps),+1.22 % (+0.43 ps),0.549
-   buf_8,A>X,,fall,+2.51 % (+3.47 ps),-2.58 % (-2.56 ps),+1.95 % (+0.62 ps),+2.00 % (+0.63 ps),0.574
-   inv_1,A>Y,,rise,-1.55 % (-1.13 ps),-2.62 % (-4.63 ps),+4.08 % (+0.57 ps),+1.76 % (+0.68 ps),0.583
-   inv_1,A>Y,,fall,+1.43 % (+1.13 ps),-2.30 % (-2.97 ps),-1.14 % (-0.44 ps),+1.57 % (+0.64 ps),0.511
-   nand3_1,A>Y,"B=1, C=1",rise,+1.50 % (+0.95 ps),-2.37 % (-4.23 ps),-1.41 % (-0.38 ps),+1.57 % (+0.67 ps),0.526
-   nand3_1,A>Y,"B=1, C=1",fall,-2.01 % (-1.44 ps),-2.45 % (-4.84 ps),-1.28 % (-2.12 ps),+1.89 % (+3.49 ps),0.545
-   nand3_1,B>Y,"A=1, C=1",rise,-1.41 % (-1.76 ps),-2.19 % (-2.73 ps),-1.29 % (-0.93 ps),-1.66 % (-1.07 ps),0.487
-   nand3_1,B>Y,"A=1, C=1",fall,-0.82 % (-0.72 ps),-1.16 % (-2.41 ps),-1.58 % (-0.91 ps),+1.81 % (+0.74 ps),0.403
-   nand3_1,C>Y,"A=1, B=1",rise,-1.71 % (-1.35 ps),-2.24 % (-1.77 ps),-1.49 % (-0.99 ps),-1.79 % (-1.09 ps),0.497
-   nand3_1,C>Y,"A=1, B=1",fall,-1.02 % (-0.94 ps),-1.38 % (-2.42 ps),-1.24 % (-0.65 ps),+1.32 % (+0.48 ps),0.308
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.06 % (-1.75 ps),-1.66 % (-3.56 ps),+1.57 % (+0.75 ps),+2.04 % (+0.98 ps),0.454
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.36 % (-3.05 ps),-2.71 % (-3.51 ps),-2.09 % (-1.35 ps),+2.29 % (+3.70 ps),0.603
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.92 % (-1.92 ps),-1.35 % (-3.30 ps),-1.26 % (-1.28 ps),+0.98 % (+1.93 ps),0.300
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.23 % (-2.84 ps),-2.61 % (-3.33 ps),+2.01 % (+1.39 ps),+2.31 % (+1.72 ps),0.580
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-1.07 % (-1.70 ps),-1.56 % (-3.55 ps),-1.30 % (-1.18 ps),+1.31 % (+0.74 ps),0.348
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-2.25 % (-2.85 ps),-2.65 % (-3.35 ps),-2.13 % (-1.35 ps),+2.22 % (+3.55 ps),0.588
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.94 % (-2.25 ps),-1.49 % (-3.48 ps),-1.22 % (-1.12 ps),+1.08 % (+1.90 ps),0.331
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.83 % (-1.59 ps),-2.29 % (-4.20 ps),+1.72 % (+0.88 ps),+1.99 % (+1.02 ps),0.508
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,+0.91 % (+1.87 ps),-0.85 % (-2.03 ps),-0.96 % (-0.92 ps),+0.90 % (+0.88 ps),0.213
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.83 % (-2.39 ps),-2.20 % (-2.87 ps),+1.46 % (+0.87 ps),+1.67 % (+1.00 ps),0.490
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.96 % (-2.15 ps),-1.38 % (-3.06 ps),-1.00 % (-1.04 ps),+0.94 % (+1.95 ps),0.306
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.85 % (-2.39 ps),-2.23 % (-2.89 ps),+1.58 % (+0.87 ps),+1.91 % (+1.05 ps),0.496
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,+1.52 % (+1.99 ps),-1.54 % (-1.47 ps),-2.27 % (-1.36 ps),-1.87 % (-1.12 ps),0.505
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.63 % (-2.11 ps),-2.14 % (-2.78 ps),-1.87 % (-1.13 ps),-1.99 % (-1.20 ps),0.476
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-1.19 % (-1.78 ps),-1.49 % (-2.23 ps),-1.82 % (-2.07 ps),+2.07 % (+1.46 ps),0.460
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-1.54 % (-2.02 ps),-2.06 % (-2.69 ps),-1.80 % (-1.29 ps),+1.85 % (+3.00 ps),0.458
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,-1.23 % (-1.92 ps),-1.64 % (-3.45 ps),+1.58 % (+0.93 ps),+1.82 % (+1.07 ps),0.405
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-1.54 % (-2.01 ps),-2.07 % (-2.69 ps),-1.90 % (-1.14 ps),-2.00 % (-1.14 ps),0.460
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.93 % (-1.45 ps),-1.44 % (-3.03 ps),+1.58 % (+1.17 ps),+1.87 % (+1.39 ps),0.416
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-1.05 % (-1.05 ps),-1.53 % (-2.94 ps),-1.14 % (-0.55 ps),+1.36 % (+2.04 ps),0.340
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.73 % (-1.85 ps),-1.14 % (-2.57 ps),-1.38 % (-1.58 ps),+1.34 % (+1.12 ps),0.308
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-1.13 % (-1.53 ps),-1.85 % (-3.11 ps),+1.22 % (+0.64 ps),+1.54 % (+0.88 ps),0.410
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.88 % (-1.40 ps),-1.30 % (-2.68 ps),-1.65 % (-1.91 ps),+1.91 % (+1.36 ps),0.424
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-1.16 % (-1.55 ps),-1.89 % (-3.17 ps),-1.16 % (-0.59 ps),+1.38 % (+2.05 ps),0.420
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.97 % (-2.54 ps),-2.61 % (-5.04 ps),-1.61 % (-1.38 ps),-1.73 % (-1.48 ps),0.579
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.35 % (-1.79 ps),-2.21 % (-2.93 ps),+3.36 % (+0.41 ps),+2.19 % (+0.71 ps),0.491
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-2.06 % (-2.49 ps),-2.49 % (-3.01 ps),-2.31 % (-1.80 ps),-2.33 % (-1.81 ps),0.554
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+1.33 % (+0.90 ps),-2.16 % (-1.59 ps),-1.26 % (-0.85 ps),+2.15 % (+0.68 ps),0.480
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+2.42 % (+2.56 ps),-2.61 % (-5.53 ps),-1.62 % (-1.38 ps),+1.79 % (+4.13 ps),0.580
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-1.31 % (-1.74 ps),-2.17 % (-2.89 ps),+3.27 % (+0.40 ps),+2.19 % (+0.71 ps),0.483
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-2.01 % (-2.75 ps),-2.38 % (-2.93 ps),-2.48 % (-1.94 ps),-2.52 % (-1.98 ps),0.560
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-1.32 % (-1.76 ps),-2.17 % (-2.89 ps),-1.28 % (-0.86 ps),+2.18 % (+0.68 ps),0.482
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-2.03 % (-2.74 ps),-2.21 % (-2.98 ps),+2.50 % (+2.09 ps),+2.56 % (+2.14 ps),0.569
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,+1.38 % (+1.45 ps),-2.18 % (-1.62 ps),-1.49 % (-1.10 ps),-1.68 % (-1.17 ps),0.485
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.28 % (-2.79 ps),-2.58 % (-3.17 ps),-2.37 % (-2.09 ps),-2.26 % (-2.00 ps),0.574
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,+1.33 % (+0.90 ps),-2.15 % (-1.60 ps),-1.26 % (-0.84 ps),+2.18 % (+0.68 ps),0.479
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,-2.15 % (-4.61 ps),-2.63 % (-5.63 ps),-1.63 % (-1.39 ps),+1.87 % (+4.32 ps),0.585
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-1.33 % (-1.76 ps),-2.19 % (-2.91 ps),-1.03 % (-0.42 ps),+2.19 % (+0.71 ps),0.486
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.28 % (-2.79 ps),-2.58 % (-3.17 ps),-2.37 % (-2.09 ps),-2.26 % (-2.00 ps),0.574
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,+1.33 % (+0.90 ps),-2.15 % (-1.60 ps),-1.26 % (-0.84 ps),+2.18 % (+0.68 ps),0.479
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,-2.52 % (-1.98 ps),-2.85 % (-2.24 ps),-1.59 % (-1.39 ps),-1.77 % (-1.52 ps),0.634
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+1.36 % (+0.91 ps),-2.17 % (-1.60 ps),-1.02 % (-0.41 ps),+2.18 % (+0.71 ps),0.483
+   buf_8,A>X,,rise,-2.10 % (-1.97 ps),-2.49 % (-2.34 ps),-1.83 % (-0.35 ps),+3.29 % (+0.41 ps),0.554
+   buf_8,A>X,,fall,+2.61 % (+3.67 ps),-2.66 % (-2.67 ps),+1.92 % (+0.61 ps),+1.96 % (+0.62 ps),0.591
+   inv_1,A>Y,,rise,-1.52 % (-1.12 ps),-2.65 % (-4.77 ps),+4.16 % (+0.58 ps),+1.73 % (+0.68 ps),0.589
+   inv_1,A>Y,,fall,-1.44 % (-1.89 ps),-2.36 % (-3.09 ps),-1.16 % (-0.45 ps),+1.65 % (+0.68 ps),0.525
+   mux2_1,A0>X,"A1=0, S=0",rise,-2.37 % (-3.35 ps),-2.47 % (-3.49 ps),+3.20 % (+0.60 ps),+3.17 % (+0.60 ps),0.550
+   mux2_1,A0>X,"A1=0, S=0",fall,-4.23 % (-7.83 ps),-4.26 % (-7.90 ps),+2.10 % (+1.19 ps),+1.91 % (+1.08 ps),0.947
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.41 % (-4.91 ps),-3.51 % (-5.06 ps),+1.79 % (+0.74 ps),+1.92 % (+0.80 ps),0.779
+   mux2_1,A0>X,"A1=1, S=0",fall,-3.10 % (-5.83 ps),-3.14 % (-5.89 ps),+1.31 % (+0.50 ps),+1.30 % (+0.50 ps),0.697
+   mux2_1,A1>X,"A0=0, S=1",rise,-2.39 % (-3.37 ps),-2.49 % (-3.52 ps),+3.20 % (+0.60 ps),+3.16 % (+0.60 ps),0.554
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.23 % (-7.84 ps),-4.27 % (-7.91 ps),+2.13 % (+1.20 ps),+1.94 % (+1.10 ps),0.948
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.41 % (-4.92 ps),-3.51 % (-5.06 ps),+1.78 % (+0.74 ps),+1.92 % (+0.79 ps),0.780
+   mux2_1,A1>X,"A0=1, S=1",fall,-3.09 % (-5.81 ps),-3.13 % (-5.87 ps),+1.31 % (+0.51 ps),+1.29 % (+0.50 ps),0.695
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.56 % (-2.45 ps),-1.78 % (-3.09 ps),-0.61 % (-0.19 ps),+0.50 % (+0.30 ps),0.396
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.43 % (-4.68 ps),-2.51 % (-4.85 ps),+0.56 % (+0.43 ps),-0.68 % (-0.23 ps),0.559
+   mux2_1,S>X,"A0=0, A1=1",rise,-2.02 % (-2.08 ps),-2.22 % (-4.32 ps),+1.40 % (+0.31 ps),+1.54 % (+0.34 ps),0.494
+   mux2_1,S>X,"A0=0, A1=1",fall,-2.81 % (-4.05 ps),-2.84 % (-6.56 ps),+0.81 % (+0.62 ps),+0.84 % (+0.64 ps),0.638
+   nand3_1,A>Y,"B=1, C=1",rise,-1.48 % (-1.16 ps),-2.36 % (-2.79 ps),-0.89 % (-0.44 ps),+1.69 % (+0.72 ps),0.525
+   nand3_1,A>Y,"B=1, C=1",fall,-1.99 % (-3.99 ps),-2.53 % (-5.08 ps),-1.45 % (-1.19 ps),+1.79 % (+3.34 ps),0.563
+   nand3_1,B>Y,"A=1, C=1",rise,-1.50 % (-1.13 ps),-2.22 % (-2.81 ps),-1.22 % (-0.90 ps),-1.63 % (-1.07 ps),0.493
+   nand3_1,B>Y,"A=1, C=1",fall,-0.85 % (-0.81 ps),-1.21 % (-2.55 ps),-1.29 % (-0.75 ps),+1.80 % (+0.74 ps),0.399
+   nand3_1,C>Y,"A=1, B=1",rise,-1.75 % (-1.40 ps),-2.31 % (-1.85 ps),-1.43 % (-0.97 ps),-1.79 % (-1.11 ps),0.512
+   nand3_1,C>Y,"A=1, B=1",fall,-1.09 % (-1.02 ps),-1.42 % (-2.22 ps),-1.19 % (-0.63 ps),+1.45 % (+0.52 ps),0.315
+   xnor2_1,A>Y,"B=0",rise,-1.32 % (-1.39 ps),-1.93 % (-3.53 ps),-1.22 % (-0.77 ps),+1.47 % (+2.75 ps),0.430
+   xnor2_1,A>Y,"B=0",fall,-1.24 % (-1.69 ps),-1.85 % (-3.64 ps),-1.20 % (-0.57 ps),+1.51 % (+2.32 ps),0.412
+   xnor2_1,A>Y,"B=1",rise,-1.64 % (-2.49 ps),-2.06 % (-3.12 ps),+1.26 % (+0.31 ps),+0.83 % (+0.38 ps),0.457
+   xnor2_1,A>Y,"B=1",fall,-1.39 % (-1.98 ps),-1.58 % (-2.16 ps),+0.95 % (+0.27 ps),+1.00 % (+0.29 ps),0.351
+   xnor2_1,B>Y,"A=0",rise,-1.89 % (-2.35 ps),-2.40 % (-3.00 ps),-1.91 % (-1.51 ps),+1.96 % (+3.98 ps),0.534
+   xnor2_1,B>Y,"A=0",fall,-1.57 % (-1.08 ps),-2.29 % (-4.05 ps),-1.09 % (-0.59 ps),+1.52 % (+0.82 ps),0.509
+   xnor2_1,B>Y,"A=1",rise,-2.06 % (-2.57 ps),-2.21 % (-2.76 ps),+0.78 % (+0.46 ps),+0.84 % (+0.50 ps),0.492
+   xnor2_1,B>Y,"A=1",fall,-0.83 % (-1.12 ps),-1.27 % (-2.28 ps),-1.19 % (-0.48 ps),-1.14 % (-0.46 ps),0.282
 
 Note that an error above 4.5 % can lie within the bound where it is under 1.8 ps (inv_1, output rise
-slew, +4.08 % on a 14 ps slew).
+slew, +4.16 % on a 14 ps slew).
 
 5.2 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` (``make signoff`` at commit 1f6dff3, 2026-12-20) ended with
+``signoff run signoff/walef.toml`` (``make signoff`` at commit @CODE@, 2026-12-20) ended with
 ``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty failed only on
-the items that stand on ``signoff/pending`` (mux2_1, xnor2_1 and two corners not characterised yet).
-The arcs check passed 218 items: a delay and a slew of every table at one grid point and one point
-between grid points, over all 26 timing groups, each group simulated from the side state that its
-``when`` names. The largest differences are given in the following table. The median error against
-the kit's own tables was 4.28 % (``kit_median_error_tt_plain_pct``), against a bound of 25 % for plain
-netlists.
+the two corners that stand on ``signoff/pending`` (ss and ff, not characterised yet). Every one of the
+36 timing groups of the six cells was judged by each of the three checks, as given in the following
+table from its ``report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Items
+     - What was judged
+   * - logic
+     - 6 of 6 passed
+     - every input vector of each cell against its ``function`` (mux2_1 28 steps, xnor2_1 10)
+   * - liberty
+     - 22 of 24 passed, 2 pending
+     - OpenSTA and Yosys read the library; per cell, its pins, its tables and the sense of every
+       group against the function (``senses``: 0 arcs against the function on all six cells)
+   * - arcs
+     - 303 of 303 passed
+     - a delay and a slew of each of the 144 tables at one grid point and one point between grid
+       points, each group simulated from the state that its ``when`` names (items such as
+       ``sg13g2_xnor2_1/tt/delay/A-Y@B/rise``), and the capacitance of the 15 input pins
+
+The arcs items cover 21 groups of a221oi_1, 6 of mux2_1 (A0 and A1 two each, S one a sense), 4 of
+xnor2_1 (A and B one a sense) and one each of inv_1, buf_8 and the three nand3_1 pins. The largest
+differences are given in the following table. The median error against the kit's own tables was
+3.55 % (``kit_median_error_tt_plain_pct``), against a bound of 25 % for plain netlists.
 
 .. list-table::
    :header-rows: 1
@@ -663,27 +825,33 @@ netlists.
      - Table
      - ngspice
      - Difference
+   * - mux2_1 A1-X (A0&S) delay rise, between grid points
+     - 81.07 ps
+     - 83.66 ps
+     - -3.10 % (-2.59 ps)
+   * - mux2_1 S-X (!A0&A1) delay fall, between grid points
+     - 200.8 ps
+     - 206.6 ps
+     - -2.81 %
+   * - mux2_1 A1-X (A0&S) delay fall, grid point
+     - 167.2 ps
+     - 171.9 ps
+     - -2.73 %
    * - a221oi_1 C1-Y (!A1&!A2&!B1&B2) delay rise, between grid points
-     - 205.3 ps
-     - 210.8 ps
-     - -2.59 %
+     - 208.4 ps
+     - 214.1 ps
+     - -2.66 %
    * - buf_8 A-X slew fall, grid point
-     - 21.80 ps
-     - 22.34 ps
-     - -2.45 % (-0.55 ps)
-   * - buf_8 A-X slew fall, between grid points
-     - 19.33 ps
-     - 19.75 ps
-     - -2.12 % (-0.42 ps)
-   * - a221oi_1 A1-Y (A2&B1&!B2&!C1) slew fall, between grid points
-     - 70.31 ps
-     - 68.90 ps
-     - +2.05 %
+     - 22.15 ps
+     - 22.72 ps
+     - -2.51 % (-0.57 ps)
 
-The four fault patches of ``tests/faults/`` were each caught on the value that they move, as given in
-the following table. The three in the writer and the netlist reader were caught by the arcs check. The
-K-formula fault was caught by the unit test ``worked_pmos_case``, which its ``[[fault]]`` entry runs
-and whose Vth assertion it must print.
+The five fault patches of ``tests/faults/`` were each caught on the value that they move, as given in
+the following table. The sense flip on xnor2_1 was caught by the liberty check, on its item
+``sg13g2_xnor2_1/tt/senses``, which found the group ``A-Y@B`` written negative_unate where by the
+function Y rises as A rises. The three faults in the writer's tables and the netlist reader were caught
+by the arcs check. The K-formula fault was caught by the unit test ``worked_pmos_case``, which its
+``[[fault]]`` entry runs and whose Vth assertion it must print.
 
 .. list-table::
    :header-rows: 1
@@ -691,9 +859,12 @@ and whose Vth assertion it must print.
    * - Fault
      - Failing item
      - Measured
+   * - xnor2_1 A with ``when`` "B" written negative_unate
+     - liberty, ``sg13g2_xnor2_1/tt/senses``
+     - 2 arcs go against the function (A-Y@B negative_unate on both edges)
    * - nand3_1 rise and fall swapped in the writer
      - nand3_1 delay A-Y fall
-     - table 87.85 ps against 139.2 ps in ngspice (-36.9 %)
+     - table 88.64 ps against 139.9 ps in ngspice (-36.6 %)
    * - pin capacitance in pF written as fF
      - inv_1 capacitance A
      - 2894 fF against 3.748 fF
@@ -712,35 +883,87 @@ is proved tighter by the crosscheck of section 5.4.
 5.3 Logical effort
 ------------------
 
-tau is the slope per unit h of inv_1's delay at s_ref over h = 1 to 8, mean of rise and fall:
-7.472 ps. g and p come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term is
-∂d/∂s at h = 4, and the output slew is o(4, s_ref) with its slope per unit h. ``build/tt/effort.md``
-holds one row per side state and output edge (rise, fall and their mean) with every figure, and marks
-the slowest state of each pin on each edge by d(4, s_ref). Where states tie, each of them is marked.
-The following table condenses it for the same run: g / p of the slowest state on each edge, the range
-of g over the pin's states, and the slowest state on the mean.
+tau is the slope per unit h of inv_1's delay at s_ref over h = 1 to 8, mean of rise and fall. g and p
+come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term is ∂d/∂s at h = 4, and
+the output slew is o(4, s_ref) with its slope per unit h. ``build/tt/effort.md`` holds one row per
+side state and output edge (rise, fall and their mean) with every figure and the hand estimates of
+section 4.5, and marks the slowest state of each pin on each edge by d(4, s_ref). Where states tie,
+each of them is marked. The figures of tau from ``make fit lib`` at commit @CODE@ are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - tau, fitted
+     - 7.478 ps
+   * - K_n and Vth_n of inv_1's nMOS (0.74 µm / 0.13 µm) at mos_tt, 25 °C
+     - 5.0419e-4 A/V^2 and 0.4359 V
+   * - C_inv, VDD
+     - 2.894 fF, 1.2 V
+   * - tau, by hand
+     - 11.796 ps
+   * - fitted over hand tau
+     - 0.634
+
+The following table gives, for every side state of the six cells, the fitted g against the hand g on
+each edge, the mean p, the rule of the hand g, and the edges on which the state is the slowest of its
+pin.
 
 .. csv-table::
-   :header: "Cell", "Pin", "States", "Rise g / p", "Rise g range", "Fall g / p", "Fall g range", "Mean g / p", "Mean g range", "Slowest state (mean)"
-   :widths: 8, 6, 5, 10, 9, 10, 9, 10, 9, 14
+   :header: "Cell", "Pin", "State", "Sense", "Rise g / hand", "Fall g / hand", "Mean g / hand", "Mean p", "Hand rule", "Slowest on"
+   :widths: 7, 5, 13, 6, 9, 9, 9, 6, 8, 7
 
-   a221oi_1,A1>Y,3,"3.320 / 14.805","2.72 to 3.32","1.726 / 7.402","1.72 to 1.73","2.519 / 11.000","2.22 to 2.52",A2&B1&!B2&!C1
-   a221oi_1,A2>Y,3,"3.562 / 16.806","2.92 to 3.56","1.847 / 8.057","1.84 to 1.85","2.700 / 12.325","2.38 to 2.70",A1&B1&!B2&!C1
-   a221oi_1,B1>Y,3,"3.278 / 12.742","2.69 to 3.29","1.583 / 6.596","1.58 to 1.58","2.431 / 9.669","2.14 to 2.43",A1&!A2&B2&!C1
-   a221oi_1,B2>Y,3,"3.517 / 14.717","2.89 to 3.52","1.697 / 7.271","1.69 to 1.70","2.607 / 10.994","2.29 to 2.61",A1&!A2&B1&!C1
-   a221oi_1,C1>Y,9,"3.342 / 11.028","2.16 to 3.34","0.837 / 4.345","0.83 to 0.84","2.089 / 7.686","1.50 to 2.09",A1&!A2&B1&!B2
-   buf_8,A>X,1,"0.466 / 7.625",,"0.449 / 8.587",,"0.457 / 8.106",,"one state"
-   inv_1,A>Y,1,"1.107 / 3.808",,"0.893 / 3.734",,"1.000 / 3.771",,"one state"
-   nand3_1,A>Y,1,"1.028 / 4.556",,"2.236 / 6.253",,"1.632 / 5.404",,"one state"
-   nand3_1,B>Y,1,"1.088 / 5.139",,"2.312 / 7.756",,"1.700 / 6.448",,"one state"
-   nand3_1,C>Y,1,"1.141 / 5.409",,"2.348 / 8.388",,"1.745 / 6.898",,"one state"
+   a221oi_1,A1>Y,A2&!B1&!B2&!C1,negative,"2.719 / 2.500","1.725 / 2.000","2.222 / 2.250",9.506,own path,"fall"
+   a221oi_1,A1>Y,A2&B1&!B2&!C1,negative,"3.299 / 3.000","1.716 / 2.000","2.508 / 2.500",11.014,own path,"rise, mean"
+   a221oi_1,A1>Y,A2&!B1&B2&!C1,negative,"3.286 / 3.000","1.715 / 2.000","2.500 / 2.500",9.883,own path,""
+   a221oi_1,A2>Y,A1&!B1&!B2&!C1,negative,"2.916 / 2.500","1.845 / 2.000","2.381 / 2.250",10.652,own path,"fall"
+   a221oi_1,A2>Y,A1&B1&!B2&!C1,negative,"3.559 / 3.000","1.836 / 2.000","2.697 / 2.500",12.309,own path,"rise, mean"
+   a221oi_1,A2>Y,A1&!B1&B2&!C1,negative,"3.539 / 3.000","1.835 / 2.000","2.687 / 2.500",11.190,own path,""
+   a221oi_1,B1>Y,!A1&!A2&B2&!C1,negative,"2.682 / 2.500","1.580 / 2.000","2.131 / 2.250",7.808,own path,""
+   a221oi_1,B1>Y,A1&!A2&B2&!C1,negative,"3.279 / 3.000","1.581 / 2.000","2.430 / 2.500",9.662,own path,"rise, fall, mean"
+   a221oi_1,B1>Y,!A1&A2&B2&!C1,negative,"3.285 / 3.000","1.578 / 2.000","2.431 / 2.500",8.551,own path,""
+   a221oi_1,B2>Y,!A1&!A2&B1&!C1,negative,"2.888 / 2.500","1.690 / 2.000","2.289 / 2.250",8.939,own path,""
+   a221oi_1,B2>Y,A1&!A2&B1&!C1,negative,"3.514 / 3.000","1.698 / 2.000","2.606 / 2.500",10.981,own path,"rise, fall, mean"
+   a221oi_1,B2>Y,!A1&A2&B1&!C1,negative,"3.505 / 3.000","1.695 / 2.000","2.600 / 2.500",9.874,own path,""
+   a221oi_1,C1>Y,!A1&!A2&!B1&!B2,negative,"2.155 / 2.000","0.836 / 1.000","1.496 / 1.500",4.923,own path,""
+   a221oi_1,C1>Y,A1&!A2&!B1&!B2,negative,"2.748 / 2.500","0.836 / 1.000","1.792 / 1.750",5.958,own path,""
+   a221oi_1,C1>Y,!A1&A2&!B1&!B2,negative,"2.730 / 2.500","0.835 / 1.000","1.783 / 1.750",5.086,own path,""
+   a221oi_1,C1>Y,!A1&!A2&B1&!B2,negative,"2.759 / 2.500","0.836 / 1.000","1.798 / 1.750",6.172,own path,""
+   a221oi_1,C1>Y,A1&!A2&B1&!B2,negative,"3.339 / 3.000","0.836 / 1.000","2.087 / 2.000",7.681,own path,"rise, fall, mean"
+   a221oi_1,C1>Y,!A1&A2&B1&!B2,negative,"3.341 / 3.000","0.835 / 1.000","2.088 / 2.000",6.570,own path,""
+   a221oi_1,C1>Y,!A1&!A2&!B1&B2,negative,"2.750 / 2.500","0.835 / 1.000","1.792 / 1.750",5.282,own path,""
+   a221oi_1,C1>Y,A1&!A2&!B1&B2,negative,"3.341 / 3.000","0.835 / 1.000","2.088 / 2.000",6.570,own path,""
+   a221oi_1,C1>Y,!A1&A2&!B1&B2,negative,"3.327 / 3.000","0.835 / 1.000","2.081 / 2.000",5.492,own path,""
+   buf_8,A>X,any,positive,"0.466 / 0.375","0.448 / 0.375","0.457 / 0.375",8.099,earlier stage,"rise, fall, mean"
+   inv_1,A>Y,any,negative,"1.106 / 1.000","0.894 / 1.000","1.000 / 1.000",3.759,own path,"rise, fall, mean"
+   mux2_1,A0>X,!A1&!S,positive,"1.110 / 0.935","1.289 / 0.935","1.199 / 0.935",12.375,earlier stage,"rise, mean"
+   mux2_1,A0>X,A1&!S,positive,"1.202 / 0.935","1.089 / 0.935","1.146 / 0.935",12.494,earlier stage,"fall"
+   mux2_1,A1>X,!A0&S,positive,"1.108 / 0.935","1.290 / 0.935","1.199 / 0.935",12.359,earlier stage,"rise, mean"
+   mux2_1,A1>X,A0&S,positive,"1.202 / 0.935","1.090 / 0.935","1.146 / 0.935",12.509,earlier stage,"fall"
+   mux2_1,S>X,A0&!A1,negative,"2.018 / 1.683","1.834 / 1.683","1.926 / 1.683",17.919,earlier stage,"rise, fall, mean"
+   mux2_1,S>X,!A0&A1,positive,"2.024 / 1.683","1.842 / 1.683","1.933 / 1.683",13.876,earlier stage,""
+   nand3_1,A>Y,any,negative,"1.027 / 1.000","2.239 / 3.000","1.633 / 2.000",5.393,own path,"rise, fall, mean"
+   nand3_1,B>Y,any,negative,"1.086 / 1.000","2.309 / 3.000","1.697 / 2.000",6.446,own path,"rise, fall, mean"
+   nand3_1,C>Y,any,negative,"1.140 / 1.000","2.347 / 3.000","1.743 / 2.000",6.891,own path,"rise, fall, mean"
+   xnor2_1,A>Y,!B,negative,"4.123 / 3.591","2.969 / 3.591","3.546 / 3.591",7.700,own path,"rise, mean"
+   xnor2_1,A>Y,B,positive,"2.083 / 1.796","3.018 / 3.591","2.550 / 2.693",10.794,earlier stage,"fall"
+   xnor2_1,B>Y,!A,negative,"3.696 / 3.591","2.623 / 3.591","3.159 / 3.591",6.646,own path,"rise, mean"
+   xnor2_1,B>Y,A,positive,"1.821 / 1.796","2.530 / 3.591","2.176 / 2.693",10.346,earlier stage,"fall"
 
-The kit's nand3_1 keeps the inverter's 0.74 µm nMOS in a stack of three, so its output fall has about
-twice the effort of its rise. The a221oi_1 pull-up is three pMOS deep, so its output rise carries most
-of the effort, and the state of the other pair sets it: the rise g of C1 spans 2.16 to 3.34 over its
-nine states, while the fall g of every pin stays within 0.01 over its states. buf_8 drives its output
-from a second stage, so its g of about 0.46 lies well under the inverter's. The hand estimates of g
-and tau are not built yet.
+On the rise the hand g lies below the fitted g by at most 16 % where the pin's own pMOS move the
+output: inv_1 1.0 against 1.11, nand3_1 1.0 against 1.03 to 1.14, and a221oi_1 2.0 to 3.0 against 2.16
+to 3.56. The a221oi_1 states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5
+where one pair conducts through one device and 3.0 where both do. On the fall the series nMOS conduct
+better than their hand sum of 1/W: nand3_1 falls at 2.24 to 2.35 against 3.0, the a221oi_1 pairs at
+1.58 to 1.85 against 2.0, and xnor2_1 at 2.53 to 3.02 against 3.59, on both rules. Where the output
+moves through an output inverter driven by an earlier stage, the fitted g stands above the hand g by
+9 % to 38 % (buf_8 0.45 to 0.47 against 0.375, mux2_1 A0 and A1 1.09 to 1.29 against 0.935, S 1.83 to
+2.02 against 1.68). xnor2_1 rises through P4 at 2.08 (A) and 1.82 (B) against the hand 1.80 of review
+case 3.4. The rule takes the earlier stage's delay as constant with the load, and this release does
+not measure how far it is not. The hand tau takes the whole swing at the square-law current at VDD,
+and the fitted tau, taken at the 50 % point, is 0.634 of it. Neither estimate is gated.
 
 5.4 Crosscheck
 --------------
@@ -759,29 +982,29 @@ through direct delays at h = 1 to 8.
      - Difference
      - Bound
    * - tau, inv_1
-     - 7.472 ps
+     - 7.478 ps
      - 7.333 ps
-     - +1.89 %
+     - +1.99 %
      - 3 %
    * - g / p, nand3_1 B>Y output fall
-     - 2.312 / 7.757
+     - 2.309 / 7.750
      - 2.359 / 7.910
-     - -1.99 % / -1.94 %
+     - -2.10 % / -2.02 %
      - 5 % / 10 %
    * - g / p, nand3_1 B>Y output rise
-     - 1.088 / 5.139
+     - 1.086 / 5.142
      - 1.103 / 5.179
-     - -1.33 % / -0.78 %
+     - -1.57 % / -0.71 %
      - 5 % / 10 %
    * - slew term, inv_1 output fall
-     - 0.4511
+     - 0.4514
      - 0.4466
-     - +0.99 %
+     - +1.06 %
      - 10 %
    * - output slew, inv_1 rise / fall
-     - 52.58 / 39.43 ps
+     - 52.59 / 39.44 ps
      - 52.98 / 39.44 ps
-     - -0.75 % / -0.04 %
+     - -0.74 % / +0.01 %
      - 3 %
    * - pin capacitance, inv_1 A rise / fall
      - 2.9381 / 2.8493 fF
@@ -928,11 +1151,28 @@ The following changes were made to the plan while it was built.
      - Sections within 0.1 mV of each other are named together, in name order.
      - The plan gave no rule for equal values, and a rule that followed the order given would let two
        sections change places with the order of ``--corner``.
+   * - Where the output moves only through an earlier stage, the hand g is the pin's gate width over
+       the output stage's input gate width.
+     - That ratio is multiplied by the output stage's own g on the edge, found by the own-path rule
+       on the stage's switching gates.
+     - The plan's ratio assumes an output inverter at inv_1's ratio, which holds for buf_8, mux2_1
+       and xnor2_1's output rise, where the two agree. xnor2_1 A with B = 1 falls through N3 and N4
+       in series, whose own g is 2, and the ratio alone gave 1.80 against a fitted 3.02.
+   * - The hand tau takes K_n and Vth_n from ``walef devices``.
+     - ``walef fit`` runs the same sweep and points on inv_1's nMOS at the corner's section and
+       temperature on its own workers.
+     - ``make devices`` runs at 27 °C, the models' TNOM, while tt is at 25 °C.
 
 9 Open items
 ============
 
-``signoff/pending`` lists every part of the specification not built yet: mux2_1 and xnor2_1, the ss and
-ff corners, the hand estimates, ``walef delay`` with the two rules of the second review, ``walef
-check``, the Yosys mapping, the error histograms, the xnor2_1 sense fault, sizing by effort, and the
-high-voltage devices.
+``signoff/pending`` lists every part of the specification not built yet: the ss and ff corners,
+``walef delay`` with the two rules of the second review, ``walef check``, the Yosys mapping, the error
+histograms, sizing by effort, and the high-voltage devices. Two weaknesses found in this release stand
+here, with no row of their own because neither fails a check:
+
+- the delay form of mux2_1 A0 and A1, output fall, holds at 0.948 of the acceptance bound, because the
+  delay of a cell whose output inverter is driven by an internal net is concave in the load at fast
+  inputs (section 4.3);
+- the hand g of a pin that moves the output through an earlier stage lies 9 % to 38 % under the fitted
+  g, and the share of the earlier stage in the slope is not measured (section 5.3).

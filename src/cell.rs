@@ -8,6 +8,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::hand::{HandG, HandTau};
+
 // ----------------------------------------------------------------------------
 // Edges and senses
 // ----------------------------------------------------------------------------
@@ -193,6 +195,8 @@ pub struct ArcFit {
     pub edges: BTreeMap<Edge, EdgeFit>,
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub unfitted: BTreeMap<Edge, String>,
+    /// Hand g by output edge, from the netlist; reported beside the fitted g, not gated.
+    pub hand_g: BTreeMap<Edge, HandG>,
     pub points: Vec<Point>,
 }
 
@@ -216,6 +220,9 @@ pub struct FitFile {
     pub domain: Domain,
     pub grid: Grid,
     pub arcs: Vec<ArcFit>,
+    /// The reference inverter's hand tau; absent in the other cells' files.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub hand_tau: Option<HandTau>,
 }
 
 impl FitFile {

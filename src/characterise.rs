@@ -15,11 +15,12 @@ use crate::cell::{
     REFERENCE,
 };
 use crate::fit::{self, geometric, Sample};
+use crate::hand::{self, HandG, HandTau, Netlist};
 use crate::kit::{self, Corner, Kit, Subckt};
 use crate::liberty::{writer, Header};
 use crate::logic::{self, TruthTable};
 use crate::spice::pool::{self, Pool};
-use crate::{cells, files, report};
+use crate::{cells, devices, files, report};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -52,6 +53,10 @@ struct Cell {
     arcs: Vec<Arc>,
     pins: Vec<InputPin>,
     grid: Grid,
+    netlist: Netlist,
+    /// Hand g of each arc by output edge, in the order of arcs.
+    hand_g: Vec<BTreeMap<Edge, HandG>>,
+    hand_tau: Option<HandTau>,
 }
 
 /// Inputs drive only gates; outputs reach a drain or source.
@@ -270,6 +275,51 @@ fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String)
     Ok(largest)
 }
 
+// ----------------------------------------------------------------------------
+// Hand estimates
+// ----------------------------------------------------------------------------
+
+fn hand_estimates(cell: &Cell, ratio: f64) -> Result<Vec<BTreeMap<Edge, HandG>>> {
+    cell.arcs
+        .iter()
+        .map(|arc| {
+            Edge::BOTH
+                .iter()
+                .map(|&edge| Ok((edge, cell.netlist.hand_g(arc, edge, ratio).with_context(|| format!("hand g of {} {}", cell.name, arc.label()))?)))
+                .collect()
+        })
+        .collect()
+}
+
+/// K_n and Vth_n of the reference inverter's nMOS at the corner's section and
+/// temperature, by the sweep of walef devices, and C_inv as measured.
+fn hand_tau(kit: &Kit, pool: &Pool, corner: &Corner, c_inv: f64) -> Result<HandTau> {
+    let row = devices::reference_nmos(kit, pool, corner.section, corner.temp)?;
+    let (k, vth) = (row.extraction.k, row.extraction.vth);
+    let tau = hand::tau(c_inv, corner.vdd, k, vth)?;
+    eprintln!(
+        "walef: hand tau {:.3} ps from K_n {:.4e} A/V^2 and Vth_n {:.4} V of {} nMOS ({}) at {} and {} °C",
+        tau * 1e12,
+        k,
+        vth,
+        REFERENCE,
+        row.device.size(),
+        corner.section,
+        corner.temp
+    );
+    Ok(HandTau {
+        section: corner.section.to_string(),
+        temp: corner.temp,
+        w: row.device.w,
+        l: row.device.l,
+        k,
+        vth,
+        c_inv,
+        vdd: corner.vdd,
+        tau,
+    })
+}
+
 fn pin_of<'a>(cell: &'a Cell, name: &str) -> Result<&'a InputPin> {
     cell.pins.iter().find(|pin| pin.name == name).ok_or_else(|| anyhow!("{} has no input {name}", cell.name))
 }
@@ -384,7 +434,8 @@ fn worst_at(predicted: f64, simulated: f64, point: &Point, source: &str) -> Wors
 
 /// Fits both models of both edges of one arc and checks them at every point.
 fn fit_arc(arc: &Arc, c_in: f64, points: Vec<Point>) -> ArcFit {
-    let mut fitted = ArcFit { arc: arc.clone(), c_in, edges: BTreeMap::new(), unfitted: BTreeMap::new(), points };
+    let mut fitted =
+        ArcFit { arc: arc.clone(), c_in, edges: BTreeMap::new(), unfitted: BTreeMap::new(), hand_g: BTreeMap::new(), points };
     let failed: Vec<&Point> = fitted.points.iter().filter(|point| point.failed.is_some()).collect();
     for edge in Edge::BOTH {
         if let Some(point) = failed.first() {
@@ -531,11 +582,17 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
 
     // logic, capacitance and the domain
     find_logic(&pool, &mut cells)?;
+    let ratio = hand::inverter_ratio(&kit.subckt(REFERENCE)?)?;
+    for cell in &mut cells {
+        cell.hand_g = hand_estimates(cell, ratio)?;
+    }
     let reference = cells.iter().position(|cell| cell.name == REFERENCE).unwrap_or(0);
     measure_pins(&pool, std::slice::from_mut(&mut cells[reference]), FIRST_SLEW, FIRST_C_IN)?;
     let s_ref = reference_slew(&pool, &cells[reference])?;
+    let guess = cells[reference].pins[0].c_in();
+    measure_pins(&pool, &mut cells, s_ref, guess)?;
     let c_inv = cells[reference].pins[0].c_in();
-    measure_pins(&pool, &mut cells, s_ref, c_inv)?;
+    cells[reference].hand_tau = Some(hand_tau(&kit, &pool, corner, c_inv)?);
     let (s_max, setter) = largest_slew(&pool, &cells, s_ref)?;
     let domain = Domain { h_min: H_MIN, h_max: H_MAX, slew_min: s_ref / 4.0, slew_max: s_max, s_ref };
     eprintln!(
@@ -590,7 +647,9 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
             }
         }
         let fitted = parallel(&tasks, jobs, |(index, arc_index, c_in, points)| {
-            fit_arc(&cells[*index].arcs[*arc_index], *c_in, points.clone())
+            let mut fitted = fit_arc(&cells[*index].arcs[*arc_index], *c_in, points.clone());
+            fitted.hand_g = cells[*index].hand_g[*arc_index].clone();
+            fitted
         })?;
         let mut by_cell: Vec<Vec<ArcFit>> = cells.iter().map(|_| Vec::new()).collect();
         for ((index, _, _, _), arc) in tasks.iter().zip(fitted) {
@@ -640,6 +699,7 @@ fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Re
     let subckt = kit.subckt(name)?;
     let area = kit.area(name)?;
     let (inputs, outputs) = classify_ports(&subckt)?;
+    let netlist = Netlist::new(&subckt, &inputs)?;
     let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds)?;
     Ok(Cell {
         name: name.to_string(),
@@ -649,6 +709,9 @@ fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Re
         arcs: Vec::new(),
         pins: Vec::new(),
         grid: Grid { slew: Vec::new(), h: Vec::new() },
+        netlist,
+        hand_g: Vec::new(),
+        hand_tau: None,
     })
 }
 
@@ -689,6 +752,7 @@ fn fit_file(cell: &Cell, corner: &Corner, domain: &Domain, arcs: Vec<ArcFit>) ->
         domain: *domain,
         grid: cell.grid.clone(),
         arcs,
+        hand_tau: cell.hand_tau.clone(),
     }
 }
 
@@ -826,6 +890,7 @@ mod tests {
             c_in,
             edges: Edge::BOTH.iter().map(|&e| (e, edge.clone())).collect(),
             unfitted: BTreeMap::new(),
+            hand_g: BTreeMap::new(),
             points,
         };
         FitFile {
@@ -840,6 +905,7 @@ mod tests {
             domain: Domain { h_min: 1.0, h_max: 4.0, slew_min: 10e-12, slew_max: 400e-12, s_ref: 40e-12 },
             grid,
             arcs: vec![arc],
+            hand_tau: None,
         }
     }
 

@@ -27,6 +27,8 @@ const TEMPLATE: &str = include_str!("../decks/device.sp");
 pub const SWEEP_FROM: f64 = 50e-6;
 pub const SWEEP_STEP: f64 = 10e-6;
 pub const SWEEP_POINTS: usize = 21;
+/// The two sweep currents of the formula, unless the command is given others.
+pub const POINTS: &str = "100u,250u";
 /// The models' TNOM.
 pub const TEMP: f64 = 27.0;
 const REFERENCE_W: f64 = 10e-6;
@@ -589,6 +591,21 @@ fn sweep_request(circuit: &Arc<Vec<String>>, device: &Device, devices: &[Device]
         analysis: format!("dc {} {SWEEP_FROM:e} {:e} {SWEEP_STEP:e}", device.source(), nominal(SWEEP_POINTS - 1)),
         measures,
     }
+}
+
+/// K and Vth of the reference inverter's nMOS at one model section and
+/// temperature, by the same sweep and points as the command, on the caller's pool.
+pub fn reference_nmos(kit: &Kit, pool: &Pool, section: &str, temp: f64) -> Result<Row> {
+    let device = devices(kit)?
+        .into_iter()
+        .find(|device| device.polarity == Polarity::N && device.geometry == "cell")
+        .ok_or_else(|| anyhow!("no nMOS of {REFERENCE} among the devices"))?;
+    let circuit = deck(kit, section, temp, std::slice::from_ref(&device))?;
+    let request = sweep_request(&circuit, &device, std::slice::from_ref(&device));
+    let outcome = pool.run(&[request], "hand tau sweep").into_iter().next().ok_or_else(|| anyhow!("the sweep gave no outcome"))?;
+    let values = outcome.map_err(|reason| anyhow!("sweep of the {REFERENCE} nMOS at {section} failed: {reason}"))?;
+    let sweep = Sweep::decode(&device, &values)?;
+    Row::new(section, &device, temp, &sweep, parse_points(POINTS)?)
 }
 
 pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64, jobs: Option<usize>) -> Result<()> {

@@ -97,6 +97,25 @@ fn edge_pair(fit: &FitFile, arc: &ArcFit) -> Result<(EdgeEffort, EdgeEffort)> {
     Ok((edge(Edge::Rise)?, edge(Edge::Fall)?))
 }
 
+/// Hand g and its rule for the columns of EDGES; the mean column takes the
+/// mean of rise and fall, and names both rules where they differ.
+pub fn hand_g(cell: &str, arc: &ArcFit) -> Result<[(f64, String); 3]> {
+    let edge = |edge: Edge| {
+        arc.hand_g.get(&edge).copied().ok_or_else(|| anyhow!("{cell} {} has no hand g of output {}", arc.arc.label(), edge.name()))
+    };
+    let (rise, fall) = (edge(Edge::Rise)?, edge(Edge::Fall)?);
+    let mean_rule = if rise.rule == fall.rule {
+        rise.rule.name().to_string()
+    } else {
+        format!("{} / {}", rise.rule.name(), fall.rule.name())
+    };
+    Ok([
+        (rise.g, rise.rule.name().to_string()),
+        (fall.g, fall.rule.name().to_string()),
+        (0.5 * (rise.g + fall.g), mean_rule),
+    ])
+}
+
 /// tau: the slope per unit h of the reference inverter's delay at s_ref, mean of rise and fall.
 pub fn tau(reference: &FitFile) -> Result<f64> {
     let arc = reference.arcs.first().ok_or_else(|| anyhow!("{} has no arc", reference.cell))?;
@@ -177,6 +196,7 @@ mod tests {
             c_in: 2e-15,
             edges: [(Edge::Rise, fitted(delays[0])), (Edge::Fall, fitted(delays[1]))].into_iter().collect(),
             unfitted: Default::default(),
+            hand_g: Default::default(),
             points: Vec::new(),
         };
         FitFile {
@@ -191,6 +211,7 @@ mod tests {
             domain: Domain { h_min: 0.25, h_max: 8.0, slew_min: 1e-11, slew_max: 2e-10, s_ref: 4e-11 },
             grid: Grid { slew: vec![1e-11, 2e-10], h: vec![0.25, 8.0] },
             arcs: vec![arc([("B", true), ("C", false)], first), arc([("B", false), ("C", true)], second)],
+            hand_tau: None,
         }
     }
 

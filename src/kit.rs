@@ -163,7 +163,7 @@ impl Kit {
 // Netlist parser
 // ----------------------------------------------------------------------------
 
-fn parse_subckt(text: &str, cell: &str, source: &Path) -> Result<Subckt> {
+pub(crate) fn parse_subckt(text: &str, cell: &str, source: &Path) -> Result<Subckt> {
     let at = |number: usize| format!("{}:{}", source.display(), number);
 
     // Block bounds

@@ -12,6 +12,7 @@ mod devices;
 mod effort;
 mod files;
 mod fit;
+mod hand;
 mod kit;
 mod liberty;
 mod logic;
@@ -48,7 +49,7 @@ enum Command {
         #[arg(long, default_value = "mos_tt")]
         corner: String,
         /// The two sweep currents of the formula
-        #[arg(long, value_name = "ID1,ID2", default_value = "100u,250u")]
+        #[arg(long, value_name = "ID1,ID2", default_value = devices::POINTS)]
         points: String,
         /// Degrees Celsius
         #[arg(long, default_value_t = devices::TEMP, allow_negative_numbers = true)]

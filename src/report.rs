@@ -261,43 +261,68 @@ fn effort_files(fits: &[FitFile]) -> Result<(String, String)> {
         .find(|fit| fit.cell == crate::cell::REFERENCE)
         .ok_or_else(|| anyhow!("the effort table needs {} among the fit files", crate::cell::REFERENCE))?;
     let tau = effort::tau(reference)?;
+    let hand = reference
+        .hand_tau
+        .as_ref()
+        .ok_or_else(|| anyhow!("the fit file of {} holds no hand tau; fit it again", reference.cell))?;
     let rows = effort::table(fits)?;
 
-    let mut csv = String::from("cell,pin,state,sense,edge,g,p,slew_term,out_slew_ps,out_slew_per_h_ps,delay_ps,slowest,tau_ps\n");
+    let mut csv = String::from(
+        "cell,pin,state,sense,edge,g,g_hand,hand_rule,p,slew_term,out_slew_ps,out_slew_per_h_ps,delay_ps,slowest,tau_ps,tau_hand_ps\n",
+    );
     let mut md = format!(
-        "Logical effort at {} from the fitted models: tau = {:.3} ps, the slope per unit h of {}'s delay at \
-         s_ref = {:.2} ps over h = 1 to 8, mean of rise and fall. g and p come from the straight line through \
-         d(h, s_ref) over h = 1 to 8, the slew term is d delay / d slew at h = 4, and the output slew is o(4, s_ref) \
-         with its slope per unit h. Each side state of a pin has its own rows, and the slowest state of each pin \
-         by d(4, s_ref) is marked on each edge (every state that ties is marked). Only pins that the library \
+        "Logical effort at {corner} from the fitted models: tau = {tau:.3} ps, the slope per unit h of {cell}'s delay at \
+         s_ref = {s_ref:.2} ps over h = 1 to 8, mean of rise and fall. The hand tau is {hand_tau:.3} ps, \
+         C_inv VDD / (K_n (VDD - Vth_n)^2) with C_inv = {c_inv:.3} fF, VDD = {vdd} V, and K_n = {k:.4e} A/V^2 and \
+         Vth_n = {vth:.4} V of the {cell} nMOS ({w:.2} µm / {l:.2} µm) swept at {section} and {temp} °C, so tau is \
+         {ratio:.3} times the hand tau.\n\n\
+         g and p come from the straight line through d(h, s_ref) over h = 1 to 8, the slew term is d delay / d slew \
+         at h = 4, and the output slew is o(4, s_ref) with its slope per unit h. The hand g comes from the netlist: \
+         by the pin's own path, its gate width over an inverter (at {cell}'s p/n ratio) of the same pull-up or \
+         pull-down, or, where the output moves only through an earlier stage, its gate width over that of the \
+         output stage's switching gates times that stage's own g on the edge. Neither hand estimate is gated. \
+         Each side state of a pin has its own rows, and the slowest state of each \
+         pin by d(4, s_ref) is marked on each edge (every state that ties is marked). Only pins that the library \
          holds are listed.\n\n\
-         | cell | pin | state | sense | edge | g | p | slew term | out slew (ps) | out slew / h (ps) | d(4, s_ref) (ps) | slowest |\n\
-         |---|---|---|---|---|---|---|---|---|---|---|---|\n",
-        reference.corner,
-        tau * 1e12,
-        reference.cell,
-        reference.domain.s_ref * 1e12
+         | cell | pin | state | sense | edge | g | hand g | hand rule | p | slew term | out slew (ps) | out slew / h (ps) | d(4, s_ref) (ps) | slowest |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+        corner = reference.corner,
+        cell = reference.cell,
+        s_ref = reference.domain.s_ref * 1e12,
+        hand_tau = hand.tau * 1e12,
+        c_inv = hand.c_inv * 1e15,
+        vdd = hand.vdd,
+        k = hand.k,
+        vth = hand.vth,
+        w = hand.w * 1e6,
+        l = hand.l * 1e6,
+        section = hand.section,
+        temp = hand.temp,
+        ratio = tau / hand.tau,
+        tau = tau * 1e12,
     );
     for row in &rows {
         let pin = format!("{}>{}", row.arc.arc.input, row.arc.arc.output);
         let state = row.when.as_deref().unwrap_or("any");
-        for ((edge, figures), slowest) in effort::EDGES.iter().zip(&row.edges).zip(row.slowest) {
+        let hand_g = effort::hand_g(row.cell, row.arc)?;
+        for (((edge, figures), slowest), (g_hand, rule)) in effort::EDGES.iter().zip(&row.edges).zip(row.slowest).zip(&hand_g) {
             let (g, p) = (figures.slope / tau, figures.intercept / tau);
             let mark = if slowest { "yes" } else { "" };
             writeln!(
                 csv,
-                "{},{pin},{state},{},{edge},{g:.4},{p:.4},{:.4},{:.3},{:.3},{:.3},{mark},{:.4}",
+                "{},{pin},{state},{},{edge},{g:.4},{g_hand:.4},{rule},{p:.4},{:.4},{:.3},{:.3},{:.3},{mark},{:.4},{:.4}",
                 row.cell,
                 row.arc.arc.sense.name(),
                 figures.slew_term,
                 figures.out_slew * 1e12,
                 figures.out_slew_per_h * 1e12,
                 figures.delay * 1e12,
-                tau * 1e12
+                tau * 1e12,
+                hand.tau * 1e12
             )?;
             writeln!(
                 md,
-                "| {} | {pin} | {state} | {} | {edge} | {g:.3} | {p:.3} | {:.3} | {:.2} | {:.2} | {:.2} | {mark} |",
+                "| {} | {pin} | {state} | {} | {edge} | {g:.3} | {g_hand:.3} | {rule} | {p:.3} | {:.3} | {:.2} | {:.2} | {:.2} | {mark} |",
                 row.cell,
                 row.arc.arc.sense.name(),
                 figures.slew_term,
@@ -367,6 +392,7 @@ mod tests {
             c_in: 2e-15,
             edges: [(Edge::Rise, fitted(if accepted { 0.9 } else { 1.2 })), (Edge::Fall, fitted(0.8))].into_iter().collect(),
             unfitted: BTreeMap::new(),
+            hand_g: BTreeMap::new(),
             points: vec![point()],
         };
         FitFile {
@@ -384,6 +410,7 @@ mod tests {
             domain: Domain { h_min: 0.25, h_max: 8.0, slew_min: 1e-11, slew_max: 2e-10, s_ref: 4e-11 },
             grid: Grid { slew: vec![1e-11, 2e-10], h: vec![0.25, 8.0] },
             arcs: vec![arc],
+            hand_tau: None,
         }
     }
 
@@ -401,6 +428,62 @@ mod tests {
         );
         assert!(lines[2].starts_with("walef:liberty:sg13g2_nand3_1/tt/present"), "{}", lines[2]);
         assert!(misses(&[nand3(true)]).unwrap().is_empty());
+    }
+
+    /// inv_1 with d = 10 ps + 3 ps/fF C on both edges at C_in = 2 fF, so tau is 6 ps.
+    fn inverter() -> FitFile {
+        use crate::hand::{HandG, HandTau, Rule};
+        let mut fit = nand3(true);
+        fit.cell = crate::cell::REFERENCE.into();
+        fit.inputs.truncate(1);
+        fit.outputs[0].function = "!A".into();
+        let arc = &mut fit.arcs[0];
+        arc.arc.side.clear();
+        for edge in arc.edges.values_mut() {
+            edge.delay = crate::fit::delay_line(10.0, 3.0, 0.0);
+            edge.slew = crate::fit::slew_square(400.0, 0.0);
+        }
+        arc.hand_g = [(Edge::Rise, HandG { g: 1.0, rule: Rule::OwnPath }), (Edge::Fall, HandG { g: 0.8, rule: Rule::OwnPath })]
+            .into_iter()
+            .collect();
+        fit.hand_tau = Some(HandTau {
+            section: "mos_tt".into(),
+            temp: 25.0,
+            w: 0.74e-6,
+            l: 0.13e-6,
+            k: 5e-4,
+            vth: 0.4,
+            c_inv: 2e-15,
+            vdd: 1.2,
+            tau: 12e-12,
+        });
+        fit
+    }
+
+    #[test]
+    fn effort_table_gives_hand_figures_beside_fitted() {
+        let (csv, md) = effort_files(&[inverter()]).unwrap();
+        // g = 6 ps / 6 ps per h = 1 on both edges; hand g 1.0, 0.8 and their mean 0.9
+        let rows: Vec<&str> = csv.lines().skip(1).collect();
+        assert_eq!(rows.len(), 3, "{csv}");
+        assert!(rows[0].starts_with("sg13g2_inv_1,A>Y,any,negative_unate,rise,1.0000,1.0000,own path,"), "{}", rows[0]);
+        assert!(rows[1].starts_with("sg13g2_inv_1,A>Y,any,negative_unate,fall,1.0000,0.8000,own path,"), "{}", rows[1]);
+        assert!(rows[2].starts_with("sg13g2_inv_1,A>Y,any,negative_unate,mean,1.0000,0.9000,own path,"), "{}", rows[2]);
+        assert!(rows.iter().all(|row| row.ends_with(",6.0000,12.0000")), "{csv}");
+        assert!(md.contains("tau = 6.000 ps") && md.contains("hand tau is 12.000 ps") && md.contains("0.500 times the hand tau"), "{md}");
+    }
+
+    #[test]
+    fn effort_table_needs_hand_figures() {
+        let mut without_tau = inverter();
+        without_tau.hand_tau = None;
+        let error = format!("{:#}", effort_files(&[without_tau]).unwrap_err());
+        assert!(error.contains("holds no hand tau"), "{error}");
+
+        let mut without_g = inverter();
+        without_g.arcs[0].hand_g.remove(&Edge::Fall);
+        let error = format!("{:#}", effort_files(&[without_g]).unwrap_err());
+        assert!(error.contains("has no hand g of output fall"), "{error}");
     }
 
     #[test]

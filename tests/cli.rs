@@ -350,6 +350,21 @@ fn garbled_cells_files() {
     }
 }
 
+/// Both are refused while the cells are read, so no corner folder and no run exist.
+#[test]
+fn cells_refused_before_any_simulation() {
+    let scratch = Scratch::new("cells_refused_before_any_simulation");
+    for (name, needles) in [
+        ("twice.txt", vec!["twice.txt:4:", "cell sg13g2_inv_1 is listed twice, first at line 2"]),
+        ("sequential.txt", vec!["sg13g2_dfrbp_1 is not combinational", "latch or flip-flop"]),
+    ] {
+        let path = text(&bad_case(name));
+        let outcome = fails(walef_kit(&scratch, &["fit", "--cells", &path]), &needles);
+        assert!(!outcome.stderr.contains("walef: fit "), "{name} started a fit:\n{}", outcome.stderr);
+        assert!(!scratch.build().join("tt").exists(), "{name} made a corner folder");
+    }
+}
+
 #[test]
 fn missing_cells_file() {
     let scratch = Scratch::new("missing_cells_file");

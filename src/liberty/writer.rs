@@ -452,6 +452,7 @@ mod tests {
             c_in,
             edges: [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect(),
             unfitted: BTreeMap::new(),
+            hand_g: BTreeMap::new(),
             points: Vec::new(),
         }
     }
@@ -473,6 +474,7 @@ mod tests {
             domain: Domain { h_min: 1.0, h_max: 4.0, slew_min: 1e-11, slew_max: 1e-10, s_ref: 5e-11 },
             grid: Grid { slew: vec![10e-12, 100e-12], h: vec![1.0, 4.0] },
             arcs,
+            hand_tau: None,
         }
     }
 
@@ -630,25 +632,45 @@ mod tests {
 
     #[test]
     fn liberty_writer_both_senses() {
+        // xnor2_1 A: positive with B = 1, negative with B = 0, each group with its
+        // own state's sense, whichever state the fit file gives first
         let inputs = vec![pin("A", 2e-15, 2e-15), pin("B", 2e-15, 2e-15)];
         let c_in = inputs[0].c_in();
-        let arcs = vec![
-            arc("A", Sense::PositiveUnate, &[("B", true)], edge([10.0, 1.0, 0.1], 9.0, true), edge([12.0, 1.0, 0.1], 9.0, true), c_in),
-            arc("A", Sense::NegativeUnate, &[("B", false)], edge([11.0, 1.0, 0.1], 9.0, true), edge([13.0, 1.0, 0.1], 9.0, true), c_in),
-        ];
-        let fit = fit_file("test_xnor2", inputs, "!(A^B)", arcs);
-        let text = cell_library(&header(), &fit, "walef_test_xnor2_tt").unwrap();
-        let found: Vec<(Option<String>, Option<String>, Option<String>)> = timings(&text, "test_xnor2")
-            .iter()
-            .map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"), attribute(timing, "sdf_cond")))
-            .collect();
+        let positive = arc("A", Sense::PositiveUnate, &[("B", true)], edge([10.0, 1.0, 0.1], 9.0, true), edge([12.0, 1.0, 0.1], 9.0, true), c_in);
+        let negative = arc("A", Sense::NegativeUnate, &[("B", false)], edge([11.0, 1.0, 0.1], 9.0, true), edge([13.0, 1.0, 0.1], 9.0, true), c_in);
         let some = |text: &str| Some(text.to_string());
+        let positive_group = (some("positive_unate"), some("B"), some("B == 1'b1"));
+        let negative_group = (some("negative_unate"), some("!B"), some("B == 1'b0"));
+        for (arcs, expected) in [
+            (vec![positive.clone(), negative.clone()], vec![positive_group.clone(), negative_group.clone()]),
+            (vec![negative, positive], vec![negative_group, positive_group]),
+        ] {
+            let fit = fit_file("test_xnor2", inputs.clone(), "(A&B) | (!A&!B)", arcs);
+            let text = cell_library(&header(), &fit, "walef_test_xnor2_tt").unwrap();
+            let found: Vec<(Option<String>, Option<String>, Option<String>)> = timings(&text, "test_xnor2")
+                .iter()
+                .map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"), attribute(timing, "sdf_cond")))
+                .collect();
+            assert_eq!(found, expected);
+        }
+    }
+
+    #[test]
+    fn liberty_writer_conditions_of_mux2_s() {
+        // S falls the output with A0 = 1, A1 = 0 and raises it with A0 = 0, A1 = 1
+        let inputs: Vec<InputPin> = ["A0", "A1", "S"].iter().map(|name| pin(name, 2e-15, 2e-15)).collect();
+        let fitted = || edge([10.0, 1.0, 0.1], 9.0, true);
+        let negative = arc("S", Sense::NegativeUnate, &[("A0", true), ("A1", false)], fitted(), fitted(), 2e-15);
+        let positive = arc("S", Sense::PositiveUnate, &[("A0", false), ("A1", true)], fitted(), fitted(), 2e-15);
+        let fit = fit_file("test_mux2", inputs, "(A0&!S) | (A1&S)", vec![negative, positive]);
+        assert_eq!(condition(&fit, &fit.arcs[0]).unwrap(), ("A0&!A1".to_string(), "A0 == 1'b1 && A1 == 1'b0".to_string()));
+        assert_eq!(condition(&fit, &fit.arcs[1]).unwrap(), ("!A0&A1".to_string(), "A0 == 1'b0 && A1 == 1'b1".to_string()));
+        let text = cell_library(&header(), &fit, "walef_test_mux2_tt").unwrap();
+        let senses: Vec<(Option<String>, Option<String>)> =
+            timings(&text, "test_mux2").iter().map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"))).collect();
         assert_eq!(
-            found,
-            vec![
-                (some("positive_unate"), some("B"), some("B == 1'b1")),
-                (some("negative_unate"), some("!B"), some("B == 1'b0")),
-            ]
+            senses,
+            vec![(Some("negative_unate".into()), Some("A0&!A1".into())), (Some("positive_unate".into()), Some("!A0&A1".into()))]
         );
     }
 

@@ -3,8 +3,9 @@
 walef is a logical-effort delay calculator for the IHP SG13G2 standard cells. It drives ngspice in
 process through libngspice, characterises each timing arc of a cell on a lattice of electrical effort
 and input slew, fits a delay model and an output-slew model to every arc, and writes Liberty from that
-fit. It also extracts the hand-calculation parameters K, µCox and Vth of the kit's lv devices from a
-diode-connected current sweep. Every number in a written model comes from walef's own ngspice runs on the kit's cell netlists.
+fit. Hand estimates of g from the netlist's transistor widths and of tau from K and Vth stand beside the
+fitted figures, not gated. It also extracts the hand-calculation parameters K, µCox and Vth of the kit's
+lv devices from a diode-connected current sweep. Every number in a written model comes from walef's own ngspice runs on the kit's cell netlists.
 Only the header of the kit's Liberty (thresholds, units, operating conditions) is read.
 
 The results, the method and the measured errors are in [doc/walef.rst](doc/walef.rst). The findings
@@ -38,6 +39,8 @@ device. `make lib` runs `walef liberty` and `walef merge`, and `make fit-time` t
 cell list on `JOBS` workers (8 unless given) in a folder of its own, `build/fit-time/`. `--jobs` defaults to `WALEF_JOBS`, else the
 number of cores. A cells file holds one cell a line (`inv_1` or `sg13g2_inv_1`) and `#` comments. The
 reference inverter sg13g2_inv_1 is always characterised, because tau and the reference slew come from it.
+A cell named twice, and a cell whose netlist feeds back on itself (a latch or flip-flop such as
+sg13g2_dfrbp_1), are refused before any simulation.
 
 ## 2 Tools
 
