@@ -112,7 +112,8 @@ review and the run of this release that bears on it.
    * - Cost of the fit transients
      - 2,484 transients took about 220 s on one core at tt.
      - The fit of the six cells (36 side states, 9,240 arc runs, one input edge each) took
-       @FITTIME@ (``make fit-time``), and @FIT2@ in a CI run pinned to 2 cores (datasheet, section 7).
+       3 min 25 s and 3 min 15 s on 8 workers in two runs of ``make fit-time`` (26 min 25 s and
+       24 min 59 s of CPU), and 12 min 14 s in a CI run pinned to 2 cores (datasheet, section 7).
    * - Starting fit forms over 10 ps to 160 ps
      - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
      - Over 11.42 ps to 367.79 ps the starting forms missed on a221oi_1, nand3_1 and buf_8 (1.23, 1.08

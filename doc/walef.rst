@@ -452,7 +452,7 @@ slew from s_ref / 4 to s_max. The fit lattice starts at 8 × 8 points, log-space
 also the Liberty grid. Proof points are the arithmetic midpoint of every interval in both axes (49 at
 8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
-The figures of the domain at tt, from ``make fit lib`` on the six cells at commit @CODE@ (8 workers,
+The figures of the domain at tt, from ``make fit lib`` on the six cells at commit 435755b (8 workers,
 2026-12-20), are given in the following table.
 
 .. list-table::
@@ -698,7 +698,7 @@ measurement of inv_1 A. The unit test ``hand_tau_by_hand`` holds the formula to 
 -----------------------------
 
 The following table gives the worst proof-point error of every side state and output edge, from
-``make fit lib`` at commit @CODE@ (8 workers, 2026-12-20; ``build/tt/accuracy.md``). No arc edge
+``make fit lib`` at commit 435755b (8 workers, 2026-12-20; ``build/tt/accuracy.md``). No arc edge
 missed, and every pin of the six cells stands in the library. mux2_1's tables missed between grid
 points where its model held, so its lattice grew to 9 × 9 (a slew line at 186.03 ps and an h line at
 1.458), and the other cells held at 8 × 8. The last column is the largest error over every grid and
@@ -788,7 +788,7 @@ slew, +4.16 % on a 14 ps slew).
 5.2 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` (``make signoff`` at commit @CODE@, 2026-12-20) ended with
+``signoff run signoff/walef.toml`` (``make signoff`` at commit 435755b, 2026-12-20) ended with
 ``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty failed only on
 the two corners that stand on ``signoff/pending`` (ss and ff, not characterised yet). Every one of the
 36 timing groups of the six cells was judged by each of the three checks, as given in the following
@@ -888,7 +888,7 @@ come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term i
 the output slew is o(4, s_ref) with its slope per unit h. ``build/tt/effort.md`` holds one row per
 side state and output edge (rise, fall and their mean) with every figure and the hand estimates of
 section 4.5, and marks the slowest state of each pin on each edge by d(4, s_ref). Where states tie,
-each of them is marked. The figures of tau from ``make fit lib`` at commit @CODE@ are given in the
+each of them is marked. The figures of tau from ``make fit lib`` at commit 435755b are given in the
 following table.
 
 .. list-table::
@@ -902,10 +902,13 @@ following table.
      - 5.0419e-4 A/V^2 and 0.4359 V
    * - C_inv, VDD
      - 2.894 fF, 1.2 V
-   * - tau, by hand
+   * - tau, hand estimate
      - 11.796 ps
    * - fitted over hand tau
      - 0.634
+
+A separate run of ``walef devices --corner mos_tt --temp 25`` on the same day gave the same K_n and
+Vth_n to the tenth digit (5.041906022e-4 A/V^2 and 0.435896253 V at Vgs 0.8812 V and 1.1401 V).
 
 The following table gives, for every side state of the six cells, the fitted g against the hand g on
 each edge, the mean p, the rule of the hand g, and the edges on which the state is the slowest of its
@@ -1050,10 +1053,11 @@ the model load that every deck pays weighs more than in earlier releases (2.23 t
 ===========
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
-gives the time of each step of ``.ci/run`` at commit 1f6dff3 on a clean clone with an empty HOME, so
+gives the time of each step of ``.ci/run`` at commit 435755b on a clean clone with an empty HOME, so
 that every crate was fetched and built, once with the machine's 8 cores and once pinned to 2 cores
-with ``taskset -c 0,1``, both on 2026-12-20. Light edits and one release build ran beside the 8-core
-run, and nothing but a 4-core benchmark beside the 2-core one.
+with ``taskset -c 0,1``, both on 2026-12-20. Nothing else ran beside the 8-core run, and only light
+edits and one unit-test build on the other six cores beside the 2-core one. Both runs were green. The
+2-core run took 18 minutes of the 60 that a CI run may take.
 
 .. list-table::
    :header-rows: 1
@@ -1062,34 +1066,34 @@ run, and nothing but a 4-core benchmark beside the 2-core one.
      - 8 cores
      - 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 46 s
-     - 1 min 50 s
+     - 35 s
+     - 1 min 56 s
    * - release build
-     - 18 s
-     - 43 s
+     - 19 s
+     - 42 s
    * - device parameters at three model sections (12 sweeps)
      - under 1 s
      - under 1 s
-   * - fit of inv_1, nand3_1, a221oi_1 and buf_8 (26 side states, 6,292 runs)
-     - 2 min 16 s
-     - 9 min 44 s
+   * - fit of the six cells (36 side states, 9,240 arc runs)
+     - 2 min 42 s
+     - 12 min 14 s
    * - Liberty, merge and misses
      - under 1 s
      - under 1 s
    * - crosscheck
-     - 14 s
+     - 10 s
      - 15 s
-   * - ``signoff run`` with its four faults
+   * - ``signoff run`` with its five faults
      - 60 s
-     - 2 min 34 s
+     - 2 min 58 s
    * - whole run
-     - 4 min 34 s
-     - 15 min 6 s
+     - 4 min 46 s
+     - 18 min 6 s
 
-On a quiet machine ``make fit-time`` (8 workers, after commit 1f6dff3 with the deck's unused return
-edge removed, which left the library byte for byte the same) took 2 min 1 s and 15 min 42 s of CPU.
-The six cells of the specification hold 36 side states against 26, so the fit would take about 13 min
-30 s on 2 cores and the whole run about 20 minutes, inside the 60 minutes of a CI run.
+On an otherwise idle machine ``make fit-time`` (8 workers, commit 435755b) took 3 min 25 s and 3 min
+15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the 8-core CI run above,
+the same command on the same disk, took 2 min 42 s. The cause of that spread of about a quarter was
+not measured. The four cells of the release before took 2 min 1 s and 15 min 42 s of CPU.
 
 8 Changes to the plan
 =====================

@@ -166,7 +166,7 @@ impl Netlist {
             } else {
                 bail!("{cell}: device {} is a {}, and walef reads nMOS and pMOS transistors only", device.name, device.model);
             };
-            let [drain, gate, source, ..] = device.nodes.as_slice() else {
+            let [drain, gate, source, _bulk] = device.nodes.as_slice() else {
                 bail!("{cell}: transistor {} has {} nodes, not drain, gate, source and bulk", device.name, device.nodes.len());
             };
             if rail(drain) && rail(source) {
@@ -676,6 +676,10 @@ MN1 Y Y VSS VSS sg13_lv_nmos w=0.2u l=0.13u
         let resistor = ".subckt test_res Y A VDD VSS\nMP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\nXR0 Y VSS x rppd w=1u l=1u\n.ends\n";
         assert!(format!("{:#}", made_up(resistor).unwrap_err()).contains("nMOS and pMOS transistors only"));
 
+        // a transistor without its bulk
+        let short = ".subckt test_short Y A VDD VSS\nMP0 Y A VDD sg13_lv_pmos w=1u l=0.13u\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n";
+        assert!(format!("{:#}", made_up(short).unwrap_err()).contains("has 3 nodes"));
+
         // pMOS on B and nMOS on A: both rails at A=1 B=0, neither at A=0 B=1
         let broken = ".subckt test_broken Y A B VDD VSS\nMP0 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n";
         let netlist = made_up(broken).unwrap();
@@ -691,6 +695,7 @@ MN1 Y Y VSS VSS sg13_lv_nmos w=0.2u l=0.13u
         let found = tau(2.894e-15, 1.2, 1.0e-3, 0.35).unwrap();
         assert!((found - 4.80664e-12).abs() < 1e-16, "{found:e}");
         assert!(tau(2.894e-15, 1.2, 1.0e-3, 1.2).is_err());
+        assert!(tau(2.894e-15, 1.2, 1.0e-3, 1.1999).is_ok());
         assert!(tau(2.894e-15, 1.2, 0.0, 0.35).is_err());
         assert!(tau(0.0, 1.2, 1.0e-3, 0.35).is_err());
         assert!(tau(2.894e-15, 1.2, f64::NAN, 0.35).is_err());
