@@ -60,7 +60,7 @@ struct Cell {
 }
 
 /// Inputs drive only gates; outputs reach a drain or source.
-fn classify_ports(subckt: &Subckt) -> Result<(Vec<String>, Vec<String>)> {
+pub(crate) fn classify_ports(subckt: &Subckt) -> Result<(Vec<String>, Vec<String>)> {
     let (mut inputs, mut outputs) = (Vec::new(), Vec::new());
     for port in &subckt.ports {
         if port == "VDD" || port == "VSS" {

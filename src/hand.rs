@@ -78,10 +78,15 @@ pub fn tau(c_inv: f64, vdd: f64, k: f64, vth: f64) -> Result<f64> {
 
 /// p/n width ratio of the reference inverter.
 pub fn inverter_ratio(inverter: &Subckt) -> Result<f64> {
-    let width = |kind: &str| -> f64 {
-        inverter.devices.iter().filter(|device| device.model.contains(kind)).map(|device| device.w * 1e6 * f64::from(device.m)).sum()
+    let width = |wanted: Kind| -> f64 {
+        inverter
+            .devices
+            .iter()
+            .filter(|device| kind(&device.model) == Some(wanted))
+            .map(|device| device.w * 1e6 * f64::from(device.m))
+            .sum()
     };
-    let (p, n) = (width("pmos"), width("nmos"));
+    let (p, n) = (width(Kind::P), width(Kind::N));
     if !(p > 0.0 && n > 0.0) {
         bail!("{} has {p} µm of pMOS and {n} µm of nMOS, so no p/n ratio", inverter.name);
     }
@@ -96,6 +101,17 @@ pub fn inverter_ratio(inverter: &Subckt) -> Result<f64> {
 enum Kind {
     N,
     P,
+}
+
+/// Polarity by the model name, so that the lv and hv devices read alike.
+fn kind(model: &str) -> Option<Kind> {
+    if model.contains("nmos") {
+        Some(Kind::N)
+    } else if model.contains("pmos") {
+        Some(Kind::P)
+    } else {
+        None
+    }
 }
 
 #[derive(Debug)]
@@ -159,11 +175,7 @@ impl Netlist {
         // transistors
         let mut transistors = Vec::new();
         for device in &subckt.devices {
-            let kind = if device.model.contains("nmos") {
-                Kind::N
-            } else if device.model.contains("pmos") {
-                Kind::P
-            } else {
+            let Some(kind) = kind(&device.model) else {
                 bail!("{cell}: device {} is a {}, and walef reads nMOS and pMOS transistors only", device.name, device.model);
             };
             let [drain, gate, source, _bulk] = device.nodes.as_slice() else {
@@ -426,8 +438,9 @@ impl Netlist {
         let to_rail = if rises { SUPPLY } else { GROUND };
         let (conductance, carrying) = self.drive(output, to_rail, &after)?;
         let inverter = if rises { conductance * (1.0 + 1.0 / ratio) } else { conductance * (1.0 + ratio) };
+        let g = pin_width / inverter;
         if carrying.iter().any(|&i| self.transistors[i].gate == arc.input) {
-            return Ok(HandG { g: pin_width / inverter, rule: Rule::OwnPath });
+            return Ok(HandG { g, rule: Rule::OwnPath });
         }
 
         let stage = &self.stages[self.stage_of[output.as_str()]];
@@ -442,10 +455,9 @@ impl Netlist {
             bail!("{}: {} output {}: neither the pin nor an earlier stage moves the output stage", self.cell, arc.label(), output_edge.name());
         }
 
-        // The pin's width over the switching gates of the output stage, times that
-        // stage's own g on this edge, which is 1 for an inverter at the reference ratio.
-        let stage_g = moved / inverter;
-        Ok(HandG { g: pin_width / moved * stage_g, rule: Rule::EarlierStage })
+        // The pin's width over the output stage's switching gates (moved), times
+        // that stage's own g (moved / inverter), is the same pin_width / inverter.
+        Ok(HandG { g, rule: Rule::EarlierStage })
     }
 }
 
@@ -484,18 +496,14 @@ fn solve(mut matrix: Vec<Vec<f64>>) -> Option<Vec<f64>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::characterise::classify_ports;
     use crate::kit::{parse_subckt, Kit, KIT};
     use std::path::Path;
 
     fn kit_cell(name: &str) -> (Netlist, Vec<String>) {
         let kit = Kit::open(KIT).unwrap_or_else(|error| panic!("the hand tests read the kit's netlists: {error:#}"));
         let subckt = kit.subckt(name).unwrap();
-        let inputs: Vec<String> = subckt
-            .ports
-            .iter()
-            .filter(|port| subckt.devices.iter().any(|device| device.nodes.get(1) == Some(*port)))
-            .cloned()
-            .collect();
+        let (inputs, _) = classify_ports(&subckt).unwrap();
         (Netlist::new(&subckt, &inputs).unwrap(), inputs)
     }
 
@@ -516,12 +524,7 @@ mod tests {
     fn made_up(text: &str) -> Result<Netlist> {
         let name = text.split_whitespace().nth(1).unwrap().to_string();
         let subckt = parse_subckt(text, &name, Path::new("made-up.spice"))?;
-        let inputs: Vec<String> = subckt
-            .ports
-            .iter()
-            .filter(|port| !rail(port) && !subckt.devices.iter().any(|d| d.nodes[0] == **port || d.nodes[2] == **port))
-            .cloned()
-            .collect();
+        let (inputs, _) = classify_ports(&subckt)?;
         Netlist::new(&subckt, &inputs)
     }
 
