@@ -17,6 +17,7 @@ mod kit;
 mod liberty;
 mod logic;
 mod misses;
+mod path;
 mod plot;
 mod report;
 mod spice;
@@ -94,6 +95,29 @@ enum Command {
         #[arg(long, default_value = "tt")]
         corner: String,
     },
+    /// Delay and slew of a path of characterised cells, stage by stage, from the fit files
+    Delay {
+        /// Stages as CELL:PIN>PIN separated by spaces; the sg13g2_ prefix may be left off
+        #[arg(long, value_name = "STAGES")]
+        path: String,
+        /// Input slew of the first stage, in ps or ns (40ps)
+        #[arg(long)]
+        slew: String,
+        /// Load of the last stage, in fF or pF (8fF)
+        #[arg(long)]
+        load: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Side inputs fixed at one stage, counting from 1 (3:A0=0,S=1); may be given again
+        #[arg(long, value_name = "STAGE:PIN=LEVEL,...")]
+        state: Vec<String>,
+        /// Writes the stage delays as SDF 3.0, one file for each input edge (FILE.rise.sdf, FILE.fall.sdf)
+        #[arg(long, value_name = "FILE")]
+        sdf: Option<PathBuf>,
+        /// Prints the tables as JSON
+        #[arg(long)]
+        json: bool,
+    },
     /// Time in-process runs against one ngspice -b process per deck
     Benchmark {
         #[arg(long, default_value = "sg13g2_inv_1")]
@@ -124,6 +148,10 @@ fn main() -> ExitCode {
         Command::Merge { corner } => liberty::run_merge(&cli.build, &corner),
         Command::Misses { corner, pending } => misses::run(&cli.build, &corner, &pending),
         Command::Crosscheck { corner } => crosscheck::run(&cli.kit, &cli.build, &corner),
+        Command::Delay { path, slew, load, corner, state, sdf, json } => {
+            let request = path::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
+            path::run(&cli.build, &corner, &request)
+        }
         Command::Benchmark { cell, corner, lattice } => benchmark::run(&cli.kit, &cli.build, &cell, &corner, lattice),
         Command::Worker { folder } => spice::pool::serve(&folder),
     };

@@ -37,7 +37,7 @@ pub fn cell_key(fit: &FitFile) -> String {
     format!("walef:liberty:{}/{}/present", fit.cell, fit.corner)
 }
 
-fn describe(quantity: &str, worst: &Worst) -> String {
+pub fn describe(quantity: &str, worst: &Worst) -> String {
     format!(
         "{quantity} {:+.2} % ({:+.2} ps) at h {:.3}, slew {:.2} ps ({}, {})",
         worst.percent,
