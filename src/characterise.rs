@@ -11,11 +11,11 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{ArcRun, Bench, Thresholds};
 use crate::cell::{
-    done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, InputPin, OutputPin, Point, PointKind, Worst,
-    REFERENCE,
+    done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, HandG, HandTau, InputPin, OutputPin, Point,
+    PointKind, Worst, REFERENCE,
 };
 use crate::fit::{self, geometric, Sample};
-use crate::hand::{self, HandG, HandTau, Netlist};
+use crate::hand::{self, Netlist};
 use crate::kit::{self, Corner, Kit, Subckt};
 use crate::liberty::{writer, Header};
 use crate::logic::{self, TruthTable};
@@ -489,6 +489,12 @@ struct TableMiss {
     h: f64,
 }
 
+/// The table breaks the bound at a proof point where the model holds it. A
+/// ratio of exactly 1.0 lies on the bound and passes.
+fn table_misses(worst: &Worst, model_ratio: Option<f64>) -> bool {
+    worst.ratio > 1.0 && model_ratio.is_some_and(|ratio| ratio <= 1.0)
+}
+
 /// Checks the written tables of every side state against its own runs at every
 /// proof point, and folds the result into each arc edge.
 fn check_tables(fit: &mut FitFile) -> Result<Vec<TableMiss>> {
@@ -507,7 +513,8 @@ fn check_tables(fit: &mut FitFile) -> Result<Vec<TableMiss>> {
                 let simulated = if is_slew { point.out_slew[edge] } else { point.delay[edge] };
                 let load = point.h * arc.c_in;
                 let worst = worst_at(table.at(point.slew, load)?, simulated, point, "table");
-                if worst.ratio > 1.0 && model.eval(load, point.slew).is_ok_and(|m| fit::ratio(m, simulated) <= 1.0) {
+                let model_ratio = model.eval(load, point.slew).ok().map(|m| fit::ratio(m, simulated));
+                if table_misses(&worst, model_ratio) {
                     misses.push(TableMiss { slew: point.slew, h: point.h });
                 }
                 found.push(worst);
@@ -803,6 +810,7 @@ fn write_json(path: &Path, fit: &FitFile) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::{Model, Sense};
 
     fn worst(ratio: f64) -> Worst {
         Worst { ratio, percent: 0.0, ps: 0.0, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }
@@ -836,6 +844,49 @@ mod tests {
     }
 
     #[test]
+    fn worst_error_by_hand_in_both_signs() {
+        let point =
+            Point { kind: PointKind::Midpoint, h: 2.5, slew: 30e-12, delay: BTreeMap::new(), out_slew: BTreeMap::new(), failed: None };
+
+        // 105 ps against 100 ps is 5 ps over, against a bound of 4.5 ps
+        let over = worst_at(105e-12, 100e-12, &point, "table");
+        assert!((over.percent - 5.0).abs() < 1e-9 && (over.ps - 5.0).abs() < 1e-9, "{over:?}");
+        assert!((over.ratio - 5.0 / 4.5).abs() < 1e-9, "{over:?}");
+        assert!(over.h == 2.5 && over.slew == 30e-12 && over.source == "table" && over.kind == PointKind::Midpoint);
+
+        // 95 ps against 100 ps
+        let under = worst_at(95e-12, 100e-12, &point, "model");
+        assert!((under.percent + 5.0).abs() < 1e-9 && (under.ps + 5.0).abs() < 1e-9, "{under:?}");
+        assert!((under.ratio - 5.0 / 4.5).abs() < 1e-9, "{under:?}");
+    }
+
+    #[test]
+    fn table_on_the_bound_is_accepted_and_not_refined() {
+        // on the bound and just past it
+        let past = 1.0 + 1e-9;
+        assert!(!table_misses(&worst(1.0), Some(0.5)));
+        assert!(table_misses(&worst(past), Some(0.5)));
+
+        // a model on its own bound holds, and one past it or failed does not
+        assert!(table_misses(&worst(past), Some(1.0)));
+        assert!(!table_misses(&worst(past), Some(past)));
+        assert!(!table_misses(&worst(past), None));
+
+        // tables of a line are exact, so the model's worst decides acceptance
+        let line = fit::delay_line(10.0, 2.0, 0.1);
+        for (ratio, accepted) in [(1.0, true), (past, false)] {
+            let mut fit = made_up_fit(line.clone());
+            for edge in fit.arcs[0].edges.values_mut() {
+                edge.delay_worst.ratio = ratio;
+            }
+            let misses = check_tables(&mut fit).unwrap();
+            assert!(misses.is_empty());
+            assert_eq!(fit.arcs[0].accepted(), accepted, "worst ratio {ratio}");
+            assert!(fit.arcs[0].edges.values().all(|edge| edge.delay_worst.ratio == ratio));
+        }
+    }
+
+    #[test]
     fn refinement_stops_at_the_axis_limit() {
         // two misses in one interval add one point; a miss outside the axis adds none
         let mut axis = vec![1.0, 2.0, 4.0, 8.0];
@@ -861,11 +912,9 @@ mod tests {
     }
 
     /// One arc of a made-up cell on a full slew axis whose last interval is wide,
-    /// with a delay model curved in slew and every run equal to the model.
-    fn curved_fit() -> FitFile {
-        use crate::cell::{Model, Sense};
-        // d = 10 ps + s^2 / (s + 1000 ps), both edges; the slew model is flat at 20 ps
-        let delay = Model::new(fit::DELAY_FORM, vec![10.0, 0.0, 0.0, 1.0, 1000.0, 0.0, 8.0]);
+    /// with every run equal to the models.
+    fn made_up_fit(delay: Model) -> FitFile {
+        // the slew model is flat at 20 ps
         let flat = fit::slew_square(400.0, 0.0);
         let mut slews: Vec<f64> = (10..19).map(|ps| ps as f64 * 1e-12).collect();
         slews.extend([19e-12, 400e-12]);
@@ -907,6 +956,11 @@ mod tests {
             arcs: vec![arc],
             hand_tau: None,
         }
+    }
+
+    /// d = 10 ps + s^2 / (s + 1000 ps) on both edges, curved in slew.
+    fn curved_fit() -> FitFile {
+        made_up_fit(Model::new(fit::DELAY_FORM, vec![10.0, 0.0, 0.0, 1.0, 1000.0, 0.0, 8.0]))
     }
 
     #[test]

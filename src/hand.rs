@@ -5,9 +5,8 @@
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 
 use anyhow::{anyhow, bail, Result};
-use serde::{Deserialize, Serialize};
 
-use crate::cell::{Arc, Edge, Sense};
+use crate::cell::{Arc, Edge, HandG, Rule, Sense};
 use crate::kit::Subckt;
 
 const SUPPLY: &str = "VDD";
@@ -19,52 +18,6 @@ const CARRIES: f64 = 1e-9;
 // ----------------------------------------------------------------------------
 // Estimates
 // ----------------------------------------------------------------------------
-
-/// How the hand g of one state and output edge was found.
-#[derive(Serialize, Deserialize, Clone, Copy, PartialEq, Eq, Debug)]
-#[serde(rename_all = "snake_case")]
-pub enum Rule {
-    /// The pin's own transistors lie in the path that moves the output: its gate
-    /// width over that of an inverter with the same pull-up or pull-down.
-    OwnPath,
-    /// The output moves only through an earlier stage: the pin's gate width over
-    /// the gate width of the output stage that the earlier stage switches, times
-    /// the output stage's own g on that edge.
-    EarlierStage,
-}
-
-impl Rule {
-    pub fn name(self) -> &'static str {
-        match self {
-            Rule::OwnPath => "own path",
-            Rule::EarlierStage => "earlier stage",
-        }
-    }
-}
-
-#[derive(Serialize, Deserialize, Clone, Copy, PartialEq, Debug)]
-pub struct HandG {
-    pub g: f64,
-    pub rule: Rule,
-}
-
-/// tau = C_inv VDD / (K_n (VDD - Vth_n)^2), with the nMOS of the reference
-/// inverter swept at the corner's own model section and temperature.
-#[derive(Serialize, Deserialize, Clone, PartialEq, Debug)]
-pub struct HandTau {
-    pub section: String,
-    pub temp: f64,
-    /// nMOS width and length, metres.
-    pub w: f64,
-    pub l: f64,
-    /// A/V^2 and volts.
-    pub k: f64,
-    pub vth: f64,
-    /// Farads and volts.
-    pub c_inv: f64,
-    pub vdd: f64,
-    pub tau: f64,
-}
 
 pub fn tau(c_inv: f64, vdd: f64, k: f64, vth: f64) -> Result<f64> {
     if !(c_inv > 0.0 && k > 0.0 && vdd.is_finite() && vth.is_finite()) {

@@ -432,7 +432,7 @@ mod tests {
 
     /// inv_1 with d = 10 ps + 3 ps/fF C on both edges at C_in = 2 fF, so tau is 6 ps.
     fn inverter() -> FitFile {
-        use crate::hand::{HandG, HandTau, Rule};
+        use crate::cell::{HandG, HandTau, Rule};
         let mut fit = nand3(true);
         fit.cell = crate::cell::REFERENCE.into();
         fit.inputs.truncate(1);

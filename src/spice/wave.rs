@@ -257,6 +257,29 @@ mod tests {
     }
 
     #[test]
+    fn times_within_the_slack_are_the_run_ends() {
+        let time = vec![10e-12, 20e-12, 130e-12];
+        let values = vec![0.3, 0.6, 1.2];
+        let (first, last) = (time[0], time[2]);
+        let slack = 1e-9 * (last - first);
+
+        // before the first sample
+        assert_eq!(value_at(&time, &values, first - slack).unwrap(), 0.3);
+        assert_eq!(value_at(&time, &values, first - 0.9 * slack).unwrap(), 0.3);
+        assert!(value_at(&time, &values, first - 1.1 * slack).is_err());
+
+        // after the last sample
+        assert_eq!(value_at(&time, &values, last + slack).unwrap(), 1.2);
+        assert_eq!(value_at(&time, &values, last + 0.9 * slack).unwrap(), 1.2);
+        assert!(value_at(&time, &values, last + 1.1 * slack).is_err());
+
+        // a window that starts and ends just outside the run
+        let area = integral(&time, &values, first - 0.9 * slack, last + 0.9 * slack).unwrap();
+        assert_eq!(area, integral(&time, &values, first, last).unwrap());
+        assert!(integral(&time, &values, first - 1.1 * slack, last).is_err());
+    }
+
+    #[test]
     fn samples_of_a_sweep() {
         let waves = Waves::new(vec!["i-sweep".into(), "dn".into()], vec![vec![50e-6, 60e-6], vec![0.36, f64::NAN]]);
         let sample = |vector: &str, index| waves.measure(&Measure::Sample { vector: vector.into(), index });
