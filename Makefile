@@ -4,15 +4,16 @@
 
 CORNER   ?= tt
 CELLS    ?= tests/cases/cells.txt
+EXAMPLE  ?= inv_1:A>Y nand3_1:B>Y mux2_1:A1>X
 SECTIONS ?= mos_tt,mos_ff,mos_ss
 JOBS     ?= 8
 WALEF    := build/cargo/release/walef
 
 STAMP    = @echo "== $$(date -u +%T) $@"
 
-.PHONY: all build devices fit lib misses crosscheck unit signoff test benchmark fit-time clean
+.PHONY: all build devices fit lib delay misses crosscheck unit signoff test benchmark fit-time clean
 
-all: build devices fit lib
+all: build devices fit lib delay
 
 build:
 	$(STAMP)
@@ -34,6 +35,11 @@ lib: build
 	$(WALEF) liberty --corner $(CORNER)
 	$(WALEF) merge --corner $(CORNER)
 
+# The specification's example path, 40 ps into the first stage and 8 fF on the last.
+delay: build
+	$(STAMP)
+	$(WALEF) delay --corner $(CORNER) --path '$(EXAMPLE)' --slew 40ps --load 8fF
+
 misses: build
 	$(STAMP)
 	$(WALEF) misses --corner $(CORNER)
@@ -50,7 +56,7 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit devices fit lib misses crosscheck signoff
+test: unit devices fit lib delay misses crosscheck signoff
 
 benchmark: build
 	$(WALEF) benchmark --cell sg13g2_inv_1

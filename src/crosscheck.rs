@@ -13,11 +13,13 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::bench::{slot, Bench};
 use crate::cell::{Arc, ArcFit, Edge, FitFile};
 use crate::cell::{read_fit, require_done, REFERENCE};
+use crate::chain;
 use crate::characterise::{self, H_REF};
 use crate::effort::{self, line, EdgeEffort};
 use crate::files;
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::Header;
+use crate::path;
 use crate::spice::engine;
 use crate::spice::pool::Request;
 use crate::spice::wave::Measure;
@@ -47,6 +49,13 @@ const P_BOUND: f64 = 10.0;
 const SLEW_TERM_BOUND: f64 = 10.0;
 const OUT_SLEW_BOUND: f64 = 3.0;
 const PIN_BOUND: f64 = 2.0;
+
+// Example path, run whole with each input edge
+const PATH: &str = "inv_1:A>Y nand3_1:B>Y mux2_1:A1>X";
+const PATH_SLEW: f64 = 40e-12;
+const PATH_LOAD: f64 = 8e-15;
+/// Bound of the whole-path delay. Stage delays and slews are reported only.
+const PATH_BOUND: f64 = 10.0;
 
 // ----------------------------------------------------------------------------
 // Benches and standalone decks
@@ -338,14 +347,20 @@ fn within(walef: f64, direct: f64, bound: f64) -> Result<bool> {
 struct Check {
     figure: String,
     unit: Unit,
-    bound: f64,
+    /// None for a figure that is reported and not gated
+    bound: Option<f64>,
     /// walef and direct values
     values: Result<(f64, f64)>,
 }
 
 impl Check {
     fn new(figure: impl Into<String>, unit: Unit, bound: f64, values: Result<(f64, f64)>) -> Check {
-        Check { figure: figure.into(), unit, bound, values }
+        Check { figure: figure.into(), unit, bound: Some(bound), values }
+    }
+
+    /// A figure without a bound. It still fails where it has no values.
+    fn reported(figure: impl Into<String>, unit: Unit, values: Result<(f64, f64)>) -> Check {
+        Check { figure: figure.into(), unit, bound: None, values }
     }
 
     /// Walef value, direct value, difference and verdict, or the reason there are none.
@@ -356,7 +371,11 @@ impl Check {
                     self.unit.show(*walef),
                     self.unit.show(*direct),
                     format!("{percent:+.2} %"),
-                    if percent.abs() <= self.bound { "pass".into() } else { "fail".into() },
+                    match self.bound {
+                        Some(bound) if percent.abs() <= bound => "pass".into(),
+                        Some(_) => "fail".into(),
+                        None => "-".into(),
+                    },
                 ],
                 Err(error) => [self.unit.show(*walef), self.unit.show(*direct), "-".into(), format!("fail: {error:#}")],
             },
@@ -365,7 +384,10 @@ impl Check {
     }
 
     fn passes(&self) -> bool {
-        self.values.as_ref().is_ok_and(|(walef, direct)| within(*walef, *direct, self.bound).unwrap_or(false))
+        self.values.as_ref().is_ok_and(|(walef, direct)| match self.bound {
+            Some(bound) => within(*walef, *direct, bound).unwrap_or(false),
+            None => difference(*walef, *direct).is_ok(),
+        })
     }
 }
 
@@ -421,23 +443,78 @@ fn by_edge(pair: (EdgeEffort, EdgeEffort), edge: Edge) -> EdgeEffort {
 }
 
 // ----------------------------------------------------------------------------
+// Chained path
+// ----------------------------------------------------------------------------
+
+/// Stage rows of one input edge and its whole-path row, from walef's timing
+/// and the chained run. A failed run fails every row.
+fn path_rows(timing: &path::Timing, chain: &chain::Chain, run: &Result<chain::Measured>) -> Vec<Check> {
+    let edge = timing.input_edge.name();
+    let taken = |pick: &dyn Fn(&chain::Measured) -> f64, walef: f64| match run {
+        Ok(measured) => Ok((walef, pick(measured))),
+        Err(error) => Err(anyhow!("the run of input {edge} failed: {error:#}")),
+    };
+    let mut checks = Vec::new();
+    for (index, (link, step)) in chain.links.iter().zip(&timing.steps).enumerate() {
+        let figure = format!("path input {edge}, stage {} {}", index + 1, link.label());
+        let delay = taken(&|measured| measured.delay.get(index).copied().unwrap_or(f64::NAN), step.delay);
+        let slew = taken(&|measured| measured.slew.get(index).copied().unwrap_or(f64::NAN), step.out_slew);
+        checks.push(Check::reported(format!("{figure}, delay"), Unit::Ps, delay));
+        checks.push(Check::reported(format!("{figure}, output slew"), Unit::Ps, slew));
+    }
+    let whole = format!("path input {edge}, whole path, {edge}>{}, delay", timing.output_edge().name());
+    checks.push(Check::new(whole, Unit::Ps, PATH_BOUND, taken(&|measured| measured.path, timing.delay())));
+    checks
+}
+
+/// The example path timed by walef and run whole, one deck per input edge.
+fn path_checks(folder: &Path, runs_folder: &Path, kit: &Kit, corner: &'static Corner) -> Result<Vec<Check>> {
+    let names = path::parse_path(PATH)?;
+    let cells: Vec<&str> = names.iter().map(|name| name.cell.as_str()).collect();
+    let library = path::Library::read(folder, corner.name, &cells)?;
+    let stages = path::stages(&library, &names, &[])?;
+    let setting = chain::Setting::of_kit(kit, corner, &cells)?;
+
+    let mut checks = Vec::new();
+    for edge in Edge::BOTH {
+        let timing = match path::time(&stages, edge, PATH_SLEW, PATH_LOAD) {
+            Ok(timing) => timing,
+            Err(error) => {
+                let figure = format!("path input {}, whole path, delay", edge.name());
+                checks.push(Check::new(figure, Unit::Ps, PATH_BOUND, Err(error.context("walef delay"))));
+                continue;
+            }
+        };
+        let chain = chain::of_path(&stages, &timing, PATH_SLEW, PATH_LOAD)?;
+        let name = format!("path-{}", edge.name());
+        let run = chain::simulate(runs_folder, &name, &setting, &chain);
+        if let Err(error) = &run {
+            eprintln!("walef: crosscheck: run {name} failed: {error:#}");
+        }
+        checks.extend(path_rows(&timing, &chain, &run));
+    }
+    Ok(checks)
+}
+
+// ----------------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------------
 
 const HEADINGS: [&str; 6] = ["figure", "walef", "direct", "difference", "bound", "result"];
 
-fn rows(checks: &[Check]) -> Vec<[String; 6]> {
+fn rows<'a>(checks: impl IntoIterator<Item = &'a Check>) -> Vec<[String; 6]> {
     checks
-        .iter()
+        .into_iter()
         .map(|check| {
             let [walef, direct, difference, verdict] = check.cells();
-            [check.figure.clone(), walef, direct, difference, format!("{} %", check.bound), verdict]
+            let bound = check.bound.map_or("-".into(), |bound| format!("{bound} %"));
+            [check.figure.clone(), walef, direct, difference, bound, verdict]
         })
         .collect()
 }
 
-fn console(checks: &[Check]) -> String {
-    let table = rows(checks);
+fn console(checks: &[&Check]) -> String {
+    let table = rows(checks.iter().copied());
     let mut widths = HEADINGS.map(str::len);
     for row in &table {
         for (width, cell) in widths.iter_mut().zip(row) {
@@ -452,7 +529,7 @@ fn console(checks: &[Check]) -> String {
     text
 }
 
-fn markdown(checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> String {
+fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> String {
     let mut text = format!("# walef crosscheck at {corner}\n\n## 1. Method\n\n");
     text.push_str(&format!(
         "Every figure that the sign-off tool does not simulate again is compared at one point with separate \
@@ -469,6 +546,24 @@ fn markdown(checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> Str
     text.push_str("## 2. Results\n\nThe table gives each figure with its difference from the direct value in percent of the direct value.\n\n");
     text.push_str("| figure | walef | direct | difference | bound | result |\n|---|---|---|---|---|---|\n");
     for row in rows(checks) {
+        let _ = writeln!(text, "| {} |", row.join(" | "));
+    }
+
+    text.push_str("\n## 3. Chained path\n\n");
+    text.push_str(&format!(
+        "The path {PATH} is timed by `walef delay` from the fit files with a {:.0} ps input slew and {:.0} fF on \
+         the last output, and is run whole for each input edge as one `ngspice -b` deck of the chained kit \
+         netlists. Each side input is tied to a rail at the state that walef chose for that edge, and the state is \
+         named with its stage in the table. The path input is a straight ramp of the same slew, and the deck has \
+         the bench's models, options and 1 ps largest step. Stage delays and output slews are measured at the \
+         Liberty thresholds on the chained nets and are reported only. The whole-path delay must lie within \
+         {PATH_BOUND} % of the ngspice value.\n\n",
+        PATH_SLEW * 1e12,
+        PATH_LOAD * 1e15
+    ));
+    text.push_str("The table gives each stage and the whole path with the difference in percent of the ngspice value.\n\n");
+    text.push_str("| figure | walef | ngspice | difference | bound | result |\n|---|---|---|---|---|---|\n");
+    for row in rows(path_checks) {
         let _ = writeln!(text, "| {} |", row.join(" | "));
     }
     text
@@ -583,11 +678,17 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
         checks.push(Check::new(format!("{} capacitance, {REFERENCE} {}", edge.name(), pin.name), Unit::Ff, PIN_BOUND, capacitance()));
     }
 
+    // chained path
+    eprintln!("walef: crosscheck: the path {PATH} run whole, one deck per input edge");
+    let path_checks = path_checks(&folder, &runs_folder, &kit, corner)
+        .unwrap_or_else(|error| vec![Check::new("path, whole path, delay", Unit::Ps, PATH_BOUND, Err(error))]);
+
     // report
-    print!("{}", console(&checks));
-    files::write(&report, &markdown(&checks, corner.name, s_ref, tau_direct.as_ref().ok().copied()))?;
+    let every: Vec<&Check> = checks.iter().chain(&path_checks).collect();
+    print!("{}", console(&every));
+    files::write(&report, &markdown(&checks, &path_checks, corner.name, s_ref, tau_direct.as_ref().ok().copied()))?;
     eprintln!("walef: wrote {}", report.display());
-    let failed: Vec<&str> = checks.iter().filter(|check| !check.passes()).map(|check| check.figure.as_str()).collect();
+    let failed: Vec<&str> = every.iter().filter(|check| !check.passes()).map(|check| check.figure.as_str()).collect();
     if !failed.is_empty() {
         bail!("crosscheck failed for {}", failed.join("; "));
     }
@@ -660,6 +761,114 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
         let missing = Check::new("tau", Unit::Ps, TAU_BOUND, Err(anyhow!("measure delay_fall failed")));
         assert!(!missing.passes());
         assert!(missing.cells()[3].contains("delay_fall"));
+    }
+
+    #[test]
+    fn path_gate_both_ways() {
+        let ngspice = 174.2e-12;
+        for sign in [1.0, -1.0] {
+            let inside = ngspice * (1.0 + sign * 0.0999);
+            let past = ngspice * (1.0 + sign * 0.1001);
+            assert!(Check::new("path", Unit::Ps, PATH_BOUND, Ok((inside, ngspice))).passes(), "{inside}");
+            let missed = Check::new("path", Unit::Ps, PATH_BOUND, Ok((past, ngspice)));
+            assert!(!missed.passes(), "{past}");
+            assert_eq!(missed.cells()[3], "fail");
+        }
+    }
+
+    #[test]
+    fn reported_rows_fail_only_without_values() {
+        for values in [(100e-12, 150e-12), (150e-12, 100e-12)] {
+            let row = Check::reported("stage 3 delay", Unit::Ps, Ok(values));
+            assert!(row.passes());
+            assert_eq!(row.cells()[3], "-");
+            assert_eq!(rows([&row])[0][4], "-");
+        }
+        assert!(!Check::reported("stage 3 delay", Unit::Ps, Err(anyhow!("measure delay_3 failed"))).passes());
+        assert!(!Check::reported("stage 3 delay", Unit::Ps, Ok((1e-12, 0.0))).passes());
+        assert!(!Check::reported("stage 3 delay", Unit::Ps, Ok((1e-12, f64::NAN))).passes());
+    }
+
+    fn arc_fit(input: &str, side: &[(&str, bool)]) -> ArcFit {
+        ArcFit {
+            arc: Arc {
+                input: input.into(),
+                output: "Y".into(),
+                sense: crate::cell::Sense::NegativeUnate,
+                side: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+            },
+            c_in: 3e-15,
+            edges: BTreeMap::new(),
+            unfitted: BTreeMap::new(),
+            hand_g: BTreeMap::new(),
+            points: Vec::new(),
+        }
+    }
+
+    fn step(arc: &ArcFit, in_edge: Edge, delay: f64, out_slew: f64, arrival: f64) -> path::Step<'_> {
+        path::Step {
+            state: path::State { arc, condition: None },
+            in_edge,
+            out_edge: in_edge.other(),
+            load: 3e-15,
+            h: 1.0,
+            in_slew: 40e-12,
+            delay,
+            out_slew,
+            arrival,
+        }
+    }
+
+    #[test]
+    fn path_rows_pair_each_stage() {
+        // inv_1 A>Y then nand3_1 B>Y with A=1 C=1, input rise
+        let (inverter, gate) = (arc_fit("A", &[]), arc_fit("B", &[("A", true), ("C", true)]));
+        let timing = path::Timing {
+            input_edge: Edge::Rise,
+            steps: vec![step(&inverter, Edge::Rise, 30e-12, 20e-12, 30e-12), step(&gate, Edge::Fall, 60e-12, 40e-12, 90e-12)],
+            carried: vec![1, 1],
+            dropped: 0,
+        };
+        let link = |cell: &str, arc: &ArcFit, in_edge: Edge| chain::Link {
+            cell: cell.into(),
+            input: arc.arc.input.clone(),
+            output: "Y".into(),
+            side: arc.arc.side.clone(),
+            in_edge,
+            out_edge: in_edge.other(),
+        };
+        let chained = chain::Chain {
+            links: vec![link("sg13g2_inv_1", &inverter, Edge::Rise), link("sg13g2_nand3_1", &gate, Edge::Fall)],
+            slew: 40e-12,
+            load: 8e-15,
+            settle: 1e-9,
+        };
+        let run = |path: f64| Ok(chain::Measured { delay: vec![31e-12, 66e-12], slew: vec![21e-12, 44e-12], path });
+
+        let checks = path_rows(&timing, &chained, &run(97e-12));
+        assert_eq!(checks.len(), 5);
+        let values: Vec<(f64, f64)> = checks.iter().map(|check| *check.values.as_ref().unwrap()).collect();
+        assert_eq!(values, vec![(30e-12, 31e-12), (20e-12, 21e-12), (60e-12, 66e-12), (40e-12, 44e-12), (90e-12, 97e-12)]);
+        assert!(checks[2].figure.contains("stage 2 nand3_1 B>Y A=1 C=1, fall>rise, delay"), "{}", checks[2].figure);
+        assert!(checks[4].figure.contains("whole path, rise>rise"), "{}", checks[4].figure);
+        assert!(checks.iter().all(Check::passes));
+        assert_eq!((checks[2].bound, checks[4].bound), (None, Some(PATH_BOUND)));
+
+        // 90 ps against 100.1 ps is -10.09 %, against 81.8 ps +10.02 %
+        for ngspice in [100.1e-12, 81.8e-12] {
+            let checks = path_rows(&timing, &chained, &run(ngspice));
+            assert!(!checks[4].passes(), "{ngspice}");
+            assert!(checks[..4].iter().all(Check::passes));
+        }
+
+        let failed: Result<chain::Measured> = Err(anyhow!("measure delay_path failed"));
+        let checks = path_rows(&timing, &chained, &failed);
+        assert!(checks.iter().all(|check| !check.passes()));
+        assert!(checks[4].cells()[3].contains("delay_path"), "{:?}", checks[4].cells());
+
+        let short = Ok(chain::Measured { delay: vec![31e-12], slew: vec![21e-12], path: 97e-12 });
+        let checks = path_rows(&timing, &chained, &short);
+        assert!(checks[0].passes() && !checks[2].passes() && !checks[3].passes());
     }
 
     #[test]

@@ -4,6 +4,7 @@
 
 mod bench;
 mod cell;
+mod chain;
 mod cells;
 mod benchmark;
 mod characterise;

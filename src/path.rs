@@ -778,3 +778,522 @@ pub fn run(build: &Path, corner: &str, request: &Request) -> Result<()> {
     }
     Ok(())
 }
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, Model, OutputPin, PointKind, Sense, Worst};
+    use crate::fit::{delay_line, slew_square, DELAY_FORM, SLEW_FORM};
+
+    // ------------------------------------------------------------------------
+    // Made-up fit files
+    // ------------------------------------------------------------------------
+
+    fn worst(ratio: f64) -> Worst {
+        Worst { ratio, percent: 5.4 * ratio, ps: 3.1, h: 2.39, slew: 66e-12, source: "table".into(), kind: PointKind::Midpoint }
+    }
+
+    fn edge(delay: Model, slew: Model) -> EdgeFit {
+        EdgeFit { delay, slew, delay_worst: worst(0.5), slew_worst: worst(0.4), accepted: true }
+    }
+
+    /// The delay form with every coefficient given (ps, fF).
+    fn delay(params: [f64; 7]) -> Model {
+        Model::new(DELAY_FORM, params.to_vec())
+    }
+
+    /// Output slew with o^2 = a0 + a1 C + a3 s in both bands (ps, fF).
+    fn slew(a0: f64, a1: f64, a3: f64) -> Model {
+        let band = [a0, a1, 0.0, a3, 0.0, 0.0, 0.0, 1.0, 0.0];
+        Model::new(SLEW_FORM, [&[10.0, 20.0][..], &band, &band].concat())
+    }
+
+    /// A constant delay and output slew on both edges (ps).
+    fn constant(delay: f64, slew: f64) -> (EdgeFit, EdgeFit) {
+        constants(delay, delay, slew)
+    }
+
+    /// Constant delays of the output rise and fall, and one output slew (ps).
+    fn constants(rise: f64, fall: f64, slew: f64) -> (EdgeFit, EdgeFit) {
+        let out = slew_square(slew * slew, 0.0);
+        (edge(delay_line(rise, 0.0, 0.0), out.clone()), edge(delay_line(fall, 0.0, 0.0), out))
+    }
+
+    fn arc(input: &str, sense: Sense, side: &[(&str, bool)], c_in_ff: f64, (rise, fall): (EdgeFit, EdgeFit)) -> ArcFit {
+        ArcFit {
+            arc: Arc {
+                input: input.into(),
+                output: "Y".into(),
+                sense,
+                side: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+            },
+            c_in: c_in_ff * FF,
+            edges: [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect(),
+            unfitted: BTreeMap::new(),
+            hand_g: BTreeMap::new(),
+            points: Vec::new(),
+        }
+    }
+
+    /// A fit file at tt over h 0.25 to 8 and slew 10 ps to 400 ps, s_ref 40 ps.
+    /// Inputs as (name, rise fF, fall fF).
+    fn fit_file(cell: &str, inputs: &[(&str, f64, f64)], arcs: Vec<ArcFit>) -> FitFile {
+        FitFile {
+            generator: "walef test".into(),
+            cell: cell.into(),
+            corner: "tt".into(),
+            vdd: 1.2,
+            temp: 25.0,
+            area: 5.0,
+            inputs: inputs
+                .iter()
+                .map(|(name, rise, fall)| InputPin { name: name.to_string(), rise_capacitance: rise * FF, fall_capacitance: fall * FF })
+                .collect(),
+            outputs: vec![OutputPin { name: "Y".into(), function: "!A".into() }],
+            domain: Domain { h_min: 0.25, h_max: 8.0, slew_min: 10e-12, slew_max: 400e-12, s_ref: 40e-12 },
+            grid: Grid { slew: vec![10e-12, 400e-12], h: vec![0.25, 8.0] },
+            arcs,
+            hand_tau: None,
+        }
+    }
+
+    /// inv_1 at C_in 2.1 fF (2.0 rise, 2.2 fall) with straight delays, so tau is
+    /// (3.2 + 2.6) / 2 * 2.1 = 6.09 ps. Rise d = 8 + 3.2 C + 0.15 s, o^2 = 100 +
+    /// 60 C + 2 s; fall d = 6 + 2.6 C + 0.12 s, o^2 = 80 + 40 C + 1.5 s.
+    fn inverter() -> FitFile {
+        let rise = edge(delay([8.0, 3.2, 0.15, 0.0, 1.0, 0.0, 16.8]), slew(100.0, 60.0, 2.0));
+        let fall = edge(delay([6.0, 2.6, 0.12, 0.0, 1.0, 0.0, 16.8]), slew(80.0, 40.0, 1.5));
+        fit_file(REFERENCE, &[("A", 2.0, 2.2)], vec![arc("A", Sense::NegativeUnate, &[], 2.1, (rise, fall))])
+    }
+
+    /// nand2_1 A at C_in 2.4 fF (2.5 rise, 2.3 fall), B = 1. Rise d = 10 + 4 C +
+    /// 0.2 s + 0.3 s^2 / (s + 60), o^2 = 150 + 90 C + 3 s; fall d = 12 + 5 C +
+    /// 0.18 s + 0.35 s^2 / (s + 70), o^2 = 120 + 110 C + 2.5 s.
+    fn nand2() -> FitFile {
+        let rise = edge(delay([10.0, 4.0, 0.2, 0.3, 60.0, 0.0, 19.2]), slew(150.0, 90.0, 3.0));
+        let fall = edge(delay([12.0, 5.0, 0.18, 0.35, 70.0, 0.0, 19.2]), slew(120.0, 110.0, 2.5));
+        let arcs = vec![arc("A", Sense::NegativeUnate, &[("B", true)], 2.4, (rise, fall))];
+        fit_file("sg13g2_nand2_1", &[("A", 2.5, 2.3), ("B", 2.6, 2.6)], arcs)
+    }
+
+    fn library(fits: Vec<FitFile>) -> Library {
+        Library::new("tt", fits).unwrap()
+    }
+
+    fn names(text: &str) -> Vec<StageName> {
+        parse_path(text).unwrap()
+    }
+
+    fn close(value: f64, expected: f64, tolerance: f64) -> bool {
+        (value - expected).abs() <= tolerance
+    }
+
+    fn assert_ps(value: f64, expected_ps: f64) {
+        assert!(close(value / PS, expected_ps, 0.01), "{} ps against {expected_ps} ps", value / PS);
+    }
+
+    fn assert_bare(value: f64, expected: f64) {
+        assert!(close(value, expected, 1e-5), "{value} against {expected}");
+    }
+
+    // ------------------------------------------------------------------------
+    // Path text and units
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn path_text() {
+        let stages = names(" inv_1:A>Y  sg13g2_nand3_1:B>Y\tmux2_1:A1>X ");
+        assert_eq!(stages.len(), 3);
+        assert_eq!(stages[0], StageName { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into() });
+        assert_eq!(stages[1].cell, "sg13g2_nand3_1");
+        assert_eq!(stages[2].label(), "mux2_1:A1>X");
+        for garbled in ["", "   ", "inv_1", "inv_1:A", "inv_1:A>", ":A>Y", "inv_1:>Y", "inv_1:A>Y>Z", "inv_1:A:B>Y", "inv-1:A>Y", "inv_1:A>Y,"] {
+            assert!(parse_path(garbled).is_err(), "{garbled:?}");
+        }
+        let error = format!("{:#}", parse_path("inv_1:A>Y nand3_1-B>Y").unwrap_err());
+        assert!(error.contains("stage 2") && error.contains("nand3_1-B>Y"), "{error}");
+    }
+
+    #[test]
+    fn units() {
+        assert_eq!(parse_time("40ps").unwrap(), 40.0 * PS);
+        assert!(close(parse_time("0.04 ns").unwrap(), 40.0 * PS, 1e-24));
+        assert_eq!(parse_time("40PS").unwrap(), 40.0 * PS);
+        assert_eq!(parse_load("8fF").unwrap(), 8.0 * FF);
+        assert!(close(parse_load("0.008pF").unwrap(), 8.0 * FF, 1e-27));
+        for bad in ["40", "40 s", "40 ms", "40fF", "ps", "-40ps", "0ps", "nanps", "infps", "4 0ps", "40 ps ps"] {
+            assert!(parse_time(bad).is_err(), "{bad:?}");
+        }
+        for bad in ["8", "8F", "8uF", "8ps", "-8fF", "0fF", "fF", "8 f F"] {
+            assert!(parse_load(bad).is_err(), "{bad:?}");
+        }
+    }
+
+    #[test]
+    fn state_text() {
+        let fixed = parse_state("3:A0=0,S=1").unwrap();
+        assert_eq!(fixed.stage, 3);
+        assert_eq!(fixed.levels, BTreeMap::from([("A0".to_string(), false), ("S".to_string(), true)]));
+        for garbled in ["", "3", "3:", "A0=0", "0:A0=0", "x:A0=0", "3:A0=2", "3:A0", "3:A0=0,", "3:A0=0,A0=1", "3:A-0=1"] {
+            assert!(parse_state(garbled).is_err(), "{garbled:?}");
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Calculation
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn two_stages_by_hand() {
+        let library = library(vec![inverter(), nand2()]);
+        let stages = stages(&library, &names("inv_1:A>Y nand2_1:A>Y"), &[]).unwrap();
+        assert_ps(library.tau, 6.09);
+
+        // Input rise. Stage 1 falls into nand2_1 A's fall capacitance, 2.3 fF:
+        // h = 2.3 / 2.1 = 1.095238, d = 6 + 2.6 * 2.3 + 0.12 * 40 = 16.78 ps,
+        // slew sqrt(80 + 40 * 2.3 + 1.5 * 40) = sqrt(232) = 15.231546 ps.
+        // Stage 2 rises into 10 fF: h = 10 / 2.4 = 4.166667, d = 10 + 40 +
+        // 0.2 * 15.231546 + 0.3 * 232 / 75.231546 = 53.971453 ps, slew
+        // sqrt(150 + 900 + 3 * 15.231546) = 33.101279 ps. Total 70.751453 ps.
+        let rise = time(&stages, Edge::Rise, 40.0 * PS, 10.0 * FF).unwrap();
+        let [first, second] = rise.steps.as_slice() else { panic!("two steps") };
+        assert_eq!((first.in_edge, first.out_edge, second.out_edge), (Edge::Rise, Edge::Fall, Edge::Rise));
+        assert_eq!(first.load, 2.3 * FF);
+        assert_bare(first.h, 1.095238);
+        assert_ps(first.delay, 16.78);
+        assert_ps(first.out_slew, 15.231546);
+        assert_ps(second.in_slew, 15.231546);
+        assert_bare(second.h, 4.166667);
+        assert_ps(second.delay, 53.971453);
+        assert_ps(second.out_slew, 33.101279);
+        assert_ps(rise.delay(), 70.751453);
+        assert_ps(rise.slew(), 33.101279);
+
+        // g1 = 2.6 * 2.1 / 6.09 = 0.896552, p1 = (6 + 0.12 * 40) / 6.09 = 1.773399,
+        // f1 = g1 h1 = 0.981938; g2 = 4 * 2.4 / 6.09 = 1.576355, p2 = (10 + 0.2 * 40
+        // + 0.3 * 1600 / 100) / 6.09 = 3.743842, f2 = 6.568144; F = 6.449508 and
+        // P = 5.517241.
+        let first_effort = stage_effort(&library, &stages[0], first).unwrap();
+        let second_effort = stage_effort(&library, &stages[1], second).unwrap();
+        assert_bare(first_effort.g, 0.896552);
+        assert_bare(first_effort.p, 1.773399);
+        assert_bare(first_effort.f, 0.981938);
+        assert_bare(second_effort.g, 1.576355);
+        assert_bare(second_effort.p, 3.743842);
+        assert_bare(second_effort.f, 6.568144);
+        let (effort, parasitic) = path_effort(&[first_effort, second_effort]);
+        assert_bare(effort, 6.449508);
+        assert_bare(parasitic, 5.517241);
+
+        // Input fall. Stage 1 rises into A's rise capacitance, 2.5 fF: h = 1.190476,
+        // d = 8 + 3.2 * 2.5 + 0.15 * 40 = 22 ps, slew sqrt(100 + 150 + 80) = 18.165902 ps.
+        // Stage 2 falls: d = 12 + 50 + 0.18 * 18.165902 + 0.35 * 330 / 88.165902 =
+        // 66.579893 ps, slew sqrt(120 + 1100 + 2.5 * 18.165902) = 35.572669 ps.
+        let fall = time(&stages, Edge::Fall, 40.0 * PS, 10.0 * FF).unwrap();
+        let [first, second] = fall.steps.as_slice() else { panic!("two steps") };
+        assert_eq!((first.out_edge, second.out_edge), (Edge::Rise, Edge::Fall));
+        assert_eq!(first.load, 2.5 * FF);
+        assert_bare(first.h, 1.190476);
+        assert_ps(first.delay, 22.0);
+        assert_ps(first.out_slew, 18.165902);
+        assert_ps(second.delay, 66.579893);
+        assert_ps(fall.delay(), 88.579893);
+        assert_ps(fall.slew(), 35.572669);
+    }
+
+    /// Review case 2.1: the first stage has both senses, 52 ps into a rise and
+    /// 50 ps into a fall; the second takes 35 ps after a rise and 90 ps after a fall.
+    #[test]
+    fn locally_slowest_edge_is_not_on_the_slowest_path() {
+        let xnor = fit_file(
+            "sg13g2_xnor2_1",
+            &[("A", 2.0, 2.0), ("B", 2.0, 2.0)],
+            vec![
+                arc("A", Sense::PositiveUnate, &[("B", true)], 2.0, constant(52.0, 40.0)),
+                arc("A", Sense::NegativeUnate, &[("B", false)], 2.0, constant(50.0, 40.0)),
+            ],
+        );
+        let (rise, fall) = constant(0.0, 40.0);
+        let rise = EdgeFit { delay: delay_line(90.0, 0.0, 0.0), ..rise };
+        let fall = EdgeFit { delay: delay_line(35.0, 0.0, 0.0), ..fall };
+        let second = fit_file("sg13g2_inv_2", &[("A", 2.0, 2.0)], vec![arc("A", Sense::NegativeUnate, &[], 2.0, (rise, fall))]);
+        let library = library(vec![inverter(), xnor, second]);
+        let stages = stages(&library, &names("xnor2_1:A>Y inv_2:A>Y"), &[]).unwrap();
+
+        let timing = time(&stages, Edge::Rise, 40.0 * PS, 4.0 * FF).unwrap();
+        assert_ps(timing.delay(), 140.0);
+        assert_eq!(timing.steps[0].out_edge, Edge::Fall);
+        assert_eq!(timing.steps[0].state.arc.arc.side, BTreeMap::from([("B".to_string(), false)]));
+        assert_eq!(timing.steps[0].state.condition.as_ref().unwrap().0, "!B");
+        assert_eq!(timing.output_edge(), Edge::Rise);
+        assert_eq!((timing.carried.clone(), timing.dropped), (vec![2, 2], 0));
+
+        // the input fall takes the other state: 52 ps to a fall, then 90 ps
+        let timing = time(&stages, Edge::Fall, 40.0 * PS, 4.0 * FF).unwrap();
+        assert_ps(timing.delay(), 142.0);
+        assert_eq!(timing.steps[0].state.arc.arc.side, BTreeMap::from([("B".to_string(), true)]));
+
+        // fixing B = 1 leaves the locally slower state alone: 52 + 35 ps
+        let fixed = [parse_state("1:B=1").unwrap()];
+        let stages = super::stages(&library, &names("xnor2_1:A>Y inv_2:A>Y"), &fixed).unwrap();
+        assert_ps(time(&stages, Edge::Rise, 40.0 * PS, 4.0 * FF).unwrap().delay(), 87.0);
+    }
+
+    /// Review case 3.3: a221oi_1 A1 rising into an inverter that adds 0.386 ps a
+    /// ps of slew. A2&!B1&!B2&!C1 gives 69.9 ps and hands on 58.2 ps; A2&B1&!B2&!C1
+    /// is faster at 68.2 ps but hands on 67.6 ps, and makes the slower path. A
+    /// third state, 60 ps and 50 ps, is dominated by the first and dropped.
+    #[test]
+    fn faster_state_with_larger_slew_makes_the_slower_path() {
+        let a221oi = |states: &[(bool, bool, f64, f64)]| {
+            let arcs = states
+                .iter()
+                .map(|&(b1, b2, delay, slew)| {
+                    let side = [("A2", true), ("B1", b1), ("B2", b2), ("C1", false)];
+                    arc("A1", Sense::NegativeUnate, &side, 2.0, constant(delay, slew))
+                })
+                .collect();
+            let pins = [("A1", 2.0, 2.0), ("A2", 2.0, 2.0), ("B1", 2.0, 2.0), ("B2", 2.0, 2.0), ("C1", 2.0, 2.0)];
+            fit_file("sg13g2_a221oi_1", &pins, arcs)
+        };
+        let follower = {
+            let rise = edge(delay_line(10.0, 0.0, 0.386), slew_square(900.0, 0.0));
+            let fall = edge(delay_line(10.0, 0.0, 0.386), slew_square(900.0, 0.0));
+            fit_file("sg13g2_inv_2", &[("A", 2.0, 2.0)], vec![arc("A", Sense::NegativeUnate, &[], 2.0, (rise, fall))])
+        };
+        let states = [(false, false, 69.9, 58.2), (true, false, 68.2, 67.6), (false, true, 60.0, 50.0)];
+
+        // in either order of the states in the fit file
+        for order in [[0, 1, 2], [2, 1, 0], [1, 2, 0]] {
+            let fit = a221oi(&order.map(|i| states[i]));
+            let library = library(vec![inverter(), fit, follower.clone()]);
+            let stages = stages(&library, &names("a221oi_1:A1>Y inv_2:A>Y"), &[]).unwrap();
+            let timing = time(&stages, Edge::Rise, 40.0 * PS, 4.0 * FF).unwrap();
+
+            // 68.2 + 10 + 0.386 * 67.6 = 104.2936 ps against 69.9 + 10 + 0.386 * 58.2 = 102.3652 ps
+            assert_ps(timing.delay(), 104.2936);
+            assert_eq!(timing.steps[0].state.condition.as_ref().unwrap().0, "A2&B1&!B2&!C1", "order {order:?}");
+            // the third state is dropped after the first stage, and the faster path after the second
+            assert_eq!(timing.carried, vec![2, 1], "order {order:?}");
+            assert_eq!(timing.dropped, 2, "order {order:?}");
+        }
+    }
+
+    #[test]
+    fn dominated_candidates() {
+        use Edge::{Fall, Rise};
+        // larger arrival and larger slew dominate, in either order
+        assert_eq!(keep(&[(Rise, 50.0, 40.0), (Rise, 52.0, 41.0)]), [false, true]);
+        assert_eq!(keep(&[(Rise, 52.0, 41.0), (Rise, 50.0, 40.0)]), [true, false]);
+        // one larger, the other smaller: both stay
+        assert_eq!(keep(&[(Rise, 50.0, 45.0), (Rise, 52.0, 41.0)]), [true, true]);
+        // equal in one figure, larger in the other
+        assert_eq!(keep(&[(Rise, 50.0, 40.0), (Rise, 50.0, 41.0)]), [false, true]);
+        assert_eq!(keep(&[(Rise, 52.0, 40.0), (Rise, 50.0, 40.0)]), [true, false]);
+        // equal candidates: the first stays
+        assert_eq!(keep(&[(Rise, 50.0, 40.0), (Rise, 50.0, 40.0)]), [true, false]);
+        // other edges never dominate each other
+        assert_eq!(keep(&[(Rise, 50.0, 40.0), (Fall, 60.0, 50.0)]), [true, true]);
+        assert!(keep(&[]).is_empty());
+    }
+
+    #[test]
+    fn slowest_in_either_order() {
+        assert_eq!(slowest(&[140e-12, 87e-12]), Some(0));
+        assert_eq!(slowest(&[87e-12, 140e-12]), Some(1));
+        assert_eq!(slowest(&[87e-12, 140e-12, 139e-12]), Some(1));
+        assert_eq!(slowest(&[140e-12, 140e-12]), Some(0));
+        assert_eq!(slowest(&[]), None);
+    }
+
+    // ------------------------------------------------------------------------
+    // Refusals
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn rejected_arc_stops_the_run() {
+        let mut missed = nand2();
+        let fall = missed.arcs[0].edges.get_mut(&Edge::Fall).unwrap();
+        fall.accepted = false;
+        fall.delay_worst = worst(1.2);
+        let library = library(vec![inverter(), missed]);
+        let error = format!("{:#}", stages(&library, &names("inv_1:A>Y nand2_1:A>Y"), &[]).err().unwrap());
+        assert!(error.contains("stage 2 (nand2_1:A>Y)"), "{error}");
+        assert!(error.contains("A>Y B=1 output fall missed its bound"), "{error}");
+        assert!(error.contains("delay +6.48 % (+3.10 ps) at h 2.390, slew 66.00 ps (table, midpoint)"), "{error}");
+        assert!(!error.contains("output rise"), "{error}");
+
+        // an edge that was never fitted
+        let mut unfitted = nand2();
+        unfitted.arcs[0].edges.remove(&Edge::Rise);
+        unfitted.arcs[0].unfitted.insert(Edge::Rise, "3 of 64 runs failed".into());
+        let library = super::tests::library(vec![inverter(), unfitted]);
+        let error = format!("{:#}", stages(&library, &names("nand2_1:A>Y"), &[]).err().unwrap());
+        assert!(error.contains("A>Y B=1 output rise was not fitted: 3 of 64 runs failed"), "{error}");
+
+        // the inverter alone still times
+        assert!(stages(&library, &names("inv_1:A>Y"), &[]).is_ok());
+    }
+
+    /// The inverter's domain runs over h 0.25 to 8 at C_in 2.1 fF (0.525 fF to
+    /// 16.8 fF) and slew 10 ps to 400 ps.
+    #[test]
+    fn domain_bounds() {
+        let library = library(vec![inverter()]);
+        let stages = stages(&library, &names("inv_1:A>Y"), &[]).unwrap();
+        let run = |slew: f64, load: f64| time(&stages, Edge::Rise, slew, load).map(|timing| timing.delay());
+        let just = 1e-6;
+
+        // the bounds themselves
+        assert!(run(10.0 * PS, 16.8 * FF).is_ok());
+        assert!(run(400.0 * PS, 0.525 * FF).is_ok());
+
+        // h just past the upper bound, and just under the lower one
+        let error = format!("{:#}", run(40.0 * PS, 16.8 * FF * (1.0 + just)).unwrap_err());
+        assert!(error.contains("stage 1 (inv_1:A>Y") && error.contains("h 8.0000") && error.contains("outside the fitted domain"), "{error}");
+        assert!(run(40.0 * PS, 0.525 * FF * (1.0 - just)).is_err());
+
+        // slew just below the lower bound, and just past the upper one
+        let error = format!("{:#}", run(10.0 * PS * (1.0 - just), 4.0 * FF).unwrap_err());
+        assert!(error.contains("input slew 10.000 ps lies outside the fitted domain, 10.000 ps to 400.000 ps"), "{error}");
+        assert!(run(400.0 * PS * (1.0 + just), 4.0 * FF).is_err());
+    }
+
+    /// A later stage that leaves the domain is named with its own figure.
+    #[test]
+    fn later_stage_outside_the_domain() {
+        // nand2_1 A rises into a 20 fF load: h = 8.33 at C_in 2.4 fF
+        let library = library(vec![inverter(), nand2()]);
+        let stages = stages(&library, &names("inv_1:A>Y nand2_1:A>Y"), &[]).unwrap();
+        let error = format!("{:#}", time(&stages, Edge::Rise, 40.0 * PS, 20.0 * FF).unwrap_err());
+        assert!(error.contains("stage 2 (nand2_1:A>Y, B=1, input fall, output rise): h 8.3333"), "{error}");
+    }
+
+    #[test]
+    fn unknown_cells_pins_and_states() {
+        let library = library(vec![inverter(), nand2()]);
+        let refused = |path: &str, fixed: &[Fixed]| format!("{:#}", stages(&library, &names(path), fixed).err().unwrap());
+        assert!(refused("nand9_1:A>Y", &[]).contains("sg13g2_nand9_1 has no fit file"));
+        assert!(refused("inv_1:A>Y nand2_1:C>Y", &[]).contains("stage 2 (nand2_1:C>Y): sg13g2_nand2_1 has no input C; its inputs are A, B"));
+        assert!(refused("inv_1:A>X", &[]).contains("has no output X"));
+        // B is an input with no arc in this made-up file
+        assert!(refused("nand2_1:B>Y", &[]).contains("has no arc from B to Y"));
+        assert!(refused("nand2_1:A>Y", &[parse_state("1:B=0").unwrap()]).contains("no side state of A>Y has B=0; its states are B=1"));
+        assert!(refused("nand2_1:A>Y", &[parse_state("1:A=1").unwrap()]).contains("the stage's own input"));
+        assert!(refused("nand2_1:A>Y", &[parse_state("1:C=1").unwrap()]).contains("C, which is not an input"));
+        assert!(refused("nand2_1:A>Y", &[parse_state("2:B=1").unwrap()]).contains("the path has 1 stages"));
+        assert!(stages(&library, &names("nand2_1:A>Y"), &[parse_state("1:B=1").unwrap()]).is_ok());
+    }
+
+    #[test]
+    fn library_needs_the_reference_and_one_corner() {
+        assert!(Library::new("tt", vec![nand2()]).is_err());
+        let mut other = nand2();
+        other.corner = "ss".into();
+        assert!(Library::new("tt", vec![inverter(), other]).is_err());
+    }
+
+    #[test]
+    fn library_needs_the_fit_stamp_and_files() {
+        let folder = std::env::temp_dir().join(format!("walef-path-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("fit")).unwrap();
+        let write = |fit: &FitFile| {
+            std::fs::write(folder.join("fit").join(format!("{}.json", fit.cell)), serde_json::to_string(fit).unwrap()).unwrap()
+        };
+        write(&inverter());
+        write(&nand2());
+
+        let error = format!("{:#}", Library::read(&folder, "tt", &["sg13g2_nand2_1"]).err().unwrap());
+        assert!(error.contains("fit.done is missing"), "{error}");
+        std::fs::write(folder.join("fit.done"), "").unwrap();
+        let library = Library::read(&folder, "tt", &["sg13g2_nand2_1"]).unwrap();
+        assert_ps(library.tau, 6.09);
+        let error = format!("{:#}", Library::read(&folder, "tt", &["sg13g2_nor2_1"]).err().unwrap());
+        assert!(error.contains("sg13g2_nor2_1 has no fit file") && error.contains("the fitted cells are inv_1, nand2_1"), "{error}");
+
+        std::fs::write(folder.join("fit").join("sg13g2_nand2_1.json"), "{ \"cell\": ").unwrap();
+        assert!(Library::read(&folder, "tt", &["sg13g2_nand2_1"]).is_err());
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    // ------------------------------------------------------------------------
+    // Output
+    // ------------------------------------------------------------------------
+
+    /// inv_1 into xnor2_1 A: B = 1 passes A's edge on in 52 ps, and B = 0
+    /// inverts it, 50 ps into a rise and 58 ps into a fall. The xnor2_1 pins
+    /// load inv_1 with 2 fF on either edge.
+    fn xnor_path() -> (Library, Vec<StageName>) {
+        let xnor = fit_file(
+            "sg13g2_xnor2_1",
+            &[("A", 2.0, 2.0), ("B", 2.0, 2.0)],
+            vec![
+                arc("A", Sense::PositiveUnate, &[("B", true)], 2.0, constant(52.0, 40.0)),
+                arc("A", Sense::NegativeUnate, &[("B", false)], 2.0, constants(50.0, 58.0, 40.0)),
+            ],
+        );
+        (library(vec![inverter(), xnor]), names("inv_1:A>Y xnor2_1:A>Y"))
+    }
+
+    #[test]
+    fn sdf_of_each_input_edge() {
+        let (library, names) = xnor_path();
+        let stages = stages(&library, &names, &[]).unwrap();
+
+        // input rise: inv_1 falls in 6 + 2.6 * 2 + 0.12 * 40 = 16 ps, and xnor2_1 A
+        // falls, slowest with B = 1 at 52 ps to a fall
+        let rise = time(&stages, Edge::Rise, 40.0 * PS, 4.0 * FF).unwrap();
+        let text = sdf(&stages, &rise).unwrap();
+        assert!(text.starts_with("(DELAYFILE\n  (SDFVERSION \"3.0\")\n"), "{text}");
+        assert!(text.contains("(TIMESCALE 1ps)"), "{text}");
+        assert!(text.contains("(CELLTYPE \"sg13g2_inv_1\")\n    (INSTANCE stage1)"), "{text}");
+        assert!(text.contains("        (IOPATH A Y () (16.0000))\n"), "{text}");
+        assert!(text.contains("(CELLTYPE \"sg13g2_xnor2_1\")\n    (INSTANCE stage2)"), "{text}");
+        assert!(text.contains("        (COND B == 1'b1 (IOPATH A Y () (52.0000)))\n"), "{text}");
+        assert_eq!(text.matches("(IOPATH").count(), 2);
+        assert_eq!(text.matches('(').count(), text.matches(')').count());
+
+        // input fall: inv_1 rises in 8 + 3.2 * 2 + 0.15 * 40 = 20.4 ps, and xnor2_1 A
+        // rises, slowest with B = 0 at 58 ps to a fall
+        let fall = time(&stages, Edge::Fall, 40.0 * PS, 4.0 * FF).unwrap();
+        let text = sdf(&stages, &fall).unwrap();
+        assert!(text.contains("        (IOPATH A Y (20.4000) ())\n"), "{text}");
+        assert!(text.contains("        (COND B == 1'b0 (IOPATH A Y () (58.0000)))\n"), "{text}");
+
+        assert!(sdf(&stages[..1], &fall).is_err());
+        assert_eq!(sdf_file(Path::new("out/path.sdf"), Edge::Rise), PathBuf::from("out/path.rise.sdf"));
+        assert_eq!(sdf_file(Path::new("out/path"), Edge::Fall), PathBuf::from("out/path.fall.sdf"));
+    }
+
+    #[test]
+    fn report_as_text_and_json() {
+        let (library, names) = xnor_path();
+        let stages = stages(&library, &names, &[]).unwrap();
+        let timings: Vec<Timing> = Edge::BOTH.iter().map(|&edge| time(&stages, edge, 40.0 * PS, 4.0 * FF).unwrap()).collect();
+        let report = report(&library, &stages, &timings, 40.0 * PS, 4.0 * FF).unwrap();
+
+        let text = report.text();
+        assert!(text.contains("Input rise: slowest whole path 68.00 ps, output fall with slew 40.00 ps"), "{text}");
+        assert!(text.contains("Input fall: slowest whole path 78.40 ps, output fall with slew 40.00 ps"), "{text}");
+        assert!(text.contains("2      xnor2_1  A>Y  fall>fall  B=1"), "{text}");
+        assert!(text.contains("2      xnor2_1  A>Y  rise>fall  B=0"), "{text}");
+
+        let json: serde_json::Value = serde_json::from_str(&serde_json::to_string(&report).unwrap()).unwrap();
+        let edges = json["edges"].as_array().unwrap();
+        assert_eq!(edges.len(), 2);
+        assert_eq!(edges[0]["input_edge"], "rise");
+        assert!(close(edges[0]["delay_ps"].as_f64().unwrap(), 68.0, 1e-9));
+        assert_eq!(edges[1]["stages"][1]["when"], "!B");
+        let stage = &edges[0]["stages"][1];
+        assert_eq!(stage["instance"], "stage2");
+        assert_eq!(stage["when"], "B");
+        assert_eq!(stage["side_state"]["B"], 1);
+        assert!(close(stage["h"].as_f64().unwrap(), 2.0, 1e-12));
+        assert_eq!(json["corner"], "tt");
+    }
+}

@@ -589,3 +589,92 @@ fn dead_worker_is_restarted_once() {
     fails(command, &["operating point of sg13g2_inv_1 failed", "died twice", "it ended with"]);
     assert!(!scratch.path("build/tt/fit.done").exists());
 }
+
+// ----------------------------------------------------------------------------
+// Path calculator
+// ----------------------------------------------------------------------------
+
+/// A made-up inv_1 fit file: d = 10 ps + 3 ps/fF C + 0.1 s on both edges and a
+/// constant 30 ps output slew, at C_in 2 fF over h 0.25 to 8 and 10 ps to 200 ps.
+fn inverter_fit() -> String {
+    let worst = serde_json::json!({
+        "ratio": 0.5, "percent": 2.0, "ps": 1.0, "h": 1.0, "slew": 4e-11, "source": "model", "kind": "grid"
+    });
+    let band = [900.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0, 0.0];
+    let slew: Vec<f64> = [&[10.0, 20.0][..], &band, &band].concat();
+    let edge = serde_json::json!({
+        "delay": { "form": "delay.v2", "params": [10.0, 3.0, 0.1, 0.0, 1.0, 0.0, 1.0] },
+        "slew": { "form": "slew.v2", "params": slew },
+        "delay_worst": worst, "slew_worst": worst, "accepted": true
+    });
+    let fit = serde_json::json!({
+        "generator": "walef test", "cell": "sg13g2_inv_1", "corner": "tt", "vdd": 1.2, "temp": 25.0, "area": 4.5,
+        "inputs": [{ "name": "A", "rise_capacitance": 2e-15, "fall_capacitance": 2e-15 }],
+        "outputs": [{ "name": "Y", "function": "!A" }],
+        "domain": { "h_min": 0.25, "h_max": 8.0, "slew_min": 1e-11, "slew_max": 2e-10, "s_ref": 4e-11 },
+        "grid": { "slew": [1e-11, 2e-10], "h": [0.25, 8.0] },
+        "arcs": [{
+            "arc": { "input": "A", "output": "Y", "sense": "negative_unate", "side": {} },
+            "c_in": 2e-15, "edges": { "rise": edge, "fall": edge }, "hand_g": {}, "points": []
+        }]
+    });
+    serde_json::to_string_pretty(&fit).unwrap()
+}
+
+#[test]
+fn delay_refuses_bad_input() {
+    let scratch = Scratch::new("delay_refuses_bad_input");
+    let delay = |path: &str, slew: &str, load: &str, more: &[&str]| {
+        let mut arguments = vec!["delay", "--path", path, "--slew", slew, "--load", load];
+        arguments.extend(more);
+        walef(&scratch, &arguments)
+    };
+
+    // before any fit file is read
+    fails(delay("inv_1:A", "40ps", "8fF", &[]), &["stage 1 of the path", "'inv_1:A' is not CELL:PIN>PIN"]);
+    fails(delay("", "40ps", "8fF", &[]), &["the path is empty"]);
+    fails(delay("inv_1:A>Y", "40", "8fF", &[]), &["--slew", "time '40' is not a positive number in ps or ns"]);
+    fails(delay("inv_1:A>Y", "40ps", "8uF", &[]), &["--load", "load '8uF' is not a positive number in fF or pF"]);
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &["--corner", "xx"]), &["unknown corner xx"]);
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &["--state", "1:A=2"]), &["state '1:A=2' is not"]);
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["fit.done is missing"]);
+
+    // a stamped fit folder without the cell
+    scratch.write("build/tt/fit/sg13g2_inv_1.json", &inverter_fit());
+    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt\n");
+    fails(delay("inv_1:A>Y nand9_1:A>Y", "40ps", "8fF", &[]), &["sg13g2_nand9_1 has no fit file", "the fitted cells are inv_1"]);
+    fails(delay("inv_1:A>Z", "40ps", "8fF", &[]), &["stage 1 (inv_1:A>Z)", "has no output Z"]);
+    fails(delay("inv_1:A>Y", "40ps", "17fF", &[]), &["stage 1 (inv_1:A>Y", "h 8.5000", "outside the fitted domain"]);
+    fails(delay("inv_1:A>Y", "5ps", "8fF", &[]), &["input slew 5.000 ps lies outside the fitted domain"]);
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &["--state", "2:B=1"]), &["the path has 1 stages"]);
+
+    // a garbled fit file
+    scratch.write("build/tt/fit/sg13g2_inv_1.json", "{ \"cell\": ");
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["sg13g2_inv_1.json is not a walef fit file"]);
+}
+
+#[test]
+fn delay_prints_table_json_and_sdf() {
+    let scratch = Scratch::new("delay_prints_table_json_and_sdf");
+    scratch.write("build/tt/fit/sg13g2_inv_1.json", &inverter_fit());
+    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt\n");
+
+    // Stage 1 drives 2 fF: 10 + 6 + 4 = 20 ps, handing on 30 ps. Stage 2 drives
+    // 0.008 pF: 10 + 24 + 3 = 37 ps. Total 57 ps on either input edge.
+    let sdf = scratch.path("out/chain.sdf");
+    fs::create_dir_all(sdf.parent().unwrap()).unwrap();
+    let arguments = ["delay", "--path", "sg13g2_inv_1:A>Y inv_1:A>Y", "--slew", "0.04ns", "--load", "0.008pF", "--sdf", &text(&sdf)];
+    let outcome = succeeds(walef(&scratch, &arguments));
+    assert!(outcome.stdout.contains("Input rise: slowest whole path 57.00 ps, output rise with slew 30.00 ps"), "{}", outcome.stdout);
+    assert!(outcome.stdout.contains("Input fall: slowest whole path 57.00 ps, output fall with slew 30.00 ps"), "{}", outcome.stdout);
+    let rise = fs::read_to_string(scratch.path("out/chain.rise.sdf")).unwrap();
+    assert!(rise.contains("(INSTANCE stage1)") && rise.contains("(IOPATH A Y () (20.0000))"), "{rise}");
+    assert!(rise.contains("(INSTANCE stage2)") && rise.contains("(IOPATH A Y (37.0000) ())"), "{rise}");
+    let fall = fs::read_to_string(scratch.path("out/chain.fall.sdf")).unwrap();
+    assert!(fall.contains("(IOPATH A Y (20.0000) ())") && fall.contains("(IOPATH A Y () (37.0000))"), "{fall}");
+
+    let outcome = succeeds(walef(&scratch, &["delay", "--path", "inv_1:A>Y inv_1:A>Y", "--slew", "40ps", "--load", "8fF", "--json"]));
+    let json: serde_json::Value = serde_json::from_str(&outcome.stdout).unwrap_or_else(|error| panic!("{error}: {}", outcome.stdout));
+    assert_eq!(json["edges"][0]["stages"][1]["cell"], "sg13g2_inv_1");
+    assert!((json["edges"][1]["delay_ps"].as_f64().unwrap() - 57.0).abs() < 1e-9, "{json}");
+}

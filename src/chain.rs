@@ -1,0 +1,472 @@
+// ============================================================================
+// chain.rs    chained path deck of kit netlists
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use crate::bench::{slot, Thresholds, OPTIONS};
+use crate::cell::Edge;
+use crate::characterise;
+use crate::crosscheck::{batch, measured, standalone};
+use crate::kit::{Corner, Kit};
+use crate::liberty::Header;
+use crate::path::{short, Stage, Timing};
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+
+/// Start of the input ramp and largest time step, as in the cell bench.
+const START: f64 = 20e-12;
+const STEP: f64 = 1e-12;
+
+/// Each stage gets this many of the largest fitted input slew to settle.
+const SETTLE_SLEWS: f64 = 4.0;
+/// A stage output counts as settled this share of the supply from its rail.
+const SETTLED: f64 = 0.02;
+
+// ----------------------------------------------------------------------------
+// Chain
+// ----------------------------------------------------------------------------
+
+/// One stage: a kit cell passed from one input to one output, the other inputs tied.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Link {
+    pub cell: String,
+    pub input: String,
+    pub output: String,
+    pub side: BTreeMap<String, bool>,
+    pub in_edge: Edge,
+    pub out_edge: Edge,
+}
+
+impl Link {
+    /// `nand3_1 B>Y A=1 C=1, fall>rise`.
+    pub fn label(&self) -> String {
+        let mut text = format!("{} {}>{}", short(&self.cell), self.input, self.output);
+        for (pin, level) in &self.side {
+            let _ = write!(text, " {pin}={}", u8::from(*level));
+        }
+        let _ = write!(text, ", {}>{}", self.in_edge.name(), self.out_edge.name());
+        text
+    }
+}
+
+/// Stages in path order with the input slew, the load on the last output and
+/// the time each stage is given to settle. Seconds and farads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Chain {
+    pub links: Vec<Link>,
+    pub slew: f64,
+    pub load: f64,
+    pub settle: f64,
+}
+
+/// The chain of one timed path, each stage in the side state that the timing chose.
+pub fn of_path(stages: &[Stage], timing: &Timing, slew: f64, load: f64) -> Result<Chain> {
+    if stages.len() != timing.steps.len() {
+        bail!("the path has {} stages but its timing {}", stages.len(), timing.steps.len());
+    }
+    let links = stages
+        .iter()
+        .zip(&timing.steps)
+        .map(|(stage, step)| Link {
+            cell: stage.fit.cell.clone(),
+            input: stage.name.input.clone(),
+            output: stage.name.output.clone(),
+            side: step.state.arc.arc.side.clone(),
+            in_edge: step.in_edge,
+            out_edge: step.out_edge,
+        })
+        .collect();
+    let largest = stages.iter().map(|stage| stage.fit.domain.slew_max).fold(0.0, f64::max);
+    Ok(Chain { links, slew, load, settle: SETTLE_SLEWS * largest })
+}
+
+/// What a chain deck takes from the kit.
+pub struct Setting {
+    pub corner: &'static Corner,
+    pub models: String,
+    pub netlist: PathBuf,
+    pub thresholds: Thresholds,
+    /// Subcircuit port order by cell.
+    pub ports: BTreeMap<String, Vec<String>>,
+}
+
+impl Setting {
+    pub fn of_kit(kit: &Kit, corner: &'static Corner, cells: &[&str]) -> Result<Setting> {
+        let header = Header::read(&kit.liberty(corner))?;
+        let mut ports = BTreeMap::new();
+        for cell in cells {
+            ports.insert(cell.to_string(), kit.subckt(cell)?.ports);
+        }
+        Ok(Setting {
+            corner,
+            models: kit.models().display().to_string(),
+            netlist: kit.stdcell_spice(),
+            thresholds: characterise::thresholds(&header),
+            ports,
+        })
+    }
+
+    fn volts(&self, fraction: f64) -> f64 {
+        fraction * self.corner.vdd
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Deck
+// ----------------------------------------------------------------------------
+
+fn net(index: usize) -> String {
+    format!("n{index}")
+}
+
+fn rail(level: bool) -> &'static str {
+    if level {
+        "vdd"
+    } else {
+        "vss"
+    }
+}
+
+/// Nets of one instance in its subcircuit's port order.
+fn connections(link: &Link, ports: &[String], index: usize) -> Result<Vec<String>> {
+    if link.input == link.output {
+        bail!("{} passes from {} to itself", link.cell, link.input);
+    }
+    for pin in link.side.keys() {
+        if *pin == link.input || *pin == link.output {
+            bail!("{} ties {pin}, a pin of the stage's own arc", link.cell);
+        }
+        if !ports.contains(pin) {
+            bail!("{} has no port {pin} to tie", link.cell);
+        }
+    }
+    for pin in [&link.input, &link.output] {
+        if !ports.contains(pin) {
+            bail!("{} has no port {pin}", link.cell);
+        }
+    }
+    ports
+        .iter()
+        .map(|port| {
+            if *port == link.input {
+                Ok(net(index - 1))
+            } else if *port == link.output {
+                Ok(net(index))
+            } else if let Some(level) = link.side.get(port) {
+                Ok(rail(*level).to_string())
+            } else if port.eq_ignore_ascii_case("VDD") || port.eq_ignore_ascii_case("VSS") {
+                Ok(port.to_ascii_lowercase())
+            } else {
+                Err(anyhow!("port {port} of {} is neither a pin of the stage, a tied side input nor a supply", link.cell))
+            }
+        })
+        .collect()
+}
+
+/// `meas` of the time from one net's crossing to another's.
+fn delay_line(name: &str, from: (usize, f64, Edge), to: (usize, f64, Edge)) -> String {
+    format!(
+        "meas tran {name} trig v({}) val={:.6e} {}=1 targ v({}) val={:.6e} {}=1",
+        net(from.0),
+        from.1,
+        from.2.name(),
+        net(to.0),
+        to.1,
+        to.2.name()
+    )
+}
+
+/// The ngspice -b deck of a chain: kit netlists in series from a ramp on n0
+/// to the load on nN, with .meas of each stage and of the whole path.
+pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
+    let links = &chain.links;
+    let Some(first) = links.first() else { bail!("the chain has no stages") };
+    for (index, pair) in links.windows(2).enumerate() {
+        if pair[1].in_edge != pair[0].out_edge {
+            bail!(
+                "stage {} takes an input {} edge but stage {} gives an output {} edge",
+                index + 2,
+                pair[1].in_edge.name(),
+                index + 1,
+                pair[0].out_edge.name()
+            );
+        }
+    }
+    if !(chain.slew.is_finite() && chain.slew > 0.0) {
+        bail!("input slew {:e} s is not positive", chain.slew);
+    }
+    if !(chain.load.is_finite() && chain.load >= 0.0) {
+        bail!("load {:e} F is negative", chain.load);
+    }
+    if !(chain.settle.is_finite() && chain.settle > 0.0) {
+        bail!("settle time {:e} s is not positive", chain.settle);
+    }
+
+    let (corner, th) = (setting.corner, &setting.thresholds);
+    let ramp = th.full_ramp(chain.slew, first.in_edge);
+    let end = START + ramp + chain.settle * links.len() as f64;
+    let (from, to) = if first.in_edge == Edge::Rise { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
+    let labels: Vec<String> = links.iter().map(|link| format!("{}:{}>{}", short(&link.cell), link.input, link.output)).collect();
+
+    // circuit
+    let mut lines = vec![
+        format!(
+            "* walef chain: {} at {} ({}, {} V, {} C), input {}",
+            labels.join(" "),
+            corner.name,
+            corner.section,
+            corner.vdd,
+            corner.temp,
+            first.in_edge.name()
+        ),
+        format!(".lib {} {}", setting.models, corner.section),
+        format!(".temp {}", corner.temp),
+        format!(".option {OPTIONS}"),
+        format!(".include \"{}\"", setting.netlist.display()),
+        format!("vvdd vdd 0 {}", corner.vdd),
+        "vvss vss 0 0".into(),
+        format!("vin n0 0 pwl(0 {from} {START:.6e} {from} {:.6e} {to})", START + ramp),
+    ];
+    for (index, link) in (1..).zip(links) {
+        let ports = setting.ports.get(&link.cell).ok_or_else(|| anyhow!("no port order of {} is known", link.cell))?;
+        let nets = connections(link, ports, index).with_context(|| format!("stage {index}"))?;
+        lines.push(format!("* stage {index}: {}", link.label()));
+        lines.push(format!("x{index} {} {}", nets.join(" "), link.cell));
+    }
+    lines.push(format!("cload {} 0 {:.6e}", net(links.len()), chain.load));
+    lines.push(".end".into());
+
+    // measures
+    let mut control = vec![format!("tran {STEP:e} {end:e} 0 {STEP:e}")];
+    for (index, link) in (1..).zip(links) {
+        let (ie, oe) = (slot(link.in_edge), slot(link.out_edge));
+        let input = (index - 1, setting.volts(th.input[ie]), link.in_edge);
+        let output = (index, setting.volts(th.output[oe]), link.out_edge);
+        control.push(delay_line(&format!("delay_{index}"), input, output));
+        let (lower, upper) = (setting.volts(th.lower[oe]), setting.volts(th.upper[oe]));
+        let (early, late) = if link.out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+        control.push(delay_line(&format!("slew_{index}"), (index, early, link.out_edge), (index, late, link.out_edge)));
+        control.push(format!("meas tran final_{index} find v({}) at={:.6e}", net(index), end - STEP));
+    }
+    let last = links.len();
+    let out_edge = links[last - 1].out_edge;
+    control.push(delay_line(
+        "delay_path",
+        (0, setting.volts(th.input[slot(first.in_edge)]), first.in_edge),
+        (last, setting.volts(th.output[slot(out_edge)]), out_edge),
+    ));
+    standalone(&(lines.join("\n") + "\n"), &[], &control)
+}
+
+// ----------------------------------------------------------------------------
+// Measures
+// ----------------------------------------------------------------------------
+
+/// Delay and output slew of each stage and the delay of the whole chain, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Measured {
+    pub delay: Vec<f64>,
+    pub slew: Vec<f64>,
+    pub path: f64,
+}
+
+pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> {
+    let vdd = setting.corner.vdd;
+    let mut result = Measured { delay: Vec::new(), slew: Vec::new(), path: 0.0 };
+    for (index, link) in (1..).zip(&chain.links) {
+        result.delay.push(measured(output, &format!("delay_{index}"))?);
+        let slew = measured(output, &format!("slew_{index}"))? / setting.thresholds.derate;
+        if slew <= 0.0 {
+            bail!("slew_{index} is not positive");
+        }
+        result.slew.push(slew);
+        let level = measured(output, &format!("final_{index}"))?;
+        let target = if link.out_edge == Edge::Rise { vdd } else { 0.0 };
+        if (level - target).abs() > SETTLED * vdd {
+            bail!(
+                "stage {index} ({}) had not settled at the end of the run: {} at {level:.4} V against {target:.4} V",
+                link.label(),
+                net(index)
+            );
+        }
+    }
+    result.path = measured(output, "delay_path")?;
+    Ok(result)
+}
+
+/// Writes `<name>.sp` in a run folder, runs ngspice -b on it and reads its measures.
+pub fn simulate(folder: &Path, name: &str, setting: &Setting, chain: &Chain) -> Result<Measured> {
+    let text = deck(setting, chain)?;
+    let output = batch(folder, name, &text)?;
+    read(&output, setting, chain).with_context(|| format!("run {name}"))
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // Unequal rise and fall thresholds, so that a slot taken from the wrong edge shows.
+    fn setting() -> Setting {
+        let thresholds = Thresholds { input: [0.4, 0.6], output: [0.45, 0.55], lower: [0.2, 0.1], upper: [0.8, 0.9], derate: 0.5 };
+        let ports = |list: &[&str]| list.iter().map(|port| port.to_string()).collect::<Vec<_>>();
+        Setting {
+            corner: crate::kit::corner("tt").unwrap(),
+            models: "/kit/models.lib".into(),
+            netlist: PathBuf::from("/kit/cells.spice"),
+            thresholds,
+            ports: BTreeMap::from([
+                ("sg13g2_nand2_1".to_string(), ports(&["Y", "A", "B", "VDD", "VSS"])),
+                ("sg13g2_nor2_1".to_string(), ports(&["Y", "A", "B", "VDD", "VSS"])),
+            ]),
+        }
+    }
+
+    fn link(cell: &str, input: &str, side: (&str, bool), in_edge: Edge) -> Link {
+        Link {
+            cell: cell.into(),
+            input: input.into(),
+            output: "Y".into(),
+            side: BTreeMap::from([(side.0.to_string(), side.1)]),
+            in_edge,
+            out_edge: in_edge.other(),
+        }
+    }
+
+    // nand2_1 B>Y with A=1, then nor2_1 A>Y with B=0
+    fn chain(in_edge: Edge) -> Chain {
+        Chain {
+            links: vec![link("sg13g2_nand2_1", "B", ("A", true), in_edge), link("sg13g2_nor2_1", "A", ("B", false), in_edge.other())],
+            slew: 40e-12,
+            load: 8e-15,
+            settle: 1e-9,
+        }
+    }
+
+    #[test]
+    fn deck_of_two_stages() {
+        let text = deck(&setting(), &chain(Edge::Rise)).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines[0].starts_with("* walef chain: nand2_1:B>Y nor2_1:A>Y at tt"), "{text}");
+        assert!(lines.contains(&".lib /kit/models.lib mos_tt"), "{text}");
+        assert!(lines.contains(&".include \"/kit/cells.spice\""), "{text}");
+        assert!(lines.contains(&".option method=gear reltol=1e-4"), "{text}");
+        // ports Y A B VDD VSS: the side input tied to its level's rail
+        assert!(lines.contains(&"x1 n1 vdd n0 vdd vss sg13g2_nand2_1"), "{text}");
+        assert!(lines.contains(&"x2 n2 n1 vss vdd vss sg13g2_nor2_1"), "{text}");
+        // 40 ps derated by 0.5 over 20 to 80 %: a 33.3 ps ramp from 20 ps
+        assert!(lines.contains(&"vin n0 0 pwl(0 0 2.000000e-11 0 5.333333e-11 1.2)"), "{text}");
+        assert!(lines.contains(&"cload n2 0 8.000000e-15"), "{text}");
+        // ends after two settle times
+        let end = format!("tran 1e-12 {:e} 0 1e-12", START + 20e-12 / 0.6 + 2.0 * 1e-9);
+        assert!(lines.contains(&end.as_str()), "{end}\n{text}");
+
+        // stage 1 input rise at 40 %, output fall at 55 %, slew 90 % to 10 % of 1.2 V
+        let delay_1 = "meas tran delay_1 trig v(n0) val=4.800000e-1 rise=1 targ v(n1) val=6.600000e-1 fall=1";
+        let slew_1 = "meas tran slew_1 trig v(n1) val=1.080000e0 fall=1 targ v(n1) val=1.200000e-1 fall=1";
+        // stage 2 input fall at 60 %, output rise at 45 %, slew 20 % to 80 %
+        let delay_2 = "meas tran delay_2 trig v(n1) val=7.200000e-1 fall=1 targ v(n2) val=5.400000e-1 rise=1";
+        let slew_2 = "meas tran slew_2 trig v(n2) val=2.400000e-1 rise=1 targ v(n2) val=9.600000e-1 rise=1";
+        let whole = "meas tran delay_path trig v(n0) val=4.800000e-1 rise=1 targ v(n2) val=5.400000e-1 rise=1";
+        for line in [delay_1, slew_1, delay_2, slew_2, whole] {
+            assert!(lines.contains(&line), "{line}\n{text}");
+        }
+        assert!(lines.contains(&"meas tran final_2 find v(n2) at=2.052333e-9"), "{text}");
+        assert!(text.ends_with(".endc\n.end\n"), "{text}");
+        assert!(lines.contains(&"set num_threads=1"), "{text}");
+    }
+
+    #[test]
+    fn swapped_edges_show_in_the_deck() {
+        let text = deck(&setting(), &chain(Edge::Fall)).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        // 40 ps derated by 0.5 over 10 to 90 %: a 25 ps ramp down
+        assert!(lines.contains(&"vin n0 0 pwl(0 1.2 2.000000e-11 1.2 4.500000e-11 0)"), "{text}");
+        let delay_1 = "meas tran delay_1 trig v(n0) val=7.200000e-1 fall=1 targ v(n1) val=5.400000e-1 rise=1";
+        let whole = "meas tran delay_path trig v(n0) val=7.200000e-1 fall=1 targ v(n2) val=6.600000e-1 fall=1";
+        assert!(lines.contains(&delay_1) && lines.contains(&whole), "{text}");
+        assert!(!text.contains("trig v(n0) val=4.800000e-1 rise=1"), "{text}");
+    }
+
+    #[test]
+    fn garbled_chains_fail() {
+        let setting = setting();
+        let mut broken = chain(Edge::Rise);
+        broken.links[1].in_edge = Edge::Rise;
+        let error = format!("{:#}", deck(&setting, &broken).unwrap_err());
+        assert!(error.contains("stage 2 takes an input rise edge"), "{error}");
+
+        let mut untied = chain(Edge::Rise);
+        untied.links[0].side.clear();
+        let error = format!("{:#}", deck(&setting, &untied).unwrap_err());
+        assert!(error.contains("port A of sg13g2_nand2_1"), "{error}");
+
+        let mut stray = chain(Edge::Rise);
+        stray.links[0].side.insert("C".into(), true);
+        assert!(format!("{:#}", deck(&setting, &stray).unwrap_err()).contains("no port C"));
+
+        let mut own = chain(Edge::Rise);
+        own.links[0].side.insert("B".into(), true);
+        assert!(deck(&setting, &own).is_err());
+
+        let mut unknown = chain(Edge::Rise);
+        unknown.links[1].cell = "sg13g2_nor3_1".into();
+        assert!(format!("{:#}", deck(&setting, &unknown).unwrap_err()).contains("sg13g2_nor3_1"));
+
+        assert!(deck(&setting, &Chain { links: Vec::new(), ..chain(Edge::Rise) }).is_err());
+        assert!(deck(&setting, &Chain { slew: 0.0, ..chain(Edge::Rise) }).is_err());
+        assert!(deck(&setting, &Chain { load: -1e-15, ..chain(Edge::Rise) }).is_err());
+    }
+
+    // Input rise: stage 1 output falls, stage 2 output rises and settles at 1.2 V.
+    const PRINTED: &str = "\
+delay_1             =  2.512000e-11 targ=  7.212000e-11 trig=  4.700000e-11
+slew_1              =  1.500000e-11 targ=  8.000000e-11 trig=  6.500000e-11
+final_1             =  1.000000e-05
+delay_2             =  3.300000e-11 targ=  1.051200e-10 trig=  7.212000e-11
+slew_2              =  2.000000e-11 targ=  1.200000e-10 trig=  1.000000e-10
+final_2             =  1.199000e+00
+delay_path          =  5.812000e-11 targ=  1.051200e-10 trig=  4.700000e-11
+";
+
+    #[test]
+    fn reads_a_good_run() {
+        let found = read(PRINTED, &setting(), &chain(Edge::Rise)).unwrap();
+        assert_eq!(found.delay, vec![2.512e-11, 3.3e-11]);
+        // the derate of 0.5 doubles the slews
+        assert_eq!(found.slew, vec![3.0e-11, 4.0e-11]);
+        assert_eq!(found.path, 5.812e-11);
+    }
+
+    #[test]
+    fn bad_runs_fail() {
+        let (setting, chain) = (setting(), chain(Edge::Rise));
+        let failed = PRINTED.replace("delay_2             =  3.300000e-11", "delay_2             =  failed");
+        assert!(format!("{:#}", read(&failed, &setting, &chain).unwrap_err()).contains("delay_2 failed"));
+        let missing = PRINTED.replace("delay_path", "delay_other");
+        assert!(format!("{:#}", read(&missing, &setting, &chain).unwrap_err()).contains("no measure delay_path"));
+        let garbled = PRINTED.replace("2.000000e-11 targ", "2.0000O0e-11 targ");
+        assert!(format!("{:#}", read(&garbled, &setting, &chain).unwrap_err()).contains("not a number"));
+        let negative = PRINTED.replace("slew_1              =  1.5", "slew_1              =  -1.5");
+        assert!(read(&negative, &setting, &chain).is_err());
+
+        // 2 % of 1.2 V is 24 mV
+        let near = PRINTED.replace("1.199000e+00", "1.177000e+00");
+        assert!(read(&near, &setting, &chain).is_ok());
+        let short = PRINTED.replace("1.199000e+00", "1.175000e+00");
+        let error = format!("{:#}", read(&short, &setting, &chain).unwrap_err());
+        assert!(error.contains("stage 2") && error.contains("not settled"), "{error}");
+        let high = PRINTED.replace("final_1             =  1.000000e-05", "final_1             =  2.500000e-02");
+        assert!(read(&high, &setting, &chain).is_err());
+    }
+}

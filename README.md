@@ -17,8 +17,8 @@ The following two commands set everything up on a machine that has the tools of 
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the cells of `tests/cases/cells.txt` at tt and writes `build/lib/tt/walef_sg13g2_tt.lib` |
-| `make test` | unit and command-line tests, the device parameters, the fit, the library, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
+| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib` and prints the delay of the specification's example path |
+| `make test` | unit and command-line tests, the device parameters, the fit, the library, the example path, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
 
 The steps can also be run alone.
 
@@ -28,9 +28,23 @@ The steps can also be run alone.
 | `walef fit --cells FILE --corner tt [--jobs N]` | kit netlist, LEF and Liberty header | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt` | the fit files | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
+| `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
+
+`walef delay` times a path of fitted cells from their fit files, for a rising and for a falling input.
+Each stage drives the next stage's pin capacitance for the edge that reaches it (rise_capacitance when
+the stage output rises, fall_capacitance when it falls), and the last stage drives `--load`. Every
+side state of a stage, and both output edges where a pin has both senses, is carried forward, a way
+whose arrival and slew are both no larger than another's on the same edge is dropped, and the slowest
+whole path is printed with the state of every stage, its h, input slew, delay, output slew, g, p and
+effort f = g·h, and the path effort F and parasitic sum P. `--state STAGE:PIN=0|1,...` fixes side
+inputs of one stage (stages count from 1). The command refuses a stage whose pin missed its bound in
+the fit, naming each missed arc edge with its measured error, and a stage whose h or input slew lies
+outside the fitted domain; nothing is extrapolated. `--sdf FILE` writes the stage delays as SDF 3.0,
+one file for each input edge, with instances `stage1`, `stage2`, ... and the `COND` of each stage's
+state. Times are given in ps or ns and loads in fF or pF.
 
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
