@@ -250,6 +250,24 @@ impl ArcFit {
     }
 }
 
+/// A made-up arc to output Y with both edges fitted and no points.
+#[cfg(test)]
+pub fn made_up_arc(input: &str, sense: Sense, side: &[(&str, bool)], rise: EdgeFit, fall: EdgeFit, c_in: f64) -> ArcFit {
+    ArcFit {
+        arc: Arc {
+            input: input.into(),
+            output: "Y".into(),
+            sense,
+            side: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+        },
+        c_in,
+        edges: [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect(),
+        unfitted: BTreeMap::new(),
+        hand_g: BTreeMap::new(),
+        points: Vec::new(),
+    }
+}
+
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct FitFile {
     pub generator: String,
@@ -267,6 +285,25 @@ pub struct FitFile {
     /// The reference inverter's hand tau; absent in the other cells' files.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub hand_tau: Option<HandTau>,
+}
+
+/// A made-up fit file at tt with output Y, over h 1 to 4 and slew 10 ps to 100 ps.
+#[cfg(test)]
+pub fn made_up_fit(cell: &str, inputs: Vec<InputPin>, function: &str, arcs: Vec<ArcFit>) -> FitFile {
+    FitFile {
+        generator: "walef test".into(),
+        cell: cell.into(),
+        corner: "tt".into(),
+        vdd: 1.2,
+        temp: 25.0,
+        area: 7.2576,
+        inputs,
+        outputs: vec![OutputPin { name: "Y".into(), function: function.into() }],
+        domain: Domain { h_min: 1.0, h_max: 4.0, slew_min: 1e-11, slew_max: 1e-10, s_ref: 5e-11 },
+        grid: Grid { slew: vec![10e-12, 100e-12], h: vec![1.0, 4.0] },
+        arcs,
+        hand_tau: None,
+    }
 }
 
 impl FitFile {

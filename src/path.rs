@@ -786,7 +786,7 @@ pub fn run(build: &Path, corner: &str, request: &Request) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, Model, OutputPin, PointKind, Sense, Worst};
+    use crate::cell::{made_up_arc, made_up_fit, Domain, EdgeFit, Grid, InputPin, Model, PointKind, Sense, Worst};
     use crate::fit::{delay_line, slew_square, DELAY_FORM, SLEW_FORM};
 
     // ------------------------------------------------------------------------
@@ -824,41 +824,20 @@ mod tests {
     }
 
     fn arc(input: &str, sense: Sense, side: &[(&str, bool)], c_in_ff: f64, (rise, fall): (EdgeFit, EdgeFit)) -> ArcFit {
-        ArcFit {
-            arc: Arc {
-                input: input.into(),
-                output: "Y".into(),
-                sense,
-                side: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
-            },
-            c_in: c_in_ff * FF,
-            edges: [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect(),
-            unfitted: BTreeMap::new(),
-            hand_g: BTreeMap::new(),
-            points: Vec::new(),
-        }
+        made_up_arc(input, sense, side, rise, fall, c_in_ff * FF)
     }
 
     /// A fit file at tt over h 0.25 to 8 and slew 10 ps to 400 ps, s_ref 40 ps.
     /// Inputs as (name, rise fF, fall fF).
     fn fit_file(cell: &str, inputs: &[(&str, f64, f64)], arcs: Vec<ArcFit>) -> FitFile {
-        FitFile {
-            generator: "walef test".into(),
-            cell: cell.into(),
-            corner: "tt".into(),
-            vdd: 1.2,
-            temp: 25.0,
-            area: 5.0,
-            inputs: inputs
-                .iter()
-                .map(|(name, rise, fall)| InputPin { name: name.to_string(), rise_capacitance: rise * FF, fall_capacitance: fall * FF })
-                .collect(),
-            outputs: vec![OutputPin { name: "Y".into(), function: "!A".into() }],
-            domain: Domain { h_min: 0.25, h_max: 8.0, slew_min: 10e-12, slew_max: 400e-12, s_ref: 40e-12 },
-            grid: Grid { slew: vec![10e-12, 400e-12], h: vec![0.25, 8.0] },
-            arcs,
-            hand_tau: None,
-        }
+        let pins = inputs
+            .iter()
+            .map(|(name, rise, fall)| InputPin { name: name.to_string(), rise_capacitance: rise * FF, fall_capacitance: fall * FF })
+            .collect();
+        let mut fit = made_up_fit(cell, pins, "!A", arcs);
+        fit.domain = Domain { h_min: 0.25, h_max: 8.0, slew_min: 10e-12, slew_max: 400e-12, s_ref: 40e-12 };
+        fit.grid = Grid { slew: vec![10e-12, 400e-12], h: vec![0.25, 8.0] };
+        fit
     }
 
     /// inv_1 at C_in 2.1 fF (2.0 rise, 2.2 fall) with straight delays, so tau is

@@ -394,8 +394,7 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::collections::BTreeMap;
-    use crate::cell::{Arc, Domain, EdgeFit, Grid, InputPin, OutputPin, PointKind, Sense, Worst};
+    use crate::cell::{made_up_arc as arc, made_up_fit as fit_file, EdgeFit, InputPin, PointKind, Sense, Worst};
     use crate::fit::{delay_line, slew_square};
     use crate::liberty::header::{self, OperatingConditions, Thresholds};
     use liberty_parser::Value;
@@ -441,41 +440,8 @@ mod tests {
         }
     }
 
-    fn arc(input: &str, sense: Sense, side: &[(&str, bool)], rise: EdgeFit, fall: EdgeFit, c_in: f64) -> ArcFit {
-        ArcFit {
-            arc: Arc {
-                input: input.into(),
-                output: "Y".into(),
-                sense,
-                side: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
-            },
-            c_in,
-            edges: [(Edge::Rise, rise), (Edge::Fall, fall)].into_iter().collect(),
-            unfitted: BTreeMap::new(),
-            hand_g: BTreeMap::new(),
-            points: Vec::new(),
-        }
-    }
-
     fn pin(name: &str, rise: f64, fall: f64) -> InputPin {
         InputPin { name: name.into(), rise_capacitance: rise, fall_capacitance: fall }
-    }
-
-    fn fit_file(cell: &str, inputs: Vec<InputPin>, function: &str, arcs: Vec<ArcFit>) -> FitFile {
-        FitFile {
-            generator: "walef test".into(),
-            cell: cell.into(),
-            corner: "tt".into(),
-            vdd: 1.2,
-            temp: 25.0,
-            area: 7.2576,
-            inputs,
-            outputs: vec![OutputPin { name: "Y".into(), function: function.into() }],
-            domain: Domain { h_min: 1.0, h_max: 4.0, slew_min: 1e-11, slew_max: 1e-10, s_ref: 5e-11 },
-            grid: Grid { slew: vec![10e-12, 100e-12], h: vec![1.0, 4.0] },
-            arcs,
-            hand_tau: None,
-        }
     }
 
     /// Y = !(A&(B|C)). A has two side states; the B arc fails on its fall edge.
