@@ -69,7 +69,10 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
        own slew. At tt with the six cells the domain is 11.42 ps to 382.69 ps, set by xnor2_1 A>Y
        (B = 0) rising, and buf_8 driving inv_1 has h = 0.360.
      - ``walef fit`` at tt (the domain line of its log, which names the arc edge that sets s_max, and
-       the fit files). The path cases that use it are not built yet (``walef-spec:check``).
+       the fit files). ``walef delay`` refuses a stage whose h or input slew lies outside the domain
+       (unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``), and times buf_8 driving
+       inv_1 at h = 0.354 and 0.365 (inv_1 A falling and rising). The path cases of the check are not
+       built yet (``walef-spec:check``).
    * - 1.7
      - Ranking corners by the current at the upper point always tied.
      - medium
@@ -134,8 +137,7 @@ review and the run of this release that bears on it.
 ============================
 
 The cases below were found by reading the plan and the specification. Both hold for the plan as
-written, and both concern the path calculator, which is not built yet. Their rules are written into
-the pending rows of that part.
+written, and both concern the path calculator, ``walef delay``, which carries their rules.
 
 .. list-table::
    :header-rows: 1
@@ -151,19 +153,21 @@ the pending rows of that part.
        while the slowest whole path (Y falling, then a221oi_1 rising) is 140 ps and is never printed.
        The check simulates the chosen state and sta follows it by case analysis, so all three agree.
      - high
-     - ``walef delay`` is to carry both output edges through a stage that has both senses and choose
-       the slowest whole path at the end. Such a path is to be added to ``paths.txt`` and timed by sta
-       without case analysis.
-     - Not built yet (``walef-spec:delay-both-edges``).
+     - ``walef delay`` carries both output edges through a stage that has both senses and prints the
+       slowest whole path with the state of every stage. Adding such a path to ``paths.txt`` and
+       timing it with sta belongs to the check.
+     - Unit test ``locally_slowest_edge_is_not_on_the_slowest_path`` on made-up fits (52 ps / 50 ps,
+       then 35 ps / 90 ps: 140 ps with B = 0, and 87 ps only where ``--state`` fixes B = 1). The path
+       of the check is not built yet (``walef-spec:check``).
    * - 2.2
      - ``walef delay`` reads the fit file, which keeps the coefficients of an arc that missed its
        bound, and would time a path through it without a word.
      - high
      - Each edge of each arc in the fit file carries its acceptance (``accepted``, with the worst
-       error and where it occurred). ``walef delay`` is to stop on a rejected arc, naming it and its
-       measured error, with a test on one rejected arc.
-     - The fit file's acceptance is written by ``walef fit`` now; the calculator is not built yet
-       (``walef-spec:delay-rejected-arc``).
+       error and where it occurred). ``walef delay`` stops on a pin of which any state missed, as the
+       library leaves that pin out, and names each missed arc edge with its measured error.
+     - Unit test ``rejected_arc_stops_the_run`` (a missed output fall named with its delay error, and
+       an edge that was never fitted named with its reason).
 
 3 Review of the plan changes for state groups, hand estimates and the calculator
 ================================================================================
@@ -206,9 +210,13 @@ whose part is not built yet names its pending row.
      - a221oi_1 A1 into inv_1: the locally faster state hands on a larger slew and makes the whole path
        about 2 ps (1.4 %) slower.
      - medium
-     - ``walef delay`` is to carry every (edge, state) candidate forward, drop a candidate dominated in
-       arrival and slew, and print the slowest whole path with every state named.
-     - Not built yet (``walef-spec:delay``, ``walef-spec:delay-both-edges``).
+     - ``walef delay`` carries every (edge, state) candidate forward, drops a candidate whose arrival and
+       slew are both no larger than another's on the same edge, and prints the slowest whole path with
+       every state named.
+     - Unit tests ``faster_state_with_larger_slew_makes_the_slower_path`` (the review's 69.9 ps /
+       58.2 ps and 68.2 ps / 67.6 ps into 0.386 ps a ps of slew, 104.29 ps through the faster state,
+       with a third, dominated state dropped, in three orders of the states) and
+       ``dominated_candidates``.
    * - 3.4
      - The single-stage rule gives xnor2_1 A with B = 1 a hand g of 3.59, where Y rises through P4 after
        net1 falls and the kit's slopes agree with 1.80.
@@ -230,7 +238,10 @@ whose part is not built yet names its pending row.
        The hand estimates stand beside the fitted figures in the effort table, with the unit tests
        ``hand_tau_by_hand`` and ``effort_table_gives_hand_figures_beside_fitted``. The effort table
        gives one row per side state and edge, with the slowest state of each pin marked (unit tests
-       ``slowest_state_in_either_order`` and ``slowest_state_marked_in_the_table``).
+       ``slowest_state_in_either_order`` and ``slowest_state_marked_in_the_table``). The calculator's
+       delays, slews, g, h, f, F and P are held to a hand calculation on made-up fits by the unit test
+       ``two_stages_by_hand``, and its whole path to a chained ``ngspice -b`` run by the crosscheck
+       (datasheet, section 5.5).
 
 4 Review of the fit over the wider domain
 =========================================
@@ -288,3 +299,75 @@ hold as well for mux2_1 and xnor2_1, which this release adds at tt.
        bound, rise at t0 = 1.86 ns and t1 = 0.37 ns, fall with t0 on the top of its range (datasheet,
        section 4.3). mux2_1, also driven through an output inverter, ended t0 or t1 on the top on all
        eight of its A0 and A1 edges and held within 0.948.
+
+5 Review of the check, the mapping and the corners
+==================================================
+
+These findings come from a review of the plan's changed sections on the flow, the corners, the arcs,
+the domain, the tables, the check, CI, the budgets and the repository, after a run of the six cells at
+tt showed that ABC cannot read the written library, that sta merges slews over every arc into a pin
+under case analysis, and that a chained stage's real input waveform moves its delay. A row whose part
+is not built yet names its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 5.1
+     - ``make libraries`` at ss leaves out an arc and ``signoff/pending`` lists it, while CI fits only
+       the sample at ss, so the comparison of the misses reads the row as a miss that now passes.
+     - high
+     - At a sampled corner only the fitted cells' rows are compared. ``make libraries`` writes each
+       corner's whole miss list beside its library, and a test holds the pending rows to that list.
+     - Not built yet (``walef:liberty:ss/present``, ``walef:liberty:ff/present``). ``walef misses``
+       still compares every arc row of the corner, which is the case of this finding. Only its cell
+       rows are limited to the fitted cells (unit test ``fitted_cell_row_that_passes_fails``).
+   * - 5.2
+     - The locked cell list named six cells, so a library of eight fails ``liberty``, and walef.toml
+       may not set the list again.
+     - medium
+     - The lock names the eight cells. A cell not characterised yet stands on ``signoff/pending`` as
+       ``walef:liberty:CELL/CORNER/present``.
+     - The lock of this release names sg13g2_nand2_1 and sg13g2_nor2_1. ``signoff run`` in CI passes
+       its lock check and holds the liberty items ``sg13g2_nand2_1/tt/present`` and
+       ``sg13g2_nor2_1/tt/present`` open on their pending rows.
+   * - 5.3
+     - xnor2_1 Y rises with A rising when B = 1 and with A falling when B = 0, so one IOPATH without
+       ``COND`` cannot hold both input edges, and OpenSTA applies it to every ``when`` group.
+     - medium
+     - One SDF for each input edge, each IOPATH with the ``COND`` of its state, read by an sta run for
+       that edge with the calculator's case analysis and the side arcs disabled.
+     - ``walef delay --sdf`` writes one file for each input edge, with the other output edge of each
+       IOPATH left empty, and the unit test ``sdf_of_each_input_edge`` holds the ``COND`` of each
+       state through xnor2_1. The sta read-back in CI is not built yet (``walef-spec:check``).
+   * - 5.4
+     - Under case analysis alone OpenSTA merges the slews of the side inputs' arcs into the carry
+       chain (+9.7 % on a three-stage path in a review run), so a correct library can fail the mapping
+       figure, or pass only because that pessimism cancels the waveform error.
+     - medium
+     - The gated carry-path figure disables every arc from a pin whose net is constant, and the run
+       with case analysis alone is reported beside it.
+     - Not built yet (``walef-spec:mapping``).
+   * - 5.5
+     - The plan gave 10 minutes of a 2-core CI to the tt fit of eight cells where six had taken
+       12 min 14 s, and each arcs fault re-simulates three whole libraries.
+     - medium
+     - The budget table takes the measured 2-core factors, each arcs fault names its own cell's items,
+       and each fit counts its runs against a stated budget.
+     - Not built yet with the ss and ff corners (``walef:liberty:ss/present``). The CI step times of
+       each landing are measured (datasheet, section 7).
+   * - 5.6
+     - A wrong choice of side state costs a few percent, which the 10 % path gate does not catch. ABC
+       skips a pin's table whose index differs from its first group's.
+     - low
+     - The choice of state is held by the calculator's unit tests, and the check's report names both
+       sets of states. Refinement adds a grid point for every side state of the pin.
+     - Unit tests ``faster_state_with_larger_slew_makes_the_slower_path`` and
+       ``locally_slowest_edge_is_not_on_the_slowest_path``. The check's report is not built yet
+       (``walef-spec:check``). The lattice is one grid for the whole cell (the fit file's ``grid``),
+       so every group of a pin has the same index.

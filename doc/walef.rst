@@ -13,9 +13,10 @@ release holds the six cells of the specification at the typical corner (mos_tt, 
 sg13g2_inv_1, the reference for tau and for the reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with
 its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose select and data pins have both senses, and
 the two-stage sg13g2_buf_8. Beside the cells, walef extracts the hand-calculation parameters K, µCox
-and Vth of the lv devices at the tt, ff and ss model sections.
+and Vth of the lv devices at the tt, ff and ss model sections. ``walef delay`` times a path of these
+cells stage by stage from the fit files.
 
-The flow has four steps. The first stands alone, and each later one reads the files of the one before.
+The flow has five steps. The first stands alone, and each later one reads the files of an earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -33,6 +34,9 @@ The flow has four steps. The first stands alone, and each later one reads the fi
      - ``walef liberty``, then ``walef merge`` (``make lib``)
      - one whole library per cell, merged into ``walef_sg13g2_tt.lib``
    * - 4
+     - ``walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF``
+     - delay, slew and logical effort of each stage and of the path, for each input edge
+   * - 5
      - ``signoff run signoff/walef.toml``
      - the sign-off verdict on the merged library
 
@@ -792,7 +796,11 @@ slew, +4.16 % on a 14 ps slew).
 ``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty failed only on
 the two corners that stand on ``signoff/pending`` (ss and ff, not characterised yet). Every one of the
 36 timing groups of the six cells was judged by each of the three checks, as given in the following
-table from its ``report.json``.
+table from its ``report.json``. The ``.ci/run`` of commit 1204a62 (a clean clone, 2026-12-20) built
+the same library byte for byte and gave the same verdict, with liberty at 22 of 26 items. The two
+items added are sg13g2_nand2_1 and sg13g2_nor2_1 at tt, which the locked cell list now names and which
+stand on ``signoff/pending`` until they are characterised. Its logic, arcs, reference and faults
+checks gave the counts and the median of this section.
 
 .. list-table::
    :header-rows: 1
@@ -972,8 +980,9 @@ and the fitted tau, taken at the 50 % point, is 0.634 of it. Neither estimate is
 --------------
 
 ``walef crosscheck`` compares each figure that ``signoff`` does not simulate again with separate
-``ngspice -b`` runs of the kit's netlist, measured by ngspice's own ``.meas``. The following table
-gives its result on the same fit (``build/tt/crosscheck.md``). The direct tau, g and p come from lines
+``ngspice -b`` runs of the kit's netlist, measured by ngspice's own ``.meas``. It also runs the
+example path of section 5.5 whole. The following table gives its result for the cell figures on the
+same fit (``build/tt/crosscheck.md``). The direct tau, g and p come from lines
 through direct delays at h = 1 to 8.
 
 .. list-table::
@@ -1018,6 +1027,189 @@ through direct delays at h = 1 to 8.
 The direct runs follow the fit's bench, one input edge a deck from its DC state, but run to the full
 settle time without the early stop.
 
+5.5 Path delay
+--------------
+
+``walef delay`` times a path of fitted cells from their fit files, once for a rising and once for a
+falling input. Each stage drives the next stage's pin capacitance for the edge that reaches it
+(``rise_capacitance`` when the stage output rises, ``fall_capacitance`` when it falls), and the last
+stage drives ``--load``. A stage's h is its load over C_in of its own pin, and its input slew is the
+output slew of the stage before. Delay and output slew come from the fitted models, not from the
+written tables. Every side state of a stage is tried, and a pin with both senses hands on both output
+edges. After each stage a candidate whose arrival and slew are both no larger than another's on the same
+edge is dropped, and the slowest whole path is printed with the state of every stage. g and p of a
+stage are read from the fit of its state and output edge at s_ref over h = 1 to 8, as in the effort
+table, and f = g·h. The path effort F is the product of the stage efforts and P the sum of p.
+
+The command stops where a stage's pin has a state that missed its bound in the fit, naming each missed
+arc edge with its measured error, because the library leaves that pin out. It also stops where a
+candidate's h or input slew lies outside the fitted domain (h 0.25 to 8, slew 11.42 ps to 382.69 ps at
+tt), naming the stage, its state and the figure. Nothing is extrapolated.
+
+The following table gives the specification's example path, ``make delay`` at commit 1204a62 on the fit
+of section 5.1 (40 ps input slew, 8 fF on the last output, tau 7.478 ps). Times are in ps and loads in
+fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Stage
+     - Edges
+     - Side state
+     - Load
+     - h
+     - Slew in
+     - Delay
+     - Slew out
+     - g
+     - p
+     - f
+   * - rise
+     - inv_1 A>Y
+     - rise>fall
+     - none
+     - 2.790
+     - 0.964
+     - 40.00
+     - 31.24
+     - 16.47
+     - 0.894
+     - 3.715
+     - 0.862
+   * - rise
+     - nand3_1 B>Y
+     - fall>rise
+     - A=1 C=1
+     - 2.592
+     - 0.903
+     - 16.47
+     - 32.91
+     - 28.00
+     - 1.086
+     - 5.142
+     - 0.981
+   * - rise
+     - mux2_1 A1>X
+     - rise>rise
+     - A0=0 S=1
+     - 8.000
+     - 3.153
+     - 28.00
+     - 102.01
+     - 45.17
+     - 1.108
+     - 11.072
+     - 3.495
+   * - fall
+     - inv_1 A>Y
+     - fall>rise
+     - none
+     - 2.948
+     - 1.019
+     - 40.00
+     - 34.07
+     - 21.62
+     - 1.106
+     - 3.803
+     - 1.126
+   * - fall
+     - nand3_1 B>Y
+     - rise>fall
+     - A=1 C=1
+     - 2.482
+     - 0.865
+     - 21.62
+     - 64.33
+     - 47.95
+     - 2.309
+     - 7.750
+     - 1.998
+   * - fall
+     - mux2_1 A1>X
+     - fall>fall
+     - A0=1 S=1
+     - 8.000
+     - 3.153
+     - 47.95
+     - 135.61
+     - 43.64
+     - 1.090
+     - 14.592
+     - 3.438
+
+The rising input gives 166.16 ps to a rising X with a 45.17 ps slew (F 2.956, P 19.929), and the falling
+input 234.01 ps to a falling X with a 43.64 ps slew (F 7.734, P 26.145). Both mux2_1 states were carried
+to the end on each edge, because neither was slower and of larger slew at once. On the falling input
+A0 = 0 gives 133.23 ps with a 50.83 ps slew, where A0 = 1 gives 135.61 ps with 43.64 ps.
+
+``walef crosscheck`` (``make crosscheck`` at commit 1204a62) runs the same path whole as one
+``ngspice -b`` deck of the chained kit netlists for each input edge, with each side input tied to a rail
+at the state that ``walef delay`` chose, the same straight input ramp and the same ideal load. Stage
+delays and slews are measured at the Liberty thresholds on the chained nets. The whole path is gated
+at the specification's 10 %, and the stage figures are reported only. The following table gives the
+result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Figure
+     - walef delay
+     - ngspice
+     - Difference
+   * - rise
+     - inv_1 A>Y delay / slew
+     - 31.24 / 16.47 ps
+     - 30.71 / 16.45 ps
+     - +1.72 % / +0.14 %
+   * - rise
+     - nand3_1 B>Y delay / slew
+     - 32.91 / 28.00 ps
+     - 33.71 / 29.42 ps
+     - -2.38 % / -4.84 %
+   * - rise
+     - mux2_1 A1>X delay / slew
+     - 102.01 / 45.17 ps
+     - 109.76 / 45.40 ps
+     - -7.06 % / -0.50 %
+   * - rise
+     - whole path
+     - 166.16 ps
+     - 174.19 ps
+     - -4.61 %
+   * - fall
+     - inv_1 A>Y delay / slew
+     - 34.07 / 21.62 ps
+     - 33.09 / 20.77 ps
+     - +2.97 % / +4.09 %
+   * - fall
+     - nand3_1 B>Y delay / slew
+     - 64.33 / 47.95 ps
+     - 65.85 / 48.89 ps
+     - -2.31 % / -1.93 %
+   * - fall
+     - mux2_1 A1>X delay / slew
+     - 135.61 / 43.64 ps
+     - 146.44 / 44.34 ps
+     - -7.39 % / -1.58 %
+   * - fall
+     - whole path
+     - 234.01 ps
+     - 245.37 ps
+     - -4.63 %
+
+Both whole paths are within the 10 % bound, 4.6 % fast. Most of it comes from mux2_1, which the chain
+drives with the real output of nand3_1 rather than a straight ramp. A one-off ``ngspice -b`` run of
+mux2_1 alone in the same deck, from a straight ramp of the calculator's input slew (28.00 ps and 47.95 ps)
+into the same 8 fF, gave 103.31 ps and 137.37 ps. Against these the model is 1.3 % fast on both edges,
+and the shape of the driving waveform adds 6.45 ps (+6.2 %) on the rise and 9.06 ps (+6.6 %) on the fall.
+
+The choice of state moves the path as review case 3.3 found. On ``a221oi_1:A1>Y inv_1:A>Y`` (40 ps, 8 fF,
+rising input) the state A2=1 B1=0 B2=0 C1=0 is locally the slowest, 66.10 ps with a 55.47 ps slew,
+while A2=1 B1=1 B2=0 C1=0 takes 64.50 ps and hands on 66.08 ps. ``walef delay`` prints the second, a
+124.36 ps path, against 121.80 ps through the first (``--state 1:A2=1,B1=0,B2=0,C1=0``).
+
 6 Engine speed
 ==============
 
@@ -1053,47 +1245,60 @@ the model load that every deck pays weighs more than in earlier releases (2.23 t
 ===========
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
-gives the time of each step of ``.ci/run`` at commit 435755b on a clean clone with an empty HOME, so
-that every crate was fetched and built, once with the machine's 8 cores and once pinned to 2 cores
-with ``taskset -c 0,1``, both on 2026-12-20. Nothing else ran beside the 8-core run, and only light
-edits and one unit-test build on the other six cores beside the 2-core one. Both runs were green. The
-2-core run took 18 minutes of the 60 that a CI run may take.
+gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate was
+fetched and built. The first two columns are commit 435755b, once with the machine's 8 cores and once
+pinned to 2 cores with ``taskset -c 0,1``, and the third is commit 1204a62 with 8 cores, all on
+2026-12-20. Nothing else ran beside the 8-core runs, and only light edits and one unit-test build on the
+other six cores beside the 2-core one. Every run was green. The 2-core run took 18 minutes of the 60
+that a CI run may take. It was not repeated at commit 1204a62, whose new steps are ``walef delay``
+(under 1 s) and the two chained path runs of the crosscheck (2.0 s each on one core, timed alone).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores
-     - 2 cores
+     - 435755b, 8 cores
+     - 435755b, 2 cores
+     - 1204a62, 8 cores
    * - unit and command-line tests (with the release build of the tests)
      - 35 s
      - 1 min 56 s
+     - 41 s
    * - release build
      - 19 s
      - 42 s
+     - 20 s
    * - device parameters at three model sections (12 sweeps)
+     - under 1 s
      - under 1 s
      - under 1 s
    * - fit of the six cells (36 side states, 9,240 arc runs)
      - 2 min 42 s
      - 12 min 14 s
-   * - Liberty, merge and misses
+     - 3 min 30 s
+   * - Liberty, merge, example path and misses
      - under 1 s
      - under 1 s
-   * - crosscheck
+     - under 1 s
+   * - crosscheck (with the chained path from commit 1204a62)
      - 10 s
      - 15 s
+     - 18 s
    * - ``signoff run`` with its five faults
      - 60 s
      - 2 min 58 s
+     - 1 min 24 s
    * - whole run
      - 4 min 46 s
      - 18 min 6 s
+     - 6 min 13 s
 
 On an otherwise idle machine ``make fit-time`` (8 workers, commit 435755b) took 3 min 25 s and 3 min
-15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the 8-core CI run above,
-the same command on the same disk, took 2 min 42 s. The cause of that spread of about a quarter was
-not measured. The four cells of the release before took 2 min 1 s and 15 min 42 s of CPU.
+15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the first 8-core CI run
+above, the same command on the same disk, took 2 min 42 s, and that of commit 1204a62, whose fit code
+differs only by the hand records' move and a refactor of the table-miss test, 3 min 30 s with the same
+fit files byte for byte. The cause of that spread of about a quarter was not measured. The four cells of
+the release before took 2 min 1 s and 15 min 42 s of CPU.
 
 8 Changes to the plan
 =====================
@@ -1166,17 +1371,33 @@ The following changes were made to the plan while it was built.
      - ``walef fit`` runs the same sweep and points on inv_1's nMOS at the corner's section and
        temperature on its own workers.
      - ``make devices`` runs at 27 °C, the models' TNOM, while tt is at 25 °C.
+   * - ``walef delay`` stops on an arc whose fit missed its bound.
+     - It stops on a pin of which any side state missed, even where ``--state`` leaves only states
+       that held.
+     - The library leaves out every group of such a pin (review case 3.2), so the path could not be
+       timed from the library that is written.
+   * - ``--sdf`` writes one IOPATH a stage, rise and fall, in one file for each input edge.
+     - Each IOPATH holds the delay of the one output edge that its stage passes on that input edge,
+       and leaves the other edge empty (``()``), so that it keeps the library's value.
+     - The other edge of a stage is not timed on that path. OpenSTA 3.1.0 read the example path's SDF
+       with its ``COND`` and empty values with no warning and gave the calculator's 234.0 ps, in a
+       one-off run that CI does not repeat yet.
 
 9 Open items
 ============
 
 ``signoff/pending`` lists every part of the specification not built yet: the ss and ff corners,
-``walef delay`` with the two rules of the second review, ``walef check``, the Yosys mapping, the error
-histograms, sizing by effort, and the high-voltage devices. Two weaknesses found in this release stand
-here, with no row of their own because neither fails a check:
+sg13g2_nand2_1 and sg13g2_nor2_1 (which the locked cell list now names), ``walef check`` with the sta
+read-back of the SDF that ``walef delay`` writes, the Yosys mapping, the error histograms, sizing by
+effort, and the high-voltage devices. Three weaknesses found in this release stand here, with no row
+of their own because none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.948 of the acceptance bound, because the
   delay of a cell whose output inverter is driven by an internal net is concave in the load at fast
   inputs (section 4.3);
 - the hand g of a pin that moves the output through an earlier stage lies 9 % to 38 % under the fitted
-  g, and the share of the earlier stage in the slope is not measured (section 5.3).
+  g, and the share of the earlier stage in the slope is not measured (section 5.3);
+- ``walef delay`` is 4.6 % fast on both edges of the example path against the chained netlists,
+  within the 10 % bound, because the tables and models are measured from a straight ramp while mux2_1
+  is driven by the real output of nand3_1, which adds 6.2 % to 6.6 % to that stage (section 5.5). The
+  error lies on the optimistic side.
