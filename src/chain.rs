@@ -171,7 +171,7 @@ fn connections(link: &Link, ports: &[String], index: usize) -> Result<Vec<String
 }
 
 /// `meas` of the time from one net's crossing to another's.
-fn delay_line(name: &str, from: (usize, f64, Edge), to: (usize, f64, Edge)) -> String {
+fn time_between(name: &str, from: (usize, f64, Edge), to: (usize, f64, Edge)) -> String {
     format!(
         "meas tran {name} trig v({}) val={:.6e} {}=1 targ v({}) val={:.6e} {}=1",
         net(from.0),
@@ -249,15 +249,15 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
         let (ie, oe) = (slot(link.in_edge), slot(link.out_edge));
         let input = (index - 1, setting.volts(th.input[ie]), link.in_edge);
         let output = (index, setting.volts(th.output[oe]), link.out_edge);
-        control.push(delay_line(&format!("delay_{index}"), input, output));
+        control.push(time_between(&format!("delay_{index}"), input, output));
         let (lower, upper) = (setting.volts(th.lower[oe]), setting.volts(th.upper[oe]));
         let (early, late) = if link.out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
-        control.push(delay_line(&format!("slew_{index}"), (index, early, link.out_edge), (index, late, link.out_edge)));
+        control.push(time_between(&format!("slew_{index}"), (index, early, link.out_edge), (index, late, link.out_edge)));
         control.push(format!("meas tran final_{index} find v({}) at={:.6e}", net(index), end - STEP));
     }
     let last = links.len();
     let out_edge = links[last - 1].out_edge;
-    control.push(delay_line(
+    control.push(time_between(
         "delay_path",
         (0, setting.volts(th.input[slot(first.in_edge)]), first.in_edge),
         (last, setting.volts(th.output[slot(out_edge)]), out_edge),
