@@ -77,12 +77,17 @@ pub struct Arc {
 impl Arc {
     /// A short name such as `B>Y A=1 C=1`.
     pub fn label(&self) -> String {
-        let mut text = format!("{}>{}", self.input, self.output);
-        for (pin, level) in &self.side {
-            text.push_str(&format!(" {}={}", pin, u8::from(*level)));
+        if self.side.is_empty() {
+            return format!("{}>{}", self.input, self.output);
         }
-        text
+        format!("{}>{} {}", self.input, self.output, levels_text(&self.side))
     }
+}
+
+/// Side levels such as `A=1 C=1`, empty where there are none.
+pub fn levels_text(side: &BTreeMap<String, bool>) -> String {
+    let levels: Vec<String> = side.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
+    levels.join(" ")
 }
 
 // ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{slot, Thresholds, OPTIONS};
-use crate::cell::Edge;
+use crate::cell::{levels_text, Edge};
 use crate::characterise;
 use crate::crosscheck::{batch, measured, standalone};
 use crate::kit::{Corner, Kit};
@@ -48,8 +48,8 @@ impl Link {
     /// `nand3_1 B>Y A=1 C=1, fall>rise`.
     pub fn label(&self) -> String {
         let mut text = format!("{} {}>{}", short(&self.cell), self.input, self.output);
-        for (pin, level) in &self.side {
-            let _ = write!(text, " {pin}={}", u8::from(*level));
+        if !self.side.is_empty() {
+            let _ = write!(text, " {}", levels_text(&self.side));
         }
         let _ = write!(text, ", {}>{}", self.in_edge.name(), self.out_edge.name());
         text

@@ -20,6 +20,7 @@ use crate::files;
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::Header;
 use crate::path;
+use crate::report;
 use crate::spice::engine;
 use crate::spice::pool::Request;
 use crate::spice::wave::Measure;
@@ -514,19 +515,9 @@ fn rows<'a>(checks: impl IntoIterator<Item = &'a Check>) -> Vec<[String; 6]> {
 }
 
 fn console(checks: &[&Check]) -> String {
-    let table = rows(checks.iter().copied());
-    let mut widths = HEADINGS.map(str::len);
-    for row in &table {
-        for (width, cell) in widths.iter_mut().zip(row) {
-            *width = (*width).max(cell.len());
-        }
-    }
-    let mut text = String::new();
-    for row in std::iter::once(HEADINGS.map(String::from)).chain(table) {
-        let cells: Vec<String> = row.iter().zip(widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
-        let _ = writeln!(text, "{}", cells.join("  ").trim_end());
-    }
-    text
+    let table: Vec<Vec<String>> =
+        std::iter::once(HEADINGS.map(String::from)).chain(rows(checks.iter().copied())).map(Vec::from).collect();
+    report::columns(&table)
 }
 
 fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> String {

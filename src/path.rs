@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 
-use crate::cell::{read_fit, require_done, ArcFit, Edge, FitFile, REFERENCE};
+use crate::cell::{levels_text, read_fit, require_done, ArcFit, Edge, FitFile, REFERENCE};
 use crate::effort;
 use crate::files;
 use crate::liberty::writer;
@@ -314,8 +314,7 @@ pub fn side_text(arc: &ArcFit) -> String {
     if arc.arc.side.is_empty() {
         return "-".into();
     }
-    let levels: Vec<String> = arc.arc.side.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
-    levels.join(" ")
+    levels_text(&arc.arc.side)
 }
 
 // ----------------------------------------------------------------------------
@@ -622,17 +621,6 @@ const HEADINGS: [&str; 14] = [
     "arrival ps", "g", "p", "f",
 ];
 
-fn columns(rows: &[Vec<String>]) -> String {
-    let count = rows.iter().map(Vec::len).max().unwrap_or(0);
-    let widths: Vec<usize> = (0..count).map(|i| rows.iter().map(|row| row.get(i).map_or(0, String::len)).max().unwrap_or(0)).collect();
-    let mut text = String::new();
-    for row in rows {
-        let cells: Vec<String> = row.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
-        let _ = writeln!(text, "{}", cells.join("  ").trim_end());
-    }
-    text
-}
-
 impl Report {
     pub fn text(&self) -> String {
         let mut text = format!(
@@ -665,7 +653,7 @@ impl Report {
                     format!("{:.3}", row.f),
                 ]);
             }
-            text.push_str(&columns(&rows));
+            text.push_str(&report::columns(&rows));
             let carried: Vec<String> = edge.candidates_carried.iter().map(usize::to_string).collect();
             let _ = writeln!(
                 text,
@@ -879,6 +867,15 @@ mod tests {
         assert!(close(value, expected, 1e-5), "{value} against {expected}");
     }
 
+    /// Load (fF), h, input slew, delay and output slew (ps) of one step.
+    fn assert_step(step: &Step, [load, h, in_slew, delay, out_slew]: [f64; 5]) {
+        assert!(close(step.load / FF, load, 1e-9), "load {} fF against {load} fF", step.load / FF);
+        assert_bare(step.h, h);
+        assert_ps(step.in_slew, in_slew);
+        assert_ps(step.delay, delay);
+        assert_ps(step.out_slew, out_slew);
+    }
+
     // ------------------------------------------------------------------------
     // Path text and units
     // ------------------------------------------------------------------------
@@ -941,14 +938,8 @@ mod tests {
         let rise = time(&stages, Edge::Rise, 40.0 * PS, 10.0 * FF).unwrap();
         let [first, second] = rise.steps.as_slice() else { panic!("two steps") };
         assert_eq!((first.in_edge, first.out_edge, second.out_edge), (Edge::Rise, Edge::Fall, Edge::Rise));
-        assert_eq!(first.load, 2.3 * FF);
-        assert_bare(first.h, 1.095238);
-        assert_ps(first.delay, 16.78);
-        assert_ps(first.out_slew, 15.231546);
-        assert_ps(second.in_slew, 15.231546);
-        assert_bare(second.h, 4.166667);
-        assert_ps(second.delay, 53.971453);
-        assert_ps(second.out_slew, 33.101279);
+        assert_step(first, [2.3, 1.095238, 40.0, 16.78, 15.231546]);
+        assert_step(second, [10.0, 4.166667, 15.231546, 53.971453, 33.101279]);
         assert_ps(rise.delay(), 70.751453);
         assert_ps(rise.slew(), 33.101279);
 
@@ -975,11 +966,8 @@ mod tests {
         let fall = time(&stages, Edge::Fall, 40.0 * PS, 10.0 * FF).unwrap();
         let [first, second] = fall.steps.as_slice() else { panic!("two steps") };
         assert_eq!((first.out_edge, second.out_edge), (Edge::Rise, Edge::Fall));
-        assert_eq!(first.load, 2.5 * FF);
-        assert_bare(first.h, 1.190476);
-        assert_ps(first.delay, 22.0);
-        assert_ps(first.out_slew, 18.165902);
-        assert_ps(second.delay, 66.579893);
+        assert_step(first, [2.5, 1.190476, 40.0, 22.0, 18.165902]);
+        assert_step(second, [10.0, 4.166667, 18.165902, 66.579893, 35.572669]);
         assert_ps(fall.delay(), 88.579893);
         assert_ps(fall.slew(), 35.572669);
     }

@@ -37,6 +37,18 @@ pub fn cell_key(fit: &FitFile) -> String {
     format!("walef:liberty:{}/{}/present", fit.cell, fit.corner)
 }
 
+/// Rows as text columns, each as wide as its widest cell.
+pub fn columns(rows: &[Vec<String>]) -> String {
+    let count = rows.iter().map(Vec::len).max().unwrap_or(0);
+    let widths: Vec<usize> = (0..count).map(|i| rows.iter().map(|row| row.get(i).map_or(0, String::len)).max().unwrap_or(0)).collect();
+    let mut text = String::new();
+    for row in rows {
+        let cells: Vec<String> = row.iter().zip(&widths).map(|(cell, width)| format!("{cell:<width$}")).collect();
+        let _ = writeln!(text, "{}", cells.join("  ").trim_end());
+    }
+    text
+}
+
 pub fn describe(quantity: &str, worst: &Worst) -> String {
     format!(
         "{quantity} {:+.2} % ({:+.2} ps) at h {:.3}, slew {:.2} ps ({}, {})",
