@@ -11,9 +11,9 @@ WALEF    := build/cargo/release/walef
 
 STAMP    = @echo "== $$(date -u +%T) $@"
 
-.PHONY: all build devices fit lib delay misses crosscheck unit signoff test benchmark fit-time clean
+.PHONY: all build devices fit lib delay check misses crosscheck unit signoff test benchmark fit-time clean
 
-all: build devices fit lib delay
+all: build devices fit lib delay check
 
 build:
 	$(STAMP)
@@ -40,6 +40,11 @@ delay: build
 	$(STAMP)
 	$(WALEF) delay --corner $(CORNER) --path '$(EXAMPLE)' --slew 40ps --load 8fF
 
+# The paths of tests/cases/paths.txt by the calculator, ngspice and sta.
+check: build
+	$(STAMP)
+	$(WALEF) check --corner $(CORNER) --paths tests/cases/paths.txt
+
 misses: build
 	$(STAMP)
 	$(WALEF) misses --corner $(CORNER)
@@ -56,7 +61,7 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit devices fit lib delay misses crosscheck signoff
+test: unit devices fit lib delay check misses crosscheck signoff
 
 benchmark: build
 	$(WALEF) benchmark --cell sg13g2_inv_1

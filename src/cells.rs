@@ -98,33 +98,12 @@ impl Cells {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::PathBuf;
-    use std::sync::atomic::{AtomicUsize, Ordering};
+    use crate::files::Scratch;
 
-    // Temporary folder, removed on drop
-    struct Scratch(PathBuf);
-
-    impl Scratch {
-        fn new() -> Scratch {
-            static COUNT: AtomicUsize = AtomicUsize::new(0);
-            let index = COUNT.fetch_add(1, Ordering::SeqCst);
-            let path = std::env::temp_dir().join(format!("walef-cells-{}-{index}", std::process::id()));
-            let _ = fs::remove_dir_all(&path);
-            fs::create_dir_all(&path).unwrap();
-            Scratch(path)
-        }
-
-        fn file(&self, text: &str) -> String {
-            let path = self.0.join("cells.txt");
-            fs::write(&path, text).unwrap();
-            path.to_str().unwrap().to_string()
-        }
-    }
-
-    impl Drop for Scratch {
-        fn drop(&mut self) {
-            let _ = fs::remove_dir_all(&self.0);
-        }
+    fn file(scratch: &Scratch, text: &str) -> String {
+        let path = scratch.0.join("cells.txt");
+        fs::write(&path, text).unwrap();
+        path.to_str().unwrap().to_string()
     }
 
     fn error(argument: &str) -> String {
@@ -151,14 +130,14 @@ mod tests {
 
     #[test]
     fn cells_file() {
-        let scratch = Scratch::new();
-        let path = scratch.file("# inverters\ninv_1\n\n  nand3_1   # three inputs\nsg13g2_xnor2_1\n");
+        let scratch = Scratch::new("cells");
+        let path = file(&scratch, "# inverters\ninv_1\n\n  nand3_1   # three inputs\nsg13g2_xnor2_1\n");
         assert_eq!(read(&path).unwrap(), ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_xnor2_1"]);
     }
 
     #[test]
     fn cells_missing_file() {
-        let scratch = Scratch::new();
+        let scratch = Scratch::new("cells");
         let path = scratch.0.join("none");
         let message = error(path.to_str().unwrap());
         assert!(message.contains("does not exist") && message.contains("none"), "{message}");
@@ -168,9 +147,9 @@ mod tests {
 
     #[test]
     fn cells_no_cells() {
-        let scratch = Scratch::new();
+        let scratch = Scratch::new("cells");
         for text in ["", "\n\n", "# none yet\n   # still none\n"] {
-            let path = scratch.file(text);
+            let path = file(&scratch, text);
             let message = error(&path);
             assert!(message.contains(&path) && message.contains("no cells"), "{message}");
         }
@@ -178,19 +157,19 @@ mod tests {
 
     #[test]
     fn cells_garbled_line() {
-        let scratch = Scratch::new();
-        let path = scratch.file("inv_1\nnand2_1 nor2_1\n");
+        let scratch = Scratch::new("cells");
+        let path = file(&scratch, "inv_1\nnand2_1 nor2_1\n");
         let message = error(&path);
         assert!(message.contains(&format!("{path}:2: one cell a line")), "{message}");
-        let path = scratch.file("inv_1\n\nnand2.1\n");
+        let path = file(&scratch, "inv_1\n\nnand2.1\n");
         let message = error(&path);
         assert!(message.contains(&format!("{path}:3: nand2.1 is not a cell name")), "{message}");
     }
 
     #[test]
     fn cells_listed_twice() {
-        let scratch = Scratch::new();
-        let path = scratch.file("inv_1\nnand2_1\nsg13g2_inv_1\n");
+        let scratch = Scratch::new("cells");
+        let path = file(&scratch, "inv_1\nnand2_1\nsg13g2_inv_1\n");
         let message = error(&path);
         assert!(message.contains(&format!("{path}:3: cell sg13g2_inv_1 is listed twice, first at line 1")), "{message}");
     }

@@ -9,12 +9,14 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::bench::{slot, Thresholds, OPTIONS};
-use crate::cell::{levels_text, Edge};
+use crate::cell::{levels_text, ArcFit, Edge};
 use crate::characterise;
 use crate::crosscheck::{batch, measured, standalone};
 use crate::kit::{Corner, Kit};
 use crate::liberty::Header;
 use crate::path::{short, Stage, Timing};
+use crate::spice::pool::Request;
+use crate::spice::wave::{Measure, Which};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -28,6 +30,8 @@ const STEP: f64 = 1e-12;
 const SETTLE_SLEWS: f64 = 4.0;
 /// A stage output counts as settled this share of the supply from its rail.
 const SETTLED: f64 = 0.02;
+/// An engine run stops once every stage output is this share from its rail.
+const STOP: f64 = 0.01;
 
 // ----------------------------------------------------------------------------
 // Chain
@@ -66,25 +70,30 @@ pub struct Chain {
     pub settle: f64,
 }
 
+/// One stage passed in the side state of `arc` by an input edge.
+pub fn link(stage: &Stage, arc: &ArcFit, in_edge: Edge) -> Link {
+    Link {
+        cell: stage.fit.cell.clone(),
+        input: stage.name.input.clone(),
+        output: stage.name.output.clone(),
+        side: arc.arc.side.clone(),
+        in_edge,
+        out_edge: arc.arc.sense.output_edge(in_edge),
+    }
+}
+
+/// Time each stage of a chain is given, from the largest fitted input slew.
+pub fn settle_time(stages: &[Stage]) -> f64 {
+    SETTLE_SLEWS * stages.iter().map(|stage| stage.fit.domain.slew_max).fold(0.0, f64::max)
+}
+
 /// The chain of one timed path, each stage in the side state that the timing chose.
 pub fn of_path(stages: &[Stage], timing: &Timing, slew: f64, load: f64) -> Result<Chain> {
     if stages.len() != timing.steps.len() {
         bail!("the path has {} stages but its timing {}", stages.len(), timing.steps.len());
     }
-    let links = stages
-        .iter()
-        .zip(&timing.steps)
-        .map(|(stage, step)| Link {
-            cell: stage.fit.cell.clone(),
-            input: stage.name.input.clone(),
-            output: stage.name.output.clone(),
-            side: step.state.arc.arc.side.clone(),
-            in_edge: step.in_edge,
-            out_edge: step.out_edge,
-        })
-        .collect();
-    let largest = stages.iter().map(|stage| stage.fit.domain.slew_max).fold(0.0, f64::max);
-    Ok(Chain { links, slew, load, settle: SETTLE_SLEWS * largest })
+    let links = stages.iter().zip(&timing.steps).map(|(stage, step)| link(stage, step.state.arc, step.in_edge)).collect();
+    Ok(Chain { links, slew, load, settle: settle_time(stages) })
 }
 
 /// What a chain deck takes from the kit.
@@ -183,9 +192,8 @@ fn time_between(name: &str, from: (usize, f64, Edge), to: (usize, f64, Edge)) ->
     )
 }
 
-/// The ngspice -b deck of a chain: kit netlists in series from a ramp on n0
-/// to the load on nN, with .meas of each stage and of the whole path.
-pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
+/// Circuit lines of a chain, ending in .end, and the end time of its transient.
+fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
     let links = &chain.links;
     let Some(first) = links.first() else { bail!("the chain has no stages") };
     for (index, pair) in links.windows(2).enumerate() {
@@ -215,7 +223,6 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
     let (from, to) = if first.in_edge == Edge::Rise { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
     let labels: Vec<String> = links.iter().map(|link| format!("{}:{}>{}", short(&link.cell), link.input, link.output)).collect();
 
-    // circuit
     let mut lines = vec![
         format!(
             "* walef chain: {} at {} ({}, {} V, {} C), input {}",
@@ -242,27 +249,78 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
     }
     lines.push(format!("cload {} 0 {:.6e}", net(links.len()), chain.load));
     lines.push(".end".into());
+    Ok((lines, end))
+}
 
-    // measures
+/// Trip points of one stage in volts: the input level of its input edge, the
+/// output level, and the early and late slew levels.
+fn levels(setting: &Setting, link: &Link) -> (f64, f64, f64, f64) {
+    let th = &setting.thresholds;
+    let (ie, oe) = (slot(link.in_edge), slot(link.out_edge));
+    let (lower, upper) = (setting.volts(th.lower[oe]), setting.volts(th.upper[oe]));
+    let (early, late) = if link.out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+    (setting.volts(th.input[ie]), setting.volts(th.output[oe]), early, late)
+}
+
+/// The ngspice -b deck of a chain: kit netlists in series from a ramp on n0
+/// to the load on nN, with .meas of each stage and of the whole path.
+pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
+    let (lines, end) = circuit(setting, chain)?;
+    let links = &chain.links;
     let mut control = vec![format!("tran {STEP:e} {end:e} 0 {STEP:e}")];
     for (index, link) in (1..).zip(links) {
-        let (ie, oe) = (slot(link.in_edge), slot(link.out_edge));
-        let input = (index - 1, setting.volts(th.input[ie]), link.in_edge);
-        let output = (index, setting.volts(th.output[oe]), link.out_edge);
-        control.push(time_between(&format!("delay_{index}"), input, output));
-        let (lower, upper) = (setting.volts(th.lower[oe]), setting.volts(th.upper[oe]));
-        let (early, late) = if link.out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+        let (input, output, early, late) = levels(setting, link);
+        control.push(time_between(&format!("delay_{index}"), (index - 1, input, link.in_edge), (index, output, link.out_edge)));
         control.push(time_between(&format!("slew_{index}"), (index, early, link.out_edge), (index, late, link.out_edge)));
         control.push(format!("meas tran final_{index} find v({}) at={:.6e}", net(index), end - STEP));
     }
-    let last = links.len();
-    let out_edge = links[last - 1].out_edge;
+    let (first, last) = (&links[0], &links[links.len() - 1]);
     control.push(time_between(
         "delay_path",
-        (0, setting.volts(th.input[slot(first.in_edge)]), first.in_edge),
-        (last, setting.volts(th.output[slot(out_edge)]), out_edge),
+        (0, levels(setting, first).0, first.in_edge),
+        (links.len(), levels(setting, last).1, last.out_edge),
     ));
     standalone(&(lines.join("\n") + "\n"), &[], &control)
+}
+
+/// The same chain as one run of walef's own engine: for each stage the input
+/// and output crossings, the two slew crossings and the final level. The run
+/// stops once every stage output lies within STOP of its rail.
+pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
+    let (lines, end) = circuit(setting, chain)?;
+    let cross = |index: usize, level: f64, edge: Edge| Measure::Cross {
+        vector: format!("v({})", net(index)),
+        level,
+        edge,
+        which: Which::First,
+        from: 0.0,
+        to: end,
+    };
+    let mut measures = Vec::new();
+    for (index, link) in (1..).zip(&chain.links) {
+        let (input, output, early, late) = levels(setting, link);
+        measures.push(cross(index - 1, input, link.in_edge));
+        measures.push(cross(index, output, link.out_edge));
+        measures.push(cross(index, early, link.out_edge));
+        measures.push(cross(index, late, link.out_edge));
+        measures.push(Measure::At { vector: format!("v({})", net(index)), time: None });
+    }
+    let vdd = setting.corner.vdd;
+    let stop: Vec<String> = (1..)
+        .zip(&chain.links)
+        .map(|(index, link)| match link.out_edge {
+            Edge::Rise => format!("v({}) > {:.6e}", net(index), (1.0 - STOP) * vdd),
+            Edge::Fall => format!("v({}) < {:.6e}", net(index), STOP * vdd),
+        })
+        .collect();
+    Ok(Request {
+        circuit: std::sync::Arc::new(lines),
+        alter: Vec::new(),
+        save: (0..=chain.links.len()).map(|index| format!("v({})", net(index))).collect(),
+        analysis: format!("tran {STEP:e} {end:e} 0 {STEP:e}"),
+        stop: Some(stop.join(" when ")),
+        measures,
+    })
 }
 
 // ----------------------------------------------------------------------------
@@ -277,8 +335,21 @@ pub struct Measured {
     pub path: f64,
 }
 
-pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> {
+/// The final level of a stage output must lie within SETTLED of its rail.
+fn settled(setting: &Setting, link: &Link, index: usize, level: f64) -> Result<()> {
     let vdd = setting.corner.vdd;
+    let target = if link.out_edge == Edge::Rise { vdd } else { 0.0 };
+    if (level - target).abs() > SETTLED * vdd {
+        bail!(
+            "stage {index} ({}) had not settled at the end of the run: {} at {level:.4} V against {target:.4} V",
+            link.label(),
+            net(index)
+        );
+    }
+    Ok(())
+}
+
+pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> {
     let mut result = Measured { delay: Vec::new(), slew: Vec::new(), path: 0.0 };
     for (index, link) in (1..).zip(&chain.links) {
         result.delay.push(measured(output, &format!("delay_{index}"))?);
@@ -287,17 +358,30 @@ pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> 
             bail!("slew_{index} is not positive");
         }
         result.slew.push(slew);
-        let level = measured(output, &format!("final_{index}"))?;
-        let target = if link.out_edge == Edge::Rise { vdd } else { 0.0 };
-        if (level - target).abs() > SETTLED * vdd {
-            bail!(
-                "stage {index} ({}) had not settled at the end of the run: {} at {level:.4} V against {target:.4} V",
-                link.label(),
-                net(index)
-            );
-        }
+        settled(setting, link, index, measured(output, &format!("final_{index}"))?)?;
     }
     result.path = measured(output, "delay_path")?;
+    Ok(result)
+}
+
+/// The figures of an engine run, from the values that `request` asked for.
+pub fn decode(values: &[f64], setting: &Setting, chain: &Chain) -> Result<Measured> {
+    const EACH: usize = 5;
+    if values.len() != EACH * chain.links.len() {
+        bail!("a chain run of {} stages gave {} values, not {}", chain.links.len(), values.len(), EACH * chain.links.len());
+    }
+    let mut result = Measured { delay: Vec::new(), slew: Vec::new(), path: 0.0 };
+    for ((index, link), stage) in (1..).zip(&chain.links).zip(values.chunks(EACH)) {
+        let [t_in, t_out, early, late, level] = stage else { unreachable!() };
+        result.delay.push(t_out - t_in);
+        let slew = (late - early) / setting.thresholds.derate;
+        if !(slew > 0.0) {
+            bail!("stage {index} ({}) gave a slew of {slew:e} s", link.label());
+        }
+        result.slew.push(slew);
+        settled(setting, link, index, *level)?;
+    }
+    result.path = values[values.len() - 4] - values[0];
     Ok(result)
 }
 
@@ -446,6 +530,82 @@ delay_path          =  5.812000e-11 targ=  1.051200e-10 trig=  4.700000e-11
         // the derate of 0.5 doubles the slews
         assert_eq!(found.slew, vec![3.0e-11, 4.0e-11]);
         assert_eq!(found.path, 5.812e-11);
+    }
+
+    // inv_1 A>Y, then nand3_1 B>Y with A = C = 1: input rise, 40 ps, 8 fF.
+    // At tt the Liberty trips are 50 % and the slew runs from 20 % to 80 %
+    // with a derate of 1, so the ramp takes 40 / 0.6 = 66.667 ps from 0 to 1.2 V.
+    const BATCH: &str = "\
+* inv_1 then nand3_1 B, input rise
+.lib MODELS mos_tt
+.temp 25
+.option method=gear reltol=1e-4
+.include \"NETLIST\"
+vvdd vdd 0 1.2
+vvss vss 0 0
+vin a 0 pwl(0 0 20p 0 86.6667p 1.2)
+x1 y1 a vdd vss sg13g2_inv_1
+x2 y2 vdd y1 vdd vdd vss sg13g2_nand3_1
+cload y2 0 8f
+.control
+set num_threads=1
+tran 1p 3n 0 1p
+meas tran in_1 when v(a)=0.6 rise=1
+meas tran out_1 when v(y1)=0.6 fall=1
+meas tran early_1 when v(y1)=0.96 fall=1
+meas tran late_1 when v(y1)=0.24 fall=1
+meas tran out_2 when v(y2)=0.6 rise=1
+meas tran early_2 when v(y2)=0.24 rise=1
+meas tran late_2 when v(y2)=0.96 rise=1
+.endc
+.end
+";
+
+    #[test]
+    fn engine_run_agrees_with_a_batch_deck() {
+        let kit = Kit::open(crate::kit::KIT).unwrap_or_else(|error| panic!("this test runs the kit's netlists: {error:#}"));
+        let corner = crate::kit::corner("tt").unwrap();
+        let scratch = crate::files::Scratch::new("chain");
+        let folder = scratch.0.join("runs");
+        crate::crosscheck::run_folder(&folder, &kit).unwrap();
+
+        // the separate deck
+        let deck = BATCH
+            .replace("MODELS", &kit.models().display().to_string())
+            .replace("NETLIST", &kit.stdcell_spice().display().to_string());
+        let output = batch(&folder, "batch", &deck).unwrap();
+        let at = |name: &str| measured(&output, name).unwrap();
+        let batch_delay = [at("out_1") - at("in_1"), at("out_2") - at("out_1")];
+        let batch_slew = [at("late_1") - at("early_1"), at("late_2") - at("early_2")];
+
+        // the same chain through a walef worker; the test binary cannot serve as one
+        let setting = Setting::of_kit(&kit, corner, &["sg13g2_inv_1", "sg13g2_nand3_1"]).unwrap();
+        let links = vec![
+            Link { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), side: BTreeMap::new(), in_edge: Edge::Rise, out_edge: Edge::Fall },
+            Link {
+                cell: "sg13g2_nand3_1".into(),
+                input: "B".into(),
+                output: "Y".into(),
+                side: BTreeMap::from([("A".to_string(), true), ("C".to_string(), true)]),
+                in_edge: Edge::Fall,
+                out_edge: Edge::Rise,
+            },
+        ];
+        let chain = Chain { links, slew: 40e-12, load: 8e-15, settle: 1.5e-9 };
+        let exe = std::env::current_exe().unwrap();
+        let walef = exe.parent().and_then(Path::parent).map(|release| release.join("walef")).unwrap();
+        assert!(walef.is_file(), "no walef executable at {}", walef.display());
+        let pool = crate::spice::pool::Pool::new(&folder.join("run"), 1, &kit.spiceinit()).unwrap().with_program(walef);
+        let outcome = pool.run(&[request(&setting, &chain).unwrap()], "test").remove(0);
+        let engine = decode(&outcome.unwrap(), &setting, &chain).unwrap();
+
+        for stage in 0..2 {
+            let (delay, slew) = (engine.delay[stage], engine.slew[stage]);
+            assert!((delay - batch_delay[stage]).abs() < 0.5e-12, "stage {}: {delay:e} against {:e}", stage + 1, batch_delay[stage]);
+            assert!((slew - batch_slew[stage]).abs() < 0.5e-12, "stage {}: {slew:e} against {:e}", stage + 1, batch_slew[stage]);
+        }
+        let whole = at("out_2") - at("in_1");
+        assert!((engine.path - whole).abs() < 0.5e-12, "{:e} against {whole:e}", engine.path);
     }
 
     #[test]

@@ -400,7 +400,7 @@ fn parse_area(text: &str, cell: &str, source: &Path) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::sync::atomic::{AtomicUsize, Ordering};
+    use crate::files::Scratch;
 
     // Kit in place
     fn kit() -> Kit {
@@ -411,29 +411,10 @@ mod tests {
         (value - expected).abs() <= 1e-9 * expected.abs()
     }
 
-    // Temporary folder, removed on drop
-    struct Scratch(PathBuf);
-
-    impl Scratch {
-        fn new(tag: &str) -> Scratch {
-            static COUNT: AtomicUsize = AtomicUsize::new(0);
-            let index = COUNT.fetch_add(1, Ordering::SeqCst);
-            let path = std::env::temp_dir().join(format!("walef-kit-{tag}-{}-{index}", std::process::id()));
-            let _ = fs::remove_dir_all(&path);
-            fs::create_dir_all(&path).unwrap();
-            Scratch(path)
-        }
-    }
-
-    impl Drop for Scratch {
-        fn drop(&mut self) {
-            let _ = fs::remove_dir_all(&self.0);
-        }
-    }
 
     /// A kit tree of empty files, all but the one named.
     fn fake_kit(tag: &str, without: &str) -> Scratch {
-        let scratch = Scratch::new(tag);
+        let scratch = Scratch::new(&format!("kit-{tag}"));
         let kit = Kit { root: scratch.0.join(KIT) };
         for file in kit.files() {
             if file.file_name().unwrap() != without {
@@ -526,7 +507,7 @@ mod tests {
             let error = message(Kit::open_at(Some(scratch.0.as_os_str()), KIT));
             assert!(error.contains(file) && error.contains("missing"), "{error}");
         }
-        let scratch = Scratch::new("empty");
+        let scratch = Scratch::new("kit-empty");
         let error = message(Kit::open_at(Some(scratch.0.as_os_str()), KIT));
         assert!(error.contains("does not exist"), "{error}");
     }

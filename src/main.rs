@@ -3,17 +3,19 @@
 // ============================================================================
 
 mod bench;
-mod cell;
-mod chain;
-mod cells;
 mod benchmark;
+mod cell;
+mod cells;
+mod chain;
 mod characterise;
+mod check;
 mod crosscheck;
 mod devices;
 mod effort;
 mod files;
 mod fit;
 mod hand;
+mod histogram;
 mod kit;
 mod liberty;
 mod logic;
@@ -22,6 +24,7 @@ mod path;
 mod plot;
 mod report;
 mod spice;
+mod sta;
 
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -119,6 +122,23 @@ enum Command {
         #[arg(long)]
         json: bool,
     },
+    /// Time the paths of a file by the calculator, ngspice on the chained netlists and sta
+    Check {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Paths file: NAME SLEW LOAD STAGE... a line
+        #[arg(long, default_value = "tests/cases/paths.txt")]
+        paths: PathBuf,
+        /// Folder of the sta scripts
+        #[arg(long, default_value = "tcl")]
+        tcl: PathBuf,
+        /// The sta program
+        #[arg(long, default_value = "sta")]
+        sta: String,
+        /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Time in-process runs against one ngspice -b process per deck
     Benchmark {
         #[arg(long, default_value = "sg13g2_inv_1")]
@@ -152,6 +172,10 @@ fn main() -> ExitCode {
         Command::Delay { path, slew, load, corner, state, sdf, json } => {
             let request = path::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
             path::run(&cli.build, &corner, &request)
+        }
+        Command::Check { corner, paths, tcl, sta, jobs } => {
+            let options = check::Options { cases: &paths, tcl: &tcl, sta: &sta, jobs };
+            check::run(&cli.kit, &cli.build, &corner, &options)
         }
         Command::Benchmark { cell, corner, lattice } => benchmark::run(&cli.kit, &cli.build, &cell, &corner, lattice),
         Command::Worker { folder } => spice::pool::serve(&folder),

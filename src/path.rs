@@ -772,7 +772,7 @@ pub fn run(build: &Path, corner: &str, request: &Request) -> Result<()> {
 // ----------------------------------------------------------------------------
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::cell::{made_up_arc, made_up_fit, Domain, EdgeFit, Grid, InputPin, Model, PointKind, Sense, Worst};
     use crate::fit::{delay_line, slew_square, DELAY_FORM, SLEW_FORM};
@@ -831,7 +831,7 @@ mod tests {
     /// inv_1 at C_in 2.1 fF (2.0 rise, 2.2 fall) with straight delays, so tau is
     /// (3.2 + 2.6) / 2 * 2.1 = 6.09 ps. Rise d = 8 + 3.2 C + 0.15 s, o^2 = 100 +
     /// 60 C + 2 s; fall d = 6 + 2.6 C + 0.12 s, o^2 = 80 + 40 C + 1.5 s.
-    fn inverter() -> FitFile {
+    pub(crate) fn inverter() -> FitFile {
         let rise = edge(delay([8.0, 3.2, 0.15, 0.0, 1.0, 0.0, 16.8]), slew(100.0, 60.0, 2.0));
         let fall = edge(delay([6.0, 2.6, 0.12, 0.0, 1.0, 0.0, 16.8]), slew(80.0, 40.0, 1.5));
         fit_file(REFERENCE, &[("A", 2.0, 2.2)], vec![arc("A", Sense::NegativeUnate, &[], 2.1, (rise, fall))])
@@ -840,7 +840,7 @@ mod tests {
     /// nand2_1 A at C_in 2.4 fF (2.5 rise, 2.3 fall), B = 1. Rise d = 10 + 4 C +
     /// 0.2 s + 0.3 s^2 / (s + 60), o^2 = 150 + 90 C + 3 s; fall d = 12 + 5 C +
     /// 0.18 s + 0.35 s^2 / (s + 70), o^2 = 120 + 110 C + 2.5 s.
-    fn nand2() -> FitFile {
+    pub(crate) fn nand2() -> FitFile {
         let rise = edge(delay([10.0, 4.0, 0.2, 0.3, 60.0, 0.0, 19.2]), slew(150.0, 90.0, 3.0));
         let fall = edge(delay([12.0, 5.0, 0.18, 0.35, 70.0, 0.0, 19.2]), slew(120.0, 110.0, 2.5));
         let arcs = vec![arc("A", Sense::NegativeUnate, &[("B", true)], 2.4, (rise, fall))];

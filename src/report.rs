@@ -61,7 +61,7 @@ pub fn describe(quantity: &str, worst: &Worst) -> String {
     )
 }
 
-fn kind_name(kind: PointKind) -> &'static str {
+pub(crate) fn kind_name(kind: PointKind) -> &'static str {
     match kind {
         PointKind::Grid => "grid point",
         PointKind::Midpoint => "midpoint",
@@ -118,19 +118,19 @@ pub fn misses(fits: &[FitFile]) -> Result<Vec<String>> {
 // ----------------------------------------------------------------------------
 
 /// One arc edge and quantity at one proof point: ngspice, the model and the written table.
-struct Proof<'a> {
-    cell: &'a str,
-    arc: &'a ArcFit,
-    edge: Edge,
-    quantity: &'static str,
-    point: &'a Point,
-    load: f64,
-    spice: f64,
-    model: f64,
-    table: Option<f64>,
+pub(crate) struct Proof<'a> {
+    pub(crate) cell: &'a str,
+    pub(crate) arc: &'a ArcFit,
+    pub(crate) edge: Edge,
+    pub(crate) quantity: &'static str,
+    pub(crate) point: &'a Point,
+    pub(crate) load: f64,
+    pub(crate) spice: f64,
+    pub(crate) model: f64,
+    pub(crate) table: Option<f64>,
 }
 
-fn proofs(fits: &[FitFile]) -> Result<Vec<Proof<'_>>> {
+pub(crate) fn proofs(fits: &[FitFile]) -> Result<Vec<Proof<'_>>> {
     let mut found = Vec::new();
     for fit in fits {
         for arc in &fit.arcs {

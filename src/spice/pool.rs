@@ -114,14 +114,13 @@ struct Worker {
 }
 
 impl Worker {
-    fn spawn(folder: &Path) -> Result<Worker> {
-        let exe = std::env::current_exe().context("cannot find the walef executable")?;
+    fn spawn(folder: &Path, program: &Path) -> Result<Worker> {
         let log = OpenOptions::new()
             .create(true)
             .append(true)
             .open(folder.join("worker.log"))
             .with_context(|| format!("cannot open the log of {}", folder.display()))?;
-        let mut child = Command::new(exe)
+        let mut child = Command::new(program)
             .args(["worker", "--folder", "."])
             .current_dir(folder)
             .env("PDK", crate::kit::KIT)
@@ -192,6 +191,8 @@ fn choose_jobs(given: Option<usize>, variable: Option<String>, cores: usize) -> 
 
 pub struct Pool {
     folders: Vec<PathBuf>,
+    /// The walef executable that serves as worker.
+    program: PathBuf,
 }
 
 impl Pool {
@@ -206,7 +207,14 @@ impl Pool {
             File::create(folder.join("worker.log"))?;
             folders.push(folder);
         }
-        Ok(Pool { folders })
+        let program = std::env::current_exe().context("cannot find the walef executable")?;
+        Ok(Pool { folders, program })
+    }
+
+    /// The same pool served by another walef executable; a test binary is not one.
+    #[cfg(test)]
+    pub fn with_program(self, program: PathBuf) -> Pool {
+        Pool { program, ..self }
     }
 
     /// Runs every request; a worker that dies is restarted and its request tried once more.
@@ -227,7 +235,7 @@ impl Pool {
 
         std::thread::scope(|scope| {
             for folder in self.folders.iter().take(groups.len().max(1)) {
-                let (next, done, results) = (&next, &done, &results);
+                let (next, done, results, program) = (&next, &done, &results, &self.program);
                 scope.spawn(move || {
                     let mut worker: Option<Worker> = None;
                     loop {
@@ -236,7 +244,7 @@ impl Pool {
                             break;
                         }
                         for (index, request) in groups[group].iter().enumerate() {
-                            let outcome = attempt(folder, &mut worker, request);
+                            let outcome = attempt(folder, program, &mut worker, request);
                             results.lock().unwrap()[group][index] = Some(outcome);
                             let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                             if count % step == 0 || count == total {
@@ -262,11 +270,11 @@ impl Pool {
     }
 }
 
-fn attempt(folder: &Path, worker: &mut Option<Worker>, request: &Request) -> Outcome {
+fn attempt(folder: &Path, program: &Path, worker: &mut Option<Worker>, request: &Request) -> Outcome {
     let mut last = String::new();
     for _ in 0..2 {
         if worker.is_none() {
-            match Worker::spawn(folder) {
+            match Worker::spawn(folder, program) {
                 Ok(started) => *worker = Some(started),
                 Err(error) => return Err(format!("{error:#}")),
             }
