@@ -52,9 +52,12 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - sta with the SDF annotated repeats the calculator's delays, so a swapped table would pass the
        path check.
      - high
-     - Paths are to be timed by sta from the Liberty alone, with ``set_case_analysis``; the SDF run
+     - Paths are timed by sta from the Liberty alone, with ``set_case_analysis``; the SDF run
        only shows that it reads clean.
-     - Not built yet (``walef-spec:check``).
+     - ``walef check`` in CI: the gated sta figure reads the merged library alone (``tcl/path.tcl``,
+       modes ``disabled`` and ``case``), and the SDF is read only by a third run of each path and
+       edge, held to the calculator's total within 0.1 ps. Unit test ``sta_disabled_against_the_tables``
+       holds one sta arrival to a hand sum of Liberty table values within 0.1 ps.
    * - 1.5
      - ABC's Liberty mapper stops on a library with no 2-input gate.
      - high
@@ -71,8 +74,8 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - ``walef fit`` at tt (the domain line of its log, which names the arc edge that sets s_max, and
        the fit files). ``walef delay`` refuses a stage whose h or input slew lies outside the domain
        (unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``), and times buf_8 driving
-       inv_1 at h = 0.354 and 0.365 (inv_1 A falling and rising). The path cases of the check are not
-       built yet (``walef-spec:check``).
+       inv_1 at h = 0.354 and 0.365 (inv_1 A falling and rising). ``walef check`` times the same stage
+       pair in path ``long`` of ``tests/cases/paths.txt`` three ways.
    * - 1.7
      - Ranking corners by the current at the upper point always tied.
      - medium
@@ -157,8 +160,10 @@ written, and both concern the path calculator, ``walef delay``, which carries th
        slowest whole path with the state of every stage. Adding such a path to ``paths.txt`` and
        timing it with sta belongs to the check.
      - Unit test ``locally_slowest_edge_is_not_on_the_slowest_path`` on made-up fits (52 ps / 50 ps,
-       then 35 ps / 90 ps: 140 ps with B = 0, and 87 ps only where ``--state`` fixes B = 1). The path
-       of the check is not built yet (``walef-spec:check``).
+       then 35 ps / 90 ps: 140 ps with B = 0, and 87 ps only where ``--state`` fixes B = 1).
+       ``walef check`` runs this path (``xnor_aoi`` in ``tests/cases/paths.txt``) in ngspice in all 18
+       combinations of side states and holds the calculator's slowest path to the simulator's slowest
+       within 10 %.
    * - 2.2
      - ``walef delay`` reads the fit file, which keeps the coefficients of an arc that missed its
        bound, and would time a path through it without a word.
@@ -344,7 +349,10 @@ is not built yet names its pending row.
        that edge with the calculator's case analysis and the side arcs disabled.
      - ``walef delay --sdf`` writes one file for each input edge, with the other output edge of each
        IOPATH left empty, and the unit test ``sdf_of_each_input_edge`` holds the ``COND`` of each
-       state through xnor2_1. The sta read-back in CI is not built yet (``walef-spec:check``).
+       state through xnor2_1. ``walef check`` reads each file back in sta for every path of
+       ``tests/cases/paths.txt``. Path ``xnor_a`` passes xnor2_1 A>Y with B = 0 on the rising input
+       and B = 1 on the falling one, and both totals equal the calculator's within 0.1 ps. Unit test
+       ``sta_sdf_delays`` reads a ``COND`` IOPATH beside a decoy of the other state.
    * - 5.4
      - Under case analysis alone OpenSTA merges the slews of the side inputs' arcs into the carry
        chain (+9.7 % on a three-stage path in a review run), so a correct library can fail the mapping
@@ -368,6 +376,6 @@ is not built yet names its pending row.
      - The choice of state is held by the calculator's unit tests, and the check's report names both
        sets of states. Refinement adds a grid point for every side state of the pin.
      - Unit tests ``faster_state_with_larger_slew_makes_the_slower_path`` and
-       ``locally_slowest_edge_is_not_on_the_slowest_path``. The check's report is not built yet
-       (``walef-spec:check``). The lattice is one grid for the whole cell (the fit file's ``grid``),
+       ``locally_slowest_edge_is_not_on_the_slowest_path``. The report of ``walef check`` names the
+       calculator's states and the simulator's slowest states of every path and edge. The lattice is one grid for the whole cell (the fit file's ``grid``),
        so every group of a pin has the same index.

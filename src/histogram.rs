@@ -21,7 +21,7 @@ use crate::report::{self, Proof};
 pub const EDGES: [f64; 14] = [-10.0, -7.5, -4.5, -3.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 3.5, 4.5, 7.5, 10.0];
 
 const ACCEPT_PERCENT: f64 = crate::fit::ACCEPT_PERCENT;
-const PATH_GATE: f64      = 10.0;
+const PATH_GATE: f64      = crate::check::BOUND;
 
 pub const FONT: &str     = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
 const FONT_PACKAGE: &str = "fonts-dejavu-core";
