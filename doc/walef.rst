@@ -14,9 +14,10 @@ sg13g2_inv_1, the reference for tau and for the reference slew, sg13g2_nand3_1, 
 its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose select and data pins have both senses, and
 the two-stage sg13g2_buf_8. Beside the cells, walef extracts the hand-calculation parameters K, µCox
 and Vth of the lv devices at the tt, ff and ss model sections. ``walef delay`` times a path of these
-cells stage by stage from the fit files.
+cells stage by stage from the fit files, and ``walef check`` holds it and the written library to
+chained ngspice runs and to sta on fixed paths.
 
-The flow has five steps. The first stands alone, and each later one reads the files of an earlier one.
+The flow has six steps. The first stands alone, and each later one reads the files of an earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +38,10 @@ The flow has five steps. The first stands alone, and each later one reads the fi
      - ``walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF``
      - delay, slew and logical effort of each stage and of the path, for each input edge
    * - 5
+     - ``walef check``
+     - the paths of ``tests/cases/paths.txt`` by the calculator, chained ngspice and sta, gated at
+       10 %, the SDF read back, and error histograms by arc class
+   * - 6
      - ``signoff run signoff/walef.toml``
      - the sign-off verdict on the merged library
 
@@ -1210,6 +1215,248 @@ rising input) the state A2=1 B1=0 B2=0 C1=0 is locally the slowest, 66.10 ps wit
 while A2=1 B1=1 B2=0 C1=0 takes 64.50 ps and hands on 66.08 ps. ``walef delay`` prints the second, a
 124.36 ps path, against 121.80 ps through the first (``--state 1:A2=1,B1=0,B2=0,C1=0``).
 
+5.6 Check
+---------
+
+``walef check`` times every path of ``tests/cases/paths.txt`` for a rising and a falling input three
+ways. The calculator gives the slowest whole path and the state of every stage, as ``walef delay``
+does. ngspice runs the kit netlists chained in one deck a path, through walef's own workers, with the
+side inputs tied to the rails, the same straight input ramp and the same ideal load, and measures each
+stage's 50 % crossing and 20 % to 80 % slew. A chained run stops once every stage output lies within
+1 % of its rail. Every combination of side states is run, which gives the simulator's own slowest
+path. sta 3.1.0 reads the merged library and a Verilog netlist of the path (instances ``stage1`` to
+``stageN``), sets the input transition, the load, ``set_case_analysis`` on the side inputs at the
+calculator's states and ``set_disable_timing`` on every arc from a side input, and prints the arrival
+and slew at each stage output (``tcl/path.tcl``). A second sta run keeps the arcs from the side inputs
+(case analysis alone), and a third reads the SDF that ``walef delay --sdf`` writes for that input edge.
+
+Four figures are gated on every path and edge, and a miss fails the check and CI. The calculator and
+sta are each held to ngspice at the calculator's states, and the calculator's slowest path to the
+simulator's slowest over every combination, within the specification's 10 % of the whole path. The
+SDF read back must give the calculator's total within 0.1 ps. Stage figures, sta with case analysis
+alone and the table's delay at each stage's simulated input slew are reported beside them and are not
+gated. A path that names a missed arc or leaves the fitted domain is an error of the file, before any
+simulation.
+
+The following table gives the paths of the file. Together they pass every cell of the library, both
+senses of xnor2_1 and of mux2_1 S, buf_8 driving and driven, and a221oi_1 through all five of its pins,
+with input slews of 15 ps to 150 ps and loads of 2 fF to 20 fF. Path ``xnor_aoi`` is review case 2.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Slew
+     - Load
+     - Stages
+     - Combinations
+   * - example
+     - 40 ps
+     - 8 fF
+     - inv_1:A>Y nand3_1:B>Y mux2_1:A1>X
+     - 2
+   * - xnor_a
+     - 15 ps
+     - 2 fF
+     - xnor2_1:A>Y inv_1:A>Y nand3_1:A>Y
+     - 2
+   * - mux_select
+     - 150 ps
+     - 20 fF
+     - mux2_1:S>X inv_1:A>Y a221oi_1:A1>Y
+     - 6
+   * - buf_driving
+     - 60 ps
+     - 20 fF
+     - inv_1:A>Y buf_8:A>X a221oi_1:C1>Y
+     - 9
+   * - buf_driven
+     - 100 ps
+     - 12 fF
+     - a221oi_1:B2>Y buf_8:A>X xnor2_1:B>Y
+     - 6
+   * - aoi_chain
+     - 25 ps
+     - 5 fF
+     - nand3_1:C>Y a221oi_1:C1>Y a221oi_1:A2>Y mux2_1:A0>X
+     - 54
+   * - long
+     - 80 ps
+     - 10 fF
+     - inv_1:A>Y xnor2_1:B>Y mux2_1:S>X buf_8:A>X inv_1:A>Y
+     - 4
+   * - wide
+     - 120 ps
+     - 3 fF
+     - buf_8:A>X mux2_1:A1>X xnor2_1:A>Y a221oi_1:B1>Y
+     - 12
+   * - xnor_aoi
+     - 40 ps
+     - 8 fF
+     - xnor2_1:A>Y a221oi_1:C1>Y
+     - 18
+
+The figures of this section come from ``walef check`` at commit CHECKCOMMIT on the fit of section 5.1
+(226 chained runs on 5 workers, 34 s and 2 min 20 s of CPU). Every one of the 72 gates passed. The following table gives the
+whole paths in ps. The errors of the calculator, sta and the slowest path are against ngspice, and
+"over sta" is sta with case analysis alone against sta with the side arcs disabled.
+
+.. csv-table::
+   :header: "Path, input", "Edges", "Calculator", "SPICE", "Error", "sta", "Error", "sta, case only", "Over sta", "SPICE slowest", "Error", "SDF read back"
+
+   "example, rise", "rise>rise", "166.16", "174.19", "-4.61 %", "166.04", "-4.68 %", "167.77", "+1.04 %", "174.19", "-4.61 %", "166.16"
+   "example, fall", "fall>fall", "234.01", "245.37", "-4.63 %", "233.89", "-4.68 %", "234.02", "+0.05 %", "245.37", "-4.63 %", "234.01"
+   "xnor_a, rise", "rise>fall", "137.24", "142.75", "-3.86 %", "137.08", "-3.97 %", "137.43", "+0.25 %", "142.75", "-3.86 %", "137.24"
+   "xnor_a, fall", "fall>fall", "159.04", "165.49", "-3.90 %", "161.56", "-2.38 %", "161.90", "+0.21 %", "165.49", "-3.90 %", "159.04"
+   "mux_select, rise", "rise>rise", "435.86", "443.04", "-1.62 %", "435.73", "-1.65 %", "436.84", "+0.25 %", "443.04", "-1.62 %", "435.86"
+   "mux_select, fall", "fall>rise", "468.38", "475.25", "-1.44 %", "468.57", "-1.41 %", "469.68", "+0.24 %", "475.25", "-1.44 %", "468.39"
+   "buf_driving, rise", "rise>rise", "365.80", "366.61", "-0.22 %", "365.72", "-0.24 %", "365.72", "+0.00 %", "366.61", "-0.22 %", "365.80"
+   "buf_driving, fall", "fall>fall", "176.00", "184.29", "-4.50 %", "175.95", "-4.52 %", "175.95", "+0.00 %", "184.29", "-4.50 %", "176.00"
+   "buf_driven, rise", "rise>fall", "303.54", "313.62", "-3.21 %", "303.51", "-3.23 %", "307.56", "+1.33 %", "313.62", "-3.21 %", "303.54"
+   "buf_driven, fall", "fall>rise", "405.04", "413.74", "-2.10 %", "404.19", "-2.31 %", "404.28", "+0.02 %", "413.74", "-2.10 %", "405.04"
+   "aoi_chain, rise", "rise>fall", "407.36", "431.79", "-5.66 %", "407.18", "-5.70 %", "407.41", "+0.05 %", "431.79", "-5.66 %", "407.36"
+   "aoi_chain, fall", "fall>rise", "336.14", "358.54", "-6.25 %", "335.94", "-6.30 %", "349.85", "+4.14 %", "358.54", "-6.25 %", "336.14"
+   "long, rise", "rise>rise", "412.23", "423.72", "-2.71 %", "411.73", "-2.83 %", "414.73", "+0.73 %", "423.72", "-2.71 %", "412.23"
+   "long, fall", "fall>rise", "412.61", "423.53", "-2.58 %", "427.35", "+0.90 %", "430.35", "+0.70 %", "423.53", "-2.58 %", "412.61"
+   "wide, rise", "rise>rise", "357.40", "366.27", "-2.42 %", "358.09", "-2.23 %", "358.39", "+0.08 %", "366.27", "-2.42 %", "357.40"
+   "wide, fall", "fall>rise", "414.81", "422.48", "-1.82 %", "419.27", "-0.76 %", "419.56", "+0.07 %", "422.48", "-1.82 %", "414.81"
+   "xnor_aoi, rise", "rise>rise", "215.48", "219.29", "-1.74 %", "215.43", "-1.76 %", "215.76", "+0.15 %", "219.29", "-1.74 %", "215.48"
+   "xnor_aoi, fall", "fall>rise", "239.13", "242.65", "-1.45 %", "241.04", "-0.66 %", "241.36", "+0.13 %", "242.65", "-1.45 %", "239.13"
+
+On every path and edge the simulator's slowest combination of side states was the one that the
+calculator chose. The largest errors are -6.25 % for the calculator, -6.30 % for sta and -6.25 % for
+the slowest path, all on ``aoi_chain`` with a falling input. Every path is fast against ngspice, by
+0.22 % to 6.25 %. sta with the side arcs disabled lies within 0.21 % of the calculator on 14 of the
+18 paths and edges. On the other four, the falling inputs of ``xnor_a``, ``long``, ``wide`` and
+``xnor_aoi``, it is 0.80 % to 3.57 % slower, because each passes xnor2_1 in its positive state and
+OpenSTA takes the output slew as the largest over both ``when`` groups of the stage's own pin. Case
+analysis alone adds up to 4.14 % more (``aoi_chain``, falling input), from the slews of the arcs of the
+constant side inputs. The SDF read back equalled the calculator's total on every path and edge within
+0.001 ps.
+
+The following table gives every stage in ps and fF. The state is the calculator's, and "table at
+SPICE slew" is the written table's delay at the input slew that ngspice gave the stage in the chain
+and at the calculator's load. Its difference from the chained delay holds the shape of the driving
+waveform, which is not a straight ramp, the difference between the next gate's real input and its
+Liberty capacitance, and the table's own error of up to 4.5 %.
+
+.. csv-table::
+   :header: "Path, input", "Stage", "State", "Edges", "Load", "Calculator", "SPICE", "sta", "Table at SPICE slew", "Waveform and load", "Slew, calculator", "Slew, SPICE", "Slew, sta"
+
+   "example, rise", "inv_1:A>Y", "-", "rise>fall", "2.790", "31.24", "30.71", "31.05", "31.05", "-1.09 %", "16.47", "16.45", "16.64"
+   "example, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "2.592", "32.91", "33.71", "32.97", "32.88", "+2.52 %", "28.00", "29.42", "28.03"
+   "example, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "8.000", "102.01", "109.76", "102.02", "102.57", "+7.01 %", "45.17", "45.40", "47.79"
+   "example, fall", "inv_1:A>Y", "-", "fall>rise", "2.948", "34.07", "33.09", "33.90", "33.90", "-2.42 %", "21.62", "20.77", "21.82"
+   "example, fall", "nand3_1:B>Y", "A=1 C=1", "rise>fall", "2.482", "64.33", "65.85", "64.39", "64.02", "+2.87 %", "47.95", "48.89", "47.93"
+   "example, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "8.000", "135.61", "146.44", "135.60", "135.93", "+7.73 %", "43.64", "44.34", "50.77"
+   "xnor_a, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.849", "54.10", "53.04", "54.09", "54.09", "-1.93 %", "40.24", "42.09", "40.20"
+   "xnor_a, rise", "inv_1:A>Y", "-", "fall>rise", "2.593", "32.98", "35.26", "32.77", "33.43", "+5.47 %", "20.58", "25.36", "20.77"
+   "xnor_a, rise", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "50.16", "54.45", "50.22", "51.82", "+5.08 %", "43.94", "45.93", "43.95"
+   "xnor_a, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.849", "78.57", "77.51", "78.56", "78.56", "-1.34 %", "34.01", "35.55", "40.20"
+   "xnor_a, fall", "inv_1:A>Y", "-", "fall>rise", "2.593", "30.73", "33.66", "32.77", "31.16", "+8.05 %", "19.40", "24.39", "20.77"
+   "xnor_a, fall", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "49.74", "54.31", "50.22", "51.48", "+5.50 %", "43.98", "45.89", "43.95"
+   "mux_select, rise", "mux2_1:S>X", "A0=0 A1=1", "rise>rise", "2.938", "133.18", "132.85", "133.08", "133.08", "-0.17 %", "27.26", "28.28", "27.28"
+   "mux_select, rise", "inv_1:A>Y", "-", "rise>fall", "2.968", "26.78", "28.46", "26.72", "27.13", "+4.91 %", "14.80", "18.86", "14.89"
+   "mux_select, rise", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "275.90", "281.73", "275.93", "277.44", "+1.55 %", "300.03", "300.16", "300.03"
+   "mux_select, fall", "mux2_1:S>X", "A0=1 A1=0", "fall>rise", "2.938", "166.09", "165.14", "165.92", "165.92", "-0.47 %", "26.42", "27.58", "27.28"
+   "mux_select, fall", "inv_1:A>Y", "-", "rise>fall", "2.968", "26.44", "28.38", "26.72", "26.84", "+5.74 %", "14.68", "18.81", "14.89"
+   "mux_select, fall", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "275.86", "281.73", "275.93", "277.42", "+1.55 %", "300.03", "300.16", "300.03"
+   "buf_driving, rise", "inv_1:A>Y", "-", "rise>fall", "7.871", "52.34", "50.01", "52.10", "52.10", "-4.01 %", "31.54", "30.98", "31.93"
+   "buf_driving, rise", "buf_8:A>X", "-", "fall>fall", "2.563", "59.27", "62.51", "59.43", "59.04", "+5.87 %", "13.43", "14.33", "13.43"
+   "buf_driving, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "20.000", "254.19", "254.10", "254.18", "254.48", "-0.15 %", "313.80", "314.21", "313.78"
+   "buf_driving, fall", "inv_1:A>Y", "-", "fall>rise", "8.216", "58.15", "54.57", "57.95", "57.95", "-5.84 %", "41.93", "42.70", "42.36"
+   "buf_driving, fall", "buf_8:A>X", "-", "rise>rise", "2.911", "56.62", "64.07", "56.75", "56.90", "+12.60 %", "12.23", "14.71", "12.26"
+   "buf_driving, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "20.000", "61.23", "65.65", "61.25", "62.50", "+5.03 %", "80.27", "80.64", "80.25"
+   "buf_driven, rise", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "rise>fall", "7.871", "107.94", "104.37", "107.76", "107.76", "-3.15 %", "82.55", "88.64", "82.97"
+   "buf_driven, rise", "buf_8:A>X", "-", "fall>fall", "4.351", "80.57", "91.70", "80.70", "82.79", "+10.77 %", "14.78", "18.32", "14.82"
+   "buf_driven, rise", "xnor2_1:B>Y", "A=1", "fall>fall", "12.000", "115.04", "117.55", "115.05", "116.61", "+0.81 %", "90.46", "90.40", "90.46"
+   "buf_driven, fall", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "fall>rise", "8.216", "200.18", "193.52", "200.08", "200.08", "-3.28 %", "170.96", "202.25", "171.27"
+   "buf_driven, fall", "buf_8:A>X", "-", "rise>rise", "4.951", "104.65", "115.45", "103.89", "112.84", "+2.32 %", "18.76", "23.88", "18.77"
+   "buf_driven, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "12.000", "100.21", "104.76", "100.21", "102.20", "+2.51 %", "63.07", "62.98", "130.34"
+   "aoi_chain, rise", "nand3_1:C>Y", "A=1 B=1", "rise>fall", "2.563", "70.85", "70.88", "70.84", "70.84", "+0.05 %", "48.46", "48.35", "48.45"
+   "aoi_chain, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "3.080", "111.36", "114.50", "111.35", "111.32", "+2.86 %", "108.71", "115.73", "108.69"
+   "aoi_chain, rise", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "rise>fall", "2.481", "92.64", "101.37", "92.43", "94.85", "+6.87 %", "67.27", "75.71", "67.52"
+   "aoi_chain, rise", "mux2_1:A0>X", "A1=1 S=0", "fall>fall", "5.000", "132.51", "145.04", "132.56", "135.35", "+7.16 %", "34.92", "35.93", "42.06"
+   "aoi_chain, fall", "nand3_1:C>Y", "A=1 B=1", "fall>rise", "2.911", "39.76", "38.24", "39.73", "39.73", "-3.75 %", "32.89", "34.00", "32.96"
+   "aoi_chain, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "2.975", "33.55", "37.11", "33.54", "33.96", "+9.28 %", "29.68", "38.01", "29.77"
+   "aoi_chain, fall", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "fall>rise", "2.592", "142.37", "151.15", "142.40", "145.44", "+3.92 %", "102.91", "109.18", "102.90"
+   "aoi_chain, fall", "mux2_1:A0>X", "A1=0 S=0", "rise>rise", "5.000", "120.46", "132.04", "120.27", "122.46", "+7.83 %", "34.28", "36.19", "38.14"
+   "long, rise", "inv_1:A>Y", "-", "rise>fall", "4.351", "49.62", "49.58", "49.33", "49.33", "+0.51 %", "28.55", "29.53", "28.57"
+   "long, rise", "xnor2_1:B>Y", "A=0", "fall>rise", "5.041", "76.24", "73.88", "76.23", "76.60", "-3.54 %", "74.47", "79.95", "74.45"
+   "long, rise", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "7.871", "179.25", "186.72", "179.10", "181.20", "+3.05 %", "43.15", "43.79", "43.14"
+   "long, rise", "buf_8:A>X", "-", "fall>fall", "2.849", "64.27", "68.39", "64.22", "64.49", "+6.05 %", "13.49", "14.74", "13.50"
+   "long, rise", "inv_1:A>Y", "-", "fall>rise", "10.000", "42.86", "45.14", "42.85", "43.44", "+3.93 %", "46.46", "47.26", "46.50"
+   "long, fall", "inv_1:A>Y", "-", "fall>rise", "4.951", "54.65", "51.96", "54.46", "54.46", "-4.59 %", "36.54", "36.02", "36.63"
+   "long, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "5.041", "86.71", "87.79", "86.72", "86.49", "+1.51 %", "36.35", "37.43", "74.45"
+   "long, fall", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "7.871", "164.12", "170.24", "179.10", "164.52", "+3.48 %", "43.14", "43.77", "43.14"
+   "long, fall", "buf_8:A>X", "-", "fall>fall", "2.849", "64.26", "68.39", "64.22", "64.48", "+6.05 %", "13.49", "14.74", "13.50"
+   "long, fall", "inv_1:A>Y", "-", "fall>rise", "10.000", "42.86", "45.14", "42.85", "43.44", "+3.92 %", "46.46", "47.26", "46.50"
+   "wide, rise", "buf_8:A>X", "-", "rise>rise", "2.592", "86.96", "87.15", "86.60", "86.60", "+0.63 %", "15.30", "15.37", "15.26"
+   "wide, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "5.373", "88.36", "89.99", "88.34", "88.39", "+1.81 %", "35.29", "37.08", "38.33"
+   "wide, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.873", "61.98", "65.22", "63.08", "62.61", "+4.16 %", "40.26", "40.81", "40.24"
+   "wide, rise", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "120.10", "123.92", "120.07", "120.25", "+3.05 %", "94.65", "95.57", "94.68"
+   "wide, fall", "buf_8:A>X", "-", "fall>fall", "2.482", "93.42", "93.78", "93.12", "93.12", "+0.71 %", "15.80", "15.79", "15.77"
+   "wide, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "5.282", "115.61", "117.58", "115.60", "115.61", "+1.70 %", "35.87", "36.35", "42.83"
+   "wide, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.873", "87.62", "88.77", "90.48", "87.79", "+1.12 %", "34.15", "33.66", "40.24"
+   "wide, fall", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "118.16", "122.36", "120.07", "117.99", "+3.70 %", "94.60", "95.32", "94.68"
+   "xnor_aoi, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.563", "62.43", "62.73", "62.39", "62.39", "+0.55 %", "38.49", "38.14", "38.50"
+   "xnor_aoi, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "153.05", "156.56", "153.05", "152.93", "+2.37 %", "169.07", "170.65", "169.33"
+   "xnor_aoi, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.563", "88.03", "87.62", "87.99", "87.99", "-0.43 %", "32.55", "32.22", "38.50"
+   "xnor_aoi, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "151.10", "155.03", "153.05", "150.99", "+2.68 %", "169.08", "170.39", "169.33"
+
+The chained delay lies from -5.84 % to +12.60 % off the table at the simulated slew. The largest is
+buf_8 A>X on ``buf_driving`` with a falling input, driven by inv_1 into an 8.2 fF pin: inv_1 runs
+5.84 % faster than its table into the real buf_8 input and hands on a 14.71 ps slew, and buf_8 then
+takes 64.07 ps where the table gives 56.90 ps. The two-stage cells lie furthest above their tables,
+buf_8 by 0.63 % to 12.60 % and mux2_1 A0 and A1 by 1.70 % to 7.83 %, while mux2_1 S lies within
+-0.47 % to +3.48 %.
+
+The fit's proof-point errors are shown by arc class, as the following table gives. Single-stage arcs
+are those of inv_1, nand3_1 and a221oi_1, two-stage arcs those of buf_8 and mux2_1 A0 and A1, and
+both-sense arcs those of xnor2_1 and mux2_1 S, each found from the fit files (a pin with both senses,
+else the rule of its hand g). Errors are in percent of ngspice. The check prints the full histograms
+(bins 1 % wide within the acceptance bound of 4.5 %, then to 7.5 % and 10 %) and writes them as
+``build/tt/check/histogram-CLASS.png``.
+
+.. csv-table::
+   :header: "Class", "Figure", "Edge", "Points", "Model within ±1.5 %", "Table within ±1.5 %", "Model past ±4.5 %", "Table past ±4.5 %", "Largest model error", "Largest table error"
+
+   "single-stage", "delay", "rise", "1425", "1228", "1162", "0", "0", "+3.26 % (+0.58 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.15 ps", "+3.01 % (+0.54 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.15 ps"
+   "single-stage", "delay", "fall", "1425", "1295", "1131", "0", "0", "+2.48 % (+0.50 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=1 B1=0 B2=1, midpoint h 0.330, slew 15.15 ps", "-2.71 % (-3.51 ps), sg13g2_a221oi_1 A1>Y A2=1 B1=0 B2=0 C1=0, midpoint h 1.458, slew 186.03 ps"
+   "single-stage", "slew", "rise", "1425", "1364", "1299", "0", "2", "+4.37 % (+0.52 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 25.01 ps", "+4.81 % (+0.58 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 25.01 ps"
+   "single-stage", "slew", "fall", "1425", "1339", "1222", "0", "1", "+4.10 % (+0.43 ps), sg13g2_inv_1 A>Y, midpoint h 0.542, slew 25.01 ps", "+4.83 % (+0.51 ps), sg13g2_inv_1 A>Y, midpoint h 0.542, slew 25.01 ps"
+   "two-stage", "delay", "rise", "345", "199", "190", "0", "0", "-3.41 % (-4.92 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 2.392, slew 163.17 ps", "-3.51 % (-5.06 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 2.392, slew 163.17 ps"
+   "two-stage", "delay", "fall", "345", "171", "171", "0", "0", "-4.23 % (-7.84 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.392, slew 208.88 ps", "-4.27 % (-7.91 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.392, slew 208.88 ps"
+   "two-stage", "slew", "rise", "345", "316", "313", "0", "0", "+3.20 % (+0.60 ps), sg13g2_mux2_1 A0>X A1=0 S=0, midpoint h 0.330, slew 112.65 ps", "+3.29 % (+0.41 ps), sg13g2_buf_8 A>X, drawn point h 0.338, slew 71.24 ps"
+   "two-stage", "slew", "fall", "345", "312", "309", "0", "0", "-2.35 % (-0.46 ps), sg13g2_buf_8 A>X, midpoint h 0.330, slew 186.03 ps", "-2.19 % (-0.42 ps), sg13g2_buf_8 A>X, midpoint h 0.330, slew 186.03 ps"
+   "both-sense", "delay", "rise", "372", "326", "297", "0", "0", "-2.06 % (-2.57 ps), sg13g2_xnor2_1 B>Y A=1, drawn point h 1.374, slew 125.82 ps", "-2.40 % (-3.00 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 0.889, slew 186.03 ps"
+   "both-sense", "delay", "fall", "372", "308", "283", "0", "0", "-2.81 % (-4.05 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.392, slew 15.15 ps", "-2.84 % (-6.56 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.392, slew 307.21 ps"
+   "both-sense", "slew", "rise", "372", "369", "362", "0", "0", "-1.91 % (-1.51 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 0.542, slew 186.03 ps", "+1.96 % (+3.98 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 3.924, slew 307.21 ps"
+   "both-sense", "slew", "fall", "372", "372", "370", "0", "0", "-1.23 % (-0.43 ps), sg13g2_xnor2_1 B>Y A=1, midpoint h 0.330, slew 112.65 ps", "+1.52 % (+0.82 ps), sg13g2_xnor2_1 B>Y A=0, drawn point h 1.324, slew 111.64 ps"
+
+No proof point's model error passed 4.5 %. Three table errors of inv_1's output slew did, at 0.58 ps or
+less, within the bound's 1.8 ps. The following table gives the histogram of the 18 path errors of each
+gated way.
+
+.. csv-table::
+   :header: "Error", "Calculator against SPICE", "sta against SPICE", "Slowest against slowest"
+
+   "below -10.0", "0", "0", "0"
+   "[-10.0, -7.5)", "0", "0", "0"
+   "[-7.5, -4.5)", "4", "5", "4"
+   "[-4.5, -3.5)", "3", "1", "3"
+   "[-3.5, -2.5)", "3", "2", "3"
+   "[-2.5, -1.5)", "5", "5", "5"
+   "[-1.5, -0.5)", "2", "3", "2"
+   "[-0.5, +0.5)", "1", "1", "1"
+   "[+0.5, +1.5)", "0", "1", "0"
+   "[+1.5, +2.5)", "0", "0", "0"
+   "[+2.5, +3.5)", "0", "0", "0"
+   "[+3.5, +4.5)", "0", "0", "0"
+   "[+4.5, +7.5)", "0", "0", "0"
+   "[+7.5, +10.0]", "0", "0", "0"
+   "above +10.0", "0", "0", "0"
+
 6 Engine speed
 ==============
 
@@ -1381,23 +1628,37 @@ The following changes were made to the plan while it was built.
        and leaves the other edge empty (``()``), so that it keeps the library's value.
      - The other edge of a stage is not timed on that path. OpenSTA 3.1.0 read the example path's SDF
        with its ``COND`` and empty values with no warning and gave the calculator's 234.0 ps, in a
-       one-off run that CI does not repeat yet.
+       one-off run. ``walef check`` now reads every path's SDF back in CI (section 5.6).
+   * - The chained path decks run for the settle time of every stage.
+     - The check's chained runs stop once every stage output lies within 1 % of its rail.
+     - The 190 chained runs of the first eight paths took 13 min 30 s of CPU without the stop and
+       2 min 44 s with it, with the same whole-path and stage figures to 0.01 ps.
+   * - The chained deck ties each side input to a rail.
+     - Each side input is driven by a source whose level is a parameter, so that every combination
+       of side states of a path and edge is one circuit, set by ``alterparam``, and a worker takes up
+       to eight of them in a row.
+     - A circuit load was paid by every chained run. The 226 runs of the nine paths took 2 min 43 s of
+       CPU before and 2 min 20 s after, and no figure moved by more than 0.01 ps.
 
 9 Open items
 ============
 
 ``signoff/pending`` lists every part of the specification not built yet: the ss and ff corners,
-sg13g2_nand2_1 and sg13g2_nor2_1 (which the locked cell list now names), ``walef check`` with the sta
-read-back of the SDF that ``walef delay`` writes, the Yosys mapping, the error histograms, sizing by
-effort, and the high-voltage devices. Three weaknesses found in this release stand here, with no row
-of their own because none fails a check:
+sg13g2_nand2_1 and sg13g2_nor2_1 (which the locked cell list now names), the Yosys mapping, sizing by
+effort, and the high-voltage devices. Four weaknesses stand here, with no row of their own because none
+fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.948 of the acceptance bound, because the
   delay of a cell whose output inverter is driven by an internal net is concave in the load at fast
   inputs (section 4.3);
 - the hand g of a pin that moves the output through an earlier stage lies 9 % to 38 % under the fitted
   g, and the share of the earlier stage in the slope is not measured (section 5.3);
-- ``walef delay`` is 4.6 % fast on both edges of the example path against the chained netlists,
-  within the 10 % bound, because the tables and models are measured from a straight ramp while mux2_1
-  is driven by the real output of nand3_1, which adds 6.2 % to 6.6 % to that stage (section 5.5). The
-  error lies on the optimistic side.
+- the calculator and sta are fast against the chained netlists on every path of the check, by up to
+  6.25 % and 6.30 % (``aoi_chain``, falling input), within the 10 % bound. The tables and models are
+  measured from a straight ramp into an ideal load, while a chained stage is driven by the real output
+  of the stage before and loads it with a real gate input, which moves a stage by -5.84 % to +12.60 %
+  against its table (section 5.6). The error lies on the optimistic side;
+- under case analysis OpenSTA sets a stage's output slew to the largest over every arc into the pin,
+  also over the ``when`` groups of the pin's own other states, even with the arcs from the side inputs
+  disabled. This made sta up to 3.57 % slower than the calculator on the check's paths through
+  xnor2_1 (section 5.6). It is OpenSTA's own pessimism, reported and not corrected.

@@ -135,12 +135,25 @@ fn net(index: usize) -> String {
     format!("n{index}")
 }
 
-fn rail(level: bool) -> &'static str {
-    if level {
-        "vdd"
-    } else {
-        "vss"
+/// Net and parameter of one side input, so that every combination of side
+/// states of a chain is one circuit that alterparam sets.
+fn side_net(index: usize, pin: &str) -> String {
+    format!("s{index}_{}", pin.to_ascii_lowercase())
+}
+
+fn side_parameter(index: usize, pin: &str) -> String {
+    format!("side_{index}_{}", pin.to_ascii_lowercase())
+}
+
+/// The level of every side input of the chain, in volts.
+fn side_levels(setting: &Setting, chain: &Chain) -> Vec<(String, f64)> {
+    let mut levels = Vec::new();
+    for (index, link) in (1..).zip(&chain.links) {
+        for (pin, &level) in &link.side {
+            levels.push((side_parameter(index, pin), if level { setting.corner.vdd } else { 0.0 }));
+        }
     }
+    levels
 }
 
 /// Nets of one instance in its subcircuit's port order.
@@ -168,8 +181,8 @@ fn connections(link: &Link, ports: &[String], index: usize) -> Result<Vec<String
                 Ok(net(index - 1))
             } else if *port == link.output {
                 Ok(net(index))
-            } else if let Some(level) = link.side.get(port) {
-                Ok(rail(*level).to_string())
+            } else if link.side.contains_key(port) {
+                Ok(side_net(index, port))
             } else if port.eq_ignore_ascii_case("VDD") || port.eq_ignore_ascii_case("VSS") {
                 Ok(port.to_ascii_lowercase())
             } else {
@@ -241,10 +254,18 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
         "vvss vss 0 0".into(),
         format!("vin n0 0 pwl(0 {from} {START:.6e} {from} {:.6e} {to})", START + ramp),
     ];
+    let parameters: Vec<String> = side_levels(setting, chain).into_iter().map(|(name, _)| format!("{name}=0")).collect();
+    if !parameters.is_empty() {
+        lines.push(format!(".param {}", parameters.join(" ")));
+    }
     for (index, link) in (1..).zip(links) {
         let ports = setting.ports.get(&link.cell).ok_or_else(|| anyhow!("no port order of {} is known", link.cell))?;
         let nets = connections(link, ports, index).with_context(|| format!("stage {index}"))?;
-        lines.push(format!("* stage {index}: {}", link.label()));
+        lines.push(format!("* stage {index}: {} {}>{}", short(&link.cell), link.input, link.output));
+        for pin in link.side.keys() {
+            let net = side_net(index, pin);
+            lines.push(format!("v{net} {net} 0 {{{}}}", side_parameter(index, pin)));
+        }
         lines.push(format!("x{index} {} {}", nets.join(" "), link.cell));
     }
     lines.push(format!("cload {} 0 {:.6e}", net(links.len()), chain.load));
@@ -280,12 +301,13 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
         (0, levels(setting, first).0, first.in_edge),
         (links.len(), levels(setting, last).1, last.out_edge),
     ));
-    standalone(&(lines.join("\n") + "\n"), &[], &control)
+    standalone(&(lines.join("\n") + "\n"), &side_levels(setting, chain), &control)
 }
 
 /// The same chain as one run of walef's own engine: for each stage the input
 /// and output crossings, the two slew crossings and the final level. The run
-/// stops once every stage output lies within STOP of its rail.
+/// stops once every stage output lies within STOP of its rail. Chains that
+/// differ only in their side states share one circuit.
 pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
     let (lines, end) = circuit(setting, chain)?;
     let cross = |index: usize, level: f64, edge: Edge| Measure::Cross {
@@ -315,7 +337,7 @@ pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
         .collect();
     Ok(Request {
         circuit: std::sync::Arc::new(lines),
-        alter: Vec::new(),
+        alter: side_levels(setting, chain),
         save: (0..=chain.links.len()).map(|index| format!("v({})", net(index))).collect(),
         analysis: format!("tran {STEP:e} {end:e} 0 {STEP:e}"),
         stop: Some(stop.join(" when ")),
@@ -445,9 +467,11 @@ mod tests {
         assert!(lines.contains(&".lib /kit/models.lib mos_tt"), "{text}");
         assert!(lines.contains(&".include \"/kit/cells.spice\""), "{text}");
         assert!(lines.contains(&".option method=gear reltol=1e-4"), "{text}");
-        // ports Y A B VDD VSS: the side input tied to its level's rail
-        assert!(lines.contains(&"x1 n1 vdd n0 vdd vss sg13g2_nand2_1"), "{text}");
-        assert!(lines.contains(&"x2 n2 n1 vss vdd vss sg13g2_nor2_1"), "{text}");
+        // ports Y A B VDD VSS: each side input on a source at its level, A = 1 and B = 0
+        assert!(lines.contains(&"x1 n1 s1_a n0 vdd vss sg13g2_nand2_1"), "{text}");
+        assert!(lines.contains(&"x2 n2 n1 s2_b vdd vss sg13g2_nor2_1"), "{text}");
+        assert!(lines.contains(&"vs1_a s1_a 0 {side_1_a}") && lines.contains(&"vs2_b s2_b 0 {side_2_b}"), "{text}");
+        assert!(lines.contains(&".param side_1_a=1.200000000000e0 side_2_b=0.000000000000e0"), "{text}");
         // 40 ps derated by 0.5 over 20 to 80 %: a 33.3 ps ramp from 20 ps
         assert!(lines.contains(&"vin n0 0 pwl(0 0 2.000000e-11 0 5.333333e-11 1.2)"), "{text}");
         assert!(lines.contains(&"cload n2 0 8.000000e-15"), "{text}");
@@ -468,6 +492,21 @@ mod tests {
         assert!(lines.contains(&"meas tran final_2 find v(n2) at=2.052333e-9"), "{text}");
         assert!(text.ends_with(".endc\n.end\n"), "{text}");
         assert!(lines.contains(&"set num_threads=1"), "{text}");
+    }
+
+    #[test]
+    fn side_states_share_one_circuit() {
+        let setting = setting();
+        let first = chain(Edge::Rise);
+        let mut second = chain(Edge::Rise);
+        second.links[0].side.insert("A".into(), false);
+        let (one, two) = (request(&setting, &first).unwrap(), request(&setting, &second).unwrap());
+        assert_eq!(one.circuit, two.circuit);
+        assert!(one.circuit.contains(&".param side_1_a=0 side_2_b=0".to_string()), "{:?}", one.circuit);
+        assert_eq!(one.alter, vec![("side_1_a".to_string(), 1.2), ("side_2_b".to_string(), 0.0)]);
+        assert_eq!(two.alter, vec![("side_1_a".to_string(), 0.0), ("side_2_b".to_string(), 0.0)]);
+        // every stage output within 1 % of its rail: n1 falls, n2 rises
+        assert_eq!(one.stop.as_deref(), Some("v(n1) < 1.200000e-2 when v(n2) > 1.188000e0"));
     }
 
     #[test]

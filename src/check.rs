@@ -17,7 +17,7 @@ use crate::kit::{self, Kit};
 use crate::liberty::{self, writer};
 use crate::path::{self, side_text, Library, Stage, StageName, Timing};
 use crate::report;
-use crate::spice::pool::{self, Pool};
+use crate::spice::pool::{self, Pool, Request};
 use crate::sta::{self, Mode, Timed};
 use crate::files;
 
@@ -28,6 +28,9 @@ const FF: f64 = 1e-15;
 pub const BOUND: f64 = 10.0;
 /// The SDF read back by sta must give the calculator's total within this.
 pub const SDF_SLACK: f64 = 0.1 * PS;
+
+/// Chained runs that one worker takes in a row on one loaded circuit.
+const SHARED_RUNS: usize = 8;
 
 // ----------------------------------------------------------------------------
 // Paths file
@@ -229,7 +232,7 @@ impl Gate {
 // ----------------------------------------------------------------------------
 
 /// One path and input edge timed every way.
-struct Timed3<'a> {
+struct ThreeWays<'a> {
     planned: &'a Planned<'a>,
     timing: &'a Timing<'a>,
     chain: Chain,
@@ -244,7 +247,7 @@ struct Timed3<'a> {
     table: Vec<f64>,
 }
 
-impl Timed3<'_> {
+impl ThreeWays<'_> {
     fn label(&self) -> String {
         format!("{} input {}", self.planned.case.name, self.timing.input_edge.name())
     }
@@ -321,7 +324,7 @@ fn ps(value: f64) -> String {
     format!("{:.2}", value / PS)
 }
 
-fn whole_table(results: &[Timed3]) -> String {
+fn whole_table(results: &[ThreeWays]) -> String {
     let mut rows = vec![[
         "path", "edges", "calculator", "SPICE", "error", "sta", "error", "sta case only", "over sta", "SPICE slowest",
         "slowest error", "SDF read back",
@@ -348,7 +351,7 @@ fn whole_table(results: &[Timed3]) -> String {
     report::columns(&rows)
 }
 
-fn stage_table(result: &Timed3) -> String {
+fn stage_table(result: &ThreeWays) -> String {
     let mut rows = vec![[
         "stage", "arc", "state", "edges", "load fF", "calc delay", "SPICE delay", "sta delay", "table at SPICE slew",
         "waveform share", "calc slew", "SPICE slew", "sta slew",
@@ -394,7 +397,7 @@ fn gate_table(gates: &[Gate]) -> String {
     report::columns(&rows)
 }
 
-fn report_text(corner: &str, source: &str, results: &[Timed3], gates: &[Gate], histograms: &str, misses: &[String]) -> String {
+fn report_text(corner: &str, source: &str, results: &[ThreeWays], gates: &[Gate], histograms: &str, misses: &[String]) -> String {
     let mut text = format!(
         "walef check at {corner}: {} paths of {source}, each input edge timed by the calculator, by ngspice on the \
          chained kit netlists (walef's engine), and by sta from the merged Liberty with case analysis at the \
@@ -478,8 +481,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let sta_folder = check_folder.join("sta");
     std::fs::create_dir_all(&sta_folder).with_context(|| format!("cannot make {}", sta_folder.display()))?;
 
-    // SPICE, every combination of side states, one deck a path
-    let mut jobs_of: Vec<(usize, usize, Vec<Vec<usize>>)> = Vec::new();
+    // SPICE, every combination of side states, one deck a path; a worker
+    // takes up to SHARED_RUNS combinations of one path and edge, which share a circuit
+    let mut groups: Vec<(usize, usize, Vec<Vec<usize>>)> = Vec::new();
     let mut requests = Vec::new();
     let mut chains = Vec::new();
     for (case_index, planned) in planned.iter().enumerate() {
@@ -491,15 +495,22 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
                 requests.push(chain::request(&setting, &chain)?);
                 chains.push(chain);
             }
-            jobs_of.push((case_index, edge_index, choices));
+            groups.push((case_index, edge_index, choices));
         }
     }
     let jobs = pool::jobs(options.jobs)?;
     eprintln!("walef: check: {} chained runs of {} paths on {jobs} workers", requests.len(), planned.len());
     let pool = Pool::new(&check_folder.join("run"), jobs, &kit.spiceinit())?;
-    let outcomes = pool.run(&requests, "check");
+    let mut slices: Vec<&[Request]> = Vec::new();
+    let mut rest = requests.as_slice();
+    for (_, _, choices) in &groups {
+        let (head, tail) = rest.split_at(choices.len());
+        slices.extend(head.chunks(SHARED_RUNS));
+        rest = tail;
+    }
+    let outcomes = pool.run_groups(&slices, "check").into_iter().flatten();
     let mut runs = Vec::new();
-    for (outcome, chain) in outcomes.into_iter().zip(&chains) {
+    for (outcome, chain) in outcomes.zip(&chains) {
         let label = chain.links.iter().map(|link| link.label()).collect::<Vec<_>>().join("; ");
         let values = outcome.map_err(|reason| anyhow!("chained run failed ({label}): {reason}"))?;
         let measured = chain::decode(&values, &setting, chain).with_context(|| format!("chained run {label}"))?;
@@ -509,7 +520,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     // sta and the figures of each path and edge
     let mut results = Vec::new();
     let mut next = 0;
-    for (case_index, edge_index, choices) in &jobs_of {
+    for (case_index, edge_index, choices) in &groups {
         let planned = &planned[*case_index];
         let timing = &planned.timings[*edge_index];
         let first = next;
@@ -532,7 +543,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         let case_only = time(&Mode::Case, "case")?;
         let sdf = time(&Mode::Sdf(sdf_file), "sdf")?;
         let table = table_delays(planned, timing, &chain, &spice)?;
-        results.push(Timed3 {
+        results.push(ThreeWays {
             planned,
             timing,
             chain,
@@ -547,7 +558,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     }
 
     // gates, histograms and report
-    let gates: Vec<Gate> = results.iter().flat_map(Timed3::gates).collect();
+    let gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
     let path_errors: Vec<PathError> = gates
         .iter()
         .filter(|gate| matches!(gate.bound, Bound::Percent(_)))
