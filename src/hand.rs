@@ -505,6 +505,28 @@ mod tests {
     }
 
     #[test]
+    fn hand_g_of_nand2_a() {
+        // A drives 1.12 + 0.74 = 1.86 µm. Rise: P0 alone pulls up, and the inverter of
+        // that pull-up is 1.86 µm, so g = 1.0. Fall: two 0.74 µm nMOS in series are
+        // 0.37 µm, and the inverter 0.37 (1 + 1.12/0.74) = 0.93 µm, so g = 2.0.
+        let (netlist, _) = kit_cell("sg13g2_nand2_1");
+        let a = arc("A", "Y", Sense::NegativeUnate, &[("B", true)]);
+        close(netlist.hand_g(&a, Edge::Rise, ratio()).unwrap(), 1.0, Rule::OwnPath);
+        close(netlist.hand_g(&a, Edge::Fall, ratio()).unwrap(), 2.0, Rule::OwnPath);
+    }
+
+    #[test]
+    fn hand_g_of_nor2_b() {
+        // B drives 1.12 + 0.74 = 1.86 µm. Rise: two 1.12 µm pMOS in series are 0.56 µm,
+        // and the inverter 0.56 (1 + 0.74/1.12) = 0.93 µm, so g = 2.0. Fall: N1 alone
+        // pulls down, an inverter's pull-down of 1.86 µm, so g = 1.0.
+        let (netlist, _) = kit_cell("sg13g2_nor2_1");
+        let b = arc("B", "Y", Sense::NegativeUnate, &[("A", false)]);
+        close(netlist.hand_g(&b, Edge::Rise, ratio()).unwrap(), 2.0, Rule::OwnPath);
+        close(netlist.hand_g(&b, Edge::Fall, ratio()).unwrap(), 1.0, Rule::OwnPath);
+    }
+
+    #[test]
     fn hand_g_of_buf_8() {
         // A drives 2.22 + 3.36 = 5.58 µm, and net1 drives 5.92 + 8.96 = 14.88 µm
         let (netlist, _) = kit_cell("sg13g2_buf_8");

@@ -2,9 +2,9 @@
 // merge.rs    per-cell libraries joined into one library
 // ============================================================================
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 use super::writer::identifier;
 
@@ -158,18 +158,43 @@ fn split_header(header: &str) -> Result<(&str, &str)> {
 // Merge
 // ----------------------------------------------------------------------------
 
+/// The `lu_table_template` groups that end a header, by name, and the header before them.
+fn split_templates(header: &str) -> Result<(&str, BTreeMap<&str, &str>)> {
+    const START: &str = "  lu_table_template (";
+    let Some(first) = header.find(&format!("\n{START}")).map(|at| at + 1) else {
+        return Ok((header, BTreeMap::new()));
+    };
+    let mut templates = BTreeMap::new();
+    let mut rest = &header[first..];
+    while !rest.is_empty() {
+        let Some(named) = rest.strip_prefix(START) else {
+            bail!("header holds other text after its lu_table_template groups");
+        };
+        let name = named.split(')').next().unwrap_or("");
+        let end = rest.find("\n  }\n").map(|at| at + 5).ok_or_else(|| anyhow!("lu_table_template ({name}) is not closed"))?;
+        if templates.insert(name, &rest[..end]).is_some() {
+            bail!("lu_table_template ({name}) is given twice");
+        }
+        rest = &rest[end..];
+    }
+    Ok((&header[..first], templates))
+}
+
 /// One library named `library` from (cell, per-cell library text) pairs. The
-/// headers must agree apart from the library line. Cell groups are copied
-/// unchanged, in the order given.
+/// headers must agree apart from the library line and their templates, which
+/// the merged header holds once each. Cell groups are copied unchanged, in
+/// the order given.
 pub fn merge(library: &str, libraries: &[(String, String)]) -> Result<String> {
     let library = identifier("library", library)?;
     let Some((first_cell, first_text)) = libraries.first() else {
         bail!("no per-cell library to merge");
     };
     let first = layout(first_text).with_context(|| format!("{first_cell}.lib"))?;
-    let (before, after) = split_header(first.header).with_context(|| format!("{first_cell}.lib"))?;
+    let (common, _) = split_templates(first.header).with_context(|| format!("{first_cell}.lib"))?;
+    let (before, after) = split_header(common).with_context(|| format!("{first_cell}.lib"))?;
 
-    let mut merged = format!("{before}library ({library}) {{\n{after}");
+    let mut templates: BTreeMap<&str, (&str, &str)> = BTreeMap::new();
+    let mut groups = String::new();
     let mut seen = BTreeSet::new();
     for (cell, text) in libraries {
         let file = format!("{cell}.lib");
@@ -186,14 +211,31 @@ pub fn merge(library: &str, libraries: &[(String, String)]) -> Result<String> {
         }
 
         // header check
-        let (head, tail) = split_header(layout.header).with_context(|| file.clone())?;
+        let (own, own_templates) = split_templates(layout.header).with_context(|| file.clone())?;
+        let (head, tail) = split_header(own).with_context(|| file.clone())?;
         if head != before || tail != after {
-            let line = first_difference(layout.header, first.header);
+            let line = first_difference(own, common);
             bail!("{file}: header differs from that of {first_cell}.lib at line {line}");
         }
+        for (name, text) in own_templates {
+            match templates.get(name) {
+                Some((held, from)) if *held != text => {
+                    bail!("{file}: lu_table_template ({name}) differs from that of {from}.lib")
+                }
+                Some(_) => {}
+                None => {
+                    templates.insert(name, (text, cell.as_str()));
+                }
+            }
+        }
 
-        merged.push_str(group);
+        groups.push_str(group);
     }
+    let mut merged = format!("{before}library ({library}) {{\n{after}");
+    for (text, _) in templates.values() {
+        merged.push_str(text);
+    }
+    merged.push_str(&groups);
     merged.push_str("}\n");
     Ok(merged)
 }

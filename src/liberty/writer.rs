@@ -2,6 +2,7 @@
 // writer.rs    Liberty text of one cell from its fit file
 // ============================================================================
 
+use std::collections::BTreeSet;
 use std::fmt;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -10,7 +11,10 @@ use super::header::Header;
 use super::table::Table;
 use crate::cell::{ArcFit, Edge, FitFile, Model};
 
-pub const TEMPLATE: &str = "delay_template";
+/// Tables name the template of their own size, such as `delay_template_8x8`.
+pub fn template(table: &Table) -> String {
+    format!("delay_template_{}x{}", table.index_1.len(), table.index_2.len())
+}
 
 const NS: f64 = 1e9;
 const PF: f64 = 1e12;
@@ -213,7 +217,7 @@ fn quoted<'a>(kind: &str, text: &'a str) -> Result<&'a str> {
 }
 
 fn write_table(text: &mut Text, name: &str, table: &Table) -> Result<()> {
-    text.line(4, format!("{name} ({TEMPLATE}) {{"));
+    text.line(4, format!("{name} ({}) {{", template(table)));
     text.line(5, format!("index_1 (\"{}\");", list(&table.index_1, NS)?));
     text.line(5, format!("index_2 (\"{}\");", list(&table.index_2, PF)?));
     text.line(5, "values ( \\");
@@ -278,15 +282,22 @@ fn write_header(text: &mut Text, header: &Header, generator: &str, library: &str
     text.line(1, format!("voltage_map (VDD, {});", conditions.voltage));
     text.line(1, "voltage_map (VSS, 0);");
 
-    // The template axes are placeholders, so that every cell of a corner
-    // shares one header. Each table carries its own index.
-    text.line(1, format!("lu_table_template ({TEMPLATE}) {{"));
-    text.line(2, "variable_1 : input_net_transition;");
-    text.line(2, "variable_2 : total_output_net_capacitance;");
-    text.line(2, "index_1 (\"0.01, 1\");");
-    text.line(2, "index_2 (\"0.001, 0.1\");");
-    text.line(1, "}");
     Ok(())
+}
+
+/// One template a table size. ABC requires a template's index to have as
+/// many points as the tables that name it; the values are placeholders,
+/// because each table carries its own index.
+fn write_templates(text: &mut Text, sizes: &BTreeSet<(usize, usize)>) {
+    for &(rows, columns) in sizes {
+        let points = |count: usize| (1..=count).map(|k| format!("{:.3}", k as f64 * 0.001)).collect::<Vec<_>>().join(", ");
+        text.line(1, format!("lu_table_template (delay_template_{rows}x{columns}) {{"));
+        text.line(2, "variable_1 : input_net_transition;");
+        text.line(2, "variable_2 : total_output_net_capacitance;");
+        text.line(2, format!("index_1 (\"{}\");", points(rows)));
+        text.line(2, format!("index_2 (\"{}\");", points(columns)));
+        text.line(1, "}");
+    }
 }
 
 /// One library holding the header and one cell, or NoAcceptedArc where no
@@ -313,8 +324,30 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
         }
     }
 
+    // tables
+    let mut outputs = Vec::new();
+    for pin in &fit.outputs {
+        let mut groups = Vec::new();
+        for pin_groups in pin_groups(fit, &pin.name)? {
+            if !pin_groups.accepted() {
+                continue;
+            }
+            for group in pin_groups.groups {
+                let tables = group_tables(fit, group.arc)?;
+                groups.push((group, tables));
+            }
+        }
+        outputs.push(groups);
+    }
+
     let mut text = Text(String::new());
     write_header(&mut text, header, &fit.generator, library)?;
+    let sizes: BTreeSet<(usize, usize)> = outputs
+        .iter()
+        .flatten()
+        .flat_map(|(_, tables)| tables.iter().map(|table| (table.index_1.len(), table.index_2.len())))
+        .collect();
+    write_templates(&mut text, &sizes);
 
     // cell and power pins
     text.line(1, format!("cell ({cell}) {{"));
@@ -340,19 +373,8 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
 
     // outputs
     let mut written = 0;
-    for pin in &fit.outputs {
-        let mut groups = Vec::new();
-        for pin_groups in pin_groups(fit, &pin.name)? {
-            if !pin_groups.accepted() {
-                continue;
-            }
-            for group in pin_groups.groups {
-                let tables = group_tables(fit, group.arc)?;
-                groups.push((group, tables));
-            }
-        }
+    for (pin, groups) in fit.outputs.iter().zip(&outputs) {
         written += groups.len();
-
         text.line(2, format!("pin ({}) {{", identifier("pin", &pin.name)?));
         text.line(3, "direction : output;");
         text.line(3, "related_power_pin : VDD;");
@@ -362,7 +384,7 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
         if let Some(top) = top {
             text.line(3, format!("max_capacitance : {};", fixed(top * PF)?));
         }
-        for (group, tables) in &groups {
+        for (group, tables) in groups {
             text.line(3, "timing () {");
             text.line(4, format!("related_pin : \"{}\";", group.arc.arc.input));
             text.line(4, format!("timing_sense : {};", group.arc.arc.sense.name()));
