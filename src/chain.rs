@@ -125,6 +125,19 @@ impl Setting {
     fn volts(&self, fraction: f64) -> f64 {
         fraction * self.corner.vdd
     }
+
+    /// Models, temperature, options, the kit netlist and the supplies of a deck.
+    pub fn preamble(&self) -> Vec<String> {
+        let corner = self.corner;
+        vec![
+            format!(".lib {} {}", self.models, corner.section),
+            format!(".temp {}", corner.temp),
+            format!(".option {OPTIONS}"),
+            format!(".include \"{}\"", self.netlist.display()),
+            format!("vvdd vdd 0 {}", corner.vdd),
+            "vvss vss 0 0".into(),
+        ]
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -246,14 +259,9 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
             corner.temp,
             first.in_edge.name()
         ),
-        format!(".lib {} {}", setting.models, corner.section),
-        format!(".temp {}", corner.temp),
-        format!(".option {OPTIONS}"),
-        format!(".include \"{}\"", setting.netlist.display()),
-        format!("vvdd vdd 0 {}", corner.vdd),
-        "vvss vss 0 0".into(),
-        format!("vin n0 0 pwl(0 {from} {START:.6e} {from} {:.6e} {to})", START + ramp),
     ];
+    lines.extend(setting.preamble());
+    lines.push(format!("vin n0 0 pwl(0 {from} {START:.6e} {from} {:.6e} {to})", START + ramp));
     let parameters: Vec<String> = side_levels(setting, chain).into_iter().map(|(name, _)| format!("{name}=0")).collect();
     if !parameters.is_empty() {
         lines.push(format!(".param {}", parameters.join(" ")));
@@ -617,7 +625,7 @@ meas tran late_2 when v(y2)=0.96 rise=1
         let batch_delay = [at("out_1") - at("in_1"), at("out_2") - at("out_1")];
         let batch_slew = [at("late_1") - at("early_1"), at("late_2") - at("early_2")];
 
-        // the same chain through a walef worker; the test binary cannot serve as one
+        // the same chain through a walef worker
         let setting = Setting::of_kit(&kit, corner, &["sg13g2_inv_1", "sg13g2_nand3_1"]).unwrap();
         let links = vec![
             Link { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), side: BTreeMap::new(), in_edge: Edge::Rise, out_edge: Edge::Fall },
@@ -631,10 +639,7 @@ meas tran late_2 when v(y2)=0.96 rise=1
             },
         ];
         let chain = Chain { links, slew: 40e-12, load: 8e-15, settle: 1.5e-9 };
-        let exe = std::env::current_exe().unwrap();
-        let walef = exe.parent().and_then(Path::parent).map(|release| release.join("walef")).unwrap();
-        assert!(walef.is_file(), "no walef executable at {}", walef.display());
-        let pool = crate::spice::pool::Pool::new(&folder.join("run"), 1, &kit.spiceinit()).unwrap().with_program(walef);
+        let pool = crate::spice::pool::Pool::for_tests(&folder.join("run"), 1, &kit.spiceinit()).unwrap();
         let outcome = pool.run(&[request(&setting, &chain).unwrap()], "test").remove(0);
         let engine = decode(&outcome.unwrap(), &setting, &chain).unwrap();
 

@@ -10,12 +10,15 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::adder::{self, AdderTimes, CarryRun};
+use crate::bench::slot;
 use crate::cell::{read_fits, require_done, Edge, FitFile};
 use crate::chain::{self, Chain, Measured};
 use crate::histogram::{self, PathError};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, writer};
-use crate::path::{self, side_text, Library, Stage, StageName, Timing};
+use crate::mapping::{self, Mapped};
+use crate::path::{self, short, side_text, Library, Stage, StageName, Timing};
 use crate::report;
 use crate::spice::pool::{self, Pool, Request};
 use crate::sta::{self, Mode, Timed};
@@ -316,6 +319,71 @@ fn table_delays(planned: &Planned, timing: &Timing, chain: &Chain, spice: &Measu
     Ok(found)
 }
 
+/// The adder mapped by Yosys, its carry path in ngspice and its sta figures.
+struct AdderResult {
+    mapped: Mapped,
+    carry: CarryRun,
+    times: AdderTimes,
+}
+
+impl AdderResult {
+    /// sta with the arcs of the constant pins cut against ngspice, by the edge of cin.
+    fn gates(&self) -> Vec<Gate> {
+        Edge::BOTH
+            .into_iter()
+            .map(|edge| Gate {
+                what: "carry path sta against SPICE",
+                path: format!("adder cin {}", edge.name()),
+                value: self.times.disabled.paths[slot(edge)].arrival,
+                reference: self.carry.edge(edge).delay,
+                bound: Bound::Percent(BOUND),
+            })
+            .collect()
+    }
+
+    fn text(&self) -> String {
+        let mapped = &self.mapped;
+        let cells: Vec<String> = mapped.cells.iter().map(|(cell, count)| format!("{count} {}", short(cell))).collect();
+        let total: usize = mapped.cells.values().sum();
+        let worst = &self.times.worst;
+        let mut text = format!(
+            "{total} cells ({}), {:.4} um2; proof: {}\nworst path {} {} to {} {}, {} ps\n",
+            cells.join(", "),
+            mapped.area,
+            mapped.proof,
+            worst.start,
+            worst.start_edge.name(),
+            worst.end,
+            worst.end_edge.name(),
+            ps(worst.arrival)
+        );
+        for warning in &mapped.warnings {
+            let _ = writeln!(text, "harmless warning: {warning}");
+        }
+        let _ = writeln!(
+            text,
+            "carry path a = 1111, b = 0000, cin 40 ps, 10 fF on every output; {} input pins constant\n",
+            self.times.disabled.constant_pins
+        );
+        let mut rows = vec![["cin", "SPICE", "SPICE slew", "sta", "sta slew", "error", "sta case only", "over sta"].map(String::from).to_vec()];
+        for edge in Edge::BOTH {
+            let (spice, cut, case) = (self.carry.edge(edge), self.times.disabled.paths[slot(edge)], self.times.case.paths[slot(edge)]);
+            rows.push(vec![
+                edge.name().to_string(),
+                ps(spice.delay),
+                ps(spice.slew),
+                ps(cut.arrival),
+                ps(cut.slew),
+                format!("{:+.2} %", error(cut.arrival, spice.delay)),
+                ps(case.arrival),
+                format!("{:+.2} %", error(case.arrival, cut.arrival)),
+            ]);
+        }
+        text.push_str(&report::columns(&rows));
+        text
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------------
@@ -397,7 +465,7 @@ fn gate_table(gates: &[Gate]) -> String {
     report::columns(&rows)
 }
 
-fn report_text(corner: &str, source: &str, results: &[ThreeWays], gates: &[Gate], histograms: &str, misses: &[String]) -> String {
+fn report_text(corner: &str, source: &str, results: &[ThreeWays], adder: &AdderResult, gates: &[Gate], histograms: &str, misses: &[String]) -> String {
     let mut text = format!(
         "walef check at {corner}: {} paths of {source}, each input edge timed by the calculator, by ngspice on the \
          chained kit netlists (walef's engine), and by sta from the merged Liberty with case analysis at the \
@@ -421,7 +489,8 @@ fn report_text(corner: &str, source: &str, results: &[ThreeWays], gates: &[Gate]
         );
         text.push_str(&stage_table(result));
     }
-    let _ = writeln!(text, "\n3 Gates\n\n{}", gate_table(gates));
+    let _ = writeln!(text, "\n3 Adder\n\n{}", adder.text());
+    let _ = writeln!(text, "4 Gates\n\n{}", gate_table(gates));
     let mut kinds: Vec<&str> = Vec::new();
     for gate in gates {
         if !kinds.contains(&gate.what) {
@@ -435,8 +504,8 @@ fn report_text(corner: &str, source: &str, results: &[ThreeWays], gates: &[Gate]
             let _ = writeln!(text, "largest, {kind}: {} ({})", own[at].difference(), own[at].path);
         }
     }
-    let _ = writeln!(text, "4 Histograms\n\n{histograms}");
-    let _ = writeln!(text, "5 Misses of the fit\n");
+    let _ = writeln!(text, "5 Histograms\n\n{histograms}");
+    let _ = writeln!(text, "6 Misses of the fit\n");
     if misses.is_empty() {
         text.push_str("none\n");
     }
@@ -452,8 +521,10 @@ fn report_text(corner: &str, source: &str, results: &[ThreeWays], gates: &[Gate]
 
 pub struct Options<'a> {
     pub cases: &'a Path,
+    pub adder: &'a Path,
     pub tcl: &'a Path,
     pub sta: &'a str,
+    pub yosys: &'a str,
     pub jobs: Option<usize>,
 }
 
@@ -463,6 +534,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     require_done(&folder)?;
     let liberty = liberty::merged_path(build, corner.name);
     files::require(&liberty, "walef merge")?;
+    if !options.adder.is_file() {
+        bail!("the adder's RTL {} cannot be found", options.adder.display());
+    }
     let source = options.cases.display().to_string();
     let text = std::fs::read_to_string(options.cases).with_context(|| format!("cannot read {source}"))?;
     let cases = parse_cases(&text, &source)?;
@@ -557,8 +631,17 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         });
     }
 
+    // the adder mapped, proved, simulated and timed
+    let map_folder = check_folder.join("map");
+    let mapped = mapping::map(options.yosys, options.tcl, &map_folder, &liberty, options.adder, adder::TOP)?;
+    let netlist = adder::Netlist::read(&mapped.json, adder::TOP)?;
+    let carry = adder::simulate_carry(&pool, &adder::setting(&kit, corner, &netlist)?, &netlist)?;
+    let times = adder::sta_adder(options.sta, options.tcl, &map_folder.join("sta"), &liberty, &mapped.verilog, &netlist)?;
+    let adder = AdderResult { mapped, carry, times };
+
     // gates, histograms and report
-    let gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
+    let mut gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
+    gates.extend(adder.gates());
     let path_errors: Vec<PathError> = gates
         .iter()
         .filter(|gate| matches!(gate.bound, Bound::Percent(_)))
@@ -567,7 +650,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let fits: Vec<FitFile> = read_fits(&folder)?;
     let histograms = histogram::write(&check_folder, corner.name, &fits, &path_errors)?;
     let misses = report::misses(&fits)?;
-    let report = report_text(corner.name, &source, &results, &gates, &histograms, &misses);
+    let report = report_text(corner.name, &source, &results, &adder, &gates, &histograms, &misses);
     let report_file: PathBuf = check_folder.join("check.txt");
     files::write(&report_file, &report)?;
     print!("{report}");
@@ -660,7 +743,14 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
         let scratch = crate::files::Scratch::new("check");
         let build = scratch.0.clone();
         std::fs::create_dir_all(build.join("tt")).unwrap();
-        let options = Options { cases: Path::new("tests/cases/paths.txt"), tcl: Path::new("tcl"), sta: "sta", jobs: Some(1) };
+        let options = Options {
+            cases: Path::new("tests/cases/paths.txt"),
+            adder: Path::new("tests/cases/adder.v"),
+            tcl: Path::new("tcl"),
+            sta: "sta",
+            yosys: "yosys",
+            jobs: Some(1),
+        };
         let error = message(run(kit::KIT, &build, "tt", &options));
         assert!(error.contains("fit.done"), "{error}");
         assert!(!build.join("tt").join("check").exists());

@@ -2,6 +2,7 @@
 // main.rs    walef command line
 // ============================================================================
 
+mod adder;
 mod bench;
 mod benchmark;
 mod cell;
@@ -19,12 +20,14 @@ mod histogram;
 mod kit;
 mod liberty;
 mod logic;
+mod mapping;
 mod misses;
 mod path;
 mod plot;
 mod report;
 mod spice;
 mod sta;
+mod tool;
 
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -122,19 +125,25 @@ enum Command {
         #[arg(long)]
         json: bool,
     },
-    /// Time the paths of a file by the calculator, ngspice on the chained netlists and sta
+    /// Time paths by the calculator, chained ngspice and sta; map, prove and time an adder
     Check {
         #[arg(long, default_value = "tt")]
         corner: String,
         /// Paths file: NAME SLEW LOAD STAGE... a line
         #[arg(long, default_value = "tests/cases/paths.txt")]
         paths: PathBuf,
-        /// Folder of the sta scripts
+        /// RTL of the adder that Yosys maps onto the library
+        #[arg(long, default_value = "tests/cases/adder.v")]
+        adder: PathBuf,
+        /// Folder of the sta and Yosys scripts
         #[arg(long, default_value = "tcl")]
         tcl: PathBuf,
         /// The sta program
         #[arg(long, default_value = "sta")]
         sta: String,
+        /// The Yosys program
+        #[arg(long, default_value = "yosys")]
+        yosys: String,
         /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
@@ -173,8 +182,8 @@ fn main() -> ExitCode {
             let request = path::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
             path::run(&cli.build, &corner, &request)
         }
-        Command::Check { corner, paths, tcl, sta, jobs } => {
-            let options = check::Options { cases: &paths, tcl: &tcl, sta: &sta, jobs };
+        Command::Check { corner, paths, adder, tcl, sta, yosys, jobs } => {
+            let options = check::Options { cases: &paths, adder: &adder, tcl: &tcl, sta: &sta, yosys: &yosys, jobs };
             check::run(&cli.kit, &cli.build, &corner, &options)
         }
         Command::Benchmark { cell, corner, lattice } => benchmark::run(&cli.kit, &cli.build, &cell, &corner, lattice),

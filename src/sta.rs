@@ -5,15 +5,14 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::fs;
-use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::chain::Chain;
 use crate::files;
 use crate::path::{instance, short};
+use crate::tool::{self, canonical, is_fault, tcl_word};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -164,19 +163,6 @@ fn verilog(chain: &Chain) -> Result<String> {
 // Run file
 // ----------------------------------------------------------------------------
 
-/// A path as one braced Tcl word.
-fn tcl_word(path: &Path) -> Result<String> {
-    let text = path.to_str().ok_or_else(|| anyhow!("{} is not UTF-8", path.display()))?;
-    if text.contains(['{', '}', '\\', '\n']) {
-        bail!("{text} holds a brace, backslash or line break, which the sta run file cannot quote");
-    }
-    Ok(format!("{{{text}}}"))
-}
-
-fn canonical(path: &Path, what: &str) -> Result<PathBuf> {
-    fs::canonicalize(path).with_context(|| format!("{what} {} cannot be found", path.display()))
-}
-
 struct RunFiles<'a> {
     library: &'a Path,
     verilog: &'a str,
@@ -220,11 +206,6 @@ fn run_file(chain: &Chain, mode: &Mode, files: &RunFiles) -> Result<String> {
 // Log
 // ----------------------------------------------------------------------------
 
-fn is_fault(line: &str) -> bool {
-    let lower = line.to_ascii_lowercase();
-    lower.contains("warning") || lower.contains("error")
-}
-
 /// The `name = value` lines of the script, in ps, as seconds.
 pub fn read_log(text: &str, stages: usize) -> Result<Timed> {
     let mut known = BTreeSet::from(["arrival".to_string()]);
@@ -234,26 +215,13 @@ pub fn read_log(text: &str, stages: usize) -> Result<Timed> {
     }
 
     let mut values = BTreeMap::new();
-    for (row, line) in (1..).zip(text.lines()) {
-        let line = line.trim();
-        if line.is_empty() {
-            continue;
-        }
-        if is_fault(line) {
-            bail!("sta reported on line {row}: {line}");
-        }
-        let parsed = line.split_once('=').map(|(name, written)| (name.trim(), written.trim()));
-        let Some((name, written)) = parsed.filter(|(name, _)| known.contains(*name)) else {
-            bail!("line {row} of the sta output is not `name = value` of a known name: {line}");
-        };
+    for (row, name, written) in tool::name_values(text, |name| known.contains(name))? {
         let value = written
             .parse::<f64>()
             .ok()
             .filter(|value| value.is_finite())
             .ok_or_else(|| anyhow!("{name} = {written} on line {row} is not a number"))?;
-        if values.insert(name.to_string(), value * PS).is_some() {
-            bail!("sta printed {name} twice");
-        }
+        values.insert(name, value * PS);
     }
 
     let value = |name: &str, what: &str| {
@@ -305,35 +273,10 @@ pub fn time(
     files::write(&folder.join(&netlist), &verilog(chain)?)?;
     files::write(&folder.join(&run), &run_file(chain, mode, &names)?)?;
 
-    let started = Command::new(program)
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&run)
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .output();
-    let output = match started {
-        Ok(output) => output,
-        Err(error) if error.kind() == std::io::ErrorKind::NotFound => {
-            bail!("sta was not found: cannot start '{program}', so OpenSTA must be installed and on PATH")
-        }
-        Err(error) => return Err(error).with_context(|| format!("cannot start {program} in {}", folder.display())),
-    };
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    let text = format!("{stdout}{stderr}");
-    let log = folder.join(format!("{name}.log"));
-    fs::write(&log, &text).with_context(|| format!("cannot write {}", log.display()))?;
-
-    if !output.status.success() {
-        let ending = match (output.status.code(), output.status.signal()) {
-            (Some(code), _) => format!("ended with exit status {code}"),
-            (None, Some(signal)) => format!("crashed on signal {signal}"),
-            (None, None) => format!("ended with {}", output.status),
-        };
-        let first = text.lines().find(|line| is_fault(line)).map(|line| format!(" ({})", line.trim()));
-        bail!("sta {ending} on {run}{}: see {}", first.unwrap_or_default(), log.display());
-    }
-    read_log(&text, chain.links.len()).with_context(|| format!("sta run {run}: see {}", log.display()))
+    let output = tool::run("sta", program, &["-no_init", "-no_splash", "-exit", &run], folder, &format!("{name}.log"), &[])?;
+    output.ended_well("sta", &run, is_fault)?;
+    let (text, log) = (&output.text, &output.log);
+    read_log(text, chain.links.len()).with_context(|| format!("sta run {run}: see {}", log.display()))
 }
 
 // ----------------------------------------------------------------------------
@@ -341,7 +284,7 @@ pub fn time(
 // ----------------------------------------------------------------------------
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::files::Scratch;
     use crate::cell::Edge;
@@ -511,24 +454,24 @@ endmodule
     // Liberty tables
     // ------------------------------------------------------------------------
 
-    fn parsed() -> liberty_parser::liberty::Liberty {
+    pub(crate) fn parsed() -> liberty_parser::liberty::Liberty {
         let text = fs::read_to_string(library()).unwrap();
         liberty_parser::parse_lib(&text).unwrap_or_else(|error| panic!("{error:?}"))
     }
 
-    fn text(group: &Group, name: &str) -> Option<String> {
+    pub(crate) fn text(group: &Group, name: &str) -> Option<String> {
         group.simple_attribute(name).map(|value| match value {
             liberty_parser::Value::String(text) | liberty_parser::Value::Expression(text) => text.clone(),
             other => format!("{other:?}"),
         })
     }
 
-    fn cell<'a>(parsed: &'a liberty_parser::liberty::Liberty, name: &str) -> &'a Group {
+    pub(crate) fn cell<'a>(parsed: &'a liberty_parser::liberty::Liberty, name: &str) -> &'a Group {
         parsed[0].get_cell(&format!("sg13g2_{name}")).unwrap_or_else(|| panic!("no cell {name}"))
     }
 
     /// Timing group of one arc, with its `when` if the pin has several states.
-    fn timing<'a>(parsed: &'a liberty_parser::liberty::Liberty, name: &str, arc: &str, when: Option<&str>) -> &'a Group {
+    pub(crate) fn timing<'a>(parsed: &'a liberty_parser::liberty::Liberty, name: &str, arc: &str, when: Option<&str>) -> &'a Group {
         let (input, output) = arc.split_once('>').unwrap();
         let pin = cell(parsed, name).get_pin(output).unwrap();
         let mut found = pin
@@ -539,7 +482,7 @@ endmodule
         group
     }
 
-    fn table(group: &Group, name: &str) -> Table {
+    pub(crate) fn table(group: &Group, name: &str) -> Table {
         let table = group.iter_subgroups_of_type(name).next().unwrap();
         let index = |name: &str| table.complex_attribute(name).unwrap()[0].float_group();
         let values = table.complex_attribute("values").unwrap().iter().map(liberty_parser::Value::float_group).collect();
@@ -547,14 +490,14 @@ endmodule
     }
 
     /// Pin capacitance on one edge, in pF.
-    fn capacitance(parsed: &liberty_parser::liberty::Liberty, name: &str, pin: &str, edge: Edge) -> f64 {
+    pub(crate) fn capacitance(parsed: &liberty_parser::liberty::Liberty, name: &str, pin: &str, edge: Edge) -> f64 {
         let pin = cell(parsed, name).get_pin(pin).unwrap();
         pin.simple_attribute(&format!("{}_capacitance", edge.name())).unwrap().float()
     }
 
     /// Delay and output slew of one single-state arc, in ns, from a slew in ns
     /// and a load in pF.
-    fn step(group: &Group, edge: Edge, slew: f64, load: f64) -> (f64, f64) {
+    pub(crate) fn step(group: &Group, edge: Edge, slew: f64, load: f64) -> (f64, f64) {
         let cell = table(group, &format!("cell_{}", edge.name())).at(slew, load).unwrap();
         let transition = table(group, &format!("{}_transition", edge.name())).at(slew, load).unwrap();
         (cell, transition)

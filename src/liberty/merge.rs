@@ -296,6 +296,36 @@ mod tests {
         assert!(error.contains("nand_b.lib") && error.contains("line 4"), "{error}");
     }
 
+    fn sized(name: &str, cell: &str, sizes: &[&str]) -> String {
+        let templates: String =
+            sizes.iter().map(|size| format!("  lu_table_template (delay_template_{size}) {{\n    index_1 (\"{size}\");\n  }}\n")).collect();
+        format!("/* test header */\nlibrary ({name}) {{\n  time_unit : \"1ns\";\n{templates}  cell ({cell}) {{\n    area : 1;\n  }}\n}}\n")
+    }
+
+    #[test]
+    fn liberty_merge_keeps_each_template_once() {
+        let libraries = vec![
+            ("inv_a".to_string(), sized("walef_inv_a_tt", "inv_a", &["8x8"])),
+            ("mux_b".to_string(), sized("walef_mux_b_tt", "mux_b", &["9x9"])),
+            ("nand_c".to_string(), sized("walef_nand_c_tt", "nand_c", &["8x8"])),
+        ];
+        let merged = merge("walef_sg13g2_tt", &libraries).unwrap();
+        assert_eq!(merged.matches("lu_table_template (delay_template_8x8)").count(), 1, "{merged}");
+        assert_eq!(merged.matches("lu_table_template (delay_template_9x9)").count(), 1, "{merged}");
+        assert!(merged.find("delay_template_9x9").unwrap() < merged.find("  cell (inv_a)").unwrap(), "{merged}");
+        assert_eq!(cell_groups(&merged).unwrap().len(), 3);
+
+        // the same name with another index
+        let mut clash = libraries.clone();
+        clash[2].1 = clash[2].1.replace("index_1 (\"8x8\")", "index_1 (\"8x9\")");
+        let error = format!("{:#}", merge("walef_sg13g2_tt", &clash).unwrap_err());
+        assert!(error.contains("nand_c.lib") && error.contains("delay_template_8x8") && error.contains("inv_a.lib"), "{error}");
+
+        // a template given twice in one library
+        let twice = vec![("inv_a".to_string(), sized("walef_inv_a_tt", "inv_a", &["8x8", "8x8"]))];
+        assert!(format!("{:#}", merge("walef_sg13g2_tt", &twice).unwrap_err()).contains("given twice"));
+    }
+
     #[test]
     fn liberty_merge_bad_input() {
         let good = library("walef_inv_a_tt", "inv_a", "");

@@ -414,14 +414,15 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
 // ----------------------------------------------------------------------------
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::cell::{made_up_arc as arc, made_up_fit as fit_file, EdgeFit, InputPin, PointKind, Sense, Worst};
     use crate::fit::{delay_line, slew_square};
     use crate::liberty::header::{self, OperatingConditions, Thresholds};
     use liberty_parser::Value;
 
-    fn header() -> Header {
+    /// A tt header at 1.2 V and 25 C with 50 % trip points and 20 % to 80 % slews.
+    pub(crate) fn header() -> Header {
         let thresholds = Thresholds { input: 50.0, output: 50.0, slew_lower: 20.0, slew_upper: 80.0 };
         Header {
             library: "test_lib".into(),
@@ -447,7 +448,7 @@ mod tests {
         }
     }
 
-    fn worst() -> Worst {
+    pub(crate) fn worst() -> Worst {
         Worst { ratio: 0.5, percent: 1.0, ps: 0.1, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }
     }
 
@@ -495,6 +496,24 @@ mod tests {
 
     fn close(a: f64, b: f64) -> bool {
         (a - b).abs() <= 1e-9 * b.abs()
+    }
+
+    #[test]
+    fn liberty_writer_template_of_each_size() {
+        // a 2 x 3 lattice: two slews, three loads
+        let mut fit = oai();
+        fit.grid.h = vec![1.0, 2.0, 4.0];
+        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
+        let template = "  lu_table_template (delay_template_2x3) {\n    variable_1 : input_net_transition;\n    \
+                        variable_2 : total_output_net_capacitance;\n    index_1 (\"0.001, 0.002\");\n    \
+                        index_2 (\"0.001, 0.002, 0.003\");\n  }\n";
+        assert!(text.contains(template), "{text}");
+        assert_eq!(text.matches("lu_table_template").count(), 1, "{text}");
+        let named = text.lines().filter(|line| line.trim_end().ends_with("(delay_template_2x3) {")).count();
+        // two accepted A groups of four tables, and the template itself
+        assert_eq!(named, 2 * 4 + 1, "{text}");
+        assert!(!text.contains("delay_template_2x2"), "{text}");
+        assert!(text.find(template).unwrap() < text.find("  cell (test_oai21)").unwrap());
     }
 
     #[test]

@@ -211,10 +211,16 @@ impl Pool {
         Ok(Pool { folders, program })
     }
 
-    /// The same pool served by another walef executable; a test binary is not one.
+    /// A pool served by the walef executable beside the test binary, which
+    /// cannot serve as a worker itself.
     #[cfg(test)]
-    pub fn with_program(self, program: PathBuf) -> Pool {
-        Pool { program, ..self }
+    pub fn for_tests(base: &Path, jobs: usize, spiceinit: &Path) -> Result<Pool> {
+        let exe = std::env::current_exe()?;
+        let program = exe.parent().and_then(Path::parent).map(|release| release.join("walef")).unwrap_or_default();
+        if !program.is_file() {
+            bail!("no walef executable at {}", program.display());
+        }
+        Ok(Pool { program, ..Pool::new(base, jobs, spiceinit)? })
     }
 
     /// Runs every request; a worker that dies is restarted and its request tried once more.
