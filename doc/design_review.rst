@@ -61,16 +61,21 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
    * - 1.5
      - ABC's Liberty mapper stops on a library with no 2-input gate.
      - high
-     - The adder is to be mapped by ``abc -g NAND,XNOR,MUX`` and a techmap onto the characterised
-       cells until a 2-input gate is in the library.
-     - Not built yet (``walef-spec:mapping``).
+     - The plan first mapped by ``abc -g NAND,XNOR,MUX`` and a techmap until a 2-input gate was in
+       the library. This release characterises sg13g2_nand2_1 and sg13g2_nor2_1 and maps with
+       ``abc -liberty`` onto the merged library, whose tables each name a template of their own size.
+     - ``walef check`` in CI maps ``tests/cases/adder.v`` onto the eight cells (``tcl/map.tcl``) and
+       proves it (``tcl/prove.tcl``). Unit test ``mapping_two_gates_on_written_library`` maps a
+       two-gate design onto a library that walef's writer makes in the test, and
+       ``mapping_library_without_buffer`` shows that ABC fails, and the step with it, where a library
+       lacks a needed gate.
    * - 1.6
      - The domain ended at 160 ps of slew and h 0.5, so ordinary paths left it.
      - medium-high
      - h runs from 0.25 to 8 and slew from s_ref / 4 to s_max, the largest output slew of the
        characterised cells at h = 8, found as the fixed point of three probe rounds driven by their
-       own slew. At tt with the six cells the domain is 11.42 ps to 382.69 ps, set by xnor2_1 A>Y
-       (B = 0) rising, and buf_8 driving inv_1 has h = 0.360.
+       own slew. At tt with the six cells, and again with eight, the domain is 11.42 ps to
+       382.69 ps, set by xnor2_1 A>Y (B = 0) rising, and buf_8 driving inv_1 has h = 0.360.
      - ``walef fit`` at tt (the domain line of its log, which names the arc edge that sets s_max, and
        the fit files). ``walef delay`` refuses a stage whose h or input slew lies outside the domain
        (unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``), and times buf_8 driving
@@ -338,9 +343,9 @@ is not built yet names its pending row.
      - medium
      - The lock names the eight cells. A cell not characterised yet stands on ``signoff/pending`` as
        ``walef:liberty:CELL/CORNER/present``.
-     - The lock of this release names sg13g2_nand2_1 and sg13g2_nor2_1. ``signoff run`` in CI passes
-       its lock check and holds the liberty items ``sg13g2_nand2_1/tt/present`` and
-       ``sg13g2_nor2_1/tt/present`` open on their pending rows.
+     - The lock names the eight cells, and this release characterises all of them at tt, so
+       ``signoff run`` in CI judges sg13g2_nand2_1 and sg13g2_nor2_1 in its liberty, logic and arcs
+       checks and no row of theirs stands on ``signoff/pending``.
    * - 5.3
      - xnor2_1 Y rises with A rising when B = 1 and with A falling when B = 0, so one IOPATH without
        ``COND`` cannot hold both input edges, and OpenSTA applies it to every ``when`` group.
@@ -360,7 +365,11 @@ is not built yet names its pending row.
      - medium
      - The gated carry-path figure disables every arc from a pin whose net is constant, and the run
        with case analysis alone is reported beside it.
-     - Not built yet (``walef-spec:mapping``).
+     - ``walef check`` in CI: ``tcl/adder.tcl`` finds the constant pins by OpenSTA's own propagation
+       (``sta::pin_sim_logic_value``) after ``set_case_analysis`` and cuts their arcs in a fresh run
+       before any timing query. The gated carry figure and the run with case analysis alone are both in
+       the report. Unit test ``carry_runs_against_sta`` applies the same gate to a two-bit adder on the
+       kit netlists.
    * - 5.5
      - The plan gave 10 minutes of a 2-core CI to the tt fit of eight cells where six had taken
        12 min 14 s, and each arcs fault re-simulates three whole libraries.
@@ -377,5 +386,7 @@ is not built yet names its pending row.
        sets of states. Refinement adds a grid point for every side state of the pin.
      - Unit tests ``faster_state_with_larger_slew_makes_the_slower_path`` and
        ``locally_slowest_edge_is_not_on_the_slowest_path``. The report of ``walef check`` names the
-       calculator's states and the simulator's slowest states of every path and edge. The lattice is one grid for the whole cell (the fit file's ``grid``),
-       so every group of a pin has the same index.
+       calculator's states and the simulator's slowest states of every path and edge. The lattice is
+       one grid for the whole cell (the fit file's ``grid``), so every group of a pin has the same
+       index, and each table names the template of its size (unit tests
+       ``liberty_writer_template_of_each_size`` and ``liberty_merge_keeps_each_template_once``).

@@ -9,13 +9,13 @@ walef characterises the combinational cells of the IHP SG13G2 library (ihp-sg13g
 ngspice runs and fits two models to every arc: a delay model and an output-slew model, both over
 electrical effort h and input slew. Liberty tables, the logical-effort figures and the misses list are
 all read from those fits, and hand estimates of g and tau from the netlist stand beside them. This
-release holds the six cells of the specification at the typical corner (mos_tt, 1.20 V, 25 °C):
-sg13g2_inv_1, the reference for tau and for the reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with
-its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose select and data pins have both senses, and
-the two-stage sg13g2_buf_8. Beside the cells, walef extracts the hand-calculation parameters K, µCox
+release holds the six cells of the specification and the two-input gates that the mapping needs at
+the typical corner (mos_tt, 1.20 V, 25 °C): sg13g2_inv_1, the reference for tau and for the reference
+slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose
+select and data pins have both senses, the two-stage sg13g2_buf_8, sg13g2_nand2_1 and sg13g2_nor2_1. Beside the cells, walef extracts the hand-calculation parameters K, µCox
 and Vth of the lv devices at the tt, ff and ss model sections. ``walef delay`` times a path of these
 cells stage by stage from the fit files, and ``walef check`` holds it and the written library to
-chained ngspice runs and to sta on fixed paths.
+chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
 
 The flow has six steps. The first stands alone, and each later one reads the files of an earlier one.
 
@@ -40,7 +40,8 @@ The flow has six steps. The first stands alone, and each later one reads the fil
    * - 5
      - ``walef check``
      - the paths of ``tests/cases/paths.txt`` by the calculator, chained ngspice and sta, gated at
-       10 %, the SDF read back, and error histograms by arc class
+       10 %, the SDF read back, error histograms by arc class, and the adder mapped by Yosys, proved
+       and its carry path timed
    * - 6
      - ``signoff run signoff/walef.toml``
      - the sign-off verdict on the merged library
@@ -414,6 +415,14 @@ that drive only gates are inputs. The side states of this release are given in t
      - A
      - 1
      - negative
+   * - nand2_1
+     - A, B
+     - 1 each (the other high)
+     - negative
+   * - nor2_1
+     - A, B
+     - 1 each (the other low)
+     - negative
    * - nand3_1
      - A, B, C
      - 1 each (the other two high)
@@ -447,7 +456,7 @@ that drive only gates are inputs. The side states of this release are given in t
      - 1
      - positive
 
-The six cells hold 36 side states and 72 arc edges. Before any run, the netlist is split into
+The eight cells hold 40 side states and 80 arc edges. Before any run, the netlist is split into
 channel-connected stages, and a cell whose stages feed back on themselves (a latch or flip-flop such
 as dfrbp_1) is refused, as is a cells file that names a cell twice.
 
@@ -462,7 +471,8 @@ also the Liberty grid. Proof points are the arithmetic midpoint of every interva
 8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
 The figures of the domain at tt, from ``make fit lib`` on the six cells at commit 435755b (8 workers,
-2026-12-20), are given in the following table.
+2026-12-20), are given in the following table. The fit of the eight cells at commit a2a43e1 found the
+same domain to the last digit, since no arc edge of nand2_1 or nor2_1 passes xnor2_1's slew at h = 8.
 
 .. list-table::
    :header-rows: 1
@@ -707,8 +717,10 @@ measurement of inv_1 A. The unit test ``hand_tau_by_hand`` holds the formula to 
 -----------------------------
 
 The following table gives the worst proof-point error of every side state and output edge, from
-``make fit lib`` at commit 435755b (8 workers, 2026-12-20; ``build/tt/accuracy.md``). No arc edge
-missed, and every pin of the six cells stands in the library. mux2_1's tables missed between grid
+``make fit lib`` at commit 435755b (8 workers, 2026-12-20; ``build/tt/accuracy.md``), and for nand2_1
+and nor2_1 from ``make fit lib`` at commit a2a43e1, which gave every row of the six cells again byte for
+byte. No arc edge missed, and every pin of the eight cells stands in the library. nand2_1 and nor2_1
+held at 8 × 8, with at most 0.639 of the bound (nor2_1 B>Y, output rise). mux2_1's tables missed between grid
 points where its model held, so its lattice grew to 9 × 9 (a slew line at 186.03 ps and an h line at
 1.458), and the other cells held at 8 × 8. The last column is the largest error over every grid and
 proof point as a share of the acceptance bound, at most 0.948 (mux2_1 A1>X, A0 = 0, S = 1, output
@@ -776,12 +788,20 @@ fall, section 4.3).
    mux2_1,S>X,"A0=1, A1=0",fall,-2.43 % (-4.68 ps),-2.51 % (-4.85 ps),+0.56 % (+0.43 ps),-0.68 % (-0.23 ps),0.559
    mux2_1,S>X,"A0=0, A1=1",rise,-2.02 % (-2.08 ps),-2.22 % (-4.32 ps),+1.40 % (+0.31 ps),+1.54 % (+0.34 ps),0.494
    mux2_1,S>X,"A0=0, A1=1",fall,-2.81 % (-4.05 ps),-2.84 % (-6.56 ps),+0.81 % (+0.62 ps),+0.84 % (+0.64 ps),0.638
+   nand2_1,A>Y,"B=1",rise,-1.54 % (-1.17 ps),-2.50 % (-2.88 ps),+3.97 % (+0.57 ps),+2.06 % (+0.84 ps),0.556
+   nand2_1,A>Y,"B=1",fall,+2.19 % (+0.68 ps),-2.42 % (-5.06 ps),-1.17 % (-0.60 ps),+1.77 % (+0.70 ps),0.538
+   nand2_1,B>Y,"A=1",rise,+2.20 % (+0.63 ps),-2.30 % (-2.87 ps),-0.90 % (-0.44 ps),-1.47 % (-0.93 ps),0.511
+   nand2_1,B>Y,"A=1",fall,-1.15 % (-0.64 ps),-1.51 % (-0.84 ps),+0.68 % (+0.26 ps),+1.30 % (+0.73 ps),0.335
    nand3_1,A>Y,"B=1, C=1",rise,-1.48 % (-1.16 ps),-2.36 % (-2.79 ps),-0.89 % (-0.44 ps),+1.69 % (+0.72 ps),0.525
    nand3_1,A>Y,"B=1, C=1",fall,-1.99 % (-3.99 ps),-2.53 % (-5.08 ps),-1.45 % (-1.19 ps),+1.79 % (+3.34 ps),0.563
    nand3_1,B>Y,"A=1, C=1",rise,-1.50 % (-1.13 ps),-2.22 % (-2.81 ps),-1.22 % (-0.90 ps),-1.63 % (-1.07 ps),0.493
    nand3_1,B>Y,"A=1, C=1",fall,-0.85 % (-0.81 ps),-1.21 % (-2.55 ps),-1.29 % (-0.75 ps),+1.80 % (+0.74 ps),0.399
    nand3_1,C>Y,"A=1, B=1",rise,-1.75 % (-1.40 ps),-2.31 % (-1.85 ps),-1.43 % (-0.97 ps),-1.79 % (-1.11 ps),0.512
    nand3_1,C>Y,"A=1, B=1",fall,-1.09 % (-1.02 ps),-1.42 % (-2.22 ps),-1.19 % (-0.63 ps),+1.45 % (+0.52 ps),0.315
+   nor2_1,A>Y,"B=0",rise,-1.52 % (-2.32 ps),-1.80 % (-2.44 ps),-0.94 % (-0.67 ps),+1.28 % (+2.44 ps),0.400
+   nor2_1,A>Y,"B=0",fall,-1.59 % (-1.25 ps),-2.28 % (-1.79 ps),-0.73 % (-0.30 ps),+1.71 % (+0.92 ps),0.507
+   nor2_1,B>Y,"A=0",rise,-2.10 % (-1.10 ps),-2.88 % (-5.45 ps),-1.57 % (-0.78 ps),-2.05 % (-1.02 ps),0.639
+   nor2_1,B>Y,"A=0",fall,-1.39 % (-1.81 ps),-2.29 % (-3.00 ps),-1.12 % (-0.43 ps),+1.82 % (+0.74 ps),0.510
    xnor2_1,A>Y,"B=0",rise,-1.32 % (-1.39 ps),-1.93 % (-3.53 ps),-1.22 % (-0.77 ps),+1.47 % (+2.75 ps),0.430
    xnor2_1,A>Y,"B=0",fall,-1.24 % (-1.69 ps),-1.85 % (-3.64 ps),-1.20 % (-0.57 ps),+1.51 % (+2.32 ps),0.412
    xnor2_1,A>Y,"B=1",rise,-1.64 % (-2.49 ps),-2.06 % (-3.12 ps),+1.26 % (+0.31 ps),+0.83 % (+0.38 ps),0.457
@@ -797,15 +817,12 @@ slew, +4.16 % on a 14 ps slew).
 5.2 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` (``make signoff`` at commit 435755b, 2026-12-20) ended with
-``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty failed only on
-the two corners that stand on ``signoff/pending`` (ss and ff, not characterised yet). Every one of the
-36 timing groups of the six cells was judged by each of the three checks, as given in the following
-table from its ``report.json``. The ``.ci/run`` of commit 1204a62 (a clean clone, 2026-12-20) built
-the same library byte for byte and gave the same verdict, with liberty at 22 of 26 items. The two
-items added are sg13g2_nand2_1 and sg13g2_nor2_1 at tt, which the locked cell list now names and which
-stand on ``signoff/pending`` until they are characterised. Its logic, arcs, reference and faults
-checks gave the counts and the median of this section.
+``signoff run signoff/walef.toml`` on the build of the eight-cell fit at commit a2a43e1 (2026-12-20)
+ended with ``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty
+failed only on the two corners that stand on ``signoff/pending`` (ss and ff, not characterised yet).
+Every one of the 40 timing groups of the eight cells was judged by each of the three checks, as given
+in the following table from its ``report.json``. At commit 435755b, before nand2_1 and nor2_1 were
+characterised, the same checks passed on the six cells with 303 arcs items.
 
 .. list-table::
    :header-rows: 1
@@ -814,22 +831,23 @@ checks gave the counts and the median of this section.
      - Items
      - What was judged
    * - logic
-     - 6 of 6 passed
+     - 8 of 8 passed
      - every input vector of each cell against its ``function`` (mux2_1 28 steps, xnor2_1 10)
    * - liberty
-     - 22 of 24 passed, 2 pending
+     - 28 of 30 passed, 2 pending
      - OpenSTA and Yosys read the library; per cell, its pins, its tables and the sense of every
-       group against the function (``senses``: 0 arcs against the function on all six cells)
+       group against the function (``senses``: 0 arcs against the function on all eight cells)
    * - arcs
-     - 303 of 303 passed
-     - a delay and a slew of each of the 144 tables at one grid point and one point between grid
+     - 339 of 339 passed
+     - a delay and a slew of each of the 160 tables at one grid point and one point between grid
        points, each group simulated from the state that its ``when`` names (items such as
-       ``sg13g2_xnor2_1/tt/delay/A-Y@B/rise``), and the capacitance of the 15 input pins
+       ``sg13g2_xnor2_1/tt/delay/A-Y@B/rise``), and the capacitance of the 19 input pins
 
 The arcs items cover 21 groups of a221oi_1, 6 of mux2_1 (A0 and A1 two each, S one a sense), 4 of
-xnor2_1 (A and B one a sense) and one each of inv_1, buf_8 and the three nand3_1 pins. The largest
-differences are given in the following table. The median error against the kit's own tables was
-3.55 % (``kit_median_error_tt_plain_pct``), against a bound of 25 % for plain netlists.
+xnor2_1 (A and B one a sense) and one each of inv_1, buf_8, the three nand3_1 pins and the two pins of
+nand2_1 and of nor2_1. The largest differences are given in the following table. The median error
+against the kit's own tables was 3.64 % over the eight cells (``kit_median_error_tt_plain_pct``; 3.55 %
+over the six at commit 435755b), against a bound of 25 % for plain netlists.
 
 .. list-table::
    :header-rows: 1
@@ -838,6 +856,10 @@ differences are given in the following table. The median error against the kit's
      - Table
      - ngspice
      - Difference
+   * - nor2_1 B-Y slew fall, grid point
+     - 9.84 ps
+     - 10.27 ps
+     - -4.19 % (-0.43 ps)
    * - mux2_1 A1-X (A0&S) delay rise, between grid points
      - 81.07 ps
      - 83.66 ps
@@ -923,9 +945,10 @@ following table.
 A separate run of ``walef devices --corner mos_tt --temp 25`` on the same day gave the same K_n and
 Vth_n to the tenth digit (5.041906022e-4 A/V^2 and 0.435896253 V at Vgs 0.8812 V and 1.1401 V).
 
-The following table gives, for every side state of the six cells, the fitted g against the hand g on
-each edge, the mean p, the rule of the hand g, and the edges on which the state is the slowest of its
-pin.
+The following table gives, for every side state of the eight cells, the fitted g against the hand g
+on each edge, the mean p, the rule of the hand g, and the edges on which the state is the slowest of
+its pin. The rows of nand2_1 and nor2_1 come from the fit at commit a2a43e1, and the others, which that
+fit gave again byte for byte, from commit 435755b.
 
 .. csv-table::
    :header: "Cell", "Pin", "State", "Sense", "Rise g / hand", "Fall g / hand", "Mean g / hand", "Mean p", "Hand rule", "Slowest on"
@@ -960,6 +983,10 @@ pin.
    mux2_1,A1>X,A0&S,positive,"1.202 / 0.935","1.090 / 0.935","1.146 / 0.935",12.509,earlier stage,"fall"
    mux2_1,S>X,A0&!A1,negative,"2.018 / 1.683","1.834 / 1.683","1.926 / 1.683",17.919,earlier stage,"rise, fall, mean"
    mux2_1,S>X,!A0&A1,positive,"2.024 / 1.683","1.842 / 1.683","1.933 / 1.683",13.876,earlier stage,""
+   nand2_1,A>Y,any,negative,"1.055 / 1.000","1.546 / 2.000","1.300 / 1.500",4.513,own path,"rise, fall, mean"
+   nand2_1,B>Y,any,negative,"1.121 / 1.000","1.621 / 2.000","1.371 / 1.500",5.179,own path,"rise, fall, mean"
+   nor2_1,A>Y,any,negative,"2.273 / 2.000","0.915 / 1.000","1.594 / 1.500",5.505,own path,"rise, fall, mean"
+   nor2_1,B>Y,any,negative,"2.165 / 2.000","0.840 / 1.000","1.503 / 1.500",4.672,own path,"rise, fall, mean"
    nand3_1,A>Y,any,negative,"1.027 / 1.000","2.239 / 3.000","1.633 / 2.000",5.393,own path,"rise, fall, mean"
    nand3_1,B>Y,any,negative,"1.086 / 1.000","2.309 / 3.000","1.697 / 2.000",6.446,own path,"rise, fall, mean"
    nand3_1,C>Y,any,negative,"1.140 / 1.000","2.347 / 3.000","1.743 / 2.000",6.891,own path,"rise, fall, mean"
@@ -969,11 +996,11 @@ pin.
    xnor2_1,B>Y,A,positive,"1.821 / 1.796","2.530 / 3.591","2.176 / 2.693",10.346,earlier stage,"fall"
 
 On the rise the hand g lies below the fitted g by at most 16 % where the pin's own pMOS move the
-output: inv_1 1.0 against 1.11, nand3_1 1.0 against 1.03 to 1.14, and a221oi_1 2.0 to 3.0 against 2.16
-to 3.56. The a221oi_1 states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5
+output: inv_1 1.0 against 1.11, nand2_1 1.0 against 1.05 and 1.12, nand3_1 1.0 against 1.03 to 1.14,
+nor2_1 2.0 against 2.16 and 2.27, and a221oi_1 2.0 to 3.0 against 2.16 to 3.56. The a221oi_1 states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5
 where one pair conducts through one device and 3.0 where both do. On the fall the series nMOS conduct
-better than their hand sum of 1/W: nand3_1 falls at 2.24 to 2.35 against 3.0, the a221oi_1 pairs at
-1.58 to 1.85 against 2.0, and xnor2_1 at 2.53 to 3.02 against 3.59, on both rules. Where the output
+better than their hand sum of 1/W: nand2_1 falls at 1.55 and 1.62 against 2.0, nand3_1 at 2.24 to 2.35
+against 3.0, the a221oi_1 pairs at 1.58 to 1.85 against 2.0, nor2_1 through its one nMOS at 0.84 and 0.92 against 1.0, and xnor2_1 at 2.53 to 3.02 against 3.59, on both rules. Where the output
 moves through an output inverter driven by an earlier stage, the fitted g stands above the hand g by
 9 % to 38 % (buf_8 0.45 to 0.47 against 0.375, mux2_1 A0 and A1 1.09 to 1.29 against 0.935, S 1.83 to
 2.02 against 1.68). xnor2_1 rises through P4 at 2.08 (A) and 1.82 (B) against the hand 1.80 of review
@@ -1457,6 +1484,88 @@ gated way.
    "[+7.5, +10.0]", "0", "0", "0"
    "above +10.0", "0", "0", "0"
 
+5.7 Mapping
+-----------
+
+``walef check`` maps ``tests/cases/adder.v``, a 4-bit ripple-carry adder written as
+``assign {cout, sum} = a + b + cin``, onto the merged library. Yosys reads the library with
+``read_liberty -lib``, synthesises the adder flat, maps it with ``abc -liberty`` and fails where any
+cell of the result is not a library cell (``tcl/map.tcl``). A second Yosys run reads the library
+without ``-lib``, so that each cell is logic from its ``function``, and proves the mapped netlist
+equal to the RTL by SAT on a miter (``tcl/prove.tcl``). sta 3.1.0 then times every path from the
+inputs to the outputs with a 40 ps input transition and 10 fF on each output (``tcl/adder.tcl``).
+
+The carry path from cin to cout is sensitised by a = 1111 and b = 0000. walef writes the mapped
+netlist from Yosys's JSON as instances of the kit's subcircuits in the kit's own port order, ties a
+and b to the rails, drives cin with a straight 40 ps ramp and loads every output with 10 fF, and runs
+it through its own workers for each edge of cin. sta times the same path under ``set_case_analysis``
+with every arc from a pin whose net is constant cut. The constant pins are those to which OpenSTA's
+own propagation gives a logic value (``sta::pin_sim_logic_value``). A run with case analysis alone is
+reported beside the gated one. The sta figures are taken in a fresh run for each mode, because OpenSTA
+3.1.0 keeps the slews that it has already found after a later ``set_disable_timing``.
+
+The figures come from ``walef check`` at commit 74b3fe7 on the eight-cell library (Yosys 0.69, sta
+3.1.0). ABC mapped the adder to 28 cells of 232.24 µm², as the following table gives, and the proof
+ended ``SAT proof finished - no model found: SUCCESS!`` on 500 variables and 1,285 clauses. The only
+warning of either run, once from ``synth``'s own ABC pass and once from the mapping, was ABC's note
+that the network is combinational, which the check lists as harmless. The worst path was a[0] rising
+to cout rising, 624.75 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+   * - nand2_1
+     - 12
+   * - nand3_1
+     - 4
+   * - nor2_1
+     - 4
+   * - inv_1
+     - 4
+   * - xnor2_1
+     - 4
+
+The carry path passes nand3_1 A and then nand2_1 B and nand3_1 B in turn, eight stages to cout, and
+44 input pins are constant under the case analysis. The following table gives its delay in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cin
+     - ngspice
+     - ngspice slew at cout
+     - sta, constant arcs cut
+     - sta slew
+     - Error
+     - sta, case analysis alone
+     - Over the gated run
+   * - rise
+     - 592.06
+     - 64.09
+     - 538.65
+     - 54.56
+     - -9.02 %
+     - 538.76
+     - +0.02 %
+   * - fall
+     - 519.14
+     - 71.23
+     - 480.46
+     - 68.01
+     - -7.45 %
+     - 483.71
+     - +0.68 %
+
+Both edges pass the 10 % gate, the rising one by less than a percent. The tables are fast on every
+stage of the chain. A one-off stage-by-stage reading of the same runs gave the nand2_1 B stages 67 ps
+to 68 ps in ngspice against 61.4 ps in sta, the nand3_1 B stages 84.0 ps against 75.5 ps, and the last
+nand2_1 into 10 fF 76.3 ps against 66.2 ps. The slew at cout in sta is 14.9 % below ngspice's for a
+rising cin and 4.5 % for a falling one. Both the waveform of section 5.6 and the load that the real gate
+inputs of the chain present against their Liberty capacitance may add to this, and this release does
+not separate the two.
+
 6 Engine speed
 ==============
 
@@ -1662,8 +1771,7 @@ The following changes were made to the plan while it was built.
 ============
 
 ``signoff/pending`` lists every part of the specification not built yet: the ss and ff corners,
-sg13g2_nand2_1 and sg13g2_nor2_1 (which the locked cell list now names), the Yosys mapping, sizing by
-effort, and the high-voltage devices. Four weaknesses stand here, with no row of their own because none
+sizing by effort, and the high-voltage devices. Five weaknesses stand here, with no row of their own because none
 fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.948 of the acceptance bound, because the
@@ -1679,4 +1787,9 @@ fails a check:
 - under case analysis OpenSTA sets a stage's output slew to the largest over every arc into the pin,
   also over the ``when`` groups of the pin's own other states, even with the arcs from the side inputs
   disabled. This made sta up to 3.57 % slower than the calculator on the check's paths through
-  xnor2_1 (section 5.6). It is OpenSTA's own pessimism, reported and not corrected.
+  xnor2_1 (section 5.6). It is OpenSTA's own pessimism, reported and not corrected;
+- the carry path of the mapped adder is 9.02 % fast in sta against ngspice for a rising cin, within
+  the 10 % gate by less than a percent (section 5.7). A library change that slows the simulated chain
+  or speeds the tables by about 1 % would fail CI there. The constant pins come from
+  ``sta::pin_sim_logic_value``, a command of OpenSTA's ``sta`` namespace that its manual does not
+  list, so a later OpenSTA may fail the run at that line.

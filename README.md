@@ -17,7 +17,7 @@ The following two commands set everything up on a machine that has the tools of 
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
+| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the eight cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
 | `make test` | unit and command-line tests, the device parameters, the fit, the library, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
 
 The steps can also be run alone.
@@ -29,7 +29,7 @@ The steps can also be run alone.
 | `walef liberty --corner tt` | the fit files | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
-| `walef check --corner tt [--paths tests/cases/paths.txt] [--tcl tcl] [--sta sta] [--jobs N]` | the fit files, the merged library | `build/tt/check/check.txt`, `histogram-*.png` and the sta run files; fails where a gated path figure misses |
+| `walef check --corner tt [--paths tests/cases/paths.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N]` | the fit files, the merged library | `build/tt/check/check.txt`, `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
@@ -57,7 +57,11 @@ give the calculator's total within 0.1 ps. Stage figures, sta with case analysis
 table's delay at each stage's simulated input slew are reported beside them. The report ends with
 histograms of the fit's proof-point errors by arc class and of the path errors, as text and PNG,
 and the list of misses. A paths file with a garbled line, an unknown cell, a missed arc or a stage
-outside the fitted domain is refused before any simulation.
+outside the fitted domain is refused before any simulation. The check also maps `tests/cases/adder.v`
+onto the merged library with Yosys and `abc -liberty` (`tcl/map.tcl`), fails where a cell of the result
+is not a library cell, proves the result equal to the RTL by SAT (`tcl/prove.tcl`), and times its
+carry path from cin to cout (a = 1111, b = 0000) in ngspice on the kit subcircuits and in sta with the
+arcs of the constant pins cut (`tcl/adder.tcl`), within 10 %.
 
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
@@ -79,7 +83,7 @@ walef needs the following tools on the machine.
 | ngspice 45 with libngspice, found by `pkg-config ngspice` | every simulation |
 | `PDK_ROOT` holding `ihp-sg13g2` | cell netlists, LEF, Liberty headers, device models and the ngspice start-up file |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`; `sta` also times the check's paths |
+| OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`; `walef check` runs both on its paths and the adder |
 | DejaVu Sans (`fonts-dejavu-core`) | text of the check's histograms; `.ci/run` installs it where it is missing |
 
 `signoff run signoff/walef.toml` reads the merged library with OpenSTA and Yosys, checks functions and
@@ -96,8 +100,8 @@ header cleanly. It is kept as a test dependency, where it reads back the librari
 |---|---|
 | `src/` | the `walef` crate; `spice/` holds the FFI, the engine, the worker pool and the waveform measurement |
 | `decks/` | the SPICE deck templates of the cell testbench and the device sweep |
-| `tests/cases/` | inputs that the project writes (`cells.txt`, `paths.txt`, bad inputs) |
-| `tcl/` | the sta script of the check |
+| `tests/cases/` | inputs that the project writes (`cells.txt`, `paths.txt`, `adder.v`, the deliberately wrong `adder_wrong.v`, bad inputs) |
+| `tcl/` | the sta and Yosys scripts of the check |
 | `tests/faults/` | deliberate test bugs, applied by `signoff` to a copy of the project |
 | `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `pending`, the list of unmet figures |
 | `lib/` | the committed tt library, generated by `make`, held to the built one by `[[rebuilt]]` |
