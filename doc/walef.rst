@@ -1324,7 +1324,8 @@ with input slews of 15 ps to 150 ps and loads of 2 fF to 20 fF. Path ``xnor_aoi`
      - 18
 
 The figures of this section come from ``walef check`` at commit 99fb1af on the fit of section 5.1
-(226 chained runs on 5 workers, 34 s and 2 min 20 s of CPU). Every one of the 72 gates passed. The following table gives the
+(226 chained runs on 5 workers, 34 s and 2 min 20 s of CPU). The check at commit 74b3fe7, on the
+library of eight cells, gave the same figures in every path table. Every one of the 72 gates passed. The following table gives the
 whole paths in ps. The errors of the calculator, sta and the slowest path are against ngspice, and
 "over sta" is sta with case analysis alone against sta with the side arcs disabled.
 
@@ -1602,77 +1603,78 @@ the model load that every deck pays weighs more than in earlier releases (2.23 t
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
 gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate was
-fetched and built, on 2026-12-20. Commit 435755b is the release before, run once with the machine's 8
-cores and once pinned to 2 cores with ``taskset -c 0,1``. Commit bc2750e added ``walef check`` (eight
-paths) and was run with 8 cores, and commit de0d763, which added the ninth path, was run pinned to 2
-cores. Nothing else ran beside the 8-core runs. Beside the 2-core run of de0d763, one build and the
-check's own runs went on the other six cores (``taskset -c 2-7``). Every run was green, and the 2-core
-run took 21 minutes of the 60 that a CI run may take. Commit 99fb1af, which shares one circuit among the
-combinations of a path, was not timed in CI. Its check took 2 min 20 s of CPU against 2 min 43 s at
-de0d763 (section 8).
+fetched and built, on 2026-12-20. Commits bc2750e and de0d763 hold the six cells and the check's paths,
+and commits 3cf8ec1 and 0ed316d (the same code, with only documents between them) the eight cells and
+the mapped adder. Each was run with the machine's 8 cores or pinned to 2 cores with
+``taskset -c 0,1``. Nothing else ran beside the 8-core runs. Beside the 2-core runs, builds and check
+runs went on the other six cores. Every run was green, and the slowest 2-core run took 21 minutes of the
+60 that a CI run may take. Commit 99fb1af, which shares one circuit among the combinations of a path,
+came between de0d763 and 3cf8ec1. Its check took 2 min 20 s of CPU against 2 min 43 s at de0d763
+(section 8). The release before (commit 435755b) took 4 min 46 s with 8 cores and 18 min 6 s with 2.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 435755b, 8 cores
-     - 435755b, 2 cores
      - bc2750e, 8 cores
      - de0d763, 2 cores
+     - 3cf8ec1, 8 cores
+     - 0ed316d, 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 35 s
-     - 1 min 56 s
      - 47 s
      - 2 min 20 s
+     - 55 s
+     - 2 min 50 s
    * - release build
      - 19 s
-     - 42 s
-     - 19 s
      - 40 s
+     - 22 s
+     - 46 s
    * - device parameters at three model sections (12 sweeps)
-     - under 1 s
-     - under 1 s
      - 1 s
      - 1 s
-   * - fit of the six cells (36 side states, 9,240 arc runs)
-     - 2 min 42 s
-     - 12 min 14 s
+     - under 1 s
+     - under 1 s
+   * - fit (six cells: 36 side states, 9,240 arc runs; eight: 40 and 10,208)
      - 2 min 38 s
      - 11 min 32 s
+     - 3 min 10 s
+     - 10 min 53 s
    * - Liberty, merge, example path and misses
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
-   * - ``walef check`` (190 chained runs at bc2750e, 226 at de0d763, 54 sta runs)
-     - none
-     - none
+   * - ``walef check`` (paths: 190 chained runs at bc2750e, 226 after; the adder from 3cf8ec1)
      - 24 s
      - 1 min 44 s
+     - 26 s
+     - 1 min 26 s
    * - crosscheck
-     - 10 s
-     - 15 s
      - 13 s
      - 15 s
+     - 16 s
+     - 20 s
    * - ``signoff run`` with its five faults
-     - 60 s
-     - 2 min 58 s
      - 1 min 14 s
      - 4 min 17 s
+     - 1 min 32 s
+     - 4 min 49 s
    * - whole run
-     - 4 min 46 s
-     - 18 min 6 s
      - 5 min 36 s
      - 20 min 49 s
+     - 6 min 41 s
+     - 21 min 4 s
 
 On an otherwise idle machine ``make fit-time`` (8 workers, commit 435755b) took 3 min 25 s and 3 min
-15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the first 8-core CI run
-above, the same command on the same disk, took 2 min 42 s, and that of commit 1204a62, whose fit code
+15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the 8-core CI run of
+435755b, the same command on the same disk, took 2 min 42 s, and that of commit 1204a62, whose fit code
 differs only by the hand records' move and a refactor of the table-miss test, 3 min 30 s with the same
 fit files byte for byte. The cause of that spread of about a quarter was not measured. The four cells of
 the release before took 2 min 1 s and 15 min 42 s of CPU. ``signoff run`` took 4 min 17 s in the
 2-core run of de0d763 against 2 min 58 s at 435755b, on the same library and faults, and the cause
-was not measured.
+was not measured. The 2-core fit of eight cells at 0ed316d took 10 min 53 s against 11 min 32 s for
+six at de0d763, with 10 % more arc runs, and that cause was not measured either.
 
 8 Changes to the plan
 =====================

@@ -1056,7 +1056,7 @@ fall_slew = 56.079880
 ";
 
     #[test]
-    fn sta_log_good() {
+    fn adder_sta_log_good() {
         let worst = read_worst(WORST).unwrap();
         assert_eq!((worst.start.as_str(), worst.start_edge, worst.end.as_str(), worst.end_edge), ("a[0]", Edge::Fall, "cout", Edge::Fall));
         assert!((worst.arrival - 452.256348e-12).abs() < 1e-21);
@@ -1067,7 +1067,7 @@ fall_slew = 56.079880
     }
 
     #[test]
-    fn sta_log_bad() {
+    fn adder_sta_log_bad() {
         let warned = format!("Warning: adder.v line 3, module sg13g2_nand2_1 not found.\n{CARRY}");
         assert!(message(read_carry(&warned, Mode::Case)).contains("sta reported on line 1"));
         let missing = CARRY.replace("fall_arrival = 270.688354\n", "");
