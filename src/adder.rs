@@ -11,9 +11,8 @@ use std::sync::Arc;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use crate::bench::slot;
 use crate::cell::Edge;
-use crate::chain::Setting;
+use crate::chain::{Setting, TripPoints};
 use crate::files;
 use crate::tool::{self, canonical, is_fault, tcl_word};
 use crate::kit::{Corner, Kit};
@@ -445,10 +444,9 @@ fn circuit(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<(Vec<Stri
 pub fn carry_request(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<Request> {
     let (lines, end) = circuit(setting, netlist, edge)?;
     let adder = Adder::of(netlist)?;
-    let (th, vdd) = (&setting.thresholds, setting.corner.vdd);
-    let index = slot(edge);
-    let (lower, upper) = (th.lower[index] * vdd, th.upper[index] * vdd);
-    let (early, late) = if edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+    // cout follows cin, so both take the same edge
+    let TripPoints { input: input_level, output: output_level, early, late } = setting.trip_points(edge, edge);
+    let vdd = setting.corner.vdd;
     let cross = |net: &str, level: f64| Measure::Cross {
         vector: format!("v({net})"),
         level,
@@ -461,8 +459,8 @@ pub fn carry_request(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result
     let (input, output) = (adder.carry_in()?, adder.carry_out()?);
     let outputs = adder.outputs(edge == Edge::Rise)?;
     let mut measures = vec![
-        cross(&input, th.input[index] * vdd),
-        cross(&output, th.output[index] * vdd),
+        cross(&input, input_level),
+        cross(&output, output_level),
         cross(&output, early),
         cross(&output, late),
     ];
@@ -812,6 +810,7 @@ pub fn sta_adder(program: &str, tcl_folder: &Path, folder: &Path, liberty: &Path
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bench::slot;
     use crate::bench::Thresholds;
     use crate::files::Scratch;
     use crate::sta::tests::{capacitance, parsed, step, timing};

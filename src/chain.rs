@@ -96,6 +96,15 @@ pub fn of_path(stages: &[Stage], timing: &Timing, slew: f64, load: f64) -> Resul
     Ok(Chain { links, slew, load, settle: settle_time(stages) })
 }
 
+/// Crossing levels of one stage, in volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TripPoints {
+    pub input: f64,
+    pub output: f64,
+    pub early: f64,
+    pub late: f64,
+}
+
 /// What a chain deck takes from the kit.
 pub struct Setting {
     pub corner: &'static Corner,
@@ -124,6 +133,16 @@ impl Setting {
 
     fn volts(&self, fraction: f64) -> f64 {
         fraction * self.corner.vdd
+    }
+
+    /// The input level of `in_edge`, the output level of `out_edge`, and the
+    /// early and late slew levels of the output, in volts.
+    pub fn trip_points(&self, in_edge: Edge, out_edge: Edge) -> TripPoints {
+        let th = &self.thresholds;
+        let (ie, oe) = (slot(in_edge), slot(out_edge));
+        let (lower, upper) = (self.volts(th.lower[oe]), self.volts(th.upper[oe]));
+        let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
+        TripPoints { input: self.volts(th.input[ie]), output: self.volts(th.output[oe]), early, late }
     }
 
     /// Models, temperature, options, the kit netlist and the supplies of a deck.
@@ -281,14 +300,9 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
     Ok((lines, end))
 }
 
-/// Trip points of one stage in volts: the input level of its input edge, the
-/// output level, and the early and late slew levels.
-fn levels(setting: &Setting, link: &Link) -> (f64, f64, f64, f64) {
-    let th = &setting.thresholds;
-    let (ie, oe) = (slot(link.in_edge), slot(link.out_edge));
-    let (lower, upper) = (setting.volts(th.lower[oe]), setting.volts(th.upper[oe]));
-    let (early, late) = if link.out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
-    (setting.volts(th.input[ie]), setting.volts(th.output[oe]), early, late)
+/// Trip points of one stage in volts.
+fn levels(setting: &Setting, link: &Link) -> TripPoints {
+    setting.trip_points(link.in_edge, link.out_edge)
 }
 
 /// The ngspice -b deck of a chain: kit netlists in series from a ramp on n0
@@ -298,7 +312,7 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
     let links = &chain.links;
     let mut control = vec![format!("tran {STEP:e} {end:e} 0 {STEP:e}")];
     for (index, link) in (1..).zip(links) {
-        let (input, output, early, late) = levels(setting, link);
+        let TripPoints { input, output, early, late } = levels(setting, link);
         control.push(time_between(&format!("delay_{index}"), (index - 1, input, link.in_edge), (index, output, link.out_edge)));
         control.push(time_between(&format!("slew_{index}"), (index, early, link.out_edge), (index, late, link.out_edge)));
         control.push(format!("meas tran final_{index} find v({}) at={:.6e}", net(index), end - STEP));
@@ -306,8 +320,8 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
     let (first, last) = (&links[0], &links[links.len() - 1]);
     control.push(time_between(
         "delay_path",
-        (0, levels(setting, first).0, first.in_edge),
-        (links.len(), levels(setting, last).1, last.out_edge),
+        (0, levels(setting, first).input, first.in_edge),
+        (links.len(), levels(setting, last).output, last.out_edge),
     ));
     standalone(&(lines.join("\n") + "\n"), &side_levels(setting, chain), &control)
 }
@@ -328,7 +342,7 @@ pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
     };
     let mut measures = Vec::new();
     for (index, link) in (1..).zip(&chain.links) {
-        let (input, output, early, late) = levels(setting, link);
+        let TripPoints { input, output, early, late } = levels(setting, link);
         measures.push(cross(index - 1, input, link.in_edge));
         measures.push(cross(index, output, link.out_edge));
         measures.push(cross(index, early, link.out_edge));

@@ -3,8 +3,6 @@
 // ============================================================================
 
 use std::collections::BTreeSet;
-#[cfg(test)]
-use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
@@ -14,6 +12,7 @@ use crate::adder::{self, AdderTimes, CarryRun};
 use crate::bench::slot;
 use crate::cell::{read_fits, require_done, Edge, FitFile};
 use crate::chain::{self, Chain, Measured};
+use crate::files;
 use crate::histogram::{self, PathError};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, writer};
@@ -22,7 +21,6 @@ use crate::path::{self, short, side_text, Library, Stage, StageName, Timing};
 use crate::report;
 use crate::spice::pool::{self, Pool, Request};
 use crate::sta::{self, Mode, Timed};
-use crate::files;
 
 const PS: f64 = 1e-12;
 const FF: f64 = 1e-15;
@@ -672,6 +670,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
 mod tests {
     use super::*;
     use crate::path::tests::{inverter, nand2};
+    use std::collections::BTreeMap;
 
     const CASES: &str = "\
 # name  slew  load  stages
