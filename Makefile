@@ -4,6 +4,11 @@
 
 CORNER   ?= tt
 CELLS    ?= tests/cases/cells.txt
+SAMPLE   ?= tests/cases/sample.txt
+CORNERS  := tt ss ff
+SAMPLED  := ss ff
+BUDGET   ?= 12000
+SAMPLE_BUDGET ?= 3000
 EXAMPLE  ?= inv_1:A>Y nand3_1:B>Y mux2_1:A1>X
 SECTIONS ?= mos_tt,mos_ff,mos_ss
 JOBS     ?= 8
@@ -11,7 +16,8 @@ WALEF    := build/cargo/release/walef
 
 STAMP    = @echo "== $$(date -u +%T) $@"
 
-.PHONY: all build devices fit lib delay check misses crosscheck unit signoff test benchmark fit-time clean
+.PHONY: all build devices domains fit lib delay check misses crosscheck samples unit signoff test libraries \
+        benchmark fit-time clean
 
 all: build devices fit lib delay check
 
@@ -23,12 +29,17 @@ devices: build
 	$(STAMP)
 	$(WALEF) devices --corner $(SECTIONS)
 
+# Each corner's domain found again, which must equal the committed file.
+domains: build
+	$(STAMP)
+	for corner in $(CORNERS); do $(WALEF) domain --corner $$corner --cells $(CELLS) --check || exit 1; done
+
 # A full fit starts from an empty corner folder, so that no fit file of an
 # earlier cell list is merged into the library.
 fit: build
 	$(STAMP)
 	rm -rf build/$(CORNER)
-	$(WALEF) fit --cells $(CELLS) --corner $(CORNER)
+	$(WALEF) fit --cells $(CELLS) --corner $(CORNER) --budget $(BUDGET)
 
 lib: build
 	$(STAMP)
@@ -49,6 +60,18 @@ misses: build
 	$(STAMP)
 	$(WALEF) misses --corner $(CORNER)
 
+# The sample at the corners that CI does not fit whole, held to lib/sample/
+# by signoff's [[rebuilt]] view.
+samples: build
+	$(STAMP)
+	for corner in $(SAMPLED); do \
+	    rm -rf build/$$corner && \
+	    $(WALEF) fit --cells $(SAMPLE) --corner $$corner --budget $(SAMPLE_BUDGET) && \
+	    $(WALEF) liberty --corner $$corner && \
+	    $(WALEF) merge --corner $$corner && \
+	    $(WALEF) misses --corner $$corner || exit 1; \
+	done
+
 crosscheck: build
 	$(STAMP)
 	$(WALEF) crosscheck --corner $(CORNER)
@@ -61,7 +84,30 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit devices fit lib delay check misses crosscheck signoff
+test: unit devices domains fit lib delay check misses crosscheck samples signoff
+
+# The whole library of every corner with its domain, miss list and effort
+# table, then the samples, all to be committed. CI does not run this.
+libraries: build
+	$(STAMP)
+	mkdir -p lib/misses lib/effort lib/sample
+	for corner in $(CORNERS); do \
+	    $(WALEF) domain --corner $$corner --cells $(CELLS) && \
+	    rm -rf build/libraries/$$corner && \
+	    $(WALEF) --build build/libraries fit --cells $(CELLS) --corner $$corner --budget $(BUDGET) && \
+	    $(WALEF) --build build/libraries liberty --corner $$corner && \
+	    $(WALEF) --build build/libraries merge --corner $$corner && \
+	    cp build/libraries/lib/$$corner/walef_sg13g2_$$corner.lib lib/ && \
+	    cp build/libraries/$$corner/misses.txt lib/misses/$$corner.txt && \
+	    cp build/libraries/$$corner/effort.md lib/effort/$$corner.md || exit 1; \
+	done
+	for corner in $(SAMPLED); do \
+	    rm -rf build/libraries/sample/$$corner && \
+	    $(WALEF) --build build/libraries/sample fit --cells $(SAMPLE) --corner $$corner --budget $(SAMPLE_BUDGET) && \
+	    $(WALEF) --build build/libraries/sample liberty --corner $$corner && \
+	    $(WALEF) --build build/libraries/sample merge --corner $$corner && \
+	    cp build/libraries/sample/lib/$$corner/walef_sg13g2_$$corner.lib lib/sample/ || exit 1; \
+	done
 
 benchmark: build
 	$(WALEF) benchmark --cell sg13g2_inv_1

@@ -20,6 +20,7 @@ use crate::kit::{self, Corner, Kit, Subckt};
 use crate::liberty::{writer, Header};
 use crate::logic::{self, TruthTable};
 use crate::spice::pool::{self, Pool};
+use crate::domain::{self, DomainFile, Probe};
 use crate::{cells, devices, files, report};
 
 // ----------------------------------------------------------------------------
@@ -45,7 +46,7 @@ pub fn generator() -> String {
 // Cells
 // ----------------------------------------------------------------------------
 
-struct Cell {
+pub struct Cell {
     name: String,
     area: f64,
     bench: Bench,
@@ -250,29 +251,69 @@ fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
     Ok(slew)
 }
 
-/// The largest output slew of the cells at h = 8, driven by that same slew,
-/// and the arc edge that gave it.
-fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String)> {
-    let mut largest = (s_ref, format!("s_ref of {REFERENCE}"));
-    for round in 0..FIXED_POINT_ROUNDS {
-        let slew = largest.0;
-        let mut jobs = Vec::new();
-        for cell in cells {
-            for arc in &cell.arcs {
-                let pin = pin_of(cell, &arc.input)?;
-                jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
-            }
+/// The domain's slews as the probes found them.
+pub struct Found {
+    pub s_ref: f64,
+    /// The largest output slew at H_MAX and the arc edge that gave it.
+    pub s_max: f64,
+    pub setter: String,
+    /// Input slew of the round that gave s_max.
+    pub drive: f64,
+}
+
+/// Output slew of every arc edge of the cells at H_MAX, driven by one slew.
+fn probe(pool: &Pool, cells: &[Cell], slew: f64, label: &str) -> Result<Vec<Probe>> {
+    let mut jobs = Vec::new();
+    for cell in cells {
+        for arc in &cell.arcs {
+            let pin = pin_of(cell, &arc.input)?;
+            jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
         }
-        let runs = required(arc_runs(pool, &jobs, &format!("s_max probe, round {}", round + 1))?, &jobs, "s_max probe")?;
-        for (job, run) in jobs.iter().zip(&runs) {
-            for (edge, &value) in &run.out_slew {
-                if value > largest.0 {
-                    largest = (value, format!("{} {} output {}", job.cell.name, job.arc.label(), edge.name()));
-                }
-            }
+    }
+    let runs = required(arc_runs(pool, &jobs, label)?, &jobs, "s_max probe")?;
+    let mut probes = Vec::new();
+    for (job, run) in jobs.iter().zip(&runs) {
+        for (&edge, &value) in &run.out_slew {
+            probes.push(Probe { cell: job.cell.name.clone(), arc: job.arc.label(), edge, slew: value });
+        }
+    }
+    Ok(probes)
+}
+
+/// The largest output slew of the cells at h = 8, each round driven by the
+/// largest slew of the round before.
+fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String, f64)> {
+    let mut largest = (s_ref, format!("s_ref of {REFERENCE}"), s_ref);
+    for round in 0..FIXED_POINT_ROUNDS {
+        let drive = largest.0;
+        let probes = probe(pool, cells, drive, &format!("s_max probe, round {}", round + 1))?;
+        if let Some(top) = domain::largest(&probes).filter(|top| top.slew > largest.0) {
+            largest = (top.slew, top.label(), drive);
         }
     }
     Ok(largest)
+}
+
+/// Logic, pin capacitance, s_ref and s_max of a cell list: the domain step.
+pub fn find_domain(pool: &Pool, cells: &mut [Cell]) -> Result<Found> {
+    find_logic(pool, cells)?;
+    let reference = reference_pins(pool, cells)?;
+    let s_ref = reference_slew(pool, &cells[reference])?;
+    let guess = cells[reference].pins[0].c_in();
+    measure_pins(pool, cells, s_ref, guess)?;
+    let (s_max, setter, drive) = largest_slew(pool, cells, s_ref)?;
+    Ok(Found { s_ref, s_max, setter, drive })
+}
+
+/// Pins of the reference inverter at the first slew; its C_in is the first
+/// guess of every pin's load.
+fn reference_pins(pool: &Pool, cells: &mut [Cell]) -> Result<usize> {
+    let reference = cells
+        .iter()
+        .position(|cell| cell.name == REFERENCE)
+        .ok_or_else(|| anyhow!("the cell list lacks {REFERENCE}, the reference for tau and s_ref"))?;
+    measure_pins(pool, std::slice::from_mut(&mut cells[reference]), FIRST_SLEW, FIRST_C_IN)?;
+    Ok(reference)
 }
 
 // ----------------------------------------------------------------------------
@@ -555,26 +596,70 @@ fn refine(axis: &mut Vec<f64>, values: &[f64]) -> bool {
 }
 
 // ----------------------------------------------------------------------------
+// Run budget
+// ----------------------------------------------------------------------------
+
+/// Two transients a point, one for each input edge.
+const RUNS_A_POINT: usize = 2;
+
+/// Refuses a round that would take the fit past its budget of runs, naming
+/// the arcs that took them, most runs first.
+fn within_budget(needed: usize, budget: usize, corner: &str, round: usize, takers: &BTreeMap<String, usize>) -> Result<()> {
+    if needed <= budget {
+        return Ok(());
+    }
+    let mut ranked: Vec<(&String, &usize)> = takers.iter().filter(|(_, count)| **count > 0).collect();
+    ranked.sort_by(|a, b| b.1.cmp(a.1).then(a.0.cmp(b.0)));
+    let what = if round > 1 { "runs of refinement" } else { "runs of the starting lattice" };
+    let lines: Vec<String> = ranked.iter().map(|(arc, count)| format!("{arc}: {count} {what}")).collect();
+    bail!(
+        "the fit at {corner} needs {needed} runs by round {round}, past its budget of {budget}; the arcs that took them:\n  {}",
+        lines.join("\n  ")
+    )
+}
+
+// ----------------------------------------------------------------------------
 // Command
 // ----------------------------------------------------------------------------
 
-pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str, jobs: Option<usize>, lattice: usize) -> Result<()> {
-    let kit = Kit::open(kit_name)?;
-    let corner = kit::corner(corner_name)?;
-    let mut names = cells::read(cells_argument)?;
-    if !(2..=MAX_AXIS).contains(&lattice) {
-        bail!("--lattice {lattice}: a lattice has 2 to {MAX_AXIS} points an axis");
-    }
+/// The reference inverter is fitted with every list, as tau and s_ref come from it.
+pub fn with_reference(mut names: Vec<String>) -> Vec<String> {
     if !names.iter().any(|name| name == REFERENCE) {
         eprintln!("walef: adding {REFERENCE}, the reference for tau and s_ref");
         names.insert(0, REFERENCE.to_string());
     }
+    names
+}
+
+pub fn prepare_all(kit: &Kit, corner: &Corner, names: &[String]) -> Result<Vec<Cell>> {
     let header = Header::read(&kit.liberty(corner))?;
-    let mut cells = names
-        .iter()
-        .map(|name| prepare(&kit, corner, name, thresholds(&header)))
-        .collect::<Result<Vec<Cell>>>()?;
-    let jobs = pool::jobs(jobs)?;
+    names.iter().map(|name| prepare(kit, corner, name, thresholds(&header))).collect()
+}
+
+pub struct Options<'a> {
+    pub cells: &'a str,
+    pub corner: &'a str,
+    pub domain: Option<&'a Path>,
+    pub jobs: Option<usize>,
+    pub lattice: usize,
+    pub budget: usize,
+}
+
+pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
+    let kit = Kit::open(kit_name)?;
+    let corner = kit::corner(options.corner)?;
+    let lattice = options.lattice;
+    if !(2..=MAX_AXIS).contains(&lattice) {
+        bail!("--lattice {lattice}: a lattice has 2 to {MAX_AXIS} points an axis");
+    }
+    let names = with_reference(cells::read(options.cells)?);
+    let mut cells = prepare_all(&kit, corner, &names)?;
+    let domain_path = options.domain.map(Path::to_path_buf).unwrap_or_else(|| domain::committed(corner.name));
+    let domain_source = domain_path.display().to_string();
+    let domain_file = DomainFile::read(&domain_path)?;
+    domain_file.serves(corner, &names, &domain_source)?;
+    let domain = domain_file.domain();
+    let jobs = pool::jobs(options.jobs)?;
 
     let folder = build.join(corner.name);
     let fit_folder = folder.join("fit");
@@ -585,31 +670,38 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
     }
     report::clear(&folder)?;
     let pool = Pool::new(&folder.join("run"), jobs, &kit.spiceinit())?;
-    eprintln!("walef: fit {} at {} on {jobs} workers: {}", cells.len(), corner.name, names.join(", "));
+    eprintln!(
+        "walef: fit {} at {} on {jobs} workers, budget {} runs: {}",
+        cells.len(),
+        corner.name,
+        options.budget,
+        names.join(", ")
+    );
 
-    // logic, capacitance and the domain
+    // logic, capacitance and the domain's probe
     find_logic(&pool, &mut cells)?;
     let ratio = hand::inverter_ratio(&kit.subckt(REFERENCE)?)?;
     for cell in &mut cells {
         cell.hand_g = hand_estimates(cell, ratio)?;
     }
-    let reference = cells.iter().position(|cell| cell.name == REFERENCE).unwrap_or(0);
-    measure_pins(&pool, std::slice::from_mut(&mut cells[reference]), FIRST_SLEW, FIRST_C_IN)?;
-    let s_ref = reference_slew(&pool, &cells[reference])?;
+    let reference = reference_pins(&pool, &mut cells)?;
     let guess = cells[reference].pins[0].c_in();
-    measure_pins(&pool, &mut cells, s_ref, guess)?;
+    measure_pins(&pool, &mut cells, domain.s_ref, guess)?;
     let c_inv = cells[reference].pins[0].c_in();
     cells[reference].hand_tau = Some(hand_tau(&kit, &pool, corner, c_inv)?);
-    let (s_max, setter) = largest_slew(&pool, &cells, s_ref)?;
-    let domain = Domain { h_min: H_MIN, h_max: H_MAX, slew_min: s_ref / 4.0, slew_max: s_max, s_ref };
+    let probes = probe(&pool, &cells, domain_file.s_max_drive, "s_max probe")?;
+    domain::refuse_outside(&probes, domain.slew_max, &domain_source)?;
     eprintln!(
-        "walef: s_ref {:.2} ps, domain h {H_MIN} to {H_MAX}, slew {:.2} to {:.2} ps (s_max from {setter})",
-        s_ref * 1e12,
+        "walef: domain of {domain_source}: s_ref {:.2} ps, h {} to {}, slew {:.2} to {:.2} ps (s_max from {})",
+        domain.s_ref * 1e12,
+        domain.h_min,
+        domain.h_max,
         domain.slew_min * 1e12,
-        s_max * 1e12
+        domain.slew_max * 1e12,
+        domain_file.s_max_arc
     );
     for cell in &mut cells {
-        cell.bench.fit_settle(s_max);
+        cell.bench.fit_settle(domain.slew_max);
         cell.grid = Grid {
             slew: geometric(domain.slew_min, domain.slew_max, lattice),
             h: geometric(domain.h_min, domain.h_max, lattice),
@@ -621,6 +713,7 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
     let mut runs: HashMap<Key, Result<ArcRun, String>> = HashMap::new();
     let mut settled = vec![false; cells.len()];
     let mut fits: Vec<Option<FitFile>> = vec![None; cells.len()];
+    let mut refinement: BTreeMap<String, usize> = BTreeMap::new();
     for round in 1.. {
         let mut jobs_wanted = Vec::new();
         let mut keys = Vec::new();
@@ -643,6 +736,18 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
         if jobs_wanted.is_empty() {
             break;
         }
+        let mut asked: BTreeMap<String, usize> = BTreeMap::new();
+        for job in &jobs_wanted {
+            *asked.entry(format!("{} {}", job.cell.name, job.arc.label())).or_default() += RUNS_A_POINT;
+        }
+        if round > 1 {
+            for (arc, count) in &asked {
+                *refinement.entry(arc.clone()).or_default() += count;
+            }
+        }
+        let needed = pool.runs() + RUNS_A_POINT * jobs_wanted.len();
+        let takers = if round > 1 { &refinement } else { &asked };
+        within_budget(needed, options.budget, corner.name, round, takers)?;
         let outcomes = arc_runs(&pool, &jobs_wanted, &format!("arcs, round {round}"))?;
         runs.extend(keys.into_iter().zip(outcomes));
 
@@ -698,6 +803,7 @@ pub fn run(kit_name: &str, build: &Path, cells_argument: &str, corner_name: &str
         write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
     }
     report::write(&folder, corner.name)?;
+    eprintln!("walef: the fit at {} made {} runs of its budget of {}", corner.name, pool.runs(), options.budget);
     files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", generator(), names.join(" "), corner.name))?;
     Ok(())
 }
@@ -1002,6 +1108,28 @@ mod tests {
         for (slew, h) in drawn {
             assert!((10e-12..=300e-12).contains(&slew) && (H_MIN..=H_MAX).contains(&h));
         }
+    }
+
+    #[test]
+    fn run_budget_holds_at_its_limit_and_names_the_arcs_past_it() {
+        let mut takers = BTreeMap::new();
+        takers.insert("sg13g2_nand3_1 A>Y B&C".to_string(), 40);
+        takers.insert("sg13g2_xnor2_1 A>Y B=0".to_string(), 120);
+        takers.insert("sg13g2_inv_1 A>Y".to_string(), 0);
+        within_budget(3000, 3000, "ss", 2, &takers).unwrap();
+
+        let error = within_budget(3001, 3000, "ss", 2, &takers).unwrap_err().to_string();
+        assert!(error.contains("the fit at ss needs 3001 runs by round 2, past its budget of 3000"), "{error}");
+        let lines: Vec<&str> = error.lines().skip(1).map(str::trim).collect();
+        assert_eq!(
+            lines,
+            vec!["sg13g2_xnor2_1 A>Y B=0: 120 runs of refinement", "sg13g2_nand3_1 A>Y B&C: 40 runs of refinement"],
+            "most runs first, and an arc that took none is left out"
+        );
+
+        // a starting lattice past the budget names its own arcs
+        let error = within_budget(12_001, 12_000, "tt", 1, &takers).unwrap_err().to_string();
+        assert!(error.contains("120 runs of the starting lattice"), "{error}");
     }
 
     #[test]

@@ -12,6 +12,7 @@ mod characterise;
 mod check;
 mod crosscheck;
 mod devices;
+mod domain;
 mod effort;
 mod files;
 mod fit;
@@ -66,6 +67,23 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Find a corner's domain (s_ref, the slew and h ranges) over a cell list and write domains/CORNER.toml
+    Domain {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Cells file (one name a line, # comments) or a comma-separated list of cells
+        #[arg(long, default_value = "tests/cases/cells.txt")]
+        cells: String,
+        /// Domain file (default: domains/CORNER.toml)
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// Writes the domain into the build folder and fails where it differs from the domain file
+        #[arg(long)]
+        check: bool,
+        /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Characterise cells and fit g, p, the slew term and the output slew of every arc
     Fit {
         /// Cells file (one name a line, # comments) or a comma-separated list of cells
@@ -79,6 +97,12 @@ enum Command {
         /// Points per axis of the starting lattice
         #[arg(long, default_value_t = 8)]
         lattice: usize,
+        /// Domain file (default: domains/CORNER.toml)
+        #[arg(long)]
+        domain: Option<PathBuf>,
+        /// Most ngspice runs the fit may make; it stops before a round that would need more
+        #[arg(long, default_value_t = 12_000)]
+        budget: usize,
     },
     /// Write one Liberty library per cell from the fit files
     Liberty {
@@ -171,8 +195,13 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let outcome = match cli.command {
         Command::Devices { corner, points, temp, jobs } => devices::run(&cli.kit, &cli.build, &corner, &points, temp, jobs),
-        Command::Fit { cells, corner, jobs, lattice } => {
-            characterise::run(&cli.kit, &cli.build, &cells, &corner, jobs, lattice)
+        Command::Domain { corner, cells, out, check, jobs } => {
+            let options = domain::Options { cells: &cells, out: out.as_deref(), check, jobs };
+            domain::run(&cli.kit, &cli.build, &corner, &options)
+        }
+        Command::Fit { cells, corner, jobs, lattice, domain, budget } => {
+            let options = characterise::Options { cells: &cells, corner: &corner, domain: domain.as_deref(), jobs, lattice, budget };
+            characterise::run(&cli.kit, &cli.build, &options)
         }
         Command::Liberty { corner } => liberty::run_liberty(&cli.kit, &cli.build, &corner),
         Command::Merge { corner } => liberty::run_merge(&cli.build, &corner),

@@ -41,10 +41,13 @@ pub fn parse_pending(text: &str, source: &str) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-/// The key of each line of misses.txt.
+/// The key of each line of misses.txt; `#` starts a comment line.
 pub fn parse_misses(text: &str, source: &str) -> Result<Vec<String>> {
     let mut keys = Vec::new();
     for (index, line) in text.lines().enumerate() {
+        if line.starts_with('#') {
+            continue;
+        }
         let Some((key, reason)) = line.split_once(' ') else {
             bail!("{source}:{}: a miss gives no measured error", index + 1);
         };
@@ -87,17 +90,17 @@ pub fn compare(rows: &[Row], misses: &[String], corner: &str, fitted: &BTreeSet<
         }
     }
 
-    let arc_prefix = "arc:";
-    let cell_prefix = "walef:liberty:";
+    // At a corner fitted from a sample, a row of a cell outside it is not judged.
     for row in rows {
         let key = &row.key;
         let this_corner = key.split('/').nth(1) == Some(corner);
-        let is_arc = key.starts_with(arc_prefix) && this_corner;
-        let is_fitted_cell = key.starts_with(cell_prefix)
-            && key.ends_with("/present")
-            && this_corner
-            && fitted.contains(key[cell_prefix.len()..].split('/').next().unwrap_or(""));
-        if (is_arc || is_fitted_cell) && !misses.iter().any(|miss| covers(key, miss)) {
+        let cell = |prefix: &str| key.strip_prefix(prefix).and_then(|rest| rest.split('/').next());
+        let of_fitted_cell = match (cell("arc:"), cell("walef:liberty:")) {
+            (Some(name), _) => fitted.contains(name),
+            (None, Some(name)) => key.ends_with("/present") && fitted.contains(name),
+            (None, None) => false,
+        };
+        if this_corner && of_fitted_cell && !misses.iter().any(|miss| covers(key, miss)) {
             faults.push(format!("line {}: {key} now passes, so its row must go", row.line));
         }
     }
@@ -197,6 +200,66 @@ mod tests {
         }
     }
 
+    fn sample() -> BTreeSet<String> {
+        ["sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_xnor2_1", "sg13g2_buf_8"].iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn listed_misses_outside_the_sample_stand() {
+        let text = "arc:sg13g2_a221oi_1/ss/A1>Y[A2=1,B1=0,B2=0,C1=0]/rise  slew 5.1 %\n\
+                    walef:liberty:sg13g2_mux2_1/ss/present  no group met the bound\n";
+        let rows = parse_pending(text, "list").unwrap();
+        assert!(compare(&rows, &[], "ss", &sample()).is_empty());
+
+        // the same rows judged against the whole library's fit
+        let mut whole = sample();
+        whole.extend(["sg13g2_a221oi_1".to_string(), "sg13g2_mux2_1".to_string()]);
+        assert_eq!(compare(&rows, &[], "ss", &whole).len(), 2);
+
+        // a miss of a sample cell is still named
+        let misses = vec!["arc:sg13g2_nand3_1/ss/A>Y[B=1,C=1]/rise".to_string()];
+        let faults = compare(&rows, &misses, "ss", &sample());
+        assert_eq!(faults.len(), 1, "{faults:?}");
+        assert!(faults[0].starts_with("arc:sg13g2_nand3_1/ss/A>Y"), "{faults:?}");
+    }
+
+    #[test]
+    fn pending_rows_against_a_committed_miss_list_in_both_directions() {
+        let mut whole = sample();
+        whole.insert("sg13g2_a221oi_1".to_string());
+        let list = vec!["arc:sg13g2_a221oi_1/ff/B1>Y[A1=0,A2=0,B2=1,C1=0]/fall".to_string()];
+        let row = "arc:sg13g2_a221oi_1/ff/B1>Y[A1=0,A2=0,B2=1,C1=0]/fall  delay 4.9 %\n";
+
+        // agreeing
+        let rows = parse_pending(row, "list").unwrap();
+        assert!(compare(&rows, &list, "ff", &whole).is_empty());
+
+        // a row the committed list lacks
+        let faults = compare(&rows, &[], "ff", &whole);
+        assert!(faults.len() == 1 && faults[0].contains("now passes"), "{faults:?}");
+
+        // a committed miss the rows lack
+        let faults = compare(&[], &list, "ff", &whole);
+        assert!(faults.len() == 1 && faults[0].contains("does not name it"), "{faults:?}");
+    }
+
+    /// Every corner's rows of signoff/pending against the miss list that
+    /// `make libraries` committed beside its whole library.
+    #[test]
+    fn committed_miss_lists_match_the_pending_list() {
+        let project = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pending = std::fs::read_to_string(project.join("signoff/pending")).unwrap();
+        let rows = parse_pending(&pending, "signoff/pending").unwrap();
+        let whole: BTreeSet<String> = crate::cells::read(&project.join("tests/cases/cells.txt").display().to_string()).unwrap().into_iter().collect();
+        for corner in ["tt", "ss", "ff"] {
+            let path = project.join("lib/misses").join(format!("{corner}.txt"));
+            let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()));
+            let misses = parse_misses(&text, &path.display().to_string()).unwrap();
+            let faults = compare(&rows, &misses, corner, &whole);
+            assert!(faults.is_empty(), "signoff/pending against {}:\n  {}", path.display(), faults.join("\n  "));
+        }
+    }
+
     #[test]
     fn wildcard_rows_cover() {
         assert!(covers("arc:sg13g2_a221oi_1/tt/*", "arc:sg13g2_a221oi_1/tt/C1>Y/rise"));
@@ -210,5 +273,6 @@ mod tests {
         assert!(parse_pending("a:b one\na:b two\n", "list").is_err());
         assert!(parse_misses("arc:x/tt/A>Y/rise\n", "misses").is_err());
         assert!(parse_misses("garbled line\n", "misses").is_err());
+        assert_eq!(parse_misses("# generated\narc:x/tt/A>Y/rise delay 5 %\n", "misses").unwrap(), vec!["arc:x/tt/A>Y/rise"]);
     }
 }

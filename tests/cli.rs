@@ -45,6 +45,16 @@ impl Scratch {
         let root = std::env::temp_dir().join(format!("walef-cli-{}-{test}", std::process::id()));
         let _ = fs::remove_dir_all(&root);
         fs::create_dir_all(&root).unwrap_or_else(|error| panic!("cannot make {}: {error}", root.display()));
+
+        // the committed domains, where a fit started here looks for them
+        let domains = root.join("domains");
+        fs::create_dir_all(&domains).unwrap();
+        for corner in ["tt", "ss", "ff"] {
+            let committed = project().join("domains").join(format!("{corner}.toml"));
+            if committed.is_file() {
+                fs::copy(&committed, domains.join(format!("{corner}.toml"))).unwrap();
+            }
+        }
         Scratch { root }
     }
 
@@ -85,8 +95,12 @@ fn pdk_root() -> PathBuf {
     root
 }
 
+fn project() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
 fn bad_case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/bad").join(name)
+    project().join("tests/cases/bad").join(name)
 }
 
 fn text(path: &Path) -> String {
@@ -386,6 +400,38 @@ fn missing_cells_file() {
 fn unknown_corner() {
     let scratch = Scratch::new("unknown_corner");
     fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--corner", "xx"]), &["unknown corner xx"]);
+}
+
+// ----------------------------------------------------------------------------
+// Domain file
+// ----------------------------------------------------------------------------
+
+/// Each is refused as the fit reads its domain, before any run folder exists.
+#[test]
+fn domain_file_refused_before_any_simulation() {
+    let scratch = Scratch::new("domain_file_refused_before_any_simulation");
+    let committed = fs::read_to_string(project().join("domains/tt.toml")).unwrap();
+    let garbled = scratch.write("garbled.toml", &committed.replace("s_ref       =", "s_ref       = ="));
+    let other_corner = scratch.write("other_corner.toml", &committed.replace("corner      = \"tt\"", "corner      = \"ss\""));
+    let fewer_cells = scratch.write("fewer_cells.toml", &committed.replace("    \"sg13g2_nand3_1\",\n", ""));
+    assert!(fs::read_to_string(&fewer_cells).unwrap() != committed, "the committed tt domain names no sg13g2_nand3_1");
+
+    let missing = scratch.path("none.toml");
+    let cases = [
+        (text(&missing), "sg13g2_inv_1", vec!["cannot read domain file", "none.toml"]),
+        (text(&garbled), "sg13g2_inv_1", vec!["garbled.toml is garbled"]),
+        (text(&other_corner), "sg13g2_inv_1", vec!["is of corner ss", "not of tt"]),
+        (text(&fewer_cells), "sg13g2_inv_1,sg13g2_nand3_1", vec!["made from another cell list, without sg13g2_nand3_1"]),
+    ];
+    for (domain, cells, needles) in cases {
+        let outcome = fails(walef_kit(&scratch, &["fit", "--cells", cells, "--domain", &domain]), &needles);
+        assert!(!outcome.stderr.contains("walef: fit "), "{domain} started a fit:\n{}", outcome.stderr);
+        assert!(!scratch.build().join("tt").exists(), "{domain} made a corner folder");
+    }
+
+    // a corner without its committed file, named by the default path
+    fs::remove_file(scratch.path("domains/ff.toml")).ok();
+    fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--corner", "ff"]), &["cannot read domain file domains/ff.toml"]);
 }
 
 #[test]

@@ -191,6 +191,8 @@ fn choose_jobs(given: Option<usize>, variable: Option<String>, cores: usize) -> 
 
 pub struct Pool {
     folders: Vec<PathBuf>,
+    /// Runs asked of the pool so far.
+    runs: AtomicUsize,
     /// The walef executable that serves as worker.
     program: PathBuf,
 }
@@ -208,7 +210,7 @@ impl Pool {
             folders.push(folder);
         }
         let program = std::env::current_exe().context("cannot find the walef executable")?;
-        Ok(Pool { folders, program })
+        Ok(Pool { folders, runs: AtomicUsize::new(0), program })
     }
 
     /// A pool served by the walef executable beside the test binary, which
@@ -223,6 +225,10 @@ impl Pool {
         Ok(Pool { program, ..Pool::new(base, jobs, spiceinit)? })
     }
 
+    pub fn runs(&self) -> usize {
+        self.runs.load(Ordering::SeqCst)
+    }
+
     /// Runs every request; a worker that dies is restarted and its request tried once more.
     pub fn run(&self, requests: &[Request], label: &str) -> Vec<Outcome> {
         let groups: Vec<&[Request]> = requests.chunks(1).collect();
@@ -233,6 +239,7 @@ impl Pool {
     /// order, so that the requests of a group that share a circuit load it once.
     pub fn run_groups(&self, groups: &[&[Request]], label: &str) -> Vec<Vec<Outcome>> {
         let total: usize = groups.iter().map(|group| group.len()).sum();
+        self.runs.fetch_add(total, Ordering::SeqCst);
         let next = AtomicUsize::new(0);
         let done = AtomicUsize::new(0);
         let results: Mutex<Vec<Vec<Option<Outcome>>>> =

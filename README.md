@@ -18,14 +18,21 @@ The following two commands set everything up on a machine that has the tools of 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the eight cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
-| `make test` | unit and command-line tests, the device parameters, the fit, the library, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
+| `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, and `signoff run signoff/walef.toml` |
+
+`make libraries`, which CI does not run, writes what is committed for every corner (tt, ss and ff):
+the domain `domains/<corner>.toml`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
+`lib/misses/<corner>.txt` and effort table `lib/effort/<corner>.md`, and the sample libraries of ss and
+ff in `lib/sample/`. A change that moves any number at a corner fails CI until these are made again and
+committed.
 
 The steps can also be run alone.
 
 | command | reads | writes |
 |---|---|---|
 | `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
-| `walef fit --cells FILE --corner tt [--jobs N]` | kit netlist, LEF and Liberty header | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
+| `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list | `domains/tt.toml`; with `--check`, `build/tt/domain.toml`, failing where it differs from the committed file |
+| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 12000] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt` | the fit files | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
@@ -63,6 +70,16 @@ is not a library cell, proves the result equal to the RTL by SAT (`tcl/prove.tcl
 carry path from cin to cout (a = 1111, b = 0000) in ngspice on the kit subcircuits and in sta with the
 arcs of the constant pins cut (`tcl/adder.tcl`), within 10 %.
 
+`walef domain` finds a corner's domain over the whole cell list: s_ref (the output slew of inv_1 at
+h = 4 driven by that same slew), the slew range from s_ref / 4 to s_max (the largest output slew of any
+arc edge at h = 8) and h from 0.25 to 8. The file names the arc edge that sets s_max and the cells it was
+made from. `walef fit` reads it, so a sample of cells is fitted on the same grid as the whole library.
+The fit refuses, before any simulation, a missing or garbled domain file, one of another corner and one
+made from a cell list that lacks a cell to fit. It then runs the last s_max probe again on its own cells
+and refuses any arc edge whose output slew at h = 8 lies past s_max. It counts its ngspice runs and
+stops before a round that would take it past `--budget` (12,000 for the whole list at tt, 3,000 for the
+CI sample), naming the arcs that took them.
+
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
 several model sections, it adds the spread of each figure and the fastest and slowest section of each
@@ -86,7 +103,7 @@ walef needs the following tools on the machine.
 | OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`; `walef check` runs both on its paths and the adder |
 | DejaVu Sans (`fonts-dejavu-core`) | text of the check's histograms; `.ci/run` installs it where it is missing |
 
-`signoff run signoff/walef.toml` reads the merged library with OpenSTA and Yosys, checks functions and
+`signoff run signoff/walef.toml` reads the three libraries (tt as built, ss and ff as committed) with OpenSTA and Yosys, checks functions and
 senses, simulates delays, slews and pin capacitance again on and between grid points, and compares the
 tables with the kit's. It ends with `SIGNOFF OPEN` while `signoff/pending` lists parts not built yet.
 
@@ -100,11 +117,12 @@ header cleanly. It is kept as a test dependency, where it reads back the librari
 |---|---|
 | `src/` | the `walef` crate; `spice/` holds the FFI, the engine, the worker pool and the waveform measurement |
 | `decks/` | the SPICE deck templates of the cell testbench and the device sweep |
-| `tests/cases/` | inputs that the project writes (`cells.txt`, `paths.txt`, `adder.v`, the deliberately wrong `adder_wrong.v`, bad inputs) |
+| `tests/cases/` | inputs that the project writes (`cells.txt`, `sample.txt`, `paths.txt`, `adder.v`, the deliberately wrong `adder_wrong.v`, bad inputs) |
 | `tcl/` | the sta and Yosys scripts of the check |
 | `tests/faults/` | deliberate test bugs, applied by `signoff` to a copy of the project |
 | `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `pending`, the list of unmet figures |
-| `lib/` | the committed tt library, generated by `make`, held to the built one by `[[rebuilt]]` |
+| `domains/` | the committed domain of each corner, generated by `make libraries` and found again in CI |
+| `lib/` | the committed whole library of each corner with its miss list (`misses/`) and effort table (`effort/`), and the CI sample's libraries (`sample/`), all generated by `make libraries`; `signoff` judges the three whole libraries, and `[[rebuilt]]` holds the tt library and the samples to the ones CI builds |
 | `doc/` | the datasheet of results and the design review table |
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
