@@ -100,9 +100,14 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
    * - 1.9
      - The whole library does not fit a CI run, and ``[[rebuilt]]`` blocked sampling.
      - medium, later
-     - CI characterises the fixed sample of ``tests/cases/cells.txt``, and ``[[rebuilt]]`` holds that
-       sample's library.
-     - The CI times of section 7 of the datasheet.
+     - CI fits the whole cell list at tt and the fixed sample of ``tests/cases/sample.txt`` at ss and
+       ff from the committed domain, and ``[[rebuilt]]`` holds each sample's library to
+       ``lib/sample/``. ``signoff`` judges the committed whole libraries of ss and ff.
+     - ``make samples`` and ``signoff run`` in CI, the ``walef domain --check`` run of every corner,
+       unit test ``committed_samples_match_the_whole_libraries`` (every cell group of the committed
+       sample byte-identical to the whole library's) and unit test
+       ``sample_groups_against_the_whole_library`` (fails on one digit and on a cell the whole library
+       lacks). The CI times are in section 8 of the datasheet.
    * - 1.10
      - ``signoff`` gives each fault check one core while ``--jobs`` took every core.
      - low
@@ -124,7 +129,7 @@ review and the run of this release that bears on it.
      - 2,484 transients took about 220 s on one core at tt.
      - The fit of the six cells (36 side states, 9,240 arc runs, one input edge each) took
        3 min 25 s and 3 min 15 s on 8 workers in two runs of ``make fit-time`` (26 min 25 s and
-       24 min 59 s of CPU), and 12 min 14 s in a CI run pinned to 2 cores (datasheet, section 7).
+       24 min 59 s of CPU), and 12 min 14 s in a CI run pinned to 2 cores (datasheet, section 8).
    * - Starting fit forms over 10 ps to 160 ps
      - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
      - Over 11.42 ps to 367.79 ps the starting forms missed on a221oi_1, nand3_1 and buf_8 (1.23, 1.08
@@ -297,7 +302,7 @@ hold as well for mux2_1 and xnor2_1, which this release adds at tt.
      - Refinement stops at 11 points an axis (229 points a side state); a table that still misses is a
        listed miss.
      - Unit test ``table_that_still_misses_at_the_axis_limit_is_listed`` and the CI step times of the
-       datasheet, section 7.
+       datasheet, section 8.
    * - 4.5
      - The input slew of buf_8 acts on its first stage, so holding the saturating term within 10 % needs
        C0 near ten times the top load, beyond any range set from the load.
@@ -334,9 +339,14 @@ is not built yet names its pending row.
      - high
      - At a sampled corner only the fitted cells' rows are compared. ``make libraries`` writes each
        corner's whole miss list beside its library, and a test holds the pending rows to that list.
-     - Not built yet (``walef:liberty:ss/present``, ``walef:liberty:ff/present``). ``walef misses``
-       still compares every arc row of the corner, which is the case of this finding. Only its cell
-       rows are limited to the fitted cells (unit test ``fitted_cell_row_that_passes_fails``).
+     - ``walef misses`` judges an arc row or a cell row of the corner only where its cell was fitted,
+       so CI's sample fits at ss and ff leave the rows of other cells standing (unit test
+       ``listed_misses_outside_the_sample_stand``, which also holds that a miss of a sample cell is
+       still named). ``make libraries`` writes ``lib/misses/<corner>.txt``, and unit test
+       ``committed_miss_lists_match_the_pending_list`` holds every corner's rows of
+       ``signoff/pending`` to it with the whole cell list as fitted. Unit test
+       ``pending_rows_against_a_committed_miss_list_in_both_directions`` fails that comparison on a
+       row that the list lacks and on a listed miss that no row names.
    * - 5.2
      - The locked cell list named six cells, so a library of eight fails ``liberty``, and walef.toml
        may not set the list again.
@@ -376,8 +386,14 @@ is not built yet names its pending row.
      - medium
      - The budget table takes the measured 2-core factors, each arcs fault names its own cell's items,
        and each fit counts its runs against a stated budget.
-     - Not built yet with the ss and ff corners (``walef:liberty:ss/present``). The CI step times of
-       each landing are measured (datasheet, section 7).
+     - ``walef fit --budget`` counts every ngspice run of the fit and stops before a round that would
+       pass the budget, naming each arc with its runs of refinement, most first. CI gives the whole tt
+       fit 12,000 and each sample 3,000 (unit test
+       ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``, one run past the budget and one
+       at it). The three arcs faults name their own items (``arcs:sg13g2_inv_1/tt/*``,
+       ``arcs:sg13g2_nand3_1/tt/*`` and ``arcs:sg13g2_inv_1/tt/capacitance/*``), so a fault run
+       simulates one cell at tt. The CI step times at 8 cores and pinned to 2 cores are in section 8
+       of the datasheet.
    * - 5.6
      - A wrong choice of side state costs a few percent, which the 10 % path gate does not catch. ABC
        skips a pin's table whose index differs from its first group's.

@@ -10,14 +10,15 @@ ngspice runs and fits two models to every arc: a delay model and an output-slew 
 electrical effort h and input slew. Liberty tables, the logical-effort figures and the misses list are
 all read from those fits, and hand estimates of g and tau from the netlist stand beside them. This
 release holds the six cells of the specification and the two-input gates that the mapping needs at
-the typical corner (mos_tt, 1.20 V, 25 °C): sg13g2_inv_1, the reference for tau and for the reference
+three corners, the typical (mos_tt, 1.20 V, 25 °C), the slow (mos_ss, 1.08 V, 125 °C) and the fast
+(mos_ff, 1.32 V, -40 °C), each bound to the kit's Liberty header of that corner: sg13g2_inv_1, the reference for tau and for the reference
 slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose
 select and data pins have both senses, the two-stage sg13g2_buf_8, sg13g2_nand2_1 and sg13g2_nor2_1. Beside the cells, walef extracts the hand-calculation parameters K, µCox
 and Vth of the lv devices at the tt, ff and ss model sections. ``walef delay`` times a path of these
 cells stage by stage from the fit files, and ``walef check`` holds it and the written library to
 chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
 
-The flow has six steps. The first stands alone, and each later one reads the files of an earlier one.
+The flow has seven steps. The first stands alone, and each later one reads the files of an earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -29,22 +30,31 @@ The flow has six steps. The first stands alone, and each later one reads the fil
      - ``walef devices --corner mos_tt,mos_ff,mos_ss``
      - K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos, their spread over the sections
    * - 2
-     - ``walef fit --cells tests/cases/cells.txt``
-     - one fit file per cell, effort table, proof results, misses
+     - ``walef domain --corner tt``
+     - the corner's domain over the whole cell list, ``domains/tt.toml``
    * - 3
+     - ``walef fit --cells tests/cases/cells.txt --corner tt``
+     - one fit file per cell, effort table, proof results, misses
+   * - 4
      - ``walef liberty``, then ``walef merge`` (``make lib``)
      - one whole library per cell, merged into ``walef_sg13g2_tt.lib``
-   * - 4
+   * - 5
      - ``walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF``
      - delay, slew and logical effort of each stage and of the path, for each input edge
-   * - 5
+   * - 6
      - ``walef check``
      - the paths of ``tests/cases/paths.txt`` by the calculator, chained ngspice and sta, gated at
        10 %, the SDF read back, error histograms by arc class, and the adder mapped by Yosys, proved
        and its carry path timed
-   * - 6
+   * - 7
      - ``signoff run signoff/walef.toml``
-     - the sign-off verdict on the merged library
+     - the sign-off verdict on the three libraries
+
+``make libraries`` runs steps 2 to 4 at every corner on the whole cell list and commits the domains,
+the libraries ``lib/walef_sg13g2_C.lib``, their miss lists and effort tables. CI fits tt whole, and at
+ss and ff only the sample of ``tests/cases/sample.txt`` (inv_1, nand3_1, xnor2_1 and buf_8), whose
+libraries must equal those committed in ``lib/sample/``. ``signoff`` judges the whole library of every
+corner.
 
 2 Simulation engine
 ===================
@@ -463,10 +473,22 @@ as dfrbp_1) is refused, as is a cells file that names a cell twice.
 4.2 Domain and lattice
 ----------------------
 
-s_ref is the output slew of inv_1 at h = 4 driven by a ramp of that same slew, after three
-fixed-point rounds. s_max is the largest output slew of the characterised cells at h = 8 driven by
-that same slew, after three rounds of a probe over every arc. The domain is h from 0.25 to 8 and input
-slew from s_ref / 4 to s_max. The fit lattice starts at 8 × 8 points, log-spaced on both axes, and is
+A corner's domain is found by a step of its own, ``walef domain --corner C``, over the whole cell list
+of ``tests/cases/cells.txt``, and written to ``domains/C.toml``. s_ref is the output slew of inv_1 at
+h = 4 driven by a ramp of that same slew, after three fixed-point rounds. s_max is the largest output
+slew of the listed cells at h = 8 driven by that same slew, after three rounds of a probe over every
+arc, each round driven by the largest slew of the round before. The domain is h from 0.25 to 8 and
+input slew from s_ref / 4 to s_max. The file holds these figures with every digit of the number
+found, the arc edge that sets s_max, the input slew of the round that found it, the cells and the
+runs, under a first line that names the command.
+
+``walef fit`` reads the corner's domain file and refuses, before any simulation, one that is missing
+or garbled, one of another corner (its name, section, supply or temperature), and one made from a cell
+list that lacks a cell to fit. It then drives every arc of its own cells at h = 8 with the input slew of
+the domain's last probe round and refuses any arc edge whose output slew lies past s_max, naming the
+cell, the edge and both slews, so that no table holds slews outside the domain. For a cell of the
+domain's own list this run repeats the domain step's, and the arc edge that set s_max gives s_max again
+exactly. A sample of cells is therefore fitted on the grid of the whole library. The fit lattice starts at 8 × 8 points, log-spaced on both axes, and is
 also the Liberty grid. Proof points are the arithmetic midpoint of every interval in both axes (49 at
 8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
@@ -1567,7 +1589,7 @@ rising cin and 4.5 % for a falling one. Both the waveform of section 5.6 and the
 inputs of the chain present against their Liberty capacitance may add to this, and this release does
 not separate the two.
 
-6 Engine speed
+7 Engine speed
 ==============
 
 ``make benchmark`` (``walef benchmark --cell sg13g2_inv_1``) ran the 113 grid and midpoint points of the
@@ -1598,7 +1620,7 @@ on every delay and slew.
 The in-process engine made 7.93 times as many runs per second. The early stop shortens each run, so
 the model load that every deck pays weighs more than in earlier releases (2.23 times).
 
-7 CI budget
+8 CI budget
 ===========
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
@@ -1610,7 +1632,7 @@ the mapped adder. Each was run with the machine's 8 cores or pinned to 2 cores w
 runs went on the other six cores. Every run was green, and the slowest 2-core run took 21 minutes of the
 60 that a CI run may take. Commit 99fb1af, which shares one circuit among the combinations of a path,
 came between de0d763 and 3cf8ec1. Its check took 2 min 20 s of CPU against 2 min 43 s at de0d763
-(section 8). The release before (commit 435755b) took 4 min 46 s with 8 cores and 18 min 6 s with 2.
+(section 9). The release before (commit 435755b) took 4 min 46 s with 8 cores and 18 min 6 s with 2.
 
 .. list-table::
    :header-rows: 1
@@ -1676,7 +1698,7 @@ the release before took 2 min 1 s and 15 min 42 s of CPU. ``signoff run`` took 4
 was not measured. The 2-core fit of eight cells at 0ed316d took 10 min 53 s against 11 min 32 s for
 six at de0d763, with 10 % more arc runs, and that cause was not measured either.
 
-8 Changes to the plan
+9 Changes to the plan
 =====================
 
 The following changes were made to the plan while it was built.
@@ -1769,8 +1791,8 @@ The following changes were made to the plan while it was built.
      - A circuit load was paid by every chained run. The 226 runs of the nine paths took 2 min 43 s of
        CPU before and 2 min 20 s after, and no figure moved by more than 0.01 ps.
 
-9 Open items
-============
+10 Open items
+=============
 
 ``signoff/pending`` lists every part of the specification not built yet: the ss and ff corners,
 sizing by effort, and the high-voltage devices. Five weaknesses stand here, with no row of their own because none
