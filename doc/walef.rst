@@ -1589,6 +1589,313 @@ rising cin and 4.5 % for a falling one. Both the waveform of section 5.6 and the
 inputs of the chain present against their Liberty capacitance may add to this, and this release does
 not separate the two.
 
+6 Results at ss and ff
+======================
+
+The slow and fast corners are characterised by ``make libraries`` on the whole cell list, with the same
+method, lattice rules and acceptance bound as tt (4.5 % or 1.8 ps at every grid and proof point). The
+figures of this section come from ``make libraries`` at commit 51b0070 on 8 workers (2026-12-20), which
+wrote the committed domains, libraries, miss lists and effort tables. Its tt library came out byte
+for byte equal to the one committed at a939893, whose fit still found the domain itself, so moving the
+domain into a step of its own moved no number.
+
+6.1 Domains
+-----------
+
+The following table gives the domain of each corner from ``domains/<corner>.toml``. xnor2_1 A>Y with
+B = 0, output rise, sets s_max at every corner. Each domain step made 390 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - model section, VDD, temperature
+     - mos_tt, 1.20 V, 25 °C
+     - mos_ss, 1.08 V, 125 °C
+     - mos_ff, 1.32 V, -40 °C
+   * - C_in of inv_1 A, rise / fall
+     - 2.938 fF / 2.849 fF
+     - 2.751 fF / 2.679 fF
+     - 3.139 fF / 3.058 fF
+   * - s_ref
+     - 45.70 ps
+     - 67.46 ps
+     - 33.01 ps
+   * - slew axis (s_ref / 4 to s_max)
+     - 11.42 ps to 382.69 ps
+     - 16.86 ps to 558.37 ps
+     - 8.25 ps to 260.48 ps
+   * - input slew of the probe round that set s_max
+     - 382.26 ps
+     - 557.99 ps
+     - 259.99 ps
+   * - h of buf_8 driving inv_1 (C_in of buf_8 A)
+     - 0.360 (8.043 fF)
+     - 0.364 (7.450 fF)
+     - 0.355 (8.722 fF)
+   * - runs of the whole fit, of its budget of 12,000
+     - 10,433
+     - 9,905
+     - 10,433
+   * - runs of the CI sample, of its budget of 3,000
+     - (fitted whole)
+     - 2,245
+     - 2,245
+
+6.2 Accuracy at ss
+------------------
+
+No arc edge missed at ss, and every pin of the eight cells stands in the library. Every cell held at
+8 × 8. The largest error over every grid and proof point is 0.931 of the bound (mux2_1 A1>X, A0 = 0,
+S = 1, output fall), the case of mux2_1's concave delay named in section 4.3. The following table gives
+the worst proof-point error of every side state and output edge (``build/libraries/ss/accuracy.md``).
+
+.. csv-table::
+   :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
+   :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
+
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-0.94 % (-2.24 ps),-1.57 % (-5.32 ps),-1.64 % (-1.95 ps),+1.13 % (+2.60 ps),0.364
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.40 % (-4.28 ps),-2.69 % (-5.11 ps),+2.60 % (+2.11 ps),+2.96 % (+2.64 ps),0.658
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.88 % (-2.92 ps),-1.12 % (-3.89 ps),-1.29 % (-1.60 ps),+1.14 % (+1.42 ps),0.288
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.35 % (-4.40 ps),-2.68 % (-5.01 ps),+2.07 % (+2.00 ps),+2.35 % (+2.36 ps),0.596
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.95 % (-2.92 ps),-1.46 % (-4.68 ps),-1.35 % (-1.81 ps),+1.15 % (+3.10 ps),0.324
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-2.37 % (-4.73 ps),-2.70 % (-5.03 ps),+2.28 % (+1.81 ps),+2.72 % (+2.36 ps),0.605
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.88 % (-3.18 ps),-1.38 % (-4.62 ps),-0.88 % (-0.97 ps),+1.34 % (+1.44 ps),0.307
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.71 % (-2.38 ps),-2.13 % (-6.30 ps),+1.92 % (+1.43 ps),+2.27 % (+1.68 ps),0.504
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.71 % (-2.61 ps),-0.79 % (-2.98 ps),-0.60 % (-0.85 ps),+0.88 % (+1.22 ps),0.195
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.68 % (-2.29 ps),-2.06 % (-6.01 ps),+1.38 % (+1.29 ps),+1.71 % (+1.59 ps),0.457
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.88 % (-3.00 ps),-1.08 % (-3.82 ps),-1.00 % (-1.25 ps),+1.06 % (+1.36 ps),0.241
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.71 % (-2.31 ps),-2.07 % (-6.04 ps),+1.86 % (+1.33 ps),+2.20 % (+1.57 ps),0.488
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,+1.05 % (+2.28 ps),-1.65 % (-4.96 ps),-1.98 % (-1.75 ps),+1.75 % (+4.13 ps),0.441
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.50 % (-3.05 ps),-1.98 % (-3.61 ps),-2.19 % (-1.92 ps),+2.24 % (+5.16 ps),0.499
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.99 % (-2.25 ps),-1.27 % (-2.88 ps),-1.65 % (-2.73 ps),+1.48 % (+1.57 ps),0.367
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-1.44 % (-2.94 ps),-1.93 % (-3.55 ps),+1.95 % (+1.82 ps),+2.29 % (+2.33 ps),0.510
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,-1.26 % (-2.64 ps),-1.61 % (-3.36 ps),+2.02 % (+1.79 ps),+2.38 % (+2.10 ps),0.528
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-1.42 % (-2.90 ps),-1.92 % (-3.52 ps),-2.20 % (-1.92 ps),+2.31 % (+5.29 ps),0.513
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.86 % (-1.94 ps),-1.36 % (-4.50 ps),+1.53 % (+1.34 ps),+1.91 % (+1.68 ps),0.425
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,+1.06 % (+2.20 ps),-1.64 % (-4.44 ps),-1.44 % (-1.06 ps),+1.80 % (+1.29 ps),0.399
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.78 % (-2.76 ps),-1.13 % (-3.97 ps),-1.29 % (-2.01 ps),+1.05 % (+2.64 ps),0.287
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,+1.23 % (+2.59 ps),-1.65 % (-4.49 ps),+1.59 % (+1.22 ps),+1.92 % (+1.57 ps),0.426
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.81 % (-2.62 ps),-1.30 % (-4.23 ps),-1.40 % (-2.36 ps),+1.57 % (+1.68 ps),0.349
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,+1.25 % (+2.62 ps),-1.64 % (-4.45 ps),-1.42 % (-1.04 ps),+1.79 % (+4.06 ps),0.397
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.85 % (-3.67 ps),-2.51 % (-7.47 ps),-1.50 % (-1.66 ps),+1.93 % (+5.42 ps),0.557
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.42 % (-1.64 ps),-2.17 % (-3.78 ps),-1.51 % (-0.40 ps),+2.08 % (+1.05 ps),0.483
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-2.17 % (-4.09 ps),-2.55 % (-4.80 ps),-2.30 % (-2.64 ps),+2.23 % (+2.51 ps),0.567
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+1.44 % (+2.44 ps),-2.16 % (-2.50 ps),-2.08 % (-1.95 ps),-2.43 % (-2.28 ps),0.539
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,-2.19 % (-2.48 ps),-2.59 % (-2.93 ps),-2.08 % (-2.40 ps),-2.07 % (-2.38 ps),0.576
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,+1.55 % (+1.59 ps),-2.19 % (-2.53 ps),-1.44 % (-0.38 ps),+2.04 % (+1.03 ps),0.487
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-2.06 % (-3.68 ps),-2.40 % (-4.60 ps),-2.55 % (-2.95 ps),-2.33 % (-2.69 ps),0.566
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,+1.47 % (+1.52 ps),-2.17 % (-2.51 ps),-2.10 % (-1.97 ps),-2.45 % (-2.30 ps),0.544
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,+1.77 % (+2.64 ps),-1.77 % (-3.71 ps),-2.44 % (-4.83 ps),+2.31 % (+2.87 ps),0.542
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,+1.46 % (+1.53 ps),-2.16 % (-2.52 ps),-2.15 % (-2.29 ps),-2.25 % (-2.19 ps),0.501
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.40 % (-4.37 ps),-2.68 % (-4.87 ps),+2.34 % (+2.75 ps),+2.47 % (+2.91 ps),0.595
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,+1.50 % (+1.56 ps),-2.18 % (-2.53 ps),-2.01 % (-1.87 ps),-2.41 % (-2.03 ps),0.536
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,-2.24 % (-2.60 ps),-2.63 % (-3.05 ps),-2.11 % (-2.44 ps),-2.15 % (-2.49 ps),0.584
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,+1.45 % (+1.49 ps),-2.18 % (-2.52 ps),-1.42 % (-0.38 ps),+2.05 % (+1.03 ps),0.484
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.40 % (-4.37 ps),-2.68 % (-4.87 ps),+2.34 % (+2.75 ps),+2.47 % (+2.91 ps),0.595
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,+1.50 % (+1.56 ps),-2.18 % (-2.53 ps),-2.01 % (-1.87 ps),-2.41 % (-2.03 ps),0.536
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+2.51 % (+2.18 ps),-2.84 % (-8.26 ps),-2.59 % (-3.32 ps),-2.54 % (-3.02 ps),0.631
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+1.46 % (+2.46 ps),-2.17 % (-2.51 ps),-1.39 % (-0.37 ps),+2.01 % (+1.01 ps),0.482
+   buf_8,A>X,,rise,+2.22 % (+4.78 ps),-2.32 % (-3.38 ps),-2.35 % (-0.67 ps),+2.00 % (+0.77 ps),0.515
+   buf_8,A>X,,fall,+2.07 % (+4.63 ps),-2.27 % (-3.50 ps),+2.90 % (+0.91 ps),+3.01 % (+0.94 ps),0.525
+   inv_1,A>Y,,rise,+2.44 % (+0.67 ps),-2.58 % (-7.15 ps),+4.49 % (+0.79 ps),+2.52 % (+0.94 ps),0.573
+   inv_1,A>Y,,fall,+2.42 % (+0.63 ps),-2.36 % (-3.99 ps),+3.86 % (+0.64 ps),+2.50 % (+1.16 ps),0.555
+   mux2_1,A0>X,"A1=0, S=0",rise,-2.43 % (-5.93 ps),-2.69 % (-6.57 ps),+1.20 % (+0.52 ps),+1.92 % (+0.56 ps),0.597
+   mux2_1,A0>X,"A1=0, S=0",fall,-4.11 % (-11.44 ps),-4.17 % (-11.60 ps),+2.44 % (+2.16 ps),+2.48 % (+2.19 ps),0.928
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.55 % (-8.50 ps),-3.82 % (-9.14 ps),+3.11 % (+1.12 ps),+3.11 % (+1.12 ps),0.850
+   mux2_1,A0>X,"A1=1, S=0",fall,-2.61 % (-7.34 ps),-2.70 % (-7.57 ps),+1.81 % (+0.73 ps),+2.31 % (+0.93 ps),0.605
+   mux2_1,A1>X,"A0=0, S=1",rise,-2.46 % (-6.00 ps),-2.72 % (-6.64 ps),+1.20 % (+0.52 ps),+1.35 % (+0.59 ps),0.604
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.13 % (-11.48 ps),-4.19 % (-11.65 ps),+2.45 % (+2.17 ps),+2.48 % (+2.20 ps),0.931
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.56 % (-8.52 ps),-3.83 % (-9.16 ps),+3.08 % (+1.11 ps),+3.09 % (+1.11 ps),0.851
+   mux2_1,A1>X,"A0=1, S=1",fall,-2.59 % (-7.29 ps),-2.68 % (-7.52 ps),+1.88 % (+0.76 ps),+2.38 % (+0.96 ps),0.602
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.53 % (-4.13 ps),-1.73 % (-4.66 ps),+0.52 % (+0.46 ps),+0.57 % (+0.51 ps),0.384
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.23 % (-5.96 ps),-2.33 % (-7.64 ps),+0.62 % (+0.70 ps),-0.61 % (-0.32 ps),0.517
+   mux2_1,S>X,"A0=0, A1=1",rise,-1.88 % (-3.00 ps),-2.27 % (-7.53 ps),+0.84 % (+0.75 ps),+1.03 % (+0.92 ps),0.504
+   mux2_1,S>X,"A0=0, A1=1",fall,-2.65 % (-6.13 ps),-2.66 % (-6.16 ps),-1.00 % (-0.57 ps),+1.18 % (+0.47 ps),0.599
+   nand2_1,A>Y,"B=1",rise,-1.60 % (-1.87 ps),-2.47 % (-4.41 ps),-1.39 % (-0.55 ps),+2.32 % (+0.76 ps),0.549
+   nand2_1,A>Y,"B=1",fall,+1.83 % (+0.91 ps),-2.49 % (-4.38 ps),-1.28 % (-1.27 ps),+1.88 % (+1.15 ps),0.554
+   nand2_1,B>Y,"A=1",rise,+1.62 % (+0.72 ps),-2.26 % (-4.34 ps),-1.05 % (-0.97 ps),+1.73 % (+0.91 ps),0.502
+   nand2_1,B>Y,"A=1",fall,-1.01 % (-0.88 ps),-1.32 % (-1.59 ps),-0.99 % (-0.83 ps),+1.54 % (+0.61 ps),0.339
+   nand3_1,A>Y,"B=1, C=1",rise,+1.50 % (+0.63 ps),-2.30 % (-4.20 ps),-1.13 % (-1.17 ps),+1.87 % (+0.96 ps),0.510
+   nand3_1,A>Y,"B=1, C=1",fall,+2.00 % (+1.60 ps),-2.30 % (-7.20 ps),-1.76 % (-1.80 ps),+2.03 % (+5.83 ps),0.511
+   nand3_1,B>Y,"A=1, C=1",rise,-1.50 % (-1.77 ps),-2.16 % (-4.23 ps),-1.50 % (-1.43 ps),-1.85 % (-1.63 ps),0.480
+   nand3_1,B>Y,"A=1, C=1",fall,-0.85 % (-1.16 ps),-1.26 % (-3.60 ps),-1.86 % (-1.53 ps),+1.83 % (+1.10 ps),0.413
+   nand3_1,C>Y,"A=1, B=1",rise,-1.66 % (-2.01 ps),-2.13 % (-2.59 ps),-1.88 % (-1.55 ps),-2.05 % (-1.73 ps),0.474
+   nand3_1,C>Y,"A=1, B=1",fall,+1.02 % (+2.21 ps),-1.36 % (-3.92 ps),-1.58 % (-1.15 ps),+1.46 % (+3.01 ps),0.350
+   nor2_1,A>Y,"B=0",rise,-1.36 % (-3.12 ps),-1.88 % (-4.15 ps),-1.06 % (-0.82 ps),+1.66 % (+0.76 ps),0.418
+   nor2_1,A>Y,"B=0",fall,+1.71 % (+0.71 ps),-2.24 % (-2.45 ps),-1.10 % (-1.01 ps),+1.93 % (+0.85 ps),0.497
+   nor2_1,B>Y,"A=0",rise,-1.98 % (-3.83 ps),-2.68 % (-7.80 ps),-1.65 % (-1.97 ps),+1.88 % (+5.16 ps),0.595
+   nor2_1,B>Y,"A=0",fall,+1.49 % (+2.38 ps),-2.27 % (-2.53 ps),-1.46 % (-0.61 ps),+2.43 % (+1.15 ps),0.539
+   xnor2_1,A>Y,"B=0",rise,-1.33 % (-2.77 ps),-1.95 % (-5.63 ps),+1.32 % (+1.19 ps),+1.70 % (+4.59 ps),0.432
+   xnor2_1,A>Y,"B=0",fall,-1.13 % (-1.54 ps),-1.62 % (-5.10 ps),+1.30 % (+2.72 ps),+1.80 % (+3.76 ps),0.401
+   xnor2_1,A>Y,"B=1",rise,-1.51 % (-2.25 ps),-1.89 % (-5.98 ps),+1.01 % (+0.39 ps),+1.21 % (+0.46 ps),0.421
+   xnor2_1,A>Y,"B=1",fall,-1.18 % (-2.65 ps),-1.41 % (-3.65 ps),+0.62 % (+0.28 ps),+0.78 % (+0.36 ps),0.313
+   xnor2_1,B>Y,"A=0",rise,-2.01 % (-3.90 ps),-2.46 % (-4.76 ps),-2.13 % (-2.26 ps),+2.23 % (+2.41 ps),0.546
+   xnor2_1,B>Y,"A=0",fall,-1.33 % (-4.30 ps),-2.06 % (-5.86 ps),-1.51 % (-1.06 ps),+1.86 % (+0.78 ps),0.458
+   xnor2_1,B>Y,"A=1",rise,-1.93 % (-4.40 ps),-2.29 % (-5.22 ps),+1.21 % (+0.46 ps),+1.33 % (+0.51 ps),0.509
+   xnor2_1,B>Y,"A=1",fall,-0.74 % (-1.59 ps),-1.17 % (-3.39 ps),+0.61 % (+0.61 ps),+0.84 % (+0.83 ps),0.260
+
+6.3 Accuracy at ff
+------------------
+
+No arc edge missed at ff, and every pin of the eight cells stands in the library. mux2_1's tables
+missed between grid points where its model held, so its lattice grew to 9 × 9 as at tt. The largest
+error is 0.980 of the bound (mux2_1 A1>X, A0 = 0, S = 1, output fall), the thinnest margin of the three
+corners. The following table gives the worst proof-point error of every side state and output edge
+(``build/libraries/ff/accuracy.md``).
+
+.. csv-table::
+   :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
+   :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
+
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,+1.23 % (+1.17 ps),-1.64 % (-1.89 ps),+1.94 % (+0.62 ps),+2.03 % (+0.73 ps),0.404
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.24 % (-1.94 ps),-2.60 % (-2.25 ps),-1.76 % (-0.84 ps),+1.83 % (+0.87 ps),0.577
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-1.06 % (-1.43 ps),-1.46 % (-2.18 ps),-1.25 % (-0.88 ps),+1.46 % (+0.67 ps),0.324
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.08 % (-1.78 ps),-2.47 % (-2.11 ps),+1.60 % (+0.82 ps),+1.77 % (+0.91 ps),0.548
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,+1.49 % (+1.44 ps),-1.57 % (-1.69 ps),+1.74 % (+0.65 ps),+1.97 % (+0.74 ps),0.410
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,+2.27 % (+0.86 ps),-2.45 % (-2.08 ps),-1.71 % (-0.80 ps),-1.67 % (-0.78 ps),0.545
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,+1.22 % (+1.31 ps),-1.46 % (-2.11 ps),+1.47 % (+0.58 ps),+1.81 % (+0.71 ps),0.396
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.78 % (-1.09 ps),-2.28 % (-2.69 ps),+1.38 % (+0.53 ps),+1.54 % (+0.66 ps),0.507
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.97 % (-1.88 ps),-1.31 % (-2.14 ps),-0.99 % (-0.79 ps),+0.87 % (+0.48 ps),0.290
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.70 % (-1.02 ps),-2.06 % (-1.75 ps),+1.21 % (+0.56 ps),+1.42 % (+0.66 ps),0.457
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-1.11 % (-1.21 ps),-1.50 % (-1.64 ps),+1.26 % (+0.59 ps),+1.53 % (+0.71 ps),0.340
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.77 % (-1.67 ps),-2.15 % (-1.81 ps),+1.17 % (+0.43 ps),+1.36 % (+0.56 ps),0.477
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-1.35 % (-0.91 ps),-1.68 % (-1.14 ps),-1.55 % (-0.79 ps),+1.98 % (+0.58 ps),0.374
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,+1.85 % (+0.63 ps),-2.09 % (-1.82 ps),-1.35 % (-0.64 ps),-1.54 % (-0.73 ps),0.465
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.99 % (-1.08 ps),-1.27 % (-1.38 ps),+1.90 % (+0.99 ps),+2.13 % (+1.27 ps),0.473
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,+1.73 % (+0.60 ps),-2.01 % (-1.77 ps),-1.41 % (-0.75 ps),-1.47 % (-0.76 ps),0.446
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+1.32 % (+1.11 ps),-1.54 % (-1.02 ps),-2.40 % (-1.17 ps),-2.19 % (-1.06 ps),0.534
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,+1.76 % (+0.61 ps),-2.03 % (-1.77 ps),-1.41 % (-0.66 ps),-1.56 % (-0.73 ps),0.451
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.97 % (-1.04 ps),-1.49 % (-1.94 ps),-1.56 % (-0.75 ps),+1.46 % (+0.55 ps),0.348
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-1.10 % (-0.59 ps),-1.41 % (-1.23 ps),+0.77 % (+0.31 ps),+1.13 % (+0.46 ps),0.313
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.75 % (-0.83 ps),-1.02 % (-1.12 ps),-1.59 % (-1.39 ps),+1.69 % (+0.96 ps),0.376
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-1.12 % (-0.61 ps),-1.67 % (-2.10 ps),+0.86 % (+0.33 ps),+1.12 % (+1.33 ps),0.371
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,+0.95 % (+0.94 ps),-1.24 % (-1.81 ps),+1.55 % (+0.95 ps),+1.78 % (+1.09 ps),0.396
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-1.16 % (-0.63 ps),-1.68 % (-2.10 ps),+0.77 % (+0.31 ps),+1.15 % (+0.46 ps),0.374
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,+1.81 % (+0.74 ps),-2.35 % (-1.94 ps),-1.56 % (-0.57 ps),-2.07 % (-0.76 ps),0.522
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.36 % (-1.20 ps),-2.28 % (-2.01 ps),+4.04 % (+0.35 ps),+1.45 % (+0.70 ps),0.507
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,+2.18 % (+0.85 ps),-2.28 % (-1.97 ps),-1.93 % (-1.22 ps),-2.06 % (-1.30 ps),0.508
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+3.93 % (+0.54 ps),-2.24 % (-1.98 ps),-1.07 % (-0.26 ps),+1.24 % (+0.51 ps),0.497
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+2.09 % (+0.80 ps),-2.45 % (-3.34 ps),-2.38 % (-0.93 ps),-2.83 % (-1.11 ps),0.615
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,+3.96 % (+0.53 ps),-2.25 % (-1.98 ps),+3.98 % (+0.34 ps),+1.44 % (+0.70 ps),0.499
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,+2.05 % (+0.84 ps),-2.30 % (-2.02 ps),-2.01 % (-1.17 ps),-2.17 % (-1.26 ps),0.511
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-1.34 % (-1.19 ps),-2.25 % (-2.00 ps),-1.05 % (-0.25 ps),+1.26 % (+0.52 ps),0.500
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-2.14 % (-1.84 ps),-2.35 % (-2.02 ps),+2.12 % (+1.31 ps),+2.16 % (+1.48 ps),0.522
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-1.32 % (-1.18 ps),-2.21 % (-1.97 ps),-0.87 % (-0.46 ps),+1.21 % (+0.55 ps),0.491
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.11 % (-1.79 ps),-2.41 % (-2.04 ps),-2.48 % (-1.49 ps),-2.66 % (-1.60 ps),0.590
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-1.31 % (-1.17 ps),-2.22 % (-1.97 ps),-0.63 % (-0.30 ps),+1.27 % (+0.52 ps),0.493
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.99 % (+0.80 ps),-2.49 % (-3.42 ps),-1.95 % (-0.77 ps),-2.47 % (-0.97 ps),0.552
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-1.34 % (-1.18 ps),-2.26 % (-2.00 ps),+4.01 % (+0.34 ps),+1.44 % (+0.70 ps),0.502
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.11 % (-1.79 ps),-2.41 % (-2.04 ps),-2.48 % (-1.49 ps),-2.66 % (-1.60 ps),0.590
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-1.31 % (-1.17 ps),-2.22 % (-1.97 ps),-0.63 % (-0.30 ps),+1.27 % (+0.52 ps),0.493
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+2.30 % (+0.90 ps),-2.43 % (-3.64 ps),+1.84 % (+1.19 ps),+1.87 % (+1.21 ps),0.540
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+3.89 % (+0.53 ps),-2.23 % (-1.97 ps),+3.99 % (+0.34 ps),+1.43 % (+0.69 ps),0.496
+   buf_8,A>X,,rise,-2.02 % (-1.26 ps),-2.46 % (-1.53 ps),-0.96 % (-0.21 ps),+2.88 % (+0.26 ps),0.547
+   buf_8,A>X,,fall,-2.37 % (-1.55 ps),-2.75 % (-1.80 ps),-1.36 % (-0.28 ps),+3.27 % (+0.31 ps),0.610
+   inv_1,A>Y,,rise,-1.51 % (-1.39 ps),-2.53 % (-1.20 ps),-3.76 % (-0.44 ps),-1.51 % (-0.71 ps),0.562
+   inv_1,A>Y,,fall,+1.45 % (+0.80 ps),-2.41 % (-2.10 ps),-3.56 % (-0.34 ps),+1.46 % (+0.71 ps),0.535
+   mux2_1,A0>X,"A1=0, S=0",rise,-2.52 % (-2.43 ps),-2.62 % (-2.53 ps),+0.89 % (+0.32 ps),+0.97 % (+0.35 ps),0.582
+   mux2_1,A0>X,"A1=0, S=0",fall,-4.35 % (-4.69 ps),-4.40 % (-4.74 ps),+4.00 % (+0.73 ps),+3.68 % (+0.67 ps),0.977
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.58 % (-2.98 ps),-3.76 % (-3.13 ps),+1.70 % (+0.65 ps),+1.72 % (+0.66 ps),0.835
+   mux2_1,A0>X,"A1=1, S=0",fall,-3.05 % (-3.35 ps),-3.11 % (-3.41 ps),-1.25 % (-0.63 ps),-1.01 % (-0.51 ps),0.703
+   mux2_1,A1>X,"A0=0, S=1",rise,-2.54 % (-2.45 ps),-2.64 % (-2.55 ps),+0.88 % (+0.32 ps),+0.95 % (+0.35 ps),0.586
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.36 % (-4.70 ps),-4.41 % (-4.75 ps),+4.03 % (+0.73 ps),+3.71 % (+0.68 ps),0.980
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.57 % (-2.97 ps),-3.75 % (-3.12 ps),+1.69 % (+0.65 ps),+1.70 % (+0.65 ps),0.833
+   mux2_1,A1>X,"A0=1, S=1",fall,-3.04 % (-3.33 ps),-3.09 % (-3.39 ps),-1.24 % (-0.62 ps),-1.01 % (-0.51 ps),0.700
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.88 % (-2.07 ps),-2.00 % (-2.21 ps),-0.87 % (-0.20 ps),-0.95 % (-0.19 ps),0.445
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.53 % (-3.14 ps),-2.64 % (-3.27 ps),+0.54 % (+0.29 ps),+0.52 % (+0.28 ps),0.588
+   mux2_1,S>X,"A0=0, A1=1",rise,-2.34 % (-2.68 ps),-2.69 % (-3.44 ps),+0.64 % (+0.29 ps),+0.67 % (+0.31 ps),0.597
+   mux2_1,S>X,"A0=0, A1=1",fall,-3.01 % (-2.76 ps),-3.02 % (-2.77 ps),+0.71 % (+0.38 ps),+0.75 % (+0.41 ps),0.671
+   nand2_1,A>Y,"B=1",rise,+1.53 % (+0.93 ps),-2.52 % (-1.23 ps),+4.56 % (+0.45 ps),+2.05 % (+0.58 ps),0.561
+   nand2_1,A>Y,"B=1",fall,+1.61 % (+1.01 ps),-2.30 % (-3.25 ps),-2.15 % (-0.43 ps),+1.42 % (+0.81 ps),0.512
+   nand2_1,B>Y,"A=1",rise,+1.46 % (+0.62 ps),-2.32 % (-1.86 ps),-1.58 % (-0.32 ps),+1.52 % (+0.72 ps),0.516
+   nand2_1,B>Y,"A=1",fall,-1.15 % (-0.47 ps),-1.50 % (-0.61 ps),-0.75 % (-0.25 ps),+1.11 % (+0.47 ps),0.334
+   nand3_1,A>Y,"B=1, C=1",rise,+3.93 % (+0.59 ps),-2.36 % (-1.19 ps),+3.44 % (+0.39 ps),+1.40 % (+0.63 ps),0.525
+   nand3_1,A>Y,"B=1, C=1",fall,+1.84 % (+0.75 ps),-2.34 % (-3.18 ps),-1.28 % (-0.76 ps),-1.80 % (-0.63 ps),0.521
+   nand3_1,B>Y,"A=1, C=1",rise,+2.78 % (+0.57 ps),-2.26 % (-1.83 ps),-0.68 % (-0.35 ps),+1.42 % (+0.69 ps),0.502
+   nand3_1,B>Y,"A=1, C=1",fall,-0.81 % (-0.51 ps),-1.29 % (-1.80 ps),-1.16 % (-0.55 ps),+1.56 % (+0.55 ps),0.307
+   nand3_1,C>Y,"A=1, B=1",rise,-1.70 % (-0.87 ps),-2.39 % (-1.22 ps),-0.99 % (-0.53 ps),-1.41 % (-0.67 ps),0.530
+   nand3_1,C>Y,"A=1, B=1",fall,-1.32 % (-0.87 ps),-1.60 % (-1.05 ps),-0.83 % (-0.36 ps),+1.51 % (+0.39 ps),0.356
+   nor2_1,A>Y,"B=0",rise,-1.74 % (-0.72 ps),-2.09 % (-0.86 ps),+0.80 % (+0.33 ps),+1.12 % (+0.61 ps),0.465
+   nor2_1,A>Y,"B=0",fall,-1.46 % (-0.76 ps),-2.22 % (-1.16 ps),+2.61 % (+0.27 ps),+1.44 % (+0.57 ps),0.494
+   nor2_1,B>Y,"A=0",rise,+1.93 % (+0.77 ps),-2.30 % (-2.79 ps),-1.57 % (-0.60 ps),-2.01 % (-0.77 ps),0.512
+   nor2_1,B>Y,"A=0",fall,-1.39 % (-1.21 ps),-2.35 % (-2.05 ps),-0.78 % (-0.34 ps),+1.53 % (+0.72 ps),0.523
+   xnor2_1,A>Y,"B=0",rise,-1.31 % (-0.82 ps),-1.94 % (-2.16 ps),-0.98 % (-0.43 ps),+1.20 % (+1.76 ps),0.430
+   xnor2_1,A>Y,"B=0",fall,-1.23 % (-1.09 ps),-1.87 % (-2.37 ps),+0.90 % (+0.36 ps),+1.26 % (+0.60 ps),0.415
+   xnor2_1,A>Y,"B=1",rise,-1.96 % (-1.25 ps),-2.30 % (-2.24 ps),+0.67 % (+0.30 ps),+0.75 % (+0.34 ps),0.511
+   xnor2_1,A>Y,"B=1",fall,-1.42 % (-1.29 ps),-1.67 % (-1.52 ps),+0.41 % (+0.17 ps),+0.46 % (+0.19 ps),0.371
+   xnor2_1,B>Y,"A=0",rise,-1.86 % (-1.71 ps),-2.33 % (-2.14 ps),-1.60 % (-0.99 ps),-1.72 % (-0.97 ps),0.517
+   xnor2_1,B>Y,"A=0",fall,-1.53 % (-0.73 ps),-2.29 % (-2.57 ps),-0.92 % (-0.36 ps),+1.29 % (+1.80 ps),0.508
+   xnor2_1,B>Y,"A=1",rise,-2.44 % (-1.97 ps),-2.65 % (-2.14 ps),+0.59 % (+0.24 ps),+0.66 % (+0.27 ps),0.588
+   xnor2_1,B>Y,"A=1",fall,-0.87 % (-0.87 ps),-1.28 % (-1.45 ps),-0.97 % (-0.42 ps),-0.90 % (-0.39 ps),0.284
+
+6.4 Logical effort over the corners
+-----------------------------------
+
+The effort table of each corner is committed as ``lib/effort/<corner>.md``. The following table sets
+its main figures side by side. tau is the slope per unit h of inv_1's delay at s_ref, and the hand tau
+is C_inv VDD / (K_n (VDD - Vth_n)^2) from the sweep of inv_1's nMOS at the corner's section and
+temperature. The g and p of nand3_1 B are those of its one side state (A = C = 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss / ff
+   * - tau
+     - 7.478 ps
+     - 11.261 ps
+     - 5.250 ps
+     - 2.14
+   * - hand tau
+     - 11.796 ps
+     - 19.308 ps
+     - 7.925 ps
+     - 2.44
+   * - tau / hand tau
+     - 0.634
+     - 0.583
+     - 0.662
+     -
+   * - K_n, Vth_n of the sweep at the corner's temperature
+     - 5.0419e-4 A/V², 0.4359 V
+     - 2.8440e-4 A/V², 0.3493 V
+     - 6.8634e-4 A/V², 0.4529 V
+     -
+   * - s_ref
+     - 45.70 ps
+     - 67.46 ps
+     - 33.01 ps
+     - 2.04
+   * - s_max
+     - 382.69 ps
+     - 558.37 ps
+     - 260.48 ps
+     - 2.14
+   * - nand3_1 B g, output rise / fall
+     - 1.086 / 2.309
+     - 1.066 / 2.390
+     - 1.044 / 2.418
+     -
+   * - nand3_1 B p, output rise / fall
+     - 5.142 / 7.750
+     - 5.304 / 8.393
+     - 4.835 / 7.496
+     -
+
+``walef devices`` at 27 °C (section 3.2) gives inv_1's nMOS (0.74 µm / 0.13 µm) a spread of 36.9 % in K
+(3.9556e-4 to 5.7667e-4 A/V²) and 45.1 mV in Vth (0.3989 V to 0.4440 V) over the three sections at one
+temperature. The corners add supply and temperature to that spread. At 125 °C the sweep's K_n falls to
+2.8440e-4 A/V² and its Vth_n to 0.3493 V, and the hand tau of ss is 2.44 times that of ff, against 2.14
+for the fitted tau. g moves by under 0.1 between corners, because it is a ratio of delays of cells of
+the same corner, while tau, s_ref and s_max scale together by a factor of about 2.1.
+
 7 Engine speed
 ==============
 
@@ -1791,12 +2098,28 @@ The following changes were made to the plan while it was built.
      - A circuit load was paid by every chained run. The 226 runs of the nine paths took 2 min 43 s of
        CPU before and 2 min 20 s after, and no figure moved by more than 0.01 ps.
 
+   * - The fit reads the corner's domain file.
+     - It also drives every arc of its own cells at h = 8 with the input slew of the domain's last
+       probe round, which the file holds, and refuses any edge whose output slew passes s_max.
+     - A cell whose netlist or models moved since the domain was found would otherwise be fitted on
+       tables that hold slews outside the domain. Repeating the last round exactly, rather than a
+       round driven by s_max itself, keeps the edge that set s_max at s_max, since three rounds
+       leave it 0.38 ps to 0.49 ps above its own input slew at the three corners.
+   * - Each fit fails when it needs more runs than its budget.
+     - The fit counts the runs that it has asked of its workers and stops before a round of lattice
+       points that would pass the budget.
+     - No run is spent past the budget, and the arcs whose refinement took the runs are named before
+       the round is run.
+   * - The miss list of a fit is read as one miss a line.
+     - ``misses.txt`` begins with a comment line naming its generator, and ``#`` lines are skipped.
+     - The committed copies in ``lib/misses/`` say that they are generated, and an empty list is
+       still a file that says so.
+
 10 Open items
 =============
 
-``signoff/pending`` lists every part of the specification not built yet: the ss and ff corners,
-sizing by effort, and the high-voltage devices. Five weaknesses stand here, with no row of their own because none
-fails a check:
+``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
+high-voltage devices. Seven weaknesses stand here, with no row of their own because none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.948 of the acceptance bound, because the
   delay of a cell whose output inverter is driven by an internal net is concave in the load at fast
@@ -1816,4 +2139,11 @@ fails a check:
   the 10 % gate by less than a percent (section 5.7). A library change that slows the simulated chain
   or speeds the tables by about 1 % would fail CI there. The constant pins come from
   ``sta::pin_sim_logic_value``, a command of OpenSTA's ``sta`` namespace that its manual does not
-  list, so a later OpenSTA may fail the run at that line.
+  list, so a later OpenSTA may fail the run at that line;
+- the delay of mux2_1 A0 and A1, output fall, holds at 0.980 of the acceptance bound at ff and 0.931 at
+  ss (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % of
+  the bound would leave those pins out of the ff library;
+- CI compares each corner's domain with the committed file to the last digit, and the sample with the
+  whole library byte for byte. This holds on this machine, where the same runs gave the same numbers
+  in every CI run so far, but ngspice built with another compiler or maths library could move a last
+  digit and fail CI without a fault in walef.

@@ -14,13 +14,13 @@ use crate::cell::{
     done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, HandG, HandTau, InputPin, OutputPin, Point,
     PointKind, Worst, REFERENCE,
 };
+use crate::domain::{self, DomainFile, Probe};
 use crate::fit::{self, geometric, Sample};
 use crate::hand::{self, Netlist};
 use crate::kit::{self, Corner, Kit, Subckt};
 use crate::liberty::{writer, Header};
 use crate::logic::{self, TruthTable};
 use crate::spice::pool::{self, Pool};
-use crate::domain::{self, DomainFile, Probe};
 use crate::{cells, devices, files, report};
 
 // ----------------------------------------------------------------------------
@@ -1126,6 +1126,14 @@ mod tests {
             vec!["sg13g2_xnor2_1 A>Y B=0: 120 runs of refinement", "sg13g2_nand3_1 A>Y B&C: 40 runs of refinement"],
             "most runs first, and an arc that took none is left out"
         );
+
+        // the larger count first in name order too
+        let mut other = BTreeMap::new();
+        other.insert("sg13g2_a221oi_1 C1>Y".to_string(), 300);
+        other.insert("sg13g2_mux2_1 S>X".to_string(), 30);
+        let error = within_budget(3001, 3000, "ff", 3, &other).unwrap_err().to_string();
+        let first = error.lines().nth(1).unwrap_or_default();
+        assert!(first.contains("sg13g2_a221oi_1 C1>Y: 300"), "{error}");
 
         // a starting lattice past the budget names its own arcs
         let error = within_budget(12_001, 12_000, "tt", 1, &takers).unwrap_err().to_string();
