@@ -75,9 +75,12 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - h runs from 0.25 to 8 and slew from s_ref / 4 to s_max, the largest output slew of the
        characterised cells at h = 8, found as the fixed point of three probe rounds driven by their
        own slew. At tt with the six cells, and again with eight, the domain is 11.42 ps to
-       382.69 ps, set by xnor2_1 A>Y (B = 0) rising, and buf_8 driving inv_1 has h = 0.360.
-     - ``walef fit`` at tt (the domain line of its log, which names the arc edge that sets s_max, and
-       the fit files). ``walef delay`` refuses a stage whose h or input slew lies outside the domain
+       382.69 ps, set by xnor2_1 A>Y (B = 0) rising, and buf_8 driving inv_1 has h = 0.360. The
+       domain step ``walef domain`` finds it over the whole cell list of each corner, and the fit
+       refuses an arc edge whose output slew at h = 8 passes the committed s_max.
+     - ``walef domain --check`` at every corner in CI against ``domains/``, which names the arc edge
+       that sets s_max. Unit test ``a_cell_past_s_max_is_refused_with_both_slews`` refuses a made-up
+       probe just past s_max. ``walef delay`` refuses a stage whose h or input slew lies outside the domain
        (unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``), and times buf_8 driving
        inv_1 at h = 0.354 and 0.365 (inv_1 A falling and rising). ``walef check`` times the same stage
        pair in path ``long`` of ``tests/cases/paths.txt`` three ways.

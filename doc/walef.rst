@@ -494,7 +494,8 @@ also the Liberty grid. Proof points are the arithmetic midpoint of every interva
 
 The figures of the domain at tt, from ``make fit lib`` on the six cells at commit 435755b (8 workers,
 2026-12-20), are given in the following table. The fit of the eight cells at commit a2a43e1 found the
-same domain to the last digit, since no arc edge of nand2_1 or nor2_1 passes xnor2_1's slew at h = 8.
+same domain to the last digit, since no arc edge of nand2_1 or nor2_1 passes xnor2_1's slew at h = 8,
+and so did ``walef domain`` at commit 51b0070. The domains of ss and ff are in section 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -841,10 +842,12 @@ slew, +4.16 % on a 14 ps slew).
 
 ``signoff run signoff/walef.toml`` on the build of the eight-cell fit at commit a2a43e1 (2026-12-20)
 ended with ``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty
-failed only on the two corners that stand on ``signoff/pending`` (ss and ff, not characterised yet).
-Every one of the 40 timing groups of the eight cells was judged by each of the three checks, as given
-in the following table from its ``report.json``. At commit 435755b, before nand2_1 and nor2_1 were
-characterised, the same checks passed on the six cells with 303 arcs items.
+failed only on the two corners that stood on ``signoff/pending`` then (ss and ff, not characterised
+yet). Every one of the 40 timing groups of the eight cells was judged by each of the three checks, as
+given in the following table from its ``report.json``. At commit 435755b, before nand2_1 and nor2_1
+were characterised, the same checks passed on the six cells with 303 arcs items. The tt rows of the
+three-corner run of section 6.5 are the same, item for item, since its tt library is byte for byte
+the same.
 
 .. list-table::
    :header-rows: 1
@@ -926,8 +929,8 @@ by the arcs check. The K-formula fault was caught by the unit test ``worked_pmos
      - inv_1 capacitance A
      - 2894 fF against 3.748 fF
    * - inv_1 nMOS length doubled in the netlist reader
-     - inv_1 delay A-Y fall
-     - table 124 ps against 115.3 ps (+7.5 %)
+     - inv_1 delay A-Y fall (inv_1 slew A-Y fall in the run of section 6.5)
+     - table 124 ps against 115.3 ps (+7.5 %); table 132.5 ps against 112.5 ps (+17.8 %)
    * - square roots swapped in the K formula
      - unit test ``worked_pmos_case``, on Vth
      - Vth 0.9466 V against 0.2011 V, K unchanged
@@ -1895,6 +1898,48 @@ temperature. The corners add supply and temperature to that spread. At 125 °C t
 2.8440e-4 A/V² and its Vth_n to 0.3493 V, and the hand tau of ss is 2.44 times that of ff, against 2.14
 for the fitted tau. g moves by under 0.1 between corners, because it is a ratio of delays of cells of
 the same corner, while tau, s_ref and s_max scale together by a factor of about 2.1.
+
+6.5 Sign-off
+------------
+
+``signoff run signoff/walef.toml`` in the clean-clone CI run of commit fffe28e (2026-12-20, 8 cores)
+judged the tt library built in CI and the committed whole libraries of ss and ff, and ended with
+``SIGNOFF PASS``: liberty 84 of 84 items, rebuilt 3 of 3 (the tt library and the two samples),
+logic 24 of 24, reference 3 of 3, arcs 1017 of 1017 (339 at each corner) and faults 5 of 5. The
+following table gives, from its ``report.json``, the median error against the kit's tables of each
+corner and the arcs item of each corner that came nearest to signoff's bound of 5 % or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit median error (entries)
+     - Cell furthest from the kit
+     - Largest arcs difference
+     - Table, ngspice
+   * - tt
+     - 3.64 % (8,404)
+     - buf_8, 14.6 %
+     - nor2_1 B-Y slew fall, grid point, -4.19 % (-0.43 ps)
+     - 9.84 ps, 10.27 ps
+   * - ss
+     - 3.38 % (7,924)
+     - buf_8, 15.4 %
+     - mux2_1 A1-X (!A0&S) delay fall, grid point, -3.86 % (-11.23 ps)
+     - 279.7 ps, 290.9 ps
+   * - ff
+     - 3.68 % (7,232)
+     - buf_8, 13.0 %
+     - mux2_1 A1-X (!A0&S) delay fall, grid point, +4.24 % (+4.85 ps)
+     - 119.5 ps, 114.6 ps
+
+At ff the next item is mux2_1 A0-X (!A1&!S) delay fall at -4.20 %, the same concave delay of section
+4.3 from the other side. The pin capacitance of inv_1 A is 2.715 fF at ss and 3.098 fF at ff, against
+signoff's 3.555 fF and 3.953 fF over its longer window, within its factor of 1.35. The faults were
+caught on the items that each names at tt: the sense flip by ``sg13g2_xnor2_1/tt/senses``, the
+swapped nand3_1 edges by its delay A-Y fall (-36.6 %), the capacitance in pF by inv_1 A (2894 fF),
+the doubled inv_1 nMOS length by its slew A-Y fall (+17.8 %), and the K-formula fault by the unit
+test on Vth.
 
 7 Engine speed
 ==============

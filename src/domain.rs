@@ -215,12 +215,23 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let committed_path = options.out.map(Path::to_path_buf).unwrap_or_else(|| committed(corner.name));
     let jobs = pool::jobs(options.jobs)?;
 
+    // the committed file is read first, so that a missing or garbled one costs no runs
+    let committed_text = match options.check {
+        true => {
+            let text = std::fs::read_to_string(&committed_path)
+                .with_context(|| format!("cannot read the committed domain file {}", committed_path.display()))?;
+            DomainFile::parse(&text, &committed_path.display().to_string())?;
+            Some(text)
+        }
+        false => None,
+    };
+
+    let mut cells = characterise::prepare_all(&kit, corner, &names)?;
     let folder = build.join(corner.name);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let pool = Pool::new(&folder.join("domain-run"), jobs, &kit.spiceinit())?;
     eprintln!("walef: domain of {} at {} on {jobs} workers", names.join(", "), corner.name);
 
-    let mut cells = characterise::prepare_all(&kit, corner, &names)?;
     let found = characterise::find_domain(&pool, &mut cells)?;
     let file = DomainFile {
         corner: corner.name.to_string(),
@@ -248,16 +259,14 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
 
     let command = format!("walef domain --corner {} --cells {}", corner.name, options.cells);
     let text = file.text(&command);
-    if !options.check {
+    let Some(committed_text) = committed_text else {
         files::write(&committed_path, &text)?;
         eprintln!("walef: wrote {}", committed_path.display());
         return Ok(());
-    }
+    };
 
     let built = folder.join("domain.toml");
     files::write(&built, &text)?;
-    let committed_text = std::fs::read_to_string(&committed_path)
-        .with_context(|| format!("cannot read the committed domain file {}", committed_path.display()))?;
     let differences = compare(&committed_text, &text, &committed_path.display().to_string())?;
     if !differences.is_empty() {
         bail!(

@@ -434,6 +434,27 @@ fn domain_file_refused_before_any_simulation() {
     fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--corner", "ff"]), &["cannot read domain file domains/ff.toml"]);
 }
 
+/// The domain step reads its committed file before any run, and refuses a
+/// missing or garbled one, an unknown corner and a garbled cell list.
+#[test]
+fn domain_step_refuses_bad_inputs_before_any_simulation() {
+    let scratch = Scratch::new("domain_step_refuses_bad_inputs_before_any_simulation");
+    let garbled = scratch.write("garbled.toml", "corner = \"tt\"\ns_ref = \n");
+    let cells = text(&project().join("tests/cases/cells.txt"));
+    let missing = text(&scratch.path("none.toml"));
+    let cases = [
+        (vec!["domain", "--cells", &cells, "--check", "--out", &missing], vec!["cannot read the committed domain file", "none.toml"]),
+        (vec!["domain", "--cells", &cells, "--check", "--out", garbled.to_str().unwrap()], vec!["garbled.toml is garbled"]),
+        (vec!["domain", "--cells", &cells, "--corner", "xx"], vec!["unknown corner xx"]),
+        (vec!["domain", "--cells", "sg13g2_inv_1,sg13g2_nocell_1"], vec!["unknown cell sg13g2_nocell_1"]),
+    ];
+    for (arguments, needles) in cases {
+        let outcome = fails(walef_kit(&scratch, &arguments), &needles);
+        assert!(!outcome.stderr.contains("walef: domain of"), "{arguments:?} started the domain step:\n{}", outcome.stderr);
+        assert!(!scratch.build().join("tt").exists(), "{arguments:?} made a corner folder");
+    }
+}
+
 #[test]
 fn lattice_limits() {
     let scratch = Scratch::new("lattice_limits");
