@@ -1977,68 +1977,88 @@ the model load that every deck pays weighs more than in earlier releases (2.23 t
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
 gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate was
-fetched and built, on 2026-12-20. Commits bc2750e and de0d763 hold the six cells and the check's paths,
-and commits 3cf8ec1 and 0ed316d (the same code, with only documents between them) the eight cells and
-the mapped adder. Each was run with the machine's 8 cores or pinned to 2 cores with
-``taskset -c 0,1``. Nothing else ran beside the 8-core runs. Beside the 2-core runs, builds and check
-runs went on the other six cores. Every run was green, and the slowest 2-core run took 21 minutes of the
-60 that a CI run may take. Commit 99fb1af, which shares one circuit among the combinations of a path,
+fetched and built, on 2026-12-20. Commits 3cf8ec1 and 0ed316d (the same code, with only documents
+between them) hold the eight cells at tt and the mapped adder. Commits fffe28e and f653349 (the same
+code, with only documents between them) add the domain step at three corners, the samples at ss and ff
+and ``signoff`` on three whole libraries. Each was run with the machine's 8 cores or pinned to 2 cores
+with ``taskset -c 0,1``. Nothing else ran beside the 8-core runs. Beside the 2-core runs, builds,
+tests and one-off domain runs went on the other six cores. Every run was green, and the slowest 2-core
+run took 27 minutes of the 60 that a CI run may take. The six cells of commits bc2750e and de0d763
+took 5 min 36 s with 8 cores and 20 min 49 s with 2, and the release before them (commit 435755b)
+4 min 46 s and 18 min 6 s. Commit 99fb1af, which shares one circuit among the combinations of a path,
 came between de0d763 and 3cf8ec1. Its check took 2 min 20 s of CPU against 2 min 43 s at de0d763
-(section 9). The release before (commit 435755b) took 4 min 46 s with 8 cores and 18 min 6 s with 2.
+(section 9).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - bc2750e, 8 cores
-     - de0d763, 2 cores
      - 3cf8ec1, 8 cores
      - 0ed316d, 2 cores
+     - fffe28e, 8 cores
+     - f653349, 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 47 s
-     - 2 min 20 s
      - 55 s
      - 2 min 50 s
+     - 1 min 4 s
+     - 3 min 22 s
    * - release build
-     - 19 s
-     - 40 s
      - 22 s
      - 46 s
+     - 23 s
+     - 53 s
    * - device parameters at three model sections (12 sweeps)
-     - 1 s
-     - 1 s
      - under 1 s
      - under 1 s
-   * - fit (six cells: 36 side states, 9,240 arc runs; eight: 40 and 10,208)
-     - 2 min 38 s
-     - 11 min 32 s
+     - 1 s
+     - under 1 s
+   * - domain of tt, ss and ff against ``domains/`` (390 runs each)
+     -
+     -
+     - 45 s
+     - 2 min 25 s
+   * - fit of the eight cells at tt (40 side states; 10,208 arc runs, 10,433 runs in all)
      - 3 min 10 s
      - 10 min 53 s
+     - 2 min 43 s
+     - 10 min 58 s
    * - Liberty, merge, example path and misses
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
-   * - ``walef check`` (paths: 190 chained runs at bc2750e, 226 after; the adder from 3cf8ec1)
-     - 24 s
-     - 1 min 44 s
+   * - ``walef check`` (226 chained runs and the adder)
      - 26 s
      - 1 min 26 s
+     - 30 s
+     - 1 min 0 s
    * - crosscheck
-     - 13 s
-     - 15 s
      - 16 s
      - 20 s
-   * - ``signoff run`` with its five faults
-     - 1 min 14 s
-     - 4 min 17 s
+     - 19 s
+     - 14 s
+   * - samples at ss and ff (2,245 runs each), Liberty, merge and misses
+     -
+     -
+     - 1 min 18 s
+     - 3 min 45 s
+   * - ``signoff run`` with its five faults (one library, then three)
      - 1 min 32 s
      - 4 min 49 s
+     - 1 min 29 s
+     - 4 min 35 s
    * - whole run
-     - 5 min 36 s
-     - 20 min 49 s
      - 6 min 41 s
      - 21 min 4 s
+     - 8 min 33 s
+     - 27 min 12 s
+
+``signoff`` judged three libraries at fffe28e and f653349 against one before, with 1017 arcs items
+against 339, in about the time that one took. Each arcs fault now simulates only the items of its own
+cell at tt, and the faults took 76 s with 8 cores and 243 s with 2. The share of the time saved by the
+narrower faults was not measured. ``make libraries`` at commit
+51b0070 took 11 min 1 s on 8 workers for the three whole corners and the two samples, after a release
+build of 51 s in a fresh worktree.
 
 On an otherwise idle machine ``make fit-time`` (8 workers, commit 435755b) took 3 min 25 s and 3 min
 15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the 8-core CI run of
