@@ -16,6 +16,13 @@ WALEF    := build/cargo/release/walef
 
 STAMP    = @echo "== $$(date -u +%T) $@"
 
+# Fit, Liberty and merge of one cell list at one corner, from an empty corner
+# folder: build folder, cells, corner, run budget.
+fit_lib  = rm -rf $(1)/$(3) && \
+           $(WALEF) --build $(1) fit --cells $(2) --corner $(3) --budget $(4) && \
+           $(WALEF) --build $(1) liberty --corner $(3) && \
+           $(WALEF) --build $(1) merge --corner $(3)
+
 .PHONY: all build devices domains fit lib delay check misses crosscheck samples unit signoff test libraries \
         benchmark fit-time clean
 
@@ -65,10 +72,7 @@ misses: build
 samples: build
 	$(STAMP)
 	for corner in $(SAMPLED); do \
-	    rm -rf build/$$corner && \
-	    $(WALEF) fit --cells $(SAMPLE) --corner $$corner --budget $(SAMPLE_BUDGET) && \
-	    $(WALEF) liberty --corner $$corner && \
-	    $(WALEF) merge --corner $$corner && \
+	    $(call fit_lib,build,$(SAMPLE),$$corner,$(SAMPLE_BUDGET)) && \
 	    $(WALEF) misses --corner $$corner || exit 1; \
 	done
 
@@ -93,19 +97,13 @@ libraries: build
 	mkdir -p lib/misses lib/effort lib/sample
 	for corner in $(CORNERS); do \
 	    $(WALEF) domain --corner $$corner --cells $(CELLS) && \
-	    rm -rf build/libraries/$$corner && \
-	    $(WALEF) --build build/libraries fit --cells $(CELLS) --corner $$corner --budget $(BUDGET) && \
-	    $(WALEF) --build build/libraries liberty --corner $$corner && \
-	    $(WALEF) --build build/libraries merge --corner $$corner && \
+	    $(call fit_lib,build/libraries,$(CELLS),$$corner,$(BUDGET)) && \
 	    cp build/libraries/lib/$$corner/walef_sg13g2_$$corner.lib lib/ && \
 	    cp build/libraries/$$corner/misses.txt lib/misses/$$corner.txt && \
 	    cp build/libraries/$$corner/effort.md lib/effort/$$corner.md || exit 1; \
 	done
 	for corner in $(SAMPLED); do \
-	    rm -rf build/libraries/sample/$$corner && \
-	    $(WALEF) --build build/libraries/sample fit --cells $(SAMPLE) --corner $$corner --budget $(SAMPLE_BUDGET) && \
-	    $(WALEF) --build build/libraries/sample liberty --corner $$corner && \
-	    $(WALEF) --build build/libraries/sample merge --corner $$corner && \
+	    $(call fit_lib,build/libraries/sample,$(SAMPLE),$$corner,$(SAMPLE_BUDGET)) && \
 	    cp build/libraries/sample/lib/$$corner/walef_sg13g2_$$corner.lib lib/sample/ || exit 1; \
 	done
 
