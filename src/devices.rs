@@ -869,6 +869,9 @@ mod tests {
         for outside in [40e-6, 260e-6, 105e-6, 250.5e-6, f64::NAN] {
             assert!(sweep_index(outside).is_err(), "{outside}");
         }
+        // the refusal names the sweep that it was held to, in µA
+        let error = format!("{:#}", sweep_index(40e-6).unwrap_err());
+        assert_eq!(error, "40.0000 µA is not a point of the sweep, which runs from 50 to 250 µA in 10 µA steps");
         assert_eq!(parse_points("100u,250u").unwrap(), [5, 20]);
         assert_eq!(parse_points("250uA, 100uA").unwrap(), [20, 5]);
         assert_eq!(parse_points("1e-4,1.5e-4").unwrap(), [5, 10]);

@@ -370,6 +370,12 @@ fn write_png(path: &Path, size: (u32, u32), draw: impl FnOnce(&Area) -> Result<(
 }
 
 /// Counts of each series side by side within every bin, over the range of the
+/// A bar of EDGES that carries its count: one wholly outside the bound on
+/// either side, or every bar where there is no bound.
+fn marked(bin: usize, bound: Option<f64>) -> bool {
+    bound.is_none_or(|bound| EDGES[bin] >= bound || EDGES[bin + 1] <= -bound)
+}
+
 /// edges. Bars outside the bound, or every bar where there is none, carry their
 /// count, because a few points beside a tall peak are too short to see.
 fn draw_bars(area: &Area, title: &str, y_label: &str, series: &[(String, &Bins)], bound: Option<f64>) -> Result<()> {
@@ -400,7 +406,7 @@ fn draw_bars(area: &Area, title: &str, y_label: &str, series: &[(String, &Bins)]
 
     // bars
     let share = series.len().max(1) as f64;
-    let outside = |bin: usize| bound.is_none_or(|bound| EDGES[bin] >= bound || EDGES[bin + 1] <= -bound);
+    let outside = |bin: usize| marked(bin, bound);
     let count_style = TextStyle::from((FAMILY, 17).into_font()).pos(Pos::new(HPos::Center, VPos::Bottom));
     for (index, (name, bins)) in series.iter().enumerate() {
         let colour = COLOURS[index % COLOURS.len()];
@@ -542,6 +548,19 @@ mod tests {
         let bins = bin([0.0, 1.0, -1e-12, 1e-12], &SMALL);
         assert_eq!(bins.counts, vec![1, 2, 1]);
         assert_eq!((bins.under, bins.over), (0, 0));
+    }
+
+    /// Bars 1 and 11 ([-7.5, -4.5] and [4.5, 7.5]) lie just past the fit's
+    /// bound of 4.5 %, bars 2 and 10 ([-4.5, -3.5] and [3.5, 4.5]) just inside
+    /// it; at the path gate of 10 % no bar lies past it.
+    #[test]
+    fn bars_past_the_bound_carry_their_count() {
+        assert!(!marked(2, Some(4.5)) && !marked(10, Some(4.5)));
+        assert!(marked(1, Some(4.5)) && marked(11, Some(4.5)));
+        let past: Vec<usize> = (0..EDGES.len() - 1).filter(|&bin| marked(bin, Some(4.5))).collect();
+        assert_eq!(past, [0, 1, 11, 12]);
+        assert!((0..EDGES.len() - 1).all(|bin| !marked(bin, Some(10.0))));
+        assert!((0..EDGES.len() - 1).all(|bin| marked(bin, None)));
     }
 
     #[test]

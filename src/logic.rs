@@ -363,6 +363,16 @@ mod tests {
         }
     }
 
+    /// The cyclic function of minterms 0, 1, 2, 5, 6 and 7 (A the lowest bit)
+    /// has six primes and two covers of three products and six literals,
+    /// (!B&!C) | (!A&B) | (A&C) and (!A&!C) | (A&!B) | (B&C). The search keeps
+    /// the first that it finds in prime order; keeping the last gives the other.
+    #[test]
+    fn logic_equal_covers_keep_the_first() {
+        let cyclic = table(&["A", "B", "C"], "Y", "11100111");
+        assert_eq!(function_of(&cyclic), "(A&!B) | (!A&!C) | (B&C)");
+    }
+
     #[test]
     fn logic_constant_output() {
         for bits in ["0000", "1111"] {
