@@ -676,7 +676,7 @@ Otherwise the output moves only through an earlier stage, and the hand g is the 
 the gate width of the output stage's transistors whose gate net switches, times the output stage's own
 g on that edge. That own g is 1 where the output stage is an inverter at inv_1's ratio (buf_8, mux2_1,
 xnor2_1 output rise), and 2 where xnor2_1's Y falls through N3 and N4 in series. The switch levels must
-agree with the simulated arc, or the fit stops. The unit tests of ``src/hand.rs`` hold the rule to
+agree with the simulated arc, or the fit stops. The unit tests of ``src/fit/hand.rs`` hold the rule to
 the hand calculations given in the following table, on the kit's netlists.
 
 .. list-table::
@@ -2179,6 +2179,16 @@ The following changes were made to the plan while it was built.
      - ``misses.txt`` begins with a comment line naming its generator, and ``#`` lines are skipped.
      - The committed copies in ``lib/misses/`` say that they are generated, and an empty list is
        still a file that says so.
+   * - ``src/`` holds ``devices.rs``, ``fit.rs``, ``effort.rs`` and ``path.rs`` beside ``spice/``,
+       ``liberty/`` and ``check/``.
+     - ``src/fit/`` holds steps 1 to 3 (devices, domain, benches, the fit and its forms, hand
+       estimates, effort table, reports and misses), ``src/path/`` the calculator and ``src/check/``
+       step 7. The models' evaluation and acceptance bound lie in ``src/model.rs``, apart from their
+       fit in ``src/fit/forms.rs``, and separate ``ngspice -b`` runs in ``src/spice/batch.rs``.
+     - The Liberty writer, the calculator and the check evaluate the models but never fit them. With
+       the shared parts moved down, no folder imports one of a later step, and ``tests/layout.rs``
+       fails on an import circle between files or folders. The three circles that the flat layout
+       held (chain and crosscheck, characterise with domain and report, check and histogram) are gone.
 
 10 Open items
 =============

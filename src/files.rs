@@ -1,11 +1,16 @@
 // ============================================================================
-// files.rs    whole-file writes, removal and folder listings
+// files.rs    whole-file writes, removal, folder listings and the generator
 // ============================================================================
 
 use std::fs;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
+
+/// The name and version written into every generated file.
+pub fn generator() -> String {
+    format!("walef {}", env!("CARGO_PKG_VERSION"))
+}
 
 /// Writes a temporary file beside the target and renames it, so that an
 /// interrupted run never leaves a partial file under the real name.

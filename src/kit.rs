@@ -69,6 +69,30 @@ pub struct Subckt {
     pub devices: Vec<Device>,
 }
 
+/// Inputs drive only gates; outputs reach a drain or source.
+pub fn classify_ports(subckt: &Subckt) -> Result<(Vec<String>, Vec<String>)> {
+    let (mut inputs, mut outputs) = (Vec::new(), Vec::new());
+    for port in &subckt.ports {
+        if port == "VDD" || port == "VSS" {
+            continue;
+        }
+        let at_gate = subckt.devices.iter().any(|device| device.nodes.get(1) == Some(port));
+        let at_channel = subckt
+            .devices
+            .iter()
+            .any(|device| device.nodes.first() == Some(port) || device.nodes.get(2) == Some(port));
+        match (at_gate, at_channel) {
+            (true, false) => inputs.push(port.clone()),
+            (_, true) => outputs.push(port.clone()),
+            (false, false) => bail!("{}: port {port} reaches no transistor", subckt.name),
+        }
+    }
+    if inputs.is_empty() || outputs.is_empty() {
+        bail!("{}: walef needs at least one input and one output", subckt.name);
+    }
+    Ok((inputs, outputs))
+}
+
 // ----------------------------------------------------------------------------
 // Kit
 // ----------------------------------------------------------------------------

@@ -2,38 +2,27 @@
 // main.rs    walef command line
 // ============================================================================
 
-mod adder;
-mod bench;
-mod benchmark;
 mod cell;
 mod cells;
-mod chain;
-mod characterise;
 mod check;
-mod crosscheck;
-mod devices;
-mod domain;
-mod effort;
 mod files;
 mod fit;
-mod hand;
-mod histogram;
 mod kit;
 mod liberty;
 mod logic;
-mod mapping;
-mod misses;
+mod model;
 mod path;
 mod plot;
-mod report;
 mod spice;
-mod sta;
 mod tool;
 
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
+
+use check::{benchmark, crosscheck};
+use fit::{characterise, devices, domain, misses};
 
 #[derive(Parser)]
 #[command(name = "walef", version, about = "Logical-effort delay calculator for the IHP SG13G2 standard cells")]
@@ -208,12 +197,12 @@ fn main() -> ExitCode {
         Command::Misses { corner, pending } => misses::run(&cli.build, &corner, &pending),
         Command::Crosscheck { corner } => crosscheck::run(&cli.kit, &cli.build, &corner),
         Command::Delay { path, slew, load, corner, state, sdf, json } => {
-            let request = path::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
-            path::run(&cli.build, &corner, &request)
+            let request = path::delay::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
+            path::delay::run(&cli.build, &corner, &request)
         }
         Command::Check { corner, paths, adder, tcl, sta, yosys, jobs } => {
-            let options = check::Options { cases: &paths, adder: &adder, tcl: &tcl, sta: &sta, yosys: &yosys, jobs };
-            check::run(&cli.kit, &cli.build, &corner, &options)
+            let options = check::paths::Options { cases: &paths, adder: &adder, tcl: &tcl, sta: &sta, yosys: &yosys, jobs };
+            check::paths::run(&cli.kit, &cli.build, &corner, &options)
         }
         Command::Benchmark { cell, corner, lattice } => benchmark::run(&cli.kit, &cli.build, &cell, &corner, lattice),
         Command::Worker { folder } => spice::pool::serve(&folder),

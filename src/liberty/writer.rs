@@ -417,8 +417,8 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
 pub(crate) mod tests {
     use super::*;
     use crate::cell::{made_up_arc as arc, made_up_fit as fit_file, EdgeFit, InputPin, PointKind, Sense, Worst};
-    use crate::fit::{delay_line, slew_square};
     use crate::liberty::header::{self, OperatingConditions, Thresholds};
+    use crate::model::{delay_line, slew_square};
     use liberty_parser::Value;
 
     /// A tt header at 1.2 V and 25 C with 50 % trip points and 20 % to 80 % slews.

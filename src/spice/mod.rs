@@ -1,7 +1,8 @@
 // ============================================================================
-// mod.rs    ngspice in process: FFI, engine, workers and waveforms
+// mod.rs    ngspice in process (FFI, engine, workers, waveforms) and ngspice -b runs
 // ============================================================================
 
+pub mod batch;
 pub mod engine;
 pub mod ffi;
 pub mod pool;

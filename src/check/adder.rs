@@ -12,12 +12,12 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
 use crate::cell::Edge;
-use crate::chain::{Setting, TripPoints};
+use crate::check::chain::{Setting, TripPoints};
 use crate::files;
-use crate::tool::{self, canonical, is_fault, tcl_word};
 use crate::kit::{Corner, Kit};
 use crate::spice::pool::{Pool, Request};
 use crate::spice::wave::{Measure, Which};
+use crate::tool::{self, canonical, is_fault, tcl_word};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -810,10 +810,10 @@ pub fn sta_adder(program: &str, tcl_folder: &Path, folder: &Path, liberty: &Path
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::slot;
-    use crate::bench::Thresholds;
+    use crate::check::sta::tests::{capacitance, parsed, step, timing};
     use crate::files::Scratch;
-    use crate::sta::tests::{capacitance, parsed, step, timing};
+    use crate::fit::bench::slot;
+    use crate::fit::bench::Thresholds;
 
     fn source(path: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join(path)
@@ -1147,7 +1147,7 @@ fall_slew = 56.079880
         let times = sta_adder("sta", &source("tcl"), &scratch.0, &source("lib/walef_sg13g2_tt.lib"), &verilog, &netlist).unwrap();
         for edge in Edge::BOTH {
             let (sta, spice) = (times.disabled.paths[slot(edge)].arrival, run.edge(edge).delay);
-            assert!(crate::check::within(sta, spice, crate::check::BOUND), "{edge:?}: {sta:e} against {spice:e}");
+            assert!(crate::check::gate::within(sta, spice, crate::check::gate::BOUND), "{edge:?}: {sta:e} against {spice:e}");
         }
     }
 }

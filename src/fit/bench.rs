@@ -12,7 +12,7 @@ use crate::kit::{Corner, Subckt};
 use crate::spice::pool::Request;
 use crate::spice::wave::{Measure, Which};
 
-const TEMPLATE: &str = include_str!("../decks/cell.sp");
+const TEMPLATE: &str = include_str!("../../decks/cell.sp");
 
 /// Simulator options of every walef run; signoff/walef.toml gives signoff the same.
 pub const OPTIONS: &str = "method=gear reltol=1e-4";

@@ -449,7 +449,7 @@ fn solve(mut matrix: Vec<Vec<f64>>) -> Option<Vec<f64>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::classify_ports;
+    use crate::kit::classify_ports;
     use crate::kit::{parse_subckt, Kit, KIT};
     use std::path::Path;
 

@@ -9,9 +9,9 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::chain::Chain;
+use crate::check::chain::Chain;
 use crate::files;
-use crate::path::{instance, short};
+use crate::path::delay::{instance, short};
 use crate::tool::{self, canonical, is_fault, tcl_word};
 
 // ----------------------------------------------------------------------------
@@ -286,9 +286,9 @@ pub fn time(
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::files::Scratch;
     use crate::cell::Edge;
-    use crate::chain::Link;
+    use crate::check::chain::Link;
+    use crate::files::Scratch;
     use crate::liberty::table::Table;
     use liberty_parser::liberty::Group;
 

@@ -4,24 +4,22 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bench::{slot, Bench};
 use crate::cell::{Arc, ArcFit, Edge, FitFile};
 use crate::cell::{read_fit, require_done, REFERENCE};
-use crate::chain;
-use crate::characterise::{self, H_REF};
-use crate::effort::{self, line, EdgeEffort};
+use crate::check::chain;
 use crate::files;
+use crate::fit::bench::{slot, Bench};
+use crate::fit::effort::{self, line, EdgeEffort};
+use crate::fit::prepare::{self, H_REF};
+use crate::fit::report;
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::Header;
-use crate::path;
-use crate::report;
-use crate::spice::engine;
+use crate::path::delay;
+use crate::spice::batch::{batch, measured, run_folder, standalone};
 use crate::spice::pool::Request;
 use crate::spice::wave::Measure;
 
@@ -29,7 +27,6 @@ use crate::spice::wave::Measure;
 // Settings
 // ----------------------------------------------------------------------------
 
-const NGSPICE: &str = "ngspice";
 const GATE: &str = "sg13g2_nand3_1";
 const GATE_INPUT: &str = "B";
 const LINE_H: [f64; 8] = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0];
@@ -59,7 +56,7 @@ const PATH_LOAD: f64 = 8e-15;
 const PATH_BOUND: f64 = 10.0;
 
 // ----------------------------------------------------------------------------
-// Benches and standalone decks
+// Bench
 // ----------------------------------------------------------------------------
 
 /// The fit's own bench: kit netlist, the fit's pins and the kit Liberty thresholds.
@@ -71,132 +68,7 @@ pub fn bench_of(kit: &Kit, corner: &Corner, fit: &FitFile) -> Result<Bench> {
     let subckt = kit.subckt(&fit.cell)?;
     let inputs: Vec<String> = fit.inputs.iter().map(|pin| pin.name.clone()).collect();
     let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
-    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), characterise::thresholds(&header))
-}
-
-/// A run folder for ngspice -b, with the kit's .spiceinit.
-pub fn run_folder(folder: &Path, kit: &Kit) -> Result<()> {
-    fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
-    let spiceinit = kit.spiceinit();
-    fs::copy(&spiceinit, folder.join(".spiceinit"))
-        .with_context(|| format!("cannot copy {} into {}", spiceinit.display(), folder.display()))?;
-    Ok(())
-}
-
-/// The bench deck with a run's values written into its .param lines and the
-/// given control lines placed before .end. Every value must land exactly once.
-pub fn standalone(deck: &str, alter: &[(String, f64)], control: &[String]) -> Result<String> {
-    let mut lines: Vec<String> = deck.lines().map(str::to_string).collect();
-    if lines.last().map(|line| line.trim().to_ascii_lowercase()) != Some(".end".into()) {
-        bail!("the bench deck does not end in .end");
-    }
-    lines.pop();
-
-    let mut placed: BTreeMap<&str, usize> = alter.iter().map(|(name, _)| (name.as_str(), 0)).collect();
-    for line in &mut lines {
-        let mut words = line.split_whitespace();
-        if !words.next().is_some_and(|word| word.eq_ignore_ascii_case(".param")) {
-            continue;
-        }
-        let mut rewritten = vec![".param".to_string()];
-        for word in words {
-            let name = word.split('=').next().unwrap_or("");
-            match alter.iter().find(|(wanted, _)| wanted.eq_ignore_ascii_case(name)) {
-                Some((wanted, value)) => {
-                    rewritten.push(format!("{name}={value:.12e}"));
-                    *placed.get_mut(wanted.as_str()).unwrap() += 1;
-                }
-                None => rewritten.push(word.to_string()),
-            }
-        }
-        *line = rewritten.join(" ");
-    }
-    if let Some((name, count)) = placed.iter().find(|(_, &count)| count != 1) {
-        bail!("parameter {name} is set {count} times in the bench deck, not once");
-    }
-
-    lines.push(".control".into());
-    lines.push("set num_threads=1".into());
-    lines.extend(control.iter().cloned());
-    lines.push(".endc".into());
-    lines.push(".end".into());
-    Ok(lines.join("\n") + "\n")
-}
-
-/// Lines of ngspice output that mean the run went wrong. A failed measure is
-/// left to its own `failed!` line, so that the error names the measure.
-fn faults(text: &str) -> Vec<&str> {
-    text.lines()
-        .filter(|line| !line.trim_start().to_ascii_lowercase().starts_with("error: measure") && engine::is_fault(line))
-        .collect()
-}
-
-/// Writes `<name>.sp` and runs `ngspice -b` on it in its folder; gives standard output.
-/// Both streams are kept in `<name>.log`.
-pub fn batch(folder: &Path, name: &str, deck: &str) -> Result<String> {
-    let deck_path = folder.join(format!("{name}.sp"));
-    fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
-    batch_file(folder, name)
-}
-
-/// Runs an existing `<name>.sp`.
-pub fn batch_file(folder: &Path, name: &str) -> Result<String> {
-    let output = Command::new(NGSPICE)
-        .arg("-b")
-        .arg(format!("{name}.sp"))
-        .current_dir(folder)
-        .env("PDK", kit::KIT)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .with_context(|| format!("cannot start {NGSPICE} in {}", folder.display()))?;
-    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
-    let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-    let log = folder.join(format!("{name}.log"));
-    fs::write(&log, format!("{stdout}\n{stderr}")).with_context(|| format!("cannot write {}", log.display()))?;
-
-    if !output.status.success() {
-        bail!("{NGSPICE} -b {name}.sp ended with {}: see {}", output.status, log.display());
-    }
-    let found: Vec<&str> = faults(&stdout).into_iter().chain(faults(&stderr)).collect();
-    if !found.is_empty() {
-        bail!("{NGSPICE} -b {name}.sp reported: {}", found.join(" / "));
-    }
-    Ok(stdout)
-}
-
-// ----------------------------------------------------------------------------
-// Measure output
-// ----------------------------------------------------------------------------
-
-/// One `meas` result from ngspice's printed output, such as
-/// `delay_fall          =  5.431712e-11 targ=  1.12e-10 trig=  5.81e-11`.
-pub fn measured(output: &str, name: &str) -> Result<f64> {
-    let mut found = None;
-    for line in output.lines() {
-        let text = line.trim();
-        let words: Vec<&str> = text.split_whitespace().collect();
-        let is_meas = words.first().is_some_and(|word| word.eq_ignore_ascii_case("meas") || word.eq_ignore_ascii_case(".meas"));
-        if is_meas && words.get(2).is_some_and(|word| word.eq_ignore_ascii_case(name)) && text.ends_with("failed!") {
-            bail!("measure {name} failed");
-        }
-        let Some((left, right)) = text.split_once('=') else { continue };
-        if !left.trim().eq_ignore_ascii_case(name) {
-            continue;
-        }
-        let word = right.split_whitespace().next().unwrap_or("");
-        if word.eq_ignore_ascii_case("failed") {
-            bail!("measure {name} failed");
-        }
-        let value: f64 = word.parse().map_err(|_| anyhow!("measure {name} printed {word:?}, not a number"))?;
-        if !value.is_finite() {
-            bail!("measure {name} printed {word}");
-        }
-        if found.is_some() {
-            bail!("measure {name} was printed twice");
-        }
-        found = Some(value);
-    }
-    found.ok_or_else(|| anyhow!("ngspice printed no measure {name}"))
+    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), prepare::thresholds(&header))
 }
 
 // ----------------------------------------------------------------------------
@@ -449,7 +321,7 @@ fn by_edge(pair: (EdgeEffort, EdgeEffort), edge: Edge) -> EdgeEffort {
 
 /// Stage rows of one input edge and its whole-path row, from walef's timing
 /// and the chained run. A failed run fails every row.
-fn path_rows(timing: &path::Timing, chain: &chain::Chain, run: &Result<chain::Measured>) -> Vec<Check> {
+fn path_rows(timing: &delay::Timing, chain: &chain::Chain, run: &Result<chain::Measured>) -> Vec<Check> {
     let edge = timing.input_edge.name();
     let taken = |pick: &dyn Fn(&chain::Measured) -> f64, walef: f64| match run {
         Ok(measured) => Ok((walef, pick(measured))),
@@ -470,15 +342,15 @@ fn path_rows(timing: &path::Timing, chain: &chain::Chain, run: &Result<chain::Me
 
 /// The example path timed by walef and run whole, one deck per input edge.
 fn path_checks(folder: &Path, runs_folder: &Path, kit: &Kit, corner: &'static Corner) -> Result<Vec<Check>> {
-    let names = path::parse_path(PATH)?;
+    let names = delay::parse_path(PATH)?;
     let cells: Vec<&str> = names.iter().map(|name| name.cell.as_str()).collect();
-    let library = path::Library::read(folder, corner.name, &cells)?;
-    let stages = path::stages(&library, &names, &[])?;
+    let library = delay::Library::read(folder, corner.name, &cells)?;
+    let stages = delay::stages(&library, &names, &[])?;
     let setting = chain::Setting::of_kit(kit, corner, &cells)?;
 
     let mut checks = Vec::new();
     for edge in Edge::BOTH {
-        let timing = match path::time(&stages, edge, PATH_SLEW, PATH_LOAD) {
+        let timing = match delay::time(&stages, edge, PATH_SLEW, PATH_LOAD) {
             Ok(timing) => timing,
             Err(error) => {
                 let figure = format!("path input {}, whole path, delay", edge.name());
@@ -694,35 +566,6 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
 mod tests {
     use super::*;
 
-    const PRINTED: &str = "\
-No. of Data Rows : 3220
-delay_fall          =  5.431712e-11 targ=  1.123978e-10 trig=  5.808067e-11
- meas tran slew_rise trig v(y) val=2.4e-01 rise=1 targ v(y) val=9.6e-01 rise=1 failed!
-charge_rise         =  -3.52580e-15 from=  2.00000e-11 to=  9.61600e-11
-slew_fall           =  failed
-delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
-";
-
-    #[test]
-    fn reads_a_good_measure() {
-        assert_eq!(measured(PRINTED, "delay_fall").unwrap(), 5.431712e-11);
-        assert_eq!(measured(PRINTED, "charge_rise").unwrap(), -3.52580e-15);
-        assert_eq!(measured(PRINTED, "DELAY_FALL").unwrap(), 5.431712e-11);
-    }
-
-    #[test]
-    fn rejects_bad_measures() {
-        let missing = measured(PRINTED, "charge_fall").unwrap_err().to_string();
-        assert!(missing.contains("no measure charge_fall"), "{missing}");
-        let failed = measured(PRINTED, "slew_rise").unwrap_err().to_string();
-        assert!(failed.contains("failed"), "{failed}");
-        assert!(measured(PRINTED, "slew_fall").unwrap_err().to_string().contains("failed"));
-        let garbled = measured(PRINTED, "delay_rise").unwrap_err().to_string();
-        assert!(garbled.contains("not a number"), "{garbled}");
-        assert!(measured("delay_fall = nan targ= 1", "delay_fall").is_err());
-        assert!(measured("delay_fall = 1e-11\ndelay_fall = 2e-11", "delay_fall").is_err());
-        assert!(measured("", "delay_fall").is_err());
-    }
 
     #[test]
     fn bounds_both_ways() {
@@ -796,9 +639,9 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
         }
     }
 
-    fn step(arc: &ArcFit, in_edge: Edge, delay: f64, out_slew: f64, arrival: f64) -> path::Step<'_> {
-        path::Step {
-            state: path::State { arc, condition: None },
+    fn step(arc: &ArcFit, in_edge: Edge, delay: f64, out_slew: f64, arrival: f64) -> delay::Step<'_> {
+        delay::Step {
+            state: delay::State { arc, condition: None },
             in_edge,
             out_edge: in_edge.other(),
             load: 3e-15,
@@ -814,7 +657,7 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     fn path_rows_pair_each_stage() {
         // inv_1 A>Y then nand3_1 B>Y with A=1 C=1, input rise
         let (inverter, gate) = (arc_fit("A", &[]), arc_fit("B", &[("A", true), ("C", true)]));
-        let timing = path::Timing {
+        let timing = delay::Timing {
             input_edge: Edge::Rise,
             steps: vec![step(&inverter, Edge::Rise, 30e-12, 20e-12, 30e-12), step(&gate, Edge::Fall, 60e-12, 40e-12, 90e-12)],
             carried: vec![1, 1],
@@ -891,19 +734,6 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
     }
 
     #[test]
-    fn deck_values_land_once() {
-        let deck = "* title\n.param t1=20p ramp1=60p\n.param from_a=0 to_a=0\n.param load_y=1f\nva a 0 0\n.end";
-        let alter = vec![("ramp1".to_string(), 76e-12), ("to_a".to_string(), 1.2), ("load_y".to_string(), 4e-15)];
-        let text = standalone(deck, &alter, &["tran 1e-12 1e-9".into()]).unwrap();
-        assert!(text.contains(".param t1=20p ramp1=7.600000000000e-11"), "{text}");
-        assert!(text.contains(".param from_a=0 to_a=1.200000000000e0"), "{text}");
-        assert!(text.ends_with("set num_threads=1\ntran 1e-12 1e-9\n.endc\n.end\n"), "{text}");
-        let unknown = vec![("ramp3".to_string(), 1e-12)];
-        assert!(standalone(deck, &unknown, &[]).is_err());
-        assert!(standalone("* title\n.param a=1", &[], &[]).is_err());
-    }
-
-    #[test]
     fn deck_includes_the_kit_netlist() {
         let deck = "* title\n.subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS n\n.ends\nxdut y a vdd vss sg13g2_inv_1\n.end";
         let text = kit_netlist(deck, "sg13g2_inv_1", Path::new("/kit/cells.spice")).unwrap();
@@ -912,10 +742,4 @@ delay_rise          =  6.1103O9e-11 targ=  1.695345e-09 trig=  1.634242e-09
         assert!(kit_netlist("* title\n.subckt sg13g2_inv_1 Y A\n.end", "sg13g2_inv_1", Path::new("x")).is_err());
     }
 
-    #[test]
-    fn faults_leave_measures_to_their_lines() {
-        assert!(faults("Error: measure  bad  trig(TRIG) : out of interval").is_empty());
-        assert_eq!(faults("Note: ok\nError: unknown subckt: xdut").len(), 1);
-        assert_eq!(faults("doAnalyses: TRAN:  Timestep too small").len(), 1);
-    }
 }

@@ -10,10 +10,10 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 
 use crate::cell::{levels_text, read_fit, require_done, ArcFit, Edge, FitFile, REFERENCE};
-use crate::effort;
 use crate::files;
+use crate::fit::effort;
+use crate::fit::report;
 use crate::liberty::writer;
-use crate::report;
 
 /// Library prefix that a path may leave off its cell names.
 pub const PREFIX: &str = "sg13g2_";
@@ -775,7 +775,7 @@ pub fn run(build: &Path, corner: &str, request: &Request) -> Result<()> {
 pub(crate) mod tests {
     use super::*;
     use crate::cell::{made_up_arc, made_up_fit, Domain, EdgeFit, Grid, InputPin, Model, PointKind, Sense, Worst};
-    use crate::fit::{delay_line, slew_square, DELAY_FORM, SLEW_FORM};
+    use crate::model::{delay_line, slew_square, DELAY_FORM, SLEW_FORM};
 
     // ------------------------------------------------------------------------
     // Made-up fit files

@@ -1,5 +1,5 @@
 // ============================================================================
-// characterise.rs    walef fit: logic, capacitance, domain, points, fit
+// characterise.rs    walef fit: lattice, points, fit, acceptance and refinement
 // ============================================================================
 
 use std::collections::{BTreeMap, HashMap, HashSet};
@@ -9,312 +9,25 @@ use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bench::{ArcRun, Bench, Thresholds};
-use crate::cell::{
-    done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, HandG, HandTau, InputPin, OutputPin, Point,
-    PointKind, Worst, REFERENCE,
-};
-use crate::domain::{self, DomainFile, Probe};
-use crate::fit::{self, geometric, Sample};
-use crate::hand::{self, Netlist};
-use crate::kit::{self, Corner, Kit, Subckt};
-use crate::liberty::{writer, Header};
-use crate::logic::{self, TruthTable};
+use crate::cell::{done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, HandG, HandTau, Point, PointKind, Worst, REFERENCE};
+use crate::{cells, files};
+use crate::fit::bench::ArcRun;
+use crate::fit::{devices, hand, report};
+use crate::fit::domain::{self, DomainFile};
+use crate::fit::forms::{self, geometric, Sample};
+use crate::fit::prepare::{self, arc_runs, pin_of, Cell, Job};
+use crate::kit::{self, Corner, Kit};
+use crate::liberty::writer;
+use crate::model;
 use crate::spice::pool::{self, Pool};
-use crate::{cells, devices, files, report};
 
 // ----------------------------------------------------------------------------
 // Settings
 // ----------------------------------------------------------------------------
 
-pub const H_MIN: f64 = 0.25;
-pub const H_MAX: f64 = 8.0;
-/// Electrical effort at which pin capacitance and s_ref are taken.
-pub const H_REF: f64 = 4.0;
 pub const MAX_AXIS: usize = 11;
 pub const DRAWN: usize = 8;
 pub const SEED: u64 = 20261219;
-const FIXED_POINT_ROUNDS: usize = 3;
-const FIRST_SLEW: f64 = 40e-12;
-const FIRST_C_IN: f64 = 2e-15;
-
-pub fn generator() -> String {
-    format!("walef {}", env!("CARGO_PKG_VERSION"))
-}
-
-// ----------------------------------------------------------------------------
-// Cells
-// ----------------------------------------------------------------------------
-
-pub struct Cell {
-    name: String,
-    area: f64,
-    bench: Bench,
-    outputs: Vec<OutputPin>,
-    arcs: Vec<Arc>,
-    pins: Vec<InputPin>,
-    grid: Grid,
-    netlist: Netlist,
-    /// Hand g of each arc by output edge, in the order of arcs.
-    hand_g: Vec<BTreeMap<Edge, HandG>>,
-    hand_tau: Option<HandTau>,
-}
-
-/// Inputs drive only gates; outputs reach a drain or source.
-pub(crate) fn classify_ports(subckt: &Subckt) -> Result<(Vec<String>, Vec<String>)> {
-    let (mut inputs, mut outputs) = (Vec::new(), Vec::new());
-    for port in &subckt.ports {
-        if port == "VDD" || port == "VSS" {
-            continue;
-        }
-        let at_gate = subckt.devices.iter().any(|device| device.nodes.get(1) == Some(port));
-        let at_channel = subckt
-            .devices
-            .iter()
-            .any(|device| device.nodes.first() == Some(port) || device.nodes.get(2) == Some(port));
-        match (at_gate, at_channel) {
-            (true, false) => inputs.push(port.clone()),
-            (_, true) => outputs.push(port.clone()),
-            (false, false) => bail!("{}: port {port} reaches no transistor", subckt.name),
-        }
-    }
-    if inputs.is_empty() || outputs.is_empty() {
-        bail!("{}: walef needs at least one input and one output", subckt.name);
-    }
-    Ok((inputs, outputs))
-}
-
-pub fn thresholds(header: &Header) -> Thresholds {
-    let pair = |get: fn(&Header, Edge) -> f64| [get(header, Edge::Rise), get(header, Edge::Fall)];
-    Thresholds {
-        input: pair(Header::input_threshold),
-        output: pair(Header::output_threshold),
-        lower: pair(Header::slew_lower),
-        upper: pair(Header::slew_upper),
-        derate: header.slew_derate_from_library,
-    }
-}
-
-// ----------------------------------------------------------------------------
-// Runs
-// ----------------------------------------------------------------------------
-
-/// An arc point to run: cell, arc, input slew and load.
-struct Job<'a> {
-    cell: &'a Cell,
-    arc: &'a Arc,
-    slew: f64,
-    load: f64,
-}
-
-/// Each point is two runs, one input edge each from its own DC state.
-fn arc_runs(pool: &Pool, jobs: &[Job], label: &str) -> Result<Vec<Result<ArcRun, String>>> {
-    let mut requests = Vec::new();
-    for job in jobs {
-        for edge in Edge::BOTH {
-            requests.push(job.cell.bench.arc_request(job.arc, job.slew, job.load, edge)?);
-        }
-    }
-    let outcomes = pool.run(&requests, label);
-    let mut decoded = jobs.iter().flat_map(|job| Edge::BOTH.map(|edge| (job, edge))).zip(outcomes).map(|((job, edge), outcome)| {
-        outcome.map_err(|reason| anyhow!(reason)).and_then(|values| job.cell.bench.decode_arc(job.arc, edge, &values))
-    });
-    let mut runs = Vec::new();
-    while let (Some(first), Some(second)) = (decoded.next(), decoded.next()) {
-        let run = first.and_then(|first| first.merge(second?));
-        runs.push(run.map_err(|error| format!("{error:#}")));
-    }
-    Ok(runs)
-}
-
-/// Runs that a later step can't do without: any failure stops the fit.
-fn required(runs: Vec<Result<ArcRun, String>>, jobs: &[Job], what: &str) -> Result<Vec<ArcRun>> {
-    runs.into_iter()
-        .zip(jobs)
-        .map(|(run, job)| {
-            run.map_err(|reason| {
-                anyhow!("{what} of {} {} failed: {reason}", job.cell.name, job.arc.label())
-            })
-        })
-        .collect()
-}
-
-fn mean_slew(run: &ArcRun) -> f64 {
-    run.out_slew.values().sum::<f64>() / run.out_slew.len() as f64
-}
-
-// ----------------------------------------------------------------------------
-// Logic
-// ----------------------------------------------------------------------------
-
-/// An output must settle within 10 % of a rail; 1 above half the supply.
-pub fn logic_level(volts: f64, vdd: f64) -> Result<bool> {
-    if !volts.is_finite() || (volts > 0.1 * vdd && volts < 0.9 * vdd) {
-        bail!("sits at {volts:.3} V, not within 10 % of a rail");
-    }
-    Ok(volts > 0.5 * vdd)
-}
-
-fn find_logic(pool: &Pool, cells: &mut [Cell]) -> Result<()> {
-    let mut requests = Vec::new();
-    let mut owners = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        for vector in 0..1usize << cell.bench.inputs.len() {
-            requests.push(cell.bench.op_request(&logic::levels(&cell.bench.inputs, vector)));
-            owners.push((index, vector));
-        }
-    }
-    let outcomes = pool.run(&requests, "logic");
-
-    let mut rows: Vec<Vec<Vec<bool>>> =
-        cells.iter().map(|cell| vec![Vec::new(); 1 << cell.bench.inputs.len()]).collect();
-    for ((index, vector), outcome) in owners.into_iter().zip(outcomes) {
-        let cell = &cells[index];
-        let volts = outcome.map_err(|reason| anyhow!("operating point of {} failed: {reason}", cell.name))?;
-        for (pin, &value) in cell.bench.outputs.iter().zip(&volts) {
-            let level = logic_level(value, cell.bench.vdd).with_context(|| {
-                format!("{} output {pin} for inputs {:?}", cell.name, logic::levels(&cell.bench.inputs, vector))
-            })?;
-            rows[index][vector].push(level);
-        }
-    }
-
-    for (cell, rows) in cells.iter_mut().zip(rows) {
-        let table = TruthTable::new(cell.bench.inputs.clone(), cell.bench.outputs.clone(), rows)?;
-        cell.outputs = cell
-            .bench
-            .outputs
-            .iter()
-            .map(|pin| Ok(OutputPin { name: pin.clone(), function: logic::function(&table, pin)? }))
-            .collect::<Result<_>>()?;
-        cell.arcs = logic::arcs(&table).with_context(|| format!("cell {}", cell.name))?;
-        let functions: Vec<String> = cell.outputs.iter().map(|pin| format!("{} = {}", pin.name, pin.function)).collect();
-        eprintln!("walef: {}: {}, {} arcs", cell.name, functions.join(", "), cell.arcs.len());
-    }
-    Ok(())
-}
-
-// ----------------------------------------------------------------------------
-// Pin capacitance and the reference slew
-// ----------------------------------------------------------------------------
-
-/// C_in by the charge over the swing, rise and fall, at load H_REF * C_in.
-fn measure_pins(pool: &Pool, cells: &mut [Cell], slew: f64, guess: f64) -> Result<()> {
-    let mut estimates: Vec<Vec<f64>> = cells.iter().map(|cell| vec![guess; cell.bench.inputs.len()]).collect();
-    let mut found: Vec<Vec<InputPin>> = Vec::new();
-    for round in 0..2 {
-        let mut jobs = Vec::new();
-        for (index, cell) in cells.iter().enumerate() {
-            for (pin_index, pin) in cell.bench.inputs.iter().enumerate() {
-                let arc = cell
-                    .arcs
-                    .iter()
-                    .find(|arc| &arc.input == pin)
-                    .ok_or_else(|| anyhow!("{} input {pin} has no arc", cell.name))?;
-                jobs.push(Job { cell, arc, slew, load: H_REF * estimates[index][pin_index] });
-            }
-        }
-        let runs = required(arc_runs(pool, &jobs, &format!("pin capacitance, round {}", round + 1))?, &jobs, "pin capacitance")?;
-        found = cells.iter().map(|_| Vec::new()).collect();
-        let mut at = 0;
-        for (index, cell) in cells.iter().enumerate() {
-            for pin_index in 0..cell.bench.inputs.len() {
-                let run = &runs[at];
-                at += 1;
-                let swing = cell.bench.vdd;
-                let pin = InputPin {
-                    name: cell.bench.inputs[pin_index].clone(),
-                    rise_capacitance: run.charge[&Edge::Rise].abs() / swing,
-                    fall_capacitance: run.charge[&Edge::Fall].abs() / swing,
-                };
-                estimates[index][pin_index] = pin.c_in();
-                found[index].push(pin);
-            }
-        }
-    }
-    for (cell, pins) in cells.iter_mut().zip(found) {
-        cell.pins = pins;
-    }
-    Ok(())
-}
-
-/// The output slew of the reference inverter at h = 4 driven by that same slew.
-fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
-    let arc = &reference.arcs[0];
-    let load = H_REF * reference.pins[0].c_in();
-    let mut slew = FIRST_SLEW;
-    for round in 0..FIXED_POINT_ROUNDS {
-        let jobs = [Job { cell: reference, arc, slew, load }];
-        let runs = required(arc_runs(pool, &jobs, &format!("s_ref, round {}", round + 1))?, &jobs, "s_ref")?;
-        slew = mean_slew(&runs[0]);
-    }
-    Ok(slew)
-}
-
-/// The domain's slews as the probes found them.
-pub struct Found {
-    pub s_ref: f64,
-    /// The largest output slew at H_MAX and the arc edge that gave it.
-    pub s_max: f64,
-    pub setter: String,
-    /// Input slew of the round that gave s_max.
-    pub drive: f64,
-}
-
-/// Output slew of every arc edge of the cells at H_MAX, driven by one slew.
-fn probe(pool: &Pool, cells: &[Cell], slew: f64, label: &str) -> Result<Vec<Probe>> {
-    let mut jobs = Vec::new();
-    for cell in cells {
-        for arc in &cell.arcs {
-            let pin = pin_of(cell, &arc.input)?;
-            jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
-        }
-    }
-    let runs = required(arc_runs(pool, &jobs, label)?, &jobs, "s_max probe")?;
-    let mut probes = Vec::new();
-    for (job, run) in jobs.iter().zip(&runs) {
-        for (&edge, &value) in &run.out_slew {
-            probes.push(Probe { cell: job.cell.name.clone(), arc: job.arc.label(), edge, slew: value });
-        }
-    }
-    Ok(probes)
-}
-
-/// The largest output slew of the cells at h = 8, each round driven by the
-/// largest slew of the round before.
-fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String, f64)> {
-    let mut largest = (s_ref, format!("s_ref of {REFERENCE}"), s_ref);
-    for round in 0..FIXED_POINT_ROUNDS {
-        let drive = largest.0;
-        let probes = probe(pool, cells, drive, &format!("s_max probe, round {}", round + 1))?;
-        if let Some(top) = domain::largest(&probes).filter(|top| top.slew > largest.0) {
-            largest = (top.slew, top.label(), drive);
-        }
-    }
-    Ok(largest)
-}
-
-/// Logic, pin capacitance, s_ref and s_max of a cell list: the domain step.
-pub fn find_domain(pool: &Pool, cells: &mut [Cell]) -> Result<Found> {
-    find_logic(pool, cells)?;
-    let reference = reference_pins(pool, cells)?;
-    let s_ref = reference_slew(pool, &cells[reference])?;
-    let guess = cells[reference].pins[0].c_in();
-    measure_pins(pool, cells, s_ref, guess)?;
-    let (s_max, setter, drive) = largest_slew(pool, cells, s_ref)?;
-    Ok(Found { s_ref, s_max, setter, drive })
-}
-
-/// Pins of the reference inverter at the first slew; its C_in is the first
-/// guess of every pin's load.
-fn reference_pins(pool: &Pool, cells: &mut [Cell]) -> Result<usize> {
-    let reference = cells
-        .iter()
-        .position(|cell| cell.name == REFERENCE)
-        .ok_or_else(|| anyhow!("the cell list lacks {REFERENCE}, the reference for tau and s_ref"))?;
-    measure_pins(pool, std::slice::from_mut(&mut cells[reference]), FIRST_SLEW, FIRST_C_IN)?;
-    Ok(reference)
-}
 
 // ----------------------------------------------------------------------------
 // Hand estimates
@@ -359,10 +72,6 @@ fn hand_tau(kit: &Kit, pool: &Pool, corner: &Corner, c_inv: f64) -> Result<HandT
         vdd: corner.vdd,
         tau,
     })
-}
-
-fn pin_of<'a>(cell: &'a Cell, name: &str) -> Result<&'a InputPin> {
-    cell.pins.iter().find(|pin| pin.name == name).ok_or_else(|| anyhow!("{} has no input {name}", cell.name))
 }
 
 // ----------------------------------------------------------------------------
@@ -463,7 +172,7 @@ fn worst_of(candidates: impl Iterator<Item = Worst>) -> Option<Worst> {
 
 fn worst_at(predicted: f64, simulated: f64, point: &Point, source: &str) -> Worst {
     Worst {
-        ratio: fit::ratio(predicted, simulated),
+        ratio: model::ratio(predicted, simulated),
         percent: 100.0 * (predicted - simulated) / simulated,
         ps: (predicted - simulated) * 1e12,
         h: point.h,
@@ -493,8 +202,8 @@ fn fit_arc(arc: &Arc, c_in: f64, points: Vec<Point>) -> ArcFit {
             );
             continue;
         }
-        let models = fit::fit_delay(&samples(&fitted.points, c_in, edge, false))
-            .and_then(|delay| Ok((delay, fit::fit_slew(&samples(&fitted.points, c_in, edge, true))?)));
+        let models = forms::fit_delay(&samples(&fitted.points, c_in, edge, false))
+            .and_then(|delay| Ok((delay, forms::fit_slew(&samples(&fitted.points, c_in, edge, true))?)));
         let (delay, slew) = match models {
             Ok(models) => models,
             Err(error) => {
@@ -554,7 +263,7 @@ fn check_tables(fit: &mut FitFile) -> Result<Vec<TableMiss>> {
                 let simulated = if is_slew { point.out_slew[edge] } else { point.delay[edge] };
                 let load = point.h * arc.c_in;
                 let worst = worst_at(table.at(point.slew, load)?, simulated, point, "table");
-                let model_ratio = model.eval(load, point.slew).ok().map(|m| fit::ratio(m, simulated));
+                let model_ratio = model.eval(load, point.slew).ok().map(|m| model::ratio(m, simulated));
                 if table_misses(&worst, model_ratio) {
                     misses.push(TableMiss { slew: point.slew, h: point.h });
                 }
@@ -622,20 +331,6 @@ fn within_budget(needed: usize, budget: usize, corner: &str, round: usize, taker
 // Command
 // ----------------------------------------------------------------------------
 
-/// The reference inverter is fitted with every list, as tau and s_ref come from it.
-pub fn with_reference(mut names: Vec<String>) -> Vec<String> {
-    if !names.iter().any(|name| name == REFERENCE) {
-        eprintln!("walef: adding {REFERENCE}, the reference for tau and s_ref");
-        names.insert(0, REFERENCE.to_string());
-    }
-    names
-}
-
-pub fn prepare_all(kit: &Kit, corner: &Corner, names: &[String]) -> Result<Vec<Cell>> {
-    let header = Header::read(&kit.liberty(corner))?;
-    names.iter().map(|name| prepare(kit, corner, name, thresholds(&header))).collect()
-}
-
 pub struct Options<'a> {
     pub cells: &'a str,
     pub corner: &'a str,
@@ -652,8 +347,8 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
     if !(2..=MAX_AXIS).contains(&lattice) {
         bail!("--lattice {lattice}: a lattice has 2 to {MAX_AXIS} points an axis");
     }
-    let names = with_reference(cells::read(options.cells)?);
-    let mut cells = prepare_all(&kit, corner, &names)?;
+    let names = prepare::with_reference(cells::read(options.cells)?);
+    let mut cells = prepare::prepare_all(&kit, corner, &names)?;
     let domain_path = options.domain.map(Path::to_path_buf).unwrap_or_else(|| domain::committed(corner.name));
     let domain_source = domain_path.display().to_string();
     let domain_file = DomainFile::read(&domain_path)?;
@@ -679,17 +374,17 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
     );
 
     // logic, capacitance and the domain's probe
-    find_logic(&pool, &mut cells)?;
+    prepare::find_logic(&pool, &mut cells)?;
     let ratio = hand::inverter_ratio(&kit.subckt(REFERENCE)?)?;
     for cell in &mut cells {
         cell.hand_g = hand_estimates(cell, ratio)?;
     }
-    let reference = reference_pins(&pool, &mut cells)?;
+    let reference = prepare::reference_pins(&pool, &mut cells)?;
     let guess = cells[reference].pins[0].c_in();
-    measure_pins(&pool, &mut cells, domain.s_ref, guess)?;
+    prepare::measure_pins(&pool, &mut cells, domain.s_ref, guess)?;
     let c_inv = cells[reference].pins[0].c_in();
     cells[reference].hand_tau = Some(hand_tau(&kit, &pool, corner, c_inv)?);
-    let probes = probe(&pool, &cells, domain_file.s_max_drive, "s_max probe")?;
+    let probes = domain::probe(&pool, &cells, domain_file.s_max_drive, "s_max probe")?;
     domain::refuse_outside(&probes, domain.slew_max, &domain_source)?;
     eprintln!(
         "walef: domain of {domain_source}: s_ref {:.2} ps, h {} to {}, slew {:.2} to {:.2} ps (s_max from {})",
@@ -804,28 +499,8 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
     }
     report::write(&folder, corner.name)?;
     eprintln!("walef: the fit at {} made {} runs of its budget of {}", corner.name, pool.runs(), options.budget);
-    files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", generator(), names.join(" "), corner.name))?;
+    files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", files::generator(), names.join(" "), corner.name))?;
     Ok(())
-}
-
-fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Result<Cell> {
-    let subckt = kit.subckt(name)?;
-    let area = kit.area(name)?;
-    let (inputs, outputs) = classify_ports(&subckt)?;
-    let netlist = Netlist::new(&subckt, &inputs)?;
-    let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds)?;
-    Ok(Cell {
-        name: name.to_string(),
-        area,
-        bench,
-        outputs: Vec::new(),
-        arcs: Vec::new(),
-        pins: Vec::new(),
-        grid: Grid { slew: Vec::new(), h: Vec::new() },
-        netlist,
-        hand_g: Vec::new(),
-        hand_tau: None,
-    })
 }
 
 /// The points of every arc of a cell on its present lattice.
@@ -854,7 +529,7 @@ fn arc_points(
 
 fn fit_file(cell: &Cell, corner: &Corner, domain: &Domain, arcs: Vec<ArcFit>) -> FitFile {
     FitFile {
-        generator: generator(),
+        generator: files::generator(),
         cell: cell.name.clone(),
         corner: corner.name.to_string(),
         vdd: corner.vdd,
@@ -916,7 +591,8 @@ fn write_json(path: &Path, fit: &FitFile) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::{Model, Sense};
+    use crate::cell::{InputPin, Model, OutputPin, Sense};
+    use crate::fit::domain::{H_MAX, H_MIN};
 
     fn worst(ratio: f64) -> Worst {
         Worst { ratio, percent: 0.0, ps: 0.0, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }
@@ -929,15 +605,6 @@ mod tests {
             assert_eq!(parallel(&items, threads, |item| item * item).unwrap(), items.iter().map(|i| i * i).collect::<Vec<_>>());
         }
         assert!(parallel(&[] as &[usize], 4, |item| *item).unwrap().is_empty());
-    }
-
-    #[test]
-    fn logic_levels_near_the_rails() {
-        assert!(!logic_level(0.119, 1.2).unwrap());
-        assert!(logic_level(1.081, 1.2).unwrap());
-        assert!(logic_level(0.121, 1.2).is_err());
-        assert!(logic_level(1.079, 1.2).is_err());
-        assert!(logic_level(f64::NAN, 1.2).is_err());
     }
 
     #[test]
@@ -979,7 +646,7 @@ mod tests {
         assert!(!table_misses(&worst(past), None));
 
         // tables of a line are exact, so the model's worst decides acceptance
-        let line = fit::delay_line(10.0, 2.0, 0.1);
+        let line = model::delay_line(10.0, 2.0, 0.1);
         for (ratio, accepted) in [(1.0, true), (past, false)] {
             let mut fit = made_up_fit(line.clone());
             for edge in fit.arcs[0].edges.values_mut() {
@@ -1021,7 +688,7 @@ mod tests {
     /// with every run equal to the models.
     fn made_up_fit(delay: Model) -> FitFile {
         // the slew model is flat at 20 ps
-        let flat = fit::slew_square(400.0, 0.0);
+        let flat = model::slew_square(400.0, 0.0);
         let mut slews: Vec<f64> = (10..19).map(|ps| ps as f64 * 1e-12).collect();
         slews.extend([19e-12, 400e-12]);
         assert_eq!(slews.len(), MAX_AXIS);
@@ -1066,7 +733,7 @@ mod tests {
 
     /// d = 10 ps + s^2 / (s + 1000 ps) on both edges, curved in slew.
     fn curved_fit() -> FitFile {
-        made_up_fit(Model::new(fit::DELAY_FORM, vec![10.0, 0.0, 0.0, 1.0, 1000.0, 0.0, 8.0]))
+        made_up_fit(Model::new(model::DELAY_FORM, vec![10.0, 0.0, 0.0, 1.0, 1000.0, 0.0, 8.0]))
     }
 
     #[test]

@@ -8,11 +8,19 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use crate::cell::{Domain, Edge};
-use crate::characterise::{self, H_MAX, H_MIN};
+use crate::cell::{Domain, Edge, REFERENCE};
+use crate::{cells, files};
+use crate::fit::prepare::{self, arc_runs, mean_slew, pin_of, required, Cell, Job, FIRST_SLEW, H_REF};
 use crate::kit::{self, Corner, Kit};
 use crate::spice::pool::{self, Pool};
-use crate::{cells, files};
+
+// ----------------------------------------------------------------------------
+// Settings
+// ----------------------------------------------------------------------------
+
+pub const H_MIN: f64 = 0.25;
+pub const H_MAX: f64 = 8.0;
+const FIXED_POINT_ROUNDS: usize = 3;
 
 // ----------------------------------------------------------------------------
 // Domain file
@@ -66,7 +74,7 @@ impl DomainFile {
              s_max_arc   = \"{}\"\n\
              s_max_drive = {:?}    # {}\n\
              runs        = {}\n",
-            characterise::generator(),
+            files::generator(),
             self.corner,
             self.section,
             self.vdd,
@@ -198,6 +206,77 @@ pub fn refuse_outside(probes: &[Probe], slew_max: f64, source: &str) -> Result<(
 }
 
 // ----------------------------------------------------------------------------
+// Finding the domain
+// ----------------------------------------------------------------------------
+
+/// The output slew of the reference inverter at h = 4 driven by that same slew.
+fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
+    let arc = &reference.arcs[0];
+    let load = H_REF * reference.pins[0].c_in();
+    let mut slew = FIRST_SLEW;
+    for round in 0..FIXED_POINT_ROUNDS {
+        let jobs = [Job { cell: reference, arc, slew, load }];
+        let runs = required(arc_runs(pool, &jobs, &format!("s_ref, round {}", round + 1))?, &jobs, "s_ref")?;
+        slew = mean_slew(&runs[0]);
+    }
+    Ok(slew)
+}
+
+/// The domain's slews as the probes found them.
+pub struct Found {
+    pub s_ref: f64,
+    /// The largest output slew at H_MAX and the arc edge that gave it.
+    pub s_max: f64,
+    pub setter: String,
+    /// Input slew of the round that gave s_max.
+    pub drive: f64,
+}
+
+/// Output slew of every arc edge of the cells at H_MAX, driven by one slew.
+pub fn probe(pool: &Pool, cells: &[Cell], slew: f64, label: &str) -> Result<Vec<Probe>> {
+    let mut jobs = Vec::new();
+    for cell in cells {
+        for arc in &cell.arcs {
+            let pin = pin_of(cell, &arc.input)?;
+            jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
+        }
+    }
+    let runs = required(arc_runs(pool, &jobs, label)?, &jobs, "s_max probe")?;
+    let mut probes = Vec::new();
+    for (job, run) in jobs.iter().zip(&runs) {
+        for (&edge, &value) in &run.out_slew {
+            probes.push(Probe { cell: job.cell.name.clone(), arc: job.arc.label(), edge, slew: value });
+        }
+    }
+    Ok(probes)
+}
+
+/// The largest output slew of the cells at h = 8, each round driven by the
+/// largest slew of the round before.
+fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String, f64)> {
+    let mut largest = (s_ref, format!("s_ref of {REFERENCE}"), s_ref);
+    for round in 0..FIXED_POINT_ROUNDS {
+        let drive = largest.0;
+        let probes = probe(pool, cells, drive, &format!("s_max probe, round {}", round + 1))?;
+        if let Some(top) = self::largest(&probes).filter(|top| top.slew > largest.0) {
+            largest = (top.slew, top.label(), drive);
+        }
+    }
+    Ok(largest)
+}
+
+/// Logic, pin capacitance, s_ref and s_max of a cell list: the domain step.
+pub fn find_domain(pool: &Pool, cells: &mut [Cell]) -> Result<Found> {
+    prepare::find_logic(pool, cells)?;
+    let reference = prepare::reference_pins(pool, cells)?;
+    let s_ref = reference_slew(pool, &cells[reference])?;
+    let guess = cells[reference].pins[0].c_in();
+    prepare::measure_pins(pool, cells, s_ref, guess)?;
+    let (s_max, setter, drive) = largest_slew(pool, cells, s_ref)?;
+    Ok(Found { s_ref, s_max, setter, drive })
+}
+
+// ----------------------------------------------------------------------------
 // Command
 // ----------------------------------------------------------------------------
 
@@ -211,7 +290,7 @@ pub struct Options<'a> {
 pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -> Result<()> {
     let kit = Kit::open(kit_name)?;
     let corner = kit::corner(corner_name)?;
-    let names = characterise::with_reference(cells::read(options.cells)?);
+    let names = prepare::with_reference(cells::read(options.cells)?);
     let committed_path = options.out.map(Path::to_path_buf).unwrap_or_else(|| committed(corner.name));
     let jobs = pool::jobs(options.jobs)?;
 
@@ -226,13 +305,13 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         false => None,
     };
 
-    let mut cells = characterise::prepare_all(&kit, corner, &names)?;
+    let mut cells = prepare::prepare_all(&kit, corner, &names)?;
     let folder = build.join(corner.name);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let pool = Pool::new(&folder.join("domain-run"), jobs, &kit.spiceinit())?;
     eprintln!("walef: domain of {} at {} on {jobs} workers", names.join(", "), corner.name);
 
-    let found = characterise::find_domain(&pool, &mut cells)?;
+    let found = find_domain(&pool, &mut cells)?;
     let file = DomainFile {
         corner: corner.name.to_string(),
         section: corner.section.to_string(),

@@ -8,25 +8,24 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::adder::{self, AdderTimes, CarryRun};
-use crate::bench::slot;
 use crate::cell::{read_fits, require_done, Edge, FitFile};
-use crate::chain::{self, Chain, Measured};
+use crate::check::adder::{self, AdderTimes, CarryRun};
+use crate::check::chain::{self, Chain, Measured};
+use crate::check::gate::{error, within, BOUND};
+use crate::check::histogram::{self, PathError};
+use crate::check::mapping::{self, Mapped};
+use crate::check::sta::{self, Mode, Timed};
 use crate::files;
-use crate::histogram::{self, PathError};
+use crate::fit::bench::slot;
+use crate::fit::report;
 use crate::kit::{self, Kit};
 use crate::liberty::{self, writer};
-use crate::mapping::{self, Mapped};
-use crate::path::{self, short, side_text, Library, Stage, StageName, Timing};
-use crate::report;
+use crate::path::delay::{self, short, side_text, Library, Stage, StageName, Timing};
 use crate::spice::pool::{self, Pool, Request};
-use crate::sta::{self, Mode, Timed};
 
 const PS: f64 = 1e-12;
 const FF: f64 = 1e-15;
 
-/// Whole-path bound of the three gated ways, percent of the simulated delay.
-pub const BOUND: f64 = 10.0;
 /// The SDF read back by sta must give the calculator's total within this.
 pub const SDF_SLACK: f64 = 0.1 * PS;
 
@@ -72,9 +71,9 @@ pub fn parse_cases(text: &str, source: &str) -> Result<Vec<Case>> {
         if let Some(earlier) = cases.iter().find(|case| case.name == name) {
             bail!("{}: path name {name} was given on line {} already", at(), earlier.line);
         }
-        let slew = path::parse_time(words[1]).with_context(|| format!("{}: slew", at()))?;
-        let load = path::parse_load(words[2]).with_context(|| format!("{}: load", at()))?;
-        let names = path::parse_path(&words[3..].join(" ")).with_context(at)?;
+        let slew = delay::parse_time(words[1]).with_context(|| format!("{}: slew", at()))?;
+        let load = delay::parse_load(words[2]).with_context(|| format!("{}: load", at()))?;
+        let names = delay::parse_path(&words[3..].join(" ")).with_context(at)?;
         cases.push(Case { line: number, name, slew, load, names });
     }
     if cases.is_empty() {
@@ -100,10 +99,10 @@ pub fn plan<'a>(library: &'a Library, cases: &'a [Case], source: &str) -> Result
     let mut planned = Vec::new();
     for case in cases {
         let at = || format!("{source} line {} ({})", case.line, case.name);
-        let stages = path::stages(library, &case.names, &[]).with_context(at)?;
+        let stages = delay::stages(library, &case.names, &[]).with_context(at)?;
         let mut timings = Vec::new();
         for edge in Edge::BOTH {
-            let timing = path::time(&stages, edge, case.slew, case.load)
+            let timing = delay::time(&stages, edge, case.slew, case.load)
                 .with_context(|| format!("{}: input {}", at(), edge.name()))?;
             timings.push(timing);
         }
@@ -159,15 +158,6 @@ fn chosen(stages: &[Stage], timing: &Timing) -> Result<Vec<usize>> {
 // ----------------------------------------------------------------------------
 // Gates
 // ----------------------------------------------------------------------------
-
-/// Error of a figure against its reference, percent of the reference.
-pub fn error(value: f64, reference: f64) -> f64 {
-    100.0 * (value - reference) / reference
-}
-
-pub fn within(value: f64, reference: f64, bound: f64) -> bool {
-    error(value, reference).abs() <= bound
-}
 
 /// Index of the largest error in size; the first where several tie.
 pub fn worst(errors: &[f64]) -> Option<usize> {
@@ -601,7 +591,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         let spot = choices.iter().position(|choice| *choice == own).ok_or_else(|| anyhow!("the calculator's states were not run"))?;
         let spice = runs[first + spot].clone();
         let paths: Vec<f64> = runs[first..next].iter().map(|run| run.path).collect();
-        let slowest = path::slowest(&paths).ok_or_else(|| anyhow!("no combination was run"))?;
+        let slowest = delay::slowest(&paths).ok_or_else(|| anyhow!("no combination was run"))?;
 
         let chain = chain::of_path(&planned.stages, timing, planned.case.slew, planned.case.load)?;
         let name = format!("{}-{}", planned.case.name, timing.input_edge.name());
@@ -610,7 +600,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
                 .with_context(|| format!("sta, {name}, {suffix}"))
         };
         let sdf_file = sta_folder.join(format!("{name}.sdf"));
-        files::write(&sdf_file, &path::sdf(&planned.stages, timing)?)?;
+        files::write(&sdf_file, &delay::sdf(&planned.stages, timing)?)?;
         let disabled = time(&Mode::Disabled, "disabled")?;
         let case_only = time(&Mode::Case, "case")?;
         let sdf = time(&Mode::Sdf(sdf_file), "sdf")?;
@@ -669,7 +659,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::path::tests::{inverter, nand2};
+    use crate::path::delay::tests::{inverter, nand2};
     use std::collections::BTreeMap;
 
     const CASES: &str = "\

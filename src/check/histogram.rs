@@ -13,15 +13,15 @@ use plotters::style::text_anchor::{HPos, Pos, VPos};
 use plotters::style::{register_font, FontStyle};
 
 use crate::cell::{ArcFit, Edge, FitFile, Rule};
-use crate::report::{self, Proof};
+use crate::fit::report::{self, Proof};
 
 /// Error bins in percent of ngspice. The fit's acceptance bound (4.5 %) and the
 /// path gate (10 %) are edges, and the bins within the bound are 1 % wide and
 /// centred on zero.
 pub const EDGES: [f64; 14] = [-10.0, -7.5, -4.5, -3.5, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 3.5, 4.5, 7.5, 10.0];
 
-const ACCEPT_PERCENT: f64 = crate::fit::ACCEPT_PERCENT;
-const PATH_GATE: f64      = crate::check::BOUND;
+const ACCEPT_PERCENT: f64 = crate::model::ACCEPT_PERCENT;
+const PATH_GATE: f64      = crate::check::gate::BOUND;
 
 pub const FONT: &str     = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
 const FONT_PACKAGE: &str = "fonts-dejavu-core";
@@ -539,7 +539,7 @@ fn write_with_font(folder: &Path, corner: &str, fits: &[FitFile], paths: &[PathE
 mod tests {
     use super::*;
     use crate::cell::{made_up_arc, made_up_fit, EdgeFit, HandG, InputPin, Point, PointKind, Sense, Worst};
-    use crate::fit::{delay_line, slew_square};
+    use crate::model::{delay_line, slew_square};
 
     const SMALL: [f64; 4] = [-1.0, 0.0, 1.0, 2.0];
 

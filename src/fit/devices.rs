@@ -10,15 +10,15 @@ use std::sync::Arc;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bench::{self, OPTIONS};
 use crate::cell::REFERENCE;
 use crate::files;
-use crate::plot::{self, Panel, Series, Style};
+use crate::fit::bench::{self, OPTIONS};
 use crate::kit::{spice_number, Kit};
+use crate::plot::{self, Panel, Series, Style};
 use crate::spice::pool::{self, Pool, Request};
 use crate::spice::wave::Measure;
 
-const TEMPLATE: &str = include_str!("../decks/device.sp");
+const TEMPLATE: &str = include_str!("../../decks/device.sp");
 
 // ----------------------------------------------------------------------------
 // Settings

@@ -11,8 +11,8 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde_json::Value;
 
 use crate::files;
-use crate::tool::{self, canonical, tcl_word};
 use crate::liberty::merge::cell_name;
+use crate::tool::{self, canonical, tcl_word};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -347,9 +347,9 @@ mod tests {
     use super::*;
     use crate::cell::{made_up_arc, made_up_fit, EdgeFit, FitFile, InputPin, Sense};
     use crate::files::Scratch;
-    use crate::fit::{delay_line, slew_square};
-    use crate::liberty::writer::tests::{header, worst};
     use crate::liberty::{cell_library, merge};
+    use crate::liberty::writer::tests::{header, worst};
+    use crate::model::{delay_line, slew_square};
 
     // ------------------------------------------------------------------------
     // Made-up library

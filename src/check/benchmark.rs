@@ -9,12 +9,13 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bench::{ArcRun, Bench};
 use crate::cell::{Arc, Domain, Edge, Grid};
-use crate::characterise::{self, MAX_AXIS};
-use crate::crosscheck;
+use crate::check::crosscheck;
 use crate::files;
+use crate::fit::bench::{ArcRun, Bench};
+use crate::fit::characterise::{self, MAX_AXIS};
 use crate::kit::{self, Kit};
+use crate::spice::batch;
 use crate::spice::pool::{Pool, Request};
 use crate::spice::wave::Waves;
 
@@ -28,8 +29,8 @@ const WAVES: &str = "waves";
 /// midpoints of every interval. Pairs of (slew, h).
 fn lattice_points(domain: &Domain, size: usize) -> Vec<(f64, f64)> {
     let grid = Grid {
-        slew: crate::fit::geometric(domain.slew_min, domain.slew_max, size),
-        h: crate::fit::geometric(domain.h_min, domain.h_max, size),
+        slew: crate::fit::forms::geometric(domain.slew_min, domain.slew_max, size),
+        h: crate::fit::forms::geometric(domain.h_min, domain.h_max, size),
     };
     characterise::lattice_points(&grid, &[]).into_iter().map(|(_, slew, h)| (slew, h)).collect()
 }
@@ -51,7 +52,7 @@ fn point_deck(bench: &Bench, request: &Request, name: &str) -> Result<String> {
         "set wr_vecnames".into(),
         format!("wrdata {name}.{WAVES} {}", request.save.join(" ")),
     ]);
-    crosscheck::standalone(&bench.deck(), &request.alter, &control)
+    batch::standalone(&bench.deck(), &request.alter, &control)
 }
 
 /// A wrdata file written with wr_singlescale and wr_vecnames: a line of names, then rows.
@@ -87,7 +88,7 @@ fn parse_wrdata(text: &str) -> Result<Waves> {
 }
 
 fn measure_deck(folder: &Path, name: &str, bench: &Bench, arc: &Arc, edge: Edge, request: &Request) -> Result<ArcRun> {
-    crosscheck::batch_file(folder, name)?;
+    batch::batch_file(folder, name)?;
     let path = folder.join(format!("{name}.{WAVES}"));
     let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let waves = parse_wrdata(&text).with_context(|| format!("{}", path.display()))?;
@@ -233,7 +234,7 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
         .collect::<Result<Vec<ArcRun>>>()?;
 
     // per deck
-    crosscheck::run_folder(&decks, &kit)?;
+    batch::run_folder(&decks, &kit)?;
     let mut names = Vec::new();
     for (index, (_, _, request)) in jobs.iter().enumerate() {
         let name = format!("point-{index:04}");

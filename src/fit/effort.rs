@@ -165,7 +165,7 @@ pub fn table(fits: &[FitFile]) -> Result<Vec<ArcEffort<'_>>> {
 mod tests {
     use super::*;
     use crate::cell::{PointKind, Worst};
-    use crate::fit::{delay_line, slew_square};
+    use crate::model::{delay_line, slew_square};
 
     fn worst() -> Worst {
         Worst { ratio: 0.0, percent: 0.0, ps: 0.0, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }

@@ -8,13 +8,13 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::bench::{slot, Thresholds, OPTIONS};
 use crate::cell::{levels_text, ArcFit, Edge};
-use crate::characterise;
-use crate::crosscheck::{batch, measured, standalone};
+use crate::fit::bench::{slot, Thresholds, OPTIONS};
+use crate::fit::prepare;
 use crate::kit::{Corner, Kit};
 use crate::liberty::Header;
-use crate::path::{short, Stage, Timing};
+use crate::path::delay::{short, Stage, Timing};
+use crate::spice::batch::{batch, measured, standalone};
 use crate::spice::pool::Request;
 use crate::spice::wave::{Measure, Which};
 
@@ -126,7 +126,7 @@ impl Setting {
             corner,
             models: kit.models().display().to_string(),
             netlist: kit.stdcell_spice(),
-            thresholds: characterise::thresholds(&header),
+            thresholds: prepare::thresholds(&header),
             ports,
         })
     }
@@ -628,7 +628,7 @@ meas tran late_2 when v(y2)=0.96 rise=1
         let corner = crate::kit::corner("tt").unwrap();
         let scratch = crate::files::Scratch::new("chain");
         let folder = scratch.0.join("runs");
-        crate::crosscheck::run_folder(&folder, &kit).unwrap();
+        crate::spice::batch::run_folder(&folder, &kit).unwrap();
 
         // the separate deck
         let deck = BATCH
