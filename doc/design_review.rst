@@ -409,3 +409,67 @@ is not built yet names its pending row.
        one grid for the whole cell (the fit file's ``grid``), so every group of a pin has the same
        index, and each table names the template of its size (unit tests
        ``liberty_writer_template_of_each_size`` and ``liberty_merge_keeps_each_template_once``).
+
+6 Review of the driver edge, the drive strengths and sizing
+===========================================================
+
+These findings come from a review of the plan's changed sections on a gate-shaped driver edge, the
+check at every corner, eleven drive strengths and sizing by effort, after every timed path of the
+three corners came out fast against the chained kit netlists. None of these parts is built in this
+release, so each row names what stands for it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 6.1
+     - The run budget stayed at 12,000 while 58 side states ask 58 × 242 = 14,036 runs in the first
+       round alone, so the tt fit would stop before its first transient.
+     - high
+     - 300 runs a side state (17,400 for 58), given with the runs that justify it.
+     - Not built yet. The eleven drive strengths are not characterised, and each stands on
+       ``signoff/pending`` as ``walef:liberty:CELL/CORNER/present`` at tt, ss and ff. The tt fit of
+       the eight cells keeps its budget of 12,000, held by unit test
+       ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``.
+   * - 6.2
+     - Path ``xnor_a`` starts at 15 ps, below the ss domain's 16.86 ps, so the calculator refuses it
+       and a check at ss would fail every CI run.
+     - high
+     - A path outside one corner's domain is timed there by sta and ngspice alone and named with the
+       figure that leaves the domain, and at least two sample paths lie inside every corner's domain.
+     - Not built yet. ``walef check`` runs at tt only, whose domain (11.43 ps to 382.69 ps) holds
+       every path of ``tests/cases/paths.txt``. The calculator's refusal of a stage outside the domain
+       is held by unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``.
+   * - 6.3
+     - inv_1 then inv into 200 fF has f = 8.3. inv_8 puts the last stage at h = 8.9 and inv_16 puts
+       inv_1 at h = 15, so no size can be timed.
+     - medium-high
+     - Candidates that leave h = 0.25 to 8 are dropped and counted, and ``--buffers`` appends
+       inverter pairs until the stage effort lies inside the domain.
+     - Not built yet: sizing stands on ``signoff/pending`` as ``walef-spec:sizing``.
+   * - 6.4
+     - inv_8 into inv_1 is h = 0.13, below the domain's 0.25, so such a path is refused.
+     - medium
+     - The range stays 0.25 to 8, sizing keeps every stage inside it, and the datasheet names the
+       limit.
+     - ``walef delay`` refuses a stage whose h lies outside the fitted domain (unit tests
+       ``domain_bounds`` and ``later_stage_outside_the_domain``). The test on buf_16 driving inv_1
+       comes with the drive strengths, which stand on ``signoff/pending``.
+   * - 6.5
+     - mux2_2 has the input capacitance of mux2_1 while g falls from 1.00 to 0.51, so a choice by
+       input capacitance with one g for the family picks by noise.
+     - medium
+     - Every size keeps its own fitted g and p, and every size of a two-stage family is a candidate
+       that the calculator times.
+     - Not built yet: sizing stands on ``signoff/pending`` as ``walef-spec:sizing``.
+   * - 6.6
+     - inv_1's output dips 3 % to 4.4 % of the swing the wrong way before it moves, which a Liberty
+       table from 0 to 1 cannot hold.
+     - low
+     - The driver shape starts at its last crossing of the starting rail.
+     - Not built yet. Every bench drives its inputs with a straight ramp in this release.
