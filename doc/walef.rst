@@ -1941,6 +1941,16 @@ swapped nand3_1 edges by its delay A-Y fall (-36.6 %), the capacitance in pF by 
 the doubled inv_1 nMOS length by its slew A-Y fall (+17.8 %), and the K-formula fault by the unit
 test on Vth.
 
+The lock copied in at commit 5ef7fea names nineteen cells, adding the eleven drive strengths of the
+sizing work, which are not characterised yet. In the clean-clone CI run of commit 1b0401b (8 cores),
+liberty passed 84 of 117 items and failed only on the 33 ``present`` items of those eleven cells at
+tt, ss and ff, each on ``signoff/pending``. Its logic, reference and arcs items and every figure of
+its ``report.json`` (the kit medians above among them) equal those of a signoff run, with the same
+lock and pending list, on a build of commit 21db4fc, and logic and arcs name the 33 cell and corner
+pairs that they could not simulate. That run failed on the K-formula fault alone: its test filter still named the module
+path of the flat layout, so no test ran and the fault's message was missing. The filter now names
+``fit::devices::tests::worked_pmos_case``.
+
 7 Engine speed
 ==============
 
