@@ -117,10 +117,11 @@ fn tree(characters: &[char], mut at: usize, prefix: &[String], paths: &mut Vec<V
 /// in a file's own test module is that file; elsewhere it is the parent.
 fn target(modules: &BTreeSet<String>, from: &str, path: &[String], in_tests: bool) -> Result<String, String> {
     let mut parts: Vec<String> = Vec::new();
-    match path[0].as_str() {
-        "crate" => {}
-        _ if in_tests => parts.extend(from.split("::").map(str::to_string)),
-        _ => parts.extend(from.split("::").map(str::to_string).collect::<Vec<_>>().split_last().map(|(_, parent)| parent.to_vec()).unwrap_or_default()),
+    if path[0] == "super" {
+        parts.extend(from.split("::").map(str::to_string));
+        if !in_tests {
+            parts.pop();
+        }
     }
     parts.extend(path[1..].iter().filter(|part| *part != "self").cloned());
     (1..=parts.len())

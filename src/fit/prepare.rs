@@ -21,7 +21,7 @@ use crate::spice::pool::Pool;
 /// Electrical effort at which pin capacitance and s_ref are taken.
 pub const H_REF: f64 = 4.0;
 pub const FIRST_SLEW: f64 = 40e-12;
-pub const FIRST_C_IN: f64 = 2e-15;
+const FIRST_C_IN: f64 = 2e-15;
 
 // ----------------------------------------------------------------------------
 // Cells
