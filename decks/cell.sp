@@ -1,6 +1,7 @@
 * walef cell bench: %CELL% at %CORNER% (%SECTION%, %VDD% V, %TEMP% C)
-* Every input is a ramp between its own from and to levels, so one circuit
-* serves logic, capacitance and arc runs by alterparam and reset.
+* Every input is the driver edge between its own from and to levels, from t1
+* and ramp seconds a unit of the edge, so one circuit serves logic,
+* capacitance and arc runs by alterparam and reset.
 .lib %MODELS% %SECTION%
 .temp %TEMP%
 .option %OPTIONS%

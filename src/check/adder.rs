@@ -407,9 +407,9 @@ fn circuit(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<(Vec<Stri
     let adder = Adder::of(netlist)?;
     let corner = setting.corner;
     let level = |high: bool| if high { corner.vdd } else { 0.0 };
-    let ramp = setting.thresholds.full_ramp(SLEW, edge);
+    let input = adder.carry_in()?;
+    let (source, ramp) = setting.source(&input, &input, START, SLEW, edge);
     let end = START + ramp + WINDOW;
-    let (from, to) = (level(edge == Edge::Fall), level(edge == Edge::Rise));
 
     let mut lines = vec![
         format!(
@@ -427,8 +427,7 @@ fn circuit(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<(Vec<Stri
     for (net, high) in &adder.held {
         lines.push(format!("v{net} {net} 0 {}", level(*high)));
     }
-    let input = adder.carry_in()?;
-    lines.push(format!("v{input} {input} 0 pwl(0 {from} {START:.6e} {from} {:.6e} {to})", START + ramp));
+    lines.push(source);
     lines.extend(netlist.instance_lines(&setting.ports)?);
     for (net, _) in adder.outputs(true)? {
         lines.push(format!("c{net} {net} 0 {LOAD:.6e}"));
@@ -973,6 +972,7 @@ endmodule
             models: "/kit/models.lib".into(),
             netlist: PathBuf::from("/kit/cells.spice"),
             thresholds: Thresholds { input: [0.4, 0.45], output: [0.6, 0.55], lower: [0.1, 0.2], upper: [0.9, 0.8], derate: 0.5 },
+            shape: crate::spice::driver::Shape::ramp(),
             ports: kit_ports(),
         }
     }

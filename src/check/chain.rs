@@ -15,6 +15,7 @@ use crate::kit::{Corner, Kit};
 use crate::liberty::Header;
 use crate::path::delay::{short, Stage, Timing};
 use crate::spice::batch::{batch, measured, standalone};
+use crate::spice::driver::{self, Shape};
 use crate::spice::pool::Request;
 use crate::spice::wave::{Measure, Which};
 
@@ -111,6 +112,8 @@ pub struct Setting {
     pub models: String,
     pub netlist: PathBuf,
     pub thresholds: Thresholds,
+    /// The edge that drives the path's input.
+    pub shape: Shape,
     /// Subcircuit port order by cell.
     pub ports: BTreeMap<String, Vec<String>>,
 }
@@ -127,8 +130,18 @@ impl Setting {
             models: kit.models().display().to_string(),
             netlist: kit.stdcell_spice(),
             thresholds: prepare::thresholds(&header),
+            shape: driver::committed()?,
             ports,
         })
+    }
+
+    /// Source `v<name>` on `node`, whose edge of Liberty slew `slew` starts at
+    /// `start` between the rails, and the time that the edge takes.
+    pub fn source(&self, name: &str, node: &str, start: f64, slew: f64, edge: Edge) -> (String, f64) {
+        let vdd = self.corner.vdd;
+        let (from, to) = if edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        let scale = self.thresholds.scale(&self.shape, slew, edge);
+        (format!("v{name} {node} 0 {}", self.shape.pwl(start, scale, from, to)), scale * self.shape.span())
     }
 
     fn volts(&self, fraction: f64) -> f64 {
@@ -262,10 +275,9 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
         bail!("settle time {:e} s is not positive", chain.settle);
     }
 
-    let (corner, th) = (setting.corner, &setting.thresholds);
-    let ramp = th.full_ramp(chain.slew, first.in_edge);
+    let corner = setting.corner;
+    let (source, ramp) = setting.source("in", "n0", START, chain.slew, first.in_edge);
     let end = START + ramp + chain.settle * links.len() as f64;
-    let (from, to) = if first.in_edge == Edge::Rise { (0.0, corner.vdd) } else { (corner.vdd, 0.0) };
     let labels: Vec<String> = links.iter().map(|link| format!("{}:{}>{}", short(&link.cell), link.input, link.output)).collect();
 
     let mut lines = vec![
@@ -280,7 +292,7 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
         ),
     ];
     lines.extend(setting.preamble());
-    lines.push(format!("vin n0 0 pwl(0 {from} {START:.6e} {from} {:.6e} {to})", START + ramp));
+    lines.push(source);
     let parameters: Vec<String> = side_levels(setting, chain).into_iter().map(|(name, _)| format!("{name}=0")).collect();
     if !parameters.is_empty() {
         lines.push(format!(".param {}", parameters.join(" ")));
@@ -453,6 +465,7 @@ mod tests {
             models: "/kit/models.lib".into(),
             netlist: PathBuf::from("/kit/cells.spice"),
             thresholds,
+            shape: Shape::ramp(),
             ports: BTreeMap::from([
                 ("sg13g2_nand2_1".to_string(), ports(&["Y", "A", "B", "VDD", "VSS"])),
                 ("sg13g2_nor2_1".to_string(), ports(&["Y", "A", "B", "VDD", "VSS"])),

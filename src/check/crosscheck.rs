@@ -20,6 +20,7 @@ use crate::kit::{self, Corner, Kit};
 use crate::liberty::Header;
 use crate::path::delay;
 use crate::spice::batch::{batch, measured, run_folder, standalone};
+use crate::spice::driver;
 use crate::spice::pool::Request;
 use crate::spice::wave::Measure;
 
@@ -68,7 +69,8 @@ pub fn bench_of(kit: &Kit, corner: &Corner, fit: &FitFile) -> Result<Bench> {
     let subckt = kit.subckt(&fit.cell)?;
     let inputs: Vec<String> = fit.inputs.iter().map(|pin| pin.name.clone()).collect();
     let outputs: Vec<String> = fit.outputs.iter().map(|pin| pin.name.clone()).collect();
-    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), prepare::thresholds(&header))
+    let shape = driver::committed()?;
+    Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), prepare::thresholds(&header), &shape)
 }
 
 // ----------------------------------------------------------------------------

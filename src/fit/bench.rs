@@ -9,6 +9,7 @@ use anyhow::{bail, Result};
 
 use crate::cell::{Arc, Edge};
 use crate::kit::{Corner, Subckt};
+use crate::spice::driver::{self, Shape};
 use crate::spice::pool::Request;
 use crate::spice::wave::{Measure, Which};
 
@@ -52,11 +53,25 @@ pub fn slot(edge: Edge) -> usize {
 }
 
 impl Thresholds {
-    /// Full-swing time of a straight ramp whose Liberty slew is `slew`.
-    /// The time between the trip points is the table's slew times the derate.
-    pub fn full_ramp(&self, slew: f64, edge: Edge) -> f64 {
+    /// Shares of an edge's progress at its two slew trip points; a falling
+    /// edge passes its upper level first.
+    pub fn progress(&self, edge: Edge) -> (f64, f64) {
         let index = slot(edge);
-        slew * self.derate / (self.upper[index] - self.lower[index])
+        match edge {
+            Edge::Rise => (self.lower[index], self.upper[index]),
+            Edge::Fall => (1.0 - self.upper[index], 1.0 - self.lower[index]),
+        }
+    }
+
+    /// Seconds a unit of the shape's time for an edge whose Liberty slew is
+    /// `slew`: the time between the trip points is the slew times the derate.
+    pub fn scale(&self, shape: &Shape, slew: f64, edge: Edge) -> f64 {
+        shape.scale(slew * self.derate, self.progress(edge))
+    }
+
+    /// Time from the edge's start to its end rail.
+    pub fn duration(&self, shape: &Shape, slew: f64, edge: Edge) -> f64 {
+        self.scale(shape, slew, edge) * shape.span()
     }
 }
 
@@ -70,7 +85,10 @@ pub struct Bench {
     pub outputs: Vec<String>,
     pub vdd: f64,
     pub thresholds: Thresholds,
+    pub shape: Shape,
     settle: f64,
+    /// The deck with every placeholder filled but the sources.
+    template: String,
     circuit: Shared<Vec<String>>,
 }
 
@@ -113,6 +131,7 @@ impl Bench {
         corner: &Corner,
         models: &str,
         thresholds: Thresholds,
+        shape: &Shape,
     ) -> Result<Bench> {
         for pin in inputs.iter().chain(outputs) {
             if !subckt.ports.iter().any(|port| port == pin) {
@@ -123,15 +142,6 @@ impl Bench {
             .iter()
             .map(|pin| format!(".param from_{0}=0 to_{0}=0", node(pin)))
             .chain(outputs.iter().map(|pin| format!(".param load_{}=1f", node(pin))))
-            .collect();
-        let sources: Vec<String> = inputs
-            .iter()
-            .map(|pin| {
-                let n = node(pin);
-                format!(
-                    "v{n} {n} 0 pwl(0 {{from_{n}}} {{t1}} {{from_{n}}} {{t1+ramp}} {{to_{n}}})"
-                )
-            })
             .collect();
         let loads: Vec<String> = outputs.iter().map(|pin| format!("cload_{0} {0} 0 {{load_{0}}}", node(pin))).collect();
         let ports: Vec<String> = subckt.ports.iter().map(|port| node(port)).collect();
@@ -146,22 +156,42 @@ impl Bench {
             .replace("%OPTIONS%", OPTIONS)
             .replace("%PARAMS%", &params.join("\n"))
             .replace("%NETLIST%", subckt.text.trim_end())
-            .replace("%SOURCES%", &sources.join("\n"))
             .replace("%LOADS%", &loads.join("\n"))
             .replace("%PORTS%", &ports.join(" "));
-        if let Some(left) = leftover(&deck) {
-            bail!("deck template left the placeholder {left}");
-        }
 
-        Ok(Bench {
+        let mut bench = Bench {
             cell: subckt.name.clone(),
             inputs: inputs.to_vec(),
             outputs: outputs.to_vec(),
             vdd: corner.vdd,
             thresholds,
+            shape: shape.clone(),
             settle: SETTLE,
-            circuit: Shared::new(deck.lines().map(str::to_string).collect()),
-        })
+            template: deck,
+            circuit: Shared::new(Vec::new()),
+        };
+        bench.drive(shape)?;
+        Ok(bench)
+    }
+
+    /// Drives every input with `shape`, scaled by the `ramp` parameter (seconds
+    /// a unit of the shape) from `t1`, between each input's from and to levels.
+    pub fn drive(&mut self, shape: &Shape) -> Result<()> {
+        let sources: Vec<String> = self
+            .inputs
+            .iter()
+            .map(|pin| {
+                let n = node(pin);
+                format!("v{n} {n} 0 {}", shape.pwl_params("t1", "ramp", &format!("from_{n}"), &format!("to_{n}")))
+            })
+            .collect();
+        let deck = self.template.replace("%SOURCES%", &sources.join("\n"));
+        if let Some(left) = leftover(&deck) {
+            bail!("deck template left the placeholder {left}");
+        }
+        self.shape = shape.clone();
+        self.circuit = Shared::new(deck.lines().map(str::to_string).collect());
+        Ok(())
     }
 
     /// Shortens the runs once the largest output slew of the domain is known.
@@ -229,10 +259,11 @@ impl Bench {
         let swing = if edge == Edge::Rise { (0.0, self.vdd) } else { (self.vdd, 0.0) };
         levels.insert(arc.input.clone(), swing);
 
-        let ramp = self.thresholds.full_ramp(slew, edge);
+        let scale = self.thresholds.scale(&self.shape, slew, edge);
+        let ramp = scale * self.shape.span();
         let end = T1 + ramp + settle;
         let mut alter = self.levels(&levels, load);
-        alter.push(("ramp".into(), ramp));
+        alter.push(("ramp".into(), scale));
 
         let input = format!("v({})", node(&arc.input));
         let output = format!("v({})", node(&arc.output));
@@ -252,11 +283,12 @@ impl Bench {
         for level in [th.output[slot(out_edge)] * self.vdd, early, late] {
             measures.push(Measure::Cross { vector: output.clone(), level, edge: out_edge, which: Which::Last, from: T1, to: end });
         }
-        // Pin charge is counted over the input's own swing, where it loads the driver.
+        // Pin charge is counted over the input's own edge, to within 1 % of its
+        // rail, where it loads the driver.
         measures.push(Measure::Integral { vector: source.clone(), from: T1, to: T1 + ramp });
         measures.push(Measure::At { vector: output.clone(), time: None });
-        // The run may stop only after the input ramp, over which the charge is
-        // taken, and two steps later, so that rounding never ends it inside the ramp.
+        // The run may stop only after the input edge, over which the charge is
+        // taken, and two steps later, so that rounding never ends it inside the edge.
         let settled = if out_edge == Edge::Rise {
             format!("{output} > {:.6e}", (1.0 - STOP) * self.vdd)
         } else {
@@ -272,6 +304,39 @@ impl Bench {
             stop: Some(stop),
             measures,
         })
+    }
+
+    /// The output edge of an arc at one point, as the time of every share of
+    /// driver::SHARES, and the output's last value. It runs to the settle time.
+    pub fn edge_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge) -> Result<Request> {
+        let mut request = self.arc_request(arc, slew, load, edge)?;
+        let ramp = self.thresholds.duration(&self.shape, slew, edge);
+        let end = T1 + ramp + self.settle;
+        let output = format!("v({})", node(&arc.output));
+        let out_edge = arc.sense.output_edge(edge);
+        request.measures = driver::levels(out_edge, self.vdd)
+            .into_iter()
+            .map(|(level, edge, which)| Measure::Cross { vector: output.clone(), level, edge, which, from: T1, to: end })
+            .collect();
+        request.measures.push(Measure::At { vector: output.clone(), time: None });
+        request.save = vec![output];
+        request.stop = None;
+        Ok(request)
+    }
+
+    /// Crossing times of an edge request, after the output has settled.
+    pub fn decode_edge(&self, arc: &Arc, edge: Edge, values: &[f64]) -> Result<Vec<f64>> {
+        let Some((settled, times)) = values.split_last() else {
+            bail!("an edge run gave no values");
+        };
+        let rail = if arc.sense.output_edge(edge) == Edge::Rise { self.vdd } else { 0.0 };
+        if (settled - rail).abs() > STOP * self.vdd {
+            bail!("{} output {} had not settled after the input {} edge: {settled:.4} V", self.cell, arc.output, edge.name());
+        }
+        if times.len() != driver::SHARES.len() {
+            bail!("an edge run gave {} crossings, not {}", times.len(), driver::SHARES.len());
+        }
+        Ok(times.to_vec())
     }
 
     pub fn decode_arc(&self, arc: &Arc, edge: Edge, values: &[f64]) -> Result<ArcRun> {
@@ -323,13 +388,26 @@ mod tests {
     #[test]
     fn ramp_of_a_slew() {
         // 20 to 80 % with no derate: 60 ps of slew is a 100 ps ramp
+        let ramp = Shape::ramp();
         let plain = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
-        assert!((plain.full_ramp(60e-12, Edge::Rise) - 100e-12).abs() < 1e-24);
+        assert!((plain.duration(&ramp, 60e-12, Edge::Rise) - 100e-12).abs() < 1e-24);
         // a table slew of 40 ps derated by 0.5 is 20 ps between 10 and 90 %, so 25 ps of ramp;
         // the fall edge's 30 to 70 % makes it 50 ps
         let derated = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.1, 0.3], upper: [0.9, 0.7], derate: 0.5 };
-        assert!((derated.full_ramp(40e-12, Edge::Rise) - 25e-12).abs() < 1e-24);
-        assert!((derated.full_ramp(40e-12, Edge::Fall) - 50e-12).abs() < 1e-24);
+        assert!((derated.duration(&ramp, 40e-12, Edge::Rise) - 25e-12).abs() < 1e-24);
+        assert!((derated.duration(&ramp, 40e-12, Edge::Fall) - 50e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn falling_edges_are_scaled_between_their_own_levels() {
+        // the shape reaches 10 % at 1, 30 % at 2, 70 % at 4 and 90 % at 7
+        let shape = Shape::new(vec![[0.0, 0.0], [1.0, 0.1], [2.0, 0.3], [4.0, 0.7], [7.0, 0.9], [9.0, 1.0]], "test").unwrap();
+        let skewed = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.1, 0.1], upper: [0.7, 0.7], derate: 1.0 };
+        // rising: 10 % to 70 % is 3 units, so 30 ps of slew is 10 ps a unit
+        assert!((skewed.scale(&shape, 30e-12, Edge::Rise) - 10e-12).abs() < 1e-24);
+        // falling: 70 % to 10 % of the voltage is progress 30 % to 90 %, 5 units
+        assert!((skewed.scale(&shape, 30e-12, Edge::Fall) - 6e-12).abs() < 1e-24);
+        assert!((skewed.duration(&shape, 30e-12, Edge::Fall) - 54e-12).abs() < 1e-24);
     }
 
     fn inverter() -> (Bench, Arc) {
@@ -341,7 +419,7 @@ mod tests {
         };
         let thresholds = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
         let corner = crate::kit::corner("tt").unwrap();
-        let bench = Bench::new(&subckt, &["A".into()], &["Y".into()], corner, "models.lib", thresholds).unwrap();
+        let bench = Bench::new(&subckt, &["A".into()], &["Y".into()], corner, "models.lib", thresholds, &Shape::ramp()).unwrap();
         let arc = Arc { input: "A".into(), output: "Y".into(), sense: crate::cell::Sense::NegativeUnate, side: BTreeMap::new() };
         (bench, arc)
     }

@@ -10,8 +10,10 @@ use serde::Deserialize;
 
 use crate::cell::{Domain, Edge, REFERENCE};
 use crate::{cells, files};
+use crate::fit::bench::slot;
 use crate::fit::prepare::{self, arc_runs, mean_slew, pin_of, required, Cell, Job, FIRST_SLEW, H_REF};
 use crate::kit::{self, Corner, Kit};
+use crate::spice::driver::{self, Shape, DECIMALS};
 use crate::spice::pool::{self, Pool};
 
 // ----------------------------------------------------------------------------
@@ -21,6 +23,8 @@ use crate::spice::pool::{self, Pool};
 pub const H_MIN: f64 = 0.25;
 pub const H_MAX: f64 = 8.0;
 const FIXED_POINT_ROUNDS: usize = 3;
+/// Electrical effort at which the reference inverter gives the driver edge.
+pub const H_EDGE: f64 = 1.0;
 
 // ----------------------------------------------------------------------------
 // Domain file
@@ -45,6 +49,13 @@ pub struct DomainFile {
     /// Input slew of the last probe round, which gave slew_max.
     pub s_max_drive: f64,
     pub runs: usize,
+    /// Largest time difference at equal share between the reference
+    /// inverter's own rising and falling edges, in 20 to 80 % intervals.
+    pub edge_rise_fall: f64,
+    /// At a corner other than tt, the same between its own edge and tt's.
+    pub edge_against_tt: Option<f64>,
+    /// The driver edge, written at tt only: (time, share) points.
+    pub edge: Option<Vec<[f64; 2]>>,
 }
 
 impl DomainFile {
@@ -73,7 +84,13 @@ impl DomainFile {
              slew_max    = {:?}    # {}\n\
              s_max_arc   = \"{}\"\n\
              s_max_drive = {:?}    # {}\n\
-             runs        = {}\n",
+             runs        = {}\n\
+             \n\
+             # Driver edge: the reference inverter's output at h = {H_EDGE} driven by a ramp of\n\
+             # s_ref, in 20 to 80 % intervals from its last crossing of the starting rail, the\n\
+             # rising and falling edges averaged. Largest differences in those intervals.\n\
+             edge_rise_fall = {:.DECIMALS$}\n\
+             {}{}",
             files::generator(),
             self.corner,
             self.section,
@@ -91,8 +108,21 @@ impl DomainFile {
             self.s_max_arc,
             self.s_max_drive,
             ps(self.s_max_drive),
-            self.runs
+            self.runs,
+            self.edge_rise_fall,
+            self.edge_against_tt.map(|value| format!("edge_against_tt = {value:.DECIMALS$}\n")).unwrap_or_default(),
+            self.edge_text(),
         )
+    }
+
+    fn edge_text(&self) -> String {
+        match &self.edge {
+            Some(points) => match Shape::new(points.clone(), "the domain") {
+                Ok(shape) => format!("edge = {}\n", shape.toml()),
+                Err(error) => format!("# {error}\n"),
+            },
+            None => format!("# the edge of {} serves this corner\n", driver::EDGE_FILE),
+        }
     }
 
     pub fn parse(text: &str, source: &str) -> Result<DomainFile> {
@@ -115,6 +145,12 @@ impl DomainFile {
         }
         if file.cells.is_empty() {
             bail!("domain file {source} is garbled: it names no cells");
+        }
+        if let Some(points) = &file.edge {
+            Shape::new(points.clone(), source)?;
+        }
+        if file.corner == "tt" && file.edge.is_none() {
+            bail!("domain file {source} holds no driver edge (edge = [[time, share], ...]), which every corner uses");
         }
         Ok(file)
     }
@@ -222,6 +258,47 @@ fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
     Ok(slew)
 }
 
+/// The reference inverter's own output edges at H_EDGE, driven by a ramp of
+/// s_ref: rising and falling, each normalised as driver::normalised.
+pub fn own_edges(pool: &Pool, reference: &Cell, s_ref: f64) -> Result<[Vec<f64>; 2]> {
+    let arc = &reference.arcs[0];
+    let load = H_EDGE * reference.pins[0].c_in();
+    let bench = &reference.bench;
+    let requests: Vec<_> = Edge::BOTH.iter().map(|&edge| bench.edge_request(arc, s_ref, load, edge)).collect::<Result<_>>()?;
+    let outcomes = pool.run(&requests, "driver edge");
+    let mut edges: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+    for (&edge, outcome) in Edge::BOTH.iter().zip(outcomes) {
+        let values = outcome.map_err(|reason| anyhow!("the driver edge run of {REFERENCE} (input {}) failed: {reason}", edge.name()))?;
+        let times = bench.decode_edge(arc, edge, &values)?;
+        let out_edge = arc.sense.output_edge(edge);
+        let normal = driver::normalised(&times, bench.thresholds.progress(out_edge))
+            .with_context(|| format!("{REFERENCE} output {}", out_edge.name()))?;
+        edges[slot(out_edge)] = normal;
+    }
+    Ok(edges)
+}
+
+/// The driver edge as found at this corner, and the shape that the corner uses.
+pub struct EdgeFound {
+    pub shape: Shape,
+    pub rise_fall: f64,
+    pub against_tt: Option<f64>,
+}
+
+/// The edge of a corner: at tt the mean of the reference inverter's two
+/// edges; elsewhere tt's, with the difference from this corner's own.
+fn driver_edge(pool: &Pool, reference: &Cell, s_ref: f64, given: Option<&Shape>) -> Result<EdgeFound> {
+    let [rise, fall] = own_edges(pool, reference, s_ref)?;
+    let rise_fall = driver::largest_difference(&rise, &fall);
+    let own = driver::average(&[rise, fall])?;
+    let Some(given) = given else {
+        return Ok(EdgeFound { shape: own, rise_fall, against_tt: None });
+    };
+    let progress = reference.bench.thresholds.progress(Edge::Rise);
+    let against = driver::largest_difference(&driver::centred(&own, progress), &driver::centred(given, progress));
+    Ok(EdgeFound { shape: given.clone(), rise_fall, against_tt: Some(against) })
+}
+
 /// The domain's slews as the probes found them.
 pub struct Found {
     pub s_ref: f64,
@@ -230,6 +307,7 @@ pub struct Found {
     pub setter: String,
     /// Input slew of the round that gave s_max.
     pub drive: f64,
+    pub edge: EdgeFound,
 }
 
 /// Output slew of every arc edge of the cells at H_MAX, driven by one slew.
@@ -265,15 +343,21 @@ fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String,
     Ok(largest)
 }
 
-/// Logic, pin capacitance, s_ref and s_max of a cell list: the domain step.
-pub fn find_domain(pool: &Pool, cells: &mut [Cell]) -> Result<Found> {
+/// Logic, pin capacitance, s_ref, the driver edge and s_max of a cell list:
+/// the domain step. The benches start with a ramp, which gives s_ref and the
+/// edge, and every later run is driven by the edge, tt's where it is given.
+pub fn find_domain(pool: &Pool, cells: &mut [Cell], given: Option<&Shape>) -> Result<Found> {
     prepare::find_logic(pool, cells)?;
     let reference = prepare::reference_pins(pool, cells)?;
     let s_ref = reference_slew(pool, &cells[reference])?;
+    let edge = driver_edge(pool, &cells[reference], s_ref, given)?;
+    for cell in cells.iter_mut() {
+        cell.bench.drive(&edge.shape)?;
+    }
     let guess = cells[reference].pins[0].c_in();
     prepare::measure_pins(pool, cells, s_ref, guess)?;
     let (s_max, setter, drive) = largest_slew(pool, cells, s_ref)?;
-    Ok(Found { s_ref, s_max, setter, drive })
+    Ok(Found { s_ref, s_max, setter, drive, edge })
 }
 
 // ----------------------------------------------------------------------------
@@ -305,13 +389,19 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         false => None,
     };
 
-    let mut cells = prepare::prepare_all(&kit, corner, &names)?;
+    // tt's edge serves every other corner, so it is read before any run
+    let given = match corner.name {
+        "tt" => None,
+        _ => Some(driver::committed()?),
+    };
+
+    let mut cells = prepare::prepare_all(&kit, corner, &names, &Shape::ramp())?;
     let folder = build.join(corner.name);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let pool = Pool::new(&folder.join("domain-run"), jobs, &kit.spiceinit())?;
     eprintln!("walef: domain of {} at {} on {jobs} workers", names.join(", "), corner.name);
 
-    let found = find_domain(&pool, &mut cells)?;
+    let found = find_domain(&pool, &mut cells, given.as_ref())?;
     let file = DomainFile {
         corner: corner.name.to_string(),
         section: corner.section.to_string(),
@@ -326,6 +416,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         s_max_arc: found.setter,
         s_max_drive: found.drive,
         runs: pool.runs(),
+        edge_rise_fall: found.edge.rise_fall,
+        edge_against_tt: found.edge.against_tt,
+        edge: given.is_none().then(|| found.edge.shape.points().to_vec()),
     };
     eprintln!(
         "walef: s_ref {:.2} ps, slew {:.2} to {:.2} ps (s_max from {}), h {H_MIN} to {H_MAX}, {} runs",
@@ -335,6 +428,14 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         file.s_max_arc,
         file.runs
     );
+    match file.edge_against_tt {
+        Some(against) => eprintln!(
+            "walef: driver edge of {}: own rising and falling edges differ by up to {:.4} intervals, own edge and tt's by {against:.4}",
+            driver::EDGE_FILE,
+            file.edge_rise_fall
+        ),
+        None => eprintln!("walef: driver edge: rising and falling edges differ by up to {:.4} intervals", file.edge_rise_fall),
+    }
 
     let command = format!("walef domain --corner {} --cells {}", corner.name, options.cells);
     let text = file.text(&command);
@@ -387,6 +488,11 @@ pub fn compare(committed: &str, found: &str, source: &str) -> Result<Vec<String>
     }
     differ("s_max_arc", old.s_max_arc.clone(), new.s_max_arc.clone());
     differ("runs", old.runs.to_string(), new.runs.to_string());
+    differ("edge_rise_fall", format!("{:.DECIMALS$}", old.edge_rise_fall), format!("{:.DECIMALS$}", new.edge_rise_fall));
+    let against = |value: Option<f64>| value.map(|value| format!("{value:.DECIMALS$}")).unwrap_or_else(|| "none".into());
+    differ("edge_against_tt", against(old.edge_against_tt), against(new.edge_against_tt));
+    let edge = |points: &Option<Vec<[f64; 2]>>| points.as_ref().map(|points| format!("{points:?}")).unwrap_or_else(|| "none".into());
+    differ("edge", edge(&old.edge), edge(&new.edge));
     if differences.is_empty() && committed != found {
         let line = committed.lines().zip(found.lines()).position(|(a, b)| a != b).unwrap_or(committed.lines().count().min(found.lines().count()));
         differences.push(format!("the text differs from line {}", line + 1));
@@ -418,6 +524,9 @@ mod tests {
             s_max_arc: "sg13g2_nand3_1 A>Y[B=1,C=1] output rise".into(),
             s_max_drive: 498.1e-12,
             runs: 216,
+            edge_rise_fall: 0.3648,
+            edge_against_tt: Some(0.0412),
+            edge: None,
         }
     }
 

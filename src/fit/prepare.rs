@@ -12,6 +12,7 @@ use crate::fit::hand::Netlist;
 use crate::kit::{classify_ports, Corner, Kit};
 use crate::liberty::Header;
 use crate::logic::{self, TruthTable};
+use crate::spice::driver::Shape;
 use crate::spice::pool::Pool;
 
 // ----------------------------------------------------------------------------
@@ -61,17 +62,18 @@ pub fn with_reference(mut names: Vec<String>) -> Vec<String> {
     names
 }
 
-pub fn prepare_all(kit: &Kit, corner: &Corner, names: &[String]) -> Result<Vec<Cell>> {
+/// Every cell with a bench whose inputs are driven by `shape`.
+pub fn prepare_all(kit: &Kit, corner: &Corner, names: &[String], shape: &Shape) -> Result<Vec<Cell>> {
     let header = Header::read(&kit.liberty(corner))?;
-    names.iter().map(|name| prepare(kit, corner, name, thresholds(&header))).collect()
+    names.iter().map(|name| prepare(kit, corner, name, thresholds(&header), shape)).collect()
 }
 
-pub fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds) -> Result<Cell> {
+pub fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds, shape: &Shape) -> Result<Cell> {
     let subckt = kit.subckt(name)?;
     let area = kit.area(name)?;
     let (inputs, outputs) = classify_ports(&subckt)?;
     let netlist = Netlist::new(&subckt, &inputs)?;
-    let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds)?;
+    let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds, shape)?;
     Ok(Cell {
         name: name.to_string(),
         area,

@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod batch;
+pub mod driver;
 pub mod engine;
 pub mod ffi;
 pub mod pool;
