@@ -652,8 +652,9 @@ meas tran late_2 when v(y2)=0.96 rise=1
         let batch_delay = [at("out_1") - at("in_1"), at("out_2") - at("out_1")];
         let batch_slew = [at("late_1") - at("early_1"), at("late_2") - at("early_2")];
 
-        // the same chain through a walef worker
-        let setting = Setting::of_kit(&kit, corner, &["sg13g2_inv_1", "sg13g2_nand3_1"]).unwrap();
+        // the same chain through a walef worker, driven by the same ramp
+        let mut setting = Setting::of_kit(&kit, corner, &["sg13g2_inv_1", "sg13g2_nand3_1"]).unwrap();
+        setting.shape = Shape::ramp();
         let links = vec![
             Link { cell: "sg13g2_inv_1".into(), input: "A".into(), output: "Y".into(), side: BTreeMap::new(), in_edge: Edge::Rise, out_edge: Edge::Fall },
             Link {

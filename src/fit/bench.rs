@@ -487,6 +487,47 @@ mod tests {
     }
 
     #[test]
+    fn driver_edge_source_alone_in_the_engine() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).unwrap_or_else(|error| panic!("this test runs ngspice with the kit's spiceinit: {error:#}"));
+        let shape = driver::committed().unwrap();
+        let thresholds = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
+        let circuit = vec![
+            "* driver edge alone".to_string(),
+            ".param t1=20p ramp=1p from_a=0 to_a=1.2".to_string(),
+            format!("va a 0 {}", shape.pwl_params("t1", "ramp", "from_a", "to_a")),
+            "ra a 0 1k".to_string(),
+            ".end".to_string(),
+        ];
+        let scratch = crate::files::Scratch::new("edge");
+        let pool = crate::spice::pool::Pool::for_tests(&scratch.0.join("run"), 1, &kit.spiceinit()).unwrap();
+        let circuit = Shared::new(circuit);
+        for (slew, edge) in [(40e-12, Edge::Rise), (160e-12, Edge::Rise), (40e-12, Edge::Fall)] {
+            let (from, to) = if edge == Edge::Rise { (0.0, 1.2) } else { (1.2, 0.0) };
+            let end = T1 + thresholds.duration(&shape, slew, edge) + 20e-12;
+            let levels = match edge {
+                Edge::Rise => [0.24, 0.96],
+                Edge::Fall => [0.96, 0.24],
+            };
+            let request = Request {
+                circuit: circuit.clone(),
+                alter: vec![("ramp".into(), thresholds.scale(&shape, slew, edge)), ("from_a".into(), from), ("to_a".into(), to)],
+                save: vec!["v(a)".into()],
+                analysis: format!("tran {STEP:e} {end:e} 0 {STEP:e}"),
+                stop: None,
+                measures: levels
+                    .iter()
+                    .map(|&level| Measure::Cross { vector: "v(a)".into(), level, edge, which: Which::First, from: 0.0, to: end })
+                    .chain([Measure::At { vector: "v(a)".into(), time: None }])
+                    .collect(),
+            };
+            let values = pool.run(&[request], "test").remove(0).unwrap();
+            let interval = values[1] - values[0];
+            assert!((interval - slew).abs() < 0.05e-12, "{} edge of {slew:e} s: 20 to 80 % took {interval:e} s", edge.name());
+            assert!((values[2] - to).abs() < 1e-9, "the edge ends at {} V", values[2]);
+        }
+    }
+
+    #[test]
     fn signoff_simulates_with_the_same_options() {
         let path = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/walef.toml");
         let text = std::fs::read_to_string(path).expect("signoff/walef.toml must be readable");

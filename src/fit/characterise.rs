@@ -349,12 +349,12 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
         bail!("--lattice {lattice}: a lattice has 2 to {MAX_AXIS} points an axis");
     }
     let names = prepare::with_reference(cells::read(options.cells)?);
+    let shape = driver::committed()?;
+    let mut cells = prepare::prepare_all(&kit, corner, &names, &shape)?;
     let domain_path = options.domain.map(Path::to_path_buf).unwrap_or_else(|| domain::committed(corner.name));
     let domain_source = domain_path.display().to_string();
     let domain_file = DomainFile::read(&domain_path)?;
     domain_file.serves(corner, &names, &domain_source)?;
-    let shape = driver::committed()?;
-    let mut cells = prepare::prepare_all(&kit, corner, &names, &shape)?;
     let domain = domain_file.domain();
     let jobs = pool::jobs(options.jobs)?;
 
