@@ -430,7 +430,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     );
     match file.edge_against_tt {
         Some(against) => eprintln!(
-            "walef: driver edge of {}: own rising and falling edges differ by up to {:.4} intervals, own edge and tt's by {against:.4}",
+            "walef: driver edge from {}; this corner's own rising and falling edges differ by up to {:.4} intervals, its own edge and tt's by {against:.4}",
             driver::EDGE_FILE,
             file.edge_rise_fall
         ),

@@ -242,7 +242,13 @@ pub fn reference_pins(pool: &Pool, cells: &mut [Cell]) -> Result<usize> {
         .iter()
         .position(|cell| cell.name == REFERENCE)
         .ok_or_else(|| anyhow!("the cell list lacks {REFERENCE}, the reference for tau and s_ref"))?;
-    measure_pins(pool, std::slice::from_mut(&mut cells[reference]), FIRST_SLEW, FIRST_C_IN)?;
+    // The guess is taken with a ramp, as the domain step takes it before the
+    // driver edge is known, so that the fit loads every pin as the domain did.
+    let cell = &mut cells[reference];
+    let shape = cell.bench.shape.clone();
+    cell.bench.drive(&Shape::ramp())?;
+    measure_pins(pool, std::slice::from_mut(cell), FIRST_SLEW, FIRST_C_IN)?;
+    cell.bench.drive(&shape)?;
     Ok(reference)
 }
 

@@ -354,6 +354,55 @@ mod tests {
         assert!(parse("corner = \n", "t").unwrap_err().to_string().contains("garbled"));
     }
 
+    /// The `[models] waveform` of a signoff configuration's text.
+    fn signoff_waveform(text: &str, source: &str) -> Result<Shape> {
+        let table: toml::Table = toml::from_str(text).map_err(|error| anyhow!("{source} is garbled: {error}"))?;
+        let value = table
+            .get("models")
+            .and_then(|models| models.get("waveform"))
+            .ok_or_else(|| anyhow!("{source} gives signoff no [models] waveform"))?;
+        let points: Vec<[f64; 2]> =
+            value.clone().try_into().map_err(|error| anyhow!("the [models] waveform of {source} is garbled: {error}"))?;
+        Shape::new(points, source)
+    }
+
+    /// The first point at which two shapes differ, if any.
+    fn differs(first: &Shape, second: &Shape) -> Option<String> {
+        if first.points.len() != second.points.len() {
+            return Some(format!("{} points against {}", first.points.len(), second.points.len()));
+        }
+        first
+            .points
+            .iter()
+            .zip(&second.points)
+            .position(|(a, b)| a != b)
+            .map(|index| format!("point {}: {:?} against {:?}", index + 1, first.points[index], second.points[index]))
+    }
+
+    #[test]
+    fn signoff_drives_with_the_domain_edge() {
+        let root = env!("CARGO_MANIFEST_DIR");
+        let domain = read(&Path::new(root).join(EDGE_FILE)).unwrap();
+        let path = Path::new(root).join("signoff/walef.toml");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let signoff = signoff_waveform(&text, "signoff/walef.toml").unwrap();
+        assert_eq!(differs(&signoff, &domain), None, "signoff/walef.toml [models] waveform is not the edge of {EDGE_FILE}");
+
+        // one point moved in the last decimal is found
+        let mut moved = domain.points().to_vec();
+        moved[20][0] += 1e-4;
+        let moved = Shape::new(moved, "moved").unwrap();
+        assert!(differs(&moved, &domain).unwrap().starts_with("point 21"));
+        assert!(differs(&domain, &moved).unwrap().starts_with("point 21"));
+        let short = Shape::new(domain.points()[..2].to_vec().into_iter().chain([[9.0, 1.0]]).collect(), "short").unwrap();
+        assert!(differs(&short, &domain).unwrap().contains("points against"));
+
+        // a configuration without the waveform, or with a garbled one, fails
+        assert!(signoff_waveform("[spice]\noptions = \"x\"\n", "t").unwrap_err().to_string().contains("no [models] waveform"));
+        assert!(signoff_waveform("[models]\nwaveform = [[0, 0], [1]]\n", "t").unwrap_err().to_string().contains("garbled"));
+        assert!(signoff_waveform("[models]\nwaveform = [[0, 0], [2, 0.6], [1, 1]]\n", "t").unwrap_err().to_string().contains("monotonic"));
+    }
+
     #[test]
     fn written_shape_reads_back() {
         let shape = Shape::new(vec![[0.0, 0.0], [0.12345678, 0.5], [2.0, 1.0]], "test").unwrap();
