@@ -434,6 +434,36 @@ fn domain_file_refused_before_any_simulation() {
     fails(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--corner", "ff"]), &["cannot read domain file domains/ff.toml"]);
 }
 
+/// A tt domain without the driver edge, or with a garbled or non-monotonic
+/// one, is refused by the fit and by the domain step of another corner
+/// before any run.
+#[test]
+fn driver_edge_refused_before_any_simulation() {
+    let scratch = Scratch::new("driver_edge_refused_before_any_simulation");
+    let committed = fs::read_to_string(project().join("domains/tt.toml")).unwrap();
+    let start = committed.find("edge = [").expect("the committed tt domain holds the driver edge");
+    let without = committed[..start].to_string();
+    let garbled = committed.replacen("edge = [\n    [0.0000, 0.0],", "edge = [\n    [0.0000],", 1);
+    let second = committed[start..].lines().nth(2).unwrap().to_string();
+    let backwards = committed.replacen(&second, "    [9.9999, 0.025],", 1);
+    assert!(garbled != committed && backwards != committed, "the committed edge has another layout");
+
+    let cases = [
+        (without, vec!["holds no driver edge"]),
+        (garbled, vec!["garbled"]),
+        (backwards, vec!["not monotonic at point 3"]),
+    ];
+    for (text, needles) in cases {
+        scratch.write("domains/tt.toml", &text);
+        for arguments in [vec!["fit", "--cells", "sg13g2_inv_1"], vec!["domain", "--cells", "sg13g2_inv_1", "--corner", "ss"]] {
+            let outcome = fails(walef_kit(&scratch, &arguments), &needles);
+            assert!(!outcome.stderr.contains("walef: fit ") && !outcome.stderr.contains("walef: domain of"), "{arguments:?} started:\n{}", outcome.stderr);
+            assert!(!scratch.build().join("tt").exists() && !scratch.build().join("ss").exists(), "{arguments:?} made a corner folder");
+        }
+        fails(walef_kit(&scratch, &["domain", "--cells", "sg13g2_inv_1", "--check"]), &needles);
+    }
+}
+
 /// The domain step reads its committed file before any run, and refuses a
 /// missing or garbled one, an unknown corner and a garbled cell list.
 #[test]
