@@ -348,7 +348,7 @@ mod tests {
     use crate::cell::{made_up_arc, made_up_fit, EdgeFit, FitFile, InputPin, Sense};
     use crate::files::Scratch;
     use crate::liberty::{cell_library, merge};
-    use crate::liberty::writer::tests::{header, worst};
+    use crate::liberty::writer::tests::{header, waveform, worst};
     use crate::model::{delay_line, slew_square};
 
     // ------------------------------------------------------------------------
@@ -413,7 +413,7 @@ mod tests {
     fn library(fits: &[FitFile]) -> String {
         let libraries: Vec<(String, String)> = fits
             .iter()
-            .map(|fit| (fit.cell.clone(), cell_library(&header(), fit, &format!("walef_{}_tt", fit.cell)).unwrap()))
+            .map(|fit| (fit.cell.clone(), cell_library(&header(), &waveform(), fit, &format!("walef_{}_tt", fit.cell)).unwrap()))
             .collect();
         merge::merge("walef_test_tt", &libraries).unwrap()
     }

@@ -158,40 +158,61 @@ fn split_header(header: &str) -> Result<(&str, &str)> {
 // Merge
 // ----------------------------------------------------------------------------
 
-/// The `lu_table_template` groups that end a header, by name, and the header before them.
-fn split_templates(header: &str) -> Result<(&str, BTreeMap<&str, &str>)> {
-    const START: &str = "  lu_table_template (";
-    let Some(first) = header.find(&format!("\n{START}")).map(|at| at + 1) else {
-        return Ok((header, BTreeMap::new()));
+/// The groups that end a header: its `lu_table_template` groups by name and
+/// its one `normalized_driver_waveform`.
+struct Tail<'a> {
+    templates: BTreeMap<&'a str, &'a str>,
+    waveform: Option<&'a str>,
+}
+
+/// The header before its closing groups, and those groups.
+fn split_tail(header: &str) -> Result<(&str, Tail<'_>)> {
+    const TEMPLATE: &str = "  lu_table_template (";
+    const WAVEFORM: &str = "  normalized_driver_waveform (";
+    let mut tail = Tail { templates: BTreeMap::new(), waveform: None };
+    let first = [TEMPLATE, WAVEFORM].iter().filter_map(|start| header.find(&format!("\n{start}"))).min();
+    let Some(first) = first.map(|at| at + 1) else {
+        return Ok((header, tail));
     };
-    let mut templates = BTreeMap::new();
     let mut rest = &header[first..];
     while !rest.is_empty() {
-        let Some(named) = rest.strip_prefix(START) else {
-            bail!("header holds other text after its lu_table_template groups");
-        };
-        let name = named.split(')').next().unwrap_or("");
-        let end = rest.find("\n  }\n").map(|at| at + 5).ok_or_else(|| anyhow!("lu_table_template ({name}) is not closed"))?;
-        if templates.insert(name, &rest[..end]).is_some() {
-            bail!("lu_table_template ({name}) is given twice");
+        let end = |kind: &str| rest.find("\n  }\n").map(|at| at + 5).ok_or_else(|| anyhow!("{kind} is not closed"));
+        if let Some(named) = rest.strip_prefix(TEMPLATE) {
+            let name = named.split(')').next().unwrap_or("");
+            let end = end(&format!("lu_table_template ({name})"))?;
+            if tail.templates.insert(name, &rest[..end]).is_some() {
+                bail!("lu_table_template ({name}) is given twice");
+            }
+            rest = &rest[end..];
+        } else if rest.starts_with(WAVEFORM) {
+            let end = end("normalized_driver_waveform")?;
+            if tail.waveform.replace(&rest[..end]).is_some() {
+                bail!("normalized_driver_waveform is given twice");
+            }
+            rest = &rest[end..];
+        } else {
+            bail!("header holds other text after its lu_table_template and normalized_driver_waveform groups");
         }
-        rest = &rest[end..];
     }
-    Ok((&header[..first], templates))
+    Ok((&header[..first], tail))
 }
 
 /// One library named `library` from (cell, per-cell library text) pairs. The
 /// headers must agree apart from the library line and their templates, which
-/// the merged header holds once each. Cell groups are copied unchanged, in
-/// the order given.
+/// the merged header holds once each. Every file must declare the same
+/// driver waveform, which the merged header holds once after the templates.
+/// Cell groups are copied unchanged, in the order given.
 pub fn merge(library: &str, libraries: &[(String, String)]) -> Result<String> {
     let library = identifier("library", library)?;
     let Some((first_cell, first_text)) = libraries.first() else {
         bail!("no per-cell library to merge");
     };
     let first = layout(first_text).with_context(|| format!("{first_cell}.lib"))?;
-    let (common, _) = split_templates(first.header).with_context(|| format!("{first_cell}.lib"))?;
+    let (common, first_tail) = split_tail(first.header).with_context(|| format!("{first_cell}.lib"))?;
     let (before, after) = split_header(common).with_context(|| format!("{first_cell}.lib"))?;
+    let waveform = first_tail
+        .waveform
+        .ok_or_else(|| anyhow!("{first_cell}.lib: declares no normalized_driver_waveform; write it again with walef liberty"))?;
 
     let mut templates: BTreeMap<&str, (&str, &str)> = BTreeMap::new();
     let mut groups = String::new();
@@ -211,13 +232,13 @@ pub fn merge(library: &str, libraries: &[(String, String)]) -> Result<String> {
         }
 
         // header check
-        let (own, own_templates) = split_templates(layout.header).with_context(|| file.clone())?;
-        let (head, tail) = split_header(own).with_context(|| file.clone())?;
-        if head != before || tail != after {
+        let (own, tail) = split_tail(layout.header).with_context(|| file.clone())?;
+        let (head, rest) = split_header(own).with_context(|| file.clone())?;
+        if head != before || rest != after {
             let line = first_difference(own, common);
             bail!("{file}: header differs from that of {first_cell}.lib at line {line}");
         }
-        for (name, text) in own_templates {
+        for (name, text) in tail.templates {
             match templates.get(name) {
                 Some((held, from)) if *held != text => {
                     bail!("{file}: lu_table_template ({name}) differs from that of {from}.lib")
@@ -229,12 +250,26 @@ pub fn merge(library: &str, libraries: &[(String, String)]) -> Result<String> {
             }
         }
 
+        // one driver waveform for the library
+        match tail.waveform {
+            None => bail!("{file}: declares no normalized_driver_waveform; write it again with walef liberty"),
+            Some(own) if own != waveform => {
+                let line = first_difference(own, waveform);
+                bail!(
+                    "{file}: normalized_driver_waveform differs from that of {first_cell}.lib at its line {line}; \
+                     a library has one driver edge, so write every cell's file again with one walef liberty run"
+                )
+            }
+            Some(_) => {}
+        }
+
         groups.push_str(group);
     }
     let mut merged = format!("{before}library ({library}) {{\n{after}");
     for (text, _) in templates.values() {
         merged.push_str(text);
     }
+    merged.push_str(waveform);
     merged.push_str(&groups);
     merged.push_str("}\n");
     Ok(merged)
@@ -259,11 +294,15 @@ fn first_difference(a: &str, b: &str) -> usize {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::writer::tests::{header, oai, waveform};
+    use crate::liberty::writer::{cell_library, DriverWaveform};
+
+    const WAVEFORM: &str = "  normalized_driver_waveform (t) {\n    index_1 (\"1, 2\");\n  }\n";
 
     fn library(name: &str, cell: &str, extra: &str) -> String {
         format!(
             "/* test header */\nlibrary ({name}) {{\n  time_unit : \"1ns\";\n{extra}  lu_table_template (t) {{\n    \
-             index_1 (\"1, 2\");\n  }}\n  cell ({cell}) {{\n    area : 1;\n    pin (A) {{\n      \
+             index_1 (\"1, 2\");\n  }}\n{WAVEFORM}  cell ({cell}) {{\n    area : 1;\n    pin (A) {{\n      \
              function : \"{{}}\";\n    }}\n  }}\n}}\n"
         )
     }
@@ -361,7 +400,7 @@ mod tests {
     fn sized(name: &str, cell: &str, sizes: &[&str]) -> String {
         let templates: String =
             sizes.iter().map(|size| format!("  lu_table_template (delay_template_{size}) {{\n    index_1 (\"{size}\");\n  }}\n")).collect();
-        format!("/* test header */\nlibrary ({name}) {{\n  time_unit : \"1ns\";\n{templates}  cell ({cell}) {{\n    area : 1;\n  }}\n}}\n")
+        format!("/* test header */\nlibrary ({name}) {{\n  time_unit : \"1ns\";\n{templates}{WAVEFORM}  cell ({cell}) {{\n    area : 1;\n  }}\n}}\n")
     }
 
     #[test]
@@ -386,6 +425,58 @@ mod tests {
         // a template given twice in one library
         let twice = vec![("inv_a".to_string(), sized("walef_inv_a_tt", "inv_a", &["8x8", "8x8"]))];
         assert!(format!("{:#}", merge("walef_sg13g2_tt", &twice).unwrap_err()).contains("given twice"));
+    }
+
+    /// The made-up oai21 cell under another name, written with `waveform`.
+    fn written(cell: &str, waveform: &DriverWaveform) -> (String, String) {
+        let mut fit = oai();
+        fit.cell = cell.into();
+        (cell.to_string(), cell_library(&header(), waveform, &fit, &format!("walef_{cell}_tt")).unwrap())
+    }
+
+    #[test]
+    fn liberty_merge_keeps_one_driver_waveform() {
+        let libraries = vec![written("oai_a", &waveform()), written("oai_b", &waveform())];
+        let merged = merge("walef_test_tt", &libraries).unwrap();
+        assert_eq!(merged.matches("lu_table_template (driver_waveform_template)").count(), 1, "{merged}");
+        assert_eq!(merged.matches("normalized_driver_waveform (").count(), 1, "{merged}");
+        assert_eq!(merged.matches("driver_waveform_rise : \"walef_driver_edge\";").count(), 6, "{merged}");
+        let at = |pattern: &str| merged.find(pattern).unwrap();
+        assert!(at("lu_table_template (driver_waveform_template)") < at("normalized_driver_waveform ("));
+        assert!(at("normalized_driver_waveform (") < at("  cell (oai_a)"));
+        for ((_, text), group) in libraries.iter().zip(cell_groups(&merged).unwrap()) {
+            assert_eq!(group, cell_group(text).unwrap());
+        }
+        let parsed = liberty_parser::parse_lib(&merged).unwrap_or_else(|error| panic!("{error:?}"));
+        assert_eq!(parsed[0].iter_subgroups_of_type("normalized_driver_waveform").count(), 1);
+
+        // another file's waveform at other slews of the same count
+        let other = DriverWaveform { slews: vec![10e-12, 200e-12], ..waveform() };
+        let clash = vec![libraries[0].clone(), written("oai_b", &other)];
+        let error = format!("{:#}", merge("walef_test_tt", &clash).unwrap_err());
+        assert!(
+            error.contains("oai_b.lib") && error.contains("normalized_driver_waveform differs") && error.contains("oai_a.lib"),
+            "{error}"
+        );
+
+        // at another count of slews its template differs as well
+        let longer = DriverWaveform { slews: vec![10e-12, 50e-12, 100e-12], ..waveform() };
+        let clash = vec![libraries[0].clone(), written("oai_b", &longer)];
+        assert!(format!("{:#}", merge("walef_test_tt", &clash).unwrap_err()).contains("oai_b.lib"));
+
+        // a file that declares none, first or later
+        let start = libraries[1].1.find("  normalized_driver_waveform (").unwrap();
+        let end = start + libraries[1].1[start..].find("\n  }\n").unwrap() + 5;
+        let bare = ("oai_b".to_string(), format!("{}{}", &libraries[1].1[..start], &libraries[1].1[end..]));
+        for order in [vec![libraries[0].clone(), bare.clone()], vec![bare.clone(), libraries[0].clone()]] {
+            let error = format!("{:#}", merge("walef_test_tt", &order).unwrap_err());
+            assert!(error.contains("oai_b.lib: declares no normalized_driver_waveform"), "{error}");
+        }
+
+        // one file that declares it twice
+        let twice = library("a", "inv_a", WAVEFORM);
+        let error = format!("{:#}", merge("walef_test_tt", &[("inv_a".to_string(), twice)]).unwrap_err());
+        assert!(error.contains("given twice"), "{error}");
     }
 
     #[test]

@@ -16,9 +16,10 @@ use anyhow::{bail, Context, Result};
 use crate::cell::FitFile;
 use crate::files;
 use crate::kit::{self, Kit};
+use crate::spice::driver;
 
 pub use header::Header;
-pub use writer::{cell_library, NoAcceptedArc};
+pub use writer::{cell_library, DriverWaveform, NoAcceptedArc};
 
 // ----------------------------------------------------------------------------
 // Commands
@@ -32,8 +33,8 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()
 
     crate::cell::require_done(&build.join(corner.name))?;
     let folder = build.join(corner.name).join("fit");
-    let fits = files::list(&folder, "json")?;
-    if fits.is_empty() {
+    let paths = files::list(&folder, "json")?;
+    if paths.is_empty() {
         bail!("no fit files in {}", folder.display());
     }
 
@@ -45,18 +46,27 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str) -> Result<()
     }
     fs::create_dir_all(&cells).with_context(|| format!("cannot create {}", cells.display()))?;
 
+    // fit files
     let mut seen = BTreeSet::new();
-    for path in fits {
-        let fit = FitFile::read(&path)?;
+    let mut fits = Vec::new();
+    for path in &paths {
+        let fit = FitFile::read(path)?;
         if fit.corner != corner.name {
             bail!("fit file {} is of corner {}, not {}", path.display(), fit.corner, corner.name);
         }
         if !seen.insert(fit.cell.clone()) {
             bail!("fit file {} repeats cell {}", path.display(), fit.cell);
         }
+        fits.push(fit);
+    }
 
+    // Every per-cell file declares the same waveform, so that they merge.
+    let waveform = DriverWaveform::read(Path::new(driver::EDGE_FILE), &fits)?;
+
+    // libraries
+    for (path, fit) in paths.iter().zip(&fits) {
         let library = format!("walef_{}_{}", fit.cell, corner.name);
-        match cell_library(&header, &fit, &library) {
+        match cell_library(&header, &waveform, fit, &library) {
             Ok(text) => {
                 let target = cells.join(format!("{}.lib", fit.cell));
                 files::write(&target, &text)?;

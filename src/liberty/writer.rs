@@ -4,12 +4,14 @@
 
 use std::collections::BTreeSet;
 use std::fmt;
+use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
 
 use super::header::Header;
 use super::table::Table;
 use crate::cell::{ArcFit, Edge, FitFile, Model};
+use crate::spice::driver::{self, Shape};
 
 /// Tables name the template of their own size, such as `delay_template_8x8`.
 pub fn template(table: &Table) -> String {
@@ -145,6 +147,73 @@ pub fn group_tables(fit: &FitFile, arc: &ArcFit) -> Result<[Table; 4]> {
     };
     let [a, b, c, d] = TABLES.map(|(_, edge, quantity)| table(edge, quantity));
     Ok([a?, b?, c?, d?])
+}
+
+// ----------------------------------------------------------------------------
+// Driver waveform
+// ----------------------------------------------------------------------------
+
+/// The template of the library's one `normalized_driver_waveform`.
+pub const WAVEFORM_TEMPLATE: &str = "driver_waveform_template";
+
+/// The name by which every input pin gives the waveform for both edges.
+pub const WAVEFORM_NAME: &str = "walef_driver_edge";
+
+/// Slews closer than this, relative, are one point of the waveform's index.
+const SAME_SLEW: f64 = 1e-6;
+
+/// The driver edge of the benches, tabulated at the library's slews.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DriverWaveform {
+    pub shape: Shape,
+    /// Seconds, increasing.
+    pub slews: Vec<f64>,
+}
+
+impl DriverWaveform {
+    /// The edge of a domain file over every slew of the fit files' grids.
+    pub fn read(edge_file: &Path, fits: &[FitFile]) -> Result<DriverWaveform> {
+        let shape = driver::read(edge_file).context("the library declares the driver edge of the benches")?;
+        DriverWaveform::over(shape, fits)
+    }
+
+    /// The union of the slew axes keeps every table slew of the library on
+    /// the waveform's index, where refinement has grown some cells' grids.
+    pub fn over(shape: Shape, fits: &[FitFile]) -> Result<DriverWaveform> {
+        let mut slews: Vec<f64> = fits.iter().flat_map(|fit| fit.grid.slew.iter().copied()).collect();
+        if slews.iter().any(|slew| !(slew.is_finite() && *slew > 0.0)) {
+            bail!("a fit file's grid holds a slew that is not a positive number");
+        }
+        slews.sort_by(f64::total_cmp);
+        slews.dedup_by(|later, earlier| *later - *earlier <= SAME_SLEW * *earlier);
+        if slews.len() < 2 {
+            bail!("the fit files give {} slews for the driver waveform, fewer than 2", slews.len());
+        }
+        Ok(DriverWaveform { shape, slews })
+    }
+
+    /// Seconds from the edge's start at which the edge of each slew reaches
+    /// the share of each point of the shape. One waveform serves both input
+    /// edges, mirrored for a fall, so the rise thresholds scale it.
+    pub fn table(&self, header: &Header) -> Result<Table> {
+        let progress = (header.rise.slew_lower / 100.0, header.rise.slew_upper / 100.0);
+        let points = self.shape.points();
+        let mut values: Vec<Vec<f64>> = Vec::new();
+        for &slew in &self.slews {
+            let scale = self.shape.scale(slew * header.slew_derate_from_library, progress);
+            if !(scale.is_finite() && scale > 0.0) {
+                bail!(
+                    "the driver edge cannot be scaled to a slew between {} % and {} % of the swing",
+                    header.rise.slew_lower,
+                    header.rise.slew_upper
+                );
+            }
+            values.push(points.iter().map(|[time, _]| scale * time).collect());
+        }
+        let table = Table { index_1: self.slews.clone(), index_2: points.iter().map(|[_, share]| *share).collect(), values };
+        table.check().context("driver waveform")?;
+        Ok(table)
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -290,20 +359,48 @@ fn write_header(text: &mut Text, header: &Header, generator: &str, library: &str
 /// because each table carries its own index.
 fn write_templates(text: &mut Text, sizes: &BTreeSet<(usize, usize)>) {
     for &(rows, columns) in sizes {
-        let points = |count: usize| (1..=count).map(|k| format!("{:.3}", k as f64 * 0.001)).collect::<Vec<_>>().join(", ");
         text.line(1, format!("lu_table_template (delay_template_{rows}x{columns}) {{"));
         text.line(2, "variable_1 : input_net_transition;");
         text.line(2, "variable_2 : total_output_net_capacitance;");
-        text.line(2, format!("index_1 (\"{}\");", points(rows)));
-        text.line(2, format!("index_2 (\"{}\");", points(columns)));
+        text.line(2, format!("index_1 (\"{}\");", placeholders(rows)));
+        text.line(2, format!("index_2 (\"{}\");", placeholders(columns)));
         text.line(1, "}");
     }
 }
 
-/// One library holding the header and one cell, or NoAcceptedArc where no
-/// timing group of the cell is accepted.
-pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<String> {
+fn placeholders(count: usize) -> String {
+    (1..=count).map(|k| format!("{:.3}", k as f64 * 0.001)).collect::<Vec<_>>().join(", ")
+}
+
+/// The waveform's template and the waveform itself, times in ns from the
+/// edge's start. OpenSTA warns unless variable_2 is normalized_voltage.
+fn write_waveform(text: &mut Text, table: &Table) -> Result<()> {
+    text.line(1, format!("lu_table_template ({WAVEFORM_TEMPLATE}) {{"));
+    text.line(2, "variable_1 : input_net_transition;");
+    text.line(2, "variable_2 : normalized_voltage;");
+    text.line(2, format!("index_1 (\"{}\");", placeholders(table.index_1.len())));
+    text.line(2, format!("index_2 (\"{}\");", placeholders(table.index_2.len())));
+    text.line(1, "}");
+
+    text.line(1, format!("normalized_driver_waveform ({WAVEFORM_TEMPLATE}) {{"));
+    text.line(2, format!("driver_waveform_name : \"{WAVEFORM_NAME}\";"));
+    text.line(2, format!("index_1 (\"{}\");", list(&table.index_1, NS)?));
+    text.line(2, format!("index_2 (\"{}\");", list(&table.index_2, 1.0)?));
+    text.line(2, "values ( \\");
+    for (i, row) in table.values.iter().enumerate() {
+        let end = if i + 1 < table.values.len() { "," } else { "" };
+        text.line(3, format!("\"{}\"{end} \\", list(row, NS)?));
+    }
+    text.line(2, ");");
+    text.line(1, "}");
+    Ok(())
+}
+
+/// One library holding the header, the driver waveform and one cell, or
+/// NoAcceptedArc where no timing group of the cell is accepted.
+pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, library: &str) -> Result<String> {
     let cell = identifier("cell", &fit.cell)?;
+    let waveform_table = waveform.table(header)?;
     let conditions = &header.operating_conditions;
     if (fit.vdd - conditions.voltage).abs() > 1e-9 || (fit.temp - conditions.temperature).abs() > 1e-9 {
         bail!(
@@ -348,6 +445,7 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
         .flat_map(|(_, tables)| tables.iter().map(|table| (table.index_1.len(), table.index_2.len())))
         .collect();
     write_templates(&mut text, &sizes);
+    write_waveform(&mut text, &waveform_table)?;
 
     // cell and power pins
     text.line(1, format!("cell ({cell}) {{"));
@@ -368,6 +466,8 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
         text.line(3, format!("capacitance : {};", fixed(pin.c_in() * PF)?));
         text.line(3, format!("rise_capacitance : {};", fixed(pin.rise_capacitance * PF)?));
         text.line(3, format!("fall_capacitance : {};", fixed(pin.fall_capacitance * PF)?));
+        text.line(3, format!("driver_waveform_rise : \"{WAVEFORM_NAME}\";"));
+        text.line(3, format!("driver_waveform_fall : \"{WAVEFORM_NAME}\";"));
         text.line(2, "}");
     }
 
@@ -417,6 +517,7 @@ pub fn cell_library(header: &Header, fit: &FitFile, library: &str) -> Result<Str
 pub(crate) mod tests {
     use super::*;
     use crate::cell::{made_up_arc as arc, made_up_fit as fit_file, EdgeFit, InputPin, PointKind, Sense, Worst};
+    use crate::files::Scratch;
     use crate::liberty::header::{self, OperatingConditions, Thresholds};
     use crate::model::{delay_line, slew_square};
     use liberty_parser::Value;
@@ -452,6 +553,13 @@ pub(crate) mod tests {
         Worst { ratio: 0.5, percent: 1.0, ps: 0.1, h: 1.0, slew: 1e-11, source: "model".into(), kind: PointKind::Grid }
     }
 
+    /// A made-up edge whose 10 % and 70 % points lie 3 units apart and whose
+    /// 20 % and 80 % points 4, at the made-up fit's two slews.
+    pub(crate) fn waveform() -> DriverWaveform {
+        let points = vec![[0.0, 0.0], [1.0, 0.1], [2.0, 0.2], [2.5, 0.5], [4.0, 0.7], [6.0, 0.8], [7.0, 1.0]];
+        DriverWaveform { shape: Shape::new(points, "test").unwrap(), slews: vec![10e-12, 100e-12] }
+    }
+
     /// Delay c0 + c1 C + c2 s (ps, fF) and output slew sqrt(a) C.
     fn edge(delay: [f64; 3], square: f64, accepted: bool) -> EdgeFit {
         EdgeFit {
@@ -468,7 +576,7 @@ pub(crate) mod tests {
     }
 
     /// Y = !(A&(B|C)). A has two side states; the B arc fails on its fall edge.
-    fn oai() -> FitFile {
+    pub(crate) fn oai() -> FitFile {
         let inputs = vec![pin("A", 1.9e-15, 2.1e-15), pin("B", 3.0e-15, 3.0e-15), pin("C", 3.0e-15, 3.0e-15)];
         let (a, b) = (inputs[0].c_in(), inputs[1].c_in());
         let negative = Sense::NegativeUnate;
@@ -503,12 +611,12 @@ pub(crate) mod tests {
         // a 2 x 3 lattice: two slews, three loads
         let mut fit = oai();
         fit.grid.h = vec![1.0, 2.0, 4.0];
-        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
         let template = "  lu_table_template (delay_template_2x3) {\n    variable_1 : input_net_transition;\n    \
                         variable_2 : total_output_net_capacitance;\n    index_1 (\"0.001, 0.002\");\n    \
                         index_2 (\"0.001, 0.002, 0.003\");\n  }\n";
         assert!(text.contains(template), "{text}");
-        assert_eq!(text.matches("lu_table_template").count(), 1, "{text}");
+        assert_eq!(text.matches("lu_table_template (delay_template").count(), 1, "{text}");
         let named = text.lines().filter(|line| line.trim_end().ends_with("(delay_template_2x3) {")).count();
         // two accepted A groups of four tables, and the template itself
         assert_eq!(named, 2 * 4 + 1, "{text}");
@@ -551,7 +659,7 @@ pub(crate) mod tests {
                 })
                 .collect();
             let fit = fit_file("test_nand2", inputs, "!A | !B", arcs);
-            let text = cell_library(&header(), &fit, "walef_test_nand2_tt").unwrap();
+            let text = cell_library(&header(), &waveform(), &fit, "walef_test_nand2_tt").unwrap();
             let y = cell(&text, "test_nand2").get_pin("Y").unwrap().clone();
             assert!(close(number(&y, "max_capacitance"), 0.008), "{order:?}");
         }
@@ -571,8 +679,8 @@ pub(crate) mod tests {
     #[test]
     fn liberty_writer_cell() {
         let fit = oai();
-        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
-        assert_eq!(text, cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap());
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
+        assert_eq!(text, cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap());
         assert!(text.starts_with("/* Generated by walef test (walef liberty, merged by walef merge) from its fit files. */\n"));
         let cell = cell(&text, "test_oai21");
 
@@ -623,7 +731,7 @@ pub(crate) mod tests {
         let mut fit = oai();
         fit.arcs[1].edges.get_mut(&Edge::Rise).unwrap().accepted = false;
         fit.arcs[2].edges.get_mut(&Edge::Fall).unwrap().accepted = true;
-        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
         let groups = timings(&text, "test_oai21");
         assert_eq!(groups.len(), 1);
         assert_eq!(attribute(&groups[0], "related_pin").as_deref(), Some("B"));
@@ -632,7 +740,7 @@ pub(crate) mod tests {
 
         // the same with the missed state first
         fit.arcs.swap(0, 1);
-        let text = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
         let pins: Vec<_> = timings(&text, "test_oai21").iter().map(|timing| attribute(timing, "related_pin")).collect();
         assert_eq!(pins, vec![Some("B".to_string())]);
     }
@@ -653,7 +761,7 @@ pub(crate) mod tests {
             (vec![negative, positive], vec![negative_group, positive_group]),
         ] {
             let fit = fit_file("test_xnor2", inputs.clone(), "(A&B) | (!A&!B)", arcs);
-            let text = cell_library(&header(), &fit, "walef_test_xnor2_tt").unwrap();
+            let text = cell_library(&header(), &waveform(), &fit, "walef_test_xnor2_tt").unwrap();
             let found: Vec<(Option<String>, Option<String>, Option<String>)> = timings(&text, "test_xnor2")
                 .iter()
                 .map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"), attribute(timing, "sdf_cond")))
@@ -672,7 +780,7 @@ pub(crate) mod tests {
         let fit = fit_file("test_mux2", inputs, "(A0&!S) | (A1&S)", vec![negative, positive]);
         assert_eq!(condition(&fit, &fit.arcs[0]).unwrap(), ("A0&!A1".to_string(), "A0 == 1'b1 && A1 == 1'b0".to_string()));
         assert_eq!(condition(&fit, &fit.arcs[1]).unwrap(), ("!A0&A1".to_string(), "A0 == 1'b0 && A1 == 1'b1".to_string()));
-        let text = cell_library(&header(), &fit, "walef_test_mux2_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_mux2_tt").unwrap();
         let senses: Vec<(Option<String>, Option<String>)> =
             timings(&text, "test_mux2").iter().map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"))).collect();
         assert_eq!(
@@ -711,13 +819,127 @@ pub(crate) mod tests {
         assert!(condition(&fit, &itself).is_err());
     }
 
+    fn library_group(text: &str) -> liberty_parser::liberty::Group {
+        let libraries = liberty_parser::parse_lib(text).unwrap_or_else(|error| panic!("{error:?}"));
+        libraries[0].clone()
+    }
+
+    fn floats(group: &liberty_parser::liberty::Group, name: &str) -> Vec<Vec<f64>> {
+        group.complex_attribute(name).unwrap().iter().map(Value::float_group).collect()
+    }
+
+    #[test]
+    fn liberty_writer_driver_waveform_by_hand() {
+        // rise slews from 10 % to 70 %, fall slews from 20 % to 80 %, derate 0.5
+        let mut header = header();
+        header.rise.slew_lower = 10.0;
+        header.rise.slew_upper = 70.0;
+        header.slew_derate_from_library = 0.5;
+        let waveform = DriverWaveform { slews: vec![30e-12, 90e-12], ..waveform() };
+        let text = cell_library(&header, &waveform, &oai(), "walef_test_oai21_tt").unwrap();
+        let library = library_group(&text);
+        let group = library.iter_subgroups_of_type("normalized_driver_waveform").next().unwrap();
+        let slews = &floats(group, "index_1")[0];
+        let shares = &floats(group, "index_2")[0];
+        let values = floats(group, "values");
+        assert_eq!(shares, &vec![0.0, 0.1, 0.2, 0.5, 0.7, 0.8, 1.0]);
+        assert_eq!(values.len(), 2);
+
+        // 90 ps derated to 45 ps between 10 % (time 1) and 70 % (time 4) is
+        // 15 ps a unit, so 50 % (time 2.5) comes 37.5 ps after the start
+        let row = slews.iter().position(|slew| close(*slew, 0.09)).unwrap();
+        let column = shares.iter().position(|share| *share == 0.5).unwrap();
+        assert!(close(values[row][column], 0.0375), "{values:?}");
+        assert_eq!(values[row][0], 0.0);
+        // the 30 ps row is a third of it, the end at 7 units
+        assert!(close(values[1 - row][column], 0.0125), "{values:?}");
+        assert!(close(values[row][6], 0.105), "{values:?}");
+    }
+
+    #[test]
+    fn liberty_writer_pins_name_the_driver_waveform() {
+        let text = cell_library(&header(), &waveform(), &oai(), "walef_test_oai21_tt").unwrap();
+        let library = library_group(&text);
+
+        // template of the waveform's own size
+        let template =
+            library.iter_subgroups_of_type("lu_table_template").find(|group| group.name == WAVEFORM_TEMPLATE).unwrap();
+        assert_eq!(attribute(template, "variable_1").as_deref(), Some("input_net_transition"));
+        assert_eq!(attribute(template, "variable_2").as_deref(), Some("normalized_voltage"));
+        assert_eq!(floats(template, "index_1")[0].len(), 2);
+        assert_eq!(floats(template, "index_2")[0].len(), 7);
+
+        // one waveform, by name, after its template and before the cell
+        let groups: Vec<_> = library.iter_subgroups_of_type("normalized_driver_waveform").collect();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].name, WAVEFORM_TEMPLATE);
+        assert_eq!(attribute(groups[0], "driver_waveform_name").as_deref(), Some(WAVEFORM_NAME));
+        assert!(close(floats(groups[0], "index_1")[0][1], 0.1));
+        let at = |pattern: &str| text.find(pattern).unwrap();
+        assert!(at("lu_table_template (driver_waveform_template)") < at("normalized_driver_waveform ("));
+        assert!(at("normalized_driver_waveform (") < at("  cell (test_oai21)"));
+
+        // every input pin names it for both edges, the output none
+        let cell = cell(&text, "test_oai21");
+        let mut inputs = 0;
+        for pin in cell.iter_pins() {
+            let named = (attribute(pin, "driver_waveform_rise"), attribute(pin, "driver_waveform_fall"));
+            if attribute(pin, "direction").as_deref() == Some("input") {
+                inputs += 1;
+                assert_eq!(named, (Some(WAVEFORM_NAME.to_string()), Some(WAVEFORM_NAME.to_string())), "pin {}", pin.name);
+            } else {
+                assert_eq!(named, (None, None), "pin {}", pin.name);
+            }
+        }
+        assert_eq!(inputs, 3);
+    }
+
+    #[test]
+    fn liberty_writer_waveform_slews_are_the_union() {
+        let mut refined = oai();
+        refined.grid.slew = vec![10e-12, 55e-12, 100e-12 * (1.0 + 1e-9)];
+        let waveform = DriverWaveform::over(waveform().shape, &[oai(), refined]).unwrap();
+        assert_eq!(waveform.slews, vec![10e-12, 55e-12, 100e-12]);
+        assert!(DriverWaveform::over(waveform.shape.clone(), &[]).is_err());
+    }
+
+    #[test]
+    fn liberty_writer_refuses_a_missing_or_garbled_edge() {
+        let scratch = Scratch::new("waveform");
+        let path = scratch.0.join("tt.toml");
+        let fits = [oai()];
+        let error = format!("{:#}", DriverWaveform::read(&path, &fits).unwrap_err());
+        assert!(error.contains("driver edge") && error.contains("tt.toml"), "{error}");
+        for (text, says) in [
+            ("corner = \"tt\"\n", "holds no driver edge"),
+            ("edge = [[0.0, 0.0], [1.0]]\n", "garbled"),
+            ("edge = [[0.0, 0.0], [2.0, 0.5], [1.0, 1.0]]\n", "not monotonic"),
+        ] {
+            std::fs::write(&path, text).unwrap();
+            let error = format!("{:#}", DriverWaveform::read(&path, &fits).unwrap_err());
+            assert!(error.contains("driver edge") && error.contains(says), "{text}: {error}");
+        }
+        std::fs::write(&path, "edge = [[0.0, 0.0], [1.0, 0.5], [2.0, 1.0]]\n").unwrap();
+        assert_eq!(DriverWaveform::read(&path, &fits).unwrap().slews, vec![10e-12, 100e-12]);
+
+        // thresholds that bound no interval, or slews out of order, fail the library
+        let mut swapped = header();
+        swapped.rise.slew_lower = 80.0;
+        swapped.rise.slew_upper = 20.0;
+        let error = format!("{:#}", cell_library(&swapped, &waveform(), &oai(), "walef_test_oai21_tt").unwrap_err());
+        assert!(error.contains("cannot be scaled"), "{error}");
+        let unordered = DriverWaveform { slews: vec![100e-12, 10e-12], ..waveform() };
+        let error = format!("{:#}", cell_library(&header(), &unordered, &oai(), "walef_test_oai21_tt").unwrap_err());
+        assert!(error.contains("driver waveform"), "{error}");
+    }
+
     #[test]
     fn liberty_writer_no_accepted_group() {
         let mut fit = oai();
         for arc in &mut fit.arcs {
             arc.edges.get_mut(&Edge::Rise).unwrap().accepted = false;
         }
-        let error = cell_library(&header(), &fit, "walef_test_oai21_tt").unwrap_err();
+        let error = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap_err();
         assert_eq!(error.downcast_ref::<NoAcceptedArc>().unwrap().cell, "test_oai21");
     }
 

@@ -33,7 +33,7 @@ The steps can also be run alone.
 | `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
 | `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list | `domains/tt.toml`; with `--check`, `build/tt/domain.toml`, failing where it differs from the committed file |
 | `walef fit --cells FILE --corner tt [--domain FILE] [--budget 12000] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
-| `walef liberty --corner tt` | the fit files | `build/tt/cells/<cell>.lib`, one whole library per cell |
+| `walef liberty --corner tt` | the fit files, the driver edge of `domains/tt.toml` | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
 | `walef check --corner tt [--paths tests/cases/paths.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N]` | the fit files, the merged library | `build/tt/check/check.txt`, `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
@@ -83,7 +83,9 @@ CI sample), naming the arcs that took them.
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
 several model sections, it adds the spread of each figure and the fastest and slowest section of each
-device. `make lib` runs `walef liberty` and `walef merge`, and `make fit-time` times a whole fit of the
+device. `make lib` runs `walef liberty` and `walef merge`. Every library declares the benches' driver edge as
+`normalized_driver_waveform` (`walef_driver_edge`) over every slew of the corner's fit grids, and every
+input pin names it for both edges. `make fit-time` times a whole fit of the
 cell list on `JOBS` workers (8 unless given) in a folder of its own, `build/fit-time/`. `--jobs` defaults to `WALEF_JOBS`, else the
 number of cores. A cells file holds one cell a line (`inv_1` or `sg13g2_inv_1`) and `#` comments. The
 reference inverter sg13g2_inv_1 is always characterised, because tau and the reference slew come from it.
