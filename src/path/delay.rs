@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 
-use crate::cell::{levels_text, read_fit, require_done, ArcFit, Edge, FitFile, REFERENCE};
+use crate::cell::{levels_text, read_fit, require_done, ArcFit, Domain, Edge, FitFile, REFERENCE};
 use crate::files;
 use crate::fit::effort;
 use crate::fit::report;
@@ -188,6 +188,20 @@ impl Library {
         Ok(Library { corner: corner.to_string(), tau, fits })
     }
 
+    /// Whether the cell has a fit file here.
+    pub fn holds(&self, cell: &str) -> bool {
+        self.fits.contains_key(cell)
+    }
+
+    pub fn cells(&self) -> Vec<&str> {
+        self.fits.keys().map(String::as_str).collect()
+    }
+
+    /// The corner's domain, as the reference inverter was fitted over it.
+    pub fn domain(&self) -> Result<Domain> {
+        Ok(self.fit(REFERENCE)?.domain)
+    }
+
     fn fit(&self, cell: &str) -> Result<&FitFile> {
         self.fits.get(cell).ok_or_else(|| anyhow!("cell {cell} has no fit file at corner {}", self.corner))
     }
@@ -364,6 +378,101 @@ fn inside(value: f64, low: f64, high: f64) -> bool {
     value >= low * (1.0 - SLACK) && value <= high * (1.0 + SLACK)
 }
 
+/// The figure of a stage that leaves the fitted domain.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Figure {
+    SlewBelow,
+    SlewAbove,
+    HBelow,
+    HAbove,
+}
+
+impl Figure {
+    pub fn is_slew(self) -> bool {
+        matches!(self, Figure::SlewBelow | Figure::SlewAbove)
+    }
+
+    pub fn is_below(self) -> bool {
+        matches!(self, Figure::SlewBelow | Figure::HBelow)
+    }
+}
+
+/// A stage whose h or input slew lies outside the fitted domain, which the
+/// calculator refuses rather than extrapolate.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Outside {
+    /// Stage number, counting from 1.
+    pub stage: usize,
+    /// Stage, side state and edges, as the error names them.
+    pub place: String,
+    pub name: StageName,
+    pub figure: Figure,
+    /// The input slew in seconds, or the bare h.
+    pub value: f64,
+    pub load: f64,
+    pub c_in: f64,
+    pub domain: Domain,
+}
+
+impl Outside {
+    /// The bound that the figure passes.
+    pub fn bound(&self) -> f64 {
+        match self.figure {
+            Figure::SlewBelow => self.domain.slew_min,
+            Figure::SlewAbove => self.domain.slew_max,
+            Figure::HBelow => self.domain.h_min,
+            Figure::HAbove => self.domain.h_max,
+        }
+    }
+
+    /// `stage 1 xnor2_1 A>Y input slew 15.00 ps below the ss domain's 16.86 ps`.
+    pub fn brief(&self, corner: &str) -> String {
+        let side = if self.figure.is_below() { "below" } else { "above" };
+        let (figure, value, bound) = if self.figure.is_slew() {
+            ("input slew", format!("{:.2} ps", self.value / PS), format!("{:.2} ps", self.bound() / PS))
+        } else {
+            ("h", format!("{:.4}", self.value), format!("{}", self.bound()))
+        };
+        format!(
+            "stage {} {} {}>{} {figure} {value} {side} the {corner} domain's {bound}",
+            self.stage,
+            short(&self.name.cell),
+            self.name.input,
+            self.name.output
+        )
+    }
+}
+
+impl std::fmt::Display for Outside {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        let domain = &self.domain;
+        if self.figure.is_slew() {
+            write!(
+                formatter,
+                "{}: input slew {:.3} ps lies outside the fitted domain, {:.3} ps to {:.3} ps; nothing is extrapolated",
+                self.place,
+                self.value / PS,
+                domain.slew_min / PS,
+                domain.slew_max / PS
+            )
+        } else {
+            write!(
+                formatter,
+                "{}: h {:.4} ({:.4} fF over C_in {:.4} fF) lies outside the fitted domain, h {} to {}; nothing is \
+                 extrapolated",
+                self.place,
+                self.value,
+                self.load / FF,
+                self.c_in / FF,
+                domain.h_min,
+                domain.h_max
+            )
+        }
+    }
+}
+
+impl std::error::Error for Outside {}
+
 /// The path timed for one input edge: its slowest whole path, and how many
 /// candidates each stage carried on.
 #[derive(Clone, Debug)]
@@ -420,26 +529,25 @@ pub fn time<'a>(stages: &[Stage<'a>], input_edge: Edge, slew: f64, load: f64) ->
                     None => load,
                 };
                 let h = stage_load / arc.c_in;
-                if !inside(h, domain.h_min, domain.h_max) {
-                    bail!(
-                        "{}: h {h:.4} ({:.4} fF over C_in {:.4} fF) lies outside the fitted domain, h {} to {}; \
-                         nothing is extrapolated",
-                        at(),
-                        stage_load / FF,
-                        arc.c_in / FF,
-                        domain.h_min,
-                        domain.h_max
-                    );
-                }
-                if !inside(candidate.slew, domain.slew_min, domain.slew_max) {
-                    bail!(
-                        "{}: input slew {:.3} ps lies outside the fitted domain, {:.3} ps to {:.3} ps; nothing is \
-                         extrapolated",
-                        at(),
-                        candidate.slew / PS,
-                        domain.slew_min / PS,
-                        domain.slew_max / PS
-                    );
+                let figure = if !inside(h, domain.h_min, domain.h_max) {
+                    Some(if h < domain.h_min { Figure::HBelow } else { Figure::HAbove })
+                } else if !inside(candidate.slew, domain.slew_min, domain.slew_max) {
+                    Some(if candidate.slew < domain.slew_min { Figure::SlewBelow } else { Figure::SlewAbove })
+                } else {
+                    None
+                };
+                if let Some(figure) = figure {
+                    return Err(Outside {
+                        stage: index + 1,
+                        place: at(),
+                        name: stage.name.clone(),
+                        figure,
+                        value: if figure.is_slew() { candidate.slew } else { h },
+                        load: stage_load,
+                        c_in: arc.c_in,
+                        domain: *domain,
+                    }
+                    .into());
                 }
                 let fitted = arc.edges.get(&out_edge).ok_or_else(|| anyhow!("{}: no fit of this edge", at()))?;
                 let delay = fitted.delay.eval(stage_load, candidate.slew).with_context(at)?;
