@@ -23,8 +23,8 @@ fit_lib  = rm -rf $(1)/$(3) && \
            $(WALEF) --build $(1) liberty --corner $(3) && \
            $(WALEF) --build $(1) merge --corner $(3)
 
-.PHONY: all build devices domains fit lib delay check misses crosscheck samples unit signoff test libraries \
-        benchmark fit-time clean
+.PHONY: all build devices domains fit lib delay check check-corners misses crosscheck samples unit signoff test \
+        libraries benchmark fit-time clean
 
 all: build devices fit lib delay check
 
@@ -76,6 +76,14 @@ samples: build
 	    $(WALEF) misses --corner $$corner || exit 1; \
 	done
 
+# The check at the sampled corners, after make samples: the calculator on the
+# sample's fit files, sta and the mapping on the committed whole library.
+check-corners: build
+	$(STAMP)
+	for corner in $(SAMPLED); do \
+	    $(WALEF) check --corner $$corner --paths tests/cases/paths.txt --lib lib/walef_sg13g2_$$corner.lib || exit 1; \
+	done
+
 crosscheck: build
 	$(STAMP)
 	$(WALEF) crosscheck --corner $(CORNER)
@@ -88,19 +96,23 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit devices domains fit lib delay check misses crosscheck samples signoff
+test: unit devices domains fit lib delay check misses crosscheck samples check-corners signoff
 
-# The whole library of every corner with its domain, miss list and effort
-# table, then the samples, all to be committed. CI does not run this.
+# The whole library of every corner with its domain, miss list, effort table
+# and check summary, then the samples, all to be committed. CI does not run this.
+# A check that fails still leaves its summary in lib/check, so that the miss is seen.
 libraries: build
 	$(STAMP)
-	mkdir -p lib/misses lib/effort lib/sample
+	mkdir -p lib/misses lib/effort lib/sample lib/check
 	for corner in $(CORNERS); do \
 	    $(WALEF) domain --corner $$corner --cells $(CELLS) && \
 	    $(call fit_lib,build/libraries,$(CELLS),$$corner,$(BUDGET)) && \
 	    cp build/libraries/lib/$$corner/walef_sg13g2_$$corner.lib lib/ && \
 	    cp build/libraries/$$corner/misses.txt lib/misses/$$corner.txt && \
 	    cp build/libraries/$$corner/effort.md lib/effort/$$corner.md || exit 1; \
+	    $(WALEF) --build build/libraries check --corner $$corner --paths tests/cases/paths.txt; \
+	    checked=$$?; \
+	    cp build/libraries/$$corner/check/summary.txt lib/check/$$corner.txt && [ $$checked -eq 0 ] || exit 1; \
 	done
 	for corner in $(SAMPLED); do \
 	    $(call fit_lib,build/libraries/sample,$(SAMPLE),$$corner,$(SAMPLE_BUDGET)) && \

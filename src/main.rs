@@ -148,6 +148,12 @@ enum Command {
         /// RTL of the adder that Yosys maps onto the library
         #[arg(long, default_value = "tests/cases/adder.v")]
         adder: PathBuf,
+        /// Liberty library that sta and Yosys read (default: the merged library of the build folder)
+        #[arg(long = "lib", value_name = "FILE")]
+        library: Option<PathBuf>,
+        /// Cells file of the sample fitted at the corners not fitted whole
+        #[arg(long, default_value = "tests/cases/sample.txt")]
+        sample: PathBuf,
         /// Folder of the sta and Yosys scripts
         #[arg(long, default_value = "tcl")]
         tcl: PathBuf,
@@ -200,8 +206,17 @@ fn main() -> ExitCode {
             let request = path::delay::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
             path::delay::run(&cli.build, &corner, &request)
         }
-        Command::Check { corner, paths, adder, tcl, sta, yosys, jobs } => {
-            let options = check::paths::Options { cases: &paths, adder: &adder, tcl: &tcl, sta: &sta, yosys: &yosys, jobs };
+        Command::Check { corner, paths, adder, library, sample, tcl, sta, yosys, jobs } => {
+            let options = check::paths::Options {
+                cases: &paths,
+                adder: &adder,
+                library: library.as_deref(),
+                sample: &sample,
+                tcl: &tcl,
+                sta: &sta,
+                yosys: &yosys,
+                jobs,
+            };
             check::paths::run(&cli.kit, &cli.build, &corner, &options)
         }
         Command::Benchmark { cell, corner, lattice } => benchmark::run(&cli.kit, &cli.build, &cell, &corner, lattice),

@@ -745,3 +745,34 @@ fn delay_prints_table_json_and_sdf() {
     assert_eq!(json["edges"][0]["stages"][1]["cell"], "sg13g2_inv_1");
     assert!((json["edges"][1]["delay_ps"].as_f64().unwrap() - 57.0).abs() < 1e-9, "{json}");
 }
+
+// ----------------------------------------------------------------------------
+// Check
+// ----------------------------------------------------------------------------
+
+#[test]
+fn check_refuses_a_missing_or_wrong_library() {
+    let scratch = Scratch::new("check_refuses_a_missing_or_wrong_library");
+    scratch.write("build/ss/fit/sg13g2_inv_1.json", &inverter_fit());
+    scratch.write("build/ss/fit.done", "walef fit sg13g2_inv_1 at ss\n");
+    let source = |relative: &str| text(&project().join(relative));
+    let (paths, adder, sample) = (source("tests/cases/paths.txt"), source("tests/cases/adder.v"), source("tests/cases/sample.txt"));
+    let check = |more: &[&str]| {
+        let mut arguments = vec!["check", "--corner", "ss", "--paths", &paths, "--adder", &adder, "--sample", &sample];
+        arguments.extend(more);
+        walef(&scratch, &arguments)
+    };
+
+    fails(check(&[]), &["walef_sg13g2_ss.lib is missing", "walef merge"]);
+    fails(check(&["--lib", "none.lib"]), &["the library none.lib given by --lib cannot be found"]);
+    let tt = source("lib/walef_sg13g2_tt.lib");
+    fails(check(&["--lib", &tt]), &["the library is walef_sg13g2_tt, not walef_sg13g2_ss"]);
+    let sampled = source("lib/sample/walef_sg13g2_ss.lib");
+    fails(check(&["--lib", &sampled]), &["the library lacks a221oi_1, mux2_1", "--lib lib/walef_sg13g2_ss.lib"]);
+    let whole = source("lib/walef_sg13g2_ss.lib");
+    let garbled = text(&bad_case("two_words.txt"));
+    let mut command = walef(&scratch, &["check", "--corner", "ss", "--paths", &paths, "--adder", &adder, "--lib", &whole, "--sample", &garbled]);
+    command.env("PDK_ROOT", pdk_root());
+    fails(command, &["two_words.txt:3:"]);
+    assert!(!scratch.path("build/ss/check").exists(), "a refused check made its folder");
+}

@@ -27,7 +27,7 @@ const START: f64 = 20e-12;
 const STEP: f64 = 1e-12;
 
 /// Each stage gets this many of the largest fitted input slew to settle.
-const SETTLE_SLEWS: f64 = 4.0;
+pub const SETTLE_SLEWS: f64 = 4.0;
 /// A stage output counts as settled this share of the supply from its rail.
 const SETTLED: f64 = 0.02;
 /// An engine run stops once every stage output is this share from its rail.

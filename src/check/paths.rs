@@ -1,26 +1,27 @@
 // ============================================================================
-// check.rs    paths timed by calculator, ngspice and sta
+// paths.rs    paths timed by calculator, ngspice and sta
 // ============================================================================
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::cell::{read_fits, require_done, Edge, FitFile};
+use crate::cell::{levels_text, read_fits, require_done, Arc, Domain, Edge, FitFile};
+use crate::cells;
 use crate::check::adder::{self, AdderTimes, CarryRun};
-use crate::check::chain::{self, Chain, Measured};
+use crate::check::chain::{self, Chain, Link, Measured};
 use crate::check::gate::{error, within, BOUND};
 use crate::check::histogram::{self, PathError};
 use crate::check::mapping::{self, Mapped};
 use crate::check::sta::{self, Mode, Timed};
 use crate::files;
 use crate::fit::bench::slot;
-use crate::fit::report;
-use crate::kit::{self, Kit};
-use crate::liberty::{self, writer};
-use crate::path::delay::{self, short, side_text, Library, Stage, StageName, Timing};
+use crate::fit::{prepare, report};
+use crate::kit::{self, Corner, Kit};
+use crate::liberty::{self, merge, writer};
+use crate::path::delay::{self, short, Library, Outside, Stage, StageName, Timing};
 use crate::spice::pool::{self, Pool, Request};
 
 const PS: f64 = 1e-12;
@@ -31,6 +32,10 @@ pub const SDF_SLACK: f64 = 0.1 * PS;
 
 /// Chained runs that one worker takes in a row on one loaded circuit.
 const SHARED_RUNS: usize = 8;
+
+/// Paths of sample cells alone that the calculator must time on both input
+/// edges, so that it is gated at a corner fitted by sample.
+pub const SAMPLE_PATHS: usize = 2;
 
 // ----------------------------------------------------------------------------
 // Paths file
@@ -82,31 +87,144 @@ pub fn parse_cases(text: &str, source: &str) -> Result<Vec<Case>> {
     Ok(cases)
 }
 
+
 // ----------------------------------------------------------------------------
 // Plan
 // ----------------------------------------------------------------------------
 
-/// A path of the file with its stages and the calculator's timing of both input edges.
-pub struct Planned<'a> {
-    pub case: &'a Case,
-    pub stages: Vec<Stage<'a>>,
-    pub timings: Vec<Timing<'a>>,
+/// One stage as the chained deck and sta pass it, with every side state of its arc.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StageStates {
+    pub name: StageName,
+    pub states: Vec<Arc>,
 }
 
-/// Every path found in the fit and timed by the calculator, before any
-/// simulation. A missed arc or a stage outside the domain is an error of the file.
-pub fn plan<'a>(library: &'a Library, cases: &'a [Case], source: &str) -> Result<Vec<Planned<'a>>> {
+/// Why the calculator gives no figure of a path and input edge at this corner.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Untimed {
+    /// Cells of the path without a fit file at this corner.
+    Unfitted(Vec<String>),
+    /// A stage whose h or input slew leaves the corner's domain.
+    Outside(Outside),
+}
+
+impl Untimed {
+    pub fn text(&self, corner: &str) -> String {
+        match self {
+            Untimed::Unfitted(cells) => {
+                let names: Vec<&str> = cells.iter().map(|cell| short(cell)).collect();
+                format!("no fit file at {corner} of {}", names.join(", "))
+            }
+            Untimed::Outside(outside) => outside.brief(corner),
+        }
+    }
+}
+
+/// A path of the file with the side states of every stage and, where the
+/// calculator can time it, its stages and the timing of each input edge.
+pub struct Planned<'a> {
+    pub case: &'a Case,
+    pub passes: Vec<StageStates>,
+    /// Empty where a cell of the path has no fit file.
+    pub stages: Vec<Stage<'a>>,
+    /// Rise first, then fall.
+    pub timings: Vec<(Edge, Result<Timing<'a>, Untimed>)>,
+}
+
+impl Planned<'_> {
+    /// Whether the calculator timed both input edges.
+    pub fn timed(&self) -> bool {
+        self.timings.iter().all(|(_, timing)| timing.is_ok())
+    }
+
+    pub fn cells(&self) -> BTreeSet<&str> {
+        self.case.names.iter().map(|name| name.cell.as_str()).collect()
+    }
+}
+
+/// Cells whose side states are read from the kit netlist's logic: every cell
+/// of a path that holds a cell without a fit file.
+pub fn logic_cells(library: &Library, cases: &[Case]) -> Vec<String> {
+    let mut found: Vec<String> = Vec::new();
+    for case in cases {
+        if case.names.iter().all(|name| library.holds(&name.cell)) {
+            continue;
+        }
+        for name in &case.names {
+            if !found.contains(&name.cell) {
+                found.push(name.cell.clone());
+            }
+        }
+    }
+    found
+}
+
+/// The side states of one stage from the arcs of its cell's truth table.
+fn logic_states(name: &StageName, logic: &BTreeMap<String, Vec<Arc>>) -> Result<StageStates> {
+    let arcs = logic.get(&name.cell).ok_or_else(|| anyhow!("{} has neither a fit file nor a truth table", name.cell))?;
+    let states: Vec<Arc> = arcs.iter().filter(|arc| arc.input == name.input && arc.output == name.output).cloned().collect();
+    if states.is_empty() {
+        let inputs: BTreeSet<&str> = arcs.iter().map(|arc| arc.input.as_str()).collect();
+        let outputs: BTreeSet<&str> = arcs.iter().map(|arc| arc.output.as_str()).collect();
+        bail!(
+            "{} has no arc from {} to {}; its inputs are {} and its outputs {}",
+            name.cell,
+            name.input,
+            name.output,
+            inputs.into_iter().collect::<Vec<_>>().join(", "),
+            outputs.into_iter().collect::<Vec<_>>().join(", ")
+        );
+    }
+    Ok(StageStates { name: name.clone(), states })
+}
+
+/// Every path of the file, before any chained run. A path whose cells are
+/// all fitted is timed by the calculator on each input edge, unless a stage
+/// leaves the domain; the others take their side states from `logic`. A
+/// garbled stage or a missed arc is an error of the file.
+pub fn plan<'a>(library: &'a Library, logic: &BTreeMap<String, Vec<Arc>>, cases: &'a [Case], source: &str) -> Result<Vec<Planned<'a>>> {
     let mut planned = Vec::new();
     for case in cases {
         let at = || format!("{source} line {} ({})", case.line, case.name);
+        let mut unfitted: Vec<String> = Vec::new();
+        for name in &case.names {
+            if !library.holds(&name.cell) && !unfitted.contains(&name.cell) {
+                unfitted.push(name.cell.clone());
+            }
+        }
+
+        // a cell without a fit file
+        if !unfitted.is_empty() {
+            let passes = case
+                .names
+                .iter()
+                .enumerate()
+                .map(|(index, name)| logic_states(name, logic).with_context(|| format!("stage {} ({})", index + 1, name.label())))
+                .collect::<Result<Vec<_>>>()
+                .with_context(at)?;
+            let timings = Edge::BOTH.into_iter().map(|edge| (edge, Err(Untimed::Unfitted(unfitted.clone())))).collect();
+            planned.push(Planned { case, passes, stages: Vec::new(), timings });
+            continue;
+        }
+
+        // every cell fitted
         let stages = delay::stages(library, &case.names, &[]).with_context(at)?;
+        let passes = stages
+            .iter()
+            .map(|stage| StageStates { name: stage.name.clone(), states: stage.states.iter().map(|state| state.arc.arc.clone()).collect() })
+            .collect();
         let mut timings = Vec::new();
         for edge in Edge::BOTH {
-            let timing = delay::time(&stages, edge, case.slew, case.load)
-                .with_context(|| format!("{}: input {}", at(), edge.name()))?;
-            timings.push(timing);
+            let timing = match delay::time(&stages, edge, case.slew, case.load) {
+                Ok(timing) => Ok(timing),
+                Err(refusal) => match refusal.downcast::<Outside>() {
+                    Ok(outside) => Err(Untimed::Outside(outside)),
+                    Err(refusal) => return Err(refusal.context(format!("{}: input {}", at(), edge.name()))),
+                },
+            };
+            timings.push((edge, timing));
         }
-        planned.push(Planned { case, stages, timings });
+        planned.push(Planned { case, passes, stages, timings });
     }
     Ok(planned)
 }
@@ -129,30 +247,97 @@ pub fn combinations(counts: &[usize]) -> Vec<Vec<usize>> {
     found
 }
 
-fn chain_of(stages: &[Stage], choice: &[usize], input_edge: Edge, slew: f64, load: f64) -> Chain {
+fn chain_of(passes: &[StageStates], choice: &[usize], input_edge: Edge, slew: f64, load: f64, settle: f64) -> Chain {
     let mut links = Vec::new();
     let mut edge = input_edge;
-    for (stage, &index) in stages.iter().zip(choice) {
-        let link = chain::link(stage, stage.states[index].arc, edge);
-        edge = link.out_edge;
-        links.push(link);
+    for (pass, &index) in passes.iter().zip(choice) {
+        let state = &pass.states[index];
+        let out_edge = state.sense.output_edge(edge);
+        links.push(Link {
+            cell: pass.name.cell.clone(),
+            input: pass.name.input.clone(),
+            output: pass.name.output.clone(),
+            side: state.side.clone(),
+            in_edge: edge,
+            out_edge,
+        });
+        edge = out_edge;
     }
-    Chain { links, slew, load, settle: chain::settle_time(stages) }
+    Chain { links, slew, load, settle }
+}
+
+/// Time each stage of a chain is given to settle at a corner.
+fn settle_time(domain: &Domain) -> f64 {
+    chain::SETTLE_SLEWS * domain.slew_max
 }
 
 /// The combination that the calculator chose for its slowest path.
-fn chosen(stages: &[Stage], timing: &Timing) -> Result<Vec<usize>> {
-    stages
+fn chosen(passes: &[StageStates], timing: &Timing) -> Result<Vec<usize>> {
+    passes
         .iter()
         .zip(&timing.steps)
-        .map(|(stage, step)| {
-            stage
-                .states
+        .map(|(pass, step)| {
+            pass.states
                 .iter()
-                .position(|state| std::ptr::eq(state.arc, step.state.arc))
-                .ok_or_else(|| anyhow!("stage {} was timed in a state that it does not have", stage.name.label()))
+                .position(|state| *state == step.state.arc.arc)
+                .ok_or_else(|| anyhow!("stage {} was timed in a state that it does not have", pass.name.label()))
         })
         .collect()
+}
+
+/// Paths whose cells all lie in the sample and which the calculator timed on both input edges.
+pub fn sample_paths<'a>(planned: &'a [Planned], sample: &[String]) -> Vec<&'a str> {
+    planned
+        .iter()
+        .filter(|path| path.timed() && path.cells().iter().all(|cell| sample.iter().any(|name| name == cell)))
+        .map(|path| path.case.name.as_str())
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Library
+// ----------------------------------------------------------------------------
+
+/// The Liberty library that sta and Yosys read, and where it was chosen.
+pub struct Chosen {
+    pub path: PathBuf,
+    pub given: bool,
+}
+
+impl Chosen {
+    pub fn text(&self) -> String {
+        let origin = if self.given { "given by --lib" } else { "the merged library of this build" };
+        format!("{} ({origin})", self.path.display())
+    }
+}
+
+/// Refuses a library of another corner and one that lacks a cell of the paths.
+pub fn check_library(text: &str, corner: &str, cells: &BTreeSet<&str>) -> Result<()> {
+    let name = merge::library_name(text)?;
+    let expected = format!("walef_sg13g2_{corner}");
+    if name != expected {
+        bail!("the library is {name}, not {expected} of corner {corner}");
+    }
+    let held = mapping::library_cells(text)?;
+    let missing: Vec<&str> = cells.iter().copied().filter(|cell| !held.contains(*cell)).collect();
+    if !missing.is_empty() {
+        bail!(
+            "the library lacks {} of the paths; at a corner fitted by sample, give the committed whole library with \
+             --lib lib/{expected}.lib",
+            missing.iter().map(|cell| short(cell)).collect::<Vec<_>>().join(", ")
+        );
+    }
+    Ok(())
+}
+
+/// Arcs of cells from operating points of their kit netlists, as the fit finds them.
+fn find_logic(kit: &Kit, corner: &Corner, pool: &Pool, cells: &[String]) -> Result<BTreeMap<String, Vec<Arc>>> {
+    if cells.is_empty() {
+        return Ok(BTreeMap::new());
+    }
+    let mut prepared = prepare::prepare_all(kit, corner, cells)?;
+    prepare::find_logic(pool, &mut prepared)?;
+    Ok(prepared.into_iter().map(|cell| (cell.name, cell.arcs)).collect())
 }
 
 // ----------------------------------------------------------------------------
@@ -218,14 +403,28 @@ impl Gate {
     }
 }
 
+
 // ----------------------------------------------------------------------------
 // Results
 // ----------------------------------------------------------------------------
 
-/// One path and input edge timed every way.
+/// The calculator's figures of one path and edge.
+struct Calculated<'a> {
+    timing: &'a Timing<'a>,
+    sdf: Timed,
+    /// Table delay of each stage at its measured input slew and the calculator's load.
+    table: Vec<f64>,
+}
+
+/// One path and input edge timed every way that the corner allows.
 struct ThreeWays<'a> {
     planned: &'a Planned<'a>,
-    timing: &'a Timing<'a>,
+    input_edge: Edge,
+    calculated: Option<Calculated<'a>>,
+    untimed: Option<&'a Untimed>,
+    /// The combination that sta and the SPICE figure take: the calculator's,
+    /// else the simulator's slowest.
+    states: Vec<usize>,
     chain: Chain,
     spice: Measured,
     /// The simulator's slowest combination and its run.
@@ -233,60 +432,89 @@ struct ThreeWays<'a> {
     combinations: usize,
     disabled: Timed,
     case_only: Timed,
-    sdf: Timed,
-    /// Table delay of each stage at its measured input slew and the calculator's load.
-    table: Vec<f64>,
 }
 
 impl ThreeWays<'_> {
     fn label(&self) -> String {
-        format!("{} input {}", self.planned.case.name, self.timing.input_edge.name())
+        format!("{} input {}", self.planned.case.name, self.input_edge.name())
+    }
+
+    fn output_edge(&self) -> Edge {
+        self.chain.links.last().map_or(self.input_edge, |link| link.out_edge)
+    }
+
+    fn edges(&self) -> String {
+        format!("{}>{}", self.input_edge.name(), self.output_edge().name())
     }
 
     fn states_text(&self, choice: &[usize]) -> String {
-        let stages = &self.planned.stages;
-        stages
+        self.planned
+            .passes
             .iter()
             .zip(choice)
             .enumerate()
-            .map(|(index, (stage, &state))| format!("{}:{}", index + 1, side_text(stage.states[state].arc).replace(' ', ",")))
+            .map(|(index, (pass, &state))| format!("{}:{}", index + 1, state_text(&pass.states[state]).replace(' ', ",")))
             .collect::<Vec<_>>()
             .join(" ")
     }
 
+    /// Whose states sta and the SPICE figure take.
+    fn states_origin(&self) -> &'static str {
+        if self.calculated.is_some() {
+            "calculator's"
+        } else {
+            "simulator's slowest"
+        }
+    }
+
+    /// What the calculator did on this path and edge at the corner.
+    fn status(&self, corner: &str) -> String {
+        match self.untimed {
+            None => "gated".into(),
+            Some(untimed) => format!("not gated: {}", untimed.text(corner)),
+        }
+    }
+
     fn gates(&self) -> Vec<Gate> {
         let path = self.label();
+        let sta = Gate {
+            what: "sta against SPICE",
+            path: path.clone(),
+            value: self.disabled.arrival,
+            reference: self.spice.path,
+            bound: Bound::Percent(BOUND),
+        };
+        let Some(calculated) = &self.calculated else {
+            return vec![sta];
+        };
+        let total = calculated.timing.delay();
         vec![
-            Gate {
-                what: "calculator against SPICE",
-                path: path.clone(),
-                value: self.timing.delay(),
-                reference: self.spice.path,
-                bound: Bound::Percent(BOUND),
-            },
-            Gate {
-                what: "sta against SPICE",
-                path: path.clone(),
-                value: self.disabled.arrival,
-                reference: self.spice.path,
-                bound: Bound::Percent(BOUND),
-            },
+            Gate { what: "calculator against SPICE", path: path.clone(), value: total, reference: self.spice.path, bound: Bound::Percent(BOUND) },
+            sta,
             Gate {
                 what: "slowest against slowest",
                 path: path.clone(),
-                value: self.timing.delay(),
+                value: total,
                 reference: self.slowest.1.path,
                 bound: Bound::Percent(BOUND),
             },
             Gate {
                 what: "SDF read back against calculator",
                 path,
-                value: self.sdf.arrival,
-                reference: self.timing.delay(),
+                value: calculated.sdf.arrival,
+                reference: total,
                 bound: Bound::Seconds(SDF_SLACK),
             },
         ]
     }
+}
+
+/// `A=1 C=1`, or `-` where the arc has no side inputs.
+fn state_text(arc: &Arc) -> String {
+    if arc.side.is_empty() {
+        return "-".into();
+    }
+    levels_text(&arc.side)
 }
 
 /// The table's delay of each stage at the input slew measured in the chain.
@@ -372,12 +600,63 @@ impl AdderResult {
     }
 }
 
+
 // ----------------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------------
 
 fn ps(value: f64) -> String {
     format!("{:.2}", value / PS)
+}
+
+fn percent(value: f64, reference: f64) -> String {
+    format!("{:+.2} %", error(value, reference))
+}
+
+/// What was run and read at the corner, for the head of both reports.
+struct Scope<'a> {
+    corner: &'a str,
+    source: &'a str,
+    library: &'a Chosen,
+    fit_folder: PathBuf,
+    fitted: Vec<&'a str>,
+    domain: Domain,
+    sample_file: &'a Path,
+}
+
+impl Scope<'_> {
+    fn domain_text(&self) -> String {
+        let domain = &self.domain;
+        format!("input slew {} ps to {} ps, h {} to {}", ps(domain.slew_min), ps(domain.slew_max), domain.h_min, domain.h_max)
+    }
+
+    fn fitted_text(&self) -> String {
+        self.fitted.iter().map(|cell| short(cell)).collect::<Vec<_>>().join(", ")
+    }
+
+    fn sample_text(&self, gated: &[&str]) -> String {
+        format!(
+            "paths of the sample cells of {} alone that the calculator timed on both edges: {} ({}); at least {SAMPLE_PATHS} are needed",
+            self.sample_file.display(),
+            gated.len(),
+            if gated.is_empty() { "none".to_string() } else { gated.join(", ") }
+        )
+    }
+}
+
+fn paths_table(results: &[ThreeWays], corner: &str) -> String {
+    let mut rows = vec![["path", "edges", "SPICE", "sta", "sta states", "calculator"].map(String::from).to_vec()];
+    for result in results {
+        rows.push(vec![
+            result.label(),
+            result.edges(),
+            format!("{} combinations", result.combinations),
+            "gated".into(),
+            result.states_origin().into(),
+            result.status(corner),
+        ]);
+    }
+    report::columns(&rows)
 }
 
 fn whole_table(results: &[ThreeWays]) -> String {
@@ -387,21 +666,23 @@ fn whole_table(results: &[ThreeWays]) -> String {
     ]
     .map(String::from)
     .to_vec()];
+    let none = || "-".to_string();
     for result in results {
-        let (calculator, spice) = (result.timing.delay(), result.spice.path);
+        let spice = result.spice.path;
+        let calculator = result.calculated.as_ref().map(|calculated| calculated.timing.delay());
         rows.push(vec![
             result.label(),
-            format!("{}>{}", result.timing.input_edge.name(), result.timing.output_edge().name()),
-            ps(calculator),
+            result.edges(),
+            calculator.map_or_else(none, ps),
             ps(spice),
-            format!("{:+.2} %", error(calculator, spice)),
+            calculator.map_or_else(none, |value| percent(value, spice)),
             ps(result.disabled.arrival),
-            format!("{:+.2} %", error(result.disabled.arrival, spice)),
+            percent(result.disabled.arrival, spice),
             ps(result.case_only.arrival),
-            format!("{:+.2} %", error(result.case_only.arrival, result.disabled.arrival)),
+            percent(result.case_only.arrival, result.disabled.arrival),
             ps(result.slowest.1.path),
-            format!("{:+.2} %", error(calculator, result.slowest.1.path)),
-            ps(result.sdf.arrival),
+            calculator.map_or_else(none, |value| percent(value, result.slowest.1.path)),
+            result.calculated.as_ref().map_or_else(none, |calculated| ps(calculated.sdf.arrival)),
         ]);
     }
     report::columns(&rows)
@@ -414,22 +695,29 @@ fn stage_table(result: &ThreeWays) -> String {
     ]
     .map(String::from)
     .to_vec()];
-    for (index, (stage, step)) in result.planned.stages.iter().zip(&result.timing.steps).enumerate() {
+    let none = || "-".to_string();
+    let last = result.chain.links.len() - 1;
+    for (index, link) in result.chain.links.iter().enumerate() {
         let spice = result.spice.delay[index];
-        let table = result.table[index];
         let sta = &result.disabled.stages[index];
+        let step = result.calculated.as_ref().map(|calculated| (&calculated.timing.steps[index], calculated.table[index]));
+        let load = match step {
+            Some((step, _)) => format!("{:.3}", step.load / FF),
+            None if index == last => format!("{:.3}", result.chain.load / FF),
+            None => "next pin".into(),
+        };
         rows.push(vec![
             (index + 1).to_string(),
-            stage.name.label(),
-            side_text(step.state.arc),
-            format!("{}>{}", step.in_edge.name(), step.out_edge.name()),
-            format!("{:.3}", step.load / FF),
-            ps(step.delay),
+            result.planned.passes[index].name.label(),
+            state_text(&result.planned.passes[index].states[result.states[index]]),
+            format!("{}>{}", link.in_edge.name(), link.out_edge.name()),
+            load,
+            step.map_or_else(none, |(step, _)| ps(step.delay)),
             ps(spice),
             ps(sta.delay),
-            ps(table),
-            format!("{:+.2} %", error(spice, table)),
-            ps(step.out_slew),
+            step.map_or_else(none, |(_, table)| ps(table)),
+            step.map_or_else(none, |(_, table)| percent(spice, table)),
+            step.map_or_else(none, |(step, _)| ps(step.out_slew)),
             ps(result.spice.slew[index]),
             ps(sta.slew),
         ]);
@@ -453,32 +741,66 @@ fn gate_table(gates: &[Gate]) -> String {
     report::columns(&rows)
 }
 
-fn report_text(corner: &str, source: &str, results: &[ThreeWays], adder: &AdderResult, gates: &[Gate], histograms: &str, misses: &[String]) -> String {
+/// Paths and edges that the calculator did not time, each with its reason.
+fn untimed_lines(results: &[ThreeWays], corner: &str) -> Vec<String> {
+    results
+        .iter()
+        .filter_map(|result| result.untimed.map(|untimed| format!("{}: {}", result.label(), untimed.text(corner))))
+        .collect()
+}
+
+struct Outcome<'a> {
+    results: &'a [ThreeWays<'a>],
+    adder: &'a AdderResult,
+    gates: &'a [Gate],
+    sample_gated: &'a [&'a str],
+    failures: &'a [String],
+}
+
+fn report_text(scope: &Scope, outcome: &Outcome, histograms: &str, misses: &[String]) -> String {
+    let Outcome { results, adder, gates, sample_gated, failures } = *outcome;
+    let corner = scope.corner;
     let mut text = format!(
-        "walef check at {corner}: {} paths of {source}, each input edge timed by the calculator, by ngspice on the \
-         chained kit netlists (walef's engine), and by sta from the merged Liberty with case analysis at the \
-         calculator's states and the side arcs disabled. Times in ps.\n\n",
-        results.len() / 2
+        "walef check at {corner}: {} paths of {}, each input edge timed by ngspice on the chained kit netlists \
+         (walef's engine, every combination of side states) and by sta from {}, with case analysis and the side arcs \
+         disabled. The calculator times a path from the fit files in {} ({}) where every cell is fitted and every \
+         stage lies inside the {corner} domain ({}); sta takes the calculator's states there and the simulator's \
+         slowest elsewhere. Times in ps.\n\n",
+        results.len() / 2,
+        scope.source,
+        scope.library.text(),
+        scope.fit_folder.display(),
+        scope.fitted_text(),
+        scope.domain_text()
     );
-    let _ = writeln!(text, "1 Whole paths\n\n{}", whole_table(results));
-    let _ = writeln!(text, "2 Stages");
+    let _ = writeln!(text, "1 Paths\n\n{}", paths_table(results, corner));
+    let _ = writeln!(text, "{}\n", scope.sample_text(sample_gated));
+    let _ = writeln!(text, "2 Whole paths\n\n{}", whole_table(results));
+    let _ = writeln!(text, "3 Stages");
     for result in results {
         let _ = writeln!(
             text,
-            "\n{} ({}), slew {} ps, load {:.3} fF\ncalculator's states {}; simulator's slowest {} ({:.2} ps) of {} combinations\n",
+            "\n{} ({}), slew {} ps, load {:.3} fF\n{} states {}; simulator's slowest {} ({:.2} ps) of {} combinations\n",
             result.label(),
             result.planned.case.path(),
             ps(result.chain.slew),
             result.chain.load / FF,
-            result.states_text(&chosen(&result.planned.stages, result.timing).unwrap_or_default()),
+            result.states_origin(),
+            result.states_text(&result.states),
             result.states_text(&result.slowest.0),
             result.slowest.1.path / PS,
             result.combinations
         );
         text.push_str(&stage_table(result));
     }
-    let _ = writeln!(text, "\n3 Adder\n\n{}", adder.text());
-    let _ = writeln!(text, "4 Gates\n\n{}", gate_table(gates));
+    let _ = writeln!(
+        text,
+        "\n4 Adder\n\nmapped onto {}; its carry path is timed by sta from that library and by ngspice on the kit \
+         subcircuits, so it needs no fit file\n\n{}",
+        scope.library.text(),
+        adder.text()
+    );
+    let _ = writeln!(text, "5 Gates\n\n{}", gate_table(gates));
     let mut kinds: Vec<&str> = Vec::new();
     for gate in gates {
         if !kinds.contains(&gate.what) {
@@ -492,13 +814,76 @@ fn report_text(corner: &str, source: &str, results: &[ThreeWays], adder: &AdderR
             let _ = writeln!(text, "largest, {kind}: {} ({})", own[at].difference(), own[at].path);
         }
     }
-    let _ = writeln!(text, "5 Histograms\n\n{histograms}");
-    let _ = writeln!(text, "6 Misses of the fit\n");
+    let _ = writeln!(text, "\n{}\n", result_line(gates, failures));
+    let _ = writeln!(text, "6 Histograms\n\n{histograms}");
+    let _ = writeln!(text, "7 Misses of the fit\n");
     if misses.is_empty() {
         text.push_str("none\n");
     }
     for line in misses {
         let _ = writeln!(text, "{line}");
+    }
+    text
+}
+
+fn result_line(gates: &[Gate], failures: &[String]) -> String {
+    let passed = gates.iter().filter(|gate| gate.passed()).count();
+    let verdict = if failures.is_empty() { "PASS" } else { "FAIL" };
+    format!("result: {verdict}, {passed} of {} gates passed", gates.len())
+}
+
+/// The short report: every path and edge by its totals, what was not gated
+/// and why, the carry path and the result.
+fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
+    let Outcome { results, adder, gates, sample_gated, failures } = *outcome;
+    let corner = scope.corner;
+    let mut text = format!("walef check at {corner}, paths of {}\n\n", scope.source);
+    let header = [
+        ["library", &scope.library.text()],
+        ["fit files", &format!("{} ({})", scope.fit_folder.display(), scope.fitted_text())],
+        ["domain", &scope.domain_text()],
+    ];
+    text.push_str(&report::columns(&header.iter().map(|row| row.map(String::from).to_vec()).collect::<Vec<_>>()));
+
+    let mut rows = vec![["path", "edges", "calculator", "SPICE", "error", "sta", "error", "sta states"].map(String::from).to_vec()];
+    let none = || "-".to_string();
+    for result in results {
+        let spice = result.spice.path;
+        let calculator = result.calculated.as_ref().map(|calculated| calculated.timing.delay());
+        rows.push(vec![
+            result.label(),
+            result.edges(),
+            calculator.map_or_else(none, ps),
+            ps(spice),
+            calculator.map_or_else(none, |value| percent(value, spice)),
+            ps(result.disabled.arrival),
+            percent(result.disabled.arrival, spice),
+            result.states_origin().into(),
+        ]);
+    }
+    let _ = writeln!(text, "\nWhole paths, times in ps\n\n{}", report::columns(&rows));
+
+    let _ = writeln!(text, "Not timed by the calculator at {corner}\n");
+    let untimed = untimed_lines(results, corner);
+    if untimed.is_empty() {
+        text.push_str("none\n");
+    }
+    for line in untimed {
+        let _ = writeln!(text, "{line}");
+    }
+    let _ = writeln!(text, "\n{}\n", scope.sample_text(sample_gated));
+
+    let mut rows = vec![["cin", "SPICE", "sta", "error"].map(String::from).to_vec()];
+    for edge in Edge::BOTH {
+        let (spice, sta) = (adder.carry.edge(edge).delay, adder.times.disabled.paths[slot(edge)].arrival);
+        rows.push(vec![edge.name().to_string(), ps(spice), ps(sta), percent(sta, spice)]);
+    }
+    let total: usize = adder.mapped.cells.values().sum();
+    let _ = writeln!(text, "Carry path of the mapped adder ({total} cells), times in ps\n\n{}", report::columns(&rows));
+
+    let _ = writeln!(text, "{}", result_line(gates, failures));
+    for failure in failures {
+        let _ = writeln!(text, "  {failure}");
     }
     text
 }
@@ -510,6 +895,9 @@ fn report_text(corner: &str, source: &str, results: &[ThreeWays], adder: &AdderR
 pub struct Options<'a> {
     pub cases: &'a Path,
     pub adder: &'a Path,
+    /// The library that sta and Yosys read; the build's merged library where absent.
+    pub library: Option<&'a Path>,
+    pub sample: &'a Path,
     pub tcl: &'a Path,
     pub sta: &'a str,
     pub yosys: &'a str,
@@ -520,19 +908,39 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let corner = kit::corner(corner_name)?;
     let folder = build.join(corner.name);
     require_done(&folder)?;
-    let liberty = liberty::merged_path(build, corner.name);
-    files::require(&liberty, "walef merge")?;
+    let chosen_library = match options.library {
+        Some(path) => {
+            if !path.is_file() {
+                bail!("the library {} given by --lib cannot be found", path.display());
+            }
+            Chosen { path: path.to_path_buf(), given: true }
+        }
+        None => {
+            let path = liberty::merged_path(build, corner.name);
+            files::require(&path, "walef merge")?;
+            Chosen { path, given: false }
+        }
+    };
+    let liberty = chosen_library.path.clone();
     if !options.adder.is_file() {
         bail!("the adder's RTL {} cannot be found", options.adder.display());
     }
+    if !options.sample.is_file() {
+        bail!("the sample's cells file {} cannot be found", options.sample.display());
+    }
+    let sample = cells::read(&options.sample.display().to_string())?;
     let source = options.cases.display().to_string();
     let text = std::fs::read_to_string(options.cases).with_context(|| format!("cannot read {source}"))?;
     let cases = parse_cases(&text, &source)?;
 
-    // plan
+    // library and fit files
     let cells: BTreeSet<&str> = cases.iter().flat_map(|case| case.names.iter().map(|name| name.cell.as_str())).collect();
-    let library = Library::read(&folder, corner.name, &cells.iter().copied().collect::<Vec<_>>())?;
-    let planned = plan(&library, &cases, &source)?;
+    let library_text = std::fs::read_to_string(&liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
+    check_library(&library_text, corner.name, &cells).with_context(|| format!("library {}", chosen_library.text()))?;
+    let fits: Vec<FitFile> = read_fits(&folder)?;
+    let library = Library::new(corner.name, fits.clone())?;
+    let domain = library.domain()?;
+    let settle = settle_time(&domain);
     let kit = Kit::open(kit_name)?;
     let setting = chain::Setting::of_kit(&kit, corner, &cells.iter().copied().collect::<Vec<_>>())?;
 
@@ -542,6 +950,17 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     }
     let sta_folder = check_folder.join("sta");
     std::fs::create_dir_all(&sta_folder).with_context(|| format!("cannot make {}", sta_folder.display()))?;
+    let jobs = pool::jobs(options.jobs)?;
+    let pool = Pool::new(&check_folder.join("run"), jobs, &kit.spiceinit())?;
+
+    // plan
+    let needed = logic_cells(&library, &cases);
+    if !needed.is_empty() {
+        let names: Vec<&str> = needed.iter().map(|cell| short(cell)).collect();
+        eprintln!("walef: check: side states of {} from the kit netlists' logic", names.join(", "));
+    }
+    let logic = find_logic(&kit, corner, &pool, &needed)?;
+    let planned = plan(&library, &logic, &cases, &source)?;
 
     // SPICE, every combination of side states, one deck a path; a worker
     // takes up to SHARED_RUNS combinations of one path and edge, which share a circuit
@@ -549,20 +968,18 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let mut requests = Vec::new();
     let mut chains = Vec::new();
     for (case_index, planned) in planned.iter().enumerate() {
-        for (edge_index, timing) in planned.timings.iter().enumerate() {
-            let counts: Vec<usize> = planned.stages.iter().map(|stage| stage.states.len()).collect();
+        for (edge_index, (edge, _)) in planned.timings.iter().enumerate() {
+            let counts: Vec<usize> = planned.passes.iter().map(|pass| pass.states.len()).collect();
             let choices = combinations(&counts);
             for choice in &choices {
-                let chain = chain_of(&planned.stages, choice, timing.input_edge, planned.case.slew, planned.case.load);
+                let chain = chain_of(&planned.passes, choice, *edge, planned.case.slew, planned.case.load, settle);
                 requests.push(chain::request(&setting, &chain)?);
                 chains.push(chain);
             }
             groups.push((case_index, edge_index, choices));
         }
     }
-    let jobs = pool::jobs(options.jobs)?;
     eprintln!("walef: check: {} chained runs of {} paths on {jobs} workers", requests.len(), planned.len());
-    let pool = Pool::new(&check_folder.join("run"), jobs, &kit.spiceinit())?;
     let mut slices: Vec<&[Request]> = Vec::new();
     let mut rest = requests.as_slice();
     for (_, _, choices) in &groups {
@@ -578,44 +995,57 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         let measured = chain::decode(&values, &setting, chain).with_context(|| format!("chained run {label}"))?;
         runs.push(measured);
     }
+    if runs.len() != chains.len() {
+        bail!("{} chained runs came back of {}", runs.len(), chains.len());
+    }
 
     // sta and the figures of each path and edge
     let mut results = Vec::new();
     let mut next = 0;
     for (case_index, edge_index, choices) in &groups {
         let planned = &planned[*case_index];
-        let timing = &planned.timings[*edge_index];
+        let (input_edge, timing) = &planned.timings[*edge_index];
         let first = next;
         next += choices.len();
-        let own = chosen(&planned.stages, timing)?;
-        let spot = choices.iter().position(|choice| *choice == own).ok_or_else(|| anyhow!("the calculator's states were not run"))?;
-        let spice = runs[first + spot].clone();
         let paths: Vec<f64> = runs[first..next].iter().map(|run| run.path).collect();
         let slowest = delay::slowest(&paths).ok_or_else(|| anyhow!("no combination was run"))?;
+        let states = match timing {
+            Ok(timing) => chosen(&planned.passes, timing)?,
+            Err(_) => choices[slowest].clone(),
+        };
+        let spot = choices.iter().position(|choice| *choice == states).ok_or_else(|| anyhow!("the states that sta takes were not run"))?;
+        let spice = runs[first + spot].clone();
 
-        let chain = chain::of_path(&planned.stages, timing, planned.case.slew, planned.case.load)?;
-        let name = format!("{}-{}", planned.case.name, timing.input_edge.name());
+        let chain = chain_of(&planned.passes, &states, *input_edge, planned.case.slew, planned.case.load, settle);
+        let name = format!("{}-{}", planned.case.name, input_edge.name());
         let time = |mode: &Mode, suffix: &str| {
             sta::time(options.sta, options.tcl, &sta_folder, &format!("{name}-{suffix}"), &liberty, &chain, mode)
                 .with_context(|| format!("sta, {name}, {suffix}"))
         };
-        let sdf_file = sta_folder.join(format!("{name}.sdf"));
-        files::write(&sdf_file, &delay::sdf(&planned.stages, timing)?)?;
         let disabled = time(&Mode::Disabled, "disabled")?;
         let case_only = time(&Mode::Case, "case")?;
-        let sdf = time(&Mode::Sdf(sdf_file), "sdf")?;
-        let table = table_delays(planned, timing, &chain, &spice)?;
+        let calculated = match timing {
+            Ok(timing) => {
+                let sdf_file = sta_folder.join(format!("{name}.sdf"));
+                files::write(&sdf_file, &delay::sdf(&planned.stages, timing)?)?;
+                let sdf = time(&Mode::Sdf(sdf_file), "sdf")?;
+                let table = table_delays(planned, timing, &chain, &spice)?;
+                Some(Calculated { timing, sdf, table })
+            }
+            Err(_) => None,
+        };
         results.push(ThreeWays {
             planned,
-            timing,
+            input_edge: *input_edge,
+            calculated,
+            untimed: timing.as_ref().err(),
+            states,
             chain,
             spice,
             slowest: (choices[slowest].clone(), runs[first + slowest].clone()),
             combinations: choices.len(),
             disabled,
             case_only,
-            sdf,
-            table,
         });
     }
 
@@ -627,28 +1057,54 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let times = adder::sta_adder(options.sta, options.tcl, &map_folder.join("sta"), &liberty, &mapped.verilog, &netlist)?;
     let adder = AdderResult { mapped, carry, times };
 
-    // gates, histograms and report
+    // gates and the sample rule
     let mut gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
     gates.extend(adder.gates());
+    let sample_gated = sample_paths(&planned, &sample);
+    let mut failures: Vec<String> =
+        gates.iter().filter(|gate| !gate.passed()).map(|gate| format!("{}, {}: {}", gate.path, gate.what, gate.difference())).collect();
+    if sample_gated.len() < SAMPLE_PATHS {
+        failures.push(format!(
+            "the calculator timed {} paths of the sample cells alone on both edges at {}, fewer than {SAMPLE_PATHS}",
+            sample_gated.len(),
+            corner.name
+        ));
+    }
+
+    // histograms and reports
     let path_errors: Vec<PathError> = gates
         .iter()
         .filter(|gate| matches!(gate.bound, Bound::Percent(_)))
         .map(|gate| PathError { label: gate.path.clone(), way: gate.what.to_string(), percent: error(gate.value, gate.reference) })
         .collect();
-    let fits: Vec<FitFile> = read_fits(&folder)?;
     let histograms = histogram::write(&check_folder, corner.name, &fits, &path_errors)?;
     let misses = report::misses(&fits)?;
-    let report = report_text(corner.name, &source, &results, &adder, &gates, &histograms, &misses);
+    let scope = Scope {
+        corner: corner.name,
+        source: &source,
+        library: &chosen_library,
+        fit_folder: folder.join("fit"),
+        fitted: library.cells(),
+        domain,
+        sample_file: options.sample,
+    };
+    let outcome = Outcome { results: &results, adder: &adder, gates: &gates, sample_gated: &sample_gated, failures: &failures };
     let report_file: PathBuf = check_folder.join("check.txt");
+    let summary_file: PathBuf = check_folder.join("summary.txt");
+    let report = report_text(&scope, &outcome, &histograms, &misses);
     files::write(&report_file, &report)?;
+    files::write(&summary_file, &summary_text(&scope, &outcome))?;
     print!("{report}");
 
-    let missed: Vec<&Gate> = gates.iter().filter(|gate| !gate.passed()).collect();
-    if !missed.is_empty() {
-        let list: Vec<String> = missed.iter().map(|gate| format!("{}, {}: {}", gate.path, gate.what, gate.difference())).collect();
-        bail!("{} of {} gates missed:\n  {}", missed.len(), gates.len(), list.join("\n  "));
+    if !failures.is_empty() {
+        bail!("the check at {} failed:\n  {}", corner.name, failures.join("\n  "));
     }
-    eprintln!("walef: check: {} gates passed; report in {}", gates.len(), report_file.display());
+    eprintln!(
+        "walef: check: {} gates passed; report in {}, summary in {}",
+        gates.len(),
+        report_file.display(),
+        summary_file.display()
+    );
     Ok(())
 }
 
@@ -659,8 +1115,10 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::Sense;
+    use crate::fit::domain::DomainFile;
     use crate::path::delay::tests::{inverter, nand2};
-    use std::collections::BTreeMap;
+    use crate::path::delay::Figure;
 
     const CASES: &str = "\
 # name  slew  load  stages
@@ -674,6 +1132,10 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
             Ok(_) => panic!("an error was expected"),
             Err(error) => format!("{error:#}"),
         }
+    }
+
+    fn no_logic() -> BTreeMap<String, Vec<Arc>> {
+        BTreeMap::new()
     }
 
     #[test]
@@ -704,45 +1166,245 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
     }
 
     #[test]
-    fn paths_outside_the_fit_fail_before_any_run() {
+    fn paths_of_the_fit_and_refusals() {
         let library = Library::new("tt", vec![inverter(), nand2()]).unwrap();
         let good = parse_cases(CASES, "paths.txt").unwrap();
-        let planned = plan(&library, &good, "paths.txt").unwrap();
+        let planned = plan(&library, &no_logic(), &good, "paths.txt").unwrap();
         assert_eq!(planned.len(), 2);
-        assert_eq!(planned[0].timings.iter().map(|timing| timing.input_edge).collect::<Vec<_>>(), vec![Edge::Rise, Edge::Fall]);
+        assert!(planned.iter().all(Planned::timed));
+        assert_eq!(planned[0].timings.iter().map(|(edge, _)| *edge).collect::<Vec<_>>(), vec![Edge::Rise, Edge::Fall]);
+        assert_eq!(planned[0].passes[1].states, vec![nand2().arcs[0].arc.clone()]);
 
+        // a cell with neither a fit file nor a truth table
         let unknown = parse_cases("third 40ps 8fF inv_1:A>Y nor2_1:A>Y\n", "paths.txt").unwrap();
-        let error = message(plan(&library, &unknown, "paths.txt"));
-        assert!(error.contains("paths.txt line 1 (third)") && error.contains("sg13g2_nor2_1"), "{error}");
+        let error = message(plan(&library, &no_logic(), &unknown, "paths.txt"));
+        assert!(error.contains("paths.txt line 1 (third)") && error.contains("has neither a fit file nor a truth table"), "{error}");
 
-        // the made-up domain runs from 10 ps to 400 ps
-        let slow = parse_cases("fourth 450ps 8fF inv_1:A>Y\n", "paths.txt").unwrap();
-        let error = message(plan(&library, &slow, "paths.txt"));
-        assert!(error.contains("line 1 (fourth)") && error.contains("outside the fitted domain"), "{error}");
-
+        // a missed arc stays an error of the file
         let mut missed = nand2();
         missed.arcs[0].edges.get_mut(&Edge::Rise).unwrap().accepted = false;
         let library = Library::new("tt", vec![inverter(), missed]).unwrap();
-        let error = message(plan(&library, &good, "paths.txt"));
+        let error = message(plan(&library, &no_logic(), &good, "paths.txt"));
         assert!(error.contains("line 2 (first)") && error.contains("left out of the library"), "{error}");
     }
 
+    // ------------------------------------------------------------------------
+    // A made-up corner
+    // ------------------------------------------------------------------------
+
+    /// inv_1 and nand2_1 at corner zz, whose domain runs over input slew 20 ps
+    /// to 60 ps and h 0.5 to 4. inv_1 has C_in 2.1 fF, so its load runs from
+    /// 1.05 fF to 8.4 fF.
+    fn made_up_corner() -> Library {
+        let domain = Domain { h_min: 0.5, h_max: 4.0, slew_min: 20e-12, slew_max: 60e-12, s_ref: 40e-12 };
+        let fits = [inverter(), nand2()].map(|mut fit| {
+            fit.corner = "zz".into();
+            fit.domain = domain;
+            fit
+        });
+        Library::new("zz", fits.to_vec()).unwrap()
+    }
+
+    fn outside<'a>(planned: &'a Planned, edge: Edge) -> &'a Outside {
+        match planned.timings.iter().find(|(own, _)| *own == edge).map(|(_, timing)| timing) {
+            Some(Err(Untimed::Outside(outside))) => outside,
+            _ => panic!("{} input {} lies inside the domain", planned.case.name, edge.name()),
+        }
+    }
+
+    /// Stage 2 of slow_second sees the first stage's output slew: input rise,
+    /// sqrt(80 + 40 * 2.2 + 1.5 * 40) = 15.10 ps; input fall, sqrt(100 + 60 *
+    /// 2.0 + 2 * 40) = 17.32 ps.
     #[test]
-    fn missing_fit_stamp_fails_before_any_run() {
+    fn paths_outside_a_made_up_domain_are_named() {
+        let library = made_up_corner();
+        let text = "\
+inside       30ps  4fF    inv_1:A>Y
+fast_input   19ps  4fF    inv_1:A>Y
+slow_input   61ps  4fF    inv_1:A>Y
+light        30ps  1fF    inv_1:A>Y
+heavy        30ps  8.5fF  inv_1:A>Y
+fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
+";
+        let cases = parse_cases(text, "paths.txt").unwrap();
+        let planned = plan(&library, &no_logic(), &cases, "paths.txt").unwrap();
+        assert_eq!(planned.len(), 6);
+        assert!(planned[0].timed());
+        assert!(planned[1..].iter().all(|path| !path.timed()));
+        // every path keeps its side states for SPICE and sta
+        assert!(planned.iter().all(|path| path.passes.len() == path.case.names.len()));
+
+        let named: Vec<(Figure, String)> =
+            planned[1..].iter().map(|path| outside(path, Edge::Rise)).map(|found| (found.figure, found.brief("zz"))).collect();
+        assert_eq!(
+            named,
+            vec![
+                (Figure::SlewBelow, "stage 1 inv_1 A>Y input slew 19.00 ps below the zz domain's 20.00 ps".to_string()),
+                (Figure::SlewAbove, "stage 1 inv_1 A>Y input slew 61.00 ps above the zz domain's 60.00 ps".to_string()),
+                (Figure::HBelow, "stage 1 inv_1 A>Y h 0.4762 below the zz domain's 0.5".to_string()),
+                (Figure::HAbove, "stage 1 inv_1 A>Y h 4.0476 above the zz domain's 4".to_string()),
+                (Figure::SlewBelow, "stage 2 inv_1 A>Y input slew 15.10 ps below the zz domain's 20.00 ps".to_string()),
+            ]
+        );
+        assert_eq!(outside(&planned[5], Edge::Fall).brief("zz"), "stage 2 inv_1 A>Y input slew 17.32 ps below the zz domain's 20.00 ps");
+        assert_eq!(outside(&planned[5], Edge::Fall).stage, 2);
+        let untimed = planned[3].timings[0].1.as_ref().unwrap_err();
+        assert_eq!(untimed.text("zz"), "stage 1 inv_1 A>Y h 0.4762 below the zz domain's 0.5");
+    }
+
+    #[test]
+    fn paths_just_past_each_limit() {
+        let library = made_up_corner();
+        let just = 1e-6;
+        let (slew_min, slew_max, load_min, load_max) = (20e-12, 60e-12, 0.5 * 2.1e-15, 4.0 * 2.1e-15);
+        let case = |slew: f64, load: f64| Case {
+            line: 1,
+            name: "edge".into(),
+            slew,
+            load,
+            names: delay::parse_path("inv_1:A>Y").unwrap(),
+        };
+        let figure = |slew: f64, load: f64| {
+            let cases = [case(slew, load)];
+            let planned = plan(&library, &no_logic(), &cases, "paths.txt").unwrap();
+            match &planned[0].timings[0].1 {
+                Ok(_) => None,
+                Err(Untimed::Outside(outside)) => Some(outside.figure),
+                Err(other) => panic!("{other:?}"),
+            }
+        };
+
+        // on each bound
+        assert_eq!(figure(slew_min, 4e-15), None);
+        assert_eq!(figure(slew_max, 4e-15), None);
+        assert_eq!(figure(30e-12, load_min), None);
+        assert_eq!(figure(30e-12, load_max), None);
+
+        // just past each bound
+        assert_eq!(figure(slew_min * (1.0 - just), 4e-15), Some(Figure::SlewBelow));
+        assert_eq!(figure(slew_max * (1.0 + just), 4e-15), Some(Figure::SlewAbove));
+        assert_eq!(figure(30e-12, load_min * (1.0 - just)), Some(Figure::HBelow));
+        assert_eq!(figure(30e-12, load_max * (1.0 + just)), Some(Figure::HAbove));
+    }
+
+    #[test]
+    fn paths_with_cells_not_fitted() {
+        let library = made_up_corner();
+        let nor2 = Arc { input: "A".into(), output: "Y".into(), sense: Sense::NegativeUnate, side: BTreeMap::from([("B".to_string(), false)]) };
+        let inverter_arc = inverter().arcs[0].arc.clone();
+        let logic = BTreeMap::from([
+            ("sg13g2_inv_1".to_string(), vec![inverter_arc.clone()]),
+            ("sg13g2_nor2_1".to_string(), vec![nor2.clone()]),
+        ]);
+        let cases = parse_cases("mixed 30ps 4fF inv_1:A>Y nor2_1:A>Y\nown 30ps 4fF inv_1:A>Y\n", "paths.txt").unwrap();
+
+        assert_eq!(logic_cells(&library, &cases), vec!["sg13g2_inv_1".to_string(), "sg13g2_nor2_1".to_string()]);
+        let planned = plan(&library, &logic, &cases, "paths.txt").unwrap();
+        assert_eq!(planned[0].passes[0].states, vec![inverter_arc]);
+        assert_eq!(planned[0].passes[1].states, vec![nor2]);
+        assert!(planned[0].stages.is_empty());
+        for (_, timing) in &planned[0].timings {
+            assert_eq!(timing.as_ref().unwrap_err(), &Untimed::Unfitted(vec!["sg13g2_nor2_1".to_string()]));
+            assert_eq!(timing.as_ref().unwrap_err().text("zz"), "no fit file at zz of nor2_1");
+        }
+        assert!(planned[1].timed());
+
+        // a pin that the truth table does not hold
+        let wrong = parse_cases("wrong 30ps 4fF nor2_1:C>Y\n", "paths.txt").unwrap();
+        let error = message(plan(&library, &logic, &wrong, "paths.txt"));
+        assert!(error.contains("line 1 (wrong)") && error.contains("stage 1 (nor2_1:C>Y)"), "{error}");
+        assert!(error.contains("sg13g2_nor2_1 has no arc from C to Y; its inputs are A and its outputs Y"), "{error}");
+
+        // chains of the simulator's combinations follow the sense of each state
+        let chain = chain_of(&planned[0].passes, &[0, 0], Edge::Rise, 30e-12, 4e-15, 1e-9);
+        let edges: Vec<(Edge, Edge)> = chain.links.iter().map(|link| (link.in_edge, link.out_edge)).collect();
+        assert_eq!(edges, vec![(Edge::Rise, Edge::Fall), (Edge::Fall, Edge::Rise)]);
+        assert_eq!(chain.links[1].side, BTreeMap::from([("B".to_string(), false)]));
+    }
+
+    #[test]
+    fn sample_paths_need_every_cell_in_the_sample_and_both_edges() {
+        let library = Library::new("tt", vec![inverter(), nand2()]).unwrap();
+        let text = "inside 40ps 8fF inv_1:A>Y\nfast_input 5ps 8fF inv_1:A>Y\nboth 40ps 8fF inv_1:A>Y nand2_1:A>Y\n";
+        let cases = parse_cases(text, "paths.txt").unwrap();
+        let planned = plan(&library, &no_logic(), &cases, "paths.txt").unwrap();
+        let sample = |names: &[&str]| names.iter().map(|name| format!("sg13g2_{name}")).collect::<Vec<_>>();
+        assert_eq!(sample_paths(&planned, &sample(&["inv_1"])), vec!["inside"]);
+        assert_eq!(sample_paths(&planned, &sample(&["inv_1", "nand2_1"])), vec!["inside", "both"]);
+        assert!(sample_paths(&planned, &sample(&["nand2_1"])).is_empty());
+    }
+
+    /// The first stage's slew of at least SAMPLE_PATHS paths of sample cells
+    /// alone lies inside every committed domain. Later stages and h need the
+    /// fit, so the check itself fails at a corner where fewer are timed.
+    #[test]
+    fn sample_paths_start_inside_every_committed_domain() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join("tests/cases/paths.txt")).unwrap();
+        let cases = parse_cases(&text, "paths.txt").unwrap();
+        let sample = cells::read(&root.join("tests/cases/sample.txt").display().to_string()).unwrap();
+        let domains: Vec<Domain> = ["tt", "ss", "ff"]
+            .iter()
+            .map(|corner| DomainFile::read(&root.join(format!("domains/{corner}.toml"))).unwrap().domain())
+            .collect();
+        let inside: Vec<&str> = cases
+            .iter()
+            .filter(|case| case.names.iter().all(|name| sample.contains(&name.cell)))
+            .filter(|case| domains.iter().all(|domain| case.slew >= domain.slew_min && case.slew <= domain.slew_max))
+            .map(|case| case.name.as_str())
+            .collect();
+        assert!(inside.len() >= SAMPLE_PATHS, "{inside:?}");
+    }
+
+    #[test]
+    fn library_of_the_corner_with_every_cell() {
+        let text = "library (walef_sg13g2_zz) {\n  cell (sg13g2_inv_1) {\n  }\n  cell (sg13g2_nand2_1) {\n  }\n}\n";
+        let cells = |names: &[&'static str]| names.iter().copied().collect::<BTreeSet<&str>>();
+        assert!(check_library(text, "zz", &cells(&["sg13g2_inv_1", "sg13g2_nand2_1"])).is_ok());
+
+        let error = message(check_library(text, "zz", &cells(&["sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_xnor2_1"])));
+        assert!(error.contains("lacks nor2_1, xnor2_1") && error.contains("--lib lib/walef_sg13g2_zz.lib"), "{error}");
+        let error = message(check_library(text, "tt", &cells(&["sg13g2_inv_1"])));
+        assert!(error.contains("walef_sg13g2_zz, not walef_sg13g2_tt"), "{error}");
+        assert!(check_library("/* empty */\n", "zz", &cells(&["sg13g2_inv_1"])).is_err());
+        assert!(check_library("library (walef_sg13g2_zz) {\n}\n", "zz", &cells(&["sg13g2_inv_1"])).is_err());
+    }
+
+    #[test]
+    fn missing_inputs_fail_before_any_run() {
         let scratch = crate::files::Scratch::new("check");
         let build = scratch.0.clone();
         std::fs::create_dir_all(build.join("tt")).unwrap();
-        let options = Options {
+        let options = |library: Option<&'static Path>, sample: &'static Path| Options {
             cases: Path::new("tests/cases/paths.txt"),
             adder: Path::new("tests/cases/adder.v"),
+            library,
+            sample,
             tcl: Path::new("tcl"),
             sta: "sta",
             yosys: "yosys",
             jobs: Some(1),
         };
-        let error = message(run(kit::KIT, &build, "tt", &options));
+        let sample = Path::new("tests/cases/sample.txt");
+        let error = message(run(kit::KIT, &build, "tt", &options(None, sample)));
         assert!(error.contains("fit.done"), "{error}");
-        assert!(!build.join("tt").join("check").exists());
+
+        // a stamped fit folder
+        std::fs::write(build.join("tt").join("fit.done"), "").unwrap();
+        let error = message(run(kit::KIT, &build, "tt", &options(None, sample)));
+        assert!(error.contains("walef_sg13g2_tt.lib"), "{error}");
+        let error = message(run(kit::KIT, &build, "tt", &options(Some(Path::new("lib/none.lib")), sample)));
+        assert!(error.contains("lib/none.lib given by --lib cannot be found"), "{error}");
+        let whole = Some(Path::new("lib/walef_sg13g2_tt.lib"));
+        let error = message(run(kit::KIT, &build, "tt", &options(whole, Path::new("tests/cases/none.txt"))));
+        assert!(error.contains("tests/cases/none.txt cannot be found"), "{error}");
+        let error = message(run(kit::KIT, &build, "ss", &options(whole, sample)));
+        assert!(error.contains("fit.done"), "{error}");
+        std::fs::create_dir_all(build.join("ss")).unwrap();
+        std::fs::write(build.join("ss").join("fit.done"), "").unwrap();
+        let error = message(run(kit::KIT, &build, "ss", &options(whole, sample)));
+        assert!(error.contains("walef_sg13g2_tt, not walef_sg13g2_ss"), "{error}");
+        assert!(!build.join("tt").join("check").exists() && !build.join("ss").join("check").exists());
     }
 
     #[test]
@@ -757,12 +1419,18 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
     fn chain_edges_follow_each_state_sense() {
         let library = Library::new("tt", vec![inverter(), nand2()]).unwrap();
         let cases = parse_cases(CASES, "paths.txt").unwrap();
-        let planned = plan(&library, &cases, "paths.txt").unwrap();
-        let chain = chain_of(&planned[0].stages, &[0, 0], Edge::Fall, 40e-12, 8e-15);
+        let planned = plan(&library, &no_logic(), &cases, "paths.txt").unwrap();
+        let chain = chain_of(&planned[0].passes, &[0, 0], Edge::Fall, 40e-12, 8e-15, 1e-9);
         let edges: Vec<(Edge, Edge)> = chain.links.iter().map(|link| (link.in_edge, link.out_edge)).collect();
         assert_eq!(edges, vec![(Edge::Fall, Edge::Rise), (Edge::Rise, Edge::Fall)]);
         assert_eq!(chain.links[1].side, BTreeMap::from([("B".to_string(), true)]));
-        assert_eq!(chosen(&planned[0].stages, &planned[0].timings[1]).unwrap(), vec![0, 0]);
+        let timing = planned[0].timings[1].1.as_ref().unwrap();
+        assert_eq!(chosen(&planned[0].passes, timing).unwrap(), vec![0, 0]);
+
+        // the calculator's chain is the chain of its own combination
+        let own = chain::of_path(&planned[0].stages, timing, 40e-12, 8e-15).unwrap();
+        assert_eq!(chain_of(&planned[0].passes, &[0, 0], Edge::Fall, 40e-12, 8e-15, own.settle), own);
+        assert_eq!(settle_time(&library.domain().unwrap()), own.settle);
     }
 
     // inv_1 twice, input rise, 40 ps, 8 fF. Stage 1 falls into the next pin's
@@ -773,8 +1441,8 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
     fn table_delay_at_the_simulated_slew() {
         let library = Library::new("tt", vec![inverter()]).unwrap();
         let cases = parse_cases("twice 40ps 8fF inv_1:A>Y inv_1:A>Y\n", "paths.txt").unwrap();
-        let planned = plan(&library, &cases, "paths.txt").unwrap();
-        let timing = &planned[0].timings[0];
+        let planned = plan(&library, &no_logic(), &cases, "paths.txt").unwrap();
+        let timing = planned[0].timings[0].1.as_ref().unwrap();
         let chain = chain::of_path(&planned[0].stages, timing, 40e-12, 8e-15).unwrap();
         let spice = Measured { delay: vec![17e-12, 45e-12], slew: vec![55e-12, 60e-12], path: 62e-12 };
         let table = table_delays(&planned[0], timing, &chain, &spice).unwrap();

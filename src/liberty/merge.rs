@@ -141,6 +141,19 @@ pub fn cell_name(group: &str) -> Result<&str> {
     }
 }
 
+/// The name in the first `library (name) {` line of a library text.
+pub fn library_name(text: &str) -> Result<&str> {
+    for line in text.lines().map(str::trim_start) {
+        let Some(rest) = line.strip_prefix("library").map(str::trim_start) else { continue };
+        let Some(inner) = rest.strip_prefix('(') else { continue };
+        return match inner.split_once(')').map(|(name, _)| name.trim().trim_matches('"')) {
+            Some(name) if !name.is_empty() => Ok(name),
+            _ => bail!("cannot read the library name from '{line}'"),
+        };
+    }
+    bail!("the text holds no library group")
+}
+
 /// The header around its `library (...) {` line.
 fn split_header(header: &str) -> Result<(&str, &str)> {
     let mut start = 0;
@@ -397,5 +410,14 @@ mod tests {
         assert!(cell_group(&good.replace("  cell (inv_a) {\n    area : 1;\n", "")).is_err());
         assert!(cell_group(&format!("{good}x")).is_err());
         assert!(cell_group(&good.replace("area : 1", "area : 1\u{b5}")).is_err());
+    }
+
+    #[test]
+    fn library_names() {
+        assert_eq!(library_name(&library("walef_sg13g2_ss", "inv_a", "")).unwrap(), "walef_sg13g2_ss");
+        assert_eq!(library_name("library (\"quoted\") {\n}\n").unwrap(), "quoted");
+        assert!(library_name("/* no group */\n").is_err());
+        assert!(library_name("library ( ) {\n}\n").is_err());
+        assert!(library_name("library (open {\n").is_err());
     }
 }

@@ -18,13 +18,13 @@ The following two commands set everything up on a machine that has the tools of 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the eight cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
-| `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, and `signoff run signoff/walef.toml` |
+| `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, `walef check` at ss and ff (`make check-corners`), and `signoff run signoff/walef.toml` |
 
 `make libraries`, which CI does not run, writes what is committed for every corner (tt, ss and ff):
 the domain `domains/<corner>.toml`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
-`lib/misses/<corner>.txt` and effort table `lib/effort/<corner>.md`, and the sample libraries of ss and
-ff in `lib/sample/`. A change that moves any number at a corner fails CI until these are made again and
-committed.
+`lib/misses/<corner>.txt`, effort table `lib/effort/<corner>.md` and the summary of `walef check` on the
+whole fit `lib/check/<corner>.txt`, and the sample libraries of ss and ff in `lib/sample/`. A change
+that moves any number at a corner fails CI until these are made again and committed.
 
 The steps can also be run alone.
 
@@ -36,7 +36,7 @@ The steps can also be run alone.
 | `walef liberty --corner tt` | the fit files | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
-| `walef check --corner tt [--paths tests/cases/paths.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N]` | the fit files, the merged library | `build/tt/check/check.txt`, `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
+| `walef check --corner tt [--paths tests/cases/paths.txt] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N]` | the fit files, the merged library or `--lib FILE` | `build/tt/check/check.txt`, the short `summary.txt`, `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
@@ -63,12 +63,27 @@ specification's 10 % on the whole path. A second sta run reads the SDF of `walef
 give the calculator's total within 0.1 ps. Stage figures, sta with case analysis alone, and the
 table's delay at each stage's simulated input slew are reported beside them. The report ends with
 histograms of the fit's proof-point errors by arc class and of the path errors, as text and PNG,
-and the list of misses. A paths file with a garbled line, an unknown cell, a missed arc or a stage
-outside the fitted domain is refused before any simulation. The check also maps `tests/cases/adder.v`
+and the list of misses. A paths file with a garbled line, a cell that the library lacks or a missed
+arc is refused before any chained run. The check also maps `tests/cases/adder.v`
 onto the merged library with Yosys and `abc -liberty` (`tcl/map.tcl`), fails where a cell of the result
 is not a library cell, proves the result equal to the RTL by SAT (`tcl/prove.tcl`), and times its
 carry path from cin to cout (a = 1111, b = 0000) in ngspice on the kit subcircuits and in sta with the
 arcs of the constant pins cut (`tcl/adder.tcl`), within 10 %.
+
+The check runs at every corner. sta and Yosys read the merged library of the build folder, or the
+library given by `--lib`, which must carry the corner's name and every cell of the paths. At ss and ff
+CI fits only the sample of `tests/cases/sample.txt`, so `make check-corners` gives the committed whole
+library (`--lib lib/walef_sg13g2_<corner>.lib`). sta and ngspice then time every path, and the
+calculator times a path only where every cell has a fit file and every stage lies inside the corner's
+domain. A path that leaves the domain is named with the stage and figure (such as `xnor_a: stage 1
+xnor2_1 A>Y input slew 15.00 ps below the ss domain's 16.86 ps`), and a path with a cell that was not
+fitted is named with the cell. Such a path is gated on sta against SPICE alone, with sta at the
+simulator's slowest states, and the side states of a cell without a fit file come from its truth
+table, found from operating points of the kit netlist as the fit finds it. The mapped adder needs no
+fit file, so its carry path is gated at every corner on the library that sta reads. The check fails
+where fewer than two paths of the sample's cells alone were timed by the calculator on both edges.
+`summary.txt` gives every path and edge with the calculator, SPICE and sta totals and errors, the
+paths not timed by the calculator and why, the carry path and the result.
 
 `walef domain` finds a corner's domain over the whole cell list: s_ref (the output slew of inv_1 at
 h = 4 driven by that same slew), the slew range from s_ref / 4 to s_max (the largest output slew of any
@@ -122,7 +137,7 @@ header cleanly. It is kept as a test dependency, where it reads back the librari
 | `tests/faults/` | deliberate test bugs, applied by `signoff` to a copy of the project |
 | `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `pending`, the list of unmet figures |
 | `domains/` | the committed domain of each corner, generated by `make libraries` and found again in CI |
-| `lib/` | the committed whole library of each corner with its miss list (`misses/`) and effort table (`effort/`), and the CI sample's libraries (`sample/`), all generated by `make libraries`; `signoff` judges the three whole libraries, and `[[rebuilt]]` holds the tt library and the samples to the ones CI builds |
+| `lib/` | the committed whole library of each corner with its miss list (`misses/`), effort table (`effort/`) and check summary (`check/`), and the CI sample's libraries (`sample/`), all generated by `make libraries`; `signoff` judges the three whole libraries, and `[[rebuilt]]` holds the tt library and the samples to the ones CI builds |
 | `doc/` | the datasheet of results and the design review table |
 
 The crate's modules lie in the following folders. A folder imports only from the folders above it in
