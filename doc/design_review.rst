@@ -415,8 +415,8 @@ is not built yet names its pending row.
 
 These findings come from a review of the plan's changed sections on a gate-shaped driver edge, the
 check at every corner, eleven drive strengths and sizing by effort, after every timed path of the
-three corners came out fast against the chained kit netlists. None of these parts is built in this
-release, so each row names what stands for it now.
+three corners came out fast against the chained kit netlists. Of these parts only the check at every
+corner (6.2) is built in this release, so each other row names what stands for it now.
 
 .. list-table::
    :header-rows: 1
@@ -442,9 +442,12 @@ release, so each row names what stands for it now.
      - high
      - A path outside one corner's domain is timed there by sta and ngspice alone and named with the
        figure that leaves the domain, and at least two sample paths lie inside every corner's domain.
-     - Not built yet. ``walef check`` runs at tt only, whose domain (11.43 ps to 382.69 ps) holds
-       every path of ``tests/cases/paths.txt``. The calculator's refusal of a stage outside the domain
-       is held by unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``.
+     - ``walef check`` at ss and ff in CI (``make check-corners``), with sta on the committed whole
+       library (datasheet, section 6.6), and unit tests ``paths_outside_a_made_up_domain_are_named``,
+       ``paths_just_past_each_limit`` and ``paths_with_cells_not_fitted``. Paths ``sample_all`` and
+       ``sample_xnor_b`` were added. The check fails at a corner where the calculator times fewer than
+       two sample paths, and unit test ``sample_paths_start_inside_every_committed_domain`` holds their
+       first slews.
    * - 6.3
      - inv_1 then inv into 200 fF has f = 8.3. inv_8 puts the last stage at h = 8.9 and inv_16 puts
        inv_1 at h = 15, so no size can be timed.

@@ -1287,12 +1287,15 @@ sta are each held to ngspice at the calculator's states, and the calculator's sl
 simulator's slowest over every combination, within the specification's 10 % of the whole path. The
 SDF read back must give the calculator's total within 0.1 ps. Stage figures, sta with case analysis
 alone and the table's delay at each stage's simulated input slew are reported beside them and are not
-gated. A path that names a missed arc or leaves the fitted domain is an error of the file, before any
-simulation.
+gated. A path that names a missed arc or a cell that the library lacks is an error of the file, before
+any chained run. A path that leaves the corner's domain, or holds a cell without a fit file, is timed
+by sta and ngspice alone (section 6.6).
 
 The following table gives the paths of the file. Together they pass every cell of the library, both
 senses of xnor2_1 and of mux2_1 S, buf_8 driving and driven, and a221oi_1 through all five of its pins,
 with input slews of 15 ps to 150 ps and loads of 2 fF to 20 fF. Path ``xnor_aoi`` is review case 2.1.
+The last two paths hold cells of the CI sample alone and lie inside the domain of every corner, so that
+the calculator is gated at ss and ff as well (section 6.6). The figures below predate them.
 
 .. list-table::
    :header-rows: 1
@@ -1347,6 +1350,16 @@ with input slews of 15 ps to 150 ps and loads of 2 fF to 20 fF. Path ``xnor_aoi`
      - 8 fF
      - xnor2_1:A>Y a221oi_1:C1>Y
      - 18
+   * - sample_all
+     - 80 ps
+     - 10 fF
+     - inv_1:A>Y nand3_1:B>Y xnor2_1:A>Y buf_8:A>X
+     - 2
+   * - sample_xnor_b
+     - 80 ps
+     - 6 fF
+     - inv_1:A>Y xnor2_1:B>Y nand3_1:A>Y inv_1:A>Y
+     - 2
 
 The figures of this section come from ``walef check`` at commit 99fb1af on the fit of section 5.1
 (226 chained runs on 5 workers, 34 s and 2 min 20 s of CPU). The check at commit 74b3fe7, on the
@@ -1950,6 +1963,148 @@ lock and pending list, on a build of commit 21db4fc, and logic and arcs name the
 pairs that they could not simulate. That run failed on the K-formula fault alone: its test filter still named the module
 path of the flat layout, so no test ran and the fault's message was missing. The filter now names
 ``fit::devices::tests::worked_pmos_case``.
+
+6.6 Check at ss and ff
+----------------------
+
+CI fits only the sample of ``tests/cases/sample.txt`` at ss and ff, so ``make check-corners`` runs
+``walef check`` there on the sample's fit files with ``--lib lib/walef_sg13g2_<corner>.lib``. sta, the
+mapping and the carry path read the committed whole library, and ngspice runs the chained kit
+netlists of every path. The calculator times a path only where every cell has a fit file and every
+stage lies inside the corner's domain. The other paths are gated on sta against SPICE alone, with sta
+at the simulator's slowest states, and the report names each with the missing cells or with the stage
+and figure that leave the domain. The side states of a cell without a fit file come from its truth
+table, which the check finds from operating points of the kit netlist as the fit does. The check
+fails where fewer than two paths of the sample's cells alone are timed by the calculator on both
+edges. Each run writes ``summary.txt`` beside its report, and ``make libraries`` commits the summary
+of its whole fit at every corner as ``lib/check/<corner>.txt``.
+
+The figures of this section come from commit b27d0ce with the straight input ramp on 3 workers
+(2026-12-20). ``make check-corners`` on the samples of ``make samples`` timed 22 paths and edges at
+each corner with 234 chained runs. At ss, 36 of 36 gates passed. The calculator timed ``sample_all``
+and ``sample_xnor_b`` and named the rest, ``xnor_a`` with ``stage 1 xnor2_1 A>Y input slew 15.00 ps
+below the ss domain's 16.86 ps`` and eight paths with the mux2_1 or a221oi_1 that the sample lacks. At
+ff, 42 of 42 gates passed, with ``xnor_a`` timed by the calculator as well. To see the calculator at
+every path, the whole cell list was also fitted at ss and ff into a build folder of its own, which
+gave libraries byte for byte equal to the committed ones, and the check on it passed 84 of 84 gates at
+ss and 90 of 90 at ff. On the paths that the sample runs left to sta alone, sta at the simulator's
+slowest states gave the figures of the whole runs at the calculator's states. The calculator's states
+were the simulator's slowest on every path and edge of the three corners but one, ``sample_all`` with a
+falling input at ss. There the calculator passes xnor2_1 with B = 1 to a falling output (530.20 ps in
+ngspice), and the simulator's slowest has B = 0 and a rising output (532.51 ps, 0.44 % slower), so its
+slowest-against-slowest gate gave -5.13 %. The following tables give the whole paths in ps, with the
+calculator from the whole fit and the gates that CI applies.
+
+.. csv-table:: ss
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+
+   "example, rise", "rise>rise", "269.30", "255.45", "-5.14 %", "255.49", "-5.13 %", "sta"
+   "example, fall", "fall>fall", "384.78", "364.91", "-5.17 %", "364.94", "-5.16 %", "sta"
+   "xnor_a, rise", "rise>fall", "228.65", "219.63", "-3.95 %", "-", "-", "sta"
+   "xnor_a, fall", "fall>fall", "262.12", "255.33", "-2.59 %", "-", "-", "sta"
+   "mux_select, rise", "rise>rise", "675.66", "665.83", "-1.46 %", "666.11", "-1.41 %", "sta"
+   "mux_select, fall", "fall>rise", "728.97", "717.11", "-1.63 %", "717.58", "-1.56 %", "sta"
+   "buf_driving, rise", "rise>rise", "561.57", "558.67", "-0.52 %", "558.67", "-0.52 %", "sta"
+   "buf_driving, fall", "fall>fall", "279.17", "263.81", "-5.50 %", "263.88", "-5.48 %", "sta"
+   "buf_driven, rise", "rise>fall", "484.85", "466.41", "-3.80 %", "466.51", "-3.78 %", "sta"
+   "buf_driven, fall", "fall>rise", "632.14", "614.46", "-2.80 %", "615.67", "-2.61 %", "sta"
+   "aoi_chain, rise", "rise>fall", "687.53", "647.61", "-5.81 %", "647.76", "-5.78 %", "sta"
+   "aoi_chain, fall", "fall>rise", "562.02", "522.75", "-6.99 %", "523.02", "-6.94 %", "sta"
+   "long, rise", "rise>rise", "649.41", "627.69", "-3.34 %", "628.13", "-3.28 %", "sta"
+   "long, fall", "fall>rise", "651.18", "654.55", "+0.52 %", "630.84", "-3.12 %", "sta"
+   "wide, rise", "rise>rise", "558.66", "546.67", "-2.15 %", "544.63", "-2.51 %", "sta"
+   "wide, fall", "fall>rise", "640.65", "631.91", "-1.36 %", "628.72", "-1.86 %", "sta"
+   "xnor_aoi, rise", "rise>rise", "340.06", "334.46", "-1.65 %", "334.50", "-1.64 %", "sta"
+   "xnor_aoi, fall", "fall>rise", "373.63", "371.23", "-0.64 %", "367.93", "-1.53 %", "sta"
+   "sample_all, rise", "rise>rise", "406.16", "415.27", "+2.24 %", "383.92", "-5.48 %", "calculator, sta"
+   "sample_all, fall", "fall>fall", "530.20", "509.40", "-3.92 %", "505.20", "-4.71 %", "calculator, sta"
+   "sample_xnor_b, rise", "rise>rise", "364.48", "342.52", "-6.03 %", "342.88", "-5.93 %", "calculator, sta"
+   "sample_xnor_b, fall", "fall>rise", "380.87", "380.16", "-0.19 %", "365.92", "-3.92 %", "calculator, sta"
+
+.. csv-table:: ff
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+
+   "example, rise", "rise>rise", "120.63", "115.54", "-4.22 %", "115.73", "-4.06 %", "sta"
+   "example, fall", "fall>fall", "166.12", "158.74", "-4.44 %", "158.92", "-4.33 %", "sta"
+   "xnor_a, rise", "rise>fall", "98.46", "94.99", "-3.52 %", "95.13", "-3.38 %", "calculator, sta"
+   "xnor_a, fall", "fall>fall", "112.04", "110.09", "-1.74 %", "108.37", "-3.27 %", "calculator, sta"
+   "mux_select, rise", "rise>rise", "293.61", "289.29", "-1.47 %", "289.39", "-1.44 %", "sta"
+   "mux_select, fall", "fall>rise", "311.92", "309.32", "-0.83 %", "308.71", "-1.03 %", "sta"
+   "buf_driving, rise", "rise>rise", "243.05", "242.69", "-0.15 %", "242.83", "-0.09 %", "sta"
+   "buf_driving, fall", "fall>fall", "129.55", "125.81", "-2.89 %", "125.89", "-2.83 %", "sta"
+   "buf_driven, rise", "rise>fall", "220.32", "214.82", "-2.50 %", "215.02", "-2.41 %", "sta"
+   "buf_driven, fall", "fall>rise", "275.92", "271.03", "-1.77 %", "271.60", "-1.56 %", "sta"
+   "aoi_chain, rise", "rise>fall", "286.88", "270.27", "-5.79 %", "270.40", "-5.74 %", "sta"
+   "aoi_chain, fall", "fall>rise", "235.24", "221.91", "-5.67 %", "222.04", "-5.61 %", "sta"
+   "long, rise", "rise>rise", "283.25", "275.93", "-2.58 %", "276.65", "-2.33 %", "sta"
+   "long, fall", "fall>rise", "284.55", "287.20", "+0.93 %", "278.91", "-1.99 %", "sta"
+   "wide, rise", "rise>rise", "251.89", "247.31", "-1.82 %", "247.27", "-1.83 %", "sta"
+   "wide, fall", "fall>rise", "283.10", "281.12", "-0.70 %", "278.96", "-1.46 %", "sta"
+   "xnor_aoi, rise", "rise>rise", "146.08", "143.39", "-1.84 %", "143.41", "-1.83 %", "sta"
+   "xnor_aoi, fall", "fall>rise", "161.38", "159.95", "-0.89 %", "158.48", "-1.80 %", "sta"
+   "sample_all, rise", "rise>rise", "182.95", "188.59", "+3.08 %", "176.62", "-3.46 %", "calculator, sta"
+   "sample_all, fall", "fall>fall", "236.20", "229.92", "-2.66 %", "228.62", "-3.21 %", "calculator, sta"
+   "sample_xnor_b, rise", "rise>rise", "164.51", "156.66", "-4.77 %", "157.27", "-4.40 %", "calculator, sta"
+   "sample_xnor_b, fall", "fall>rise", "171.29", "172.95", "+0.97 %", "167.85", "-2.01 %", "calculator, sta"
+
+The check at tt on the whole fit passed 90 of 90 gates with the figures of section 5.6, and gave the two
+new paths as the following table gives.
+
+.. csv-table::
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error"
+
+   "sample_all, rise", "rise>rise", "266.68", "274.49", "+2.93 %", "254.50", "-4.57 %"
+   "sample_all, fall", "fall>rise", "346.07", "330.80", "-4.41 %", "331.33", "-4.26 %"
+   "sample_xnor_b, rise", "rise>rise", "238.77", "225.84", "-5.42 %", "226.16", "-5.28 %"
+   "sample_xnor_b, fall", "fall>rise", "247.59", "248.90", "+0.53 %", "239.67", "-3.20 %"
+
+The following table gives the carry path of the mapped adder (28 cells at every corner) in ps, sta
+with the constant arcs cut against ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cin rise, ngspice
+     - sta
+     - Error
+     - cin fall, ngspice
+     - sta
+     - Error
+   * - tt
+     - 592.06
+     - 538.65
+     - -9.02 %
+     - 519.14
+     - 480.46
+     - -7.45 %
+   * - ss
+     - 945.57
+     - 855.66
+     - -9.51 %
+     - 826.80
+     - 760.02
+     - -8.08 %
+   * - ff
+     - 400.21
+     - 368.06
+     - -8.03 %
+     - 353.02
+     - 331.67
+     - -6.05 %
+
+Every calculator figure is fast against ngspice at every corner, by 0.09 % to 6.94 %, the largest on
+``aoi_chain`` with a falling input at ss. sta lies from -6.99 % to +3.08 %. It is slower than ngspice
+only where xnor2_1 is passed in its positive state (``long`` and ``sample_xnor_b`` with a falling
+input, ``sample_all`` with a rising one), because OpenSTA takes the output slew over both ``when``
+groups of the pin, as section 5.6 found. At tt the xnor2_1 stage of ``sample_all`` hands on 100.00 ps
+in sta against the calculator's 48.32 ps, and buf_8 after it takes 82.76 ps against 62.44 ps. The carry path at ss comes within
+0.49 % of the 10 % gate, the nearest figure of the check to its bound. The three corners share the
+straight input ramp, whose tables leave every chained stage fast (section 5.6).
 
 7 Engine speed
 ==============
