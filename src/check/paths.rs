@@ -22,6 +22,7 @@ use crate::fit::{prepare, report};
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::{self, merge, writer};
 use crate::path::delay::{self, short, Library, Outside, Stage, StageName, Timing};
+use crate::spice::driver::Shape;
 use crate::spice::pool::{self, Pool, Request};
 
 const PS: f64 = 1e-12;
@@ -335,7 +336,8 @@ fn find_logic(kit: &Kit, corner: &Corner, pool: &Pool, cells: &[String]) -> Resu
     if cells.is_empty() {
         return Ok(BTreeMap::new());
     }
-    let mut prepared = prepare::prepare_all(kit, corner, cells)?;
+    // operating points only, so the edge that drives the benches plays no part
+    let mut prepared = prepare::prepare_all(kit, corner, cells, &Shape::ramp())?;
     prepare::find_logic(pool, &mut prepared)?;
     Ok(prepared.into_iter().map(|cell| (cell.name, cell.arcs)).collect())
 }
