@@ -107,6 +107,7 @@ pub struct TripPoints {
 }
 
 /// What a chain deck takes from the kit.
+#[derive(Clone)]
 pub struct Setting {
     pub corner: &'static Corner,
     pub models: String,

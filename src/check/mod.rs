@@ -11,3 +11,4 @@ pub mod histogram;
 pub mod mapping;
 pub mod paths;
 pub mod sta;
+pub mod study;

@@ -15,6 +15,7 @@ use crate::check::gate::{error, within, BOUND};
 use crate::check::histogram::{self, PathError};
 use crate::check::mapping::{self, Mapped};
 use crate::check::sta::{self, Mode, Timed};
+use crate::check::study;
 use crate::files;
 use crate::fit::bench::slot;
 use crate::fit::report;
@@ -627,6 +628,12 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let times = adder::sta_adder(options.sta, options.tcl, &map_folder.join("sta"), &liberty, &mapped.verilog, &netlist)?;
     let adder = AdderResult { mapped, carry, times };
 
+    // the driver edge study on the calculator's states
+    let chained: Vec<study::Chained> =
+        results.iter().map(|result| study::Chained { label: result.label(), chain: &result.chain, measured: &result.spice }).collect();
+    let study = study::run(&pool, &kit, &setting, &folder, &chained)?;
+    files::write(&check_folder.join("study.md"), &study.markdown())?;
+
     // gates, histograms and report
     let mut gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
     gates.extend(adder.gates());
@@ -638,7 +645,8 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let fits: Vec<FitFile> = read_fits(&folder)?;
     let histograms = histogram::write(&check_folder, corner.name, &fits, &path_errors)?;
     let misses = report::misses(&fits)?;
-    let report = report_text(corner.name, &source, &results, &adder, &gates, &histograms, &misses);
+    let mut report = report_text(corner.name, &source, &results, &adder, &gates, &histograms, &misses);
+    let _ = write!(report, "\n7 Driver edge study\n\n{}", study.text());
     let report_file: PathBuf = check_folder.join("check.txt");
     files::write(&report_file, &report)?;
     print!("{report}");

@@ -8,9 +8,9 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
-use crate::cell::{Domain, Edge, REFERENCE};
+use crate::cell::{Arc, Domain, Edge, REFERENCE};
 use crate::{cells, files};
-use crate::fit::bench::slot;
+use crate::fit::bench::{slot, Bench};
 use crate::fit::prepare::{self, arc_runs, mean_slew, pin_of, required, Cell, Job, FIRST_SLEW, H_REF};
 use crate::kit::{self, Corner, Kit};
 use crate::spice::driver::{self, Shape, DECIMALS};
@@ -261,21 +261,37 @@ fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
 /// The reference inverter's own output edges at H_EDGE, driven by a ramp of
 /// s_ref: rising and falling, each normalised as driver::normalised.
 pub fn own_edges(pool: &Pool, reference: &Cell, s_ref: f64) -> Result<[Vec<f64>; 2]> {
-    let arc = &reference.arcs[0];
     let load = H_EDGE * reference.pins[0].c_in();
-    let bench = &reference.bench;
-    let requests: Vec<_> = Edge::BOTH.iter().map(|&edge| bench.edge_request(arc, s_ref, load, edge)).collect::<Result<_>>()?;
-    let outcomes = pool.run(&requests, "driver edge");
-    let mut edges: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
-    for (&edge, outcome) in Edge::BOTH.iter().zip(outcomes) {
-        let values = outcome.map_err(|reason| anyhow!("the driver edge run of {REFERENCE} (input {}) failed: {reason}", edge.name()))?;
-        let times = bench.decode_edge(arc, edge, &values)?;
-        let out_edge = arc.sense.output_edge(edge);
-        let normal = driver::normalised(&times, bench.thresholds.progress(out_edge))
-            .with_context(|| format!("{REFERENCE} output {}", out_edge.name()))?;
-        edges[slot(out_edge)] = normal;
+    let mut edges = output_edges(pool, &reference.bench, &reference.arcs[0], s_ref, &[load], "driver edge")?;
+    Ok(edges.remove(0))
+}
+
+/// Output edges of one arc at each load, driven by the bench's own shape at
+/// `slew`: rising and falling, each normalised as driver::normalised.
+pub fn output_edges(pool: &Pool, bench: &Bench, arc: &Arc, slew: f64, loads: &[f64], label: &str) -> Result<Vec<[Vec<f64>; 2]>> {
+    let mut requests = Vec::new();
+    for &load in loads {
+        for edge in Edge::BOTH {
+            requests.push(bench.edge_request(arc, slew, load, edge)?);
+        }
     }
-    Ok(edges)
+    let mut outcomes = pool.run(&requests, label).into_iter();
+    let mut found = Vec::new();
+    for &load in loads {
+        let mut edges: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+        for (edge, outcome) in Edge::BOTH.into_iter().zip(outcomes.by_ref()) {
+            let values = outcome.map_err(|reason| {
+                anyhow!("the {label} run of {} (input {}, load {:.3} fF) failed: {reason}", bench.cell, edge.name(), load * 1e15)
+            })?;
+            let times = bench.decode_edge(arc, edge, &values)?;
+            let out_edge = arc.sense.output_edge(edge);
+            let normal = driver::normalised(&times, bench.thresholds.progress(out_edge))
+                .with_context(|| format!("{} output {}", bench.cell, out_edge.name()))?;
+            edges[slot(out_edge)] = normal;
+        }
+        found.push(edges);
+    }
+    Ok(found)
 }
 
 /// The driver edge as found at this corner, and the shape that the corner uses.
