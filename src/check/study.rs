@@ -45,9 +45,11 @@ pub struct Statistics {
     pub median: f64,
     pub min: f64,
     pub max: f64,
+    /// Mean of the magnitudes.
     pub magnitude: f64,
 }
 
+/// Summary of a list of stage errors; an empty list has none.
 pub fn statistics(errors: &[f64]) -> Result<Statistics> {
     if errors.is_empty() {
         bail!("there are no stage errors to summarise");
@@ -111,7 +113,7 @@ pub fn drives(one: &Shape, own: &[[Vec<f64>; 2]]) -> Result<Vec<Drive>> {
 pub struct ReferenceEdges {
     pub s_ref: f64,
     pub c_in: f64,
-    pub source: String,
+    pub domain_file: String,
     /// (rise, fall) at each of EFFORTS, normalised.
     pub edges: Vec<[Vec<f64>; 2]>,
 }
@@ -122,15 +124,15 @@ pub struct ReferenceEdges {
 pub fn reference_edges(pool: &Pool, kit: &Kit, setting: &Setting, folder: &Path) -> Result<ReferenceEdges> {
     let corner = setting.corner;
     let path = domain::committed(corner.name);
-    let source = path.display().to_string();
+    let domain_file = path.display().to_string();
     let file = DomainFile::read(&path)?;
-    file.serves(corner, &[REFERENCE.to_string()], &source)?;
+    file.serves(corner, &[REFERENCE.to_string()], &domain_file)?;
     let fit = read_fit(folder, REFERENCE)?;
     let arc = fit.arcs.first().ok_or_else(|| anyhow!("the fit of {REFERENCE} holds no arc"))?;
     let cell = prepare::prepare(kit, corner, REFERENCE, setting.thresholds, &Shape::ramp())?;
     let loads: Vec<f64> = EFFORTS.iter().map(|h| h * arc.c_in).collect();
     let edges = domain::output_edges(pool, &cell.bench, &arc.arc, file.s_ref, &loads, "study edge")?;
-    Ok(ReferenceEdges { s_ref: file.s_ref, c_in: arc.c_in, source, edges })
+    Ok(ReferenceEdges { s_ref: file.s_ref, c_in: arc.c_in, domain_file, edges })
 }
 
 // ----------------------------------------------------------------------------
@@ -353,7 +355,7 @@ impl Study {
             short(REFERENCE),
             reference.c_in / FF,
             reference.s_ref / PS,
-            reference.source,
+            reference.domain_file,
             self.against_one,
             self.stages.len(),
             self.runs
