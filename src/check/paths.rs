@@ -16,6 +16,7 @@ use crate::check::gate::{error, within, BOUND};
 use crate::check::histogram::{self, PathError};
 use crate::check::mapping::{self, Mapped};
 use crate::check::sta::{self, Mode, Timed};
+use crate::check::study;
 use crate::files;
 use crate::fit::bench::slot;
 use crate::fit::{prepare, report};
@@ -1059,6 +1060,12 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let times = adder::sta_adder(options.sta, options.tcl, &map_folder.join("sta"), &liberty, &mapped.verilog, &netlist)?;
     let adder = AdderResult { mapped, carry, times };
 
+    // the driver edge study on the states that sta takes
+    let chained: Vec<study::Chained> =
+        results.iter().map(|result| study::Chained { label: result.label(), chain: &result.chain, measured: &result.spice }).collect();
+    let study = study::run(&pool, &kit, &setting, &folder, &chained)?;
+    files::write(&check_folder.join("study.md"), &study.markdown())?;
+
     // gates and the sample rule
     let mut gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
     gates.extend(adder.gates());
@@ -1093,9 +1100,11 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let outcome = Outcome { results: &results, adder: &adder, gates: &gates, sample_gated: &sample_gated, failures: &failures };
     let report_file: PathBuf = check_folder.join("check.txt");
     let summary_file: PathBuf = check_folder.join("summary.txt");
-    let report = report_text(&scope, &outcome, &histograms, &misses);
+    let mut report = report_text(&scope, &outcome, &histograms, &misses);
+    let _ = write!(report, "\n8 Driver edge study\n\n{}", study.text());
     files::write(&report_file, &report)?;
-    files::write(&summary_file, &summary_text(&scope, &outcome))?;
+    let summary = format!("{}\nDriver edge study, not gated\n\n{}", summary_text(&scope, &outcome), study.text());
+    files::write(&summary_file, &summary)?;
     print!("{report}");
 
     if !failures.is_empty() {
