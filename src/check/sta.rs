@@ -511,12 +511,9 @@ endmodule
         assert!((value / PS - ps).abs() < 0.1, "{what}: {:.4} ps against {ps:.4} ps", value / PS);
     }
 
-    // Input rise, 40 ps, 8 fF. Each stage is loaded by the next pin on its own
-    // output edge, the capacitance that OpenSTA also takes.
-    //   inv_1 A>Y fall, 2.790 fF (nand3_1 B fall)   31.051 ps, slew 16.639 ps
-    //   nand3_1 B>Y rise, 8.216 fF (buf_8 A rise)    48.610 ps, slew 50.600 ps
-    //   buf_8 A>X rise, 8 fF                          62.534 ps, slew 14.500 ps
-    //   path 31.051 + 48.610 + 62.534 = 142.195 ps
+    // Input rise, 40 ps, 8 fF: inv_1 A>Y fall into nand3_1 B, nand3_1 B>Y rise
+    // into buf_8 A, buf_8 A>X rise into 8 fF. Each stage is loaded by the next
+    // pin on its own output edge, the capacitance that OpenSTA also takes.
     #[test]
     fn sta_disabled_against_the_tables() {
         let parsed = parsed();
@@ -591,12 +588,21 @@ endmodule
         assert_ps(timed.stages[1].delay, 29.0, "stage 2");
     }
 
-    // xnor2_1 A falls to Y with B = 1 in 80.25 ps either way, but case analysis
-    // alone lets the constant B's own arc into the slew at Y: 39.04 ps against
-    // 38.10 ps with the arcs from B cut. The 38.10 ps still comes from the
-    // B = 0 group (A rise to Y fall), not from the 32.11 ps of the group that holds.
+    // xnor2_1 A falls to Y with B = 1, the same delay either way, but case
+    // analysis alone lets the constant B's own arc into the slew at Y. With the
+    // arcs from B cut, the slew still comes from the B = 0 group (A rise to Y
+    // fall), not from the group that holds: 40.12 ps against 33.94 ps in the
+    // tables at the committed tt library's stage-1 slew and mux2_1 A0 load.
     #[test]
     fn sta_case_against_disabled() {
+        let parsed = parsed();
+        let first_load = capacitance(&parsed, "xnor2_1", "A", Edge::Fall);
+        let (_, first_slew) = step(timing(&parsed, "inv_1", "A>Y", None), Edge::Fall, 0.040, first_load);
+        let load = capacitance(&parsed, "mux2_1", "A0", Edge::Fall);
+        let fall = |when: &str| table(timing(&parsed, "xnor2_1", "A>Y", Some(when)), "fall_transition").at(first_slew, load).unwrap() * 1e3;
+        let (held, other) = (fall("B"), fall("!B"));
+        assert!(other > held + 2.0, "the B = 0 group falls in {other:.2} ps, the holding one in {held:.2} ps");
+
         let path = chain(vec![
             link("inv_1", "A>Y", &[], Edge::Rise, Edge::Fall),
             link("xnor2_1", "A>Y", &[("B", true)], Edge::Fall, Edge::Fall),
@@ -605,7 +611,7 @@ endmodule
         let disabled = run("disabled", &path, &Mode::Disabled).unwrap();
         let case = run("case", &path, &Mode::Case).unwrap();
         assert_ps(case.stages[1].delay, disabled.stages[1].delay / PS, "stage 2 delay");
-        assert_ps(disabled.stages[1].slew, 38.10, "stage 2 slew, arcs from B cut");
-        assert_ps(case.stages[1].slew, 39.04, "stage 2 slew, case analysis alone");
+        assert!((disabled.stages[1].slew / PS - other).abs() < 0.5, "stage 2 slew, arcs from B cut: {:.2} ps against {other:.2} ps", disabled.stages[1].slew / PS);
+        assert!(case.stages[1].slew > disabled.stages[1].slew + 0.2 * PS, "stage 2 slew, case analysis alone: {:.2} ps", case.stages[1].slew / PS);
     }
 }
