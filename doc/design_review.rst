@@ -415,8 +415,9 @@ is not built yet names its pending row.
 
 These findings come from a review of the plan's changed sections on a gate-shaped driver edge, the
 check at every corner, eleven drive strengths and sizing by effort, after every timed path of the
-three corners came out fast against the chained kit netlists. Of these parts only the check at every
-corner (6.2) is built in this release, so each other row names what stands for it now.
+three corners came out fast against the chained kit netlists. Of these parts the driver edge (6.6)
+and the check at every corner (6.2) are built in this release, and each other row names what stands
+for it now.
 
 .. list-table::
    :header-rows: 1
@@ -475,4 +476,9 @@ corner (6.2) is built in this release, so each other row names what stands for i
        table from 0 to 1 cannot hold.
      - low
      - The driver shape starts at its last crossing of the starting rail.
-     - Not built yet. Every bench drives its inputs with a straight ramp in this release.
+     - Unit test ``made_up_edge_lands_on_its_crossings`` (a made-up edge with a 4 % dip is taken
+       from its last crossing of 0 V, and its mirror gives the same times), and ``refuses_bad_edges``
+       (an edge that does not start at [0, 0] or does not rise to 1 is refused). The check's study
+       at every corner reports the cost of one edge against inv_1's own edge for each direction:
+       0.14, 0.39 and 0.15 points of mean stage error at tt, ss and ff in ``make libraries`` at commit
+       61dbc84 (datasheet, section 2.2).

@@ -50,14 +50,19 @@ The flow has seven steps. The first stands alone, and each later one reads the f
      - ``signoff run signoff/walef.toml``
      - the sign-off verdict on the three libraries
 
-``make libraries`` runs steps 2 to 4 at every corner on the whole cell list and commits the domains,
-the libraries ``lib/walef_sg13g2_C.lib``, their miss lists and effort tables. CI fits tt whole, and at
-ss and ff only the sample of ``tests/cases/sample.txt`` (inv_1, nand3_1, xnor2_1 and buf_8), whose
-libraries must equal those committed in ``lib/sample/``. ``signoff`` judges the whole library of every
-corner.
+``make libraries`` runs steps 2 to 4 and 6 at every corner on the whole cell list and commits the
+domains, the libraries ``lib/walef_sg13g2_C.lib``, their miss lists, effort tables and check summaries
+(``lib/check/C.txt``). CI fits tt whole, and at ss and ff only the sample of ``tests/cases/sample.txt``
+(inv_1, nand3_1, xnor2_1 and buf_8), whose libraries must equal those committed in ``lib/sample/``, and
+runs the check at every corner. ``signoff`` judges the whole library of every corner. Every bench
+drives its inputs with one gate-shaped driver edge (section 2.2), which the Liberty declares and
+``signoff`` is given.
 
 2 Simulation engine
 ===================
+
+2.1 Engine and benches
+----------------------
 
 walef links libngspice and declares its shared API in one FFI module, from sharedspice.h. The output
 callback collects the simulator's text, the data callbacks stream the saved vectors of every
@@ -66,11 +71,12 @@ worker`` processes, one ngspice instance each, which exchange one JSON line per 
 Each worker runs in its own folder under ``build/tt/run/`` with a copy of the kit's ``.spiceinit``,
 ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1`` and ``set num_threads=1``.
 
-One bench circuit per cell is loaded once. Every input of the cell is a ramp between its own
-``from`` and ``to`` levels, so logic, pin-capacitance and arc runs all change the same circuit by
+One bench circuit per cell is loaded once. Every input of the cell is a PWL source of the driver edge
+(section 2.2) between its own ``from`` and ``to`` levels, whose points are ``.param`` expressions of
+its start and of its time scale, so logic, pin-capacitance and arc runs all change the same circuit by
 ``alterparam`` and ``reset``. Each arc point is two runs, one for each input edge, and each run starts
 from the DC operating point of the state before its edge. A run stops at the first time point after
-the input ramp where the output lies within 1 % of its rail (ngspice ``stop when``), and at the latest
+the input edge where the output lies within 1 % of its rail (ngspice ``stop when``), and at the latest
 after a settle time of 4.5 s_max. A run fails on a non-zero return, an error line, a call of the exit
 callback, a missing crossing, or an output that is not within 2 % of its rail where the run ends. A
 failed run is kept with its reason and is given no value. A worker that dies is started again and its
@@ -84,15 +90,17 @@ The bench conventions are given in the following table.
    * - Quantity
      - Definition
    * - input edge
-     - straight ramp, full swing in slew / 0.6 (the 20 to 80 % thresholds of the kit header), from the
-       DC state of the side inputs and the input's starting level
+     - the driver edge of section 2.2, scaled in time so that its 20 % and 80 % crossings (the
+       thresholds of the kit header) lie the slew apart, mirrored for a falling input, from the DC
+       state of the side inputs and the input's starting level
    * - delay
      - input 50 % to output 50 %
    * - output slew
      - output 20 % to 80 %, derate 1
    * - pin capacitance
-     - charge drawn from the input source over the input's own ramp, divided by VDD, rise and fall,
-       at the reference slew with the output loaded at h = 4
+     - charge drawn from the input source over the input's own edge, from its start to its end where
+       it lies within 1 % of its rail, divided by VDD, rise and fall, at the reference slew with the
+       output loaded at h = 4
    * - load
      - ideal capacitor to ground, h times C_in of the arc's input pin
    * - simulator options
@@ -147,7 +155,229 @@ starts its own runs from the side state (its report names the state, such as ``f
 Stopping once the output has settled moved no delay or slew by more than 0.015 ps. Two runs of
 ``walef fit`` on the four cells of the release before, one that ended each run at a settle time scaled with
 its load and one with the stop, agreed within 0.015 ps on every point (2026-12-20, 8 workers), and the
-CPU time of the fit fell from 28 min 27 s to 15 min 45 s.
+CPU time of the fit fell from 28 min 27 s to 15 min 45 s. The step, stop and two-edge figures of this
+section were measured with the straight input ramp of those releases.
+
+2.2 Driver edge
+---------------
+
+Every bench drives its inputs with one gate-shaped edge in place of a straight ramp. A stage inside a
+path is driven by the stage before it, whose output has slower tails than a ramp of the same 20 % to
+80 % slew, and tables measured with a ramp left every path of the check fast against the chained kit
+netlists (section 2.3).
+
+The edge is the output of inv_1 at h = 1, driven by a ramp of s_ref, which the domain step records at
+tt. Its rising and its falling output are each sampled at 41 shares of the swing (0 to 0.975 in steps
+of 0.025, then 0.99), taking the last crossing of each level, so that the wrong-way dip before the edge
+(design review 6.6) is left out and the edge starts at its last crossing of the starting rail. The
+times of each edge are taken from its own 50 % crossing in units of its own 20 % to 80 % interval, the
+falling edge mirrored, and the two edges are averaged. The mean is shifted to start at 0 and rounded
+to four decimals, and its 99 % point is written as the end rail. ``domains/tt.toml`` holds it as
+``edge``, and every corner uses it. The following table gives points of the edge against a straight
+ramp, in 20 % to 80 % intervals from the edge's start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the swing
+     - Driver edge
+     - Straight ramp
+   * - 0.2
+     - 0.6858
+     - 0.3333
+   * - 0.5
+     - 1.2189
+     - 0.8333
+   * - 0.8
+     - 1.6858
+     - 1.3333
+   * - 0.9
+     - 1.9376
+     - 1.5000
+   * - 1 (0.99 measured)
+     - 2.6687
+     - 1.6667
+
+The tails of the two inv_1 edges differ, and the one edge serves both because ``signoff`` takes one
+waveform for the whole configuration. The domain step writes the largest time difference at equal
+share between the rising and the falling edge of each corner's own inv_1, and at ss and ff between
+that corner's own mean edge and tt's. The following table gives them from ``domains/<corner>.toml``,
+written by ``make libraries`` at commit 61dbc84 (section 6), in 20 % to 80 % intervals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - rising against falling inv_1 edge
+     - 0.3648
+     - 0.3510
+     - 0.2581
+   * - own mean edge against tt's
+     -
+     - 0.0085
+     - 0.0300
+
+s_ref itself and the edge are measured with a ramp, since the edge is taken at s_ref. The first guess
+of every pin's load, inv_1's capacitance at 40 ps, is also taken with a ramp in the domain step and in
+the fit alike, so that both load every pin the same way and the fit's s_max probe repeats the domain
+step's exactly. Every later run of the domain step and every run of the fit, the crosscheck, the
+benchmark, the check's chained decks (the path's first input) and the adder's carry decks (cin) uses
+the edge. Pin capacitance is the charge over the whole edge, which is longer than a ramp of the same
+slew, so it rose: inv_1 A is 3.297 fF rise and 3.148 fF fall at tt (mean 3.222 fF), against 2.938 fF
+and 2.849 fF with the ramp, and the kit gives 2.867 fF.
+
+The same edge is declared to the tools that read the library. The Liberty header holds a
+``lu_table_template`` (``driver_waveform_template``) whose ``variable_2`` is ``normalized_voltage``
+and a ``normalized_driver_waveform`` named ``walef_driver_edge``. Its index_1 holds the slews of the
+fit grids of the library's cells, its index_2 the 41 shares, and each value is the time in ns at
+which the edge of that slew reaches that share. Every input pin names it by ``driver_waveform_rise``
+and ``driver_waveform_fall``, and ``walef merge`` keeps one and refuses files whose waveforms differ.
+``signoff/walef.toml`` gives ``signoff`` the same points as ``[models] waveform``, and unit test
+``signoff_drives_with_the_domain_edge`` holds the two equal to the written digits.
+
+The tests of the edge are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - ``made_up_edge_lands_on_its_crossings``
+     - a made-up edge with a dip and known 20, 50 and 80 % crossings lands on its normalised times,
+       the dip is left out, and its mirror falls through the same times
+   * - ``driver_edge_source_alone_in_the_engine``
+     - the committed edge as a PWL source alone in walef's engine: 20 % to 80 % within 0.05 ps of
+       40 ps rising and falling and of 160 ps
+   * - ``falling_edges_are_scaled_between_their_own_levels``
+     - scaling with unequal rise and fall thresholds
+   * - ``liberty_writer_driver_waveform_by_hand``
+     - one ``normalized_driver_waveform`` value against a calculation in the test
+   * - ``signoff_drives_with_the_domain_edge``
+     - ``[models] waveform`` equals the domain's edge, and a change of one point is found
+   * - ``driver_edge_refused_before_any_simulation``
+     - a tt domain without the edge, or with a garbled or non-monotonic one, stops the fit and the
+       domain step before any run
+
+``walef check`` repeats the study of architecture section 2.4 on its own paths at the corner that it
+runs. Every stage from the second on is cut from its driver and driven alone, the rest of its chain kept
+as its load, by each edge at the 20 % to 80 % slew measured at its input in the chained run. Its
+delay is compared with the chained one, and the figures are reported and not gated. The following
+table gives the mean with the extremes in parentheses over the 54 stages of each corner, from
+``lib/check/<corner>.txt`` of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss
+     - ff
+   * - straight ramp
+     - -4.86 % (-12.21 % to -0.47 %)
+     - -5.35 % (-13.89 % to -0.49 %)
+     - -4.20 % (-8.03 % to -0.48 %)
+   * - driver edge
+     - -4.18 % (-10.42 % to -0.25 %)
+     - -4.41 % (-11.12 % to -0.23 %)
+     - -3.86 % (-8.31 % to +0.30 %)
+   * - inv_1 own direction, h = 1
+     - -4.04 % (-10.06 % to -0.01 %)
+     - -4.02 % (-10.58 % to +0.29 %)
+     - -3.71 % (-8.73 % to -0.30 %)
+   * - inv_1 own direction, h = 2
+     - -1.25 % (-5.79 % to +1.57 %)
+     - -1.32 % (-5.95 % to +1.60 %)
+     - -1.31 % (-5.70 % to +3.27 %)
+   * - inv_1 own direction, h = 4
+     - -0.02 % (-3.55 % to +3.68 %)
+     - -0.50 % (-4.48 % to +1.93 %)
+     - +0.48 % (-2.79 % to +6.27 %)
+
+The one edge for both directions costs 0.14, 0.39 and 0.15 points of mean error at tt, ss and ff
+against inv_1's own edge at h = 1 for each direction. On these paths the study does not repeat the
+table of architecture section 2.4, where inv_1's h = 1 edge gave +0.9 % on 22 stages of other paths.
+Here every edge but inv_1's at h = 4 leaves the cut stages fast, and the driver edge lies only 0.3 to
+0.9 points above the ramp. The cause of the difference was not found. The whole paths moved further
+than the cut stages (section 2.3), and the pin capacitance changed between the two runs as well, so
+the share of each change in the paths was not measured.
+
+2.3 Before and after
+--------------------
+
+The following tables compare the straight ramp with the driver edge. The ramp figures come from
+``walef check`` at commit b27d0ce (3 workers, 2026-12-20), on the whole fit at tt and on whole fits of
+ss and ff in a build folder of their own whose libraries equalled the committed ones byte for byte. The
+driver-edge figures come from ``make libraries`` at commit 61dbc84 (``lib/check/<corner>.txt``). The
+kit medians are ``signoff``'s, from section 6.5 for the ramp and from the CI run of section 8 for the
+driver edge. The first table gives the whole-path error against the chained kit netlists as ramp /
+driver edge. The calculator does not time ``xnor_a`` at ss, whose 15 ps input lies below the
+domain.
+
+.. csv-table::
+   :header: "Path, input", "tt calculator", "tt sta", "ss calculator", "ss sta", "ff calculator", "ff sta"
+
+   "example, rise", "-4.61 % / -2.03 %", "-4.68 % / -2.16 %", "-5.13 % / -2.67 %", "-5.14 % / -2.71 %", "-4.06 % / -1.40 %", "-4.22 % / -1.56 %"
+   "example, fall", "-4.63 % / -2.91 %", "-4.68 % / -3.00 %", "-5.16 % / -3.30 %", "-5.17 % / -3.33 %", "-4.33 % / -2.43 %", "-4.44 % / -2.54 %"
+   "xnor_a, rise", "-3.86 % / -1.42 %", "-3.97 % / -1.60 %", "- / -", "-3.95 % / -1.47 %", "-3.38 % / -0.94 %", "-3.52 % / -1.13 %"
+   "xnor_a, fall", "-3.90 % / -1.54 %", "-2.38 % / -0.21 %", "- / -", "-2.59 % / -0.26 %", "-3.27 % / -1.05 %", "-1.74 % / +0.31 %"
+   "mux_select, rise", "-1.62 % / -0.67 %", "-1.65 % / -0.71 %", "-1.41 % / -0.61 %", "-1.46 % / -0.68 %", "-1.44 % / -0.22 %", "-1.47 % / -0.31 %"
+   "mux_select, fall", "-1.44 % / -0.45 %", "-1.41 % / -0.37 %", "-1.56 % / -0.53 %", "-1.63 % / -0.57 %", "-1.03 % / -0.15 %", "-0.83 % / -0.02 %"
+   "buf_driving, rise", "-0.22 % / +1.29 %", "-0.24 % / +1.21 %", "-0.52 % / +1.15 %", "-0.52 % / +1.11 %", "-0.09 % / +1.56 %", "-0.15 % / +1.50 %"
+   "buf_driving, fall", "-4.50 % / +0.33 %", "-4.52 % / +0.22 %", "-5.48 % / -0.28 %", "-5.50 % / -0.33 %", "-2.83 % / +1.26 %", "-2.89 % / +1.19 %"
+   "buf_driven, rise", "-3.21 % / -0.27 %", "-3.23 % / -0.38 %", "-3.78 % / -0.41 %", "-3.80 % / -0.52 %", "-2.41 % / +0.04 %", "-2.50 % / -0.08 %"
+   "buf_driven, fall", "-2.10 % / +0.71 %", "-2.31 % / +0.50 %", "-2.61 % / +0.65 %", "-2.80 % / +0.45 %", "-1.56 % / +0.58 %", "-1.77 % / +0.40 %"
+   "aoi_chain, rise", "-5.66 % / -4.13 %", "-5.70 % / -4.21 %", "-5.78 % / -4.14 %", "-5.81 % / -4.20 %", "-5.74 % / -4.34 %", "-5.79 % / -4.41 %"
+   "aoi_chain, fall", "-6.25 % / -3.47 %", "-6.30 % / -3.52 %", "-6.94 % / -4.13 %", "-6.99 % / -4.23 %", "-5.61 % / -3.25 %", "-5.67 % / -3.37 %"
+   "long, rise", "-2.71 % / -0.10 %", "-2.83 % / -0.25 %", "-3.28 % / -0.24 %", "-3.34 % / -0.33 %", "-2.33 % / +0.11 %", "-2.58 % / -0.16 %"
+   "long, fall", "-2.58 % / -0.03 %", "+0.90 % / +3.13 %", "-3.12 % / -0.32 %", "+0.52 % / +3.19 %", "-1.99 % / +0.38 %", "+0.93 % / +3.03 %"
+   "wide, rise", "-2.42 % / -1.18 %", "-2.23 % / -1.03 %", "-2.51 % / -1.33 %", "-2.15 % / -0.99 %", "-1.83 % / -1.00 %", "-1.82 % / -0.93 %"
+   "wide, fall", "-1.82 % / -0.50 %", "-0.76 % / +0.55 %", "-1.86 % / -0.73 %", "-1.36 % / +0.59 %", "-1.46 % / -0.49 %", "-0.70 % / +0.33 %"
+   "xnor_aoi, rise", "-1.74 % / -0.88 %", "-1.76 % / -0.92 %", "-1.64 % / -0.93 %", "-1.65 % / -0.94 %", "-1.83 % / -0.90 %", "-1.84 % / -0.95 %"
+   "xnor_aoi, fall", "-1.45 % / -1.00 %", "-0.66 % / -0.15 %", "-1.53 % / -0.96 %", "-0.64 % / -0.06 %", "-1.80 % / -1.16 %", "-0.89 % / -0.13 %"
+   "sample_all, rise", "-4.57 % / -0.86 %", "+2.93 % / +6.59 %", "-5.48 % / -1.55 %", "+2.24 % / +6.30 %", "-3.46 % / +0.90 %", "+3.08 % / +0.57 %"
+   "sample_all, fall", "-4.26 % / -0.74 %", "-4.41 % / -0.99 %", "-4.71 % / -1.15 %", "-3.92 % / -1.34 %", "-3.21 % / -0.45 %", "-2.66 % / +0.03 %"
+   "sample_xnor_b, rise", "-5.28 % / -2.21 %", "-5.42 % / -2.44 %", "-5.93 % / -2.94 %", "-6.03 % / -3.14 %", "-4.40 % / -1.35 %", "-4.77 % / -1.77 %"
+   "sample_xnor_b, fall", "-3.20 % / -0.95 %", "+0.53 % / +3.07 %", "-3.92 % / -1.67 %", "-0.19 % / +2.32 %", "-2.01 % / +0.23 %", "+0.97 % / +3.56 %"
+
+The following table gives the remaining figures of each corner as ramp / driver edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - carry path of the mapped adder, sta against SPICE, cin rise
+     - -9.02 % / -5.24 %
+     - -9.51 % / -5.47 %
+     - -8.03 % / -4.63 %
+   * - the same, cin fall
+     - -7.45 % / -4.30 %
+     - -8.08 % / -4.48 %
+     - -6.05 % / -3.64 %
+   * - kit median error (``signoff`` reference)
+     - 3.64 % / KIT_TT
+     - 3.38 % / KIT_SS
+     - 3.68 % / KIT_FF
+   * - largest error of the fit, share of the acceptance bound
+     - 0.948 / 0.971
+     - 0.931 / 0.979
+     - 0.980 / 0.967
+   * - misses of the fit
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+With the ramp every path and edge of the calculator was fast, by 0.09 % to 6.94 %. With the driver
+edge the calculator lies from -4.34 % to +1.56 %, and its largest errors stay on ``aoi_chain``. sta
+with the side arcs disabled moved the same way, and its largest figure is now +6.59 %
+(``sample_all``, rising input, tt), where OpenSTA takes the slew of xnor2_1 in its positive state over
+both ``when`` groups of the pin (section 5.6). Every gate of the check passed at every corner in both
+runs.
 
 3 Device parameters
 ===================
@@ -935,9 +1165,10 @@ by the arcs check. The K-formula fault was caught by the unit test ``worked_pmos
      - unit test ``worked_pmos_case``, on Vth
      - Vth 0.9466 V against 0.2011 V, K unchanged
 
-The arcs check measures pin charge over a longer window than walef, so its 3.748 fF for inv_1 A
-includes Miller charge drawn after the input ramp has ended. walef's 2.894 fF lies within 1 % of the
-kit's own 2.867 fF, and within the check's factor of 1.35 of its own figure (1.295). The capacitance
+The arcs check measures pin charge over a longer window than walef, so its figure for inv_1 A
+includes Miller charge drawn after the input edge has ended. With the straight ramp walef's 2.894 fF
+lay within 1 % of the kit's own 2.867 fF and signoff gave 3.748 fF. With the driver edge walef's
+3.222 fF lies 12 % above the kit's, and within the check's factor of 1.35 of signoff's figure. The capacitance
 is proved tighter by the crosscheck of section 5.4.
 
 5.3 Logical effort
@@ -2250,9 +2481,10 @@ The following changes were made to the plan while it was built.
      - The same weights, minimising the largest weighted error (Lawson).
      - Acceptance bounds the largest error, not the mean square.
    * - Pin capacitance by the charge over the swing.
-     - The charge is taken over the input's own ramp.
-     - Charge drawn after the ramp has ended does not load the driver. The figure then lies within
-       1 % of the kit's inv_1 capacitance, where the whole run's charge gave 3.748 fF (1.31 times).
+     - The charge is taken over the input's own edge, until it lies within 1 % of its rail.
+     - Charge drawn after the edge has ended does not load the driver. With the straight ramp of earlier
+       releases the figure lay within 1 % of the kit's inv_1 capacitance, where the whole run's charge
+       gave 3.748 fF (1.31 times). The driver edge is longer and gives 3.222 fF (section 2.2).
    * - s_ref near 40 ps.
      - 45.70 ps at tt.
      - Measured with the capacitance above.
@@ -2271,7 +2503,7 @@ The following changes were made to the plan while it was built.
        edge missing from the library must stand on ``signoff/pending`` by name.
    * - Every (slew, load) point is served by one transient.
      - Each point is two runs, one input edge each from the DC state before it, and a run stops once
-       its output is within 1 % of its rail after the input ramp.
+       its output is within 1 % of its rail after the input edge.
      - A second edge in the same transient depends on how long an internal node has floated: up to
        11.0 % on a221oi_1 after the 1.65 ns of earlier releases (section 2). The stop moves no
        crossing by more than 0.015 ps and cut the CPU time of the fit by 45 %.
@@ -2344,6 +2576,22 @@ The following changes were made to the plan while it was built.
      - ``misses.txt`` begins with a comment line naming its generator, and ``#`` lines are skipped.
      - The committed copies in ``lib/misses/`` say that they are generated, and an empty list is
        still a file that says so.
+   * - The driver edge as a table of about 40 points, from the last crossing of the starting rail to
+       where it lies within 1 % of its end rail.
+     - 41 points at fixed shares of the swing (0 to 0.975 in steps of 0.025, then 0.99), the 0.99
+       point written as the end rail.
+     - Points at equal shares let the rising and falling edges be averaged share by share, and the
+       Liberty's index_2 and ``signoff``'s waveform both run from 0 to 1.
+   * - Every run of the domain step and of the fit after s_ref uses the driver edge.
+     - The first guess of the pins' load, inv_1's capacitance at 40 ps, is taken with a ramp in the
+       fit as in the domain step.
+     - With the guess taken with the edge in the fit, every pin load moved slightly and the fit's
+       s_max probe gave 400.213 ps against the domain's 400.210 ps, which the fit refuses (a fit at
+       commit 4698d36).
+   * - index_1 of ``normalized_driver_waveform`` holds the domain's slews.
+     - It holds every slew of the fit grids of the library's cells.
+     - The grids grow with refinement (mux2_1 to 9 × 9), and with every table slew on the waveform's
+       index each per-cell file of one run carries the same waveform, which the merge requires.
    * - ``src/`` holds ``devices.rs``, ``fit.rs``, ``effort.rs`` and ``path.rs`` beside ``spice/``,
        ``liberty/`` and ``check/``.
      - ``src/fit/`` holds steps 1 to 3 (devices, domain, benches, the fit and its forms, hand
@@ -2359,30 +2607,32 @@ The following changes were made to the plan while it was built.
 =============
 
 ``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
-high-voltage devices. Seven weaknesses stand here, with no row of their own because none fails a check:
+high-voltage devices. Eight weaknesses stand here, with no row of their own because none fails a check:
 
-- the delay form of mux2_1 A0 and A1, output fall, holds at 0.948 of the acceptance bound, because the
-  delay of a cell whose output inverter is driven by an internal net is concave in the load at fast
-  inputs (section 4.3);
+- the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
+  because the delay of a cell whose output inverter is driven by an internal net is concave in the load
+  at fast inputs (section 4.3);
 - the hand g of a pin that moves the output through an earlier stage lies 9 % to 38 % under the fitted
   g, and the share of the earlier stage in the slope is not measured (section 5.3);
-- the calculator and sta are fast against the chained netlists on every path of the check, by up to
-  6.25 % and 6.30 % (``aoi_chain``, falling input), within the 10 % bound. The tables and models are
-  measured from a straight ramp into an ideal load, while a chained stage is driven by the real output
-  of the stage before and loads it with a real gate input, which moves a stage by -5.84 % to +12.60 %
-  against its table (section 5.6). The error lies on the optimistic side;
+- the calculator stays fast on ``aoi_chain`` at every corner, by 3.25 % to 4.34 % with the driver
+  edge, within the 10 % bound (section 2.3). A chained stage is driven by the real output of the stage
+  before and loads it with a real gate input, while the tables are measured from an ideal source into
+  an ideal load;
+- the driver-edge study of the check does not repeat the review table of architecture section 2.4. On
+  the check's own paths the driver edge leaves cut stages 3.86 % to 4.41 % fast on average, only 0.3 to
+  0.9 points above a ramp, and only inv_1's edge at h = 4 comes near the chained delay (section 2.2).
+  The cause was not found, and the choice of edge was not revisited;
 - under case analysis OpenSTA sets a stage's output slew to the largest over every arc into the pin,
   also over the ``when`` groups of the pin's own other states, even with the arcs from the side inputs
   disabled. This made sta up to 3.57 % slower than the calculator on the check's paths through
   xnor2_1 (section 5.6). It is OpenSTA's own pessimism, reported and not corrected;
-- the carry path of the mapped adder is 9.02 % fast in sta against ngspice for a rising cin, within
-  the 10 % gate by less than a percent (section 5.7). A library change that slows the simulated chain
-  or speeds the tables by about 1 % would fail CI there. The constant pins come from
+- the carry path of the mapped adder is 5.24 % to 5.47 % fast in sta against ngspice for a rising cin
+  at tt and ss, where the ramp gave 9.02 % and 9.51 % (section 2.3). The constant pins come from
   ``sta::pin_sim_logic_value``, a command of OpenSTA's ``sta`` namespace that its manual does not
   list, so a later OpenSTA may fail the run at that line;
-- the delay of mux2_1 A0 and A1, output fall, holds at 0.980 of the acceptance bound at ff and 0.931 at
-  ss (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % of
-  the bound would leave those pins out of the ff library;
+- the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
+  (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
+  3 % of the bound would leave those pins out of a library;
 - CI compares each corner's domain with the committed file to the last digit, and the sample with the
   whole library byte for byte. This holds on this machine, where the same runs gave the same numbers
   in every CI run so far, but ngspice built with another compiler or maths library could move a last

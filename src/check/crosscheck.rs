@@ -419,7 +419,7 @@ fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, t
         "The path {PATH} is timed by `walef delay` from the fit files with a {:.0} ps input slew and {:.0} fF on \
          the last output, and is run whole for each input edge as one `ngspice -b` deck of the chained kit \
          netlists. Each side input is tied to a rail at the state that walef chose for that edge, and the state is \
-         named with its stage in the table. The path input is a straight ramp of the same slew, and the deck has \
+         named with its stage in the table. The path input is the driver edge of the same slew, and the deck has \
          the bench's models, options and 1 ps largest step. Stage delays and output slews are measured at the \
          Liberty thresholds on the chained nets and are reported only. The whole-path delay must lie within \
          {PATH_BOUND} % of the ngspice value.\n\n",

@@ -95,6 +95,13 @@ and refuses any arc edge whose output slew at h = 8 lies past s_max. It counts i
 stops before a round that would take it past `--budget` (12,000 for the whole list at tt, 3,000 for the
 CI sample), naming the arcs that took them.
 
+At tt the domain step also records the driver edge, the output of inv_1 at h = 1 driven by a ramp of
+s_ref, its rising and falling edges averaged, as `edge` in `domains/tt.toml`. Every bench at every
+corner drives its inputs with that edge scaled to the point's slew, and the files of ss and ff give how
+far their own inv_1 edge lies from it. `signoff/walef.toml` carries the same points as `[models]
+waveform`. When `make libraries` writes a new edge, it must be copied there, and unit test
+`signoff_drives_with_the_domain_edge` fails until the two are equal.
+
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
 several model sections, it adds the spread of each figure and the fastest and slowest section of each
