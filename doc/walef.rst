@@ -476,9 +476,9 @@ as dfrbp_1) is refused, as is a cells file that names a cell twice.
 A corner's domain is found by a step of its own, ``walef domain --corner C``, over the whole cell list
 of ``tests/cases/cells.txt``, and written to ``domains/C.toml``. s_ref is the output slew of inv_1 at
 h = 4 driven by a ramp of that same slew, after three fixed-point rounds. s_max is the largest output
-slew of the listed cells at h = 8 driven by that same slew, after three rounds of a probe over every
-arc, each round driven by the largest slew of the round before. The domain is h from 0.25 to 8 and
-input slew from s_ref / 4 to s_max. The file holds these figures with every digit of the number
+slew of the listed cells at h = 8 driven by the driver edge at that same slew, after three rounds of
+a probe over every arc, each round driven by the largest slew of the round before. The domain is h
+from 0.25 to 8 and input slew from s_ref / 4 to s_max. The file holds these figures with every digit of the number
 found, the arc edge that sets s_max, the input slew of the round that found it, the cells and the
 runs, under a first line that names the command.
 
@@ -492,10 +492,10 @@ exactly. A sample of cells is therefore fitted on the grid of the whole library.
 also the Liberty grid. Proof points are the arithmetic midpoint of every interval in both axes (49 at
 8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
-The figures of the domain at tt, from ``make fit lib`` on the six cells at commit 435755b (8 workers,
-2026-12-20), are given in the following table. The fit of the eight cells at commit a2a43e1 found the
-same domain to the last digit, since no arc edge of nand2_1 or nor2_1 passes xnor2_1's slew at h = 8,
-and so did ``walef domain`` at commit 51b0070. The domains of ss and ff are in section 6.1.
+The figures of the domain at tt are given in the following table, from ``make libraries`` at commit
+61dbc84 (8 workers, 2026-12-20), which wrote ``domains/tt.toml``, and from the fit files of that run
+(``build/libraries/tt/fit``). C_in is taken from the charge that the pin draws over the whole driver
+edge, until the input lies within 1 % of its rail. The domains of ss and ff are in section 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -503,19 +503,19 @@ and so did ``walef domain`` at commit 51b0070. The domains of ss and ff are in s
    * - Figure
      - Value
    * - C_in of inv_1 A, rise / fall
-     - 2.938 fF / 2.849 fF
+     - 3.297 fF / 3.148 fF
    * - C_in of buf_8 A, mean of rise and fall
-     - 8.044 fF
+     - 9.229 fF
    * - s_ref
      - 45.70 ps
    * - slew axis
-     - 11.42 ps to 382.69 ps
+     - 11.42 ps to 400.21 ps
    * - arc edge that sets s_max
      - xnor2_1 A>Y (B = 0), output rise
    * - h axis
      - 0.25 to 8
    * - h of buf_8 driving inv_1
-     - 0.360 (2.894 fF / 8.044 fF), inside the axis
+     - 0.349 (3.222 fF / 9.229 fF), inside the axis
    * - points per side state
      - 121 (64 grid, 49 midpoints, 8 drawn), two runs each; 153 on mux2_1's 9 × 9 lattice
 
@@ -529,14 +529,14 @@ The delay model of each side state and output edge is
    d(C, s) = c0 + c1 C + c2 s + c3 s^2 / (s + t0 + t1 C / C_top)
 
 with C = h · C_in in fF, s in ps and C_top the top load of the arc. t0 and t1 are searched from 0 to
-20 s_max (7.65 ns at tt), so that no range is in fF. The output-slew model is fitted in two slew bands
+20 s_max (8.00 ns at tt), so that no range is in fF. The output-slew model is fitted in two slew bands
 split at the geometric middle of the slew axis, each reaching 1.7 times past the split, and each band is
 
 .. code-block:: text
 
    o(C, s)^2 = a0 + a1 C + a2 C^2 + a3 s + a4 s^2 + a5 s C + a6 s^2 C / (C + k s + C1)
 
-Across the overlap (38.89 ps to 112.40 ps around 66.12 ps at tt) the two bands' slews are blended with
+Across the overlap (39.77 ps to 114.95 ps around 67.62 ps at tt) the two bands' slews are blended with
 a weight linear in log s, so the model has no step. The linear coefficients are fitted on the grid
 points so that the largest error over the acceptance bound is least (Lawson's iteratively reweighted
 least squares, each point weighted by 1 / max(y, 40 ps)). t0 and t1, and k (from 10^-3 to 10^3 times
@@ -589,61 +589,59 @@ slew model was one band without C1.
 The same harness on the points of the release before, measured with two edges in one transient, gave
 the same ranking (two blended bands 0.313 to 0.565, one band with C1 0.418 to 1.020).
 
-The search ended on an edge of its range 77 times on 54 of the 72 arc edges of that run, as given in the
-following table (rise / fall). No search ended on the floor of 0.
+In the fit at tt of ``make libraries`` at commit 61dbc84, the search ended on an edge of its range 51
+times on 35 of the 80 arc edges, as the fit's log names them and the following table counts them
+(rise / fall).
+Every search of inv_1, nand2_1, nand3_1, nor2_1 and buf_8 ended inside its range.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter, edge of its range
      - a221oi_1
-     - nand3_1
-     - buf_8
      - mux2_1
      - xnor2_1
    * - delay t1, top (20 s_max)
-     - 14 / 4
+     - 5 / 0
+     - 0 / 0
+     - 0 / 0
+   * - delay t1, floor (0)
+     - 0 / 0
      - 0 / 1
      - 0 / 0
-     - 0 / 2
-     - 1 / 1
    * - delay t0, top (20 s_max)
      - 0 / 0
+     - 0 / 2
      - 0 / 0
-     - 0 / 1
-     - 4 / 2
-     - 1 / 1
    * - lower slew band k, either end
-     - 7 / 12
-     - 2 / 1
-     - 0 / 1
-     - 6 / 3
-     - 3 / 3
+     - 15 / 2
+     - 4 / 5
+     - 4 / 1
    * - upper slew band k, either end
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-     - 1 / 1
      - 0 / 1
+     - 5 / 3
+     - 1 / 1
    * - lower slew band C1, top (20 C_top)
-     - 1 / 2
-     - 0 / 0
-     - 1 / 0
+     - 0 / 1
      - 0 / 0
      - 0 / 0
 
 Where t0 or t1 ends at its top, the saturating term is nearly s^2 / t, which the other terms absorb.
-buf_8 fall ended at t0 = 7.65 ns and t1 = 1.16 ns, and buf_8 rise settled inside the range at t0 =
-1.86 ns and t1 = 0.37 ns. Where k ends at either end, the last term of the band has become nearly
-linear in s C or in s^2, which another term of the band repeats.
+The one search that ended on the floor, t1 of mux2_1 S>X (A0 = 1, A1 = 0) on the output fall, leaves
+a saturating term that does not depend on C. buf_8 settled inside the range on both edges, at t0 =
+281 ps and t1 = 43 ps on the rise and t0 = 475 ps and t1 = 72 ps on the fall. Where k ends at either
+end, the last term of the band has become nearly linear in s C or in s^2, which another term of the
+band repeats.
 
 The delay form is weakest on mux2_1, whose output inverter is driven by the fixed slew of the
-internal net6. At fast inputs the delay of A0 and A1 is concave in C (the slope falls from 7.3 ps/fF
-at 0.6 fF to 2.8 ps/fF at 20 fF on A0, output fall, at 11.4 ps), while the form is linear in C once
-the saturating term has faded. The model of A0 and A1, output fall, lies 4.2 % low at the h midpoint
-2.39 at every slew, which is 0.948 of the acceptance bound, and the lattice grew to 9 × 9 on mux2_1.
-This is the closest that any arc edge comes to the bound, and a form with a term concave in C has not
-been tried yet.
+internal net6. At fast inputs the delay of A0 and A1 is concave in C (on A0, output fall, at 11.42 ps,
+the slope falls from 7.18 ps/fF between the grid loads 0.73 fF and 1.20 fF to 2.65 ps/fF between
+14.26 fF and 23.40 fF), while the form is linear in C once the saturating term has faded. In the fit
+at tt of ``make libraries`` at commit 61dbc84, the model of A0 and A1, output fall, lies 2.1 % to 4.3 %
+low at the h midpoints 2.10 and 2.68 at every slew, and the written table of A1 (A0 = 0, S = 1) lies
+4.37 % low at 2.10 and 101.60 ps, which is 0.971 of the acceptance bound. The lattice of mux2_1 grew to
+9 × 9 at tt. These two arc edges come closest to the bound at every corner (section 6), and a form
+with a term concave in C has not been tried yet.
 
 4.4 Acceptance
 --------------
@@ -740,102 +738,101 @@ measurement of inv_1 A. The unit test ``hand_tau_by_hand`` holds the formula to 
 -----------------------------
 
 The following table gives the worst proof-point error of every side state and output edge, from
-``make fit lib`` at commit 435755b (8 workers, 2026-12-20; ``build/tt/accuracy.md``), and for nand2_1
-and nor2_1 from ``make fit lib`` at commit a2a43e1, which gave every row of the six cells again byte for
-byte. No arc edge missed, and every pin of the eight cells stands in the library. nand2_1 and nor2_1
-held at 8 × 8, with at most 0.639 of the bound (nor2_1 B>Y, output rise). mux2_1's tables missed between grid
-points where its model held, so its lattice grew to 9 × 9 (a slew line at 186.03 ps and an h line at
-1.458), and the other cells held at 8 × 8. The last column is the largest error over every grid and
-proof point as a share of the acceptance bound, at most 0.948 (mux2_1 A1>X, A0 = 0, S = 1, output
-fall, section 4.3).
+``make libraries`` at commit 61dbc84 (8 workers, 2026-12-20; ``build/libraries/tt/accuracy.md``). No
+arc edge missed (``lib/misses/tt.txt`` lists none), and every pin of the eight cells stands in the
+library. mux2_1's tables missed between grid points where its model held, so its lattice grew to 9 × 9
+(a slew line at 116.03 ps and an h line at 2.392), and the other cells held at 8 × 8. nand2_1 and
+nor2_1 reach at most 0.403 of the bound (nor2_1 B>Y, output rise). The last column is the largest error
+over every grid and proof point as a share of the acceptance bound, at most 0.971 (mux2_1 A1>X, A0 = 0,
+S = 1, output fall, section 4.3).
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
    :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.06 % (-1.75 ps),-1.66 % (-3.56 ps),+1.57 % (+0.75 ps),+2.04 % (+0.98 ps),0.454
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.36 % (-3.05 ps),-2.71 % (-3.51 ps),-2.09 % (-1.35 ps),+2.29 % (+3.70 ps),0.603
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.92 % (-1.92 ps),-1.35 % (-3.30 ps),-1.26 % (-1.28 ps),+0.98 % (+1.93 ps),0.300
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.23 % (-2.84 ps),-2.61 % (-3.33 ps),+2.01 % (+1.39 ps),+2.31 % (+1.72 ps),0.580
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-1.07 % (-1.70 ps),-1.56 % (-3.55 ps),-1.30 % (-1.18 ps),+1.31 % (+0.74 ps),0.348
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-2.25 % (-2.85 ps),-2.65 % (-3.35 ps),-2.13 % (-1.35 ps),+2.22 % (+3.55 ps),0.588
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.94 % (-2.25 ps),-1.49 % (-3.48 ps),-1.22 % (-1.12 ps),+1.08 % (+1.90 ps),0.331
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.83 % (-1.59 ps),-2.29 % (-4.20 ps),+1.72 % (+0.88 ps),+1.99 % (+1.02 ps),0.508
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,+0.91 % (+1.87 ps),-0.85 % (-2.03 ps),-0.96 % (-0.92 ps),+0.90 % (+0.88 ps),0.213
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.83 % (-2.39 ps),-2.20 % (-2.87 ps),+1.46 % (+0.87 ps),+1.67 % (+1.00 ps),0.490
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.96 % (-2.15 ps),-1.38 % (-3.06 ps),-1.00 % (-1.04 ps),+0.94 % (+1.95 ps),0.306
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.85 % (-2.39 ps),-2.23 % (-2.89 ps),+1.58 % (+0.87 ps),+1.91 % (+1.05 ps),0.496
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,+1.52 % (+1.99 ps),-1.54 % (-1.47 ps),-2.27 % (-1.36 ps),-1.87 % (-1.12 ps),0.505
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.63 % (-2.11 ps),-2.14 % (-2.78 ps),-1.87 % (-1.13 ps),-1.99 % (-1.20 ps),0.476
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-1.19 % (-1.78 ps),-1.49 % (-2.23 ps),-1.82 % (-2.07 ps),+2.07 % (+1.46 ps),0.460
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-1.54 % (-2.02 ps),-2.06 % (-2.69 ps),-1.80 % (-1.29 ps),+1.85 % (+3.00 ps),0.458
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,-1.23 % (-1.92 ps),-1.64 % (-3.45 ps),+1.58 % (+0.93 ps),+1.82 % (+1.07 ps),0.405
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-1.54 % (-2.01 ps),-2.07 % (-2.69 ps),-1.90 % (-1.14 ps),-2.00 % (-1.14 ps),0.460
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.93 % (-1.45 ps),-1.44 % (-3.03 ps),+1.58 % (+1.17 ps),+1.87 % (+1.39 ps),0.416
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-1.05 % (-1.05 ps),-1.53 % (-2.94 ps),-1.14 % (-0.55 ps),+1.36 % (+2.04 ps),0.340
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.73 % (-1.85 ps),-1.14 % (-2.57 ps),-1.38 % (-1.58 ps),+1.34 % (+1.12 ps),0.308
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-1.13 % (-1.53 ps),-1.85 % (-3.11 ps),+1.22 % (+0.64 ps),+1.54 % (+0.88 ps),0.410
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.88 % (-1.40 ps),-1.30 % (-2.68 ps),-1.65 % (-1.91 ps),+1.91 % (+1.36 ps),0.424
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-1.16 % (-1.55 ps),-1.89 % (-3.17 ps),-1.16 % (-0.59 ps),+1.38 % (+2.05 ps),0.420
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.97 % (-2.54 ps),-2.61 % (-5.04 ps),-1.61 % (-1.38 ps),-1.73 % (-1.48 ps),0.579
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.35 % (-1.79 ps),-2.21 % (-2.93 ps),+3.36 % (+0.41 ps),+2.19 % (+0.71 ps),0.491
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-2.06 % (-2.49 ps),-2.49 % (-3.01 ps),-2.31 % (-1.80 ps),-2.33 % (-1.81 ps),0.554
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+1.33 % (+0.90 ps),-2.16 % (-1.59 ps),-1.26 % (-0.85 ps),+2.15 % (+0.68 ps),0.480
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+2.42 % (+2.56 ps),-2.61 % (-5.53 ps),-1.62 % (-1.38 ps),+1.79 % (+4.13 ps),0.580
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-1.31 % (-1.74 ps),-2.17 % (-2.89 ps),+3.27 % (+0.40 ps),+2.19 % (+0.71 ps),0.483
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-2.01 % (-2.75 ps),-2.38 % (-2.93 ps),-2.48 % (-1.94 ps),-2.52 % (-1.98 ps),0.560
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-1.32 % (-1.76 ps),-2.17 % (-2.89 ps),-1.28 % (-0.86 ps),+2.18 % (+0.68 ps),0.482
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-2.03 % (-2.74 ps),-2.21 % (-2.98 ps),+2.50 % (+2.09 ps),+2.56 % (+2.14 ps),0.569
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,+1.38 % (+1.45 ps),-2.18 % (-1.62 ps),-1.49 % (-1.10 ps),-1.68 % (-1.17 ps),0.485
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.28 % (-2.79 ps),-2.58 % (-3.17 ps),-2.37 % (-2.09 ps),-2.26 % (-2.00 ps),0.574
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,+1.33 % (+0.90 ps),-2.15 % (-1.60 ps),-1.26 % (-0.84 ps),+2.18 % (+0.68 ps),0.479
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,-2.15 % (-4.61 ps),-2.63 % (-5.63 ps),-1.63 % (-1.39 ps),+1.87 % (+4.32 ps),0.585
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-1.33 % (-1.76 ps),-2.19 % (-2.91 ps),-1.03 % (-0.42 ps),+2.19 % (+0.71 ps),0.486
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.28 % (-2.79 ps),-2.58 % (-3.17 ps),-2.37 % (-2.09 ps),-2.26 % (-2.00 ps),0.574
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,+1.33 % (+0.90 ps),-2.15 % (-1.60 ps),-1.26 % (-0.84 ps),+2.18 % (+0.68 ps),0.479
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,-2.52 % (-1.98 ps),-2.85 % (-2.24 ps),-1.59 % (-1.39 ps),-1.77 % (-1.52 ps),0.634
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+1.36 % (+0.91 ps),-2.17 % (-1.60 ps),-1.02 % (-0.41 ps),+2.18 % (+0.71 ps),0.483
-   buf_8,A>X,,rise,-2.10 % (-1.97 ps),-2.49 % (-2.34 ps),-1.83 % (-0.35 ps),+3.29 % (+0.41 ps),0.554
-   buf_8,A>X,,fall,+2.61 % (+3.67 ps),-2.66 % (-2.67 ps),+1.92 % (+0.61 ps),+1.96 % (+0.62 ps),0.591
-   inv_1,A>Y,,rise,-1.52 % (-1.12 ps),-2.65 % (-4.77 ps),+4.16 % (+0.58 ps),+1.73 % (+0.68 ps),0.589
-   inv_1,A>Y,,fall,-1.44 % (-1.89 ps),-2.36 % (-3.09 ps),-1.16 % (-0.45 ps),+1.65 % (+0.68 ps),0.525
-   mux2_1,A0>X,"A1=0, S=0",rise,-2.37 % (-3.35 ps),-2.47 % (-3.49 ps),+3.20 % (+0.60 ps),+3.17 % (+0.60 ps),0.550
-   mux2_1,A0>X,"A1=0, S=0",fall,-4.23 % (-7.83 ps),-4.26 % (-7.90 ps),+2.10 % (+1.19 ps),+1.91 % (+1.08 ps),0.947
-   mux2_1,A0>X,"A1=1, S=0",rise,-3.41 % (-4.91 ps),-3.51 % (-5.06 ps),+1.79 % (+0.74 ps),+1.92 % (+0.80 ps),0.779
-   mux2_1,A0>X,"A1=1, S=0",fall,-3.10 % (-5.83 ps),-3.14 % (-5.89 ps),+1.31 % (+0.50 ps),+1.30 % (+0.50 ps),0.697
-   mux2_1,A1>X,"A0=0, S=1",rise,-2.39 % (-3.37 ps),-2.49 % (-3.52 ps),+3.20 % (+0.60 ps),+3.16 % (+0.60 ps),0.554
-   mux2_1,A1>X,"A0=0, S=1",fall,-4.23 % (-7.84 ps),-4.27 % (-7.91 ps),+2.13 % (+1.20 ps),+1.94 % (+1.10 ps),0.948
-   mux2_1,A1>X,"A0=1, S=1",rise,-3.41 % (-4.92 ps),-3.51 % (-5.06 ps),+1.78 % (+0.74 ps),+1.92 % (+0.79 ps),0.780
-   mux2_1,A1>X,"A0=1, S=1",fall,-3.09 % (-5.81 ps),-3.13 % (-5.87 ps),+1.31 % (+0.51 ps),+1.29 % (+0.50 ps),0.695
-   mux2_1,S>X,"A0=1, A1=0",rise,-1.56 % (-2.45 ps),-1.78 % (-3.09 ps),-0.61 % (-0.19 ps),+0.50 % (+0.30 ps),0.396
-   mux2_1,S>X,"A0=1, A1=0",fall,-2.43 % (-4.68 ps),-2.51 % (-4.85 ps),+0.56 % (+0.43 ps),-0.68 % (-0.23 ps),0.559
-   mux2_1,S>X,"A0=0, A1=1",rise,-2.02 % (-2.08 ps),-2.22 % (-4.32 ps),+1.40 % (+0.31 ps),+1.54 % (+0.34 ps),0.494
-   mux2_1,S>X,"A0=0, A1=1",fall,-2.81 % (-4.05 ps),-2.84 % (-6.56 ps),+0.81 % (+0.62 ps),+0.84 % (+0.64 ps),0.638
-   nand2_1,A>Y,"B=1",rise,-1.54 % (-1.17 ps),-2.50 % (-2.88 ps),+3.97 % (+0.57 ps),+2.06 % (+0.84 ps),0.556
-   nand2_1,A>Y,"B=1",fall,+2.19 % (+0.68 ps),-2.42 % (-5.06 ps),-1.17 % (-0.60 ps),+1.77 % (+0.70 ps),0.538
-   nand2_1,B>Y,"A=1",rise,+2.20 % (+0.63 ps),-2.30 % (-2.87 ps),-0.90 % (-0.44 ps),-1.47 % (-0.93 ps),0.511
-   nand2_1,B>Y,"A=1",fall,-1.15 % (-0.64 ps),-1.51 % (-0.84 ps),+0.68 % (+0.26 ps),+1.30 % (+0.73 ps),0.335
-   nand3_1,A>Y,"B=1, C=1",rise,-1.48 % (-1.16 ps),-2.36 % (-2.79 ps),-0.89 % (-0.44 ps),+1.69 % (+0.72 ps),0.525
-   nand3_1,A>Y,"B=1, C=1",fall,-1.99 % (-3.99 ps),-2.53 % (-5.08 ps),-1.45 % (-1.19 ps),+1.79 % (+3.34 ps),0.563
-   nand3_1,B>Y,"A=1, C=1",rise,-1.50 % (-1.13 ps),-2.22 % (-2.81 ps),-1.22 % (-0.90 ps),-1.63 % (-1.07 ps),0.493
-   nand3_1,B>Y,"A=1, C=1",fall,-0.85 % (-0.81 ps),-1.21 % (-2.55 ps),-1.29 % (-0.75 ps),+1.80 % (+0.74 ps),0.399
-   nand3_1,C>Y,"A=1, B=1",rise,-1.75 % (-1.40 ps),-2.31 % (-1.85 ps),-1.43 % (-0.97 ps),-1.79 % (-1.11 ps),0.512
-   nand3_1,C>Y,"A=1, B=1",fall,-1.09 % (-1.02 ps),-1.42 % (-2.22 ps),-1.19 % (-0.63 ps),+1.45 % (+0.52 ps),0.315
-   nor2_1,A>Y,"B=0",rise,-1.52 % (-2.32 ps),-1.80 % (-2.44 ps),-0.94 % (-0.67 ps),+1.28 % (+2.44 ps),0.400
-   nor2_1,A>Y,"B=0",fall,-1.59 % (-1.25 ps),-2.28 % (-1.79 ps),-0.73 % (-0.30 ps),+1.71 % (+0.92 ps),0.507
-   nor2_1,B>Y,"A=0",rise,-2.10 % (-1.10 ps),-2.88 % (-5.45 ps),-1.57 % (-0.78 ps),-2.05 % (-1.02 ps),0.639
-   nor2_1,B>Y,"A=0",fall,-1.39 % (-1.81 ps),-2.29 % (-3.00 ps),-1.12 % (-0.43 ps),+1.82 % (+0.74 ps),0.510
-   xnor2_1,A>Y,"B=0",rise,-1.32 % (-1.39 ps),-1.93 % (-3.53 ps),-1.22 % (-0.77 ps),+1.47 % (+2.75 ps),0.430
-   xnor2_1,A>Y,"B=0",fall,-1.24 % (-1.69 ps),-1.85 % (-3.64 ps),-1.20 % (-0.57 ps),+1.51 % (+2.32 ps),0.412
-   xnor2_1,A>Y,"B=1",rise,-1.64 % (-2.49 ps),-2.06 % (-3.12 ps),+1.26 % (+0.31 ps),+0.83 % (+0.38 ps),0.457
-   xnor2_1,A>Y,"B=1",fall,-1.39 % (-1.98 ps),-1.58 % (-2.16 ps),+0.95 % (+0.27 ps),+1.00 % (+0.29 ps),0.351
-   xnor2_1,B>Y,"A=0",rise,-1.89 % (-2.35 ps),-2.40 % (-3.00 ps),-1.91 % (-1.51 ps),+1.96 % (+3.98 ps),0.534
-   xnor2_1,B>Y,"A=0",fall,-1.57 % (-1.08 ps),-2.29 % (-4.05 ps),-1.09 % (-0.59 ps),+1.52 % (+0.82 ps),0.509
-   xnor2_1,B>Y,"A=1",rise,-2.06 % (-2.57 ps),-2.21 % (-2.76 ps),+0.78 % (+0.46 ps),+0.84 % (+0.50 ps),0.492
-   xnor2_1,B>Y,"A=1",fall,-0.83 % (-1.12 ps),-1.27 % (-2.28 ps),-1.19 % (-0.48 ps),-1.14 % (-0.46 ps),0.282
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-0.86 % (-1.23 ps),-1.23 % (-2.34 ps),-0.20 % (-0.14 ps),+0.35 % (+0.29 ps),0.273
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-1.68 % (-1.99 ps),-1.91 % (-2.26 ps),+0.42 % (+0.19 ps),+0.61 % (+0.28 ps),0.425
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.73 % (-1.77 ps),-1.12 % (-2.43 ps),-0.19 % (-0.56 ps),+0.30 % (+0.21 ps),0.249
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-1.66 % (-1.42 ps),-1.88 % (-2.20 ps),+0.34 % (+0.23 ps),+0.51 % (+0.47 ps),0.419
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.85 % (-1.32 ps),-1.18 % (-2.35 ps),-0.21 % (-0.13 ps),+0.28 % (+0.25 ps),0.262
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.72 % (-1.45 ps),-1.92 % (-2.23 ps),+0.49 % (+0.23 ps),+0.71 % (+0.56 ps),0.427
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.71 % (-1.16 ps),-1.04 % (-2.42 ps),-0.13 % (-0.08 ps),+0.27 % (+0.16 ps),0.231
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.57 % (-1.32 ps),-1.96 % (-3.54 ps),+0.23 % (+0.12 ps),+0.36 % (+0.18 ps),0.435
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.65 % (-1.25 ps),-0.99 % (-2.63 ps),-0.21 % (-0.67 ps),+0.28 % (+0.24 ps),0.220
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.53 % (-1.38 ps),-1.93 % (-3.45 ps),-0.21 % (-0.28 ps),+0.33 % (+0.22 ps),0.429
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.75 % (-1.65 ps),-1.15 % (-2.53 ps),-0.19 % (-0.23 ps),+0.26 % (+0.18 ps),0.256
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.58 % (-1.42 ps),-1.98 % (-3.51 ps),-0.22 % (-0.10 ps),+0.34 % (+0.22 ps),0.440
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-0.70 % (-0.75 ps),-1.18 % (-1.92 ps),+0.26 % (+0.12 ps),+0.39 % (+0.20 ps),0.261
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.05 % (-1.12 ps),-1.54 % (-1.78 ps),+0.65 % (+0.21 ps),+0.68 % (+0.47 ps),0.343
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.63 % (-0.97 ps),-0.77 % (-1.19 ps),-0.30 % (-0.23 ps),+0.38 % (+1.16 ps),0.171
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-0.98 % (-1.05 ps),-1.42 % (-1.33 ps),-0.39 % (-0.61 ps),+0.52 % (+0.42 ps),0.317
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.66 % (+0.92 ps),-0.78 % (-1.05 ps),-0.29 % (-0.24 ps),+0.37 % (+1.06 ps),0.174
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.97 % (-1.04 ps),-1.38 % (-1.48 ps),+0.63 % (+0.21 ps),+0.69 % (+0.30 ps),0.307
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.61 % (-0.99 ps),-1.02 % (-1.87 ps),-0.14 % (-0.14 ps),+0.35 % (+0.88 ps),0.227
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.82 % (-0.65 ps),-1.31 % (-1.91 ps),+0.33 % (+0.11 ps),+0.43 % (+0.14 ps),0.291
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.54 % (-0.94 ps),-0.80 % (-1.79 ps),-0.22 % (-0.29 ps),+0.33 % (+1.09 ps),0.178
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.92 % (-1.35 ps),-1.57 % (-2.59 ps),+0.19 % (+0.09 ps),+0.37 % (+0.30 ps),0.348
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.57 % (-0.90 ps),-0.95 % (-1.94 ps),-0.23 % (-0.17 ps),+0.41 % (+1.29 ps),0.212
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.89 % (-0.70 ps),-1.56 % (-2.57 ps),+0.34 % (+0.11 ps),+0.44 % (+0.14 ps),0.347
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.08 % (-2.72 ps),-1.70 % (-4.28 ps),+0.84 % (+0.30 ps),+1.01 % (+0.36 ps),0.377
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,+0.80 % (+0.30 ps),-1.55 % (-1.39 ps),+0.47 % (+0.16 ps),-0.83 % (-0.55 ps),0.345
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-1.27 % (-2.53 ps),-1.54 % (-4.56 ps),-0.47 % (-0.29 ps),+0.45 % (+0.26 ps),0.341
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.74 % (-0.36 ps),-1.57 % (-1.42 ps),-0.67 % (-0.33 ps),-1.00 % (-0.53 ps),0.350
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,-1.17 % (-0.82 ps),-1.69 % (-1.19 ps),-0.66 % (-1.02 ps),+0.81 % (+0.39 ps),0.377
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.76 % (-0.36 ps),-1.61 % (-1.44 ps),+0.49 % (+0.15 ps),-0.82 % (-0.54 ps),0.357
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.34 % (-4.02 ps),-1.64 % (-4.92 ps),+0.38 % (+0.25 ps),-0.44 % (-0.45 ps),0.365
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-0.74 % (-0.36 ps),-1.56 % (-1.41 ps),-0.67 % (-0.33 ps),-0.99 % (-0.52 ps),0.347
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.24 % (-1.67 ps),-1.58 % (-2.13 ps),-0.39 % (-0.67 ps),+0.49 % (+0.42 ps),0.351
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.72 % (-0.35 ps),-1.57 % (-1.43 ps),+1.09 % (+0.27 ps),+1.26 % (+0.32 ps),0.348
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.38 % (-2.47 ps),-1.72 % (-1.98 ps),-0.32 % (-0.52 ps),+0.38 % (+0.35 ps),0.383
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.74 % (-0.36 ps),-1.60 % (-1.45 ps),-0.65 % (-0.32 ps),-0.95 % (-0.50 ps),0.355
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.47 % (+0.70 ps),-1.71 % (-4.85 ps),-0.65 % (-1.49 ps),+0.68 % (+0.31 ps),0.379
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.77 % (-0.37 ps),-1.59 % (-1.42 ps),+0.49 % (+0.15 ps),-0.81 % (-0.53 ps),0.353
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.38 % (-2.47 ps),-1.72 % (-1.98 ps),-0.32 % (-0.52 ps),+0.38 % (+0.35 ps),0.383
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.74 % (-0.36 ps),-1.60 % (-1.45 ps),-0.65 % (-0.32 ps),-0.95 % (-0.50 ps),0.355
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.58 % (+0.83 ps),-1.75 % (-1.63 ps),-0.65 % (-0.39 ps),+0.61 % (+0.34 ps),0.389
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.76 % (-0.37 ps),-1.63 % (-1.46 ps),+0.56 % (+0.16 ps),-0.81 % (-0.53 ps),0.362
+   buf_8,A>X,,rise,-1.76 % (-1.18 ps),-2.08 % (-3.16 ps),-0.50 % (-0.16 ps),-0.70 % (-0.20 ps),0.462
+   buf_8,A>X,,fall,-1.99 % (-1.48 ps),-2.20 % (-3.46 ps),+0.50 % (+0.13 ps),+0.57 % (+0.15 ps),0.489
+   inv_1,A>Y,,rise,-0.80 % (-0.54 ps),-1.70 % (-1.34 ps),+0.44 % (+0.16 ps),-1.16 % (-0.78 ps),0.377
+   inv_1,A>Y,,fall,-0.99 % (-0.45 ps),-1.82 % (-1.46 ps),-0.52 % (-0.28 ps),-1.25 % (-0.75 ps),0.405
+   mux2_1,A0>X,"A1=0, S=0",rise,-2.12 % (-2.44 ps),-2.23 % (-2.56 ps),-0.53 % (-0.19 ps),+0.55 % (+0.34 ps),0.495
+   mux2_1,A0>X,"A1=0, S=0",fall,-4.33 % (-6.52 ps),-4.36 % (-6.56 ps),+1.43 % (+0.85 ps),-1.50 % (-0.54 ps),0.968
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.38 % (-3.80 ps),-3.50 % (-3.93 ps),-1.48 % (-0.44 ps),+1.01 % (+0.67 ps),0.777
+   mux2_1,A0>X,"A1=1, S=0",fall,-2.78 % (-4.24 ps),-2.81 % (-4.28 ps),-0.53 % (-0.19 ps),+0.98 % (+0.22 ps),0.627
+   mux2_1,A1>X,"A0=0, S=1",rise,-2.11 % (-2.42 ps),-2.22 % (-2.55 ps),-0.54 % (-0.20 ps),+0.55 % (+0.34 ps),0.493
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.34 % (-6.53 ps),-4.37 % (-6.57 ps),+1.45 % (+0.87 ps),-1.51 % (-0.55 ps),0.971
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.36 % (-3.78 ps),-3.48 % (-3.91 ps),-1.48 % (-0.44 ps),+1.01 % (+0.67 ps),0.773
+   mux2_1,A1>X,"A0=1, S=1",fall,-2.77 % (-4.23 ps),-2.80 % (-4.27 ps),-0.52 % (-0.19 ps),+0.98 % (+0.22 ps),0.625
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.51 % (-2.21 ps),-1.58 % (-2.32 ps),+0.48 % (+0.33 ps),+0.49 % (+0.34 ps),0.352
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.43 % (-4.11 ps),-2.46 % (-4.70 ps),+0.57 % (+0.45 ps),-0.69 % (-0.24 ps),0.548
+   mux2_1,S>X,"A0=0, A1=1",rise,-1.97 % (-2.02 ps),-2.16 % (-3.44 ps),-0.60 % (-0.21 ps),+0.53 % (+0.36 ps),0.479
+   mux2_1,S>X,"A0=0, A1=1",fall,-2.94 % (-4.20 ps),-3.17 % (-7.14 ps),-0.68 % (-0.25 ps),-0.68 % (-0.24 ps),0.705
+   nand2_1,A>Y,"B=1",rise,+0.73 % (+0.27 ps),-1.45 % (-1.23 ps),+0.54 % (+0.16 ps),-0.92 % (-0.66 ps),0.323
+   nand2_1,A>Y,"B=1",fall,-0.82 % (-1.45 ps),-1.49 % (-3.21 ps),+0.59 % (+0.17 ps),-0.91 % (-0.68 ps),0.331
+   nand2_1,B>Y,"A=1",rise,-0.63 % (-0.43 ps),-1.30 % (-0.89 ps),+0.61 % (+0.16 ps),-0.84 % (-0.63 ps),0.289
+   nand2_1,B>Y,"A=1",fall,-0.71 % (-0.43 ps),-1.19 % (-1.49 ps),-0.43 % (-0.11 ps),+0.47 % (+0.19 ps),0.265
+   nand3_1,A>Y,"B=1, C=1",rise,-0.59 % (-0.32 ps),-1.32 % (-1.20 ps),+0.51 % (+0.16 ps),-0.81 % (-0.40 ps),0.294
+   nand3_1,A>Y,"B=1, C=1",fall,+1.36 % (+0.62 ps),-1.59 % (-4.09 ps),+0.68 % (+0.25 ps),+0.84 % (+0.30 ps),0.353
+   nand3_1,B>Y,"A=1, C=1",rise,+0.85 % (+0.24 ps),-1.22 % (-0.91 ps),+0.77 % (+0.20 ps),-0.74 % (-0.59 ps),0.272
+   nand3_1,B>Y,"A=1, C=1",fall,-0.46 % (-0.43 ps),-0.72 % (-0.86 ps),-0.41 % (-0.18 ps),+0.39 % (+0.49 ps),0.160
+   nand3_1,C>Y,"A=1, B=1",rise,-0.89 % (-0.66 ps),-1.28 % (-0.95 ps),+0.90 % (+0.24 ps),-0.81 % (-0.66 ps),0.283
+   nand3_1,C>Y,"A=1, B=1",fall,-0.88 % (-0.86 ps),-1.07 % (-1.65 ps),-0.28 % (-0.11 ps),+0.33 % (+0.64 ps),0.238
+   nor2_1,A>Y,"B=0",rise,-1.03 % (-0.66 ps),-1.39 % (-1.87 ps),+0.55 % (+0.16 ps),+0.57 % (+0.20 ps),0.309
+   nor2_1,A>Y,"B=0",fall,-0.82 % (-0.42 ps),-1.42 % (-0.97 ps),-0.45 % (-0.28 ps),-0.96 % (-0.64 ps),0.315
+   nor2_1,B>Y,"A=0",rise,-1.17 % (-2.92 ps),-1.81 % (-4.52 ps),-0.90 % (-0.29 ps),+1.09 % (+0.32 ps),0.403
+   nor2_1,B>Y,"A=0",fall,-0.91 % (-0.42 ps),-1.65 % (-1.39 ps),+0.53 % (+0.17 ps),-0.94 % (-0.59 ps),0.367
+   xnor2_1,A>Y,"B=0",rise,-1.10 % (-1.08 ps),-1.51 % (-2.70 ps),-0.19 % (-0.09 ps),+0.37 % (+1.20 ps),0.335
+   xnor2_1,A>Y,"B=0",fall,-1.05 % (-0.85 ps),-1.50 % (-2.49 ps),+0.25 % (+0.08 ps),+0.36 % (+0.80 ps),0.334
+   xnor2_1,A>Y,"B=1",rise,-1.61 % (-1.53 ps),-2.00 % (-3.82 ps),-0.36 % (-0.13 ps),+0.40 % (+0.28 ps),0.445
+   xnor2_1,A>Y,"B=1",fall,-1.18 % (-1.47 ps),-1.37 % (-2.60 ps),-0.19 % (-0.07 ps),+0.28 % (+0.26 ps),0.304
+   xnor2_1,B>Y,"A=0",rise,-1.25 % (-2.17 ps),-1.66 % (-2.89 ps),+0.46 % (+0.22 ps),+0.60 % (+0.28 ps),0.369
+   xnor2_1,B>Y,"A=0",fall,-1.35 % (-0.94 ps),-2.03 % (-2.97 ps),+0.41 % (+0.11 ps),+0.41 % (+0.78 ps),0.451
+   xnor2_1,B>Y,"A=1",rise,-1.82 % (-1.94 ps),-1.96 % (-2.09 ps),-0.42 % (-0.15 ps),+0.48 % (+0.31 ps),0.435
+   xnor2_1,B>Y,"A=1",fall,-0.74 % (-1.00 ps),-1.24 % (-2.18 ps),-0.21 % (-0.09 ps),+0.39 % (+0.33 ps),0.275
 
-Note that an error above 4.5 % can lie within the bound where it is under 1.8 ps (inv_1, output rise
-slew, +4.16 % on a 14 ps slew).
+No error in the table passes 4.5 %. The largest is the written delay of mux2_1 A1>X (A0 = 0, S = 1,
+output fall) at -4.37 %, and no slew error passes 1.51 %.
 
 5.2 Sign-off
 ------------
@@ -948,8 +945,8 @@ come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term i
 the output slew is o(4, s_ref) with its slope per unit h. ``build/tt/effort.md`` holds one row per
 side state and output edge (rise, fall and their mean) with every figure and the hand estimates of
 section 4.5, and marks the slowest state of each pin on each edge by d(4, s_ref). Where states tie,
-each of them is marked. The figures of tau from ``make fit lib`` at commit 435755b are given in the
-following table.
+each of them is marked. The figures of tau from ``make libraries`` at commit 61dbc84
+(``build/libraries/tt/effort.md``, committed as ``lib/effort/tt.md``) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -957,81 +954,83 @@ following table.
    * - Figure
      - Value
    * - tau, fitted
-     - 7.478 ps
+     - 8.602 ps
    * - K_n and Vth_n of inv_1's nMOS (0.74 µm / 0.13 µm) at mos_tt, 25 °C
      - 5.0419e-4 A/V^2 and 0.4359 V
    * - C_inv, VDD
-     - 2.894 fF, 1.2 V
+     - 3.222 fF, 1.2 V
    * - tau, hand estimate
-     - 11.796 ps
+     - 13.136 ps
    * - fitted over hand tau
-     - 0.634
+     - 0.655
 
 A separate run of ``walef devices --corner mos_tt --temp 25`` on the same day gave the same K_n and
 Vth_n to the tenth digit (5.041906022e-4 A/V^2 and 0.435896253 V at Vgs 0.8812 V and 1.1401 V).
 
 The following table gives, for every side state of the eight cells, the fitted g against the hand g
 on each edge, the mean p, the rule of the hand g, and the edges on which the state is the slowest of
-its pin. The rows of nand2_1 and nor2_1 come from the fit at commit a2a43e1, and the others, which that
-fit gave again byte for byte, from commit 435755b.
+its pin, from the same run (``build/libraries/tt/effort.csv``).
 
 .. csv-table::
    :header: "Cell", "Pin", "State", "Sense", "Rise g / hand", "Fall g / hand", "Mean g / hand", "Mean p", "Hand rule", "Slowest on"
    :widths: 7, 5, 13, 6, 9, 9, 9, 6, 8, 7
 
-   a221oi_1,A1>Y,A2&!B1&!B2&!C1,negative,"2.719 / 2.500","1.725 / 2.000","2.222 / 2.250",9.506,own path,"fall"
-   a221oi_1,A1>Y,A2&B1&!B2&!C1,negative,"3.299 / 3.000","1.716 / 2.000","2.508 / 2.500",11.014,own path,"rise, mean"
-   a221oi_1,A1>Y,A2&!B1&B2&!C1,negative,"3.286 / 3.000","1.715 / 2.000","2.500 / 2.500",9.883,own path,""
-   a221oi_1,A2>Y,A1&!B1&!B2&!C1,negative,"2.916 / 2.500","1.845 / 2.000","2.381 / 2.250",10.652,own path,"fall"
-   a221oi_1,A2>Y,A1&B1&!B2&!C1,negative,"3.559 / 3.000","1.836 / 2.000","2.697 / 2.500",12.309,own path,"rise, mean"
-   a221oi_1,A2>Y,A1&!B1&B2&!C1,negative,"3.539 / 3.000","1.835 / 2.000","2.687 / 2.500",11.190,own path,""
-   a221oi_1,B1>Y,!A1&!A2&B2&!C1,negative,"2.682 / 2.500","1.580 / 2.000","2.131 / 2.250",7.808,own path,""
-   a221oi_1,B1>Y,A1&!A2&B2&!C1,negative,"3.279 / 3.000","1.581 / 2.000","2.430 / 2.500",9.662,own path,"rise, fall, mean"
-   a221oi_1,B1>Y,!A1&A2&B2&!C1,negative,"3.285 / 3.000","1.578 / 2.000","2.431 / 2.500",8.551,own path,""
-   a221oi_1,B2>Y,!A1&!A2&B1&!C1,negative,"2.888 / 2.500","1.690 / 2.000","2.289 / 2.250",8.939,own path,""
-   a221oi_1,B2>Y,A1&!A2&B1&!C1,negative,"3.514 / 3.000","1.698 / 2.000","2.606 / 2.500",10.981,own path,"rise, fall, mean"
-   a221oi_1,B2>Y,!A1&A2&B1&!C1,negative,"3.505 / 3.000","1.695 / 2.000","2.600 / 2.500",9.874,own path,""
-   a221oi_1,C1>Y,!A1&!A2&!B1&!B2,negative,"2.155 / 2.000","0.836 / 1.000","1.496 / 1.500",4.923,own path,""
-   a221oi_1,C1>Y,A1&!A2&!B1&!B2,negative,"2.748 / 2.500","0.836 / 1.000","1.792 / 1.750",5.958,own path,""
-   a221oi_1,C1>Y,!A1&A2&!B1&!B2,negative,"2.730 / 2.500","0.835 / 1.000","1.783 / 1.750",5.086,own path,""
-   a221oi_1,C1>Y,!A1&!A2&B1&!B2,negative,"2.759 / 2.500","0.836 / 1.000","1.798 / 1.750",6.172,own path,""
-   a221oi_1,C1>Y,A1&!A2&B1&!B2,negative,"3.339 / 3.000","0.836 / 1.000","2.087 / 2.000",7.681,own path,"rise, fall, mean"
-   a221oi_1,C1>Y,!A1&A2&B1&!B2,negative,"3.341 / 3.000","0.835 / 1.000","2.088 / 2.000",6.570,own path,""
-   a221oi_1,C1>Y,!A1&!A2&!B1&B2,negative,"2.750 / 2.500","0.835 / 1.000","1.792 / 1.750",5.282,own path,""
-   a221oi_1,C1>Y,A1&!A2&!B1&B2,negative,"3.341 / 3.000","0.835 / 1.000","2.088 / 2.000",6.570,own path,""
-   a221oi_1,C1>Y,!A1&A2&!B1&B2,negative,"3.327 / 3.000","0.835 / 1.000","2.081 / 2.000",5.492,own path,""
-   buf_8,A>X,any,positive,"0.466 / 0.375","0.448 / 0.375","0.457 / 0.375",8.099,earlier stage,"rise, fall, mean"
-   inv_1,A>Y,any,negative,"1.106 / 1.000","0.894 / 1.000","1.000 / 1.000",3.759,own path,"rise, fall, mean"
-   mux2_1,A0>X,!A1&!S,positive,"1.110 / 0.935","1.289 / 0.935","1.199 / 0.935",12.375,earlier stage,"rise, mean"
-   mux2_1,A0>X,A1&!S,positive,"1.202 / 0.935","1.089 / 0.935","1.146 / 0.935",12.494,earlier stage,"fall"
-   mux2_1,A1>X,!A0&S,positive,"1.108 / 0.935","1.290 / 0.935","1.199 / 0.935",12.359,earlier stage,"rise, mean"
-   mux2_1,A1>X,A0&S,positive,"1.202 / 0.935","1.090 / 0.935","1.146 / 0.935",12.509,earlier stage,"fall"
-   mux2_1,S>X,A0&!A1,negative,"2.018 / 1.683","1.834 / 1.683","1.926 / 1.683",17.919,earlier stage,"rise, fall, mean"
-   mux2_1,S>X,!A0&A1,positive,"2.024 / 1.683","1.842 / 1.683","1.933 / 1.683",13.876,earlier stage,""
-   nand2_1,A>Y,any,negative,"1.055 / 1.000","1.546 / 2.000","1.300 / 1.500",4.513,own path,"rise, fall, mean"
-   nand2_1,B>Y,any,negative,"1.121 / 1.000","1.621 / 2.000","1.371 / 1.500",5.179,own path,"rise, fall, mean"
-   nor2_1,A>Y,any,negative,"2.273 / 2.000","0.915 / 1.000","1.594 / 1.500",5.505,own path,"rise, fall, mean"
-   nor2_1,B>Y,any,negative,"2.165 / 2.000","0.840 / 1.000","1.503 / 1.500",4.672,own path,"rise, fall, mean"
-   nand3_1,A>Y,any,negative,"1.027 / 1.000","2.239 / 3.000","1.633 / 2.000",5.393,own path,"rise, fall, mean"
-   nand3_1,B>Y,any,negative,"1.086 / 1.000","2.309 / 3.000","1.697 / 2.000",6.446,own path,"rise, fall, mean"
-   nand3_1,C>Y,any,negative,"1.140 / 1.000","2.347 / 3.000","1.743 / 2.000",6.891,own path,"rise, fall, mean"
-   xnor2_1,A>Y,!B,negative,"4.123 / 3.591","2.969 / 3.591","3.546 / 3.591",7.700,own path,"rise, mean"
-   xnor2_1,A>Y,B,positive,"2.083 / 1.796","3.018 / 3.591","2.550 / 2.693",10.794,earlier stage,"fall"
-   xnor2_1,B>Y,!A,negative,"3.696 / 3.591","2.623 / 3.591","3.159 / 3.591",6.646,own path,"rise, mean"
-   xnor2_1,B>Y,A,positive,"1.821 / 1.796","2.530 / 3.591","2.176 / 2.693",10.346,earlier stage,"fall"
+   a221oi_1,A1>Y,A2&!B1&!B2&!C1,negative,"2.507 / 2.500","1.573 / 2.000","2.040 / 2.250",8.357,own path,"fall"
+   a221oi_1,A1>Y,A2&B1&!B2&!C1,negative,"3.024 / 3.000","1.565 / 2.000","2.295 / 2.500",9.660,own path,"rise, mean"
+   a221oi_1,A1>Y,A2&!B1&B2&!C1,negative,"3.016 / 3.000","1.564 / 2.000","2.290 / 2.500",8.666,own path,""
+   a221oi_1,A2>Y,A1&!B1&!B2&!C1,negative,"2.647 / 2.500","1.668 / 2.000","2.158 / 2.250",9.312,own path,"fall"
+   a221oi_1,A2>Y,A1&B1&!B2&!C1,negative,"3.217 / 3.000","1.661 / 2.000","2.439 / 2.500",10.744,own path,"rise, mean"
+   a221oi_1,A2>Y,A1&!B1&B2&!C1,negative,"3.186 / 3.000","1.659 / 2.000","2.423 / 2.500",9.800,own path,""
+   a221oi_1,B1>Y,!A1&!A2&B2&!C1,negative,"2.499 / 2.500","1.461 / 2.000","1.980 / 2.250",6.859,own path,""
+   a221oi_1,B1>Y,A1&!A2&B2&!C1,negative,"3.051 / 3.000","1.463 / 2.000","2.257 / 2.500",8.470,own path,"rise, fall, mean"
+   a221oi_1,B1>Y,!A1&A2&B2&!C1,negative,"3.044 / 3.000","1.461 / 2.000","2.252 / 2.500",7.501,own path,""
+   a221oi_1,B2>Y,!A1&!A2&B1&!C1,negative,"2.632 / 2.500","1.537 / 2.000","2.085 / 2.250",7.834,own path,""
+   a221oi_1,B2>Y,A1&!A2&B1&!C1,negative,"3.204 / 3.000","1.540 / 2.000","2.372 / 2.500",9.606,own path,"rise, fall, mean"
+   a221oi_1,B2>Y,!A1&A2&B1&!C1,negative,"3.192 / 3.000","1.537 / 2.000","2.364 / 2.500",8.649,own path,""
+   a221oi_1,C1>Y,!A1&!A2&!B1&!B2,negative,"2.049 / 2.000","0.828 / 1.000","1.438 / 1.500",4.318,own path,""
+   a221oi_1,C1>Y,A1&!A2&!B1&!B2,negative,"2.610 / 2.500","0.828 / 1.000","1.719 / 1.750",5.217,own path,""
+   a221oi_1,C1>Y,!A1&A2&!B1&!B2,negative,"2.588 / 2.500","0.827 / 1.000","1.707 / 1.750",4.467,own path,""
+   a221oi_1,C1>Y,!A1&!A2&B1&!B2,negative,"2.616 / 2.500","0.828 / 1.000","1.722 / 1.750",5.404,own path,""
+   a221oi_1,C1>Y,A1&!A2&B1&!B2,negative,"3.162 / 3.000","0.828 / 1.000","1.994 / 2.000",6.730,own path,"rise, fall, mean"
+   a221oi_1,C1>Y,!A1&A2&B1&!B2,negative,"3.162 / 3.000","0.827 / 1.000","1.994 / 2.000",5.752,own path,""
+   a221oi_1,C1>Y,!A1&!A2&!B1&B2,negative,"2.599 / 2.500","0.827 / 1.000","1.713 / 1.750",4.646,own path,""
+   a221oi_1,C1>Y,A1&!A2&!B1&B2,negative,"3.162 / 3.000","0.827 / 1.000","1.994 / 2.000",5.752,own path,""
+   a221oi_1,C1>Y,!A1&A2&!B1&B2,negative,"3.145 / 3.000","0.827 / 1.000","1.986 / 2.000",4.816,own path,""
+   buf_8,A>X,any,positive,"0.456 / 0.375","0.434 / 0.375","0.445 / 0.375",7.174,earlier stage,"rise, fall, mean"
+   inv_1,A>Y,any,negative,"1.103 / 1.000","0.897 / 1.000","1.000 / 1.000",3.240,own path,"rise, fall, mean"
+   mux2_1,A0>X,!A1&!S,positive,"1.092 / 0.935","1.234 / 0.935","1.163 / 0.935",10.905,earlier stage,"rise, mean"
+   mux2_1,A0>X,A1&!S,positive,"1.170 / 0.935","1.054 / 0.935","1.112 / 0.935",11.000,earlier stage,"fall"
+   mux2_1,A1>X,!A0&S,positive,"1.091 / 0.935","1.236 / 0.935","1.163 / 0.935",10.891,earlier stage,"rise, mean"
+   mux2_1,A1>X,A0&S,positive,"1.170 / 0.935","1.055 / 0.935","1.113 / 0.935",11.013,earlier stage,"fall"
+   mux2_1,S>X,A0&!A1,negative,"1.862 / 1.683","1.683 / 1.683","1.773 / 1.683",15.688,earlier stage,"rise, fall, mean"
+   mux2_1,S>X,!A0&A1,positive,"1.871 / 1.683","1.696 / 1.683","1.784 / 1.683",12.110,earlier stage,""
+   nand2_1,A>Y,any,negative,"1.037 / 1.000","1.488 / 2.000","1.263 / 1.500",3.937,own path,"rise, fall, mean"
+   nand2_1,B>Y,any,negative,"1.067 / 1.000","1.531 / 2.000","1.299 / 1.500",4.512,own path,"rise, fall, mean"
+   nand3_1,A>Y,any,negative,"0.999 / 1.000","2.095 / 3.000","1.547 / 2.000",4.748,own path,"rise, fall, mean"
+   nand3_1,B>Y,any,negative,"1.030 / 1.000","2.152 / 3.000","1.591 / 2.000",5.643,own path,"rise, fall, mean"
+   nand3_1,C>Y,any,negative,"1.063 / 1.000","2.169 / 3.000","1.616 / 2.000",6.047,own path,"rise, fall, mean"
+   nor2_1,A>Y,any,negative,"2.130 / 2.000","0.875 / 1.000","1.502 / 1.500",4.803,own path,"rise, fall, mean"
+   nor2_1,B>Y,any,negative,"2.077 / 2.000","0.837 / 1.000","1.457 / 1.500",4.066,own path,"rise, fall, mean"
+   xnor2_1,A>Y,!B,negative,"3.651 / 3.591","2.623 / 3.591","3.137 / 3.591",6.762,own path,"rise, mean"
+   xnor2_1,A>Y,B,positive,"1.836 / 1.796","2.657 / 3.591","2.246 / 2.693",9.472,earlier stage,"fall"
+   xnor2_1,B>Y,!A,negative,"3.273 / 3.591","2.335 / 3.591","2.804 / 3.591",5.850,own path,"rise, mean"
+   xnor2_1,B>Y,A,positive,"1.608 / 1.796","2.206 / 3.591","1.907 / 2.693",9.084,earlier stage,"fall"
 
-On the rise the hand g lies below the fitted g by at most 16 % where the pin's own pMOS move the
-output: inv_1 1.0 against 1.11, nand2_1 1.0 against 1.05 and 1.12, nand3_1 1.0 against 1.03 to 1.14,
-nor2_1 2.0 against 2.16 and 2.27, and a221oi_1 2.0 to 3.0 against 2.16 to 3.56. The a221oi_1 states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5
-where one pair conducts through one device and 3.0 where both do. On the fall the series nMOS conduct
-better than their hand sum of 1/W: nand2_1 falls at 1.55 and 1.62 against 2.0, nand3_1 at 2.24 to 2.35
-against 3.0, the a221oi_1 pairs at 1.58 to 1.85 against 2.0, nor2_1 through its one nMOS at 0.84 and 0.92 against 1.0, and xnor2_1 at 2.53 to 3.02 against 3.59, on both rules. Where the output
-moves through an output inverter driven by an earlier stage, the fitted g stands above the hand g by
-9 % to 38 % (buf_8 0.45 to 0.47 against 0.375, mux2_1 A0 and A1 1.09 to 1.29 against 0.935, S 1.83 to
-2.02 against 1.68). xnor2_1 rises through P4 at 2.08 (A) and 1.82 (B) against the hand 1.80 of review
-case 3.4. The rule takes the earlier stage's delay as constant with the load, and this release does
-not measure how far it is not. The hand tau takes the whole swing at the square-law current at VDD,
-and the fitted tau, taken at the 50 % point, is 0.634 of it. Neither estimate is gated.
+On the rise the fitted g lies from 0.1 % below to 10.3 % above the hand g where the pin's own pMOS
+move the output: inv_1 1.10 against 1.0, nand2_1 1.04 and 1.07 against 1.0, nand3_1 1.00 to 1.06
+against 1.0, nor2_1 2.08 and 2.13 against 2.0, and a221oi_1 2.05 to 3.22 against 2.0 to 3.0. The
+a221oi_1 states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5 where one pair
+conducts through one device and 3.0 where both do. xnor2_1 with the other input low rises through its
+own path at 3.65 (A) and 3.27 (B) against 3.59. On the fall the series nMOS conduct better than their
+hand sum of 1/W: nand2_1 falls at 1.49 and 1.53 against 2.0, nand3_1 at 2.10 to 2.17 against 3.0, the
+a221oi_1 pairs at 1.46 to 1.67 against 2.0, nor2_1 through its one nMOS at 0.84 and 0.88 against 1.0,
+and xnor2_1 at 2.21 to 2.66 against 3.59, on both rules. Where the output moves through an output
+inverter driven by an earlier stage, the fitted g stands above the hand g by 0.0 % to 32 % (buf_8 0.43
+and 0.46 against 0.375, mux2_1 A0 and A1 1.05 to 1.24 against 0.935, S 1.68 to 1.87 against 1.68).
+xnor2_1 rises through P4 at 1.84 (A) and 1.61 (B) against the hand 1.80 of review case 3.4. The rule
+takes the earlier stage's delay as constant with the load, and this release does not measure how far
+it is not. The hand tau takes the whole swing at the square-law current at VDD, and the fitted tau,
+taken at the 50 % point, is 0.655 of it. Neither estimate is gated.
 
 5.4 Crosscheck
 --------------
@@ -1039,8 +1038,10 @@ and the fitted tau, taken at the 50 % point, is 0.634 of it. Neither estimate is
 ``walef crosscheck`` compares each figure that ``signoff`` does not simulate again with separate
 ``ngspice -b`` runs of the kit's netlist, measured by ngspice's own ``.meas``. It also runs the
 example path of section 5.5 whole. The following table gives its result for the cell figures on the
-same fit (``build/tt/crosscheck.md``). The direct tau, g and p come from lines
-through direct delays at h = 1 to 8.
+fit of section 5.1, from ``walef --build build/libraries crosscheck --corner tt`` with the binary of
+commit 5d62371, whose fit and check code are those of commit 61dbc84 (2026-12-20,
+``build/libraries/tt/crosscheck.md``). The direct tau, g and p come from lines through direct delays
+at h = 1 to 8.
 
 .. list-table::
    :header-rows: 1
@@ -1051,38 +1052,38 @@ through direct delays at h = 1 to 8.
      - Difference
      - Bound
    * - tau, inv_1
-     - 7.478 ps
-     - 7.333 ps
-     - +1.99 %
+     - 8.602 ps
+     - 8.484 ps
+     - +1.40 %
      - 3 %
    * - g / p, nand3_1 B>Y output fall
-     - 2.309 / 7.750
-     - 2.359 / 7.910
-     - -2.10 % / -2.02 %
+     - 2.152 / 6.751
+     - 2.167 / 6.901
+     - -0.71 % / -2.17 %
      - 5 % / 10 %
    * - g / p, nand3_1 B>Y output rise
-     - 1.086 / 5.142
-     - 1.103 / 5.179
-     - -1.57 % / -0.71 %
+     - 1.030 / 4.535
+     - 1.028 / 4.659
+     - +0.18 % / -2.64 %
      - 5 % / 10 %
    * - slew term, inv_1 output fall
-     - 0.4514
-     - 0.4466
-     - +1.06 %
+     - 0.4414
+     - 0.4588
+     - -3.80 %
      - 10 %
    * - output slew, inv_1 rise / fall
-     - 52.59 / 39.44 ps
-     - 52.98 / 39.44 ps
-     - -0.74 % / +0.01 %
+     - 60.65 / 46.11 ps
+     - 60.48 / 45.99 ps
+     - +0.29 % / +0.26 %
      - 3 %
    * - pin capacitance, inv_1 A rise / fall
-     - 2.9381 / 2.8493 fF
-     - 2.9381 / 2.8493 fF
-     - 0.00 %
+     - 3.2966 / 3.1481 fF
+     - 3.3061 / 3.1563 fF
+     - -0.29 % / -0.26 %
      - 2 %
 
-The direct runs follow the fit's bench, one input edge a deck from its DC state, but run to the full
-settle time without the early stop.
+The direct runs follow the fit's bench, one input edge a deck from its DC state and driven by the
+driver edge, but run to the full settle time without the early stop.
 
 5.5 Path delay
 --------------
@@ -1100,12 +1101,12 @@ table, and f = g·h. The path effort F is the product of the stage efforts and P
 
 The command stops where a stage's pin has a state that missed its bound in the fit, naming each missed
 arc edge with its measured error, because the library leaves that pin out. It also stops where a
-candidate's h or input slew lies outside the fitted domain (h 0.25 to 8, slew 11.42 ps to 382.69 ps at
+candidate's h or input slew lies outside the fitted domain (h 0.25 to 8, slew 11.42 ps to 400.21 ps at
 tt), naming the stage, its state and the figure. Nothing is extrapolated.
 
-The following table gives the specification's example path, ``make delay`` at commit 1204a62 on the fit
-of section 5.1 (40 ps input slew, 8 fF on the last output, tau 7.478 ps). Times are in ps and loads in
-fF.
+The following table gives the specification's example path on the fit of section 5.1, from ``walef
+--build build/libraries delay --corner tt --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load
+8fF`` with the binary of commit 5d62371 (tau 8.602 ps). Times are in ps and loads in fF.
 
 .. list-table::
    :header-rows: 1
@@ -1126,86 +1127,88 @@ fF.
      - inv_1 A>Y
      - rise>fall
      - none
-     - 2.790
-     - 0.964
+     - 3.051
+     - 0.947
      - 40.00
-     - 31.24
-     - 16.47
-     - 0.894
-     - 3.715
-     - 0.862
+     - 31.78
+     - 18.80
+     - 0.897
+     - 3.195
+     - 0.849
    * - rise
      - nand3_1 B>Y
      - fall>rise
      - A=1 C=1
-     - 2.592
-     - 0.903
-     - 16.47
-     - 32.91
-     - 28.00
-     - 1.086
-     - 5.142
-     - 0.981
+     - 3.025
+     - 0.990
+     - 18.80
+     - 36.03
+     - 30.16
+     - 1.030
+     - 4.535
+     - 1.020
    * - rise
      - mux2_1 A1>X
      - rise>rise
      - A0=0 S=1
      - 8.000
-     - 3.153
-     - 28.00
-     - 102.01
-     - 45.17
-     - 1.108
-     - 11.072
-     - 3.495
+     - 2.733
+     - 30.16
+     - 103.42
+     - 45.14
+     - 1.091
+     - 9.743
+     - 2.982
    * - fall
      - inv_1 A>Y
      - fall>rise
      - none
-     - 2.948
-     - 1.019
+     - 3.057
+     - 0.949
      - 40.00
-     - 34.07
-     - 21.62
-     - 1.106
-     - 3.803
-     - 1.126
+     - 34.31
+     - 23.82
+     - 1.103
+     - 3.286
+     - 1.046
    * - fall
      - nand3_1 B>Y
      - rise>fall
      - A=1 C=1
-     - 2.482
-     - 0.865
-     - 21.62
-     - 64.33
-     - 47.95
-     - 2.309
-     - 7.750
-     - 1.998
+     - 2.830
+     - 0.927
+     - 23.82
+     - 67.65
+     - 50.49
+     - 2.152
+     - 6.751
+     - 1.994
    * - fall
      - mux2_1 A1>X
      - fall>fall
      - A0=1 S=1
      - 8.000
-     - 3.153
-     - 47.95
-     - 135.61
-     - 43.64
-     - 1.090
-     - 14.592
-     - 3.438
+     - 2.733
+     - 50.49
+     - 136.97
+     - 43.68
+     - 1.055
+     - 12.846
+     - 2.884
 
-The rising input gives 166.16 ps to a rising X with a 45.17 ps slew (F 2.956, P 19.929), and the falling
-input 234.01 ps to a falling X with a 43.64 ps slew (F 7.734, P 26.145). Both mux2_1 states were carried
+The rising input gives 171.23 ps to a rising X with a 45.14 ps slew (F 2.583, P 17.473), and the falling
+input 238.93 ps to a falling X with a 43.68 ps slew (F 6.016, P 22.883). Both mux2_1 states were carried
 to the end on each edge, because neither was slower and of larger slew at once. On the falling input
-A0 = 0 gives 133.23 ps with a 50.83 ps slew, where A0 = 1 gives 135.61 ps with 43.64 ps.
+A0 = 0 gives 134.22 ps with a 50.89 ps slew (``--state 3:A0=0,S=1``), where A0 = 1 gives 136.97 ps with
+43.68 ps.
 
-``walef crosscheck`` (``make crosscheck`` at commit 1204a62) runs the same path whole as one
-``ngspice -b`` deck of the chained kit netlists for each input edge, with each side input tied to a rail
-at the state that ``walef delay`` chose, the same straight input ramp and the same ideal load. Stage
-delays and slews are measured at the Liberty thresholds on the chained nets. The whole path is gated
-at the specification's 10 %, and the stage figures are reported only. The following table gives the
-result.
+``walef crosscheck`` (the run of section 5.4) runs the same path whole as one ``ngspice -b`` deck of the
+chained kit netlists for each input edge, with each side input tied to a rail at the state that
+``walef delay`` chose, the driver edge at the same 40 ps slew on the input and the same ideal load.
+Stage delays and slews are measured at the Liberty thresholds on the chained nets. The whole path is
+gated at the specification's 10 %, and the stage figures are reported only. The method text of
+``crosscheck.md`` still names a straight input ramp, but the two decks in
+``build/libraries/tt/crosscheck`` hold the driver edge. The following table gives the result.
 
 .. list-table::
    :header-rows: 1
@@ -1217,65 +1220,65 @@ result.
      - Difference
    * - rise
      - inv_1 A>Y delay / slew
-     - 31.24 / 16.47 ps
-     - 30.71 / 16.45 ps
-     - +1.72 % / +0.14 %
+     - 31.775 / 18.798 ps
+     - 29.988 / 18.305 ps
+     - +5.96 % / +2.70 %
    * - rise
      - nand3_1 B>Y delay / slew
-     - 32.91 / 28.00 ps
-     - 33.71 / 29.42 ps
-     - -2.38 % / -4.84 %
+     - 36.031 / 30.160 ps
+     - 35.030 / 29.575 ps
+     - +2.86 % / +1.98 %
    * - rise
      - mux2_1 A1>X delay / slew
-     - 102.01 / 45.17 ps
-     - 109.76 / 45.40 ps
-     - -7.06 % / -0.50 %
+     - 103.423 / 45.144 ps
+     - 109.755 / 45.404 ps
+     - -5.77 % / -0.57 %
    * - rise
      - whole path
-     - 166.16 ps
-     - 174.19 ps
-     - -4.61 %
+     - 171.229 ps
+     - 174.773 ps
+     - -2.03 %
    * - fall
      - inv_1 A>Y delay / slew
-     - 34.07 / 21.62 ps
-     - 33.09 / 20.77 ps
-     - +2.97 % / +4.09 %
+     - 34.308 / 23.821 ps
+     - 32.536 / 23.134 ps
+     - +5.45 % / +2.97 %
    * - fall
      - nand3_1 B>Y delay / slew
-     - 64.33 / 47.95 ps
-     - 65.85 / 48.89 ps
-     - -2.31 % / -1.93 %
+     - 67.653 / 50.491 ps
+     - 67.131 / 48.908 ps
+     - +0.78 % / +3.24 %
    * - fall
      - mux2_1 A1>X delay / slew
-     - 135.61 / 43.64 ps
-     - 146.44 / 44.34 ps
-     - -7.39 % / -1.58 %
+     - 136.971 / 43.677 ps
+     - 146.430 / 44.341 ps
+     - -6.46 % / -1.50 %
    * - fall
      - whole path
-     - 234.01 ps
-     - 245.37 ps
-     - -4.63 %
+     - 238.932 ps
+     - 246.096 ps
+     - -2.91 %
 
-Both whole paths are within the 10 % bound, 4.6 % fast. Most of it comes from mux2_1, which the chain
-drives with the real output of nand3_1 rather than a straight ramp. A one-off ``ngspice -b`` run of
-mux2_1 alone in the same deck, from a straight ramp of the calculator's input slew (28.00 ps and 47.95 ps)
-into the same 8 fF, gave 103.31 ps and 137.37 ps. Against these the model is 1.3 % fast on both edges,
-and the shape of the driving waveform adds 6.45 ps (+6.2 %) on the rise and 9.06 ps (+6.6 %) on the fall.
+Both whole paths are within the 10 % bound, 2.03 % and 2.91 % fast. The stages differ more than the
+paths. inv_1 is 5.96 % and 5.45 % slow and nand3_1 0.78 % and 2.86 % slow against the chain, while
+mux2_1, which the chain drives with the real output of nand3_1, is 5.77 % and 6.46 % fast. Section 5.6
+sets the same stages against the written table at the input slew that ngspice gave them.
 
 The choice of state moves the path as review case 3.3 found. On ``a221oi_1:A1>Y inv_1:A>Y`` (40 ps, 8 fF,
-rising input) the state A2=1 B1=0 B2=0 C1=0 is locally the slowest, 66.10 ps with a 55.47 ps slew,
-while A2=1 B1=1 B2=0 C1=0 takes 64.50 ps and hands on 66.08 ps. ``walef delay`` prints the second, a
-124.36 ps path, against 121.80 ps through the first (``--state 1:A2=1,B1=0,B2=0,C1=0``).
+rising input) the state A2=1 B1=0 B2=0 C1=0 is locally the slowest, 68.52 ps with a 58.16 ps slew,
+while A2=1 B1=1 B2=0 C1=0 takes 66.88 ps and hands on 68.73 ps. ``walef delay`` prints the second, a
+127.82 ps path, against 125.58 ps through the first (``--state 1:A2=1,B1=0,B2=0,C1=0``), both from the
+binary of commit 5d62371 on the fit of section 5.1.
 
 5.6 Check
 ---------
 
 ``walef check`` times every path of ``tests/cases/paths.txt`` for a rising and a falling input three
-ways. The calculator gives the slowest whole path and the state of every stage, as ``walef delay``
-does. ngspice runs the kit netlists chained in one deck a path, through walef's own workers, with the
-side inputs tied to the rails, the same straight input ramp and the same ideal load, and measures each
-stage's 50 % crossing and 20 % to 80 % slew. A chained run stops once every stage output lies within
-1 % of its rail. Every combination of side states is run, which gives the simulator's own slowest
+ways. The calculator gives the slowest whole path and the state of every stage, as ``walef delay`` does.
+ngspice runs the kit netlists chained in one deck a path, through walef's own workers, with the side
+inputs tied to the rails, the driver edge at the path's input slew and the same ideal load, and measures
+each stage's 50 % crossing and 20 % to 80 % slew. A chained run stops once every stage output lies
+within 1 % of its rail. Every combination of side states is run, which gives the simulator's own slowest
 path. sta 3.1.0 reads the merged library and a Verilog netlist of the path (instances ``stage1`` to
 ``stageN``), sets the input transition, the load, ``set_case_analysis`` on the side inputs at the
 calculator's states and ``set_disable_timing`` on every arc from a side input, and prints the arrival
@@ -1295,7 +1298,7 @@ The following table gives the paths of the file. Together they pass every cell o
 senses of xnor2_1 and of mux2_1 S, buf_8 driving and driven, and a221oi_1 through all five of its pins,
 with input slews of 15 ps to 150 ps and loads of 2 fF to 20 fF. Path ``xnor_aoi`` is review case 2.1.
 The last two paths hold cells of the CI sample alone and lie inside the domain of every corner, so that
-the calculator is gated at ss and ff as well (section 6.6). The figures below predate them.
+the calculator is gated at ss and ff as well (section 6.6).
 
 .. list-table::
    :header-rows: 1
@@ -1361,121 +1364,150 @@ the calculator is gated at ss and ff as well (section 6.6). The figures below pr
      - inv_1:A>Y xnor2_1:B>Y nand3_1:A>Y inv_1:A>Y
      - 2
 
-The figures of this section come from ``walef check`` at commit 99fb1af on the fit of section 5.1
-(226 chained runs on 5 workers, 34 s and 2 min 20 s of CPU). The check at commit 74b3fe7, on the
-library of eight cells, gave the same figures in every path table. Every one of the 72 gates passed. The following table gives the
-whole paths in ps. The errors of the calculator, sta and the slowest path are against ngspice, and
-"over sta" is sta with case analysis alone against sta with the side arcs disabled.
+The figures of this section come from the check that ``make libraries`` ran at commit 61dbc84 on the fit
+of section 5.1 (234 chained runs on 8 workers, 2026-12-20; ``build/libraries/tt/check/check.txt``, whose
+summary is committed as ``lib/check/tt.txt``). All 90 gates passed, 88 on the paths and two on the carry
+path of section 5.7. The following table gives the whole paths in ps. The errors of the calculator, sta
+and the slowest path are against ngspice, and "over sta" is sta with case analysis alone against sta
+with the side arcs disabled.
 
 .. csv-table::
    :header: "Path, input", "Edges", "Calculator", "SPICE", "Error", "sta", "Error", "sta, case only", "Over sta", "SPICE slowest", "Error", "SDF read back"
 
-   "example, rise", "rise>rise", "166.16", "174.19", "-4.61 %", "166.04", "-4.68 %", "167.77", "+1.04 %", "174.19", "-4.61 %", "166.16"
-   "example, fall", "fall>fall", "234.01", "245.37", "-4.63 %", "233.89", "-4.68 %", "234.02", "+0.05 %", "245.37", "-4.63 %", "234.01"
-   "xnor_a, rise", "rise>fall", "137.24", "142.75", "-3.86 %", "137.08", "-3.97 %", "137.43", "+0.25 %", "142.75", "-3.86 %", "137.24"
-   "xnor_a, fall", "fall>fall", "159.04", "165.49", "-3.90 %", "161.56", "-2.38 %", "161.90", "+0.21 %", "165.49", "-3.90 %", "159.04"
-   "mux_select, rise", "rise>rise", "435.86", "443.04", "-1.62 %", "435.73", "-1.65 %", "436.84", "+0.25 %", "443.04", "-1.62 %", "435.86"
-   "mux_select, fall", "fall>rise", "468.38", "475.25", "-1.44 %", "468.57", "-1.41 %", "469.68", "+0.24 %", "475.25", "-1.44 %", "468.39"
-   "buf_driving, rise", "rise>rise", "365.80", "366.61", "-0.22 %", "365.72", "-0.24 %", "365.72", "+0.00 %", "366.61", "-0.22 %", "365.80"
-   "buf_driving, fall", "fall>fall", "176.00", "184.29", "-4.50 %", "175.95", "-4.52 %", "175.95", "+0.00 %", "184.29", "-4.50 %", "176.00"
-   "buf_driven, rise", "rise>fall", "303.54", "313.62", "-3.21 %", "303.51", "-3.23 %", "307.56", "+1.33 %", "313.62", "-3.21 %", "303.54"
-   "buf_driven, fall", "fall>rise", "405.04", "413.74", "-2.10 %", "404.19", "-2.31 %", "404.28", "+0.02 %", "413.74", "-2.10 %", "405.04"
-   "aoi_chain, rise", "rise>fall", "407.36", "431.79", "-5.66 %", "407.18", "-5.70 %", "407.41", "+0.05 %", "431.79", "-5.66 %", "407.36"
-   "aoi_chain, fall", "fall>rise", "336.14", "358.54", "-6.25 %", "335.94", "-6.30 %", "349.85", "+4.14 %", "358.54", "-6.25 %", "336.14"
-   "long, rise", "rise>rise", "412.23", "423.72", "-2.71 %", "411.73", "-2.83 %", "414.73", "+0.73 %", "423.72", "-2.71 %", "412.23"
-   "long, fall", "fall>rise", "412.61", "423.53", "-2.58 %", "427.35", "+0.90 %", "430.35", "+0.70 %", "423.53", "-2.58 %", "412.61"
-   "wide, rise", "rise>rise", "357.40", "366.27", "-2.42 %", "358.09", "-2.23 %", "358.39", "+0.08 %", "366.27", "-2.42 %", "357.40"
-   "wide, fall", "fall>rise", "414.81", "422.48", "-1.82 %", "419.27", "-0.76 %", "419.56", "+0.07 %", "422.48", "-1.82 %", "414.81"
-   "xnor_aoi, rise", "rise>rise", "215.48", "219.29", "-1.74 %", "215.43", "-1.76 %", "215.76", "+0.15 %", "219.29", "-1.74 %", "215.48"
-   "xnor_aoi, fall", "fall>rise", "239.13", "242.65", "-1.45 %", "241.04", "-0.66 %", "241.36", "+0.13 %", "242.65", "-1.45 %", "239.13"
+   "example, rise", "rise>rise", "171.23", "174.77", "-2.03 %", "171.00", "-2.16 %", "172.00", "+0.58 %", "174.77", "-2.03 %", "171.23"
+   "example, fall", "fall>fall", "238.93", "246.10", "-2.91 %", "238.72", "-3.00 %", "238.72", "+0.00 %", "246.10", "-2.91 %", "238.93"
+   "xnor_a, rise", "rise>fall", "141.24", "143.27", "-1.42 %", "140.98", "-1.60 %", "141.28", "+0.21 %", "143.27", "-1.42 %", "141.24"
+   "xnor_a, fall", "fall>fall", "163.63", "166.20", "-1.54 %", "165.85", "-0.21 %", "166.15", "+0.18 %", "166.20", "-1.54 %", "163.63"
+   "mux_select, rise", "rise>rise", "437.50", "440.43", "-0.67 %", "437.31", "-0.71 %", "438.16", "+0.19 %", "440.43", "-0.67 %", "437.50"
+   "mux_select, fall", "fall>rise", "469.47", "471.57", "-0.45 %", "469.82", "-0.37 %", "470.67", "+0.18 %", "471.57", "-0.45 %", "469.47"
+   "buf_driving, rise", "rise>rise", "373.15", "368.40", "+1.29 %", "372.87", "+1.21 %", "372.87", "+0.00 %", "368.40", "+1.29 %", "373.15"
+   "buf_driving, fall", "fall>fall", "187.07", "186.46", "+0.33 %", "186.87", "+0.22 %", "186.87", "+0.00 %", "186.46", "+0.33 %", "187.07"
+   "buf_driven, rise", "rise>fall", "313.61", "314.45", "-0.27 %", "313.26", "-0.38 %", "316.39", "+1.00 %", "314.45", "-0.27 %", "313.61"
+   "buf_driven, fall", "fall>rise", "417.47", "414.53", "+0.71 %", "416.61", "+0.50 %", "416.61", "+0.00 %", "414.53", "+0.71 %", "417.47"
+   "aoi_chain, rise", "rise>fall", "414.16", "432.01", "-4.13 %", "413.83", "-4.21 %", "413.93", "+0.03 %", "432.01", "-4.13 %", "414.16"
+   "aoi_chain, fall", "fall>rise", "347.25", "359.72", "-3.47 %", "347.05", "-3.52 %", "359.45", "+3.57 %", "359.72", "-3.47 %", "347.25"
+   "long, rise", "rise>rise", "422.42", "422.83", "-0.10 %", "421.76", "-0.25 %", "424.79", "+0.72 %", "422.83", "-0.10 %", "422.42"
+   "long, fall", "fall>rise", "423.07", "423.19", "-0.03 %", "436.43", "+3.13 %", "439.46", "+0.69 %", "423.19", "-0.03 %", "423.07"
+   "wide, rise", "rise>rise", "359.48", "363.79", "-1.18 %", "360.05", "-1.03 %", "360.13", "+0.02 %", "363.79", "-1.18 %", "359.48"
+   "wide, fall", "fall>rise", "418.38", "420.48", "-0.50 %", "422.80", "+0.55 %", "422.87", "+0.02 %", "420.48", "-0.50 %", "418.38"
+   "xnor_aoi, rise", "rise>rise", "217.61", "219.55", "-0.88 %", "217.54", "-0.92 %", "217.59", "+0.03 %", "219.55", "-0.88 %", "217.61"
+   "xnor_aoi, fall", "fall>rise", "241.80", "244.23", "-1.00 %", "243.86", "-0.15 %", "243.92", "+0.02 %", "244.23", "-1.00 %", "241.80"
+   "sample_all, rise", "rise>rise", "262.88", "265.15", "-0.86 %", "282.61", "+6.59 %", "283.56", "+0.34 %", "265.15", "-0.86 %", "262.88"
+   "sample_all, fall", "fall>rise", "342.19", "344.74", "-0.74 %", "341.32", "-0.99 %", "341.51", "+0.06 %", "344.74", "-0.74 %", "342.19"
+   "sample_xnor_b, rise", "rise>rise", "232.62", "237.87", "-2.21 %", "232.07", "-2.44 %", "232.07", "+0.00 %", "237.87", "-2.21 %", "232.62"
+   "sample_xnor_b, fall", "fall>rise", "244.87", "247.23", "-0.95 %", "254.82", "+3.07 %", "254.82", "+0.00 %", "247.23", "-0.95 %", "244.87"
 
 On every path and edge the simulator's slowest combination of side states was the one that the
-calculator chose. The largest errors are -6.25 % for the calculator, -6.30 % for sta and -6.25 % for
-the slowest path, all on ``aoi_chain`` with a falling input. Every path is fast against ngspice, by
-0.22 % to 6.25 %. sta with the side arcs disabled lies within 0.21 % of the calculator on 14 of the
-18 paths and edges. On the other four, the falling inputs of ``xnor_a``, ``long``, ``wide`` and
-``xnor_aoi``, it is 0.80 % to 3.57 % slower, because each passes xnor2_1 in its positive state and
-OpenSTA takes the output slew as the largest over both ``when`` groups of the stage's own pin. Case
-analysis alone adds up to 4.14 % more (``aoi_chain``, falling input), from the slews of the arcs of the
-constant side inputs. The SDF read back equalled the calculator's total on every path and edge within
-0.001 ps.
+calculator chose, so the slowest-against-slowest gate gave the calculator's own errors. The calculator
+lies from -4.13 % (``aoi_chain``, rising input) to +1.29 % (``buf_driving``, rising input) off ngspice,
+and it is slower than ngspice on ``buf_driving`` with either input and on ``buf_driven`` with a falling
+one. The largest error of sta is +6.59 % (``sample_all``, rising input). sta with the side arcs disabled
+lies within 0.25 % of the calculator on 16 of the 22 paths and edges. On the other six, the falling
+inputs of ``xnor_a``, ``long``, ``wide``, ``xnor_aoi`` and ``sample_xnor_b`` and the rising input of
+``sample_all``, it is 0.85 % to 7.51 % slower, because each passes xnor2_1 in its positive state and
+OpenSTA takes the output slew as the largest over both ``when`` groups of the stage's own pin. On
+``sample_all`` the xnor2_1 stage hands on 111.00 ps in sta against the calculator's 52.98 ps, and buf_8
+after it takes 85.41 ps against 65.25 ps. Case analysis alone adds up to 3.57 % more (``aoi_chain``,
+falling input), from the slews of the arcs of the constant side inputs. The SDF read back equalled the
+calculator's total on every path and edge within 0.001 ps.
 
 The following table gives every stage in ps and fF. The state is the calculator's, and "table at
 SPICE slew" is the written table's delay at the input slew that ngspice gave the stage in the chain
 and at the calculator's load. Its difference from the chained delay holds the shape of the driving
-waveform, which is not a straight ramp, the difference between the next gate's real input and its
-Liberty capacitance, and the table's own error of up to 4.5 %.
+waveform against the driver edge of the benches, the difference between the next gate's real input and
+its Liberty capacitance, and the table's own error of up to 4.5 %.
 
 .. csv-table::
    :header: "Path, input", "Stage", "State", "Edges", "Load", "Calculator", "SPICE", "sta", "Table at SPICE slew", "Waveform and load", "Slew, calculator", "Slew, SPICE", "Slew, sta"
 
-   "example, rise", "inv_1:A>Y", "-", "rise>fall", "2.790", "31.24", "30.71", "31.05", "31.05", "-1.09 %", "16.47", "16.45", "16.64"
-   "example, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "2.592", "32.91", "33.71", "32.97", "32.88", "+2.52 %", "28.00", "29.42", "28.03"
-   "example, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "8.000", "102.01", "109.76", "102.02", "102.57", "+7.01 %", "45.17", "45.40", "47.79"
-   "example, fall", "inv_1:A>Y", "-", "fall>rise", "2.948", "34.07", "33.09", "33.90", "33.90", "-2.42 %", "21.62", "20.77", "21.82"
-   "example, fall", "nand3_1:B>Y", "A=1 C=1", "rise>fall", "2.482", "64.33", "65.85", "64.39", "64.02", "+2.87 %", "47.95", "48.89", "47.93"
-   "example, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "8.000", "135.61", "146.44", "135.60", "135.93", "+7.73 %", "43.64", "44.34", "50.77"
-   "xnor_a, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.849", "54.10", "53.04", "54.09", "54.09", "-1.93 %", "40.24", "42.09", "40.20"
-   "xnor_a, rise", "inv_1:A>Y", "-", "fall>rise", "2.593", "32.98", "35.26", "32.77", "33.43", "+5.47 %", "20.58", "25.36", "20.77"
-   "xnor_a, rise", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "50.16", "54.45", "50.22", "51.82", "+5.08 %", "43.94", "45.93", "43.95"
-   "xnor_a, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.849", "78.57", "77.51", "78.56", "78.56", "-1.34 %", "34.01", "35.55", "40.20"
-   "xnor_a, fall", "inv_1:A>Y", "-", "fall>rise", "2.593", "30.73", "33.66", "32.77", "31.16", "+8.05 %", "19.40", "24.39", "20.77"
-   "xnor_a, fall", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "49.74", "54.31", "50.22", "51.48", "+5.50 %", "43.98", "45.89", "43.95"
-   "mux_select, rise", "mux2_1:S>X", "A0=0 A1=1", "rise>rise", "2.938", "133.18", "132.85", "133.08", "133.08", "-0.17 %", "27.26", "28.28", "27.28"
-   "mux_select, rise", "inv_1:A>Y", "-", "rise>fall", "2.968", "26.78", "28.46", "26.72", "27.13", "+4.91 %", "14.80", "18.86", "14.89"
-   "mux_select, rise", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "275.90", "281.73", "275.93", "277.44", "+1.55 %", "300.03", "300.16", "300.03"
-   "mux_select, fall", "mux2_1:S>X", "A0=1 A1=0", "fall>rise", "2.938", "166.09", "165.14", "165.92", "165.92", "-0.47 %", "26.42", "27.58", "27.28"
-   "mux_select, fall", "inv_1:A>Y", "-", "rise>fall", "2.968", "26.44", "28.38", "26.72", "26.84", "+5.74 %", "14.68", "18.81", "14.89"
-   "mux_select, fall", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "275.86", "281.73", "275.93", "277.42", "+1.55 %", "300.03", "300.16", "300.03"
-   "buf_driving, rise", "inv_1:A>Y", "-", "rise>fall", "7.871", "52.34", "50.01", "52.10", "52.10", "-4.01 %", "31.54", "30.98", "31.93"
-   "buf_driving, rise", "buf_8:A>X", "-", "fall>fall", "2.563", "59.27", "62.51", "59.43", "59.04", "+5.87 %", "13.43", "14.33", "13.43"
-   "buf_driving, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "20.000", "254.19", "254.10", "254.18", "254.48", "-0.15 %", "313.80", "314.21", "313.78"
-   "buf_driving, fall", "inv_1:A>Y", "-", "fall>rise", "8.216", "58.15", "54.57", "57.95", "57.95", "-5.84 %", "41.93", "42.70", "42.36"
-   "buf_driving, fall", "buf_8:A>X", "-", "rise>rise", "2.911", "56.62", "64.07", "56.75", "56.90", "+12.60 %", "12.23", "14.71", "12.26"
-   "buf_driving, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "20.000", "61.23", "65.65", "61.25", "62.50", "+5.03 %", "80.27", "80.64", "80.25"
-   "buf_driven, rise", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "rise>fall", "7.871", "107.94", "104.37", "107.76", "107.76", "-3.15 %", "82.55", "88.64", "82.97"
-   "buf_driven, rise", "buf_8:A>X", "-", "fall>fall", "4.351", "80.57", "91.70", "80.70", "82.79", "+10.77 %", "14.78", "18.32", "14.82"
-   "buf_driven, rise", "xnor2_1:B>Y", "A=1", "fall>fall", "12.000", "115.04", "117.55", "115.05", "116.61", "+0.81 %", "90.46", "90.40", "90.46"
-   "buf_driven, fall", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "fall>rise", "8.216", "200.18", "193.52", "200.08", "200.08", "-3.28 %", "170.96", "202.25", "171.27"
-   "buf_driven, fall", "buf_8:A>X", "-", "rise>rise", "4.951", "104.65", "115.45", "103.89", "112.84", "+2.32 %", "18.76", "23.88", "18.77"
-   "buf_driven, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "12.000", "100.21", "104.76", "100.21", "102.20", "+2.51 %", "63.07", "62.98", "130.34"
-   "aoi_chain, rise", "nand3_1:C>Y", "A=1 B=1", "rise>fall", "2.563", "70.85", "70.88", "70.84", "70.84", "+0.05 %", "48.46", "48.35", "48.45"
-   "aoi_chain, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "3.080", "111.36", "114.50", "111.35", "111.32", "+2.86 %", "108.71", "115.73", "108.69"
-   "aoi_chain, rise", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "rise>fall", "2.481", "92.64", "101.37", "92.43", "94.85", "+6.87 %", "67.27", "75.71", "67.52"
-   "aoi_chain, rise", "mux2_1:A0>X", "A1=1 S=0", "fall>fall", "5.000", "132.51", "145.04", "132.56", "135.35", "+7.16 %", "34.92", "35.93", "42.06"
-   "aoi_chain, fall", "nand3_1:C>Y", "A=1 B=1", "fall>rise", "2.911", "39.76", "38.24", "39.73", "39.73", "-3.75 %", "32.89", "34.00", "32.96"
-   "aoi_chain, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "2.975", "33.55", "37.11", "33.54", "33.96", "+9.28 %", "29.68", "38.01", "29.77"
-   "aoi_chain, fall", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "fall>rise", "2.592", "142.37", "151.15", "142.40", "145.44", "+3.92 %", "102.91", "109.18", "102.90"
-   "aoi_chain, fall", "mux2_1:A0>X", "A1=0 S=0", "rise>rise", "5.000", "120.46", "132.04", "120.27", "122.46", "+7.83 %", "34.28", "36.19", "38.14"
-   "long, rise", "inv_1:A>Y", "-", "rise>fall", "4.351", "49.62", "49.58", "49.33", "49.33", "+0.51 %", "28.55", "29.53", "28.57"
-   "long, rise", "xnor2_1:B>Y", "A=0", "fall>rise", "5.041", "76.24", "73.88", "76.23", "76.60", "-3.54 %", "74.47", "79.95", "74.45"
-   "long, rise", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "7.871", "179.25", "186.72", "179.10", "181.20", "+3.05 %", "43.15", "43.79", "43.14"
-   "long, rise", "buf_8:A>X", "-", "fall>fall", "2.849", "64.27", "68.39", "64.22", "64.49", "+6.05 %", "13.49", "14.74", "13.50"
-   "long, rise", "inv_1:A>Y", "-", "fall>rise", "10.000", "42.86", "45.14", "42.85", "43.44", "+3.93 %", "46.46", "47.26", "46.50"
-   "long, fall", "inv_1:A>Y", "-", "fall>rise", "4.951", "54.65", "51.96", "54.46", "54.46", "-4.59 %", "36.54", "36.02", "36.63"
-   "long, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "5.041", "86.71", "87.79", "86.72", "86.49", "+1.51 %", "36.35", "37.43", "74.45"
-   "long, fall", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "7.871", "164.12", "170.24", "179.10", "164.52", "+3.48 %", "43.14", "43.77", "43.14"
-   "long, fall", "buf_8:A>X", "-", "fall>fall", "2.849", "64.26", "68.39", "64.22", "64.48", "+6.05 %", "13.49", "14.74", "13.50"
-   "long, fall", "inv_1:A>Y", "-", "fall>rise", "10.000", "42.86", "45.14", "42.85", "43.44", "+3.92 %", "46.46", "47.26", "46.50"
-   "wide, rise", "buf_8:A>X", "-", "rise>rise", "2.592", "86.96", "87.15", "86.60", "86.60", "+0.63 %", "15.30", "15.37", "15.26"
-   "wide, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "5.373", "88.36", "89.99", "88.34", "88.39", "+1.81 %", "35.29", "37.08", "38.33"
-   "wide, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.873", "61.98", "65.22", "63.08", "62.61", "+4.16 %", "40.26", "40.81", "40.24"
-   "wide, rise", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "120.10", "123.92", "120.07", "120.25", "+3.05 %", "94.65", "95.57", "94.68"
-   "wide, fall", "buf_8:A>X", "-", "fall>fall", "2.482", "93.42", "93.78", "93.12", "93.12", "+0.71 %", "15.80", "15.79", "15.77"
-   "wide, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "5.282", "115.61", "117.58", "115.60", "115.61", "+1.70 %", "35.87", "36.35", "42.83"
-   "wide, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.873", "87.62", "88.77", "90.48", "87.79", "+1.12 %", "34.15", "33.66", "40.24"
-   "wide, fall", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "118.16", "122.36", "120.07", "117.99", "+3.70 %", "94.60", "95.32", "94.68"
-   "xnor_aoi, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.563", "62.43", "62.73", "62.39", "62.39", "+0.55 %", "38.49", "38.14", "38.50"
-   "xnor_aoi, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "153.05", "156.56", "153.05", "152.93", "+2.37 %", "169.07", "170.65", "169.33"
-   "xnor_aoi, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.563", "88.03", "87.62", "87.99", "87.99", "-0.43 %", "32.55", "32.22", "38.50"
-   "xnor_aoi, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "151.10", "155.03", "153.05", "150.99", "+2.68 %", "169.08", "170.39", "169.33"
+   "example, rise", "inv_1:A>Y", "-", "rise>fall", "3.051", "31.78", "29.99", "31.56", "31.56", "-5.00 %", "18.80", "18.30", "18.79"
+   "example, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "3.025", "36.03", "35.03", "36.02", "35.79", "-2.13 %", "30.16", "29.57", "30.17"
+   "example, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "8.000", "103.42", "109.76", "103.42", "103.18", "+6.37 %", "45.14", "45.40", "47.77"
+   "example, fall", "inv_1:A>Y", "-", "fall>rise", "3.057", "34.31", "32.54", "34.10", "34.10", "-4.58 %", "23.82", "23.13", "23.85"
+   "example, fall", "nand3_1:B>Y", "A=1 C=1", "rise>fall", "2.830", "67.65", "67.13", "67.64", "67.39", "-0.39 %", "50.49", "48.91", "50.54"
+   "example, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "8.000", "136.97", "146.43", "136.98", "136.41", "+7.34 %", "43.68", "44.34", "50.88"
+   "xnor_a, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "3.148", "55.78", "53.56", "55.77", "55.77", "-3.96 %", "41.75", "42.07", "41.75"
+   "xnor_a, rise", "inv_1:A>Y", "-", "fall>rise", "2.738", "33.77", "35.26", "33.54", "33.64", "+4.80 %", "23.03", "25.36", "23.05"
+   "xnor_a, rise", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "51.69", "54.45", "51.67", "52.47", "+3.77 %", "44.19", "45.93", "44.25"
+   "xnor_a, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "3.148", "80.66", "78.22", "80.64", "80.64", "-3.01 %", "35.57", "35.56", "41.75"
+   "xnor_a, fall", "inv_1:A>Y", "-", "fall>rise", "2.738", "31.71", "33.67", "33.54", "31.55", "+6.72 %", "21.83", "24.39", "23.05"
+   "xnor_a, fall", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "51.27", "54.31", "51.67", "52.13", "+4.18 %", "44.13", "45.88", "44.25"
+   "mux_select, rise", "mux2_1:S>X", "A0=0 A1=1", "rise>rise", "3.297", "131.68", "129.96", "131.56", "131.56", "-1.21 %", "29.02", "29.06", "29.04"
+   "mux_select, rise", "inv_1:A>Y", "-", "rise>fall", "3.102", "27.93", "28.72", "27.86", "27.86", "+3.06 %", "16.94", "18.97", "16.97"
+   "mux_select, rise", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "277.89", "281.76", "277.90", "278.68", "+1.10 %", "300.12", "300.16", "300.09"
+   "mux_select, fall", "mux2_1:S>X", "A0=1 A1=0", "fall>rise", "3.297", "164.23", "161.45", "164.06", "164.06", "-1.59 %", "27.73", "27.62", "29.04"
+   "mux_select, fall", "inv_1:A>Y", "-", "rise>fall", "3.102", "27.43", "28.39", "27.86", "27.29", "+4.02 %", "16.71", "18.81", "16.97"
+   "mux_select, fall", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "277.80", "281.73", "277.90", "278.62", "+1.11 %", "300.12", "300.16", "300.09"
+   "buf_driving, rise", "inv_1:A>Y", "-", "rise>fall", "9.043", "55.40", "49.77", "55.18", "55.18", "-9.80 %", "38.40", "35.08", "38.43"
+   "buf_driving, rise", "buf_8:A>X", "-", "fall>fall", "2.709", "63.46", "64.54", "63.39", "62.01", "+4.08 %", "13.77", "14.36", "13.80"
+   "buf_driving, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "20.000", "254.29", "254.09", "254.29", "254.48", "-0.15 %", "314.14", "314.21", "314.02"
+   "buf_driving, fall", "inv_1:A>Y", "-", "fall>rise", "9.414", "62.20", "55.17", "62.02", "62.02", "-11.04 %", "50.39", "47.33", "50.46"
+   "buf_driving, fall", "buf_8:A>X", "-", "rise>rise", "3.280", "61.34", "65.62", "61.33", "60.00", "+9.37 %", "13.29", "14.74", "13.31"
+   "buf_driving, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "20.000", "63.53", "65.66", "63.52", "64.27", "+2.15 %", "80.14", "80.64", "80.22"
+   "buf_driven, rise", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "rise>fall", "9.043", "113.18", "104.44", "112.94", "112.94", "-7.53 %", "91.72", "92.24", "91.87"
+   "buf_driven, rise", "buf_8:A>X", "-", "fall>fall", "4.468", "84.43", "92.45", "84.33", "84.45", "+9.47 %", "16.45", "18.35", "16.44"
+   "buf_driven, rise", "xnor2_1:B>Y", "A=1", "fall>fall", "12.000", "116.01", "117.56", "115.99", "116.86", "+0.60 %", "90.54", "90.40", "90.54"
+   "buf_driven, fall", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "fall>rise", "9.414", "211.61", "194.32", "211.49", "211.49", "-8.12 %", "186.81", "203.37", "187.04"
+   "buf_driven, fall", "buf_8:A>X", "-", "rise>rise", "5.015", "104.68", "115.45", "103.96", "107.93", "+6.96 %", "19.84", "23.88", "19.80"
+   "buf_driven, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "12.000", "101.19", "104.76", "101.17", "102.74", "+1.96 %", "63.08", "62.98", "130.50"
+   "aoi_chain, rise", "nand3_1:C>Y", "A=1 B=1", "rise>fall", "2.709", "71.98", "71.11", "71.95", "71.95", "-1.17 %", "49.54", "48.35", "49.57"
+   "aoi_chain, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "3.155", "113.13", "114.49", "113.12", "112.73", "+1.56 %", "109.41", "115.73", "109.47"
+   "aoi_chain, rise", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "rise>fall", "2.829", "94.15", "101.37", "93.88", "95.88", "+5.73 %", "72.17", "75.71", "72.25"
+   "aoi_chain, rise", "mux2_1:A0>X", "A1=1 S=0", "fall>fall", "5.000", "134.91", "145.04", "134.87", "136.03", "+6.62 %", "35.22", "35.93", "42.53"
+   "aoi_chain, fall", "nand3_1:C>Y", "A=1 B=1", "fall>rise", "3.280", "41.90", "39.52", "41.85", "41.85", "-5.58 %", "35.32", "34.72", "35.39"
+   "aoi_chain, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "3.103", "35.20", "37.02", "35.12", "34.86", "+6.19 %", "33.03", "38.01", "33.12"
+   "aoi_chain, fall", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "fall>rise", "3.021", "147.94", "151.14", "147.95", "149.70", "+0.96 %", "108.16", "109.18", "108.16"
+   "aoi_chain, fall", "mux2_1:A0>X", "A1=0 S=0", "rise>rise", "5.000", "122.21", "132.04", "122.14", "122.48", "+7.81 %", "34.90", "36.19", "38.93"
+   "long, rise", "inv_1:A>Y", "-", "rise>fall", "4.468", "48.85", "47.47", "48.50", "48.50", "-2.13 %", "30.11", "30.40", "30.04"
+   "long, rise", "xnor2_1:B>Y", "A=0", "fall>rise", "5.365", "79.59", "75.10", "79.56", "79.70", "-5.76 %", "77.36", "80.10", "77.38"
+   "long, rise", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "9.043", "182.86", "186.72", "182.65", "183.55", "+1.73 %", "46.46", "43.79", "46.45"
+   "long, rise", "buf_8:A>X", "-", "fall>fall", "3.148", "66.98", "68.39", "66.90", "65.80", "+3.94 %", "14.13", "14.74", "14.17"
+   "long, rise", "inv_1:A>Y", "-", "fall>rise", "10.000", "44.14", "45.14", "44.15", "44.42", "+1.63 %", "46.58", "47.26", "46.64"
+   "long, fall", "inv_1:A>Y", "-", "fall>rise", "5.015", "54.04", "50.02", "53.71", "53.71", "-6.87 %", "38.83", "37.47", "38.79"
+   "long, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "5.365", "89.09", "89.39", "89.02", "88.54", "+0.96 %", "37.71", "37.50", "77.38"
+   "long, fall", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "9.043", "168.82", "170.25", "182.65", "168.61", "+0.98 %", "46.45", "43.77", "46.45"
+   "long, fall", "buf_8:A>X", "-", "fall>fall", "3.148", "66.98", "68.39", "66.90", "65.79", "+3.95 %", "14.13", "14.74", "14.17"
+   "long, fall", "inv_1:A>Y", "-", "fall>rise", "10.000", "44.14", "45.14", "44.15", "44.41", "+1.64 %", "46.58", "47.26", "46.64"
+   "wide, rise", "buf_8:A>X", "-", "rise>rise", "3.025", "85.57", "84.27", "85.12", "85.12", "-1.00 %", "16.30", "16.04", "16.26"
+   "wide, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "5.457", "89.70", "90.39", "89.68", "89.59", "+0.89 %", "35.56", "37.09", "38.55"
+   "wide, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "3.026", "63.22", "65.22", "64.25", "63.73", "+2.34 %", "41.46", "40.80", "41.63"
+   "wide, rise", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "120.98", "123.92", "121.00", "120.74", "+2.63 %", "94.54", "95.56", "94.60"
+   "wide, fall", "buf_8:A>X", "-", "fall>fall", "2.830", "92.92", "91.40", "92.46", "92.46", "-1.15 %", "16.97", "16.71", "16.95"
+   "wide, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "5.356", "116.98", "117.95", "116.97", "116.89", "+0.91 %", "36.05", "36.35", "43.03"
+   "wide, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "3.026", "89.51", "88.77", "92.36", "89.58", "-0.90 %", "35.00", "33.66", "41.63"
+   "wide, fall", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "118.96", "122.36", "121.00", "118.53", "+3.23 %", "94.50", "95.32", "94.60"
+   "xnor_aoi, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.709", "63.51", "63.12", "63.43", "63.43", "-0.48 %", "39.90", "38.62", "39.96"
+   "xnor_aoi, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "154.10", "156.43", "154.11", "153.67", "+1.80 %", "168.69", "170.65", "168.65"
+   "xnor_aoi, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.709", "89.84", "89.23", "89.76", "89.76", "-0.59 %", "33.39", "32.29", "39.96"
+   "xnor_aoi, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "151.95", "155.00", "154.11", "151.59", "+2.25 %", "168.76", "170.39", "168.65"
+   "sample_all, rise", "inv_1:A>Y", "-", "rise>fall", "3.051", "43.55", "41.05", "43.26", "43.26", "-5.11 %", "26.12", "25.64", "26.05"
+   "sample_all, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "5.457", "46.37", "44.68", "46.29", "46.10", "-3.08 %", "40.26", "41.85", "40.34"
+   "sample_all, rise", "xnor2_1:A>Y", "B=1", "rise>rise", "9.414", "107.70", "106.98", "107.64", "108.20", "-1.13 %", "52.98", "50.19", "111.00"
+   "sample_all, rise", "buf_8:A>X", "-", "rise>rise", "10.000", "65.25", "72.44", "85.41", "64.08", "+13.05 %", "16.25", "18.04", "18.67"
+   "sample_all, fall", "inv_1:A>Y", "-", "fall>rise", "3.057", "45.80", "43.35", "45.50", "45.50", "-4.72 %", "31.73", "31.48", "31.66"
+   "sample_all, fall", "nand3_1:B>Y", "A=1 C=1", "rise>fall", "5.356", "85.74", "84.23", "85.71", "85.65", "-1.66 %", "70.38", "73.81", "70.38"
+   "sample_all, fall", "xnor2_1:A>Y", "B=0", "fall>rise", "9.414", "124.83", "120.51", "124.69", "125.84", "-4.23 %", "110.82", "122.31", "111.00"
+   "sample_all, fall", "buf_8:A>X", "-", "rise>rise", "10.000", "85.82", "96.65", "85.41", "88.93", "+8.68 %", "18.67", "21.80", "18.67"
+   "sample_xnor_b, rise", "inv_1:A>Y", "-", "rise>fall", "4.468", "48.85", "47.43", "48.50", "48.50", "-2.21 %", "30.11", "30.46", "30.04"
+   "sample_xnor_b, rise", "xnor2_1:B>Y", "A=0", "fall>rise", "2.738", "63.86", "63.63", "63.82", "63.97", "-0.54 %", "56.50", "58.00", "56.53"
+   "sample_xnor_b, rise", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "3.148", "70.10", "71.40", "70.04", "70.49", "+1.29 %", "56.03", "60.34", "56.12"
+   "sample_xnor_b, rise", "inv_1:A>Y", "-", "fall>rise", "6.000", "49.81", "55.41", "49.71", "51.10", "+8.44 %", "37.43", "43.11", "37.46"
+   "sample_xnor_b, fall", "inv_1:A>Y", "-", "fall>rise", "5.015", "54.04", "50.01", "53.71", "53.71", "-6.89 %", "38.83", "37.53", "38.79"
+   "sample_xnor_b, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "2.738", "81.43", "83.24", "81.36", "80.90", "+2.89 %", "28.02", "28.06", "56.53"
+   "sample_xnor_b, fall", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "3.148", "60.55", "59.71", "70.04", "60.54", "-1.37 %", "53.36", "54.58", "56.12"
+   "sample_xnor_b, fall", "inv_1:A>Y", "-", "fall>rise", "6.000", "48.85", "54.27", "49.71", "49.20", "+10.31 %", "36.89", "42.48", "37.46"
 
-The chained delay lies from -5.84 % to +12.60 % off the table at the simulated slew. The largest is
-buf_8 A>X on ``buf_driving`` with a falling input, driven by inv_1 into an 8.2 fF pin: inv_1 runs
-5.84 % faster than its table into the real buf_8 input and hands on a 14.71 ps slew, and buf_8 then
-takes 64.07 ps where the table gives 56.90 ps. The two-stage cells lie furthest above their tables,
-buf_8 by 0.63 % to 12.60 % and mux2_1 A0 and A1 by 1.70 % to 7.83 %, while mux2_1 S lies within
--0.47 % to +3.48 %.
+The chained delay lies from -11.04 % to +13.05 % off the table at the simulated slew. Every first
+stage, which ngspice drives with the same driver edge as the benches, is faster in the chain than its
+table, by 0.48 % to 11.04 %, and most where it drives buf_8: inv_1 into buf_8's 9.043 fF and 9.414 fF
+by 9.80 % and 11.04 %, and a221oi_1 B2 into the same pin by 7.53 % and 8.12 %. There the waveform is
+the benches' own, so the difference comes from the next gate's real input against its Liberty
+capacitance and from the table's own error, which is at most 1.82 % for inv_1's delay (section 5.1).
+Past the first stage the two-stage cells lie furthest above their tables, buf_8 by 3.94 % to 13.05 %
+and mux2_1 A0 and A1 by 0.89 % to 7.81 %, while mux2_1 S lies within +0.98 % to +1.73 %. The largest is
+buf_8 A>X on ``sample_all`` with a rising input, driven by xnor2_1 into 10 fF, which takes 72.44 ps
+where the table gives 64.08 ps. The driver-edge study that ends the check (section 2) drives each
+later stage alone to part the waveform from the load, and is not gated.
 
 The fit's proof-point errors are shown by arc class, as the following table gives. Single-stage arcs
 are those of inv_1, nand3_1 and a221oi_1, two-stage arcs those of buf_8 and mux2_1 A0 and A1, and
@@ -1487,39 +1519,38 @@ else the rule of its hand g). Errors are in percent of ngspice. The check prints
 .. csv-table::
    :header: "Class", "Figure", "Edge", "Points", "Model within ±1.5 %", "Table within ±1.5 %", "Model past ±4.5 %", "Table past ±4.5 %", "Largest model error", "Largest table error"
 
-   "single-stage", "delay", "rise", "1425", "1228", "1162", "0", "0", "+3.26 % (+0.58 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.15 ps", "+3.01 % (+0.54 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.15 ps"
-   "single-stage", "delay", "fall", "1425", "1295", "1131", "0", "0", "+2.48 % (+0.50 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=1 B1=0 B2=1, midpoint h 0.330, slew 15.15 ps", "-2.71 % (-3.51 ps), sg13g2_a221oi_1 A1>Y A2=1 B1=0 B2=0 C1=0, midpoint h 1.458, slew 186.03 ps"
-   "single-stage", "slew", "rise", "1425", "1364", "1299", "0", "2", "+4.37 % (+0.52 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 25.01 ps", "+4.81 % (+0.58 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 25.01 ps"
-   "single-stage", "slew", "fall", "1425", "1339", "1222", "0", "1", "+4.10 % (+0.43 ps), sg13g2_inv_1 A>Y, midpoint h 0.542, slew 25.01 ps", "+4.83 % (+0.51 ps), sg13g2_inv_1 A>Y, midpoint h 0.542, slew 25.01 ps"
-   "two-stage", "delay", "rise", "345", "199", "190", "0", "0", "-3.41 % (-4.92 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 2.392, slew 163.17 ps", "-3.51 % (-5.06 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 2.392, slew 163.17 ps"
-   "two-stage", "delay", "fall", "345", "171", "171", "0", "0", "-4.23 % (-7.84 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.392, slew 208.88 ps", "-4.27 % (-7.91 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.392, slew 208.88 ps"
-   "two-stage", "slew", "rise", "345", "316", "313", "0", "0", "+3.20 % (+0.60 ps), sg13g2_mux2_1 A0>X A1=0 S=0, midpoint h 0.330, slew 112.65 ps", "+3.29 % (+0.41 ps), sg13g2_buf_8 A>X, drawn point h 0.338, slew 71.24 ps"
-   "two-stage", "slew", "fall", "345", "312", "309", "0", "0", "-2.35 % (-0.46 ps), sg13g2_buf_8 A>X, midpoint h 0.330, slew 186.03 ps", "-2.19 % (-0.42 ps), sg13g2_buf_8 A>X, midpoint h 0.330, slew 186.03 ps"
-   "both-sense", "delay", "rise", "372", "326", "297", "0", "0", "-2.06 % (-2.57 ps), sg13g2_xnor2_1 B>Y A=1, drawn point h 1.374, slew 125.82 ps", "-2.40 % (-3.00 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 0.889, slew 186.03 ps"
-   "both-sense", "delay", "fall", "372", "308", "283", "0", "0", "-2.81 % (-4.05 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.392, slew 15.15 ps", "-2.84 % (-6.56 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.392, slew 307.21 ps"
-   "both-sense", "slew", "rise", "372", "369", "362", "0", "0", "-1.91 % (-1.51 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 0.542, slew 186.03 ps", "+1.96 % (+3.98 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 3.924, slew 307.21 ps"
-   "both-sense", "slew", "fall", "372", "372", "370", "0", "0", "-1.23 % (-0.43 ps), sg13g2_xnor2_1 B>Y A=1, midpoint h 0.330, slew 112.65 ps", "+1.52 % (+0.82 ps), sg13g2_xnor2_1 B>Y A=0, drawn point h 1.324, slew 111.64 ps"
+   "single-stage", "delay", "rise", "1653", "1652", "1610", "0", "0", "+1.58 % (+0.83 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=1 B1=0 B2=1, midpoint h 0.330, slew 25.27 ps", "-1.81 % (-4.52 ps), sg13g2_nor2_1 B>Y A=0, midpoint h 6.438, slew 320.50 ps"
+   "single-stage", "delay", "fall", "1653", "1633", "1577", "0", "0", "-1.72 % (-1.45 ps), sg13g2_a221oi_1 A1>Y A2=1 B1=0 B2=1 C1=0, midpoint h 1.458, slew 69.81 ps", "-1.98 % (-3.51 ps), sg13g2_a221oi_1 A2>Y A1=1 B1=0 B2=1 C1=0, midpoint h 2.392, slew 320.50 ps"
+   "single-stage", "slew", "rise", "1653", "1653", "1653", "0", "0", "+0.90 % (+0.24 ps), sg13g2_nand3_1 C>Y A=1 B=1, midpoint h 0.330, slew 25.27 ps", "-1.16 % (-0.78 ps), sg13g2_inv_1 A>Y, midpoint h 0.889, slew 320.50 ps"
+   "single-stage", "slew", "fall", "1653", "1653", "1653", "0", "0", "-1.27 % (-0.12 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.21 ps", "+1.38 % (+0.31 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=0 B1=1 B2=0, midpoint h 0.889, slew 25.27 ps"
+   "two-stage", "delay", "rise", "345", "206", "180", "0", "0", "-3.38 % (-3.80 ps), sg13g2_mux2_1 A0>X A1=1 S=0, midpoint h 2.102, slew 69.81 ps", "-3.50 % (-3.93 ps), sg13g2_mux2_1 A0>X A1=1 S=0, midpoint h 2.102, slew 69.81 ps"
+   "two-stage", "delay", "fall", "345", "171", "162", "0", "0", "-4.34 % (-6.53 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.102, slew 101.60 ps", "-4.37 % (-6.57 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.102, slew 101.60 ps"
+   "two-stage", "slew", "rise", "345", "345", "345", "0", "0", "-1.48 % (-0.44 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 0.889, slew 69.81 ps", "-1.30 % (-0.35 ps), sg13g2_mux2_1 A0>X A1=1 S=0, drawn point h 0.739, slew 11.89 ps"
+   "two-stage", "slew", "fall", "345", "345", "343", "0", "0", "+1.45 % (+0.87 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 3.924, slew 69.81 ps", "-1.51 % (-0.53 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 0.889, slew 15.21 ps"
+   "both-sense", "delay", "rise", "372", "344", "317", "0", "0", "-1.97 % (-2.02 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 1.458, slew 15.21 ps", "-2.16 % (-3.44 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 1.458, slew 192.84 ps"
+   "both-sense", "delay", "fall", "372", "305", "286", "0", "0", "-2.94 % (-4.20 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.102, slew 15.21 ps", "-3.17 % (-7.14 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.102, slew 320.50 ps"
+   "both-sense", "slew", "rise", "372", "372", "372", "0", "0", "-0.63 % (-0.19 ps), sg13g2_mux2_1 S>X A0=0 A1=1, drawn point h 0.739, slew 11.89 ps", "+0.60 % (+0.28 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 0.330, slew 25.27 ps"
+   "both-sense", "slew", "fall", "372", "372", "372", "0", "0", "-0.68 % (-0.25 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 0.889, slew 192.84 ps", "-0.69 % (-0.24 ps), sg13g2_mux2_1 S>X A0=1 A1=0, midpoint h 0.889, slew 25.27 ps"
 
-No proof point's model error passed 4.5 %. Three table errors of inv_1's output slew did, at 0.58 ps or
-less, within the bound's 1.8 ps. The following table gives the histogram of the 18 path errors of each
-gated way.
+No proof point's model or table error passed 4.5 %. The following table gives the histogram of the 22
+path errors of each gated way.
 
 .. csv-table::
    :header: "Error", "Calculator against SPICE", "sta against SPICE", "Slowest against slowest"
 
    "below -10.0", "0", "0", "0"
    "[-10.0, -7.5)", "0", "0", "0"
-   "[-7.5, -4.5)", "4", "5", "4"
-   "[-4.5, -3.5)", "3", "1", "3"
-   "[-3.5, -2.5)", "3", "2", "3"
-   "[-2.5, -1.5)", "5", "5", "5"
-   "[-1.5, -0.5)", "2", "3", "2"
-   "[-0.5, +0.5)", "1", "1", "1"
-   "[+0.5, +1.5)", "0", "1", "0"
+   "[-7.5, -4.5)", "0", "0", "0"
+   "[-4.5, -3.5)", "1", "2", "1"
+   "[-3.5, -2.5)", "2", "1", "2"
+   "[-2.5, -1.5)", "3", "3", "3"
+   "[-1.5, -0.5)", "9", "4", "9"
+   "[-0.5, +0.5)", "5", "6", "5"
+   "[+0.5, +1.5)", "2", "3", "2"
    "[+1.5, +2.5)", "0", "0", "0"
-   "[+2.5, +3.5)", "0", "0", "0"
+   "[+2.5, +3.5)", "0", "2", "0"
    "[+3.5, +4.5)", "0", "0", "0"
-   "[+4.5, +7.5)", "0", "0", "0"
+   "[+4.5, +7.5)", "0", "1", "0"
    "[+7.5, +10.0]", "0", "0", "0"
    "above +10.0", "0", "0", "0"
 
@@ -1534,21 +1565,21 @@ without ``-lib``, so that each cell is logic from its ``function``, and proves t
 equal to the RTL by SAT on a miter (``tcl/prove.tcl``). sta 3.1.0 then times every path from the
 inputs to the outputs with a 40 ps input transition and 10 fF on each output (``tcl/adder.tcl``).
 
-The carry path from cin to cout is sensitised by a = 1111 and b = 0000. walef writes the mapped
-netlist from Yosys's JSON as instances of the kit's subcircuits in the kit's own port order, ties a
-and b to the rails, drives cin with a straight 40 ps ramp and loads every output with 10 fF, and runs
-it through its own workers for each edge of cin. sta times the same path under ``set_case_analysis``
-with every arc from a pin whose net is constant cut. The constant pins are those to which OpenSTA's
-own propagation gives a logic value (``sta::pin_sim_logic_value``). A run with case analysis alone is
+The carry path from cin to cout is sensitised by a = 1111 and b = 0000. walef writes the mapped netlist
+from Yosys's JSON as instances of the kit's subcircuits in the kit's own port order, ties a and b to the
+rails, drives cin with the driver edge at a 40 ps slew and loads every output with 10 fF, and runs it
+through its own workers for each edge of cin. sta times the same path under ``set_case_analysis`` with
+every arc from a pin whose net is constant cut. The constant pins are those to which OpenSTA's own
+propagation gives a logic value (``sta::pin_sim_logic_value``). A run with case analysis alone is
 reported beside the gated one. The sta figures are taken in a fresh run for each mode, because OpenSTA
 3.1.0 keeps the slews that it has already found after a later ``set_disable_timing``.
 
-The figures come from ``walef check`` at commit 74b3fe7 on the eight-cell library (Yosys 0.69, sta
-3.1.0). ABC mapped the adder to 28 cells of 232.24 µm², as the following table gives, and the proof
-ended ``SAT proof finished - no model found: SUCCESS!`` on 500 variables and 1,285 clauses. The only
-warning of either run, once from ``synth``'s own ABC pass and once from the mapping, was ABC's note
-that the network is combinational, which the check lists as harmless. The worst path was a[0] rising
-to cout rising, 624.75 ps.
+The figures come from the check of ``make libraries`` at commit 61dbc84 on the eight-cell library of
+section 5.1 (``build/libraries/tt/check/check.txt``; Yosys 0.69, sta 3.1.0). ABC mapped the adder to 28
+cells of 232.24 µm², as the following table gives, and the proof ended ``SAT proof finished - no model
+found: SUCCESS!`` on 500 variables and 1,285 clauses. The only warning of either run, once from
+``synth``'s own ABC pass and once from the mapping, was ABC's note that the network is combinational,
+which the check lists as harmless. The worst path was a[0] rising to cout rising, 653.50 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1581,45 +1612,41 @@ The carry path passes nand3_1 A and then nand2_1 B and nand3_1 B in turn, eight 
      - sta, case analysis alone
      - Over the gated run
    * - rise
-     - 592.06
+     - 593.05
      - 64.09
-     - 538.65
-     - 54.56
-     - -9.02 %
-     - 538.76
-     - +0.02 %
+     - 561.99
+     - 58.05
+     - -5.24 %
+     - 563.40
+     - +0.25 %
    * - fall
-     - 519.14
+     - 520.55
      - 71.23
-     - 480.46
-     - 68.01
-     - -7.45 %
-     - 483.71
-     - +0.68 %
+     - 498.19
+     - 68.51
+     - -4.30 %
+     - 503.73
+     - +1.11 %
 
-Both edges pass the 10 % gate, the rising one by less than a percent. The tables are fast on every
-stage of the chain. A one-off stage-by-stage reading of the same runs gave the nand2_1 B stages 67 ps
-to 68 ps in ngspice against 61.4 ps in sta, the nand3_1 B stages 84.0 ps against 75.5 ps, and the last
-nand2_1 into 10 fF 76.3 ps against 66.2 ps. The slew at cout in sta is 14.9 % below ngspice's for a
-rising cin and 4.5 % for a falling one. Both the waveform of section 5.6 and the load that the real gate
-inputs of the chain present against their Liberty capacitance may add to this, and this release does
-not separate the two.
+Both edges pass the 10 % gate, with sta 5.24 % and 4.30 % fast. The slew at cout in sta is 9.42 %
+below ngspice's for a rising cin and 3.82 % for a falling one. Both the waveform of section 5.6 and the
+load that the real gate inputs of the chain present against their Liberty capacitance may add to this,
+and this release does not separate the two on the adder.
 
 6 Results at ss and ff
 ======================
 
 The slow and fast corners are characterised by ``make libraries`` on the whole cell list, with the same
 method, lattice rules and acceptance bound as tt (4.5 % or 1.8 ps at every grid and proof point). The
-figures of this section come from ``make libraries`` at commit 51b0070 on 8 workers (2026-12-20), which
-wrote the committed domains, libraries, miss lists and effort tables. Its tt library came out byte
-for byte equal to the one committed at a939893, whose fit still found the domain itself, so moving the
-domain into a step of its own moved no number.
+figures of this section come from ``make libraries`` at commit 61dbc84 on 8 workers (2026-12-20, 22 min
+13 s), which wrote the domains, libraries, miss lists, effort tables and check summaries committed as
+c451646, and from its log. Every corner is fitted with the driver edge of ``domains/tt.toml``.
 
 6.1 Domains
 -----------
 
 The following table gives the domain of each corner from ``domains/<corner>.toml``. xnor2_1 A>Y with
-B = 0, output rise, sets s_max at every corner. Each domain step made 390 runs.
+B = 0, output rise, sets s_max at every corner. Each domain step made 392 runs.
 
 .. list-table::
    :header-rows: 1
@@ -1633,29 +1660,29 @@ B = 0, output rise, sets s_max at every corner. Each domain step made 390 runs.
      - mos_ss, 1.08 V, 125 °C
      - mos_ff, 1.32 V, -40 °C
    * - C_in of inv_1 A, rise / fall
-     - 2.938 fF / 2.849 fF
-     - 2.751 fF / 2.679 fF
-     - 3.139 fF / 3.058 fF
+     - 3.297 fF / 3.148 fF
+     - 3.074 fF / 2.962 fF
+     - 3.517 fF / 3.390 fF
    * - s_ref
      - 45.70 ps
      - 67.46 ps
      - 33.01 ps
    * - slew axis (s_ref / 4 to s_max)
-     - 11.42 ps to 382.69 ps
-     - 16.86 ps to 558.37 ps
-     - 8.25 ps to 260.48 ps
+     - 11.42 ps to 400.21 ps
+     - 16.86 ps to 586.12 ps
+     - 8.25 ps to 271.40 ps
    * - input slew of the probe round that set s_max
-     - 382.26 ps
-     - 557.99 ps
-     - 259.99 ps
+     - 398.42 ps
+     - 583.57 ps
+     - 270.06 ps
    * - h of buf_8 driving inv_1 (C_in of buf_8 A)
-     - 0.360 (8.043 fF)
-     - 0.364 (7.450 fF)
-     - 0.355 (8.722 fF)
+     - 0.349 (9.229 fF)
+     - 0.349 (8.648 fF)
+     - 0.350 (9.855 fF)
    * - runs of the whole fit, of its budget of 12,000
      - 10,433
      - 9,905
-     - 10,433
+     - 9,905
    * - runs of the CI sample, of its budget of 3,000
      - (fitted whole)
      - 2,245
@@ -1664,189 +1691,191 @@ B = 0, output rise, sets s_max at every corner. Each domain step made 390 runs.
 6.2 Accuracy at ss
 ------------------
 
-No arc edge missed at ss, and every pin of the eight cells stands in the library. Every cell held at
-8 × 8. The largest error over every grid and proof point is 0.931 of the bound (mux2_1 A1>X, A0 = 0,
-S = 1, output fall), the case of mux2_1's concave delay named in section 4.3. The following table gives
-the worst proof-point error of every side state and output edge (``build/libraries/ss/accuracy.md``).
+No arc edge missed at ss (``lib/misses/ss.txt`` lists none), and every pin of the eight cells stands in
+the library. Every cell held at 8 × 8. The largest error over every grid and proof point is 0.979 of the
+bound (mux2_1 A1>X, A0 = 0, S = 1, output fall, its written delay 4.40 % low), the case of mux2_1's
+concave delay named in section 4.3 and the thinnest margin of the three corners. The following table
+gives the worst proof-point error of every side state and output edge
+(``build/libraries/ss/accuracy.md``).
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
    :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-0.94 % (-2.24 ps),-1.57 % (-5.32 ps),-1.64 % (-1.95 ps),+1.13 % (+2.60 ps),0.364
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.40 % (-4.28 ps),-2.69 % (-5.11 ps),+2.60 % (+2.11 ps),+2.96 % (+2.64 ps),0.658
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.88 % (-2.92 ps),-1.12 % (-3.89 ps),-1.29 % (-1.60 ps),+1.14 % (+1.42 ps),0.288
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.35 % (-4.40 ps),-2.68 % (-5.01 ps),+2.07 % (+2.00 ps),+2.35 % (+2.36 ps),0.596
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.95 % (-2.92 ps),-1.46 % (-4.68 ps),-1.35 % (-1.81 ps),+1.15 % (+3.10 ps),0.324
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-2.37 % (-4.73 ps),-2.70 % (-5.03 ps),+2.28 % (+1.81 ps),+2.72 % (+2.36 ps),0.605
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.88 % (-3.18 ps),-1.38 % (-4.62 ps),-0.88 % (-0.97 ps),+1.34 % (+1.44 ps),0.307
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.71 % (-2.38 ps),-2.13 % (-6.30 ps),+1.92 % (+1.43 ps),+2.27 % (+1.68 ps),0.504
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.71 % (-2.61 ps),-0.79 % (-2.98 ps),-0.60 % (-0.85 ps),+0.88 % (+1.22 ps),0.195
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.68 % (-2.29 ps),-2.06 % (-6.01 ps),+1.38 % (+1.29 ps),+1.71 % (+1.59 ps),0.457
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.88 % (-3.00 ps),-1.08 % (-3.82 ps),-1.00 % (-1.25 ps),+1.06 % (+1.36 ps),0.241
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.71 % (-2.31 ps),-2.07 % (-6.04 ps),+1.86 % (+1.33 ps),+2.20 % (+1.57 ps),0.488
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,+1.05 % (+2.28 ps),-1.65 % (-4.96 ps),-1.98 % (-1.75 ps),+1.75 % (+4.13 ps),0.441
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.50 % (-3.05 ps),-1.98 % (-3.61 ps),-2.19 % (-1.92 ps),+2.24 % (+5.16 ps),0.499
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.99 % (-2.25 ps),-1.27 % (-2.88 ps),-1.65 % (-2.73 ps),+1.48 % (+1.57 ps),0.367
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-1.44 % (-2.94 ps),-1.93 % (-3.55 ps),+1.95 % (+1.82 ps),+2.29 % (+2.33 ps),0.510
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,-1.26 % (-2.64 ps),-1.61 % (-3.36 ps),+2.02 % (+1.79 ps),+2.38 % (+2.10 ps),0.528
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-1.42 % (-2.90 ps),-1.92 % (-3.52 ps),-2.20 % (-1.92 ps),+2.31 % (+5.29 ps),0.513
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.86 % (-1.94 ps),-1.36 % (-4.50 ps),+1.53 % (+1.34 ps),+1.91 % (+1.68 ps),0.425
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,+1.06 % (+2.20 ps),-1.64 % (-4.44 ps),-1.44 % (-1.06 ps),+1.80 % (+1.29 ps),0.399
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.78 % (-2.76 ps),-1.13 % (-3.97 ps),-1.29 % (-2.01 ps),+1.05 % (+2.64 ps),0.287
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,+1.23 % (+2.59 ps),-1.65 % (-4.49 ps),+1.59 % (+1.22 ps),+1.92 % (+1.57 ps),0.426
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.81 % (-2.62 ps),-1.30 % (-4.23 ps),-1.40 % (-2.36 ps),+1.57 % (+1.68 ps),0.349
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,+1.25 % (+2.62 ps),-1.64 % (-4.45 ps),-1.42 % (-1.04 ps),+1.79 % (+4.06 ps),0.397
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.85 % (-3.67 ps),-2.51 % (-7.47 ps),-1.50 % (-1.66 ps),+1.93 % (+5.42 ps),0.557
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.42 % (-1.64 ps),-2.17 % (-3.78 ps),-1.51 % (-0.40 ps),+2.08 % (+1.05 ps),0.483
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-2.17 % (-4.09 ps),-2.55 % (-4.80 ps),-2.30 % (-2.64 ps),+2.23 % (+2.51 ps),0.567
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+1.44 % (+2.44 ps),-2.16 % (-2.50 ps),-2.08 % (-1.95 ps),-2.43 % (-2.28 ps),0.539
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,-2.19 % (-2.48 ps),-2.59 % (-2.93 ps),-2.08 % (-2.40 ps),-2.07 % (-2.38 ps),0.576
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,+1.55 % (+1.59 ps),-2.19 % (-2.53 ps),-1.44 % (-0.38 ps),+2.04 % (+1.03 ps),0.487
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-2.06 % (-3.68 ps),-2.40 % (-4.60 ps),-2.55 % (-2.95 ps),-2.33 % (-2.69 ps),0.566
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,+1.47 % (+1.52 ps),-2.17 % (-2.51 ps),-2.10 % (-1.97 ps),-2.45 % (-2.30 ps),0.544
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,+1.77 % (+2.64 ps),-1.77 % (-3.71 ps),-2.44 % (-4.83 ps),+2.31 % (+2.87 ps),0.542
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,+1.46 % (+1.53 ps),-2.16 % (-2.52 ps),-2.15 % (-2.29 ps),-2.25 % (-2.19 ps),0.501
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.40 % (-4.37 ps),-2.68 % (-4.87 ps),+2.34 % (+2.75 ps),+2.47 % (+2.91 ps),0.595
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,+1.50 % (+1.56 ps),-2.18 % (-2.53 ps),-2.01 % (-1.87 ps),-2.41 % (-2.03 ps),0.536
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,-2.24 % (-2.60 ps),-2.63 % (-3.05 ps),-2.11 % (-2.44 ps),-2.15 % (-2.49 ps),0.584
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,+1.45 % (+1.49 ps),-2.18 % (-2.52 ps),-1.42 % (-0.38 ps),+2.05 % (+1.03 ps),0.484
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.40 % (-4.37 ps),-2.68 % (-4.87 ps),+2.34 % (+2.75 ps),+2.47 % (+2.91 ps),0.595
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,+1.50 % (+1.56 ps),-2.18 % (-2.53 ps),-2.01 % (-1.87 ps),-2.41 % (-2.03 ps),0.536
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+2.51 % (+2.18 ps),-2.84 % (-8.26 ps),-2.59 % (-3.32 ps),-2.54 % (-3.02 ps),0.631
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+1.46 % (+2.46 ps),-2.17 % (-2.51 ps),-1.39 % (-0.37 ps),+2.01 % (+1.01 ps),0.482
-   buf_8,A>X,,rise,+2.22 % (+4.78 ps),-2.32 % (-3.38 ps),-2.35 % (-0.67 ps),+2.00 % (+0.77 ps),0.515
-   buf_8,A>X,,fall,+2.07 % (+4.63 ps),-2.27 % (-3.50 ps),+2.90 % (+0.91 ps),+3.01 % (+0.94 ps),0.525
-   inv_1,A>Y,,rise,+2.44 % (+0.67 ps),-2.58 % (-7.15 ps),+4.49 % (+0.79 ps),+2.52 % (+0.94 ps),0.573
-   inv_1,A>Y,,fall,+2.42 % (+0.63 ps),-2.36 % (-3.99 ps),+3.86 % (+0.64 ps),+2.50 % (+1.16 ps),0.555
-   mux2_1,A0>X,"A1=0, S=0",rise,-2.43 % (-5.93 ps),-2.69 % (-6.57 ps),+1.20 % (+0.52 ps),+1.92 % (+0.56 ps),0.597
-   mux2_1,A0>X,"A1=0, S=0",fall,-4.11 % (-11.44 ps),-4.17 % (-11.60 ps),+2.44 % (+2.16 ps),+2.48 % (+2.19 ps),0.928
-   mux2_1,A0>X,"A1=1, S=0",rise,-3.55 % (-8.50 ps),-3.82 % (-9.14 ps),+3.11 % (+1.12 ps),+3.11 % (+1.12 ps),0.850
-   mux2_1,A0>X,"A1=1, S=0",fall,-2.61 % (-7.34 ps),-2.70 % (-7.57 ps),+1.81 % (+0.73 ps),+2.31 % (+0.93 ps),0.605
-   mux2_1,A1>X,"A0=0, S=1",rise,-2.46 % (-6.00 ps),-2.72 % (-6.64 ps),+1.20 % (+0.52 ps),+1.35 % (+0.59 ps),0.604
-   mux2_1,A1>X,"A0=0, S=1",fall,-4.13 % (-11.48 ps),-4.19 % (-11.65 ps),+2.45 % (+2.17 ps),+2.48 % (+2.20 ps),0.931
-   mux2_1,A1>X,"A0=1, S=1",rise,-3.56 % (-8.52 ps),-3.83 % (-9.16 ps),+3.08 % (+1.11 ps),+3.09 % (+1.11 ps),0.851
-   mux2_1,A1>X,"A0=1, S=1",fall,-2.59 % (-7.29 ps),-2.68 % (-7.52 ps),+1.88 % (+0.76 ps),+2.38 % (+0.96 ps),0.602
-   mux2_1,S>X,"A0=1, A1=0",rise,-1.53 % (-4.13 ps),-1.73 % (-4.66 ps),+0.52 % (+0.46 ps),+0.57 % (+0.51 ps),0.384
-   mux2_1,S>X,"A0=1, A1=0",fall,-2.23 % (-5.96 ps),-2.33 % (-7.64 ps),+0.62 % (+0.70 ps),-0.61 % (-0.32 ps),0.517
-   mux2_1,S>X,"A0=0, A1=1",rise,-1.88 % (-3.00 ps),-2.27 % (-7.53 ps),+0.84 % (+0.75 ps),+1.03 % (+0.92 ps),0.504
-   mux2_1,S>X,"A0=0, A1=1",fall,-2.65 % (-6.13 ps),-2.66 % (-6.16 ps),-1.00 % (-0.57 ps),+1.18 % (+0.47 ps),0.599
-   nand2_1,A>Y,"B=1",rise,-1.60 % (-1.87 ps),-2.47 % (-4.41 ps),-1.39 % (-0.55 ps),+2.32 % (+0.76 ps),0.549
-   nand2_1,A>Y,"B=1",fall,+1.83 % (+0.91 ps),-2.49 % (-4.38 ps),-1.28 % (-1.27 ps),+1.88 % (+1.15 ps),0.554
-   nand2_1,B>Y,"A=1",rise,+1.62 % (+0.72 ps),-2.26 % (-4.34 ps),-1.05 % (-0.97 ps),+1.73 % (+0.91 ps),0.502
-   nand2_1,B>Y,"A=1",fall,-1.01 % (-0.88 ps),-1.32 % (-1.59 ps),-0.99 % (-0.83 ps),+1.54 % (+0.61 ps),0.339
-   nand3_1,A>Y,"B=1, C=1",rise,+1.50 % (+0.63 ps),-2.30 % (-4.20 ps),-1.13 % (-1.17 ps),+1.87 % (+0.96 ps),0.510
-   nand3_1,A>Y,"B=1, C=1",fall,+2.00 % (+1.60 ps),-2.30 % (-7.20 ps),-1.76 % (-1.80 ps),+2.03 % (+5.83 ps),0.511
-   nand3_1,B>Y,"A=1, C=1",rise,-1.50 % (-1.77 ps),-2.16 % (-4.23 ps),-1.50 % (-1.43 ps),-1.85 % (-1.63 ps),0.480
-   nand3_1,B>Y,"A=1, C=1",fall,-0.85 % (-1.16 ps),-1.26 % (-3.60 ps),-1.86 % (-1.53 ps),+1.83 % (+1.10 ps),0.413
-   nand3_1,C>Y,"A=1, B=1",rise,-1.66 % (-2.01 ps),-2.13 % (-2.59 ps),-1.88 % (-1.55 ps),-2.05 % (-1.73 ps),0.474
-   nand3_1,C>Y,"A=1, B=1",fall,+1.02 % (+2.21 ps),-1.36 % (-3.92 ps),-1.58 % (-1.15 ps),+1.46 % (+3.01 ps),0.350
-   nor2_1,A>Y,"B=0",rise,-1.36 % (-3.12 ps),-1.88 % (-4.15 ps),-1.06 % (-0.82 ps),+1.66 % (+0.76 ps),0.418
-   nor2_1,A>Y,"B=0",fall,+1.71 % (+0.71 ps),-2.24 % (-2.45 ps),-1.10 % (-1.01 ps),+1.93 % (+0.85 ps),0.497
-   nor2_1,B>Y,"A=0",rise,-1.98 % (-3.83 ps),-2.68 % (-7.80 ps),-1.65 % (-1.97 ps),+1.88 % (+5.16 ps),0.595
-   nor2_1,B>Y,"A=0",fall,+1.49 % (+2.38 ps),-2.27 % (-2.53 ps),-1.46 % (-0.61 ps),+2.43 % (+1.15 ps),0.539
-   xnor2_1,A>Y,"B=0",rise,-1.33 % (-2.77 ps),-1.95 % (-5.63 ps),+1.32 % (+1.19 ps),+1.70 % (+4.59 ps),0.432
-   xnor2_1,A>Y,"B=0",fall,-1.13 % (-1.54 ps),-1.62 % (-5.10 ps),+1.30 % (+2.72 ps),+1.80 % (+3.76 ps),0.401
-   xnor2_1,A>Y,"B=1",rise,-1.51 % (-2.25 ps),-1.89 % (-5.98 ps),+1.01 % (+0.39 ps),+1.21 % (+0.46 ps),0.421
-   xnor2_1,A>Y,"B=1",fall,-1.18 % (-2.65 ps),-1.41 % (-3.65 ps),+0.62 % (+0.28 ps),+0.78 % (+0.36 ps),0.313
-   xnor2_1,B>Y,"A=0",rise,-2.01 % (-3.90 ps),-2.46 % (-4.76 ps),-2.13 % (-2.26 ps),+2.23 % (+2.41 ps),0.546
-   xnor2_1,B>Y,"A=0",fall,-1.33 % (-4.30 ps),-2.06 % (-5.86 ps),-1.51 % (-1.06 ps),+1.86 % (+0.78 ps),0.458
-   xnor2_1,B>Y,"A=1",rise,-1.93 % (-4.40 ps),-2.29 % (-5.22 ps),+1.21 % (+0.46 ps),+1.33 % (+0.51 ps),0.509
-   xnor2_1,B>Y,"A=1",fall,-0.74 % (-1.59 ps),-1.17 % (-3.39 ps),+0.61 % (+0.61 ps),+0.84 % (+0.83 ps),0.260
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-0.76 % (-1.70 ps),-1.10 % (-3.73 ps),+0.20 % (+0.24 ps),+0.35 % (+0.43 ps),0.245
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-1.67 % (-3.13 ps),-1.85 % (-3.47 ps),+0.41 % (+0.35 ps),+0.56 % (+0.59 ps),0.412
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.66 % (-2.55 ps),-1.03 % (-3.99 ps),-0.26 % (-1.09 ps),+0.34 % (+0.37 ps),0.230
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-1.62 % (-2.99 ps),-1.82 % (-3.36 ps),-0.38 % (-0.79 ps),+0.49 % (+0.50 ps),0.405
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.72 % (-2.16 ps),-1.00 % (-3.59 ps),-0.20 % (-0.19 ps),+0.32 % (+0.28 ps),0.223
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.64 % (-3.01 ps),-1.84 % (-3.38 ps),+0.38 % (+0.32 ps),+0.55 % (+0.56 ps),0.409
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.67 % (-1.64 ps),-0.99 % (-3.62 ps),-0.18 % (-0.21 ps),+0.33 % (+0.30 ps),0.219
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.46 % (-2.07 ps),-1.80 % (-5.28 ps),-0.20 % (-0.37 ps),+0.35 % (+0.32 ps),0.399
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,+0.70 % (+2.27 ps),-0.81 % (-3.39 ps),-0.25 % (-0.44 ps),+0.29 % (+1.39 ps),0.180
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.44 % (-1.91 ps),-1.79 % (-5.17 ps),-0.26 % (-0.43 ps),+0.39 % (+0.37 ps),0.397
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.68 % (-2.68 ps),-1.05 % (-3.68 ps),-0.22 % (-0.97 ps),+0.32 % (+0.35 ps),0.234
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.46 % (-1.93 ps),-1.81 % (-5.23 ps),+0.17 % (+0.13 ps),+0.33 % (+0.29 ps),0.403
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-0.59 % (-1.00 ps),-1.09 % (-2.87 ps),+0.22 % (+0.18 ps),+0.41 % (+0.33 ps),0.243
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.02 % (-1.72 ps),-1.37 % (-2.57 ps),+0.54 % (+0.29 ps),+0.72 % (+0.40 ps),0.305
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.59 % (-1.42 ps),-0.72 % (-1.73 ps),+0.22 % (+0.35 ps),+0.39 % (+1.71 ps),0.159
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-0.94 % (-1.59 ps),-1.27 % (-2.16 ps),+0.36 % (+0.33 ps),+0.60 % (+0.75 ps),0.283
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.61 % (+1.40 ps),-0.74 % (-1.55 ps),-0.22 % (-0.23 ps),+0.36 % (+1.54 ps),0.164
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.95 % (-1.60 ps),-1.29 % (-2.18 ps),+0.52 % (+0.27 ps),+0.69 % (+0.38 ps),0.287
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.57 % (-1.41 ps),-0.98 % (-2.85 ps),-0.15 % (-0.29 ps),+0.29 % (+0.25 ps),0.217
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.79 % (-1.05 ps),-1.19 % (-2.86 ps),+0.25 % (+0.13 ps),+0.41 % (+0.45 ps),0.265
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.48 % (-1.30 ps),-0.80 % (-3.16 ps),-0.33 % (-0.67 ps),+0.37 % (+1.77 ps),0.177
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.83 % (-1.05 ps),-1.36 % (-3.65 ps),+0.19 % (+0.16 ps),+0.35 % (+0.60 ps),0.302
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.56 % (-1.37 ps),-0.82 % (-2.65 ps),-0.18 % (-0.34 ps),+0.36 % (+1.66 ps),0.182
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.84 % (-1.06 ps),-1.38 % (-3.68 ps),+0.22 % (+0.12 ps),+0.40 % (+0.44 ps),0.306
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.04 % (-4.01 ps),-1.63 % (-6.28 ps),+0.72 % (+0.39 ps),+0.92 % (+0.50 ps),0.363
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-0.66 % (-0.50 ps),-1.44 % (-2.11 ps),+0.58 % (+0.21 ps),+0.94 % (+0.35 ps),0.319
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-1.18 % (-3.61 ps),-1.48 % (-3.65 ps),+0.37 % (+0.37 ps),+0.51 % (+0.59 ps),0.328
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.67 % (-0.51 ps),-1.48 % (-2.19 ps),-0.95 % (-0.78 ps),-1.37 % (-1.13 ps),0.329
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+1.20 % (+0.84 ps),-1.61 % (-1.81 ps),-0.61 % (-0.52 ps),+0.75 % (+0.55 ps),0.358
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.69 % (-0.52 ps),-1.49 % (-2.19 ps),+0.55 % (+0.21 ps),+0.92 % (+0.34 ps),0.332
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.26 % (-5.75 ps),-1.55 % (-7.04 ps),+0.33 % (+0.33 ps),+0.48 % (+0.55 ps),0.344
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-0.66 % (-0.50 ps),-1.49 % (-2.21 ps),-0.97 % (-0.80 ps),-1.39 % (-1.14 ps),0.332
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.21 % (-2.54 ps),-1.51 % (-3.18 ps),-0.44 % (-0.90 ps),+0.49 % (+0.62 ps),0.337
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.66 % (-0.50 ps),-1.48 % (-2.21 ps),+1.11 % (+0.43 ps),+1.36 % (+0.53 ps),0.330
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.29 % (-3.55 ps),-1.64 % (-2.96 ps),-0.38 % (-0.89 ps),+0.44 % (+0.52 ps),0.364
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.68 % (-0.52 ps),-1.51 % (-2.23 ps),-0.96 % (-0.78 ps),-1.36 % (-1.11 ps),0.335
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.37 % (+1.02 ps),-1.65 % (-7.13 ps),+0.56 % (+0.39 ps),+0.70 % (+0.48 ps),0.367
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.69 % (-0.52 ps),-1.45 % (-2.13 ps),-0.51 % (-0.75 ps),+0.92 % (+0.34 ps),0.323
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.29 % (-3.55 ps),-1.64 % (-2.96 ps),-0.37 % (-0.89 ps),+0.44 % (+0.52 ps),0.364
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.68 % (-0.52 ps),-1.51 % (-2.23 ps),-0.96 % (-0.78 ps),-1.36 % (-1.11 ps),0.335
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.36 % (+1.11 ps),-1.69 % (-6.22 ps),-0.47 % (-0.44 ps),+0.51 % (+0.44 ps),0.375
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.70 % (-0.53 ps),-1.53 % (-2.25 ps),+0.54 % (+0.20 ps),+0.90 % (+0.33 ps),0.340
+   buf_8,A>X,,rise,-1.62 % (-1.70 ps),-1.96 % (-4.47 ps),+0.48 % (+0.20 ps),+0.66 % (+0.27 ps),0.436
+   buf_8,A>X,,fall,-1.83 % (-2.09 ps),-2.07 % (-2.72 ps),-0.49 % (-0.18 ps),-0.58 % (-0.22 ps),0.459
+   inv_1,A>Y,,rise,-0.82 % (-0.92 ps),-1.76 % (-2.29 ps),+0.52 % (+0.83 ps),-1.07 % (-0.99 ps),0.391
+   inv_1,A>Y,,fall,-0.99 % (-0.48 ps),-1.75 % (-2.29 ps),+0.56 % (+0.79 ps),-1.07 % (-0.91 ps),0.388
+   mux2_1,A0>X,"A1=0, S=0",rise,-1.89 % (-3.52 ps),-2.06 % (-6.10 ps),+0.55 % (+0.48 ps),+0.63 % (+0.54 ps),0.458
+   mux2_1,A0>X,"A1=0, S=0",fall,-4.30 % (-10.67 ps),-4.39 % (-10.90 ps),+1.55 % (+1.44 ps),-1.55 % (-0.84 ps),0.976
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.17 % (-5.77 ps),-3.36 % (-9.71 ps),-1.15 % (-0.49 ps),+1.19 % (+1.06 ps),0.746
+   mux2_1,A0>X,"A1=1, S=0",fall,-2.71 % (-6.79 ps),-2.81 % (-7.04 ps),+0.66 % (+0.24 ps),+0.82 % (+0.29 ps),0.625
+   mux2_1,A1>X,"A0=0, S=1",rise,-1.89 % (-3.51 ps),-2.07 % (-6.12 ps),+0.54 % (+0.46 ps),+0.62 % (+0.53 ps),0.460
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.31 % (-10.70 ps),-4.40 % (-10.93 ps),+1.57 % (+1.46 ps),-1.56 % (-0.86 ps),0.979
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.17 % (-5.77 ps),-3.38 % (-9.79 ps),-1.14 % (-0.49 ps),+1.18 % (+1.06 ps),0.752
+   mux2_1,A1>X,"A0=1, S=1",fall,-2.71 % (-6.77 ps),-2.81 % (-7.02 ps),+0.67 % (+0.24 ps),+0.83 % (+0.30 ps),0.623
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.45 % (-3.38 ps),-1.52 % (-3.54 ps),+0.54 % (+0.51 ps),+0.59 % (+0.56 ps),0.338
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.24 % (-6.10 ps),-2.26 % (-6.58 ps),+0.63 % (+0.75 ps),-0.64 % (-0.32 ps),0.506
+   mux2_1,S>X,"A0=0, A1=1",rise,-1.88 % (-3.08 ps),-1.92 % (-5.88 ps),-0.58 % (-0.27 ps),+0.66 % (+0.62 ps),0.426
+   mux2_1,S>X,"A0=0, A1=1",fall,-2.67 % (-6.14 ps),-2.70 % (-9.93 ps),-0.71 % (-0.36 ps),+0.65 % (+0.81 ps),0.607
+   nand2_1,A>Y,"B=1",rise,-0.69 % (-0.55 ps),-1.40 % (-1.96 ps),-0.55 % (-0.21 ps),-0.88 % (-0.60 ps),0.312
+   nand2_1,A>Y,"B=1",fall,-0.90 % (-2.46 ps),-1.52 % (-5.12 ps),+0.69 % (+0.27 ps),+0.95 % (+0.37 ps),0.338
+   nand2_1,B>Y,"A=1",rise,-0.78 % (-1.10 ps),-1.56 % (-2.20 ps),+0.67 % (+0.27 ps),+0.93 % (+0.37 ps),0.347
+   nand2_1,B>Y,"A=1",fall,-0.61 % (-0.51 ps),-1.14 % (-2.10 ps),+0.48 % (+0.19 ps),+0.64 % (+0.25 ps),0.254
+   nand3_1,A>Y,"B=1, C=1",rise,-0.56 % (-0.46 ps),-1.28 % (-1.92 ps),+0.66 % (+0.25 ps),+0.95 % (+0.37 ps),0.284
+   nand3_1,A>Y,"B=1, C=1",fall,+1.17 % (+0.86 ps),-1.55 % (-6.24 ps),-0.52 % (-0.70 ps),+0.64 % (+0.38 ps),0.345
+   nand3_1,B>Y,"A=1, C=1",rise,-0.60 % (-0.65 ps),-1.26 % (-1.91 ps),+0.80 % (+0.31 ps),+1.03 % (+0.40 ps),0.279
+   nand3_1,B>Y,"A=1, C=1",fall,-0.42 % (-0.62 ps),-0.91 % (-1.82 ps),-0.33 % (-0.22 ps),+0.39 % (+0.28 ps),0.203
+   nand3_1,C>Y,"A=1, B=1",rise,-0.96 % (-1.10 ps),-1.38 % (-2.30 ps),+0.95 % (+0.38 ps),+1.16 % (+0.46 ps),0.306
+   nand3_1,C>Y,"A=1, B=1",fall,-0.71 % (-1.13 ps),-0.98 % (-2.50 ps),+0.20 % (+0.16 ps),+0.35 % (+0.24 ps),0.218
+   nor2_1,A>Y,"B=0",rise,-0.97 % (-1.60 ps),-1.54 % (-3.36 ps),+0.47 % (+0.21 ps),+0.61 % (+0.28 ps),0.343
+   nor2_1,A>Y,"B=0",fall,-0.89 % (-0.72 ps),-1.30 % (-1.28 ps),+0.66 % (+0.22 ps),-0.88 % (-0.91 ps),0.289
+   nor2_1,B>Y,"A=0",rise,-1.16 % (-4.42 ps),-1.78 % (-6.76 ps),+0.72 % (+0.33 ps),+0.92 % (+0.42 ps),0.396
+   nor2_1,B>Y,"A=0",fall,-0.89 % (-0.65 ps),-1.48 % (-1.35 ps),-0.51 % (-0.73 ps),-0.89 % (-0.54 ps),0.330
+   xnor2_1,A>Y,"B=0",rise,-1.02 % (-1.56 ps),-1.46 % (-4.15 ps),-0.13 % (-0.28 ps),+0.37 % (+1.77 ps),0.323
+   xnor2_1,A>Y,"B=0",fall,-0.96 % (-1.24 ps),-1.48 % (-3.98 ps),-0.22 % (-0.13 ps),+0.37 % (+1.27 ps),0.330
+   xnor2_1,A>Y,"B=1",rise,-1.50 % (-2.26 ps),-1.75 % (-5.42 ps),-0.39 % (-0.23 ps),+0.46 % (+0.46 ps),0.389
+   xnor2_1,A>Y,"B=1",fall,-1.04 % (-2.05 ps),-1.22 % (-3.70 ps),-0.15 % (-0.07 ps),+0.26 % (+0.26 ps),0.271
+   xnor2_1,B>Y,"A=0",rise,-1.21 % (-3.23 ps),-1.64 % (-2.61 ps),-0.42 % (-0.33 ps),-0.57 % (-0.85 ps),0.364
+   xnor2_1,B>Y,"A=0",fall,-1.19 % (-1.32 ps),-1.68 % (-4.02 ps),-0.40 % (-0.17 ps),+0.44 % (+1.30 ps),0.373
+   xnor2_1,B>Y,"A=1",rise,-1.70 % (-2.88 ps),-1.81 % (-3.06 ps),-0.55 % (-0.24 ps),+0.48 % (+0.47 ps),0.403
+   xnor2_1,B>Y,"A=1",fall,-0.59 % (-1.67 ps),-1.11 % (-3.14 ps),-0.25 % (-0.17 ps),+0.35 % (+0.48 ps),0.246
 
 6.3 Accuracy at ff
 ------------------
 
-No arc edge missed at ff, and every pin of the eight cells stands in the library. mux2_1's tables
-missed between grid points where its model held, so its lattice grew to 9 × 9 as at tt. The largest
-error is 0.980 of the bound (mux2_1 A1>X, A0 = 0, S = 1, output fall), the thinnest margin of the three
-corners. The following table gives the worst proof-point error of every side state and output edge
+No arc edge missed at ff (``lib/misses/ff.txt`` lists none), and every pin of the eight cells stands in
+the library. Every cell held at 8 × 8. The largest error is 0.967 of the bound, on mux2_1 A0>X (A1 = 0,
+S = 0) and A1>X (A0 = 0, S = 1), output fall, which tie to three digits, with their written delays
+4.35 % low. The following table gives the worst proof-point error of every side state and output edge
 (``build/libraries/ff/accuracy.md``).
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
    :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,+1.23 % (+1.17 ps),-1.64 % (-1.89 ps),+1.94 % (+0.62 ps),+2.03 % (+0.73 ps),0.404
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-2.24 % (-1.94 ps),-2.60 % (-2.25 ps),-1.76 % (-0.84 ps),+1.83 % (+0.87 ps),0.577
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-1.06 % (-1.43 ps),-1.46 % (-2.18 ps),-1.25 % (-0.88 ps),+1.46 % (+0.67 ps),0.324
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-2.08 % (-1.78 ps),-2.47 % (-2.11 ps),+1.60 % (+0.82 ps),+1.77 % (+0.91 ps),0.548
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,+1.49 % (+1.44 ps),-1.57 % (-1.69 ps),+1.74 % (+0.65 ps),+1.97 % (+0.74 ps),0.410
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,+2.27 % (+0.86 ps),-2.45 % (-2.08 ps),-1.71 % (-0.80 ps),-1.67 % (-0.78 ps),0.545
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,+1.22 % (+1.31 ps),-1.46 % (-2.11 ps),+1.47 % (+0.58 ps),+1.81 % (+0.71 ps),0.396
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.78 % (-1.09 ps),-2.28 % (-2.69 ps),+1.38 % (+0.53 ps),+1.54 % (+0.66 ps),0.507
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.97 % (-1.88 ps),-1.31 % (-2.14 ps),-0.99 % (-0.79 ps),+0.87 % (+0.48 ps),0.290
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.70 % (-1.02 ps),-2.06 % (-1.75 ps),+1.21 % (+0.56 ps),+1.42 % (+0.66 ps),0.457
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-1.11 % (-1.21 ps),-1.50 % (-1.64 ps),+1.26 % (+0.59 ps),+1.53 % (+0.71 ps),0.340
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.77 % (-1.67 ps),-2.15 % (-1.81 ps),+1.17 % (+0.43 ps),+1.36 % (+0.56 ps),0.477
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-1.35 % (-0.91 ps),-1.68 % (-1.14 ps),-1.55 % (-0.79 ps),+1.98 % (+0.58 ps),0.374
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,+1.85 % (+0.63 ps),-2.09 % (-1.82 ps),-1.35 % (-0.64 ps),-1.54 % (-0.73 ps),0.465
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.99 % (-1.08 ps),-1.27 % (-1.38 ps),+1.90 % (+0.99 ps),+2.13 % (+1.27 ps),0.473
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,+1.73 % (+0.60 ps),-2.01 % (-1.77 ps),-1.41 % (-0.75 ps),-1.47 % (-0.76 ps),0.446
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+1.32 % (+1.11 ps),-1.54 % (-1.02 ps),-2.40 % (-1.17 ps),-2.19 % (-1.06 ps),0.534
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,+1.76 % (+0.61 ps),-2.03 % (-1.77 ps),-1.41 % (-0.66 ps),-1.56 % (-0.73 ps),0.451
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.97 % (-1.04 ps),-1.49 % (-1.94 ps),-1.56 % (-0.75 ps),+1.46 % (+0.55 ps),0.348
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-1.10 % (-0.59 ps),-1.41 % (-1.23 ps),+0.77 % (+0.31 ps),+1.13 % (+0.46 ps),0.313
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.75 % (-0.83 ps),-1.02 % (-1.12 ps),-1.59 % (-1.39 ps),+1.69 % (+0.96 ps),0.376
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-1.12 % (-0.61 ps),-1.67 % (-2.10 ps),+0.86 % (+0.33 ps),+1.12 % (+1.33 ps),0.371
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,+0.95 % (+0.94 ps),-1.24 % (-1.81 ps),+1.55 % (+0.95 ps),+1.78 % (+1.09 ps),0.396
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-1.16 % (-0.63 ps),-1.68 % (-2.10 ps),+0.77 % (+0.31 ps),+1.15 % (+0.46 ps),0.374
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,+1.81 % (+0.74 ps),-2.35 % (-1.94 ps),-1.56 % (-0.57 ps),-2.07 % (-0.76 ps),0.522
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-1.36 % (-1.20 ps),-2.28 % (-2.01 ps),+4.04 % (+0.35 ps),+1.45 % (+0.70 ps),0.507
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,+2.18 % (+0.85 ps),-2.28 % (-1.97 ps),-1.93 % (-1.22 ps),-2.06 % (-1.30 ps),0.508
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,+3.93 % (+0.54 ps),-2.24 % (-1.98 ps),-1.07 % (-0.26 ps),+1.24 % (+0.51 ps),0.497
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+2.09 % (+0.80 ps),-2.45 % (-3.34 ps),-2.38 % (-0.93 ps),-2.83 % (-1.11 ps),0.615
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,+3.96 % (+0.53 ps),-2.25 % (-1.98 ps),+3.98 % (+0.34 ps),+1.44 % (+0.70 ps),0.499
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,+2.05 % (+0.84 ps),-2.30 % (-2.02 ps),-2.01 % (-1.17 ps),-2.17 % (-1.26 ps),0.511
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-1.34 % (-1.19 ps),-2.25 % (-2.00 ps),-1.05 % (-0.25 ps),+1.26 % (+0.52 ps),0.500
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-2.14 % (-1.84 ps),-2.35 % (-2.02 ps),+2.12 % (+1.31 ps),+2.16 % (+1.48 ps),0.522
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-1.32 % (-1.18 ps),-2.21 % (-1.97 ps),-0.87 % (-0.46 ps),+1.21 % (+0.55 ps),0.491
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-2.11 % (-1.79 ps),-2.41 % (-2.04 ps),-2.48 % (-1.49 ps),-2.66 % (-1.60 ps),0.590
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-1.31 % (-1.17 ps),-2.22 % (-1.97 ps),-0.63 % (-0.30 ps),+1.27 % (+0.52 ps),0.493
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.99 % (+0.80 ps),-2.49 % (-3.42 ps),-1.95 % (-0.77 ps),-2.47 % (-0.97 ps),0.552
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-1.34 % (-1.18 ps),-2.26 % (-2.00 ps),+4.01 % (+0.34 ps),+1.44 % (+0.70 ps),0.502
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-2.11 % (-1.79 ps),-2.41 % (-2.04 ps),-2.48 % (-1.49 ps),-2.66 % (-1.60 ps),0.590
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-1.31 % (-1.17 ps),-2.22 % (-1.97 ps),-0.63 % (-0.30 ps),+1.27 % (+0.52 ps),0.493
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+2.30 % (+0.90 ps),-2.43 % (-3.64 ps),+1.84 % (+1.19 ps),+1.87 % (+1.21 ps),0.540
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,+3.89 % (+0.53 ps),-2.23 % (-1.97 ps),+3.99 % (+0.34 ps),+1.43 % (+0.69 ps),0.496
-   buf_8,A>X,,rise,-2.02 % (-1.26 ps),-2.46 % (-1.53 ps),-0.96 % (-0.21 ps),+2.88 % (+0.26 ps),0.547
-   buf_8,A>X,,fall,-2.37 % (-1.55 ps),-2.75 % (-1.80 ps),-1.36 % (-0.28 ps),+3.27 % (+0.31 ps),0.610
-   inv_1,A>Y,,rise,-1.51 % (-1.39 ps),-2.53 % (-1.20 ps),-3.76 % (-0.44 ps),-1.51 % (-0.71 ps),0.562
-   inv_1,A>Y,,fall,+1.45 % (+0.80 ps),-2.41 % (-2.10 ps),-3.56 % (-0.34 ps),+1.46 % (+0.71 ps),0.535
-   mux2_1,A0>X,"A1=0, S=0",rise,-2.52 % (-2.43 ps),-2.62 % (-2.53 ps),+0.89 % (+0.32 ps),+0.97 % (+0.35 ps),0.582
-   mux2_1,A0>X,"A1=0, S=0",fall,-4.35 % (-4.69 ps),-4.40 % (-4.74 ps),+4.00 % (+0.73 ps),+3.68 % (+0.67 ps),0.977
-   mux2_1,A0>X,"A1=1, S=0",rise,-3.58 % (-2.98 ps),-3.76 % (-3.13 ps),+1.70 % (+0.65 ps),+1.72 % (+0.66 ps),0.835
-   mux2_1,A0>X,"A1=1, S=0",fall,-3.05 % (-3.35 ps),-3.11 % (-3.41 ps),-1.25 % (-0.63 ps),-1.01 % (-0.51 ps),0.703
-   mux2_1,A1>X,"A0=0, S=1",rise,-2.54 % (-2.45 ps),-2.64 % (-2.55 ps),+0.88 % (+0.32 ps),+0.95 % (+0.35 ps),0.586
-   mux2_1,A1>X,"A0=0, S=1",fall,-4.36 % (-4.70 ps),-4.41 % (-4.75 ps),+4.03 % (+0.73 ps),+3.71 % (+0.68 ps),0.980
-   mux2_1,A1>X,"A0=1, S=1",rise,-3.57 % (-2.97 ps),-3.75 % (-3.12 ps),+1.69 % (+0.65 ps),+1.70 % (+0.65 ps),0.833
-   mux2_1,A1>X,"A0=1, S=1",fall,-3.04 % (-3.33 ps),-3.09 % (-3.39 ps),-1.24 % (-0.62 ps),-1.01 % (-0.51 ps),0.700
-   mux2_1,S>X,"A0=1, A1=0",rise,-1.88 % (-2.07 ps),-2.00 % (-2.21 ps),-0.87 % (-0.20 ps),-0.95 % (-0.19 ps),0.445
-   mux2_1,S>X,"A0=1, A1=0",fall,-2.53 % (-3.14 ps),-2.64 % (-3.27 ps),+0.54 % (+0.29 ps),+0.52 % (+0.28 ps),0.588
-   mux2_1,S>X,"A0=0, A1=1",rise,-2.34 % (-2.68 ps),-2.69 % (-3.44 ps),+0.64 % (+0.29 ps),+0.67 % (+0.31 ps),0.597
-   mux2_1,S>X,"A0=0, A1=1",fall,-3.01 % (-2.76 ps),-3.02 % (-2.77 ps),+0.71 % (+0.38 ps),+0.75 % (+0.41 ps),0.671
-   nand2_1,A>Y,"B=1",rise,+1.53 % (+0.93 ps),-2.52 % (-1.23 ps),+4.56 % (+0.45 ps),+2.05 % (+0.58 ps),0.561
-   nand2_1,A>Y,"B=1",fall,+1.61 % (+1.01 ps),-2.30 % (-3.25 ps),-2.15 % (-0.43 ps),+1.42 % (+0.81 ps),0.512
-   nand2_1,B>Y,"A=1",rise,+1.46 % (+0.62 ps),-2.32 % (-1.86 ps),-1.58 % (-0.32 ps),+1.52 % (+0.72 ps),0.516
-   nand2_1,B>Y,"A=1",fall,-1.15 % (-0.47 ps),-1.50 % (-0.61 ps),-0.75 % (-0.25 ps),+1.11 % (+0.47 ps),0.334
-   nand3_1,A>Y,"B=1, C=1",rise,+3.93 % (+0.59 ps),-2.36 % (-1.19 ps),+3.44 % (+0.39 ps),+1.40 % (+0.63 ps),0.525
-   nand3_1,A>Y,"B=1, C=1",fall,+1.84 % (+0.75 ps),-2.34 % (-3.18 ps),-1.28 % (-0.76 ps),-1.80 % (-0.63 ps),0.521
-   nand3_1,B>Y,"A=1, C=1",rise,+2.78 % (+0.57 ps),-2.26 % (-1.83 ps),-0.68 % (-0.35 ps),+1.42 % (+0.69 ps),0.502
-   nand3_1,B>Y,"A=1, C=1",fall,-0.81 % (-0.51 ps),-1.29 % (-1.80 ps),-1.16 % (-0.55 ps),+1.56 % (+0.55 ps),0.307
-   nand3_1,C>Y,"A=1, B=1",rise,-1.70 % (-0.87 ps),-2.39 % (-1.22 ps),-0.99 % (-0.53 ps),-1.41 % (-0.67 ps),0.530
-   nand3_1,C>Y,"A=1, B=1",fall,-1.32 % (-0.87 ps),-1.60 % (-1.05 ps),-0.83 % (-0.36 ps),+1.51 % (+0.39 ps),0.356
-   nor2_1,A>Y,"B=0",rise,-1.74 % (-0.72 ps),-2.09 % (-0.86 ps),+0.80 % (+0.33 ps),+1.12 % (+0.61 ps),0.465
-   nor2_1,A>Y,"B=0",fall,-1.46 % (-0.76 ps),-2.22 % (-1.16 ps),+2.61 % (+0.27 ps),+1.44 % (+0.57 ps),0.494
-   nor2_1,B>Y,"A=0",rise,+1.93 % (+0.77 ps),-2.30 % (-2.79 ps),-1.57 % (-0.60 ps),-2.01 % (-0.77 ps),0.512
-   nor2_1,B>Y,"A=0",fall,-1.39 % (-1.21 ps),-2.35 % (-2.05 ps),-0.78 % (-0.34 ps),+1.53 % (+0.72 ps),0.523
-   xnor2_1,A>Y,"B=0",rise,-1.31 % (-0.82 ps),-1.94 % (-2.16 ps),-0.98 % (-0.43 ps),+1.20 % (+1.76 ps),0.430
-   xnor2_1,A>Y,"B=0",fall,-1.23 % (-1.09 ps),-1.87 % (-2.37 ps),+0.90 % (+0.36 ps),+1.26 % (+0.60 ps),0.415
-   xnor2_1,A>Y,"B=1",rise,-1.96 % (-1.25 ps),-2.30 % (-2.24 ps),+0.67 % (+0.30 ps),+0.75 % (+0.34 ps),0.511
-   xnor2_1,A>Y,"B=1",fall,-1.42 % (-1.29 ps),-1.67 % (-1.52 ps),+0.41 % (+0.17 ps),+0.46 % (+0.19 ps),0.371
-   xnor2_1,B>Y,"A=0",rise,-1.86 % (-1.71 ps),-2.33 % (-2.14 ps),-1.60 % (-0.99 ps),-1.72 % (-0.97 ps),0.517
-   xnor2_1,B>Y,"A=0",fall,-1.53 % (-0.73 ps),-2.29 % (-2.57 ps),-0.92 % (-0.36 ps),+1.29 % (+1.80 ps),0.508
-   xnor2_1,B>Y,"A=1",rise,-2.44 % (-1.97 ps),-2.65 % (-2.14 ps),+0.59 % (+0.24 ps),+0.66 % (+0.27 ps),0.588
-   xnor2_1,B>Y,"A=1",fall,-0.87 % (-0.87 ps),-1.28 % (-1.45 ps),-0.97 % (-0.42 ps),-0.90 % (-0.39 ps),0.284
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.04 % (-1.12 ps),-1.51 % (-1.72 ps),+0.17 % (+0.10 ps),+0.35 % (+0.20 ps),0.335
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-1.67 % (-1.36 ps),-1.98 % (-1.41 ps),-0.38 % (-0.15 ps),+0.53 % (+0.32 ps),0.440
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.83 % (-0.92 ps),-1.02 % (-1.53 ps),-0.15 % (-0.07 ps),+0.27 % (+0.54 ps),0.228
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-1.61 % (-1.29 ps),-1.87 % (-1.50 ps),+0.33 % (+0.16 ps),+0.43 % (+0.24 ps),0.416
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,+1.03 % (+0.98 ps),-1.24 % (-1.47 ps),-0.17 % (-0.09 ps),+0.35 % (+0.19 ps),0.276
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.70 % (-1.18 ps),-2.04 % (-1.41 ps),+0.46 % (+0.15 ps),+0.55 % (+0.32 ps),0.454
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,+0.82 % (+0.86 ps),-1.14 % (-1.62 ps),-0.10 % (-0.06 ps),+0.27 % (+0.17 ps),0.253
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.54 % (-0.96 ps),-1.92 % (-2.22 ps),+0.23 % (+0.09 ps),+0.36 % (+0.14 ps),0.426
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.74 % (-0.89 ps),-1.08 % (-1.56 ps),-0.17 % (-0.15 ps),+0.25 % (+0.55 ps),0.241
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.45 % (-0.89 ps),-1.85 % (-2.11 ps),+0.23 % (+0.10 ps),+0.36 % (+0.16 ps),0.410
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,+0.85 % (+0.92 ps),-1.02 % (-1.55 ps),-0.12 % (-0.06 ps),+0.26 % (+0.15 ps),0.228
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.51 % (-0.92 ps),-1.91 % (-2.16 ps),+0.20 % (+0.07 ps),+0.31 % (+0.15 ps),0.424
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-0.86 % (-0.59 ps),-1.12 % (-1.10 ps),-0.46 % (-0.15 ps),+0.36 % (+0.19 ps),0.249
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-0.98 % (-0.86 ps),-1.36 % (-1.41 ps),-0.37 % (-0.36 ps),+0.58 % (+0.29 ps),0.302
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,+0.61 % (+0.59 ps),-0.68 % (-0.67 ps),-0.22 % (-0.23 ps),+0.34 % (+0.16 ps),0.152
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-0.97 % (-0.71 ps),-1.42 % (-0.87 ps),-0.33 % (-0.39 ps),+0.52 % (+0.31 ps),0.315
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.70 % (+0.67 ps),-0.80 % (-0.56 ps),+0.25 % (+0.11 ps),+0.39 % (+0.16 ps),0.178
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.90 % (-0.66 ps),-1.30 % (-0.95 ps),+0.63 % (+0.15 ps),+0.59 % (+0.30 ps),0.290
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.73 % (-0.57 ps),-1.00 % (-1.11 ps),+0.19 % (+0.07 ps),+0.32 % (+0.13 ps),0.222
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.80 % (-0.44 ps),-1.27 % (-1.32 ps),+0.29 % (+0.08 ps),+0.36 % (+0.18 ps),0.282
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.56 % (-0.62 ps),-0.82 % (-1.29 ps),-0.21 % (-0.20 ps),+0.32 % (+0.70 ps),0.182
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.83 % (-0.47 ps),-1.27 % (-1.34 ps),+0.19 % (+0.07 ps),+0.34 % (+0.20 ps),0.283
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.55 % (-0.54 ps),-0.86 % (-1.07 ps),-0.21 % (-0.22 ps),+0.30 % (+0.14 ps),0.192
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.87 % (-0.48 ps),-1.43 % (-1.31 ps),+0.32 % (+0.08 ps),+0.34 % (+0.34 ps),0.318
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-0.94 % (-1.53 ps),-1.59 % (-2.58 ps),+0.79 % (+0.21 ps),+0.70 % (+0.30 ps),0.353
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,+0.68 % (+0.29 ps),-1.47 % (-0.80 ps),-0.37 % (-0.15 ps),-0.88 % (-0.39 ps),0.327
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,+1.29 % (+0.47 ps),-1.49 % (-1.53 ps),-0.63 % (-0.26 ps),+0.58 % (+0.22 ps),0.331
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.66 % (-0.32 ps),-1.48 % (-0.82 ps),+0.42 % (+0.13 ps),-0.56 % (-0.36 ps),0.328
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+1.17 % (+0.43 ps),-1.49 % (-2.72 ps),+0.89 % (+0.26 ps),+1.02 % (+0.30 ps),0.331
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.68 % (-0.33 ps),-1.54 % (-0.84 ps),-0.37 % (-0.15 ps),-0.85 % (-0.38 ps),0.343
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.29 % (-2.51 ps),-1.60 % (-3.11 ps),-0.64 % (-0.26 ps),+0.53 % (+0.20 ps),0.356
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-0.66 % (-0.32 ps),-1.46 % (-0.81 ps),+0.43 % (+0.13 ps),-0.56 % (-0.36 ps),0.325
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.21 % (-1.03 ps),-1.57 % (-1.34 ps),-0.33 % (-0.39 ps),+0.40 % (+0.23 ps),0.349
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.61 % (-0.30 ps),-1.44 % (-0.81 ps),+0.75 % (+0.15 ps),-0.57 % (-0.45 ps),0.319
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.38 % (-1.59 ps),-1.63 % (-1.17 ps),+0.26 % (+0.14 ps),-0.51 % (-0.44 ps),0.362
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.68 % (-0.33 ps),-1.51 % (-0.84 ps),+0.45 % (+0.13 ps),-0.60 % (-0.38 ps),0.335
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.63 % (+0.50 ps),-1.58 % (-2.91 ps),-0.55 % (-0.85 ps),+0.83 % (+0.24 ps),0.351
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.68 % (-0.33 ps),-1.52 % (-0.83 ps),-0.39 % (-0.16 ps),-0.86 % (-0.38 ps),0.338
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.38 % (-1.59 ps),-1.63 % (-1.17 ps),+0.26 % (+0.14 ps),-0.51 % (-0.44 ps),0.362
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.68 % (-0.33 ps),-1.51 % (-0.84 ps),+0.45 % (+0.13 ps),-0.60 % (-0.38 ps),0.335
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.82 % (+0.61 ps),-1.66 % (-2.58 ps),-0.71 % (-0.32 ps),+0.67 % (+0.25 ps),0.369
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.73 % (-0.35 ps),-1.57 % (-0.85 ps),-0.39 % (-0.16 ps),-0.83 % (-0.37 ps),0.348
+   buf_8,A>X,,rise,-1.83 % (-0.83 ps),-2.08 % (-1.89 ps),-0.61 % (-0.13 ps),-0.79 % (-0.17 ps),0.462
+   buf_8,A>X,,fall,-2.04 % (-1.00 ps),-2.26 % (-2.21 ps),-0.50 % (-0.11 ps),-0.65 % (-0.14 ps),0.501
+   inv_1,A>Y,,rise,-0.93 % (-0.37 ps),-1.66 % (-0.66 ps),-0.25 % (-0.10 ps),-0.96 % (-0.43 ps),0.366
+   inv_1,A>Y,,fall,-0.97 % (-0.41 ps),-1.71 % (-0.85 ps),+0.35 % (+0.14 ps),-1.01 % (-0.40 ps),0.380
+   mux2_1,A0>X,"A1=0, S=0",rise,-2.40 % (-1.92 ps),-2.50 % (-2.00 ps),+0.45 % (+0.18 ps),+0.52 % (+0.21 ps),0.556
+   mux2_1,A0>X,"A1=0, S=0",fall,-4.24 % (-4.32 ps),-4.35 % (-4.44 ps),+0.97 % (+0.40 ps),+0.89 % (+0.37 ps),0.967
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.58 % (-2.78 ps),-3.68 % (-2.86 ps),+0.80 % (+0.34 ps),+0.87 % (+0.37 ps),0.819
+   mux2_1,A0>X,"A1=1, S=0",fall,-3.00 % (-3.10 ps),-3.12 % (-3.23 ps),-0.65 % (-0.16 ps),+0.42 % (+0.16 ps),0.694
+   mux2_1,A1>X,"A0=0, S=1",rise,-2.40 % (-1.92 ps),-2.50 % (-2.00 ps),+0.45 % (+0.18 ps),+0.52 % (+0.21 ps),0.556
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.24 % (-4.33 ps),-4.35 % (-4.44 ps),+0.98 % (+0.41 ps),+0.90 % (+0.37 ps),0.967
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.59 % (-2.79 ps),-3.70 % (-2.87 ps),-1.55 % (-0.32 ps),+0.86 % (+0.36 ps),0.821
+   mux2_1,A1>X,"A0=1, S=1",fall,-2.99 % (-3.09 ps),-3.12 % (-3.22 ps),-0.65 % (-0.16 ps),+0.41 % (+0.16 ps),0.693
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.72 % (-1.56 ps),-1.78 % (-1.74 ps),-0.84 % (-0.19 ps),+0.46 % (+0.25 ps),0.405
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.46 % (-2.80 ps),-2.48 % (-2.83 ps),+0.55 % (+0.31 ps),+0.53 % (+0.30 ps),0.558
+   mux2_1,S>X,"A0=0, A1=1",rise,-2.31 % (-1.62 ps),-2.35 % (-2.79 ps),-0.91 % (-0.19 ps),+0.47 % (+0.26 ps),0.522
+   mux2_1,S>X,"A0=0, A1=1",fall,-2.91 % (-2.81 ps),-3.07 % (-4.37 ps),+0.56 % (+0.31 ps),+0.58 % (+0.33 ps),0.683
+   nand2_1,A>Y,"B=1",rise,-0.72 % (-0.31 ps),-1.54 % (-0.77 ps),-0.30 % (-0.13 ps),-0.90 % (-0.43 ps),0.343
+   nand2_1,A>Y,"B=1",fall,+1.43 % (+0.31 ps),-1.46 % (-2.13 ps),+0.68 % (+0.15 ps),-0.75 % (-0.44 ps),0.325
+   nand2_1,B>Y,"A=1",rise,-0.53 % (-0.29 ps),-1.23 % (-0.73 ps),-0.29 % (-0.14 ps),-0.90 % (-0.45 ps),0.273
+   nand2_1,B>Y,"A=1",fall,-0.73 % (-0.30 ps),-1.09 % (-0.84 ps),-0.23 % (-0.09 ps),+0.35 % (+0.21 ps),0.243
+   nand3_1,A>Y,"B=1, C=1",rise,+0.60 % (+0.22 ps),-1.44 % (-0.76 ps),-0.28 % (-0.13 ps),-0.81 % (-0.41 ps),0.319
+   nand3_1,A>Y,"B=1, C=1",fall,+1.65 % (+0.52 ps),-1.51 % (-2.68 ps),-0.55 % (-0.18 ps),+0.74 % (+0.27 ps),0.337
+   nand3_1,B>Y,"A=1, C=1",rise,-0.52 % (-0.29 ps),-1.26 % (-0.79 ps),+0.51 % (+0.12 ps),-0.73 % (-0.39 ps),0.280
+   nand3_1,B>Y,"A=1, C=1",fall,+0.51 % (+0.49 ps),-0.61 % (-0.39 ps),+0.46 % (+0.12 ps),+0.56 % (+0.15 ps),0.136
+   nand3_1,C>Y,"A=1, B=1",rise,-0.84 % (-0.41 ps),-1.34 % (-0.81 ps),+0.74 % (+0.14 ps),-0.70 % (-0.39 ps),0.299
+   nand3_1,C>Y,"A=1, B=1",fall,-0.95 % (-0.63 ps),-1.08 % (-0.72 ps),-0.29 % (-0.09 ps),+0.40 % (+0.16 ps),0.241
+   nor2_1,A>Y,"B=0",rise,-1.02 % (-0.42 ps),-1.28 % (-0.59 ps),+0.34 % (+0.10 ps),+0.40 % (+0.16 ps),0.285
+   nor2_1,A>Y,"B=0",fall,-0.72 % (-0.45 ps),-1.47 % (-1.03 ps),-0.39 % (-0.16 ps),-0.91 % (-0.42 ps),0.327
+   nor2_1,B>Y,"A=0",rise,-1.00 % (-1.61 ps),-1.67 % (-2.69 ps),+0.89 % (+0.20 ps),-0.67 % (-0.47 ps),0.371
+   nor2_1,B>Y,"A=0",fall,+0.87 % (+0.35 ps),-1.64 % (-0.84 ps),-0.43 % (-0.17 ps),-0.95 % (-0.40 ps),0.364
+   xnor2_1,A>Y,"B=0",rise,-1.09 % (-0.68 ps),-1.45 % (-1.59 ps),+0.31 % (+0.10 ps),+0.35 % (+0.77 ps),0.322
+   xnor2_1,A>Y,"B=0",fall,-1.01 % (-0.57 ps),-1.44 % (-1.50 ps),+0.28 % (+0.07 ps),+0.30 % (+0.15 ps),0.319
+   xnor2_1,A>Y,"B=1",rise,-1.92 % (-1.24 ps),-2.09 % (-2.30 ps),-0.57 % (-0.14 ps),+0.38 % (+0.26 ps),0.465
+   xnor2_1,A>Y,"B=1",fall,-1.24 % (-0.96 ps),-1.37 % (-1.15 ps),-0.15 % (-0.05 ps),+0.24 % (+0.16 ps),0.304
+   xnor2_1,B>Y,"A=0",rise,-1.17 % (-0.92 ps),-1.66 % (-1.04 ps),-0.50 % (-0.20 ps),-0.53 % (-0.26 ps),0.369
+   xnor2_1,B>Y,"A=0",fall,-1.34 % (-0.64 ps),-1.67 % (-1.53 ps),+0.34 % (+0.08 ps),+0.34 % (+0.48 ps),0.372
+   xnor2_1,B>Y,"A=1",rise,-2.09 % (-1.49 ps),-2.23 % (-1.59 ps),-0.47 % (-0.15 ps),+0.39 % (+0.17 ps),0.495
+   xnor2_1,B>Y,"A=1",fall,-0.78 % (-0.72 ps),-1.23 % (-1.37 ps),-0.22 % (-0.08 ps),+0.38 % (+0.24 ps),0.273
 
 6.4 Logical effort over the corners
 -----------------------------------
@@ -1865,19 +1894,19 @@ temperature. The g and p of nand3_1 B are those of its one side state (A = C = 1
      - ff
      - ss / ff
    * - tau
-     - 7.478 ps
-     - 11.261 ps
-     - 5.250 ps
-     - 2.14
+     - 8.602 ps
+     - 12.963 ps
+     - 6.009 ps
+     - 2.16
    * - hand tau
-     - 11.796 ps
-     - 19.308 ps
-     - 7.925 ps
-     - 2.44
+     - 13.136 ps
+     - 21.466 ps
+     - 8.832 ps
+     - 2.43
    * - tau / hand tau
-     - 0.634
-     - 0.583
-     - 0.662
+     - 0.655
+     - 0.604
+     - 0.680
      -
    * - K_n, Vth_n of the sweep at the corner's temperature
      - 5.0419e-4 A/V², 0.4359 V
@@ -1890,27 +1919,29 @@ temperature. The g and p of nand3_1 B are those of its one side state (A = C = 1
      - 33.01 ps
      - 2.04
    * - s_max
-     - 382.69 ps
-     - 558.37 ps
-     - 260.48 ps
-     - 2.14
+     - 400.21 ps
+     - 586.12 ps
+     - 271.40 ps
+     - 2.16
    * - nand3_1 B g, output rise / fall
-     - 1.086 / 2.309
-     - 1.066 / 2.390
-     - 1.044 / 2.418
+     - 1.030 / 2.152
+     - 1.005 / 2.222
+     - 1.003 / 2.275
      -
    * - nand3_1 B p, output rise / fall
-     - 5.142 / 7.750
-     - 5.304 / 8.393
-     - 4.835 / 7.496
+     - 4.535 / 6.751
+     - 4.732 / 7.332
+     - 4.225 / 6.524
      -
 
 ``walef devices`` at 27 °C (section 3.2) gives inv_1's nMOS (0.74 µm / 0.13 µm) a spread of 36.9 % in K
 (3.9556e-4 to 5.7667e-4 A/V²) and 45.1 mV in Vth (0.3989 V to 0.4440 V) over the three sections at one
 temperature. The corners add supply and temperature to that spread. At 125 °C the sweep's K_n falls to
-2.8440e-4 A/V² and its Vth_n to 0.3493 V, and the hand tau of ss is 2.44 times that of ff, against 2.14
-for the fitted tau. g moves by under 0.1 between corners, because it is a ratio of delays of cells of
-the same corner, while tau, s_ref and s_max scale together by a factor of about 2.1.
+2.8440e-4 A/V² and its Vth_n to 0.3493 V, and the hand tau of ss is 2.43 times that of ff, against 2.16
+for the fitted tau. g moves by under 0.1 between corners on 92 of the 120 rows of the effort tables, and
+by at most 0.17 (xnor2_1 B>Y with A = 0, output rise, 3.273 at tt and 3.101 at ff), because it is a
+ratio of delays of cells of the same corner, while tau, s_ref and s_max scale together by a factor of
+about 2.1.
 
 6.5 Sign-off
 ------------
@@ -1979,91 +2010,83 @@ fails where fewer than two paths of the sample's cells alone are timed by the ca
 edges. Each run writes ``summary.txt`` beside its report, and ``make libraries`` commits the summary
 of its whole fit at every corner as ``lib/check/<corner>.txt``.
 
-The figures of this section come from commit b27d0ce with the straight input ramp on 3 workers
-(2026-12-20). ``make check-corners`` on the samples of ``make samples`` timed 22 paths and edges at
-each corner with 234 chained runs. At ss, 36 of 36 gates passed. The calculator timed ``sample_all``
-and ``sample_xnor_b`` and named the rest, ``xnor_a`` with ``stage 1 xnor2_1 A>Y input slew 15.00 ps
-below the ss domain's 16.86 ps`` and eight paths with the mux2_1 or a221oi_1 that the sample lacks. At
-ff, 42 of 42 gates passed, with ``xnor_a`` timed by the calculator as well. To see the calculator at
-every path, the whole cell list was also fitted at ss and ff into a build folder of its own, which
-gave libraries byte for byte equal to the committed ones, and the check on it passed 84 of 84 gates at
-ss and 90 of 90 at ff. On the paths that the sample runs left to sta alone, sta at the simulator's
-slowest states gave the figures of the whole runs at the calculator's states. The calculator's states
-were the simulator's slowest on every path and edge of the three corners but one, ``sample_all`` with a
-falling input at ss. There the calculator passes xnor2_1 with B = 1 to a falling output (530.20 ps in
-ngspice), and the simulator's slowest has B = 0 and a rising output (532.51 ps, 0.44 % slower), so its
-slowest-against-slowest gate gave -5.13 %. The following tables give the whole paths in ps, with the
-calculator from the whole fit and the gates that CI applies.
+The figures of this section come from the check that ``make libraries`` ran on the whole fit of
+every corner at commit 61dbc84 (2026-12-20; ``build/libraries/<corner>/check/check.txt``, whose
+summaries are committed as ``lib/check/<corner>.txt``), with sta and the mapping on the library of that
+run, which is byte for byte the committed one. Each check made 234 chained runs. At ss, 84 of 84 gates
+passed. The calculator timed every path but ``xnor_a``, which it named with ``stage 1 xnor2_1 A>Y input
+slew 15.00 ps below the ss domain's 16.86 ps``, and sta timed ``xnor_a`` at the simulator's slowest
+states. At ff, 90 of 90 gates passed, and the calculator timed every path. The sample fit files that
+the same run wrote at ss and ff are byte for byte those of the whole fits for the same four cells, so
+the calculator gives the same figures from them. By the rule above, CI gates the calculator only on
+the paths of the sample's cells that lie inside the domain, as the last column of the tables gives.
+``make check-corners`` itself was not run for these figures. The
+figures of the earlier check with a straight input ramp are in the before and after table of section
+2.3.
+
+The calculator's states were the simulator's slowest on every path and edge of the three corners but
+two. At ss on ``wide`` with a falling input, the simulator's slowest has A0 = 0 at mux2_1, where the
+calculator took A0 = 1 (642.10 ps against 642.07 ps in ngspice). At ff on ``sample_all`` with a rising
+input, it has B = 1 at xnor2_1 and a rising output, where the calculator took B = 0 and a falling one
+(180.94 ps against 179.77 ps). Their slowest-against-slowest gates gave -0.74 % and +0.24 %. The
+following tables give the whole paths in ps, with the calculator from the whole fit and the gates that
+CI applies.
 
 .. csv-table:: ss
    :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
 
-   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
-
-   "example, rise", "rise>rise", "269.30", "255.45", "-5.14 %", "255.49", "-5.13 %", "sta"
-   "example, fall", "fall>fall", "384.78", "364.91", "-5.17 %", "364.94", "-5.16 %", "sta"
-   "xnor_a, rise", "rise>fall", "228.65", "219.63", "-3.95 %", "-", "-", "sta"
-   "xnor_a, fall", "fall>fall", "262.12", "255.33", "-2.59 %", "-", "-", "sta"
-   "mux_select, rise", "rise>rise", "675.66", "665.83", "-1.46 %", "666.11", "-1.41 %", "sta"
-   "mux_select, fall", "fall>rise", "728.97", "717.11", "-1.63 %", "717.58", "-1.56 %", "sta"
-   "buf_driving, rise", "rise>rise", "561.57", "558.67", "-0.52 %", "558.67", "-0.52 %", "sta"
-   "buf_driving, fall", "fall>fall", "279.17", "263.81", "-5.50 %", "263.88", "-5.48 %", "sta"
-   "buf_driven, rise", "rise>fall", "484.85", "466.41", "-3.80 %", "466.51", "-3.78 %", "sta"
-   "buf_driven, fall", "fall>rise", "632.14", "614.46", "-2.80 %", "615.67", "-2.61 %", "sta"
-   "aoi_chain, rise", "rise>fall", "687.53", "647.61", "-5.81 %", "647.76", "-5.78 %", "sta"
-   "aoi_chain, fall", "fall>rise", "562.02", "522.75", "-6.99 %", "523.02", "-6.94 %", "sta"
-   "long, rise", "rise>rise", "649.41", "627.69", "-3.34 %", "628.13", "-3.28 %", "sta"
-   "long, fall", "fall>rise", "651.18", "654.55", "+0.52 %", "630.84", "-3.12 %", "sta"
-   "wide, rise", "rise>rise", "558.66", "546.67", "-2.15 %", "544.63", "-2.51 %", "sta"
-   "wide, fall", "fall>rise", "640.65", "631.91", "-1.36 %", "628.72", "-1.86 %", "sta"
-   "xnor_aoi, rise", "rise>rise", "340.06", "334.46", "-1.65 %", "334.50", "-1.64 %", "sta"
-   "xnor_aoi, fall", "fall>rise", "373.63", "371.23", "-0.64 %", "367.93", "-1.53 %", "sta"
-   "sample_all, rise", "rise>rise", "406.16", "415.27", "+2.24 %", "383.92", "-5.48 %", "calculator, sta"
-   "sample_all, fall", "fall>fall", "530.20", "509.40", "-3.92 %", "505.20", "-4.71 %", "calculator, sta"
-   "sample_xnor_b, rise", "rise>rise", "364.48", "342.52", "-6.03 %", "342.88", "-5.93 %", "calculator, sta"
-   "sample_xnor_b, fall", "fall>rise", "380.87", "380.16", "-0.19 %", "365.92", "-3.92 %", "calculator, sta"
+   "example, rise", "rise>rise", "271.13", "263.78", "-2.71 %", "263.90", "-2.67 %", "sta"
+   "example, fall", "fall>fall", "386.48", "373.60", "-3.33 %", "373.74", "-3.30 %", "sta"
+   "xnor_a, rise", "rise>fall", "229.42", "226.04", "-1.47 %", "-", "-", "sta"
+   "xnor_a, fall", "fall>fall", "262.90", "262.23", "-0.26 %", "-", "-", "sta"
+   "mux_select, rise", "rise>rise", "676.25", "671.64", "-0.68 %", "672.10", "-0.61 %", "sta"
+   "mux_select, fall", "fall>rise", "726.95", "722.83", "-0.57 %", "723.11", "-0.53 %", "sta"
+   "buf_driving, rise", "rise>rise", "564.65", "570.94", "+1.11 %", "571.12", "+1.15 %", "sta"
+   "buf_driving, fall", "fall>fall", "282.25", "281.31", "-0.33 %", "281.46", "-0.28 %", "sta"
+   "buf_driven, rise", "rise>fall", "486.46", "483.95", "-0.52 %", "484.45", "-0.41 %", "sta"
+   "buf_driven, fall", "fall>rise", "633.52", "636.35", "+0.45 %", "637.66", "+0.65 %", "sta"
+   "aoi_chain, rise", "rise>fall", "688.26", "659.36", "-4.20 %", "659.78", "-4.14 %", "sta"
+   "aoi_chain, fall", "fall>rise", "563.34", "539.50", "-4.23 %", "540.05", "-4.13 %", "sta"
+   "long, rise", "rise>rise", "651.06", "648.90", "-0.33 %", "649.49", "-0.24 %", "sta"
+   "long, fall", "fall>rise", "653.35", "674.18", "+3.19 %", "651.25", "-0.32 %", "sta"
+   "wide, rise", "rise>rise", "559.66", "554.11", "-0.99 %", "552.20", "-1.33 %", "sta"
+   "wide, fall", "fall>rise", "642.07", "645.83", "+0.59 %", "637.37", "-0.73 %", "sta"
+   "xnor_aoi, rise", "rise>rise", "340.99", "337.78", "-0.94 %", "337.83", "-0.93 %", "sta"
+   "xnor_aoi, fall", "fall>rise", "375.65", "375.42", "-0.06 %", "372.06", "-0.96 %", "sta"
+   "sample_all, rise", "rise>rise", "406.85", "432.47", "+6.30 %", "400.54", "-1.55 %", "calculator, sta"
+   "sample_all, fall", "fall>rise", "533.36", "526.21", "-1.34 %", "527.22", "-1.15 %", "calculator, sta"
+   "sample_xnor_b, rise", "rise>rise", "366.11", "354.63", "-3.14 %", "355.35", "-2.94 %", "calculator, sta"
+   "sample_xnor_b, fall", "fall>rise", "383.04", "391.91", "+2.32 %", "376.63", "-1.67 %", "calculator, sta"
 
 .. csv-table:: ff
    :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
 
-   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+   "example, rise", "rise>rise", "120.11", "118.23", "-1.56 %", "118.43", "-1.40 %", "sta"
+   "example, fall", "fall>fall", "165.65", "161.44", "-2.54 %", "161.62", "-2.43 %", "sta"
+   "xnor_a, rise", "rise>fall", "98.66", "97.55", "-1.13 %", "97.73", "-0.94 %", "calculator, sta"
+   "xnor_a, fall", "fall>fall", "112.66", "113.01", "+0.31 %", "111.48", "-1.05 %", "calculator, sta"
+   "mux_select, rise", "rise>rise", "290.23", "289.33", "-0.31 %", "289.60", "-0.22 %", "sta"
+   "mux_select, fall", "fall>rise", "308.89", "308.83", "-0.02 %", "308.43", "-0.15 %", "sta"
+   "buf_driving, rise", "rise>rise", "243.08", "246.73", "+1.50 %", "246.87", "+1.56 %", "sta"
+   "buf_driving, fall", "fall>fall", "130.04", "131.59", "+1.19 %", "131.68", "+1.26 %", "sta"
+   "buf_driven, rise", "rise>fall", "219.90", "219.71", "-0.08 %", "219.98", "+0.04 %", "sta"
+   "buf_driven, fall", "fall>rise", "276.46", "277.58", "+0.40 %", "278.07", "+0.58 %", "sta"
+   "aoi_chain, rise", "rise>fall", "286.80", "274.14", "-4.41 %", "274.35", "-4.34 %", "sta"
+   "aoi_chain, fall", "fall>rise", "236.21", "228.24", "-3.37 %", "228.54", "-3.25 %", "sta"
+   "long, rise", "rise>rise", "281.43", "280.98", "-0.16 %", "281.73", "+0.11 %", "sta"
+   "long, fall", "fall>rise", "282.81", "291.38", "+3.03 %", "283.87", "+0.38 %", "sta"
+   "wide, rise", "rise>rise", "248.82", "246.51", "-0.93 %", "246.35", "-1.00 %", "sta"
+   "wide, fall", "fall>rise", "280.27", "281.18", "+0.33 %", "278.88", "-0.49 %", "sta"
+   "xnor_aoi, rise", "rise>rise", "146.04", "144.66", "-0.95 %", "144.72", "-0.90 %", "sta"
+   "xnor_aoi, fall", "fall>rise", "161.96", "161.75", "-0.13 %", "160.08", "-1.16 %", "sta"
+   "sample_all, rise", "rise>fall", "179.77", "180.79", "+0.57 %", "181.38", "+0.90 %", "calculator, sta"
+   "sample_all, fall", "fall>fall", "234.43", "234.49", "+0.03 %", "233.39", "-0.45 %", "calculator, sta"
+   "sample_xnor_b, rise", "rise>rise", "162.66", "159.79", "-1.77 %", "160.47", "-1.35 %", "calculator, sta"
+   "sample_xnor_b, fall", "fall>rise", "169.53", "175.57", "+3.56 %", "169.92", "+0.23 %", "calculator, sta"
 
-   "example, rise", "rise>rise", "120.63", "115.54", "-4.22 %", "115.73", "-4.06 %", "sta"
-   "example, fall", "fall>fall", "166.12", "158.74", "-4.44 %", "158.92", "-4.33 %", "sta"
-   "xnor_a, rise", "rise>fall", "98.46", "94.99", "-3.52 %", "95.13", "-3.38 %", "calculator, sta"
-   "xnor_a, fall", "fall>fall", "112.04", "110.09", "-1.74 %", "108.37", "-3.27 %", "calculator, sta"
-   "mux_select, rise", "rise>rise", "293.61", "289.29", "-1.47 %", "289.39", "-1.44 %", "sta"
-   "mux_select, fall", "fall>rise", "311.92", "309.32", "-0.83 %", "308.71", "-1.03 %", "sta"
-   "buf_driving, rise", "rise>rise", "243.05", "242.69", "-0.15 %", "242.83", "-0.09 %", "sta"
-   "buf_driving, fall", "fall>fall", "129.55", "125.81", "-2.89 %", "125.89", "-2.83 %", "sta"
-   "buf_driven, rise", "rise>fall", "220.32", "214.82", "-2.50 %", "215.02", "-2.41 %", "sta"
-   "buf_driven, fall", "fall>rise", "275.92", "271.03", "-1.77 %", "271.60", "-1.56 %", "sta"
-   "aoi_chain, rise", "rise>fall", "286.88", "270.27", "-5.79 %", "270.40", "-5.74 %", "sta"
-   "aoi_chain, fall", "fall>rise", "235.24", "221.91", "-5.67 %", "222.04", "-5.61 %", "sta"
-   "long, rise", "rise>rise", "283.25", "275.93", "-2.58 %", "276.65", "-2.33 %", "sta"
-   "long, fall", "fall>rise", "284.55", "287.20", "+0.93 %", "278.91", "-1.99 %", "sta"
-   "wide, rise", "rise>rise", "251.89", "247.31", "-1.82 %", "247.27", "-1.83 %", "sta"
-   "wide, fall", "fall>rise", "283.10", "281.12", "-0.70 %", "278.96", "-1.46 %", "sta"
-   "xnor_aoi, rise", "rise>rise", "146.08", "143.39", "-1.84 %", "143.41", "-1.83 %", "sta"
-   "xnor_aoi, fall", "fall>rise", "161.38", "159.95", "-0.89 %", "158.48", "-1.80 %", "sta"
-   "sample_all, rise", "rise>rise", "182.95", "188.59", "+3.08 %", "176.62", "-3.46 %", "calculator, sta"
-   "sample_all, fall", "fall>fall", "236.20", "229.92", "-2.66 %", "228.62", "-3.21 %", "calculator, sta"
-   "sample_xnor_b, rise", "rise>rise", "164.51", "156.66", "-4.77 %", "157.27", "-4.40 %", "calculator, sta"
-   "sample_xnor_b, fall", "fall>rise", "171.29", "172.95", "+0.97 %", "167.85", "-2.01 %", "calculator, sta"
-
-The check at tt on the whole fit passed 90 of 90 gates with the figures of section 5.6, and gave the two
-new paths as the following table gives.
-
-.. csv-table::
-   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error"
-
-   "sample_all, rise", "rise>rise", "266.68", "274.49", "+2.93 %", "254.50", "-4.57 %"
-   "sample_all, fall", "fall>rise", "346.07", "330.80", "-4.41 %", "331.33", "-4.26 %"
-   "sample_xnor_b, rise", "rise>rise", "238.77", "225.84", "-5.42 %", "226.16", "-5.28 %"
-   "sample_xnor_b, fall", "fall>rise", "247.59", "248.90", "+0.53 %", "239.67", "-3.20 %"
-
-The following table gives the carry path of the mapped adder (28 cells at every corner) in ps, sta
-with the constant arcs cut against ngspice.
+At tt the check passed 90 of 90 gates with the figures of section 5.6. The following table gives the
+carry path of the mapped adder (28 cells at every corner) in ps, sta with the constant arcs cut
+against ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -2076,35 +2099,36 @@ with the constant arcs cut against ngspice.
      - sta
      - Error
    * - tt
-     - 592.06
-     - 538.65
-     - -9.02 %
-     - 519.14
-     - 480.46
-     - -7.45 %
+     - 593.05
+     - 561.99
+     - -5.24 %
+     - 520.55
+     - 498.19
+     - -4.30 %
    * - ss
-     - 945.57
-     - 855.66
-     - -9.51 %
-     - 826.80
-     - 760.02
-     - -8.08 %
+     - 946.44
+     - 894.67
+     - -5.47 %
+     - 828.80
+     - 791.69
+     - -4.48 %
    * - ff
-     - 400.21
-     - 368.06
-     - -8.03 %
-     - 353.02
-     - 331.67
-     - -6.05 %
+     - 401.06
+     - 382.50
+     - -4.63 %
+     - 353.13
+     - 340.28
+     - -3.64 %
 
-Every calculator figure is fast against ngspice at every corner, by 0.09 % to 6.94 %, the largest on
-``aoi_chain`` with a falling input at ss. sta lies from -6.99 % to +3.08 %. It is slower than ngspice
-only where xnor2_1 is passed in its positive state (``long`` and ``sample_xnor_b`` with a falling
-input, ``sample_all`` with a rising one), because OpenSTA takes the output slew over both ``when``
-groups of the pin, as section 5.6 found. At tt the xnor2_1 stage of ``sample_all`` hands on 100.00 ps
-in sta against the calculator's 48.32 ps, and buf_8 after it takes 82.76 ps against 62.44 ps. The carry path at ss comes within
-0.49 % of the 10 % gate, the nearest figure of the check to its bound. The three corners share the
-straight input ramp, whose tables leave every chained stage fast (section 5.6).
+Over the three corners the calculator lies from -4.34 % (``aoi_chain``, rising input, ff) to +1.56 %
+(``buf_driving``, rising input, ff) off ngspice, and it is slower than ngspice on 3 paths and edges at
+tt, 2 at ss and 8 at ff. sta lies from -4.41 % to +6.59 %. It lies more than 1.6 % above ngspice only
+where xnor2_1 is passed in its positive state (``long`` and ``sample_xnor_b`` with a falling input at
+every corner, ``sample_all`` with a rising one at tt and ss), because OpenSTA takes the output slew over
+both ``when`` groups of the pin, as section 5.6 found. The carry path is fast in sta at every corner,
+by 3.64 % to 5.47 %. The nearest figure of the check to its bound is sta on ``sample_all`` with a rising
+input at tt, +6.59 % against the 10 % gate. The driver-edge study that ends each check is described in
+section 2 and is not gated.
 
 7 Engine speed
 ==============
