@@ -360,9 +360,9 @@ The following table gives the remaining figures of each corner as ramp / driver 
      - -8.08 % / -4.48 %
      - -6.05 % / -3.64 %
    * - kit median error (``signoff`` reference)
-     - 3.64 % / KIT_TT
-     - 3.38 % / KIT_SS
-     - 3.68 % / KIT_FF
+     - 3.64 % / 2.86 %
+     - 3.38 % / 2.82 %
+     - 3.68 % / 3.08 %
    * - largest error of the fit, share of the acceptance bound
      - 0.948 / 0.971
      - 0.931 / 0.979
@@ -1067,28 +1067,28 @@ output fall) at -4.37 %, and no slew error passes 1.51 %.
 5.2 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` on the build of the eight-cell fit at commit a2a43e1 (2026-12-20)
-ended with ``SIGNOFF OPEN``: lock, rebuilt, reference, logic, arcs and faults passed, and liberty
-failed only on the two corners that stood on ``signoff/pending`` then (ss and ff, not characterised
-yet). Every one of the 40 timing groups of the eight cells was judged by each of the three checks, as
-given in the following table from its ``report.json``. At commit 435755b, before nand2_1 and nor2_1
-were characterised, the same checks passed on the six cells with 303 arcs items. The tt rows of the
-three-corner run of section 6.5 are the same, item for item, since its tt library is byte for byte
-the same.
+``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 5d62371 (8 cores, 2026-12-20),
+on the tt library built there and the ss and ff libraries of ``make libraries`` at commit 61dbc84,
+ended with ``SIGNOFF OPEN``: rebuilt, reference, logic, arcs and faults passed, and liberty failed only
+on the 33 items of the eleven drive strengths that stand on ``signoff/pending``. ``signoff`` drove every
+cell with the driver edge of ``[models] waveform`` (its items say ``models.waveform``). Every one of
+the 40 timing groups of the eight cells at tt was judged by each of the three checks, as given in the
+following table from its ``report.json``. The rows of ss and ff are in section 6.5.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Items
+     - Items at tt
      - What was judged
    * - logic
      - 8 of 8 passed
      - every input vector of each cell against its ``function`` (mux2_1 28 steps, xnor2_1 10)
    * - liberty
-     - 28 of 30 passed, 2 pending
-     - OpenSTA and Yosys read the library; per cell, its pins, its tables and the sense of every
-       group against the function (``senses``: 0 arcs against the function on all eight cells)
+     - every item of the eight cells passed, the drive strengths pending
+     - OpenSTA and Yosys read the library with its ``normalized_driver_waveform``; per cell, its pins,
+       its tables and the sense of every group against the function (``senses``: 0 arcs against the
+       function on all eight cells)
    * - arcs
      - 339 of 339 passed
      - a delay and a slew of each of the 160 tables at one grid point and one point between grid
@@ -1097,9 +1097,10 @@ the same.
 
 The arcs items cover 21 groups of a221oi_1, 6 of mux2_1 (A0 and A1 two each, S one a sense), 4 of
 xnor2_1 (A and B one a sense) and one each of inv_1, buf_8, the three nand3_1 pins and the two pins of
-nand2_1 and of nor2_1. The largest differences are given in the following table. The median error
-against the kit's own tables was 3.64 % over the eight cells (``kit_median_error_tt_plain_pct``; 3.55 %
-over the six at commit 435755b), against a bound of 25 % for plain netlists.
+nand2_1 and of nor2_1. The largest differences at tt, all on mux2_1, are given in the following table.
+The median error against the kit's own tables was 2.86 % over the eight cells
+(``kit_median_error_tt_plain_pct``), against 3.64 % with the straight ramp (section 2.3) and a bound
+of 25 % for plain netlists.
 
 .. list-table::
    :header-rows: 1
@@ -1108,30 +1109,26 @@ over the six at commit 435755b), against a bound of 25 % for plain netlists.
      - Table
      - ngspice
      - Difference
-   * - nor2_1 B-Y slew fall, grid point
-     - 9.84 ps
-     - 10.27 ps
-     - -4.19 % (-0.43 ps)
    * - mux2_1 A1-X (A0&S) delay rise, between grid points
-     - 81.07 ps
-     - 83.66 ps
-     - -3.10 % (-2.59 ps)
+     - 88.61 ps
+     - 91.55 ps
+     - -3.22 %
+   * - mux2_1 A1-X (A0&S) delay rise, grid point
+     - 123.2 ps
+     - 127.0 ps
+     - -2.97 %
+   * - mux2_1 A1-X (A0&S) delay fall, between grid points
+     - 157.3 ps
+     - 161.8 ps
+     - -2.78 %
    * - mux2_1 S-X (!A0&A1) delay fall, between grid points
-     - 200.8 ps
-     - 206.6 ps
-     - -2.81 %
-   * - mux2_1 A1-X (A0&S) delay fall, grid point
-     - 167.2 ps
-     - 171.9 ps
-     - -2.73 %
-   * - a221oi_1 C1-Y (!A1&!A2&!B1&B2) delay rise, between grid points
-     - 208.4 ps
-     - 214.1 ps
-     - -2.66 %
-   * - buf_8 A-X slew fall, grid point
-     - 22.15 ps
-     - 22.72 ps
-     - -2.51 % (-0.57 ps)
+     - 199.9 ps
+     - 205.6 ps
+     - -2.76 %
+   * - mux2_1 S-X (!A0&A1) delay fall, grid point
+     - 184.2 ps
+     - 189.1 ps
+     - -2.61 %
 
 The five fault patches of ``tests/faults/`` were each caught on the value that they move, as given in
 the following table. The sense flip on xnor2_1 was caught by the liberty check, on its item
@@ -1151,22 +1148,22 @@ by the arcs check. The K-formula fault was caught by the unit test ``worked_pmos
      - 2 arcs go against the function (A-Y@B negative_unate on both edges)
    * - nand3_1 rise and fall swapped in the writer
      - nand3_1 delay A-Y fall
-     - table 88.64 ps against 139.9 ps in ngspice (-36.6 %)
+     - table 94.02 ps against 149.7 ps in ngspice (-37.2 %)
    * - pin capacitance in pF written as fF
      - inv_1 capacitance A
-     - 2894 fF against 3.748 fF
+     - 3222 fF against 3.744 fF
    * - inv_1 nMOS length doubled in the netlist reader
-     - inv_1 delay A-Y fall (inv_1 slew A-Y fall in the run of section 6.5)
-     - table 124 ps against 115.3 ps (+7.5 %); table 132.5 ps against 112.5 ps (+17.8 %)
+     - inv_1 slew A-Y fall
+     - table 149 ps against 131.9 ps (+13.0 %)
    * - square roots swapped in the K formula
      - unit test ``worked_pmos_case``, on Vth
      - Vth 0.9466 V against 0.2011 V, K unchanged
 
 The arcs check measures pin charge over a longer window than walef, so its figure for inv_1 A
 includes Miller charge drawn after the input edge has ended. With the straight ramp walef's 2.894 fF
-lay within 1 % of the kit's own 2.867 fF and signoff gave 3.748 fF. With the driver edge walef's
-3.222 fF lies 12 % above the kit's, and within the check's factor of 1.35 of signoff's figure. The capacitance
-is proved tighter by the crosscheck of section 5.4.
+lay within 1 % of the kit's own 2.867 fF and ``signoff`` gave 3.748 fF. With the driver edge walef's
+3.222 fF lies 12 % above the kit's and 14 % below ``signoff``'s 3.744 fF, within the check's factor of
+1.35. The capacitance is proved tighter by the crosscheck of section 5.4.
 
 5.3 Logical effort
 ------------------
@@ -2177,12 +2174,15 @@ about 2.1.
 6.5 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` in the clean-clone CI run of commit fffe28e (2026-12-20, 8 cores)
-judged the tt library built in CI and the committed whole libraries of ss and ff, and ended with
-``SIGNOFF PASS``: liberty 84 of 84 items, rebuilt 3 of 3 (the tt library and the two samples),
-logic 24 of 24, reference 3 of 3, arcs 1017 of 1017 (339 at each corner) and faults 5 of 5. The
-following table gives, from its ``report.json``, the median error against the kit's tables of each
-corner and the arcs item of each corner that came nearest to signoff's bound of 5 % or 2 ps.
+``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 5d62371 (2026-12-20, 8 cores)
+judged the tt library built in CI and the committed whole libraries of ss and ff of ``make libraries``
+at commit 61dbc84, every cell driven by the driver edge of ``[models] waveform``. It ended with
+``SIGNOFF OPEN``: rebuilt 3 of 3 (the tt library and the two samples), logic 24 of 24, reference 3 of
+3, arcs 1017 of 1017 (339 at each corner) and faults 5 of 5 passed, and liberty passed 84 of 117 items
+and failed only on the 33 ``present`` items of the eleven drive strengths, each on
+``signoff/pending``. The following table gives, from its ``report.json``, the median error against the
+kit's tables of each corner and the arcs item of each corner that came nearest to signoff's bound of
+5 % or 2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -2193,28 +2193,27 @@ corner and the arcs item of each corner that came nearest to signoff's bound of 
      - Largest arcs difference
      - Table, ngspice
    * - tt
-     - 3.64 % (8,404)
-     - buf_8, 14.6 %
-     - nor2_1 B-Y slew fall, grid point, -4.19 % (-0.43 ps)
-     - 9.84 ps, 10.27 ps
+     - 2.86 % (8,404)
+     - buf_8, 14.3 %
+     - mux2_1 A1-X (A0&S) delay rise, between grid points, -3.22 % (-2.94 ps)
+     - 88.61 ps, 91.55 ps
    * - ss
-     - 3.38 % (7,924)
-     - buf_8, 15.4 %
-     - mux2_1 A1-X (!A0&S) delay fall, grid point, -3.86 % (-11.23 ps)
-     - 279.7 ps, 290.9 ps
+     - 2.82 % (8,036)
+     - buf_8, 15 %
+     - mux2_1 A1-X (!A0&S) delay fall, between grid points, -3.58 % (-7.09 ps)
+     - 190.9 ps, 198.0 ps
    * - ff
-     - 3.68 % (7,232)
-     - buf_8, 13.0 %
-     - mux2_1 A1-X (!A0&S) delay fall, grid point, +4.24 % (+4.85 ps)
-     - 119.5 ps, 114.6 ps
+     - 3.08 % (6,888)
+     - buf_8, 13.6 %
+     - mux2_1 A1-X (!A0&S) delay fall, between grid points, -3.65 % (-3.00 ps)
+     - 79.26 ps, 82.26 ps
 
-At ff the next item is mux2_1 A0-X (!A1&!S) delay fall at -4.20 %, the same concave delay of section
-4.3 from the other side. The pin capacitance of inv_1 A is 2.715 fF at ss and 3.098 fF at ff, against
-signoff's 3.555 fF and 3.953 fF over its longer window, within its factor of 1.35. The faults were
-caught on the items that each names at tt: the sense flip by ``sg13g2_xnor2_1/tt/senses``, the
-swapped nand3_1 edges by its delay A-Y fall (-36.6 %), the capacitance in pF by inv_1 A (2894 fF),
-the doubled inv_1 nMOS length by its slew A-Y fall (+17.8 %), and the K-formula fault by the unit
-test on Vth.
+With the straight ramp the kit medians were 3.64 %, 3.38 % and 3.68 % in the run of commit fffe28e.
+With the driver edge walef's entries lie below the kit's by a signed median of 1.83 %, 1.73 % and
+2.28 % at tt, ss and ff, from signoff's ``models/reference.<corner>.csv`` of the same run. The signed
+median of the ramp run was not taken. The pin capacitance of inv_1 A is 3.018 fF at ss and 3.453 fF at ff, against signoff's
+3.553 fF and 3.950 fF over its longer window, within its factor of 1.35. The faults were caught on the
+items of section 5.2.
 
 The lock copied in at commit 5ef7fea names nineteen cells, adding the eleven drive strengths of the
 sizing work, which are not characterised yet. In the clean-clone CI run of commit 1b0401b (8 cores),

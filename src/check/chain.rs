@@ -454,11 +454,11 @@ pub fn simulate(folder: &Path, name: &str, setting: &Setting, chain: &Chain) -> 
 // ----------------------------------------------------------------------------
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     // Unequal rise and fall thresholds, so that a slot taken from the wrong edge shows.
-    fn setting() -> Setting {
+    pub(crate) fn setting() -> Setting {
         let thresholds = Thresholds { input: [0.4, 0.6], output: [0.45, 0.55], lower: [0.2, 0.1], upper: [0.8, 0.9], derate: 0.5 };
         let ports = |list: &[&str]| list.iter().map(|port| port.to_string()).collect::<Vec<_>>();
         Setting {
@@ -474,7 +474,7 @@ mod tests {
         }
     }
 
-    fn link(cell: &str, input: &str, side: (&str, bool), in_edge: Edge) -> Link {
+    pub(crate) fn link(cell: &str, input: &str, side: (&str, bool), in_edge: Edge) -> Link {
         Link {
             cell: cell.into(),
             input: input.into(),

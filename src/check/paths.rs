@@ -461,6 +461,23 @@ impl ThreeWays<'_> {
             .join(" ")
     }
 
+    /// Path, edges, then the calculator, SPICE and sta totals with the errors
+    /// of the calculator and of sta against SPICE.
+    fn totals(&self) -> Vec<String> {
+        let spice = self.spice.path;
+        let calculator = self.calculated.as_ref().map(|calculated| calculated.timing.delay());
+        let none = || "-".to_string();
+        vec![
+            self.label(),
+            self.edges(),
+            calculator.map_or_else(none, ps),
+            ps(spice),
+            calculator.map_or_else(none, |value| percent(value, spice)),
+            ps(self.disabled.arrival),
+            percent(self.disabled.arrival, spice),
+        ]
+    }
+
     /// Whose states sta and the SPICE figure take.
     fn states_origin(&self) -> &'static str {
         if self.calculated.is_some() {
@@ -671,22 +688,16 @@ fn whole_table(results: &[ThreeWays]) -> String {
     .to_vec()];
     let none = || "-".to_string();
     for result in results {
-        let spice = result.spice.path;
         let calculator = result.calculated.as_ref().map(|calculated| calculated.timing.delay());
-        rows.push(vec![
-            result.label(),
-            result.edges(),
-            calculator.map_or_else(none, ps),
-            ps(spice),
-            calculator.map_or_else(none, |value| percent(value, spice)),
-            ps(result.disabled.arrival),
-            percent(result.disabled.arrival, spice),
+        let mut row = result.totals();
+        row.extend([
             ps(result.case_only.arrival),
             percent(result.case_only.arrival, result.disabled.arrival),
             ps(result.slowest.1.path),
             calculator.map_or_else(none, |value| percent(value, result.slowest.1.path)),
             result.calculated.as_ref().map_or_else(none, |calculated| ps(calculated.sdf.arrival)),
         ]);
+        rows.push(row);
     }
     report::columns(&rows)
 }
@@ -849,20 +860,10 @@ fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
     text.push_str(&report::columns(&header.iter().map(|row| row.map(String::from).to_vec()).collect::<Vec<_>>()));
 
     let mut rows = vec![["path", "edges", "calculator", "SPICE", "error", "sta", "error", "sta states"].map(String::from).to_vec()];
-    let none = || "-".to_string();
     for result in results {
-        let spice = result.spice.path;
-        let calculator = result.calculated.as_ref().map(|calculated| calculated.timing.delay());
-        rows.push(vec![
-            result.label(),
-            result.edges(),
-            calculator.map_or_else(none, ps),
-            ps(spice),
-            calculator.map_or_else(none, |value| percent(value, spice)),
-            ps(result.disabled.arrival),
-            percent(result.disabled.arrival, spice),
-            result.states_origin().into(),
-        ]);
+        let mut row = result.totals();
+        row.push(result.states_origin().into());
+        rows.push(row);
     }
     let _ = writeln!(text, "\nWhole paths, times in ps\n\n{}", report::columns(&rows));
 

@@ -404,11 +404,10 @@ impl Study {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::check::chain::tests::{link, setting};
     use crate::check::chain::Link;
-    use crate::fit::bench::Thresholds;
     use crate::spice::driver::SHARES;
     use std::collections::BTreeMap;
-    use std::path::PathBuf;
 
     fn close(value: f64, wanted: f64) -> bool {
         (value - wanted).abs() < 1e-9
@@ -442,34 +441,6 @@ mod tests {
         assert!(statistics(&[]).unwrap_err().to_string().contains("no stage errors"));
         assert!(statistics(&[1.0, f64::NAN]).is_err());
         assert!(statistics(&[f64::INFINITY]).is_err());
-    }
-
-    // Unequal rise and fall thresholds, so that a slot taken from the wrong edge shows.
-    fn setting() -> Setting {
-        let thresholds = Thresholds { input: [0.4, 0.6], output: [0.45, 0.55], lower: [0.2, 0.1], upper: [0.8, 0.9], derate: 0.5 };
-        let ports = |list: &[&str]| list.iter().map(|port| port.to_string()).collect::<Vec<_>>();
-        Setting {
-            corner: crate::kit::corner("tt").unwrap(),
-            models: "/kit/models.lib".into(),
-            netlist: PathBuf::from("/kit/cells.spice"),
-            thresholds,
-            shape: Shape::ramp(),
-            ports: BTreeMap::from([
-                ("sg13g2_nand2_1".to_string(), ports(&["Y", "A", "B", "VDD", "VSS"])),
-                ("sg13g2_nor2_1".to_string(), ports(&["Y", "A", "B", "VDD", "VSS"])),
-            ]),
-        }
-    }
-
-    fn link(cell: &str, input: &str, side: (&str, bool), in_edge: Edge) -> Link {
-        Link {
-            cell: cell.into(),
-            input: input.into(),
-            output: "Y".into(),
-            side: BTreeMap::from([(side.0.to_string(), side.1)]),
-            in_edge,
-            out_edge: in_edge.other(),
-        }
     }
 
     // nand2_1 B>Y with A=1, nor2_1 A>Y with B=0, nand2_1 A>Y with B=1; input rise
