@@ -650,4 +650,62 @@ mod tests {
         // a garbled committed file
         assert!(compare("corner = ", &text, "domains/ss.toml").is_err());
     }
+
+    // inv_1 at h = 1 (2.89 fF, near the first guess of its own pin) from a
+    // ramp of tt's s_ref, run as separate ngspice -b decks, one an edge. The
+    // shares of each output edge are normalised by hand and their mean is
+    // held to the committed edge, so a swapped edge, a missing mirror or a
+    // wrong time unit shows.
+    #[test]
+    fn committed_edge_against_separate_runs() {
+        // the separate runs lay within 0.0031 intervals of the edge at every share
+        const TOLERANCE: f64 = 0.01;
+        let kit = Kit::open(kit::KIT).unwrap_or_else(|error| panic!("this test runs the kit's netlists: {error:#}"));
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let domain = DomainFile::read(&root.join("domains/tt.toml")).unwrap();
+        let shape = driver::read(&root.join(driver::EDGE_FILE)).unwrap();
+        let scratch = Scratch::new("edge-batch");
+        let folder = scratch.0.join("runs");
+        crate::spice::batch::run_folder(&folder, &kit).unwrap();
+
+        let shares = [0.05, 0.2, 0.5, 0.8, 0.95, 0.99];
+        let ramp = domain.s_ref / 0.6;
+        let mut normal = vec![0.0; shares.len()];
+        for (name, from, to, sense) in [("fall", 0.0, 1.2, "fall"), ("rise", 1.2, 0.0, "rise")] {
+            let meas: Vec<String> = shares
+                .iter()
+                .enumerate()
+                .map(|(index, share)| {
+                    let level = if sense == "rise" { share * 1.2 } else { (1.0 - share) * 1.2 };
+                    format!("meas tran at_{index} when v(y)={level:.6} {sense}=LAST")
+                })
+                .collect();
+            let deck = format!(
+                "* inv_1 output {name} at h = 1\n.lib {} mos_tt\n.temp 25\n.option method=gear reltol=1e-4\n\
+                 .include \"{}\"\nvvdd vdd 0 1.2\nvvss vss 0 0\nvin a 0 pwl(0 {from} 20p {from} {:.6e} {to})\n\
+                 x1 y a vdd vss sg13g2_inv_1\ncload y 0 2.89f\n.control\nset num_threads=1\ntran 1p 1.5n 0 1p\n{}\n.endc\n.end\n",
+                kit.models().display(),
+                kit.stdcell_spice().display(),
+                20e-12 + ramp,
+                meas.join("\n")
+            );
+            let output = crate::spice::batch::batch(&folder, name, &deck).unwrap();
+            let times: Vec<f64> = (0..shares.len()).map(|index| crate::spice::batch::measured(&output, &format!("at_{index}")).unwrap()).collect();
+            let interval = times[3] - times[1];
+            for (index, time) in times.iter().enumerate() {
+                normal[index] += 0.5 * (time - times[2]) / interval;
+            }
+        }
+        let committed = driver::centred(&shape, (0.2, 0.8));
+        for (index, share) in shares.iter().enumerate() {
+            let at = if *share == 0.99 { driver::SHARES.len() - 1 } else { driver::SHARES.iter().position(|value| value == share).unwrap() };
+            assert!(
+                (normal[index] - committed[at]).abs() < TOLERANCE,
+                "share {share}: {:.4} intervals from 50 % in separate runs, {:.4} in {}",
+                normal[index],
+                committed[at],
+                driver::EDGE_FILE
+            );
+        }
+    }
 }
