@@ -251,7 +251,7 @@ The tests of the edge are listed in the following table.
    * - ``committed_edge_against_separate_runs``
      - inv_1 at h = 1 from a ramp of s_ref in separate ``ngspice -b`` decks, normalised by hand: its
        mean edge lies within 0.01 intervals of the committed edge at six shares (0.0031 in the
-       run at commit 44a879a)
+       run at commit d13dc33)
    * - ``driver_edge_source_alone_in_the_engine``
      - the committed edge as a PWL source alone in walef's engine: 20 % to 80 % within 0.05 ps of
        40 ps rising and falling and of 160 ps

@@ -594,8 +594,11 @@ mod tests {
         let found = cut_stages(&pool, &setting, &drives, &paths).unwrap();
         assert_eq!(pool.runs(), 1);
         assert_eq!((found.len(), found[0].stage, found[0].slew), (1, 2, 30e-12));
-        // inv_1 into 4 fF from a 30 ps edge: some ps, far below the settle time
+        // the same cut as a separate ngspice -b deck
+        let folder = scratch.0.join("batch");
+        crate::spice::batch::run_folder(&folder, &kit).unwrap();
+        let second = chain::simulate(&folder, "cut", &setting, &cut(&whole, &run, 1).unwrap()).unwrap();
         let delay = found[0].delays[0];
-        assert!(delay > 1e-12 && delay < 100e-12, "{delay:e}");
+        assert!((delay - second.delay[0]).abs() < 0.5e-12, "{delay:e} s in the engine, {:e} s in ngspice -b", second.delay[0]);
     }
 }
