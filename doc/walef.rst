@@ -2254,7 +2254,9 @@ states. At ff, 90 of 90 gates passed, and the calculator timed every path. The s
 the same run wrote at ss and ff are byte for byte those of the whole fits for the same four cells, so
 the calculator gives the same figures from them. By the rule above, CI gates the calculator only on
 the paths of the sample's cells that lie inside the domain, as the last column of the tables gives.
-``make check-corners`` itself was not run for these figures. The
+In the clean-clone CI run of commit 5d62371 (8 cores), ``make check-corners`` passed 36 of 36 gates
+at ss, with the calculator on ``sample_all`` and ``sample_xnor_b``, and 42 of 42 at ff, with the
+calculator also on ``xnor_a``. The
 figures of the earlier check with a straight input ramp are in the before and after table of section
 2.3.
 
@@ -2420,68 +2422,111 @@ came between de0d763 and 3cf8ec1. Its check took 2 min 20 s of CPU against 2 min
      - 0ed316d, 2 cores
      - fffe28e, 8 cores
      - f653349, 2 cores
+     - 5d62371, 8 cores
+     - 7928723, 2 cores
    * - unit and command-line tests (with the release build of the tests)
      - 55 s
      - 2 min 50 s
      - 1 min 4 s
      - 3 min 22 s
+     - 1 min 26 s
+     - 4 min 23 s
    * - release build
      - 22 s
      - 46 s
      - 23 s
      - 53 s
+     - 38 s
+     - 1 min 5 s
    * - device parameters at three model sections (12 sweeps)
      - under 1 s
      - under 1 s
      - 1 s
      - under 1 s
-   * - domain of tt, ss and ff against ``domains/`` (390 runs each)
+     - under 1 s
+     - under 1 s
+   * - domain of tt, ss and ff against ``domains/`` (390 runs each, 392 with the driver edge)
      -
      -
      - 45 s
      - 2 min 25 s
+     - 1 min 10 s
+     - 3 min 8 s
    * - fit of the eight cells at tt (40 side states; 10,208 arc runs, 10,433 runs in all)
      - 3 min 10 s
      - 10 min 53 s
      - 2 min 43 s
      - 10 min 58 s
+     - 4 min 20 s
+     - 19 min 11 s
    * - Liberty, merge, example path and misses
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
-   * - ``walef check`` (226 chained runs and the adder)
+     - under 1 s
+     - under 1 s
+   * - ``walef check`` at tt (226 chained runs and the adder; 234 and the driver-edge study at 5d62371 and
+       7928723)
      - 26 s
      - 1 min 26 s
      - 30 s
      - 1 min 0 s
+     - 54 s
+     - 4 min 5 s
    * - crosscheck
      - 16 s
      - 20 s
      - 19 s
      - 14 s
+     - 19 s
+     - 23 s
    * - samples at ss and ff (2,245 runs each), Liberty, merge and misses
      -
      -
      - 1 min 18 s
      - 3 min 45 s
+     - 1 min 45 s
+     - 6 min 51 s
+   * - ``walef check`` at ss and ff (``make check-corners``)
+     -
+     -
+     -
+     -
+     - 2 min 1 s
+     - 6 min 34 s
    * - ``signoff run`` with its five faults (one library, then three)
      - 1 min 32 s
      - 4 min 49 s
      - 1 min 29 s
      - 4 min 35 s
+     - 2 min 11 s
+     - 5 min 55 s
    * - whole run
      - 6 min 41 s
      - 21 min 4 s
      - 8 min 33 s
      - 27 min 12 s
+     - 14 min 44 s
+     - 51 min 35 s
+
+Commits 5d62371 and 7928723 (the same code, with only documents and the crosscheck report's method
+sentence between them) add the driver edge, the check at ss and ff and the study. The 2-core run took
+51 min 35 s of the 60 that a CI run may take, and a CI run of commit 594506b pinned to the other six
+cores (20 min 11 s, green) went on beside it from its 13th to its 34th minute. The fit made the same 10,433
+runs as at fffe28e and took 4 min 20 s against 2 min 43 s with 8 cores, and the samples 1 min 45 s
+against 1 min 18 s with the same 2,245 runs each. Each run of the driver edge lasts 1.6 times as long
+as a ramp of the same slew before the output may stop, and each input source has 42 points of
+``.param`` expressions, and the share of each in the longer fit was not measured. The faults took
+110 s with 8 cores and 299 s with 2.
 
 ``signoff`` judged three libraries at fffe28e and f653349 against one before, with 1017 arcs items
 against 339, in about the time that one took. Each arcs fault now simulates only the items of its own
 cell at tt, and the faults took 76 s with 8 cores and 243 s with 2. The share of the time saved by the
 narrower faults was not measured. ``make libraries`` at commit
 51b0070 took 11 min 1 s on 8 workers for the three whole corners and the two samples, after a release
-build of 51 s in a fresh worktree.
+build of 51 s in a fresh worktree. At commit 61dbc84, with the driver edge and the whole check at
+every corner, it took 22 min 13 s on 8 workers.
 
 On an otherwise idle machine ``make fit-time`` (8 workers, commit 435755b) took 3 min 25 s and 3 min
 15 s in two runs, with 26 min 25 s and 24 min 59 s of CPU. The fit step of the 8-core CI run of
