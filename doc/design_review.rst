@@ -74,8 +74,10 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - medium-high
      - h runs from 0.25 to 8 and slew from s_ref / 4 to s_max, the largest output slew of the
        characterised cells at h = 8, found as the fixed point of three probe rounds driven by their
-       own slew. At tt with the six cells, and again with eight, the domain is 11.42 ps to
-       382.69 ps, set by xnor2_1 A>Y (B = 0) rising, and buf_8 driving inv_1 has h = 0.360. The
+       own slew. At tt with the six cells, and again with eight, the domain was 11.42 ps to
+       382.69 ps with a straight input ramp, and is 11.42 ps to 400.21 ps with the driver edge, set
+       by xnor2_1 A>Y (B = 0) rising each time. buf_8 driving inv_1 has h = 0.360 with the ramp and
+       0.349 with the edge (3.222 fF / 9.229 fF). The
        domain step ``walef domain`` finds it over the whole cell list of each corner, and the fit
        refuses an arc edge whose output slew at h = 8 passes the committed s_max.
      - ``walef domain --check`` at every corner in CI against ``domains/``, which names the arc edge
@@ -136,8 +138,9 @@ review and the run of this release that bears on it.
    * - Starting fit forms over 10 ps to 160 ps
      - inv_1 held at 3.7 % and a221oi_1 A1 at 1.7 %.
      - Over 11.42 ps to 367.79 ps the starting forms missed on a221oi_1, nand3_1 and buf_8 (1.23, 1.08
-       and 1.32 of the bound). The forms of this release held every arc edge of the six cells within
-       0.948 of the bound over 11.42 ps to 382.69 ps, mux2_1 A0 and A1 falling the closest (datasheet,
+       and 1.32 of the bound). The forms of that release held every arc edge of the six cells within
+       0.948 of the bound over 11.42 ps to 382.69 ps, mux2_1 A0 and A1 falling the closest. With the
+       driver edge they hold the eight cells within 0.971 over 11.42 ps to 400.21 ps (datasheet,
        sections 4.3 and 5.1).
    * - Table refinement
      - About 11 points an axis are needed.
@@ -316,7 +319,8 @@ hold as well for mux2_1 and xnor2_1, which this release adds at tt.
        ``delay_time_constant_past_the_range_is_named``. At tt buf_8's delay held within 0.591 of the
        bound, rise at t0 = 1.86 ns and t1 = 0.37 ns, fall with t0 on the top of its range (datasheet,
        section 4.3). mux2_1, also driven through an output inverter, ended t0 or t1 on the top on all
-       eight of its A0 and A1 edges and held within 0.948.
+       eight of its A0 and A1 edges and held within 0.948 with the straight ramp (0.971 with the
+       driver edge).
 
 5 Review of the check, the mapping and the corners
 ==================================================
