@@ -249,8 +249,8 @@ The tests of the edge are listed in the following table.
      - a made-up edge with a dip and known 20, 50 and 80 % crossings lands on its normalised times,
        the dip is left out, and its mirror falls through the same times
    * - ``committed_edge_against_separate_runs``
-     - inv_1 at h = 1 from a ramp of s_ref in separate ``ngspice -b`` decks, normalised by hand: its
-       mean edge lies within 0.01 intervals of the committed edge at six shares (0.0031 in the
+     - inv_1 at h = 1 from a ramp of s_ref in separate ``ngspice -b`` decks, normalised in the test's
+       own code without walef's normalisation: its mean edge lies within 0.01 intervals of the committed edge at six shares (0.0031 in the
        run at commit d13dc33)
    * - ``driver_edge_source_alone_in_the_engine``
      - the committed edge as a PWL source alone in walef's engine: 20 % to 80 % within 0.05 ps of

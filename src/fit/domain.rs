@@ -653,7 +653,7 @@ mod tests {
 
     // inv_1 at h = 1 (2.89 fF, near the first guess of its own pin) from a
     // ramp of tt's s_ref, run as separate ngspice -b decks, one an edge. The
-    // shares of each output edge are normalised by hand and their mean is
+    // shares of each output edge are normalised in the test's own code and their mean is
     // held to the committed edge, so a swapped edge, a missing mirror or a
     // wrong time unit shows.
     #[test]
