@@ -2517,8 +2517,11 @@ cores (20 min 11 s, green) went on beside it from its 13th to its 34th minute. T
 runs as at fffe28e and took 4 min 20 s against 2 min 43 s with 8 cores, and the samples 1 min 45 s
 against 1 min 18 s with the same 2,245 runs each. Each run of the driver edge lasts 1.6 times as long
 as a ramp of the same slew before the output may stop, and each input source has 42 points of
-``.param`` expressions, and the share of each in the longer fit was not measured. The faults took
-110 s with 8 cores and 299 s with 2.
+``.param`` expressions. A one-off fit of inv_1, nand3_1 and xnor2_1 at tt (1,995 runs on 4 workers,
+the binary of commit 49f2f9c, each in a folder of its own whose ``domains/tt.toml`` held another edge)
+took 336 s of CPU with the driver edge, 309 s with a straight ramp written as 41 points and 231 s
+with the two-point ramp. Most of the cost therefore comes from the number of points of the source,
+not from the length of the edge. The faults took 110 s with 8 cores and 299 s with 2.
 
 ``signoff`` judged three libraries at fffe28e and f653349 against one before, with 1017 arcs items
 against 339, in about the time that one took. Each arcs fault now simulates only the items of its own
@@ -2679,7 +2682,7 @@ The following changes were made to the plan while it was built.
 =============
 
 ``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
-high-voltage devices. Eight weaknesses stand here, with no row of their own because none fails a check:
+high-voltage devices. Nine weaknesses stand here, with no row of their own because none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
   because the delay of a cell whose output inverter is driven by an internal net is concave in the load
@@ -2705,6 +2708,9 @@ high-voltage devices. Eight weaknesses stand here, with no row of their own beca
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
+- CI pinned to 2 cores took 51 min 35 s of its 60 with the driver edge, against 27 min 12 s with the
+  ramp, and the eleven drive strengths still to come add 18 side states to the 40 of the tt fit. The
+  42-point source of the edge costs about a third more CPU than a ramp (section 8);
 - CI compares each corner's domain with the committed file to the last digit, and the sample with the
   whole library byte for byte. This holds on this machine, where the same runs gave the same numbers
   in every CI run so far, but ngspice built with another compiler or maths library could move a last
