@@ -287,15 +287,22 @@ fn quoted<'a>(kind: &str, text: &'a str) -> Result<&'a str> {
 
 fn write_table(text: &mut Text, name: &str, table: &Table) -> Result<()> {
     text.line(4, format!("{name} ({}) {{", template(table)));
-    text.line(5, format!("index_1 (\"{}\");", list(&table.index_1, NS)?));
-    text.line(5, format!("index_2 (\"{}\");", list(&table.index_2, PF)?));
-    text.line(5, "values ( \\");
+    write_body(text, 5, table, PF)?;
+    text.line(4, "}");
+    Ok(())
+}
+
+/// A table's indices and values at one depth; index_2 is scaled by
+/// `index_2_scale`, index_1 and the values are times in ns.
+fn write_body(text: &mut Text, depth: usize, table: &Table, index_2_scale: f64) -> Result<()> {
+    text.line(depth, format!("index_1 (\"{}\");", list(&table.index_1, NS)?));
+    text.line(depth, format!("index_2 (\"{}\");", list(&table.index_2, index_2_scale)?));
+    text.line(depth, "values ( \\");
     for (i, row) in table.values.iter().enumerate() {
         let end = if i + 1 < table.values.len() { "," } else { "" };
-        text.line(6, format!("\"{}\"{end} \\", list(row, NS)?));
+        text.line(depth + 1, format!("\"{}\"{end} \\", list(row, NS)?));
     }
-    text.line(5, ");");
-    text.line(4, "}");
+    text.line(depth, ");");
     Ok(())
 }
 
@@ -384,14 +391,7 @@ fn write_waveform(text: &mut Text, table: &Table) -> Result<()> {
 
     text.line(1, format!("normalized_driver_waveform ({WAVEFORM_TEMPLATE}) {{"));
     text.line(2, format!("driver_waveform_name : \"{WAVEFORM_NAME}\";"));
-    text.line(2, format!("index_1 (\"{}\");", list(&table.index_1, NS)?));
-    text.line(2, format!("index_2 (\"{}\");", list(&table.index_2, 1.0)?));
-    text.line(2, "values ( \\");
-    for (i, row) in table.values.iter().enumerate() {
-        let end = if i + 1 < table.values.len() { "," } else { "" };
-        text.line(3, format!("\"{}\"{end} \\", list(row, NS)?));
-    }
-    text.line(2, ");");
+    write_body(text, 2, table, 1.0)?;
     text.line(1, "}");
     Ok(())
 }
