@@ -12,7 +12,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::cell::{Arc, Domain, Edge, Grid};
 use crate::check::crosscheck;
 use crate::files;
-use crate::fit::bench::{ArcRun, Bench};
+use crate::fit::bench::{ArcRun, Bench, Charge};
 use crate::fit::characterise::{self, MAX_AXIS};
 use crate::kit::{self, Kit};
 use crate::spice::batch;
@@ -93,7 +93,7 @@ fn measure_deck(folder: &Path, name: &str, bench: &Bench, arc: &Arc, edge: Edge,
     let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let waves = parse_wrdata(&text).with_context(|| format!("{}", path.display()))?;
     let values = request.measures.iter().map(|measure| waves.measure(measure)).collect::<Result<Vec<f64>>>()?;
-    bench.decode_arc(arc, edge, &values)
+    bench.decode_arc(arc, edge, Charge::Skipped, &values)
 }
 
 // ----------------------------------------------------------------------------
@@ -208,7 +208,7 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     for arc in &fit.arcs {
         for (slew, h) in lattice_points(&fit.domain, lattice) {
             for edge in Edge::BOTH {
-                jobs.push((&arc.arc, edge, bench.arc_request(&arc.arc, slew, h * arc.c_in, edge)?));
+                jobs.push((&arc.arc, edge, bench.arc_request(&arc.arc, slew, h * arc.c_in, edge, Charge::Skipped)?));
             }
         }
     }
@@ -228,7 +228,7 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
         .map(|(index, ((arc, edge, _), outcome))| {
             outcome
                 .map_err(|reason| anyhow!(reason))
-                .and_then(|values| bench.decode_arc(arc, *edge, &values))
+                .and_then(|values| bench.decode_arc(arc, *edge, Charge::Skipped, &values))
                 .with_context(|| format!("in-process point {index}"))
         })
         .collect::<Result<Vec<ArcRun>>>()?;

@@ -12,7 +12,7 @@ use crate::cell::{Arc, ArcFit, Edge, FitFile};
 use crate::cell::{read_fit, require_done, REFERENCE};
 use crate::check::chain;
 use crate::files;
-use crate::fit::bench::{slot, Bench};
+use crate::fit::bench::{slot, Bench, Charge};
 use crate::fit::effort::{self, line, EdgeEffort};
 use crate::fit::prepare::{self, H_REF};
 use crate::fit::report;
@@ -137,7 +137,7 @@ fn kit_netlist(deck: &str, cell: &str, netlist: &Path) -> Result<String> {
 // As in the fit, each input edge is a run of its own from its DC state.
 fn direct_deck(run: &Direct, netlist: &Path, in_edge: Edge) -> Result<String> {
     let (bench, arc) = (run.bench, run.arc);
-    let request = bench.arc_request(arc, run.slew, run.load, in_edge)?;
+    let request = bench.arc_request(arc, run.slew, run.load, in_edge, Charge::Counted)?;
     let (from, to) = charge_window(&request)?;
     let input = format!("v({})", arc.input.to_ascii_lowercase());
     let output = format!("v({})", arc.output.to_ascii_lowercase());

@@ -26,8 +26,14 @@ const SETTLE: f64 = 1.5e-9;
 /// Once the largest output slew is known, the settle time is this many of it.
 const SETTLE_SLEWS: f64 = 4.5;
 const SETTLE_LEAST: f64 = 0.5e-9;
-/// A run stops once its output is this share of the supply from its rail.
-const STOP: f64 = 0.01;
+/// An arc run stops once its output is this share of the supply from its
+/// rail, past every trip point that it measures.
+const STOP: f64 = 0.05;
+/// An arc run whose output ends further than this from its rail has not settled.
+const SETTLED: f64 = 2.0 * STOP;
+/// An edge run measures the output up to 0.99 of the swing, so it must end
+/// within this share of its rail.
+const EDGE_SETTLED: f64 = 0.01;
 /// Largest time step, against which crossings are interpolated.
 const STEP: f64 = 1e-12;
 
@@ -92,6 +98,16 @@ pub struct Bench {
     circuit: Shared<Vec<String>>,
 }
 
+/// Whether an arc run counts the charge drawn by the switching pin. A run
+/// that counts it goes on to the end of the input edge; one that does not
+/// may stop once the input has crossed its measured level and the output has
+/// settled, which spares the edge's slow tail.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Charge {
+    Counted,
+    Skipped,
+}
+
 /// The figures of one arc point by edge. A run gives one edge, and merge joins the two.
 #[derive(Clone, Debug, Default)]
 pub struct ArcRun {
@@ -133,6 +149,10 @@ impl Bench {
         thresholds: Thresholds,
         shape: &Shape,
     ) -> Result<Bench> {
+        let levels = thresholds.lower.iter().chain(&thresholds.upper).chain(&thresholds.output);
+        if let Some(level) = levels.into_iter().find(|&&level| level <= STOP || level >= 1.0 - STOP) {
+            bail!("an output trip point of {level} lies within {STOP} of a rail, where the arc runs stop");
+        }
         for pin in inputs.iter().chain(outputs) {
             if !subckt.ports.iter().any(|port| port == pin) {
                 bail!("{} has no port {pin}", subckt.name);
@@ -246,7 +266,7 @@ impl Bench {
     /// One input edge of the arc from the DC state before it, with the other
     /// inputs held at the side state and `load` on the output. The run stops
     /// once the output is within STOP of its rail, or at the settle time.
-    pub fn arc_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge) -> Result<Request> {
+    pub fn arc_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge, charge: Charge) -> Result<Request> {
         if !self.inputs.contains(&arc.input) || !self.outputs.contains(&arc.output) {
             bail!("{} has no arc {}", self.cell, arc.label());
         }
@@ -285,16 +305,27 @@ impl Bench {
         }
         // Pin charge is counted over the input's own edge, to within 1 % of its
         // rail, where it loads the driver.
-        measures.push(Measure::Integral { vector: source.clone(), from: T1, to: T1 + ramp });
+        if charge == Charge::Counted {
+            measures.push(Measure::Integral { vector: source.clone(), from: T1, to: T1 + ramp });
+        }
         measures.push(Measure::At { vector: output.clone(), time: None });
         // The run may stop only after the input edge, over which the charge is
-        // taken, and two steps later, so that rounding never ends it inside the edge.
+        // taken, or without the charge after the input's measured crossing, and
+        // two steps later, so that rounding never ends it before that point.
+        let input_share = match edge {
+            Edge::Rise => th.input[slot(edge)],
+            Edge::Fall => 1.0 - th.input[slot(edge)],
+        };
+        let floor = match charge {
+            Charge::Counted => T1 + ramp,
+            Charge::Skipped => T1 + scale * self.shape.time_at(input_share),
+        };
         let settled = if out_edge == Edge::Rise {
             format!("{output} > {:.6e}", (1.0 - STOP) * self.vdd)
         } else {
             format!("{output} < {:.6e}", STOP * self.vdd)
         };
-        let stop = format!("time > {:.9e} when {settled}", T1 + ramp + 2.0 * STEP);
+        let stop = format!("time > {:.9e} when {settled}", floor + 2.0 * STEP);
 
         Ok(Request {
             circuit: self.circuit.clone(),
@@ -309,7 +340,7 @@ impl Bench {
     /// The output edge of an arc at one point, as the time of every share of
     /// driver::SHARES, and the output's last value. It runs to the settle time.
     pub fn edge_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge) -> Result<Request> {
-        let mut request = self.arc_request(arc, slew, load, edge)?;
+        let mut request = self.arc_request(arc, slew, load, edge, Charge::Skipped)?;
         let ramp = self.thresholds.duration(&self.shape, slew, edge);
         let end = T1 + ramp + self.settle;
         let output = format!("v({})", node(&arc.output));
@@ -330,7 +361,7 @@ impl Bench {
             bail!("an edge run gave no values");
         };
         let rail = if arc.sense.output_edge(edge) == Edge::Rise { self.vdd } else { 0.0 };
-        if (settled - rail).abs() > STOP * self.vdd {
+        if (settled - rail).abs() > EDGE_SETTLED * self.vdd {
             bail!("{} output {} had not settled after the input {} edge: {settled:.4} V", self.cell, arc.output, edge.name());
         }
         if times.len() != driver::SHARES.len() {
@@ -339,13 +370,15 @@ impl Bench {
         Ok(times.to_vec())
     }
 
-    pub fn decode_arc(&self, arc: &Arc, edge: Edge, values: &[f64]) -> Result<ArcRun> {
-        let [t_in, t_out, t_early, t_late, charge, settled] = values else {
-            bail!("an arc run gave {} values, not 6", values.len());
+    pub fn decode_arc(&self, arc: &Arc, edge: Edge, charge: Charge, values: &[f64]) -> Result<ArcRun> {
+        let (t_in, t_out, t_early, t_late, drawn, settled) = match (charge, values) {
+            (Charge::Counted, &[t_in, t_out, t_early, t_late, drawn, settled]) => (t_in, t_out, t_early, t_late, Some(drawn), settled),
+            (Charge::Skipped, &[t_in, t_out, t_early, t_late, settled]) => (t_in, t_out, t_early, t_late, None, settled),
+            _ => bail!("an arc run gave {} values, not {}", values.len(), if charge == Charge::Counted { 6 } else { 5 }),
         };
         let out_edge = arc.sense.output_edge(edge);
         let rail = if out_edge == Edge::Rise { self.vdd } else { 0.0 };
-        if (settled - rail).abs() > 0.02 * self.vdd {
+        if (settled - rail).abs() > SETTLED * self.vdd {
             bail!(
                 "{} output {} had not settled after the input {} edge: {:.4} V against {:.4} V",
                 self.cell,
@@ -363,7 +396,9 @@ impl Bench {
         run.delay.insert(out_edge, t_out - t_in);
         run.out_slew.insert(out_edge, slew);
         // The source current flows into its positive node, so the charge into the pin is its negative.
-        run.charge.insert(edge, -charge);
+        if let Some(drawn) = drawn {
+            run.charge.insert(edge, -drawn);
+        }
         Ok(run)
     }
 }
@@ -437,8 +472,8 @@ mod tests {
     #[test]
     fn decoded_edges_follow_the_sense() {
         let (bench, arc) = inverter();
-        let rise = bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)).unwrap();
-        let fall = bench.decode_arc(&arc, Edge::Fall, &fall_values(1.2)).unwrap();
+        let rise = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)).unwrap();
+        let fall = bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.2)).unwrap();
         assert_eq!((rise.delay.len(), fall.delay.len()), (1, 1));
         let run = rise.merge(fall).unwrap();
         assert!((run.delay[&Edge::Fall] - 30e-12).abs() < 1e-18);
@@ -450,40 +485,74 @@ mod tests {
         assert!((run.charge[&Edge::Fall] + 3.4e-15).abs() < 1e-24);
 
         // two runs of the same edge are not one point
-        let once = bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)).unwrap();
-        let twice = bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)).unwrap();
+        let once = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)).unwrap();
+        let twice = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)).unwrap();
         assert!(once.merge(twice).is_err());
     }
 
     #[test]
     fn unsettled_outputs_fail() {
         let (bench, arc) = inverter();
-        // 2 % of 1.2 V is 24 mV
-        assert!(bench.decode_arc(&arc, Edge::Rise, &rise_values(0.023)).is_ok());
-        assert!(bench.decode_arc(&arc, Edge::Fall, &fall_values(1.177)).is_ok());
-        let error = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, &rise_values(0.025)).unwrap_err());
+        // 10 % of 1.2 V is 120 mV
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.119)).is_ok());
+        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.081)).is_ok());
+        let error = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.121)).unwrap_err());
         assert!(error.contains("had not settled"), "{error}");
-        assert!(bench.decode_arc(&arc, Edge::Fall, &fall_values(1.175)).is_err());
-        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, &rise_values(0.0)[..5]).unwrap_err());
+        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.079)).is_err());
+        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)[..5]).unwrap_err());
         assert!(garbled.contains("not 6"), "{garbled}");
+        // a run without the charge gives five values, and six are refused
+        let without: Vec<f64> = rise_values(0.0).into_iter().enumerate().filter(|(at, _)| *at != 4).map(|(_, value)| value).collect();
+        let run = bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, &without).unwrap();
+        assert!((run.delay[&Edge::Fall] - 30e-12).abs() < 1e-18);
+        assert!(run.charge.is_empty());
+        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, &rise_values(0.0)).unwrap_err());
+        assert!(garbled.contains("not 5"), "{garbled}");
+    }
+
+    #[test]
+    fn trip_points_near_a_rail_are_refused() {
+        let subckt = Subckt {
+            name: "sg13g2_inv_1".into(),
+            ports: ["Y", "A", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+            text: ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n".into(),
+            devices: Vec::new(),
+        };
+        let corner = crate::kit::corner("tt").unwrap();
+        let bench = |lower: f64, upper: f64| {
+            let thresholds = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [lower; 2], upper: [upper; 2], derate: 1.0 };
+            Bench::new(&subckt, &["A".into()], &["Y".into()], corner, "models.lib", thresholds, &Shape::ramp())
+        };
+        assert!(bench(0.051, 0.949).is_ok());
+        let error = format!("{:#}", bench(0.05, 0.8).err().unwrap());
+        assert!(error.contains("trip point of 0.05"), "{error}");
+        assert!(bench(0.2, 0.95).is_err());
     }
 
     #[test]
     fn requests_name_the_arc_pins() {
         let (bench, arc) = inverter();
-        let request = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Fall).unwrap();
+        let request = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Fall, Charge::Counted).unwrap();
         assert_eq!(request.measures.len(), 6);
         assert!(request.alter.contains(&("from_a".to_string(), 1.2)));
         assert!(request.alter.contains(&("to_a".to_string(), 0.0)));
         assert!(request.alter.contains(&("load_y".to_string(), 4e-15)));
         // 60 ps of 20 to 80 % slew is a 100 ps ramp, so the run ends at 20 + 100 + 1500 ps at most,
-        // and stops early once the rising output is within 12 mV of 1.2 V
+        // and stops early once the rising output is within 60 mV of 1.2 V
         assert_eq!(request.analysis, format!("tran {STEP:e} {:e} 0 {STEP:e}", 20e-12 + 100e-12 + 1.5e-9));
-        assert_eq!(request.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) > 1.188000e0"));
-        let falling = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Rise).unwrap();
-        assert_eq!(falling.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) < 1.200000e-2"));
+        assert_eq!(request.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) > 1.140000e0"));
+        let falling = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Rise, Charge::Counted).unwrap();
+        assert_eq!(falling.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) < 6.000000e-2"));
+        // without the charge the run may stop after the input's 50 % crossing,
+        // at 20 + 50 ps on the ramp, and two steps
+        let skipped = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Rise, Charge::Skipped).unwrap();
+        assert_eq!(skipped.measures.len(), 5);
+        assert!(!skipped.measures.iter().any(|measure| matches!(measure, Measure::Integral { .. })));
+        assert_eq!(skipped.stop.as_deref(), Some("time > 7.200000000e-11 when v(y) < 6.000000e-2"));
+        let skipped = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Fall, Charge::Skipped).unwrap();
+        assert_eq!(skipped.stop.as_deref(), Some("time > 7.200000000e-11 when v(y) > 1.140000e0"));
         let wrong = Arc { input: "B".into(), ..arc.clone() };
-        assert!(bench.arc_request(&wrong, 40e-12, 4e-15, Edge::Rise).is_err());
+        assert!(bench.arc_request(&wrong, 40e-12, 4e-15, Edge::Rise, Charge::Skipped).is_err());
     }
 
     #[test]

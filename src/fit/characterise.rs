@@ -11,7 +11,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::cell::{done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, HandG, HandTau, Point, PointKind, Worst, REFERENCE};
 use crate::{cells, files};
-use crate::fit::bench::ArcRun;
+use crate::fit::bench::{ArcRun, Charge};
 use crate::fit::{devices, hand, report};
 use crate::fit::domain::{self, DomainFile};
 use crate::fit::forms::{self, geometric, Sample};
@@ -445,7 +445,7 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
         let needed = pool.runs() + RUNS_A_POINT * jobs_wanted.len();
         let takers = if round > 1 { &refinement } else { &asked };
         within_budget(needed, options.budget, corner.name, round, takers)?;
-        let outcomes = arc_runs(&pool, &jobs_wanted, &format!("arcs, round {round}"))?;
+        let outcomes = arc_runs(&pool, &jobs_wanted, &format!("arcs, round {round}"), Charge::Skipped)?;
         runs.extend(keys.into_iter().zip(outcomes));
 
         // every arc of the cells still refining, fitted side by side

@@ -10,7 +10,7 @@ use serde::Deserialize;
 
 use crate::cell::{Arc, Domain, Edge, REFERENCE};
 use crate::{cells, files};
-use crate::fit::bench::{slot, Bench};
+use crate::fit::bench::{slot, Bench, Charge};
 use crate::fit::prepare::{self, arc_runs, mean_slew, pin_of, required, Cell, Job, FIRST_SLEW, H_REF};
 use crate::kit::{self, Corner, Kit};
 use crate::spice::driver::{self, Shape, DECIMALS};
@@ -252,7 +252,7 @@ fn reference_slew(pool: &Pool, reference: &Cell) -> Result<f64> {
     let mut slew = FIRST_SLEW;
     for round in 0..FIXED_POINT_ROUNDS {
         let jobs = [Job { cell: reference, arc, slew, load }];
-        let runs = required(arc_runs(pool, &jobs, &format!("s_ref, round {}", round + 1))?, &jobs, "s_ref")?;
+        let runs = required(arc_runs(pool, &jobs, &format!("s_ref, round {}", round + 1), Charge::Skipped)?, &jobs, "s_ref")?;
         slew = mean_slew(&runs[0]);
     }
     Ok(slew)
@@ -335,7 +335,7 @@ pub fn probe(pool: &Pool, cells: &[Cell], slew: f64, label: &str) -> Result<Vec<
             jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
         }
     }
-    let runs = required(arc_runs(pool, &jobs, label)?, &jobs, "s_max probe")?;
+    let runs = required(arc_runs(pool, &jobs, label, Charge::Skipped)?, &jobs, "s_max probe")?;
     let mut probes = Vec::new();
     for (job, run) in jobs.iter().zip(&runs) {
         for (&edge, &value) in &run.out_slew {

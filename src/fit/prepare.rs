@@ -7,7 +7,7 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, bail, Context, Result};
 
 use crate::cell::{Arc, Edge, Grid, HandG, HandTau, InputPin, OutputPin, REFERENCE};
-use crate::fit::bench::{ArcRun, Bench, Thresholds};
+use crate::fit::bench::{ArcRun, Bench, Charge, Thresholds};
 use crate::fit::hand::Netlist;
 use crate::kit::{classify_ports, Corner, Kit};
 use crate::liberty::Header;
@@ -101,16 +101,16 @@ pub struct Job<'a> {
 }
 
 /// Each point is two runs, one input edge each from its own DC state.
-pub fn arc_runs(pool: &Pool, jobs: &[Job], label: &str) -> Result<Vec<Result<ArcRun, String>>> {
+pub fn arc_runs(pool: &Pool, jobs: &[Job], label: &str, charge: Charge) -> Result<Vec<Result<ArcRun, String>>> {
     let mut requests = Vec::new();
     for job in jobs {
         for edge in Edge::BOTH {
-            requests.push(job.cell.bench.arc_request(job.arc, job.slew, job.load, edge)?);
+            requests.push(job.cell.bench.arc_request(job.arc, job.slew, job.load, edge, charge)?);
         }
     }
     let outcomes = pool.run(&requests, label);
     let mut decoded = jobs.iter().flat_map(|job| Edge::BOTH.map(|edge| (job, edge))).zip(outcomes).map(|((job, edge), outcome)| {
-        outcome.map_err(|reason| anyhow!(reason)).and_then(|values| job.cell.bench.decode_arc(job.arc, edge, &values))
+        outcome.map_err(|reason| anyhow!(reason)).and_then(|values| job.cell.bench.decode_arc(job.arc, edge, charge, &values))
     });
     let mut runs = Vec::new();
     while let (Some(first), Some(second)) = (decoded.next(), decoded.next()) {
@@ -211,7 +211,7 @@ pub fn measure_pins(pool: &Pool, cells: &mut [Cell], slew: f64, guess: f64) -> R
                 jobs.push(Job { cell, arc, slew, load: H_REF * estimates[index][pin_index] });
             }
         }
-        let runs = required(arc_runs(pool, &jobs, &format!("pin capacitance, round {}", round + 1))?, &jobs, "pin capacitance")?;
+        let runs = required(arc_runs(pool, &jobs, &format!("pin capacitance, round {}", round + 1), Charge::Counted)?, &jobs, "pin capacitance")?;
         found = cells.iter().map(|_| Vec::new()).collect();
         let mut at = 0;
         for (index, cell) in cells.iter().enumerate() {
