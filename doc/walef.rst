@@ -75,10 +75,14 @@ One bench circuit per cell is loaded once. Every input of the cell is a PWL sour
 (section 2.2) between its own ``from`` and ``to`` levels, whose points are ``.param`` expressions of
 its start and of its time scale, so logic, pin-capacitance and arc runs all change the same circuit by
 ``alterparam`` and ``reset``. Each arc point is two runs, one for each input edge, and each run starts
-from the DC operating point of the state before its edge. A run stops at the first time point after
-the input edge where the output lies within 1 % of its rail (ngspice ``stop when``), and at the latest
-after a settle time of 4.5 s_max. A run fails on a non-zero return, an error line, a call of the exit
-callback, a missing crossing, or an output that is not within 2 % of its rail where the run ends. A
+from the DC operating point of the state before its edge. A pin-capacitance run stops at the first
+time point after the input edge where the output lies within 5 % of its rail (ngspice ``stop when``).
+Every other arc run counts no charge and may stop once the input has crossed its 50 % level, at the
+first time point where the output lies within 5 % of its rail, which is past its 80 % trip point.
+Every run ends at the latest after a settle time of 4.5 s_max. A run fails on a non-zero return, an
+error line, a call of the exit callback, a missing crossing, or an output that is not within 10 % of
+its rail where the run ends (1 % for the runs of the driver edge of section 2.2, which measure the
+output up to 99 % of its swing). A
 failed run is kept with its reason and is given no value. A worker that dies is started again and its
 run tried once more.
 
@@ -157,6 +161,15 @@ Stopping once the output has settled moved no delay or slew by more than 0.015 p
 its load and one with the stop, agreed within 0.015 ps on every point (2026-12-20, 8 workers), and the
 CPU time of the fit fell from 28 min 27 s to 15 min 45 s. The step, stop and two-edge figures of this
 section were measured with the straight input ramp of those releases.
+
+The driver edge approaches its rail slowly, and the arc runs of the release before went on to its end
+for the pin charge. Two fits of inv_1, nand3_1 and xnor2_1 (1,995 runs, 4 workers each, run side by side
+on four cores each, 2026-12-21), one with that stop and one with the stop above, agreed within 0.013 ps
+on every delay and slew of the 3,872 compared, and took 318 s and 271 s of CPU. The stop was also left
+at 1 % of the rail with only the charge dropped. That fit took 350 s against 380 s for the old stop
+beside it. A larger largest step was tried and left out. At 1/40 of the input slew it cut the CPU time
+by half, but xnor2_1's output slews at h = 0.25 to 0.41 with a 402 ps input moved by up to 2.5 % (0.9
+ps), and by up to 0.8 % with ``chgtol=1e-18``, against 0.15 % for the 1 ps step with that option.
 
 2.2 Driver edge
 ---------------

@@ -90,7 +90,7 @@ enum Command {
         #[arg(long)]
         domain: Option<PathBuf>,
         /// Most ngspice runs the fit may make; it stops before a round that would need more
-        #[arg(long, default_value_t = 12_000)]
+        #[arg(long, default_value_t = 17_400)]
         budget: usize,
     },
     /// Write one Liberty library per cell from the fit files

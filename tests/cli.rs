@@ -694,6 +694,11 @@ fn dead_worker_is_restarted_once() {
 /// A made-up inv_1 fit file: d = 10 ps + 3 ps/fF C + 0.1 s on both edges and a
 /// constant 30 ps output slew, at C_in 2 fF over h 0.25 to 8 and 10 ps to 200 ps.
 fn inverter_fit() -> String {
+    made_up_fit("sg13g2_inv_1", "Y", "!A", "negative_unate", 2e-15)
+}
+
+/// The same figures for another single-input cell and input capacitance.
+fn made_up_fit(cell: &str, output: &str, function: &str, sense: &str, c_in: f64) -> String {
     let worst = serde_json::json!({
         "ratio": 0.5, "percent": 2.0, "ps": 1.0, "h": 1.0, "slew": 4e-11, "source": "model", "kind": "grid"
     });
@@ -705,14 +710,14 @@ fn inverter_fit() -> String {
         "delay_worst": worst, "slew_worst": worst, "accepted": true
     });
     let fit = serde_json::json!({
-        "generator": "walef test", "cell": "sg13g2_inv_1", "corner": "tt", "vdd": 1.2, "temp": 25.0, "area": 4.5,
-        "inputs": [{ "name": "A", "rise_capacitance": 2e-15, "fall_capacitance": 2e-15 }],
-        "outputs": [{ "name": "Y", "function": "!A" }],
+        "generator": "walef test", "cell": cell, "corner": "tt", "vdd": 1.2, "temp": 25.0, "area": 4.5,
+        "inputs": [{ "name": "A", "rise_capacitance": c_in, "fall_capacitance": c_in }],
+        "outputs": [{ "name": output, "function": function }],
         "domain": { "h_min": 0.25, "h_max": 8.0, "slew_min": 1e-11, "slew_max": 2e-10, "s_ref": 4e-11 },
         "grid": { "slew": [1e-11, 2e-10], "h": [0.25, 8.0] },
         "arcs": [{
-            "arc": { "input": "A", "output": "Y", "sense": "negative_unate", "side": {} },
-            "c_in": 2e-15, "edges": { "rise": edge, "fall": edge }, "hand_g": {}, "points": []
+            "arc": { "input": "A", "output": output, "sense": sense, "side": {} },
+            "c_in": c_in, "edges": { "rise": edge, "fall": edge }, "hand_g": {}, "points": []
         }]
     });
     serde_json::to_string_pretty(&fit).unwrap()
@@ -748,6 +753,22 @@ fn delay_refuses_bad_input() {
     // a garbled fit file
     scratch.write("build/tt/fit/sg13g2_inv_1.json", "{ \"cell\": ");
     fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["sg13g2_inv_1.json is not a walef fit file"]);
+}
+
+#[test]
+fn large_cell_driving_a_unit_one_is_refused() {
+    let scratch = Scratch::new("large_cell_driving_a_unit_one_is_refused");
+    scratch.write("build/tt/fit/sg13g2_inv_1.json", &inverter_fit());
+    scratch.write("build/tt/fit/sg13g2_buf_16.json", &made_up_fit("sg13g2_buf_16", "X", "A", "positive_unate", 17e-15));
+    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 sg13g2_buf_16 at tt\n");
+    let delay = |path: &str| walef(&scratch, &["delay", "--path", path, "--slew", "40ps", "--load", "8fF"]);
+
+    // inv_1's 2 fF on buf_16's 17 fF is h = 0.1176, below the domain's 0.25
+    fails(delay("buf_16:A>X inv_1:A>Y"), &["stage 1 (buf_16:A>X", "h 0.1176", "outside the fitted domain"]);
+
+    // 4.25 fF on buf_16 is h = 0.25 exactly, the domain's edge
+    succeeds(walef(&scratch, &["delay", "--path", "buf_16:A>X", "--slew", "40ps", "--load", "4.25fF"]));
+    fails(walef(&scratch, &["delay", "--path", "buf_16:A>X", "--slew", "40ps", "--load", "4.2fF"]), &["h 0.2471"]);
 }
 
 #[test]

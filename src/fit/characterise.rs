@@ -805,7 +805,7 @@ mod tests {
         assert!(first.contains("sg13g2_a221oi_1 C1>Y: 300"), "{error}");
 
         // a starting lattice past the budget names its own arcs
-        let error = within_budget(12_001, 12_000, "tt", 1, &takers).unwrap_err().to_string();
+        let error = within_budget(17_401, 17_400, "tt", 1, &takers).unwrap_err().to_string();
         assert!(error.contains("120 runs of the starting lattice"), "{error}");
     }
 

@@ -516,6 +516,31 @@ mod tests {
     }
 
     #[test]
+    fn hand_g_of_inv_4() {
+        // A drives 4.48 + 2.96 = 7.44 µm. Rise: the inverter of a 4.48 µm pull-up at
+        // inv_1's ratio is 4.48 (1 + 0.74/1.12) = 7.44 µm, so g = 1.0. Fall: that of a
+        // 2.96 µm pull-down is 2.96 (1 + 1.12/0.74) = 7.44 µm, so g = 1.0 again.
+        let (netlist, _) = kit_cell("sg13g2_inv_4");
+        let a = arc("A", "Y", Sense::NegativeUnate, &[]);
+        close(netlist.hand_g(&a, Edge::Rise, ratio()).unwrap(), 1.0, Rule::OwnPath);
+        close(netlist.hand_g(&a, Edge::Fall, ratio()).unwrap(), 1.0, Rule::OwnPath);
+    }
+
+    #[test]
+    fn hand_g_of_nand2_2_a() {
+        // A drives 2.24 + 1.44 = 3.68 µm. Rise: P0 alone pulls up, and the inverter of a
+        // 2.24 µm pull-up is 2.24 + 1.48 = 3.72 µm, so g = 3.68 / 3.72 = 0.9892. Fall: two
+        // 1.44 µm nMOS in series are 0.72 µm, and the inverter 0.72 (1 + 1.12/0.74) =
+        // 1.8097 µm, so g = 2.0335. Its nMOS are 1.44 µm, not twice nand2_1's 0.74 µm, so
+        // neither edge is exactly nand2_1's.
+        let (netlist, _) = kit_cell("sg13g2_nand2_2");
+        let a = arc("A", "Y", Sense::NegativeUnate, &[("B", true)]);
+        close(netlist.hand_g(&a, Edge::Rise, ratio()).unwrap(), 3.68 / 3.72, Rule::OwnPath);
+        close(netlist.hand_g(&a, Edge::Fall, ratio()).unwrap(), 3.68 / (0.72 * (1.0 + 1.12 / 0.74)), Rule::OwnPath);
+        assert!((3.68_f64 / (0.72 * (1.0 + 1.12 / 0.74)) - 2.0335).abs() < 1e-4);
+    }
+
+    #[test]
     fn hand_g_of_nor2_b() {
         // B drives 1.12 + 0.74 = 1.86 µm. Rise: two 1.12 µm pMOS in series are 0.56 µm,
         // and the inverter 0.56 (1 + 0.74/1.12) = 0.93 µm, so g = 2.0. Fall: N1 alone

@@ -17,7 +17,7 @@ The following two commands set everything up on a machine that has the tools of 
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the eight cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
+| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the nineteen cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
 | `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, `walef check` at ss and ff (`make check-corners`), and `signoff run signoff/walef.toml` |
 
 `make libraries`, which CI does not run, writes what is committed for every corner (tt, ss and ff):
@@ -32,7 +32,7 @@ The steps can also be run alone.
 |---|---|---|
 | `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
 | `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list | `domains/tt.toml`; with `--check`, `build/tt/domain.toml`, failing where it differs from the committed file |
-| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 12000] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
+| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 17400] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt` | the fit files, the driver edge of `domains/tt.toml` | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
@@ -92,7 +92,7 @@ made from. `walef fit` reads it, so a sample of cells is fitted on the same grid
 The fit refuses, before any simulation, a missing or garbled domain file, one of another corner and one
 made from a cell list that lacks a cell to fit. It then runs the last s_max probe again on its own cells
 and refuses any arc edge whose output slew at h = 8 lies past s_max. It counts its ngspice runs and
-stops before a round that would take it past `--budget` (12,000 for the whole list at tt, 3,000 for the
+stops before a round that would take it past `--budget` (17,400, 300 runs a side state, for the 58 side states of the whole list at tt, 3,000 for the
 CI sample), naming the arcs that took them.
 
 At tt the domain step also records the driver edge, the output of inv_1 at h = 1 driven by a ramp of
