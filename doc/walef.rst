@@ -1264,6 +1264,17 @@ takes the earlier stage's delay as constant with the load, and this release does
 it is not. The hand tau takes the whole swing at the square-law current at VDD, and the fitted tau,
 taken at the 50 % point, is 0.655 of it. Neither estimate is gated.
 
+Where the cell list holds two or more drive strengths of one family, ``effort.md`` ends with a
+table for each family that sets its sizes side by side, and ``families.csv`` holds the same rows. A
+family is the cell name without its final drive number (``_N``), and a cell whose name does not end
+in one belongs to no family. Each row gives, for one size and pin in the pin's slowest state by the
+mean d(4, s_ref), the fitted g and p on each edge, the mean hand g, C_in and the drawn gate width on
+the pin (every nMOS and pMOS gate it drives, kept in the fit file from the kit netlist), the last
+two also as ratios to the smallest size's. Under each table the spread of the mean g and p across
+sizes is given as a percentage of the smallest size's value. A pin that the library holds in some
+sizes only is left out of its family's table and named, and a fit file without C_in or gate width
+for a tabled pin, or two fit files of one size, stop the report.
+
 5.4 Crosscheck
 --------------
 

@@ -290,6 +290,10 @@ pub struct FitFile {
     /// The reference inverter's hand tau; absent in the other cells' files.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub hand_tau: Option<HandTau>,
+    /// Drawn gate width on each input pin, nMOS and pMOS together (metres),
+    /// from the kit netlist. Fit files written before it was kept lack it.
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub gate_width: BTreeMap<String, f64>,
 }
 
 /// A made-up fit file at tt with output Y, over h 1 to 4 and slew 10 ps to 100 ps.
@@ -308,6 +312,7 @@ pub fn made_up_fit(cell: &str, inputs: Vec<InputPin>, function: &str, arcs: Vec<
         grid: Grid { slew: vec![10e-12, 100e-12], h: vec![1.0, 4.0] },
         arcs,
         hand_tau: None,
+        gate_width: BTreeMap::new(),
     }
 }
 

@@ -543,6 +543,7 @@ fn fit_file(cell: &Cell, corner: &Corner, domain: &Domain, arcs: Vec<ArcFit>) ->
         grid: cell.grid.clone(),
         arcs,
         hand_tau: cell.hand_tau.clone(),
+        gate_width: cell.pins.iter().map(|pin| (pin.name.clone(), 1e-6 * cell.netlist.gate_width(&pin.name))).collect(),
     }
 }
 
@@ -730,6 +731,7 @@ mod tests {
             grid,
             arcs: vec![arc],
             hand_tau: None,
+            gate_width: BTreeMap::new(),
         }
     }
 

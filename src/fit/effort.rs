@@ -212,6 +212,7 @@ mod tests {
             grid: Grid { slew: vec![1e-11, 2e-10], h: vec![0.25, 8.0] },
             arcs: vec![arc([("B", true), ("C", false)], first), arc([("B", false), ("C", true)], second)],
             hand_tau: None,
+            gate_width: Default::default(),
         }
     }
 

@@ -359,6 +359,11 @@ impl Netlist {
     // Hand g
     // ------------------------------------------------------------------------
 
+    /// Micrometres of gate, nMOS and pMOS, that a net drives.
+    pub fn gate_width(&self, net: &str) -> f64 {
+        self.transistors.iter().filter(|t| t.gate == net).map(|t| t.width).sum()
+    }
+
     /// The hand g of one side state and output edge, by the devices that move
     /// the output in that state. `ratio` is the p/n width ratio of the reference inverter.
     pub fn hand_g(&self, arc: &Arc, output_edge: Edge, ratio: f64) -> Result<HandG> {
@@ -387,7 +392,7 @@ impl Netlist {
             );
         }
 
-        let pin_width: f64 = self.transistors.iter().filter(|t| t.gate == arc.input).map(|t| t.width).sum();
+        let pin_width = self.gate_width(&arc.input);
         let to_rail = if rises { SUPPLY } else { GROUND };
         let (conductance, carrying) = self.drive(output, to_rail, &after)?;
         let inverter = if rises { conductance * (1.0 + 1.0 / ratio) } else { conductance * (1.0 + ratio) };
@@ -511,6 +516,7 @@ mod tests {
         // 0.37 µm, and the inverter 0.37 (1 + 1.12/0.74) = 0.93 µm, so g = 2.0.
         let (netlist, _) = kit_cell("sg13g2_nand2_1");
         let a = arc("A", "Y", Sense::NegativeUnate, &[("B", true)]);
+        assert!((netlist.gate_width("A") - 1.86).abs() < 1e-9);
         close(netlist.hand_g(&a, Edge::Rise, ratio()).unwrap(), 1.0, Rule::OwnPath);
         close(netlist.hand_g(&a, Edge::Fall, ratio()).unwrap(), 2.0, Rule::OwnPath);
     }
@@ -531,6 +537,8 @@ mod tests {
         // A drives 2.22 + 3.36 = 5.58 µm, and net1 drives 5.92 + 8.96 = 14.88 µm
         let (netlist, _) = kit_cell("sg13g2_buf_8");
         let a = arc("A", "X", Sense::PositiveUnate, &[]);
+        assert!((netlist.gate_width("A") - 5.58).abs() < 1e-9);
+        assert!((netlist.gate_width("net1") - 14.88).abs() < 1e-9);
         for edge in Edge::BOTH {
             close(netlist.hand_g(&a, edge, ratio()).unwrap(), 0.375, Rule::EarlierStage);
         }

@@ -1,19 +1,20 @@
 // ============================================================================
-// report.rs    effort table, proof results and misses of a corner
+// report.rs    effort and family tables, proofs and misses of a corner
 // ============================================================================
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, bail, Result};
 
-use crate::cell::{ArcFit, Edge, FitFile, Point, PointKind, Worst};
+use crate::cell::{ArcFit, Edge, FitFile, InputPin, Point, PointKind, Worst};
 use crate::files;
-use crate::fit::effort;
+use crate::fit::effort::{self, ArcEffort};
 use crate::liberty::writer::{self, Quantity};
 use crate::model;
 
-pub const FILES: [&str; 5] = ["misses.txt", "unseen.csv", "effort.csv", "effort.md", "accuracy.md"];
+pub const FILES: [&str; 6] = ["misses.txt", "unseen.csv", "effort.csv", "effort.md", "families.csv", "accuracy.md"];
 
 pub fn clear(folder: &Path) -> Result<()> {
     for name in FILES {
@@ -267,7 +268,8 @@ fn accuracy(fits: &[FitFile], proofs: &[Proof], corner: &str) -> String {
 // Effort table
 // ----------------------------------------------------------------------------
 
-fn effort_files(fits: &[FitFile]) -> Result<(String, String)> {
+/// effort.csv, effort.md and families.csv.
+fn effort_files(fits: &[FitFile]) -> Result<(String, String, String)> {
     let reference = fits
         .iter()
         .find(|fit| fit.cell == crate::cell::REFERENCE)
@@ -344,6 +346,163 @@ fn effort_files(fits: &[FitFile]) -> Result<(String, String)> {
             )?;
         }
     }
+    let (families_csv, families_md) = families(fits, &rows, tau)?;
+    md.push_str(&families_md);
+    Ok((csv, md, families_csv))
+}
+
+// ----------------------------------------------------------------------------
+// Drive-strength families
+// ----------------------------------------------------------------------------
+
+/// Columns of a family row, as headed in the markdown and in the CSV.
+const FAMILY_COLUMNS: [(&str, &str); 15] = [
+    ("cell", "cell"),
+    ("size", "size"),
+    ("pin", "pin"),
+    ("state", "state"),
+    ("g rise", "g_rise"),
+    ("g fall", "g_fall"),
+    ("g mean", "g_mean"),
+    ("p rise", "p_rise"),
+    ("p fall", "p_fall"),
+    ("p mean", "p_mean"),
+    ("hand g (mean)", "g_hand_mean"),
+    ("C_in (fF)", "c_in_ff"),
+    ("C_in ratio", "c_in_ratio"),
+    ("gate width (µm)", "gate_width_um"),
+    ("width ratio", "gate_width_ratio"),
+];
+
+/// Family and drive number of a cell (sg13g2_inv_4 is sg13g2_inv at 4), or
+/// none where the name does not end in a drive number such as `_4`.
+fn family(cell: &str) -> Option<(&str, u32)> {
+    let (name, suffix) = cell.rsplit_once('_')?;
+    let drive: u32 = suffix.parse().ok()?;
+    (!name.is_empty() && drive > 0 && drive.to_string() == suffix).then_some((name, drive))
+}
+
+/// C_in and drawn gate width of an input pin, in farads and metres.
+fn pin_size(fit: &FitFile, pin: &str) -> Result<(f64, f64)> {
+    let c_in = fit
+        .input(pin)
+        .map(InputPin::c_in)
+        .filter(|c_in| *c_in > 0.0)
+        .ok_or_else(|| anyhow!("the fit file of {} gives no C_in of pin {pin}", fit.cell))?;
+    let width = fit
+        .gate_width
+        .get(pin)
+        .copied()
+        .filter(|width| *width > 0.0)
+        .ok_or_else(|| anyhow!("the fit file of {} gives no gate width of pin {pin}; fit it again", fit.cell))?;
+    Ok((c_in, width))
+}
+
+/// Largest and smallest of the values, and their spread as a percentage of the first.
+fn spread(values: &[f64]) -> (f64, f64, f64) {
+    let low = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    (low, high, 100.0 * (high - low) / values[0].abs())
+}
+
+/// families.csv and the family section of effort.md: every size of a family
+/// side by side, pin by pin, in the slowest state of the pin on the mean edge.
+fn families(fits: &[FitFile], rows: &[ArcEffort], tau: f64) -> Result<(String, String)> {
+    let header: Vec<&str> = FAMILY_COLUMNS.iter().map(|(_, name)| *name).collect();
+    let mut csv = format!("family,{}\n", header.join(","));
+
+    // sizes of each family, by drive number
+    let mut sizes: BTreeMap<&str, Vec<(u32, &FitFile)>> = BTreeMap::new();
+    for fit in fits {
+        if let Some((name, drive)) = family(&fit.cell) {
+            sizes.entry(name).or_default().push((drive, fit));
+        }
+    }
+    sizes.retain(|_, members| members.len() > 1);
+    if sizes.is_empty() {
+        return Ok((csv, String::new()));
+    }
+
+    // slowest state of each pin on the mean edge, the first where states tie
+    let mut slowest: BTreeMap<(&str, String), &ArcEffort> = BTreeMap::new();
+    for row in rows.iter().filter(|row| row.slowest[2]) {
+        slowest.entry((row.cell, format!("{}>{}", row.arc.arc.input, row.arc.arc.output))).or_insert(row);
+    }
+
+    let mut md = String::from(
+        "\nLogical effort takes g and p to be the same at every drive strength, and the tables below set the \
+         sizes of each family side by side to show how far that holds. A family is the cell name without its \
+         final drive number (sg13g2_inv_4 is size 4 of sg13g2_inv), and every family of two or more fitted \
+         sizes is listed in order of drive. A cell whose name does not end in a drive number belongs to no \
+         family. Each pin is taken in its slowest state by the mean d(4, s_ref), as marked above, and its hand \
+         g is the mean of the rise and fall estimates. C_in is the library's pin capacitance and the gate width \
+         is that of every nMOS and pMOS gate on the pin in the kit netlist, each also as a ratio to the smallest \
+         size's. The spread under each table is the largest less the smallest g or p on the mean edge, as a \
+         percentage of the smallest size's value. A pin that the library holds in some sizes but not in all is \
+         left out of the table and named.\n",
+    );
+    for (name, mut members) in sizes {
+        members.sort_by_key(|(drive, _)| *drive);
+        if let Some(pair) = members.windows(2).find(|pair| pair[0].0 == pair[1].0) {
+            bail!("{} and {} are both size {} of {name}", pair[0].1.cell, pair[1].1.cell, pair[0].0);
+        }
+        let smallest = &members[0].1.cell;
+        let drives: Vec<String> = members.iter().map(|(drive, _)| drive.to_string()).collect();
+        let pins: BTreeSet<&String> =
+            slowest.keys().filter(|(cell, _)| members.iter().any(|(_, fit)| fit.cell == *cell)).map(|(_, pin)| pin).collect();
+
+        let mut table = Vec::new();
+        let mut notes = Vec::new();
+        for pin in pins {
+            let found: Vec<Option<&&ArcEffort>> = members.iter().map(|(_, fit)| slowest.get(&(fit.cell.as_str(), pin.clone()))).collect();
+            let lacking: Vec<&str> = members.iter().zip(&found).filter(|(_, row)| row.is_none()).map(|((_, fit), _)| fit.cell.as_str()).collect();
+            if !lacking.is_empty() {
+                notes.push(format!("{pin} is left out, as the library does not hold it in {}.", lacking.join(", ")));
+                continue;
+            }
+
+            let found: Vec<&ArcEffort> = found.into_iter().flatten().copied().collect();
+            let (c_in_first, width_first) = pin_size(members[0].1, &found[0].arc.arc.input)?;
+            let (mut g, mut p) = (Vec::new(), Vec::new());
+            for ((drive, fit), row) in members.iter().zip(found) {
+                let (c_in, width) = pin_size(fit, &row.arc.arc.input)?;
+                let hand_g = effort::hand_g(row.cell, row.arc)?[2].0;
+                let mut cells = vec![fit.cell.clone(), drive.to_string(), pin.clone(), row.when.clone().unwrap_or_else(|| "any".into())];
+                cells.extend(row.edges.iter().map(|edge| format!("{:.3}", edge.slope / tau)));
+                cells.extend(row.edges.iter().map(|edge| format!("{:.3}", edge.intercept / tau)));
+                cells.extend([
+                    format!("{hand_g:.3}"),
+                    format!("{:.3}", c_in * 1e15),
+                    format!("{:.3}", c_in / c_in_first),
+                    format!("{:.2}", width * 1e6),
+                    format!("{:.3}", width / width_first),
+                ]);
+                g.push(row.edges[2].slope / tau);
+                p.push(row.edges[2].intercept / tau);
+                writeln!(csv, "{name},{}", cells.join(","))?;
+                table.push(cells);
+            }
+            let ((g_low, g_high, g_spread), (p_low, p_high, p_spread)) = (spread(&g), spread(&p));
+            notes.push(format!(
+                "At {pin}, g runs from {g_low:.3} to {g_high:.3} ({g_spread:.1} % of {smallest}'s), \
+                 and p from {p_low:.3} to {p_high:.3} ({p_spread:.1} % of {smallest}'s)."
+            ));
+        }
+
+        let (last, rest) = drives.split_last().expect("a family has two or more sizes");
+        let drives = format!("{} and {last}", rest.join(", "));
+        if table.is_empty() {
+            writeln!(md, "\nNo pin of {name} is held at every one of sizes {drives}. {}", notes.join(" "))?;
+            continue;
+        }
+        let headings: Vec<&str> = FAMILY_COLUMNS.iter().map(|(heading, _)| *heading).collect();
+        write!(md, "\nSizes {drives} of {name} are given in the following table.\n\n")?;
+        writeln!(md, "| {} |\n|{}", headings.join(" | "), "---|".repeat(headings.len()))?;
+        for cells in &table {
+            writeln!(md, "| {} |", cells.join(" | "))?;
+        }
+        writeln!(md, "\n{}", notes.join(" "))?;
+    }
     Ok((csv, md))
 }
 
@@ -364,9 +523,10 @@ pub fn write(folder: &Path, corner: &str) -> Result<()> {
     files::write(&folder.join("unseen.csv"), &unseen(&proofs)?)?;
     let markdown = |text: String| format!("<!-- {generated} -->\n\n{text}");
     files::write(&folder.join("accuracy.md"), &markdown(accuracy(&fits, &proofs, corner)))?;
-    let (csv, md) = effort_files(&fits)?;
+    let (csv, md, families_csv) = effort_files(&fits)?;
     files::write(&folder.join("effort.csv"), &csv)?;
     files::write(&folder.join("effort.md"), &markdown(md))?;
+    files::write(&folder.join("families.csv"), &families_csv)?;
     files::write(&folder.join("misses.txt"), &misses_text)?;
     let count = misses_text.lines().filter(|line| !line.starts_with('#')).count();
     eprintln!("walef: {} misses written to {}", count, folder.join("misses.txt").display());
@@ -425,6 +585,7 @@ mod tests {
             grid: Grid { slew: vec![1e-11, 2e-10], h: vec![0.25, 8.0] },
             arcs: vec![arc],
             hand_tau: None,
+            gate_width: BTreeMap::new(),
         }
     }
 
@@ -476,7 +637,7 @@ mod tests {
 
     #[test]
     fn effort_table_gives_hand_figures_beside_fitted() {
-        let (csv, md) = effort_files(&[inverter()]).unwrap();
+        let (csv, md, _) = effort_files(&[inverter()]).unwrap();
         // g = 6 ps / 6 ps per h = 1 on both edges; hand g 1.0, 0.8 and their mean 0.9
         let rows: Vec<&str> = csv.lines().skip(1).collect();
         assert_eq!(rows.len(), 3, "{csv}");
@@ -498,6 +659,148 @@ mod tests {
         without_g.arcs[0].hand_g.remove(&Edge::Fall);
         let error = format!("{:#}", effort_files(&[without_g]).unwrap_err());
         assert!(error.contains("has no hand g of output fall"), "{error}");
+    }
+
+    /// A size of sg13g2_inv with C_in and gate width as given and d = c0 + c1 C
+    /// on both edges (fF, µm, ps).
+    fn inverter_size(drive: u32, c_in: f64, width: f64, c0: f64, c1: f64) -> FitFile {
+        let mut fit = inverter();
+        fit.cell = format!("sg13g2_inv_{drive}");
+        fit.inputs[0].rise_capacitance = c_in * 1e-15;
+        fit.inputs[0].fall_capacitance = c_in * 1e-15;
+        fit.gate_width = [("A".to_string(), width * 1e-6)].into_iter().collect();
+        fit.arcs[0].c_in = c_in * 1e-15;
+        for edge in fit.arcs[0].edges.values_mut() {
+            edge.delay = crate::model::delay_line(c0, c1, 0.0);
+        }
+        fit
+    }
+
+    /// inv_1 sets tau at 6 ps. g is 1.000, 0.950 and 1.050 (6 ps, 3 fF * 1.9 ps/fF
+    /// and 7 fF * 0.9 ps/fF over tau), and p is 1.667, 2.000 and 1.500.
+    fn inverters() -> Vec<FitFile> {
+        vec![
+            inverter_size(1, 2.0, 1.86, 10.0, 3.0),
+            inverter_size(2, 3.0, 3.72, 12.0, 1.9),
+            inverter_size(4, 7.0, 7.44, 9.0, 0.9),
+        ]
+    }
+
+    fn family_section(md: &str) -> &str {
+        &md[md.find("Logical effort takes").expect("a family section")..]
+    }
+
+    #[test]
+    fn family_ratios_in_either_order() {
+        let (_, md, csv) = effort_files(&inverters()).unwrap();
+        // C_in 3 fF / 2 fF = 1.500 and 7 fF / 2 fF = 3.500; width 3.72 / 1.86 = 2.000, 7.44 / 1.86 = 4.000
+        let rows: Vec<&str> = csv.lines().skip(1).collect();
+        assert_eq!(
+            rows,
+            [
+                "sg13g2_inv,sg13g2_inv_1,1,A>Y,any,1.000,1.000,1.000,1.667,1.667,1.667,0.900,2.000,1.000,1.86,1.000",
+                "sg13g2_inv,sg13g2_inv_2,2,A>Y,any,0.950,0.950,0.950,2.000,2.000,2.000,0.900,3.000,1.500,3.72,2.000",
+                "sg13g2_inv,sg13g2_inv_4,4,A>Y,any,1.050,1.050,1.050,1.500,1.500,1.500,0.900,7.000,3.500,7.44,4.000",
+            ],
+            "{csv}"
+        );
+        assert!(csv.starts_with("family,cell,size,pin,state,g_rise,"), "{csv}");
+        assert!(md.contains("Sizes 1, 2 and 4 of sg13g2_inv are given in the following table."), "{md}");
+        assert!(md.contains("| sg13g2_inv_4 | 4 | A>Y | any | 1.050 | 1.050 | 1.050 | 1.500 |"), "{md}");
+
+        let reversed: Vec<FitFile> = inverters().into_iter().rev().collect();
+        let (_, reversed_md, reversed_csv) = effort_files(&reversed).unwrap();
+        assert_eq!(reversed_csv, csv);
+        assert_eq!(family_section(&reversed_md), family_section(&md));
+    }
+
+    #[test]
+    fn family_spread_against_hand() {
+        // g runs 0.950 to 1.050, 0.100 over inv_1's 1.000; p runs 1.500 to 2.000, 0.500 over 1.667
+        let spread_text = "At A>Y, g runs from 0.950 to 1.050 (10.0 % of sg13g2_inv_1's), \
+                           and p from 1.500 to 2.000 (30.0 % of sg13g2_inv_1's).";
+        for fits in [inverters(), inverters().into_iter().rev().collect()] {
+            let (_, md, _) = effort_files(&fits).unwrap();
+            assert!(md.contains(spread_text), "{md}");
+        }
+        let (low, high, percent) = spread(&[2.0, 1.0, 3.0]);
+        assert_eq!((low, high), (1.0, 3.0));
+        assert!((percent - 100.0).abs() < 1e-12);
+    }
+
+    /// A size of sg13g2_nand2 holding the arcs of the given pins.
+    fn nand2(drive: u32, pins: &[&str]) -> FitFile {
+        let mut fit = inverter_size(drive, 2.0 * f64::from(drive), 1.86 * f64::from(drive), 10.0, 3.0);
+        fit.cell = format!("sg13g2_nand2_{drive}");
+        fit.hand_tau = None;
+        fit.outputs[0].function = "!A | !B".into();
+        fit.inputs.push(InputPin { name: "B".into(), ..fit.inputs[0].clone() });
+        fit.gate_width.insert("B".into(), fit.gate_width["A"]);
+        let template = fit.arcs.remove(0);
+        for pin in pins {
+            let mut arc = template.clone();
+            arc.arc.input = pin.to_string();
+            arc.arc.side.insert(if *pin == "A" { "B" } else { "A" }.into(), true);
+            fit.arcs.push(arc);
+        }
+        fit
+    }
+
+    #[test]
+    fn family_of_one_size_or_a_missing_pin() {
+        // inv_1 and nand2_1 are each the one size of their family
+        let (_, md, csv) = effort_files(&[inverter(), nand2(1, &["A", "B"])]).unwrap();
+        assert_eq!(csv.lines().count(), 1, "{csv}");
+        assert!(!md.contains("Logical effort takes"), "{md}");
+
+        // nand2_2 lacks B, which is named and left out
+        let mut unnumbered = nand2(1, &["A", "B"]);
+        unnumbered.cell = "sg13g2_nand2".into();
+        let fits = [nand2(2, &["A"]), inverter(), unnumbered, nand2(1, &["A", "B"])];
+        let (_, md, csv) = effort_files(&fits).unwrap();
+        let cells: Vec<&str> = csv.lines().skip(1).map(|row| row.split(',').nth(1).unwrap()).collect();
+        assert_eq!(cells, ["sg13g2_nand2_1", "sg13g2_nand2_2"], "{csv}");
+        assert!(csv.lines().skip(1).all(|row| row.starts_with("sg13g2_nand2,") && row.contains(",A>Y,any,")), "{csv}");
+        assert!(md.contains("B>Y is left out, as the library does not hold it in sg13g2_nand2_2."), "{md}");
+        assert!(!md.contains("of sg13g2_inv are given"), "{md}");
+
+        // neither size holds a pin of the other
+        let (_, md, csv) = effort_files(&[inverter(), nand2(1, &["B"]), nand2(2, &["A"])]).unwrap();
+        assert_eq!(csv.lines().count(), 1, "{csv}");
+        assert!(md.contains("No pin of sg13g2_nand2 is held at every one of sizes 1 and 2."), "{md}");
+    }
+
+    #[test]
+    fn family_names_by_drive_number() {
+        assert_eq!(family("sg13g2_inv_4"), Some(("sg13g2_inv", 4)));
+        assert_eq!(family("sg13g2_a221oi_1"), Some(("sg13g2_a221oi", 1)));
+        assert_eq!(family("sg13g2_inv_16"), Some(("sg13g2_inv", 16)));
+        for name in ["sg13g2_inv", "sg13g2_inv_01", "sg13g2_inv_0", "sg13g2_inv_x4", "test_oai21", "_4", "inv"] {
+            assert_eq!(family(name), None, "{name}");
+        }
+    }
+
+    #[test]
+    fn family_refuses_garbled_fit_files() {
+        // two fit files of one size
+        let mut twice = inverters();
+        twice.push(inverter_size(4, 7.0, 7.44, 9.0, 0.9));
+        let error = format!("{:#}", effort_files(&twice).unwrap_err());
+        assert!(error.contains("sg13g2_inv_4 and sg13g2_inv_4 are both size 4 of sg13g2_inv"), "{error}");
+
+        // no C_in
+        let mut no_c_in = inverters();
+        no_c_in[1].inputs[0].rise_capacitance = f64::NAN;
+        let error = format!("{:#}", effort_files(&no_c_in).unwrap_err());
+        assert!(error.contains("the fit file of sg13g2_inv_2 gives no C_in of pin A"), "{error}");
+
+        // a fit file written before gate widths were kept
+        let mut text = serde_json::to_value(&inverters()[2]).unwrap();
+        assert!(text.as_object_mut().unwrap().remove("gate_width").is_some());
+        let old: FitFile = serde_json::from_value(text).unwrap();
+        assert!(old.gate_width.is_empty());
+        let error = format!("{:#}", effort_files(&[inverters()[0].clone(), old]).unwrap_err());
+        assert!(error.contains("the fit file of sg13g2_inv_4 gives no gate width of pin A; fit it again"), "{error}");
     }
 
     #[test]

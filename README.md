@@ -32,7 +32,7 @@ The steps can also be run alone.
 |---|---|---|
 | `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
 | `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list | `domains/tt.toml`; with `--check`, `build/tt/domain.toml`, failing where it differs from the committed file |
-| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 12000] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
+| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 12000] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `families.csv`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt` | the fit files, the driver edge of `domains/tt.toml` | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
