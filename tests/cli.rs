@@ -819,7 +819,7 @@ fn check_refuses_a_missing_or_wrong_library() {
     let tt = source("lib/walef_sg13g2_tt.lib");
     fails(check(&["--lib", &tt]), &["the library is walef_sg13g2_tt, not walef_sg13g2_ss"]);
     let sampled = source("lib/sample/walef_sg13g2_ss.lib");
-    fails(check(&["--lib", &sampled]), &["the library lacks a221oi_1, mux2_1", "--lib lib/walef_sg13g2_ss.lib"]);
+    fails(check(&["--lib", &sampled]), &["the library lacks a221oi_1, buf_1, buf_16, buf_2, buf_4, inv_16, inv_2, inv_4, inv_8, mux2_1, mux2_2, nand2_2, nor2_2", "--lib lib/walef_sg13g2_ss.lib"]);
     let whole = source("lib/walef_sg13g2_ss.lib");
     let garbled = text(&bad_case("two_words.txt"));
     let mut command = walef(&scratch, &["check", "--corner", "ss", "--paths", &paths, "--adder", &adder, "--lib", &whole, "--sample", &garbled]);
