@@ -419,9 +419,9 @@ is not built yet names its pending row.
 
 These findings come from a review of the plan's changed sections on a gate-shaped driver edge, the
 check at every corner, eleven drive strengths and sizing by effort, after every timed path of the
-three corners came out fast against the chained kit netlists. Of these parts the driver edge (6.6)
-and the check at every corner (6.2) are built in this release, and each other row names what stands
-for it now.
+three corners came out fast against the chained kit netlists. Of these parts the driver edge (6.6),
+the check at every corner (6.2) and the drive strengths (6.1, 6.4) are built, and each row of sizing
+names what stands for it now.
 
 .. list-table::
    :header-rows: 1
@@ -437,10 +437,10 @@ for it now.
        round alone, so the tt fit would stop before its first transient.
      - high
      - 300 runs a side state (17,400 for 58), given with the runs that justify it.
-     - Not built yet. The eleven drive strengths are not characterised, and each stands on
-       ``signoff/pending`` as ``walef:liberty:CELL/CORNER/present`` at tt, ss and ff. The tt fit of
-       the eight cells keeps its budget of 12,000, held by unit test
-       ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``.
+     - The tt fit of the nineteen cells runs under a budget of 17,400 in CI (``make fit``) and in
+       ``make libraries``, and unit test ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``
+       holds the limit, a lattice of 17,401 runs against 17,400 naming its arcs. The runs that the
+       fit made and the CI step times at 8 and 2 cores are in datasheet section 8.
    * - 6.2
      - Path ``xnor_a`` starts at 15 ps, below the ss domain's 16.86 ps, so the calculator refuses it
        and a check at ss would fail every CI run.
@@ -466,8 +466,10 @@ for it now.
      - The range stays 0.25 to 8, sizing keeps every stage inside it, and the datasheet names the
        limit.
      - ``walef delay`` refuses a stage whose h lies outside the fitted domain (unit tests
-       ``domain_bounds`` and ``later_stage_outside_the_domain``). The test on buf_16 driving inv_1
-       comes with the drive strengths, which stand on ``signoff/pending``.
+       ``domain_bounds`` and ``later_stage_outside_the_domain``). Command-line test
+       ``large_cell_driving_a_unit_one_is_refused`` gives buf_16 (17 fF, made up) driving inv_1
+       (2 fF), refused as stage 1 at h 0.1176, and holds 4.25 fF (h = 0.25) as timed and 4.2 fF as
+       refused. The datasheet names the limit in section 5.5.
    * - 6.5
      - mux2_2 has the input capacitance of mux2_1 while g falls from 1.00 to 0.51, so a choice by
        input capacitance with one g for the family picks by noise.

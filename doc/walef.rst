@@ -1360,6 +1360,13 @@ arc edge with its measured error, because the library leaves that pin out. It al
 candidate's h or input slew lies outside the fitted domain (h 0.25 to 8, slew 11.42 ps to 400.21 ps at
 tt), naming the stage, its state and the figure. Nothing is extrapolated.
 
+The lower limit of h matters most between drive strengths. A large cell cannot drive a unit one
+inside the domain: inv_8 into inv_1 is h = 3.222 / 21.572 = 0.149 and buf_16 into inv_1 is 3.222 /
+17.76 = 0.181 at tt (pin capacitances of section 5.3), so ``walef delay`` refuses such a stage by
+name and h. A cell whose C_in is at most four times that of the pin that it drives stays inside. The
+fit's tables do not reach below h = 0.25, and tables down to the kit's smallest loads are a later
+release.
+
 The following table gives the specification's example path on the fit of section 5.1, from ``walef
 --build build/libraries delay --corner tt --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load
 8fF`` with the binary of commit 5d62371 (tau 8.602 ps). Times are in ps and loads in fF.
@@ -2701,6 +2708,17 @@ The following changes were made to the plan while it was built.
        the shared parts moved down, no folder imports one of a later step, and ``tests/layout.rs``
        fails on an import circle between files or folders. The three circles that the flat layout
        held (chain and crosscheck, characterise with domain and report, check and histogram) are gone.
+   * - Every arc run goes on past the input edge until the output lies within 1 % of its rail.
+     - Only the pin-capacitance runs go on to the end of the input edge. Every other arc run may
+       stop once the input has crossed 50 % and the output lies within 5 % of its rail.
+     - The 58 side states of the drive strengths would have passed 60 minutes on 2 cores. The driver
+       edge's tail took the longest part of many runs, and no delay or slew moved by more than
+       0.013 ps (section 2.1).
+   * - Cargo's default feature resolver for edition 2021.
+     - Resolver 1 in ``Cargo.toml``.
+     - The release binary and the tests share their dependencies' builds. With the default, the test
+       dependency liberty-parser gave memchr and serde_json other features, and the release build
+       of CI compiled them and walef again.
 
 10 Open items
 =============

@@ -6,26 +6,26 @@ g and p come from the straight line through d(h, s_ref) over h = 1 to 8, the sle
 
 | cell | pin | state | sense | edge | g | hand g | hand rule | p | slew term | out slew (ps) | out slew / h (ps) | d(4, s_ref) (ps) | slowest |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_a221oi_1 | A1>Y | A2&!B1&!B2&!C1 | negative_unate | rise | 2.507 | 2.500 | own path | 10.158 | 0.369 | 155.14 | 29.39 | 173.68 |  |
+| sg13g2_a221oi_1 | A1>Y | A2&!B1&!B2&!C1 | negative_unate | rise | 2.510 | 2.500 | own path | 10.151 | 0.365 | 155.14 | 29.39 | 173.73 |  |
 | sg13g2_a221oi_1 | A1>Y | A2&!B1&!B2&!C1 | negative_unate | fall | 1.573 | 2.000 | own path | 6.557 | 0.420 | 105.83 | 16.11 | 110.58 | yes |
-| sg13g2_a221oi_1 | A1>Y | A2&!B1&!B2&!C1 | negative_unate | mean | 2.040 | 2.250 | own path | 8.357 | 0.394 | 130.49 | 22.75 | 142.13 |  |
-| sg13g2_a221oi_1 | A1>Y | A2&B1&!B2&!C1 | negative_unate | rise | 3.024 | 3.000 | own path | 12.946 | 0.355 | 200.34 | 35.46 | 215.45 | yes |
+| sg13g2_a221oi_1 | A1>Y | A2&!B1&!B2&!C1 | negative_unate | mean | 2.041 | 2.250 | own path | 8.354 | 0.393 | 130.48 | 22.75 | 142.15 |  |
+| sg13g2_a221oi_1 | A1>Y | A2&B1&!B2&!C1 | negative_unate | rise | 3.024 | 3.000 | own path | 12.947 | 0.355 | 200.34 | 35.46 | 215.45 | yes |
 | sg13g2_a221oi_1 | A1>Y | A2&B1&!B2&!C1 | negative_unate | fall | 1.566 | 2.000 | own path | 6.373 | 0.420 | 114.73 | 15.74 | 108.76 |  |
-| sg13g2_a221oi_1 | A1>Y | A2&B1&!B2&!C1 | negative_unate | mean | 2.295 | 2.500 | own path | 9.660 | 0.388 | 157.54 | 25.60 | 162.11 | yes |
-| sg13g2_a221oi_1 | A1>Y | A2&!B1&B2&!C1 | negative_unate | rise | 3.016 | 3.000 | own path | 11.028 | 0.344 | 186.49 | 35.36 | 198.68 |  |
+| sg13g2_a221oi_1 | A1>Y | A2&B1&!B2&!C1 | negative_unate | mean | 2.295 | 2.500 | own path | 9.660 | 0.388 | 157.53 | 25.60 | 162.11 | yes |
+| sg13g2_a221oi_1 | A1>Y | A2&!B1&B2&!C1 | negative_unate | rise | 3.016 | 3.000 | own path | 11.028 | 0.344 | 186.49 | 35.36 | 198.69 |  |
 | sg13g2_a221oi_1 | A1>Y | A2&!B1&B2&!C1 | negative_unate | fall | 1.564 | 2.000 | own path | 6.304 | 0.420 | 103.41 | 15.93 | 108.12 |  |
 | sg13g2_a221oi_1 | A1>Y | A2&!B1&B2&!C1 | negative_unate | mean | 2.290 | 2.500 | own path | 8.666 | 0.382 | 144.95 | 25.64 | 153.40 |  |
 | sg13g2_a221oi_1 | A2>Y | A1&!B1&!B2&!C1 | negative_unate | rise | 2.647 | 2.500 | own path | 11.578 | 0.389 | 174.39 | 31.45 | 190.71 |  |
 | sg13g2_a221oi_1 | A2>Y | A1&!B1&!B2&!C1 | negative_unate | fall | 1.668 | 2.000 | own path | 7.046 | 0.392 | 109.95 | 17.15 | 118.06 | yes |
 | sg13g2_a221oi_1 | A2>Y | A1&!B1&!B2&!C1 | negative_unate | mean | 2.158 | 2.250 | own path | 9.312 | 0.390 | 142.17 | 24.30 | 154.38 |  |
 | sg13g2_a221oi_1 | A2>Y | A1&B1&!B2&!C1 | negative_unate | rise | 3.217 | 3.000 | own path | 14.630 | 0.367 | 223.67 | 37.92 | 236.56 | yes |
-| sg13g2_a221oi_1 | A2>Y | A1&B1&!B2&!C1 | negative_unate | fall | 1.661 | 2.000 | own path | 6.859 | 0.391 | 118.94 | 16.88 | 116.20 |  |
+| sg13g2_a221oi_1 | A2>Y | A1&B1&!B2&!C1 | negative_unate | fall | 1.661 | 2.000 | own path | 6.858 | 0.391 | 118.95 | 16.88 | 116.20 |  |
 | sg13g2_a221oi_1 | A2>Y | A1&B1&!B2&!C1 | negative_unate | mean | 2.439 | 2.500 | own path | 10.744 | 0.379 | 171.31 | 27.40 | 176.38 | yes |
 | sg13g2_a221oi_1 | A2>Y | A1&!B1&B2&!C1 | negative_unate | rise | 3.186 | 3.000 | own path | 12.809 | 0.375 | 209.79 | 37.81 | 219.87 |  |
-| sg13g2_a221oi_1 | A2>Y | A1&!B1&B2&!C1 | negative_unate | fall | 1.659 | 2.000 | own path | 6.790 | 0.391 | 107.56 | 17.10 | 115.56 |  |
-| sg13g2_a221oi_1 | A2>Y | A1&!B1&B2&!C1 | negative_unate | mean | 2.423 | 2.500 | own path | 9.800 | 0.383 | 158.68 | 27.45 | 167.71 |  |
-| sg13g2_a221oi_1 | B1>Y | !A1&!A2&B2&!C1 | negative_unate | rise | 2.499 | 2.500 | own path | 7.980 | 0.348 | 152.60 | 29.22 | 154.73 |  |
-| sg13g2_a221oi_1 | B1>Y | !A1&!A2&B2&!C1 | negative_unate | fall | 1.461 | 2.000 | own path | 5.739 | 0.414 | 91.32 | 15.50 | 99.82 |  |
+| sg13g2_a221oi_1 | A2>Y | A1&!B1&B2&!C1 | negative_unate | fall | 1.659 | 2.000 | own path | 6.790 | 0.391 | 107.53 | 17.10 | 115.56 |  |
+| sg13g2_a221oi_1 | A2>Y | A1&!B1&B2&!C1 | negative_unate | mean | 2.423 | 2.500 | own path | 9.800 | 0.383 | 158.66 | 27.46 | 167.72 |  |
+| sg13g2_a221oi_1 | B1>Y | !A1&!A2&B2&!C1 | negative_unate | rise | 2.499 | 2.500 | own path | 7.980 | 0.348 | 152.60 | 29.21 | 154.73 |  |
+| sg13g2_a221oi_1 | B1>Y | !A1&!A2&B2&!C1 | negative_unate | fall | 1.461 | 2.000 | own path | 5.739 | 0.414 | 91.33 | 15.50 | 99.82 |  |
 | sg13g2_a221oi_1 | B1>Y | !A1&!A2&B2&!C1 | negative_unate | mean | 1.980 | 2.250 | own path | 6.859 | 0.381 | 121.96 | 22.36 | 127.27 |  |
 | sg13g2_a221oi_1 | B1>Y | A1&!A2&B2&!C1 | negative_unate | rise | 3.051 | 3.000 | own path | 11.094 | 0.320 | 199.72 | 35.33 | 200.46 | yes |
 | sg13g2_a221oi_1 | B1>Y | A1&!A2&B2&!C1 | negative_unate | fall | 1.463 | 2.000 | own path | 5.846 | 0.420 | 102.24 | 15.48 | 100.82 | yes |
@@ -39,20 +39,20 @@ g and p come from the straight line through d(h, s_ref) over h = 1 to 8, the sle
 | sg13g2_a221oi_1 | B2>Y | A1&!A2&B1&!C1 | negative_unate | rise | 3.204 | 3.000 | own path | 12.832 | 0.340 | 222.67 | 37.70 | 220.68 | yes |
 | sg13g2_a221oi_1 | B2>Y | A1&!A2&B1&!C1 | negative_unate | fall | 1.540 | 2.000 | own path | 6.380 | 0.398 | 106.07 | 16.62 | 107.99 | yes |
 | sg13g2_a221oi_1 | B2>Y | A1&!A2&B1&!C1 | negative_unate | mean | 2.372 | 2.500 | own path | 9.606 | 0.369 | 164.37 | 27.16 | 164.34 | yes |
-| sg13g2_a221oi_1 | B2>Y | !A1&A2&B1&!C1 | negative_unate | rise | 3.192 | 3.000 | own path | 10.972 | 0.343 | 208.55 | 37.52 | 204.28 |  |
+| sg13g2_a221oi_1 | B2>Y | !A1&A2&B1&!C1 | negative_unate | rise | 3.192 | 3.000 | own path | 10.973 | 0.343 | 208.55 | 37.52 | 204.28 |  |
 | sg13g2_a221oi_1 | B2>Y | !A1&A2&B1&!C1 | negative_unate | fall | 1.537 | 2.000 | own path | 6.325 | 0.397 | 95.12 | 16.71 | 107.44 |  |
 | sg13g2_a221oi_1 | B2>Y | !A1&A2&B1&!C1 | negative_unate | mean | 2.364 | 2.500 | own path | 8.649 | 0.370 | 151.84 | 27.12 | 155.86 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&!B2 | negative_unate | rise | 2.048 | 2.000 | own path | 4.956 | 0.381 | 122.86 | 23.38 | 113.32 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&!B2 | negative_unate | rise | 2.049 | 2.000 | own path | 4.956 | 0.381 | 122.86 | 23.38 | 113.32 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&!B2 | negative_unate | fall | 0.828 | 1.000 | own path | 3.680 | 0.452 | 47.15 | 8.22 | 60.58 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&!B2 | negative_unate | mean | 1.438 | 1.500 | own path | 4.318 | 0.416 | 85.00 | 15.80 | 86.95 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&!B2 | negative_unate | mean | 1.438 | 1.500 | own path | 4.318 | 0.416 | 85.01 | 15.80 | 86.95 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&!B1&!B2 | negative_unate | rise | 2.610 | 2.500 | own path | 6.710 | 0.353 | 168.41 | 30.18 | 147.58 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&!B1&!B2 | negative_unate | fall | 0.828 | 1.000 | own path | 3.724 | 0.454 | 52.83 | 8.38 | 60.95 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&!B1&!B2 | negative_unate | mean | 1.719 | 1.750 | own path | 5.217 | 0.404 | 110.62 | 19.28 | 104.27 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&!B2 | negative_unate | rise | 2.588 | 2.500 | own path | 5.237 | 0.360 | 156.68 | 29.83 | 134.24 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&!B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.697 | 0.453 | 47.11 | 8.23 | 60.70 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&!B2 | negative_unate | mean | 1.707 | 1.750 | own path | 4.467 | 0.407 | 101.89 | 19.03 | 97.47 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&!B2 | negative_unate | mean | 1.707 | 1.750 | own path | 4.467 | 0.407 | 101.90 | 19.03 | 97.47 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&!A2&B1&!B2 | negative_unate | rise | 2.616 | 2.500 | own path | 7.075 | 0.347 | 166.68 | 30.04 | 150.94 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&!A2&B1&!B2 | negative_unate | fall | 0.828 | 1.000 | own path | 3.733 | 0.454 | 52.83 | 8.38 | 61.03 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&!A2&B1&!B2 | negative_unate | fall | 0.828 | 1.000 | own path | 3.733 | 0.454 | 52.83 | 8.39 | 61.03 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&!A2&B1&!B2 | negative_unate | mean | 1.722 | 1.750 | own path | 5.404 | 0.400 | 109.75 | 19.21 | 105.99 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&B1&!B2 | negative_unate | rise | 3.161 | 3.000 | own path | 9.685 | 0.330 | 216.94 | 36.39 | 192.14 | yes |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&B1&!B2 | negative_unate | fall | 0.828 | 1.000 | own path | 3.775 | 0.456 | 58.90 | 8.23 | 61.38 | yes |
@@ -60,69 +60,184 @@ g and p come from the straight line through d(h, s_ref) over h = 1 to 8, the sle
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&B1&!B2 | negative_unate | rise | 3.161 | 3.000 | own path | 7.755 | 0.325 | 202.99 | 36.26 | 175.55 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&B1&!B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.748 | 0.455 | 52.80 | 8.39 | 61.13 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&B1&!B2 | negative_unate | mean | 1.994 | 2.000 | own path | 5.751 | 0.390 | 127.90 | 22.32 | 118.34 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&B2 | negative_unate | rise | 2.599 | 2.500 | own path | 5.586 | 0.354 | 154.72 | 29.62 | 137.63 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.705 | 0.452 | 47.08 | 8.23 | 60.78 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&B2 | negative_unate | mean | 1.713 | 1.750 | own path | 4.646 | 0.403 | 100.90 | 18.93 | 99.21 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&B2 | negative_unate | rise | 2.599 | 2.500 | own path | 5.586 | 0.354 | 154.74 | 29.63 | 137.63 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.706 | 0.452 | 47.09 | 8.23 | 60.78 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&!A2&!B1&B2 | negative_unate | mean | 1.713 | 1.750 | own path | 4.646 | 0.403 | 100.92 | 18.93 | 99.21 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&!B1&B2 | negative_unate | rise | 3.161 | 3.000 | own path | 7.755 | 0.325 | 202.99 | 36.26 | 175.55 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&!B1&B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.748 | 0.455 | 52.80 | 8.39 | 61.13 |  |
 | sg13g2_a221oi_1 | C1>Y | A1&!A2&!B1&B2 | negative_unate | mean | 1.994 | 2.000 | own path | 5.751 | 0.390 | 127.90 | 22.32 | 118.34 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&B2 | negative_unate | rise | 3.145 | 3.000 | own path | 5.911 | 0.328 | 189.08 | 36.16 | 159.15 |  |
-| sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.720 | 0.453 | 47.07 | 8.24 | 60.88 |  |
+| sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&B2 | negative_unate | fall | 0.827 | 1.000 | own path | 3.720 | 0.453 | 47.08 | 8.24 | 60.88 |  |
 | sg13g2_a221oi_1 | C1>Y | !A1&A2&!B1&B2 | negative_unate | mean | 1.986 | 2.000 | own path | 4.816 | 0.390 | 118.08 | 22.20 | 110.02 |  |
+| sg13g2_buf_1 | A>X | any | positive_unate | rise | 0.944 | 0.747 | earlier stage | 6.373 | 0.392 | 52.97 | 10.79 | 87.32 | yes |
+| sg13g2_buf_1 | A>X | any | positive_unate | fall | 0.808 | 0.747 | earlier stage | 6.920 | 0.387 | 42.40 | 7.86 | 87.33 | yes |
+| sg13g2_buf_1 | A>X | any | positive_unate | mean | 0.876 | 0.747 | earlier stage | 6.647 | 0.390 | 47.69 | 9.33 | 87.32 | yes |
+| sg13g2_buf_16 | A>X | any | positive_unate | rise | 0.439 | 0.375 | earlier stage | 6.615 | 0.418 | 27.21 | 4.08 | 72.02 | yes |
+| sg13g2_buf_16 | A>X | any | positive_unate | fall | 0.418 | 0.375 | earlier stage | 7.453 | 0.411 | 25.53 | 3.08 | 78.50 | yes |
+| sg13g2_buf_16 | A>X | any | positive_unate | mean | 0.429 | 0.375 | earlier stage | 7.034 | 0.415 | 26.37 | 3.58 | 75.26 | yes |
+| sg13g2_buf_2 | A>X | any | positive_unate | rise | 0.597 | 0.441 | earlier stage | 7.005 | 0.423 | 34.76 | 5.93 | 80.81 | yes |
+| sg13g2_buf_2 | A>X | any | positive_unate | fall | 0.547 | 0.441 | earlier stage | 7.675 | 0.411 | 30.77 | 4.39 | 84.86 | yes |
+| sg13g2_buf_2 | A>X | any | positive_unate | mean | 0.572 | 0.441 | earlier stage | 7.340 | 0.417 | 32.76 | 5.16 | 82.83 | yes |
+| sg13g2_buf_4 | A>X | any | positive_unate | rise | 0.464 | 0.325 | earlier stage | 8.407 | 0.448 | 30.24 | 3.75 | 88.28 | yes |
+| sg13g2_buf_4 | A>X | any | positive_unate | fall | 0.403 | 0.325 | earlier stage | 7.656 | 0.419 | 25.37 | 2.91 | 79.73 | yes |
+| sg13g2_buf_4 | A>X | any | positive_unate | mean | 0.433 | 0.325 | earlier stage | 8.031 | 0.434 | 27.81 | 3.33 | 84.01 | yes |
 | sg13g2_buf_8 | A>X | any | positive_unate | rise | 0.456 | 0.375 | earlier stage | 6.745 | 0.421 | 28.07 | 4.25 | 73.73 | yes |
 | sg13g2_buf_8 | A>X | any | positive_unate | fall | 0.434 | 0.375 | earlier stage | 7.603 | 0.414 | 26.31 | 3.20 | 80.35 | yes |
 | sg13g2_buf_8 | A>X | any | positive_unate | mean | 0.445 | 0.375 | earlier stage | 7.174 | 0.417 | 27.19 | 3.73 | 77.04 | yes |
 | sg13g2_inv_1 | A>Y | any | negative_unate | rise | 1.103 | 1.000 | own path | 3.286 | 0.433 | 60.65 | 12.08 | 66.74 | yes |
 | sg13g2_inv_1 | A>Y | any | negative_unate | fall | 0.897 | 1.000 | own path | 3.195 | 0.441 | 46.11 | 8.82 | 58.88 | yes |
 | sg13g2_inv_1 | A>Y | any | negative_unate | mean | 1.000 | 1.000 | own path | 3.241 | 0.437 | 53.38 | 10.45 | 62.81 | yes |
+| sg13g2_inv_16 | A>Y | any | negative_unate | rise | 0.933 | 1.000 | own path | 2.889 | 0.412 | 50.47 | 9.80 | 57.54 | yes |
+| sg13g2_inv_16 | A>Y | any | negative_unate | fall | 0.761 | 1.000 | own path | 2.845 | 0.421 | 38.80 | 7.18 | 51.25 | yes |
+| sg13g2_inv_16 | A>Y | any | negative_unate | mean | 0.847 | 1.000 | own path | 2.867 | 0.417 | 44.63 | 8.49 | 54.40 | yes |
+| sg13g2_inv_2 | A>Y | any | negative_unate | rise | 1.012 | 1.000 | own path | 3.025 | 0.420 | 54.54 | 10.81 | 61.40 | yes |
+| sg13g2_inv_2 | A>Y | any | negative_unate | fall | 0.823 | 1.000 | own path | 2.964 | 0.429 | 41.75 | 7.91 | 54.40 | yes |
+| sg13g2_inv_2 | A>Y | any | negative_unate | mean | 0.918 | 1.000 | own path | 2.995 | 0.425 | 48.15 | 9.36 | 57.90 | yes |
+| sg13g2_inv_4 | A>Y | any | negative_unate | rise | 0.966 | 1.000 | own path | 2.946 | 0.415 | 52.16 | 10.23 | 59.15 | yes |
+| sg13g2_inv_4 | A>Y | any | negative_unate | fall | 0.787 | 1.000 | own path | 2.896 | 0.425 | 40.02 | 7.48 | 52.57 | yes |
+| sg13g2_inv_4 | A>Y | any | negative_unate | mean | 0.876 | 1.000 | own path | 2.921 | 0.420 | 46.09 | 8.85 | 55.86 | yes |
+| sg13g2_inv_8 | A>Y | any | negative_unate | rise | 0.943 | 1.000 | own path | 2.916 | 0.413 | 51.03 | 9.94 | 58.12 | yes |
+| sg13g2_inv_8 | A>Y | any | negative_unate | fall | 0.770 | 1.000 | own path | 2.862 | 0.422 | 39.19 | 7.28 | 51.69 | yes |
+| sg13g2_inv_8 | A>Y | any | negative_unate | mean | 0.856 | 1.000 | own path | 2.889 | 0.418 | 45.11 | 8.61 | 54.90 | yes |
 | sg13g2_mux2_1 | A0>X | !A1&!S | positive_unate | rise | 1.092 | 0.935 | earlier stage | 9.764 | 0.382 | 59.31 | 11.12 | 121.57 | yes |
 | sg13g2_mux2_1 | A0>X | !A1&!S | positive_unate | fall | 1.234 | 0.935 | earlier stage | 12.045 | 0.335 | 60.85 | 7.74 | 146.09 |  |
 | sg13g2_mux2_1 | A0>X | !A1&!S | positive_unate | mean | 1.163 | 0.935 | earlier stage | 10.905 | 0.359 | 60.08 | 9.43 | 133.83 | yes |
 | sg13g2_mux2_1 | A0>X | A1&!S | positive_unate | rise | 1.170 | 0.935 | earlier stage | 9.166 | 0.366 | 61.34 | 10.64 | 119.12 |  |
-| sg13g2_mux2_1 | A0>X | A1&!S | positive_unate | fall | 1.054 | 0.935 | earlier stage | 12.833 | 0.347 | 53.98 | 8.14 | 146.66 | yes |
+| sg13g2_mux2_1 | A0>X | A1&!S | positive_unate | fall | 1.054 | 0.935 | earlier stage | 12.834 | 0.347 | 53.98 | 8.14 | 146.66 | yes |
 | sg13g2_mux2_1 | A0>X | A1&!S | positive_unate | mean | 1.112 | 0.935 | earlier stage | 11.000 | 0.356 | 57.66 | 9.39 | 132.89 |  |
 | sg13g2_mux2_1 | A1>X | !A0&S | positive_unate | rise | 1.091 | 0.935 | earlier stage | 9.743 | 0.383 | 59.27 | 11.14 | 121.36 | yes |
 | sg13g2_mux2_1 | A1>X | !A0&S | positive_unate | fall | 1.236 | 0.935 | earlier stage | 12.038 | 0.336 | 60.90 | 7.74 | 146.09 |  |
 | sg13g2_mux2_1 | A1>X | !A0&S | positive_unate | mean | 1.163 | 0.935 | earlier stage | 10.891 | 0.359 | 60.09 | 9.44 | 133.72 | yes |
-| sg13g2_mux2_1 | A1>X | A0&S | positive_unate | rise | 1.170 | 0.935 | earlier stage | 9.180 | 0.364 | 61.36 | 10.65 | 119.23 |  |
-| sg13g2_mux2_1 | A1>X | A0&S | positive_unate | fall | 1.055 | 0.935 | earlier stage | 12.846 | 0.347 | 54.06 | 8.15 | 146.81 | yes |
+| sg13g2_mux2_1 | A1>X | A0&S | positive_unate | rise | 1.170 | 0.935 | earlier stage | 9.180 | 0.364 | 61.37 | 10.65 | 119.23 |  |
+| sg13g2_mux2_1 | A1>X | A0&S | positive_unate | fall | 1.055 | 0.935 | earlier stage | 12.846 | 0.347 | 54.06 | 8.15 | 146.82 | yes |
 | sg13g2_mux2_1 | A1>X | A0&S | positive_unate | mean | 1.113 | 0.935 | earlier stage | 11.013 | 0.356 | 57.71 | 9.40 | 133.02 |  |
-| sg13g2_mux2_1 | S>X | A0&!A1 | negative_unate | rise | 1.862 | 1.683 | earlier stage | 14.240 | 0.384 | 96.80 | 20.75 | 186.57 | yes |
-| sg13g2_mux2_1 | S>X | A0&!A1 | negative_unate | fall | 1.683 | 1.683 | earlier stage | 17.137 | 0.379 | 81.07 | 14.93 | 205.33 | yes |
-| sg13g2_mux2_1 | S>X | A0&!A1 | negative_unate | mean | 1.773 | 1.683 | earlier stage | 15.688 | 0.382 | 88.93 | 17.84 | 195.95 | yes |
+| sg13g2_mux2_1 | S>X | A0&!A1 | negative_unate | rise | 1.862 | 1.683 | earlier stage | 14.240 | 0.385 | 96.79 | 20.75 | 186.57 | yes |
+| sg13g2_mux2_1 | S>X | A0&!A1 | negative_unate | fall | 1.683 | 1.683 | earlier stage | 17.137 | 0.380 | 81.07 | 14.93 | 205.34 | yes |
+| sg13g2_mux2_1 | S>X | A0&!A1 | negative_unate | mean | 1.773 | 1.683 | earlier stage | 15.689 | 0.382 | 88.93 | 17.84 | 195.95 | yes |
 | sg13g2_mux2_1 | S>X | !A0&A1 | positive_unate | rise | 1.871 | 1.683 | earlier stage | 10.336 | 0.374 | 96.73 | 20.76 | 153.30 |  |
 | sg13g2_mux2_1 | S>X | !A0&A1 | positive_unate | fall | 1.696 | 1.683 | earlier stage | 13.883 | 0.355 | 81.00 | 14.93 | 177.80 |  |
-| sg13g2_mux2_1 | S>X | !A0&A1 | positive_unate | mean | 1.784 | 1.683 | earlier stage | 12.110 | 0.364 | 88.87 | 17.84 | 165.55 |  |
-| sg13g2_nand2_1 | A>Y | any | negative_unate | rise | 1.037 | 1.000 | own path | 3.631 | 0.436 | 60.74 | 11.36 | 67.39 | yes |
+| sg13g2_mux2_1 | S>X | !A0&A1 | positive_unate | mean | 1.784 | 1.683 | earlier stage | 12.109 | 0.364 | 88.87 | 17.84 | 165.55 |  |
+| sg13g2_mux2_2 | A0>X | !A1&!S | positive_unate | rise | 0.649 | 0.468 | earlier stage | 10.885 | 0.397 | 39.09 | 5.08 | 115.98 | yes |
+| sg13g2_mux2_2 | A0>X | !A1&!S | positive_unate | fall | 0.845 | 0.468 | earlier stage | 13.734 | 0.352 | 50.38 | 4.22 | 147.23 |  |
+| sg13g2_mux2_2 | A0>X | !A1&!S | positive_unate | mean | 0.747 | 0.468 | earlier stage | 12.310 | 0.374 | 44.74 | 4.65 | 131.61 | yes |
+| sg13g2_mux2_2 | A0>X | A1&!S | positive_unate | rise | 0.734 | 0.468 | earlier stage | 10.083 | 0.386 | 42.64 | 4.84 | 112.01 |  |
+| sg13g2_mux2_2 | A0>X | A1&!S | positive_unate | fall | 0.703 | 0.468 | earlier stage | 14.742 | 0.361 | 43.16 | 4.15 | 151.00 | yes |
+| sg13g2_mux2_2 | A0>X | A1&!S | positive_unate | mean | 0.719 | 0.468 | earlier stage | 12.413 | 0.373 | 42.90 | 4.50 | 131.51 |  |
+| sg13g2_mux2_2 | A1>X | !A0&S | positive_unate | rise | 0.648 | 0.468 | earlier stage | 10.861 | 0.398 | 39.01 | 5.08 | 115.74 | yes |
+| sg13g2_mux2_2 | A1>X | !A0&S | positive_unate | fall | 0.846 | 0.468 | earlier stage | 13.726 | 0.353 | 50.44 | 4.22 | 147.20 |  |
+| sg13g2_mux2_2 | A1>X | !A0&S | positive_unate | mean | 0.747 | 0.468 | earlier stage | 12.294 | 0.375 | 44.72 | 4.65 | 131.47 |  |
+| sg13g2_mux2_2 | A1>X | A0&S | positive_unate | rise | 0.734 | 0.468 | earlier stage | 10.099 | 0.384 | 42.62 | 4.85 | 112.12 |  |
+| sg13g2_mux2_2 | A1>X | A0&S | positive_unate | fall | 0.704 | 0.468 | earlier stage | 14.756 | 0.361 | 43.22 | 4.16 | 151.15 | yes |
+| sg13g2_mux2_2 | A1>X | A0&S | positive_unate | mean | 0.719 | 0.468 | earlier stage | 12.427 | 0.373 | 42.92 | 4.50 | 131.64 | yes |
+| sg13g2_mux2_2 | S>X | A0&!A1 | negative_unate | rise | 1.076 | 0.841 | earlier stage | 15.346 | 0.385 | 58.03 | 9.92 | 169.05 | yes |
+| sg13g2_mux2_2 | S>X | A0&!A1 | negative_unate | fall | 1.098 | 0.841 | earlier stage | 19.001 | 0.393 | 57.98 | 7.51 | 201.24 | yes |
+| sg13g2_mux2_2 | S>X | A0&!A1 | negative_unate | mean | 1.087 | 0.841 | earlier stage | 17.173 | 0.389 | 58.01 | 8.72 | 185.15 | yes |
+| sg13g2_mux2_2 | S>X | !A0&A1 | positive_unate | rise | 1.082 | 0.841 | earlier stage | 11.457 | 0.380 | 57.93 | 9.93 | 135.80 |  |
+| sg13g2_mux2_2 | S>X | !A0&A1 | positive_unate | fall | 1.102 | 0.841 | earlier stage | 15.785 | 0.357 | 57.91 | 7.51 | 173.69 |  |
+| sg13g2_mux2_2 | S>X | !A0&A1 | positive_unate | mean | 1.092 | 0.841 | earlier stage | 13.621 | 0.369 | 57.92 | 8.72 | 154.75 |  |
+| sg13g2_nand2_1 | A>Y | any | negative_unate | rise | 1.037 | 1.000 | own path | 3.631 | 0.436 | 60.73 | 11.36 | 67.39 | yes |
 | sg13g2_nand2_1 | A>Y | any | negative_unate | fall | 1.488 | 2.000 | own path | 4.243 | 0.406 | 80.39 | 15.80 | 88.04 | yes |
 | sg13g2_nand2_1 | A>Y | any | negative_unate | mean | 1.263 | 1.500 | own path | 3.937 | 0.421 | 70.56 | 13.58 | 77.71 | yes |
-| sg13g2_nand2_1 | B>Y | any | negative_unate | rise | 1.067 | 1.000 | own path | 4.188 | 0.451 | 66.66 | 11.99 | 73.11 | yes |
+| sg13g2_nand2_1 | B>Y | any | negative_unate | rise | 1.067 | 1.000 | own path | 4.188 | 0.451 | 66.65 | 11.99 | 73.11 | yes |
 | sg13g2_nand2_1 | B>Y | any | negative_unate | fall | 1.531 | 2.000 | own path | 4.836 | 0.384 | 82.72 | 16.79 | 94.47 | yes |
-| sg13g2_nand2_1 | B>Y | any | negative_unate | mean | 1.299 | 1.500 | own path | 4.512 | 0.418 | 74.69 | 14.39 | 83.79 | yes |
+| sg13g2_nand2_1 | B>Y | any | negative_unate | mean | 1.299 | 1.500 | own path | 4.512 | 0.418 | 74.68 | 14.39 | 83.79 | yes |
+| sg13g2_nand2_2 | A>Y | any | negative_unate | rise | 0.945 | 0.989 | own path | 3.272 | 0.422 | 53.73 | 10.07 | 61.17 | yes |
+| sg13g2_nand2_2 | A>Y | any | negative_unate | fall | 1.385 | 2.033 | own path | 3.820 | 0.400 | 72.48 | 14.52 | 80.86 | yes |
+| sg13g2_nand2_2 | A>Y | any | negative_unate | mean | 1.165 | 1.511 | own path | 3.546 | 0.411 | 63.11 | 12.30 | 71.02 | yes |
+| sg13g2_nand2_2 | B>Y | any | negative_unate | rise | 0.970 | 0.989 | own path | 3.780 | 0.442 | 58.83 | 10.65 | 66.32 | yes |
+| sg13g2_nand2_2 | B>Y | any | negative_unate | fall | 1.426 | 2.033 | own path | 4.315 | 0.376 | 74.52 | 15.47 | 86.40 | yes |
+| sg13g2_nand2_2 | B>Y | any | negative_unate | mean | 1.198 | 1.511 | own path | 4.047 | 0.409 | 66.68 | 13.06 | 76.36 | yes |
 | sg13g2_nand3_1 | A>Y | any | negative_unate | rise | 0.999 | 1.000 | own path | 3.974 | 0.442 | 62.43 | 11.04 | 68.96 | yes |
 | sg13g2_nand3_1 | A>Y | any | negative_unate | fall | 2.095 | 3.000 | own path | 5.523 | 0.365 | 120.63 | 22.68 | 119.76 | yes |
 | sg13g2_nand3_1 | A>Y | any | negative_unate | mean | 1.547 | 2.000 | own path | 4.748 | 0.404 | 91.53 | 16.86 | 94.36 | yes |
-| sg13g2_nand3_1 | B>Y | any | negative_unate | rise | 1.030 | 1.000 | own path | 4.535 | 0.452 | 68.23 | 11.63 | 74.76 | yes |
+| sg13g2_nand3_1 | B>Y | any | negative_unate | rise | 1.030 | 1.000 | own path | 4.536 | 0.452 | 68.23 | 11.63 | 74.76 | yes |
 | sg13g2_nand3_1 | B>Y | any | negative_unate | fall | 2.152 | 3.000 | own path | 6.751 | 0.353 | 124.24 | 23.83 | 132.22 | yes |
-| sg13g2_nand3_1 | B>Y | any | negative_unate | mean | 1.591 | 2.000 | own path | 5.643 | 0.403 | 96.24 | 17.73 | 103.49 | yes |
+| sg13g2_nand3_1 | B>Y | any | negative_unate | mean | 1.591 | 2.000 | own path | 5.643 | 0.402 | 96.24 | 17.73 | 103.49 | yes |
 | sg13g2_nand3_1 | C>Y | any | negative_unate | rise | 1.063 | 1.000 | own path | 4.821 | 0.460 | 72.54 | 11.91 | 78.27 | yes |
-| sg13g2_nand3_1 | C>Y | any | negative_unate | fall | 2.169 | 3.000 | own path | 7.273 | 0.337 | 125.70 | 24.27 | 137.27 | yes |
-| sg13g2_nand3_1 | C>Y | any | negative_unate | mean | 1.616 | 2.000 | own path | 6.047 | 0.398 | 99.12 | 18.09 | 107.77 | yes |
-| sg13g2_nor2_1 | A>Y | any | negative_unate | rise | 2.130 | 2.000 | own path | 5.636 | 0.364 | 122.33 | 25.15 | 121.93 | yes |
+| sg13g2_nand3_1 | C>Y | any | negative_unate | fall | 2.178 | 3.000 | own path | 7.262 | 0.334 | 125.70 | 24.27 | 137.49 | yes |
+| sg13g2_nand3_1 | C>Y | any | negative_unate | mean | 1.620 | 2.000 | own path | 6.042 | 0.397 | 99.12 | 18.09 | 107.88 | yes |
+| sg13g2_nor2_1 | A>Y | any | negative_unate | rise | 2.130 | 2.000 | own path | 5.637 | 0.364 | 122.33 | 25.15 | 121.93 | yes |
 | sg13g2_nor2_1 | A>Y | any | negative_unate | fall | 0.875 | 1.000 | own path | 3.970 | 0.466 | 51.34 | 8.82 | 64.65 | yes |
 | sg13g2_nor2_1 | A>Y | any | negative_unate | mean | 1.502 | 1.500 | own path | 4.803 | 0.415 | 86.83 | 16.99 | 93.29 | yes |
 | sg13g2_nor2_1 | B>Y | any | negative_unate | rise | 2.077 | 2.000 | own path | 4.664 | 0.374 | 116.98 | 23.48 | 111.85 | yes |
 | sg13g2_nor2_1 | B>Y | any | negative_unate | fall | 0.837 | 1.000 | own path | 3.467 | 0.444 | 45.37 | 8.24 | 59.11 | yes |
-| sg13g2_nor2_1 | B>Y | any | negative_unate | mean | 1.457 | 1.500 | own path | 4.066 | 0.409 | 81.18 | 15.86 | 85.48 | yes |
+| sg13g2_nor2_1 | B>Y | any | negative_unate | mean | 1.457 | 1.500 | own path | 4.066 | 0.409 | 81.17 | 15.86 | 85.48 | yes |
+| sg13g2_nor2_2 | A>Y | any | negative_unate | rise | 1.948 | 2.000 | own path | 4.926 | 0.352 | 108.39 | 22.80 | 109.59 | yes |
+| sg13g2_nor2_2 | A>Y | any | negative_unate | fall | 0.806 | 1.000 | own path | 3.653 | 0.454 | 46.14 | 7.95 | 59.59 | yes |
+| sg13g2_nor2_2 | A>Y | any | negative_unate | mean | 1.377 | 1.500 | own path | 4.289 | 0.403 | 77.26 | 15.37 | 84.59 | yes |
+| sg13g2_nor2_2 | B>Y | any | negative_unate | rise | 1.886 | 2.000 | own path | 4.114 | 0.373 | 103.52 | 21.19 | 100.57 | yes |
+| sg13g2_nor2_2 | B>Y | any | negative_unate | fall | 0.771 | 1.000 | own path | 3.175 | 0.430 | 40.78 | 7.41 | 54.37 | yes |
+| sg13g2_nor2_2 | B>Y | any | negative_unate | mean | 1.328 | 1.500 | own path | 3.644 | 0.401 | 72.15 | 14.30 | 77.47 | yes |
 | sg13g2_xnor2_1 | A>Y | !B | negative_unate | rise | 3.651 | 3.591 | own path | 7.163 | 0.374 | 207.85 | 43.39 | 187.36 | yes |
-| sg13g2_xnor2_1 | A>Y | !B | negative_unate | fall | 2.623 | 3.591 | own path | 6.362 | 0.400 | 142.21 | 29.21 | 145.13 |  |
+| sg13g2_xnor2_1 | A>Y | !B | negative_unate | fall | 2.624 | 3.591 | own path | 6.362 | 0.399 | 142.21 | 29.21 | 145.13 |  |
 | sg13g2_xnor2_1 | A>Y | !B | negative_unate | mean | 3.137 | 3.591 | own path | 6.762 | 0.387 | 175.03 | 36.30 | 166.24 | yes |
 | sg13g2_xnor2_1 | A>Y | B | positive_unate | rise | 1.836 | 1.796 | earlier stage | 9.556 | 0.365 | 100.63 | 21.18 | 145.36 |  |
 | sg13g2_xnor2_1 | A>Y | B | positive_unate | fall | 2.657 | 3.591 | earlier stage | 9.388 | 0.411 | 134.52 | 29.11 | 172.19 | yes |
 | sg13g2_xnor2_1 | A>Y | B | positive_unate | mean | 2.246 | 2.694 | earlier stage | 9.472 | 0.388 | 117.58 | 25.15 | 158.78 |  |
-| sg13g2_xnor2_1 | B>Y | !A | negative_unate | rise | 3.273 | 3.591 | own path | 6.238 | 0.388 | 186.69 | 38.07 | 166.42 | yes |
-| sg13g2_xnor2_1 | B>Y | !A | negative_unate | fall | 2.335 | 3.591 | own path | 5.461 | 0.386 | 120.05 | 25.49 | 127.54 |  |
-| sg13g2_xnor2_1 | B>Y | !A | negative_unate | mean | 2.804 | 3.591 | own path | 5.850 | 0.387 | 153.37 | 31.78 | 146.98 | yes |
+| sg13g2_xnor2_1 | B>Y | !A | negative_unate | rise | 3.273 | 3.591 | own path | 6.237 | 0.387 | 186.68 | 38.06 | 166.42 | yes |
+| sg13g2_xnor2_1 | B>Y | !A | negative_unate | fall | 2.335 | 3.591 | own path | 5.462 | 0.386 | 120.05 | 25.49 | 127.53 |  |
+| sg13g2_xnor2_1 | B>Y | !A | negative_unate | mean | 2.804 | 3.591 | own path | 5.849 | 0.387 | 153.37 | 31.78 | 146.98 | yes |
 | sg13g2_xnor2_1 | B>Y | A | positive_unate | rise | 1.608 | 1.796 | earlier stage | 8.830 | 0.366 | 90.31 | 18.51 | 131.29 |  |
 | sg13g2_xnor2_1 | B>Y | A | positive_unate | fall | 2.206 | 3.591 | earlier stage | 9.338 | 0.394 | 128.17 | 25.62 | 156.24 | yes |
 | sg13g2_xnor2_1 | B>Y | A | positive_unate | mean | 1.907 | 2.694 | earlier stage | 9.084 | 0.380 | 109.24 | 22.07 | 143.77 |  |
+
+Logical effort takes g and p to be the same at every drive strength, and the tables below set the sizes of each family side by side to show how far that holds. A family is the cell name without its final drive number (sg13g2_inv_4 is size 4 of sg13g2_inv), and every family of two or more fitted sizes is listed in order of drive. A cell whose name does not end in a drive number belongs to no family. Each pin is taken in its slowest state by the mean d(4, s_ref), as marked above, and its hand g is the mean of the rise and fall estimates. C_in is the library's pin capacitance and the gate width is that of every nMOS and pMOS gate on the pin in the kit netlist, each also as a ratio to the smallest size's. The spread under each table is the largest less the smallest g or p on the mean edge, as a percentage of the smallest size's value. A pin that the library holds in some sizes but not in all is left out of the table and named.
+
+Sizes 1, 2, 4, 8 and 16 of sg13g2_buf are given in the following table.
+
+| cell | size | pin | state | g rise | g fall | g mean | p rise | p fall | p mean | hand g (mean) | C_in (fF) | C_in ratio | gate width (µm) | width ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_buf_1 | 1 | A>X | any | 0.944 | 0.808 | 0.876 | 6.373 | 6.920 | 6.647 | 0.747 | 2.748 | 1.000 | 1.39 | 1.000 |
+| sg13g2_buf_2 | 2 | A>X | any | 0.597 | 0.547 | 0.572 | 7.005 | 7.675 | 7.340 | 0.441 | 3.153 | 1.147 | 1.64 | 1.180 |
+| sg13g2_buf_4 | 4 | A>X | any | 0.464 | 0.403 | 0.433 | 8.407 | 7.656 | 8.031 | 0.325 | 4.192 | 1.525 | 2.42 | 1.741 |
+| sg13g2_buf_8 | 8 | A>X | any | 0.456 | 0.434 | 0.445 | 6.745 | 7.603 | 7.174 | 0.375 | 9.229 | 3.358 | 5.58 | 4.014 |
+| sg13g2_buf_16 | 16 | A>X | any | 0.439 | 0.418 | 0.429 | 6.615 | 7.453 | 7.034 | 0.375 | 17.760 | 6.463 | 11.16 | 8.029 |
+
+At A>X, g runs from 0.429 to 0.876 (51.1 % of sg13g2_buf_1's), and p from 6.647 to 8.031 (20.8 % of sg13g2_buf_1's).
+
+Sizes 1, 2, 4, 8 and 16 of sg13g2_inv are given in the following table.
+
+| cell | size | pin | state | g rise | g fall | g mean | p rise | p fall | p mean | hand g (mean) | C_in (fF) | C_in ratio | gate width (µm) | width ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 1 | A>Y | any | 1.103 | 0.897 | 1.000 | 3.286 | 3.195 | 3.241 | 1.000 | 3.222 | 1.000 | 1.86 | 1.000 |
+| sg13g2_inv_2 | 2 | A>Y | any | 1.012 | 0.823 | 0.918 | 3.025 | 2.964 | 2.995 | 1.000 | 5.830 | 1.809 | 3.72 | 2.000 |
+| sg13g2_inv_4 | 4 | A>Y | any | 0.966 | 0.787 | 0.876 | 2.946 | 2.896 | 2.921 | 1.000 | 11.066 | 3.434 | 7.44 | 4.000 |
+| sg13g2_inv_8 | 8 | A>Y | any | 0.943 | 0.770 | 0.856 | 2.916 | 2.862 | 2.889 | 1.000 | 21.572 | 6.694 | 14.88 | 8.000 |
+| sg13g2_inv_16 | 16 | A>Y | any | 0.933 | 0.761 | 0.847 | 2.889 | 2.845 | 2.867 | 1.000 | 42.586 | 13.216 | 29.76 | 16.000 |
+
+At A>Y, g runs from 0.847 to 1.000 (15.3 % of sg13g2_inv_1's), and p from 2.867 to 3.241 (11.5 % of sg13g2_inv_1's).
+
+Sizes 1 and 2 of sg13g2_mux2 are given in the following table.
+
+| cell | size | pin | state | g rise | g fall | g mean | p rise | p fall | p mean | hand g (mean) | C_in (fF) | C_in ratio | gate width (µm) | width ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_mux2_1 | 1 | A0>X | !A1&!S | 1.092 | 1.234 | 1.163 | 9.764 | 12.045 | 10.905 | 0.935 | 2.925 | 1.000 | 1.74 | 1.000 |
+| sg13g2_mux2_2 | 2 | A0>X | !A1&!S | 0.649 | 0.845 | 0.747 | 10.885 | 13.734 | 12.310 | 0.468 | 2.783 | 0.952 | 1.74 | 1.000 |
+| sg13g2_mux2_1 | 1 | A1>X | !A0&S | 1.091 | 1.236 | 1.163 | 9.743 | 12.038 | 10.891 | 0.935 | 2.927 | 1.000 | 1.74 | 1.000 |
+| sg13g2_mux2_2 | 2 | A1>X | A0&S | 0.734 | 0.704 | 0.719 | 10.099 | 14.756 | 12.427 | 0.468 | 2.785 | 0.951 | 1.74 | 1.000 |
+| sg13g2_mux2_1 | 1 | S>X | A0&!A1 | 1.862 | 1.683 | 1.773 | 14.240 | 17.137 | 15.689 | 1.683 | 5.341 | 1.000 | 3.13 | 1.000 |
+| sg13g2_mux2_2 | 2 | S>X | A0&!A1 | 1.076 | 1.098 | 1.087 | 15.346 | 19.001 | 17.173 | 0.841 | 5.342 | 1.000 | 3.13 | 1.000 |
+
+At A0>X, g runs from 0.747 to 1.163 (35.7 % of sg13g2_mux2_1's), and p from 10.905 to 12.310 (12.9 % of sg13g2_mux2_1's). At A1>X, g runs from 0.719 to 1.163 (38.2 % of sg13g2_mux2_1's), and p from 10.891 to 12.427 (14.1 % of sg13g2_mux2_1's). At S>X, g runs from 1.087 to 1.773 (38.7 % of sg13g2_mux2_1's), and p from 15.689 to 17.173 (9.5 % of sg13g2_mux2_1's).
+
+Sizes 1 and 2 of sg13g2_nand2 are given in the following table.
+
+| cell | size | pin | state | g rise | g fall | g mean | p rise | p fall | p mean | hand g (mean) | C_in (fF) | C_in ratio | gate width (µm) | width ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_nand2_1 | 1 | A>Y | any | 1.037 | 1.488 | 1.263 | 3.631 | 4.243 | 3.937 | 1.500 | 3.027 | 1.000 | 1.86 | 1.000 |
+| sg13g2_nand2_2 | 2 | A>Y | any | 0.945 | 1.385 | 1.165 | 3.272 | 3.820 | 3.546 | 1.511 | 5.429 | 1.793 | 3.68 | 1.978 |
+| sg13g2_nand2_1 | 1 | B>Y | any | 1.067 | 1.531 | 1.299 | 4.188 | 4.836 | 4.512 | 1.500 | 3.155 | 1.000 | 1.86 | 1.000 |
+| sg13g2_nand2_2 | 2 | B>Y | any | 0.970 | 1.426 | 1.198 | 3.780 | 4.315 | 4.047 | 1.511 | 5.661 | 1.794 | 3.68 | 1.978 |
+
+At A>Y, g runs from 1.165 to 1.263 (7.8 % of sg13g2_nand2_1's), and p from 3.546 to 3.937 (9.9 % of sg13g2_nand2_1's). At B>Y, g runs from 1.198 to 1.299 (7.8 % of sg13g2_nand2_1's), and p from 4.047 to 4.512 (10.3 % of sg13g2_nand2_1's).
+
+Sizes 1 and 2 of sg13g2_nor2 are given in the following table.
+
+| cell | size | pin | state | g rise | g fall | g mean | p rise | p fall | p mean | hand g (mean) | C_in (fF) | C_in ratio | gate width (µm) | width ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_nor2_1 | 1 | A>Y | any | 2.130 | 0.875 | 1.502 | 5.637 | 3.970 | 4.803 | 1.500 | 3.170 | 1.000 | 1.86 | 1.000 |
+| sg13g2_nor2_2 | 2 | A>Y | any | 1.948 | 0.806 | 1.377 | 4.926 | 3.653 | 4.289 | 1.500 | 5.763 | 1.818 | 3.72 | 2.000 |
+| sg13g2_nor2_1 | 1 | B>Y | any | 2.077 | 0.837 | 1.457 | 4.664 | 3.467 | 4.066 | 1.500 | 3.002 | 1.000 | 1.86 | 1.000 |
+| sg13g2_nor2_2 | 2 | B>Y | any | 1.886 | 0.771 | 1.328 | 4.114 | 3.175 | 3.644 | 1.500 | 5.442 | 1.813 | 3.72 | 2.000 |
+
+At A>Y, g runs from 1.377 to 1.502 (8.3 % of sg13g2_nor2_1's), and p from 4.289 to 4.803 (10.7 % of sg13g2_nor2_1's). At B>Y, g runs from 1.328 to 1.457 (8.8 % of sg13g2_nor2_1's), and p from 3.644 to 4.066 (10.4 % of sg13g2_nor2_1's).
