@@ -668,15 +668,15 @@ that drive only gates are inputs. The side states of this release are given in t
      - Pin
      - Side states
      - Sense
-   * - inv_1
+   * - inv_1, inv_2, inv_4, inv_8, inv_16
      - A
      - 1
      - negative
-   * - nand2_1
+   * - nand2_1, nand2_2
      - A, B
      - 1 each (the other high)
      - negative
-   * - nor2_1
+   * - nor2_1, nor2_2
      - A, B
      - 1 each (the other low)
      - negative
@@ -692,15 +692,15 @@ that drive only gates are inputs. The side states of this release are given in t
      - C1
      - 9 (neither pair both high)
      - negative
-   * - mux2_1
+   * - mux2_1, mux2_2
      - A0
      - 2 (S low, A1 either)
      - positive
-   * - mux2_1
+   * - mux2_1, mux2_2
      - A1
      - 2 (S high, A0 either)
      - positive
-   * - mux2_1
+   * - mux2_1, mux2_2
      - S
      - 1 (A0 high, A1 low) / 1 (A0 low, A1 high)
      - negative / positive
@@ -708,14 +708,17 @@ that drive only gates are inputs. The side states of this release are given in t
      - A, B
      - 1 (the other low) / 1 (the other high)
      - negative / positive
-   * - buf_8
+   * - buf_1, buf_2, buf_4, buf_8, buf_16
      - A
      - 1
      - positive
 
-The eight cells hold 40 side states and 80 arc edges. Before any run, the netlist is split into
-channel-connected stages, and a cell whose stages feed back on themselves (a latch or flip-flop such
-as dfrbp_1) is refused, as is a cells file that names a cell twice.
+The nineteen cells of ``tests/cases/cells.txt`` hold 58 side states and 116 arc edges, as the log of
+``make libraries`` at commit f8a7cb3 lists them. The eleven drive strengths inv_2 to inv_16, buf_1,
+buf_2, buf_4, buf_16, nand2_2, nor2_2 and mux2_2 hold 18 of them, each with the side states of the other
+sizes of its family. Before any run, the netlist is split into channel-connected stages, and a cell
+whose stages feed back on themselves (a latch or flip-flop such as dfrbp_1) is refused, as is a cells
+file that names a cell twice.
 
 4.2 Domain and lattice
 ----------------------
@@ -740,9 +743,13 @@ also the Liberty grid. Proof points are the arithmetic midpoint of every interva
 8 × 8) and 8 points drawn uniformly in log space with the seed 20261219.
 
 The figures of the domain at tt are given in the following table, from ``make libraries`` at commit
-61dbc84 (8 workers, 2026-12-20), which wrote ``domains/tt.toml``, and from the fit files of that run
+f8a7cb3 (8 workers, 2026-12-21), which wrote ``domains/tt.toml``, and from the fit files of that run
 (``build/libraries/tt/fit``). C_in is taken from the charge that the pin draws over the whole driver
-edge, until the input lies within 1 % of its rail. The domains of ss and ff are in section 6.1.
+edge, until the input lies within 1 % of its rail. The domain step made 592 runs over the nineteen cells,
+against 392 over the eight cells of the run of commit 61dbc84. None of the eleven new cells moved the
+domain. xnor2_1 A>Y with B = 0, output rise, still sets s_max, and s_ref, the slew axis and the C_in of
+inv_1 and buf_8 equal those of the earlier run to the digits given (the full digits of s_ref moved from
+45.6968 ps to 45.6971 ps). The domains of ss and ff are in section 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -761,8 +768,12 @@ edge, until the input lies within 1 % of its rail. The domains of ss and ff are 
      - xnor2_1 A>Y (B = 0), output rise
    * - h axis
      - 0.25 to 8
+   * - C_in of inv_16 A, mean of rise and fall (the largest pin)
+     - 42.586 fF
    * - h of buf_8 driving inv_1
      - 0.349 (3.222 fF / 9.229 fF), inside the axis
+   * - runs of the domain step
+     - 592
    * - points per side state
      - 121 (64 grid, 49 midpoints, 8 drawn), two runs each; 153 on mux2_1's 9 × 9 lattice
 
@@ -836,59 +847,77 @@ slew model was one band without C1.
 The same harness on the points of the release before, measured with two edges in one transient, gave
 the same ranking (two blended bands 0.313 to 0.565, one band with C1 0.418 to 1.020).
 
-In the fit at tt of ``make libraries`` at commit 61dbc84, the search ended on an edge of its range 51
-times on 35 of the 80 arc edges, as the fit's log names them and the following table counts them
-(rise / fall).
-Every search of inv_1, nand2_1, nand3_1, nor2_1 and buf_8 ended inside its range.
+In the fit at tt of ``make libraries`` at commit f8a7cb3, the search ended on an edge of its range 75
+times on 50 of the 116 arc edges, as the fit's log names them and the following table counts them
+(rise / fall). Every search of the inverters, nand2_1, nand2_2, nand3_1, nor2_1, nor2_2, buf_2, buf_4,
+buf_8 and buf_16 ended inside its range. The eight cells of the run of commit 61dbc84 account for 55 of
+the 75, against 51 in that run.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter, edge of its range
      - a221oi_1
+     - buf_1
      - mux2_1
+     - mux2_2
      - xnor2_1
    * - delay t1, top (20 s_max)
      - 5 / 0
      - 0 / 0
      - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - delay t1, floor (0)
      - 0 / 0
+     - 0 / 0
+     - 0 / 1
      - 0 / 1
      - 0 / 0
    * - delay t0, top (20 s_max)
      - 0 / 0
-     - 0 / 2
+     - 0 / 0
+     - 0 / 4
+     - 3 / 4
      - 0 / 0
    * - lower slew band k, either end
      - 15 / 2
-     - 4 / 5
-     - 4 / 1
+     - 1 / 0
+     - 4 / 4
+     - 5 / 3
+     - 4 / 2
    * - upper slew band k, either end
      - 0 / 1
-     - 5 / 3
-     - 1 / 1
-   * - lower slew band C1, top (20 C_top)
      - 0 / 1
+     - 5 / 3
+     - 1 / 0
+     - 2 / 1
+   * - lower slew band C1, top (20 C_top)
+     - 1 / 1
      - 0 / 0
+     - 0 / 0
+     - 0 / 1
      - 0 / 0
 
 Where t0 or t1 ends at its top, the saturating term is nearly s^2 / t, which the other terms absorb.
-The one search that ended on the floor, t1 of mux2_1 S>X (A0 = 1, A1 = 0) on the output fall, leaves
-a saturating term that does not depend on C. buf_8 settled inside the range on both edges, at t0 =
-281 ps and t1 = 43 ps on the rise and t0 = 475 ps and t1 = 72 ps on the fall. Where k ends at either
-end, the last term of the band has become nearly linear in s C or in s^2, which another term of the
-band repeats.
+The two searches that ended on the floor, t1 of S>X (A0 = 1, A1 = 0) on the output fall of mux2_1 and
+of mux2_2, leave a saturating term that does not depend on C. buf_8 settled inside the range on both
+edges, at t0 = 281 ps and t1 = 42 ps on the rise and t0 = 477 ps and t1 = 74 ps on the fall. Where k
+ends at either end, the last term of the band has become nearly linear in s C or in s^2, which another
+term of the band repeats.
 
 The delay form is weakest on mux2_1, whose output inverter is driven by the fixed slew of the
 internal net6. At fast inputs the delay of A0 and A1 is concave in C (on A0, output fall, at 11.42 ps,
 the slope falls from 7.18 ps/fF between the grid loads 0.73 fF and 1.20 fF to 2.65 ps/fF between
 14.26 fF and 23.40 fF), while the form is linear in C once the saturating term has faded. In the fit
-at tt of ``make libraries`` at commit 61dbc84, the model of A0 and A1, output fall, lies 2.1 % to 4.3 %
-low at the h midpoints 2.10 and 2.68 at every slew, and the written table of A1 (A0 = 0, S = 1) lies
-4.37 % low at 2.10 and 101.60 ps, which is 0.971 of the acceptance bound. The lattice of mux2_1 grew to
-9 × 9 at tt. These two arc edges come closest to the bound at every corner (section 6), and a form
-with a term concave in C has not been tried yet.
+at tt of ``make libraries`` at commit f8a7cb3, the model of A0 and A1, output fall, with the other data
+input low lies 2.1 % to 4.3 % low at the h midpoints 2.10 and 2.68 at every slew, and the written table
+of A1 (A0 = 0, S = 1) lies 4.37 % low at 2.10 and 101.60 ps, which is 0.971 of the acceptance bound.
+These figures equal those of the run of commit 61dbc84. The lattice of mux2_1 grew to 9 × 9 at tt.
+These two arc edges come closest to the bound at every corner (section 6), and a form with a term
+concave in C has not been tried yet. mux2_2 has the same input stage and an output inverter twice as
+wide. Its delay is concave as well (on A0, output fall, at 11.42 ps, 4.68 ps/fF falling to 1.86 ps/fF
+over the same h), and its arc edges reach at most 0.699 of the bound at tt (section 5.1).
 
 4.4 Acceptance
 --------------
@@ -902,6 +931,11 @@ state). A table that still misses is a listed miss. A miss in any side state lea
 that related pin to that output, and each of the pin's arc edges is written to ``build/tt/misses.txt``
 with its key and its own measured error, the ones that held marked as left out with the pin. ``walef
 misses`` fails CI where that list and ``signoff/pending`` disagree.
+
+In ``make libraries`` at commit f8a7cb3 no arc edge missed at any corner, and ``lib/misses/<corner>.txt``
+holds no line. Only mux2_1 at tt needed the lattice to grow, to 9 × 9 (a slew line at 116.03 ps and an
+h line at 2.392). The largest share of the bound is 0.971 at tt, 0.979 at ss and 0.967 at ff, each on
+mux2_1 A0 or A1 with the other data input low, output fall (sections 5.1, 6.2 and 6.3).
 
 4.5 Hand estimates
 ------------------
@@ -919,10 +953,11 @@ the hand g is the pin's gate width (every nMOS and pMOS gate that it drives) ove
 inverter at inv_1's p/n ratio (1.12 µm / 0.74 µm) whose pull-up or pull-down equals the network.
 Otherwise the output moves only through an earlier stage, and the hand g is the pin's gate width over
 the gate width of the output stage's transistors whose gate net switches, times the output stage's own
-g on that edge. That own g is 1 where the output stage is an inverter at inv_1's ratio (buf_8, mux2_1,
-xnor2_1 output rise), and 2 where xnor2_1's Y falls through N3 and N4 in series. The switch levels must
-agree with the simulated arc, or the fit stops. The unit tests of ``src/fit/hand.rs`` hold the rule to
-the hand calculations given in the following table, on the kit's netlists.
+g on that edge. That own g is 1 where the output stage is an inverter at inv_1's ratio (buf_1 to buf_16,
+mux2_1, mux2_2, xnor2_1 output rise), and 2 where xnor2_1's Y falls through N3 and N4 in series. The
+switch levels must agree with the simulated arc, or the fit stops. The unit tests of
+``src/fit/hand.rs`` hold the rule to the hand calculations given in the following table, on the kit's
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -931,6 +966,18 @@ the hand calculations given in the following table, on the kit's netlists.
      - Rule
      - Calculation
      - Hand g
+   * - inv_4 A, rise / fall
+     - own path
+     - 4.48 + 2.96 µm over 4.48 (1 + 0.74 / 1.12) µm / 2.96 (1 + 1.12 / 0.74) µm
+     - 1.0 / 1.0
+   * - nand2_2 A (B = 1), output rise
+     - own path
+     - 2.24 + 1.44 µm over 2.24 + 1.48 µm
+     - 0.989
+   * - nand2_2 A (B = 1), output fall
+     - own path
+     - 3.68 µm over 1.44 / 2 µm times (1 + 1.12 / 0.74)
+     - 2.033
    * - nand3_1 B, output rise
      - own path
      - 1.86 µm over 1.12 + 0.74 µm
@@ -972,6 +1019,9 @@ the hand calculations given in the following table, on the kit's netlists.
      - 1.00 + 0.84 + 0.74 + 0.55 µm over 1.86 µm
      - 1.683
 
+The nMOS of nand2_2 are 1.44 µm wide, not twice the 0.74 µm of nand2_1, so its hand g is not that of
+nand2_1 on either edge.
+
 The hand tau is C_inv VDD / (K_n (VDD - Vth_n)^2). The fit runs the diode-connected sweep of ``walef
 devices`` on inv_1's own nMOS (0.74 µm / 0.13 µm) at the corner's model section and temperature
 (``mos_tt`` and 25 °C at tt) with the same two points (100 µA and 250 µA), and takes C_inv from its own
@@ -984,102 +1034,177 @@ measurement of inv_1 A. The unit test ``hand_tau_by_hand`` holds the formula to 
 5.1 Accuracy on unseen points
 -----------------------------
 
-The following table gives the worst proof-point error of every side state and output edge, from
-``make libraries`` at commit 61dbc84 (8 workers, 2026-12-20; ``build/libraries/tt/accuracy.md``). No
-arc edge missed (``lib/misses/tt.txt`` lists none), and every pin of the eight cells stands in the
-library. mux2_1's tables missed between grid points where its model held, so its lattice grew to 9 × 9
-(a slew line at 116.03 ps and an h line at 2.392), and the other cells held at 8 × 8. nand2_1 and
-nor2_1 reach at most 0.403 of the bound (nor2_1 B>Y, output rise). The last column is the largest error
-over every grid and proof point as a share of the acceptance bound, at most 0.971 (mux2_1 A1>X, A0 = 0,
-S = 1, output fall, section 4.3).
+The figures of this section come from ``make libraries`` at commit f8a7cb3 (8 workers, 2026-12-21;
+``build/libraries/tt/accuracy.md``). No arc edge missed (``lib/misses/tt.txt`` lists none), and every
+pin of the nineteen cells stands in the library. mux2_1's tables missed between grid points where its
+model held, so its lattice grew to 9 × 9 (a slew line at 116.03 ps and an h line at 2.392), and the
+other cells held at 8 × 8. The following table gives the worst proof-point error of every side state
+and output edge. The last column is the largest error over every grid and proof point as a share of
+the acceptance bound.
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
    :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-0.86 % (-1.23 ps),-1.23 % (-2.34 ps),-0.20 % (-0.14 ps),+0.35 % (+0.29 ps),0.273
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-0.90 % (-1.29 ps),-1.26 % (-2.40 ps),-0.20 % (-0.14 ps),+0.35 % (+0.29 ps),0.280
    a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-1.68 % (-1.99 ps),-1.91 % (-2.26 ps),+0.42 % (+0.19 ps),+0.61 % (+0.28 ps),0.425
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.73 % (-1.77 ps),-1.12 % (-2.43 ps),-0.19 % (-0.56 ps),+0.30 % (+0.21 ps),0.249
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.73 % (-1.78 ps),-1.12 % (-2.43 ps),-0.19 % (-0.56 ps),+0.30 % (+0.21 ps),0.249
    a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-1.66 % (-1.42 ps),-1.88 % (-2.20 ps),+0.34 % (+0.23 ps),+0.51 % (+0.47 ps),0.419
    a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.85 % (-1.32 ps),-1.18 % (-2.35 ps),-0.21 % (-0.13 ps),+0.28 % (+0.25 ps),0.262
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.72 % (-1.45 ps),-1.92 % (-2.23 ps),+0.49 % (+0.23 ps),+0.71 % (+0.56 ps),0.427
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.71 % (-1.16 ps),-1.04 % (-2.42 ps),-0.13 % (-0.08 ps),+0.27 % (+0.16 ps),0.231
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.72 % (-1.46 ps),-1.92 % (-2.23 ps),+0.49 % (+0.23 ps),+0.71 % (+0.56 ps),0.427
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.71 % (-1.16 ps),-1.04 % (-2.41 ps),-0.13 % (-0.08 ps),+0.27 % (+0.16 ps),0.230
    a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.57 % (-1.32 ps),-1.96 % (-3.54 ps),+0.23 % (+0.12 ps),+0.36 % (+0.18 ps),0.435
    a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.65 % (-1.25 ps),-0.99 % (-2.63 ps),-0.21 % (-0.67 ps),+0.28 % (+0.24 ps),0.220
    a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.53 % (-1.38 ps),-1.93 % (-3.45 ps),-0.21 % (-0.28 ps),+0.33 % (+0.22 ps),0.429
    a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.75 % (-1.65 ps),-1.15 % (-2.53 ps),-0.19 % (-0.23 ps),+0.26 % (+0.18 ps),0.256
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.58 % (-1.42 ps),-1.98 % (-3.51 ps),-0.22 % (-0.10 ps),+0.34 % (+0.22 ps),0.440
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.58 % (-1.42 ps),-1.98 % (-3.51 ps),-0.22 % (-0.10 ps),+0.33 % (+0.22 ps),0.440
    a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-0.70 % (-0.75 ps),-1.18 % (-1.92 ps),+0.26 % (+0.12 ps),+0.39 % (+0.20 ps),0.261
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.05 % (-1.12 ps),-1.54 % (-1.78 ps),+0.65 % (+0.21 ps),+0.68 % (+0.47 ps),0.343
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-1.05 % (-1.12 ps),-1.54 % (-1.78 ps),+0.66 % (+0.22 ps),+0.83 % (+0.27 ps),0.343
    a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,-0.63 % (-0.97 ps),-0.77 % (-1.19 ps),-0.30 % (-0.23 ps),+0.38 % (+1.16 ps),0.171
    a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-0.98 % (-1.05 ps),-1.42 % (-1.33 ps),-0.39 % (-0.61 ps),+0.52 % (+0.42 ps),0.317
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.66 % (+0.92 ps),-0.78 % (-1.05 ps),-0.29 % (-0.24 ps),+0.37 % (+1.06 ps),0.174
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.66 % (+0.93 ps),-0.78 % (-1.05 ps),-0.29 % (-0.24 ps),+0.37 % (+1.06 ps),0.174
    a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.97 % (-1.04 ps),-1.38 % (-1.48 ps),+0.63 % (+0.21 ps),+0.69 % (+0.30 ps),0.307
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.61 % (-0.99 ps),-1.02 % (-1.87 ps),-0.14 % (-0.14 ps),+0.35 % (+0.88 ps),0.227
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.82 % (-0.65 ps),-1.31 % (-1.91 ps),+0.33 % (+0.11 ps),+0.43 % (+0.14 ps),0.291
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.61 % (-0.99 ps),-1.02 % (-1.87 ps),-0.17 % (-0.14 ps),+0.35 % (+0.89 ps),0.227
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.83 % (-0.65 ps),-1.31 % (-1.91 ps),+0.33 % (+0.11 ps),+0.43 % (+0.14 ps),0.291
    a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.54 % (-0.94 ps),-0.80 % (-1.79 ps),-0.22 % (-0.29 ps),+0.33 % (+1.09 ps),0.178
    a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.92 % (-1.35 ps),-1.57 % (-2.59 ps),+0.19 % (+0.09 ps),+0.37 % (+0.30 ps),0.348
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.57 % (-0.90 ps),-0.95 % (-1.94 ps),-0.23 % (-0.17 ps),+0.41 % (+1.29 ps),0.212
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.58 % (-0.90 ps),-0.95 % (-1.95 ps),-0.23 % (-0.17 ps),+0.41 % (+1.29 ps),0.212
    a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.89 % (-0.70 ps),-1.56 % (-2.57 ps),+0.34 % (+0.11 ps),+0.44 % (+0.14 ps),0.347
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.08 % (-2.72 ps),-1.70 % (-4.28 ps),+0.84 % (+0.30 ps),+1.01 % (+0.36 ps),0.377
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,+0.80 % (+0.30 ps),-1.55 % (-1.39 ps),+0.47 % (+0.16 ps),-0.83 % (-0.55 ps),0.345
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-1.27 % (-2.53 ps),-1.54 % (-4.56 ps),-0.47 % (-0.29 ps),+0.45 % (+0.26 ps),0.341
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.74 % (-0.36 ps),-1.57 % (-1.42 ps),-0.67 % (-0.33 ps),-1.00 % (-0.53 ps),0.350
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,-1.17 % (-0.82 ps),-1.69 % (-1.19 ps),-0.66 % (-1.02 ps),+0.81 % (+0.39 ps),0.377
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,-1.17 % (-0.82 ps),-1.69 % (-1.19 ps),-0.66 % (-1.03 ps),+0.81 % (+0.39 ps),0.376
    a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.76 % (-0.36 ps),-1.61 % (-1.44 ps),+0.49 % (+0.15 ps),-0.82 % (-0.54 ps),0.357
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.34 % (-4.02 ps),-1.64 % (-4.92 ps),+0.38 % (+0.25 ps),-0.44 % (-0.45 ps),0.365
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.34 % (-4.01 ps),-1.64 % (-4.92 ps),+0.38 % (+0.25 ps),-0.44 % (-0.45 ps),0.365
    a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-0.74 % (-0.36 ps),-1.56 % (-1.41 ps),-0.67 % (-0.33 ps),-0.99 % (-0.52 ps),0.347
    a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.24 % (-1.67 ps),-1.58 % (-2.13 ps),-0.39 % (-0.67 ps),+0.49 % (+0.42 ps),0.351
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.72 % (-0.35 ps),-1.57 % (-1.43 ps),+1.09 % (+0.27 ps),+1.26 % (+0.32 ps),0.348
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.72 % (-0.35 ps),-1.57 % (-1.43 ps),+1.10 % (+0.28 ps),+1.27 % (+0.32 ps),0.348
    a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.38 % (-2.47 ps),-1.72 % (-1.98 ps),-0.32 % (-0.52 ps),+0.38 % (+0.35 ps),0.383
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.74 % (-0.36 ps),-1.60 % (-1.45 ps),-0.65 % (-0.32 ps),-0.95 % (-0.50 ps),0.355
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.47 % (+0.70 ps),-1.71 % (-4.85 ps),-0.65 % (-1.49 ps),+0.68 % (+0.31 ps),0.379
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.77 % (-0.37 ps),-1.59 % (-1.42 ps),+0.49 % (+0.15 ps),-0.81 % (-0.53 ps),0.353
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.74 % (-0.36 ps),-1.60 % (-1.45 ps),-0.66 % (-0.33 ps),-0.95 % (-0.50 ps),0.355
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.47 % (+0.70 ps),-1.71 % (-4.85 ps),-0.65 % (-1.48 ps),+0.68 % (+0.31 ps),0.379
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.77 % (-0.37 ps),-1.59 % (-1.42 ps),+0.52 % (+0.16 ps),-0.81 % (-0.53 ps),0.353
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.38 % (-2.47 ps),-1.72 % (-1.98 ps),-0.32 % (-0.52 ps),+0.38 % (+0.35 ps),0.383
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.74 % (-0.36 ps),-1.60 % (-1.45 ps),-0.65 % (-0.32 ps),-0.95 % (-0.50 ps),0.355
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.74 % (-0.36 ps),-1.60 % (-1.45 ps),-0.66 % (-0.33 ps),-0.95 % (-0.50 ps),0.355
    a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.58 % (+0.83 ps),-1.75 % (-1.63 ps),-0.65 % (-0.39 ps),+0.61 % (+0.34 ps),0.389
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.76 % (-0.37 ps),-1.63 % (-1.46 ps),+0.56 % (+0.16 ps),-0.81 % (-0.53 ps),0.362
-   buf_8,A>X,,rise,-1.76 % (-1.18 ps),-2.08 % (-3.16 ps),-0.50 % (-0.16 ps),-0.70 % (-0.20 ps),0.462
-   buf_8,A>X,,fall,-1.99 % (-1.48 ps),-2.20 % (-3.46 ps),+0.50 % (+0.13 ps),+0.57 % (+0.15 ps),0.489
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.76 % (-0.37 ps),-1.63 % (-1.46 ps),+0.56 % (+0.16 ps),-0.80 % (-0.53 ps),0.362
+   buf_1,A>X,,rise,-1.54 % (-2.08 ps),-2.13 % (-2.88 ps),-0.37 % (-0.12 ps),+0.59 % (+0.33 ps),0.473
+   buf_1,A>X,,fall,-2.09 % (-1.59 ps),-2.43 % (-3.46 ps),+0.36 % (+0.15 ps),+0.47 % (+0.20 ps),0.540
+   buf_2,A>X,,rise,-1.76 % (-1.27 ps),-2.19 % (-3.28 ps),+0.88 % (+0.15 ps),+0.56 % (+0.31 ps),0.486
+   buf_2,A>X,,fall,-2.27 % (-1.76 ps),-2.43 % (-2.15 ps),+0.76 % (+0.13 ps),+0.49 % (+0.15 ps),0.540
+   buf_4,A>X,,rise,-1.99 % (-1.87 ps),-2.17 % (-2.04 ps),-0.45 % (-0.16 ps),-0.62 % (-0.20 ps),0.481
+   buf_4,A>X,,fall,-1.82 % (-1.35 ps),-2.11 % (-3.30 ps),+0.51 % (+0.13 ps),+0.59 % (+0.15 ps),0.468
+   buf_8,A>X,,rise,-1.76 % (-1.18 ps),-2.10 % (-3.19 ps),-0.50 % (-0.16 ps),-0.70 % (-0.20 ps),0.467
+   buf_8,A>X,,fall,-1.99 % (-1.48 ps),-2.19 % (-3.44 ps),+0.51 % (+0.13 ps),+0.58 % (+0.15 ps),0.487
+   buf_16,A>X,,rise,-1.75 % (-1.15 ps),-2.10 % (-3.13 ps),-0.53 % (-0.16 ps),-0.68 % (-0.19 ps),0.466
+   buf_16,A>X,,fall,-1.96 % (-1.42 ps),-2.21 % (-3.42 ps),+0.54 % (+0.13 ps),+0.61 % (+0.15 ps),0.492
    inv_1,A>Y,,rise,-0.80 % (-0.54 ps),-1.70 % (-1.34 ps),+0.44 % (+0.16 ps),-1.16 % (-0.78 ps),0.377
    inv_1,A>Y,,fall,-0.99 % (-0.45 ps),-1.82 % (-1.46 ps),-0.52 % (-0.28 ps),-1.25 % (-0.75 ps),0.405
-   mux2_1,A0>X,"A1=0, S=0",rise,-2.12 % (-2.44 ps),-2.23 % (-2.56 ps),-0.53 % (-0.19 ps),+0.55 % (+0.34 ps),0.495
+   inv_2,A>Y,,rise,-1.01 % (-0.61 ps),-1.84 % (-1.11 ps),+0.39 % (+0.17 ps),-1.18 % (-0.74 ps),0.408
+   inv_2,A>Y,,fall,-1.19 % (-0.75 ps),-2.03 % (-1.49 ps),-0.46 % (-0.23 ps),-1.31 % (-0.74 ps),0.452
+   inv_4,A>Y,,rise,-1.04 % (-1.13 ps),-1.85 % (-1.29 ps),+0.39 % (+0.16 ps),-1.20 % (-0.74 ps),0.412
+   inv_4,A>Y,,fall,-1.25 % (-0.76 ps),-2.09 % (-1.49 ps),-0.41 % (-0.23 ps),-1.27 % (-0.70 ps),0.465
+   inv_8,A>Y,,rise,-1.10 % (-0.63 ps),-1.91 % (-1.31 ps),-0.37 % (-0.20 ps),-1.22 % (-0.75 ps),0.424
+   inv_8,A>Y,,fall,-1.28 % (-0.77 ps),-2.13 % (-1.49 ps),-0.43 % (-0.21 ps),-1.23 % (-0.67 ps),0.472
+   inv_16,A>Y,,rise,+1.11 % (+0.50 ps),-1.87 % (-1.27 ps),-0.37 % (-0.20 ps),-1.22 % (-0.74 ps),0.417
+   inv_16,A>Y,,fall,-1.30 % (-0.78 ps),-2.14 % (-1.49 ps),-0.40 % (-0.19 ps),-1.23 % (-0.67 ps),0.475
+   mux2_1,A0>X,"A1=0, S=0",rise,-2.12 % (-2.44 ps),-2.23 % (-2.57 ps),-0.53 % (-0.20 ps),+0.55 % (+0.34 ps),0.495
    mux2_1,A0>X,"A1=0, S=0",fall,-4.33 % (-6.52 ps),-4.36 % (-6.56 ps),+1.43 % (+0.85 ps),-1.50 % (-0.54 ps),0.968
-   mux2_1,A0>X,"A1=1, S=0",rise,-3.38 % (-3.80 ps),-3.50 % (-3.93 ps),-1.48 % (-0.44 ps),+1.01 % (+0.67 ps),0.777
+   mux2_1,A0>X,"A1=1, S=0",rise,-3.38 % (-3.80 ps),-3.50 % (-3.93 ps),-1.48 % (-0.44 ps),+1.01 % (+0.67 ps),0.778
    mux2_1,A0>X,"A1=1, S=0",fall,-2.78 % (-4.24 ps),-2.81 % (-4.28 ps),-0.53 % (-0.19 ps),+0.98 % (+0.22 ps),0.627
-   mux2_1,A1>X,"A0=0, S=1",rise,-2.11 % (-2.42 ps),-2.22 % (-2.55 ps),-0.54 % (-0.20 ps),+0.55 % (+0.34 ps),0.493
-   mux2_1,A1>X,"A0=0, S=1",fall,-4.34 % (-6.53 ps),-4.37 % (-6.57 ps),+1.45 % (+0.87 ps),-1.51 % (-0.55 ps),0.971
+   mux2_1,A1>X,"A0=0, S=1",rise,-2.11 % (-2.43 ps),-2.22 % (-2.55 ps),-0.54 % (-0.20 ps),+0.55 % (+0.34 ps),0.494
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.34 % (-6.53 ps),-4.37 % (-6.57 ps),+1.45 % (+0.87 ps),-1.52 % (-0.55 ps),0.971
    mux2_1,A1>X,"A0=1, S=1",rise,-3.36 % (-3.78 ps),-3.48 % (-3.91 ps),-1.48 % (-0.44 ps),+1.01 % (+0.67 ps),0.773
-   mux2_1,A1>X,"A0=1, S=1",fall,-2.77 % (-4.23 ps),-2.80 % (-4.27 ps),-0.52 % (-0.19 ps),+0.98 % (+0.22 ps),0.625
+   mux2_1,A1>X,"A0=1, S=1",fall,-2.77 % (-4.23 ps),-2.80 % (-4.27 ps),-0.52 % (-0.19 ps),+0.99 % (+0.22 ps),0.625
    mux2_1,S>X,"A0=1, A1=0",rise,-1.51 % (-2.21 ps),-1.58 % (-2.32 ps),+0.48 % (+0.33 ps),+0.49 % (+0.34 ps),0.352
-   mux2_1,S>X,"A0=1, A1=0",fall,-2.43 % (-4.11 ps),-2.46 % (-4.70 ps),+0.57 % (+0.45 ps),-0.69 % (-0.24 ps),0.548
+   mux2_1,S>X,"A0=1, A1=0",fall,-2.43 % (-4.11 ps),-2.46 % (-4.70 ps),+0.57 % (+0.46 ps),-0.69 % (-0.24 ps),0.547
    mux2_1,S>X,"A0=0, A1=1",rise,-1.97 % (-2.02 ps),-2.16 % (-3.44 ps),-0.60 % (-0.21 ps),+0.53 % (+0.36 ps),0.479
-   mux2_1,S>X,"A0=0, A1=1",fall,-2.94 % (-4.20 ps),-3.17 % (-7.14 ps),-0.68 % (-0.25 ps),-0.68 % (-0.24 ps),0.705
+   mux2_1,S>X,"A0=0, A1=1",fall,-2.94 % (-4.20 ps),-3.19 % (-7.18 ps),-0.68 % (-0.25 ps),-0.68 % (-0.24 ps),0.709
+   mux2_2,A0>X,"A1=0, S=0",rise,-1.98 % (-2.35 ps),-2.13 % (-4.33 ps),+0.48 % (+0.19 ps),+0.55 % (+0.21 ps),0.473
+   mux2_2,A0>X,"A1=0, S=0",fall,-3.00 % (-4.92 ps),-3.08 % (-5.07 ps),-1.16 % (-0.49 ps),-1.15 % (-0.45 ps),0.685
+   mux2_2,A0>X,"A1=1, S=0",rise,-3.06 % (-3.50 ps),-3.14 % (-3.60 ps),+1.06 % (+0.45 ps),+0.99 % (+0.42 ps),0.699
+   mux2_2,A0>X,"A1=1, S=0",fall,-2.16 % (-3.65 ps),-2.24 % (-3.80 ps),-0.70 % (-0.22 ps),+0.76 % (+0.20 ps),0.499
+   mux2_2,A1>X,"A0=0, S=1",rise,-1.98 % (-2.35 ps),-2.12 % (-4.32 ps),+0.47 % (+0.18 ps),+0.54 % (+0.21 ps),0.472
+   mux2_2,A1>X,"A0=0, S=1",fall,-3.00 % (-4.93 ps),-3.09 % (-5.07 ps),-1.18 % (-0.50 ps),-1.15 % (-0.46 ps),0.686
+   mux2_2,A1>X,"A0=1, S=1",rise,-3.04 % (-3.48 ps),-3.13 % (-3.58 ps),+1.06 % (+0.45 ps),+0.99 % (+0.42 ps),0.695
+   mux2_2,A1>X,"A0=1, S=1",fall,-2.14 % (-3.63 ps),-2.23 % (-3.78 ps),-0.65 % (-0.22 ps),+0.75 % (+0.19 ps),0.496
+   mux2_2,S>X,"A0=1, A1=0",rise,-1.95 % (-3.04 ps),-2.03 % (-3.15 ps),+0.55 % (+0.31 ps),+0.55 % (+0.32 ps),0.450
+   mux2_2,S>X,"A0=1, A1=0",fall,-2.30 % (-4.06 ps),-2.31 % (-4.09 ps),+0.49 % (+0.28 ps),-0.64 % (-0.21 ps),0.513
+   mux2_2,S>X,"A0=0, A1=1",rise,-2.49 % (-2.77 ps),-2.62 % (-4.48 ps),+0.56 % (+0.32 ps),+0.62 % (+0.35 ps),0.582
+   mux2_2,S>X,"A0=0, A1=1",fall,-2.73 % (-4.11 ps),-2.80 % (-5.79 ps),+0.64 % (+0.37 ps),-0.60 % (-0.21 ps),0.622
    nand2_1,A>Y,"B=1",rise,+0.73 % (+0.27 ps),-1.45 % (-1.23 ps),+0.54 % (+0.16 ps),-0.92 % (-0.66 ps),0.323
    nand2_1,A>Y,"B=1",fall,-0.82 % (-1.45 ps),-1.49 % (-3.21 ps),+0.59 % (+0.17 ps),-0.91 % (-0.68 ps),0.331
-   nand2_1,B>Y,"A=1",rise,-0.63 % (-0.43 ps),-1.30 % (-0.89 ps),+0.61 % (+0.16 ps),-0.84 % (-0.63 ps),0.289
+   nand2_1,B>Y,"A=1",rise,-0.63 % (-0.43 ps),-1.30 % (-0.89 ps),+0.62 % (+0.17 ps),-0.84 % (-0.63 ps),0.289
    nand2_1,B>Y,"A=1",fall,-0.71 % (-0.43 ps),-1.19 % (-1.49 ps),-0.43 % (-0.11 ps),+0.47 % (+0.19 ps),0.265
+   nand2_2,A>Y,"B=1",rise,-0.85 % (-0.40 ps),-1.77 % (-1.33 ps),+0.38 % (+0.16 ps),-1.10 % (-0.73 ps),0.392
+   nand2_2,A>Y,"B=1",fall,+1.21 % (+0.34 ps),-1.45 % (-2.95 ps),+0.67 % (+0.17 ps),-1.01 % (-0.70 ps),0.321
+   nand2_2,B>Y,"A=1",rise,-0.69 % (-0.36 ps),-1.46 % (-1.31 ps),+0.39 % (+0.15 ps),-0.94 % (-0.66 ps),0.324
+   nand2_2,B>Y,"A=1",fall,+0.64 % (+1.30 ps),-1.22 % (-1.40 ps),-0.32 % (-0.17 ps),-0.49 % (-0.29 ps),0.271
    nand3_1,A>Y,"B=1, C=1",rise,-0.59 % (-0.32 ps),-1.32 % (-1.20 ps),+0.51 % (+0.16 ps),-0.81 % (-0.40 ps),0.294
    nand3_1,A>Y,"B=1, C=1",fall,+1.36 % (+0.62 ps),-1.59 % (-4.09 ps),+0.68 % (+0.25 ps),+0.84 % (+0.30 ps),0.353
-   nand3_1,B>Y,"A=1, C=1",rise,+0.85 % (+0.24 ps),-1.22 % (-0.91 ps),+0.77 % (+0.20 ps),-0.74 % (-0.59 ps),0.272
-   nand3_1,B>Y,"A=1, C=1",fall,-0.46 % (-0.43 ps),-0.72 % (-0.86 ps),-0.41 % (-0.18 ps),+0.39 % (+0.49 ps),0.160
-   nand3_1,C>Y,"A=1, B=1",rise,-0.89 % (-0.66 ps),-1.28 % (-0.95 ps),+0.90 % (+0.24 ps),-0.81 % (-0.66 ps),0.283
-   nand3_1,C>Y,"A=1, B=1",fall,-0.88 % (-0.86 ps),-1.07 % (-1.65 ps),-0.28 % (-0.11 ps),+0.33 % (+0.64 ps),0.238
+   nand3_1,B>Y,"A=1, C=1",rise,+0.85 % (+0.24 ps),-1.22 % (-0.90 ps),+0.77 % (+0.20 ps),-0.74 % (-0.59 ps),0.271
+   nand3_1,B>Y,"A=1, C=1",fall,-0.46 % (-0.43 ps),-0.70 % (-0.83 ps),-0.41 % (-0.18 ps),+0.39 % (+0.49 ps),0.156
+   nand3_1,C>Y,"A=1, B=1",rise,-0.89 % (-0.66 ps),-1.28 % (-0.95 ps),+0.90 % (+0.24 ps),-0.81 % (-0.66 ps),0.284
+   nand3_1,C>Y,"A=1, B=1",fall,-0.89 % (-0.87 ps),-1.09 % (-1.67 ps),-0.28 % (-0.11 ps),+0.33 % (+0.64 ps),0.242
    nor2_1,A>Y,"B=0",rise,-1.03 % (-0.66 ps),-1.39 % (-1.87 ps),+0.55 % (+0.16 ps),+0.57 % (+0.20 ps),0.309
    nor2_1,A>Y,"B=0",fall,-0.82 % (-0.42 ps),-1.42 % (-0.97 ps),-0.45 % (-0.28 ps),-0.96 % (-0.64 ps),0.315
    nor2_1,B>Y,"A=0",rise,-1.17 % (-2.92 ps),-1.81 % (-4.52 ps),-0.90 % (-0.29 ps),+1.09 % (+0.32 ps),0.403
    nor2_1,B>Y,"A=0",fall,-0.91 % (-0.42 ps),-1.65 % (-1.39 ps),+0.53 % (+0.17 ps),-0.94 % (-0.59 ps),0.367
+   nor2_2,A>Y,"B=0",rise,-1.24 % (-0.70 ps),-1.47 % (-1.55 ps),-0.56 % (-0.14 ps),+0.49 % (+0.18 ps),0.326
+   nor2_2,A>Y,"B=0",fall,-0.95 % (-0.45 ps),-1.54 % (-1.42 ps),-0.45 % (-0.26 ps),-1.02 % (-0.64 ps),0.342
+   nor2_2,B>Y,"A=0",rise,+1.51 % (+0.44 ps),-1.83 % (-4.24 ps),-0.76 % (-0.24 ps),-0.87 % (-0.71 ps),0.407
+   nor2_2,B>Y,"A=0",fall,-1.09 % (-0.58 ps),-1.88 % (-1.43 ps),+0.46 % (+0.17 ps),-0.96 % (-0.56 ps),0.419
    xnor2_1,A>Y,"B=0",rise,-1.10 % (-1.08 ps),-1.51 % (-2.70 ps),-0.19 % (-0.09 ps),+0.37 % (+1.20 ps),0.335
-   xnor2_1,A>Y,"B=0",fall,-1.05 % (-0.85 ps),-1.50 % (-2.49 ps),+0.25 % (+0.08 ps),+0.36 % (+0.80 ps),0.334
-   xnor2_1,A>Y,"B=1",rise,-1.61 % (-1.53 ps),-2.00 % (-3.82 ps),-0.36 % (-0.13 ps),+0.40 % (+0.28 ps),0.445
-   xnor2_1,A>Y,"B=1",fall,-1.18 % (-1.47 ps),-1.37 % (-2.60 ps),-0.19 % (-0.07 ps),+0.28 % (+0.26 ps),0.304
-   xnor2_1,B>Y,"A=0",rise,-1.25 % (-2.17 ps),-1.66 % (-2.89 ps),+0.46 % (+0.22 ps),+0.60 % (+0.28 ps),0.369
-   xnor2_1,B>Y,"A=0",fall,-1.35 % (-0.94 ps),-2.03 % (-2.97 ps),+0.41 % (+0.11 ps),+0.41 % (+0.78 ps),0.451
-   xnor2_1,B>Y,"A=1",rise,-1.82 % (-1.94 ps),-1.96 % (-2.09 ps),-0.42 % (-0.15 ps),+0.48 % (+0.31 ps),0.435
+   xnor2_1,A>Y,"B=0",fall,-1.05 % (-0.85 ps),-1.51 % (-2.49 ps),+0.24 % (+0.09 ps),+0.36 % (+0.80 ps),0.335
+   xnor2_1,A>Y,"B=1",rise,-1.61 % (-1.53 ps),-2.00 % (-3.82 ps),-0.47 % (-0.14 ps),+0.40 % (+0.28 ps),0.445
+   xnor2_1,A>Y,"B=1",fall,-1.18 % (-1.47 ps),-1.37 % (-2.60 ps),-0.18 % (-0.06 ps),+0.28 % (+0.26 ps),0.304
+   xnor2_1,B>Y,"A=0",rise,-1.25 % (-2.18 ps),-1.66 % (-2.89 ps),+0.46 % (+0.22 ps),+0.61 % (+0.28 ps),0.370
+   xnor2_1,B>Y,"A=0",fall,-1.35 % (-0.94 ps),-2.03 % (-2.97 ps),+0.41 % (+0.11 ps),+0.41 % (+0.78 ps),0.450
+   xnor2_1,B>Y,"A=1",rise,-1.82 % (-1.94 ps),-1.96 % (-2.09 ps),-0.42 % (-0.16 ps),+0.48 % (+0.31 ps),0.435
    xnor2_1,B>Y,"A=1",fall,-0.74 % (-1.00 ps),-1.24 % (-2.18 ps),-0.21 % (-0.09 ps),+0.39 % (+0.33 ps),0.275
 
 No error in the table passes 4.5 %. The largest is the written delay of mux2_1 A1>X (A0 = 0, S = 1,
-output fall) at -4.37 %, and no slew error passes 1.51 %.
+output fall) at -4.37 %, 0.971 of the bound (section 4.3), and no slew error passes 1.52 % (the written
+slew of the same arc edge). Of the eleven new cells, mux2_2 A0>X (A1 = 1, S = 0, output rise) has the
+largest delay errors, -3.06 % for the model and -3.14 % for the table, and no slew error of theirs passes
+1.31 % (the written slew of inv_2, output fall). Section 6.7 sets the same figures of the new cells at
+ss and ff beside these. The largest share of the bound of each group of cells is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Largest share of the bound
+     - Arc edge
+   * - inv_1 to inv_16
+     - 0.475
+     - inv_16 A>Y, output fall
+   * - nand2_1, nand2_2, nor2_1, nor2_2
+     - 0.419
+     - nor2_2 B>Y (A = 0), output fall
+   * - buf_1 to buf_16
+     - 0.540
+     - buf_1 and buf_2 A>X, output fall
+   * - nand3_1
+     - 0.353
+     - A>Y (B = C = 1), output fall
+   * - a221oi_1
+     - 0.440
+     - A2>Y (A1 = 1, B1 = 0, B2 = 1, C1 = 0), output fall
+   * - xnor2_1
+     - 0.450
+     - B>Y (A = 0), output fall
+   * - mux2_2
+     - 0.699
+     - A0>X (A1 = 1, S = 0), output rise
+   * - mux2_1
+     - 0.971
+     - A1>X (A0 = 0, S = 1), output fall
+
+Of the 80 rows of the eight cells of the run of commit 61dbc84, 38 differ from that run's in at least
+one digit, by at most 0.007 in share of the bound, because the arc runs of this release stop earlier
+(section 2.1).
 
 5.2 Sign-off
 ------------
@@ -1190,8 +1315,9 @@ come from the straight line through d(h, s_ref) over h = 1 to 8. The slew term i
 the output slew is o(4, s_ref) with its slope per unit h. ``build/tt/effort.md`` holds one row per
 side state and output edge (rise, fall and their mean) with every figure and the hand estimates of
 section 4.5, and marks the slowest state of each pin on each edge by d(4, s_ref). Where states tie,
-each of them is marked. The figures of tau from ``make libraries`` at commit 61dbc84
+each of them is marked. The figures of tau from ``make libraries`` at commit f8a7cb3
 (``build/libraries/tt/effort.md``, committed as ``lib/effort/tt.md``) are given in the following table.
+They are those of the run of commit 61dbc84 to the digits given.
 
 .. list-table::
    :header-rows: 1
@@ -1209,19 +1335,20 @@ each of them is marked. The figures of tau from ``make libraries`` at commit 61d
    * - fitted over hand tau
      - 0.655
 
-A separate run of ``walef devices --corner mos_tt --temp 25`` on the same day gave the same K_n and
-Vth_n to the tenth digit (5.041906022e-4 A/V^2 and 0.435896253 V at Vgs 0.8812 V and 1.1401 V).
+A separate run of ``walef devices --corner mos_tt --temp 25`` on 2026-12-20 gave the same K_n and Vth_n
+as the fit file of inv_1 to the tenth digit (5.041906022e-4 A/V^2 and 0.435896253 V at Vgs 0.8812 V and
+1.1401 V).
 
-The following table gives, for every side state of the eight cells, the fitted g against the hand g
+The following table gives, for every side state of the nineteen cells, the fitted g against the hand g
 on each edge, the mean p, the rule of the hand g, and the edges on which the state is the slowest of
-its pin, from the same run (``build/libraries/tt/effort.csv``).
+its pin, from the same run (``build/libraries/tt/effort.csv``, three digits as in ``effort.md``).
 
 .. csv-table::
    :header: "Cell", "Pin", "State", "Sense", "Rise g / hand", "Fall g / hand", "Mean g / hand", "Mean p", "Hand rule", "Slowest on"
    :widths: 7, 5, 13, 6, 9, 9, 9, 6, 8, 7
 
-   a221oi_1,A1>Y,A2&!B1&!B2&!C1,negative,"2.507 / 2.500","1.573 / 2.000","2.040 / 2.250",8.357,own path,"fall"
-   a221oi_1,A1>Y,A2&B1&!B2&!C1,negative,"3.024 / 3.000","1.565 / 2.000","2.295 / 2.500",9.660,own path,"rise, mean"
+   a221oi_1,A1>Y,A2&!B1&!B2&!C1,negative,"2.510 / 2.500","1.573 / 2.000","2.041 / 2.250",8.354,own path,"fall"
+   a221oi_1,A1>Y,A2&B1&!B2&!C1,negative,"3.024 / 3.000","1.566 / 2.000","2.295 / 2.500",9.660,own path,"rise, mean"
    a221oi_1,A1>Y,A2&!B1&B2&!C1,negative,"3.016 / 3.000","1.564 / 2.000","2.290 / 2.500",8.666,own path,""
    a221oi_1,A2>Y,A1&!B1&!B2&!C1,negative,"2.647 / 2.500","1.668 / 2.000","2.158 / 2.250",9.312,own path,"fall"
    a221oi_1,A2>Y,A1&B1&!B2&!C1,negative,"3.217 / 3.000","1.661 / 2.000","2.439 / 2.500",10.744,own path,"rise, mean"
@@ -1236,46 +1363,67 @@ its pin, from the same run (``build/libraries/tt/effort.csv``).
    a221oi_1,C1>Y,A1&!A2&!B1&!B2,negative,"2.610 / 2.500","0.828 / 1.000","1.719 / 1.750",5.217,own path,""
    a221oi_1,C1>Y,!A1&A2&!B1&!B2,negative,"2.588 / 2.500","0.827 / 1.000","1.707 / 1.750",4.467,own path,""
    a221oi_1,C1>Y,!A1&!A2&B1&!B2,negative,"2.616 / 2.500","0.828 / 1.000","1.722 / 1.750",5.404,own path,""
-   a221oi_1,C1>Y,A1&!A2&B1&!B2,negative,"3.162 / 3.000","0.828 / 1.000","1.994 / 2.000",6.730,own path,"rise, fall, mean"
-   a221oi_1,C1>Y,!A1&A2&B1&!B2,negative,"3.162 / 3.000","0.827 / 1.000","1.994 / 2.000",5.752,own path,""
+   a221oi_1,C1>Y,A1&!A2&B1&!B2,negative,"3.161 / 3.000","0.828 / 1.000","1.994 / 2.000",6.730,own path,"rise, fall, mean"
+   a221oi_1,C1>Y,!A1&A2&B1&!B2,negative,"3.161 / 3.000","0.827 / 1.000","1.994 / 2.000",5.751,own path,""
    a221oi_1,C1>Y,!A1&!A2&!B1&B2,negative,"2.599 / 2.500","0.827 / 1.000","1.713 / 1.750",4.646,own path,""
-   a221oi_1,C1>Y,A1&!A2&!B1&B2,negative,"3.162 / 3.000","0.827 / 1.000","1.994 / 2.000",5.752,own path,""
+   a221oi_1,C1>Y,A1&!A2&!B1&B2,negative,"3.161 / 3.000","0.827 / 1.000","1.994 / 2.000",5.751,own path,""
    a221oi_1,C1>Y,!A1&A2&!B1&B2,negative,"3.145 / 3.000","0.827 / 1.000","1.986 / 2.000",4.816,own path,""
+   buf_1,A>X,any,positive,"0.944 / 0.747","0.808 / 0.747","0.876 / 0.747",6.647,earlier stage,"rise, fall, mean"
+   buf_2,A>X,any,positive,"0.597 / 0.441","0.547 / 0.441","0.572 / 0.441",7.340,earlier stage,"rise, fall, mean"
+   buf_4,A>X,any,positive,"0.464 / 0.325","0.403 / 0.325","0.433 / 0.325",8.031,earlier stage,"rise, fall, mean"
    buf_8,A>X,any,positive,"0.456 / 0.375","0.434 / 0.375","0.445 / 0.375",7.174,earlier stage,"rise, fall, mean"
-   inv_1,A>Y,any,negative,"1.103 / 1.000","0.897 / 1.000","1.000 / 1.000",3.240,own path,"rise, fall, mean"
+   buf_16,A>X,any,positive,"0.439 / 0.375","0.418 / 0.375","0.429 / 0.375",7.034,earlier stage,"rise, fall, mean"
+   inv_1,A>Y,any,negative,"1.103 / 1.000","0.897 / 1.000","1.000 / 1.000",3.241,own path,"rise, fall, mean"
+   inv_2,A>Y,any,negative,"1.012 / 1.000","0.823 / 1.000","0.918 / 1.000",2.995,own path,"rise, fall, mean"
+   inv_4,A>Y,any,negative,"0.966 / 1.000","0.787 / 1.000","0.876 / 1.000",2.921,own path,"rise, fall, mean"
+   inv_8,A>Y,any,negative,"0.943 / 1.000","0.770 / 1.000","0.856 / 1.000",2.889,own path,"rise, fall, mean"
+   inv_16,A>Y,any,negative,"0.933 / 1.000","0.761 / 1.000","0.847 / 1.000",2.867,own path,"rise, fall, mean"
    mux2_1,A0>X,!A1&!S,positive,"1.092 / 0.935","1.234 / 0.935","1.163 / 0.935",10.905,earlier stage,"rise, mean"
    mux2_1,A0>X,A1&!S,positive,"1.170 / 0.935","1.054 / 0.935","1.112 / 0.935",11.000,earlier stage,"fall"
    mux2_1,A1>X,!A0&S,positive,"1.091 / 0.935","1.236 / 0.935","1.163 / 0.935",10.891,earlier stage,"rise, mean"
    mux2_1,A1>X,A0&S,positive,"1.170 / 0.935","1.055 / 0.935","1.113 / 0.935",11.013,earlier stage,"fall"
-   mux2_1,S>X,A0&!A1,negative,"1.862 / 1.683","1.683 / 1.683","1.773 / 1.683",15.688,earlier stage,"rise, fall, mean"
-   mux2_1,S>X,!A0&A1,positive,"1.871 / 1.683","1.696 / 1.683","1.784 / 1.683",12.110,earlier stage,""
+   mux2_1,S>X,A0&!A1,negative,"1.862 / 1.683","1.683 / 1.683","1.773 / 1.683",15.689,earlier stage,"rise, fall, mean"
+   mux2_1,S>X,!A0&A1,positive,"1.871 / 1.683","1.696 / 1.683","1.784 / 1.683",12.109,earlier stage,""
+   mux2_2,A0>X,!A1&!S,positive,"0.649 / 0.468","0.845 / 0.468","0.747 / 0.468",12.310,earlier stage,"rise, mean"
+   mux2_2,A0>X,A1&!S,positive,"0.734 / 0.468","0.703 / 0.468","0.719 / 0.468",12.413,earlier stage,"fall"
+   mux2_2,A1>X,!A0&S,positive,"0.648 / 0.468","0.846 / 0.468","0.747 / 0.468",12.294,earlier stage,"rise"
+   mux2_2,A1>X,A0&S,positive,"0.734 / 0.468","0.704 / 0.468","0.719 / 0.468",12.427,earlier stage,"fall, mean"
+   mux2_2,S>X,A0&!A1,negative,"1.076 / 0.841","1.098 / 0.841","1.087 / 0.841",17.173,earlier stage,"rise, fall, mean"
+   mux2_2,S>X,!A0&A1,positive,"1.082 / 0.841","1.102 / 0.841","1.092 / 0.841",13.621,earlier stage,""
    nand2_1,A>Y,any,negative,"1.037 / 1.000","1.488 / 2.000","1.263 / 1.500",3.937,own path,"rise, fall, mean"
    nand2_1,B>Y,any,negative,"1.067 / 1.000","1.531 / 2.000","1.299 / 1.500",4.512,own path,"rise, fall, mean"
+   nand2_2,A>Y,any,negative,"0.945 / 0.989","1.385 / 2.033","1.165 / 1.511",3.546,own path,"rise, fall, mean"
+   nand2_2,B>Y,any,negative,"0.970 / 0.989","1.426 / 2.033","1.198 / 1.511",4.047,own path,"rise, fall, mean"
    nand3_1,A>Y,any,negative,"0.999 / 1.000","2.095 / 3.000","1.547 / 2.000",4.748,own path,"rise, fall, mean"
    nand3_1,B>Y,any,negative,"1.030 / 1.000","2.152 / 3.000","1.591 / 2.000",5.643,own path,"rise, fall, mean"
-   nand3_1,C>Y,any,negative,"1.063 / 1.000","2.169 / 3.000","1.616 / 2.000",6.047,own path,"rise, fall, mean"
+   nand3_1,C>Y,any,negative,"1.063 / 1.000","2.178 / 3.000","1.620 / 2.000",6.042,own path,"rise, fall, mean"
    nor2_1,A>Y,any,negative,"2.130 / 2.000","0.875 / 1.000","1.502 / 1.500",4.803,own path,"rise, fall, mean"
    nor2_1,B>Y,any,negative,"2.077 / 2.000","0.837 / 1.000","1.457 / 1.500",4.066,own path,"rise, fall, mean"
-   xnor2_1,A>Y,!B,negative,"3.651 / 3.591","2.623 / 3.591","3.137 / 3.591",6.762,own path,"rise, mean"
-   xnor2_1,A>Y,B,positive,"1.836 / 1.796","2.657 / 3.591","2.246 / 2.693",9.472,earlier stage,"fall"
-   xnor2_1,B>Y,!A,negative,"3.273 / 3.591","2.335 / 3.591","2.804 / 3.591",5.850,own path,"rise, mean"
-   xnor2_1,B>Y,A,positive,"1.608 / 1.796","2.206 / 3.591","1.907 / 2.693",9.084,earlier stage,"fall"
+   nor2_2,A>Y,any,negative,"1.948 / 2.000","0.806 / 1.000","1.377 / 1.500",4.289,own path,"rise, fall, mean"
+   nor2_2,B>Y,any,negative,"1.886 / 2.000","0.771 / 1.000","1.328 / 1.500",3.644,own path,"rise, fall, mean"
+   xnor2_1,A>Y,!B,negative,"3.651 / 3.591","2.624 / 3.591","3.137 / 3.591",6.762,own path,"rise, mean"
+   xnor2_1,A>Y,B,positive,"1.836 / 1.796","2.657 / 3.591","2.246 / 2.694",9.472,earlier stage,"fall"
+   xnor2_1,B>Y,!A,negative,"3.273 / 3.591","2.335 / 3.591","2.804 / 3.591",5.849,own path,"rise, mean"
+   xnor2_1,B>Y,A,positive,"1.608 / 1.796","2.206 / 3.591","1.907 / 2.694",9.084,earlier stage,"fall"
 
-On the rise the fitted g lies from 0.1 % below to 10.3 % above the hand g where the pin's own pMOS
-move the output: inv_1 1.10 against 1.0, nand2_1 1.04 and 1.07 against 1.0, nand3_1 1.00 to 1.06
-against 1.0, nor2_1 2.08 and 2.13 against 2.0, and a221oi_1 2.05 to 3.22 against 2.0 to 3.0. The
-a221oi_1 states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5 where one pair
-conducts through one device and 3.0 where both do. xnor2_1 with the other input low rises through its
-own path at 3.65 (A) and 3.27 (B) against 3.59. On the fall the series nMOS conduct better than their
-hand sum of 1/W: nand2_1 falls at 1.49 and 1.53 against 2.0, nand3_1 at 2.10 to 2.17 against 3.0, the
-a221oi_1 pairs at 1.46 to 1.67 against 2.0, nor2_1 through its one nMOS at 0.84 and 0.88 against 1.0,
-and xnor2_1 at 2.21 to 2.66 against 3.59, on both rules. Where the output moves through an output
-inverter driven by an earlier stage, the fitted g stands above the hand g by 0.0 % to 32 % (buf_8 0.43
-and 0.46 against 0.375, mux2_1 A0 and A1 1.05 to 1.24 against 0.935, S 1.68 to 1.87 against 1.68).
-xnor2_1 rises through P4 at 1.84 (A) and 1.61 (B) against the hand 1.80 of review case 3.4. The rule
-takes the earlier stage's delay as constant with the load, and this release does not measure how far
-it is not. The hand tau takes the whole swing at the square-law current at VDD, and the fitted tau,
-taken at the 50 % point, is 0.655 of it. Neither estimate is gated.
+On the rise the fitted g lies from 6.7 % below to 10.3 % above the hand g where the pin's own pMOS move
+the output: the inverters 1.10 (inv_1) falling to 0.93 (inv_16) against 1.0, nand2_1 1.04 and 1.07
+against 1.0, nand2_2 0.945 and 0.970 against 0.989, nand3_1 1.00 to 1.06 against 1.0, nor2_1 2.08 and
+2.13 and nor2_2 1.89 and 1.95 against 2.0, and a221oi_1 2.05 to 3.22 against 2.0 to 3.0. The a221oi_1
+states part as the netlist predicts, 2.0 where every other pMOS conducts, 2.5 where one pair conducts
+through one device and 3.0 where both do. xnor2_1 with the other input low rises through its own path at
+3.65 (A) and 3.27 (B) against 3.59. On the fall the series nMOS conduct better than their hand sum of
+1/W: nand2_1 falls at 1.49 and 1.53 against 2.0, nand2_2 at 1.38 and 1.43 against 2.03, nand3_1 at 2.10
+to 2.18 against 3.0, the a221oi_1 pairs at 1.46 to 1.67 against 2.0, and xnor2_1 at 2.21 to 2.66 against
+3.59, on both rules. A single nMOS falls below the hand g as well, the inverters at 0.90 (inv_1) to 0.76
+(inv_16), nor2_1 at 0.84 and 0.88 and nor2_2 at 0.77 and 0.81, all against 1.0. Where the output moves
+through an output inverter driven by an earlier stage, the fitted g stands above the hand g by 0.0 % to
+81 %: buf_1 to buf_16 by 8 % to 43 % (buf_8 0.43 and 0.46 against 0.375), mux2_1 A0 and A1 1.05 to 1.24
+against 0.935, mux2_2 A0 and A1 0.65 to 0.85 against 0.468, mux2_1 S 1.68 to 1.87 against 1.68 and
+mux2_2 S 1.08 to 1.10 against 0.841. xnor2_1 rises through P4 at 1.84 (A) and 1.61 (B) against the hand
+1.80 of review case 3.4. The rule takes the earlier stage's delay as constant with the load, and this
+release does not measure how far it is not. The hand tau takes the whole swing at the square-law current
+at VDD, and the fitted tau, taken at the 50 % point, is 0.655 of it. Neither estimate is gated.
 
 Where the cell list holds two or more drive strengths of one family, ``effort.md`` ends with a
 table for each family that sets its sizes side by side, and ``families.csv`` holds the same rows. A
@@ -1288,16 +1436,81 @@ sizes is given as a percentage of the smallest size's value. A pin that the libr
 sizes only is left out of its family's table and named, and a fit file without C_in or gate width
 for a tabled pin, or two fit files of one size, stop the report.
 
+The family tables at tt of ``make libraries`` at commit f8a7cb3 (``lib/effort/tt.md``) are summed up in
+the following table, with the mean g and p, the mean hand g, C_in and both ratios to the smallest size
+of the family. Every pin of the five families stands in every size, so no pin is left out.
+
+.. csv-table::
+   :header: "Cell", "Pin", "State", "g, mean", "p, mean", "Hand g", "C_in", "C_in ratio", "Gate width ratio"
+   :widths: 8, 5, 8, 6, 6, 6, 7, 6, 6
+
+   buf_1,A>X,any,0.876,6.647,0.747,2.748 fF,1.000,1.000
+   buf_2,A>X,any,0.572,7.340,0.441,3.153 fF,1.147,1.180
+   buf_4,A>X,any,0.433,8.031,0.325,4.192 fF,1.525,1.741
+   buf_8,A>X,any,0.445,7.174,0.375,9.229 fF,3.358,4.014
+   buf_16,A>X,any,0.429,7.034,0.375,17.760 fF,6.463,8.029
+   inv_1,A>Y,any,1.000,3.241,1.000,3.222 fF,1.000,1.000
+   inv_2,A>Y,any,0.918,2.995,1.000,5.830 fF,1.809,2.000
+   inv_4,A>Y,any,0.876,2.921,1.000,11.066 fF,3.434,4.000
+   inv_8,A>Y,any,0.856,2.889,1.000,21.572 fF,6.694,8.000
+   inv_16,A>Y,any,0.847,2.867,1.000,42.586 fF,13.216,16.000
+   mux2_1,A0>X,!A1&!S,1.163,10.905,0.935,2.925 fF,1.000,1.000
+   mux2_2,A0>X,!A1&!S,0.747,12.310,0.468,2.783 fF,0.952,1.000
+   mux2_1,A1>X,!A0&S,1.163,10.891,0.935,2.927 fF,1.000,1.000
+   mux2_2,A1>X,A0&S,0.719,12.427,0.468,2.785 fF,0.951,1.000
+   mux2_1,S>X,A0&!A1,1.773,15.689,1.683,5.341 fF,1.000,1.000
+   mux2_2,S>X,A0&!A1,1.087,17.173,0.841,5.342 fF,1.000,1.000
+   nand2_1,A>Y,any,1.263,3.937,1.500,3.027 fF,1.000,1.000
+   nand2_2,A>Y,any,1.165,3.546,1.511,5.429 fF,1.793,1.978
+   nand2_1,B>Y,any,1.299,4.512,1.500,3.155 fF,1.000,1.000
+   nand2_2,B>Y,any,1.198,4.047,1.511,5.661 fF,1.794,1.978
+   nor2_1,A>Y,any,1.502,4.803,1.500,3.170 fF,1.000,1.000
+   nor2_2,A>Y,any,1.377,4.289,1.500,5.763 fF,1.818,2.000
+   nor2_1,B>Y,any,1.457,4.066,1.500,3.002 fF,1.000,1.000
+   nor2_2,B>Y,any,1.328,3.644,1.500,5.442 fF,1.813,2.000
+
+Logical effort takes g and p to be the same at every size of a family. The spread of the mean g and p
+across sizes, in percent of the smallest size's value, is given under each family table of
+``effort.md``, and the families depart from a size-independent g and p as follows:
+
+- the inverters lose 15.3 % of g from inv_1 to inv_16 (1.000 to 0.847) and 11.5 % of p (3.241 to
+  2.867). C_in grows slower than the gate width, to 13.216 times inv_1's against 16 times at inv_16,
+  and g follows C_in over gate width (0.826 at inv_16) within 2.5 % at every size,
+- nand2_2 has 1.79 times the C_in of nand2_1 on both pins against 1.98 times the gate width, and a g
+  7.8 % lower on both pins (1.165 against 1.263 on A, 1.198 against 1.299 on B), with p 9.9 % and
+  10.3 % lower,
+- nor2_2 has 1.82 and 1.81 times the C_in of nor2_1 against twice the gate width, and a g 8.3 % and
+  8.8 % lower (1.377 against 1.502 on A, 1.328 against 1.457 on B), with p 10.7 % and 10.4 % lower,
+- the buffers spread the most of the library, 51.1 % in g and 20.8 % in p. C_in of buf_2 and buf_4 is
+  1.15 and 1.53 times buf_1's, while their output inverters are 2 and 4 times as wide, so g falls from
+  0.876 to 0.572 and 0.433. From buf_4 to buf_16 both stages grow together and g stays from 0.429 to
+  0.445, with buf_4 below buf_8. The fitted g follows the hand g (the first stage's gate width over the
+  output inverter's, 0.747, 0.441, 0.325, 0.375 and 0.375) and lies 14 % to 33 % above it on the mean
+  edge,
+- mux2_2 has the input stage of mux2_1 and an output inverter twice as wide, so each pin drives the same
+  gate width, and its C_in is 0.95 times mux2_1's on A0 and A1 and equal on S. g falls by 35.7 % (A0),
+  38.2 % (A1) and 38.7 % (S), where the hand g halves, and p rises by 12.9 %, 14.1 % and 9.5 %. The two
+  states of mux2_2 A1 lie 0.17 ps apart at d(4, s_ref), so its row is the state A0 = 1, while those of
+  mux2_1 A1 and of both A0 pins have the other data input low.
+
+The single-stage families therefore lose 7.8 % to 15.3 % of their g from the unit size because C_in
+grows slower than the gate width, and a size-independent g holds within that. The two-stage families do
+not follow their input capacitance at all. The C_in of buf_2, buf_4 and mux2_2 is 1.15, 1.53 and 0.95
+times that of the unit size while the drive doubles or quadruples, and g falls by a third to a half, so
+a two-stage family cannot be sized by input capacitance, and its g must be taken per size from the fit.
+
 5.4 Crosscheck
 --------------
 
 ``walef crosscheck`` compares each figure that ``signoff`` does not simulate again with separate
 ``ngspice -b`` runs of the kit's netlist, measured by ngspice's own ``.meas``. It also runs the
 example path of section 5.5 whole. The following table gives its result for the cell figures on the
-fit of section 5.1, from ``walef --build build/libraries crosscheck --corner tt`` with the binary of
-commit 5d62371, whose fit and check code are those of commit 61dbc84 (2026-12-20,
-``build/libraries/tt/crosscheck.md``). The direct tau, g and p come from lines through direct delays
-at h = 1 to 8.
+fit of ``make libraries`` at commit 61dbc84, from ``walef --build build/libraries crosscheck --corner
+tt`` with the binary of commit 5d62371, whose fit and check code are those of commit 61dbc84
+(2026-12-20, ``build/libraries/tt/crosscheck.md``). The direct tau, g and p come from lines through
+direct delays at h = 1 to 8. The crosscheck was not run again on the fit of commit f8a7cb3 (section
+5.1). On that fit every walef figure of the table is unchanged to the digits given except the rise p of
+nand3_1 B>Y, which is 4.536 (``lib/effort/tt.md``), and the direct runs do not depend on the fit.
 
 .. list-table::
    :header-rows: 1
@@ -1368,8 +1581,9 @@ fit's tables do not reach below h = 0.25, and tables down to the kit's smallest 
 release.
 
 The following table gives the specification's example path on the fit of section 5.1, from ``walef
---build build/libraries delay --corner tt --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load
-8fF`` with the binary of commit 5d62371 (tau 8.602 ps). Times are in ps and loads in fF.
+delay --corner tt --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF`` with the release
+binary of ``make libraries`` at commit f8a7cb3, run on a copy of that run's fit files (tau 8.602 ps,
+2026-12-21). Times are in ps and loads in fF.
 
 .. list-table::
    :header-rows: 1
@@ -1394,7 +1608,7 @@ The following table gives the specification's example path on the fit of section
      - 0.947
      - 40.00
      - 31.78
-     - 18.80
+     - 18.81
      - 0.897
      - 3.195
      - 0.849
@@ -1404,11 +1618,11 @@ The following table gives the specification's example path on the fit of section
      - A=1 C=1
      - 3.025
      - 0.990
-     - 18.80
+     - 18.81
      - 36.03
      - 30.16
      - 1.030
-     - 4.535
+     - 4.536
      - 1.020
    * - rise
      - mux2_1 A1>X
@@ -1459,11 +1673,14 @@ The following table gives the specification's example path on the fit of section
      - 12.846
      - 2.884
 
-The rising input gives 171.23 ps to a rising X with a 45.14 ps slew (F 2.583, P 17.473), and the falling
+The rising input gives 171.23 ps to a rising X with a 45.14 ps slew (F 2.582, P 17.474), and the falling
 input 238.93 ps to a falling X with a 43.68 ps slew (F 6.016, P 22.883). Both mux2_1 states were carried
 to the end on each edge, because neither was slower and of larger slew at once. On the falling input
 A0 = 0 gives 134.22 ps with a 50.89 ps slew (``--state 3:A0=0,S=1``), where A0 = 1 gives 136.97 ps with
-43.68 ps.
+43.68 ps. The path totals, the falling input's stages and the slews out of nand3_1 and mux2_1 equal
+those of the fit of commit 61dbc84 to the digits given. inv_1's output slew on the rising input is
+18.81 ps against 18.80 ps, nand3_1's rise p 4.536 against 4.535, and the rising input's F and P moved in
+the last digit.
 
 ``walef crosscheck`` (the run of section 5.4) runs the same path whole as one ``ngspice -b`` deck of the
 chained kit netlists for each input edge, with each side input tied to a rail at the state that
@@ -1471,7 +1688,10 @@ chained kit netlists for each input edge, with each side input tied to a rail at
 Stage delays and slews are measured at the Liberty thresholds on the chained nets. The whole path is
 gated at the specification's 10 %, and the stage figures are reported only. The method text of
 ``crosscheck.md`` still names a straight input ramp, but the two decks in
-``build/libraries/tt/crosscheck`` hold the driver edge. The following table gives the result.
+``build/libraries/tt/crosscheck`` hold the driver edge. The following table gives the result, with
+``walef delay`` from the run above on the fit of commit f8a7cb3 and ngspice from the crosscheck run of
+section 5.4. The chained decks do not depend on the fit, and the check of section 5.6 gives the same
+ngspice figures to two decimals.
 
 .. list-table::
    :header-rows: 1
@@ -1483,14 +1703,14 @@ gated at the specification's 10 %, and the stage figures are reported only. The 
      - Difference
    * - rise
      - inv_1 A>Y delay / slew
-     - 31.775 / 18.798 ps
+     - 31.775 / 18.805 ps
      - 29.988 / 18.305 ps
-     - +5.96 % / +2.70 %
+     - +5.96 % / +2.73 %
    * - rise
      - nand3_1 B>Y delay / slew
-     - 36.031 / 30.160 ps
+     - 36.034 / 30.161 ps
      - 35.030 / 29.575 ps
-     - +2.86 % / +1.98 %
+     - +2.87 % / +1.98 %
    * - rise
      - mux2_1 A1>X delay / slew
      - 103.423 / 45.144 ps
@@ -1498,7 +1718,7 @@ gated at the specification's 10 %, and the stage figures are reported only. The 
      - -5.77 % / -0.57 %
    * - rise
      - whole path
-     - 171.229 ps
+     - 171.233 ps
      - 174.773 ps
      - -2.03 %
    * - fall
@@ -1508,12 +1728,12 @@ gated at the specification's 10 %, and the stage figures are reported only. The 
      - +5.45 % / +2.97 %
    * - fall
      - nand3_1 B>Y delay / slew
-     - 67.653 / 50.491 ps
+     - 67.652 / 50.492 ps
      - 67.131 / 48.908 ps
      - +0.78 % / +3.24 %
    * - fall
      - mux2_1 A1>X delay / slew
-     - 136.971 / 43.677 ps
+     - 136.972 / 43.676 ps
      - 146.430 / 44.341 ps
      - -6.46 % / -1.50 %
    * - fall
@@ -1523,7 +1743,7 @@ gated at the specification's 10 %, and the stage figures are reported only. The 
      - -2.91 %
 
 Both whole paths are within the 10 % bound, 2.03 % and 2.91 % fast. The stages differ more than the
-paths. inv_1 is 5.96 % and 5.45 % slow and nand3_1 0.78 % and 2.86 % slow against the chain, while
+paths. inv_1 is 5.96 % and 5.45 % slow and nand3_1 0.78 % and 2.87 % slow against the chain, while
 mux2_1, which the chain drives with the real output of nand3_1, is 5.77 % and 6.46 % fast. Section 5.6
 sets the same stages against the written table at the input slew that ngspice gave them.
 
@@ -1531,7 +1751,8 @@ The choice of state moves the path as review case 3.3 found. On ``a221oi_1:A1>Y 
 rising input) the state A2=1 B1=0 B2=0 C1=0 is locally the slowest, 68.52 ps with a 58.16 ps slew,
 while A2=1 B1=1 B2=0 C1=0 takes 66.88 ps and hands on 68.73 ps. ``walef delay`` prints the second, a
 127.82 ps path, against 125.58 ps through the first (``--state 1:A2=1,B1=0,B2=0,C1=0``), both from the
-binary of commit 5d62371 on the fit of section 5.1.
+binary of commit f8a7cb3 on the fit of section 5.1, as with the binary of commit 5d62371 on the fit of
+commit 61dbc84.
 
 5.6 Check
 ---------
@@ -1557,11 +1778,15 @@ gated. A path that names a missed arc or a cell that the library lacks is an err
 any chained run. A path that leaves the corner's domain, or holds a cell without a fit file, is timed
 by sta and ngspice alone (section 6.6).
 
-The following table gives the paths of the file. Together they pass every cell of the library, both
-senses of xnor2_1 and of mux2_1 S, buf_8 driving and driven, and a221oi_1 through all five of its pins,
-with input slews of 15 ps to 150 ps and loads of 2 fF to 20 fF. Path ``xnor_aoi`` is review case 2.1.
-The last two paths hold cells of the CI sample alone and lie inside the domain of every corner, so that
-the calculator is gated at ss and ff as well (section 6.6).
+The following table gives the paths of the file. Together they pass every cell of the library but
+nand2_1 and nor2_1, which only the mapped adder of section 5.7 holds, both senses of xnor2_1 and of the
+S pins of mux2_1 and mux2_2, buf_8 driving and driven, and a221oi_1 through all five of its pins, with
+input slews of 15 ps to 150 ps and loads of 2 fF to 300 fF. Path ``xnor_aoi`` is review case 2.1. The
+three ``sizes`` paths pass each of the eleven drive strengths at least once. ``sizes_up`` fans up from
+inv_1 through inv_4 to buf_16 into 120 fF, ``sizes_inv`` runs inv_2, inv_8 and inv_16 into 300 fF, and
+``sizes_mixed`` passes the other new sizes and inv_2 again. The last two paths hold cells of the CI
+sample alone and lie inside the domain of every corner, so that the calculator is gated at ss and ff as
+well (section 6.6).
 
 .. list-table::
    :header-rows: 1
@@ -1616,6 +1841,21 @@ the calculator is gated at ss and ff as well (section 6.6).
      - 8 fF
      - xnor2_1:A>Y a221oi_1:C1>Y
      - 18
+   * - sizes_up
+     - 40 ps
+     - 120 fF
+     - inv_1:A>Y inv_4:A>Y buf_16:A>X
+     - 1
+   * - sizes_inv
+     - 30 ps
+     - 300 fF
+     - inv_2:A>Y inv_8:A>Y inv_16:A>Y
+     - 1
+   * - sizes_mixed
+     - 60 ps
+     - 25 fF
+     - buf_1:A>X nand2_2:B>Y mux2_2:S>X nor2_2:A>Y buf_2:A>X buf_4:A>X inv_2:A>Y
+     - 2
    * - sample_all
      - 80 ps
      - 10 fF
@@ -1627,35 +1867,41 @@ the calculator is gated at ss and ff as well (section 6.6).
      - inv_1:A>Y xnor2_1:B>Y nand3_1:A>Y inv_1:A>Y
      - 2
 
-The figures of this section come from the check that ``make libraries`` ran at commit 61dbc84 on the fit
-of section 5.1 (234 chained runs on 8 workers, 2026-12-20; ``build/libraries/tt/check/check.txt``, whose
-summary is committed as ``lib/check/tt.txt``). All 90 gates passed, 88 on the paths and two on the carry
-path of section 5.7. The following table gives the whole paths in ps. The errors of the calculator, sta
-and the slowest path are against ngspice, and "over sta" is sta with case analysis alone against sta
-with the side arcs disabled.
+The figures of this section come from the check that ``make libraries`` ran at commit f8a7cb3 on the fit
+of section 5.1 (242 chained runs on 8 workers, 2026-12-21; ``build/libraries/tt/check/check.txt``, whose
+summary is committed as ``lib/check/tt.txt``). All 114 gates passed, 112 on the paths and two on the
+carry path of section 5.7. The following table gives the whole paths in ps. The errors of the
+calculator, sta and the slowest path are against ngspice, and "over sta" is sta with case analysis
+alone against sta with the side arcs disabled.
 
 .. csv-table::
    :header: "Path, input", "Edges", "Calculator", "SPICE", "Error", "sta", "Error", "sta, case only", "Over sta", "SPICE slowest", "Error", "SDF read back"
 
-   "example, rise", "rise>rise", "171.23", "174.77", "-2.03 %", "171.00", "-2.16 %", "172.00", "+0.58 %", "174.77", "-2.03 %", "171.23"
+   "example, rise", "rise>rise", "171.23", "174.77", "-2.03 %", "171.01", "-2.15 %", "172.00", "+0.58 %", "174.77", "-2.03 %", "171.23"
    "example, fall", "fall>fall", "238.93", "246.10", "-2.91 %", "238.72", "-3.00 %", "238.72", "+0.00 %", "246.10", "-2.91 %", "238.93"
    "xnor_a, rise", "rise>fall", "141.24", "143.27", "-1.42 %", "140.98", "-1.60 %", "141.28", "+0.21 %", "143.27", "-1.42 %", "141.24"
    "xnor_a, fall", "fall>fall", "163.63", "166.20", "-1.54 %", "165.85", "-0.21 %", "166.15", "+0.18 %", "166.20", "-1.54 %", "163.63"
-   "mux_select, rise", "rise>rise", "437.50", "440.43", "-0.67 %", "437.31", "-0.71 %", "438.16", "+0.19 %", "440.43", "-0.67 %", "437.50"
-   "mux_select, fall", "fall>rise", "469.47", "471.57", "-0.45 %", "469.82", "-0.37 %", "470.67", "+0.18 %", "471.57", "-0.45 %", "469.47"
+   "mux_select, rise", "rise>rise", "437.48", "440.43", "-0.67 %", "437.29", "-0.71 %", "438.15", "+0.19 %", "440.43", "-0.67 %", "437.48"
+   "mux_select, fall", "fall>rise", "469.46", "471.57", "-0.45 %", "469.81", "-0.37 %", "470.66", "+0.18 %", "471.57", "-0.45 %", "469.46"
    "buf_driving, rise", "rise>rise", "373.15", "368.40", "+1.29 %", "372.87", "+1.21 %", "372.87", "+0.00 %", "368.40", "+1.29 %", "373.15"
    "buf_driving, fall", "fall>fall", "187.07", "186.46", "+0.33 %", "186.87", "+0.22 %", "186.87", "+0.00 %", "186.46", "+0.33 %", "187.07"
    "buf_driven, rise", "rise>fall", "313.61", "314.45", "-0.27 %", "313.26", "-0.38 %", "316.39", "+1.00 %", "314.45", "-0.27 %", "313.61"
-   "buf_driven, fall", "fall>rise", "417.47", "414.53", "+0.71 %", "416.61", "+0.50 %", "416.61", "+0.00 %", "414.53", "+0.71 %", "417.47"
-   "aoi_chain, rise", "rise>fall", "414.16", "432.01", "-4.13 %", "413.83", "-4.21 %", "413.93", "+0.03 %", "432.01", "-4.13 %", "414.16"
-   "aoi_chain, fall", "fall>rise", "347.25", "359.72", "-3.47 %", "347.05", "-3.52 %", "359.45", "+3.57 %", "359.72", "-3.47 %", "347.25"
+   "buf_driven, fall", "fall>rise", "417.48", "414.53", "+0.71 %", "416.62", "+0.51 %", "416.62", "+0.00 %", "414.53", "+0.71 %", "417.48"
+   "aoi_chain, rise", "rise>fall", "414.18", "432.01", "-4.13 %", "413.85", "-4.20 %", "413.95", "+0.03 %", "432.01", "-4.13 %", "414.18"
+   "aoi_chain, fall", "fall>rise", "347.24", "359.72", "-3.47 %", "347.05", "-3.52 %", "359.45", "+3.57 %", "359.72", "-3.47 %", "347.24"
    "long, rise", "rise>rise", "422.42", "422.83", "-0.10 %", "421.76", "-0.25 %", "424.79", "+0.72 %", "422.83", "-0.10 %", "422.42"
    "long, fall", "fall>rise", "423.07", "423.19", "-0.03 %", "436.43", "+3.13 %", "439.46", "+0.69 %", "423.19", "-0.03 %", "423.07"
-   "wide, rise", "rise>rise", "359.48", "363.79", "-1.18 %", "360.05", "-1.03 %", "360.13", "+0.02 %", "363.79", "-1.18 %", "359.48"
+   "wide, rise", "rise>rise", "359.49", "363.79", "-1.18 %", "360.06", "-1.03 %", "360.14", "+0.02 %", "363.79", "-1.18 %", "359.49"
    "wide, fall", "fall>rise", "418.38", "420.48", "-0.50 %", "422.80", "+0.55 %", "422.87", "+0.02 %", "420.48", "-0.50 %", "418.38"
    "xnor_aoi, rise", "rise>rise", "217.61", "219.55", "-0.88 %", "217.54", "-0.92 %", "217.59", "+0.03 %", "219.55", "-0.88 %", "217.61"
    "xnor_aoi, fall", "fall>rise", "241.80", "244.23", "-1.00 %", "243.86", "-0.15 %", "243.92", "+0.02 %", "244.23", "-1.00 %", "241.80"
-   "sample_all, rise", "rise>rise", "262.88", "265.15", "-0.86 %", "282.61", "+6.59 %", "283.56", "+0.34 %", "265.15", "-0.86 %", "262.88"
+   "sizes_up, rise", "rise>rise", "162.45", "162.60", "-0.10 %", "162.17", "-0.26 %", "162.17", "+0.00 %", "162.60", "-0.10 %", "162.45"
+   "sizes_up, fall", "fall>fall", "176.88", "177.00", "-0.06 %", "176.63", "-0.21 %", "176.63", "+0.00 %", "177.00", "-0.06 %", "176.88"
+   "sizes_inv, rise", "rise>fall", "146.10", "147.42", "-0.89 %", "145.95", "-0.99 %", "145.95", "+0.00 %", "147.42", "-0.89 %", "146.10"
+   "sizes_inv, fall", "fall>rise", "163.86", "165.07", "-0.73 %", "163.72", "-0.82 %", "163.72", "+0.00 %", "165.07", "-0.73 %", "163.86"
+   "sizes_mixed, rise", "rise>fall", "478.54", "489.98", "-2.33 %", "478.25", "-2.39 %", "480.43", "+0.46 %", "489.98", "-2.33 %", "478.54"
+   "sizes_mixed, fall", "fall>fall", "494.28", "503.92", "-1.91 %", "493.92", "-1.98 %", "496.10", "+0.44 %", "503.92", "-1.91 %", "494.28"
+   "sample_all, rise", "rise>rise", "262.88", "265.15", "-0.85 %", "282.61", "+6.59 %", "283.56", "+0.34 %", "265.15", "-0.85 %", "262.88"
    "sample_all, fall", "fall>rise", "342.19", "344.74", "-0.74 %", "341.32", "-0.99 %", "341.51", "+0.06 %", "344.74", "-0.74 %", "342.19"
    "sample_xnor_b, rise", "rise>rise", "232.62", "237.87", "-2.21 %", "232.07", "-2.44 %", "232.07", "+0.00 %", "237.87", "-2.21 %", "232.62"
    "sample_xnor_b, fall", "fall>rise", "244.87", "247.23", "-0.95 %", "254.82", "+3.07 %", "254.82", "+0.00 %", "247.23", "-0.95 %", "244.87"
@@ -1664,15 +1910,17 @@ On every path and edge the simulator's slowest combination of side states was th
 calculator chose, so the slowest-against-slowest gate gave the calculator's own errors. The calculator
 lies from -4.13 % (``aoi_chain``, rising input) to +1.29 % (``buf_driving``, rising input) off ngspice,
 and it is slower than ngspice on ``buf_driving`` with either input and on ``buf_driven`` with a falling
-one. The largest error of sta is +6.59 % (``sample_all``, rising input). sta with the side arcs disabled
-lies within 0.25 % of the calculator on 16 of the 22 paths and edges. On the other six, the falling
-inputs of ``xnor_a``, ``long``, ``wide``, ``xnor_aoi`` and ``sample_xnor_b`` and the rising input of
+one. On the three ``sizes`` paths it is 0.06 % to 2.33 % fast, most on ``sizes_mixed``. The largest
+error of sta is +6.59 % (``sample_all``, rising input). sta with the side arcs disabled lies within
+0.26 % of the calculator on 22 of the 28 paths and edges. On the other six, the falling inputs of
+``xnor_a``, ``long``, ``wide``, ``xnor_aoi`` and ``sample_xnor_b`` and the rising input of
 ``sample_all``, it is 0.85 % to 7.51 % slower, because each passes xnor2_1 in its positive state and
 OpenSTA takes the output slew as the largest over both ``when`` groups of the stage's own pin. On
-``sample_all`` the xnor2_1 stage hands on 111.00 ps in sta against the calculator's 52.98 ps, and buf_8
+``sample_all`` the xnor2_1 stage hands on 111.00 ps in sta against the calculator's 52.97 ps, and buf_8
 after it takes 85.41 ps against 65.25 ps. Case analysis alone adds up to 3.57 % more (``aoi_chain``,
 falling input), from the slews of the arcs of the constant side inputs. The SDF read back equalled the
-calculator's total on every path and edge within 0.001 ps.
+calculator's total on every path and edge within 0.001 ps. The eleven paths of the run of commit 61dbc84
+give that run's whole-path figures again within 0.02 ps.
 
 The following table gives every stage in ps and fF. The state is the calculator's, and "table at
 SPICE slew" is the written table's delay at the input slew that ngspice gave the stage in the chain
@@ -1683,7 +1931,7 @@ its Liberty capacitance, and the table's own error of up to 4.5 %.
 .. csv-table::
    :header: "Path, input", "Stage", "State", "Edges", "Load", "Calculator", "SPICE", "sta", "Table at SPICE slew", "Waveform and load", "Slew, calculator", "Slew, SPICE", "Slew, sta"
 
-   "example, rise", "inv_1:A>Y", "-", "rise>fall", "3.051", "31.78", "29.99", "31.56", "31.56", "-5.00 %", "18.80", "18.30", "18.79"
+   "example, rise", "inv_1:A>Y", "-", "rise>fall", "3.051", "31.78", "29.99", "31.57", "31.57", "-5.00 %", "18.81", "18.30", "18.80"
    "example, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "3.025", "36.03", "35.03", "36.02", "35.79", "-2.13 %", "30.16", "29.57", "30.17"
    "example, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "8.000", "103.42", "109.76", "103.42", "103.18", "+6.37 %", "45.14", "45.40", "47.77"
    "example, fall", "inv_1:A>Y", "-", "fall>rise", "3.057", "34.31", "32.54", "34.10", "34.10", "-4.58 %", "23.82", "23.13", "23.85"
@@ -1696,58 +1944,84 @@ its Liberty capacitance, and the table's own error of up to 4.5 %.
    "xnor_a, fall", "inv_1:A>Y", "-", "fall>rise", "2.738", "31.71", "33.67", "33.54", "31.55", "+6.72 %", "21.83", "24.39", "23.05"
    "xnor_a, fall", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "2.000", "51.27", "54.31", "51.67", "52.13", "+4.18 %", "44.13", "45.88", "44.25"
    "mux_select, rise", "mux2_1:S>X", "A0=0 A1=1", "rise>rise", "3.297", "131.68", "129.96", "131.56", "131.56", "-1.21 %", "29.02", "29.06", "29.04"
-   "mux_select, rise", "inv_1:A>Y", "-", "rise>fall", "3.102", "27.93", "28.72", "27.86", "27.86", "+3.06 %", "16.94", "18.97", "16.97"
-   "mux_select, rise", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "277.89", "281.76", "277.90", "278.68", "+1.10 %", "300.12", "300.16", "300.09"
-   "mux_select, fall", "mux2_1:S>X", "A0=1 A1=0", "fall>rise", "3.297", "164.23", "161.45", "164.06", "164.06", "-1.59 %", "27.73", "27.62", "29.04"
-   "mux_select, fall", "inv_1:A>Y", "-", "rise>fall", "3.102", "27.43", "28.39", "27.86", "27.29", "+4.02 %", "16.71", "18.81", "16.97"
-   "mux_select, fall", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "277.80", "281.73", "277.90", "278.62", "+1.11 %", "300.12", "300.16", "300.09"
+   "mux_select, rise", "inv_1:A>Y", "-", "rise>fall", "3.102", "27.93", "28.72", "27.86", "27.86", "+3.06 %", "16.95", "18.97", "16.98"
+   "mux_select, rise", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "277.88", "281.76", "277.88", "278.67", "+1.11 %", "300.12", "300.16", "300.09"
+   "mux_select, fall", "mux2_1:S>X", "A0=1 A1=0", "fall>rise", "3.297", "164.24", "161.45", "164.07", "164.07", "-1.60 %", "27.73", "27.62", "29.04"
+   "mux_select, fall", "inv_1:A>Y", "-", "rise>fall", "3.102", "27.43", "28.39", "27.86", "27.29", "+4.02 %", "16.72", "18.81", "16.98"
+   "mux_select, fall", "a221oi_1:A1>Y", "A2=1 B1=1 B2=0 C1=0", "fall>rise", "20.000", "277.79", "281.73", "277.88", "278.60", "+1.12 %", "300.12", "300.16", "300.09"
    "buf_driving, rise", "inv_1:A>Y", "-", "rise>fall", "9.043", "55.40", "49.77", "55.18", "55.18", "-9.80 %", "38.40", "35.08", "38.43"
    "buf_driving, rise", "buf_8:A>X", "-", "fall>fall", "2.709", "63.46", "64.54", "63.39", "62.01", "+4.08 %", "13.77", "14.36", "13.80"
-   "buf_driving, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "20.000", "254.29", "254.09", "254.29", "254.48", "-0.15 %", "314.14", "314.21", "314.02"
+   "buf_driving, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "20.000", "254.28", "254.09", "254.29", "254.48", "-0.15 %", "314.14", "314.21", "314.02"
    "buf_driving, fall", "inv_1:A>Y", "-", "fall>rise", "9.414", "62.20", "55.17", "62.02", "62.02", "-11.04 %", "50.39", "47.33", "50.46"
-   "buf_driving, fall", "buf_8:A>X", "-", "rise>rise", "3.280", "61.34", "65.62", "61.33", "60.00", "+9.37 %", "13.29", "14.74", "13.31"
-   "buf_driving, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "20.000", "63.53", "65.66", "63.52", "64.27", "+2.15 %", "80.14", "80.64", "80.22"
+   "buf_driving, fall", "buf_8:A>X", "-", "rise>rise", "3.280", "61.34", "65.62", "61.33", "60.01", "+9.36 %", "13.29", "14.74", "13.31"
+   "buf_driving, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "20.000", "63.53", "65.66", "63.52", "64.28", "+2.15 %", "80.13", "80.64", "80.22"
    "buf_driven, rise", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "rise>fall", "9.043", "113.18", "104.44", "112.94", "112.94", "-7.53 %", "91.72", "92.24", "91.87"
-   "buf_driven, rise", "buf_8:A>X", "-", "fall>fall", "4.468", "84.43", "92.45", "84.33", "84.45", "+9.47 %", "16.45", "18.35", "16.44"
+   "buf_driven, rise", "buf_8:A>X", "-", "fall>fall", "4.468", "84.43", "92.45", "84.33", "84.45", "+9.47 %", "16.46", "18.35", "16.45"
    "buf_driven, rise", "xnor2_1:B>Y", "A=1", "fall>fall", "12.000", "116.01", "117.56", "115.99", "116.86", "+0.60 %", "90.54", "90.40", "90.54"
    "buf_driven, fall", "a221oi_1:B2>Y", "A1=1 A2=0 B1=1 C1=0", "fall>rise", "9.414", "211.61", "194.32", "211.49", "211.49", "-8.12 %", "186.81", "203.37", "187.04"
-   "buf_driven, fall", "buf_8:A>X", "-", "rise>rise", "5.015", "104.68", "115.45", "103.96", "107.93", "+6.96 %", "19.84", "23.88", "19.80"
-   "buf_driven, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "12.000", "101.19", "104.76", "101.17", "102.74", "+1.96 %", "63.08", "62.98", "130.50"
-   "aoi_chain, rise", "nand3_1:C>Y", "A=1 B=1", "rise>fall", "2.709", "71.98", "71.11", "71.95", "71.95", "-1.17 %", "49.54", "48.35", "49.57"
+   "buf_driven, fall", "buf_8:A>X", "-", "rise>rise", "5.015", "104.68", "115.45", "103.96", "107.94", "+6.96 %", "19.84", "23.88", "19.80"
+   "buf_driven, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "12.000", "101.19", "104.76", "101.17", "102.74", "+1.96 %", "63.08", "62.98", "130.49"
+   "aoi_chain, rise", "nand3_1:C>Y", "A=1 B=1", "rise>fall", "2.709", "72.00", "71.11", "71.98", "71.98", "-1.20 %", "49.54", "48.35", "49.57"
    "aoi_chain, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "3.155", "113.13", "114.49", "113.12", "112.73", "+1.56 %", "109.41", "115.73", "109.47"
    "aoi_chain, rise", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "rise>fall", "2.829", "94.15", "101.37", "93.88", "95.88", "+5.73 %", "72.17", "75.71", "72.25"
    "aoi_chain, rise", "mux2_1:A0>X", "A1=1 S=0", "fall>fall", "5.000", "134.91", "145.04", "134.87", "136.03", "+6.62 %", "35.22", "35.93", "42.53"
    "aoi_chain, fall", "nand3_1:C>Y", "A=1 B=1", "fall>rise", "3.280", "41.90", "39.52", "41.85", "41.85", "-5.58 %", "35.32", "34.72", "35.39"
-   "aoi_chain, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "3.103", "35.20", "37.02", "35.12", "34.86", "+6.19 %", "33.03", "38.01", "33.12"
-   "aoi_chain, fall", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "fall>rise", "3.021", "147.94", "151.14", "147.95", "149.70", "+0.96 %", "108.16", "109.18", "108.16"
+   "aoi_chain, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "rise>fall", "3.103", "35.20", "37.02", "35.12", "34.86", "+6.19 %", "33.03", "38.01", "33.11"
+   "aoi_chain, fall", "a221oi_1:A2>Y", "A1=1 B1=1 B2=0 C1=0", "fall>rise", "3.021", "147.93", "151.14", "147.94", "149.70", "+0.96 %", "108.16", "109.18", "108.16"
    "aoi_chain, fall", "mux2_1:A0>X", "A1=0 S=0", "rise>rise", "5.000", "122.21", "132.04", "122.14", "122.48", "+7.81 %", "34.90", "36.19", "38.93"
    "long, rise", "inv_1:A>Y", "-", "rise>fall", "4.468", "48.85", "47.47", "48.50", "48.50", "-2.13 %", "30.11", "30.40", "30.04"
-   "long, rise", "xnor2_1:B>Y", "A=0", "fall>rise", "5.365", "79.59", "75.10", "79.56", "79.70", "-5.76 %", "77.36", "80.10", "77.38"
-   "long, rise", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "9.043", "182.86", "186.72", "182.65", "183.55", "+1.73 %", "46.46", "43.79", "46.45"
+   "long, rise", "xnor2_1:B>Y", "A=0", "fall>rise", "5.365", "79.59", "75.10", "79.56", "79.69", "-5.76 %", "77.36", "80.10", "77.38"
+   "long, rise", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "9.043", "182.86", "186.72", "182.66", "183.55", "+1.73 %", "46.46", "43.79", "46.45"
    "long, rise", "buf_8:A>X", "-", "fall>fall", "3.148", "66.98", "68.39", "66.90", "65.80", "+3.94 %", "14.13", "14.74", "14.17"
    "long, rise", "inv_1:A>Y", "-", "fall>rise", "10.000", "44.14", "45.14", "44.15", "44.42", "+1.63 %", "46.58", "47.26", "46.64"
    "long, fall", "inv_1:A>Y", "-", "fall>rise", "5.015", "54.04", "50.02", "53.71", "53.71", "-6.87 %", "38.83", "37.47", "38.79"
    "long, fall", "xnor2_1:B>Y", "A=1", "rise>rise", "5.365", "89.09", "89.39", "89.02", "88.54", "+0.96 %", "37.71", "37.50", "77.38"
-   "long, fall", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "9.043", "168.82", "170.25", "182.65", "168.61", "+0.98 %", "46.45", "43.77", "46.45"
-   "long, fall", "buf_8:A>X", "-", "fall>fall", "3.148", "66.98", "68.39", "66.90", "65.79", "+3.95 %", "14.13", "14.74", "14.17"
+   "long, fall", "mux2_1:S>X", "A0=1 A1=0", "rise>fall", "9.043", "168.82", "170.25", "182.66", "168.61", "+0.98 %", "46.45", "43.77", "46.45"
+   "long, fall", "buf_8:A>X", "-", "fall>fall", "3.148", "66.98", "68.39", "66.90", "65.79", "+3.94 %", "14.13", "14.74", "14.17"
    "long, fall", "inv_1:A>Y", "-", "fall>rise", "10.000", "44.14", "45.14", "44.15", "44.41", "+1.64 %", "46.58", "47.26", "46.64"
-   "wide, rise", "buf_8:A>X", "-", "rise>rise", "3.025", "85.57", "84.27", "85.12", "85.12", "-1.00 %", "16.30", "16.04", "16.26"
+   "wide, rise", "buf_8:A>X", "-", "rise>rise", "3.025", "85.58", "84.27", "85.12", "85.12", "-1.00 %", "16.30", "16.04", "16.26"
    "wide, rise", "mux2_1:A1>X", "A0=0 S=1", "rise>rise", "5.457", "89.70", "90.39", "89.68", "89.59", "+0.89 %", "35.56", "37.09", "38.55"
-   "wide, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "3.026", "63.22", "65.22", "64.25", "63.73", "+2.34 %", "41.46", "40.80", "41.63"
+   "wide, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "3.026", "63.22", "65.22", "64.26", "63.73", "+2.34 %", "41.46", "40.80", "41.63"
    "wide, rise", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "120.98", "123.92", "121.00", "120.74", "+2.63 %", "94.54", "95.56", "94.60"
-   "wide, fall", "buf_8:A>X", "-", "fall>fall", "2.830", "92.92", "91.40", "92.46", "92.46", "-1.15 %", "16.97", "16.71", "16.95"
-   "wide, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "5.356", "116.98", "117.95", "116.97", "116.89", "+0.91 %", "36.05", "36.35", "43.03"
+   "wide, fall", "buf_8:A>X", "-", "fall>fall", "2.830", "92.93", "91.40", "92.47", "92.47", "-1.15 %", "16.97", "16.71", "16.95"
+   "wide, fall", "mux2_1:A1>X", "A0=1 S=1", "fall>fall", "5.356", "116.98", "117.95", "116.98", "116.89", "+0.91 %", "36.05", "36.35", "43.03"
    "wide, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "3.026", "89.51", "88.77", "92.36", "89.58", "-0.90 %", "35.00", "33.66", "41.63"
    "wide, fall", "a221oi_1:B1>Y", "A1=1 A2=0 B2=1 C1=0", "fall>rise", "3.000", "118.96", "122.36", "121.00", "118.53", "+3.23 %", "94.50", "95.32", "94.60"
    "xnor_aoi, rise", "xnor2_1:A>Y", "B=0", "rise>fall", "2.709", "63.51", "63.12", "63.43", "63.43", "-0.48 %", "39.90", "38.62", "39.96"
    "xnor_aoi, rise", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "154.10", "156.43", "154.11", "153.67", "+1.80 %", "168.69", "170.65", "168.65"
    "xnor_aoi, fall", "xnor2_1:A>Y", "B=1", "fall>fall", "2.709", "89.84", "89.23", "89.76", "89.76", "-0.59 %", "33.39", "32.29", "39.96"
    "xnor_aoi, fall", "a221oi_1:C1>Y", "A1=1 A2=0 B1=1 B2=0", "fall>rise", "8.000", "151.95", "155.00", "154.11", "151.59", "+2.25 %", "168.76", "170.39", "168.65"
-   "sample_all, rise", "inv_1:A>Y", "-", "rise>fall", "3.051", "43.55", "41.05", "43.26", "43.26", "-5.11 %", "26.12", "25.64", "26.05"
-   "sample_all, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "5.457", "46.37", "44.68", "46.29", "46.10", "-3.08 %", "40.26", "41.85", "40.34"
-   "sample_all, rise", "xnor2_1:A>Y", "B=1", "rise>rise", "9.414", "107.70", "106.98", "107.64", "108.20", "-1.13 %", "52.98", "50.19", "111.00"
+   "sizes_up, rise", "inv_1:A>Y", "-", "rise>fall", "10.799", "51.42", "47.36", "51.28", "51.28", "-7.64 %", "39.53", "39.43", "39.70"
+   "sizes_up, rise", "inv_4:A>Y", "-", "fall>rise", "18.102", "36.66", "35.76", "36.53", "36.43", "-1.84 %", "27.39", "28.89", "27.48"
+   "sizes_up, rise", "buf_16:A>X", "-", "rise>rise", "120.000", "74.37", "79.48", "74.37", "75.02", "+5.94 %", "38.47", "38.90", "38.49"
+   "sizes_up, fall", "inv_1:A>Y", "-", "fall>rise", "11.334", "59.73", "54.07", "59.59", "59.59", "-9.26 %", "54.01", "63.08", "54.25"
+   "sizes_up, fall", "inv_4:A>Y", "-", "rise>fall", "17.418", "38.21", "39.78", "38.12", "40.72", "-2.31 %", "23.83", "29.38", "23.85"
+   "sizes_up, fall", "buf_16:A>X", "-", "fall>fall", "120.000", "78.94", "83.15", "78.92", "81.40", "+2.14 %", "33.69", "34.03", "33.68"
+   "sizes_inv, rise", "inv_2:A>Y", "-", "rise>fall", "21.045", "44.81", "40.84", "44.76", "44.76", "-8.76 %", "36.25", "34.55", "36.35"
+   "sizes_inv, rise", "inv_8:A>Y", "-", "fall>rise", "43.632", "38.21", "38.19", "38.11", "37.45", "+1.98 %", "30.00", "30.94", "30.09"
+   "sizes_inv, rise", "inv_16:A>Y", "-", "rise>fall", "300.000", "63.08", "68.39", "63.09", "63.49", "+7.71 %", "59.31", "64.20", "59.44"
+   "sizes_inv, fall", "inv_2:A>Y", "-", "fall>rise", "22.099", "52.85", "47.10", "52.80", "52.80", "-10.80 %", "50.14", "53.31", "50.26"
+   "sizes_inv, fall", "inv_8:A>Y", "-", "rise>fall", "41.540", "39.11", "41.99", "39.05", "40.14", "+4.62 %", "25.26", "30.83", "25.28"
+   "sizes_inv, fall", "inv_16:A>Y", "-", "fall>rise", "300.000", "71.89", "75.98", "71.86", "74.44", "+2.06 %", "79.37", "82.27", "79.55"
+   "sizes_mixed, rise", "buf_1:A>X", "-", "rise>rise", "5.803", "77.32", "75.13", "77.14", "77.14", "-2.61 %", "32.91", "34.26", "32.95"
+   "sizes_mixed, rise", "nand2_2:B>Y", "A=1", "rise>fall", "5.319", "43.92", "46.22", "43.90", "44.33", "+4.27 %", "26.63", "28.07", "26.66"
+   "sizes_mixed, rise", "mux2_2:S>X", "A0=0 A1=1", "fall>fall", "5.768", "138.92", "142.19", "138.89", "139.44", "+1.97 %", "34.59", "36.56", "34.63"
+   "sizes_mixed, rise", "nor2_2:A>Y", "B=0", "fall>rise", "3.209", "47.70", "46.88", "47.66", "48.24", "-2.83 %", "29.81", "27.63", "29.85"
+   "sizes_mixed, rise", "buf_2:A>X", "-", "rise>rise", "4.188", "60.18", "64.41", "60.17", "59.15", "+8.90 %", "18.91", "18.43", "18.93"
+   "sizes_mixed, rise", "buf_4:A>X", "-", "rise>rise", "5.969", "65.61", "68.15", "65.62", "65.38", "+4.24 %", "20.36", "20.16", "20.37"
+   "sizes_mixed, rise", "inv_2:A>Y", "-", "rise>fall", "25.000", "44.90", "47.00", "44.87", "44.77", "+4.97 %", "40.90", "42.83", "40.99"
+   "sizes_mixed, fall", "buf_1:A>X", "-", "fall>fall", "5.520", "78.78", "78.00", "78.61", "78.61", "-0.77 %", "27.18", "26.36", "27.19"
+   "sizes_mixed, fall", "nand2_2:B>Y", "A=1", "fall>rise", "5.366", "32.65", "33.00", "32.58", "32.23", "+2.39 %", "23.81", "24.85", "23.86"
+   "sizes_mixed, fall", "mux2_2:S>X", "A0=1 A1=0", "rise>fall", "5.768", "164.44", "166.47", "164.41", "164.85", "+0.99 %", "34.64", "36.56", "34.63"
+   "sizes_mixed, fall", "nor2_2:A>Y", "B=0", "fall>rise", "3.209", "47.72", "46.88", "47.66", "48.24", "-2.82 %", "29.82", "27.63", "29.85"
+   "sizes_mixed, fall", "buf_2:A>X", "-", "rise>rise", "4.188", "60.18", "64.41", "60.17", "59.15", "+8.90 %", "18.91", "18.43", "18.93"
+   "sizes_mixed, fall", "buf_4:A>X", "-", "rise>rise", "5.969", "65.61", "68.15", "65.62", "65.38", "+4.23 %", "20.36", "20.16", "20.37"
+   "sizes_mixed, fall", "inv_2:A>Y", "-", "rise>fall", "25.000", "44.90", "47.00", "44.87", "44.77", "+4.97 %", "40.90", "42.83", "40.99"
+   "sample_all, rise", "inv_1:A>Y", "-", "rise>fall", "3.051", "43.55", "41.05", "43.26", "43.26", "-5.11 %", "26.12", "25.64", "26.06"
+   "sample_all, rise", "nand3_1:B>Y", "A=1 C=1", "fall>rise", "5.457", "46.38", "44.68", "46.29", "46.10", "-3.08 %", "40.26", "41.85", "40.34"
+   "sample_all, rise", "xnor2_1:A>Y", "B=1", "rise>rise", "9.414", "107.70", "106.98", "107.64", "108.20", "-1.13 %", "52.97", "50.19", "111.00"
    "sample_all, rise", "buf_8:A>X", "-", "rise>rise", "10.000", "65.25", "72.44", "85.41", "64.08", "+13.05 %", "16.25", "18.04", "18.67"
-   "sample_all, fall", "inv_1:A>Y", "-", "fall>rise", "3.057", "45.80", "43.35", "45.50", "45.50", "-4.72 %", "31.73", "31.48", "31.66"
+   "sample_all, fall", "inv_1:A>Y", "-", "fall>rise", "3.057", "45.80", "43.35", "45.50", "45.50", "-4.72 %", "31.72", "31.48", "31.66"
    "sample_all, fall", "nand3_1:B>Y", "A=1 C=1", "rise>fall", "5.356", "85.74", "84.23", "85.71", "85.65", "-1.66 %", "70.38", "73.81", "70.38"
    "sample_all, fall", "xnor2_1:A>Y", "B=0", "fall>rise", "9.414", "124.83", "120.51", "124.69", "125.84", "-4.23 %", "110.82", "122.31", "111.00"
    "sample_all, fall", "buf_8:A>X", "-", "rise>rise", "10.000", "85.82", "96.65", "85.41", "88.93", "+8.68 %", "18.67", "21.80", "18.67"
@@ -1760,42 +2034,89 @@ its Liberty capacitance, and the table's own error of up to 4.5 %.
    "sample_xnor_b, fall", "nand3_1:A>Y", "B=1 C=1", "rise>fall", "3.148", "60.55", "59.71", "70.04", "60.54", "-1.37 %", "53.36", "54.58", "56.12"
    "sample_xnor_b, fall", "inv_1:A>Y", "-", "fall>rise", "6.000", "48.85", "54.27", "49.71", "49.20", "+10.31 %", "36.89", "42.48", "37.46"
 
-The chained delay lies from -11.04 % to +13.05 % off the table at the simulated slew. Every first
-stage, which ngspice drives with the same driver edge as the benches, is faster in the chain than its
-table, by 0.48 % to 11.04 %, and most where it drives buf_8: inv_1 into buf_8's 9.043 fF and 9.414 fF
-by 9.80 % and 11.04 %, and a221oi_1 B2 into the same pin by 7.53 % and 8.12 %. There the waveform is
-the benches' own, so the difference comes from the next gate's real input against its Liberty
-capacitance and from the table's own error, which is at most 1.82 % for inv_1's delay (section 5.1).
-Past the first stage the two-stage cells lie furthest above their tables, buf_8 by 3.94 % to 13.05 %
-and mux2_1 A0 and A1 by 0.89 % to 7.81 %, while mux2_1 S lies within +0.98 % to +1.73 %. The largest is
-buf_8 A>X on ``sample_all`` with a rising input, driven by xnor2_1 into 10 fF, which takes 72.44 ps
-where the table gives 64.08 ps. The driver-edge study that ends the check (section 2) drives each
-later stage alone to part the waveform from the load, and is not gated.
+The chained delay lies from -11.04 % to +13.05 % off the table at the simulated slew. Every first stage,
+which ngspice drives with the same driver edge as the benches, is faster in the chain than its table, by
+0.48 % to 11.04 %, and most where it drives a large pin: inv_1 into buf_8's 9.043 fF and 9.414 fF by
+9.80 % and 11.04 %, inv_2 into inv_8's 21.045 fF and 22.099 fF by 8.76 % and 10.80 %, inv_1 into inv_4's
+10.799 fF and 11.334 fF by 7.64 % and 9.26 %, and a221oi_1 B2 into buf_8 by 7.53 % and 8.12 %. There the
+waveform is the benches' own, so the difference comes from the next gate's real input against its
+Liberty capacitance and from the table's own error, which is at most 1.82 % for inv_1's delay and 2.03 %
+for inv_2's (section 5.1). Past the first stage the buffers buf_2 to buf_16 lie above their tables by
+2.14 % to 13.05 % and mux2_1 A0 and A1 by 0.89 % to 7.81 %, while the S pins of mux2_1 and mux2_2 lie
+within +0.98 % to +1.97 %. The other cells past the first stage lie from -5.76 % (xnor2_1 B on ``long``)
+to +10.31 % (inv_1 at the end of ``sample_xnor_b``), and inv_16 into 300 fF lies at +7.71 % and +2.06 %.
+The largest is buf_8 A>X on ``sample_all`` with a rising input, driven by xnor2_1 into 10 fF, which
+takes 72.44 ps where the table gives 64.08 ps.
+
+The driver-edge study that ends the check (section 2.2) drives each later stage alone to part the
+waveform from the load, and is not gated. The following table gives its summary over the 74 cut stages
+at tt, stage errors in percent of the chained stage delay (``build/libraries/tt/check/study.md``, 376
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Mean
+     - Median
+     - Extremes
+     - Mean of magnitudes
+   * - straight ramp
+     - -5.33 %
+     - -5.29 %
+     - -12.21 % to -0.47 %
+     - 5.33 %
+   * - driver edge (one shape)
+     - -4.60 %
+     - -4.80 %
+     - -10.42 % to -0.25 %
+     - 4.60 %
+   * - inv_1 own direction, h = 1
+     - -4.37 %
+     - -3.65 %
+     - -10.21 % to -0.01 %
+     - 4.37 %
+   * - inv_1 own direction, h = 2
+     - -1.47 %
+     - -1.17 %
+     - -5.79 % to +1.57 %
+     - 1.74 %
+   * - inv_1 own direction, h = 4
+     - -0.21 %
+     - -0.13 %
+     - -3.68 % to +3.68 %
+     - 1.29 %
+
+The one shape costs 0.23 points of mean error against inv_1's own edge at h = 1 for each direction. The
+54 stages of the earlier paths give the means of section 2.2 again to the digits given, and the 20
+stages of the three ``sizes`` paths lie lower, with a mean of -6.61 % for the ramp and -5.73 % for the
+one shape (from the stage rows of ``study.md``).
 
 The fit's proof-point errors are shown by arc class, as the following table gives. Single-stage arcs
-are those of inv_1, nand3_1 and a221oi_1, two-stage arcs those of buf_8 and mux2_1 A0 and A1, and
-both-sense arcs those of xnor2_1 and mux2_1 S, each found from the fit files (a pin with both senses,
-else the rule of its hand g). Errors are in percent of ngspice. The check prints the full histograms
-(bins 1 % wide within the acceptance bound of 4.5 %, then to 7.5 % and 10 %) and writes them as
+are those of inv_1 to inv_16, nand2_1, nand2_2, nand3_1, nor2_1, nor2_2 and a221oi_1, two-stage arcs
+those of buf_1 to buf_16 and of mux2_1 and mux2_2 A0 and A1, and both-sense arcs those of xnor2_1 and
+of mux2_1 and mux2_2 S, each found from the fit files (a pin with both senses, else the rule of its hand
+g). Errors are in percent of ngspice. The check prints the full histograms (bins 1 % wide within the
+acceptance bound of 4.5 %, then to 7.5 % and 10 %) and writes them as
 ``build/tt/check/histogram-CLASS.png``.
 
 .. csv-table::
    :header: "Class", "Figure", "Edge", "Points", "Model within ±1.5 %", "Table within ±1.5 %", "Model past ±4.5 %", "Table past ±4.5 %", "Largest model error", "Largest table error"
 
-   "single-stage", "delay", "rise", "1653", "1652", "1610", "0", "0", "+1.58 % (+0.83 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=1 B1=0 B2=1, midpoint h 0.330, slew 25.27 ps", "-1.81 % (-4.52 ps), sg13g2_nor2_1 B>Y A=0, midpoint h 6.438, slew 320.50 ps"
-   "single-stage", "delay", "fall", "1653", "1633", "1577", "0", "0", "-1.72 % (-1.45 ps), sg13g2_a221oi_1 A1>Y A2=1 B1=0 B2=1 C1=0, midpoint h 1.458, slew 69.81 ps", "-1.98 % (-3.51 ps), sg13g2_a221oi_1 A2>Y A1=1 B1=0 B2=1 C1=0, midpoint h 2.392, slew 320.50 ps"
-   "single-stage", "slew", "rise", "1653", "1653", "1653", "0", "0", "+0.90 % (+0.24 ps), sg13g2_nand3_1 C>Y A=1 B=1, midpoint h 0.330, slew 25.27 ps", "-1.16 % (-0.78 ps), sg13g2_inv_1 A>Y, midpoint h 0.889, slew 320.50 ps"
-   "single-stage", "slew", "fall", "1653", "1653", "1653", "0", "0", "-1.27 % (-0.12 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.21 ps", "+1.38 % (+0.31 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=0 B1=1 B2=0, midpoint h 0.889, slew 25.27 ps"
-   "two-stage", "delay", "rise", "345", "206", "180", "0", "0", "-3.38 % (-3.80 ps), sg13g2_mux2_1 A0>X A1=1 S=0, midpoint h 2.102, slew 69.81 ps", "-3.50 % (-3.93 ps), sg13g2_mux2_1 A0>X A1=1 S=0, midpoint h 2.102, slew 69.81 ps"
-   "two-stage", "delay", "fall", "345", "171", "162", "0", "0", "-4.34 % (-6.53 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.102, slew 101.60 ps", "-4.37 % (-6.57 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.102, slew 101.60 ps"
-   "two-stage", "slew", "rise", "345", "345", "345", "0", "0", "-1.48 % (-0.44 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 0.889, slew 69.81 ps", "-1.30 % (-0.35 ps), sg13g2_mux2_1 A0>X A1=1 S=0, drawn point h 0.739, slew 11.89 ps"
-   "two-stage", "slew", "fall", "345", "345", "343", "0", "0", "+1.45 % (+0.87 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 3.924, slew 69.81 ps", "-1.51 % (-0.53 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 0.889, slew 15.21 ps"
-   "both-sense", "delay", "rise", "372", "344", "317", "0", "0", "-1.97 % (-2.02 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 1.458, slew 15.21 ps", "-2.16 % (-3.44 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 1.458, slew 192.84 ps"
-   "both-sense", "delay", "fall", "372", "305", "286", "0", "0", "-2.94 % (-4.20 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.102, slew 15.21 ps", "-3.17 % (-7.14 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.102, slew 320.50 ps"
-   "both-sense", "slew", "rise", "372", "372", "372", "0", "0", "-0.63 % (-0.19 ps), sg13g2_mux2_1 S>X A0=0 A1=1, drawn point h 0.739, slew 11.89 ps", "+0.60 % (+0.28 ps), sg13g2_xnor2_1 B>Y A=0, midpoint h 0.330, slew 25.27 ps"
-   "both-sense", "slew", "fall", "372", "372", "372", "0", "0", "-0.68 % (-0.25 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 0.889, slew 192.84 ps", "-0.69 % (-0.24 ps), sg13g2_mux2_1 S>X A0=1 A1=0, midpoint h 0.889, slew 25.27 ps"
+   "single-stage", "delay", "rise", "2109", "2107", "2037", "0", "0", "+1.58 % (+0.83 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=1 B1=0 B2=1, midpoint h 0.330, slew 25.27 ps", "-1.91 % (-1.31 ps), sg13g2_inv_8 A>Y, midpoint h 0.889, slew 320.50 ps"
+   "single-stage", "delay", "fall", "2109", "2083", "1983", "0", "0", "+1.73 % (+0.38 ps), sg13g2_inv_16 A>Y, midpoint h 0.330, slew 42.00 ps", "-2.14 % (-1.49 ps), sg13g2_inv_16 A>Y, midpoint h 0.889, slew 320.50 ps"
+   "single-stage", "slew", "rise", "2109", "2109", "2109", "0", "0", "-0.91 % (-0.09 ps), sg13g2_inv_2 A>Y, midpoint h 0.330, slew 15.21 ps", "-1.22 % (-0.74 ps), sg13g2_inv_16 A>Y, midpoint h 0.889, slew 320.50 ps"
+   "single-stage", "slew", "fall", "2109", "2109", "2109", "0", "0", "-1.21 % (-0.11 ps), sg13g2_inv_1 A>Y, midpoint h 0.330, slew 15.21 ps", "+1.41 % (+0.32 ps), sg13g2_a221oi_1 C1>Y A1=0 A2=0 B1=1 B2=0, midpoint h 0.889, slew 25.27 ps"
+   "two-stage", "delay", "rise", "801", "567", "485", "0", "0", "-3.38 % (-3.80 ps), sg13g2_mux2_1 A0>X A1=1 S=0, midpoint h 2.102, slew 69.81 ps", "-3.50 % (-3.93 ps), sg13g2_mux2_1 A0>X A1=1 S=0, midpoint h 2.102, slew 69.81 ps"
+   "two-stage", "delay", "fall", "801", "500", "465", "0", "0", "-4.34 % (-6.53 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.102, slew 101.60 ps", "-4.37 % (-6.57 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 2.102, slew 101.60 ps"
+   "two-stage", "slew", "rise", "801", "801", "801", "0", "0", "-1.48 % (-0.44 ps), sg13g2_mux2_1 A1>X A0=1 S=1, midpoint h 0.889, slew 69.81 ps", "-1.32 % (-0.39 ps), sg13g2_mux2_2 A0>X A1=1 S=0, midpoint h 1.458, slew 15.21 ps"
+   "two-stage", "slew", "fall", "801", "801", "798", "0", "0", "+1.45 % (+0.87 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 3.924, slew 69.81 ps", "-1.52 % (-0.55 ps), sg13g2_mux2_1 A1>X A0=0 S=1, midpoint h 0.889, slew 101.60 ps"
+   "both-sense", "delay", "rise", "486", "425", "397", "0", "0", "-2.49 % (-2.77 ps), sg13g2_mux2_2 S>X A0=0 A1=1, midpoint h 2.392, slew 15.21 ps", "-2.62 % (-4.48 ps), sg13g2_mux2_2 S>X A0=0 A1=1, midpoint h 2.392, slew 192.84 ps"
+   "both-sense", "delay", "fall", "486", "370", "351", "0", "0", "-2.94 % (-4.20 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.102, slew 15.21 ps", "-3.19 % (-7.18 ps), sg13g2_mux2_1 S>X A0=0 A1=1, midpoint h 2.102, slew 320.50 ps"
+   "both-sense", "slew", "rise", "486", "486", "486", "0", "0", "-0.70 % (-0.19 ps), sg13g2_mux2_2 S>X A0=0 A1=1, midpoint h 0.889, slew 25.27 ps", "-0.67 % (-0.18 ps), sg13g2_mux2_2 S>X A0=0 A1=1, midpoint h 0.889, slew 25.27 ps"
+   "both-sense", "slew", "fall", "486", "486", "486", "0", "0", "-0.72 % (-0.23 ps), sg13g2_mux2_2 S>X A0=0 A1=1, midpoint h 0.330, slew 320.50 ps", "-0.69 % (-0.24 ps), sg13g2_mux2_1 S>X A0=1 A1=0, midpoint h 0.889, slew 25.27 ps"
 
-No proof point's model or table error passed 4.5 %. The following table gives the histogram of the 22
+No proof point's model or table error passed 4.5 %. The following table gives the histogram of the 28
 path errors of each gated way.
 
 .. csv-table::
@@ -1806,9 +2127,9 @@ path errors of each gated way.
    "[-7.5, -4.5)", "0", "0", "0"
    "[-4.5, -3.5)", "1", "2", "1"
    "[-3.5, -2.5)", "2", "1", "2"
-   "[-2.5, -1.5)", "3", "3", "3"
-   "[-1.5, -0.5)", "9", "4", "9"
-   "[-0.5, +0.5)", "5", "6", "5"
+   "[-2.5, -1.5)", "5", "5", "5"
+   "[-1.5, -0.5)", "10", "6", "10"
+   "[-0.5, +0.5)", "8", "8", "8"
    "[+0.5, +1.5)", "2", "3", "2"
    "[+1.5, +2.5)", "0", "0", "0"
    "[+2.5, +3.5)", "0", "2", "0"
@@ -1837,10 +2158,11 @@ propagation gives a logic value (``sta::pin_sim_logic_value``). A run with case 
 reported beside the gated one. The sta figures are taken in a fresh run for each mode, because OpenSTA
 3.1.0 keeps the slews that it has already found after a later ``set_disable_timing``.
 
-The figures come from the check of ``make libraries`` at commit 61dbc84 on the eight-cell library of
-section 5.1 (``build/libraries/tt/check/check.txt``; Yosys 0.69, sta 3.1.0). ABC mapped the adder to 28
-cells of 232.24 µm², as the following table gives, and the proof ended ``SAT proof finished - no model
-found: SUCCESS!`` on 500 variables and 1,285 clauses. The only warning of either run, once from
+The figures come from the check of ``make libraries`` at commit f8a7cb3 on the nineteen-cell library of
+section 5.1 (``build/libraries/tt/check/check.txt``; Yosys 0.69, sta 3.1.0). ABC mapped the adder to the
+same 28 cells of 232.24 µm² as on the eight-cell library of the run of commit 61dbc84, as the following
+table gives, so none of the eleven new drive strengths was chosen. The proof ended ``SAT proof finished -
+no model found: SUCCESS!`` on 500 variables and 1,285 clauses. The only warning of either run, once from
 ``synth``'s own ABC pass and once from the mapping, was ABC's note that the network is combinational,
 which the check lists as harmless. The worst path was a[0] rising to cout rising, 653.50 ps.
 
@@ -1877,39 +2199,45 @@ The carry path passes nand3_1 A and then nand2_1 B and nand3_1 B in turn, eight 
    * - rise
      - 593.05
      - 64.09
-     - 561.99
-     - 58.05
+     - 561.98
+     - 58.04
      - -5.24 %
      - 563.40
      - +0.25 %
    * - fall
      - 520.55
      - 71.23
-     - 498.19
+     - 498.20
      - 68.51
-     - -4.30 %
+     - -4.29 %
      - 503.73
      - +1.11 %
 
-Both edges pass the 10 % gate, with sta 5.24 % and 4.30 % fast. The slew at cout in sta is 9.42 %
-below ngspice's for a rising cin and 3.82 % for a falling one. Both the waveform of section 5.6 and the
-load that the real gate inputs of the chain present against their Liberty capacitance may add to this,
-and this release does not separate the two on the adder.
+Both edges pass the 10 % gate, with sta 5.24 % and 4.29 % fast. The slew at cout in sta is 9.44 % below
+ngspice's for a rising cin and 3.82 % for a falling one. ngspice gives the figures of the run of commit
+61dbc84, and sta moved by 0.01 ps. Both the waveform of section 5.6 and the load that the real gate
+inputs of the chain present against their Liberty capacitance may add to this, and this release does not
+separate the two on the adder.
 
 6 Results at ss and ff
 ======================
 
 The slow and fast corners are characterised by ``make libraries`` on the whole cell list, with the same
 method, lattice rules and acceptance bound as tt (4.5 % or 1.8 ps at every grid and proof point). The
-figures of this section come from ``make libraries`` at commit 61dbc84 on 8 workers (2026-12-20, 22 min
-13 s), which wrote the domains, libraries, miss lists, effort tables and check summaries committed as
-c451646, and from its log. Every corner is fitted with the driver edge of ``domains/tt.toml``.
+figures of this section come from ``make libraries`` at commit f8a7cb3 on 8 workers (2026-12-21, 31 min
+59.7 s for the three corners and the CI samples), which wrote the domains, libraries, miss lists, effort
+tables and check summaries of the nineteen cells committed as 767d390, from its build folders
+(``build/libraries/<corner>``) and from its log. Every corner is fitted with the driver edge of
+``domains/tt.toml``.
 
 6.1 Domains
 -----------
 
 The following table gives the domain of each corner from ``domains/<corner>.toml``. xnor2_1 A>Y with
-B = 0, output rise, sets s_max at every corner. Each domain step made 392 runs.
+B = 0, output rise, sets s_max at every corner, as it did over the eight cells of the run of commit
+61dbc84. Each domain step made 592 runs over the nineteen cells, against 392 over eight. Every figure
+of the table but the runs of the whole fit equals that of the earlier run to the digits given, so the
+new cells moved no domain.
 
 .. list-table::
    :header-rows: 1
@@ -1942,10 +2270,10 @@ B = 0, output rise, sets s_max at every corner. Each domain step made 392 runs.
      - 0.349 (9.229 fF)
      - 0.349 (8.648 fF)
      - 0.350 (9.855 fF)
-   * - runs of the whole fit, of its budget of 12,000
-     - 10,433
-     - 9,905
-     - 9,905
+   * - runs of the whole fit, of its budget of 17,400
+     - 14,917
+     - 14,389
+     - 14,389
    * - runs of the CI sample, of its budget of 3,000
      - (fitted whole)
      - 2,245
@@ -1954,12 +2282,14 @@ B = 0, output rise, sets s_max at every corner. Each domain step made 392 runs.
 6.2 Accuracy at ss
 ------------------
 
-No arc edge missed at ss (``lib/misses/ss.txt`` lists none), and every pin of the eight cells stands in
-the library. Every cell held at 8 × 8. The largest error over every grid and proof point is 0.979 of the
-bound (mux2_1 A1>X, A0 = 0, S = 1, output fall, its written delay 4.40 % low), the case of mux2_1's
-concave delay named in section 4.3 and the thinnest margin of the three corners. The following table
-gives the worst proof-point error of every side state and output edge
-(``build/libraries/ss/accuracy.md``).
+No arc edge missed at ss (``lib/misses/ss.txt`` lists none), and every pin of the nineteen cells stands
+in the library. Every cell held at 8 × 8. The largest error over every grid and proof point is 0.979 of
+the bound (mux2_1 A1>X, A0 = 0, S = 1, output fall, its written delay 4.40 % low), the case of mux2_1's
+concave delay named in section 4.3 and the thinnest margin of the three corners. The eleven new cells
+reach at most 0.673 (mux2_2 A1>X, A0 = 1, S = 1, output rise). Of the 80 rows of the eight earlier
+cells, 23 differ from those of the run of commit 61dbc84, by at most 0.049 in share of the bound
+(nand3_1 B>Y, output fall, 0.203 to 0.154). The following table gives the worst proof-point error of
+every side state and output edge (``build/libraries/ss/accuracy.md``).
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
@@ -1969,10 +2299,10 @@ gives the worst proof-point error of every side state and output edge
    a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-1.67 % (-3.13 ps),-1.85 % (-3.47 ps),+0.41 % (+0.35 ps),+0.56 % (+0.59 ps),0.412
    a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.66 % (-2.55 ps),-1.03 % (-3.99 ps),-0.26 % (-1.09 ps),+0.34 % (+0.37 ps),0.230
    a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-1.62 % (-2.99 ps),-1.82 % (-3.36 ps),-0.38 % (-0.79 ps),+0.49 % (+0.50 ps),0.405
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.72 % (-2.16 ps),-1.00 % (-3.59 ps),-0.20 % (-0.19 ps),+0.32 % (+0.28 ps),0.223
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,-0.72 % (-2.16 ps),-1.00 % (-3.59 ps),-0.20 % (-0.19 ps),+0.32 % (+0.32 ps),0.223
    a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.64 % (-3.01 ps),-1.84 % (-3.38 ps),+0.38 % (+0.32 ps),+0.55 % (+0.56 ps),0.409
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.67 % (-1.64 ps),-0.99 % (-3.62 ps),-0.18 % (-0.21 ps),+0.33 % (+0.30 ps),0.219
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.46 % (-2.07 ps),-1.80 % (-5.28 ps),-0.20 % (-0.37 ps),+0.35 % (+0.32 ps),0.399
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,-0.67 % (-1.64 ps),-0.99 % (-3.62 ps),-0.20 % (-0.22 ps),+0.33 % (+0.30 ps),0.219
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.46 % (-2.07 ps),-1.80 % (-5.27 ps),-0.20 % (-0.37 ps),+0.35 % (+0.32 ps),0.399
    a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,+0.70 % (+2.27 ps),-0.81 % (-3.39 ps),-0.25 % (-0.44 ps),+0.29 % (+1.39 ps),0.180
    a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.44 % (-1.91 ps),-1.79 % (-5.17 ps),-0.26 % (-0.43 ps),+0.39 % (+0.37 ps),0.397
    a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,-0.68 % (-2.68 ps),-1.05 % (-3.68 ps),-0.22 % (-0.97 ps),+0.32 % (+0.35 ps),0.234
@@ -1984,63 +2314,99 @@ gives the worst proof-point error of every side state and output edge
    a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.61 % (+1.40 ps),-0.74 % (-1.55 ps),-0.22 % (-0.23 ps),+0.36 % (+1.54 ps),0.164
    a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.95 % (-1.60 ps),-1.29 % (-2.18 ps),+0.52 % (+0.27 ps),+0.69 % (+0.38 ps),0.287
    a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.57 % (-1.41 ps),-0.98 % (-2.85 ps),-0.15 % (-0.29 ps),+0.29 % (+0.25 ps),0.217
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.79 % (-1.05 ps),-1.19 % (-2.86 ps),+0.25 % (+0.13 ps),+0.41 % (+0.45 ps),0.265
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.79 % (-1.05 ps),-1.18 % (-2.84 ps),+0.25 % (+0.13 ps),+0.41 % (+0.45 ps),0.263
    a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.48 % (-1.30 ps),-0.80 % (-3.16 ps),-0.33 % (-0.67 ps),+0.37 % (+1.77 ps),0.177
    a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.83 % (-1.05 ps),-1.36 % (-3.65 ps),+0.19 % (+0.16 ps),+0.35 % (+0.60 ps),0.302
    a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.56 % (-1.37 ps),-0.82 % (-2.65 ps),-0.18 % (-0.34 ps),+0.36 % (+1.66 ps),0.182
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.84 % (-1.06 ps),-1.38 % (-3.68 ps),+0.22 % (+0.12 ps),+0.40 % (+0.44 ps),0.306
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.84 % (-1.06 ps),-1.38 % (-3.68 ps),-0.22 % (-0.13 ps),+0.40 % (+0.44 ps),0.306
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-1.04 % (-4.01 ps),-1.63 % (-6.28 ps),+0.72 % (+0.39 ps),+0.92 % (+0.50 ps),0.363
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,-0.66 % (-0.50 ps),-1.44 % (-2.11 ps),+0.58 % (+0.21 ps),+0.94 % (+0.35 ps),0.319
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,-1.18 % (-3.61 ps),-1.48 % (-3.65 ps),+0.37 % (+0.37 ps),+0.51 % (+0.59 ps),0.328
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.67 % (-0.51 ps),-1.48 % (-2.19 ps),-0.95 % (-0.78 ps),-1.37 % (-1.13 ps),0.329
    a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+1.20 % (+0.84 ps),-1.61 % (-1.81 ps),-0.61 % (-0.52 ps),+0.75 % (+0.55 ps),0.358
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.69 % (-0.52 ps),-1.49 % (-2.19 ps),+0.55 % (+0.21 ps),+0.92 % (+0.34 ps),0.332
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.69 % (-0.52 ps),-1.49 % (-2.18 ps),+0.55 % (+0.21 ps),+0.92 % (+0.34 ps),0.330
    a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.26 % (-5.75 ps),-1.55 % (-7.04 ps),+0.33 % (+0.33 ps),+0.48 % (+0.55 ps),0.344
    a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-0.66 % (-0.50 ps),-1.49 % (-2.21 ps),-0.97 % (-0.80 ps),-1.39 % (-1.14 ps),0.332
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.21 % (-2.54 ps),-1.51 % (-3.18 ps),-0.44 % (-0.90 ps),+0.49 % (+0.62 ps),0.337
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.66 % (-0.50 ps),-1.48 % (-2.21 ps),+1.11 % (+0.43 ps),+1.36 % (+0.53 ps),0.330
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.21 % (-2.54 ps),-1.51 % (-3.18 ps),-0.43 % (-0.90 ps),+0.49 % (+0.62 ps),0.337
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.66 % (-0.50 ps),-1.48 % (-2.21 ps),+1.12 % (+0.44 ps),+1.37 % (+0.54 ps),0.330
    a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.29 % (-3.55 ps),-1.64 % (-2.96 ps),-0.38 % (-0.89 ps),+0.44 % (+0.52 ps),0.364
    a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.68 % (-0.52 ps),-1.51 % (-2.23 ps),-0.96 % (-0.78 ps),-1.36 % (-1.11 ps),0.335
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.37 % (+1.02 ps),-1.65 % (-7.13 ps),+0.56 % (+0.39 ps),+0.70 % (+0.48 ps),0.367
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.69 % (-0.52 ps),-1.45 % (-2.13 ps),-0.51 % (-0.75 ps),+0.92 % (+0.34 ps),0.323
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.69 % (-0.52 ps),-1.45 % (-2.13 ps),-0.52 % (-0.76 ps),+0.92 % (+0.34 ps),0.323
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.29 % (-3.55 ps),-1.64 % (-2.96 ps),-0.37 % (-0.89 ps),+0.44 % (+0.52 ps),0.364
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.68 % (-0.52 ps),-1.51 % (-2.23 ps),-0.96 % (-0.78 ps),-1.36 % (-1.11 ps),0.335
    a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.36 % (+1.11 ps),-1.69 % (-6.22 ps),-0.47 % (-0.44 ps),+0.51 % (+0.44 ps),0.375
    a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.70 % (-0.53 ps),-1.53 % (-2.25 ps),+0.54 % (+0.20 ps),+0.90 % (+0.33 ps),0.340
-   buf_8,A>X,,rise,-1.62 % (-1.70 ps),-1.96 % (-4.47 ps),+0.48 % (+0.20 ps),+0.66 % (+0.27 ps),0.436
-   buf_8,A>X,,fall,-1.83 % (-2.09 ps),-2.07 % (-2.72 ps),-0.49 % (-0.18 ps),-0.58 % (-0.22 ps),0.459
+   buf_1,A>X,,rise,-1.35 % (-3.12 ps),-1.96 % (-4.29 ps),+0.50 % (+0.13 ps),+0.63 % (+0.52 ps),0.435
+   buf_1,A>X,,fall,-1.86 % (-2.22 ps),-2.21 % (-5.07 ps),-0.43 % (-0.18 ps),+0.51 % (+0.24 ps),0.491
+   buf_2,A>X,,rise,-1.68 % (-2.21 ps),-2.09 % (-5.04 ps),+0.68 % (+0.17 ps),+0.64 % (+0.24 ps),0.465
+   buf_2,A>X,,fall,-2.11 % (-2.91 ps),-2.33 % (-3.21 ps),+0.59 % (+0.15 ps),+0.47 % (+0.22 ps),0.518
+   buf_4,A>X,,rise,-1.88 % (-2.77 ps),-2.03 % (-3.00 ps),-0.66 % (-0.20 ps),+0.98 % (+0.25 ps),0.452
+   buf_4,A>X,,fall,-1.68 % (-1.91 ps),-2.01 % (-5.00 ps),-0.42 % (-0.16 ps),+0.51 % (+0.20 ps),0.446
+   buf_8,A>X,,rise,-1.62 % (-1.70 ps),-1.97 % (-4.49 ps),+0.48 % (+0.20 ps),+0.66 % (+0.27 ps),0.438
+   buf_8,A>X,,fall,-1.83 % (-2.09 ps),-2.06 % (-2.71 ps),-0.49 % (-0.18 ps),-0.58 % (-0.22 ps),0.457
+   buf_16,A>X,,rise,-1.61 % (-1.64 ps),-1.98 % (-4.71 ps),+0.43 % (+0.17 ps),+0.62 % (+0.25 ps),0.441
+   buf_16,A>X,,fall,-1.80 % (-2.00 ps),-2.03 % (-4.97 ps),+0.51 % (+0.20 ps),-0.61 % (-0.23 ps),0.451
    inv_1,A>Y,,rise,-0.82 % (-0.92 ps),-1.76 % (-2.29 ps),+0.52 % (+0.83 ps),-1.07 % (-0.99 ps),0.391
    inv_1,A>Y,,fall,-0.99 % (-0.48 ps),-1.75 % (-2.29 ps),+0.56 % (+0.79 ps),-1.07 % (-0.91 ps),0.388
+   inv_2,A>Y,,rise,-1.03 % (-1.03 ps),-1.97 % (-2.31 ps),-0.48 % (-0.41 ps),-1.21 % (-1.17 ps),0.438
+   inv_2,A>Y,,fall,-1.16 % (-0.51 ps),-1.93 % (-2.30 ps),+0.59 % (+0.27 ps),-1.17 % (-0.93 ps),0.429
+   inv_4,A>Y,,rise,-1.07 % (-1.03 ps),-2.01 % (-2.28 ps),-0.47 % (-0.39 ps),-1.23 % (-1.16 ps),0.447
+   inv_4,A>Y,,fall,-1.22 % (-0.52 ps),-2.05 % (-2.36 ps),+0.59 % (+0.26 ps),-1.14 % (-0.99 ps),0.455
+   inv_8,A>Y,,rise,-1.10 % (-1.04 ps),-2.04 % (-2.27 ps),-0.47 % (-0.39 ps),-1.25 % (-1.17 ps),0.453
+   inv_8,A>Y,,fall,-1.23 % (-0.51 ps),-2.06 % (-2.35 ps),+0.54 % (+0.24 ps),-1.13 % (-0.97 ps),0.458
+   inv_16,A>Y,,rise,-1.11 % (-1.04 ps),-2.05 % (-2.26 ps),-0.46 % (-0.38 ps),-1.25 % (-1.16 ps),0.455
+   inv_16,A>Y,,fall,-1.24 % (-0.96 ps),-2.04 % (-2.30 ps),+0.53 % (+0.23 ps),-1.10 % (-0.94 ps),0.452
    mux2_1,A0>X,"A1=0, S=0",rise,-1.89 % (-3.52 ps),-2.06 % (-6.10 ps),+0.55 % (+0.48 ps),+0.63 % (+0.54 ps),0.458
    mux2_1,A0>X,"A1=0, S=0",fall,-4.30 % (-10.67 ps),-4.39 % (-10.90 ps),+1.55 % (+1.44 ps),-1.55 % (-0.84 ps),0.976
    mux2_1,A0>X,"A1=1, S=0",rise,-3.17 % (-5.77 ps),-3.36 % (-9.71 ps),-1.15 % (-0.49 ps),+1.19 % (+1.06 ps),0.746
    mux2_1,A0>X,"A1=1, S=0",fall,-2.71 % (-6.79 ps),-2.81 % (-7.04 ps),+0.66 % (+0.24 ps),+0.82 % (+0.29 ps),0.625
-   mux2_1,A1>X,"A0=0, S=1",rise,-1.89 % (-3.51 ps),-2.07 % (-6.12 ps),+0.54 % (+0.46 ps),+0.62 % (+0.53 ps),0.460
+   mux2_1,A1>X,"A0=0, S=1",rise,-1.89 % (-3.51 ps),-2.07 % (-6.12 ps),+0.54 % (+0.47 ps),+0.62 % (+0.53 ps),0.460
    mux2_1,A1>X,"A0=0, S=1",fall,-4.31 % (-10.70 ps),-4.40 % (-10.93 ps),+1.57 % (+1.46 ps),-1.56 % (-0.86 ps),0.979
    mux2_1,A1>X,"A0=1, S=1",rise,-3.17 % (-5.77 ps),-3.38 % (-9.79 ps),-1.14 % (-0.49 ps),+1.18 % (+1.06 ps),0.752
    mux2_1,A1>X,"A0=1, S=1",fall,-2.71 % (-6.77 ps),-2.81 % (-7.02 ps),+0.67 % (+0.24 ps),+0.83 % (+0.30 ps),0.623
-   mux2_1,S>X,"A0=1, A1=0",rise,-1.45 % (-3.38 ps),-1.52 % (-3.54 ps),+0.54 % (+0.51 ps),+0.59 % (+0.56 ps),0.338
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.46 % (-3.38 ps),-1.52 % (-3.54 ps),+0.54 % (+0.51 ps),+0.59 % (+0.56 ps),0.338
    mux2_1,S>X,"A0=1, A1=0",fall,-2.24 % (-6.10 ps),-2.26 % (-6.58 ps),+0.63 % (+0.75 ps),-0.64 % (-0.32 ps),0.506
    mux2_1,S>X,"A0=0, A1=1",rise,-1.88 % (-3.08 ps),-1.92 % (-5.88 ps),-0.58 % (-0.27 ps),+0.66 % (+0.62 ps),0.426
    mux2_1,S>X,"A0=0, A1=1",fall,-2.67 % (-6.14 ps),-2.70 % (-9.93 ps),-0.71 % (-0.36 ps),+0.65 % (+0.81 ps),0.607
-   nand2_1,A>Y,"B=1",rise,-0.69 % (-0.55 ps),-1.40 % (-1.96 ps),-0.55 % (-0.21 ps),-0.88 % (-0.60 ps),0.312
+   mux2_2,A0>X,"A1=0, S=0",rise,-1.90 % (-4.07 ps),-2.06 % (-4.42 ps),+0.75 % (+0.24 ps),+1.04 % (+0.33 ps),0.457
+   mux2_2,A0>X,"A1=0, S=0",fall,-2.88 % (-7.35 ps),-2.96 % (-7.55 ps),-1.33 % (-0.87 ps),-1.27 % (-0.77 ps),0.663
+   mux2_2,A0>X,"A1=1, S=0",rise,-2.89 % (-5.24 ps),-3.02 % (-6.27 ps),+1.22 % (+0.79 ps),-1.15 % (-0.48 ps),0.672
+   mux2_2,A0>X,"A1=1, S=0",fall,-2.02 % (-5.32 ps),-2.16 % (-6.55 ps),+0.78 % (+0.52 ps),+0.63 % (+0.44 ps),0.481
+   mux2_2,A1>X,"A0=0, S=1",rise,-1.92 % (-4.12 ps),-2.08 % (-4.47 ps),+0.72 % (+0.23 ps),+1.00 % (+0.31 ps),0.463
+   mux2_2,A1>X,"A0=0, S=1",fall,-2.88 % (-7.35 ps),-2.96 % (-7.56 ps),-1.34 % (-0.88 ps),-1.27 % (-0.78 ps),0.663
+   mux2_2,A1>X,"A0=1, S=1",rise,-2.88 % (-5.22 ps),-3.03 % (-6.29 ps),+1.22 % (+0.79 ps),-1.14 % (-0.47 ps),0.673
+   mux2_2,A1>X,"A0=1, S=1",fall,-2.01 % (-5.29 ps),-2.15 % (-6.52 ps),+0.79 % (+0.53 ps),+0.62 % (+0.44 ps),0.478
+   mux2_2,S>X,"A0=1, A1=0",rise,-1.92 % (-4.73 ps),-1.98 % (-4.88 ps),+0.59 % (+0.50 ps),+0.59 % (+0.50 ps),0.440
+   mux2_2,S>X,"A0=1, A1=0",fall,-2.19 % (-6.06 ps),-2.21 % (-6.53 ps),+0.50 % (+0.44 ps),-0.56 % (-0.29 ps),0.491
+   mux2_2,S>X,"A0=0, A1=1",rise,-2.41 % (-4.29 ps),-2.57 % (-7.07 ps),-0.64 % (-0.29 ps),+0.63 % (+0.54 ps),0.572
+   mux2_2,S>X,"A0=0, A1=1",fall,-2.63 % (-6.15 ps),-2.72 % (-8.88 ps),+0.80 % (+0.70 ps),+0.65 % (+0.58 ps),0.605
+   nand2_1,A>Y,"B=1",rise,-0.69 % (-0.55 ps),-1.40 % (-1.96 ps),-0.55 % (-0.21 ps),-0.87 % (-0.60 ps),0.312
    nand2_1,A>Y,"B=1",fall,-0.90 % (-2.46 ps),-1.52 % (-5.12 ps),+0.69 % (+0.27 ps),+0.95 % (+0.37 ps),0.338
    nand2_1,B>Y,"A=1",rise,-0.78 % (-1.10 ps),-1.56 % (-2.20 ps),+0.67 % (+0.27 ps),+0.93 % (+0.37 ps),0.347
    nand2_1,B>Y,"A=1",fall,-0.61 % (-0.51 ps),-1.14 % (-2.10 ps),+0.48 % (+0.19 ps),+0.64 % (+0.25 ps),0.254
+   nand2_2,A>Y,"B=1",rise,-0.90 % (-0.64 ps),-1.65 % (-2.05 ps),-0.45 % (-0.28 ps),-1.01 % (-0.63 ps),0.367
+   nand2_2,A>Y,"B=1",fall,-0.94 % (-2.41 ps),-1.47 % (-4.65 ps),-0.62 % (-0.27 ps),-0.85 % (-0.83 ps),0.326
+   nand2_2,B>Y,"A=1",rise,-0.71 % (-0.56 ps),-1.48 % (-2.16 ps),+0.50 % (+0.21 ps),-0.85 % (-0.82 ps),0.329
+   nand2_2,B>Y,"A=1",fall,-0.72 % (-0.61 ps),-1.24 % (-2.07 ps),-0.54 % (-0.15 ps),+0.51 % (+0.20 ps),0.275
    nand3_1,A>Y,"B=1, C=1",rise,-0.56 % (-0.46 ps),-1.28 % (-1.92 ps),+0.66 % (+0.25 ps),+0.95 % (+0.37 ps),0.284
-   nand3_1,A>Y,"B=1, C=1",fall,+1.17 % (+0.86 ps),-1.55 % (-6.24 ps),-0.52 % (-0.70 ps),+0.64 % (+0.38 ps),0.345
+   nand3_1,A>Y,"B=1, C=1",fall,+1.17 % (+0.87 ps),-1.55 % (-6.24 ps),-0.52 % (-0.70 ps),+0.64 % (+0.38 ps),0.345
    nand3_1,B>Y,"A=1, C=1",rise,-0.60 % (-0.65 ps),-1.26 % (-1.91 ps),+0.80 % (+0.31 ps),+1.03 % (+0.40 ps),0.279
-   nand3_1,B>Y,"A=1, C=1",fall,-0.42 % (-0.62 ps),-0.91 % (-1.82 ps),-0.33 % (-0.22 ps),+0.39 % (+0.28 ps),0.203
-   nand3_1,C>Y,"A=1, B=1",rise,-0.96 % (-1.10 ps),-1.38 % (-2.30 ps),+0.95 % (+0.38 ps),+1.16 % (+0.46 ps),0.306
-   nand3_1,C>Y,"A=1, B=1",fall,-0.71 % (-1.13 ps),-0.98 % (-2.50 ps),+0.20 % (+0.16 ps),+0.35 % (+0.24 ps),0.218
+   nand3_1,B>Y,"A=1, C=1",fall,-0.41 % (-0.62 ps),-0.69 % (-1.38 ps),-0.33 % (-0.22 ps),+0.39 % (+0.28 ps),0.154
+   nand3_1,C>Y,"A=1, B=1",rise,-0.96 % (-1.10 ps),-1.37 % (-2.30 ps),+0.95 % (+0.38 ps),+1.16 % (+0.46 ps),0.306
+   nand3_1,C>Y,"A=1, B=1",fall,-0.71 % (-1.13 ps),-0.98 % (-2.50 ps),+0.20 % (+0.17 ps),+0.35 % (+0.24 ps),0.218
    nor2_1,A>Y,"B=0",rise,-0.97 % (-1.60 ps),-1.54 % (-3.36 ps),+0.47 % (+0.21 ps),+0.61 % (+0.28 ps),0.343
-   nor2_1,A>Y,"B=0",fall,-0.89 % (-0.72 ps),-1.30 % (-1.28 ps),+0.66 % (+0.22 ps),-0.88 % (-0.91 ps),0.289
-   nor2_1,B>Y,"A=0",rise,-1.16 % (-4.42 ps),-1.78 % (-6.76 ps),+0.72 % (+0.33 ps),+0.92 % (+0.42 ps),0.396
+   nor2_1,A>Y,"B=0",fall,-0.90 % (-0.72 ps),-1.30 % (-1.28 ps),+0.66 % (+0.22 ps),-0.88 % (-0.91 ps),0.289
+   nor2_1,B>Y,"A=0",rise,-1.16 % (-4.42 ps),-1.78 % (-6.76 ps),+0.71 % (+0.32 ps),+0.92 % (+0.42 ps),0.396
    nor2_1,B>Y,"A=0",fall,-0.89 % (-0.65 ps),-1.48 % (-1.35 ps),-0.51 % (-0.73 ps),-0.89 % (-0.54 ps),0.330
+   nor2_2,A>Y,"B=0",rise,-1.14 % (-0.99 ps),-1.56 % (-3.07 ps),+0.48 % (+0.21 ps),+0.62 % (+0.27 ps),0.347
+   nor2_2,A>Y,"B=0",fall,-0.87 % (-0.64 ps),-1.53 % (-2.29 ps),-0.47 % (-0.42 ps),-0.95 % (-0.91 ps),0.340
+   nor2_2,B>Y,"A=0",rise,-1.13 % (-3.99 ps),-1.86 % (-6.54 ps),-0.94 % (-0.44 ps),+0.86 % (+0.37 ps),0.413
+   nor2_2,B>Y,"A=0",fall,-1.07 % (-0.49 ps),-1.79 % (-1.44 ps),+0.54 % (+0.72 ps),-0.96 % (-0.52 ps),0.398
    xnor2_1,A>Y,"B=0",rise,-1.02 % (-1.56 ps),-1.46 % (-4.15 ps),-0.13 % (-0.28 ps),+0.37 % (+1.77 ps),0.323
-   xnor2_1,A>Y,"B=0",fall,-0.96 % (-1.24 ps),-1.48 % (-3.98 ps),-0.22 % (-0.13 ps),+0.37 % (+1.27 ps),0.330
-   xnor2_1,A>Y,"B=1",rise,-1.50 % (-2.26 ps),-1.75 % (-5.42 ps),-0.39 % (-0.23 ps),+0.46 % (+0.46 ps),0.389
-   xnor2_1,A>Y,"B=1",fall,-1.04 % (-2.05 ps),-1.22 % (-3.70 ps),-0.15 % (-0.07 ps),+0.26 % (+0.26 ps),0.271
+   xnor2_1,A>Y,"B=0",fall,-0.96 % (-1.24 ps),-1.48 % (-3.98 ps),-0.22 % (-0.13 ps),+0.37 % (+1.27 ps),0.329
+   xnor2_1,A>Y,"B=1",rise,-1.50 % (-2.26 ps),-1.77 % (-5.46 ps),-0.39 % (-0.23 ps),+0.46 % (+0.46 ps),0.392
+   xnor2_1,A>Y,"B=1",fall,-1.04 % (-2.05 ps),-1.22 % (-3.71 ps),-0.15 % (-0.07 ps),+0.26 % (+0.26 ps),0.271
    xnor2_1,B>Y,"A=0",rise,-1.21 % (-3.23 ps),-1.64 % (-2.61 ps),-0.42 % (-0.33 ps),-0.57 % (-0.85 ps),0.364
    xnor2_1,B>Y,"A=0",fall,-1.19 % (-1.32 ps),-1.68 % (-4.02 ps),-0.40 % (-0.17 ps),+0.44 % (+1.30 ps),0.373
    xnor2_1,B>Y,"A=1",rise,-1.70 % (-2.88 ps),-1.81 % (-3.06 ps),-0.55 % (-0.24 ps),+0.48 % (+0.47 ps),0.403
@@ -2049,104 +2415,146 @@ gives the worst proof-point error of every side state and output edge
 6.3 Accuracy at ff
 ------------------
 
-No arc edge missed at ff (``lib/misses/ff.txt`` lists none), and every pin of the eight cells stands in
-the library. Every cell held at 8 × 8. The largest error is 0.967 of the bound, on mux2_1 A0>X (A1 = 0,
-S = 0) and A1>X (A0 = 0, S = 1), output fall, which tie to three digits, with their written delays
-4.35 % low. The following table gives the worst proof-point error of every side state and output edge
+No arc edge missed at ff (``lib/misses/ff.txt`` lists none), and every pin of the nineteen cells stands
+in the library. Every cell held at 8 × 8. The largest error is 0.967 of the bound, on mux2_1 A0>X
+(A1 = 0, S = 0) and A1>X (A0 = 0, S = 1), output fall, which tie to three digits, with their written
+delays 4.35 % low. The eleven new cells reach at most 0.688 (mux2_2 A0>X, A1 = 1, S = 0, output rise).
+Of the 80 rows of the eight earlier cells, 45 differ from those of the run of commit 61dbc84, by at most
+0.025 in share of the bound (a221oi_1 B2>Y, A1 = 1, A2 = 0, B1 = 1, C1 = 0, output fall, 0.283 to
+0.308). The following table gives the worst proof-point error of every side state and output edge
 (``build/libraries/ff/accuracy.md``).
 
 .. csv-table::
    :header: "Cell", "Pin", "Side state", "Output", "Delay, model", "Delay, table", "Slew, model", "Slew, table", "Share of bound"
    :widths: 8, 6, 14, 5, 12, 12, 12, 12, 6
 
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.04 % (-1.12 ps),-1.51 % (-1.72 ps),+0.17 % (+0.10 ps),+0.35 % (+0.20 ps),0.335
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",rise,-1.04 % (-1.12 ps),-1.50 % (-1.72 ps),+0.17 % (+0.10 ps),+0.36 % (+0.20 ps),0.334
    a221oi_1,A1>Y,"A2=1, B1=0, B2=0, C1=0",fall,-1.67 % (-1.36 ps),-1.98 % (-1.41 ps),-0.38 % (-0.15 ps),+0.53 % (+0.32 ps),0.440
-   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.83 % (-0.92 ps),-1.02 % (-1.53 ps),-0.15 % (-0.07 ps),+0.27 % (+0.54 ps),0.228
+   a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",rise,-0.82 % (-0.92 ps),-1.02 % (-1.53 ps),-0.15 % (-0.07 ps),+0.27 % (+0.54 ps),0.228
    a221oi_1,A1>Y,"A2=1, B1=1, B2=0, C1=0",fall,-1.61 % (-1.29 ps),-1.87 % (-1.50 ps),+0.33 % (+0.16 ps),+0.43 % (+0.24 ps),0.416
    a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",rise,+1.03 % (+0.98 ps),-1.24 % (-1.47 ps),-0.17 % (-0.09 ps),+0.35 % (+0.19 ps),0.276
-   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.70 % (-1.18 ps),-2.04 % (-1.41 ps),+0.46 % (+0.15 ps),+0.55 % (+0.32 ps),0.454
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,+0.82 % (+0.86 ps),-1.14 % (-1.62 ps),-0.10 % (-0.06 ps),+0.27 % (+0.17 ps),0.253
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.54 % (-0.96 ps),-1.92 % (-2.22 ps),+0.23 % (+0.09 ps),+0.36 % (+0.14 ps),0.426
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.74 % (-0.89 ps),-1.08 % (-1.56 ps),-0.17 % (-0.15 ps),+0.25 % (+0.55 ps),0.241
-   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.45 % (-0.89 ps),-1.85 % (-2.11 ps),+0.23 % (+0.10 ps),+0.36 % (+0.16 ps),0.410
+   a221oi_1,A1>Y,"A2=1, B1=0, B2=1, C1=0",fall,-1.70 % (-1.18 ps),-2.04 % (-1.41 ps),+0.46 % (+0.15 ps),+0.56 % (+0.33 ps),0.453
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",rise,+0.82 % (+0.86 ps),-1.14 % (-1.62 ps),-0.10 % (-0.05 ps),+0.27 % (+0.17 ps),0.253
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=0, C1=0",fall,-1.54 % (-0.96 ps),-1.92 % (-2.22 ps),+0.23 % (+0.09 ps),+0.36 % (+0.14 ps),0.427
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",rise,-0.75 % (-0.89 ps),-1.08 % (-1.56 ps),-0.17 % (-0.15 ps),+0.25 % (+0.55 ps),0.241
+   a221oi_1,A2>Y,"A1=1, B1=1, B2=0, C1=0",fall,-1.45 % (-0.89 ps),-1.85 % (-2.11 ps),+0.23 % (+0.10 ps),+0.36 % (+0.16 ps),0.411
    a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",rise,+0.85 % (+0.92 ps),-1.02 % (-1.55 ps),-0.12 % (-0.06 ps),+0.26 % (+0.15 ps),0.228
-   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.51 % (-0.92 ps),-1.91 % (-2.16 ps),+0.20 % (+0.07 ps),+0.31 % (+0.15 ps),0.424
-   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-0.86 % (-0.59 ps),-1.12 % (-1.10 ps),-0.46 % (-0.15 ps),+0.36 % (+0.19 ps),0.249
+   a221oi_1,A2>Y,"A1=1, B1=0, B2=1, C1=0",fall,-1.51 % (-0.92 ps),-1.91 % (-2.16 ps),+0.20 % (+0.07 ps),+0.34 % (+0.12 ps),0.424
+   a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",rise,-0.86 % (-0.59 ps),-1.12 % (-1.09 ps),-0.46 % (-0.15 ps),+0.36 % (+0.19 ps),0.248
    a221oi_1,B1>Y,"A1=0, A2=0, B2=1, C1=0",fall,-0.98 % (-0.86 ps),-1.36 % (-1.41 ps),-0.37 % (-0.36 ps),+0.58 % (+0.29 ps),0.302
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,+0.61 % (+0.59 ps),-0.68 % (-0.67 ps),-0.22 % (-0.23 ps),+0.34 % (+0.16 ps),0.152
-   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-0.97 % (-0.71 ps),-1.42 % (-0.87 ps),-0.33 % (-0.39 ps),+0.52 % (+0.31 ps),0.315
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",rise,+0.68 % (+0.66 ps),-0.68 % (-0.67 ps),-0.22 % (-0.23 ps),+0.34 % (+0.16 ps),0.152
+   a221oi_1,B1>Y,"A1=1, A2=0, B2=1, C1=0",fall,-0.97 % (-0.71 ps),-1.42 % (-0.87 ps),-0.34 % (-0.39 ps),+0.51 % (+0.30 ps),0.315
    a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",rise,+0.70 % (+0.67 ps),-0.80 % (-0.56 ps),+0.25 % (+0.11 ps),+0.39 % (+0.16 ps),0.178
-   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.90 % (-0.66 ps),-1.30 % (-0.95 ps),+0.63 % (+0.15 ps),+0.59 % (+0.30 ps),0.290
+   a221oi_1,B1>Y,"A1=0, A2=1, B2=1, C1=0",fall,-0.90 % (-0.66 ps),-1.30 % (-0.95 ps),+0.64 % (+0.15 ps),+0.59 % (+0.30 ps),0.290
    a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",rise,-0.73 % (-0.57 ps),-1.00 % (-1.11 ps),+0.19 % (+0.07 ps),+0.32 % (+0.13 ps),0.222
-   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.80 % (-0.44 ps),-1.27 % (-1.32 ps),+0.29 % (+0.08 ps),+0.36 % (+0.18 ps),0.282
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.56 % (-0.62 ps),-0.82 % (-1.29 ps),-0.21 % (-0.20 ps),+0.32 % (+0.70 ps),0.182
-   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.83 % (-0.47 ps),-1.27 % (-1.34 ps),+0.19 % (+0.07 ps),+0.34 % (+0.20 ps),0.283
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.55 % (-0.54 ps),-0.86 % (-1.07 ps),-0.21 % (-0.22 ps),+0.30 % (+0.14 ps),0.192
-   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.87 % (-0.48 ps),-1.43 % (-1.31 ps),+0.32 % (+0.08 ps),+0.34 % (+0.34 ps),0.318
-   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-0.94 % (-1.53 ps),-1.59 % (-2.58 ps),+0.79 % (+0.21 ps),+0.70 % (+0.30 ps),0.353
+   a221oi_1,B2>Y,"A1=0, A2=0, B1=1, C1=0",fall,-0.80 % (-0.44 ps),-1.27 % (-1.32 ps),+0.31 % (+0.08 ps),+0.34 % (+0.18 ps),0.282
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",rise,-0.56 % (-0.62 ps),-0.82 % (-1.29 ps),-0.22 % (-0.21 ps),+0.30 % (+0.66 ps),0.182
+   a221oi_1,B2>Y,"A1=1, A2=0, B1=1, C1=0",fall,-0.85 % (-0.47 ps),-1.38 % (-1.28 ps),+0.19 % (+0.07 ps),+0.33 % (+0.20 ps),0.308
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",rise,-0.55 % (-0.54 ps),-0.86 % (-1.07 ps),-0.20 % (-0.22 ps),+0.30 % (+0.14 ps),0.191
+   a221oi_1,B2>Y,"A1=0, A2=1, B1=1, C1=0",fall,-0.88 % (-0.48 ps),-1.43 % (-1.31 ps),+0.32 % (+0.08 ps),+0.33 % (+0.34 ps),0.319
+   a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",rise,-0.94 % (-1.53 ps),-1.59 % (-2.58 ps),+0.78 % (+0.21 ps),+0.70 % (+0.30 ps),0.353
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=0",fall,+0.68 % (+0.29 ps),-1.47 % (-0.80 ps),-0.37 % (-0.15 ps),-0.88 % (-0.39 ps),0.327
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",rise,+1.29 % (+0.47 ps),-1.49 % (-1.53 ps),-0.63 % (-0.26 ps),+0.58 % (+0.22 ps),0.331
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.66 % (-0.32 ps),-1.48 % (-0.82 ps),+0.42 % (+0.13 ps),-0.56 % (-0.36 ps),0.328
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+1.17 % (+0.43 ps),-1.49 % (-2.72 ps),+0.89 % (+0.26 ps),+1.02 % (+0.30 ps),0.331
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=0",fall,-0.66 % (-0.32 ps),-1.48 % (-0.82 ps),+0.42 % (+0.13 ps),-0.56 % (-0.32 ps),0.328
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",rise,+1.17 % (+0.43 ps),-1.49 % (-2.72 ps),+0.90 % (+0.26 ps),+1.03 % (+0.30 ps),0.331
    a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=0",fall,-0.68 % (-0.33 ps),-1.54 % (-0.84 ps),-0.37 % (-0.15 ps),-0.85 % (-0.38 ps),0.343
    a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",rise,-1.29 % (-2.51 ps),-1.60 % (-3.11 ps),-0.64 % (-0.26 ps),+0.53 % (+0.20 ps),0.356
    a221oi_1,C1>Y,"A1=0, A2=0, B1=1, B2=0",fall,-0.66 % (-0.32 ps),-1.46 % (-0.81 ps),+0.43 % (+0.13 ps),-0.56 % (-0.36 ps),0.325
    a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",rise,-1.21 % (-1.03 ps),-1.57 % (-1.34 ps),-0.33 % (-0.39 ps),+0.40 % (+0.23 ps),0.349
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.61 % (-0.30 ps),-1.44 % (-0.81 ps),+0.75 % (+0.15 ps),-0.57 % (-0.45 ps),0.319
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.38 % (-1.59 ps),-1.63 % (-1.17 ps),+0.26 % (+0.14 ps),-0.51 % (-0.44 ps),0.362
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=1, B2=0",fall,-0.61 % (-0.30 ps),-1.45 % (-0.82 ps),+0.77 % (+0.15 ps),-0.57 % (-0.45 ps),0.322
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",rise,-1.38 % (-1.59 ps),-1.63 % (-1.17 ps),+0.26 % (+0.14 ps),-0.51 % (-0.44 ps),0.361
    a221oi_1,C1>Y,"A1=0, A2=1, B1=1, B2=0",fall,-0.68 % (-0.33 ps),-1.51 % (-0.84 ps),+0.45 % (+0.13 ps),-0.60 % (-0.38 ps),0.335
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",rise,+1.63 % (+0.50 ps),-1.58 % (-2.91 ps),-0.55 % (-0.85 ps),+0.83 % (+0.24 ps),0.351
    a221oi_1,C1>Y,"A1=0, A2=0, B1=0, B2=1",fall,-0.68 % (-0.33 ps),-1.52 % (-0.83 ps),-0.39 % (-0.16 ps),-0.86 % (-0.38 ps),0.338
-   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.38 % (-1.59 ps),-1.63 % (-1.17 ps),+0.26 % (+0.14 ps),-0.51 % (-0.44 ps),0.362
+   a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",rise,-1.38 % (-1.59 ps),-1.63 % (-1.17 ps),+0.26 % (+0.14 ps),-0.51 % (-0.44 ps),0.361
    a221oi_1,C1>Y,"A1=1, A2=0, B1=0, B2=1",fall,-0.68 % (-0.33 ps),-1.51 % (-0.84 ps),+0.45 % (+0.13 ps),-0.60 % (-0.38 ps),0.335
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.82 % (+0.61 ps),-1.66 % (-2.58 ps),-0.71 % (-0.32 ps),+0.67 % (+0.25 ps),0.369
-   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.73 % (-0.35 ps),-1.57 % (-0.85 ps),-0.39 % (-0.16 ps),-0.83 % (-0.37 ps),0.348
-   buf_8,A>X,,rise,-1.83 % (-0.83 ps),-2.08 % (-1.89 ps),-0.61 % (-0.13 ps),-0.79 % (-0.17 ps),0.462
-   buf_8,A>X,,fall,-2.04 % (-1.00 ps),-2.26 % (-2.21 ps),-0.50 % (-0.11 ps),-0.65 % (-0.14 ps),0.501
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",rise,+1.82 % (+0.61 ps),-1.66 % (-2.58 ps),-0.72 % (-0.33 ps),+0.72 % (+0.26 ps),0.369
+   a221oi_1,C1>Y,"A1=0, A2=1, B1=0, B2=1",fall,-0.74 % (-0.36 ps),-1.54 % (-0.84 ps),-0.38 % (-0.16 ps),-0.83 % (-0.37 ps),0.343
+   buf_1,A>X,,rise,-1.77 % (-0.87 ps),-2.20 % (-1.98 ps),-0.51 % (-0.12 ps),+0.55 % (+0.21 ps),0.489
+   buf_1,A>X,,fall,-2.05 % (-1.03 ps),-2.46 % (-2.17 ps),+1.01 % (+0.13 ps),+0.37 % (+0.17 ps),0.547
+   buf_2,A>X,,rise,-1.95 % (-0.95 ps),-2.28 % (-2.16 ps),-0.54 % (-0.11 ps),+0.53 % (+0.20 ps),0.507
+   buf_2,A>X,,fall,-2.31 % (-1.18 ps),-2.44 % (-1.25 ps),-0.44 % (-0.10 ps),+0.48 % (+0.10 ps),0.543
+   buf_4,A>X,,rise,-2.03 % (-1.28 ps),-2.21 % (-1.40 ps),-0.36 % (-0.10 ps),-0.58 % (-0.14 ps),0.491
+   buf_4,A>X,,fall,-1.89 % (-0.93 ps),-2.16 % (-2.09 ps),-0.47 % (-0.10 ps),-0.61 % (-0.13 ps),0.480
+   buf_8,A>X,,rise,-1.82 % (-0.83 ps),-2.13 % (-2.05 ps),-0.61 % (-0.13 ps),-0.79 % (-0.17 ps),0.473
+   buf_8,A>X,,fall,-2.05 % (-1.01 ps),-2.26 % (-2.21 ps),-0.50 % (-0.11 ps),-0.65 % (-0.14 ps),0.501
+   buf_16,A>X,,rise,-1.78 % (-0.79 ps),-2.08 % (-1.86 ps),-0.59 % (-0.13 ps),-0.79 % (-0.17 ps),0.461
+   buf_16,A>X,,fall,-2.01 % (-0.97 ps),-2.22 % (-2.14 ps),-0.60 % (-0.13 ps),-0.79 % (-0.16 ps),0.494
    inv_1,A>Y,,rise,-0.93 % (-0.37 ps),-1.66 % (-0.66 ps),-0.25 % (-0.10 ps),-0.96 % (-0.43 ps),0.366
-   inv_1,A>Y,,fall,-0.97 % (-0.41 ps),-1.71 % (-0.85 ps),+0.35 % (+0.14 ps),-1.01 % (-0.40 ps),0.380
+   inv_1,A>Y,,fall,-0.97 % (-0.42 ps),-1.71 % (-0.85 ps),+0.35 % (+0.15 ps),-0.97 % (-0.39 ps),0.381
+   inv_2,A>Y,,rise,-1.20 % (-0.43 ps),-1.83 % (-0.79 ps),+0.26 % (+0.18 ps),-1.02 % (-0.43 ps),0.406
+   inv_2,A>Y,,fall,-1.18 % (-0.46 ps),-1.91 % (-0.87 ps),+0.33 % (+0.20 ps),-0.99 % (-0.38 ps),0.424
+   inv_4,A>Y,,rise,+1.05 % (+0.88 ps),-1.77 % (-0.73 ps),-0.31 % (-0.11 ps),-1.03 % (-0.42 ps),0.392
+   inv_4,A>Y,,fall,-1.28 % (-0.48 ps),-1.99 % (-0.88 ps),-0.34 % (-0.21 ps),-1.09 % (-0.40 ps),0.443
+   inv_8,A>Y,,rise,+1.07 % (+0.88 ps),-1.93 % (-0.79 ps),+0.27 % (+0.18 ps),-1.02 % (-0.41 ps),0.429
+   inv_8,A>Y,,fall,-1.19 % (-0.65 ps),-1.97 % (-0.86 ps),-0.32 % (-0.19 ps),-1.05 % (-0.39 ps),0.437
+   inv_16,A>Y,,rise,-1.36 % (-0.46 ps),-2.00 % (-0.81 ps),+0.27 % (+0.17 ps),-1.04 % (-0.42 ps),0.444
+   inv_16,A>Y,,fall,-1.35 % (-0.50 ps),-2.05 % (-0.89 ps),+0.30 % (+0.17 ps),-0.99 % (-0.36 ps),0.456
    mux2_1,A0>X,"A1=0, S=0",rise,-2.40 % (-1.92 ps),-2.50 % (-2.00 ps),+0.45 % (+0.18 ps),+0.52 % (+0.21 ps),0.556
    mux2_1,A0>X,"A1=0, S=0",fall,-4.24 % (-4.32 ps),-4.35 % (-4.44 ps),+0.97 % (+0.40 ps),+0.89 % (+0.37 ps),0.967
    mux2_1,A0>X,"A1=1, S=0",rise,-3.58 % (-2.78 ps),-3.68 % (-2.86 ps),+0.80 % (+0.34 ps),+0.87 % (+0.37 ps),0.819
    mux2_1,A0>X,"A1=1, S=0",fall,-3.00 % (-3.10 ps),-3.12 % (-3.23 ps),-0.65 % (-0.16 ps),+0.42 % (+0.16 ps),0.694
    mux2_1,A1>X,"A0=0, S=1",rise,-2.40 % (-1.92 ps),-2.50 % (-2.00 ps),+0.45 % (+0.18 ps),+0.52 % (+0.21 ps),0.556
-   mux2_1,A1>X,"A0=0, S=1",fall,-4.24 % (-4.33 ps),-4.35 % (-4.44 ps),+0.98 % (+0.41 ps),+0.90 % (+0.37 ps),0.967
-   mux2_1,A1>X,"A0=1, S=1",rise,-3.59 % (-2.79 ps),-3.70 % (-2.87 ps),-1.55 % (-0.32 ps),+0.86 % (+0.36 ps),0.821
-   mux2_1,A1>X,"A0=1, S=1",fall,-2.99 % (-3.09 ps),-3.12 % (-3.22 ps),-0.65 % (-0.16 ps),+0.41 % (+0.16 ps),0.693
-   mux2_1,S>X,"A0=1, A1=0",rise,-1.72 % (-1.56 ps),-1.78 % (-1.74 ps),-0.84 % (-0.19 ps),+0.46 % (+0.25 ps),0.405
+   mux2_1,A1>X,"A0=0, S=1",fall,-4.24 % (-4.32 ps),-4.35 % (-4.44 ps),+0.99 % (+0.41 ps),+0.90 % (+0.37 ps),0.967
+   mux2_1,A1>X,"A0=1, S=1",rise,-3.59 % (-2.79 ps),-3.69 % (-2.87 ps),-1.56 % (-0.32 ps),+0.86 % (+0.36 ps),0.821
+   mux2_1,A1>X,"A0=1, S=1",fall,-2.99 % (-3.09 ps),-3.12 % (-3.22 ps),-0.65 % (-0.16 ps),+0.42 % (+0.16 ps),0.693
+   mux2_1,S>X,"A0=1, A1=0",rise,-1.75 % (-1.65 ps),-1.81 % (-1.78 ps),-0.84 % (-0.19 ps),+0.46 % (+0.25 ps),0.405
    mux2_1,S>X,"A0=1, A1=0",fall,-2.46 % (-2.80 ps),-2.48 % (-2.83 ps),+0.55 % (+0.31 ps),+0.53 % (+0.30 ps),0.558
-   mux2_1,S>X,"A0=0, A1=1",rise,-2.31 % (-1.62 ps),-2.35 % (-2.79 ps),-0.91 % (-0.19 ps),+0.47 % (+0.26 ps),0.522
+   mux2_1,S>X,"A0=0, A1=1",rise,-2.31 % (-1.62 ps),-2.33 % (-2.77 ps),-0.91 % (-0.19 ps),+0.47 % (+0.26 ps),0.519
    mux2_1,S>X,"A0=0, A1=1",fall,-2.91 % (-2.81 ps),-3.07 % (-4.37 ps),+0.56 % (+0.31 ps),+0.58 % (+0.33 ps),0.683
+   mux2_2,A0>X,"A1=0, S=0",rise,-2.13 % (-1.72 ps),-2.22 % (-1.79 ps),+0.47 % (+0.13 ps),+0.47 % (+0.13 ps),0.492
+   mux2_2,A0>X,"A1=0, S=0",fall,-2.93 % (-3.10 ps),-3.02 % (-3.20 ps),-0.77 % (-0.24 ps),+1.42 % (+0.28 ps),0.670
+   mux2_2,A0>X,"A1=1, S=0",rise,-3.01 % (-2.33 ps),-3.09 % (-2.40 ps),-1.26 % (-0.26 ps),-1.36 % (-0.28 ps),0.688
+   mux2_2,A0>X,"A1=1, S=0",fall,-2.18 % (-2.39 ps),-2.28 % (-2.49 ps),-0.82 % (-0.18 ps),+1.23 % (+0.21 ps),0.507
+   mux2_2,A1>X,"A0=0, S=1",rise,-2.12 % (-1.71 ps),-2.21 % (-2.92 ps),+0.45 % (+0.12 ps),+0.47 % (+0.13 ps),0.491
+   mux2_2,A1>X,"A0=0, S=1",fall,-2.93 % (-3.10 ps),-3.02 % (-3.20 ps),-0.78 % (-0.24 ps),+1.43 % (+0.29 ps),0.671
+   mux2_2,A1>X,"A0=1, S=1",rise,-3.00 % (-2.33 ps),-3.09 % (-2.40 ps),-1.25 % (-0.26 ps),-1.34 % (-0.28 ps),0.687
+   mux2_2,A1>X,"A0=1, S=1",fall,-2.17 % (-2.38 ps),-2.27 % (-2.48 ps),+1.08 % (+0.19 ps),+1.27 % (+0.22 ps),0.505
+   mux2_2,S>X,"A0=1, A1=0",rise,-2.14 % (-2.25 ps),-2.25 % (-2.50 ps),+0.48 % (+0.19 ps),+0.46 % (+0.18 ps),0.501
+   mux2_2,S>X,"A0=1, A1=0",fall,-2.33 % (-2.70 ps),-2.45 % (-3.64 ps),+0.38 % (+0.15 ps),-0.67 % (-0.17 ps),0.545
+   mux2_2,S>X,"A0=0, A1=1",rise,-2.70 % (-3.01 ps),-2.94 % (-3.28 ps),+0.52 % (+0.21 ps),+0.55 % (+0.22 ps),0.654
+   mux2_2,S>X,"A0=0, A1=1",fall,-2.79 % (-2.74 ps),-2.82 % (-3.67 ps),-0.70 % (-0.19 ps),-0.68 % (-0.19 ps),0.626
    nand2_1,A>Y,"B=1",rise,-0.72 % (-0.31 ps),-1.54 % (-0.77 ps),-0.30 % (-0.13 ps),-0.90 % (-0.43 ps),0.343
    nand2_1,A>Y,"B=1",fall,+1.43 % (+0.31 ps),-1.46 % (-2.13 ps),+0.68 % (+0.15 ps),-0.75 % (-0.44 ps),0.325
    nand2_1,B>Y,"A=1",rise,-0.53 % (-0.29 ps),-1.23 % (-0.73 ps),-0.29 % (-0.14 ps),-0.90 % (-0.45 ps),0.273
-   nand2_1,B>Y,"A=1",fall,-0.73 % (-0.30 ps),-1.09 % (-0.84 ps),-0.23 % (-0.09 ps),+0.35 % (+0.21 ps),0.243
-   nand3_1,A>Y,"B=1, C=1",rise,+0.60 % (+0.22 ps),-1.44 % (-0.76 ps),-0.28 % (-0.13 ps),-0.81 % (-0.41 ps),0.319
-   nand3_1,A>Y,"B=1, C=1",fall,+1.65 % (+0.52 ps),-1.51 % (-2.68 ps),-0.55 % (-0.18 ps),+0.74 % (+0.27 ps),0.337
+   nand2_1,B>Y,"A=1",fall,-0.74 % (-0.30 ps),-1.14 % (-0.87 ps),-0.23 % (-0.09 ps),+0.35 % (+0.21 ps),0.252
+   nand2_2,A>Y,"B=1",rise,-1.01 % (-0.38 ps),-1.79 % (-0.79 ps),-0.36 % (-0.14 ps),-0.95 % (-0.42 ps),0.398
+   nand2_2,A>Y,"B=1",fall,+0.80 % (+0.69 ps),-1.39 % (-1.91 ps),-0.30 % (-0.12 ps),-0.80 % (-0.44 ps),0.308
+   nand2_2,B>Y,"A=1",rise,-0.65 % (-0.35 ps),-1.51 % (-0.81 ps),-0.32 % (-0.14 ps),-0.98 % (-0.46 ps),0.336
+   nand2_2,B>Y,"A=1",fall,-0.70 % (-0.26 ps),-0.99 % (-0.61 ps),-0.33 % (-0.11 ps),-0.44 % (-0.16 ps),0.220
+   nand3_1,A>Y,"B=1, C=1",rise,-0.56 % (-0.26 ps),-1.44 % (-0.76 ps),-0.28 % (-0.13 ps),-0.81 % (-0.41 ps),0.320
+   nand3_1,A>Y,"B=1, C=1",fall,+1.65 % (+0.51 ps),-1.51 % (-2.68 ps),-0.55 % (-0.18 ps),+0.73 % (+0.27 ps),0.337
    nand3_1,B>Y,"A=1, C=1",rise,-0.52 % (-0.29 ps),-1.26 % (-0.79 ps),+0.51 % (+0.12 ps),-0.73 % (-0.39 ps),0.280
-   nand3_1,B>Y,"A=1, C=1",fall,+0.51 % (+0.49 ps),-0.61 % (-0.39 ps),+0.46 % (+0.12 ps),+0.56 % (+0.15 ps),0.136
-   nand3_1,C>Y,"A=1, B=1",rise,-0.84 % (-0.41 ps),-1.34 % (-0.81 ps),+0.74 % (+0.14 ps),-0.70 % (-0.39 ps),0.299
-   nand3_1,C>Y,"A=1, B=1",fall,-0.95 % (-0.63 ps),-1.08 % (-0.72 ps),-0.29 % (-0.09 ps),+0.40 % (+0.16 ps),0.241
-   nor2_1,A>Y,"B=0",rise,-1.02 % (-0.42 ps),-1.28 % (-0.59 ps),+0.34 % (+0.10 ps),+0.40 % (+0.16 ps),0.285
+   nand3_1,B>Y,"A=1, C=1",fall,+0.51 % (+0.50 ps),-0.61 % (-0.39 ps),+0.46 % (+0.12 ps),+0.56 % (+0.15 ps),0.136
+   nand3_1,C>Y,"A=1, B=1",rise,-0.84 % (-0.41 ps),-1.35 % (-0.81 ps),+0.73 % (+0.14 ps),-0.70 % (-0.39 ps),0.299
+   nand3_1,C>Y,"A=1, B=1",fall,-0.95 % (-0.63 ps),-1.08 % (-0.72 ps),-0.28 % (-0.09 ps),+0.40 % (+0.16 ps),0.241
+   nor2_1,A>Y,"B=0",rise,-1.02 % (-0.42 ps),-1.25 % (-0.57 ps),+0.34 % (+0.10 ps),+0.39 % (+0.22 ps),0.279
    nor2_1,A>Y,"B=0",fall,-0.72 % (-0.45 ps),-1.47 % (-1.03 ps),-0.39 % (-0.16 ps),-0.91 % (-0.42 ps),0.327
-   nor2_1,B>Y,"A=0",rise,-1.00 % (-1.61 ps),-1.67 % (-2.69 ps),+0.89 % (+0.20 ps),-0.67 % (-0.47 ps),0.371
+   nor2_1,B>Y,"A=0",rise,-1.00 % (-1.60 ps),-1.67 % (-2.68 ps),+0.89 % (+0.20 ps),-0.67 % (-0.47 ps),0.370
    nor2_1,B>Y,"A=0",fall,+0.87 % (+0.35 ps),-1.64 % (-0.84 ps),-0.43 % (-0.17 ps),-0.95 % (-0.40 ps),0.364
+   nor2_2,A>Y,"B=0",rise,-1.18 % (-0.51 ps),-1.38 % (-0.56 ps),-0.27 % (-0.11 ps),+0.45 % (+0.15 ps),0.306
+   nor2_2,A>Y,"B=0",fall,-0.82 % (-0.47 ps),-1.58 % (-0.90 ps),+0.76 % (+0.15 ps),-0.92 % (-0.40 ps),0.350
+   nor2_2,B>Y,"A=0",rise,+2.01 % (+0.39 ps),-1.68 % (-2.52 ps),-0.90 % (-0.17 ps),-0.79 % (-0.62 ps),0.374
+   nor2_2,B>Y,"A=0",fall,-1.07 % (-0.43 ps),-1.87 % (-0.87 ps),+0.79 % (+0.14 ps),-0.95 % (-0.38 ps),0.416
    xnor2_1,A>Y,"B=0",rise,-1.09 % (-0.68 ps),-1.45 % (-1.59 ps),+0.31 % (+0.10 ps),+0.35 % (+0.77 ps),0.322
-   xnor2_1,A>Y,"B=0",fall,-1.01 % (-0.57 ps),-1.44 % (-1.50 ps),+0.28 % (+0.07 ps),+0.30 % (+0.15 ps),0.319
-   xnor2_1,A>Y,"B=1",rise,-1.92 % (-1.24 ps),-2.09 % (-2.30 ps),-0.57 % (-0.14 ps),+0.38 % (+0.26 ps),0.465
+   xnor2_1,A>Y,"B=0",fall,-1.01 % (-0.57 ps),-1.43 % (-1.50 ps),+0.29 % (+0.07 ps),+0.30 % (+0.15 ps),0.319
+   xnor2_1,A>Y,"B=1",rise,-1.92 % (-1.24 ps),-2.10 % (-2.52 ps),-0.57 % (-0.14 ps),+0.38 % (+0.26 ps),0.466
    xnor2_1,A>Y,"B=1",fall,-1.24 % (-0.96 ps),-1.37 % (-1.15 ps),-0.15 % (-0.05 ps),+0.24 % (+0.16 ps),0.304
    xnor2_1,B>Y,"A=0",rise,-1.17 % (-0.92 ps),-1.66 % (-1.04 ps),-0.50 % (-0.20 ps),-0.53 % (-0.26 ps),0.369
-   xnor2_1,B>Y,"A=0",fall,-1.34 % (-0.64 ps),-1.67 % (-1.53 ps),+0.34 % (+0.08 ps),+0.34 % (+0.48 ps),0.372
-   xnor2_1,B>Y,"A=1",rise,-2.09 % (-1.49 ps),-2.23 % (-1.59 ps),-0.47 % (-0.15 ps),+0.39 % (+0.17 ps),0.495
+   xnor2_1,B>Y,"A=0",fall,-1.34 % (-0.64 ps),-1.72 % (-1.57 ps),+0.34 % (+0.08 ps),+0.34 % (+0.48 ps),0.381
+   xnor2_1,B>Y,"A=1",rise,-2.09 % (-1.49 ps),-2.23 % (-1.59 ps),-0.48 % (-0.15 ps),+0.39 % (+0.17 ps),0.494
    xnor2_1,B>Y,"A=1",fall,-0.78 % (-0.72 ps),-1.23 % (-1.37 ps),-0.22 % (-0.08 ps),+0.38 % (+0.24 ps),0.273
 
 6.4 Logical effort over the corners
 -----------------------------------
 
-The effort table of each corner is committed as ``lib/effort/<corner>.md``. The following table sets
-its main figures side by side. tau is the slope per unit h of inv_1's delay at s_ref, and the hand tau
-is C_inv VDD / (K_n (VDD - Vth_n)^2) from the sweep of inv_1's nMOS at the corner's section and
-temperature. The g and p of nand3_1 B are those of its one side state (A = C = 1).
+The effort table of each corner from ``make libraries`` at commit f8a7cb3 is committed as
+``lib/effort/<corner>.md``. The following table sets its main figures side by side. They are those of
+the run of commit 61dbc84 but for the hand tau of ss (21.465 ps against 21.466 ps), the tau of ff
+(6.010 ps against 6.009 ps) and the rise p of nand3_1 B at tt and ff and its fall p at ss, each in the
+last digit. tau is the slope per unit h of inv_1's delay at s_ref, and the hand tau is C_inv VDD / (K_n
+(VDD - Vth_n)^2) from the sweep of inv_1's nMOS at the corner's section and temperature. The g and p of
+nand3_1 B are those of its one side state (A = C = 1).
 
 .. list-table::
    :header-rows: 1
@@ -2159,11 +2567,11 @@ temperature. The g and p of nand3_1 B are those of its one side state (A = C = 1
    * - tau
      - 8.602 ps
      - 12.963 ps
-     - 6.009 ps
+     - 6.010 ps
      - 2.16
    * - hand tau
      - 13.136 ps
-     - 21.466 ps
+     - 21.465 ps
      - 8.832 ps
      - 2.43
    * - tau / hand tau
@@ -2192,19 +2600,44 @@ temperature. The g and p of nand3_1 B are those of its one side state (A = C = 1
      - 1.003 / 2.275
      -
    * - nand3_1 B p, output rise / fall
-     - 4.535 / 6.751
-     - 4.732 / 7.332
-     - 4.225 / 6.524
+     - 4.536 / 6.751
+     - 4.732 / 7.331
+     - 4.226 / 6.524
      -
 
 ``walef devices`` at 27 °C (section 3.2) gives inv_1's nMOS (0.74 µm / 0.13 µm) a spread of 36.9 % in K
 (3.9556e-4 to 5.7667e-4 A/V²) and 45.1 mV in Vth (0.3989 V to 0.4440 V) over the three sections at one
 temperature. The corners add supply and temperature to that spread. At 125 °C the sweep's K_n falls to
 2.8440e-4 A/V² and its Vth_n to 0.3493 V, and the hand tau of ss is 2.43 times that of ff, against 2.16
-for the fitted tau. g moves by under 0.1 between corners on 92 of the 120 rows of the effort tables, and
-by at most 0.17 (xnor2_1 B>Y with A = 0, output rise, 3.273 at tt and 3.101 at ff), because it is a
-ratio of delays of cells of the same corner, while tau, s_ref and s_max scale together by a factor of
-about 2.1.
+for the fitted tau. g moves by under 0.1 between corners on 146 of the 174 rows of the effort tables,
+every one of the 54 rows of the new cells among them, and by at most 0.17 (xnor2_1 B>Y with A = 0,
+output rise, 3.273 at tt and 3.101 at ff), because it is a ratio of delays of cells of the same corner,
+while tau, s_ref and s_max scale together by a factor of about 2.1. The rows of the new cells that move
+most are nand2_2's fall (1.385 to 1.456 on A, 1.426 to 1.502 on B) and nor2_2 A's rise (1.948 to 1.875).
+
+The drive-strength families of section 5.3 depart from a size-independent g and p by nearly the same
+amount at every corner. The following table gives the spread of the mean g and p across the sizes of
+each family and pin, in percent of the smallest size's value, from the family tables of
+``lib/effort/<corner>.md``.
+
+.. csv-table::
+   :header: "Family, pin", "Sizes", "g spread, tt", "g spread, ss", "g spread, ff", "p spread, tt", "p spread, ss", "p spread, ff"
+
+   "inv A>Y","1 to 16","15.3 %","16.3 %","14.4 %","11.5 %","12.1 %","11.3 %"
+   "buf A>X","1 to 16","51.1 %","52.1 %","49.6 %","20.8 %","19.3 %","22.3 %"
+   "nand2 A>Y","1, 2","7.8 %","8.1 %","7.3 %","9.9 %","10.7 %","9.5 %"
+   "nand2 B>Y","1, 2","7.8 %","8.3 %","7.1 %","10.3 %","11.0 %","10.2 %"
+   "nor2 A>Y","1, 2","8.3 %","9.1 %","8.2 %","10.7 %","11.2 %","9.9 %"
+   "nor2 B>Y","1, 2","8.8 %","9.1 %","8.3 %","10.4 %","11.5 %","9.8 %"
+   "mux2 A0>X","1, 2","35.7 %","35.0 %","36.4 %","12.9 %","11.8 %","14.0 %"
+   "mux2 A1>X","1, 2","38.2 %","37.6 %","36.5 %","14.1 %","12.9 %","14.0 %"
+   "mux2 S>X","1, 2","38.7 %","38.7 %","38.5 %","9.5 %","8.8 %","9.9 %"
+
+The spread of g moves by at most 2.5 points between corners (buf, 49.6 % at ff to 52.1 % at ss) and that
+of p by at most 3.0 points (buf, 19.3 % at ss to 22.3 % at ff). At ss the single-stage families spread
+most in g (inv 16.3 %, nand2 8.1 % and 8.3 %, nor2 9.1 %) and at ff least (14.4 %, 7.3 % and 7.1 %, 8.2 %
+and 8.3 %). At ff mux2_2 A1 is slowest with A0 = 0 as mux2_2 A0 is with A1 = 0, so its row agrees with
+that of A0 (36.4 % and 36.5 % in g), while at tt and ss A1 is tabled with A0 = 1 (section 5.3).
 
 6.5 Sign-off
 ------------
@@ -2276,82 +2709,95 @@ edges. Each run writes ``summary.txt`` beside its report, and ``make libraries``
 of its whole fit at every corner as ``lib/check/<corner>.txt``.
 
 The figures of this section come from the check that ``make libraries`` ran on the whole fit of
-every corner at commit 61dbc84 (2026-12-20; ``build/libraries/<corner>/check/check.txt``, whose
+every corner at commit f8a7cb3 (2026-12-21; ``build/libraries/<corner>/check/check.txt``, whose
 summaries are committed as ``lib/check/<corner>.txt``), with sta and the mapping on the library of that
-run, which is byte for byte the committed one. Each check made 234 chained runs. At ss, 84 of 84 gates
+run, which is byte for byte the committed one. Each check made 242 chained runs. At ss, 108 of 108 gates
 passed. The calculator timed every path but ``xnor_a``, which it named with ``stage 1 xnor2_1 A>Y input
 slew 15.00 ps below the ss domain's 16.86 ps``, and sta timed ``xnor_a`` at the simulator's slowest
-states. At ff, 90 of 90 gates passed, and the calculator timed every path. The sample fit files that
+states. At ff, 114 of 114 gates passed, and the calculator timed every path. The sample fit files that
 the same run wrote at ss and ff are byte for byte those of the whole fits for the same four cells, so
 the calculator gives the same figures from them. By the rule above, CI gates the calculator only on
-the paths of the sample's cells that lie inside the domain, as the last column of the tables gives.
-In the clean-clone CI run of commit 5d62371 (8 cores), ``make check-corners`` passed 36 of 36 gates
-at ss, with the calculator on ``sample_all`` and ``sample_xnor_b``, and 42 of 42 at ff, with the
-calculator also on ``xnor_a``. The
-figures of the earlier check with a straight input ramp are in the before and after table of section
-2.3.
+the paths of the sample's cells that lie inside the domain, as the last column of the tables gives. The
+three ``sizes`` paths hold cells outside the sample, so CI gates them on sta alone. In the clean-clone
+CI run of commit 5d62371 (8 cores), on the path file of that commit without the ``sizes`` paths,
+``make check-corners`` passed 36 of 36 gates at ss, with the calculator on ``sample_all`` and
+``sample_xnor_b``, and 42 of 42 at ff, with the calculator also on ``xnor_a``. No CI run of the path
+file of commit f8a7cb3 is given here. The figures of the earlier check with a straight input ramp are
+in the before and after table of section 2.3.
 
 The calculator's states were the simulator's slowest on every path and edge of the three corners but
-two. At ss on ``wide`` with a falling input, the simulator's slowest has A0 = 0 at mux2_1, where the
-calculator took A0 = 1 (642.10 ps against 642.07 ps in ngspice). At ff on ``sample_all`` with a rising
-input, it has B = 1 at xnor2_1 and a rising output, where the calculator took B = 0 and a falling one
-(180.94 ps against 179.77 ps). Their slowest-against-slowest gates gave -0.74 % and +0.24 %. The
-following tables give the whole paths in ps, with the calculator from the whole fit and the gates that
-CI applies.
+two, the same two as in the run of commit 61dbc84. At ss on ``wide`` with a falling input, the
+simulator's slowest has A0 = 0 at mux2_1, where the calculator took A0 = 1 (642.10 ps against 642.07 ps
+in ngspice). At ff on ``sample_all`` with a rising input, it has B = 1 at xnor2_1 and a rising output,
+where the calculator took B = 0 and a falling one (180.94 ps against 179.77 ps). Their
+slowest-against-slowest gates gave -0.73 % and +0.24 %. The following tables give the whole paths in ps,
+with the calculator from the whole fit and the gates that CI applies.
 
 .. csv-table:: ss
    :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
 
    "example, rise", "rise>rise", "271.13", "263.78", "-2.71 %", "263.90", "-2.67 %", "sta"
-   "example, fall", "fall>fall", "386.48", "373.60", "-3.33 %", "373.74", "-3.30 %", "sta"
-   "xnor_a, rise", "rise>fall", "229.42", "226.04", "-1.47 %", "-", "-", "sta"
-   "xnor_a, fall", "fall>fall", "262.90", "262.23", "-0.26 %", "-", "-", "sta"
+   "example, fall", "fall>fall", "386.48", "373.59", "-3.34 %", "373.74", "-3.30 %", "sta"
+   "xnor_a, rise", "rise>fall", "229.42", "226.05", "-1.47 %", "-", "-", "sta"
+   "xnor_a, fall", "fall>fall", "262.90", "262.23", "-0.25 %", "-", "-", "sta"
    "mux_select, rise", "rise>rise", "676.25", "671.64", "-0.68 %", "672.10", "-0.61 %", "sta"
    "mux_select, fall", "fall>rise", "726.95", "722.83", "-0.57 %", "723.11", "-0.53 %", "sta"
    "buf_driving, rise", "rise>rise", "564.65", "570.94", "+1.11 %", "571.12", "+1.15 %", "sta"
-   "buf_driving, fall", "fall>fall", "282.25", "281.31", "-0.33 %", "281.46", "-0.28 %", "sta"
-   "buf_driven, rise", "rise>fall", "486.46", "483.95", "-0.52 %", "484.45", "-0.41 %", "sta"
-   "buf_driven, fall", "fall>rise", "633.52", "636.35", "+0.45 %", "637.66", "+0.65 %", "sta"
-   "aoi_chain, rise", "rise>fall", "688.26", "659.36", "-4.20 %", "659.78", "-4.14 %", "sta"
+   "buf_driving, fall", "fall>fall", "282.25", "281.31", "-0.33 %", "281.47", "-0.28 %", "sta"
+   "buf_driven, rise", "rise>fall", "486.46", "483.99", "-0.51 %", "484.49", "-0.41 %", "sta"
+   "buf_driven, fall", "fall>rise", "633.52", "636.33", "+0.44 %", "637.63", "+0.65 %", "sta"
+   "aoi_chain, rise", "rise>fall", "688.26", "659.37", "-4.20 %", "659.79", "-4.14 %", "sta"
    "aoi_chain, fall", "fall>rise", "563.34", "539.50", "-4.23 %", "540.05", "-4.13 %", "sta"
    "long, rise", "rise>rise", "651.06", "648.90", "-0.33 %", "649.49", "-0.24 %", "sta"
-   "long, fall", "fall>rise", "653.35", "674.18", "+3.19 %", "651.25", "-0.32 %", "sta"
-   "wide, rise", "rise>rise", "559.66", "554.11", "-0.99 %", "552.20", "-1.33 %", "sta"
-   "wide, fall", "fall>rise", "642.07", "645.83", "+0.59 %", "637.37", "-0.73 %", "sta"
+   "long, fall", "fall>rise", "653.35", "674.18", "+3.19 %", "651.26", "-0.32 %", "sta"
+   "wide, rise", "rise>rise", "559.66", "554.10", "-0.99 %", "552.19", "-1.33 %", "sta"
+   "wide, fall", "fall>rise", "642.07", "645.85", "+0.59 %", "637.40", "-0.73 %", "sta"
    "xnor_aoi, rise", "rise>rise", "340.99", "337.78", "-0.94 %", "337.83", "-0.93 %", "sta"
    "xnor_aoi, fall", "fall>rise", "375.65", "375.42", "-0.06 %", "372.06", "-0.96 %", "sta"
-   "sample_all, rise", "rise>rise", "406.85", "432.47", "+6.30 %", "400.54", "-1.55 %", "calculator, sta"
-   "sample_all, fall", "fall>rise", "533.36", "526.21", "-1.34 %", "527.22", "-1.15 %", "calculator, sta"
+   "sizes_up, rise", "rise>rise", "245.29", "244.20", "-0.45 %", "244.48", "-0.33 %", "sta"
+   "sizes_up, fall", "fall>fall", "264.19", "262.36", "-0.69 %", "262.56", "-0.62 %", "sta"
+   "sizes_inv, rise", "rise>fall", "226.34", "223.46", "-1.27 %", "223.63", "-1.20 %", "sta"
+   "sizes_inv, fall", "fall>rise", "247.85", "244.20", "-1.47 %", "244.40", "-1.39 %", "sta"
+   "sizes_mixed, rise", "rise>fall", "763.51", "745.28", "-2.39 %", "745.60", "-2.35 %", "sta"
+   "sizes_mixed, fall", "fall>fall", "783.20", "768.05", "-1.93 %", "768.45", "-1.88 %", "sta"
+   "sample_all, rise", "rise>rise", "406.85", "432.44", "+6.29 %", "400.54", "-1.55 %", "calculator, sta"
+   "sample_all, fall", "fall>rise", "533.36", "526.19", "-1.34 %", "527.19", "-1.16 %", "calculator, sta"
    "sample_xnor_b, rise", "rise>rise", "366.11", "354.63", "-3.14 %", "355.35", "-2.94 %", "calculator, sta"
-   "sample_xnor_b, fall", "fall>rise", "383.04", "391.91", "+2.32 %", "376.63", "-1.67 %", "calculator, sta"
+   "sample_xnor_b, fall", "fall>rise", "383.04", "391.91", "+2.32 %", "376.64", "-1.67 %", "calculator, sta"
 
 .. csv-table:: ff
    :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
 
-   "example, rise", "rise>rise", "120.11", "118.23", "-1.56 %", "118.43", "-1.40 %", "sta"
+   "example, rise", "rise>rise", "120.11", "118.22", "-1.57 %", "118.42", "-1.40 %", "sta"
    "example, fall", "fall>fall", "165.65", "161.44", "-2.54 %", "161.62", "-2.43 %", "sta"
-   "xnor_a, rise", "rise>fall", "98.66", "97.55", "-1.13 %", "97.73", "-0.94 %", "calculator, sta"
+   "xnor_a, rise", "rise>fall", "98.66", "97.54", "-1.13 %", "97.73", "-0.94 %", "calculator, sta"
    "xnor_a, fall", "fall>fall", "112.66", "113.01", "+0.31 %", "111.48", "-1.05 %", "calculator, sta"
-   "mux_select, rise", "rise>rise", "290.23", "289.33", "-0.31 %", "289.60", "-0.22 %", "sta"
-   "mux_select, fall", "fall>rise", "308.89", "308.83", "-0.02 %", "308.43", "-0.15 %", "sta"
+   "mux_select, rise", "rise>rise", "290.23", "289.25", "-0.34 %", "289.52", "-0.24 %", "sta"
+   "mux_select, fall", "fall>rise", "308.89", "308.99", "+0.03 %", "308.61", "-0.09 %", "sta"
    "buf_driving, rise", "rise>rise", "243.08", "246.73", "+1.50 %", "246.87", "+1.56 %", "sta"
-   "buf_driving, fall", "fall>fall", "130.04", "131.59", "+1.19 %", "131.68", "+1.26 %", "sta"
-   "buf_driven, rise", "rise>fall", "219.90", "219.71", "-0.08 %", "219.98", "+0.04 %", "sta"
-   "buf_driven, fall", "fall>rise", "276.46", "277.58", "+0.40 %", "278.07", "+0.58 %", "sta"
+   "buf_driving, fall", "fall>fall", "130.04", "131.59", "+1.19 %", "131.69", "+1.26 %", "sta"
+   "buf_driven, rise", "rise>fall", "219.90", "219.61", "-0.13 %", "219.88", "-0.01 %", "sta"
+   "buf_driven, fall", "fall>rise", "276.46", "277.53", "+0.39 %", "278.00", "+0.56 %", "sta"
    "aoi_chain, rise", "rise>fall", "286.80", "274.14", "-4.41 %", "274.35", "-4.34 %", "sta"
-   "aoi_chain, fall", "fall>rise", "236.21", "228.24", "-3.37 %", "228.54", "-3.25 %", "sta"
-   "long, rise", "rise>rise", "281.43", "280.98", "-0.16 %", "281.73", "+0.11 %", "sta"
-   "long, fall", "fall>rise", "282.81", "291.38", "+3.03 %", "283.87", "+0.38 %", "sta"
-   "wide, rise", "rise>rise", "248.82", "246.51", "-0.93 %", "246.35", "-1.00 %", "sta"
+   "aoi_chain, fall", "fall>rise", "236.21", "228.25", "-3.37 %", "228.54", "-3.25 %", "sta"
+   "long, rise", "rise>rise", "281.43", "280.99", "-0.16 %", "281.73", "+0.11 %", "sta"
+   "long, fall", "fall>rise", "282.81", "291.39", "+3.03 %", "283.88", "+0.38 %", "sta"
+   "wide, rise", "rise>rise", "248.82", "246.47", "-0.95 %", "246.29", "-1.02 %", "sta"
    "wide, fall", "fall>rise", "280.27", "281.18", "+0.33 %", "278.88", "-0.49 %", "sta"
    "xnor_aoi, rise", "rise>rise", "146.04", "144.66", "-0.95 %", "144.72", "-0.90 %", "sta"
    "xnor_aoi, fall", "fall>rise", "161.96", "161.75", "-0.13 %", "160.08", "-1.16 %", "sta"
+   "sizes_up, rise", "rise>rise", "114.91", "114.99", "+0.08 %", "115.27", "+0.32 %", "sta"
+   "sizes_up, fall", "fall>fall", "122.22", "122.41", "+0.16 %", "122.71", "+0.40 %", "sta"
+   "sizes_inv, rise", "rise>fall", "103.77", "103.24", "-0.51 %", "103.45", "-0.31 %", "sta"
+   "sizes_inv, fall", "fall>rise", "112.27", "112.06", "-0.19 %", "112.21", "-0.05 %", "sta"
+   "sizes_mixed, rise", "rise>fall", "328.36", "321.23", "-2.17 %", "321.34", "-2.14 %", "sta"
+   "sizes_mixed, fall", "fall>fall", "336.55", "330.64", "-1.76 %", "330.82", "-1.70 %", "sta"
    "sample_all, rise", "rise>fall", "179.77", "180.79", "+0.57 %", "181.38", "+0.90 %", "calculator, sta"
    "sample_all, fall", "fall>fall", "234.43", "234.49", "+0.03 %", "233.39", "-0.45 %", "calculator, sta"
-   "sample_xnor_b, rise", "rise>rise", "162.66", "159.79", "-1.77 %", "160.47", "-1.35 %", "calculator, sta"
-   "sample_xnor_b, fall", "fall>rise", "169.53", "175.57", "+3.56 %", "169.92", "+0.23 %", "calculator, sta"
+   "sample_xnor_b, rise", "rise>rise", "162.66", "159.78", "-1.77 %", "160.46", "-1.35 %", "calculator, sta"
+   "sample_xnor_b, fall", "fall>rise", "169.53", "175.57", "+3.56 %", "169.93", "+0.23 %", "calculator, sta"
 
-At tt the check passed 90 of 90 gates with the figures of section 5.6. The following table gives the
+At tt the check passed 114 of 114 gates with the figures of section 5.6. The following table gives the
 carry path of the mapped adder (28 cells at every corner) in ps, sta with the constant arcs cut
 against ngspice.
 
@@ -2367,14 +2813,14 @@ against ngspice.
      - Error
    * - tt
      - 593.05
-     - 561.99
+     - 561.98
      - -5.24 %
      - 520.55
-     - 498.19
-     - -4.30 %
+     - 498.20
+     - -4.29 %
    * - ss
      - 946.44
-     - 894.67
+     - 894.71
      - -5.47 %
      - 828.80
      - 791.69
@@ -2384,18 +2830,106 @@ against ngspice.
      - 382.50
      - -4.63 %
      - 353.13
-     - 340.28
+     - 340.29
      - -3.64 %
 
 Over the three corners the calculator lies from -4.34 % (``aoi_chain``, rising input, ff) to +1.56 %
 (``buf_driving``, rising input, ff) off ngspice, and it is slower than ngspice on 3 paths and edges at
-tt, 2 at ss and 8 at ff. sta lies from -4.41 % to +6.59 %. It lies more than 1.6 % above ngspice only
-where xnor2_1 is passed in its positive state (``long`` and ``sample_xnor_b`` with a falling input at
-every corner, ``sample_all`` with a rising one at tt and ss), because OpenSTA takes the output slew over
-both ``when`` groups of the pin, as section 5.6 found. The carry path is fast in sta at every corner,
-by 3.64 % to 5.47 %. The nearest figure of the check to its bound is sta on ``sample_all`` with a rising
-input at tt, +6.59 % against the 10 % gate. The driver-edge study that ends each check is described in
-section 2 and is not gated.
+tt, 2 at ss and 9 at ff. On the three ``sizes`` paths it lies from -2.35 % (``sizes_mixed``, rising
+input, ss) to +0.40 % (``sizes_up``, falling input, ff). sta lies from -4.41 % to +6.59 %. It lies more
+than 1.6 % above ngspice only where xnor2_1 is passed in its positive state (``long`` and
+``sample_xnor_b`` with a falling input at every corner, ``sample_all`` with a rising one at tt and ss),
+because OpenSTA takes the output slew over both ``when`` groups of the pin, as section 5.6 found. The
+carry path is fast in sta at every corner, by 3.64 % to 5.47 %. The nearest figure of the check to its
+bound is sta on ``sample_all`` with a rising input at tt, +6.59 % against the 10 % gate.
+
+The driver-edge study that ends each check (section 2.2) is not gated. The following table gives its
+mean stage error with the extremes in parentheses over the 74 cut stages at ss and ff, from
+``lib/check/<corner>.txt`` of the same run (tt is in section 5.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - ss
+     - ff
+   * - straight ramp
+     - -5.91 % (-13.89 % to -0.49 %)
+     - -4.58 % (-10.34 % to -0.48 %)
+   * - driver edge (one shape)
+     - -4.89 % (-12.55 % to -0.23 %)
+     - -4.23 % (-8.56 % to +0.30 %)
+   * - inv_1 own direction, h = 1
+     - -4.39 % (-11.90 % to +0.29 %)
+     - -4.00 % (-8.73 % to -0.30 %)
+   * - inv_1 own direction, h = 2
+     - -1.59 % (-6.99 % to +1.60 %)
+     - -1.51 % (-5.70 % to +3.26 %)
+   * - inv_1 own direction, h = 4
+     - -0.75 % (-5.27 % to +2.33 %)
+     - +0.33 % (-3.02 % to +6.28 %)
+
+The one shape costs 0.49 points of mean error at ss and 0.23 at ff against inv_1's own edge at h = 1
+for each direction. The 54 stages of the earlier paths give the means of section 2.2 within 0.01
+points, and the 20 stages of the ``sizes`` paths lie lower, with a mean of -6.17 % at ss and -5.22 % at
+ff for the one shape (from the stage rows of ``build/libraries/<corner>/check/study.md``).
+
+6.7 Drive strengths over the corners
+------------------------------------
+
+The following table gives the worst proof-point error of the model and of the written table, for delay
+and for output slew, of every arc edge of the eleven drive strengths at tt, ss and ff, from
+``build/libraries/<corner>/accuracy.md`` of ``make libraries`` at commit f8a7cb3 (2026-12-21). Each
+entry is model / table in percent, and sections 5.1, 6.2 and 6.3 give the same errors in ps with the
+share of the bound.
+
+.. csv-table::
+   :header: "Cell", "Pin", "Side state", "Output", "tt delay, model / table", "tt slew, model / table", "ss delay, model / table", "ss slew, model / table", "ff delay, model / table", "ff slew, model / table"
+   :widths: 7, 5, 10, 5, 12, 12, 12, 12, 12, 12
+
+   inv_2,A>Y,,rise,"-1.01 / -1.84 %","+0.39 / -1.18 %","-1.03 / -1.97 %","-0.48 / -1.21 %","-1.20 / -1.83 %","+0.26 / -1.02 %"
+   inv_2,A>Y,,fall,"-1.19 / -2.03 %","-0.46 / -1.31 %","-1.16 / -1.93 %","+0.59 / -1.17 %","-1.18 / -1.91 %","+0.33 / -0.99 %"
+   inv_4,A>Y,,rise,"-1.04 / -1.85 %","+0.39 / -1.20 %","-1.07 / -2.01 %","-0.47 / -1.23 %","+1.05 / -1.77 %","-0.31 / -1.03 %"
+   inv_4,A>Y,,fall,"-1.25 / -2.09 %","-0.41 / -1.27 %","-1.22 / -2.05 %","+0.59 / -1.14 %","-1.28 / -1.99 %","-0.34 / -1.09 %"
+   inv_8,A>Y,,rise,"-1.10 / -1.91 %","-0.37 / -1.22 %","-1.10 / -2.04 %","-0.47 / -1.25 %","+1.07 / -1.93 %","+0.27 / -1.02 %"
+   inv_8,A>Y,,fall,"-1.28 / -2.13 %","-0.43 / -1.23 %","-1.23 / -2.06 %","+0.54 / -1.13 %","-1.19 / -1.97 %","-0.32 / -1.05 %"
+   inv_16,A>Y,,rise,"+1.11 / -1.87 %","-0.37 / -1.22 %","-1.11 / -2.05 %","-0.46 / -1.25 %","-1.36 / -2.00 %","+0.27 / -1.04 %"
+   inv_16,A>Y,,fall,"-1.30 / -2.14 %","-0.40 / -1.23 %","-1.24 / -2.04 %","+0.53 / -1.10 %","-1.35 / -2.05 %","+0.30 / -0.99 %"
+   buf_1,A>X,,rise,"-1.54 / -2.13 %","-0.37 / +0.59 %","-1.35 / -1.96 %","+0.50 / +0.63 %","-1.77 / -2.20 %","-0.51 / +0.55 %"
+   buf_1,A>X,,fall,"-2.09 / -2.43 %","+0.36 / +0.47 %","-1.86 / -2.21 %","-0.43 / +0.51 %","-2.05 / -2.46 %","+1.01 / +0.37 %"
+   buf_2,A>X,,rise,"-1.76 / -2.19 %","+0.88 / +0.56 %","-1.68 / -2.09 %","+0.68 / +0.64 %","-1.95 / -2.28 %","-0.54 / +0.53 %"
+   buf_2,A>X,,fall,"-2.27 / -2.43 %","+0.76 / +0.49 %","-2.11 / -2.33 %","+0.59 / +0.47 %","-2.31 / -2.44 %","-0.44 / +0.48 %"
+   buf_4,A>X,,rise,"-1.99 / -2.17 %","-0.45 / -0.62 %","-1.88 / -2.03 %","-0.66 / +0.98 %","-2.03 / -2.21 %","-0.36 / -0.58 %"
+   buf_4,A>X,,fall,"-1.82 / -2.11 %","+0.51 / +0.59 %","-1.68 / -2.01 %","-0.42 / +0.51 %","-1.89 / -2.16 %","-0.47 / -0.61 %"
+   buf_16,A>X,,rise,"-1.75 / -2.10 %","-0.53 / -0.68 %","-1.61 / -1.98 %","+0.43 / +0.62 %","-1.78 / -2.08 %","-0.59 / -0.79 %"
+   buf_16,A>X,,fall,"-1.96 / -2.21 %","+0.54 / +0.61 %","-1.80 / -2.03 %","+0.51 / -0.61 %","-2.01 / -2.22 %","-0.60 / -0.79 %"
+   nand2_2,A>Y,"B=1",rise,"-0.85 / -1.77 %","+0.38 / -1.10 %","-0.90 / -1.65 %","-0.45 / -1.01 %","-1.01 / -1.79 %","-0.36 / -0.95 %"
+   nand2_2,A>Y,"B=1",fall,"+1.21 / -1.45 %","+0.67 / -1.01 %","-0.94 / -1.47 %","-0.62 / -0.85 %","+0.80 / -1.39 %","-0.30 / -0.80 %"
+   nand2_2,B>Y,"A=1",rise,"-0.69 / -1.46 %","+0.39 / -0.94 %","-0.71 / -1.48 %","+0.50 / -0.85 %","-0.65 / -1.51 %","-0.32 / -0.98 %"
+   nand2_2,B>Y,"A=1",fall,"+0.64 / -1.22 %","-0.32 / -0.49 %","-0.72 / -1.24 %","-0.54 / +0.51 %","-0.70 / -0.99 %","-0.33 / -0.44 %"
+   nor2_2,A>Y,"B=0",rise,"-1.24 / -1.47 %","-0.56 / +0.49 %","-1.14 / -1.56 %","+0.48 / +0.62 %","-1.18 / -1.38 %","-0.27 / +0.45 %"
+   nor2_2,A>Y,"B=0",fall,"-0.95 / -1.54 %","-0.45 / -1.02 %","-0.87 / -1.53 %","-0.47 / -0.95 %","-0.82 / -1.58 %","+0.76 / -0.92 %"
+   nor2_2,B>Y,"A=0",rise,"+1.51 / -1.83 %","-0.76 / -0.87 %","-1.13 / -1.86 %","-0.94 / +0.86 %","+2.01 / -1.68 %","-0.90 / -0.79 %"
+   nor2_2,B>Y,"A=0",fall,"-1.09 / -1.88 %","+0.46 / -0.96 %","-1.07 / -1.79 %","+0.54 / -0.96 %","-1.07 / -1.87 %","+0.79 / -0.95 %"
+   mux2_2,A0>X,"A1=0, S=0",rise,"-1.98 / -2.13 %","+0.48 / +0.55 %","-1.90 / -2.06 %","+0.75 / +1.04 %","-2.13 / -2.22 %","+0.47 / +0.47 %"
+   mux2_2,A0>X,"A1=0, S=0",fall,"-3.00 / -3.08 %","-1.16 / -1.15 %","-2.88 / -2.96 %","-1.33 / -1.27 %","-2.93 / -3.02 %","-0.77 / +1.42 %"
+   mux2_2,A0>X,"A1=1, S=0",rise,"-3.06 / -3.14 %","+1.06 / +0.99 %","-2.89 / -3.02 %","+1.22 / -1.15 %","-3.01 / -3.09 %","-1.26 / -1.36 %"
+   mux2_2,A0>X,"A1=1, S=0",fall,"-2.16 / -2.24 %","-0.70 / +0.76 %","-2.02 / -2.16 %","+0.78 / +0.63 %","-2.18 / -2.28 %","-0.82 / +1.23 %"
+   mux2_2,A1>X,"A0=0, S=1",rise,"-1.98 / -2.12 %","+0.47 / +0.54 %","-1.92 / -2.08 %","+0.72 / +1.00 %","-2.12 / -2.21 %","+0.45 / +0.47 %"
+   mux2_2,A1>X,"A0=0, S=1",fall,"-3.00 / -3.09 %","-1.18 / -1.15 %","-2.88 / -2.96 %","-1.34 / -1.27 %","-2.93 / -3.02 %","-0.78 / +1.43 %"
+   mux2_2,A1>X,"A0=1, S=1",rise,"-3.04 / -3.13 %","+1.06 / +0.99 %","-2.88 / -3.03 %","+1.22 / -1.14 %","-3.00 / -3.09 %","-1.25 / -1.34 %"
+   mux2_2,A1>X,"A0=1, S=1",fall,"-2.14 / -2.23 %","-0.65 / +0.75 %","-2.01 / -2.15 %","+0.79 / +0.62 %","-2.17 / -2.27 %","+1.08 / +1.27 %"
+   mux2_2,S>X,"A0=1, A1=0",rise,"-1.95 / -2.03 %","+0.55 / +0.55 %","-1.92 / -1.98 %","+0.59 / +0.59 %","-2.14 / -2.25 %","+0.48 / +0.46 %"
+   mux2_2,S>X,"A0=1, A1=0",fall,"-2.30 / -2.31 %","+0.49 / -0.64 %","-2.19 / -2.21 %","+0.50 / -0.56 %","-2.33 / -2.45 %","+0.38 / -0.67 %"
+   mux2_2,S>X,"A0=0, A1=1",rise,"-2.49 / -2.62 %","+0.56 / +0.62 %","-2.41 / -2.57 %","-0.64 / +0.63 %","-2.70 / -2.94 %","+0.52 / +0.55 %"
+   mux2_2,S>X,"A0=0, A1=1",fall,"-2.73 / -2.80 %","+0.64 / -0.60 %","-2.63 / -2.72 %","+0.80 / +0.65 %","-2.79 / -2.82 %","-0.70 / -0.68 %"
+
+The largest error of the new cells at any corner is -3.14 %, the written delay of mux2_2 A0>X (A1 = 1,
+S = 0, output rise) at tt. The inverters stay within 2.14 % (the written delay of inv_16, output fall,
+at tt), buf_1 to buf_16 within 2.46 % (buf_1, output fall, at ff), and nand2_2 and nor2_2 within 2.01 %
+(the model of nor2_2 B>Y, output rise, at ff). The largest share of the bound of a new cell is 0.699 at
+tt, 0.673 at ss and 0.688 at ff, each on mux2_2 A0 or A1, output rise, with the other data input high.
+No slew error of the new cells passes 1.43 %.
 
 7 Engine speed
 ==============
