@@ -170,6 +170,11 @@ at 1 % of the rail with only the charge dropped. That fit took 350 s against 380
 beside it. A larger largest step was tried and left out. At 1/40 of the input slew it cut the CPU time
 by half, but xnor2_1's output slews at h = 0.25 to 0.41 with a 402 ps input moved by up to 2.5 % (0.9
 ps), and by up to 0.8 % with ``chgtol=1e-18``, against 0.15 % for the 1 ps step with that option.
+Over the eight cells that both libraries hold, the fit points of ``make libraries`` at commit f8a7cb3
+(new stop) and at commit 61dbc84 (old stop) at tt, ss and ff gave 30,024 delays and slews at
+the same kind, h and slew to 0.001 ps, and the largest difference was 0.0145 ps (a221oi_1 output fall
+slew at tt). s_ref moved by 0.0002 ps at tt and 0.0008 ps at ss, and s_max by 0.0002 ps at both, so
+the lattice slews moved by as little.
 
 2.2 Driver edge
 ---------------
@@ -282,8 +287,9 @@ The tests of the edge are listed in the following table.
 runs. Every stage from the second on is cut from its driver and driven alone, the rest of its chain kept
 as its load, by each edge at the 20 % to 80 % slew measured at its input in the chained run. Its
 delay is compared with the chained one, and the figures are reported and not gated. The following
-table gives the mean with the extremes in parentheses over the 54 stages of each corner, from
-``lib/check/<corner>.txt`` of the same run.
+table gives the mean with the extremes in parentheses over the 74 stages of each corner (the 54 of
+the earlier paths and 20 of the three paths through the drive strengths), from
+``lib/check/<corner>.txt`` of ``make libraries`` at commit f8a7cb3.
 
 .. list-table::
    :header-rows: 1
@@ -293,33 +299,34 @@ table gives the mean with the extremes in parentheses over the 54 stages of each
      - ss
      - ff
    * - straight ramp
-     - -4.86 % (-12.21 % to -0.47 %)
-     - -5.35 % (-13.89 % to -0.49 %)
-     - -4.20 % (-8.03 % to -0.48 %)
+     - -5.33 % (-12.21 % to -0.47 %)
+     - -5.91 % (-13.89 % to -0.49 %)
+     - -4.58 % (-10.34 % to -0.48 %)
    * - driver edge
-     - -4.18 % (-10.42 % to -0.25 %)
-     - -4.41 % (-11.12 % to -0.23 %)
-     - -3.86 % (-8.31 % to +0.30 %)
+     - -4.60 % (-10.42 % to -0.25 %)
+     - -4.89 % (-12.55 % to -0.23 %)
+     - -4.23 % (-8.56 % to +0.30 %)
    * - inv_1 own direction, h = 1
-     - -4.04 % (-10.06 % to -0.01 %)
-     - -4.02 % (-10.58 % to +0.29 %)
-     - -3.71 % (-8.73 % to -0.30 %)
+     - -4.37 % (-10.21 % to -0.01 %)
+     - -4.39 % (-11.90 % to +0.29 %)
+     - -4.00 % (-8.73 % to -0.30 %)
    * - inv_1 own direction, h = 2
-     - -1.25 % (-5.79 % to +1.57 %)
-     - -1.32 % (-5.95 % to +1.60 %)
-     - -1.31 % (-5.70 % to +3.27 %)
+     - -1.47 % (-5.79 % to +1.57 %)
+     - -1.59 % (-6.99 % to +1.60 %)
+     - -1.51 % (-5.70 % to +3.26 %)
    * - inv_1 own direction, h = 4
-     - -0.02 % (-3.55 % to +3.68 %)
-     - -0.50 % (-4.48 % to +1.93 %)
-     - +0.48 % (-2.79 % to +6.27 %)
+     - -0.21 % (-3.68 % to +3.68 %)
+     - -0.75 % (-5.27 % to +2.33 %)
+     - +0.33 % (-3.02 % to +6.28 %)
 
-The one edge for both directions costs 0.14, 0.39 and 0.15 points of mean error at tt, ss and ff
+The one edge for both directions costs 0.23, 0.49 and 0.23 points of mean error at tt, ss and ff
 against inv_1's own edge at h = 1 for each direction. On these paths the study does not repeat the
 table of architecture section 2.4, where inv_1's h = 1 edge gave +0.9 % on 22 stages of other paths.
-Here every edge but inv_1's at h = 4 leaves the cut stages fast, and the driver edge lies only 0.3 to
-0.9 points above the ramp. The cause of the difference was not found. The whole paths moved further
+Here every edge but inv_1's at h = 4 leaves the cut stages fast, and the driver edge lies only 0.4 to
+1.0 points above the ramp. The cause of the difference was not found. The whole paths moved further
 than the cut stages (section 2.3), and the pin capacitance changed between the two runs as well, so
-the share of each change in the paths was not measured.
+the share of each change in the paths was not measured. The eight-cell run of commit 61dbc84 gave
+the driver edge -4.18 %, -4.41 % and -3.86 % over its 54 stages.
 
 2.3 Before and after
 --------------------
@@ -1209,13 +1216,14 @@ one digit, by at most 0.007 in share of the bound, because the arc runs of this 
 5.2 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 5d62371 (8 cores, 2026-12-20),
-on the tt library built there and the ss and ff libraries of ``make libraries`` at commit 61dbc84,
-ended with ``SIGNOFF OPEN``: rebuilt, reference, logic, arcs and faults passed, and liberty failed only
-on the 33 items of the eleven drive strengths that stand on ``signoff/pending``. ``signoff`` drove every
-cell with the driver edge of ``[models] waveform`` (its items say ``models.waveform``). Every one of
-the 40 timing groups of the eight cells at tt was judged by each of the three checks, as given in the
-following table from its ``report.json``. The rows of ss and ff are in section 6.5.
+``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 767d390 (pinned to 6 cores,
+2026-12-21), on the tt library built there and the ss and ff libraries of ``make libraries`` at commit
+f8a7cb3, ended with ``SIGNOFF PASS``: rebuilt 3 of 3, liberty 183 of 183, reference 3 of 3, logic 57
+of 57, arcs 1494 of 1494 and faults 5 of 5 passed, and no ``walef:`` row stands on
+``signoff/pending``. ``signoff`` drove every cell with the driver edge of ``[models] waveform`` (its
+items say ``models.waveform``). Every timing group of the nineteen cells at tt was judged by each of
+the three checks, as given in the following table from its ``report.json``. The rows of ss and ff are
+in section 6.5.
 
 .. list-table::
    :header-rows: 1
@@ -1224,25 +1232,28 @@ following table from its ``report.json``. The rows of ss and ff are in section 6
      - Items at tt
      - What was judged
    * - logic
-     - 8 of 8 passed
-     - every input vector of each cell against its ``function`` (mux2_1 28 steps, xnor2_1 10)
+     - 19 of 19 passed
+     - every input vector of each cell against its ``function``
    * - liberty
-     - every item of the eight cells passed, the drive strengths pending
-     - OpenSTA and Yosys read the library with its ``normalized_driver_waveform``; per cell, its pins,
-       its tables and the sense of every group against the function (``senses``: 0 arcs against the
-       function on all eight cells)
+     - 61 of 61 passed
+     - OpenSTA and Yosys read the library with its ``normalized_driver_waveform``; per cell, its
+       presence, its pins, its tables and the sense of every group against the function (``senses``:
+       0 arcs against the function on all nineteen cells)
    * - arcs
-     - 339 of 339 passed
-     - a delay and a slew of each of the 160 tables at one grid point and one point between grid
-       points, each group simulated from the state that its ``when`` names (items such as
-       ``sg13g2_xnor2_1/tt/delay/A-Y@B/rise``), and the capacitance of the 19 input pins
+     - 498 of 498 passed
+     - a delay and a slew of each table at one grid point and one point between grid points, each
+       group simulated from the state that its ``when`` names (items such as
+       ``sg13g2_xnor2_1/tt/delay/A-Y@B/rise``), and the capacitance of every input pin
 
-The arcs items cover 21 groups of a221oi_1, 6 of mux2_1 (A0 and A1 two each, S one a sense), 4 of
-xnor2_1 (A and B one a sense) and one each of inv_1, buf_8, the three nand3_1 pins and the two pins of
-nand2_1 and of nor2_1. The largest differences at tt, all on mux2_1, are given in the following table.
-The median error against the kit's own tables was 2.86 % over the eight cells
-(``kit_median_error_tt_plain_pct``), against 3.64 % with the straight ramp (section 2.3) and a bound
-of 25 % for plain netlists.
+The largest differences at tt, four of them on mux2_1 and one on mux2_2, are given in the following
+table, with the difference worked from the values that each item prints. The median error against
+the kit's own tables was 3.79 % over the 12,268 entries of the nineteen cells
+(``kit_median_error_tt_plain_pct``), against a bound of 25 % for plain netlists. Over the 8,404
+entries of the eight cells of the release before it is 2.86 %, as it was then, and 3.64 % with the
+straight ramp (section 2.3). The median rose because the buffers lie furthest from the kit: buf_16 by
+16.1 % (signoff's item names it), and buf_8, buf_4 and buf_2 by 14.3 %, 13.1 % and 9.4 % (medians of
+each cell's entries in ``models/reference.tt.csv``), while ``signoff``'s own simulation of the same
+buffers' tables passed (the largest arcs difference of a buffer at tt is 2.00 %, buf_2 delay fall).
 
 .. list-table::
    :header-rows: 1
@@ -1254,11 +1265,15 @@ of 25 % for plain netlists.
    * - mux2_1 A1-X (A0&S) delay rise, between grid points
      - 88.61 ps
      - 91.55 ps
-     - -3.22 %
+     - -3.21 %
    * - mux2_1 A1-X (A0&S) delay rise, grid point
      - 123.2 ps
      - 127.0 ps
-     - -2.97 %
+     - -2.99 %
+   * - mux2_2 A1-X (A0&S) delay rise, between grid points
+     - 100.5 ps
+     - 103.4 ps
+     - -2.80 %
    * - mux2_1 A1-X (A0&S) delay fall, between grid points
      - 157.3 ps
      - 161.8 ps
@@ -1266,11 +1281,7 @@ of 25 % for plain netlists.
    * - mux2_1 S-X (!A0&A1) delay fall, between grid points
      - 199.9 ps
      - 205.6 ps
-     - -2.76 %
-   * - mux2_1 S-X (!A0&A1) delay fall, grid point
-     - 184.2 ps
-     - 189.1 ps
-     - -2.61 %
+     - -2.77 %
 
 The five fault patches of ``tests/faults/`` were each caught on the value that they move, as given in
 the following table. The sense flip on xnor2_1 was caught by the liberty check, on its item
@@ -1505,12 +1516,11 @@ a two-stage family cannot be sized by input capacitance, and its g must be taken
 ``walef crosscheck`` compares each figure that ``signoff`` does not simulate again with separate
 ``ngspice -b`` runs of the kit's netlist, measured by ngspice's own ``.meas``. It also runs the
 example path of section 5.5 whole. The following table gives its result for the cell figures on the
-fit of ``make libraries`` at commit 61dbc84, from ``walef --build build/libraries crosscheck --corner
-tt`` with the binary of commit 5d62371, whose fit and check code are those of commit 61dbc84
-(2026-12-20, ``build/libraries/tt/crosscheck.md``). The direct tau, g and p come from lines through
-direct delays at h = 1 to 8. The crosscheck was not run again on the fit of commit f8a7cb3 (section
-5.1). On that fit every walef figure of the table is unchanged to the digits given except the rise p of
-nand3_1 B>Y, which is 4.536 (``lib/effort/tt.md``), and the direct runs do not depend on the fit.
+tt fit of the clean-clone CI run of commit 767d390 (``make crosscheck``, 2026-12-21,
+``build/tt/crosscheck.md``), which equals that of ``make libraries`` at commit f8a7cb3 (signoff's
+``rebuilt`` item). The direct tau, g and p come from lines through direct delays at h = 1 to 8. Every
+figure equals that of the eight-cell run of commit 5d62371 to the digits given except the rise p of
+nand3_1 B>Y, 4.5357 against 4.535.
 
 .. list-table::
    :header-rows: 1
@@ -1531,7 +1541,7 @@ nand3_1 B>Y, which is 4.536 (``lib/effort/tt.md``), and the direct runs do not d
      - -0.71 % / -2.17 %
      - 5 % / 10 %
    * - g / p, nand3_1 B>Y output rise
-     - 1.030 / 4.535
+     - 1.030 / 4.536
      - 1.028 / 4.659
      - +0.18 % / -2.64 %
      - 5 % / 10 %
@@ -2642,15 +2652,14 @@ that of A0 (36.4 % and 36.5 % in g), while at tt and ss A1 is tabled with A0 = 1
 6.5 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 5d62371 (2026-12-20, 8 cores)
-judged the tt library built in CI and the committed whole libraries of ss and ff of ``make libraries``
-at commit 61dbc84, every cell driven by the driver edge of ``[models] waveform``. It ended with
-``SIGNOFF OPEN``: rebuilt 3 of 3 (the tt library and the two samples), logic 24 of 24, reference 3 of
-3, arcs 1017 of 1017 (339 at each corner) and faults 5 of 5 passed, and liberty passed 84 of 117 items
-and failed only on the 33 ``present`` items of the eleven drive strengths, each on
-``signoff/pending``. The following table gives, from its ``report.json``, the median error against the
+``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 767d390 (2026-12-21, pinned
+to 6 cores) judged the tt library built in CI and the committed whole libraries of ss and ff of ``make
+libraries`` at commit f8a7cb3, nineteen cells each, every cell driven by the driver edge of ``[models]
+waveform``. It ended with ``SIGNOFF PASS``: rebuilt 3 of 3 (the tt library and the two samples),
+liberty 183 of 183, reference 3 of 3, logic 57 of 57, arcs 1494 of 1494 (498 at each corner) and
+faults 5 of 5. The following table gives, from its ``report.json``, the median error against the
 kit's tables of each corner and the arcs item of each corner that came nearest to signoff's bound of
-5 % or 2 ps.
+5 % or 2 ps, with the difference worked from the values that the item prints.
 
 .. list-table::
    :header-rows: 1
@@ -2661,37 +2670,38 @@ kit's tables of each corner and the arcs item of each corner that came nearest t
      - Largest arcs difference
      - Table, ngspice
    * - tt
-     - 2.86 % (8,404)
-     - buf_8, 14.3 %
-     - mux2_1 A1-X (A0&S) delay rise, between grid points, -3.22 % (-2.94 ps)
+     - 3.79 % (12,268)
+     - buf_16, 16.1 %
+     - mux2_1 A1-X (A0&S) delay rise, between grid points, -3.21 %
      - 88.61 ps, 91.55 ps
    * - ss
-     - 2.82 % (8,036)
-     - buf_8, 15 %
-     - mux2_1 A1-X (!A0&S) delay fall, between grid points, -3.58 % (-7.09 ps)
+     - 3.80 % (11,872)
+     - buf_16, 16.4 %
+     - mux2_1 A1-X (!A0&S) delay fall, between grid points, -3.59 %
      - 190.9 ps, 198.0 ps
    * - ff
-     - 3.08 % (6,888)
-     - buf_8, 13.6 %
-     - mux2_1 A1-X (!A0&S) delay fall, between grid points, -3.65 % (-3.00 ps)
+     - 3.98 % (10,200)
+     - buf_16, 15.7 %
+     - mux2_1 A1-X (!A0&S) delay fall, between grid points, -3.65 %
      - 79.26 ps, 82.26 ps
 
-With the straight ramp the kit medians were 3.64 %, 3.38 % and 3.68 % in the run of commit fffe28e.
-With the driver edge walef's entries lie below the kit's by a signed median of 1.83 %, 1.73 % and
-2.28 % at tt, ss and ff, from signoff's ``models/reference.<corner>.csv`` of the same run. The signed
-median of the ramp run was not taken. The pin capacitance of inv_1 A is 3.018 fF at ss and 3.453 fF at ff, against signoff's
+The largest arcs differences of the eleven new cells are on mux2_2 at every corner: -2.80 % at tt
+(A1-X with A0&S, delay rise between grid points), +2.45 % at ss (A0-X with !A1&!S, delay fall between
+grid points, 175.9 ps against 171.7 ps) and -2.55 % at ff (S-X with !A0&A1, delay fall, 103.1 ps
+against 105.8 ps). Over the eight cells of the release before, the kit medians are 2.86 %, 2.83 % and
+3.08 % (8,404, 8,036 and 6,888 entries of ``models/reference.<corner>.csv``), as they were in the run of
+commit 5d62371, and with the straight ramp they were 3.64 %, 3.38 % and 3.68 % in the run of commit
+fffe28e. Over the nineteen cells walef's entries lie below the kit's by a signed median of 2.85 %,
+2.94 % and 3.22 % at tt, ss and ff, from the same files. The buffers lie furthest from the kit at every
+corner (buf_16, buf_8 and buf_4 by 12.7 % to 16.4 %), while their tables pass signoff's own
+simulation. The pin capacitance of inv_1 A is 3.018 fF at ss and 3.453 fF at ff, against signoff's
 3.553 fF and 3.950 fF over its longer window, within its factor of 1.35. The faults were caught on the
 items of section 5.2.
 
-The lock copied in at commit 5ef7fea names nineteen cells, adding the eleven drive strengths of the
-sizing work, which are not characterised yet. In the clean-clone CI run of commit 1b0401b (8 cores),
-liberty passed 84 of 117 items and failed only on the 33 ``present`` items of those eleven cells at
-tt, ss and ff, each on ``signoff/pending``. Its logic, reference and arcs items and every figure of
-its ``report.json`` (the kit medians above among them) equal those of a signoff run, with the same
-lock and pending list, on a build of commit 21db4fc, and logic and arcs name the 33 cell and corner
-pairs that they could not simulate. That run failed on the K-formula fault alone: its test filter still named the module
-path of the flat layout, so no test ran and the fault's message was missing. The filter now names
-``fit::devices::tests::worked_pmos_case``.
+The lock copied in at commit 5ef7fea names the nineteen cells. Before they were characterised, the
+clean-clone CI run of commit 1b0401b (8 cores) passed liberty on 84 of 117 items and failed only on
+the 33 ``present`` items of the eleven drive strengths at tt, ss and ff, each on ``signoff/pending``
+then. Those rows are gone, and every item now passes.
 
 6.6 Check at ss and ff
 ----------------------
@@ -2721,9 +2731,17 @@ the paths of the sample's cells that lie inside the domain, as the last column o
 three ``sizes`` paths hold cells outside the sample, so CI gates them on sta alone. In the clean-clone
 CI run of commit 5d62371 (8 cores), on the path file of that commit without the ``sizes`` paths,
 ``make check-corners`` passed 36 of 36 gates at ss, with the calculator on ``sample_all`` and
-``sample_xnor_b``, and 42 of 42 at ff, with the calculator also on ``xnor_a``. No CI run of the path
-file of commit f8a7cb3 is given here. The figures of the earlier check with a straight input ramp are
-in the before and after table of section 2.3.
+``sample_xnor_b``, and 42 of 42 at ff, with the calculator also on ``xnor_a``. In the clean-clone CI
+run of commit 767d390 (pinned to 6 cores), with the ``sizes`` paths, it passed 42 of 42 gates at ss and
+48 of 48 at ff, with the calculator on the same paths, and the check at tt passed 114 of 114. The
+figures of the earlier check with a straight input ramp are in the before and after table of section
+2.3.
+
+From the commit after 767d390 on, ``make check-corners`` gives ``walef check`` the flag
+``--no-study``, so CI runs the driver-edge study at tt alone, and its report says that the study was
+not run. The study is reported and not gated. It takes 376 of the 618 runs of each check, and
+section 8 gives the CI step times with and without it. ``make libraries`` still runs it at every
+corner, and section 2.2 gives its figures from there.
 
 The calculator's states were the simulator's slowest on every path and edge of the three corners but
 two, the same two as in the run of commit 61dbc84. At ss on ``wide`` with a falling input, the
@@ -3247,7 +3265,7 @@ The following changes were made to the plan while it was built.
        stop once the input has crossed 50 % and the output lies within 5 % of its rail.
      - The 58 side states of the drive strengths would have passed 60 minutes on 2 cores. The driver
        edge's tail took the longest part of many runs, and no delay or slew moved by more than
-       0.013 ps (section 2.1).
+       0.015 ps (section 2.1).
    * - Cargo's default feature resolver for edition 2021.
      - Resolver 1 in ``Cargo.toml``.
      - The release binary and the tests share their dependencies' builds. With the default, the test
@@ -3258,20 +3276,30 @@ The following changes were made to the plan while it was built.
 =============
 
 ``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
-high-voltage devices. Nine weaknesses stand here, with no row of their own because none fails a check:
+high-voltage devices. Twelve weaknesses stand here, with no row of their own because none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
   because the delay of a cell whose output inverter is driven by an internal net is concave in the load
   at fast inputs (section 4.3);
-- the hand g of a pin that moves the output through an earlier stage lies 9 % to 38 % under the fitted
-  g, and the share of the earlier stage in the slope is not measured (section 5.3);
+- the hand g of a pin that moves the output through an earlier stage departs from the fitted g on the
+  mean edge by -37 % (mux2_2 A0) to +41 % (xnor2_1 B with A = 1) at tt, and the share of the earlier
+  stage in the slope is not measured (section 5.3);
+- g and p of a family change with its size, against logical effort's premise. The inverters' g falls
+  from 1.000 (inv_1) to 0.847 (inv_16), since C_in grows 13.2 times over a 16 times wider gate, and
+  the buffers' g falls from 0.876 to 0.429 with p between 6.6 and 8.0, with buf_4 out of order
+  (section 5.3). Each size therefore keeps its own fit, and one g for a family would be wrong by up
+  to half;
+- the family tables take each size's slowest state of a pin, so where two states of a pin lie within
+  a fraction of a ps (mux2_2 A1 at tt and ss) the sizes of one row can be in different states;
+- a large cell cannot drive a unit one inside the fitted h of 0.25 to 8 (inv_8 into inv_1 is h =
+  0.149), so ``walef delay`` refuses such a stage (section 5.5);
 - the calculator stays fast on ``aoi_chain`` at every corner, by 3.25 % to 4.34 % with the driver
   edge, within the 10 % bound (section 2.3). A chained stage is driven by the real output of the stage
   before and loads it with a real gate input, while the tables are measured from an ideal source into
   an ideal load;
 - the driver-edge study of the check does not repeat the review table of architecture section 2.4. On
-  the check's own paths the driver edge leaves cut stages 3.86 % to 4.41 % fast on average, only 0.3 to
-  0.9 points above a ramp, and only inv_1's edge at h = 4 comes near the chained delay (section 2.2).
+  the check's own paths the driver edge leaves cut stages 4.23 % to 4.89 % fast on average, only 0.4 to
+  1.0 points above a ramp, and only inv_1's edge at h = 4 comes near the chained delay (section 2.2).
   The cause was not found, and the choice of edge was not revisited;
 - under case analysis OpenSTA sets a stage's output slew to the largest over every arc into the pin,
   also over the ``when`` groups of the pin's own other states, even with the arcs from the side inputs

@@ -166,6 +166,9 @@ enum Command {
         /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Leave out the driver-edge study, which is reported and not gated
+        #[arg(long)]
+        no_study: bool,
     },
     /// Time in-process runs against one ngspice -b process per deck
     Benchmark {
@@ -206,7 +209,7 @@ fn main() -> ExitCode {
             let request = path::delay::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
             path::delay::run(&cli.build, &corner, &request)
         }
-        Command::Check { corner, paths, adder, library, sample, tcl, sta, yosys, jobs } => {
+        Command::Check { corner, paths, adder, library, sample, tcl, sta, yosys, jobs, no_study } => {
             let options = check::paths::Options {
                 cases: &paths,
                 adder: &adder,
@@ -216,6 +219,7 @@ fn main() -> ExitCode {
                 sta: &sta,
                 yosys: &yosys,
                 jobs,
+                study: !no_study,
             };
             check::paths::run(&cli.kit, &cli.build, &corner, &options)
         }

@@ -29,10 +29,14 @@ const STEP: f64 = 1e-12;
 
 /// Each stage gets this many of the largest fitted input slew to settle.
 pub const SETTLE_SLEWS: f64 = 4.0;
-/// A stage output counts as settled this share of the supply from its rail.
+/// A stage output of a deck that runs to its end counts as settled this share
+/// of the supply from its rail.
 const SETTLED: f64 = 0.02;
-/// An engine run stops once every stage output is this share from its rail.
-const STOP: f64 = 0.01;
+/// An engine run stops once every stage output is this share from its rail,
+/// past every trip point that it measures.
+const STOP: f64 = 0.05;
+/// An engine run's stage output counts as settled this share from its rail.
+const STOPPED: f64 = 2.0 * STOP;
 
 // ----------------------------------------------------------------------------
 // Chain
@@ -344,6 +348,10 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
 /// stops once every stage output lies within STOP of its rail. Chains that
 /// differ only in their side states share one circuit.
 pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
+    let th = &setting.thresholds;
+    if let Some(level) = th.lower.iter().chain(&th.upper).chain(&th.output).find(|&&level| level <= STOP || level >= 1.0 - STOP) {
+        bail!("an output trip point of {level} lies within {STOP} of a rail, where the chain runs stop");
+    }
     let (lines, end) = circuit(setting, chain)?;
     let cross = |index: usize, level: f64, edge: Edge| Measure::Cross {
         vector: format!("v({})", net(index)),
@@ -392,11 +400,11 @@ pub struct Measured {
     pub path: f64,
 }
 
-/// The final level of a stage output must lie within SETTLED of its rail.
-fn settled(setting: &Setting, link: &Link, index: usize, level: f64) -> Result<()> {
+/// The final level of a stage output must lie within `within` of its rail.
+fn settled(setting: &Setting, link: &Link, index: usize, level: f64, within: f64) -> Result<()> {
     let vdd = setting.corner.vdd;
     let target = if link.out_edge == Edge::Rise { vdd } else { 0.0 };
-    if (level - target).abs() > SETTLED * vdd {
+    if (level - target).abs() > within * vdd {
         bail!(
             "stage {index} ({}) had not settled at the end of the run: {} at {level:.4} V against {target:.4} V",
             link.label(),
@@ -415,7 +423,7 @@ pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> 
             bail!("slew_{index} is not positive");
         }
         result.slew.push(slew);
-        settled(setting, link, index, measured(output, &format!("final_{index}"))?)?;
+        settled(setting, link, index, measured(output, &format!("final_{index}"))?, SETTLED)?;
     }
     result.path = measured(output, "delay_path")?;
     Ok(result)
@@ -436,7 +444,7 @@ pub fn decode(values: &[f64], setting: &Setting, chain: &Chain) -> Result<Measur
             bail!("stage {index} ({}) gave a slew of {slew:e} s", link.label());
         }
         result.slew.push(slew);
-        settled(setting, link, index, *level)?;
+        settled(setting, link, index, *level, STOPPED)?;
     }
     result.path = values[values.len() - 4] - values[0];
     Ok(result)
@@ -542,7 +550,7 @@ pub(crate) mod tests {
         assert_eq!(one.alter, vec![("side_1_a".to_string(), 1.2), ("side_2_b".to_string(), 0.0)]);
         assert_eq!(two.alter, vec![("side_1_a".to_string(), 0.0), ("side_2_b".to_string(), 0.0)]);
         // every stage output within 1 % of its rail: n1 falls, n2 rises
-        assert_eq!(one.stop.as_deref(), Some("v(n1) < 1.200000e-2 when v(n2) > 1.188000e0"));
+        assert_eq!(one.stop.as_deref(), Some("v(n1) < 6.000000e-2 when v(n2) > 1.140000e0"));
     }
 
     #[test]
@@ -701,5 +709,21 @@ meas tran late_2 when v(y2)=0.96 rise=1
         assert!(error.contains("stage 2") && error.contains("not settled"), "{error}");
         let high = PRINTED.replace("final_1             =  1.000000e-05", "final_1             =  2.500000e-02");
         assert!(read(&high, &setting, &chain).is_err());
+
+        // an engine run stops 5 % from the rail, so its outputs may end up to 10 % (120 mV) away
+        let values = |last: f64| vec![10e-12, 20e-12, 15e-12, 25e-12, 0.0, 20e-12, 30e-12, 25e-12, 35e-12, last];
+        assert!(decode(&values(1.081), &setting, &chain).is_ok());
+        let error = format!("{:#}", decode(&values(1.079), &setting, &chain).unwrap_err());
+        assert!(error.contains("stage 2") && error.contains("not settled"), "{error}");
+        assert!(format!("{:#}", decode(&values(1.2)[..9], &setting, &chain).unwrap_err()).contains("not 10"));
+    }
+
+    #[test]
+    fn trip_points_near_a_rail_are_refused() {
+        let mut setting = setting();
+        assert!(request(&setting, &chain(Edge::Rise)).is_ok());
+        setting.thresholds.upper = [0.8, 0.95];
+        let error = format!("{:#}", request(&setting, &chain(Edge::Rise)).unwrap_err());
+        assert!(error.contains("trip point of 0.95"), "{error}");
     }
 }

@@ -906,6 +906,16 @@ pub struct Options<'a> {
     pub sta: &'a str,
     pub yosys: &'a str,
     pub jobs: Option<usize>,
+    /// Whether the driver-edge study runs.
+    pub study: bool,
+}
+
+/// The study's part of the report, or the plain statement that it was left out.
+fn study_section(study: Option<&study::Study>) -> String {
+    match study {
+        Some(study) => study.text(),
+        None => "Not run: walef check was given --no-study, so no stage was cut and no edge was compared.\n".to_string(),
+    }
 }
 
 pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -> Result<()> {
@@ -1064,8 +1074,14 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     // the driver edge study on the states that sta takes
     let chained: Vec<study::Chained> =
         results.iter().map(|result| study::Chained { label: result.label(), chain: &result.chain, measured: &result.spice }).collect();
-    let study = study::run(&pool, &kit, &setting, &folder, &chained)?;
-    files::write(&check_folder.join("study.md"), &study.markdown())?;
+    let study = if options.study {
+        let study = study::run(&pool, &kit, &setting, &folder, &chained)?;
+        files::write(&check_folder.join("study.md"), &study.markdown())?;
+        Some(study)
+    } else {
+        None
+    };
+    let study_text = study_section(study.as_ref());
 
     // gates and the sample rule
     let mut gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
@@ -1102,9 +1118,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let report_file: PathBuf = check_folder.join("check.txt");
     let summary_file: PathBuf = check_folder.join("summary.txt");
     let mut report = report_text(&scope, &outcome, &histograms, &misses);
-    let _ = write!(report, "\n8 Driver edge study\n\n{}", study.text());
+    let _ = write!(report, "\n8 Driver edge study\n\n{study_text}");
     files::write(&report_file, &report)?;
-    let summary = format!("{}\nDriver edge study, not gated\n\n{}", summary_text(&scope, &outcome), study.text());
+    let summary = format!("{}\nDriver edge study, not gated\n\n{study_text}", summary_text(&scope, &outcome));
     files::write(&summary_file, &summary)?;
     print!("{report}");
 
@@ -1383,6 +1399,12 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
     }
 
     #[test]
+    fn a_study_left_out_is_said_so() {
+        let text = study_section(None);
+        assert!(text.starts_with("Not run") && text.contains("--no-study"), "{text}");
+    }
+
+    #[test]
     fn missing_inputs_fail_before_any_run() {
         let scratch = crate::files::Scratch::new("check");
         let build = scratch.0.clone();
@@ -1396,6 +1418,7 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
             sta: "sta",
             yosys: "yosys",
             jobs: Some(1),
+            study: true,
         };
         let sample = Path::new("tests/cases/sample.txt");
         let error = message(run(kit::KIT, &build, "tt", &options(None, sample)));

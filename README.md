@@ -18,7 +18,7 @@ The following two commands set everything up on a machine that has the tools of 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the nineteen cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
-| `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, `walef check` at ss and ff (`make check-corners`), and `signoff run signoff/walef.toml` |
+| `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, `walef check` at ss and ff without the driver-edge study (`make check-corners`), and `signoff run signoff/walef.toml` |
 
 `make libraries`, which CI does not run, writes what is committed for every corner (tt, ss and ff):
 the domain `domains/<corner>.toml`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
@@ -36,7 +36,7 @@ The steps can also be run alone.
 | `walef liberty --corner tt` | the fit files, the driver edge of `domains/tt.toml` | `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
-| `walef check --corner tt [--paths tests/cases/paths.txt] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N]` | the fit files, the merged library or `--lib FILE` | `build/tt/check/check.txt`, the short `summary.txt`, `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
+| `walef check --corner tt [--paths tests/cases/paths.txt] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | the fit files, the merged library or `--lib FILE` | `build/tt/check/check.txt`, the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
