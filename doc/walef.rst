@@ -80,9 +80,9 @@ time point after the input edge where the output lies within 5 % of its rail (ng
 Every other arc run counts no charge and may stop once the input has crossed its 50 % level, at the
 first time point where the output lies within 5 % of its rail, which is past its 80 % trip point.
 Every run ends at the latest after a settle time of 4.5 s_max. A run fails on a non-zero return, an
-error line, a call of the exit callback, a missing crossing, or an output that is not within 10 % of
-its rail where the run ends (1 % for the runs of the driver edge of section 2.2, which measure the
-output up to 99 % of its swing). A
+error line, a call of the exit callback, a missing crossing, or an output that is not within 5 % of
+its rail where the run ends (2 % before this stop, and 1 % for the runs of the driver edge of section
+2.2, which measure the output up to 99 % of its swing). A
 failed run is kept with its reason and is given no value. A worker that dies is started again and its
 run tried once more.
 

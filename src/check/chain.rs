@@ -35,8 +35,9 @@ const SETTLED: f64 = 0.02;
 /// An engine run stops once every stage output is this share from its rail,
 /// past every trip point that it measures.
 const STOP: f64 = 0.05;
-/// An engine run's stage output counts as settled this share from its rail.
-const STOPPED: f64 = 2.0 * STOP;
+/// An engine run's stage output counts as settled this share from its rail,
+/// inside which a run that stops on its outputs ends by construction.
+const STOPPED: f64 = STOP;
 
 // ----------------------------------------------------------------------------
 // Chain
@@ -710,10 +711,10 @@ meas tran late_2 when v(y2)=0.96 rise=1
         let high = PRINTED.replace("final_1             =  1.000000e-05", "final_1             =  2.500000e-02");
         assert!(read(&high, &setting, &chain).is_err());
 
-        // an engine run stops 5 % from the rail, so its outputs may end up to 10 % (120 mV) away
+        // an engine run stops 5 % (60 mV) from the rail, and its outputs must end inside that
         let values = |last: f64| vec![10e-12, 20e-12, 15e-12, 25e-12, 0.0, 20e-12, 30e-12, 25e-12, 35e-12, last];
-        assert!(decode(&values(1.081), &setting, &chain).is_ok());
-        let error = format!("{:#}", decode(&values(1.079), &setting, &chain).unwrap_err());
+        assert!(decode(&values(1.141), &setting, &chain).is_ok());
+        let error = format!("{:#}", decode(&values(1.139), &setting, &chain).unwrap_err());
         assert!(error.contains("stage 2") && error.contains("not settled"), "{error}");
         assert!(format!("{:#}", decode(&values(1.2)[..9], &setting, &chain).unwrap_err()).contains("not 10"));
     }

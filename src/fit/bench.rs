@@ -29,8 +29,9 @@ const SETTLE_LEAST: f64 = 0.5e-9;
 /// An arc run stops once its output is this share of the supply from its
 /// rail, past every trip point that it measures.
 const STOP: f64 = 0.05;
-/// An arc run whose output ends further than this from its rail has not settled.
-const SETTLED: f64 = 2.0 * STOP;
+/// An arc run whose output ends further than this from its rail has not
+/// settled. A run that stops on its output ends inside it by construction.
+const SETTLED: f64 = STOP;
 /// An edge run measures the output up to 0.99 of the swing, so it must end
 /// within this share of its rail.
 const EDGE_SETTLED: f64 = 0.01;
@@ -493,12 +494,12 @@ mod tests {
     #[test]
     fn unsettled_outputs_fail() {
         let (bench, arc) = inverter();
-        // 10 % of 1.2 V is 120 mV
-        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.119)).is_ok());
-        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.081)).is_ok());
-        let error = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.121)).unwrap_err());
+        // 5 % of 1.2 V is 60 mV
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.059)).is_ok());
+        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.141)).is_ok());
+        let error = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.061)).unwrap_err());
         assert!(error.contains("had not settled"), "{error}");
-        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.079)).is_err());
+        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.139)).is_err());
         let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)[..5]).unwrap_err());
         assert!(garbled.contains("not 6"), "{garbled}");
         // a run without the charge gives five values, and six are refused
