@@ -3266,6 +3266,13 @@ The following changes were made to the plan while it was built.
      - The 58 side states of the drive strengths would have passed 60 minutes on 2 cores. The driver
        edge's tail took the longest part of many runs, and no delay or slew moved by more than
        0.015 ps (section 2.1).
+   * - Release builds as cargo makes them by default.
+     - ``incremental = true`` in the release profile.
+     - ``signoff`` rebuilds a copy of the project with its build folder for each fault, and each
+       rebuild compiled all of walef again (about 2 min on one core, four of the five faults). On one
+       core a patched rebuild took 3.6 s against 1 min 51 s, and the first full build of walef 2 min
+       12 s against 1 min 51 s. Rust keeps IEEE arithmetic at any codegen setting, so the numbers
+       written do not depend on it, and signoff's ``rebuilt`` items hold them to the committed files.
    * - Cargo's default feature resolver for edition 2021.
      - Resolver 1 in ``Cargo.toml``.
      - The release binary and the tests share their dependencies' builds. With the default, the test
