@@ -2985,126 +2985,127 @@ the model load that every deck pays weighs more than in earlier releases (2.23 t
 
 ``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
 gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate was
-fetched and built, on 2026-12-20. Commits 3cf8ec1 and 0ed316d (the same code, with only documents
-between them) hold the eight cells at tt and the mapped adder. Commits fffe28e and f653349 (the same
-code, with only documents between them) add the domain step at three corners, the samples at ss and ff
-and ``signoff`` on three whole libraries. Each was run with the machine's 8 cores or pinned to 2 cores
-with ``taskset -c 0,1``. Nothing else ran beside the 8-core runs. Beside the 2-core runs, builds,
-tests and one-off domain runs went on the other six cores. Every run was green, and the slowest 2-core
-run took 27 minutes of the 60 that a CI run may take. The six cells of commits bc2750e and de0d763
-took 5 min 36 s with 8 cores and 20 min 49 s with 2, and the release before them (commit 435755b)
-4 min 46 s and 18 min 6 s. Commit 99fb1af, which shares one circuit among the combinations of a path,
-came between de0d763 and 3cf8ec1. Its check took 2 min 20 s of CPU against 2 min 43 s at de0d763
-(section 9).
+fetched and built, from the ``==`` stamps of its log. Commits 5d62371 and 7928723 (2026-12-20) hold
+the eight cells with the driver edge, the check at ss and ff and the study. Commit 767d390
+(2026-12-21) adds the eleven drive strengths, and d0ff001 the earlier stop of the chained runs and
+``make check-corners`` without the study. Each run had the machine's 8 cores or was pinned with
+``taskset``. Every run was green. Beside the 2-core run of 7928723 a 6-core run went on from its 13th
+to its 34th minute, and the 6-core and 2-core runs of 767d390 were started together, the 6-core run
+ending in the 2-core run's 24th minute. The 2-core run of d0ff001 started in the 36th minute of the
+2-core run of 767d390 and shared the machine with it for 27 minutes, on other cores. The runs of
+3cf8ec1 and 0ed316d (six cells at tt, 6 min 41 s and 21 min 4 s) and of fffe28e and f653349 (the
+domain step, samples and three libraries, 8 min 33 s and 27 min 12 s) are not repeated here.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 3cf8ec1, 8 cores
-     - 0ed316d, 2 cores
-     - fffe28e, 8 cores
-     - f653349, 2 cores
      - 5d62371, 8 cores
      - 7928723, 2 cores
+     - 767d390, 6 cores
+     - 767d390, 2 cores
+     - d0ff001, 2 cores
    * - unit and command-line tests (with the release build of the tests)
-     - 55 s
-     - 2 min 50 s
-     - 1 min 4 s
-     - 3 min 22 s
      - 1 min 26 s
      - 4 min 23 s
+     - 1 min 47 s
+     - 4 min 32 s
+     - 4 min 57 s
    * - release build
-     - 22 s
-     - 46 s
-     - 23 s
-     - 53 s
      - 38 s
      - 1 min 5 s
+     - under 1 s
+     - 1 s
+     - 1 s
    * - device parameters at three model sections (12 sweeps)
      - under 1 s
      - under 1 s
-     - 1 s
      - under 1 s
      - under 1 s
      - under 1 s
-   * - domain of tt, ss and ff against ``domains/`` (390 runs each, 392 with the driver edge)
-     -
-     -
-     - 45 s
-     - 2 min 25 s
+   * - domain of tt, ss and ff against ``domains/`` (392 runs each; 592 with nineteen cells)
      - 1 min 10 s
      - 3 min 8 s
-   * - fit of the eight cells at tt (40 side states; 10,208 arc runs, 10,433 runs in all)
-     - 3 min 10 s
-     - 10 min 53 s
-     - 2 min 43 s
-     - 10 min 58 s
+     - 1 min 58 s
+     - 4 min 36 s
+     - 4 min 54 s
+   * - fit at tt (40 side states and 10,433 runs; 58 and 14,917 with nineteen cells)
      - 4 min 20 s
      - 19 min 11 s
+     - 7 min 55 s
+     - 24 min 47 s
+     - 21 min 38 s
    * - Liberty, merge, example path and misses
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
-     - under 1 s
-   * - ``walef check`` at tt (226 chained runs and the adder; 234 and the driver-edge study at 5d62371 and
-       7928723)
-     - 26 s
-     - 1 min 26 s
-     - 30 s
-     - 1 min 0 s
+   * - ``walef check`` at tt (234 chained runs, the adder and the driver-edge study; 242 with nineteen cells)
      - 54 s
      - 4 min 5 s
+     - 1 min 47 s
+     - 5 min 32 s
+     - 4 min 54 s
    * - crosscheck
-     - 16 s
-     - 20 s
-     - 19 s
-     - 14 s
      - 19 s
      - 23 s
+     - 25 s
+     - 25 s
+     - 23 s
    * - samples at ss and ff (2,245 runs each), Liberty, merge and misses
-     -
-     -
-     - 1 min 18 s
-     - 3 min 45 s
      - 1 min 45 s
      - 6 min 51 s
-   * - ``walef check`` at ss and ff (``make check-corners``)
-     -
-     -
-     -
-     -
+     - 2 min 34 s
+     - 6 min 41 s
+     - 6 min 41 s
+   * - ``walef check`` at ss and ff (``make check-corners``; without the study from d0ff001 on)
      - 2 min 1 s
      - 6 min 34 s
-   * - ``signoff run`` with its five faults (one library, then three)
-     - 1 min 32 s
-     - 4 min 49 s
-     - 1 min 29 s
-     - 4 min 35 s
+     - 3 min 25 s
+     - 8 min 39 s
+     - 4 min 2 s
+   * - ``signoff run`` with its five faults
      - 2 min 11 s
      - 5 min 55 s
+     - 3 min 27 s
+     - 7 min 32 s
+     - 7 min 53 s
    * - whole run
-     - 6 min 41 s
-     - 21 min 4 s
-     - 8 min 33 s
-     - 27 min 12 s
      - 14 min 44 s
      - 51 min 35 s
+     - 23 min 18 s
+     - 62 min 45 s
+     - 55 min 23 s
 
-Commits 5d62371 and 7928723 (the same code, with only documents and the crosscheck report's method
-sentence between them) add the driver edge, the check at ss and ff and the study. The 2-core run took
-51 min 35 s of the 60 that a CI run may take, and a CI run of commit 594506b pinned to the other six
-cores (20 min 11 s, green) went on beside it from its 13th to its 34th minute. The fit made the same 10,433
-runs as at fffe28e and took 4 min 20 s against 2 min 43 s with 8 cores, and the samples 1 min 45 s
-against 1 min 18 s with the same 2,245 runs each. Each run of the driver edge lasts 1.6 times as long
-as a ramp of the same slew before the output may stop, and each input source has 42 points of
-``.param`` expressions. A one-off fit of inv_1, nand3_1 and xnor2_1 at tt (1,995 runs on 4 workers,
-the binary of commit 49f2f9c, each in a folder of its own whose ``domains/tt.toml`` held another edge)
-took 336 s of CPU with the driver edge, 309 s with a straight ramp written as 41 points and 231 s
-with the two-point ramp. Most of the cost therefore comes from the number of points of the source,
-not from the length of the edge. The faults took 110 s with 8 cores and 299 s with 2.
+With the nineteen cells the 2-core run of commit 767d390 took 62 min 45 s, past the 60 minutes that a
+CI run may take, though it passed. The fit made 14,917 runs against 10,433 and took 24 min 47 s against
+19 min 11 s, and the check at ss and ff with its study 8 min 39 s. The study is reported and not
+gated and takes 376 of the 618 runs of each check. From d0ff001 on, ``make check-corners`` runs the
+check at ss and ff without it (``--no-study``), as section 6.6 gives, and the 2-core run took 55 min
+23 s, with the check at ss and ff in 4 min 2 s. Its fit took 21 min 38 s for the same runs, and the
+share of the contention in the difference was not measured.
+
+Commit 2590d3f made release builds incremental, so that each fault copy of ``signoff`` would compile
+only its patch, as a rebuild in the project's own folder did (3.6 s against 1 min 51 s on one core).
+In its 8-core CI run (17 min 43 s, green) each fault copy still compiled all of walef, in 1 min 38 s to
+1 min 40 s, because the copy lies at another path and cargo does not reuse the incremental state of
+another path. The first full build was slower with it (2 min 12 s against 1 min 51 s on one core), so
+the setting was taken out again before the runs below.
+
+At 7928723 a one-off fit of inv_1, nand3_1 and xnor2_1 at tt (1,995 runs on 4 workers) took 336 s of
+CPU with the driver edge, 309 s with a straight ramp written as 41 points and 231 s with the two-point
+ramp. The points of the source set breakpoints, and after each one ngspice shortens its step. A
+behavioural source (``V=pwl(time, ...)``), which sets none, put the input's 50 % crossing within
+0.003 ps of the PWL source's on a test deck of inv_1, and the three-cell fit with it took 344 s of CPU against 364 s for the PWL source run
+beside it on other cores (2026-12-21). It was not kept, since the stop below saved more and left the
+source as ``signoff`` drives it.
+
+Two changes of this release cut CPU time before the first of these runs. An arc run that does not count
+the pin charge stops once the input has crossed 50 % and the output lies within 5 % of its rail, and a
+pin-capacitance run within 5 % after the input edge (section 2.1). Resolver 1 in ``Cargo.toml`` lets the
+release build share the test build's dependencies, so the release build step fell from about a minute
+to under a second on both core counts.
 
 ``signoff`` judged three libraries at fffe28e and f653349 against one before, with 1017 arcs items
 against 339, in about the time that one took. Each arcs fault now simulates only the items of its own
@@ -3266,13 +3267,6 @@ The following changes were made to the plan while it was built.
      - The 58 side states of the drive strengths would have passed 60 minutes on 2 cores. The driver
        edge's tail took the longest part of many runs, and no delay or slew moved by more than
        0.015 ps (section 2.1).
-   * - Release builds as cargo makes them by default.
-     - ``incremental = true`` in the release profile.
-     - ``signoff`` rebuilds a copy of the project with its build folder for each fault, and each
-       rebuild compiled all of walef again (about 2 min on one core, four of the five faults). On one
-       core a patched rebuild took 3.6 s against 1 min 51 s, and the first full build of walef 2 min
-       12 s against 1 min 51 s. Rust keeps IEEE arithmetic at any codegen setting, so the numbers
-       written do not depend on it, and signoff's ``rebuilt`` items hold them to the committed files.
    * - Cargo's default feature resolver for edition 2021.
      - Resolver 1 in ``Cargo.toml``.
      - The release binary and the tests share their dependencies' builds. With the default, the test
@@ -3319,9 +3313,11 @@ high-voltage devices. Twelve weaknesses stand here, with no row of their own bec
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
-- CI pinned to 2 cores took 51 min 35 s of its 60 with the driver edge, against 27 min 12 s with the
-  ramp, and the eleven drive strengths still to come add 18 side states to the 40 of the tt fit. The
-  42-point source of the edge costs about a third more CPU than a ramp (section 8);
+- CI pinned to 2 cores took 55 min 23 s of its 60 at commit d0ff001 with the nineteen cells, on a
+  machine shared with another CI run for 27 of those minutes, and 62 min 45 s at 767d390 before the
+  study left the check at ss and ff (section 8). The fit alone takes 21 to 25 minutes of it, so a
+  further cell family or corner in CI needs a cheaper run first, not a higher budget. The 42-point
+  source of the driver edge still costs more than a ramp (section 8);
 - CI compares each corner's domain with the committed file to the last digit, and the sample with the
   whole library byte for byte. This holds on this machine, where the same runs gave the same numbers
   in every CI run so far, but ngspice built with another compiler or maths library could move a last
