@@ -3089,9 +3089,9 @@ share of the contention in the difference was not measured.
 Commit 2590d3f made release builds incremental, so that each fault copy of ``signoff`` would compile
 only its patch, as a rebuild in the project's own folder did (3.6 s against 1 min 51 s on one core).
 In its 8-core CI run (17 min 43 s, green) each fault copy still compiled all of walef, in 1 min 38 s to
-1 min 40 s, because the copy lies at another path and cargo does not reuse the incremental state of
-another path. The first full build was slower with it (2 min 12 s against 1 min 51 s on one core), so
-the setting was taken out again before the runs below.
+1 min 40 s. The copy lies at another path, which probably keeps cargo from reusing the incremental
+state, but the cause was not measured. The first full build was slower with it (2 min 12 s against
+1 min 51 s on one core), so the setting was taken out again in commit a59aaa0.
 
 At 7928723 a one-off fit of inv_1, nand3_1 and xnor2_1 at tt (1,995 runs on 4 workers) took 336 s of
 CPU with the driver edge, 309 s with a straight ramp written as 41 points and 231 s with the two-point

@@ -550,7 +550,7 @@ pub(crate) mod tests {
         assert!(one.circuit.contains(&".param side_1_a=0 side_2_b=0".to_string()), "{:?}", one.circuit);
         assert_eq!(one.alter, vec![("side_1_a".to_string(), 1.2), ("side_2_b".to_string(), 0.0)]);
         assert_eq!(two.alter, vec![("side_1_a".to_string(), 0.0), ("side_2_b".to_string(), 0.0)]);
-        // every stage output within 1 % of its rail: n1 falls, n2 rises
+        // every stage output within 5 % of its rail: n1 falls, n2 rises
         assert_eq!(one.stop.as_deref(), Some("v(n1) < 6.000000e-2 when v(n2) > 1.140000e0"));
     }
 
