@@ -13,7 +13,9 @@ release holds the six cells of the specification and the two-input gates that th
 three corners, the typical (mos_tt, 1.20 V, 25 °C), the slow (mos_ss, 1.08 V, 125 °C) and the fast
 (mos_ff, 1.32 V, -40 °C), each bound to the kit's Liberty header of that corner: sg13g2_inv_1, the reference for tau and for the reference
 slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose
-select and data pins have both senses, the two-stage sg13g2_buf_8, sg13g2_nand2_1 and sg13g2_nor2_1. Beside the cells, walef extracts the hand-calculation parameters K, µCox
+select and data pins have both senses, the two-stage sg13g2_buf_8, sg13g2_nand2_1 and sg13g2_nor2_1,
+and the drive strengths that sizing chooses from: sg13g2_inv_2, inv_4, inv_8 and inv_16, buf_1, buf_2,
+buf_4 and buf_16, nand2_2, nor2_2 and mux2_2, nineteen cells in all. Beside the cells, walef extracts the hand-calculation parameters K, µCox
 and Vth of the lv devices at the tt, ff and ss model sections. ``walef delay`` times a path of these
 cells stage by stage from the fit files, and ``walef check`` holds it and the written library to
 chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
