@@ -2990,7 +2990,8 @@ gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, 
 fetched and built, from the ``==`` stamps of its log. Commits 5d62371 and 7928723 (2026-12-20) hold
 the eight cells with the driver edge, the check at ss and ff and the study. Commit 767d390
 (2026-12-21) adds the eleven drive strengths, and d0ff001 the earlier stop of the chained runs and
-``make check-corners`` without the study. Each run had the machine's 8 cores or was pinned with
+``make check-corners`` without the study. Commit 2590d3f made release builds incremental, and
+a59aaa0, which holds the code of this release, took that out again. Each run had the machine's 8 cores or was pinned with
 ``taskset``. Every run was green. Beside the 2-core run of 7928723 a 6-core run went on from its 13th
 to its 34th minute, and the 6-core and 2-core runs of 767d390 were started together, the 6-core run
 ending in the 2-core run's 24th minute. The 2-core run of d0ff001 started in the 36th minute of the
@@ -3007,37 +3008,51 @@ domain step, samples and three libraries, 8 min 33 s and 27 min 12 s) are not re
      - 767d390, 6 cores
      - 767d390, 2 cores
      - d0ff001, 2 cores
+     - 2590d3f, 8 cores
+     - a59aaa0, 2 cores
    * - unit and command-line tests (with the release build of the tests)
      - 1 min 26 s
      - 4 min 23 s
      - 1 min 47 s
      - 4 min 32 s
      - 4 min 57 s
+     - 1 min 48 s
+     - 4 min 48 s
    * - release build
      - 38 s
      - 1 min 5 s
      - under 1 s
      - 1 s
      - 1 s
+     - under 1 s
+     - under 1 s
    * - device parameters at three model sections (12 sweeps)
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
+     - 1 s
+     - 1 s
    * - domain of tt, ss and ff against ``domains/`` (392 runs each; 592 with nineteen cells)
      - 1 min 10 s
      - 3 min 8 s
      - 1 min 58 s
      - 4 min 36 s
      - 4 min 54 s
+     - 1 min 42 s
+     - 5 min 20 s
    * - fit at tt (40 side states and 10,433 runs; 58 and 14,917 with nineteen cells)
      - 4 min 20 s
      - 19 min 11 s
      - 7 min 55 s
      - 24 min 47 s
      - 21 min 38 s
+     - 6 min 20 s
+     - 23 min 54 s
    * - Liberty, merge, example path and misses
+     - under 1 s
+     - under 1 s
      - under 1 s
      - under 1 s
      - under 1 s
@@ -3049,36 +3064,48 @@ domain step, samples and three libraries, 8 min 33 s and 27 min 12 s) are not re
      - 1 min 47 s
      - 5 min 32 s
      - 4 min 54 s
+     - 1 min 18 s
+     - 4 min 33 s
    * - crosscheck
      - 19 s
      - 23 s
      - 25 s
      - 25 s
      - 23 s
+     - 21 s
+     - 22 s
    * - samples at ss and ff (2,245 runs each), Liberty, merge and misses
      - 1 min 45 s
      - 6 min 51 s
      - 2 min 34 s
      - 6 min 41 s
      - 6 min 41 s
+     - 1 min 46 s
+     - 6 min 49 s
    * - ``walef check`` at ss and ff (``make check-corners``; without the study from d0ff001 on)
      - 2 min 1 s
      - 6 min 34 s
      - 3 min 25 s
      - 8 min 39 s
      - 4 min 2 s
+     - 1 min 34 s
+     - 4 min 9 s
    * - ``signoff run`` with its five faults
      - 2 min 11 s
      - 5 min 55 s
      - 3 min 27 s
      - 7 min 32 s
      - 7 min 53 s
+     - 2 min 54 s
+     - 7 min 54 s
    * - whole run
      - 14 min 44 s
      - 51 min 35 s
      - 23 min 18 s
      - 62 min 45 s
      - 55 min 23 s
+     - 17 min 44 s
+     - 57 min 50 s
 
 With the nineteen cells the 2-core run of commit 767d390 took 62 min 45 s, past the 60 minutes that a
 CI run may take, though it passed. The fit made 14,917 runs against 10,433 and took 24 min 47 s against
@@ -3094,6 +3121,11 @@ In its 8-core CI run (17 min 43 s, green) each fault copy still compiled all of 
 1 min 40 s. The copy lies at another path, which probably keeps cargo from reusing the incremental
 state, but the cause was not measured. The first full build was slower with it (2 min 12 s against
 1 min 51 s on one core), so the setting was taken out again in commit a59aaa0.
+
+Commit a59aaa0 holds the code of this release. Pinned to 2 cores with nothing else running, its CI run
+took 57 min 50 s (green, ``SIGNOFF PASS``), with the fit in 23 min 54 s and the domain step in 5 min
+20 s, both longer than in the run of d0ff001 that shared the machine. The same fit thus took 21 min 38 s
+and 23 min 54 s in two runs, and the margin to the hour is about 2 to 5 minutes.
 
 At 7928723 a one-off fit of inv_1, nand3_1 and xnor2_1 at tt (1,995 runs on 4 workers) took 336 s of
 CPU with the driver edge, 309 s with a straight ramp written as 41 points and 231 s with the two-point
@@ -3315,9 +3347,9 @@ high-voltage devices. Twelve weaknesses stand here, with no row of their own bec
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
-- CI pinned to 2 cores took 55 min 23 s of its 60 at commit d0ff001 with the nineteen cells, on a
-  machine shared with another CI run for 27 of those minutes, and 62 min 45 s at 767d390 before the
-  study left the check at ss and ff (section 8). The fit alone takes 21 to 25 minutes of it, so a
+- CI pinned to 2 cores took 57 min 50 s of its 60 at commit a59aaa0 with the nineteen cells, alone on
+  the machine, 55 min 23 s at d0ff001 beside another run, and 62 min 45 s at 767d390 before the study
+  left the check at ss and ff (section 8). The fit alone takes 21 to 25 minutes of it, so a
   further cell family or corner in CI needs a cheaper run first, not a higher budget. The 42-point
   source of the driver edge still costs more than a ramp (section 8);
 - CI compares each corner's domain with the committed file to the last digit, and the sample with the
