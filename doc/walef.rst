@@ -3311,7 +3311,14 @@ The following changes were made to the plan while it was built.
 =============
 
 ``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
-high-voltage devices. Twelve weaknesses stand here, with no row of their own because none fails a check:
+high-voltage devices. Thirteen weaknesses stand here, with no row of their own because none fails a check:
+
+- the settled guard of the engine's arc and chain runs follows their stop level, 5 % of the supply,
+  where it was 2 % (section 2.1). A run that reaches its settle time without stopping passes within
+  5 % of its rail, where it needed 2 % before. No measured crossing depends on it, and every run of
+  the fits and checks of this release stopped on its output, but the guard is looser. Restoring 2 %
+  needs the run's end time among its measures, so that a run that did not stop is held to 2 %, and
+  that change was not made or timed;
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
   because the delay of a cell whose output inverter is driven by an internal net is concave in the load
