@@ -3315,8 +3315,9 @@ high-voltage devices. Thirteen weaknesses stand here, with no row of their own b
 
 - the settled guard of the engine's arc and chain runs follows their stop level, 5 % of the supply,
   where it was 2 % (section 2.1). A run that reaches its settle time without stopping passes within
-  5 % of its rail, where it needed 2 % before. No measured crossing depends on it, and every run of
-  the fits and checks of this release stopped on its output, but the guard is looser. Restoring 2 %
+  5 % of its rail, where it needed 2 % before. No measured crossing depends on it, and the fit
+  points moved by at most 0.0145 ps against the 1 % stop, but the guard is looser. Whether any run
+  ended at its settle time was not counted. Restoring 2 %
   needs the run's end time among its measures, so that a run that did not stop is held to 2 %, and
   that change was not made or timed;
 
