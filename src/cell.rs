@@ -109,7 +109,7 @@ impl InputPin {
     }
 }
 
-#[derive(Serialize, Deserialize, Clone, Debug)]
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct OutputPin {
     pub name: String,
     /// Liberty function string, a minimal sum of products.

@@ -11,6 +11,7 @@ mod kit;
 mod liberty;
 mod logic;
 mod model;
+mod model_file;
 mod path;
 mod plot;
 mod spice;
@@ -93,10 +94,21 @@ enum Command {
         #[arg(long, default_value_t = 17_400)]
         budget: usize,
     },
-    /// Write one Liberty library per cell from the fit files
+    /// Write the corner's whole model file and one Liberty library per cell: the committed model file with a fresh fit's cells in place
     Liberty {
         #[arg(long, default_value = "tt")]
         corner: String,
+        /// Committed model file (default: lib/model/CORNER.json)
+        #[arg(long, value_name = "FILE")]
+        model: Option<PathBuf>,
+    },
+    /// Hold every cell entry of a fresh fit's model file byte for byte to the committed model file
+    Identity {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Committed model file (default: lib/model/CORNER.json)
+        #[arg(long, value_name = "FILE")]
+        model: Option<PathBuf>,
     },
     /// Merge the per-cell Liberty files of a corner into one library
     Merge {
@@ -115,7 +127,7 @@ enum Command {
         #[arg(long, default_value = "tt")]
         corner: String,
     },
-    /// Delay and slew of a path of characterised cells, stage by stage, from the fit files
+    /// Delay and slew of a path of characterised cells, stage by stage, from a model file
     Delay {
         /// Stages as CELL:PIN>PIN separated by spaces; the sg13g2_ prefix may be left off
         #[arg(long, value_name = "STAGES")]
@@ -137,6 +149,9 @@ enum Command {
         /// Prints the tables as JSON
         #[arg(long)]
         json: bool,
+        /// Model file (default: lib/model/CORNER.json, committed)
+        #[arg(long, value_name = "FILE")]
+        model: Option<PathBuf>,
     },
     /// Time paths by the calculator, chained ngspice and sta; map, prove and time an adder
     Check {
@@ -148,7 +163,10 @@ enum Command {
         /// RTL of the adder that Yosys maps onto the library
         #[arg(long, default_value = "tests/cases/adder.v")]
         adder: PathBuf,
-        /// Liberty library that sta and Yosys read (default: the merged library of the build folder)
+        /// Model file of the calculator (default: lib/model/CORNER.json, committed)
+        #[arg(long, value_name = "FILE")]
+        model: Option<PathBuf>,
+        /// Liberty library that sta and Yosys read (default: lib/walef_sg13g2_CORNER.lib, committed)
         #[arg(long = "lib", value_name = "FILE")]
         library: Option<PathBuf>,
         /// Cells file of the sample fitted at the corners not fitted whole
@@ -201,18 +219,21 @@ fn main() -> ExitCode {
             let options = characterise::Options { cells: &cells, corner: &corner, domain: domain.as_deref(), jobs, lattice, budget };
             characterise::run(&cli.kit, &cli.build, &options)
         }
-        Command::Liberty { corner } => liberty::run_liberty(&cli.kit, &cli.build, &corner),
+        Command::Liberty { corner, model } => liberty::run_liberty(&cli.kit, &cli.build, &corner, model.as_deref()),
+        Command::Identity { corner, model } => liberty::run_identity(&cli.build, &corner, model.as_deref()),
         Command::Merge { corner } => liberty::run_merge(&cli.build, &corner),
         Command::Misses { corner, pending } => misses::run(&cli.build, &corner, &pending),
         Command::Crosscheck { corner } => crosscheck::run(&cli.kit, &cli.build, &corner),
-        Command::Delay { path, slew, load, corner, state, sdf, json } => {
-            let request = path::delay::Request { path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
-            path::delay::run(&cli.build, &corner, &request)
+        Command::Delay { path, slew, load, corner, state, sdf, json, model } => {
+            let request =
+                path::delay::Request { model: model.as_deref(), path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
+            path::delay::run(&corner, &request)
         }
-        Command::Check { corner, paths, adder, library, sample, tcl, sta, yosys, jobs, no_study } => {
+        Command::Check { corner, paths, adder, model, library, sample, tcl, sta, yosys, jobs, no_study } => {
             let options = check::paths::Options {
                 cases: &paths,
                 adder: &adder,
+                model: model.as_deref(),
                 library: library.as_deref(),
                 sample: &sample,
                 tcl: &tcl,

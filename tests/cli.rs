@@ -55,7 +55,21 @@ impl Scratch {
                 fs::copy(&committed, domains.join(format!("{corner}.toml"))).unwrap();
             }
         }
+        // the sources of the model digest, which a fit reads from its folder
+        for source in ["src", "decks"] {
+            std::os::unix::fs::symlink(project().join(source), root.join(source)).unwrap();
+        }
+        fs::create_dir_all(root.join("tests/cases")).unwrap();
+        std::os::unix::fs::symlink(project().join("tests/cases/cells.txt"), root.join("tests/cases/cells.txt")).unwrap();
         Scratch { root }
+    }
+
+    /// The committed model file of a corner, copied where walef looks for it.
+    fn committed_model(&self, corner: &str) -> PathBuf {
+        let target = self.path(&format!("lib/model/{corner}.json"));
+        fs::create_dir_all(target.parent().unwrap()).unwrap();
+        fs::copy(project().join(format!("lib/model/{corner}.json")), &target).unwrap();
+        target
     }
 
     fn build(&self) -> PathBuf {
@@ -513,22 +527,30 @@ fn later_steps_refuse_without_stamps() {
     let cells = build.join("tt/cells");
     let merged = build.join("lib/tt");
 
-    // empty build folder
-    fails(walef_kit(&scratch, &["liberty"]), &["fit.done"]);
-    assert!(files_ending(&cells, "lib").is_empty(), "liberty without fit.done wrote into {}", cells.display());
+    // empty build folder and no committed model file
+    fails(walef_kit(&scratch, &["liberty"]), &["cannot read model file lib/model/tt.json"]);
+    assert!(files_ending(&cells, "lib").is_empty(), "liberty without a model file wrote into {}", cells.display());
     fails(walef(&scratch, &["merge"]), &["liberty.done"]);
     assert!(files_ending(&merged, "lib").is_empty(), "merge without liberty.done wrote into {}", merged.display());
     fails(walef(&scratch, &["misses", "--pending", &text(&pending)]), &["misses.txt"]);
+    fails(walef(&scratch, &["identity"]), &["fit.done"]);
 
     // Leftovers of an interrupted run, each step without the stamp of the one before
     scratch.write("build/tt/fit/sg13g2_inv_1.json", FIT_FILE);
     let leftover = "library (leftover) { }\n";
     scratch.write("build/tt/cells/sg13g2_inv_1.lib", leftover);
-    fails(walef_kit(&scratch, &["liberty"]), &["fit.done"]);
-    assert_eq!(fs::read_to_string(cells.join("sg13g2_inv_1.lib")).unwrap(), leftover, "liberty without fit.done rewrote a library");
-    assert!(!cells.join("liberty.done").exists(), "liberty without fit.done wrote liberty.done");
+    fails(walef_kit(&scratch, &["liberty"]), &["cannot read model file lib/model/tt.json"]);
+    assert_eq!(fs::read_to_string(cells.join("sg13g2_inv_1.lib")).unwrap(), leftover, "a refused liberty rewrote a library");
+    assert!(!cells.join("liberty.done").exists(), "a refused liberty wrote liberty.done");
     fails(walef(&scratch, &["merge"]), &["liberty.done"]);
     assert!(files_ending(&merged, "lib").is_empty(), "merge without liberty.done wrote into {}", merged.display());
+
+    // a finished fit that left no model file
+    scratch.committed_model("tt");
+    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt\n");
+    fails(walef_kit(&scratch, &["liberty"]), &["build/tt holds a finished fit", "cannot read model file", "build/tt/model.json"]);
+    assert_eq!(fs::read_to_string(cells.join("sg13g2_inv_1.lib")).unwrap(), leftover, "a refused liberty rewrote a library");
+    fails(walef(&scratch, &["identity"]), &["build/tt/model.json"]);
 }
 
 #[test]
@@ -610,11 +632,16 @@ fn failed_fit_leaves_no_stamp() {
     fails(command, &["of sg13g2_inv_1", "failed:", "sg13_lv_nmosx"]);
     assert!(!stamp.exists(), "a fit that failed left {}", stamp.display());
 
+    // liberty then takes the committed model file alone, not the failed fit's leftovers
+    let committed = scratch.committed_model("tt");
     let mut command = walef(&scratch, &["liberty"]);
     command.env("PDK_ROOT", &root);
-    fails(command, &["fit.done"]);
-    let cells = scratch.path("build/tt/cells");
-    assert!(files_ending(&cells, "lib").is_empty(), "liberty after a failed fit wrote into {}", cells.display());
+    let outcome = succeeds(command);
+    assert!(outcome.stderr.contains("holds no finished fit"), "{}", outcome.stderr);
+    let written: serde_json::Value = serde_json::from_str(&fs::read_to_string(scratch.path("build/lib/tt/model.json")).unwrap()).unwrap();
+    let held: serde_json::Value = serde_json::from_str(&fs::read_to_string(committed).unwrap()).unwrap();
+    assert_eq!(written, held, "liberty after a failed fit did not write the committed model file unchanged");
+    assert!(!scratch.path("build/tt/cells/x.lib").exists());
 }
 
 #[test]
@@ -625,14 +652,28 @@ fn complete_fit_writes_stamps() {
     // Lattices 2 to 4 leave the reference inverter outside its bound, so the
     // fit stops at the report. Lattice 5 is the quickest that completes.
     succeeds(walef_kit(&scratch, &["fit", "--cells", "sg13g2_inv_1", "--jobs", "2", "--lattice", "5"]));
-    for file in ["tt/fit.done", "tt/fit/sg13g2_inv_1.json", "tt/misses.txt"] {
+    for file in ["tt/fit.done", "tt/fit/sg13g2_inv_1.json", "tt/misses.txt", "tt/model.json"] {
         assert!(build.join(file).is_file(), "a complete fit did not write {file}");
     }
 
-    succeeds(walef_kit(&scratch, &["liberty"]));
-    for file in ["tt/cells/sg13g2_inv_1.lib", "tt/cells/liberty.done"] {
+    // the fresh inv_1 takes the place of the committed one, and no other cell's
+    scratch.committed_model("tt");
+    let outcome = succeeds(walef_kit(&scratch, &["liberty"]));
+    assert!(outcome.stderr.contains("with the fresh fit of sg13g2_inv_1"), "{}", outcome.stderr);
+    for file in ["tt/cells/sg13g2_inv_1.lib", "tt/cells/sg13g2_nand3_1.lib", "tt/cells/liberty.done", "lib/tt/model.json"] {
         assert!(build.join(file).is_file(), "liberty after a complete fit did not write {file}");
     }
+    let read = |path: &Path| -> serde_json::Value { serde_json::from_str(&fs::read_to_string(path).unwrap()).unwrap() };
+    let merged = read(&build.join("lib/tt/model.json"));
+    let fresh = read(&build.join("tt/model.json"));
+    let held = read(&scratch.path("lib/model/tt.json"));
+    assert_eq!(merged["cells"]["sg13g2_inv_1"], fresh["cells"]["sg13g2_inv_1"]);
+    assert_eq!(merged["cells"]["sg13g2_inv_1"]["grid"]["h"].as_array().unwrap().len(), 5);
+    assert_eq!(merged["cells"]["sg13g2_nand3_1"], held["cells"]["sg13g2_nand3_1"]);
+    assert_eq!(merged["fresh"]["cells"], serde_json::json!(["sg13g2_inv_1"]));
+
+    // a lattice of 5 is not the committed fit, so the identity test names inv_1
+    fails(walef(&scratch, &["identity"]), &["sg13g2_inv_1: line", "run make libraries"]);
 
     succeeds(walef(&scratch, &["merge"]));
     assert!(build.join("lib/tt/walef_sg13g2_tt.lib").is_file(), "merge did not write lib/tt/walef_sg13g2_tt.lib");
@@ -691,14 +732,15 @@ fn dead_worker_is_restarted_once() {
 // Path calculator
 // ----------------------------------------------------------------------------
 
-/// A made-up inv_1 fit file: d = 10 ps + 3 ps/fF C + 0.1 s on both edges and a
-/// constant 30 ps output slew, at C_in 2 fF over h 0.25 to 8 and 10 ps to 200 ps.
-fn inverter_fit() -> String {
-    made_up_fit("sg13g2_inv_1", "Y", "!A", "negative_unate", 2e-15)
+/// A made-up inv_1 model: d = 10 ps + 3 ps/fF C + 0.1 s on both edges and a
+/// constant 30 ps output slew, at C_in 2 fF.
+fn inverter_model() -> (String, serde_json::Value) {
+    made_up_model("sg13g2_inv_1", "Y", "!A", "negative_unate", 2e-15)
 }
 
-/// The same figures for another single-input cell and input capacitance.
-fn made_up_fit(cell: &str, output: &str, function: &str, sense: &str, c_in: f64) -> String {
+/// The same figures for another single-input cell and input capacitance, as a
+/// cell entry of a model file.
+fn made_up_model(cell: &str, output: &str, function: &str, sense: &str, c_in: f64) -> (String, serde_json::Value) {
     let worst = serde_json::json!({
         "ratio": 0.5, "percent": 2.0, "ps": 1.0, "h": 1.0, "slew": 4e-11, "source": "model", "kind": "grid"
     });
@@ -709,18 +751,35 @@ fn made_up_fit(cell: &str, output: &str, function: &str, sense: &str, c_in: f64)
         "slew": { "form": "slew.v2", "params": slew },
         "delay_worst": worst, "slew_worst": worst, "accepted": true
     });
-    let fit = serde_json::json!({
-        "generator": "walef test", "cell": cell, "corner": "tt", "vdd": 1.2, "temp": 25.0, "area": 4.5,
-        "inputs": [{ "name": "A", "rise_capacitance": c_in, "fall_capacitance": c_in }],
+    let entry = serde_json::json!({
+        "area": 4.5,
+        "inputs": [{ "name": "A", "rise_capacitance": c_in, "fall_capacitance": c_in, "gate_width": 1.86e-6 }],
         "outputs": [{ "name": output, "function": function }],
-        "domain": { "h_min": 0.25, "h_max": 8.0, "slew_min": 1e-11, "slew_max": 2e-10, "s_ref": 4e-11 },
         "grid": { "slew": [1e-11, 2e-10], "h": [0.25, 8.0] },
         "arcs": [{
             "arc": { "input": "A", "output": output, "sense": sense, "side": {} },
-            "c_in": c_in, "edges": { "rise": edge, "fall": edge }, "hand_g": {}, "points": []
+            "c_in": c_in, "edges": { "rise": edge, "fall": edge }, "hand_g": {}
         }]
     });
-    serde_json::to_string_pretty(&fit).unwrap()
+    (cell.to_string(), entry)
+}
+
+/// A model file of made-up cells at a corner, over the committed domain and
+/// driver edge, which walef refuses it without.
+fn model_file(corner: &str, cells: &[(String, serde_json::Value)]) -> String {
+    let read = |name: &str| -> toml::Table { toml::from_str(&fs::read_to_string(project().join("domains").join(name)).unwrap()).unwrap() };
+    let (own, tt) = (read(&format!("{corner}.toml")), read("tt.toml"));
+    let key = |name: &str| own[name].as_float().unwrap();
+    let edge: Vec<Vec<f64>> =
+        tt["edge"].as_array().unwrap().iter().map(|point| point.as_array().unwrap().iter().map(|value| value.as_float().unwrap()).collect()).collect();
+    let file = serde_json::json!({
+        "format": "walef model 1", "generator": "walef test", "corner": corner, "vdd": own["vdd"].as_float().unwrap(),
+        "temp": own["temp"].as_float().unwrap(), "digest": "sha256:test",
+        "domain": { "h_min": key("h_min"), "h_max": key("h_max"), "slew_min": key("slew_min"), "slew_max": key("slew_max"), "s_ref": key("s_ref") },
+        "edge": edge,
+        "cells": cells.iter().cloned().collect::<serde_json::Map<String, serde_json::Value>>()
+    });
+    serde_json::to_string_pretty(&file).unwrap()
 }
 
 #[test]
@@ -732,35 +791,52 @@ fn delay_refuses_bad_input() {
         walef(&scratch, &arguments)
     };
 
-    // before any fit file is read
+    // before any model file is read
     fails(delay("inv_1:A", "40ps", "8fF", &[]), &["stage 1 of the path", "'inv_1:A' is not CELL:PIN>PIN"]);
     fails(delay("", "40ps", "8fF", &[]), &["the path is empty"]);
     fails(delay("inv_1:A>Y", "40", "8fF", &[]), &["--slew", "time '40' is not a positive number in ps or ns"]);
     fails(delay("inv_1:A>Y", "40ps", "8uF", &[]), &["--load", "load '8uF' is not a positive number in fF or pF"]);
     fails(delay("inv_1:A>Y", "40ps", "8fF", &["--corner", "xx"]), &["unknown corner xx"]);
     fails(delay("inv_1:A>Y", "40ps", "8fF", &["--state", "1:A=2"]), &["state '1:A=2' is not"]);
-    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["fit.done is missing"]);
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["cannot read model file lib/model/tt.json"]);
 
-    // a stamped fit folder without the cell
-    scratch.write("build/tt/fit/sg13g2_inv_1.json", &inverter_fit());
-    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt\n");
-    fails(delay("inv_1:A>Y nand9_1:A>Y", "40ps", "8fF", &[]), &["sg13g2_nand9_1 has no fit file", "the fitted cells are inv_1"]);
+    // a model file without the cell
+    scratch.write("lib/model/tt.json", &model_file("tt", &[inverter_model()]));
+    fails(delay("inv_1:A>Y nand9_1:A>Y", "40ps", "8fF", &[]), &["lib/model/tt.json has no model of sg13g2_nand9_1", "it holds inv_1"]);
     fails(delay("inv_1:A>Z", "40ps", "8fF", &[]), &["stage 1 (inv_1:A>Z)", "has no output Z"]);
     fails(delay("inv_1:A>Y", "40ps", "17fF", &[]), &["stage 1 (inv_1:A>Y", "h 8.5000", "outside the fitted domain"]);
     fails(delay("inv_1:A>Y", "5ps", "8fF", &[]), &["input slew 5.000 ps lies outside the fitted domain"]);
     fails(delay("inv_1:A>Y", "40ps", "8fF", &["--state", "2:B=1"]), &["the path has 1 stages"]);
 
-    // a garbled fit file
-    scratch.write("build/tt/fit/sg13g2_inv_1.json", "{ \"cell\": ");
-    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["sg13g2_inv_1.json is not a walef fit file"]);
+    // a model file of another corner, and one given by --model
+    let ss = scratch.write("ss.json", &model_file("ss", &[inverter_model()]));
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &["--model", &text(&ss)]), &["ss.json is of corner ss, not tt"]);
+    succeeds(delay("inv_1:A>Y", "40ps", "8fF", &["--model", &text(&ss), "--corner", "ss"]));
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &["--model", "none.json"]), &["cannot read model file none.json"]);
+
+    // a model file whose domain or driver edge is not the committed one
+    let domain = model_file("tt", &[inverter_model()]);
+    let mut value: serde_json::Value = serde_json::from_str(&domain).unwrap();
+    value["domain"]["slew_max"] = serde_json::json!(value["domain"]["slew_max"].as_f64().unwrap() * 1.001);
+    scratch.write("lib/model/tt.json", &serde_json::to_string_pretty(&value).unwrap());
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["holds over another domain than domains/tt.toml", "slew_max"]);
+    let mut value: serde_json::Value = serde_json::from_str(&domain).unwrap();
+    value["edge"][3][0] = serde_json::json!(value["edge"][3][0].as_f64().unwrap() + 0.0001);
+    scratch.write("lib/model/tt.json", &serde_json::to_string_pretty(&value).unwrap());
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["driver edge", "differs from that of domains/tt.toml at point 4"]);
+
+    // a garbled model file
+    scratch.write("lib/model/tt.json", "{ \"format\": ");
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["model file lib/model/tt.json is garbled"]);
+    scratch.write("lib/model/tt.json", FIT_FILE);
+    fails(delay("inv_1:A>Y", "40ps", "8fF", &[]), &["lib/model/tt.json is not a walef model file"]);
 }
 
 #[test]
 fn large_cell_driving_a_unit_one_is_refused() {
     let scratch = Scratch::new("large_cell_driving_a_unit_one_is_refused");
-    scratch.write("build/tt/fit/sg13g2_inv_1.json", &inverter_fit());
-    scratch.write("build/tt/fit/sg13g2_buf_16.json", &made_up_fit("sg13g2_buf_16", "X", "A", "positive_unate", 17e-15));
-    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 sg13g2_buf_16 at tt\n");
+    let buffer = made_up_model("sg13g2_buf_16", "X", "A", "positive_unate", 17e-15);
+    scratch.write("lib/model/tt.json", &model_file("tt", &[inverter_model(), buffer]));
     let delay = |path: &str| walef(&scratch, &["delay", "--path", path, "--slew", "40ps", "--load", "8fF"]);
 
     // inv_1's 2 fF on buf_16's 17 fF is h = 0.1176, below the domain's 0.25
@@ -774,8 +850,7 @@ fn large_cell_driving_a_unit_one_is_refused() {
 #[test]
 fn delay_prints_table_json_and_sdf() {
     let scratch = Scratch::new("delay_prints_table_json_and_sdf");
-    scratch.write("build/tt/fit/sg13g2_inv_1.json", &inverter_fit());
-    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt\n");
+    scratch.write("lib/model/tt.json", &model_file("tt", &[inverter_model()]));
 
     // Stage 1 drives 2 fF: 10 + 6 + 4 = 20 ps, handing on 30 ps. Stage 2 drives
     // 0.008 pF: 10 + 24 + 3 = 37 ps. Total 57 ps on either input edge.
@@ -804,8 +879,6 @@ fn delay_prints_table_json_and_sdf() {
 #[test]
 fn check_refuses_a_missing_or_wrong_library() {
     let scratch = Scratch::new("check_refuses_a_missing_or_wrong_library");
-    scratch.write("build/ss/fit/sg13g2_inv_1.json", &inverter_fit());
-    scratch.write("build/ss/fit.done", "walef fit sg13g2_inv_1 at ss\n");
     let source = |relative: &str| text(&project().join(relative));
     let (paths, adder, sample) = (source("tests/cases/paths.txt"), source("tests/cases/adder.v"), source("tests/cases/sample.txt"));
     let check = |more: &[&str]| {
@@ -814,16 +887,19 @@ fn check_refuses_a_missing_or_wrong_library() {
         walef(&scratch, &arguments)
     };
 
-    fails(check(&[]), &["walef_sg13g2_ss.lib is missing", "walef merge"]);
-    fails(check(&["--lib", "none.lib"]), &["the library none.lib given by --lib cannot be found"]);
+    fails(check(&[]), &["the library lib/walef_sg13g2_ss.lib (the committed library of the corner) cannot be found"]);
+    fails(check(&["--lib", "none.lib"]), &["the library none.lib (given by --lib) cannot be found"]);
     let tt = source("lib/walef_sg13g2_tt.lib");
     fails(check(&["--lib", &tt]), &["the library is walef_sg13g2_tt, not walef_sg13g2_ss"]);
-    let sampled = source("lib/sample/walef_sg13g2_ss.lib");
-    fails(check(&["--lib", &sampled]), &["the library lacks a221oi_1, buf_1, buf_16, buf_2, buf_4, inv_16, inv_2, inv_4, inv_8, mux2_1, mux2_2, nand2_2, nor2_2", "--lib lib/walef_sg13g2_ss.lib"]);
     let whole = source("lib/walef_sg13g2_ss.lib");
     let garbled = text(&bad_case("two_words.txt"));
     let mut command = walef(&scratch, &["check", "--corner", "ss", "--paths", &paths, "--adder", &adder, "--lib", &whole, "--sample", &garbled]);
     command.env("PDK_ROOT", pdk_root());
     fails(command, &["two_words.txt:3:"]);
+
+    // model files: missing, and one of another corner
+    fails(check(&["--lib", &whole]), &["cannot read model file lib/model/ss.json"]);
+    let tt_model = source("lib/model/tt.json");
+    fails(check(&["--lib", &whole, "--model", &tt_model]), &["lib/model/tt.json is of corner tt, not ss"]);
     assert!(!scratch.path("build/ss/check").exists(), "a refused check made its folder");
 }

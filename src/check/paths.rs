@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::cell::{levels_text, read_fits, require_done, Arc, Domain, Edge, FitFile};
+use crate::cell::{done_stamp, levels_text, read_fits, Arc, Domain, Edge, FitFile, REFERENCE};
 use crate::cells;
 use crate::check::adder::{self, AdderTimes, CarryRun};
 use crate::check::chain::{self, Chain, Link, Measured};
@@ -21,7 +21,8 @@ use crate::files;
 use crate::fit::bench::slot;
 use crate::fit::{prepare, report};
 use crate::kit::{self, Corner, Kit};
-use crate::liberty::{self, merge, writer};
+use crate::liberty::{merge, writer};
+use crate::model_file::{self, ModelFile};
 use crate::path::delay::{self, short, Library, Outside, Stage, StageName, Timing};
 use crate::spice::driver::Shape;
 use crate::spice::pool::{self, Pool, Request};
@@ -308,7 +309,7 @@ pub struct Chosen {
 
 impl Chosen {
     pub fn text(&self) -> String {
-        let origin = if self.given { "given by --lib" } else { "the merged library of this build" };
+        let origin = if self.given { "given by --lib" } else { "the committed library of the corner" };
         format!("{} ({origin})", self.path.display())
     }
 }
@@ -638,7 +639,7 @@ struct Scope<'a> {
     corner: &'a str,
     source: &'a str,
     library: &'a Chosen,
-    fit_folder: PathBuf,
+    model: &'a Path,
     fitted: Vec<&'a str>,
     domain: Domain,
     sample_file: &'a Path,
@@ -777,13 +778,13 @@ fn report_text(scope: &Scope, outcome: &Outcome, histograms: &str, misses: &[Str
     let mut text = format!(
         "walef check at {corner}: {} paths of {}, each input edge timed by ngspice on the chained kit netlists \
          (walef's engine, every combination of side states) and by sta from {}, with case analysis and the side arcs \
-         disabled. The calculator times a path from the fit files in {} ({}) where every cell is fitted and every \
+         disabled. The calculator times a path from the model file {} ({}) where it holds every cell and every \
          stage lies inside the {corner} domain ({}); sta takes the calculator's states there and the simulator's \
          slowest elsewhere. Times in ps.\n\n",
         results.len() / 2,
         scope.source,
         scope.library.text(),
-        scope.fit_folder.display(),
+        scope.model.display(),
         scope.fitted_text(),
         scope.domain_text()
     );
@@ -810,7 +811,7 @@ fn report_text(scope: &Scope, outcome: &Outcome, histograms: &str, misses: &[Str
     let _ = writeln!(
         text,
         "\n4 Adder\n\nmapped onto {}; its carry path is timed by sta from that library and by ngspice on the kit \
-         subcircuits, so it needs no fit file\n\n{}",
+         subcircuits, so it needs no model\n\n{}",
         scope.library.text(),
         adder.text()
     );
@@ -854,7 +855,7 @@ fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
     let mut text = format!("walef check at {corner}, paths of {}\n\n", scope.source);
     let header = [
         ["library", &scope.library.text()],
-        ["fit files", &format!("{} ({})", scope.fit_folder.display(), scope.fitted_text())],
+        ["model file", &format!("{} ({})", scope.model.display(), scope.fitted_text())],
         ["domain", &scope.domain_text()],
     ];
     text.push_str(&report::columns(&header.iter().map(|row| row.map(String::from).to_vec()).collect::<Vec<_>>()));
@@ -899,7 +900,9 @@ fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
 pub struct Options<'a> {
     pub cases: &'a Path,
     pub adder: &'a Path,
-    /// The library that sta and Yosys read; the build's merged library where absent.
+    /// The model file of the calculator; the committed one where absent.
+    pub model: Option<&'a Path>,
+    /// The library that sta and Yosys read; the committed one where absent.
     pub library: Option<&'a Path>,
     pub sample: &'a Path,
     pub tcl: &'a Path,
@@ -908,6 +911,22 @@ pub struct Options<'a> {
     pub jobs: Option<usize>,
     /// Whether the driver-edge study runs.
     pub study: bool,
+}
+
+/// The fit files whose proof points the histograms show: those of a finished
+/// fit in the corner's build folder, which the model file does not carry.
+fn proof_fits(folder: &Path) -> Result<(Vec<FitFile>, String)> {
+    if !done_stamp(folder).is_file() {
+        let text = format!(
+            "{} holds no finished fit, so no proof point is counted below; make libraries draws them over the whole fit",
+            folder.display()
+        );
+        return Ok((Vec::new(), text));
+    }
+    let fits = read_fits(folder)?;
+    let cells: Vec<&str> = fits.iter().map(|fit| short(&fit.cell)).collect();
+    let text = format!("The proof points are those of the fit files in {} ({}).", folder.join("fit").display(), cells.join(", "));
+    Ok((fits, text))
 }
 
 /// The study's part of the report, or the plain statement that it was left out.
@@ -921,20 +940,14 @@ fn study_section(study: Option<&study::Study>) -> String {
 pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -> Result<()> {
     let corner = kit::corner(corner_name)?;
     let folder = build.join(corner.name);
-    require_done(&folder)?;
+    let model = options.model.map(Path::to_path_buf).unwrap_or_else(|| model_file::committed(corner.name));
     let chosen_library = match options.library {
-        Some(path) => {
-            if !path.is_file() {
-                bail!("the library {} given by --lib cannot be found", path.display());
-            }
-            Chosen { path: path.to_path_buf(), given: true }
-        }
-        None => {
-            let path = liberty::merged_path(build, corner.name);
-            files::require(&path, "walef merge")?;
-            Chosen { path, given: false }
-        }
+        Some(path) => Chosen { path: path.to_path_buf(), given: true },
+        None => Chosen { path: PathBuf::from("lib").join(format!("walef_sg13g2_{}.lib", corner.name)), given: false },
     };
+    if !chosen_library.path.is_file() {
+        bail!("the library {} cannot be found", chosen_library.text());
+    }
     let liberty = chosen_library.path.clone();
     if !options.adder.is_file() {
         bail!("the adder's RTL {} cannot be found", options.adder.display());
@@ -951,8 +964,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let cells: BTreeSet<&str> = cases.iter().flat_map(|case| case.names.iter().map(|name| name.cell.as_str())).collect();
     let library_text = std::fs::read_to_string(&liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
     check_library(&library_text, corner.name, &cells).with_context(|| format!("library {}", chosen_library.text()))?;
-    let fits: Vec<FitFile> = read_fits(&folder)?;
-    let library = Library::new(corner.name, fits.clone())?;
+    let model_file = ModelFile::read_for(&model, corner.name)?;
+    let library = Library::of_model(&model_file, &model.display().to_string(), corner.name, &[])?;
+    let fits = model_file.fits();
     let domain = library.domain()?;
     let settle = settle_time(&domain);
     let kit = Kit::open(kit_name)?;
@@ -1075,7 +1089,8 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let chained: Vec<study::Chained> =
         results.iter().map(|result| study::Chained { label: result.label(), chain: &result.chain, measured: &result.spice }).collect();
     let study = if options.study {
-        let study = study::run(&pool, &kit, &setting, &folder, &chained)?;
+        let reference = fits.iter().find(|fit| fit.cell == REFERENCE).ok_or_else(|| anyhow!("the model file holds no {REFERENCE}"))?;
+        let study = study::run(&pool, &kit, &setting, reference, &chained)?;
         files::write(&check_folder.join("study.md"), &study.markdown())?;
         Some(study)
     } else {
@@ -1103,13 +1118,14 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         .filter(|gate| matches!(gate.bound, Bound::Percent(_)))
         .map(|gate| PathError { label: gate.path.clone(), way: gate.what.to_string(), percent: error(gate.value, gate.reference) })
         .collect();
-    let histograms = histogram::write(&check_folder, corner.name, &fits, &path_errors)?;
+    let (proof_fits, proof_text) = proof_fits(&folder)?;
+    let histograms = format!("{proof_text}\n\n{}", histogram::write(&check_folder, corner.name, &proof_fits, &path_errors)?);
     let misses = report::misses(&fits)?;
     let scope = Scope {
         corner: corner.name,
         source: &source,
         library: &chosen_library,
-        fit_folder: folder.join("fit"),
+        model: &model,
         fitted: library.cells(),
         domain,
         sample_file: options.sample,
@@ -1409,9 +1425,10 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
         let scratch = crate::files::Scratch::new("check");
         let build = scratch.0.clone();
         std::fs::create_dir_all(build.join("tt")).unwrap();
-        let options = |library: Option<&'static Path>, sample: &'static Path| Options {
+        let options = |model: Option<&'static Path>, library: Option<&'static Path>, sample: &'static Path| Options {
             cases: Path::new("tests/cases/paths.txt"),
             adder: Path::new("tests/cases/adder.v"),
+            model,
             library,
             sample,
             tcl: Path::new("tcl"),
@@ -1421,24 +1438,21 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
             study: true,
         };
         let sample = Path::new("tests/cases/sample.txt");
-        let error = message(run(kit::KIT, &build, "tt", &options(None, sample)));
-        assert!(error.contains("fit.done"), "{error}");
-
-        // a stamped fit folder
-        std::fs::write(build.join("tt").join("fit.done"), "").unwrap();
-        let error = message(run(kit::KIT, &build, "tt", &options(None, sample)));
-        assert!(error.contains("walef_sg13g2_tt.lib"), "{error}");
-        let error = message(run(kit::KIT, &build, "tt", &options(Some(Path::new("lib/none.lib")), sample)));
-        assert!(error.contains("lib/none.lib given by --lib cannot be found"), "{error}");
+        let error = message(run(kit::KIT, &build, "tt", &options(None, Some(Path::new("lib/none.lib")), sample)));
+        assert!(error.contains("lib/none.lib (given by --lib) cannot be found"), "{error}");
         let whole = Some(Path::new("lib/walef_sg13g2_tt.lib"));
-        let error = message(run(kit::KIT, &build, "tt", &options(whole, Path::new("tests/cases/none.txt"))));
+        let error = message(run(kit::KIT, &build, "tt", &options(None, whole, Path::new("tests/cases/none.txt"))));
         assert!(error.contains("tests/cases/none.txt cannot be found"), "{error}");
-        let error = message(run(kit::KIT, &build, "ss", &options(whole, sample)));
-        assert!(error.contains("fit.done"), "{error}");
-        std::fs::create_dir_all(build.join("ss")).unwrap();
-        std::fs::write(build.join("ss").join("fit.done"), "").unwrap();
-        let error = message(run(kit::KIT, &build, "ss", &options(whole, sample)));
+        let error = message(run(kit::KIT, &build, "ss", &options(None, whole, sample)));
         assert!(error.contains("walef_sg13g2_tt, not walef_sg13g2_ss"), "{error}");
+
+        // model files: missing, and of another corner
+        let none = Some(Path::new("lib/model/none.json"));
+        let error = message(run(kit::KIT, &build, "tt", &options(none, whole, sample)));
+        assert!(error.contains("cannot read model file lib/model/none.json"), "{error}");
+        let tt = Some(Path::new("lib/model/tt.json"));
+        let error = message(run(kit::KIT, &build, "ss", &options(tt, Some(Path::new("lib/walef_sg13g2_ss.lib")), sample)));
+        assert!(error.contains("lib/model/tt.json is of corner tt, not ss"), "{error}");
         assert!(!build.join("tt").join("check").exists() && !build.join("ss").join("check").exists());
     }
 

@@ -3,12 +3,11 @@
 // ============================================================================
 
 use std::fmt::Write as _;
-use std::path::Path;
 use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use crate::cell::{read_fit, Edge, REFERENCE};
+use crate::cell::{Edge, FitFile, REFERENCE};
 use crate::check::chain::{self, Chain, Measured, Setting};
 use crate::check::gate::error;
 use crate::fit::bench::slot;
@@ -121,13 +120,12 @@ pub struct ReferenceEdges {
 /// The reference inverter's output edges at each of EFFORTS, driven by a
 /// ramp of the corner's s_ref. The load is h times the C_in of the fit file,
 /// the value by which the calculator and the Liberty turn h into load.
-pub fn reference_edges(pool: &Pool, kit: &Kit, setting: &Setting, folder: &Path) -> Result<ReferenceEdges> {
+pub fn reference_edges(pool: &Pool, kit: &Kit, setting: &Setting, fit: &FitFile) -> Result<ReferenceEdges> {
     let corner = setting.corner;
     let path = domain::committed(corner.name);
     let domain_file = path.display().to_string();
     let file = DomainFile::read(&path)?;
     file.serves(corner, &[REFERENCE.to_string()], &domain_file)?;
-    let fit = read_fit(folder, REFERENCE)?;
     let arc = fit.arcs.first().ok_or_else(|| anyhow!("the fit of {REFERENCE} holds no arc"))?;
     let cell = prepare::prepare(kit, corner, REFERENCE, setting.thresholds, &Shape::ramp())?;
     let loads: Vec<f64> = EFFORTS.iter().map(|h| h * arc.c_in).collect();
@@ -279,11 +277,11 @@ fn rows(drives: &[Drive], stages: &[CutStage]) -> Result<Vec<Row>> {
         .collect()
 }
 
-/// The study of the check's own paths at the setting's corner. `folder` is
-/// the corner's build folder, which holds the fit files.
-pub fn run(pool: &Pool, kit: &Kit, setting: &Setting, folder: &Path, paths: &[Chained]) -> Result<Study> {
+/// The study of the check's own paths at the setting's corner. `reference`
+/// is the model of the reference inverter.
+pub fn run(pool: &Pool, kit: &Kit, setting: &Setting, reference: &FitFile, paths: &[Chained]) -> Result<Study> {
     let started = Instant::now();
-    let reference = reference_edges(pool, kit, setting, folder)?;
+    let reference = reference_edges(pool, kit, setting, reference)?;
     let drives = drives(&setting.shape, &reference.edges)?;
     let stages = cut_stages(pool, setting, &drives, paths)?;
     let rows = rows(&drives, &stages)?;

@@ -12,14 +12,15 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::cell::{done_stamp, Arc, ArcFit, Domain, Edge, EdgeFit, FitFile, Grid, HandG, HandTau, Point, PointKind, Worst, REFERENCE};
 use crate::{cells, files};
 use crate::fit::bench::{ArcRun, Charge};
-use crate::fit::{devices, hand, report};
+use crate::fit::{devices, effort, hand, report};
 use crate::fit::domain::{self, DomainFile};
 use crate::fit::forms::{self, geometric, Sample};
 use crate::fit::prepare::{self, arc_runs, pin_of, Cell, Job};
 use crate::kit::{self, Corner, Kit};
 use crate::liberty::writer;
 use crate::model;
-use crate::spice::driver;
+use crate::model_file::{self, CellModel, ModelFile, FORMAT};
+use crate::spice::driver::{self, Shape};
 use crate::spice::pool::{self, Pool};
 
 // ----------------------------------------------------------------------------
@@ -357,11 +358,14 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
     domain_file.serves(corner, &names, &domain_source)?;
     let domain = domain_file.domain();
     let jobs = pool::jobs(options.jobs)?;
+    // Taken before any run, so that a fit started outside the project's root fails at once.
+    let digest = model_file::digest(Path::new("."), corner.name).context("walef fit runs from the project's root")?;
 
     let folder = build.join(corner.name);
     let fit_folder = folder.join("fit");
     fs::create_dir_all(&fit_folder).with_context(|| format!("cannot make {}", fit_folder.display()))?;
     files::remove(&done_stamp(&folder))?;
+    files::remove(&model_file::built(&folder))?;
     for cell in &cells {
         files::remove(&fit_folder.join(format!("{}.json", cell.name)))?;
     }
@@ -500,6 +504,12 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
         write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
     }
     report::write(&folder, corner.name)?;
+    let fitted: Vec<FitFile> = fits.into_iter().flatten().collect();
+    let command = format!("walef fit --cells {} --corner {}", options.cells, corner.name);
+    let model = model_of(corner, &domain, &shape, &fitted, &command, &digest)?;
+    let model_path = model_file::built(&folder);
+    files::write(&model_path, &model.text()?)?;
+    eprintln!("walef: wrote {} ({} cells)", model_path.display(), model.cells.len());
     eprintln!("walef: the fit at {} made {} runs of its budget of {}", corner.name, pool.runs(), options.budget);
     files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", files::generator(), names.join(" "), corner.name))?;
     Ok(())
@@ -579,6 +589,30 @@ fn parallel<T: Sync, R: Send>(items: &[T], threads: usize, work: impl Fn(&T) -> 
 // ----------------------------------------------------------------------------
 // Files
 // ----------------------------------------------------------------------------
+
+/// The model file of the cells of one fit. g and p are left out where the
+/// reference inverter gives no tau, which a missed arc of it would cause.
+pub fn model_of(corner: &Corner, domain: &Domain, shape: &Shape, fits: &[FitFile], command: &str, digest: &str) -> Result<ModelFile> {
+    let tau = fits.iter().find(|fit| fit.cell == REFERENCE).and_then(|reference| effort::tau(reference).ok());
+    let figures = |fit: &FitFile, arc: &ArcFit, edge: Edge| {
+        let tau = tau?;
+        let found = effort::edge_effort(arc.edges.get(&edge)?, arc.c_in, fit.domain.s_ref).ok()?;
+        Some((found.slope / tau, found.intercept / tau))
+    };
+    let cells = fits.iter().map(|fit| Ok((fit.cell.clone(), CellModel::of_fit(fit, &figures)?))).collect::<Result<_>>()?;
+    Ok(ModelFile {
+        format: FORMAT.to_string(),
+        generator: format!("{}: {command}", files::generator()),
+        corner: corner.name.to_string(),
+        vdd: corner.vdd,
+        temp: corner.temp,
+        digest: digest.to_string(),
+        fresh: None,
+        domain: *domain,
+        edge: shape.points().to_vec(),
+        cells,
+    })
+}
 
 fn write_json(path: &Path, fit: &FitFile) -> Result<()> {
     let text = serde_json::to_string_pretty(fit).context("cannot encode a fit file")?;

@@ -9,7 +9,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Serialize;
 
-use crate::cell::{levels_text, read_fit, require_done, ArcFit, Domain, Edge, FitFile, REFERENCE};
+use crate::cell::{levels_text, ArcFit, Domain, Edge, FitFile, REFERENCE};
+use crate::model_file::{self, ModelFile};
 use crate::files;
 use crate::fit::effort;
 use crate::fit::report;
@@ -142,7 +143,7 @@ pub fn parse_state(text: &str) -> Result<Fixed> {
 // Fit files
 // ----------------------------------------------------------------------------
 
-/// The fit files that a path needs, and tau from the reference inverter.
+/// The fitted cells of a corner, and tau from the reference inverter.
 pub struct Library {
     pub corner: String,
     pub tau: f64,
@@ -150,30 +151,18 @@ pub struct Library {
 }
 
 impl Library {
-    /// Reads the fit files of the named cells and of the reference inverter
-    /// from a corner folder that a whole fit has stamped.
-    pub fn read(folder: &Path, corner: &str, cells: &[&str]) -> Result<Library> {
-        require_done(folder)?;
-        let fit_folder = folder.join("fit");
-        let mut fits = BTreeMap::new();
-        for cell in cells.iter().copied().chain([REFERENCE]) {
-            if fits.contains_key(cell) {
-                continue;
-            }
-            if !fit_folder.join(format!("{cell}.json")).is_file() {
-                let fitted: Vec<String> = files::list(&fit_folder, "json")?
-                    .iter()
-                    .filter_map(|path| path.file_stem().map(|stem| short(&stem.to_string_lossy()).to_string()))
-                    .collect();
-                bail!(
-                    "cell {cell} has no fit file in {} at corner {corner}; the fitted cells are {}",
-                    fit_folder.display(),
-                    if fitted.is_empty() { "none".to_string() } else { fitted.join(", ") }
-                );
-            }
-            fits.insert(cell.to_string(), read_fit(folder, cell)?);
-        }
-        Library::new(corner, fits.into_values().collect())
+    /// The cells of a model file, which must hold every named cell and the
+    /// reference inverter.
+    pub fn of_model(file: &ModelFile, source: &str, corner: &str, cells: &[&str]) -> Result<Library> {
+        let wanted: Vec<&str> = cells.iter().copied().chain([REFERENCE]).collect();
+        file.holds(&wanted, source)?;
+        Library::new(corner, file.fits())
+    }
+
+    /// Reads a model file that serves the corner and holds every named cell.
+    pub fn read(model: &Path, corner: &str, cells: &[&str]) -> Result<Library> {
+        let file = ModelFile::read_for(model, corner)?;
+        Library::of_model(&file, &model.display().to_string(), corner, cells)
     }
 
     pub fn new(corner: &str, fits: Vec<FitFile>) -> Result<Library> {
@@ -836,6 +825,8 @@ pub fn sdf_file(given: &Path, edge: Edge) -> PathBuf {
 // ----------------------------------------------------------------------------
 
 pub struct Request<'a> {
+    /// Model file (default: the committed one of the corner).
+    pub model: Option<&'a Path>,
     pub path: &'a str,
     pub slew: &'a str,
     pub load: &'a str,
@@ -844,7 +835,7 @@ pub struct Request<'a> {
     pub json: bool,
 }
 
-pub fn run(build: &Path, corner: &str, request: &Request) -> Result<()> {
+pub fn run(corner: &str, request: &Request) -> Result<()> {
     crate::kit::corner(corner)?;
     let names = parse_path(request.path)?;
     let slew = parse_time(request.slew).context("--slew")?;
@@ -852,7 +843,8 @@ pub fn run(build: &Path, corner: &str, request: &Request) -> Result<()> {
     let fixed = request.states.iter().map(|text| parse_state(text)).collect::<Result<Vec<_>>>()?;
 
     let cells: Vec<&str> = names.iter().map(|name| name.cell.as_str()).collect();
-    let library = Library::read(&build.join(corner), corner, &cells)?;
+    let model = request.model.map(Path::to_path_buf).unwrap_or_else(|| model_file::committed(corner));
+    let library = Library::read(&model, corner, &cells)?;
     let stages = stages(&library, &names, &fixed)?;
     let timings = [Edge::Rise, Edge::Fall]
         .into_iter()
@@ -1272,28 +1264,64 @@ pub(crate) mod tests {
         assert!(Library::new("tt", vec![inverter(), other]).is_err());
     }
 
+    /// A model file of the fits, each pin given a made-up gate width.
+    fn model_file_of(fits: &[FitFile]) -> ModelFile {
+        let fits: Vec<FitFile> = fits
+            .iter()
+            .cloned()
+            .map(|mut fit| {
+                fit.gate_width = fit.inputs.iter().map(|pin| (pin.name.clone(), 1.12e-6)).collect();
+                fit
+            })
+            .collect();
+        crate::model_file::tests::file_of(&fits)
+    }
+
     #[test]
-    fn library_needs_the_fit_stamp_and_files() {
-        let folder = std::env::temp_dir().join(format!("walef-path-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(folder.join("fit")).unwrap();
-        let write = |fit: &FitFile| {
-            std::fs::write(folder.join("fit").join(format!("{}.json", fit.cell)), serde_json::to_string(fit).unwrap()).unwrap()
-        };
-        write(&inverter());
-        write(&nand2());
-
-        let error = format!("{:#}", Library::read(&folder, "tt", &["sg13g2_nand2_1"]).err().unwrap());
-        assert!(error.contains("fit.done is missing"), "{error}");
-        std::fs::write(folder.join("fit.done"), "").unwrap();
-        let library = Library::read(&folder, "tt", &["sg13g2_nand2_1"]).unwrap();
+    fn library_from_a_model_file_names_a_cell_it_lacks() {
+        let file = model_file_of(&[inverter(), nand2()]);
+        let library = Library::of_model(&file, "m.json", "tt", &["sg13g2_nand2_1"]).unwrap();
         assert_ps(library.tau, 6.09);
-        let error = format!("{:#}", Library::read(&folder, "tt", &["sg13g2_nor2_1"]).err().unwrap());
-        assert!(error.contains("sg13g2_nor2_1 has no fit file") && error.contains("the fitted cells are inv_1, nand2_1"), "{error}");
+        let error = format!("{:#}", Library::of_model(&file, "m.json", "tt", &["sg13g2_nor2_1"]).err().unwrap());
+        assert!(error.contains("m.json has no model of sg13g2_nor2_1") && error.contains("it holds inv_1, nand2_1"), "{error}");
 
-        std::fs::write(folder.join("fit").join("sg13g2_nand2_1.json"), "{ \"cell\": ").unwrap();
-        assert!(Library::read(&folder, "tt", &["sg13g2_nand2_1"]).is_err());
-        let _ = std::fs::remove_dir_all(&folder);
+        let without = model_file_of(&[nand2()]);
+        let error = format!("{:#}", Library::of_model(&without, "m.json", "tt", &["sg13g2_nand2_1"]).err().unwrap());
+        assert!(error.contains("no model of sg13g2_inv_1"), "{error}");
+    }
+
+    #[test]
+    fn a_model_file_times_a_path_as_its_fit_files_do() {
+        // xnor2_1 A has two side states, and every output slew has two bands
+        let (xnor, names) = xnor_path();
+        let mut fits: Vec<FitFile> = xnor.cells().iter().map(|cell| xnor.fit(cell).unwrap().clone()).collect();
+        for fit in &mut fits {
+            for arc in &mut fit.arcs {
+                for fitted in arc.edges.values_mut() {
+                    let lower = [38.0 * 38.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0, 0.0];
+                    let upper = [44.0 * 44.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0, 0.0];
+                    fitted.slew = Model::new(SLEW_FORM, [&[30.0, 60.0][..], &lower, &upper].concat());
+                }
+            }
+        }
+        let from_fits = library(fits.clone());
+        let file = model_file_of(&fits);
+        let text = file.text().unwrap();
+        let back = ModelFile::parse(&text, "m.json").unwrap();
+        let from_model = Library::of_model(&back, "m.json", "tt", &["sg13g2_xnor2_1"]).unwrap();
+        assert_eq!(from_model.tau.to_bits(), from_fits.tau.to_bits());
+
+        let report_of = |library: &Library| {
+            let stages = stages(library, &names, &[]).unwrap();
+            let timings: Vec<Timing> = Edge::BOTH.iter().map(|&edge| time(&stages, edge, 37.0 * PS, 5.5 * FF).unwrap()).collect();
+            let report = report(library, &stages, &timings, 37.0 * PS, 5.5 * FF).unwrap();
+            (report.text(), serde_json::to_string(&report).unwrap())
+        };
+        let (fit_text, fit_json) = report_of(&from_fits);
+        let (model_text, model_json) = report_of(&from_model);
+        assert_eq!(model_text, fit_text);
+        assert_eq!(model_json, fit_json);
+        assert!(fit_text.contains("B=1") && fit_text.contains("B=0"), "{fit_text}");
     }
 
     // ------------------------------------------------------------------------
