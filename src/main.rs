@@ -66,7 +66,7 @@ enum Command {
         /// Domain file (default: domains/CORNER.toml)
         #[arg(long)]
         out: Option<PathBuf>,
-        /// Writes the domain into the build folder and fails where it differs from the domain file
+        /// Repeats s_ref, the driver edge and the probes at s_max_drive, and fails where they differ from the domain file
         #[arg(long)]
         check: bool,
         /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)

@@ -328,12 +328,16 @@ pub struct Found {
 
 /// Output slew of every arc edge of the cells at H_MAX, driven by one slew.
 pub fn probe(pool: &Pool, cells: &[Cell], slew: f64, label: &str) -> Result<Vec<Probe>> {
+    let arcs: Vec<(&Cell, &Arc)> = cells.iter().flat_map(|cell| cell.arcs.iter().map(move |arc| (cell, arc))).collect();
+    probe_arcs(pool, &arcs, slew, label)
+}
+
+/// Output slew of both edges of each arc at H_MAX, driven by one slew.
+fn probe_arcs(pool: &Pool, arcs: &[(&Cell, &Arc)], slew: f64, label: &str) -> Result<Vec<Probe>> {
     let mut jobs = Vec::new();
-    for cell in cells {
-        for arc in &cell.arcs {
-            let pin = pin_of(cell, &arc.input)?;
-            jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
-        }
+    for &(cell, arc) in arcs {
+        let pin = pin_of(cell, &arc.input)?;
+        jobs.push(Job { cell, arc, slew, load: H_MAX * pin.c_in() });
     }
     let runs = required(arc_runs(pool, &jobs, label, Charge::Skipped)?, &jobs, "s_max probe")?;
     let mut probes = Vec::new();
@@ -364,6 +368,14 @@ fn largest_slew(pool: &Pool, cells: &[Cell], s_ref: f64) -> Result<(f64, String,
 /// edge, and every later run is driven by the edge, tt's where it is given.
 pub fn find_domain(pool: &Pool, cells: &mut [Cell], given: Option<&Shape>) -> Result<Found> {
     prepare::find_logic(pool, cells)?;
+    let (s_ref, edge) = driven_pins(pool, cells, given)?;
+    let (s_max, setter, drive) = largest_slew(pool, cells, s_ref)?;
+    Ok(Found { s_ref, s_max, setter, drive, edge })
+}
+
+/// s_ref, the driver edge and the pins of cells whose logic is known, every
+/// bench then driven by the edge.
+fn driven_pins(pool: &Pool, cells: &mut [Cell], given: Option<&Shape>) -> Result<(f64, EdgeFound)> {
     let reference = prepare::reference_pins(pool, cells)?;
     let s_ref = reference_slew(pool, &cells[reference])?;
     let edge = driver_edge(pool, &cells[reference], s_ref, given)?;
@@ -372,8 +384,260 @@ pub fn find_domain(pool: &Pool, cells: &mut [Cell], given: Option<&Shape>) -> Re
     }
     let guess = cells[reference].pins[0].c_in();
     prepare::measure_pins(pool, cells, s_ref, guess)?;
-    let (s_max, setter, drive) = largest_slew(pool, cells, s_ref)?;
-    Ok(Found { s_ref, s_max, setter, drive, edge })
+    Ok((s_ref, edge))
+}
+
+// ----------------------------------------------------------------------------
+// Check against the committed file
+// ----------------------------------------------------------------------------
+
+/// The arc edge that a domain file names as setting s_max.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Setter {
+    pub cell: String,
+    pub arc: String,
+    pub edge: Edge,
+}
+
+impl Setter {
+    /// Reads a label of Probe::label, such as `sg13g2_xnor2_1 A>Y B=0 output rise`.
+    pub fn parse(label: &str, source: &str) -> Result<Setter> {
+        let garbled = || {
+            anyhow!(
+                "domain file {source} is garbled: s_max_arc = \"{label}\" is not a cell, an arc and an output edge, such as \"sg13g2_xnor2_1 A>Y B=0 output rise\""
+            )
+        };
+        let (cell, rest) = label.split_once(' ').ok_or_else(garbled)?;
+        let (arc, edge) = rest.rsplit_once(" output ").ok_or_else(garbled)?;
+        let edge = Edge::BOTH.into_iter().find(|known| known.name() == edge).ok_or_else(garbled)?;
+        let pins = arc.split(' ').next().and_then(|pins| pins.split_once('>'));
+        let named = pins.is_some_and(|(input, output)| !input.is_empty() && !output.is_empty());
+        if cell.is_empty() || arc.trim() != arc || !named {
+            return Err(garbled());
+        }
+        Ok(Setter { cell: cell.to_string(), arc: arc.to_string(), edge })
+    }
+
+    /// The setter of a domain file, whose cell must be one of the file's cells.
+    pub fn of(file: &DomainFile, source: &str) -> Result<Setter> {
+        let setter = Setter::parse(&file.s_max_arc, source)?;
+        if !file.cells.contains(&setter.cell) {
+            bail!("domain file {source} is garbled: s_max_arc names {}, which is not one of its cells", setter.cell);
+        }
+        Ok(setter)
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {} output {}", self.cell, self.arc, self.edge.name())
+    }
+
+    /// The setter's arc among the arcs that its cell's logic gave.
+    pub fn arc_in<'a>(&self, arcs: &'a [Arc], source: &str) -> Result<&'a Arc> {
+        arcs.iter().find(|arc| arc.label() == self.arc).ok_or_else(|| {
+            let known: Vec<String> = arcs.iter().map(Arc::label).collect();
+            anyhow!(
+                "domain file {source} names {} as setting s_max, but {} has no arc {} (its arcs: {})",
+                self.label(),
+                self.cell,
+                self.arc,
+                known.join(", ")
+            )
+        })
+    }
+}
+
+/// A figure that the check repeats, in the form that the domain file writes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figure {
+    pub key: &'static str,
+    pub committed: String,
+    pub found: String,
+}
+
+impl Figure {
+    pub fn equal(&self) -> bool {
+        self.committed == self.found
+    }
+}
+
+/// Figures that grow with the cell list, which only the whole step finds.
+pub const NOT_REPEATED: &str = "runs, cells, h_min and h_max";
+
+/// The committed file with the repeated figures as found now, read back from
+/// its text so that both sides take the file's own forms.
+fn with_found(committed: &DomainFile, s_ref: f64, slew_max: f64, edge: &EdgeFound, given: bool) -> Result<DomainFile> {
+    let file = DomainFile {
+        s_ref,
+        slew_min: s_ref / 4.0,
+        slew_max,
+        edge_rise_fall: edge.rise_fall,
+        edge_against_tt: edge.against_tt,
+        edge: (!given).then(|| edge.shape.points().to_vec()),
+        ..committed.clone()
+    };
+    DomainFile::parse(&file.text("walef domain --check"), "the domain found now")
+}
+
+/// s_ref, slew_min, slew_max and the driver edge, committed against found.
+/// Slews compare in Rust's shortest exact form, so equal means bit-equal.
+pub fn repeated_figures(committed: &DomainFile, found: &DomainFile) -> Vec<Figure> {
+    let exact = |key, was: f64, now: f64| Figure { key, committed: format!("{was:?}"), found: format!("{now:?}") };
+    let share = |value: f64| format!("{value:.DECIMALS$}");
+    let mut figures = vec![
+        exact("s_ref", committed.s_ref, found.s_ref),
+        exact("slew_min", committed.slew_min, found.slew_min),
+        exact("slew_max", committed.slew_max, found.slew_max),
+        Figure { key: "edge_rise_fall", committed: share(committed.edge_rise_fall), found: share(found.edge_rise_fall) },
+    ];
+    if committed.edge_against_tt.is_some() || found.edge_against_tt.is_some() {
+        let against = |value: Option<f64>| value.map(share).unwrap_or_else(|| "none".into());
+        figures.push(Figure { key: "edge_against_tt", committed: against(committed.edge_against_tt), found: against(found.edge_against_tt) });
+    }
+    if committed.edge.is_some() || found.edge.is_some() {
+        let (was, now) = edge_forms(&committed.edge, &found.edge);
+        figures.push(Figure { key: "edge", committed: was, found: now });
+    }
+    figures
+}
+
+/// The two edges as their point counts, and where they differ, the first
+/// point that differs.
+fn edge_forms(committed: &Option<Vec<[f64; 2]>>, found: &Option<Vec<[f64; 2]>>) -> (String, String) {
+    let rows = |points: &Option<Vec<[f64; 2]>>| {
+        points.as_ref().map(|points| points.iter().map(|point| format!("{point:?}")).collect::<Vec<String>>())
+    };
+    let count = |rows: &Option<Vec<String>>| rows.as_ref().map(|rows| format!("{} points", rows.len())).unwrap_or_else(|| "none".into());
+    let (was, now) = (rows(committed), rows(found));
+    let (Some(was_rows), Some(now_rows)) = (&was, &now) else {
+        return (count(&was), count(&now));
+    };
+    let Some(index) = (0..was_rows.len().max(now_rows.len())).find(|&index| was_rows.get(index) != now_rows.get(index)) else {
+        return (count(&was), count(&now));
+    };
+    let at = |rows: &Vec<String>| {
+        format!("{} points, point {} {}", rows.len(), index + 1, rows.get(index).map(String::as_str).unwrap_or("none"))
+    };
+    (at(was_rows), at(now_rows))
+}
+
+/// Fails naming every figure that differs and every probe past slew_max.
+pub fn verdict(figures: &[Figure], probes: &[Probe], slew_max: f64, source: &str) -> Result<()> {
+    let mut faults: Vec<String> = figures
+        .iter()
+        .filter(|figure| !figure.equal())
+        .map(|figure| format!("{}: committed {}, found {}", figure.key, figure.committed, figure.found))
+        .collect();
+    faults.extend(probes.iter().filter(|probe| probe.slew > slew_max).map(|probe| {
+        format!("{}: {:?} s ({:.3} ps) at h = {H_MAX}, past slew_max {slew_max:?} s", probe.label(), probe.slew, probe.slew * 1e12)
+    }));
+    if !faults.is_empty() {
+        bail!("the domain check against {source} failed:\n  {}\nrun make libraries and commit", faults.join("\n  "));
+    }
+    Ok(())
+}
+
+/// One line a figure, then every probe of the cell list with its limit.
+fn check_text(corner: &str, source: &str, committed: &DomainFile, figures: &[Figure], probes: &[Probe], runs: usize) -> String {
+    let key_width = figures.iter().map(|figure| figure.key.len()).max().unwrap_or(0);
+    let was_width = figures.iter().map(|figure| figure.committed.len()).max().unwrap_or(0).max("committed".len());
+    let now_width = figures.iter().map(|figure| figure.found.len()).max().unwrap_or(0).max("found".len());
+    let mut lines = vec![
+        format!("# walef domain --check at {corner} against {source}, {runs} runs"),
+        format!("# not repeated, as they grow with the cell list: {NOT_REPEATED}"),
+        format!("# slew_max found is the probe of {} driven by s_max_drive {:?} s", committed.s_max_arc, committed.s_max_drive),
+        String::new(),
+        format!("{:key_width$}  {:was_width$}  {:now_width$}", "figure", "committed", "found"),
+    ];
+    for figure in figures {
+        let verdict = if figure.equal() { "equal" } else { "differs" };
+        lines.push(format!("{:key_width$}  {:was_width$}  {:now_width$}  {verdict}", figure.key, figure.committed, figure.found));
+    }
+
+    // probes of the cell list
+    lines.push(String::new());
+    lines.push(format!("# every arc edge of the cell list at h = {H_MAX}, driven by s_max_drive"));
+    let label_width = probes.iter().map(|probe| probe.label().len()).max().unwrap_or(0);
+    for probe in probes {
+        let verdict = if probe.slew > committed.slew_max { "past" } else { "within" };
+        lines.push(format!(
+            "{:label_width$}  {:8.3} ps  limit {:.3} ps  {verdict}",
+            probe.label(),
+            probe.slew * 1e12,
+            committed.slew_max * 1e12
+        ));
+    }
+    lines.push(String::new());
+    let lines: Vec<&str> = lines.iter().map(|line| line.trim_end()).collect();
+    lines.join("\n")
+}
+
+/// The part of the step that does not grow with the cell list, held to the
+/// committed file: s_ref, the driver edge, the probe of the arc that set
+/// s_max and the probes of the listed cells at s_max_drive.
+fn check(kit: &Kit, corner: &Corner, build: &Path, names: &[String], committed_path: &Path, jobs: usize) -> Result<()> {
+    let folder = build.join(corner.name);
+    let report_path = folder.join("domain-check.txt");
+    files::remove(&report_path)?;
+
+    // the committed file is read first, so that a missing or garbled one costs no runs
+    let source = committed_path.display().to_string();
+    let text = std::fs::read_to_string(committed_path)
+        .with_context(|| format!("cannot read the committed domain file {source}"))?;
+    let committed = DomainFile::parse(&text, &source)?;
+    committed.serves(corner, names, &source)?;
+    let setter = Setter::of(&committed, &source)?;
+    let given = match corner.name {
+        "tt" => None,
+        _ => Some(driver::committed()?),
+    };
+
+    let mut prepared = names.to_vec();
+    if !prepared.contains(&setter.cell) {
+        prepared.push(setter.cell.clone());
+    }
+    let mut cells = prepare::prepare_all(kit, corner, &prepared, &Shape::ramp())?;
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let pool = Pool::new(&folder.join("domain-run"), jobs, &kit.spiceinit())?;
+    eprintln!("walef: domain check of {} at {} against {source} on {jobs} workers", prepared.join(", "), corner.name);
+
+    // logic, edge and pins
+    prepare::find_logic(&pool, &mut cells)?;
+    let setter_cell = cells.iter().find(|cell| cell.name == setter.cell).ok_or_else(|| anyhow!("{} was not prepared", setter.cell))?;
+    setter.arc_in(&setter_cell.arcs, &source)?;
+    let (s_ref, edge) = driven_pins(&pool, &mut cells, given.as_ref())?;
+
+    // probes at s_max_drive
+    let mut arcs = Vec::new();
+    for cell in &cells {
+        let listed = names.contains(&cell.name);
+        arcs.extend(cell.arcs.iter().filter(|arc| listed || arc.label() == setter.arc).map(|arc| (cell, arc)));
+    }
+    let probes = probe_arcs(&pool, &arcs, committed.s_max_drive, "s_max probe")?;
+    let setter_probe = probes
+        .iter()
+        .find(|probe| probe.label() == committed.s_max_arc)
+        .ok_or_else(|| anyhow!("no probe of {}, which {source} names as setting s_max", committed.s_max_arc))?;
+    let listed: Vec<Probe> = probes.iter().filter(|probe| names.contains(&probe.cell)).cloned().collect();
+
+    let found = with_found(&committed, s_ref, setter_probe.slew, &edge, given.is_some())?;
+    let figures = repeated_figures(&committed, &found);
+    files::write(&report_path, &check_text(corner.name, &source, &committed, &figures, &listed, pool.runs()))?;
+    let equal: Vec<&str> = figures.iter().filter(|figure| figure.equal()).map(|figure| figure.key).collect();
+    let within = listed.iter().filter(|probe| probe.slew <= committed.slew_max).count();
+    eprintln!(
+        "walef: {} of {} figures equal {source} ({}); {within} of {} arc edges within slew_max {:.3} ps; {} runs; {}",
+        equal.len(),
+        figures.len(),
+        equal.join(", "),
+        listed.len(),
+        committed.slew_max * 1e12,
+        pool.runs(),
+        report_path.display()
+    );
+    eprintln!("walef: not repeated, as they grow with the cell list: {NOT_REPEATED}");
+    verdict(&figures, &listed, committed.slew_max, &source)?;
+    println!("domain at {} equals {} in every repeated figure", corner.name, source);
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -393,17 +657,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let names = prepare::with_reference(cells::read(options.cells)?);
     let committed_path = options.out.map(Path::to_path_buf).unwrap_or_else(|| committed(corner.name));
     let jobs = pool::jobs(options.jobs)?;
-
-    // the committed file is read first, so that a missing or garbled one costs no runs
-    let committed_text = match options.check {
-        true => {
-            let text = std::fs::read_to_string(&committed_path)
-                .with_context(|| format!("cannot read the committed domain file {}", committed_path.display()))?;
-            DomainFile::parse(&text, &committed_path.display().to_string())?;
-            Some(text)
-        }
-        false => None,
-    };
+    if options.check {
+        return check(&kit, corner, build, &names, &committed_path, jobs);
+    }
 
     // tt's edge serves every other corner, so it is read before any run
     let given = match corner.name {
@@ -454,66 +710,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     }
 
     let command = format!("walef domain --corner {} --cells {}", corner.name, options.cells);
-    let text = file.text(&command);
-    let Some(committed_text) = committed_text else {
-        files::write(&committed_path, &text)?;
-        eprintln!("walef: wrote {}", committed_path.display());
-        return Ok(());
-    };
-
-    let built = folder.join("domain.toml");
-    files::write(&built, &text)?;
-    let differences = compare(&committed_text, &text, &committed_path.display().to_string())?;
-    if !differences.is_empty() {
-        bail!(
-            "the domain found now ({}) differs from {}:\n  {}\nrun make libraries and commit the domains and libraries",
-            built.display(),
-            committed_path.display(),
-            differences.join("\n  ")
-        );
-    }
-    println!("domain at {} equals {}", corner.name, committed_path.display());
+    files::write(&committed_path, &file.text(&command))?;
+    eprintln!("walef: wrote {}", committed_path.display());
     Ok(())
-}
-
-/// Every difference between a committed domain file and one found now, by
-/// key, and a line for any other difference of the text.
-pub fn compare(committed: &str, found: &str, source: &str) -> Result<Vec<String>> {
-    let old = DomainFile::parse(committed, source)?;
-    let new = DomainFile::parse(found, "the domain found now")?;
-    let mut differences = Vec::new();
-    let mut differ = |key: &str, was: String, now: String| {
-        if was != now {
-            differences.push(format!("{key}: committed {was}, found {now}"));
-        }
-    };
-    differ("corner", old.corner.clone(), new.corner.clone());
-    differ("section", old.section.clone(), new.section.clone());
-    differ("vdd", format!("{:?}", old.vdd), format!("{:?}", new.vdd));
-    differ("temp", format!("{:?}", old.temp), format!("{:?}", new.temp));
-    differ("cells", old.cells.join(" "), new.cells.join(" "));
-    for (key, was, now) in [
-        ("s_ref", old.s_ref, new.s_ref),
-        ("h_min", old.h_min, new.h_min),
-        ("h_max", old.h_max, new.h_max),
-        ("slew_min", old.slew_min, new.slew_min),
-        ("slew_max", old.slew_max, new.slew_max),
-        ("s_max_drive", old.s_max_drive, new.s_max_drive),
-    ] {
-        differ(key, format!("{was:?}"), format!("{now:?}"));
-    }
-    differ("s_max_arc", old.s_max_arc.clone(), new.s_max_arc.clone());
-    differ("runs", old.runs.to_string(), new.runs.to_string());
-    differ("edge_rise_fall", format!("{:.DECIMALS$}", old.edge_rise_fall), format!("{:.DECIMALS$}", new.edge_rise_fall));
-    let against = |value: Option<f64>| value.map(|value| format!("{value:.DECIMALS$}")).unwrap_or_else(|| "none".into());
-    differ("edge_against_tt", against(old.edge_against_tt), against(new.edge_against_tt));
-    let edge = |points: &Option<Vec<[f64; 2]>>| points.as_ref().map(|points| format!("{points:?}")).unwrap_or_else(|| "none".into());
-    differ("edge", edge(&old.edge), edge(&new.edge));
-    if differences.is_empty() && committed != found {
-        let line = committed.lines().zip(found.lines()).position(|(a, b)| a != b).unwrap_or(committed.lines().count().min(found.lines().count()));
-        differences.push(format!("the text differs from line {}", line + 1));
-    }
-    Ok(differences)
 }
 
 // ----------------------------------------------------------------------------
@@ -537,7 +736,7 @@ mod tests {
             h_max: H_MAX,
             slew_min: 61.234567890123e-12 / 4.0,
             slew_max: 512.987654321e-12,
-            s_max_arc: "sg13g2_nand3_1 A>Y[B=1,C=1] output rise".into(),
+            s_max_arc: "sg13g2_nand3_1 A>Y B=1 C=1 output rise".into(),
             s_max_drive: 498.1e-12,
             runs: 216,
             edge_rise_fall: 0.3648,
@@ -556,7 +755,7 @@ mod tests {
         assert_eq!(back, file);
         assert_eq!(back.s_ref.to_bits(), file.s_ref.to_bits());
         assert_eq!(back.slew_min.to_bits(), file.slew_min.to_bits());
-        assert!(compare(&text, &text, "test").unwrap().is_empty());
+        assert!(repeated_figures(&file, &back).iter().all(Figure::equal));
     }
 
     #[test]
@@ -631,24 +830,228 @@ mod tests {
         assert!(largest(&[]).is_none());
     }
 
+    // ------------------------------------------------------------------------
+    // Check
+    // ------------------------------------------------------------------------
+
+    fn side_arc(input: &str, side: &str, level: bool) -> Arc {
+        let side = [(side.to_string(), level)].into_iter().collect();
+        Arc { input: input.into(), output: "Y".into(), sense: crate::cell::Sense::NegativeUnate, side }
+    }
+
     #[test]
-    fn differences_are_named_by_key() {
+    fn s_max_arc_labels_are_read() {
+        let setter = Setter::parse("sg13g2_xnor2_1 A>Y B=0 output rise", "domains/tt.toml").unwrap();
+        assert_eq!(setter, Setter { cell: "sg13g2_xnor2_1".into(), arc: "A>Y B=0".into(), edge: Edge::Rise });
+        assert_eq!(setter.label(), "sg13g2_xnor2_1 A>Y B=0 output rise");
+
+        let single = Setter::parse("sg13g2_inv_1 A>Y output fall", "x").unwrap();
+        assert_eq!((single.arc.as_str(), single.edge), ("A>Y", Edge::Fall));
+
+        let arcs = [side_arc("A", "B", false), side_arc("A", "B", true), side_arc("B", "A", false)];
+        let found = setter.arc_in(&arcs, "domains/tt.toml").unwrap();
+        assert_eq!(found, &arcs[0]);
+        let probe = Probe { cell: setter.cell.clone(), arc: found.label(), edge: setter.edge, slew: 1e-10 };
+        assert_eq!(probe.label(), "sg13g2_xnor2_1 A>Y B=0 output rise");
+    }
+
+    #[test]
+    fn a_garbled_s_max_arc_is_refused() {
+        let cases = [
+            "",
+            "sg13g2_xnor2_1",
+            "sg13g2_xnor2_1 A>Y B=0 rise",
+            "sg13g2_xnor2_1 A>Y B=0 output up",
+            "sg13g2_xnor2_1 A>Y B=0 output rise ",
+            " sg13g2_xnor2_1 A>Y output rise",
+            "sg13g2_xnor2_1  A>Y output rise",
+            "sg13g2_xnor2_1 AY B=0 output rise",
+            "sg13g2_xnor2_1 >Y output rise",
+            "sg13g2_xnor2_1 output rise",
+            "s_ref of sg13g2_inv_1",
+        ];
+        for label in cases {
+            let error = Setter::parse(label, "domains/tt.toml").unwrap_err().to_string();
+            assert!(error.contains(&format!("domain file domains/tt.toml is garbled: s_max_arc = \"{label}\"")), "{label:?}: {error}");
+        }
+
+        // a cell that the file's own list lacks
+        let mut file = made_up();
+        file.s_max_arc = "sg13g2_xnor2_1 A>Y B=0 output rise".into();
+        let error = Setter::of(&file, "domains/ss.toml").unwrap_err().to_string();
+        assert!(error.contains("s_max_arc names sg13g2_xnor2_1, which is not one of its cells"), "{error}");
+        assert!(Setter::of(&made_up(), "domains/ss.toml").is_ok());
+    }
+
+    #[test]
+    fn an_s_max_arc_of_no_arc_of_its_cell_is_refused() {
+        let arcs = [side_arc("A", "B", false), side_arc("A", "B", true), side_arc("B", "A", false)];
+        for label in ["sg13g2_xnor2_1 C>Y A=0 output rise", "sg13g2_xnor2_1 B>Y A=1 output fall", "sg13g2_xnor2_1 A>Y output rise"] {
+            let setter = Setter::parse(label, "domains/tt.toml").unwrap();
+            let error = setter.arc_in(&arcs, "domains/tt.toml").unwrap_err().to_string();
+            assert!(error.contains(&format!("names {label} as setting s_max, but sg13g2_xnor2_1 has no arc {}", setter.arc)), "{error}");
+            assert!(error.contains("(its arcs: A>Y B=0, A>Y B=1, B>Y A=0)"), "{error}");
+        }
+    }
+
+    fn made_up_tt() -> DomainFile {
+        DomainFile {
+            corner: "tt".into(),
+            section: "mos_tt".into(),
+            vdd: 1.2,
+            temp: 25.0,
+            edge_against_tt: None,
+            edge: Some(vec![[0.0, 0.0], [0.1443, 0.025], [0.5, 0.5], [1.2, 1.0]]),
+            ..made_up()
+        }
+    }
+
+    /// A file as the check would find it, read back from its text.
+    fn as_found(file: &DomainFile) -> DomainFile {
+        DomainFile::parse(&file.text("walef domain --check"), "the domain found now").unwrap()
+    }
+
+    #[test]
+    fn repeated_figures_that_are_equal_pass() {
+        for file in [made_up(), made_up_tt()] {
+            let figures = repeated_figures(&file, &as_found(&file));
+            assert!(figures.iter().all(Figure::equal), "{figures:?}");
+            verdict(&figures, &[], file.slew_max, "domains/x.toml").unwrap();
+        }
+        let keys = |file: &DomainFile| repeated_figures(file, file).into_iter().map(|figure| figure.key).collect::<Vec<_>>();
+        assert_eq!(keys(&made_up()), ["s_ref", "slew_min", "slew_max", "edge_rise_fall", "edge_against_tt"]);
+        assert_eq!(keys(&made_up_tt()), ["s_ref", "slew_min", "slew_max", "edge_rise_fall", "edge"]);
+
+        // the figures that the check does not repeat
+        let mut other = made_up();
+        other.runs = 74;
+        other.cells.pop();
+        other.h_min = 0.5;
+        assert!(repeated_figures(&made_up(), &other).iter().all(Figure::equal));
+    }
+
+    #[test]
+    fn a_figure_differing_in_its_last_digit_fails_by_name() {
         let file = made_up();
-        let text = file.text("walef domain");
+        let next = |value: f64| f64::from_bits(value.to_bits() + 1);
+
         let mut moved = file.clone();
-        moved.slew_max = f64::from_bits(file.slew_max.to_bits() + 1);
-        moved.s_max_arc = "sg13g2_xnor2_1 A>Y[B=0] output rise".into();
-        let differences = compare(&text, &moved.text("walef domain"), "domains/ss.toml").unwrap();
-        assert_eq!(differences.len(), 2, "{differences:?}");
-        assert!(differences[0].starts_with("slew_max: committed 5.12987654321e-10, found 5.1298765432100"), "{differences:?}");
-        assert!(differences[1].contains("s_max_arc"), "{differences:?}");
+        moved.slew_max = next(file.slew_max);
+        let figures = repeated_figures(&file, &as_found(&moved));
+        let error = verdict(&figures, &[], file.slew_max, "domains/ss.toml").unwrap_err().to_string();
+        assert!(error.starts_with("the domain check against domains/ss.toml failed:\n  slew_max: committed 5.12987654321e-10, found 5.1298765432100"), "{error}");
+        assert!(error.ends_with("\nrun make libraries and commit"), "{error}");
+        assert_eq!(error.lines().count(), 3, "{error}");
 
-        // another command line alone
-        let differences = compare(&text, &file.text("walef domain --cells other.txt"), "x").unwrap();
-        assert_eq!(differences, vec!["the text differs from line 1".to_string()]);
+        // s_ref moves slew_min with it
+        let mut moved = file.clone();
+        moved.s_ref = next(file.s_ref);
+        moved.slew_min = moved.s_ref / 4.0;
+        let figures = repeated_figures(&file, &as_found(&moved));
+        let differing: Vec<&str> = figures.iter().filter(|figure| !figure.equal()).map(|figure| figure.key).collect();
+        assert_eq!(differing, ["s_ref", "slew_min"]);
+        let error = verdict(&figures, &[], file.slew_max, "domains/ss.toml").unwrap_err().to_string();
+        assert!(error.contains(&format!("s_ref: committed {:?}, found {:?}", file.s_ref, moved.s_ref)), "{error}");
+        assert_ne!(format!("{:?}", file.s_ref), format!("{:?}", moved.s_ref));
 
-        // a garbled committed file
-        assert!(compare("corner = ", &text, "domains/ss.toml").is_err());
+        // the edge figures in their last written decimal
+        let mut moved = file.clone();
+        moved.edge_against_tt = Some(0.0413);
+        let error = verdict(&repeated_figures(&file, &as_found(&moved)), &[], file.slew_max, "x").unwrap_err().to_string();
+        assert!(error.contains("edge_against_tt: committed 0.0412, found 0.0413"), "{error}");
+
+        let tt = made_up_tt();
+        let mut moved = tt.clone();
+        moved.edge.as_mut().unwrap()[1][0] = 0.1444;
+        let error = verdict(&repeated_figures(&tt, &as_found(&moved)), &[], tt.slew_max, "x").unwrap_err().to_string();
+        assert!(error.contains("edge: committed 4 points, point 2 [0.1443, 0.025], found 4 points, point 2 [0.1444, 0.025]"), "{error}");
+
+        // an edge that ends earlier
+        moved.edge = Some(vec![[0.0, 0.0], [0.1443, 0.025], [1.2, 1.0]]);
+        let figures = repeated_figures(&tt, &as_found(&moved));
+        assert_eq!(figures[4].found, "3 points, point 3 [1.2, 1.0]", "{figures:?}");
+        assert!(!figures[4].equal());
+    }
+
+    #[test]
+    fn a_listed_probe_at_slew_max_passes_and_one_past_it_fails() {
+        let file = made_up();
+        let figures = repeated_figures(&file, &file);
+        let at = Probe { cell: "sg13g2_nand3_1".into(), arc: "A>Y B=1 C=1".into(), edge: Edge::Rise, slew: file.slew_max };
+        verdict(&figures, &[probe("sg13g2_inv_1", Edge::Fall, 120.0), at.clone()], file.slew_max, "domains/ss.toml").unwrap();
+
+        let past = Probe { slew: f64::from_bits(file.slew_max.to_bits() + 1), ..at };
+        let error = verdict(&figures, &[probe("sg13g2_inv_1", Edge::Fall, 120.0), past], file.slew_max, "domains/ss.toml")
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("sg13g2_nand3_1 A>Y B=1 C=1 output rise: 5.1298765432100"), "{error}");
+        assert!(error.contains("past slew_max 5.12987654321e-10 s"), "{error}");
+        assert!(!error.contains("sg13g2_inv_1"), "{error}");
+        assert!(error.ends_with("run make libraries and commit"), "{error}");
+    }
+
+    #[test]
+    fn every_probe_past_slew_max_is_named_in_either_order() {
+        let file = made_up();
+        let mut moved = file.clone();
+        moved.s_ref = 61.3e-12;
+        moved.slew_min = moved.s_ref / 4.0;
+        let figures = repeated_figures(&file, &as_found(&moved));
+        let high = probe("sg13g2_xnor2_1", Edge::Rise, 600.0);
+        let low = probe("sg13g2_nand3_1", Edge::Fall, 520.0);
+        let inside = probe("sg13g2_inv_1", Edge::Rise, 120.0);
+        for probes in [[high.clone(), inside.clone(), low.clone()], [low.clone(), inside.clone(), high.clone()]] {
+            let error = verdict(&figures, &probes, file.slew_max, "domains/ss.toml").unwrap_err().to_string();
+            let named = [
+                "s_ref: committed",
+                "slew_min: committed",
+                "sg13g2_xnor2_1 A>Y output rise: ",
+                "s (600.000 ps) at h = 8, past slew_max",
+                "sg13g2_nand3_1 A>Y output fall: ",
+                "s (520.000 ps) at h = 8, past slew_max",
+            ];
+            for named in named {
+                assert!(error.contains(named), "{named}: {error}");
+            }
+            assert!(!error.contains("sg13g2_inv_1"), "{error}");
+            assert_eq!(error.lines().count(), 6, "{error}");
+        }
+    }
+
+    /// The check on a committed file at `path`, with a build folder of its own.
+    fn check_against(corner: &str, cells: &str, path: &Path, build: &Path) -> String {
+        let options = Options { cells, out: Some(path), check: true, jobs: Some(1) };
+        let error = run(kit::KIT, build, corner, &options).unwrap_err();
+        assert!(!build.join(corner).join("domain-run").exists(), "the check ran ngspice: {error:#}");
+        assert!(!build.join(corner).join("domain-check.txt").exists(), "{error:#}");
+        format!("{error:#}")
+    }
+
+    #[test]
+    fn a_missing_or_garbled_committed_file_fails_before_any_run() {
+        let scratch = Scratch::new("domain-check");
+        let build = scratch.0.join("build");
+        let cells = "sg13g2_inv_1,sg13g2_nand3_1";
+
+        let error = check_against("tt", cells, &scratch.0.join("tt.toml"), &build);
+        assert!(error.contains("cannot read the committed domain file"), "{error}");
+
+        let path = scratch.0.join("garbled.toml");
+        let text = made_up_tt().text("walef domain");
+        for garbled in ["corner = ".to_string(), text.replace("s_ref       =", "# s_ref ="), text.replace("output rise", "out rise")] {
+            std::fs::write(&path, &garbled).unwrap();
+            let error = check_against("tt", cells, &path, &build);
+            assert!(error.contains(&format!("domain file {} is garbled", path.display())), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_listed_cell_outside_the_committed_file_is_refused_before_any_run() {
+        let scratch = Scratch::new("domain-check");
+        let path = scratch.0.join("tt.toml");
+        std::fs::write(&path, made_up_tt().text("walef domain")).unwrap();
+        let error = check_against("tt", "sg13g2_inv_1,sg13g2_xnor2_1", &path, &scratch.0.join("build"));
+        assert!(error.contains("made from another cell list, without sg13g2_xnor2_1"), "{error}");
     }
 
     // inv_1 at h = 1 (2.89 fF, near the first guess of its own pin) from a
