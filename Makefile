@@ -16,17 +16,15 @@ WALEF    := build/cargo/release/walef
 
 STAMP    = @echo "== $$(date -u +%T) $@"
 
-# Fit, Liberty and merge of one cell list at one corner, from an empty corner
-# folder: build folder, cells, corner, run budget.
-fit_lib  = rm -rf $(1)/$(3) && \
-           $(WALEF) --build $(1) fit --cells $(2) --corner $(3) --budget $(4) && \
-           $(WALEF) --build $(1) liberty --corner $(3) && \
-           $(WALEF) --build $(1) merge --corner $(3)
+# The check of one corner on the whole model file and library that make lib
+# wrote; further arguments follow.
+check_at = $(WALEF) check --corner $(1) --paths tests/cases/paths.txt \
+           --model build/lib/$(1)/model.json --lib build/lib/$(1)/walef_sg13g2_$(1).lib
 
-.PHONY: all build devices domains fit lib delay check check-corners misses crosscheck samples unit signoff test \
+.PHONY: all build devices domains fit lib identity delay check check-corners misses crosscheck unit signoff test \
         libraries benchmark fit-time clean
 
-all: build devices fit lib delay check
+all: build devices lib delay check
 
 build:
 	$(STAMP)
@@ -42,50 +40,50 @@ domains: build
 	$(STAMP)
 	for corner in $(CORNERS); do $(WALEF) domain --corner $$corner --cells $(SAMPLE) --check || exit 1; done
 
-# A full fit starts from an empty corner folder, so that no fit file of an
-# earlier cell list is merged into the library.
+# The sample at every corner, each from an empty corner folder so that no fit
+# file of an earlier cell list is taken for a fresh one.
 fit: build
 	$(STAMP)
-	rm -rf build/$(CORNER)
-	$(WALEF) fit --cells $(CELLS) --corner $(CORNER) --budget $(BUDGET)
+	for corner in $(CORNERS); do \
+	    rm -rf build/$$corner && \
+	    $(WALEF) fit --cells $(SAMPLE) --corner $$corner --budget $(SAMPLE_BUDGET) || exit 1; \
+	done
 
+# Every corner's whole model file and library: the committed model file with
+# the cells of a finished fit in build/<corner>/ in place of their entries.
 lib: build
 	$(STAMP)
-	$(WALEF) liberty --corner $(CORNER)
-	$(WALEF) merge --corner $(CORNER)
+	for corner in $(CORNERS); do \
+	    $(WALEF) liberty --corner $$corner && $(WALEF) merge --corner $$corner || exit 1; \
+	done
 
-# The specification's example path, 40 ps into the first stage and 8 fF on the last.
+# Every entry of each corner's fresh fit, byte for byte that of the committed model file.
+identity: build
+	$(STAMP)
+	for corner in $(CORNERS); do $(WALEF) identity --corner $$corner || exit 1; done
+
+# The specification's example path, 40 ps into the first stage and 8 fF on the
+# last, from the committed model file.
 delay: build
 	$(STAMP)
 	$(WALEF) delay --corner $(CORNER) --path '$(EXAMPLE)' --slew 40ps --load 8fF
 
-# The paths of tests/cases/paths.txt by the calculator, ngspice and sta.
+# The paths of tests/cases/paths.txt by the calculator, ngspice and sta, at tt
+# with the driver-edge study.
 check: build
 	$(STAMP)
-	$(WALEF) check --corner $(CORNER) --paths tests/cases/paths.txt
+	$(call check_at,$(CORNER))
+
+# The check at the other corners. The study, which is not gated, is left out
+# here so that 2-core CI stays within its hour; make libraries runs it at
+# every corner.
+check-corners: build
+	$(STAMP)
+	for corner in $(SAMPLED); do $(call check_at,$$corner) --no-study || exit 1; done
 
 misses: build
 	$(STAMP)
-	$(WALEF) misses --corner $(CORNER)
-
-# The sample at the corners that CI does not fit whole, held to lib/sample/
-# by signoff's [[rebuilt]] view.
-samples: build
-	$(STAMP)
-	for corner in $(SAMPLED); do \
-	    $(call fit_lib,build,$(SAMPLE),$$corner,$(SAMPLE_BUDGET)) && \
-	    $(WALEF) misses --corner $$corner || exit 1; \
-	done
-
-# The check at the sampled corners, after make samples: the calculator on the
-# sample's fit files, sta and the mapping on the committed whole library. The
-# driver-edge study, which is not gated, runs here at tt only; make libraries
-# runs it at every corner, so that 2-core CI stays within its hour.
-check-corners: build
-	$(STAMP)
-	for corner in $(SAMPLED); do \
-	    $(WALEF) check --corner $$corner --paths tests/cases/paths.txt --lib lib/walef_sg13g2_$$corner.lib --no-study || exit 1; \
-	done
+	for corner in $(CORNERS); do $(WALEF) misses --corner $$corner || exit 1; done
 
 crosscheck: build
 	$(STAMP)
@@ -99,27 +97,29 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit devices domains fit lib delay check misses crosscheck samples check-corners signoff
+test: unit devices domains fit lib identity delay check check-corners misses crosscheck signoff
 
-# The whole library of every corner with its domain, miss list, effort table
-# and check summary, then the samples, all to be committed. CI does not run this.
-# A check that fails still leaves its summary in lib/check, so that the miss is seen.
+# The domain, whole fit, model file, library, miss list, effort table and
+# check summary of every corner, all to be committed. CI does not run this.
+# The fresh model file is copied into lib/model/ first, so that walef
+# liberty and walef check read the committed one as everywhere else. A check
+# that fails still leaves its summary in lib/check, so that the miss is seen.
 libraries: build
 	$(STAMP)
-	mkdir -p lib/misses lib/effort lib/sample lib/check
+	mkdir -p lib/model lib/misses lib/effort lib/check
 	for corner in $(CORNERS); do \
 	    $(WALEF) domain --corner $$corner --cells $(CELLS) && \
-	    $(call fit_lib,build/libraries,$(CELLS),$$corner,$(BUDGET)) && \
+	    rm -rf build/libraries/$$corner && \
+	    $(WALEF) --build build/libraries fit --cells $(CELLS) --corner $$corner --budget $(BUDGET) && \
+	    cp build/libraries/$$corner/model.json lib/model/$$corner.json && \
+	    $(WALEF) --build build/libraries liberty --corner $$corner && \
+	    $(WALEF) --build build/libraries merge --corner $$corner && \
 	    cp build/libraries/lib/$$corner/walef_sg13g2_$$corner.lib lib/ && \
 	    cp build/libraries/$$corner/misses.txt lib/misses/$$corner.txt && \
 	    cp build/libraries/$$corner/effort.md lib/effort/$$corner.md || exit 1; \
 	    $(WALEF) --build build/libraries check --corner $$corner --paths tests/cases/paths.txt; \
 	    checked=$$?; \
 	    cp build/libraries/$$corner/check/summary.txt lib/check/$$corner.txt && [ $$checked -eq 0 ] || exit 1; \
-	done
-	for corner in $(SAMPLED); do \
-	    $(call fit_lib,build/libraries/sample,$(SAMPLE),$$corner,$(SAMPLE_BUDGET)) && \
-	    cp build/libraries/sample/lib/$$corner/walef_sg13g2_$$corner.lib lib/sample/ || exit 1; \
 	done
 
 benchmark: build

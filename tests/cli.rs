@@ -833,6 +833,35 @@ fn delay_refuses_bad_input() {
 }
 
 #[test]
+fn liberty_puts_a_fresh_cell_in_place_of_the_committed_one() {
+    let scratch = Scratch::new("liberty_puts_a_fresh_cell_in_place_of_the_committed_one");
+    let buffer = made_up_model("sg13g2_buf_16", "X", "A", "positive_unate", 17e-15);
+    scratch.write("lib/model/tt.json", &model_file("tt", &[inverter_model(), buffer.clone()]));
+    let (name, mut entry) = inverter_model();
+    entry["area"] = serde_json::json!(9.0);
+    scratch.write("build/tt/model.json", &model_file("tt", &[(name, entry.clone())]));
+    scratch.write("build/tt/fit.done", "walef fit sg13g2_inv_1 at tt\n");
+
+    succeeds(walef_kit(&scratch, &["liberty"]));
+    let merged: serde_json::Value = serde_json::from_str(&fs::read_to_string(scratch.path("build/lib/tt/model.json")).unwrap()).unwrap();
+    assert_eq!(merged["cells"]["sg13g2_inv_1"], entry);
+    assert_eq!(merged["cells"]["sg13g2_buf_16"], buffer.1);
+    assert_eq!(merged["cells"].as_object().unwrap().len(), 2);
+    assert!(merged["fresh"]["file"].as_str().unwrap().ends_with("build/tt/model.json"), "{}", merged["fresh"]);
+    let inverter = fs::read_to_string(scratch.path("build/tt/cells/sg13g2_inv_1.lib")).unwrap();
+    assert!(inverter.contains("area : 9.000000;"), "{inverter}");
+    let buffer_lib = fs::read_to_string(scratch.path("build/tt/cells/sg13g2_buf_16.lib")).unwrap();
+    assert!(buffer_lib.contains("area : 4.500000;"), "{buffer_lib}");
+
+    // without the stamp the fresh file is not taken
+    fs::remove_file(scratch.path("build/tt/fit.done")).unwrap();
+    succeeds(walef_kit(&scratch, &["liberty"]));
+    let alone: serde_json::Value = serde_json::from_str(&fs::read_to_string(scratch.path("build/lib/tt/model.json")).unwrap()).unwrap();
+    assert_eq!(alone["cells"]["sg13g2_inv_1"]["area"], serde_json::json!(4.5));
+    assert!(alone.get("fresh").is_none());
+}
+
+#[test]
 fn large_cell_driving_a_unit_one_is_refused() {
     let scratch = Scratch::new("large_cell_driving_a_unit_one_is_refused");
     let buffer = made_up_model("sg13g2_buf_16", "X", "A", "positive_unate", 17e-15);
