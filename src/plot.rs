@@ -205,4 +205,47 @@ mod tests {
         // one legend line a colour
         assert_eq!(text.matches(">one</text>").count(), 1);
     }
+
+    /// The value of one attribute of an SVG element, read from its text.
+    fn attribute<'a>(element: &'a str, name: &str) -> &'a str {
+        let start = element.find(&format!(" {name}=\"")).unwrap_or_else(|| panic!("no {name} in {element}")) + name.len() + 3;
+        let length = element[start..].find('"').unwrap();
+        &element[start..start + length]
+    }
+
+    #[test]
+    fn titles_sit_over_the_centre_of_their_panels() {
+        // three panels in two columns, as the device plots lay them out
+        let titles = ["nmos, W / L 0.72 / 0.13 µm", "pmos, W / L 1.12 / 0.13 µm", "nmos, W / L 5.00 / 0.13 µm"];
+        let panels: Vec<Panel> = titles
+            .iter()
+            .enumerate()
+            .map(|(index, title)| Panel {
+                title: title.to_string(),
+                x_label: "Vgs (V)".into(),
+                y_label: "√Id (√µA)".into(),
+                series: vec![Series {
+                    name: "measured".into(),
+                    colour: 0,
+                    style: Style::Markers,
+                    points: vec![(0.0, 0.0), (1.2, 10.0 * (index + 1) as f64)],
+                }],
+            })
+            .collect();
+        let text = svg(&panels, 2, "note");
+
+        let plot_width = WIDTH - LEFT - RIGHT;
+        for (index, title) in titles.iter().enumerate() {
+            let (x0, y0) = (WIDTH * (index % 2) as f64, HEIGHT * (index / 2) as f64);
+            let elements: Vec<&str> = text.lines().filter(|line| line.starts_with("<text") && line.ends_with(&format!(">{title}</text>"))).collect();
+            assert_eq!(elements.len(), 1, "{title}: {elements:?}");
+            let element = elements[0];
+
+            let x: f64 = attribute(element, "x").parse().unwrap();
+            let y: f64 = attribute(element, "y").parse().unwrap();
+            assert_eq!(attribute(element, "text-anchor"), "middle", "{element}");
+            assert!((x - (x0 + LEFT + plot_width / 2.0)).abs() < 0.05, "{title}: x {x}");
+            assert!((y - (y0 + 18.0)).abs() < 0.05, "{title}: y {y}");
+        }
+    }
 }

@@ -646,6 +646,48 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn liberty_writer_arc_c_in_just_inside_its_pin() {
+        // 0.9e-6 of the pin's C_in above and below: written, loads on the arc's own C_in
+        for share in [0.9e-6, -0.9e-6] {
+            let mut fit = oai();
+            let pin = fit.input("A").unwrap().c_in();
+            fit.arcs[0].c_in = pin * (1.0 + share);
+            let c_in = fit.arcs[0].c_in;
+            assert_ne!(c_in, pin);
+
+            let tables = group_tables(&fit, &fit.arcs[0]).unwrap_or_else(|error| panic!("{share}: {error:#}"));
+            let loads: Vec<f64> = fit.grid.h.iter().map(|h| h * c_in).collect();
+            for table in &tables {
+                assert_eq!(table.index_2, loads, "{share}");
+            }
+            cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap_or_else(|error| panic!("{share}: {error:#}"));
+        }
+    }
+
+    #[test]
+    fn liberty_writer_refuses_arc_c_in_just_past_its_pin() {
+        // 1.1e-6 of the pin's C_in above and below; a `>=` in place of `>` in
+        // the limit would differ only at exact equality, which is not tested
+        for share in [1.1e-6, -1.1e-6] {
+            let mut fit = oai();
+            let pin = fit.input("A").unwrap().c_in();
+            fit.arcs[0].c_in = pin * (1.0 + share);
+            let arc = &fit.arcs[0];
+
+            let error = format!("{:#}", group_tables(&fit, arc).unwrap_err());
+            for part in [
+                "cell test_oai21".to_string(),
+                format!("arc {} ", arc.arc.label()),
+                format!("c_in {:e} F", arc.c_in),
+                format!("pin A has {:e} F", pin),
+            ] {
+                assert!(error.contains(&part), "{share}: {part} not in {error}");
+            }
+            assert!(cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").is_err(), "{share}");
+        }
+    }
+
+    #[test]
     fn liberty_writer_max_capacitance_is_the_least_top_load() {
         // A (2 fF) and B (3 fF) both accepted: the top loads are 8 and 12 fF, so 0.008 pF in either order
         for order in [["A", "B"], ["B", "A"]] {
