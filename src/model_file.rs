@@ -257,7 +257,9 @@ impl ModelFile {
     }
 
     pub fn text(&self) -> Result<String> {
-        let mut text = serde_json::to_string_pretty(self).context("cannot encode a model file")?;
+        let value = serde_json::to_value(self).context("cannot encode a model file")?;
+        let mut text = String::new();
+        layout(&value, 0, &mut text)?;
         text.push('\n');
         Ok(text)
     }
@@ -326,6 +328,50 @@ impl ModelFile {
         file.serves(corner, Path::new("domains"), &path.display().to_string())?;
         Ok(file)
     }
+}
+
+/// JSON with an object's keys one a line and a list of numbers or of lists
+/// on one line, so that a model's parameters read as a row.
+fn layout(value: &serde_json::Value, depth: usize, out: &mut String) -> Result<()> {
+    use serde_json::Value;
+    let indent = |depth: usize| "  ".repeat(depth);
+    match value {
+        Value::Object(map) if map.is_empty() => out.push_str("{}"),
+        Value::Object(map) => {
+            out.push_str("{\n");
+            for (index, (key, item)) in map.iter().enumerate() {
+                if index > 0 {
+                    out.push_str(",\n");
+                }
+                let _ = write!(out, "{}{}: ", indent(depth + 1), serde_json::to_string(key)?);
+                layout(item, depth + 1, out)?;
+            }
+            let _ = write!(out, "\n{}}}", indent(depth));
+        }
+        Value::Array(items) if items.iter().any(|item| item.is_object()) => {
+            out.push_str("[\n");
+            for (index, item) in items.iter().enumerate() {
+                if index > 0 {
+                    out.push_str(",\n");
+                }
+                out.push_str(&indent(depth + 1));
+                layout(item, depth + 1, out)?;
+            }
+            let _ = write!(out, "\n{}]", indent(depth));
+        }
+        Value::Array(items) => {
+            out.push('[');
+            for (index, item) in items.iter().enumerate() {
+                if index > 0 {
+                    out.push_str(", ");
+                }
+                layout(item, depth, out)?;
+            }
+            out.push(']');
+        }
+        scalar => out.push_str(&serde_json::to_string(scalar)?),
+    }
+    Ok(())
 }
 
 fn differences(found: &Domain, wanted: &Domain) -> Vec<String> {

@@ -105,7 +105,7 @@ pub struct StageStates {
 /// Why the calculator gives no figure of a path and input edge at this corner.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Untimed {
-    /// Cells of the path without a fit file at this corner.
+    /// Cells of the path without a model at this corner.
     Unfitted(Vec<String>),
     /// A stage whose h or input slew leaves the corner's domain.
     Outside(Outside),
@@ -116,7 +116,7 @@ impl Untimed {
         match self {
             Untimed::Unfitted(cells) => {
                 let names: Vec<&str> = cells.iter().map(|cell| short(cell)).collect();
-                format!("no fit file at {corner} of {}", names.join(", "))
+                format!("no model at {corner} of {}", names.join(", "))
             }
             Untimed::Outside(outside) => outside.brief(corner),
         }
@@ -128,7 +128,7 @@ impl Untimed {
 pub struct Planned<'a> {
     pub case: &'a Case,
     pub passes: Vec<StageStates>,
-    /// Empty where a cell of the path has no fit file.
+    /// Empty where a cell of the path has no model.
     pub stages: Vec<Stage<'a>>,
     /// Rise first, then fall.
     pub timings: Vec<(Edge, Result<Timing<'a>, Untimed>)>,
@@ -146,7 +146,7 @@ impl Planned<'_> {
 }
 
 /// Cells whose side states are read from the kit netlist's logic: every cell
-/// of a path that holds a cell without a fit file.
+/// of a path that holds a cell without a model.
 pub fn logic_cells(library: &Library, cases: &[Case]) -> Vec<String> {
     let mut found: Vec<String> = Vec::new();
     for case in cases {
@@ -164,7 +164,7 @@ pub fn logic_cells(library: &Library, cases: &[Case]) -> Vec<String> {
 
 /// The side states of one stage from the arcs of its cell's truth table.
 fn logic_states(name: &StageName, logic: &BTreeMap<String, Vec<Arc>>) -> Result<StageStates> {
-    let arcs = logic.get(&name.cell).ok_or_else(|| anyhow!("{} has neither a fit file nor a truth table", name.cell))?;
+    let arcs = logic.get(&name.cell).ok_or_else(|| anyhow!("{} has neither a model nor a truth table", name.cell))?;
     let states: Vec<Arc> = arcs.iter().filter(|arc| arc.input == name.input && arc.output == name.output).cloned().collect();
     if states.is_empty() {
         let inputs: BTreeSet<&str> = arcs.iter().map(|arc| arc.input.as_str()).collect();
@@ -196,7 +196,7 @@ pub fn plan<'a>(library: &'a Library, logic: &BTreeMap<String, Vec<Arc>>, cases:
             }
         }
 
-        // a cell without a fit file
+        // a cell without a model
         if !unfitted.is_empty() {
             let passes = case
                 .names
@@ -960,7 +960,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let text = std::fs::read_to_string(options.cases).with_context(|| format!("cannot read {source}"))?;
     let cases = parse_cases(&text, &source)?;
 
-    // library and fit files
+    // library and model file
     let cells: BTreeSet<&str> = cases.iter().flat_map(|case| case.names.iter().map(|name| name.cell.as_str())).collect();
     let library_text = std::fs::read_to_string(&liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
     check_library(&library_text, corner.name, &cells).with_context(|| format!("library {}", chosen_library.text()))?;
@@ -1219,10 +1219,10 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
         assert_eq!(planned[0].timings.iter().map(|(edge, _)| *edge).collect::<Vec<_>>(), vec![Edge::Rise, Edge::Fall]);
         assert_eq!(planned[0].passes[1].states, vec![nand2().arcs[0].arc.clone()]);
 
-        // a cell with neither a fit file nor a truth table
+        // a cell with neither a model nor a truth table
         let unknown = parse_cases("third 40ps 8fF inv_1:A>Y nor2_1:A>Y\n", "paths.txt").unwrap();
         let error = message(plan(&library, &no_logic(), &unknown, "paths.txt"));
-        assert!(error.contains("paths.txt line 1 (third)") && error.contains("has neither a fit file nor a truth table"), "{error}");
+        assert!(error.contains("paths.txt line 1 (third)") && error.contains("has neither a model nor a truth table"), "{error}");
 
         // a missed arc stays an error of the file
         let mut missed = nand2();
@@ -1349,7 +1349,7 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
         assert!(planned[0].stages.is_empty());
         for (_, timing) in &planned[0].timings {
             assert_eq!(timing.as_ref().unwrap_err(), &Untimed::Unfitted(vec!["sg13g2_nor2_1".to_string()]));
-            assert_eq!(timing.as_ref().unwrap_err().text("zz"), "no fit file at zz of nor2_1");
+            assert_eq!(timing.as_ref().unwrap_err().text("zz"), "no model at zz of nor2_1");
         }
         assert!(planned[1].timed());
 

@@ -118,7 +118,7 @@ pub struct ReferenceEdges {
 }
 
 /// The reference inverter's output edges at each of EFFORTS, driven by a
-/// ramp of the corner's s_ref. The load is h times the C_in of the fit file,
+/// ramp of the corner's s_ref. The load is h times the C_in of the model file,
 /// the value by which the calculator and the Liberty turn h into load.
 pub fn reference_edges(pool: &Pool, kit: &Kit, setting: &Setting, fit: &FitFile) -> Result<ReferenceEdges> {
     let corner = setting.corner;
@@ -346,7 +346,7 @@ impl Study {
             "Every stage from the second on is cut from its driver and driven alone, the rest of its chain kept as its \
              load, by each edge at the 20 to 80 % slew measured at its input in the chained run at the calculator's \
              states. The {} rows use {}'s output edge that moves as the cut stage's input does, taken at load h times \
-             C_in of A from its fit file ({:.3} fF) and driven by a ramp of s_ref = {:.2} ps from {}. Each stage delay \
+             C_in of A from the model file ({:.3} fF) and driven by a ramp of s_ref = {:.2} ps from {}. Each stage delay \
              is given against the chained one and is not gated. The mean of the h = 1 edges lies within {:.4} intervals \
              of the one shape. {} stages, {} runs.",
             short(REFERENCE),

@@ -1,5 +1,5 @@
 // ============================================================================
-// path.rs    stage and path delay from the fit files
+// delay.rs    stage and path delay from a model file
 // ============================================================================
 
 use std::collections::BTreeMap;
@@ -169,15 +169,15 @@ impl Library {
         let fits: BTreeMap<String, FitFile> = fits.into_iter().map(|fit| (fit.cell.clone(), fit)).collect();
         for fit in fits.values() {
             if fit.corner != corner {
-                bail!("the fit file of {} is of corner {}, not {corner}", fit.cell, fit.corner);
+                bail!("the model of {} is of corner {}, not {corner}", fit.cell, fit.corner);
             }
         }
-        let reference = fits.get(REFERENCE).ok_or_else(|| anyhow!("there is no fit file of {REFERENCE}, which sets tau"))?;
+        let reference = fits.get(REFERENCE).ok_or_else(|| anyhow!("there is no model of {REFERENCE}, which sets tau"))?;
         let tau = effort::tau(reference)?;
         Ok(Library { corner: corner.to_string(), tau, fits })
     }
 
-    /// Whether the cell has a fit file here.
+    /// Whether the cell has a model here.
     pub fn holds(&self, cell: &str) -> bool {
         self.fits.contains_key(cell)
     }
@@ -192,7 +192,7 @@ impl Library {
     }
 
     fn fit(&self, cell: &str) -> Result<&FitFile> {
-        self.fits.get(cell).ok_or_else(|| anyhow!("cell {cell} has no fit file at corner {}", self.corner))
+        self.fits.get(cell).ok_or_else(|| anyhow!("cell {cell} has no model at corner {}", self.corner))
     }
 }
 
@@ -208,7 +208,7 @@ pub struct State<'a> {
     pub condition: Option<(String, String)>,
 }
 
-/// A stage with its fit file and the side states left after `--state`.
+/// A stage with its model and the side states left after `--state`.
 pub struct Stage<'a> {
     pub name: StageName,
     pub fit: &'a FitFile,
@@ -244,14 +244,14 @@ fn rejected(fit: &FitFile, states: &[State]) -> Vec<String> {
                     report::describe("slew", &fitted.slew_worst)
                 )),
                 (None, Some(reason)) => found.push(format!("{name} was not fitted: {reason}")),
-                (None, None) => found.push(format!("{name} has no fit in {}'s fit file", fit.cell)),
+                (None, None) => found.push(format!("{name} has no fit in the model of {}", fit.cell)),
             }
         }
     }
     found
 }
 
-/// Finds each stage's arc in its fit file, refuses a pin with a missed state,
+/// Finds each stage's arc in its model, refuses a pin with a missed state,
 /// and keeps the side states that `--state` allows.
 pub fn stages<'a>(library: &'a Library, names: &[StageName], fixed: &[Fixed]) -> Result<Vec<Stage<'a>>> {
     for entry in fixed {
@@ -845,6 +845,7 @@ pub fn run(corner: &str, request: &Request) -> Result<()> {
     let cells: Vec<&str> = names.iter().map(|name| name.cell.as_str()).collect();
     let model = request.model.map(Path::to_path_buf).unwrap_or_else(|| model_file::committed(corner));
     let library = Library::read(&model, corner, &cells)?;
+    eprintln!("walef: models of {}", model.display());
     let stages = stages(&library, &names, &fixed)?;
     let timings = [Edge::Rise, Edge::Fall]
         .into_iter()
@@ -1244,7 +1245,7 @@ pub(crate) mod tests {
     fn unknown_cells_pins_and_states() {
         let library = library(vec![inverter(), nand2()]);
         let refused = |path: &str, fixed: &[Fixed]| format!("{:#}", stages(&library, &names(path), fixed).err().unwrap());
-        assert!(refused("nand9_1:A>Y", &[]).contains("sg13g2_nand9_1 has no fit file"));
+        assert!(refused("nand9_1:A>Y", &[]).contains("sg13g2_nand9_1 has no model"));
         assert!(refused("inv_1:A>Y nand2_1:C>Y", &[]).contains("stage 2 (nand2_1:C>Y): sg13g2_nand2_1 has no input C; its inputs are A, B"));
         assert!(refused("inv_1:A>X", &[]).contains("has no output X"));
         // B is an input with no arc in this made-up file

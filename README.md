@@ -17,26 +17,36 @@ The following two commands set everything up on a machine that has the tools of 
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, fits the nineteen cells of `tests/cases/cells.txt` at tt, writes `build/lib/tt/walef_sg13g2_tt.lib`, prints the delay of the specification's example path and runs `walef check` |
-| `make test` | unit and command-line tests, the device parameters, the domain of every corner against `domains/`, the whole fit and library at tt, the example path, `walef check`, the pending-list comparison, the crosscheck against separate ngspice runs, the sample of `tests/cases/sample.txt` at ss and ff, `walef check` at ss and ff without the driver-edge study (`make check-corners`), and `signoff run signoff/walef.toml` |
+| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, writes every corner's whole library from the committed model files (`build/lib/<corner>/`), prints the delay of the specification's example path from `lib/model/tt.json` and runs `walef check` at tt; no cell is fitted |
+| `make test` | unit and command-line tests, the device parameters, the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
 
-`make libraries`, which CI does not run, writes what is committed for every corner (tt, ss and ff):
-the domain `domains/<corner>.toml`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
+A clean clone runs `make` in about a minute and a half on 8 cores (datasheet, section 8).
+
+`make libraries`, which CI does not run, fits the whole cell list of `tests/cases/cells.txt` and writes
+what is committed for every corner (tt, ss and ff): the domain `domains/<corner>.toml`, the model file
+`lib/model/<corner>.json`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
 `lib/misses/<corner>.txt`, effort table `lib/effort/<corner>.md` and the summary of `walef check` on the
-whole fit `lib/check/<corner>.txt`, and the sample libraries of ss and ff in `lib/sample/`. A change
-that moves any number at a corner fails CI until these are made again and committed.
+whole fit `lib/check/<corner>.txt`. It took 35 minutes on 8 workers (datasheet, section 8).
+
+Each model file names the digest of the sources that its numbers come from (`digest`, datasheet
+section 4.6), and unit test `committed_model_files_name_the_sources_digest` fails, naming `make
+libraries`, when the checked-out sources give another. A change to the fit, its benches, engine, domain
+step, Liberty writer, deck templates, a domain file or the cell list, comments included, is therefore
+followed by `make libraries` in the same change. A change to the check, the calculator or the documents
+is not. A change that moves a number of a sample cell also fails `make identity` in CI.
 
 The steps can also be run alone.
 
 | command | reads | writes |
 |---|---|---|
 | `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
-| `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list | `domains/tt.toml`; with `--check`, `build/tt/domain.toml`, failing where it differs from the committed file |
-| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 17400] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml` | `build/tt/fit/*.json`, `effort.csv`, `effort.md`, `families.csv`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
-| `walef liberty --corner tt` | the fit files, the driver edge of `domains/tt.toml` | `build/tt/cells/<cell>.lib`, one whole library per cell |
+| `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list; with `--check`, the committed domain file | `domains/tt.toml`; with `--check`, `build/tt/domain-check.txt`, failing where s_ref, slew_min, slew_max or the driver edge differs from the committed file or an arc edge of the list passes slew_max |
+| `walef fit --cells FILE --corner tt [--domain FILE] [--budget 17400] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml`, the sources of the digest | `build/tt/fit/*.json`, `model.json`, `effort.csv`, `effort.md`, `families.csv`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
+| `walef liberty --corner tt [--model FILE]` | `lib/model/tt.json` or `--model FILE`, and `build/tt/model.json` where `build/tt/fit.done` stands | `build/lib/tt/model.json`, the whole model file with the fresh fit's cells in place of their entries, and `build/tt/cells/<cell>.lib`, one whole library per cell |
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
-| `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | the fit files | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
-| `walef check --corner tt [--paths tests/cases/paths.txt] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | the fit files, the merged library or `--lib FILE` | `build/tt/check/check.txt`, the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
+| `walef identity --corner tt [--model FILE]` | `build/tt/model.json`, `lib/model/tt.json` | nothing; fails, naming each cell and the first line that differs, where an entry of the fresh fit is not byte for byte the committed one |
+| `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--model FILE] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | `lib/model/tt.json` or `--model FILE` | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
+| `walef check --corner tt [--paths tests/cases/paths.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt`, the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
