@@ -16,7 +16,7 @@ use crate::check::chain::{Setting, TripPoints};
 use crate::files;
 use crate::kit::{Corner, Kit};
 use crate::spice::pool::{Pool, Request};
-use crate::spice::wave::{Measure, Which};
+use crate::spice::wave::{self, Measure, Which};
 use crate::tool::{self, canonical, is_fault, tcl_word};
 
 // ----------------------------------------------------------------------------
@@ -42,10 +42,10 @@ const START: f64 = 20e-12;
 const STEP: f64 = 1e-12;
 const WINDOW: f64 = 5e-9;
 
-/// An output counts as settled this share of the supply from its rail.
-const SETTLED: f64 = 0.02;
-/// A run stops once every output is this share from its rail.
-const STOP: f64 = 0.01;
+/// A run stops once every output is this share of the supply from its rail.
+/// The stop is the run's settled test, so a run that reaches its end without
+/// it has not settled.
+const STOP: f64 = 0.02;
 
 /// Script that the sta run file sources, in the Tcl folder.
 const SCRIPT: &str = "adder.tcl";
@@ -402,14 +402,20 @@ pub fn setting(kit: &Kit, corner: &'static Corner, netlist: &Netlist) -> Result<
     Setting::of_kit(kit, corner, &names)
 }
 
+/// Planned end of a carry run: the input edge, then the window.
+fn end_time(setting: &Setting, edge: Edge) -> f64 {
+    let (_, ramp) = setting.source(CARRY_IN, CARRY_IN, START, SLEW, edge);
+    START + ramp + WINDOW
+}
+
 /// Circuit lines of one carry run, ending in .end, and the end of its transient.
 fn circuit(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<(Vec<String>, f64)> {
     let adder = Adder::of(netlist)?;
     let corner = setting.corner;
     let level = |high: bool| if high { corner.vdd } else { 0.0 };
     let input = adder.carry_in()?;
-    let (source, ramp) = setting.source(&input, &input, START, SLEW, edge);
-    let end = START + ramp + WINDOW;
+    let (source, _) = setting.source(&input, &input, START, SLEW, edge);
+    let end = end_time(setting, edge);
 
     let mut lines = vec![
         format!(
@@ -437,9 +443,9 @@ fn circuit(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<(Vec<Stri
 }
 
 /// One run of walef's own engine for one edge of the carry input: the input
-/// and output crossings, the two slew crossings of the carry output and the
-/// final level of every output. The run stops once every output lies within
-/// STOP of its final rail.
+/// and output crossings, the two slew crossings of the carry output, the
+/// final level of every output and the run's end. The run stops once every
+/// output lies within STOP of its final rail.
 pub fn carry_request(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<Request> {
     let (lines, end) = circuit(setting, netlist, edge)?;
     let adder = Adder::of(netlist)?;
@@ -464,6 +470,7 @@ pub fn carry_request(setting: &Setting, netlist: &Netlist, edge: Edge) -> Result
         cross(&output, late),
     ];
     measures.extend(outputs.iter().map(|(net, _)| Measure::At { vector: format!("v({net})"), time: None }));
+    measures.push(Measure::end());
     let stop: Vec<String> = outputs
         .iter()
         .map(|(net, high)| match high {
@@ -508,11 +515,12 @@ impl CarryRun {
     }
 }
 
-/// The figures of one carry run, from the values that `carry_request` asked for.
+/// The figures of one carry run, from the values that `carry_request` asked
+/// for. The run must have stopped with every output within STOP of its rail.
 pub fn decode_carry(values: &[f64], setting: &Setting, netlist: &Netlist, edge: Edge) -> Result<EdgeRun> {
     let outputs = Adder::of(netlist)?.outputs(edge == Edge::Rise)?;
-    if values.len() != 4 + outputs.len() {
-        bail!("a carry run gave {} values, not {}", values.len(), 4 + outputs.len());
+    if values.len() != 5 + outputs.len() {
+        bail!("a carry run gave {} values, not {}", values.len(), 5 + outputs.len());
     }
     let [input, output, early, late] = values[..4] else { unreachable!() };
     let delay = output - input;
@@ -524,11 +532,21 @@ pub fn decode_carry(values: &[f64], setting: &Setting, netlist: &Netlist, edge: 
         bail!("{CARRY_OUT} gave a slew of {slew:e} s");
     }
     let vdd = setting.corner.vdd;
-    for ((net, high), level) in outputs.iter().zip(&values[4..]) {
-        let target = if *high { vdd } else { 0.0 };
-        if (level - target).abs() > SETTLED * vdd {
-            bail!("output {net} had not settled at the end of the run: {level:.4} V against {target:.4} V");
-        }
+    let (ended, levels) = values[4..].split_last().unwrap();
+    let reached = wave::ran_to_end(*ended, end_time(setting, edge))?;
+    let outside = |high: bool, level: f64| (level - if high { vdd } else { 0.0 }).abs() > STOP * vdd;
+    let first = outputs.iter().zip(levels).position(|((_, high), level)| outside(*high, *level));
+    let last = if reached { Some(outputs.len() - 1) } else { None };
+    if let Some(index) = first.or(last) {
+        let ((net, high), level) = (&outputs[index], levels[index]);
+        let (target, band) = if *high { (vdd, (1.0 - STOP) * vdd) } else { (0.0, STOP * vdd) };
+        let how = if reached { "reached its end" } else { "stopped" };
+        bail!(
+            "output {net} had not settled: the run {how} at {:.1} ps with {net} at {level:.4} V, against the rail at {target:.4} V \
+             and the {} % level at {band:.4} V",
+            ended * 1e12,
+            STOP * 100.0
+        );
     }
     Ok(EdgeRun { delay, slew })
 }
@@ -996,7 +1014,10 @@ endmodule
         assert_eq!(lines.last(), Some(&".end"));
 
         // cin falls to 0: 11 + 00 + 0 leaves sum = 11 and cout = 0
-        assert_eq!(request.stop.as_deref(), Some("v(sum_0) > 1.188000e0 when v(sum_1) > 1.188000e0 when v(cout) < 1.200000e-2"));
+        assert_eq!(request.stop.as_deref(), Some("v(sum_0) > 1.176000e0 when v(sum_1) > 1.176000e0 when v(cout) < 2.400000e-2"));
+        assert_eq!(request.measures.len(), 8);
+        assert_eq!(request.measures.last(), Some(&Measure::end()));
+        assert_eq!(request.analysis, format!("tran 1e-12 {:e} 0 1e-12", end_time(&setting(), Edge::Fall)));
         let levels: Vec<f64> = request
             .measures
             .iter()
@@ -1012,15 +1033,33 @@ endmodule
     #[test]
     fn carry_runs_decoded() {
         let (setting, netlist) = (setting(), adder());
-        // cin rises at 40 ps, cout at 90 ps; sum falls to 0 and cout rises to 1.2 V
-        let good = [40e-12, 90e-12, 85e-12, 97e-12, 0.001, 0.002, 1.199];
+        // cin rises at 40 ps, cout at 90 ps; sum falls to 0 and cout rises to 1.2 V, and the run stops at 400 ps
+        let good = [40e-12, 90e-12, 85e-12, 97e-12, 0.001, 0.002, 1.199, 400e-12];
         let run = decode_carry(&good, &setting, &netlist, Edge::Rise).unwrap();
         assert!((run.delay - 50e-12).abs() < 1e-18 && (run.slew - 24e-12).abs() < 1e-18, "{run:?}");
-        let unsettled = [40e-12, 90e-12, 85e-12, 97e-12, 0.001, 0.03, 1.199];
-        assert!(message(decode_carry(&unsettled, &setting, &netlist, Edge::Rise)).contains("sum_1 had not settled"));
-        let early = [90e-12, 40e-12, 35e-12, 47e-12, 0.001, 0.002, 1.199];
+        let early = [90e-12, 40e-12, 35e-12, 47e-12, 0.001, 0.002, 1.199, 400e-12];
         assert!(message(decode_carry(&early, &setting, &netlist, Edge::Rise)).contains("does not follow"));
-        assert!(decode_carry(&good[..6], &setting, &netlist, Edge::Rise).is_err());
+        assert!(message(decode_carry(&good[..7], &setting, &netlist, Edge::Rise)).contains("gave 7 values, not 8"));
+        let past = [40e-12, 90e-12, 85e-12, 97e-12, 0.001, 0.002, 1.199, 6e-9];
+        assert!(message(decode_carry(&past, &setting, &netlist, Edge::Rise)).contains("past its planned end"));
+
+        // 2 % of 1.2 V is 24 mV: sum_1 at 1.9 % and 2.1 % from 0 V, cout at 1.9 % and 2.1 % from 1.2 V
+        let planned = end_time(&setting, Edge::Rise);
+        let values = |sum: f64, cout: f64, ended: f64| [40e-12, 90e-12, 85e-12, 97e-12, 0.001, sum, cout, ended];
+        assert!(decode_carry(&values(0.0228, 1.1772, 400e-12), &setting, &netlist, Edge::Rise).is_ok());
+        let cases = [
+            (values(0.0252, 1.1772, 400e-12), "output sum_1 had not settled: the run stopped at 400.0 ps with sum_1 at 0.0252 V"),
+            (values(0.0228, 1.1748, 400e-12), "output cout had not settled: the run stopped at 400.0 ps with cout at 1.1748 V"),
+            (values(0.0252, 1.1772, planned), "output sum_1 had not settled: the run reached its end"),
+            (values(0.0228, 1.1748, planned), "output cout had not settled: the run reached its end"),
+            (values(0.0228, 1.1772, planned), "output cout had not settled: the run reached its end"),
+        ];
+        for (case, text) in cases {
+            let error = message(decode_carry(&case, &setting, &netlist, Edge::Rise));
+            assert!(error.contains(text), "{error}");
+        }
+        let error = message(decode_carry(&values(0.0228, 1.1748, 400e-12), &setting, &netlist, Edge::Rise));
+        assert!(error.contains("against the rail at 1.2000 V and the 2 % level at 1.1760 V"), "{error}");
     }
 
     #[test]

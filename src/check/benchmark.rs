@@ -87,13 +87,13 @@ fn parse_wrdata(text: &str) -> Result<Waves> {
     Ok(Waves::new(names, data))
 }
 
-fn measure_deck(folder: &Path, name: &str, bench: &Bench, arc: &Arc, edge: Edge, request: &Request) -> Result<ArcRun> {
+fn measure_deck(folder: &Path, name: &str, bench: &Bench, arc: &Arc, edge: Edge, slew: f64, request: &Request) -> Result<ArcRun> {
     batch::batch_file(folder, name)?;
     let path = folder.join(format!("{name}.{WAVES}"));
     let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let waves = parse_wrdata(&text).with_context(|| format!("{}", path.display()))?;
     let values = request.measures.iter().map(|measure| waves.measure(measure)).collect::<Result<Vec<f64>>>()?;
-    bench.decode_arc(arc, edge, Charge::Skipped, &values)
+    bench.decode_arc(arc, edge, Charge::Skipped, slew, &values)
 }
 
 // ----------------------------------------------------------------------------
@@ -208,11 +208,11 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     for arc in &fit.arcs {
         for (slew, h) in lattice_points(&fit.domain, lattice) {
             for edge in Edge::BOTH {
-                jobs.push((&arc.arc, edge, bench.arc_request(&arc.arc, slew, h * arc.c_in, edge, Charge::Skipped)?));
+                jobs.push((&arc.arc, edge, slew, bench.arc_request(&arc.arc, slew, h * arc.c_in, edge, Charge::Skipped)?));
             }
         }
     }
-    let requests: Vec<Request> = jobs.iter().map(|(_, _, request)| request.clone()).collect();
+    let requests: Vec<Request> = jobs.iter().map(|(_, _, _, request)| request.clone()).collect();
     let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     eprintln!("walef: benchmark: {} points of {cell} at {}", jobs.len(), corner.name);
 
@@ -225,10 +225,10 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
         .iter()
         .zip(outcomes)
         .enumerate()
-        .map(|(index, ((arc, edge, _), outcome))| {
+        .map(|(index, ((arc, edge, slew, _), outcome))| {
             outcome
                 .map_err(|reason| anyhow!(reason))
-                .and_then(|values| bench.decode_arc(arc, *edge, Charge::Skipped, &values))
+                .and_then(|values| bench.decode_arc(arc, *edge, Charge::Skipped, *slew, &values))
                 .with_context(|| format!("in-process point {index}"))
         })
         .collect::<Result<Vec<ArcRun>>>()?;
@@ -236,7 +236,7 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     // per deck
     batch::run_folder(&decks, &kit)?;
     let mut names = Vec::new();
-    for (index, (_, _, request)) in jobs.iter().enumerate() {
+    for (index, (_, _, _, request)) in jobs.iter().enumerate() {
         let name = format!("point-{index:04}");
         let deck = point_deck(&bench, request, &name)?;
         let path = decks.join(format!("{name}.sp"));
@@ -245,8 +245,8 @@ pub fn run(kit_name: &str, build: &Path, cell: &str, corner_name: &str, lattice:
     }
     let start = Instant::now();
     let mut per_deck = Vec::new();
-    for (name, (arc, edge, request)) in names.iter().zip(&jobs) {
-        let run = measure_deck(&decks, name, &bench, arc, *edge, request).with_context(|| format!("deck {name}"))?;
+    for (name, (arc, edge, slew, request)) in names.iter().zip(&jobs) {
+        let run = measure_deck(&decks, name, &bench, arc, *edge, *slew, request).with_context(|| format!("deck {name}"))?;
         per_deck.push(run);
     }
     let per_deck_seconds = start.elapsed().as_secs_f64();

@@ -17,7 +17,7 @@ use crate::path::delay::{short, Stage, Timing};
 use crate::spice::batch::{batch, measured, standalone};
 use crate::spice::driver::{self, Shape};
 use crate::spice::pool::Request;
-use crate::spice::wave::{Measure, Which};
+use crate::spice::wave::{self, Measure, Which};
 
 // ----------------------------------------------------------------------------
 // Settings
@@ -33,11 +33,9 @@ pub const SETTLE_SLEWS: f64 = 4.0;
 /// of the supply from its rail.
 const SETTLED: f64 = 0.02;
 /// An engine run stops once every stage output is this share from its rail,
-/// past every trip point that it measures.
-const STOP: f64 = 0.05;
-/// An engine run's stage output counts as settled this share from its rail,
-/// inside which a run that stops on its outputs ends by construction.
-const STOPPED: f64 = STOP;
+/// past every trip point that it measures. The stop is the run's settled test,
+/// so a run that reaches its end without it has not settled.
+const STOP: f64 = 0.02;
 
 // ----------------------------------------------------------------------------
 // Chain
@@ -282,8 +280,8 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
     }
 
     let corner = setting.corner;
-    let (source, ramp) = setting.source("in", "n0", START, chain.slew, first.in_edge);
-    let end = START + ramp + chain.settle * links.len() as f64;
+    let (source, _) = setting.source("in", "n0", START, chain.slew, first.in_edge);
+    let end = end_time(setting, chain)?;
     let labels: Vec<String> = links.iter().map(|link| format!("{}:{}>{}", short(&link.cell), link.input, link.output)).collect();
 
     let mut lines = vec![
@@ -318,6 +316,13 @@ fn circuit(setting: &Setting, chain: &Chain) -> Result<(Vec<String>, f64)> {
     Ok((lines, end))
 }
 
+/// Planned end of a chain's transient: the input edge, then the settle time of every stage.
+fn end_time(setting: &Setting, chain: &Chain) -> Result<f64> {
+    let Some(first) = chain.links.first() else { bail!("the chain has no stages") };
+    let (_, ramp) = setting.source("in", "n0", START, chain.slew, first.in_edge);
+    Ok(START + ramp + chain.settle * chain.links.len() as f64)
+}
+
 /// Trip points of one stage in volts.
 fn levels(setting: &Setting, link: &Link) -> TripPoints {
     setting.trip_points(link.in_edge, link.out_edge)
@@ -345,9 +350,9 @@ pub fn deck(setting: &Setting, chain: &Chain) -> Result<String> {
 }
 
 /// The same chain as one run of walef's own engine: for each stage the input
-/// and output crossings, the two slew crossings and the final level. The run
-/// stops once every stage output lies within STOP of its rail. Chains that
-/// differ only in their side states share one circuit.
+/// and output crossings, the two slew crossings and the final level, then the
+/// run's end. The run stops once every stage output lies within STOP of its
+/// rail. Chains that differ only in their side states share one circuit.
 pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
     let th = &setting.thresholds;
     if let Some(level) = th.lower.iter().chain(&th.upper).chain(&th.output).find(|&&level| level <= STOP || level >= 1.0 - STOP) {
@@ -371,6 +376,7 @@ pub fn request(setting: &Setting, chain: &Chain) -> Result<Request> {
         measures.push(cross(index, late, link.out_edge));
         measures.push(Measure::At { vector: format!("v({})", net(index)), time: None });
     }
+    measures.push(Measure::end());
     let vdd = setting.corner.vdd;
     let stop: Vec<String> = (1..)
         .zip(&chain.links)
@@ -403,16 +409,26 @@ pub struct Measured {
 
 /// The final level of a stage output must lie within `within` of its rail.
 fn settled(setting: &Setting, link: &Link, index: usize, level: f64, within: f64) -> Result<()> {
-    let vdd = setting.corner.vdd;
-    let target = if link.out_edge == Edge::Rise { vdd } else { 0.0 };
-    if (level - target).abs() > within * vdd {
-        bail!(
-            "stage {index} ({}) had not settled at the end of the run: {} at {level:.4} V against {target:.4} V",
-            link.label(),
-            net(index)
-        );
+    if outside(setting, link, level, within) {
+        bail!("stage {index} ({}) had not settled at the end of the run: {}", link.label(), final_level(setting, link, index, level, within));
     }
     Ok(())
+}
+
+fn outside(setting: &Setting, link: &Link, level: f64, within: f64) -> bool {
+    let vdd = setting.corner.vdd;
+    let target = if link.out_edge == Edge::Rise { vdd } else { 0.0 };
+    (level - target).abs() > within * vdd
+}
+
+/// `n2 at 1.1748 V against the rail at 1.2000 V and the 2 % level at 1.1760 V`.
+fn final_level(setting: &Setting, link: &Link, index: usize, level: f64, within: f64) -> String {
+    let vdd = setting.corner.vdd;
+    let (target, band) = match link.out_edge {
+        Edge::Rise => (vdd, (1.0 - within) * vdd),
+        Edge::Fall => (0.0, within * vdd),
+    };
+    format!("{} at {level:.4} V against the rail at {target:.4} V and the {} % level at {band:.4} V", net(index), within * 100.0)
 }
 
 pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> {
@@ -431,13 +447,31 @@ pub fn read(output: &str, setting: &Setting, chain: &Chain) -> Result<Measured> 
 }
 
 /// The figures of an engine run, from the values that `request` asked for.
+/// The run must have stopped with every stage output within STOP of its rail.
 pub fn decode(values: &[f64], setting: &Setting, chain: &Chain) -> Result<Measured> {
     const EACH: usize = 5;
-    if values.len() != EACH * chain.links.len() {
-        bail!("a chain run of {} stages gave {} values, not {}", chain.links.len(), values.len(), EACH * chain.links.len());
+    let count = EACH * chain.links.len() + 1;
+    if chain.links.is_empty() || values.len() != count {
+        bail!("a chain run of {} stages gave {} values, not {count}", chain.links.len(), values.len());
     }
+    let (ended, stages) = values.split_last().unwrap();
+    let levels: Vec<f64> = stages.chunks(EACH).map(|stage| stage[EACH - 1]).collect();
+
+    // unstopped runs
+    if wave::ran_to_end(*ended, end_time(setting, chain)?)? {
+        let index = (1..=chain.links.len())
+            .find(|&index| outside(setting, &chain.links[index - 1], levels[index - 1], STOP))
+            .unwrap_or(chain.links.len());
+        bail!(
+            "stage {index} ({}) had not settled: the run reached its end at {:.1} ps without stopping, with {}",
+            chain.links[index - 1].label(),
+            ended * 1e12,
+            final_level(setting, &chain.links[index - 1], index, levels[index - 1], STOP)
+        );
+    }
+
     let mut result = Measured { delay: Vec::new(), slew: Vec::new(), path: 0.0 };
-    for ((index, link), stage) in (1..).zip(&chain.links).zip(values.chunks(EACH)) {
+    for ((index, link), stage) in (1..).zip(&chain.links).zip(stages.chunks(EACH)) {
         let [t_in, t_out, early, late, level] = stage else { unreachable!() };
         result.delay.push(t_out - t_in);
         let slew = (late - early) / setting.thresholds.derate;
@@ -445,9 +479,9 @@ pub fn decode(values: &[f64], setting: &Setting, chain: &Chain) -> Result<Measur
             bail!("stage {index} ({}) gave a slew of {slew:e} s", link.label());
         }
         result.slew.push(slew);
-        settled(setting, link, index, *level, STOPPED)?;
+        settled(setting, link, index, *level, STOP)?;
     }
-    result.path = values[values.len() - 4] - values[0];
+    result.path = stages[EACH * (chain.links.len() - 1) + 1] - stages[0];
     Ok(result)
 }
 
@@ -550,8 +584,11 @@ pub(crate) mod tests {
         assert!(one.circuit.contains(&".param side_1_a=0 side_2_b=0".to_string()), "{:?}", one.circuit);
         assert_eq!(one.alter, vec![("side_1_a".to_string(), 1.2), ("side_2_b".to_string(), 0.0)]);
         assert_eq!(two.alter, vec![("side_1_a".to_string(), 0.0), ("side_2_b".to_string(), 0.0)]);
-        // every stage output within 5 % of its rail: n1 falls, n2 rises
-        assert_eq!(one.stop.as_deref(), Some("v(n1) < 6.000000e-2 when v(n2) > 1.140000e0"));
+        // every stage output within 2 % (24 mV) of its rail: n1 falls, n2 rises
+        assert_eq!(one.stop.as_deref(), Some("v(n1) < 2.400000e-2 when v(n2) > 1.176000e0"));
+        assert_eq!(one.measures.len(), 11);
+        assert_eq!(one.measures.last(), Some(&Measure::end()));
+        assert_eq!(one.analysis, format!("tran 1e-12 {:e} 0 1e-12", end_time(&setting, &first).unwrap()));
     }
 
     #[test]
@@ -710,21 +747,67 @@ meas tran late_2 when v(y2)=0.96 rise=1
         assert!(error.contains("stage 2") && error.contains("not settled"), "{error}");
         let high = PRINTED.replace("final_1             =  1.000000e-05", "final_1             =  2.500000e-02");
         assert!(read(&high, &setting, &chain).is_err());
+    }
 
-        // an engine run stops 5 % (60 mV) from the rail, and its outputs must end inside that
-        let values = |last: f64| vec![10e-12, 20e-12, 15e-12, 25e-12, 0.0, 20e-12, 30e-12, 25e-12, 35e-12, last];
-        assert!(decode(&values(1.141), &setting, &chain).is_ok());
-        let error = format!("{:#}", decode(&values(1.139), &setting, &chain).unwrap_err());
-        assert!(error.contains("stage 2") && error.contains("not settled"), "{error}");
-        assert!(format!("{:#}", decode(&values(1.2)[..9], &setting, &chain).unwrap_err()).contains("not 10"));
+    // Stage 1 crossings from 10 to 25 ps and stage 2 from 20 to 35 ps, each output at its final level.
+    fn engine_values(first: f64, second: f64, ended: f64) -> Vec<f64> {
+        vec![10e-12, 20e-12, 15e-12, 25e-12, first, 20e-12, 30e-12, 25e-12, 35e-12, second, ended]
+    }
+
+    #[test]
+    fn only_stopped_engine_runs_within_two_percent_settle() {
+        let setting = setting();
+        // n2 rises after an input rise and falls after an input fall; 2 % of 1.2 V is 24 mV
+        for (in_edge, rail, toward) in [(Edge::Rise, 1.2, -1.0), (Edge::Fall, 0.0, 1.0)] {
+            let chain = chain(in_edge);
+            let planned = end_time(&setting, &chain).unwrap();
+            assert!((planned - (START + 2e-9)).abs() < 40e-12, "{planned:e}");
+            let first = if in_edge == Edge::Rise { 0.0 } else { 1.2 };
+            let level = |share: f64| rail + toward * share * 1.2;
+            let decode_at = |share: f64, ended: f64| decode(&engine_values(first, level(share), ended), &setting, &chain);
+
+            let found = decode_at(0.019, 400e-12).unwrap();
+            assert_eq!(found.delay.len(), 2);
+            assert!((found.path - 20e-12).abs() < 1e-18, "{:e}", found.path);
+            for (share, ended) in [(0.021, 400e-12), (0.019, planned), (0.021, planned)] {
+                let error = format!("{:#}", decode_at(share, ended).unwrap_err());
+                assert!(error.contains("stage 2 (nor2_1 A>Y") && error.contains("had not settled"), "{error}");
+                let text = format!("n2 at {:.4} V against the rail at {rail:.4} V and the 2 % level at {:.4} V", level(share), level(0.02));
+                assert!(error.contains(&text), "{error}");
+                let reached = format!("reached its end at {:.1} ps without stopping", planned * 1e12);
+                assert_eq!(error.contains(&reached), ended == planned, "{error}");
+            }
+
+            // an unstopped run names the first stage outside the band
+            let error = format!("{:#}", decode(&engine_values(0.6, level(0.0), planned), &setting, &chain).unwrap_err());
+            assert!(error.contains("stage 1 (nand2_1 B>Y") && error.contains("n1 at 0.6000 V"), "{error}");
+        }
+    }
+
+    #[test]
+    fn garbled_engine_runs_fail() {
+        let (setting, chain) = (setting(), chain(Edge::Rise));
+        let good = engine_values(0.0, 1.2, 400e-12);
+        assert!(decode(&good, &setting, &chain).is_ok());
+        assert!(format!("{:#}", decode(&good[..10], &setting, &chain).unwrap_err()).contains("gave 10 values, not 11"));
+        assert!(decode(&[good.clone(), vec![400e-12]].concat(), &setting, &chain).is_err());
+        let past = engine_values(0.0, 1.2, 3e-9);
+        assert!(format!("{:#}", decode(&past, &setting, &chain).unwrap_err()).contains("past its planned end"));
+        assert!(decode(&engine_values(0.0, 1.2, f64::NAN), &setting, &chain).is_err());
+        assert!(decode(&[400e-12], &setting, &Chain { links: Vec::new(), ..chain.clone() }).is_err());
     }
 
     #[test]
     fn trip_points_near_a_rail_are_refused() {
         let mut setting = setting();
+        setting.thresholds.upper = [0.8, 0.979];
+        setting.thresholds.lower = [0.021, 0.1];
         assert!(request(&setting, &chain(Edge::Rise)).is_ok());
-        setting.thresholds.upper = [0.8, 0.95];
+        setting.thresholds.upper = [0.8, 0.981];
         let error = format!("{:#}", request(&setting, &chain(Edge::Rise)).unwrap_err());
-        assert!(error.contains("trip point of 0.95"), "{error}");
+        assert!(error.contains("trip point of 0.981 lies within 0.02"), "{error}");
+        setting.thresholds.upper = [0.8, 0.9];
+        setting.thresholds.lower = [0.019, 0.1];
+        assert!(request(&setting, &chain(Edge::Rise)).is_err());
     }
 }

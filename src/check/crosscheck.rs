@@ -12,7 +12,7 @@ use crate::cell::{Arc, ArcFit, Edge, FitFile};
 use crate::cell::{read_fit, require_done, REFERENCE};
 use crate::check::chain;
 use crate::files;
-use crate::fit::bench::{slot, Bench, Charge};
+use crate::fit::bench::{slot, Bench, Charge, STEP};
 use crate::fit::effort::{self, line, EdgeEffort};
 use crate::fit::prepare::{self, H_REF};
 use crate::fit::report;
@@ -55,6 +55,10 @@ const PATH_SLEW: f64 = 40e-12;
 const PATH_LOAD: f64 = 8e-15;
 /// Bound of the whole-path delay. Stage delays and slews are reported only.
 const PATH_BOUND: f64 = 10.0;
+
+/// A direct run goes to its settle time, where its output must lie within
+/// this share of the supply from its rail.
+const SETTLED: f64 = 0.02;
 
 // ----------------------------------------------------------------------------
 // Bench
@@ -157,15 +161,27 @@ fn direct_deck(run: &Direct, netlist: &Path, in_edge: Edge) -> Result<String> {
         ),
         format!("meas tran slew_{oe} trig {output} val={early:.6e} {oe}=1 targ {output} val={late:.6e} {oe}=1"),
         format!("meas tran charge_{ie} integ {source} from={from:.12e} to={to:.12e}"),
+        format!("meas tran final_{oe} find {output} at={:.12e}", bench.arc_end(run.slew, in_edge) - STEP),
     ];
     standalone(&kit_netlist(&bench.deck(), &bench.cell, netlist)?, &request.alter, &control)
 }
 
-fn read_measures(output: &str, derate: f64, arc: &Arc, in_edge: Edge, into: &mut Measured) -> Result<()> {
+fn read_measures(output: &str, bench: &Bench, arc: &Arc, in_edge: Edge, into: &mut Measured) -> Result<()> {
     let out_edge = arc.sense.output_edge(in_edge);
     let name = out_edge.name();
+    let level = measured(output, &format!("final_{name}"))?;
+    let vdd = bench.vdd;
+    let (rail, band) = if out_edge == Edge::Rise { (vdd, (1.0 - SETTLED) * vdd) } else { (0.0, SETTLED * vdd) };
+    if (level - rail).abs() > SETTLED * vdd {
+        bail!(
+            "{} output {} had not settled at the end of the run: {level:.4} V against the rail at {rail:.4} V and the {} % level at {band:.4} V",
+            bench.cell,
+            arc.output,
+            SETTLED * 100.0
+        );
+    }
     into.delay.insert(out_edge, measured(output, &format!("delay_{name}"))?);
-    let slew = measured(output, &format!("slew_{name}"))? / derate;
+    let slew = measured(output, &format!("slew_{name}"))? / bench.thresholds.derate;
     if slew <= 0.0 {
         bail!("slew_{name} is not positive");
     }
@@ -180,7 +196,7 @@ fn run_direct(folder: &Path, netlist: &Path, run: &Direct) -> Result<Measured> {
         let name = format!("{}-{}", run.name, in_edge.name());
         let deck = direct_deck(run, netlist, in_edge)?;
         let output = batch(folder, &name, &deck)?;
-        read_measures(&output, run.bench.thresholds.derate, run.arc, in_edge, &mut result)
+        read_measures(&output, run.bench, run.arc, in_edge, &mut result)
             .with_context(|| format!("run {name}"))?;
     }
     Ok(result)
@@ -733,6 +749,63 @@ mod tests {
         assert!(direct_tau(&runs, "inv").unwrap_err().to_string().contains("inv-h3"));
         runs.remove("inv-h3");
         assert!(direct_tau(&runs, "inv").is_err());
+    }
+
+    fn inverter() -> (Bench, Arc) {
+        let subckt = crate::kit::Subckt {
+            name: "sg13g2_inv_1".into(),
+            ports: ["Y", "A", "VDD", "VSS"].iter().map(|port| port.to_string()).collect(),
+            text: ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n".into(),
+            devices: Vec::new(),
+        };
+        let thresholds = crate::fit::bench::Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
+        let corner = crate::kit::corner("tt").unwrap();
+        let shape = crate::spice::driver::Shape::ramp();
+        let bench = Bench::new(&subckt, &["A".into()], &["Y".into()], corner, "models.lib", thresholds, &shape).unwrap();
+        let arc = Arc { input: "A".into(), output: "Y".into(), sense: crate::cell::Sense::NegativeUnate, side: BTreeMap::new() };
+        (bench, arc)
+    }
+
+    #[test]
+    fn direct_decks_measure_the_final_level() {
+        let (bench, arc) = inverter();
+        let run = Direct { name: "inv".into(), bench: &bench, arc: &arc, slew: 60e-12, load: 4e-15 };
+        let deck = direct_deck(&run, Path::new("/kit/cells.spice"), Edge::Rise).unwrap();
+        // a 100 ps ramp from 20 ps and 1500 ps to settle, measured a step before the end
+        assert!(deck.contains("meas tran final_fall find v(y) at=1.619000000000e-9"), "{deck}");
+        assert!(deck.contains(&format!("tran 1e-12 {:e} 0 1e-12", bench.arc_end(60e-12, Edge::Rise))), "{deck}");
+        assert!((bench.arc_end(60e-12, Edge::Rise) - 1.62e-9).abs() < 1e-21);
+    }
+
+    #[test]
+    fn direct_runs_must_settle_within_two_percent() {
+        let (bench, arc) = inverter();
+        let printed = |edge: &str, level: f64| {
+            format!(
+                "delay_{edge}            =  3.000000e-11 targ=  1.300000e-10 trig=  1.000000e-10\n\
+                 slew_{edge}             =  2.000000e-11 targ=  1.400000e-10 trig=  1.200000e-10\n\
+                 charge_rise           = -3.600000e-15\n\
+                 charge_fall           =  3.400000e-15\n\
+                 final_{edge}            =  {level:.6e}\n"
+            )
+        };
+        let read = |in_edge: Edge, text: &str| {
+            let mut into = Measured { delay: BTreeMap::new(), out_slew: BTreeMap::new(), charge: BTreeMap::new() };
+            read_measures(text, &bench, &arc, in_edge, &mut into).map(|_| into)
+        };
+        // 2 % of 1.2 V is 24 mV: 1.9 % passes and 2.1 % fails, for both output edges
+        let found = read(Edge::Rise, &printed("fall", 0.0228)).unwrap();
+        assert_eq!((found.delay[&Edge::Fall], found.out_slew[&Edge::Fall], found.charge[&Edge::Rise]), (3e-11, 2e-11, -3.6e-15));
+        let error = format!("{:#}", read(Edge::Rise, &printed("fall", 0.0252)).unwrap_err());
+        assert!(error.contains("sg13g2_inv_1 output Y had not settled") && error.contains("0.0252 V against the rail at 0.0000 V"), "{error}");
+        assert!(read(Edge::Fall, &printed("rise", 1.1772)).is_ok());
+        let error = format!("{:#}", read(Edge::Fall, &printed("rise", 1.1748)).unwrap_err());
+        assert!(error.contains("1.1748 V against the rail at 1.2000 V and the 2 % level at 1.1760 V"), "{error}");
+        // a final level that is missing or failed fails the run
+        let missing = printed("fall", 0.0).replace("final_fall", "final_other");
+        assert!(format!("{:#}", read(Edge::Rise, &missing).unwrap_err()).contains("no measure final_fall"));
+        let failed = printed("fall", 0.0).replace("=  0.000000e0", "=  failed");
+        assert!(format!("{:#}", read(Edge::Rise, &failed).unwrap_err()).contains("final_fall failed"));
     }
 
     #[test]

@@ -533,9 +533,10 @@ mod tests {
     }
 
     // Stage 2 of the chain cut, input fall, output rise: input 60 % crossing
-    // at 100 ps, output 45 % at 130 ps, 20 to 80 % from 140 to 160 ps.
+    // at 100 ps, output 45 % at 130 ps, 20 to 80 % from 140 to 160 ps, and
+    // the run stopped at 400 ps.
     fn values(delay: f64) -> Vec<f64> {
-        vec![100e-12, 100e-12 + delay, 140e-12, 160e-12, 1.2]
+        vec![100e-12, 100e-12 + delay, 140e-12, 160e-12, 1.2, 400e-12]
     }
 
     #[test]

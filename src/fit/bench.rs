@@ -5,13 +5,13 @@
 use std::collections::BTreeMap;
 use std::sync::Arc as Shared;
 
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
 use crate::cell::{Arc, Edge};
 use crate::kit::{Corner, Subckt};
 use crate::spice::driver::{self, Shape};
 use crate::spice::pool::Request;
-use crate::spice::wave::{Measure, Which};
+use crate::spice::wave::{self, Measure, Which};
 
 const TEMPLATE: &str = include_str!("../../decks/cell.sp");
 
@@ -27,16 +27,14 @@ const SETTLE: f64 = 1.5e-9;
 const SETTLE_SLEWS: f64 = 4.5;
 const SETTLE_LEAST: f64 = 0.5e-9;
 /// An arc run stops once its output is this share of the supply from its
-/// rail, past every trip point that it measures.
-const STOP: f64 = 0.05;
-/// An arc run whose output ends further than this from its rail has not
-/// settled. A run that stops on its output ends inside it by construction.
-const SETTLED: f64 = STOP;
+/// rail, past every trip point that it measures. The stop is the run's settled
+/// test, so a run that reaches its settle time without it has not settled.
+const STOP: f64 = 0.02;
 /// An edge run measures the output up to 0.99 of the swing, so it must end
 /// within this share of its rail.
 const EDGE_SETTLED: f64 = 0.01;
 /// Largest time step, against which crossings are interpolated.
-const STEP: f64 = 1e-12;
+pub const STEP: f64 = 1e-12;
 
 // ----------------------------------------------------------------------------
 // Thresholds
@@ -224,6 +222,11 @@ impl Bench {
         self.circuit.join("\n")
     }
 
+    /// Planned end of a one-edge run: the input edge, then the settle time.
+    pub fn arc_end(&self, slew: f64, edge: Edge) -> f64 {
+        T1 + self.thresholds.duration(&self.shape, slew, edge) + self.settle
+    }
+
     fn levels(&self, levels: &BTreeMap<String, (f64, f64)>, loads: f64) -> Vec<(String, f64)> {
         let mut alter = Vec::new();
         for pin in &self.inputs {
@@ -266,12 +269,12 @@ impl Bench {
 
     /// One input edge of the arc from the DC state before it, with the other
     /// inputs held at the side state and `load` on the output. The run stops
-    /// once the output is within STOP of its rail, or at the settle time.
+    /// once the output is within STOP of its rail, and one that reaches the
+    /// settle time instead fails as unsettled.
     pub fn arc_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge, charge: Charge) -> Result<Request> {
         if !self.inputs.contains(&arc.input) || !self.outputs.contains(&arc.output) {
             bail!("{} has no arc {}", self.cell, arc.label());
         }
-        let settle = self.settle;
         let mut levels: BTreeMap<String, (f64, f64)> = BTreeMap::new();
         for (pin, &level) in &arc.side {
             let volts = if level { self.vdd } else { 0.0 };
@@ -282,7 +285,7 @@ impl Bench {
 
         let scale = self.thresholds.scale(&self.shape, slew, edge);
         let ramp = scale * self.shape.span();
-        let end = T1 + ramp + settle;
+        let end = self.arc_end(slew, edge);
         let mut alter = self.levels(&levels, load);
         alter.push(("ramp".into(), scale));
 
@@ -310,6 +313,7 @@ impl Bench {
             measures.push(Measure::Integral { vector: source.clone(), from: T1, to: T1 + ramp });
         }
         measures.push(Measure::At { vector: output.clone(), time: None });
+        measures.push(Measure::end());
         // The run may stop only after the input edge, over which the charge is
         // taken, or without the charge after the input's measured crossing, and
         // two steps later, so that rounding never ends it before that point.
@@ -342,8 +346,7 @@ impl Bench {
     /// driver::SHARES, and the output's last value. It runs to the settle time.
     pub fn edge_request(&self, arc: &Arc, slew: f64, load: f64, edge: Edge) -> Result<Request> {
         let mut request = self.arc_request(arc, slew, load, edge, Charge::Skipped)?;
-        let ramp = self.thresholds.duration(&self.shape, slew, edge);
-        let end = T1 + ramp + self.settle;
+        let end = self.arc_end(slew, edge);
         let output = format!("v({})", node(&arc.output));
         let out_edge = arc.sense.output_edge(edge);
         request.measures = driver::levels(out_edge, self.vdd)
@@ -371,22 +374,31 @@ impl Bench {
         Ok(times.to_vec())
     }
 
-    pub fn decode_arc(&self, arc: &Arc, edge: Edge, charge: Charge, values: &[f64]) -> Result<ArcRun> {
-        let (t_in, t_out, t_early, t_late, drawn, settled) = match (charge, values) {
-            (Charge::Counted, &[t_in, t_out, t_early, t_late, drawn, settled]) => (t_in, t_out, t_early, t_late, Some(drawn), settled),
-            (Charge::Skipped, &[t_in, t_out, t_early, t_late, settled]) => (t_in, t_out, t_early, t_late, None, settled),
-            _ => bail!("an arc run gave {} values, not {}", values.len(), if charge == Charge::Counted { 6 } else { 5 }),
+    /// The figures of an arc request made at `input_slew`. The run must have
+    /// stopped with its output within STOP of the rail.
+    pub fn decode_arc(&self, arc: &Arc, edge: Edge, charge: Charge, input_slew: f64, values: &[f64]) -> Result<ArcRun> {
+        let (t_in, t_out, t_early, t_late, drawn, settled, ended) = match (charge, values) {
+            (Charge::Counted, &[t_in, t_out, t_early, t_late, drawn, settled, ended]) => {
+                (t_in, t_out, t_early, t_late, Some(drawn), settled, ended)
+            }
+            (Charge::Skipped, &[t_in, t_out, t_early, t_late, settled, ended]) => (t_in, t_out, t_early, t_late, None, settled, ended),
+            _ => bail!("an arc run gave {} values, not {}", values.len(), if charge == Charge::Counted { 7 } else { 6 }),
         };
         let out_edge = arc.sense.output_edge(edge);
         let rail = if out_edge == Edge::Rise { self.vdd } else { 0.0 };
-        if (settled - rail).abs() > SETTLED * self.vdd {
+        let level = if out_edge == Edge::Rise { (1.0 - STOP) * self.vdd } else { STOP * self.vdd };
+        let reached = wave::ran_to_end(ended, self.arc_end(input_slew, edge))
+            .map_err(|error| anyhow!("{} output {} after the input {} edge: {error:#}", self.cell, arc.output, edge.name()))?;
+        if reached || (settled - rail).abs() > STOP * self.vdd {
+            let how = if reached { "reached its settle time" } else { "stopped" };
             bail!(
-                "{} output {} had not settled after the input {} edge: {:.4} V against {:.4} V",
+                "{} output {} had not settled after the input {} edge: the run {how} at {:.1} ps with the output at {settled:.4} V, \
+                 against the rail at {rail:.4} V and the {} % level at {level:.4} V",
                 self.cell,
                 arc.output,
                 edge.name(),
-                settled,
-                rail
+                ended * 1e12,
+                STOP * 100.0
             );
         }
         let slew = (t_late - t_early) / self.thresholds.derate;
@@ -462,19 +474,25 @@ mod tests {
 
     // Input rise at 100 ps, output falls (50 % at 130 ps, 80 % to 20 % over 120 to 140 ps);
     // input fall at 100 ps from the other DC state, output rises (50 % at 140 ps, 20 % to 80 % over 130 to 155 ps).
-    fn rise_values(settled: f64) -> Vec<f64> {
-        vec![100e-12, 130e-12, 120e-12, 140e-12, -3.6e-15, settled]
+    // The runs are made at 60 ps of slew, so they are planned to end at 20 + 100 + 1500 ps.
+    const SLEW: f64 = 60e-12;
+    const PLANNED: f64 = 1.62e-9;
+    const STOPPED: f64 = 400e-12;
+
+    fn rise_values(settled: f64, ended: f64) -> Vec<f64> {
+        vec![100e-12, 130e-12, 120e-12, 140e-12, -3.6e-15, settled, ended]
     }
 
-    fn fall_values(settled: f64) -> Vec<f64> {
-        vec![100e-12, 140e-12, 130e-12, 155e-12, 3.4e-15, settled]
+    fn fall_values(settled: f64, ended: f64) -> Vec<f64> {
+        vec![100e-12, 140e-12, 130e-12, 155e-12, 3.4e-15, settled, ended]
     }
 
     #[test]
     fn decoded_edges_follow_the_sense() {
         let (bench, arc) = inverter();
-        let rise = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)).unwrap();
-        let fall = bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.2)).unwrap();
+        assert_eq!(bench.arc_end(SLEW, Edge::Rise), PLANNED);
+        let rise = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, SLEW, &rise_values(0.0, STOPPED)).unwrap();
+        let fall = bench.decode_arc(&arc, Edge::Fall, Charge::Counted, SLEW, &fall_values(1.2, STOPPED)).unwrap();
         assert_eq!((rise.delay.len(), fall.delay.len()), (1, 1));
         let run = rise.merge(fall).unwrap();
         assert!((run.delay[&Edge::Fall] - 30e-12).abs() < 1e-18);
@@ -486,29 +504,71 @@ mod tests {
         assert!((run.charge[&Edge::Fall] + 3.4e-15).abs() < 1e-24);
 
         // two runs of the same edge are not one point
-        let once = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)).unwrap();
-        let twice = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)).unwrap();
+        let once = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, SLEW, &rise_values(0.0, STOPPED)).unwrap();
+        let twice = bench.decode_arc(&arc, Edge::Rise, Charge::Counted, SLEW, &rise_values(0.0, STOPPED)).unwrap();
         assert!(once.merge(twice).is_err());
     }
 
     #[test]
-    fn unsettled_outputs_fail() {
+    fn only_stopped_runs_within_two_percent_settle() {
         let (bench, arc) = inverter();
-        // 5 % of 1.2 V is 60 mV
-        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.059)).is_ok());
-        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.141)).is_ok());
-        let error = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.061)).unwrap_err());
-        assert!(error.contains("had not settled"), "{error}");
-        assert!(bench.decode_arc(&arc, Edge::Fall, Charge::Counted, &fall_values(1.139)).is_err());
-        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, &rise_values(0.0)[..5]).unwrap_err());
-        assert!(garbled.contains("not 6"), "{garbled}");
-        // a run without the charge gives five values, and six are refused
-        let without: Vec<f64> = rise_values(0.0).into_iter().enumerate().filter(|(at, _)| *at != 4).map(|(_, value)| value).collect();
-        let run = bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, &without).unwrap();
+        // 2 % of 1.2 V is 24 mV: 1.9 % is 22.8 mV and 2.1 % is 25.2 mV from the rail
+        for (edge, rail, toward) in [(Edge::Rise, 0.0, 1.0), (Edge::Fall, 1.2, -1.0)] {
+            let values = |share: f64, ended: f64| {
+                let settled = rail + toward * share * 1.2;
+                match edge {
+                    Edge::Rise => rise_values(settled, ended),
+                    Edge::Fall => fall_values(settled, ended),
+                }
+            };
+            let decode = |share: f64, ended: f64| bench.decode_arc(&arc, edge, Charge::Counted, SLEW, &values(share, ended));
+            assert!(decode(0.019, STOPPED).is_ok(), "input {}", edge.name());
+            for (share, ended) in [(0.021, STOPPED), (0.019, PLANNED), (0.021, PLANNED)] {
+                let error = format!("{:#}", decode(share, ended).unwrap_err());
+                assert!(error.contains("sg13g2_inv_1 output Y had not settled after the input"), "{error}");
+                assert!(error.contains(&format!("input {} edge", edge.name())), "{error}");
+                assert!(error.contains(&format!("{:.4} V", rail + toward * share * 1.2)), "{error}");
+                assert!(error.contains(&format!("rail at {rail:.4} V")), "{error}");
+                assert!(error.contains(&format!("2 % level at {:.4} V", rail + toward * 0.024)), "{error}");
+                let how = if ended == PLANNED { "reached its settle time at 1620.0 ps" } else { "stopped at 400.0 ps" };
+                assert!(error.contains(how), "{error}");
+            }
+        }
+    }
+
+    #[test]
+    fn run_ends_are_taken_with_their_rounding() {
+        let (bench, arc) = inverter();
+        let slack = wave::ROUNDING * PLANNED;
+        let decode = |ended: f64| bench.decode_arc(&arc, Edge::Rise, Charge::Counted, SLEW, &rise_values(0.0, ended));
+        // an end that misses the planned one only by rounding is that end, and one a step earlier a stop
+        assert!(decode(PLANNED - 0.9 * slack).is_err());
+        assert!(decode(PLANNED + 0.9 * slack).is_err());
+        assert!(decode(PLANNED - STEP).is_ok());
+        let error = format!("{:#}", decode(PLANNED + 1.1 * slack).unwrap_err());
+        assert!(error.contains("past its planned end"), "{error}");
+        assert!(decode(f64::NAN).is_err());
+        // the planned end follows the slew of the request
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, 30e-12, &rise_values(0.0, PLANNED)).is_err());
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, 30e-12, &rise_values(0.0, PLANNED - 50e-12)).is_err());
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, 30e-12, &rise_values(0.0, PLANNED - 51e-12)).is_ok());
+    }
+
+    #[test]
+    fn garbled_arc_runs_fail() {
+        let (bench, arc) = inverter();
+        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Counted, SLEW, &rise_values(0.0, STOPPED)[..6]).unwrap_err());
+        assert!(garbled.contains("gave 6 values, not 7"), "{garbled}");
+        let longer = [rise_values(0.0, STOPPED), vec![STOPPED]].concat();
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Counted, SLEW, &longer).is_err());
+        // a run without the charge gives six values, and seven are refused
+        let without: Vec<f64> = rise_values(0.0, STOPPED).into_iter().enumerate().filter(|(at, _)| *at != 4).map(|(_, value)| value).collect();
+        let run = bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, SLEW, &without).unwrap();
         assert!((run.delay[&Edge::Fall] - 30e-12).abs() < 1e-18);
         assert!(run.charge.is_empty());
-        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, &rise_values(0.0)).unwrap_err());
-        assert!(garbled.contains("not 5"), "{garbled}");
+        let garbled = format!("{:#}", bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, SLEW, &rise_values(0.0, STOPPED)).unwrap_err());
+        assert!(garbled.contains("not 6"), "{garbled}");
+        assert!(bench.decode_arc(&arc, Edge::Rise, Charge::Skipped, SLEW, &without[..5]).is_err());
     }
 
     #[test]
@@ -524,36 +584,82 @@ mod tests {
             let thresholds = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [lower; 2], upper: [upper; 2], derate: 1.0 };
             Bench::new(&subckt, &["A".into()], &["Y".into()], corner, "models.lib", thresholds, &Shape::ramp())
         };
-        assert!(bench(0.051, 0.949).is_ok());
-        let error = format!("{:#}", bench(0.05, 0.8).err().unwrap());
-        assert!(error.contains("trip point of 0.05"), "{error}");
-        assert!(bench(0.2, 0.95).is_err());
+        assert!(bench(0.021, 0.979).is_ok());
+        let error = format!("{:#}", bench(0.019, 0.8).err().unwrap());
+        assert!(error.contains("trip point of 0.019 lies within 0.02"), "{error}");
+        assert!(bench(0.02, 0.8).is_err());
+        assert!(bench(0.2, 0.981).is_err());
+        assert!(bench(0.2, 0.98).is_err());
     }
 
     #[test]
     fn requests_name_the_arc_pins() {
         let (bench, arc) = inverter();
         let request = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Fall, Charge::Counted).unwrap();
-        assert_eq!(request.measures.len(), 6);
+        assert_eq!(request.measures.len(), 7);
+        assert_eq!(request.measures.last(), Some(&Measure::end()));
         assert!(request.alter.contains(&("from_a".to_string(), 1.2)));
         assert!(request.alter.contains(&("to_a".to_string(), 0.0)));
         assert!(request.alter.contains(&("load_y".to_string(), 4e-15)));
         // 60 ps of 20 to 80 % slew is a 100 ps ramp, so the run ends at 20 + 100 + 1500 ps at most,
-        // and stops early once the rising output is within 60 mV of 1.2 V
+        // and stops early once the rising output is within 24 mV of 1.2 V
         assert_eq!(request.analysis, format!("tran {STEP:e} {:e} 0 {STEP:e}", 20e-12 + 100e-12 + 1.5e-9));
-        assert_eq!(request.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) > 1.140000e0"));
+        assert_eq!(request.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) > 1.176000e0"));
         let falling = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Rise, Charge::Counted).unwrap();
-        assert_eq!(falling.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) < 6.000000e-2"));
+        assert_eq!(falling.stop.as_deref(), Some("time > 1.220000000e-10 when v(y) < 2.400000e-2"));
         // without the charge the run may stop after the input's 50 % crossing,
         // at 20 + 50 ps on the ramp, and two steps
         let skipped = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Rise, Charge::Skipped).unwrap();
-        assert_eq!(skipped.measures.len(), 5);
+        assert_eq!(skipped.measures.len(), 6);
         assert!(!skipped.measures.iter().any(|measure| matches!(measure, Measure::Integral { .. })));
-        assert_eq!(skipped.stop.as_deref(), Some("time > 7.200000000e-11 when v(y) < 6.000000e-2"));
+        assert_eq!(skipped.stop.as_deref(), Some("time > 7.200000000e-11 when v(y) < 2.400000e-2"));
         let skipped = bench.arc_request(&arc, 60e-12, 4e-15, Edge::Fall, Charge::Skipped).unwrap();
-        assert_eq!(skipped.stop.as_deref(), Some("time > 7.200000000e-11 when v(y) > 1.140000e0"));
+        assert_eq!(skipped.stop.as_deref(), Some("time > 7.200000000e-11 when v(y) > 1.176000e0"));
         let wrong = Arc { input: "B".into(), ..arc.clone() };
         assert!(bench.arc_request(&wrong, 40e-12, 4e-15, Edge::Rise, Charge::Skipped).is_err());
+        // an edge run goes to the settle time and has no end measure
+        let edge = bench.edge_request(&arc, 60e-12, 4e-15, Edge::Rise).unwrap();
+        assert!(edge.stop.is_none() && !edge.measures.contains(&Measure::end()));
+    }
+
+    #[test]
+    fn arc_runs_in_the_engine_stop_or_fail() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).unwrap_or_else(|error| panic!("this test runs the kit's inv_1: {error:#}"));
+        let corner = crate::kit::corner("tt").unwrap();
+        let thresholds = Thresholds { input: [0.5; 2], output: [0.5; 2], lower: [0.2; 2], upper: [0.8; 2], derate: 1.0 };
+        let subckt = kit.subckt("sg13g2_inv_1").unwrap();
+        let models = kit.models().display().to_string();
+        let mut bench = Bench::new(&subckt, &["A".into()], &["Y".into()], corner, &models, thresholds, &driver::committed().unwrap()).unwrap();
+        let arc = Arc { input: "A".into(), output: "Y".into(), sense: crate::cell::Sense::NegativeUnate, side: BTreeMap::new() };
+        let scratch = crate::files::Scratch::new("stop");
+        let pool = crate::spice::pool::Pool::for_tests(&scratch.0.join("run"), 1, &kit.spiceinit()).unwrap();
+
+        // Each run is made once with the full settle time, where it stops, and
+        // once with a settle time that ends it between its 80 % crossing and that stop.
+        let cases = [(Edge::Rise, Charge::Skipped), (Edge::Fall, Charge::Skipped), (Edge::Rise, Charge::Counted), (Edge::Fall, Charge::Counted)];
+        for (edge, charge) in cases {
+            let what = format!("input {}, {charge:?}", edge.name());
+            let run = |bench: &Bench| {
+                let request = bench.arc_request(&arc, 40e-12, 20e-15, edge, charge).unwrap();
+                let values = pool.run(&[request], "test").remove(0).unwrap();
+                let decoded = bench.decode_arc(&arc, edge, charge, 40e-12, &values);
+                (values, decoded)
+            };
+
+            bench.settle = SETTLE;
+            let (values, decoded) = run(&bench);
+            let (late, ended) = (values[3], values[values.len() - 1]);
+            assert!(decoded.is_ok(), "{what}: {:#}", decoded.unwrap_err());
+            assert!(ended < bench.arc_end(40e-12, edge) - 100e-12, "{what}: ended at {ended:e} s");
+
+            let floor = T1 + bench.thresholds.duration(&bench.shape, 40e-12, edge);
+            bench.settle = 0.5 * (late + ended) - floor;
+            assert!(bench.settle > 0.0 && late < ended - 2.0 * STEP, "{what}: 80 % at {late:e} s, stopped at {ended:e} s");
+            let (values, decoded) = run(&bench);
+            assert!(wave::ran_to_end(values[values.len() - 1], bench.arc_end(40e-12, edge)).unwrap(), "{what}");
+            let error = format!("{:#}", decoded.unwrap_err());
+            assert!(error.contains("reached its settle time"), "{what}: {error}");
+        }
     }
 
     #[test]

@@ -110,7 +110,7 @@ pub fn arc_runs(pool: &Pool, jobs: &[Job], label: &str, charge: Charge) -> Resul
     }
     let outcomes = pool.run(&requests, label);
     let mut decoded = jobs.iter().flat_map(|job| Edge::BOTH.map(|edge| (job, edge))).zip(outcomes).map(|((job, edge), outcome)| {
-        outcome.map_err(|reason| anyhow!(reason)).and_then(|values| job.cell.bench.decode_arc(job.arc, edge, charge, &values))
+        outcome.map_err(|reason| anyhow!(reason)).and_then(|values| job.cell.bench.decode_arc(job.arc, edge, charge, job.slew, &values))
     });
     let mut runs = Vec::new();
     while let (Some(first), Some(second)) = (decoded.next(), decoded.next()) {

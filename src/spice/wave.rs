@@ -96,6 +96,13 @@ pub enum Measure {
     Sample { vector: String, index: usize },
 }
 
+impl Measure {
+    /// The run's end, its last accepted time point.
+    pub fn end() -> Measure {
+        Measure::At { vector: "time".into(), time: None }
+    }
+}
+
 fn check_lengths(time: &[f64], values: &[f64]) -> Result<()> {
     if time.len() != values.len() {
         bail!("time has {} points and the vector {}", time.len(), values.len());
@@ -153,10 +160,14 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Result<f64>
     Ok(sum)
 }
 
+/// Share of a run's length by which a time may miss the run's end through
+/// the rounding of the stop time alone.
+pub const ROUNDING: f64 = 1e-9;
+
 /// A time that misses the run's ends only by the rounding of the stop time is taken as the end.
 fn within(time: &[f64], at: f64) -> f64 {
     let (first, last) = (time[0], time[time.len() - 1]);
-    let slack = 1e-9 * (last - first).abs();
+    let slack = ROUNDING * (last - first).abs();
     if at < first && at >= first - slack {
         first
     } else if at > last && at <= last + slack {
@@ -164,6 +175,20 @@ fn within(time: &[f64], at: f64) -> f64 {
     } else {
         at
     }
+}
+
+/// Whether a run from time 0 whose last accepted point is `last` went on to
+/// its planned `end` rather than stopping early on its stop condition. A last
+/// point that misses the end only by rounding is the end, and one past it fails.
+pub fn ran_to_end(last: f64, end: f64) -> Result<bool> {
+    let slack = ROUNDING * end;
+    if !(last.is_finite() && last > 0.0 && end > 0.0) {
+        bail!("a run that was planned to end at {end:.4e} s ended at {last:.4e} s");
+    }
+    if last > end + slack {
+        bail!("the run ended at {last:.4e} s, past its planned end at {end:.4e} s");
+    }
+    Ok(last >= end - slack)
 }
 
 pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Result<f64> {
@@ -280,6 +305,21 @@ mod tests {
     }
 
     #[test]
+    fn run_ends_within_the_slack_are_the_planned_end() {
+        let end = 1.62e-9;
+        let slack = ROUNDING * end;
+        assert!(ran_to_end(end, end).unwrap());
+        assert!(ran_to_end(end - 0.9 * slack, end).unwrap());
+        assert!(ran_to_end(end + 0.9 * slack, end).unwrap());
+        assert!(!ran_to_end(end - 1.1 * slack, end).unwrap());
+        assert!(!ran_to_end(end - 1e-12, end).unwrap());
+        assert!(!ran_to_end(0.4e-9, end).unwrap());
+        assert!(ran_to_end(end + 1.1 * slack, end).is_err());
+        assert!(ran_to_end(0.0, end).is_err());
+        assert!(ran_to_end(f64::NAN, end).is_err());
+    }
+
+    #[test]
     fn samples_of_a_sweep() {
         let waves = Waves::new(vec!["i-sweep".into(), "dn".into()], vec![vec![50e-6, 60e-6], vec![0.36, f64::NAN]]);
         let sample = |vector: &str, index| waves.measure(&Measure::Sample { vector: vector.into(), index });
@@ -288,6 +328,15 @@ mod tests {
         assert!(sample("v(dn)", 1).is_err());
         assert!(sample("v(dn)", 2).is_err());
         assert!(sample("v(dp)", 0).is_err());
+    }
+
+    #[test]
+    fn end_is_the_last_time_point() {
+        let (time, values) = pulses();
+        let waves = Waves::new(vec!["time".into(), "y".into()], vec![time[..6].to_vec(), values[..6].to_vec()]);
+        assert_eq!(waves.measure(&Measure::end()).unwrap(), 100e-12);
+        let empty = Waves::new(vec!["time".into()], vec![Vec::new()]);
+        assert!(empty.measure(&Measure::end()).is_err());
     }
 
     #[test]
