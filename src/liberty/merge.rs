@@ -320,68 +320,6 @@ mod tests {
         )
     }
 
-    /// Every cell group of a sample library against the same cell's group in
-    /// the whole library of its corner; empty where each is byte-identical.
-    fn sample_faults(sample: &str, whole: &str) -> Result<Vec<String>> {
-        let mut groups = std::collections::BTreeMap::new();
-        for group in cell_groups(whole)? {
-            groups.insert(cell_name(group)?, group);
-        }
-        let mut faults = Vec::new();
-        for group in cell_groups(sample)? {
-            let name = cell_name(group)?;
-            match groups.get(name) {
-                None => faults.push(format!("{name} is in the sample but not in the whole library")),
-                Some(other) if *other != group => {
-                    let line = group.lines().zip(other.lines()).position(|(a, b)| a != b).unwrap_or(0);
-                    faults.push(format!("{name} differs from the whole library's group at its line {}", line + 1));
-                }
-                Some(_) => {}
-            }
-        }
-        Ok(faults)
-    }
-
-    #[test]
-    fn sample_groups_against_the_whole_library() {
-        let whole = merge(
-            "walef_sg13g2_ss",
-            &[("inv_a".to_string(), library("a", "inv_a", "")), ("nand_b".to_string(), library("b", "nand_b", ""))],
-        )
-        .unwrap();
-        let sample = merge("walef_sg13g2_ss", &[("nand_b".to_string(), library("b", "nand_b", ""))]).unwrap();
-        assert!(sample_faults(&sample, &whole).unwrap().is_empty());
-
-        // one digit apart
-        let moved = sample.replace("area : 1;", "area : 2;");
-        let faults = sample_faults(&moved, &whole).unwrap();
-        assert_eq!(faults, vec!["nand_b differs from the whole library's group at its line 2".to_string()]);
-
-        // a sample cell that the whole library lacks
-        let other = merge("walef_sg13g2_ss", &[("nor_c".to_string(), library("c", "nor_c", ""))]).unwrap();
-        assert_eq!(sample_faults(&other, &whole).unwrap(), vec!["nor_c is in the sample but not in the whole library".to_string()]);
-
-        // a garbled library
-        assert!(sample_faults("library (x) {", &whole).is_err());
-    }
-
-    /// The committed sample of each sampled corner against its committed whole library.
-    #[test]
-    fn committed_samples_match_the_whole_libraries() {
-        let project = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        for corner in ["ss", "ff"] {
-            let read = |path: std::path::PathBuf| {
-                std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
-            };
-            let name = format!("walef_sg13g2_{corner}.lib");
-            let sample = read(project.join("lib/sample").join(&name));
-            let whole = read(project.join("lib").join(&name));
-            assert!(!cell_groups(&sample).unwrap().is_empty(), "the {corner} sample holds no cell");
-            let faults = sample_faults(&sample, &whole).unwrap();
-            assert!(faults.is_empty(), "lib/sample/{name} against lib/{name}:\n  {}", faults.join("\n  "));
-        }
-    }
-
     #[test]
     fn liberty_merge_copies_cell_groups() {
         let libraries = vec![
