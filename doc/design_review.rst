@@ -22,12 +22,14 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
      - The writer faults were planted in ``walef fit`` while their build only merged files, so the
        merged library never changed and the faults check failed every run.
      - high
-     - Liberty is written by its own step (``walef liberty``, run by ``make lib``) from the fit files.
-       The writer faults build with ``cargo build --release && make lib``. The inv_1 fault refits
-       inv_1 alone with ``--jobs 1``.
+     - Liberty is written by its own step (``walef liberty``, run by ``make lib``) from the corner's
+       model file, the committed one with the entries of a finished fit in place of their own
+       (datasheet, section 4.6). The writer faults build with ``cargo build --release && make lib``. The
+       inv_1 fault refits inv_1 alone with ``--jobs 1``, and ``make lib`` puts its entry in place of
+       inv_1's in the tt library.
      - ``signoff`` faults check: ``nand3_rise_fall_swapped``, ``capacitance_pf_as_ff`` and
        ``inv1_nmos_length``, each caught by ``arcs``, and ``xnor2_sense_flipped``, caught by
-       ``liberty``.
+       ``liberty``, on the three libraries that ``make lib`` writes (row 7.1).
    * - 1.2
      - A sense flipped in the arc derivation waits for an output edge that never comes, so the arc is
        dropped and no sense is left to judge.
@@ -80,12 +82,15 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
        0.349 with the edge (3.222 fF / 9.229 fF). The
        domain step ``walef domain`` finds it over the whole cell list of each corner, and the fit
        refuses an arc edge whose output slew at h = 8 passes the committed s_max.
-     - ``walef domain --check`` at every corner in CI against ``domains/``, which names the arc edge
-       that sets s_max. Unit test ``a_cell_past_s_max_is_refused_with_both_slews`` refuses a made-up
-       probe just past s_max. ``walef delay`` refuses a stage whose h or input slew lies outside the domain
-       (unit tests ``domain_bounds`` and ``later_stage_outside_the_domain``), and times buf_8 driving
-       inv_1 at h = 0.354 and 0.365 (inv_1 A falling and rising). ``walef check`` times the same stage
-       pair in path ``long`` of ``tests/cases/paths.txt`` three ways.
+     - ``walef domain --check`` on the sample at every corner in CI (``make domains``), which repeats
+       s_ref, the driver edge, the probe of the arc edge that the committed file of ``domains/`` names
+       as setting s_max and the sample's probes, and fails where a figure differs from that file (row
+       7.5). ``make libraries`` runs the whole step over every cell. Unit test
+       ``a_cell_past_s_max_is_refused_with_both_slews`` refuses a made-up probe just past s_max. ``walef
+       delay`` refuses a stage whose h or input slew lies outside the domain (unit tests
+       ``domain_bounds`` and ``later_stage_outside_the_domain``), and times buf_8 driving inv_1 at
+       h = 0.354 and 0.365 (inv_1 A falling and rising). ``walef check`` times the same stage pair in path
+       ``long`` of ``tests/cases/paths.txt`` three ways.
    * - 1.7
      - Ranking corners by the current at the upper point always tied.
      - medium
@@ -105,14 +110,18 @@ finding whose part is not built yet says so, and its part stands on ``signoff/pe
    * - 1.9
      - The whole library does not fit a CI run, and ``[[rebuilt]]`` blocked sampling.
      - medium, later
-     - CI fits the whole cell list at tt and the fixed sample of ``tests/cases/sample.txt`` at ss and
-       ff from the committed domain, and ``[[rebuilt]]`` holds each sample's library to
-       ``lib/sample/``. ``signoff`` judges the committed whole libraries of ss and ff.
-     - ``make samples`` and ``signoff run`` in CI, the ``walef domain --check`` run of every corner,
-       unit test ``committed_samples_match_the_whole_libraries`` (every cell group of the committed
-       sample byte-identical to the whole library's) and unit test
-       ``sample_groups_against_the_whole_library`` (fails on one digit and on a cell the whole library
-       lacks). The CI times are in section 8 of the datasheet.
+     - CI fits the fixed sample of ``tests/cases/sample.txt`` at tt, ss and ff from the committed
+       domain. ``make lib`` writes every corner's whole library from the committed model file with the
+       sample's fresh entries in place of their own, ``signoff`` judges those three libraries, and
+       ``[[rebuilt]]`` holds each to ``lib/walef_sg13g2_<corner>.lib``. Each committed model file names
+       the digest of the sources that its numbers come from (datasheet, section 4.6).
+     - ``make fit``, ``make lib``, ``make identity`` (``walef identity``, every entry of the sample's
+       fresh model file byte for byte that of the committed one) and ``signoff run`` in CI, and the
+       reduced ``walef domain --check`` of every corner (row 7.5). Unit test
+       ``committed_model_files_name_the_sources_digest`` fails, naming ``make libraries``, where the
+       checked-out sources give another digest than a committed model file names, and unit test
+       ``digest_moves_with_a_bench_byte_and_not_with_the_check`` holds which files move it. The CI
+       times are in section 8 of the datasheet.
    * - 1.10
      - ``signoff`` gives each fault check one core while ``--jobs`` took every core.
      - low
@@ -184,9 +193,10 @@ written, and both concern the path calculator, ``walef delay``, which carries th
      - ``walef delay`` reads the fit file, which keeps the coefficients of an arc that missed its
        bound, and would time a path through it without a word.
      - high
-     - Each edge of each arc in the fit file carries its acceptance (``accepted``, with the worst
-       error and where it occurred). ``walef delay`` stops on a pin of which any state missed, as the
-       library leaves that pin out, and names each missed arc edge with its measured error.
+     - Each edge of each arc in the fit file, and in the model file that ``walef delay`` now reads,
+       carries its acceptance (``accepted``, with the worst error and where it occurred). ``walef
+       delay`` stops on a pin of which any state missed, as the library leaves that pin out, and names
+       each missed arc edge with its measured error.
      - Unit test ``rejected_arc_stops_the_run`` (a missed output fall named with its delay error, and
        an edge that was never fitted named with its reason).
 
@@ -347,7 +357,7 @@ is not built yet names its pending row.
      - At a sampled corner only the fitted cells' rows are compared. ``make libraries`` writes each
        corner's whole miss list beside its library, and a test holds the pending rows to that list.
      - ``walef misses`` judges an arc row or a cell row of the corner only where its cell was fitted,
-       so CI's sample fits at ss and ff leave the rows of other cells standing (unit test
+       so CI's sample fits at every corner leave the rows of other cells standing (unit test
        ``listed_misses_outside_the_sample_stand``, which also holds that a miss of a sample cell is
        still named). ``make libraries`` writes ``lib/misses/<corner>.txt``, and unit test
        ``committed_miss_lists_match_the_pending_list`` holds every corner's rows of
@@ -394,10 +404,10 @@ is not built yet names its pending row.
      - The budget table takes the measured 2-core factors, each arcs fault names its own cell's items,
        and each fit counts its runs against a stated budget.
      - ``walef fit --budget`` counts every ngspice run of the fit and stops before a round that would
-       pass the budget, naming each arc with its runs of refinement, most first. CI gives the whole tt
-       fit 12,000 and each sample 3,000 (unit test
-       ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``, one run past the budget and one
-       at it). The three arcs faults name their own items (``arcs:sg13g2_inv_1/tt/*``,
+       pass the budget, naming each arc with its runs of refinement, most first. CI gave the whole tt
+       fit 12,000 then. Now ``make libraries`` gives each whole fit 17,400 (row 6.1) and CI each
+       corner's sample 3,000 (unit test ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``,
+       one run past the budget and one at it). The three arcs faults name their own items (``arcs:sg13g2_inv_1/tt/*``,
        ``arcs:sg13g2_nand3_1/tt/*`` and ``arcs:sg13g2_inv_1/tt/capacitance/*``), so a fault run
        simulates one cell at tt. The CI step times at 8 cores and pinned to 2 cores are in section 8
        of the datasheet.
@@ -437,22 +447,23 @@ names what stands for it now.
        round alone, so the tt fit would stop before its first transient.
      - high
      - 300 runs a side state (17,400 for 58), given with the runs that justify it.
-     - The tt fit of the nineteen cells runs under a budget of 17,400 in CI (``make fit``) and in
-       ``make libraries``, and unit test ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it``
-       holds the limit, a lattice of 17,401 runs against 17,400 naming its arcs. The runs that the
-       fit made and the CI step times at 8 and 2 cores are in datasheet section 8.
+     - The whole fit of the nineteen cells runs under a budget of 17,400 at every corner in ``make
+       libraries``, while CI fits only the sample, under 3,000 a corner (row 1.9). Unit test
+       ``run_budget_holds_at_its_limit_and_names_the_arcs_past_it`` holds the limit, a lattice of
+       17,401 runs against 17,400 naming its arcs. The runs that the whole fits made are in datasheet
+       section 6.1, and the CI step times at 8 and 2 cores in section 8.
    * - 6.2
      - Path ``xnor_a`` starts at 15 ps, below the ss domain's 16.86 ps, so the calculator refuses it
        and a check at ss would fail every CI run.
      - high
      - A path outside one corner's domain is timed there by sta and ngspice alone and named with the
        figure that leaves the domain, and at least two sample paths lie inside every corner's domain.
-     - ``walef check`` at ss and ff in CI (``make check-corners``), with sta on the committed whole
-       library (datasheet, section 6.6), and unit tests ``paths_outside_a_made_up_domain_are_named``,
-       ``paths_just_past_each_limit`` and ``paths_with_cells_not_fitted``. Paths ``sample_all`` and
-       ``sample_xnor_b`` were added. The check fails at a corner where the calculator times fewer than
-       two sample paths, and unit test ``sample_paths_start_inside_every_committed_domain`` holds their
-       first slews.
+     - ``walef check`` at ss and ff in CI (``make check-corners``), with the calculator and sta on the
+       whole model file and library that ``make lib`` writes for the corner (datasheet, section 6.6),
+       and unit tests ``paths_outside_a_made_up_domain_are_named``, ``paths_just_past_each_limit`` and
+       ``paths_with_cells_not_fitted``. Paths ``sample_all`` and ``sample_xnor_b`` were added. The check
+       fails at a corner where the calculator times fewer than two sample paths, and unit test
+       ``sample_paths_start_inside_every_committed_domain`` holds their first slews.
    * - 6.3
      - inv_1 then inv into 200 fF has f = 8.3. inv_8 puts the last stage at h = 8.9 and inv_16 puts
        inv_1 at h = 15, so no size can be timed.
@@ -488,3 +499,113 @@ names what stands for it now.
        at every corner reports the cost of one edge against inv_1's own edge for each direction:
        0.14, 0.39 and 0.15 points of mean stage error at tt, ss and ff in ``make libraries`` at commit
        61dbc84 (datasheet, section 2.2).
+
+7 Review of the model files, the sample at every corner and the hv cells
+=========================================================================
+
+These findings come from a review of the plan's changed sections on committed model files, a sample
+fitted at every corner, the high-voltage devices and the level shifters, after the 2-core CI run of
+the drive strengths took 57 min 50 s of its 60, with the whole tt fit as 24 minutes of it. Of these
+parts the model files with the sample at every corner (7.1, 7.5) and the early stop at 2 % (7.2) are
+built. The level shifters (7.3, 7.4) come with the issue "The level shifters sg13g2_LevelUp and
+sg13g2_LevelUpInv", and their rows name what stands for them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 7.1
+     - CI fits only the sample, ``make lib`` writes the sample's library to ``build/``, and
+       ``signoff`` judges the committed whole library, which no patch touches, so every fault is
+       reported as not caught. Pointing ``signoff`` at the build library instead leaves 15 of the 19
+       locked cells missing.
+     - high
+     - ``make lib`` writes every corner's whole library from the committed model file
+       (``lib/model/<corner>.json``) with the entry of every cell of a finished fit in
+       ``build/<corner>/`` put in place of its own. ``signoff`` judges those three libraries, and
+       ``[[rebuilt]]`` holds each to ``lib/walef_sg13g2_<corner>.lib``. A fault in the Liberty writer
+       then reaches every cell of the three, and the refit of the inv_1 fault replaces inv_1's entry in
+       the tt library.
+     - The five faults of ``signoff run`` in CI, whose ``[[fault]]`` entries are unchanged.
+       ``make identity`` runs ``walef identity`` at tt, ss and ff after the sample fit and fails,
+       naming each cell and the first line of its entry that differs with both texts, where an entry of
+       the fresh model file is not byte for byte the committed one. Unit test
+       ``a_model_file_times_a_path_as_its_fit_files_do`` holds the calculator's figures from a model
+       file equal to those from the fit files that it was written from (datasheet, section 4.6).
+   * - 7.2
+     - A run stops as soon as its output is within 5 % of its rail, so a run that reaches its settle
+       time never came that close and fails any 2 % test, while a run that stopped is never held to
+       2 %. An output that stalls at 96 % of its swing is accepted.
+     - medium
+     - Arc runs stop once the input has crossed 50 % and the output lies within 2 % of its rail
+       (pin-charge runs only after the input edge), and the stop is the settled test, so that a run
+       that reaches its planned end, or stops with its output more than 2 % from its rail, fails as
+       unsettled. The check's chained runs and the adder's carry runs follow the same rule, and the
+       crosscheck's separate decks must end within 2 % of the rail.
+     - Unit tests ``only_stopped_runs_within_two_percent_settle`` (1.9 % and 2.1 % from the rail,
+       stopped and not, on both output edges, of which only the stopped run at 1.9 % passes),
+       ``run_ends_are_taken_with_their_rounding``, ``garbled_arc_runs_fail``,
+       ``arc_runs_in_the_engine_stop_or_fail`` (real inv_1 runs),
+       ``only_stopped_engine_runs_within_two_percent_settle``, ``garbled_engine_runs_fail``,
+       ``run_ends_within_the_slack_are_the_planned_end``, ``end_is_the_last_time_point``,
+       ``direct_decks_measure_the_final_level`` and ``direct_runs_must_settle_within_two_percent``. In
+       a one-off run the fits of inv_1, nand3_1 and xnor2_1 at tt wrote the same fit files byte for
+       byte with the 5 % and the 2 % stop (datasheet, section 2.1).
+   * - 7.3
+     - The io LEF holds only pads, fillers and the corner, so ``walef liberty`` finds no area for
+       sg13g2_LevelUp, and ``signoff/walef_io.toml`` needs a locked limits file of its own name.
+     - medium
+     - The area is the bounding box of the GDS cell (95.2 µm²), written by a project script beside
+       its generator. The lock holds ``walef_io.limits.toml``, and the configuration stands on the
+       pending list until it is built.
+     - Built in part: the lock's ``walef_io.limits.toml`` is copied to ``signoff/``, and ``signoff
+       lock`` passes with both limits files. No configuration includes it yet. The area and its test
+       come with the issue "The level shifters sg13g2_LevelUp and sg13g2_LevelUpInv", and until then
+       the two cells stand on ``signoff/pending`` in the six rows
+       ``walef_io:liberty:sg13g2_LevelUp/<corner>/present`` and
+       ``walef_io:liberty:sg13g2_LevelUpInv/<corner>/present`` at tt, ss and ff.
+   * - 7.4
+     - The core domain's top of 400 ps at tt is a 20 to 80 % slew. Scaled as a 10 to 90 % index it
+       stands for an edge whose 10 to 90 % slew is near 600 ps, 50 % past the table's last index,
+       which no check covers.
+     - medium
+     - The level shifter's slew axis is the core domain converted by the driver edge's own ratio of
+       its 10 to 90 % interval to its 20 to 80 % one.
+     - Not built yet: it comes with the issue "The level shifters sg13g2_LevelUp and
+       sg13g2_LevelUpInv", and the two cells stand on ``signoff/pending`` in the six ``walef_io`` rows
+       of 7.3.
+   * - 7.5
+     - With the sample fit, the domain step still probed every cell at every corner (592 runs a
+       corner, 5 min 20 s for three corners in the 2-core CI run of commit a59aaa0), and ``signoff``
+       re-simulates every judged library. At 58 cells the run passes 60 minutes, and the 1.5 V corners
+       add about 10 minutes each.
+     - medium
+     - CI's domain check (``walef domain --check`` on ``tests/cases/sample.txt``, ``make domains``)
+       repeats only the reference pins, s_ref, the driver edge, the probe of the arc that sets s_max,
+       which must give slew_max exactly, and the sample's probes, each at most slew_max, and writes
+       what it did and did not repeat to ``build/<corner>/domain-check.txt``. ``make libraries`` runs
+       the whole step. Section 9 of the plan gives the cost per cell and per corner, and the 1.5 V
+       corners get their own budget before they are built.
+     - Unit tests ``s_max_arc_labels_are_read``, ``a_garbled_s_max_arc_is_refused``,
+       ``an_s_max_arc_of_no_arc_of_its_cell_is_refused``, ``repeated_figures_that_are_equal_pass``,
+       ``a_figure_differing_in_its_last_digit_fails_by_name``,
+       ``a_listed_probe_at_slew_max_passes_and_one_past_it_fails``,
+       ``every_probe_past_slew_max_is_named_in_either_order``,
+       ``a_missing_or_garbled_committed_file_fails_before_any_run`` and
+       ``a_listed_cell_outside_the_committed_file_is_refused_before_any_run``. The reduced check made
+       74 runs at each corner on 2 workers, in 13.3 s at tt, 14.0 s at ss and 9.4 s at ff (datasheet,
+       section 4.2). The CI step times at 8 cores and pinned to 2 cores are in section 8 of the
+       datasheet.
+
+After this review, a study of whole paths took out again a driver edge from a chain of inv_1 gates,
+which the reviewed plan held. Cut stages alone favour it (-0.1 % against -3.9 % for the adopted edge of
+inv_1 into a capacitor of its own C_in), but over whole paths, with the pin charge taken over the whole
+edge, it leaves the held-out paths 1.0 % to 5.5 % slow, where the adopted edge leaves them between
+-2.2 % and +1.4 %. It does better only with a pin charge cut at 80 % of the swing, which lies about 1.5
+times below the charge over the swing that ``signoff`` holds within a factor of 1.35. The driver edge
+of datasheet section 2.2 therefore stays.

@@ -9,16 +9,17 @@ walef characterises the combinational cells of the IHP SG13G2 library (ihp-sg13g
 ngspice runs and fits two models to every arc: a delay model and an output-slew model, both over
 electrical effort h and input slew. Liberty tables, the logical-effort figures and the misses list are
 all read from those fits, and hand estimates of g and tau from the netlist stand beside them. This
-release holds the six cells of the specification and the two-input gates that the mapping needs at
-three corners, the typical (mos_tt, 1.20 V, 25 °C), the slow (mos_ss, 1.08 V, 125 °C) and the fast
-(mos_ff, 1.32 V, -40 °C), each bound to the kit's Liberty header of that corner: sg13g2_inv_1, the reference for tau and for the reference
-slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states, sg13g2_mux2_1 and sg13g2_xnor2_1, whose
-select and data pins have both senses, the two-stage sg13g2_buf_8, sg13g2_nand2_1 and sg13g2_nor2_1,
-and the drive strengths that sizing chooses from: sg13g2_inv_2, inv_4, inv_8 and inv_16, buf_1, buf_2,
-buf_4 and buf_16, nand2_2, nor2_2 and mux2_2, nineteen cells in all. Beside the cells, walef extracts the hand-calculation parameters K, µCox
-and Vth of the lv devices at the tt, ff and ss model sections. ``walef delay`` times a path of these
-cells stage by stage from the fit files, and ``walef check`` holds it and the written library to
-chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
+release holds the six cells of the specification and the two-input gates that the mapping needs at three
+corners, the typical (mos_tt, 1.20 V, 25 °C), the slow (mos_ss, 1.08 V, 125 °C) and the fast (mos_ff,
+1.32 V, -40 °C), each bound to the kit's Liberty header of that corner: sg13g2_inv_1, the reference for
+tau and for the reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side states, sg13g2_mux2_1
+and sg13g2_xnor2_1, whose select and data pins have both senses, the two-stage sg13g2_buf_8,
+sg13g2_nand2_1 and sg13g2_nor2_1, and the drive strengths that sizing chooses from: sg13g2_inv_2, inv_4,
+inv_8 and inv_16, buf_1, buf_2, buf_4 and buf_16, nand2_2, nor2_2 and mux2_2, nineteen cells in all.
+Beside the cells, walef extracts the hand-calculation parameters K, µCox and Vth of the lv devices at
+the tt, ff and ss model sections. ``walef delay`` times a path of these cells stage by stage from the
+corner's model file, and ``walef check`` holds it and the written library to chained ngspice runs and to
+sta on fixed paths, and maps, proves and times an adder on the library.
 
 The flow has seven steps. The first stands alone, and each later one reads the files of an earlier one.
 
@@ -36,29 +37,38 @@ The flow has seven steps. The first stands alone, and each later one reads the f
      - the corner's domain over the whole cell list, ``domains/tt.toml``
    * - 3
      - ``walef fit --cells tests/cases/cells.txt --corner tt``
-     - one fit file per cell, effort table, proof results, misses
+     - one fit file per cell, the corner's model file ``model.json`` (section 4.6), effort table,
+       proof results, misses
    * - 4
      - ``walef liberty``, then ``walef merge`` (``make lib``)
-     - one whole library per cell, merged into ``walef_sg13g2_tt.lib``
+     - the corner's whole model file, the committed one with the entries of a finished fit in place of
+       their own, one whole library per cell from it, merged into ``walef_sg13g2_tt.lib``
    * - 5
      - ``walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF``
-     - delay, slew and logical effort of each stage and of the path, for each input edge
+     - delay, slew and logical effort of each stage and of the path, for each input edge, from the
+       committed model file ``lib/model/tt.json`` or the one given by ``--model``
    * - 6
      - ``walef check``
-     - the paths of ``tests/cases/paths.txt`` by the calculator, chained ngspice and sta, gated at
-       10 %, the SDF read back, error histograms by arc class, and the adder mapped by Yosys, proved
-       and its carry path timed
+     - the paths of ``tests/cases/paths.txt`` by the calculator on a model file, chained ngspice and sta
+       on a library, gated at 10 %, the SDF read back, error histograms by arc class, and the adder
+       mapped by Yosys, proved and its carry path timed
    * - 7
      - ``signoff run signoff/walef.toml``
-     - the sign-off verdict on the three libraries
+     - the sign-off verdict on the three libraries that ``make lib`` writes
 
 ``make libraries`` runs steps 2 to 4 and 6 at every corner on the whole cell list and commits the
-domains, the libraries ``lib/walef_sg13g2_C.lib``, their miss lists, effort tables and check summaries
-(``lib/check/C.txt``). CI fits tt whole, and at ss and ff only the sample of ``tests/cases/sample.txt``
-(inv_1, nand3_1, xnor2_1 and buf_8), whose libraries must equal those committed in ``lib/sample/``, and
-runs the check at every corner. ``signoff`` judges the whole library of every corner. Every bench
-drives its inputs with one gate-shaped driver edge (section 2.2), which the Liberty declares and
-``signoff`` is given.
+domains, the model files ``lib/model/C.json``, the libraries ``lib/walef_sg13g2_C.lib``, their miss
+lists, effort tables and check summaries (``lib/check/C.txt``). Step 5 reads the model file that step 3
+writes, so on a fresh clone ``walef delay`` times the example path from the committed
+``lib/model/tt.json`` as soon as walef is built, with no fit. ``make lib`` writes every corner's whole
+library from its committed model file, with the entry of every cell of a finished fit in
+``build/C/`` put in place of its own. CI fits only the sample of ``tests/cases/sample.txt`` (inv_1,
+nand3_1, xnor2_1 and buf_8), at every corner, writes the three whole libraries in that way, holds
+every fresh entry byte for byte to the committed model file (the identity test, section 4.6) and runs
+the check at every corner. ``signoff`` judges the three libraries that ``make lib`` wrote in
+``build/lib/``, and its ``[[rebuilt]]`` view holds each to ``lib/walef_sg13g2_C.lib`` (Liberty figures
+within 1 %). Every bench drives its inputs with one gate-shaped driver edge (section 2.2), which the
+Liberty declares and ``signoff`` is given.
 
 2 Simulation engine
 ===================
@@ -78,15 +88,51 @@ One bench circuit per cell is loaded once. Every input of the cell is a PWL sour
 its start and of its time scale, so logic, pin-capacitance and arc runs all change the same circuit by
 ``alterparam`` and ``reset``. Each arc point is two runs, one for each input edge, and each run starts
 from the DC operating point of the state before its edge. A pin-capacitance run stops at the first
-time point after the input edge where the output lies within 5 % of its rail (ngspice ``stop when``).
-Every other arc run counts no charge and may stop once the input has crossed its 50 % level, at the
-first time point where the output lies within 5 % of its rail, which is past its 80 % trip point.
-Every run ends at the latest after a settle time of 4.5 s_max. A run fails on a non-zero return, an
-error line, a call of the exit callback, a missing crossing, or an output that is not within 5 % of
-its rail where the run ends (2 % before this stop, and 1 % for the runs of the driver edge of section
-2.2, which measure the output up to 99 % of its swing). A
-failed run is kept with its reason and is given no value. A worker that dies is started again and its
-run tried once more.
+time point after the input edge where the output lies within 2 % of the supply from its rail (ngspice
+``stop when``). Every other arc run counts no charge and may stop once the input has crossed its 50 %
+level, at the first time point where the output lies within 2 % of its rail, which is past its 80 %
+trip point. Every run ends at the latest after a settle time of 4.5 s_max.
+
+The stop is the run's settled test. The end time of every arc run, its last accepted time point, is
+one of its measures. A run that ended at its planned end (the input edge and the settle time, within
+a rounding slack of 1e-9 of the run's length) did not stop and fails as unsettled ("reached its settle
+time"), and so does a run whose final output lies more than 2 % of the supply from its rail. The runs
+of the driver edge of section 2.2, which measure the output up to 99 % of its swing, run to the settle
+time and must end within 1 % of their rail. A run also fails on a non-zero return, an error line, a
+call of the exit callback or a missing crossing. A failed run is kept with its reason and is given no
+value. A worker that dies is started again and its run tried once more.
+
+The release of the drive strengths stopped at 5 % of the rail and held a run that reached its settle
+time to 5 % as well, which accepted an output that stalls between 95 % and 98 % of its swing (design
+review 7.2). The runs of the check and of the crosscheck are held to 2 % as well. The check's chained
+runs (section 5.6) stop once every stage output lies within 2 % of its rail, under the same rule. The
+adder's carry runs (section 5.7), which stopped at 1 % and were held to 2 % at their end, now stop at
+2 % under the same rule. The crosscheck's separate ``ngspice -b`` decks (section 5.4) had no settled
+guard. They now measure the output one step before their end, and it must lie within 2 % of its rail.
+All 36 decks did, the furthest 0.055 mV from its rail.
+
+A one-off run on 2026-12-21 fitted inv_1, nand3_1 and xnor2_1 at tt (1,995 runs on 3 workers, the
+machine otherwise quiet) with the 5 % stop of commit 2f58aa2 and with the 2 % stop. The following table
+gives the times. The fit files of every run were the same byte for byte, so no delay, slew, model
+parameter, capacitance or worst point moved (3,872 delays and slews compared).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop
+     - Fits timed
+     - CPU time
+     - Wall time
+   * - 5 % of the rail (commit 2f58aa2)
+     - 2
+     - 5 min 28 s and 5 min 33 s
+     - 1 min 54 s and 1 min 56 s
+   * - 2 % of the rail
+     - 3
+     - 5 min 56 s
+     - 2 min 3 s
+
+The 2 % stop costs about 7 % more CPU time on these cells.
 
 The bench conventions are given in the following table.
 
@@ -166,17 +212,17 @@ section were measured with the straight input ramp of those releases.
 
 The driver edge approaches its rail slowly, and the arc runs of the release before went on to its end
 for the pin charge. Two fits of inv_1, nand3_1 and xnor2_1 (1,995 runs, 4 workers each, run side by side
-on four cores each, 2026-12-21), one with that stop and one with the stop above, agreed within 0.013 ps
-on every delay and slew of the 3,872 compared, and took 318 s and 271 s of CPU. The stop was also left
-at 1 % of the rail with only the charge dropped. That fit took 350 s against 380 s for the old stop
-beside it. A larger largest step was tried and left out. At 1/40 of the input slew it cut the CPU time
-by half, but xnor2_1's output slews at h = 0.25 to 0.41 with a 402 ps input moved by up to 2.5 % (0.9
-ps), and by up to 0.8 % with ``chgtol=1e-18``, against 0.15 % for the 1 ps step with that option.
-Over the eight cells that both libraries hold, the fit points of ``make libraries`` at commit f8a7cb3
-(new stop) and at commit 61dbc84 (old stop) at tt, ss and ff gave 30,024 delays and slews at
-the same kind, h and slew to 0.001 ps, and the largest difference was 0.0145 ps (a221oi_1 output fall
-slew at tt). s_ref moved by 0.0002 ps at tt and 0.0008 ps at ss, and s_max by 0.0002 ps at both, so
-the lattice slews moved by as little.
+on four cores each, 2026-12-21), one with that stop and one with the 5 % stop, agreed within 0.013 ps on
+every delay and slew of the 3,872 compared, and took 318 s and 271 s of CPU. The stop was also left at
+1 % of the rail with only the charge dropped. That fit took 350 s against 380 s for the old stop beside
+it. A larger largest step was tried and left out. At 1/40 of the input slew it cut the CPU time by half,
+but xnor2_1's output slews at h = 0.25 to 0.41 with a 402 ps input moved by up to 2.5 % (0.9 ps), and by
+up to 0.8 % with ``chgtol=1e-18``, against 0.15 % for the 1 ps step with that option. Over the eight
+cells that both libraries hold, the fit points of ``make libraries`` at commit f8a7cb3 (the 5 % stop)
+and at commit 61dbc84 (the stop before it) at tt, ss and ff gave 30,024 delays and slews at the same
+kind, h and slew to 0.001 ps, and the largest difference was 0.0145 ps (a221oi_1 output fall slew at
+tt). s_ref moved by 0.0002 ps at tt and 0.0008 ps at ss, and s_max by 0.0002 ps at both, so the lattice
+slews moved by as little.
 
 2.2 Driver edge
 ---------------
@@ -786,6 +832,46 @@ inv_1 and buf_8 equal those of the earlier run to the digits given (the full dig
    * - points per side state
      - 121 (64 grid, 49 midpoints, 8 drawn), two runs each; 153 on mux2_1's 9 × 9 lattice
 
+CI does not run the whole domain step, whose probes grow with the cell list. ``make domains`` runs
+``walef domain --corner C --cells tests/cases/sample.txt --check`` at tt, ss and ff, which repeats only
+part of the step and holds it to the committed ``domains/C.toml``. It repeats the logic and the
+reference pins, s_ref by the same three fixed-point rounds, the driver edge (at tt the edge and
+``edge_rise_fall``, at ss and ff ``edge_rise_fall`` and ``edge_against_tt``), the pins of the prepared
+cells, one probe of the arc edge that the file names as setting s_max (``s_max_arc``) at the input slew
+of its last round (``s_max_drive``), which must give slew_max exactly, and the probes of every arc edge
+of the listed cells at that slew, each at most slew_max. s_ref, slew_min, slew_max and the edge figures
+are compared in the file's own text forms, so a difference in the last digit fails by name. The runs,
+the cell list and the h range are not repeated, and the report, ``build/C/domain-check.txt``, says so.
+A missing or garbled committed file, and a listed cell that the committed file does not hold, fail
+before any run. Without ``--check`` the step is the whole step, which ``make libraries`` runs over every
+cell. A whole step at tt over ``tests/cases/cells.txt`` on 2 workers wrote a file byte-identical to
+``domains/tt.toml``, and a committed copy with s_ref one digit off failed the check with ``s_ref:
+committed 4.569705991251725e-11, found 4.569705991251724e-11`` and ``run make libraries and commit``. The
+following table gives the runs and times of the check with ``--jobs 2`` from the project's root.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - runs of the check over the sample
+     - 74
+     - 74
+     - 74
+   * - time of the check on 2 workers
+     - 13.3 s
+     - 14.0 s
+     - 9.4 s
+   * - runs of the whole step over the nineteen cells
+     - 592
+     - 592
+     - 592
+
+The whole step took 5 min 20 s for the three corners in the 2-core CI run of commit a59aaa0
+(section 8).
+
 4.3 Models
 ----------
 
@@ -1036,6 +1122,233 @@ devices`` on inv_1's own nMOS (0.74 µm / 0.13 µm) at the corner's model sectio
 (``mos_tt`` and 25 °C at tt) with the same two points (100 µA and 250 µA), and takes C_inv from its own
 measurement of inv_1 A. The unit test ``hand_tau_by_hand`` holds the formula to 4.8066 ps for 2.894 fF,
 1.2 V, 1.0e-3 A/V^2 and 0.35 V.
+
+4.6 Model files
+---------------
+
+``walef fit`` writes the corner's model file, ``build/C/model.json``, beside the fit files. It holds the
+fitted models of every cell of the fit without their fit points, and it is what the calculator and the
+Liberty writer read. ``make libraries`` copies it to ``lib/model/C.json`` and commits it. Its keys are
+given in the following table, in the order in which they are written. Slews are in seconds and
+capacitances in farads, as in the fit files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Holds
+   * - ``format``
+     - ``walef model 1``, so that a fit file given in its place is refused
+   * - ``generator``
+     - the program and command that wrote it, such as ``walef 0.1.0: walef fit --cells FILE --corner C``
+   * - ``corner``, ``vdd``, ``temp``
+     - the corner, its supply and its temperature
+   * - ``digest``
+     - ``sha256:`` and 64 hex digits, the digest of the sources that its numbers come from (below)
+   * - ``fresh``
+     - only in a file that ``walef liberty`` merged, the fresh model file that it took entries from,
+       that file's digest and the cells taken
+   * - ``domain``
+     - ``h_min``, ``h_max``, ``slew_min``, ``slew_max`` and ``s_ref`` of the corner's domain
+   * - ``edge``
+     - the 41 points of the driver edge (section 2.2)
+   * - ``cells``
+     - one entry a cell, by its name
+
+Each cell entry holds the keys of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Holds
+   * - ``area``
+     - the cell's area in µm², from the kit LEF
+   * - ``inputs``
+     - for each input pin its ``name``, ``rise_capacitance``, ``fall_capacitance`` and ``gate_width``
+       (the drawn gate width of every nMOS and pMOS that the pin drives)
+   * - ``outputs``
+     - for each output its ``name`` and ``function``
+   * - ``grid``
+     - the fit lattice, which is the Liberty grid, in slew and h
+   * - ``arcs``
+     - for each side state its ``arc``, ``c_in``, its ``edges`` by output edge, ``unfitted`` (an
+       output edge not fitted, with its reason, only where there is one) and ``hand_g``
+   * - ``hand_tau``
+     - the hand estimate of tau, in the entry of inv_1 alone
+
+Each output edge of an arc holds ``g`` and ``p`` in units of tau, read from the delay model at s_ref
+over h = 1 to 8 as the effort table reads them and left out only where inv_1 gives no tau, the
+``delay`` and ``slew`` models (form and parameters), ``delay_worst`` and ``slew_worst`` (the proof's
+worst share of the bound with its error in percent and ps, its h and slew, whether the model or the
+table, and the kind of point), and ``accepted``. It holds no fit point. Objects are written one key a
+line, and lists of numbers (a model's parameters, the grid and the edge) on one line each. Numbers are
+written in Rust's shortest form that reads back exactly (``serde_json`` with ``float_roundtrip``), so a
+file reads back bit for bit.
+
+``walef delay`` and ``walef check`` read ``lib/model/C.json`` unless given ``--model FILE``, and
+``walef delay`` names the file that it reads on stderr (``walef: models of FILE``). ``walef check``
+reads ``lib/walef_sg13g2_C.lib`` unless given ``--lib FILE``, so on a fresh clone both read committed
+files. ``make check`` and ``make check-corners`` give both files that ``make lib`` wrote,
+``build/lib/C/model.json`` and ``build/lib/C/walef_sg13g2_C.lib``. The check's driver-edge study takes
+inv_1's C_in from the model file. A reader refuses a model file with a message that names the file and
+the cause, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model file refused
+     - The message names, beside the file
+   * - missing
+     - where ``make libraries`` and ``walef fit`` write model files
+   * - garbled
+     - that it is garbled
+   * - not a model file, such as a fit file given in its place
+     - that it is not a walef model file
+   * - of another corner
+     - both corners
+   * - with a domain that differs from ``domains/C.toml``
+     - the keys that differ, and ``make libraries``
+   * - with a driver edge that differs from that of ``domains/tt.toml``
+     - the first point that differs, and ``make libraries``
+   * - lacking a cell of the path
+     - the cells that it lacks and those that it holds
+
+The calculator's figures from a model file equal those from the fit files that it was written from.
+Unit test ``a_model_file_times_a_path_as_its_fit_files_do`` times inv_1 into xnor2_1 A both ways, with
+two side states and slew models of two unequal bands, and finds the report text and JSON equal and tau
+equal to the bit.
+
+``walef liberty --corner C [--model FILE]`` reads the committed model file (``lib/model/C.json`` by
+default) and, where ``build/C/fit.done`` stands, the fresh ``build/C/model.json``, and refuses either
+where it does not serve the corner, as a reader does. A fit folder without ``fit.done``, left over from a
+fit that did not finish, is not taken. It writes ``build/lib/C/model.json``, the committed file with
+the entry of every fresh cell put in place of its own, whose ``digest`` stays the committed file's and
+whose ``fresh`` key names the fresh file, its digest and its cells. A fresh file whose corner, domain
+or driver edge differs from the committed one is refused. From the merged file it writes one Liberty
+file per cell, and ``walef merge`` joins them into ``build/lib/C/walef_sg13g2_C.lib``. ``make lib`` does
+this at tt, ss and ff. A fault in the Liberty writer (the nand3_1 swap, pF written as fF, the xnor2_1
+sense) therefore reaches every cell of the three libraries that ``signoff`` judges, and the inv_1 fault,
+``walef fit --cells inv_1 --jobs 1 && make lib``, puts its refit entry in place of inv_1's in the tt
+library. The ``[[fault]]`` entries are unchanged. In CI the fresh fit is the sample at every corner.
+
+``walef identity --corner C [--model FILE]`` holds every cell entry of ``build/C/model.json`` byte for
+byte to the same cell's entry of ``lib/model/C.json``, on the raw text of each entry. It fails naming
+each cell that differs, the first line of its entry that differs with both texts, and ``run make
+libraries and commit its outputs``. ``make identity`` runs it at tt, ss and ff after the sample fit, so
+a change of the fit that moves any number of a sample cell fails CI until ``make libraries`` has been
+run and its outputs committed.
+
+The identity test holds only the sample's four cells, so a change that moves only other cells passes
+it. Each model file therefore names the digest of the sources that its numbers come from. The digest
+is the sha256 of the lines ``<sha256 of the file>  <path>`` of the sources, one a line in byte order of
+their paths, which is what ``sha256sum FILES | sha256sum`` prints from the project's root. The sources
+are those of ``model_file::SOURCES`` and the corner's domain files, as the following table gives. A
+folder stands for every file in it, so a new file there moves the digest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Files
+   * - ``decks/``
+     - every file, now ``cell.sp`` and ``device.sp``
+   * - ``src/``
+     - ``cell.rs``, ``cells.rs``, ``files.rs``, ``kit.rs``, ``logic.rs``, ``model.rs`` and
+       ``model_file.rs``
+   * - ``src/fit/``
+     - every file, now ``bench.rs``, ``characterise.rs``, ``devices.rs``, ``domain.rs``, ``effort.rs``,
+       ``forms.rs``, ``hand.rs``, ``misses.rs``, ``mod.rs``, ``prepare.rs`` and ``report.rs``
+   * - ``src/liberty/``
+     - every file, now ``header.rs``, ``merge.rs``, ``mod.rs``, ``table.rs`` and ``writer.rs``
+   * - ``src/spice/``
+     - ``driver.rs``, ``engine.rs``, ``ffi.rs``, ``mod.rs``, ``pool.rs`` and ``wave.rs``
+   * - ``tests/cases/``
+     - ``cells.txt``
+   * - ``domains/``
+     - ``C.toml`` of the corner, and ``tt.toml`` for the driver edge
+
+Every other file of the repository lies outside the digest, and so do the kit and the ngspice build.
+The sources of the following table lie outside it by design, and a change to them does not move the
+digest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outside the digest
+     - Holds
+   * - ``src/check/``
+     - the check
+   * - ``src/path/``
+     - the calculator
+   * - ``src/main.rs``
+     - the command line, with the defaults of ``--budget`` and ``--lattice``, whose change the digest
+       would not flag
+   * - ``src/plot.rs``
+     - the plots
+   * - ``src/tool.rs``
+     - the runs of the other tools
+   * - ``src/spice/batch.rs``
+     - the separate ``ngspice -b`` runs of the check
+   * - ``Cargo.toml`` and ``Cargo.lock``
+     - the crate versions
+   * - ``doc/`` and ``README.md``
+     - the documents
+
+A change of the sources, comments included, is therefore followed by ``make libraries`` in the same
+change, and a change of the check, the calculator or the documents is not. ``walef fit`` takes the
+digest from the files below its working folder before any run, so a fit started outside the project's
+root fails at once (``walef fit runs from the project's root``). From the project's root, the digest of
+corner ``C`` is recomputed as follows, and the model file names it as ``sha256:`` followed by the 64
+digits printed.
+
+.. code-block:: text
+
+   C=tt
+   sha256sum $(printf '%s\n' decks/* src/cell.rs src/cells.rs src/files.rs src/fit/* src/kit.rs \
+       src/liberty/* src/logic.rs src/model.rs src/model_file.rs src/spice/driver.rs \
+       src/spice/engine.rs src/spice/ffi.rs src/spice/mod.rs src/spice/pool.rs src/spice/wave.rs \
+       tests/cases/cells.txt domains/$C.toml domains/tt.toml | LC_ALL=C sort -u) | sha256sum
+
+The tests of the model file and its digest are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - ``model_file_reads_back_as_the_fit_without_points``
+     - a model file reads back equal, gives the fit file of its cell again without points, and holds g
+       and p of each edge
+   * - ``model_file_keeps_every_bit``
+     - a capacitance and a model parameter a few units of the last place past a round number read
+       back bit for bit
+   * - ``missing_garbled_and_foreign_model_files_are_refused``
+     - a missing file, a file cut in half, a fit file and a file with an unknown key are refused
+   * - ``a_model_file_of_another_corner_domain_or_edge_is_refused``
+     - a file of another corner, one whose slew_max is moved in its last place, and one whose
+       driver edge differs at one point, at tt and against ``tt.toml`` at ss, are refused by name
+   * - ``a_cell_that_the_file_lacks_is_named``
+     - a path cell that the file lacks is refused, naming the cells that it holds
+   * - ``a_fresh_entry_takes_the_place_of_the_committed_one_alone``
+     - the merge replaces the refitted cell's entry alone, keeps the committed digest, names the fresh
+       file's, and refuses a fresh file of another corner or domain
+   * - ``identity_fails_on_an_entry_changed_in_one_digit``
+     - an entry changed in its last bit fails naming the cell and the line with both texts, and a cell
+       that the committed file lacks fails by name
+   * - ``a_model_file_times_a_path_as_its_fit_files_do``
+     - the calculator's report and JSON from a model file equal those from its fit files
+   * - ``digest_is_that_of_sha256sum``
+     - the digest equals sha256 over the listing of ``sha256sum``, and sha256 of "abc" equals the
+       vector of FIPS 180-2
+   * - ``digest_moves_with_a_bench_byte_and_not_with_the_check``
+     - one byte of ``src/fit/bench.rs`` moves the digest, a change to ``src/check/paths.rs`` does not,
+       and a missing domain file fails
+   * - ``every_source_is_in_or_out_of_the_digest``
+     - every file under ``src/`` is a source of the digest or outside it by the second table
+   * - ``committed_model_files_name_the_sources_digest``
+     - each committed model file names the digest of the checked-out sources, else it fails naming
+       ``make libraries``
 
 5 Results at tt
 ===============
@@ -1569,16 +1882,17 @@ driver edge, but run to the full settle time without the early stop.
 5.5 Path delay
 --------------
 
-``walef delay`` times a path of fitted cells from their fit files, once for a rising and once for a
-falling input. Each stage drives the next stage's pin capacitance for the edge that reaches it
-(``rise_capacitance`` when the stage output rises, ``fall_capacitance`` when it falls), and the last
-stage drives ``--load``. A stage's h is its load over C_in of its own pin, and its input slew is the
-output slew of the stage before. Delay and output slew come from the fitted models, not from the
-written tables. Every side state of a stage is tried, and a pin with both senses hands on both output
-edges. After each stage a candidate whose arrival and slew are both no larger than another's on the same
-edge is dropped, and the slowest whole path is printed with the state of every stage. g and p of a
-stage are read from the fit of its state and output edge at s_ref over h = 1 to 8, as in the effort
-table, and f = g·h. The path effort F is the product of the stage efforts and P the sum of p.
+``walef delay`` times a path of fitted cells from the corner's model file (section 4.6), once for a
+rising and once for a falling input. Each stage drives the next stage's pin capacitance for the edge
+that reaches it (``rise_capacitance`` when the stage output rises, ``fall_capacitance`` when it falls),
+and the last stage drives ``--load``. A stage's h is its load over C_in of its own pin, and its input
+slew is the output slew of the stage before. Delay and output slew come from the fitted models, not from
+the written tables. Every side state of a stage is tried, and a pin with both senses hands on both
+output edges. After each stage a candidate whose arrival and slew are both no larger than another's on
+the same edge is dropped, and the slowest whole path is printed with the state of every stage. g and p
+of a stage are those of the model file, read from the delay model of its state and output edge at s_ref
+over h = 1 to 8, as in the effort table, and f = g·h. The path effort F is the product of the stage
+efforts and P the sum of p.
 
 The command stops where a stage's pin has a state that missed its bound in the fit, naming each missed
 arc edge with its measured error, because the library leaves that pin out. It also stops where a
@@ -1595,7 +1909,8 @@ release.
 The following table gives the specification's example path on the fit of section 5.1, from ``walef
 delay --corner tt --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF`` with the release
 binary of ``make libraries`` at commit f8a7cb3, run on a copy of that run's fit files (tau 8.602 ps,
-2026-12-21). Times are in ps and loads in fF.
+2026-12-21), before the calculator read model files. A model file gives the figures of the fit files
+that it was written from (section 4.6). Times are in ps and loads in fF.
 
 .. list-table::
    :header-rows: 1
@@ -1774,12 +2089,14 @@ ways. The calculator gives the slowest whole path and the state of every stage, 
 ngspice runs the kit netlists chained in one deck a path, through walef's own workers, with the side
 inputs tied to the rails, the driver edge at the path's input slew and the same ideal load, and measures
 each stage's 50 % crossing and 20 % to 80 % slew. A chained run stops once every stage output lies
-within 1 % of its rail. Every combination of side states is run, which gives the simulator's own slowest
-path. sta 3.1.0 reads the merged library and a Verilog netlist of the path (instances ``stage1`` to
-``stageN``), sets the input transition, the load, ``set_case_analysis`` on the side inputs at the
-calculator's states and ``set_disable_timing`` on every arc from a side input, and prints the arrival
-and slew at each stage output (``tcl/path.tcl``). A second sta run keeps the arcs from the side inputs
-(case analysis alone), and a third reads the SDF that ``walef delay --sdf`` writes for that input edge.
+within 2 % of its rail, and one that reaches its end without stopping fails as unsettled (section 2.1;
+the run of this section stopped at 1 %). Every combination of side states is run, which gives the
+simulator's own slowest path. sta 3.1.0 reads the merged library and a Verilog netlist of the path
+(instances ``stage1`` to ``stageN``), sets the input transition, the load, ``set_case_analysis`` on the
+side inputs at the calculator's states and ``set_disable_timing`` on every arc from a side input, and
+prints the arrival and slew at each stage output (``tcl/path.tcl``). A second sta run keeps the arcs
+from the side inputs (case analysis alone), and a third reads the SDF that ``walef delay --sdf`` writes
+for that input edge.
 
 Four figures are gated on every path and edge, and a miss fails the check and CI. The calculator and
 sta are each held to ngspice at the calculator's states, and the calculator's slowest path to the
@@ -1787,8 +2104,8 @@ simulator's slowest over every combination, within the specification's 10 % of t
 SDF read back must give the calculator's total within 0.1 ps. Stage figures, sta with case analysis
 alone and the table's delay at each stage's simulated input slew are reported beside them and are not
 gated. A path that names a missed arc or a cell that the library lacks is an error of the file, before
-any chained run. A path that leaves the corner's domain, or holds a cell without a fit file, is timed
-by sta and ngspice alone (section 6.6).
+any chained run. A path that leaves the corner's domain, or holds a cell that the model file lacks, is
+timed by sta and ngspice alone (section 6.6).
 
 The following table gives the paths of the file. Together they pass every cell of the library but
 nand2_1 and nor2_1, which only the mapped adder of section 5.7 holds, both senses of xnor2_1 and of the
@@ -1797,8 +2114,8 @@ input slews of 15 ps to 150 ps and loads of 2 fF to 300 fF. Path ``xnor_aoi`` is
 three ``sizes`` paths pass each of the eleven drive strengths at least once. ``sizes_up`` fans up from
 inv_1 through inv_4 to buf_16 into 120 fF, ``sizes_inv`` runs inv_2, inv_8 and inv_16 into 300 fF, and
 ``sizes_mixed`` passes the other new sizes and inv_2 again. The last two paths hold cells of the CI
-sample alone and lie inside the domain of every corner, so that the calculator is gated at ss and ff as
-well (section 6.6).
+sample alone and lie inside the domain of every corner, and the check fails at a corner where the
+calculator times fewer than two such paths on both edges (section 6.6).
 
 .. list-table::
    :header-rows: 1
@@ -2104,13 +2421,16 @@ The one shape costs 0.23 points of mean error against inv_1's own edge at h = 1 
 stages of the three ``sizes`` paths lie lower, with a mean of -6.61 % for the ramp and -5.73 % for the
 one shape (from the stage rows of ``study.md``).
 
-The fit's proof-point errors are shown by arc class, as the following table gives. Single-stage arcs
-are those of inv_1 to inv_16, nand2_1, nand2_2, nand3_1, nor2_1, nor2_2 and a221oi_1, two-stage arcs
-those of buf_1 to buf_16 and of mux2_1 and mux2_2 A0 and A1, and both-sense arcs those of xnor2_1 and
-of mux2_1 and mux2_2 S, each found from the fit files (a pin with both senses, else the rule of its hand
+The fit's proof-point errors are shown by arc class, as the following table gives. Single-stage arcs are
+those of inv_1 to inv_16, nand2_1, nand2_2, nand3_1, nor2_1, nor2_2 and a221oi_1, two-stage arcs those
+of buf_1 to buf_16 and of mux2_1 and mux2_2 A0 and A1, and both-sense arcs those of xnor2_1 and of
+mux2_1 and mux2_2 S, each found from the fit files (a pin with both senses, else the rule of its hand
 g). Errors are in percent of ngspice. The check prints the full histograms (bins 1 % wide within the
 acceptance bound of 4.5 %, then to 7.5 % and 10 %) and writes them as
-``build/tt/check/histogram-CLASS.png``.
+``build/tt/check/histogram-CLASS.png``. The model file holds no fit point, so the proof points come from
+the fit files of a finished fit in the corner's build folder, which hold the whole fit in ``make
+libraries``, as here, and the sample's four cells in CI. Without a finished fit the check says so and
+counts no proof point.
 
 .. csv-table::
    :header: "Class", "Figure", "Edge", "Points", "Model within ±1.5 %", "Table within ±1.5 %", "Model past ±4.5 %", "Table past ±4.5 %", "Largest model error", "Largest table error"
@@ -2698,7 +3018,9 @@ fffe28e. Over the nineteen cells walef's entries lie below the kit's by a signed
 corner (buf_16, buf_8 and buf_4 by 12.7 % to 16.4 %), while their tables pass signoff's own
 simulation. The pin capacitance of inv_1 A is 3.018 fF at ss and 3.453 fF at ff, against signoff's
 3.553 fF and 3.950 fF over its longer window, within its factor of 1.35. The faults were caught on the
-items of section 5.2.
+items of section 5.2. With the model files of section 4.6, ``signoff`` judges at every corner the whole
+library that ``make lib`` writes from the committed model file with the sample's fresh entries in
+place, and its rebuilt items hold each of the three to ``lib/walef_sg13g2_<corner>.lib``.
 
 The lock copied in at commit 5ef7fea names the nineteen cells. Before they were characterised, the
 clean-clone CI run of commit 1b0401b (8 cores) passed liberty on 84 of 117 items and failed only on
@@ -2708,36 +3030,39 @@ then. Those rows are gone, and every item now passes.
 6.6 Check at ss and ff
 ----------------------
 
-CI fits only the sample of ``tests/cases/sample.txt`` at ss and ff, so ``make check-corners`` runs
-``walef check`` there on the sample's fit files with ``--lib lib/walef_sg13g2_<corner>.lib``. sta, the
-mapping and the carry path read the committed whole library, and ngspice runs the chained kit
-netlists of every path. The calculator times a path only where every cell has a fit file and every
-stage lies inside the corner's domain. The other paths are gated on sta against SPICE alone, with sta
-at the simulator's slowest states, and the report names each with the missing cells or with the stage
-and figure that leave the domain. The side states of a cell without a fit file come from its truth
-table, which the check finds from operating points of the kit netlist as the fit does. The check
-fails where fewer than two paths of the sample's cells alone are timed by the calculator on both
-edges. Each run writes ``summary.txt`` beside its report, and ``make libraries`` commits the summary
-of its whole fit at every corner as ``lib/check/<corner>.txt``.
+CI fits only the sample of ``tests/cases/sample.txt``, at every corner, so ``make check`` at tt and
+``make check-corners`` at ss and ff run ``walef check`` on the whole model file and library that ``make
+lib`` writes (``--model build/lib/<corner>/model.json --lib
+build/lib/<corner>/walef_sg13g2_<corner>.lib``), which hold every cell of the nineteen, the committed
+entries with the sample's fresh ones in place. The calculator reads that model file, sta, the mapping
+and the carry path that library, and ngspice runs the chained kit netlists of every path. The
+calculator times a path only where the model file holds every cell and every stage lies inside the
+corner's domain. The other paths are gated on sta against SPICE alone, with sta at the simulator's
+slowest states, and the report names each with the missing cells or with the stage and figure that
+leave the domain. The side states of a cell that the model file lacks come from its truth table, which
+the check finds from operating points of the kit netlist as the fit does. The check fails where fewer
+than two paths of the sample's cells alone are timed by the calculator on both edges. Each run writes
+``summary.txt`` beside its report, and ``make libraries`` commits the summary of its whole fit at
+every corner as ``lib/check/<corner>.txt``.
 
-The figures of this section come from the check that ``make libraries`` ran on the whole fit of
-every corner at commit f8a7cb3 (2026-12-21; ``build/libraries/<corner>/check/check.txt``, whose
-summaries are committed as ``lib/check/<corner>.txt``), with sta and the mapping on the library of that
-run, which is byte for byte the committed one. Each check made 242 chained runs. At ss, 108 of 108 gates
-passed. The calculator timed every path but ``xnor_a``, which it named with ``stage 1 xnor2_1 A>Y input
-slew 15.00 ps below the ss domain's 16.86 ps``, and sta timed ``xnor_a`` at the simulator's slowest
-states. At ff, 114 of 114 gates passed, and the calculator timed every path. The sample fit files that
-the same run wrote at ss and ff are byte for byte those of the whole fits for the same four cells, so
-the calculator gives the same figures from them. By the rule above, CI gates the calculator only on
-the paths of the sample's cells that lie inside the domain, as the last column of the tables gives. The
-three ``sizes`` paths hold cells outside the sample, so CI gates them on sta alone. In the clean-clone
-CI run of commit 5d62371 (8 cores), on the path file of that commit without the ``sizes`` paths,
-``make check-corners`` passed 36 of 36 gates at ss, with the calculator on ``sample_all`` and
-``sample_xnor_b``, and 42 of 42 at ff, with the calculator also on ``xnor_a``. In the clean-clone CI
-run of commit 767d390 (pinned to 6 cores), with the ``sizes`` paths, it passed 42 of 42 gates at ss and
-48 of 48 at ff, with the calculator on the same paths, and the check at tt passed 114 of 114. The
-figures of the earlier check with a straight input ramp are in the before and after table of section
-2.3.
+The figures of this section come from the check that ``make libraries`` ran on the whole fit of every
+corner at commit f8a7cb3 (2026-12-21; ``build/libraries/<corner>/check/check.txt``, whose summaries are
+committed as ``lib/check/<corner>.txt``), with sta and the mapping on the library of that run, which is
+byte for byte the committed one. Each check made 242 chained runs. At ss, 108 of 108 gates passed. The
+calculator timed every path but ``xnor_a``, which it named with ``stage 1 xnor2_1 A>Y input slew
+15.00 ps below the ss domain's 16.86 ps``, and sta timed ``xnor_a`` at the simulator's slowest states. At ff,
+114 of 114 gates passed, and the calculator timed every path. The sample fit files that the same run
+wrote at ss and ff are byte for byte those of the whole fits for the same four cells. Before the model
+files, CI held fit files of the sample alone at ss and ff, so it gated the calculator there only on the
+paths of the sample's cells that lie inside the domain, and the three ``sizes`` paths on sta alone, as
+the last column of the tables gives for the CI run of commit 767d390. With every cell in the model file,
+CI gates the calculator at ss and ff on every path inside the domain, all but ``xnor_a`` at ss. In the
+clean-clone CI run of commit 5d62371 (8 cores), on the path file of that commit without the ``sizes``
+paths, ``make check-corners`` passed 36 of 36 gates at ss, with the calculator on ``sample_all`` and
+``sample_xnor_b``, and 42 of 42 at ff, with the calculator also on ``xnor_a``. In the clean-clone CI run
+of commit 767d390 (pinned to 6 cores), with the ``sizes`` paths, it passed 42 of 42 gates at ss and 48
+of 48 at ff, with the calculator on the same paths, and the check at tt passed 114 of 114. The figures
+of the earlier check with a straight input ramp are in the before and after table of section 2.3.
 
 From the commit after 767d390 on, ``make check-corners`` gives ``walef check`` the flag
 ``--no-study``, so CI runs the driver-edge study at tt alone, and its report says that the study was
@@ -2751,10 +3076,10 @@ simulator's slowest has A0 = 0 at mux2_1, where the calculator took A0 = 1 (642.
 in ngspice). At ff on ``sample_all`` with a rising input, it has B = 1 at xnor2_1 and a rising output,
 where the calculator took B = 0 and a falling one (180.94 ps against 179.77 ps). Their
 slowest-against-slowest gates gave -0.73 % and +0.24 %. The following tables give the whole paths in ps,
-with the calculator from the whole fit and the gates that CI applies.
+with the calculator from the whole fit and the gates that CI applied at commit 767d390.
 
 .. csv-table:: ss
-   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI at 767d390"
 
    "example, rise", "rise>rise", "271.13", "263.78", "-2.71 %", "263.90", "-2.67 %", "sta"
    "example, fall", "fall>fall", "386.48", "373.59", "-3.34 %", "373.74", "-3.30 %", "sta"
@@ -2786,7 +3111,7 @@ with the calculator from the whole fit and the gates that CI applies.
    "sample_xnor_b, fall", "fall>rise", "383.04", "391.91", "+2.32 %", "376.64", "-1.67 %", "calculator, sta"
 
 .. csv-table:: ff
-   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI"
+   :header: "Path, input", "Edges", "SPICE", "sta", "Error", "Calculator", "Error", "Gated in CI at 767d390"
 
    "example, rise", "rise>rise", "120.11", "118.22", "-1.57 %", "118.42", "-1.40 %", "sta"
    "example, fall", "fall>fall", "165.65", "161.44", "-2.54 %", "161.62", "-2.43 %", "sta"
@@ -3196,7 +3521,8 @@ The following changes were made to the plan while it was built.
        edge missing from the library must stand on ``signoff/pending`` by name.
    * - Every (slew, load) point is served by one transient.
      - Each point is two runs, one input edge each from the DC state before it, and a run stops once
-       its output is within 1 % of its rail after the input edge.
+       its output has settled after the input edge (within 1 % of its rail then, 2 % now, section
+       2.1).
      - A second edge in the same transient depends on how long an internal node has floated: up to
        11.0 % on a221oi_1 after the 1.65 ns of earlier releases (section 2). The stop moves no
        crossing by more than 0.015 ps and cut the CPU time of the fit by 45 %.
@@ -3243,9 +3569,10 @@ The following changes were made to the plan while it was built.
        with its ``COND`` and empty values with no warning and gave the calculator's 234.0 ps, in a
        one-off run. ``walef check`` now reads every path's SDF back in CI (section 5.6).
    * - The chained path decks run for the settle time of every stage.
-     - The check's chained runs stop once every stage output lies within 1 % of its rail.
+     - The check's chained runs stop once every stage output lies within 2 % of its rail (1 % when the
+       stop was added, then 5 %), and a run that reaches its end without stopping fails as unsettled.
      - The 190 chained runs of the first eight paths took 13 min 30 s of CPU without the stop and
-       2 min 44 s with it, with the same whole-path and stage figures to 0.01 ps.
+       2 min 44 s with the stop at 1 %, with the same whole-path and stage figures to 0.01 ps.
    * - The chained deck ties each side input to a rail.
      - Each side input is driven by a source whose level is a parameter, so that every combination
        of side states of a path and edge is one circuit, set by ``alterparam``, and a worker takes up
@@ -3297,7 +3624,8 @@ The following changes were made to the plan while it was built.
        held (chain and crosscheck, characterise with domain and report, check and histogram) are gone.
    * - Every arc run goes on past the input edge until the output lies within 1 % of its rail.
      - Only the pin-capacitance runs go on to the end of the input edge. Every other arc run may
-       stop once the input has crossed 50 % and the output lies within 5 % of its rail.
+       stop once the input has crossed 50 % and the output lies within 2 % of its rail (5 % in the
+       release of the drive strengths), and the stop is the settled test.
      - The 58 side states of the drive strengths would have passed 60 minutes on 2 cores. The driver
        edge's tail took the longest part of many runs, and no delay or slew moved by more than
        0.015 ps (section 2.1).
@@ -3306,20 +3634,60 @@ The following changes were made to the plan while it was built.
      - The release binary and the tests share their dependencies' builds. With the default, the test
        dependency liberty-parser gave memchr and serde_json other features, and the release build
        of CI compiled them and walef again.
+   * - ``walef check`` reads the corner's committed model file unless given another.
+     - It reads the committed library ``lib/walef_sg13g2_<corner>.lib`` likewise unless given
+       ``--lib``. ``make check`` and ``make check-corners`` give both files that ``make lib`` wrote,
+       ``build/lib/<corner>/model.json`` and ``build/lib/<corner>/walef_sg13g2_<corner>.lib``.
+     - The calculator and sta then time the same cells, the committed ones on a fresh clone and in CI
+       the ones that ``signoff`` judges.
+   * - The check shows the fit's proof results as histograms by arc class.
+     - The histograms come from the fit files of a finished fit in ``build/<corner>/``, which hold the
+       sample's four cells in CI and the whole fit in ``make libraries``. Without a finished fit the
+       check says so and counts no proof point.
+     - The model file, which the check reads, holds no fit point.
+   * - Each committed model file names the digest of the sources that its numbers come from.
+     - ``walef fit`` takes the digest from the files below its working folder before any run, and a
+       fit started outside the project's root fails at once.
+     - The sources are read from the project's tree, not from the binary. Taken first, the digest
+       names the sources that the fit started from, and a fit that cannot name them fails before its
+       runs rather than after them.
+   * - The model file holds the fitted models of every cell without their fit points.
+     - Objects are written one key a line and lists of numbers on one line, and every number in Rust's
+       shortest form that reads back exactly (``float_roundtrip``). A merged file carries a ``fresh``
+       key that names the fresh file, its digest and the cells taken from it (section 4.6).
+     - A model's parameters read as a row, the file reads back bit for bit, and the identity test can
+       compare entries as text.
+   * - A test holds every cell entry of the fresh sample's model file byte-identical to the same
+       cell's in the committed model file.
+     - The comparison is a command of its own, ``walef identity``, which ``make identity`` runs at tt,
+       ss and ff after the sample fit. It compares the raw text of each entry and names each cell that
+       differs with the first line that differs.
+     - The unit tests run in CI before the sample is fitted, so a unit test would find no fresh model
+       file.
+   * - An arc run stops once its output lies within 2 % of its rail, and the stop is its settled test.
+     - The same rule holds for the check's chained runs and the adder's carry runs, which stopped at
+       1 % and were held to 2 % at their end. The crosscheck's separate ``ngspice -b`` decks measure
+       the output one step before their end, which must lie within 2 % of its rail. The end time of
+       every run is one of its measures, and a run that ended at its planned end within a rounding
+       slack of 1e-9 of its length did not stop.
+     - Every run that gives a figure is held to the same settled test. The crosscheck's decks had no
+       settled guard before, and all 36 of them ended within 0.055 mV of their rail.
+   * - ``walef domain --check`` repeats in CI s_ref, the driver edge, the probe of the arc that sets
+       s_max and the sample's probes, and fails where a figure differs from the committed file.
+     - It also repeats the logic, the reference pins and the pins of the prepared cells, and compares
+       s_ref, slew_min, slew_max and the edge figures in the file's own text forms. It writes
+       ``build/<corner>/domain-check.txt``, which names what it repeated and what it did not (the
+       runs, the cell list and the h range).
+     - A passing check is not read as the whole step, which CI does not run (section 4.2).
 
 10 Open items
 =============
 
 ``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
-high-voltage devices. Thirteen weaknesses stand here, with no row of their own because none fails a check:
-
-- the settled guard of the engine's arc and chain runs follows their stop level, 5 % of the supply,
-  where it was 2 % (section 2.1). A run that reaches its settle time without stopping passes within
-  5 % of its rail, where it needed 2 % before. No measured crossing depends on it, and the fit
-  points moved by at most 0.0145 ps against the 1 % stop, but the guard is looser. Whether any run
-  ended at its settle time was not counted. Restoring 2 %
-  needs the run's end time among its measures, so that a run that did not stop is held to 2 %, and
-  that change was not made or timed;
+high-voltage devices, and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
+sg13g2_LevelUp and sg13g2_LevelUpInv at tt, ss and ff, which the locked ``walef_io.limits.toml`` names
+and which are not characterised yet. Twelve weaknesses stand here, with no row of their own because
+none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
   because the delay of a cell whose output inverter is driven by an internal net is concave in the load
@@ -3357,10 +3725,15 @@ high-voltage devices. Thirteen weaknesses stand here, with no row of their own b
   3 % of the bound would leave those pins out of a library;
 - CI pinned to 2 cores took 57 min 50 s of its 60 at commit a59aaa0 with the nineteen cells, alone on
   the machine, 55 min 23 s at d0ff001 beside another run, and 62 min 45 s at 767d390 before the study
-  left the check at ss and ff (section 8). The fit alone takes 21 to 25 minutes of it, so a
-  further cell family or corner in CI needs a cheaper run first, not a higher budget. The 42-point
-  source of the driver edge still costs more than a ramp (section 8);
-- CI compares each corner's domain with the committed file to the last digit, and the sample with the
-  whole library byte for byte. This holds on this machine, where the same runs gave the same numbers
-  in every CI run so far, but ngspice built with another compiler or maths library could move a last
-  digit and fail CI without a fault in walef.
+  left the check at ss and ff (section 8). Those runs fitted the nineteen cells whole at tt, which took
+  21 to 25 minutes of each. CI now fits only the sample at every corner and repeats only the sample's
+  domain probes, so neither step grows with the cell list, while ``signoff`` still simulates every
+  judged library whole and grows with it. A further corner in CI adds its sample fit, domain check,
+  check and share of ``signoff``. The 42-point source of the driver edge still costs more than a ramp
+  (section 8);
+- CI's domain check compares s_ref, slew_min, slew_max and the edge figures of each corner with the
+  committed domain file to the last digit, and the identity test holds every entry of the sample's
+  fresh model file byte for byte to the committed one. This holds on this machine, where the same runs
+  gave the same numbers in every CI run so far, but ngspice built with another compiler or maths
+  library could move a last digit and fail CI without a fault in walef. The source digest does not
+  cover the ngspice build or the kit, so such a move would show first in these two comparisons.
