@@ -85,9 +85,11 @@ misses: build
 	$(STAMP)
 	for corner in $(CORNERS); do $(WALEF) misses --corner $$corner || exit 1; done
 
+# The fresh fit's figures against separate ngspice runs, and the example path
+# from the whole model file that make lib wrote.
 crosscheck: build
 	$(STAMP)
-	$(WALEF) crosscheck --corner $(CORNER)
+	$(WALEF) crosscheck --corner $(CORNER) --model build/lib/$(CORNER)/model.json
 
 unit:
 	$(STAMP)

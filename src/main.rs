@@ -126,6 +126,9 @@ enum Command {
     Crosscheck {
         #[arg(long, default_value = "tt")]
         corner: String,
+        /// Model file of the example path (default: lib/model/CORNER.json, committed)
+        #[arg(long, value_name = "FILE")]
+        model: Option<PathBuf>,
     },
     /// Delay and slew of a path of characterised cells, stage by stage, from a model file
     Delay {
@@ -223,7 +226,7 @@ fn main() -> ExitCode {
         Command::Identity { corner, model } => liberty::run_identity(&cli.build, &corner, model.as_deref()),
         Command::Merge { corner } => liberty::run_merge(&cli.build, &corner),
         Command::Misses { corner, pending } => misses::run(&cli.build, &corner, &pending),
-        Command::Crosscheck { corner } => crosscheck::run(&cli.kit, &cli.build, &corner),
+        Command::Crosscheck { corner, model } => crosscheck::run(&cli.kit, &cli.build, &corner, model.as_deref()),
         Command::Delay { path, slew, load, corner, state, sdf, json, model } => {
             let request =
                 path::delay::Request { model: model.as_deref(), path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };

@@ -136,7 +136,11 @@ fn graph(sources: &BTreeMap<String, String>) -> Result<Graph, String> {
     let modules: BTreeSet<String> = sources.keys().cloned().collect();
     let mut edges = Graph::new();
     for (module, text) in sources {
-        let split = text.find("#[cfg(test)]\nmod tests").unwrap_or(text.len());
+        let split = ["#[cfg(test)]\nmod tests", "#[cfg(test)]\npub(crate) mod tests"]
+            .iter()
+            .filter_map(|opening| text.find(opening))
+            .min()
+            .unwrap_or(text.len());
         let mut targets = BTreeSet::new();
         for (part, in_tests) in [(&text[..split], false), (&text[split..], true)] {
             for path in paths_in(part).map_err(|error| format!("{module}: {error}"))? {
@@ -289,6 +293,18 @@ fn super_is_the_parent_outside_tests() {
     let edges = graph(&sources).unwrap();
     assert_eq!(edges["liberty::merge"], BTreeSet::from(["liberty::writer".to_string()]));
     assert!(circle(&edges).is_some());
+}
+
+#[test]
+fn tests_shared_with_the_crate_are_tests_too() {
+    let sources = made_up(&[
+        ("cell", ""),
+        ("model_file", "use crate::cell::Arc;\n#[cfg(test)]\npub(crate) mod tests {\n    use super::*;\n}"),
+    ]);
+    let edges = graph(&sources).unwrap();
+    assert_eq!(edges["model_file"], BTreeSet::from(["cell".to_string()]));
+    let untested = made_up(&[("model_file", "pub(crate) mod tests {\n    use super::*;\n}")]);
+    assert!(graph(&untested).unwrap_err().contains("super::* names no module"));
 }
 
 #[test]

@@ -10,6 +10,7 @@ use anyhow::{anyhow, bail, Context, Result};
 
 use crate::cell::{Arc, ArcFit, Edge, FitFile};
 use crate::cell::{read_fit, require_done, REFERENCE};
+use crate::model_file;
 use crate::check::chain;
 use crate::files;
 use crate::fit::bench::{slot, Bench, Charge, STEP};
@@ -359,10 +360,10 @@ fn path_rows(timing: &delay::Timing, chain: &chain::Chain, run: &Result<chain::M
 }
 
 /// The example path timed by walef and run whole, one deck per input edge.
-fn path_checks(folder: &Path, runs_folder: &Path, kit: &Kit, corner: &'static Corner) -> Result<Vec<Check>> {
+fn path_checks(model: &Path, runs_folder: &Path, kit: &Kit, corner: &'static Corner) -> Result<Vec<Check>> {
     let names = delay::parse_path(PATH)?;
     let cells: Vec<&str> = names.iter().map(|name| name.cell.as_str()).collect();
-    let library = delay::Library::read(folder, corner.name, &cells)?;
+    let library = delay::Library::read(model, corner.name, &cells)?;
     let stages = delay::stages(&library, &names, &[])?;
     let setting = chain::Setting::of_kit(kit, corner, &cells)?;
 
@@ -410,7 +411,7 @@ fn console(checks: &[&Check]) -> String {
     report::columns(&table)
 }
 
-fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>) -> String {
+fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, tau: Option<f64>, model: &Path) -> String {
     let mut text = format!("# walef crosscheck at {corner}\n\n## 1. Method\n\n");
     text.push_str(&format!(
         "Every figure that the sign-off tool does not simulate again is compared at one point with separate \
@@ -432,13 +433,14 @@ fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, t
 
     text.push_str("\n## 3. Chained path\n\n");
     text.push_str(&format!(
-        "The path {PATH} is timed by `walef delay` from the fit files with a {:.0} ps input slew and {:.0} fF on \
+        "The path {PATH} is timed by `walef delay` from the model file {} with a {:.0} ps input slew and {:.0} fF on \
          the last output, and is run whole for each input edge as one `ngspice -b` deck of the chained kit \
          netlists. Each side input is tied to a rail at the state that walef chose for that edge, and the state is \
          named with its stage in the table. The path input is the driver edge of the same slew, and the deck has \
          the bench's models, options and 1 ps largest step. Stage delays and output slews are measured at the \
          Liberty thresholds on the chained nets and are reported only. The whole-path delay must lie within \
          {PATH_BOUND} % of the ngspice value.\n\n",
+        model.display(),
         PATH_SLEW * 1e12,
         PATH_LOAD * 1e15
     ));
@@ -454,9 +456,12 @@ fn markdown(checks: &[Check], path_checks: &[Check], corner: &str, s_ref: f64, t
 // Command
 // ----------------------------------------------------------------------------
 
-pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
+/// The figures of the fit files of build/<corner>/, and the example path from
+/// a model file (the committed one where none is given).
+pub fn run(kit_name: &str, build: &Path, corner_name: &str, model: Option<&Path>) -> Result<()> {
     let kit = Kit::open(kit_name)?;
     let corner = kit::corner(corner_name)?;
+    let model = model.map(Path::to_path_buf).unwrap_or_else(|| model_file::committed(corner.name));
     let folder = build.join(corner.name);
     require_done(&folder)?;
     let report: PathBuf = folder.join("crosscheck.md");
@@ -561,13 +566,13 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str) -> Result<()> {
 
     // chained path
     eprintln!("walef: crosscheck: the path {PATH} run whole, one deck per input edge");
-    let path_checks = path_checks(&folder, &runs_folder, &kit, corner)
+    let path_checks = path_checks(&model, &runs_folder, &kit, corner)
         .unwrap_or_else(|error| vec![Check::new("path, whole path, delay", Unit::Ps, PATH_BOUND, Err(error))]);
 
     // report
     let every: Vec<&Check> = checks.iter().chain(&path_checks).collect();
     print!("{}", console(&every));
-    files::write(&report, &markdown(&checks, &path_checks, corner.name, s_ref, tau_direct.as_ref().ok().copied()))?;
+    files::write(&report, &markdown(&checks, &path_checks, corner.name, s_ref, tau_direct.as_ref().ok().copied(), &model))?;
     eprintln!("walef: wrote {}", report.display());
     let failed: Vec<&str> = every.iter().filter(|check| !check.passes()).map(|check| check.figure.as_str()).collect();
     if !failed.is_empty() {

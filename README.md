@@ -48,10 +48,10 @@ The steps can also be run alone.
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--model FILE] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | `lib/model/tt.json` or `--model FILE` | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
 | `walef check --corner tt [--paths tests/cases/paths.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt`, the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
-| `walef crosscheck --corner tt` | the fit files | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
+| `walef crosscheck --corner tt [--model FILE]` | the fit files of inv_1 and nand3_1 in `build/tt/`, and `lib/model/tt.json` or `--model FILE` for the example path | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
 
-`walef delay` times a path of fitted cells from their fit files, for a rising and for a falling input.
+`walef delay` times a path of fitted cells from a model file, for a rising and for a falling input.
 Each stage drives the next stage's pin capacitance for the edge that reaches it (rise_capacitance when
 the stage output rises, fall_capacitance when it falls), and the last stage drives `--load`. Every
 side state of a stage, and both output edges where a pin has both senses, is carried forward, a way
@@ -80,18 +80,21 @@ is not a library cell, proves the result equal to the RTL by SAT (`tcl/prove.tcl
 carry path from cin to cout (a = 1111, b = 0000) in ngspice on the kit subcircuits and in sta with the
 arcs of the constant pins cut (`tcl/adder.tcl`), within 10 %.
 
-The check runs at every corner. sta and Yosys read the merged library of the build folder, or the
-library given by `--lib`, which must carry the corner's name and every cell of the paths. At ss and ff
-CI fits only the sample of `tests/cases/sample.txt`, so `make check-corners` gives the committed whole
-library (`--lib lib/walef_sg13g2_<corner>.lib`). sta and ngspice then time every path, and the
-calculator times a path only where every cell has a fit file and every stage lies inside the corner's
+The check runs at every corner. sta and Yosys read the committed library `lib/walef_sg13g2_<corner>.lib`,
+or the library given by `--lib`, which must carry the corner's name and every cell of the paths, and the
+calculator reads the committed model file or the one given by `--model`. `make check` and `make
+check-corners` give the two files that `make lib` wrote, `build/lib/<corner>/model.json` and
+`build/lib/<corner>/walef_sg13g2_<corner>.lib`. sta and ngspice time every path, and the calculator
+times a path only where the model file holds every cell and every stage lies inside the corner's
 domain. A path that leaves the domain is named with the stage and figure (such as `xnor_a: stage 1
-xnor2_1 A>Y input slew 15.00 ps below the ss domain's 16.86 ps`), and a path with a cell that was not
-fitted is named with the cell. Such a path is gated on sta against SPICE alone, with sta at the
-simulator's slowest states, and the side states of a cell without a fit file come from its truth
-table, found from operating points of the kit netlist as the fit finds it. The mapped adder needs no
-fit file, so its carry path is gated at every corner on the library that sta reads. The check fails
-where fewer than two paths of the sample's cells alone were timed by the calculator on both edges.
+xnor2_1 A>Y input slew 15.00 ps below the ss domain's 16.86 ps`), and a path with a cell that the model
+file lacks is named with the cell. Such a path is gated on sta against SPICE alone, with sta at the
+simulator's slowest states, and the side states of a cell without a model come from its truth table,
+found from operating points of the kit netlist as the fit finds it. The mapped adder needs no model, so
+its carry path is gated at every corner on the library that sta reads. The check fails where fewer than
+two paths of the sample's cells alone were timed by the calculator on both edges. The histograms count
+the proof points of the fit files of a finished fit in `build/<corner>/`, which the model file does
+not carry: the sample's in CI and the whole fit's in `make libraries`.
 `summary.txt` gives every path and edge with the calculator, SPICE and sta totals and errors, the
 paths not timed by the calculator and why, the carry path and the result.
 
@@ -137,7 +140,7 @@ walef needs the following tools on the machine.
 | OpenSTA (`sta`) and Yosys | read the written libraries inside `signoff`; `walef check` runs both on its paths and the adder |
 | DejaVu Sans (`fonts-dejavu-core`) | text of the check's histograms; `.ci/run` installs it where it is missing |
 
-`signoff run signoff/walef.toml` reads the three libraries (tt as built, ss and ff as committed) with OpenSTA and Yosys, checks functions and
+`signoff run signoff/walef.toml` reads the three libraries that `make lib` wrote (`build/lib/<corner>/`) with OpenSTA and Yosys, checks functions and
 senses, simulates delays, slews and pin capacitance again on and between grid points, and compares the
 tables with the kit's. It ends with `SIGNOFF OPEN` while `signoff/pending` lists parts not built yet.
 
@@ -154,9 +157,9 @@ header cleanly. It is kept as a test dependency, where it reads back the librari
 | `tests/cases/` | inputs that the project writes (`cells.txt`, `sample.txt`, `paths.txt`, `adder.v`, the deliberately wrong `adder_wrong.v`, bad inputs) |
 | `tcl/` | the sta and Yosys scripts of the check |
 | `tests/faults/` | deliberate test bugs, applied by `signoff` to a copy of the project |
-| `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `pending`, the list of unmet figures |
+| `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `walef_io.limits.toml` (the level shifters, which no configuration includes until they are built) and `pending`, the list of unmet figures |
 | `domains/` | the committed domain of each corner, generated by `make libraries` and found again in CI |
-| `lib/` | the committed whole library of each corner with its miss list (`misses/`), effort table (`effort/`) and check summary (`check/`), and the CI sample's libraries (`sample/`), all generated by `make libraries`; `signoff` judges the three whole libraries, and `[[rebuilt]]` holds the tt library and the samples to the ones CI builds |
+| `lib/` | the committed model file (`model/`) and whole library of each corner with its miss list (`misses/`), effort table (`effort/`) and check summary (`check/`), all generated by `make libraries`; `signoff` judges the three whole libraries that `make lib` writes from the model files, and `[[rebuilt]]` holds each to the committed one |
 | `doc/` | the datasheet of results and the design review table |
 
 The crate's modules lie in the following folders. A folder imports only from the folders above it in
@@ -164,7 +167,7 @@ the table, and `tests/layout.rs` fails on any import circle between files or bet
 
 | folder | modules |
 |---|---|
-| `src/` | `main.rs`, the command line, and the shared ground: `kit.rs` (kit paths, netlists, LEF), `cell.rs` (arcs and fit files), `cells.rs` (cell lists), `logic.rs` (truth tables and arcs), `model.rs` (model forms, their evaluation and the acceptance bound), `files.rs`, `tool.rs` (sta and Yosys runs), `plot.rs` |
+| `src/` | `main.rs`, the command line, and the shared ground: `kit.rs` (kit paths, netlists, LEF), `cell.rs` (arcs and fit files), `model_file.rs` (model files and the source digest), `cells.rs` (cell lists), `logic.rs` (truth tables and arcs), `model.rs` (model forms, their evaluation and the acceptance bound), `files.rs`, `tool.rs` (sta and Yosys runs), `plot.rs` |
 | `src/spice/` | ngspice in process (`ffi.rs`, `engine.rs`, `pool.rs`, `wave.rs`) and separate `ngspice -b` runs (`batch.rs`) |
 | `src/liberty/` | the kit header reader, tables, the per-cell writer and the merge |
 | `src/fit/` | steps 1 to 3: `devices.rs`, `domain.rs`, `prepare.rs` (benches, logic and pin capacitance of a cell list), `bench.rs`, `characterise.rs` (`walef fit`), `forms.rs` (fit of the model forms), `hand.rs`, `effort.rs`, `report.rs`, `misses.rs` |
