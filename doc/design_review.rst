@@ -555,7 +555,9 @@ sg13g2_LevelUpInv", and their rows name what stands for them now.
        ``run_ends_within_the_slack_are_the_planned_end``, ``end_is_the_last_time_point``,
        ``direct_decks_measure_the_final_level`` and ``direct_runs_must_settle_within_two_percent``. In
        a one-off run the fits of inv_1, nand3_1 and xnor2_1 at tt wrote the same fit files byte for
-       byte with the 5 % and the 2 % stop (datasheet, section 2.1).
+       byte with the 5 % and the 2 % stop, and ``make libraries`` at commit 488881a wrote libraries,
+       effort tables, miss lists and check summaries equal in every figure to those of the 5 % stop
+       at all three corners (datasheet, section 2.1).
    * - 7.3
      - The io LEF holds only pads, fillers and the corner, so ``walef liberty`` finds no area for
        sg13g2_LevelUp, and ``signoff/walef_io.toml`` needs a locked limits file of its own name.

@@ -134,6 +134,17 @@ parameter, capacitance or worst point moved (3,872 delays and slews compared).
 
 The 2 % stop costs about 7 % more CPU time on these cells.
 
+``make libraries`` at commit 488881a (8 workers, 26 min 13 s for three corners of nineteen cells) wrote
+libraries, effort tables, miss lists and check summaries whose every figure equals that of commit
+2f58aa2, the 5 % stop's, at tt, ss and ff. The libraries differ only in their first comment line. The
+domain files moved in their last digits: s_ref, slew_min, slew_max and s_max_drive at tt and ff and
+s_max_drive at ss, by at most 1e-25 s (slew_max at tt, 4.0020994057794856e-10 s against
+4.0020994057794846e-10 s). That move does not come from the stop. The whole domain step at tt with the
+2 % stop alone gave the file of 2f58aa2 byte for byte (a one-off run, 34 s on 8 workers). It comes from
+the reading of the workers' results, which this release parses with ``serde_json``'s exact float
+reader (``float_roundtrip``), where the default reader could miss the last place. Every figure that
+the documents give to the digits shown is unchanged.
+
 The bench conventions are given in the following table.
 
 .. list-table::

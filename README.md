@@ -26,7 +26,7 @@ A clean clone runs `make` in about a minute and a half on 8 cores (datasheet, se
 what is committed for every corner (tt, ss and ff): the domain `domains/<corner>.toml`, the model file
 `lib/model/<corner>.json`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
 `lib/misses/<corner>.txt`, effort table `lib/effort/<corner>.md` and the summary of `walef check` on the
-whole fit `lib/check/<corner>.txt`. It took 35 minutes on 8 workers (datasheet, section 8).
+whole fit `lib/check/<corner>.txt`. It took 26 minutes on 8 workers (datasheet, section 8).
 
 Each model file names the digest of the sources that its numbers come from (`digest`, datasheet
 section 4.6), and unit test `committed_model_files_name_the_sources_digest` fails, naming `make
