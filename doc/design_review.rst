@@ -601,13 +601,15 @@ sg13g2_LevelUpInv", and their rows name what stands for them now.
        ``a_missing_or_garbled_committed_file_fails_before_any_run`` and
        ``a_listed_cell_outside_the_committed_file_is_refused_before_any_run``. The reduced check made
        74 runs at each corner on 2 workers, in 13.3 s at tt, 14.0 s at ss and 9.4 s at ff (datasheet,
-       section 4.2). The CI step times at 8 cores and pinned to 2 cores are in section 8 of the
-       datasheet.
+       section 4.2). The clean-clone CI runs took 10 min 2 s on 8 cores (commit 488881a) and 30 min 0 s
+       pinned to 2 cores with nothing else running (commit 974dfe9), against 57 min 50 s at a59aaa0,
+       with the domain check in 17 s and 28 s and the three sample fits in 2 min 38 s and 8 min 37 s
+       (datasheet, section 8).
 
-After this review, a study of whole paths took out again a driver edge from a chain of inv_1 gates,
-which the reviewed plan held. Cut stages alone favour it (-0.1 % against -3.9 % for the adopted edge of
-inv_1 into a capacitor of its own C_in), but over whole paths, with the pin charge taken over the whole
-edge, it leaves the held-out paths 1.0 % to 5.5 % slow, where the adopted edge leaves them between
--2.2 % and +1.4 %. It does better only with a pin charge cut at 80 % of the swing, which lies about 1.5
+After this review, a study of whole paths took out again the driver edge from a chain of inv_1 gates
+that the plan then held. Cut stages alone favour it (-0.1 % against -3.9 % for the adopted edge of
+inv_1 into a capacitor of its own C_in), but over the ten path edges of the check at tt, with the pin
+charge taken over the whole edge, it leaves the paths 1.0 % to 5.5 % slow, where the adopted edge leaves
+them between -2.2 % and +1.4 %. It does better only with a pin charge cut at 80 % of the swing, which lies about 1.5
 times below the charge over the swing that ``signoff`` holds within a factor of 1.35. The driver edge
 of datasheet section 2.2 therefore stays.

@@ -1551,6 +1551,13 @@ items say ``models.waveform``). Every timing group of the nineteen cells at tt w
 the three checks, as given in the following table from its ``report.json``. The rows of ss and ff are
 in section 6.5.
 
+The clean-clone CI runs of commits 488881a (8 cores) and 974dfe9 (2 cores) ran ``signoff`` on the
+three whole libraries that ``make lib`` wrote from the committed model files of ``make libraries`` at
+488881a, with the fresh sample in place of its entries (section 4.6), and each ended with ``SIGNOFF
+PASS`` on the same counts of items, the same kit medians (3.79 %, 3.80 % and 3.98 % at tt, ss and ff)
+and the same largest arcs items as the figures of this section and of section 6.5, since the tables
+are those of commit f8a7cb3 to every printed digit (section 2.1).
+
 .. list-table::
    :header-rows: 1
 
@@ -2985,8 +2992,9 @@ that of A0 (36.4 % and 36.5 % in g), while at tt and ss A1 is tabled with A0 = 1
 6.5 Sign-off
 ------------
 
-``signoff run signoff/walef.toml`` in the clean-clone CI run of commit 767d390 (2026-12-21, pinned
-to 6 cores) judged the tt library built in CI and the committed whole libraries of ss and ff of ``make
+The CI runs of this release (section 5.2) gave the figures of this section again. ``signoff run
+signoff/walef.toml`` in the clean-clone CI run of commit 767d390 (2026-12-21, pinned to 6 cores) judged
+the tt library built in CI and the committed whole libraries of ss and ff of ``make
 libraries`` at commit f8a7cb3, nineteen cells each, every cell driven by the driver edge of ``[models]
 waveform``. It ended with ``SIGNOFF PASS``: rebuilt 3 of 3 (the tt library and the two samples),
 liberty 183 of 183, reference 3 of 3, logic 57 of 57, arcs 1494 of 1494 (498 at each corner) and
@@ -3321,13 +3329,89 @@ the model load that every deck pays weighs more than in earlier releases (2.23 t
 8 CI budget
 ===========
 
-``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. The following table
+``.ci/run`` checks the tools, runs ``make test`` and prints ``signoff/pending``. CI fits the sample of
+``tests/cases/sample.txt`` at tt, ss and ff and nothing else, repeats of each corner's domain step only
+what does not grow with the cell list (section 4.2), and writes every corner's whole library from the
+committed model file with the fresh sample in place of its entries (section 4.6). The following table
 gives the time of each step of ``.ci/run`` on a clean clone with an empty HOME, so that every crate was
-fetched and built, from the ``==`` stamps of its log. Commits 5d62371 and 7928723 (2026-12-20) hold
+fetched and built, from the ``==`` stamps of its log, beside the estimate of architecture section 9
+for 2 cores. Commit 488881a ran with the machine's 8 cores, and commit 974dfe9, which differs from it
+in the documents alone, pinned to cores 0 and 1 with ``taskset -c 0,1`` with nothing else running
+(2026-12-21). Both runs were green and ended in ``SIGNOFF PASS`` with 5 of 5 faults caught. The
+estimate also holds the sizing cases, the hv devices and the level shifters, which are not built yet,
+so its rows of the check at tt, the devices and the level shifters hold more than was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 488881a, 8 cores
+     - 974dfe9, 2 cores
+     - estimate, 2 cores
+   * - unit and command-line tests (with the release build of the tests)
+     - 1 min 39 s
+     - 5 min 3 s
+     - 5 min
+   * - release build and device parameters at three model sections
+     - 1 s
+     - 1 s
+     - 30 s, with the hv devices
+   * - domain check of tt, ss and ff (74 runs each)
+     - 17 s
+     - 28 s
+     - 1 min
+   * - fit of the sample at tt, ss and ff (2,245 runs each)
+     - 2 min 38 s
+     - 8 min 37 s
+     - 10 min 30 s
+   * - Liberty and merge of three whole libraries, identity test, example path
+     - under 1 s
+     - under 1 s
+     - with the crosscheck below
+   * - ``walef check`` at tt (242 chained runs, the adder and the study)
+     - 1 min 9 s
+     - 4 min 41 s
+     - 6 min, with the sizing cases
+   * - ``walef check`` at ss and ff (``make check-corners``, no study)
+     - 1 min 22 s
+     - 3 min 31 s
+     - 4 min 30 s
+   * - misses and crosscheck
+     - 22 s
+     - 22 s
+     - 40 s
+   * - ``signoff run`` with its five faults
+     - 2 min 34 s
+     - 7 min 16 s
+     - 9 min 30 s, with the level shifters
+   * - whole run
+     - 10 min 2 s
+     - 30 min 0 s
+     - about 41 min
+
+The 2-core run took 30 min 0 s against 57 min 50 s at commit a59aaa0, the release before, whose tt fit
+of nineteen cells alone took 23 min 54 s and whose whole domain step 5 min 20 s. The three sample fits
+took 8 min 37 s, 1 min 53 s under the estimate, and only the unit tests ran over theirs, by 3 s. Only ``signoff`` and
+the unit tests now grow with the cells, since ``signoff`` simulates every judged library whole. Its
+items were those of the release before: liberty 183, rebuilt 3, reference 3, logic 57, arcs 1,494 and
+faults 5, with the kit medians at 3.79 %, 3.80 % and 3.98 % at tt, ss and ff, and the largest arcs
+items on mux2_1 A1 between grid points, -3.22 % at tt, -3.58 % at ss and -3.65 % at ff. The faults took
+2 min 2 s with 8 cores and 5 min 59 s with 2, and each writer fault now reaches all three judged
+libraries.
+
+A clean clone with an empty HOME ran ``make`` (build, devices, the three libraries from the committed
+model files, the example path and the check at tt) in 2 min 27 s on 8 cores (commit ca8c362), 1 min
+10 s of it fetching and building the crates and 1 min 20 s the check. ``make libraries`` at commit
+488881a took 26 min 13 s on 8 workers for the three corners of nineteen cells, against 32 min 0 s at
+commit f8a7cb3 with the 5 % stop. The share of the run-stop and of the machine's load in that
+difference was not measured.
+
+The following table gives the step times of the releases before, when CI fitted tt whole and the
+sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
 the eight cells with the driver edge, the check at ss and ff and the study. Commit 767d390
 (2026-12-21) adds the eleven drive strengths, and d0ff001 the earlier stop of the chained runs and
 ``make check-corners`` without the study. Commit 2590d3f made release builds incremental, and
-a59aaa0, which holds the code of this release, took that out again. Each run had the machine's 8 cores or was pinned with
+a59aaa0 took that out again. Each run had the machine's 8 cores or was pinned with
 ``taskset``. Every run was green. Beside the 2-core run of 7928723 a 6-core run went on from its 13th
 to its 34th minute, and the 6-core and 2-core runs of 767d390 were started together, the 6-core run
 ending in the 2-core run's 24th minute. The 2-core run of d0ff001 started in the 36th minute of the
@@ -3458,7 +3542,7 @@ In its 8-core CI run (17 min 43 s, green) each fault copy still compiled all of 
 state, but the cause was not measured. The first full build was slower with it (2 min 12 s against
 1 min 51 s on one core), so the setting was taken out again in commit a59aaa0.
 
-Commit a59aaa0 holds the code of this release. Pinned to 2 cores with nothing else running, its CI run
+Commit a59aaa0 held the code of the release of the drive strengths. Pinned to 2 cores with nothing else running, its CI run
 took 57 min 50 s (green, ``SIGNOFF PASS``), with the fit in 23 min 54 s and the domain step in 5 min
 20 s, both longer than in the run of d0ff001 that shared the machine. The same fit thus took 21 min 38 s
 and 23 min 54 s in two runs, and the margin to the hour is about 2 to 5 minutes.
@@ -3471,9 +3555,10 @@ behavioural source (``V=pwl(time, ...)``), which sets none, put the input's 50 %
 beside it on other cores (2026-12-21). It was not kept, since the stop below saved more and left the
 source as ``signoff`` drives it.
 
-Two changes of this release cut CPU time before the first of these runs. An arc run that does not count
-the pin charge stops once the input has crossed 50 % and the output lies within 5 % of its rail, and a
-pin-capacitance run within 5 % after the input edge (section 2.1). Resolver 1 in ``Cargo.toml`` lets the
+Two changes of the release of the drive strengths cut CPU time before the first of these runs. An arc run
+that does not count the pin charge stopped once the input had crossed 50 % and the output lay within 5 % of
+its rail, and a pin-capacitance run within 5 % after the input edge, which this release moves to 2 %
+(section 2.1). Resolver 1 in ``Cargo.toml`` lets the
 release build share the test build's dependencies, so the release build step fell from about a minute
 to under a second on both core counts.
 
@@ -3734,14 +3819,13 @@ none fails a check:
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
-- CI pinned to 2 cores took 57 min 50 s of its 60 at commit a59aaa0 with the nineteen cells, alone on
-  the machine, 55 min 23 s at d0ff001 beside another run, and 62 min 45 s at 767d390 before the study
-  left the check at ss and ff (section 8). Those runs fitted the nineteen cells whole at tt, which took
-  21 to 25 minutes of each. CI now fits only the sample at every corner and repeats only the sample's
-  domain probes, so neither step grows with the cell list, while ``signoff`` still simulates every
-  judged library whole and grows with it. A further corner in CI adds its sample fit, domain check,
-  check and share of ``signoff``. The 42-point source of the driver edge still costs more than a ramp
-  (section 8);
+- CI pinned to 2 cores took 30 min 0 s of its 60 at commit 974dfe9, alone on the machine, against
+  57 min 50 s at a59aaa0, when it fitted the nineteen cells whole at tt (section 8). The sample fit and
+  the domain check no longer grow with the cell list, but ``signoff`` simulates every judged library
+  whole (7 min 16 s on 2 cores) and grows with the cells, and a further corner in CI adds its sample
+  fit, domain check, check and share of ``signoff``. The sizing cases, the hv devices and the level
+  shifters of architecture section 9's estimate are not in this run. The 42-point source of the driver
+  edge still costs more than a ramp (section 8);
 - CI's domain check compares s_ref, slew_min, slew_max and the edge figures of each corner with the
   committed domain file to the last digit, and the identity test holds every entry of the sample's
   fresh model file byte for byte to the committed one. This holds on this machine, where the same runs
