@@ -22,7 +22,7 @@ check_at = $(WALEF) check --corner $(1) --paths tests/cases/paths.txt \
            --model build/lib/$(1)/model.json --lib build/lib/$(1)/walef_sg13g2_$(1).lib
 
 .PHONY: all build devices domains fit lib identity delay check check-corners misses crosscheck unit signoff test \
-        libraries benchmark fit-time clean
+        libraries library-checks benchmark fit-time clean
 
 all: build devices lib delay check
 
@@ -104,11 +104,10 @@ test: unit devices domains fit lib identity delay check check-corners misses cro
 # The domain, whole fit, model file, library, miss list, effort table and
 # check summary of every corner, all to be committed. CI does not run this.
 # The fresh model file is copied into lib/model/ first, so that walef
-# liberty and walef check read the committed one as everywhere else. A check
-# that fails still leaves its summary in lib/check, so that the miss is seen.
+# liberty and walef check read the committed one as everywhere else.
 libraries: build
 	$(STAMP)
-	mkdir -p lib/model lib/misses lib/effort lib/check
+	mkdir -p lib/model lib/misses lib/effort
 	for corner in $(CORNERS); do \
 	    $(WALEF) domain --corner $$corner --cells $(CELLS) && \
 	    rm -rf build/libraries/$$corner && \
@@ -119,6 +118,17 @@ libraries: build
 	    cp build/libraries/lib/$$corner/walef_sg13g2_$$corner.lib lib/ && \
 	    cp build/libraries/$$corner/misses.txt lib/misses/$$corner.txt && \
 	    cp build/libraries/$$corner/effort.md lib/effort/$$corner.md || exit 1; \
+	done
+	$(MAKE) library-checks
+
+# The whole check of every corner, the study included, on the committed
+# model file and library, its summary committed as lib/check/<corner>.txt.
+# make libraries ends with it, and a change of the check alone needs no
+# more. A check that fails still leaves its summary, so that the miss is seen.
+library-checks: build
+	$(STAMP)
+	mkdir -p lib/check
+	for corner in $(CORNERS); do \
 	    $(WALEF) --build build/libraries check --corner $$corner --paths tests/cases/paths.txt; \
 	    checked=$$?; \
 	    cp build/libraries/$$corner/check/summary.txt lib/check/$$corner.txt && [ $$checked -eq 0 ] || exit 1; \

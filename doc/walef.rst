@@ -379,13 +379,66 @@ the earlier paths and 20 of the three paths through the drive strengths), from
      - +0.33 % (-3.02 % to +6.28 %)
 
 The one edge for both directions costs 0.23, 0.49 and 0.23 points of mean error at tt, ss and ff
-against inv_1's own edge at h = 1 for each direction. On these paths the study does not repeat the
-table of architecture section 2.4, where inv_1's h = 1 edge gave +0.9 % on 22 stages of other paths.
-Here every edge but inv_1's at h = 4 leaves the cut stages fast, and the driver edge lies only 0.4 to
-1.0 points above the ramp. The cause of the difference was not found. The whole paths moved further
-than the cut stages (section 2.3), and the pin capacitance changed between the two runs as well, so
-the share of each change in the paths was not measured. The eight-cell run of commit 61dbc84 gave
-the driver edge -4.18 %, -4.41 % and -3.86 % over its 54 stages.
+against inv_1's own edge at h = 1 for each direction. The cut stages run fast with the driver edge
+because that edge is taken into a capacitor. A capacitor draws no Miller charge, so the edge's upper
+tail is shorter than that of a node loaded by a gate input, and a stage cut from its chain sees a
+sharper input than it does there. The pin capacitance is the charge over the whole edge, which holds
+the Miller charge that a gate input draws, so in the tables each stage drives a larger load than a
+capacitor of the gate's early charge would give. Over a path the two errors cancel, since the stage
+before is slowed by the load about as much as the stage after is sped up by the edge. A stage cut from
+its chain keeps the real load of the stage after it, so it shows the edge's share alone. The cut-stage
+mean of the driver edge, -4.60 % at tt, lies near the -3.9 % that the review study of architecture
+section 2.4 found on other paths. The table of that section gives the edges that the study compared,
+into a capacitor and into one or two inv_1 gates, with the pin charge taken over the whole edge or up to
+80 % or 90 % of the swing. A gate-loaded edge with the charge cut at 80 % halves the spread of the
+whole-path error, but it gives inv_1 A a capacitance of 2.77 fF, about 1.5 times below the charge over
+the whole swing that ``signoff`` compares within a factor of 1.35, and inv_16 lies likewise. The
+capacitor edge with the charge over the whole edge therefore stays.
+
+What remains of a path's error beyond the fit belongs to the table model, which drives every stage
+with one edge from an ideal source into an ideal load, where a real driver's impedance and tail vary
+with the cell. ``walef check`` measures this floor on its own paths at every corner. Each stage of
+each path and input edge is run alone in walef's engine at the calculator's side states, driven by
+the driver edge at the slew that the stage before gave in the same sum, into a capacitor of the next
+pin's rise or fall capacitance from the model file by the edge that reaches it, the last stage into
+the path's load. The sum of the stage delays is the path as a calculator of perfect tables would time
+it. Its error against the chained run is the floor, and the calculator's error less the floor's is the
+fit's share. The following table gives the mean with the extremes in parentheses over the 28 paths
+and edges of each corner, from ``lib/check/<corner>.txt`` of ``make library-checks`` at commit
+COMMIT (102 stage runs a corner). At ss the calculator does not time ``xnor_a``, whose 15 ps input
+lies below the ss domain, so its error and the fit's share are taken over 26 rows there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - calculator error
+     - -1.04 % (-4.13 % to +1.29 %)
+     - -1.30 % (-4.14 % to +1.15 %)
+     - -0.63 % (-4.34 % to +1.56 %)
+   * - floor error
+     - -0.69 % (-3.37 % to +1.11 %)
+     - -1.00 % (-3.41 % to +0.91 %)
+     - -0.31 % (-3.44 % to +1.46 %)
+   * - fit's share, points
+     - -0.35 (-1.20 to +0.39)
+     - -0.35 (-1.19 to +0.50)
+     - -0.32 (-1.23 to +0.54)
+
+The floor lies within -3.44 % and +1.46 % at the three corners, near the -2.2 % to +1.4 % of the
+review study at tt, and the fit adds at most 1.23 points to it on any path. The largest calculator
+errors are mostly floor: ``aoi_chain`` lies at -4.13 % and -3.47 % at tt, of which the floor gives
+-3.37 % and -2.72 % and the fit -0.76 and -0.75 points, and likewise at ss and ff. The fit's share is
+negative on 19 of the 28 rows at tt, 18 of 26 at ss and 19 of 28 at ff, so the calculator lies below
+the sum of perfect tables more often than above it. It is largest in magnitude on ``example``,
+``long`` and ``sizes_mixed``, -0.66 to -1.23 points at the three corners. The unit tests of the floor hold the
+sum and errors of made-up stages given in both orders, the next pin's capacitance taken by the edge
+that reaches it with rise and fall unequal in both orders, a failed stage run failing its row with its
+reason, and one stage of nand2_1 in the engine against a deck written in the test and run by ``ngspice
+-b`` (0.005 ps apart, within 0.5 ps).
 
 2.3 Before and after
 --------------------
@@ -2121,7 +2174,8 @@ sta are each held to ngspice at the calculator's states, and the calculator's sl
 simulator's slowest over every combination, within the specification's 10 % of the whole path. The
 SDF read back must give the calculator's total within 0.1 ps. Stage figures, sta with case analysis
 alone and the table's delay at each stage's simulated input slew are reported beside them and are not
-gated. A path that names a missed arc or a cell that the library lacks is an error of the file, before
+gated. The floor of the table model and the fit's share of each path error (section 2.2) follow in
+the report and the summary, also not gated. A path that names a missed arc or a cell that the library lacks is an error of the file, before
 any chained run. A path that leaves the corner's domain, or holds a cell that the model file lacks, is
 timed by sta and ngspice alone (section 6.6).
 
@@ -3087,7 +3141,9 @@ From the commit after 767d390 on, ``make check-corners`` gives ``walef check`` t
 ``--no-study``, so CI runs the driver-edge study at tt alone, and its report says that the study was
 not run. The study is reported and not gated. It takes 376 of the 618 runs of each check, and
 section 8 gives the CI step times with and without it. ``make libraries`` still runs it at every
-corner, and section 2.2 gives its figures from there.
+corner, and section 2.2 gives its figures from there. The floor of the table model (section 2.2) is
+not part of the study and runs at every corner with or without ``--no-study``, 102 single-stage runs a
+corner, which took 5.9 s on 8 workers at tt.
 
 The calculator's states were the simulator's slowest on every path and edge of the three corners but
 two, the same two as in the run of commit 61dbc84. At ss on ``wide`` with a falling input, the
@@ -3782,7 +3838,7 @@ The following changes were made to the plan while it was built.
 ``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
 high-voltage devices, and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
 sg13g2_LevelUp and sg13g2_LevelUpInv at tt, ss and ff, which the locked ``walef_io.limits.toml`` names
-and which are not characterised yet. Twelve weaknesses stand here, with no row of their own because
+and which are not characterised yet. Eleven weaknesses stand here, with no row of their own because
 none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
@@ -3803,11 +3859,8 @@ none fails a check:
 - the calculator stays fast on ``aoi_chain`` at every corner, by 3.25 % to 4.34 % with the driver
   edge, within the 10 % bound (section 2.3). A chained stage is driven by the real output of the stage
   before and loads it with a real gate input, while the tables are measured from an ideal source into
-  an ideal load;
-- the driver-edge study of the check does not repeat the review table of architecture section 2.4. On
-  the check's own paths the driver edge leaves cut stages 4.23 % to 4.89 % fast on average, only 0.4 to
-  1.0 points above a ramp, and only inv_1's edge at h = 4 comes near the chained delay (section 2.2).
-  The cause was not found, and the choice of edge was not revisited;
+  an ideal load. The floor of the table model gives -2.36 % to -3.44 % of it and the fit 0.73 to 0.90
+  points (section 2.2), so no fit of these tables can bring it near zero;
 - under case analysis OpenSTA sets a stage's output slew to the largest over every arc into the pin,
   also over the ``when`` groups of the pin's own other states, even with the arcs from the side inputs
   disabled. This made sta up to 3.57 % slower than the calculator on the check's paths through

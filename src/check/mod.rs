@@ -6,6 +6,7 @@ pub mod adder;
 pub mod benchmark;
 pub mod chain;
 pub mod crosscheck;
+pub mod floor;
 pub mod gate;
 pub mod histogram;
 pub mod mapping;

@@ -16,6 +16,7 @@ use crate::check::gate::{error, within, BOUND};
 use crate::check::histogram::{self, PathError};
 use crate::check::mapping::{self, Mapped};
 use crate::check::sta::{self, Mode, Timed};
+use crate::check::floor;
 use crate::check::study;
 use crate::files;
 use crate::fit::bench::slot;
@@ -1085,6 +1086,24 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let times = adder::sta_adder(options.sta, options.tcl, &map_folder.join("sta"), &liberty, &mapped.verilog, &netlist)?;
     let adder = AdderResult { mapped, carry, times };
 
+    // the floor of the table model on the same states
+    let started = std::time::Instant::now();
+    let floor_paths: Vec<floor::Path> = results
+        .iter()
+        .map(|result| floor::Path {
+            label: result.label(),
+            chain: &result.chain,
+            chained: &result.spice,
+            calculator: result
+                .calculated
+                .as_ref()
+                .map(|calculated| (calculated.timing.delay(), calculated.timing.steps.iter().map(|step| step.load).collect())),
+        })
+        .collect();
+    let floor_rows = floor::run(&pool, &setting, &floor::pins(&model_file), &floor_paths);
+    let floor_runs: usize = floor_rows.iter().map(|row| row.stages.as_ref().map_or(0, Vec::len)).sum();
+    eprintln!("walef: check: floor of the table model, {floor_runs} stage runs in {:.1} s", started.elapsed().as_secs_f64());
+
     // the driver edge study on the states that sta takes
     let chained: Vec<study::Chained> =
         results.iter().map(|result| study::Chained { label: result.label(), chain: &result.chain, measured: &result.spice }).collect();
@@ -1104,6 +1123,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let sample_gated = sample_paths(&planned, &sample);
     let mut failures: Vec<String> =
         gates.iter().filter(|gate| !gate.passed()).map(|gate| format!("{}, {}: {}", gate.path, gate.what, gate.difference())).collect();
+    failures.extend(floor::failures(&floor_rows));
     if sample_gated.len() < SAMPLE_PATHS {
         failures.push(format!(
             "the calculator timed {} paths of the sample cells alone on both edges at {}, fewer than {SAMPLE_PATHS}",
@@ -1134,9 +1154,13 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let report_file: PathBuf = check_folder.join("check.txt");
     let summary_file: PathBuf = check_folder.join("summary.txt");
     let mut report = report_text(&scope, &outcome, &histograms, &misses);
-    let _ = write!(report, "\n8 Driver edge study\n\n{study_text}");
+    let _ = write!(report, "\n8 Driver edge study\n\n{study_text}\n9 Floor of the table model\n\n{}", floor::stage_text(&floor_rows));
     files::write(&report_file, &report)?;
-    let summary = format!("{}\nDriver edge study, not gated\n\n{study_text}", summary_text(&scope, &outcome));
+    let summary = format!(
+        "{}\nFloor of the table model, not gated\n\n{}\nDriver edge study, not gated\n\n{study_text}",
+        summary_text(&scope, &outcome),
+        floor::text(&floor_rows)
+    );
     files::write(&summary_file, &summary)?;
     print!("{report}");
 

@@ -18,7 +18,7 @@ The following two commands set everything up on a machine that has the tools of 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, writes every corner's whole library from the committed model files (`build/lib/<corner>/`), prints the delay of the specification's example path from `lib/model/tt.json` and runs `walef check` at tt; no cell is fitted |
-| `make test` | unit and command-line tests, the device parameters, the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
+| `make test` | unit and command-line tests, the device parameters, the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, each with the floor of the table model, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
 
 A clean clone with an empty HOME ran `make` in 2 min 27 s on 8 cores, 1 min 10 s of it fetching and building the crates (datasheet, section 8).
 
@@ -33,7 +33,9 @@ section 4.6), and unit test `committed_model_files_name_the_sources_digest` fail
 libraries`, when the checked-out sources give another. A change to the fit, its benches, engine, domain
 step, Liberty writer, deck templates, a domain file or the cell list, comments included, is therefore
 followed by `make libraries` in the same change. A change to the check, the calculator or the documents
-is not. A change that moves a number of a sample cell also fails `make identity` in CI.
+is not. A change that moves a number of a sample cell also fails `make identity` in CI. `make
+library-checks`, the last step of `make libraries`, runs the whole check of every corner on the
+committed files and writes `lib/check/<corner>.txt` again, which is all that a change of the check needs.
 
 The steps can also be run alone.
 
@@ -46,7 +48,7 @@ The steps can also be run alone.
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef identity --corner tt [--model FILE]` | `build/tt/model.json`, `lib/model/tt.json` | nothing; fails, naming each cell and the first line that differs, where an entry of the fresh fit is not byte for byte the committed one |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--model FILE] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | `lib/model/tt.json` or `--model FILE` | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
-| `walef check --corner tt [--paths tests/cases/paths.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt`, the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
+| `walef check --corner tt [--paths tests/cases/paths.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt` (with the floor of the table model stage by stage), the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt [--model FILE]` | the fit files of inv_1 and nand3_1 in `build/tt/`, and `lib/model/tt.json` or `--model FILE` for the example path | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
@@ -97,6 +99,13 @@ the proof points of the fit files of a finished fit in `build/<corner>/`, which 
 not carry: the sample's in CI and the whole fit's in `make libraries`.
 `summary.txt` gives every path and edge with the calculator, SPICE and sta totals and errors, the
 paths not timed by the calculator and why, the carry path and the result.
+
+At every corner the check also times each path and input edge as a calculator of perfect tables would:
+every stage run alone, driven by the driver edge at the slew that the stage before gave in this same
+sum, into a capacitor of the next pin's rise or fall capacitance from the model file (by the edge that
+reaches it), the last into the path's load. The report and the summary give this floor's error, the
+calculator's error and their difference, the fit's share, for every path and edge with their mean and
+extremes. They are not gated, and a stage run that fails fails its row and the check.
 
 `walef domain` finds a corner's domain over the whole cell list: s_ref (the output slew of inv_1 at
 h = 4 driven by that same slew), the slew range from s_ref / 4 to s_max (the largest output slew of any
@@ -172,6 +181,6 @@ the table, and `tests/layout.rs` fails on any import circle between files or bet
 | `src/liberty/` | the kit header reader, tables, the per-cell writer and the merge |
 | `src/fit/` | steps 1 to 3: `devices.rs`, `domain.rs`, `prepare.rs` (benches, logic and pin capacitance of a cell list), `bench.rs`, `characterise.rs` (`walef fit`), `forms.rs` (fit of the model forms), `hand.rs`, `effort.rs`, `report.rs`, `misses.rs` |
 | `src/path/` | step 5, the path calculator (`delay.rs`) |
-| `src/check/` | step 7: `paths.rs` (`walef check`), `chain.rs`, `sta.rs`, `adder.rs`, `mapping.rs`, `histogram.rs`, `gate.rs` (the 10 % path bound), `crosscheck.rs`, `benchmark.rs` |
+| `src/check/` | step 7: `paths.rs` (`walef check`), `chain.rs`, `floor.rs` (the floor of the table model), `study.rs` (the driver-edge study), `sta.rs`, `adder.rs`, `mapping.rs`, `histogram.rs`, `gate.rs` (the 10 % path bound), `crosscheck.rs`, `benchmark.rs` |
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
