@@ -405,7 +405,7 @@ the path's load. The sum of the stage delays is the path as a calculator of perf
 it. Its error against the chained run is the floor, and the calculator's error less the floor's is the
 fit's share. The following table gives the mean with the extremes in parentheses over the 28 paths
 and edges of each corner, from ``lib/check/<corner>.txt`` of ``make library-checks`` at commit
-COMMIT (102 stage runs a corner). At ss the calculator does not time ``xnor_a``, whose 15 ps input
+a14aaab (102 stage runs a corner). At ss the calculator does not time ``xnor_a``, whose 15 ps input
 lies below the ss domain, so its error and the fit's share are taken over 26 rows there.
 
 .. list-table::
