@@ -430,6 +430,13 @@ mod tests {
         let row = row_of(&path(vec![3e-15, 8e-15]), &pins);
         let reason = row.stages.unwrap_err();
         assert!(reason.contains("stage 1 is loaded by 4.0000 fF here and by 3.0000 fF in the calculator"), "{reason}");
+        // the limit of the decimal digits, just inside and just past
+        let load = 4e-15;
+        assert!(same_loads(&[load * (1.0 + 0.9e-9), 8e-15], &[load, 8e-15]).is_ok());
+        assert!(same_loads(&[load * (1.0 + 1.1e-9), 8e-15], &[load, 8e-15]).is_err());
+        assert!(same_loads(&[load * (1.0 - 1.1e-9), 8e-15], &[load, 8e-15]).is_err());
+        assert!(same_loads(&[load], &[load, 8e-15]).unwrap_err().to_string().contains("1 floor loads against 2"));
+
         let missing = row_of(&Path { calculator: None, ..path(Vec::new()) }, &Pins::new());
         assert!(missing.stages.unwrap_err().contains("no capacitance of nor2_1 pin A"));
     }
