@@ -3459,7 +3459,8 @@ The floor of the table model (section 2.2) added 102 single-stage runs to the ch
 In the clean-clone run of commit b0c16ba on 8 cores (2026-12-21) they took 5.4 s, 6.0 s and 5.2 s at
 tt, ss and ff, the check at tt 1 min 8 s, the check at ss and ff 1 min 30 s and the whole run 9 min
 13 s, green and ending in ``SIGNOFF PASS`` with 5 of 5 faults caught. It was not run pinned to 2
-cores. At the 8 cores' rate the floor costs about 1 min 10 s of CPU over the three corners.
+cores. Taken as 8 busy cores, the floor costs about 2 min 10 s of CPU over the three corners, about 1 min 5 s
+of wall time on 2 cores.
 
 A clean clone with an empty HOME ran ``make`` (build, devices, the three libraries from the committed
 model files, the example path and the check at tt) in 2 min 27 s on 8 cores (commit ca8c362), 1 min
