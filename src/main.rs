@@ -156,6 +156,29 @@ enum Command {
         #[arg(long, value_name = "FILE")]
         model: Option<PathBuf>,
     },
+    /// Drive strengths of a path's free stages by logical effort, beside every combination of sizes
+    Size {
+        /// Stages as CELL:PIN>PIN (fixed) or FAMILY:PIN>PIN (free, such as nand2:B>Y); the first must be a cell
+        #[arg(long, value_name = "STAGES")]
+        path: String,
+        /// Input slew of the first stage, in ps or ns (40ps)
+        #[arg(long)]
+        slew: String,
+        /// Load of the last stage, in fF or pF (120fF)
+        #[arg(long)]
+        load: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// Appends inverter pairs where f exceeds the domain's top or the best stage count exceeds n by two or more
+        #[arg(long)]
+        buffers: bool,
+        /// Prints the sizing as JSON
+        #[arg(long)]
+        json: bool,
+        /// Model file (default: lib/model/CORNER.json, committed)
+        #[arg(long, value_name = "FILE")]
+        model: Option<PathBuf>,
+    },
     /// Time paths by the calculator, chained ngspice and sta; map, prove and time an adder
     Check {
         #[arg(long, default_value = "tt")]
@@ -231,6 +254,10 @@ fn main() -> ExitCode {
             let request =
                 path::delay::Request { model: model.as_deref(), path: &path, slew: &slew, load: &load, states: &state, sdf: sdf.as_deref(), json };
             path::delay::run(&corner, &request)
+        }
+        Command::Size { path, slew, load, corner, buffers, json, model } => {
+            let request = path::size::Request { model: model.as_deref(), path: &path, slew: &slew, load: &load, buffers, json };
+            path::size::run(&cli.kit, &corner, &request)
         }
         Command::Check { corner, paths, adder, model, library, sample, tcl, sta, yosys, jobs, no_study } => {
             let options = check::paths::Options {

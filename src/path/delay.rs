@@ -191,7 +191,7 @@ impl Library {
         Ok(self.fit(REFERENCE)?.domain)
     }
 
-    fn fit(&self, cell: &str) -> Result<&FitFile> {
+    pub fn fit(&self, cell: &str) -> Result<&FitFile> {
         self.fits.get(cell).ok_or_else(|| anyhow!("cell {cell} has no model at corner {}", self.corner))
     }
 }

@@ -1,0 +1,921 @@
+// ============================================================================
+// size.rs    drive strengths along a path by logical effort
+// ============================================================================
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Serialize;
+
+use crate::cell::{Domain, Edge, FitFile, Rule, REFERENCE};
+use crate::fit::effort;
+use crate::fit::report;
+use crate::kit::Kit;
+use crate::model_file;
+use crate::path::delay::{self, parse_load, parse_time, short, Library, Outside, Stage, StageName, Timing, PREFIX};
+
+const PS: f64 = 1e-12;
+const FF: f64 = 1e-15;
+
+/// The most combinations of sizes that are timed; more is an error, not a sample.
+pub const MOST_COMBINATIONS: usize = 4096;
+
+/// Rounds of the ideal sizes, each taking g of the sizes nearest the last round's ideal.
+const ROUNDS: usize = 16;
+
+/// Most inverter pairs that --buffers appends.
+const MOST_PAIRS: usize = 8;
+
+// ----------------------------------------------------------------------------
+// Path text
+// ----------------------------------------------------------------------------
+
+/// A stage as `walef size` takes it: a cell (`inv_1:A>Y`) or a family (`inv:A>Y`).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Named {
+    /// Full name of the cell or of the family (`sg13g2_inv`).
+    pub name: String,
+    pub sized: bool,
+    pub input: String,
+    pub output: String,
+}
+
+impl Named {
+    pub fn label(&self) -> String {
+        format!("{}:{}>{}", short(&self.name), self.input, self.output)
+    }
+}
+
+/// The family of a cell name and its size, `sg13g2_inv_16` giving (`sg13g2_inv`, 16).
+pub fn family_of(cell: &str) -> Option<(&str, u32)> {
+    let (family, size) = cell.rsplit_once('_')?;
+    let size: u32 = size.parse().ok()?;
+    (!family.is_empty() && family != PREFIX.trim_end_matches('_')).then_some((family, size))
+}
+
+fn is_name(text: &str) -> bool {
+    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn parse_named(word: &str) -> Result<Named> {
+    let garbled = || anyhow!("'{word}' is not CELL:PIN>PIN or FAMILY:PIN>PIN, such as inv_1:A>Y or nand2:B>Y");
+    let (name, arc) = word.split_once(':').ok_or_else(garbled)?;
+    let (input, output) = arc.split_once('>').ok_or_else(garbled)?;
+    if ![name, input, output].iter().all(|part| is_name(part)) || name.ends_with('_') {
+        return Err(garbled());
+    }
+    let name = if name.starts_with(PREFIX) { name.to_string() } else { format!("{PREFIX}{name}") };
+    Ok(Named { sized: family_of(&name).is_some(), name, input: input.into(), output: output.into() })
+}
+
+/// Stages separated by white space, such as `inv_1:A>Y nand2:B>Y inv:A>Y`.
+pub fn parse_path(text: &str) -> Result<Vec<Named>> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    if words.is_empty() {
+        bail!("the path is empty: give its stages, such as 'inv_1:A>Y nand2:B>Y inv:A>Y'");
+    }
+    words
+        .iter()
+        .enumerate()
+        .map(|(index, word)| parse_named(word).with_context(|| format!("stage {} of the path", index + 1)))
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Sizes
+// ----------------------------------------------------------------------------
+
+/// One size of a stage: the cell, the mean C_in of the stage's pin, and g and
+/// p (tau units) of the pin's slowest side state, mean of rise and fall.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Size {
+    pub cell: String,
+    pub c_in: f64,
+    pub g: f64,
+    pub p: f64,
+}
+
+/// A stage with the sizes it may take; a fixed stage has one.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Slot {
+    pub label: String,
+    pub input: String,
+    pub output: String,
+    pub sizes: Vec<Size>,
+    pub free: bool,
+    /// The output moves through an earlier stage of the cell, so that the
+    /// input capacitance hardly follows the size.
+    pub two_stage: bool,
+}
+
+impl Slot {
+    fn name(&self, size: usize) -> StageName {
+        StageName { cell: self.sizes[size].cell.clone(), input: self.input.clone(), output: self.output.clone() }
+    }
+}
+
+/// g, p and C_in of one cell's pin from its fit, and whether the pin moves the
+/// output through an earlier stage.
+pub fn size_of(fit: &FitFile, input: &str, output: &str, tau: f64) -> Result<(Size, bool)> {
+    let rows = effort::table(std::slice::from_ref(fit))?;
+    let own: Vec<_> = rows.iter().filter(|row| row.arc.arc.input == input && row.arc.arc.output == output).collect();
+    let slowest = own
+        .iter()
+        .find(|row| row.slowest[2])
+        .ok_or_else(|| anyhow!("{} has no fitted arc from {input} to {output}", fit.cell))?;
+    let two_stage = own.iter().any(|row| row.arc.hand_g.values().any(|hand| hand.rule == Rule::EarlierStage));
+    let mean = &slowest.edges[2];
+    let size = Size { cell: fit.cell.clone(), c_in: slowest.arc.c_in, g: mean.slope / tau, p: mean.intercept / tau };
+    Ok((size, two_stage))
+}
+
+/// The `.subckt` names of the kit's standard-cell netlist.
+pub fn kit_cells(kit: &Kit) -> Result<Vec<String>> {
+    let path = kit.stdcell_spice();
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    Ok(text
+        .lines()
+        .filter_map(|line| {
+            let mut words = line.split_whitespace();
+            words.next().filter(|word| word.eq_ignore_ascii_case(".subckt")).and(words.next()).map(str::to_string)
+        })
+        .collect())
+}
+
+/// Families of a list of cells with their sizes in rising order.
+fn families(cells: &[&str]) -> BTreeMap<String, Vec<(u32, String)>> {
+    let mut found: BTreeMap<String, Vec<(u32, String)>> = BTreeMap::new();
+    for cell in cells {
+        if let Some((family, size)) = family_of(cell) {
+            found.entry(family.to_string()).or_default().push((size, cell.to_string()));
+        }
+    }
+    for sizes in found.values_mut() {
+        sizes.sort();
+    }
+    found
+}
+
+/// The slot of each named stage. A family with one fitted size is fixed.
+/// `kit` lists the kit's cells, to tell a family the kit lacks from one whose
+/// sizes are not fitted.
+pub fn slots(library: &Library, names: &[Named], kit: &[String]) -> Result<Vec<Slot>> {
+    let fitted = families(&library.cells());
+    let mut found = Vec::new();
+    for (index, named) in names.iter().enumerate() {
+        let at = || format!("stage {} ({})", index + 1, named.label());
+        let cells: Vec<String> = if named.sized {
+            if !library.holds(&named.name) {
+                if kit.iter().any(|cell| *cell == named.name) {
+                    bail!("{}: {} is a kit cell without a model at {}", at(), short(&named.name), library.corner);
+                }
+                bail!("{}: the kit has no cell {}", at(), short(&named.name));
+            }
+            vec![named.name.clone()]
+        } else {
+            match fitted.get(&named.name) {
+                Some(sizes) => sizes.iter().map(|(_, cell)| cell.clone()).collect(),
+                None => {
+                    let listed: Vec<&str> = fitted.keys().map(|family| short(family)).collect();
+                    let kit_families = families(&kit.iter().map(String::as_str).collect::<Vec<_>>());
+                    let kit_sizes: Vec<&str> = kit_families
+                        .get(&named.name)
+                        .map(|sizes| sizes.iter().map(|(_, cell)| short(cell)).collect())
+                        .unwrap_or_default();
+                    if kit_sizes.is_empty() {
+                        bail!("{}: the kit has no family {}; the fitted families are {}", at(), short(&named.name), listed.join(", "));
+                    }
+                    bail!(
+                        "{}: no size of family {} is fitted at {} (the kit has {}); the fitted families are {}",
+                        at(),
+                        short(&named.name),
+                        library.corner,
+                        kit_sizes.join(", "),
+                        listed.join(", ")
+                    );
+                }
+            }
+        };
+        let mut sizes = Vec::new();
+        let mut two_stage = false;
+        for cell in &cells {
+            let name = StageName { cell: cell.clone(), input: named.input.clone(), output: named.output.clone() };
+            delay::stages(library, &[name], &[]).with_context(at)?;
+            let (size, later) = size_of(library.fit(cell)?, &named.input, &named.output, library.tau).with_context(at)?;
+            two_stage |= later;
+            sizes.push(size);
+        }
+        let free = sizes.len() > 1;
+        found.push(Slot { label: named.label(), input: named.input.clone(), output: named.output.clone(), sizes, free, two_stage });
+    }
+    if found.first().is_some_and(|slot| slot.free) {
+        bail!(
+            "stage 1 ({}) is a family: the first stage must be a cell such as {}, whose input capacitance starts the path's effort",
+            found[0].label,
+            short(&found[0].sizes[0].cell)
+        );
+    }
+    Ok(found)
+}
+
+// ----------------------------------------------------------------------------
+// Effort
+// ----------------------------------------------------------------------------
+
+/// A path that no size puts inside the domain: f above the domain's top, or
+/// every combination of sizes with a stage outside it. --buffers answers it.
+#[derive(Debug)]
+pub struct Unsized(pub String);
+
+impl std::fmt::Display for Unsized {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        formatter.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Unsized {}
+
+fn is_unsized(error: &anyhow::Error) -> bool {
+    error.downcast_ref::<Unsized>().is_some()
+}
+
+/// The index of the size whose C_in lies nearest `ideal` on a log scale.
+fn nearest(sizes: &[Size], ideal: f64) -> usize {
+    let distance = |size: &Size| (size.c_in / ideal).ln().abs();
+    (0..sizes.len()).fold(0, |best, index| if distance(&sizes[index]) < distance(&sizes[best]) { index } else { best })
+}
+
+/// The sizes on either side of the ideal C_in, or the end size where the
+/// ideal lies beyond the sizes, with the note that says so.
+pub fn bracket(sizes: &[Size], ideal: f64) -> (Vec<usize>, Option<String>) {
+    let below: Vec<usize> = (0..sizes.len()).filter(|&index| sizes[index].c_in <= ideal).collect();
+    let above: Vec<usize> = (0..sizes.len()).filter(|&index| sizes[index].c_in >= ideal).collect();
+    let pick = |list: &[usize], larger: bool| {
+        list.iter().copied().fold(None, |best: Option<usize>, index| match best {
+            Some(at) if (sizes[index].c_in > sizes[at].c_in) != larger => Some(at),
+            _ => Some(index),
+        })
+    };
+    match (pick(&below, true), pick(&above, false)) {
+        (Some(low), Some(high)) if low == high => (vec![low], None),
+        (Some(low), Some(high)) => (vec![low, high], None),
+        (Some(low), None) => {
+            let size = &sizes[low];
+            (vec![low], Some(format!("ideal {:.3} fF lies above the largest size, {} at {:.3} fF, which is taken", ideal / FF, short(&size.cell), size.c_in / FF)))
+        }
+        (None, Some(high)) => {
+            let size = &sizes[high];
+            (vec![high], Some(format!("ideal {:.3} fF lies below the smallest size, {} at {:.3} fF, which is taken", ideal / FF, short(&size.cell), size.c_in / FF)))
+        }
+        (None, None) => (Vec::new(), Some("the stage has no size".into())),
+    }
+}
+
+/// The best number of stages for path effort `f_path`, with the inverter's
+/// parasitic delay p: n = ln F / ln rho, where p + rho (1 - ln rho) = 0.
+pub fn best_stages(f_path: f64, p_inv: f64) -> Result<f64> {
+    if !(p_inv.is_finite() && p_inv >= 0.0) || !(f_path.is_finite() && f_path > 0.0) {
+        bail!("no best stage count for F = {f_path} and p_inv = {p_inv}");
+    }
+    let residue = |rho: f64| p_inv + rho * (1.0 - rho.ln());
+    let (mut low, mut high) = (std::f64::consts::E, 100.0);
+    if residue(high) > 0.0 {
+        bail!("p_inv = {p_inv} gives a best stage effort above 100");
+    }
+    for _ in 0..200 {
+        let middle = 0.5 * (low + high);
+        if residue(middle) > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(f_path.ln() / (0.5 * (low + high)).ln())
+}
+
+/// One stretch: a fixed stage and the free stages after it, up to the next
+/// fixed input capacitance or the load.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Stretch {
+    /// Stages from 0, first and last inclusive.
+    pub first: usize,
+    pub last: usize,
+    pub c_start: f64,
+    pub c_end: f64,
+    pub g_path: f64,
+    pub h_path: f64,
+    pub f_path: f64,
+    pub n: usize,
+    /// Stage effort f = F^(1/n).
+    pub f: f64,
+    pub p_sum: f64,
+    pub n_best: f64,
+    /// Ideal C_in of each stage, the fixed one its own.
+    pub ideal: Vec<f64>,
+    /// Index of the size whose g and p each stage takes.
+    pub sized: Vec<usize>,
+    /// Candidate sizes of each stage.
+    pub candidates: Vec<Vec<usize>>,
+    pub notes: Vec<String>,
+}
+
+impl Stretch {
+    pub fn free(&self) -> bool {
+        self.n > 1
+    }
+
+    /// n f + P, tau units.
+    pub fn ideal_delay(&self) -> f64 {
+        self.n as f64 * self.f + self.p_sum
+    }
+}
+
+fn stretch(slots: &[Slot], first: usize, last: usize, c_end: f64, p_inv: f64) -> Result<Stretch> {
+    let n = last - first + 1;
+    let c_start = slots[first].sizes[0].c_in;
+    let mut sized: Vec<usize> = vec![0; n];
+    let mut seen: Vec<Vec<usize>> = Vec::new();
+    let (mut ideal, mut f, mut g_path) = (vec![0.0; n], 0.0, 0.0);
+    for _ in 0..ROUNDS {
+        g_path = (0..n).map(|at| slots[first + at].sizes[sized[at]].g).product::<f64>();
+        f = (g_path * c_end / c_start).powf(1.0 / n as f64);
+        let mut load = c_end;
+        for at in (0..n).rev() {
+            let slot = &slots[first + at];
+            ideal[at] = if at == 0 { c_start } else { slot.sizes[sized[at]].g * load / f };
+            load = ideal[at];
+        }
+        seen.push(sized.clone());
+        let next: Vec<usize> = (0..n).map(|at| if at == 0 { 0 } else { nearest(&slots[first + at].sizes, ideal[at]) }).collect();
+        if seen.contains(&next) {
+            break;
+        }
+        sized = next;
+    }
+    let p_sum = (0..n).map(|at| slots[first + at].sizes[sized[at]].p).sum();
+    let f_path = g_path * c_end / c_start;
+    let mut candidates = Vec::new();
+    let mut notes = Vec::new();
+    for at in 0..n {
+        let slot = &slots[first + at];
+        if !slot.free {
+            candidates.push(vec![0]);
+        } else if slot.two_stage {
+            candidates.push((0..slot.sizes.len()).collect());
+        } else {
+            let (chosen, note) = bracket(&slot.sizes, ideal[at]);
+            if let Some(note) = note {
+                notes.push(format!("stage {} ({}): {note}", first + at + 1, slot.label));
+            }
+            candidates.push(chosen);
+        }
+    }
+    Ok(Stretch {
+        first,
+        last,
+        c_start,
+        c_end,
+        g_path,
+        h_path: c_end / c_start,
+        f_path,
+        n,
+        f,
+        p_sum,
+        n_best: best_stages(f_path, p_inv)?,
+        ideal,
+        sized,
+        candidates,
+        notes,
+    })
+}
+
+/// Every stretch of a path of slots into `load`.
+pub fn stretches(slots: &[Slot], load: f64, p_inv: f64) -> Result<Vec<Stretch>> {
+    let starts: Vec<usize> = (0..slots.len()).filter(|&index| !slots[index].free).collect();
+    if starts.first() != Some(&0) {
+        bail!("the first stage must be fixed");
+    }
+    let mut found = Vec::new();
+    for (at, &first) in starts.iter().enumerate() {
+        let (last, c_end) = match starts.get(at + 1) {
+            Some(&next) => (next - 1, slots[next].sizes[0].c_in),
+            None => (slots.len() - 1, load),
+        };
+        found.push(stretch(slots, first, last, c_end, p_inv)?);
+    }
+    Ok(found)
+}
+
+// ----------------------------------------------------------------------------
+// Buffers
+// ----------------------------------------------------------------------------
+
+/// Inverter pairs to append to the last stretch: enough that F^(1/n) lies
+/// inside the domain's top, and where the best stage count exceeds n by two
+/// or more, the whole pairs of that excess, so that the polarity holds.
+pub fn pairs(stretch: &Stretch, g_inv: f64, p_inv: f64, h_max: f64) -> Result<usize> {
+    let mut for_top = 0;
+    while (stretch.f_path * g_inv.powi(2 * for_top as i32)).powf(1.0 / (stretch.n + 2 * for_top) as f64) > h_max {
+        for_top += 1;
+        if for_top > MOST_PAIRS {
+            bail!("{MOST_PAIRS} inverter pairs do not bring f below the domain's top of {h_max}");
+        }
+    }
+    let excess = best_stages(stretch.f_path, p_inv)? - stretch.n as f64;
+    let for_count = if excess >= 2.0 { (excess / 2.0).floor() as usize } else { 0 };
+    Ok(for_top.max(for_count).min(MOST_PAIRS))
+}
+
+// ----------------------------------------------------------------------------
+// Combinations
+// ----------------------------------------------------------------------------
+
+/// The product of the counts, refused above MOST_COMBINATIONS.
+pub fn count(counts: &[usize], what: &str) -> Result<usize> {
+    let mut total: usize = 1;
+    for &count in counts {
+        total = total.saturating_mul(count);
+    }
+    if total > MOST_COMBINATIONS {
+        bail!("{what}: {total} combinations of sizes, more than the {MOST_COMBINATIONS} that are timed; fix more stages");
+    }
+    Ok(total)
+}
+
+/// Every combination of one index a list, the last stage changing fastest.
+fn each(lists: &[Vec<usize>]) -> Vec<Vec<usize>> {
+    let mut found = vec![Vec::new()];
+    for list in lists {
+        found = found.into_iter().flat_map(|head| list.iter().map(move |&index| [head.clone(), vec![index]].concat())).collect();
+    }
+    found
+}
+
+/// One combination of sizes timed on both input edges.
+#[derive(Clone, Debug)]
+pub struct Timed {
+    /// Size index of each stage.
+    pub choice: Vec<usize>,
+    pub names: Vec<StageName>,
+    /// The slowest whole path for a rising and a falling input.
+    pub delays: [f64; 2],
+}
+
+impl Timed {
+    pub fn worst(&self) -> f64 {
+        self.delays[0].max(self.delays[1])
+    }
+}
+
+/// The index of the least of the values; the first where several tie.
+pub fn fastest(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (index, &value) in values.iter().enumerate() {
+        if best.is_none_or(|at| value < values[at]) {
+            best = Some(index);
+        }
+    }
+    best
+}
+
+/// The combinations that the calculator can time, and the count of those left
+/// out because a stage leaves the domain.
+pub struct Timings {
+    pub timed: Vec<Timed>,
+    pub dropped: usize,
+    pub total: usize,
+}
+
+/// Times every combination of the lists; a stage outside the domain drops the
+/// combination, and any other failure stops the run.
+pub fn time_all(library: &Library, slots: &[Slot], lists: &[Vec<usize>], slew: f64, load: f64, what: &str) -> Result<Timings> {
+    let total = count(&lists.iter().map(Vec::len).collect::<Vec<_>>(), what)?;
+    let mut prepared: Vec<Vec<Stage>> = Vec::new();
+    for slot in slots {
+        let mut sizes = Vec::new();
+        for index in 0..slot.sizes.len() {
+            sizes.push(delay::stages(library, &[slot.name(index)], &[])?.remove(0));
+        }
+        prepared.push(sizes);
+    }
+    let mut timed = Vec::new();
+    let mut dropped = 0;
+    'combination: for choice in each(lists) {
+        let stages: Vec<Stage> =
+            choice.iter().enumerate().map(|(at, &index)| Stage { name: prepared[at][index].name.clone(), fit: prepared[at][index].fit, states: prepared[at][index].states.clone() }).collect();
+        let mut delays = [0.0; 2];
+        for edge in Edge::BOTH {
+            match delay::time(&stages, edge, slew, load) {
+                Ok(timing) => delays[crate::fit::bench::slot(edge)] = timing.delay(),
+                Err(error) if error.downcast_ref::<Outside>().is_some() => {
+                    dropped += 1;
+                    continue 'combination;
+                }
+                Err(error) => return Err(error.context(format!("{what}: timing {}", names_text(&stages.iter().map(|stage| stage.name.clone()).collect::<Vec<_>>())))),
+            }
+        }
+        let names = stages.iter().map(|stage| stage.name.clone()).collect();
+        timed.push(Timed { choice, names, delays });
+    }
+    Ok(Timings { timed, dropped, total })
+}
+
+pub fn names_text(names: &[StageName]) -> String {
+    names.iter().map(StageName::label).collect::<Vec<_>>().join(" ")
+}
+
+// ----------------------------------------------------------------------------
+// Sizing
+// ----------------------------------------------------------------------------
+
+/// One stage of the effort sizing as chosen.
+#[derive(Clone, Debug, Serialize)]
+pub struct SizedStage {
+    pub stage: usize,
+    pub label: String,
+    pub cell: String,
+    pub free: bool,
+    pub g: f64,
+    pub p: f64,
+    pub ideal_c_in_ff: f64,
+    pub c_in_ff: f64,
+    pub load_ff: f64,
+    pub h: f64,
+    pub f: f64,
+    /// The stage delay on the slower input edge's path.
+    pub delay_ps: f64,
+}
+
+/// A combination as the report gives it.
+#[derive(Clone, Debug, Serialize)]
+pub struct Figure {
+    pub path: String,
+    pub rise_ps: f64,
+    pub fall_ps: f64,
+}
+
+impl Figure {
+    fn of(timed: &Timed) -> Figure {
+        Figure { path: names_text(&timed.names), rise_ps: timed.delays[0] / PS, fall_ps: timed.delays[1] / PS }
+    }
+
+    pub fn worst_ps(&self) -> f64 {
+        self.rise_ps.max(self.fall_ps)
+    }
+}
+
+/// A path sized by effort, beside the smallest sizes and the exhaustive best.
+#[derive(Clone, Debug, Serialize)]
+pub struct Sized {
+    pub path: String,
+    pub stretches: Vec<Stretch>,
+    pub stages: Vec<SizedStage>,
+    pub effort: Figure,
+    pub effort_combinations: usize,
+    pub effort_dropped: usize,
+    pub smallest: Figure,
+    pub best: Figure,
+    pub all_combinations: usize,
+    pub all_dropped: usize,
+    /// Effort sizing less the best, ps.
+    pub gap_ps: f64,
+    pub ideal_tau: f64,
+    pub ideal_ps: f64,
+    pub tau_ps: f64,
+    #[serde(skip)]
+    pub names: [Vec<StageName>; 3],
+}
+
+/// The sizes of the effort sizing, the smallest allowed and the best, as stage names.
+pub const EFFORT: usize = 0;
+pub const SMALLEST: usize = 1;
+pub const BEST: usize = 2;
+
+/// Sizes a path of slots into `load` from `slew`.
+pub fn size(library: &Library, slots: &[Slot], slew: f64, load: f64) -> Result<Sized> {
+    let domain = library.domain()?;
+    let (_, p_inv) = reference_effort(library)?;
+    let stretches = stretches(slots, load, p_inv)?;
+    for stretch in stretches.iter().filter(|stretch| stretch.free()) {
+        if stretch.f > domain.h_max {
+            return Err(Unsized(format!(
+                "stages {} to {} bear f = {:.3} each (F = {:.2} over {} stages), above the domain's top of {}; --buffers appends inverter pairs",
+                stretch.first + 1,
+                stretch.last + 1,
+                stretch.f,
+                stretch.f_path,
+                stretch.n,
+                domain.h_max
+            ))
+            .into());
+        }
+    }
+    domain_of_load(slots, load, &domain)?;
+
+    // effort candidates, then every size
+    let mut lists = Vec::new();
+    for stretch in &stretches {
+        lists.extend(stretch.candidates.iter().cloned());
+    }
+    let effort = time_all(library, slots, &lists, slew, load, "the effort sizing")?;
+    let all_lists: Vec<Vec<usize>> = slots.iter().map(|slot| (0..slot.sizes.len()).collect()).collect();
+    count(&all_lists.iter().map(Vec::len).collect::<Vec<_>>(), "every size")?;
+    let chosen = pick(&effort.timed).ok_or_else(|| {
+        Unsized(format!(
+            "no combination of the effort sizing lies inside the domain ({} of {} left out); --buffers appends inverter pairs",
+            effort.dropped, effort.total
+        ))
+    })?;
+    let all = time_all(library, slots, &all_lists, slew, load, "every size")?;
+    let best = pick(&all.timed).ok_or_else(|| anyhow!("no combination of sizes lies inside the domain"))?;
+    let smallest = smallest(slots, &all.timed).ok_or_else(|| anyhow!("no combination of sizes lies inside the domain"))?;
+
+    let stages = sized_stages(library, slots, &stretches, chosen, slew, load)?;
+    let ideal_tau: f64 = stretches.iter().map(Stretch::ideal_delay).sum();
+    Ok(Sized {
+        path: slots.iter().map(|slot| slot.label.clone()).collect::<Vec<_>>().join(" "),
+        effort: Figure::of(chosen),
+        effort_combinations: effort.total,
+        effort_dropped: effort.dropped,
+        smallest: Figure::of(smallest),
+        best: Figure::of(best),
+        all_combinations: all.total,
+        all_dropped: all.dropped,
+        gap_ps: (chosen.worst() - best.worst()) / PS,
+        ideal_tau,
+        ideal_ps: ideal_tau * library.tau / PS,
+        tau_ps: library.tau / PS,
+        names: [chosen.names.clone(), smallest.names.clone(), best.names.clone()],
+        stretches,
+        stages,
+    })
+}
+
+/// g and p of the reference inverter, mean of rise and fall.
+fn reference_effort(library: &Library) -> Result<(f64, f64)> {
+    let (size, _) = size_of(library.fit(REFERENCE)?, "A", "Y", library.tau)?;
+    Ok((size.g, size.p))
+}
+
+/// The fastest of the timed combinations by the slower input edge.
+fn pick(timed: &[Timed]) -> Option<&Timed> {
+    fastest(&timed.iter().map(Timed::worst).collect::<Vec<_>>()).map(|at| &timed[at])
+}
+
+/// The timed combination of least total input capacitance of its free stages.
+fn smallest<'a>(slots: &[Slot], timed: &'a [Timed]) -> Option<&'a Timed> {
+    let total = |combination: &Timed| -> f64 {
+        combination.choice.iter().zip(slots).filter(|(_, slot)| slot.free).map(|(&index, slot)| slot.sizes[index].c_in).sum()
+    };
+    fastest(&timed.iter().map(total).collect::<Vec<_>>()).map(|at| &timed[at])
+}
+
+/// A load that no size of the last stage can drive inside the domain's h.
+fn domain_of_load(slots: &[Slot], load: f64, domain: &Domain) -> Result<()> {
+    let Some(last) = slots.last() else { bail!("the path has no stages") };
+    let efforts: Vec<f64> = last.sizes.iter().map(|size| load / size.c_in).collect();
+    if efforts.iter().any(|&h| h >= domain.h_min * (1.0 - 1e-9) && h <= domain.h_max * (1.0 + 1e-9)) {
+        return Ok(());
+    }
+    let (low, high) = efforts.iter().fold((f64::INFINITY, 0.0_f64), |(low, high), &h| (low.min(h), high.max(h)));
+    bail!(
+        "a load of {:.3} fF puts the last stage ({}) at h {:.3} to {:.3} over its sizes, outside the domain's {} to {}",
+        load / FF,
+        last.label,
+        low,
+        high,
+        domain.h_min,
+        domain.h_max
+    )
+}
+
+/// The figures of every stage of the chosen combination.
+fn sized_stages(library: &Library, slots: &[Slot], stretches: &[Stretch], chosen: &Timed, slew: f64, load: f64) -> Result<Vec<SizedStage>> {
+    let stages = delay::stages(library, &chosen.names, &[])?;
+    let slower = if chosen.delays[0] >= chosen.delays[1] { Edge::Rise } else { Edge::Fall };
+    let timing: Timing = delay::time(&stages, slower, slew, load)?;
+    let mut found = Vec::new();
+    for (index, slot) in slots.iter().enumerate() {
+        let size = &slot.sizes[chosen.choice[index]];
+        let stretch = stretches.iter().find(|stretch| (stretch.first..=stretch.last).contains(&index)).ok_or_else(|| anyhow!("stage {} lies in no stretch", index + 1))?;
+        let c_load = match slots.get(index + 1) {
+            Some(next) => next.sizes[chosen.choice[index + 1]].c_in,
+            None => load,
+        };
+        let h = c_load / size.c_in;
+        found.push(SizedStage {
+            stage: index + 1,
+            label: slot.label.clone(),
+            cell: size.cell.clone(),
+            free: slot.free,
+            g: size.g,
+            p: size.p,
+            ideal_c_in_ff: stretch.ideal[index - stretch.first] / FF,
+            c_in_ff: size.c_in / FF,
+            load_ff: c_load / FF,
+            h,
+            f: size.g * h,
+            delay_ps: timing.steps[index].delay / PS,
+        });
+    }
+    Ok(found)
+}
+
+// ----------------------------------------------------------------------------
+// Command
+// ----------------------------------------------------------------------------
+
+/// The path as given and, where --buffers appended inverters, the buffered path.
+#[derive(Serialize)]
+pub struct Outcome {
+    pub corner: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    /// The given path sized, or why it could not be.
+    pub given: std::result::Result<Sized, String>,
+    pub appended: usize,
+    pub buffered: Option<Sized>,
+}
+
+impl Outcome {
+    /// The path to use: the buffered one where there is one.
+    pub fn last(&self) -> Option<&Sized> {
+        self.buffered.as_ref().or(self.given.as_ref().ok())
+    }
+}
+
+/// Slots of the path with `pairs` inverter pairs of the family appended.
+fn with_pairs(library: &Library, names: &[Named], pairs: usize, kit: &[String]) -> Result<Vec<Slot>> {
+    let inverter = Named { name: format!("{PREFIX}inv"), sized: false, input: "A".into(), output: "Y".into() };
+    let mut longer = names.to_vec();
+    longer.extend(std::iter::repeat_n(inverter, 2 * pairs));
+    slots(library, &longer, kit)
+}
+
+/// Sizes the path, and with `buffers` the path with inverter pairs appended:
+/// those that `pairs` asks for, and where the path as given has no size
+/// inside the domain, one pair more at a time until it has.
+pub fn outcome(library: &Library, names: &[Named], slew: f64, load: f64, buffers: bool, kit: &[String]) -> Result<Outcome> {
+    let domain = library.domain()?;
+    if slew < domain.slew_min * (1.0 - 1e-9) || slew > domain.slew_max * (1.0 + 1e-9) {
+        bail!("input slew {:.2} ps lies outside the {} domain's {:.2} ps to {:.2} ps", slew / PS, library.corner, domain.slew_min / PS, domain.slew_max / PS);
+    }
+    let slots = slots(library, names, kit)?;
+    let given = size(library, &slots, slew, load);
+    let finish = |given: Result<Sized>, appended: usize, buffered: Option<Sized>| Outcome {
+        corner: library.corner.clone(),
+        slew_ps: slew / PS,
+        load_ff: load / FF,
+        given: given.map_err(|error| format!("{error:#}")),
+        appended,
+        buffered,
+    };
+    if !buffers {
+        return Ok(finish(Ok(given?), 0, None));
+    }
+    if let Err(error) = &given {
+        if !is_unsized(error) {
+            bail!("{error:#}");
+        }
+    }
+
+    let (g_inv, p_inv) = reference_effort(library)?;
+    let stretches = stretches(&slots, load, p_inv)?;
+    let last = stretches.last().ok_or_else(|| anyhow!("the path has no stretch"))?;
+    for stretch in &stretches[..stretches.len() - 1] {
+        if stretch.free() && stretch.f > domain.h_max {
+            bail!(
+                "stages {} to {} bear f = {:.3}, above the domain's top of {}, and --buffers appends inverters only at the end of the path",
+                stretch.first + 1,
+                stretch.last + 1,
+                stretch.f,
+                domain.h_max
+            );
+        }
+    }
+    let mut count = pairs(last, g_inv, p_inv, domain.h_max)?;
+    if count == 0 && given.is_err() {
+        count = 1;
+    }
+    if count == 0 {
+        return Ok(finish(given, 0, None));
+    }
+    loop {
+        match size(library, &with_pairs(library, names, count, kit)?, slew, load) {
+            Ok(buffered) => return Ok(finish(given, 2 * count, Some(buffered))),
+            Err(error) if is_unsized(&error) && count < MOST_PAIRS => count += 1,
+            Err(error) => return Err(error.context(format!("the path with {} inverters appended", 2 * count))),
+        }
+    }
+}
+
+pub struct Request<'a> {
+    pub model: Option<&'a Path>,
+    pub path: &'a str,
+    pub slew: &'a str,
+    pub load: &'a str,
+    pub buffers: bool,
+    pub json: bool,
+}
+
+pub fn run(kit_name: &str, corner: &str, request: &Request) -> Result<()> {
+    crate::kit::corner(corner)?;
+    let names = parse_path(request.path)?;
+    let slew = parse_time(request.slew).context("--slew")?;
+    let load = parse_load(request.load).context("--load")?;
+    let model = request.model.map(Path::to_path_buf).unwrap_or_else(|| model_file::committed(corner));
+    let library = Library::read(&model, corner, &[])?;
+    let kit = kit_cells(&Kit::open(kit_name)?)?;
+    eprintln!("walef: models of {}", model.display());
+    let outcome = outcome(&library, &names, slew, load, request.buffers, &kit)?;
+    if request.json {
+        println!("{}", serde_json::to_string_pretty(&outcome)?);
+    } else {
+        print!("{}", outcome.text());
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------------
+
+impl Sized {
+    pub fn text(&self) -> String {
+        let mut rows = vec![["stage", "arc", "cell", "sized", "g", "p", "ideal C_in fF", "C_in fF", "load fF", "h", "f", "delay ps"]
+            .map(String::from)
+            .to_vec()];
+        for stage in &self.stages {
+            rows.push(vec![
+                stage.stage.to_string(),
+                stage.label.clone(),
+                short(&stage.cell).to_string(),
+                if stage.free { "free".into() } else { "fixed".into() },
+                format!("{:.3}", stage.g),
+                format!("{:.3}", stage.p),
+                format!("{:.3}", stage.ideal_c_in_ff),
+                format!("{:.3}", stage.c_in_ff),
+                format!("{:.3}", stage.load_ff),
+                format!("{:.3}", stage.h),
+                format!("{:.3}", stage.f),
+                format!("{:.2}", stage.delay_ps),
+            ]);
+        }
+        let mut text = report::columns(&rows);
+        let mut stretch_rows = vec![["stretch", "stages", "G", "H", "F", "n", "n best", "f", "P", "n f + P (tau)"].map(String::from).to_vec()];
+        for (index, stretch) in self.stretches.iter().enumerate() {
+            stretch_rows.push(vec![
+                (index + 1).to_string(),
+                format!("{} to {}", stretch.first + 1, stretch.last + 1),
+                format!("{:.3}", stretch.g_path),
+                format!("{:.3}", stretch.h_path),
+                format!("{:.3}", stretch.f_path),
+                stretch.n.to_string(),
+                format!("{:.2}", stretch.n_best),
+                format!("{:.3}", stretch.f),
+                format!("{:.3}", stretch.p_sum),
+                format!("{:.3}", stretch.ideal_delay()),
+            ]);
+        }
+        let _ = write!(text, "\n{}", report::columns(&stretch_rows));
+        for note in self.stretches.iter().flat_map(|stretch| &stretch.notes) {
+            let _ = writeln!(text, "{note}");
+        }
+        let _ = writeln!(text, "ideal delay n f + P: {:.3} tau, {:.2} ps at tau = {:.3} ps", self.ideal_tau, self.ideal_ps, self.tau_ps);
+        let figure = |name: &str, figure: &Figure| {
+            format!("{name}: {}, input rise {:.2} ps, input fall {:.2} ps", figure.path, figure.rise_ps, figure.fall_ps)
+        };
+        let _ = writeln!(text, "{} ({} combinations, {} outside the domain)", figure("effort sizing", &self.effort), self.effort_combinations, self.effort_dropped);
+        let _ = writeln!(text, "{}", figure("smallest sizes", &self.smallest));
+        let _ = writeln!(
+            text,
+            "{}; the effort sizing lies {:.2} ps ({:.2} %) above it ({} combinations, {} outside the domain)",
+            figure("best of every size", &self.best),
+            self.gap_ps,
+            100.0 * self.gap_ps / self.best.worst_ps(),
+            self.all_combinations,
+            self.all_dropped
+        );
+        text
+    }
+}
+
+impl Outcome {
+    pub fn text(&self) -> String {
+        let mut text = format!("walef size at {}: input slew {:.2} ps, load {:.3} fF\n\n", self.corner, self.slew_ps, self.load_ff);
+        match &self.given {
+            Ok(sized) => {
+                let _ = write!(text, "Path as given: {}\n\n{}", sized.path, sized.text());
+            }
+            Err(reason) => {
+                let _ = writeln!(text, "Path as given: not sized: {reason}");
+            }
+        }
+        if let Some(buffered) = &self.buffered {
+            let _ = write!(text, "\nWith {} inverters appended: {}\n\n{}", self.appended, buffered.path, buffered.text());
+        }
+        text
+    }
+}
