@@ -901,6 +901,48 @@ fn delay_prints_table_json_and_sdf() {
     assert!((json["edges"][1]["delay_ps"].as_f64().unwrap() - 57.0).abs() < 1e-9, "{json}");
 }
 
+#[test]
+fn size_refuses_bad_input() {
+    let scratch = Scratch::new("size_refuses_bad_input");
+    scratch.committed_model("tt");
+    let size = |path: &str, load: &str, more: &[&str]| {
+        let mut arguments = vec!["size", "--path", path, "--slew", "40ps", "--load", load];
+        arguments.extend(more);
+        walef_kit(&scratch, &arguments)
+    };
+    fails(size("inv_1:A>Y nand9:A>Y", "120fF", &[]), &["stage 2 (nand9:A>Y)", "the kit has no family nand9", "the fitted families are"]);
+    fails(size("inv_1:A>Y and2:A>X", "120fF", &[]), &["no size of family and2 is fitted at tt (the kit has and2_1, and2_2"]);
+    fails(size("inv_1:A>Y nand2:B>Y inv", "120fF", &[]), &["stage 3 of the path", "'inv' is not CELL:PIN>PIN or FAMILY:PIN>PIN"]);
+    fails(size("inv_1:A>Y inv_1:A>Y", "2pF", &[]), &["a load of 2000.000 fF puts the last stage (inv_1:A>Y) at h", "outside the domain's 0.25 to 8"]);
+    fails(size("inv:A>Y inv:A>Y", "120fF", &[]), &["the first stage must be a cell"]);
+    fails(size("inv_1:A>Y inv:A>Y", "120fF", &["--corner", "xx"]), &["unknown corner xx"]);
+    fails(size("inv_1:A>Y inv:A>Y", "12", &[]), &["--load", "load '12' is not a positive number"]);
+    fails(size("inv_1:A>Y inv:A>Y", "200fF", &[]), &["no combination of the effort sizing lies inside the domain", "--buffers"]);
+}
+
+#[test]
+fn size_prints_the_sizing_and_json() {
+    let scratch = Scratch::new("size_prints_the_sizing_and_json");
+    scratch.committed_model("tt");
+    let arguments = ["size", "--path", "inv_1:A>Y nand2:B>Y inv:A>Y", "--slew", "40ps", "--load", "120fF"];
+    let outcome = succeeds(walef_kit(&scratch, &arguments));
+    for needle in ["walef size at tt", "effort sizing: inv_1:A>Y nand2_", "smallest sizes:", "best of every size:", "ideal delay n f + P:"] {
+        assert!(outcome.stdout.contains(needle), "{needle}\n{}", outcome.stdout);
+    }
+    let json_arguments = [&arguments[..], &["--json"]].concat();
+    let outcome = succeeds(walef_kit(&scratch, &json_arguments));
+    let json: serde_json::Value = serde_json::from_str(&outcome.stdout).unwrap_or_else(|error| panic!("{error}: {}", outcome.stdout));
+    let given = &json["given"]["Ok"];
+    assert_eq!(given["stages"].as_array().unwrap().len(), 3, "{json}");
+    assert_eq!(given["stages"][0]["cell"], "sg13g2_inv_1");
+    assert!(given["effort"]["rise_ps"].as_f64().unwrap() > 0.0, "{json}");
+
+    // inv_1 then an inverter into 200 fF needs the buffers at tt
+    let buffered = ["size", "--path", "inv_1:A>Y inv:A>Y", "--slew", "40ps", "--load", "200fF", "--buffers"];
+    let outcome = succeeds(walef_kit(&scratch, &buffered));
+    assert!(outcome.stdout.contains("Path as given: not sized") && outcome.stdout.contains("inverters appended"), "{}", outcome.stdout);
+}
+
 // ----------------------------------------------------------------------------
 // Check
 // ----------------------------------------------------------------------------

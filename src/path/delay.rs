@@ -886,7 +886,7 @@ pub(crate) mod tests {
         Worst { ratio, percent: 5.4 * ratio, ps: 3.1, h: 2.39, slew: 66e-12, source: "table".into(), kind: PointKind::Midpoint }
     }
 
-    fn edge(delay: Model, slew: Model) -> EdgeFit {
+    pub(crate) fn edge(delay: Model, slew: Model) -> EdgeFit {
         EdgeFit { delay, slew, delay_worst: worst(0.5), slew_worst: worst(0.4), accepted: true }
     }
 
@@ -912,13 +912,13 @@ pub(crate) mod tests {
         (edge(delay_line(rise, 0.0, 0.0), out.clone()), edge(delay_line(fall, 0.0, 0.0), out))
     }
 
-    fn arc(input: &str, sense: Sense, side: &[(&str, bool)], c_in_ff: f64, (rise, fall): (EdgeFit, EdgeFit)) -> ArcFit {
+    pub(crate) fn arc(input: &str, sense: Sense, side: &[(&str, bool)], c_in_ff: f64, (rise, fall): (EdgeFit, EdgeFit)) -> ArcFit {
         made_up_arc(input, sense, side, rise, fall, c_in_ff * FF)
     }
 
     /// A fit file at tt over h 0.25 to 8 and slew 10 ps to 400 ps, s_ref 40 ps.
     /// Inputs as (name, rise fF, fall fF).
-    fn fit_file(cell: &str, inputs: &[(&str, f64, f64)], arcs: Vec<ArcFit>) -> FitFile {
+    pub(crate) fn fit_file(cell: &str, inputs: &[(&str, f64, f64)], arcs: Vec<ArcFit>) -> FitFile {
         let pins = inputs
             .iter()
             .map(|(name, rise, fall)| InputPin { name: name.to_string(), rise_capacitance: rise * FF, fall_capacitance: fall * FF })

@@ -482,6 +482,7 @@ pub fn fastest(values: &[f64]) -> Option<usize> {
 
 /// The combinations that the calculator can time, and the count of those left
 /// out because a stage leaves the domain.
+#[derive(Debug)]
 pub struct Timings {
     pub timed: Vec<Timed>,
     pub dropped: usize,
@@ -680,7 +681,7 @@ fn domain_of_load(slots: &[Slot], load: f64, domain: &Domain) -> Result<()> {
         return Ok(());
     }
     let (low, high) = efforts.iter().fold((f64::INFINITY, 0.0_f64), |(low, high), &h| (low.min(h), high.max(h)));
-    bail!(
+    Err(Unsized(format!(
         "a load of {:.3} fF puts the last stage ({}) at h {:.3} to {:.3} over its sizes, outside the domain's {} to {}",
         load / FF,
         last.label,
@@ -688,7 +689,8 @@ fn domain_of_load(slots: &[Slot], load: f64, domain: &Domain) -> Result<()> {
         high,
         domain.h_min,
         domain.h_max
-    )
+    ))
+    .into())
 }
 
 /// The figures of every stage of the chosen combination.
@@ -728,7 +730,7 @@ fn sized_stages(library: &Library, slots: &[Slot], stretches: &[Stretch], chosen
 // ----------------------------------------------------------------------------
 
 /// The path as given and, where --buffers appended inverters, the buffered path.
-#[derive(Serialize)]
+#[derive(Debug, Serialize)]
 pub struct Outcome {
     pub corner: String,
     pub slew_ps: f64,
@@ -917,5 +919,324 @@ impl Outcome {
             let _ = write!(text, "\nWith {} inverters appended: {}\n\n{}", self.appended, buffered.path, buffered.text());
         }
         text
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{ArcFit, HandG, Sense};
+    use crate::model::{delay_line, slew_square};
+    use crate::path::delay::tests::{arc, edge, fit_file, inverter};
+
+    fn close(value: f64, wanted: f64, tolerance: f64) -> bool {
+        (value - wanted).abs() <= tolerance
+    }
+
+    fn sizes(c_in_ff: &[f64], g: f64, p: f64) -> Vec<Size> {
+        c_in_ff.iter().enumerate().map(|(index, c)| Size { cell: format!("sg13g2_made_{}", index + 1), c_in: c * FF, g, p }).collect()
+    }
+
+    fn slot(label: &str, sizes: Vec<Size>) -> Slot {
+        Slot { label: label.into(), input: "A".into(), output: "Y".into(), free: sizes.len() > 1, two_stage: false, sizes }
+    }
+
+    // A straight delay c0 + c1 C (ps, fF) on both edges with a 30 ps output slew.
+    fn straight(c0: f64, c1: f64) -> (crate::cell::EdgeFit, crate::cell::EdgeFit) {
+        let out = slew_square(900.0, 0.0);
+        (edge(delay_line(c0, c1, 0.0), out.clone()), edge(delay_line(c0, c1, 0.0), out))
+    }
+
+    /// A made-up cell of pin A to output Y at `c_in_ff`, its g taken through an
+    /// earlier stage where `two_stage`.
+    fn cell(name: &str, c_in_ff: f64, (c0, c1): (f64, f64), sense: Sense, two_stage: bool) -> FitFile {
+        let mut made: ArcFit = arc("A", sense, &[], c_in_ff, straight(c0, c1));
+        if two_stage {
+            let hand = HandG { g: 1.0, rule: Rule::EarlierStage };
+            made.hand_g = Edge::BOTH.into_iter().map(|edge| (edge, hand)).collect();
+        }
+        fit_file(name, &[("A", c_in_ff, c_in_ff)], vec![made])
+    }
+
+    fn names(text: &str) -> Vec<Named> {
+        parse_path(text).unwrap()
+    }
+
+    fn kit() -> Vec<String> {
+        ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_mux2_1", "sg13g2_mux2_2", "sg13g2_and2_1", "sg13g2_and2_2"].map(String::from).to_vec()
+    }
+
+    // ------------------------------------------------------------------------
+    // Effort by hand
+    // ------------------------------------------------------------------------
+
+    // A fixed stage of 2 fF (g 1, p 1) and three free single-stage stages, g
+    // 4/3, 5/3 and 1 with p 2, 2 and 1, into 200 fF. G = 20/9, H = 100, F =
+    // 2000/9 = 222.22, f = F^(1/4) = 3.86097. From the end: stage 4 200 / f =
+    // 51.800 fF, stage 3 (5/3) 51.800 / f = 22.361 fF, stage 2 (4/3) 22.361 / f
+    // = 7.7219 fF, and stage 1 would be 7.7219 / f = 2.000 fF, its own C_in.
+    // Delay n f + P = 4 (3.86097) + 6 = 21.444 tau. With p_inv = 1, rho =
+    // 3.59112 and n best = ln F / ln rho = 4.2267. The candidates bracket each ideal.
+    #[test]
+    fn three_free_stages_by_hand() {
+        let slots = vec![
+            slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
+            slot("first:A>Y", sizes(&[2.5, 5.0, 10.0, 20.0], 4.0 / 3.0, 2.0)),
+            slot("second:A>Y", sizes(&[3.0, 6.0, 12.0, 24.0, 48.0], 5.0 / 3.0, 2.0)),
+            slot("third:A>Y", sizes(&[4.0, 8.0, 16.0, 32.0, 64.0], 1.0, 1.0)),
+        ];
+        let found = stretches(&slots, 200.0 * FF, 1.0).unwrap();
+        assert_eq!(found.len(), 1);
+        let stretch = &found[0];
+        assert_eq!((stretch.first, stretch.last, stretch.n), (0, 3, 4));
+        assert!(close(stretch.g_path, 20.0 / 9.0, 1e-12) && close(stretch.h_path, 100.0, 1e-9), "{stretch:?}");
+        assert!(close(stretch.f_path, 222.2222, 1e-3) && close(stretch.f, 3.86097, 1e-5), "{stretch:?}");
+        let ideal: Vec<f64> = stretch.ideal.iter().map(|c| c / FF).collect();
+        for (found, wanted) in ideal.iter().zip([2.0, 7.7219, 22.361, 51.800]) {
+            assert!(close(*found, wanted, 1e-3), "{ideal:?}");
+        }
+        assert!(close(stretch.p_sum, 6.0, 1e-12) && close(stretch.ideal_delay(), 21.444, 1e-3), "{stretch:?}");
+        assert!(close(stretch.n_best, 4.2267, 1e-4), "{}", stretch.n_best);
+        assert_eq!(stretch.candidates, vec![vec![0], vec![1, 2], vec![2, 3], vec![3, 4]]);
+        assert!(stretch.notes.is_empty());
+    }
+
+    #[test]
+    fn stretches_split_at_fixed_stages() {
+        // a fixed stage in the middle ends the first stretch at its C_in
+        let slots = vec![
+            slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
+            slot("free:A>Y", sizes(&[2.0, 4.0, 8.0], 1.0, 1.0)),
+            slot("middle:A>Y", sizes(&[8.0], 2.0, 3.0)),
+            slot("free:A>Y", sizes(&[2.0, 4.0, 8.0, 16.0], 1.0, 1.0)),
+        ];
+        let found = stretches(&slots, 64.0 * FF, 1.0).unwrap();
+        assert_eq!(found.iter().map(|s| (s.first, s.last)).collect::<Vec<_>>(), vec![(0, 1), (2, 3)]);
+        // 2 fF to 8 fF over g 1 and 1: f = 2, stage 2 ideal 4 fF; 8 fF to 64 fF over g 2 and 1: f = 4, stage 4 ideal 16 fF
+        assert!(close(found[0].f, 2.0, 1e-12) && close(found[0].ideal[1] / FF, 4.0, 1e-9));
+        assert!(close(found[1].f, 4.0, 1e-12) && close(found[1].ideal[1] / FF, 16.0, 1e-9));
+        assert_eq!(found[0].candidates, vec![vec![0], vec![1]]);
+
+        // a stretch with no free stage is the fixed stage alone into the next
+        let fixed = vec![slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)), slot("middle:A>Y", sizes(&[8.0], 2.0, 3.0))];
+        let found = stretches(&fixed, 40.0 * FF, 1.0).unwrap();
+        assert_eq!(found.len(), 2);
+        assert!(!found[0].free() && found[0].n == 1 && close(found[0].f, 4.0, 1e-12), "{:?}", found[0]);
+        assert!(close(found[1].f, 10.0, 1e-12) && found[1].candidates == vec![vec![0]]);
+
+        assert!(stretches(&[slot("free:A>Y", sizes(&[2.0, 4.0], 1.0, 1.0))], 8.0 * FF, 1.0).is_err());
+    }
+
+    #[test]
+    fn ideal_past_the_end_sizes() {
+        let range = sizes(&[2.0, 4.0, 8.0], 1.0, 1.0);
+        let (chosen, note) = bracket(&range, 20.0 * FF);
+        assert_eq!(chosen, vec![2]);
+        assert!(note.unwrap().contains("lies above the largest size, made_3 at 8.000 fF"));
+        let (chosen, note) = bracket(&range, 1.0 * FF);
+        assert_eq!(chosen, vec![0]);
+        assert!(note.unwrap().contains("lies below the smallest size, made_1 at 2.000 fF"));
+        assert_eq!(bracket(&range, 5.0 * FF), (vec![1, 2], None));
+        assert_eq!(bracket(&range, 4.0 * FF), (vec![1], None));
+        // the sizes in another order give the same cells
+        let reversed: Vec<Size> = range.iter().rev().cloned().collect();
+        assert_eq!(bracket(&reversed, 5.0 * FF), (vec![1, 0], None));
+
+        // the note names the stage in its stretch
+        let slots = vec![slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)), slot("free:A>Y", range)];
+        let found = stretches(&slots, 200.0 * FF, 1.0).unwrap();
+        assert_eq!(found[0].candidates[1], vec![2]);
+        assert!(found[0].notes[0].starts_with("stage 2 (free:A>Y): ideal"), "{:?}", found[0].notes);
+    }
+
+    // ------------------------------------------------------------------------
+    // Two-stage family
+    // ------------------------------------------------------------------------
+
+    // mux2_1 and mux2_2 at the same 2.9 fF: d = 40 + 4 C against 50 + 2 C (ps,
+    // fF), equal at 5 fF. Into 2 fF mux2_1 gives 48 ps against 54 ps; into
+    // 20 fF mux2_2 gives 90 ps against 120 ps.
+    #[test]
+    fn two_stage_family_by_the_load() {
+        let fits = vec![
+            inverter(),
+            cell("sg13g2_mux2_1", 2.9, (40.0, 4.0), Sense::PositiveUnate, true),
+            cell("sg13g2_mux2_2", 2.9, (50.0, 2.0), Sense::PositiveUnate, true),
+        ];
+        let library = Library::new("tt", fits).unwrap();
+        let path = names("inv_1:A>Y mux2:A>Y");
+        let slots = slots(&library, &path, &kit()).unwrap();
+        assert!(slots[1].free && slots[1].two_stage);
+        let heavy = outcome(&library, &path, 40e-12, 20.0 * FF, false, &kit()).unwrap();
+        let heavy = heavy.given.unwrap();
+        assert_eq!(heavy.stages[1].cell, "sg13g2_mux2_2");
+        assert_eq!(heavy.effort_combinations, 2);
+        let light = outcome(&library, &path, 40e-12, 2.0 * FF, false, &kit()).unwrap().given.unwrap();
+        assert_eq!(light.stages[1].cell, "sg13g2_mux2_1");
+        // the stage delays of the choice, 90 ps and 48 ps
+        assert!(close(heavy.stages[1].delay_ps, 90.0, 1e-6) && close(light.stages[1].delay_ps, 48.0, 1e-6));
+        assert!(close(heavy.gap_ps, 0.0, 1e-9));
+    }
+
+    // ------------------------------------------------------------------------
+    // Limits
+    // ------------------------------------------------------------------------
+
+    /// inv_1 of 2.1 fF, and the free family big of two sizes.
+    fn family_library(big: &[(f64, (f64, f64))]) -> Library {
+        let mut fits = vec![inverter()];
+        for (index, (c_in, line)) in big.iter().enumerate() {
+            fits.push(cell(&format!("sg13g2_big_{}", index + 1), *c_in, *line, Sense::NegativeUnate, false));
+        }
+        Library::new("tt", fits).unwrap()
+    }
+
+    #[test]
+    fn h_on_the_domain_top_is_kept_and_past_it_dropped() {
+        // inv_1 (2.1 fF) drives big_1 at exactly h = 8.0 and big_2 at 8.01
+        let library = family_library(&[(16.8, (10.0, 1.0)), (16.821, (10.0, 1.0))]);
+        let slots = slots(&library, &names("inv_1:A>Y big:A>Y"), &kit()).unwrap();
+        let timings = time_all(&library, &slots, &[vec![0], vec![0, 1]], 40e-12, 20.0 * FF, "test").unwrap();
+        assert_eq!((timings.total, timings.dropped, timings.timed.len()), (2, 1, 1));
+        assert_eq!(timings.timed[0].names[1].cell, "sg13g2_big_1");
+    }
+
+    #[test]
+    fn at_most_4096_combinations() {
+        assert_eq!(count(&[64, 64], "test").unwrap(), 4096);
+        assert!(count(&[17, 241], "test").unwrap_err().to_string().contains("4097 combinations"));
+        assert!(count(&[usize::MAX, 2], "test").is_err());
+
+        // twelve free stages of two sizes: 4096 combinations, all timed
+        let library = family_library(&[(2.1, (10.0, 1.0)), (4.2, (10.0, 0.5))]);
+        let text = ["inv_1:A>Y"].into_iter().chain(std::iter::repeat_n("big:A>Y", 12)).collect::<Vec<_>>().join(" ");
+        let slots = slots(&library, &names(&text), &kit()).unwrap();
+        let mut lists: Vec<Vec<usize>> = vec![vec![0]];
+        lists.extend(std::iter::repeat_n(vec![0, 1], 12));
+        let timings = time_all(&library, &slots, &lists, 40e-12, 4.2 * FF, "test").unwrap();
+        assert_eq!((timings.total, timings.timed.len(), timings.dropped), (4096, 4096, 0));
+
+        // one more combination is refused before any timing
+        let over: Vec<Vec<usize>> = vec![(0..17).collect(), (0..241).collect()];
+        let error = time_all(&library, &slots[..2], &over, 40e-12, 4.2 * FF, "test").unwrap_err().to_string();
+        assert!(error.contains("4097 combinations"), "{error}");
+    }
+
+    #[test]
+    fn fastest_in_either_order() {
+        assert_eq!(fastest(&[5.0, 3.0, 4.0]), Some(1));
+        assert_eq!(fastest(&[4.0, 3.0, 5.0]), Some(1));
+        assert_eq!(fastest(&[3.0, 5.0]), Some(0));
+        assert_eq!(fastest(&[5.0, 3.0]), Some(1));
+        assert_eq!(fastest(&[3.0, 3.0]), Some(0));
+        assert_eq!(fastest(&[]), None);
+    }
+
+    // ------------------------------------------------------------------------
+    // Buffers
+    // ------------------------------------------------------------------------
+
+    fn stretch_of(f_path: f64, n: usize) -> Stretch {
+        Stretch {
+            first: 0,
+            last: n - 1,
+            c_start: 1.0,
+            c_end: f_path,
+            g_path: 1.0,
+            h_path: f_path,
+            f_path,
+            n,
+            f: f_path.powf(1.0 / n as f64),
+            p_sum: n as f64,
+            n_best: 0.0,
+            ideal: vec![1.0; n],
+            sized: vec![0; n],
+            candidates: vec![vec![0]; n],
+            notes: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn pairs_for_the_domain_top_and_the_best_count() {
+        // two stages at f = 8.01 and 7.99, h_max = 8: one pair and none
+        assert_eq!(pairs(&stretch_of(8.01 * 8.01, 2), 1.0, 1.0, 8.0).unwrap(), 1);
+        assert_eq!(pairs(&stretch_of(7.99 * 7.99, 2), 1.0, 1.0, 8.0).unwrap(), 0);
+        // n best exceeding n = 2 by 1.5, 2.5, 3.5 and 4.5 (rho = 3.59112 for
+        // p_inv = 1, F = rho^(n + k)), with a top that does not bind
+        let rho: f64 = 3.591121476668622;
+        let appended: Vec<usize> = [1.5, 2.5, 3.5, 4.5].iter().map(|k| pairs(&stretch_of(rho.powf(2.0 + k), 2), 1.0, 1.0, 1e6).unwrap()).collect();
+        assert_eq!(appended, vec![0, 1, 1, 2]);
+        // a g below 1 on the appended inverters needs fewer
+        assert_eq!(pairs(&stretch_of(8.01 * 8.01, 2), 0.9, 1.0, 8.0).unwrap(), 1);
+        assert!(pairs(&stretch_of(1e40, 1), 1.0, 1.0, 8.0).is_err());
+    }
+
+    #[test]
+    fn best_stage_count() {
+        // p_inv = 0 gives rho = e, so n = ln F
+        assert!(close(best_stages(std::f64::consts::E.powi(3), 0.0).unwrap(), 3.0, 1e-9));
+        assert!(close(best_stages(2000.0 / 9.0, 1.0).unwrap(), 4.2267, 1e-4));
+        assert!(best_stages(-1.0, 1.0).is_err() && best_stages(10.0, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn buffers_where_no_size_fits() {
+        // inv_1 (2.1 fF) then an inverter into 200 fF: only inv_16 drives the
+        // load at h 8 or less (5.95), and inv_1 drives it at h = 16, so no
+        // combination is timed without buffers
+        let mut fits = vec![inverter()];
+        for (size, c_in) in [(2, 4.2), (4, 8.4), (8, 16.8), (16, 33.6)] {
+            fits.push(cell(&format!("sg13g2_inv_{size}"), c_in, (8.0, 6.0 / c_in), Sense::NegativeUnate, false));
+        }
+        let library = Library::new("tt", fits).unwrap();
+        let path = names("inv_1:A>Y inv:A>Y");
+        let error = format!("{:#}", outcome(&library, &path, 40e-12, 200.0 * FF, false, &kit()).unwrap_err());
+        assert!(error.contains("--buffers"), "{error}");
+        let found = outcome(&library, &path, 40e-12, 200.0 * FF, true, &kit()).unwrap();
+        assert!(found.given.as_ref().unwrap_err().contains("above the domain's top of 8"), "{:?}", found.given);
+        assert_eq!(found.appended, 2);
+        let buffered = found.buffered.as_ref().unwrap();
+        assert_eq!(found.appended % 2, 0);
+        assert_eq!(buffered.stages.len(), 2 + found.appended);
+        assert!(buffered.stages.iter().all(|stage| stage.h <= 8.0 + 1e-9));
+        assert_eq!(found.last().unwrap().path, buffered.path);
+    }
+
+    // ------------------------------------------------------------------------
+    // Bad input
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn bad_paths_are_refused() {
+        let library = family_library(&[(2.1, (10.0, 1.0)), (4.2, (10.0, 0.5))]);
+        let error = |text: &str| format!("{:#}", slots(&library, &names(text), &kit()).unwrap_err());
+        let unknown = error("inv_1:A>Y nand9:A>Y");
+        assert!(unknown.contains("stage 2") && unknown.contains("the kit has no family nand9") && unknown.contains("big"), "{unknown}");
+        let unfitted = error("inv_1:A>Y and2:A>X");
+        assert!(unfitted.contains("no size of family and2 is fitted at tt (the kit has and2_1, and2_2)"), "{unfitted}");
+        assert!(error("inv_1:A>Y and2_1:A>X").contains("and2_1 is a kit cell without a model at tt"));
+        assert!(error("inv_1:A>Y inv_3:A>Y").contains("the kit has no cell inv_3"));
+        assert!(error("big:A>Y inv_1:A>Y").contains("the first stage must be a cell"));
+        assert!(error("inv_1:A>Y big:B>Y").contains("stage 2"));
+        for garbled in ["", "inv_1", "inv_1:A", "inv:A>", "inv_:A>Y", ":A>Y", "inv-1:A>Y", "inv_1:A>Y nand2:B>Y>Z"] {
+            assert!(parse_path(garbled).is_err(), "{garbled:?}");
+        }
+        assert_eq!(names("inv:A>Y")[0], Named { name: "sg13g2_inv".into(), sized: false, input: "A".into(), output: "Y".into() });
+        assert!(names("sg13g2_inv_16:A>Y")[0].sized);
+        assert_eq!(family_of("sg13g2_inv_16"), Some(("sg13g2_inv", 16)));
+        assert_eq!(family_of("sg13g2_inv"), None);
+
+        // a load that no size of the last stage drives inside h 0.25 to 8
+        let path = names("inv_1:A>Y big:A>Y");
+        let far = format!("{:#}", outcome(&library, &path, 40e-12, 100.0 * FF, false, &kit()).unwrap_err());
+        assert!(far.contains("a load of 100.000 fF puts the last stage (big:A>Y) at h 23.810 to 47.619"), "{far}");
+        let near = format!("{:#}", outcome(&library, &path, 40e-12, 0.4 * FF, false, &kit()).unwrap_err());
+        assert!(near.contains("outside the domain's 0.25 to 8"), "{near}");
+        let slow = format!("{:#}", outcome(&library, &path, 500e-12, 4.0 * FF, false, &kit()).unwrap_err());
+        assert!(slow.contains("input slew 500.00 ps lies outside"), "{slow}");
     }
 }
