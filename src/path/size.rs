@@ -624,9 +624,14 @@ pub fn size(library: &Library, slots: &[Slot], slew: f64, load: f64) -> Result<S
     let all_lists: Vec<Vec<usize>> = slots.iter().map(|slot| (0..slot.sizes.len()).collect()).collect();
     count(&all_lists.iter().map(Vec::len).collect::<Vec<_>>(), "every size")?;
     let chosen = pick(&effort.timed).ok_or_else(|| {
+        let efforts: Vec<String> = stretches.iter().filter(|stretch| stretch.free()).map(|stretch| format!("{:.3}", stretch.f)).collect();
         Unsized(format!(
-            "no combination of the effort sizing lies inside the domain ({} of {} left out); --buffers appends inverter pairs",
-            effort.dropped, effort.total
+            "no combination of the effort sizing lies inside the domain ({} of {} left out, f = {} against the top of {}); \
+             --buffers appends inverter pairs",
+            effort.dropped,
+            effort.total,
+            efforts.join(", "),
+            domain.h_max
         ))
     })?;
     let all = time_all(library, slots, &all_lists, slew, load, "every size")?;

@@ -48,6 +48,7 @@ The steps can also be run alone.
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef identity --corner tt [--model FILE]` | `build/tt/model.json`, `lib/model/tt.json` | nothing; fails, naming each cell and the first line that differs, where an entry of the fresh fit is not byte for byte the committed one |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--model FILE] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | `lib/model/tt.json` or `--model FILE` | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
+| `walef size --path 'inv_1:A>Y nand2:B>Y inv:A>Y' --slew 40ps --load 120fF [--corner tt] [--model FILE] [--buffers] [--json]` | `lib/model/tt.json` or `--model FILE`, the kit's cell list | the effort sizing of every free stage, the smallest sizes and the best of every combination, timed by the calculator |
 | `walef check --corner tt [--paths tests/cases/paths.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt` (with the floor of the table model stage by stage), the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt [--model FILE]` | the fit files of inv_1 and nand3_1 in `build/tt/`, and `lib/model/tt.json` or `--model FILE` for the example path | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
@@ -65,6 +66,23 @@ the fit, naming each missed arc edge with its measured error, and a stage whose 
 outside the fitted domain; nothing is extrapolated. `--sdf FILE` writes the stage delays as SDF 3.0,
 one file for each input edge, with instances `stage1`, `stage2`, ... and the `COND` of each stage's
 state. Times are given in ps or ns and loads in fF or pF.
+
+`walef size` chooses the drive strength of every stage that the path names by its family alone
+(`inv`, `buf`, `nand2`, `nor2`, `mux2`) by logical effort. A stage named with its size, or whose family
+has one fitted size, is fixed, and the first stage must be a cell. Each stretch between fixed input
+capacitances, or from the last fixed one to the load, bears f = F^(1/n) a stage with F = G·H, every size
+keeping its own g and p (the mean of rise and fall of its slowest side state). A single-stage family
+offers the two sizes on either side of the ideal input capacitance, worked back from the end, and a
+two-stage family (buf, mux2) every size. The calculator times every combination of these candidates
+on both input edges and keeps the fastest by the slower edge. A combination with a stage outside the
+domain is dropped and counted. The report gives each stage's cell, g, p, ideal and chosen C_in, h, f
+and delay, each stretch's G, H, F, n, the best stage count n̂ from F and inv_1's p, f and n·f + P, and
+the path timed with the effort sizing, with the smallest sizes that the domain allows, and with the
+best of every combination of sizes (at most 4096, more is an error) with its gap to the effort
+sizing. Where f exceeds the domain's top of h, n̂ exceeds n by two or more, or no combination lies
+inside the domain, `--buffers` appends inverter pairs at the end and reports both paths; without it
+such a path is an error that names f. An unknown family, one whose sizes are not fitted, a garbled
+path or a load that no size of the last stage drives inside the domain is refused before any timing.
 
 `walef check` times every path of `tests/cases/paths.txt` (one a line: name, slew, load and stages)
 for both input edges three ways: by the calculator, by ngspice on the kit netlists chained in one deck
@@ -180,7 +198,7 @@ the table, and `tests/layout.rs` fails on any import circle between files or bet
 | `src/spice/` | ngspice in process (`ffi.rs`, `engine.rs`, `pool.rs`, `wave.rs`) and separate `ngspice -b` runs (`batch.rs`) |
 | `src/liberty/` | the kit header reader, tables, the per-cell writer and the merge |
 | `src/fit/` | steps 1 to 3: `devices.rs`, `domain.rs`, `prepare.rs` (benches, logic and pin capacitance of a cell list), `bench.rs`, `characterise.rs` (`walef fit`), `forms.rs` (fit of the model forms), `hand.rs`, `effort.rs`, `report.rs`, `misses.rs` |
-| `src/path/` | step 5, the path calculator (`delay.rs`) |
+| `src/path/` | step 5, the path calculator (`delay.rs`) and sizing by effort (`size.rs`) |
 | `src/check/` | step 7: `paths.rs` (`walef check`), `chain.rs`, `floor.rs` (the floor of the table model), `study.rs` (the driver-edge study), `sta.rs`, `adder.rs`, `mapping.rs`, `histogram.rs`, `gate.rs` (the 10 % path bound), `crosscheck.rs`, `benchmark.rs` |
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
