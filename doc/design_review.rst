@@ -429,9 +429,8 @@ is not built yet names its pending row.
 
 These findings come from a review of the plan's changed sections on a gate-shaped driver edge, the
 check at every corner, eleven drive strengths and sizing by effort, after every timed path of the
-three corners came out fast against the chained kit netlists. Of these parts the driver edge (6.6),
-the check at every corner (6.2) and the drive strengths (6.1, 6.4) are built, and each row of sizing
-names what stands for it now.
+three corners came out fast against the chained kit netlists. Every part is built: the driver edge
+(6.6), the check at every corner (6.2), the drive strengths (6.1, 6.4) and sizing by effort (6.3, 6.5).
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +469,16 @@ names what stands for it now.
      - medium-high
      - Candidates that leave h = 0.25 to 8 are dropped and counted, and ``--buffers`` appends
        inverter pairs until the stage effort lies inside the domain.
-     - Not built yet: sizing stands on ``signoff/pending`` as ``walef-spec:sizing``.
+     - ``walef size`` drops and counts every combination with a stage outside the domain. With the
+       fitted figures the case has f = 7.291 at tt (inv_1's C_in is 3.222 fF and the larger
+       inverters' g 0.847 to 0.918), below 8, and still no combination lies inside, so ``--buffers``
+       also appends a pair where none does (datasheet, section 9). Unit tests
+       ``h_on_the_domain_top_is_kept_and_past_it_dropped`` (h = 8.0 kept, 8.01 dropped),
+       ``pairs_for_the_domain_top_and_the_best_count`` and ``buffers_where_no_size_fits``, command-line
+       tests ``size_refuses_bad_input`` and ``size_prints_the_sizing_and_json`` (the case itself at tt,
+       refused without ``--buffers`` and sized with two inverters appended), and the case in
+       ``tests/cases/sizing.txt``, sized, chained in ngspice and gated by ``walef check`` at every
+       corner (datasheet, section 5.8).
    * - 6.4
      - inv_8 into inv_1 is h = 0.13, below the domain's 0.25, so such a path is refused.
      - medium
@@ -487,7 +495,11 @@ names what stands for it now.
      - medium
      - Every size keeps its own fitted g and p, and every size of a two-stage family is a candidate
        that the calculator times.
-     - Not built yet: sizing stands on ``signoff/pending`` as ``walef-spec:sizing``.
+     - ``walef size`` takes g and p of each size from its own fit (the mean of rise and fall of the
+       pin's slowest state) and offers every size of a family whose pin moves the output through an
+       earlier stage. Unit test ``two_stage_family_by_the_load`` gives made-up mux2_1 and mux2_2 of
+       equal C_in, where mux2_2 is chosen into 20 fF and mux2_1 into 2 fF, and the sizing cases of
+       ``walef check`` size mux2 and buf stages against the exhaustive best (datasheet, section 5.8).
    * - 6.6
      - inv_1's output dips 3 % to 4.4 % of the swing the wrong way before it moves, which a Liberty
        table from 0 to 1 cannot hold.

@@ -3838,12 +3838,32 @@ The following changes were made to the plan while it was built.
        ``build/<corner>/domain-check.txt``, which names what it repeated and what it did not (the
        runs, the cell list and the h range).
      - A passing check is not read as the whole step, which CI does not run (section 4.2).
+   * - ``walef size`` sizes a path's free stages; stretches run between fixed input capacitances.
+     - The first stage must be a cell. A path whose first stage is a family is refused.
+     - The path effort of a stretch starts at a fixed input capacitance, and a free first stage
+       would leave H without a start.
+   * - Each free stage's ideal input capacitance from g and p of its own size.
+     - The ideal capacitances are worked back with g of the size nearest each ideal, found in rounds
+       from the smallest sizes until a choice repeats (at most 16 rounds).
+     - g depends on the size (0.847 to 1.000 for the inverters at tt), so it is known only once the
+       size is.
+   * - ``--buffers`` appends inverter pairs where f exceeds the domain's top or n̂ exceeds n by two
+       or more.
+     - It also appends pairs, one more at a time, where no combination of the path as given lies
+       inside the domain, and where the load puts every size of the last stage outside it.
+     - Review case 6.3 (inv_1 then inv into 200 fF) has f = 7.291 with the fitted figures at tt, 7.497
+       at ss and 7.083 at ff, below 8, while inv_8 drives 200 fF at h = 9.3 and inv_1 drives inv_16 at
+       h = 13.2, so the rule on f alone would append nothing and leave the path unsized.
+   * - The smallest-size path puts every free stage at its smallest size that the domain allows.
+     - The timed combination of least total input capacitance of its free stages.
+     - Stages cannot each take their smallest size alone where that size puts a neighbour outside
+       the domain.
 
 10 Open items
 =============
 
-``signoff/pending`` lists every part of the specification not built yet: sizing by effort and the
-high-voltage devices, and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
+``signoff/pending`` lists every part of the specification not built yet: the high-voltage devices,
+and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
 sg13g2_LevelUp and sg13g2_LevelUpInv at tt, ss and ff, which the locked ``walef_io.limits.toml`` names
 and which are not characterised yet. Eleven weaknesses stand here, with no row of their own because
 none fails a check:
