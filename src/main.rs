@@ -186,6 +186,9 @@ enum Command {
         /// Paths file: NAME SLEW LOAD STAGE... a line
         #[arg(long, default_value = "tests/cases/paths.txt")]
         paths: PathBuf,
+        /// Sizing file: NAME SLEW LOAD STAGE... [buffers] a line, free stages by family (inv:A>Y)
+        #[arg(long, default_value = "tests/cases/sizing.txt")]
+        sizing: PathBuf,
         /// RTL of the adder that Yosys maps onto the library
         #[arg(long, default_value = "tests/cases/adder.v")]
         adder: PathBuf,
@@ -259,9 +262,10 @@ fn main() -> ExitCode {
             let request = path::size::Request { model: model.as_deref(), path: &path, slew: &slew, load: &load, buffers, json };
             path::size::run(&cli.kit, &corner, &request)
         }
-        Command::Check { corner, paths, adder, model, library, sample, tcl, sta, yosys, jobs, no_study } => {
+        Command::Check { corner, paths, sizing, adder, model, library, sample, tcl, sta, yosys, jobs, no_study } => {
             let options = check::paths::Options {
                 cases: &paths,
+                sizing: &sizing,
                 adder: &adder,
                 model: model.as_deref(),
                 library: library.as_deref(),

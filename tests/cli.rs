@@ -910,8 +910,9 @@ fn check_refuses_a_missing_or_wrong_library() {
     let scratch = Scratch::new("check_refuses_a_missing_or_wrong_library");
     let source = |relative: &str| text(&project().join(relative));
     let (paths, adder, sample) = (source("tests/cases/paths.txt"), source("tests/cases/adder.v"), source("tests/cases/sample.txt"));
+    let sizing = source("tests/cases/sizing.txt");
     let check = |more: &[&str]| {
-        let mut arguments = vec!["check", "--corner", "ss", "--paths", &paths, "--adder", &adder, "--sample", &sample];
+        let mut arguments = vec!["check", "--corner", "ss", "--paths", &paths, "--sizing", &sizing, "--adder", &adder, "--sample", &sample];
         arguments.extend(more);
         walef(&scratch, &arguments)
     };
@@ -922,7 +923,8 @@ fn check_refuses_a_missing_or_wrong_library() {
     fails(check(&["--lib", &tt]), &["the library is walef_sg13g2_tt, not walef_sg13g2_ss"]);
     let whole = source("lib/walef_sg13g2_ss.lib");
     let garbled = text(&bad_case("two_words.txt"));
-    let mut command = walef(&scratch, &["check", "--corner", "ss", "--paths", &paths, "--adder", &adder, "--lib", &whole, "--sample", &garbled]);
+    let arguments = ["check", "--corner", "ss", "--paths", &paths, "--sizing", &sizing, "--adder", &adder, "--lib", &whole, "--sample", &garbled];
+    let mut command = walef(&scratch, &arguments);
     command.env("PDK_ROOT", pdk_root());
     fails(command, &["two_words.txt:3:"]);
 

@@ -11,5 +11,6 @@ pub mod gate;
 pub mod histogram;
 pub mod mapping;
 pub mod paths;
+pub mod sizing;
 pub mod sta;
 pub mod study;

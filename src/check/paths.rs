@@ -17,6 +17,7 @@ use crate::check::histogram::{self, PathError};
 use crate::check::mapping::{self, Mapped};
 use crate::check::sta::{self, Mode, Timed};
 use crate::check::floor;
+use crate::check::sizing::{self, Sizing};
 use crate::check::study;
 use crate::files;
 use crate::fit::bench::slot;
@@ -25,6 +26,7 @@ use crate::kit::{self, Corner, Kit};
 use crate::liberty::{merge, writer};
 use crate::model_file::{self, ModelFile};
 use crate::path::delay::{self, short, Library, Outside, Stage, StageName, Timing};
+use crate::path::size;
 use crate::spice::driver::Shape;
 use crate::spice::pool::{self, Pool, Request};
 
@@ -771,10 +773,12 @@ struct Outcome<'a> {
     gates: &'a [Gate],
     sample_gated: &'a [&'a str],
     failures: &'a [String],
+    sizings: &'a [Sizing],
+    sizing_source: &'a str,
 }
 
 fn report_text(scope: &Scope, outcome: &Outcome, histograms: &str, misses: &[String]) -> String {
-    let Outcome { results, adder, gates, sample_gated, failures } = *outcome;
+    let Outcome { results, adder, gates, sample_gated, failures, .. } = *outcome;
     let corner = scope.corner;
     let mut text = format!(
         "walef check at {corner}: {} paths of {}, each input edge timed by ngspice on the chained kit netlists \
@@ -849,9 +853,9 @@ fn result_line(gates: &[Gate], failures: &[String]) -> String {
 }
 
 /// The short report: every path and edge by its totals, what was not gated
-/// and why, the carry path and the result.
+/// and why, the sized paths, the carry path and the result.
 fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
-    let Outcome { results, adder, gates, sample_gated, failures } = *outcome;
+    let Outcome { results, adder, gates, sample_gated, failures, sizings, sizing_source } = *outcome;
     let corner = scope.corner;
     let mut text = format!("walef check at {corner}, paths of {}\n\n", scope.source);
     let header = [
@@ -878,6 +882,7 @@ fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
         let _ = writeln!(text, "{line}");
     }
     let _ = writeln!(text, "\n{}\n", scope.sample_text(sample_gated));
+    let _ = writeln!(text, "Sized paths, the effort sizing gated\n\n{}", sizing::text(sizings, sizing_source));
 
     let mut rows = vec![["cin", "SPICE", "sta", "error"].map(String::from).to_vec()];
     for edge in Edge::BOTH {
@@ -900,6 +905,7 @@ fn summary_text(scope: &Scope, outcome: &Outcome) -> String {
 
 pub struct Options<'a> {
     pub cases: &'a Path,
+    pub sizing: &'a Path,
     pub adder: &'a Path,
     /// The model file of the calculator; the committed one where absent.
     pub model: Option<&'a Path>,
@@ -960,6 +966,9 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let source = options.cases.display().to_string();
     let text = std::fs::read_to_string(options.cases).with_context(|| format!("cannot read {source}"))?;
     let cases = parse_cases(&text, &source)?;
+    let sizing_source = options.sizing.display().to_string();
+    let sizing_text = std::fs::read_to_string(options.sizing).with_context(|| format!("cannot read {sizing_source}"))?;
+    let sizing_cases = sizing::parse_cases(&sizing_text, &sizing_source)?;
 
     // library and model file
     let cells: BTreeSet<&str> = cases.iter().flat_map(|case| case.names.iter().map(|name| name.cell.as_str())).collect();
@@ -972,6 +981,7 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     let settle = settle_time(&domain);
     let kit = Kit::open(kit_name)?;
     let setting = chain::Setting::of_kit(&kit, corner, &cells.iter().copied().collect::<Vec<_>>())?;
+    let mut sizings = sizing::plan(&library, &size::kit_cells(&kit)?, &sizing_cases);
 
     let check_folder = folder.join("check");
     if check_folder.exists() {
@@ -1027,6 +1037,11 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     if runs.len() != chains.len() {
         bail!("{} chained runs came back of {}", runs.len(), chains.len());
     }
+
+    // the sized paths, one chained run a sizing and input edge
+    let sized_cells = sizing::cells(&sizings);
+    let sizing_setting = chain::Setting::of_kit(&kit, corner, &sized_cells.iter().map(String::as_str).collect::<Vec<_>>())?;
+    sizing::run(&pool, &sizing_setting, &mut sizings);
 
     // sta and the figures of each path and edge
     let mut results = Vec::new();
@@ -1120,10 +1135,18 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
     // gates and the sample rule
     let mut gates: Vec<Gate> = results.iter().flat_map(ThreeWays::gates).collect();
     gates.extend(adder.gates());
+    gates.extend(sizing::gated(&sizings).into_iter().map(|gated| Gate {
+        what: sizing::GATE,
+        path: gated.path,
+        value: gated.value,
+        reference: gated.reference,
+        bound: Bound::Percent(BOUND),
+    }));
     let sample_gated = sample_paths(&planned, &sample);
     let mut failures: Vec<String> =
         gates.iter().filter(|gate| !gate.passed()).map(|gate| format!("{}, {}: {}", gate.path, gate.what, gate.difference())).collect();
     failures.extend(floor::failures(&floor_rows));
+    failures.extend(sizing::failures(&sizings, &sizing_source));
     if sample_gated.len() < SAMPLE_PATHS {
         failures.push(format!(
             "the calculator timed {} paths of the sample cells alone on both edges at {}, fewer than {SAMPLE_PATHS}",
@@ -1150,11 +1173,20 @@ pub fn run(kit_name: &str, build: &Path, corner_name: &str, options: &Options) -
         domain,
         sample_file: options.sample,
     };
-    let outcome = Outcome { results: &results, adder: &adder, gates: &gates, sample_gated: &sample_gated, failures: &failures };
+    let outcome = Outcome {
+        results: &results,
+        adder: &adder,
+        gates: &gates,
+        sample_gated: &sample_gated,
+        failures: &failures,
+        sizings: &sizings,
+        sizing_source: &sizing_source,
+    };
     let report_file: PathBuf = check_folder.join("check.txt");
     let summary_file: PathBuf = check_folder.join("summary.txt");
     let mut report = report_text(&scope, &outcome, &histograms, &misses);
     let _ = write!(report, "\n8 Driver edge study\n\n{study_text}\n9 Floor of the table model\n\n{}", floor::stage_text(&floor_rows));
+    let _ = write!(report, "\n10 Sizing\n\n{}", sizing::stage_text(&sizings, &sizing_source));
     files::write(&report_file, &report)?;
     let summary = format!(
         "{}\nFloor of the table model, not gated\n\n{}\nDriver edge study, not gated\n\n{study_text}",
@@ -1451,6 +1483,7 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
         std::fs::create_dir_all(build.join("tt")).unwrap();
         let options = |model: Option<&'static Path>, library: Option<&'static Path>, sample: &'static Path| Options {
             cases: Path::new("tests/cases/paths.txt"),
+            sizing: Path::new("tests/cases/sizing.txt"),
             adder: Path::new("tests/cases/adder.v"),
             model,
             library,
@@ -1469,6 +1502,9 @@ fast_second  40ps  4fF    inv_1:A>Y inv_1:A>Y
         assert!(error.contains("tests/cases/none.txt cannot be found"), "{error}");
         let error = message(run(kit::KIT, &build, "ss", &options(None, whole, sample)));
         assert!(error.contains("walef_sg13g2_tt, not walef_sg13g2_ss"), "{error}");
+        let sizing = Options { sizing: Path::new("tests/cases/none.txt"), ..options(None, whole, sample) };
+        let error = message(run(kit::KIT, &build, "tt", &sizing));
+        assert!(error.contains("cannot read tests/cases/none.txt"), "{error}");
 
         // model files: missing, and of another corner
         let none = Some(Path::new("lib/model/none.json"));

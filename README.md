@@ -48,7 +48,7 @@ The steps can also be run alone.
 | `walef merge --corner tt` | the per-cell libraries | `build/lib/tt/walef_sg13g2_tt.lib` |
 | `walef identity --corner tt [--model FILE]` | `build/tt/model.json`, `lib/model/tt.json` | nothing; fails, naming each cell and the first line that differs, where an entry of the fresh fit is not byte for byte the committed one |
 | `walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF [--corner tt] [--model FILE] [--state 3:A0=0,S=1] [--sdf FILE] [--json]` | `lib/model/tt.json` or `--model FILE` | the stage and path table of each input edge; with `--sdf`, `FILE.rise.sdf` and `FILE.fall.sdf` |
-| `walef check --corner tt [--paths tests/cases/paths.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt` (with the floor of the table model stage by stage), the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
+| `walef check --corner tt [--paths tests/cases/paths.txt] [--sizing tests/cases/sizing.txt] [--model FILE] [--lib FILE] [--sample tests/cases/sample.txt] [--adder tests/cases/adder.v] [--tcl tcl] [--sta sta] [--yosys yosys] [--jobs N] [--no-study]` | `lib/model/tt.json` or `--model FILE`, `lib/walef_sg13g2_tt.lib` or `--lib FILE`, the fit files of `build/tt/` for the histograms | `build/tt/check/check.txt` (with the floor of the table model stage by stage and the sized paths of `tests/cases/sizing.txt` with every stage's cell), the short `summary.txt`, `study.md` (the driver-edge study, left out with `--no-study`, which `make check-corners` gives), `histogram-*.png`, the sta run files and `map/` with the mapped adder; fails where a gated figure misses or a step cannot run |
 | `walef misses --corner tt` | `misses.txt`, `signoff/pending` | nothing; fails where the two disagree |
 | `walef crosscheck --corner tt [--model FILE]` | the fit files of inv_1 and nand3_1 in `build/tt/`, and `lib/model/tt.json` or `--model FILE` for the example path | `build/tt/crosscheck.md`; fails where a figure misses a separate ngspice run |
 | `walef benchmark` | the inv_1 fit file | `build/benchmark/benchmark.md` |
@@ -106,6 +106,14 @@ sum, into a capacitor of the next pin's rise or fall capacitance from the model 
 reaches it), the last into the path's load. The report and the summary give this floor's error, the
 calculator's error and their difference, the fit's share, for every path and edge with their mean and
 extremes. They are not gated, and a stage run that fails fails its row and the check.
+
+The check also sizes every path of `tests/cases/sizing.txt` (one a line: name, slew, load, stages with
+free stages named by family such as `inv:A>Y`, and the flag `buffers` for `walef size --buffers`) as
+`walef size` does, on the check's own model file. The effort sizing, the smallest sizes that the
+domain allows and the best of every combination are each timed by the calculator and chained in
+ngspice on both input edges. The effort sizing's calculator total is held to ngspice within 10 %, and
+the other two and the gap of the effort sizing to the best in ngspice are reported beside it. A case
+that cannot be sized at the corner, or whose chained run fails, fails the check with its reason.
 
 `walef domain` finds a corner's domain over the whole cell list: s_ref (the output slew of inv_1 at
 h = 4 driven by that same slew), the slew range from s_ref / 4 to s_max (the largest output slew of any
@@ -181,6 +189,6 @@ the table, and `tests/layout.rs` fails on any import circle between files or bet
 | `src/liberty/` | the kit header reader, tables, the per-cell writer and the merge |
 | `src/fit/` | steps 1 to 3: `devices.rs`, `domain.rs`, `prepare.rs` (benches, logic and pin capacitance of a cell list), `bench.rs`, `characterise.rs` (`walef fit`), `forms.rs` (fit of the model forms), `hand.rs`, `effort.rs`, `report.rs`, `misses.rs` |
 | `src/path/` | step 5, the path calculator (`delay.rs`) |
-| `src/check/` | step 7: `paths.rs` (`walef check`), `chain.rs`, `floor.rs` (the floor of the table model), `study.rs` (the driver-edge study), `sta.rs`, `adder.rs`, `mapping.rs`, `histogram.rs`, `gate.rs` (the 10 % path bound), `crosscheck.rs`, `benchmark.rs` |
+| `src/check/` | step 7: `paths.rs` (`walef check`), `chain.rs`, `floor.rs` (the floor of the table model), `sizing.rs` (the sized paths), `study.rs` (the driver-edge study), `sta.rs`, `adder.rs`, `mapping.rs`, `histogram.rs`, `gate.rs` (the 10 % path bound), `crosscheck.rs`, `benchmark.rs` |
 
 CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
