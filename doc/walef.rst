@@ -18,8 +18,9 @@ sg13g2_nand2_1 and sg13g2_nor2_1, and the drive strengths that sizing chooses fr
 inv_8 and inv_16, buf_1, buf_2, buf_4 and buf_16, nand2_2, nor2_2 and mux2_2, nineteen cells in all.
 Beside the cells, walef extracts the hand-calculation parameters K, µCox and Vth of the lv devices at
 the tt, ff and ss model sections. ``walef delay`` times a path of these cells stage by stage from the
-corner's model file, and ``walef check`` holds it and the written library to chained ngspice runs and to
-sta on fixed paths, and maps, proves and times an adder on the library.
+corner's model file, ``walef size`` chooses the drive strengths of a path's free stages by logical
+effort (section 5.8), and ``walef check`` holds the calculator, the sized paths and the written library
+to chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
 
 The flow has seven steps. The first stands alone, and each later one reads the files of an earlier one.
 
@@ -47,11 +48,16 @@ The flow has seven steps. The first stands alone, and each later one reads the f
      - ``walef delay --path 'inv_1:A>Y nand3_1:B>Y mux2_1:A1>X' --slew 40ps --load 8fF``
      - delay, slew and logical effort of each stage and of the path, for each input edge, from the
        committed model file ``lib/model/tt.json`` or the one given by ``--model``
+   * - 5
+     - ``walef size --path 'inv_1:A>Y nand2:B>Y inv:A>Y' --slew 40ps --load 120fF``
+     - the effort sizing of every free stage, beside the smallest sizes and the best of every
+       combination of sizes, from the same model file
    * - 6
      - ``walef check``
      - the paths of ``tests/cases/paths.txt`` by the calculator on a model file, chained ngspice and sta
-       on a library, gated at 10 %, the SDF read back, error histograms by arc class, and the adder
-       mapped by Yosys, proved and its carry path timed
+       on a library, gated at 10 %, the sized paths of ``tests/cases/sizing.txt`` against chained
+       ngspice, the SDF read back, error histograms by arc class, and the adder mapped by Yosys,
+       proved and its carry path timed
    * - 7
      - ``signoff run signoff/walef.toml``
      - the sign-off verdict on the three libraries that ``make lib`` writes
