@@ -220,8 +220,14 @@ pub fn run(pool: &Pool, setting: &Setting, sizings: &mut [Sizing]) {
     }
 
     let outcomes: Vec<Outcome> = pool.run(&requests, "sizing");
+    record(setting, sizings, &planned, outcomes);
+}
+
+/// The chained figures of each run put in their place; a failed run or a
+/// missing result fails its case with the reason.
+fn record(setting: &Setting, sizings: &mut [Sizing], planned: &[(usize, usize, usize)], outcomes: Vec<Outcome>) {
     if outcomes.len() != planned.len() {
-        for &(at, _, _) in &planned {
+        for &(at, _, _) in planned {
             sizings[at].outcome = Err(format!("{} chained runs came back of {}", outcomes.len(), planned.len()));
         }
         return;
@@ -603,6 +609,31 @@ none  40ps   8fF  inv_1:A>Y xor2:A>Y
         assert!(gated(&sizings).is_empty() && cells(&sizings).is_empty());
         let summary = text_of(&sizings);
         assert!(summary.contains("failed cases: 3") && summary.contains("no size of family nor2"), "{summary}");
+    }
+
+    #[test]
+    fn a_failed_chained_run_fails_its_case() {
+        let library = Library::new("tt", vec![inverter()]).unwrap();
+        let kit = vec!["sg13g2_inv_1".to_string()];
+        let cases = parse_cases("twice 40ps 8fF inv_1:A>Y inv_1:A>Y\nonce 40ps 4fF inv_1:A>Y\n", "sizing.txt").unwrap();
+        let mut sizings = plan(&library, &kit, &cases);
+        assert!(sizings.iter().all(|sizing| sizing.outcome.is_ok()));
+        let setting = crate::check::chain::tests::setting();
+        // the first case's effort sizing on a rising input fails; the second case's runs never came back
+        let planned = vec![(0, EFFORT, 0)];
+        record(&setting, &mut sizings, &planned, vec![Err("ngspice stopped".into())]);
+        let reason = sizings[0].outcome.as_ref().unwrap_err();
+        assert_eq!(reason, "the effort sizing, input rise: chained run failed: ngspice stopped");
+        assert!(sizings[1].outcome.is_ok());
+        assert!(gated(&sizings).is_empty());
+        let listed = failures(&sizings, "sizing.txt");
+        assert_eq!(listed, vec![format!("twice (sizing.txt line 1), sizing: {reason}")]);
+
+        // fewer results than runs fail every case that was run
+        let mut sizings = plan(&library, &kit, &cases);
+        record(&setting, &mut sizings, &[(0, EFFORT, 0), (1, EFFORT, 0)], vec![Err("ngspice stopped".into())]);
+        assert!(sizings.iter().all(|sizing| sizing.outcome.as_ref().unwrap_err() == "1 chained runs came back of 2"));
+        assert_eq!(failures(&sizings, "sizing.txt").len(), 2);
     }
 
     fn text_of(sizings: &[Sizing]) -> String {
