@@ -332,10 +332,14 @@ impl Stretch {
     }
 }
 
-fn stretch(slots: &[Slot], first: usize, last: usize, c_end: f64, p_inv: f64) -> Result<Stretch> {
+/// Free stages held at one size, each with the note that says why.
+type Pins = BTreeMap<usize, (usize, String)>;
+
+fn stretch(slots: &[Slot], pins: &Pins, first: usize, last: usize, c_end: f64, p_inv: f64) -> Result<Stretch> {
     let n = last - first + 1;
-    let c_start = slots[first].sizes[0].c_in;
-    let mut sized: Vec<usize> = vec![0; n];
+    let start = pins.get(&first).map_or(0, |(size, _)| *size);
+    let c_start = slots[first].sizes[start].c_in;
+    let mut sized: Vec<usize> = vec![start; n];
     let mut seen: Vec<Vec<usize>> = Vec::new();
     let (mut ideal, mut f, mut g_path) = (vec![0.0; n], 0.0, 0.0);
     for _ in 0..ROUNDS {
@@ -348,7 +352,7 @@ fn stretch(slots: &[Slot], first: usize, last: usize, c_end: f64, p_inv: f64) ->
             load = ideal[at];
         }
         seen.push(sized.clone());
-        let next: Vec<usize> = (0..n).map(|at| if at == 0 { 0 } else { nearest(&slots[first + at].sizes, ideal[at]) }).collect();
+        let next: Vec<usize> = (0..n).map(|at| if at == 0 { start } else { nearest(&slots[first + at].sizes, ideal[at]) }).collect();
         if seen.contains(&next) {
             break;
         }
@@ -360,8 +364,11 @@ fn stretch(slots: &[Slot], first: usize, last: usize, c_end: f64, p_inv: f64) ->
     let mut notes = Vec::new();
     for at in 0..n {
         let slot = &slots[first + at];
-        if !slot.free {
-            candidates.push(vec![0]);
+        if at == 0 {
+            candidates.push(vec![start]);
+            if let Some((_, note)) = pins.get(&first) {
+                notes.push(note.clone());
+            }
         } else if slot.two_stage {
             candidates.push((0..slot.sizes.len()).collect());
         } else {
@@ -391,21 +398,54 @@ fn stretch(slots: &[Slot], first: usize, last: usize, c_end: f64, p_inv: f64) ->
     })
 }
 
-/// Every stretch of a path of slots into `load`.
-pub fn stretches(slots: &[Slot], load: f64, p_inv: f64) -> Result<Vec<Stretch>> {
-    let starts: Vec<usize> = (0..slots.len()).filter(|&index| !slots[index].free).collect();
+/// The stretches that fixed and pinned stages bound.
+fn split(slots: &[Slot], pins: &Pins, load: f64, p_inv: f64) -> Result<Vec<Stretch>> {
+    let starts: Vec<usize> = (0..slots.len()).filter(|index| !slots[*index].free || pins.contains_key(index)).collect();
     if starts.first() != Some(&0) {
         bail!("the first stage must be fixed");
     }
     let mut found = Vec::new();
     for (at, &first) in starts.iter().enumerate() {
         let (last, c_end) = match starts.get(at + 1) {
-            Some(&next) => (next - 1, slots[next].sizes[0].c_in),
+            Some(&next) => (next - 1, slots[next].sizes[pins.get(&next).map_or(0, |(size, _)| *size)].c_in),
             None => (slots.len() - 1, load),
         };
-        found.push(stretch(slots, first, last, c_end, p_inv)?);
+        found.push(stretch(slots, pins, first, last, c_end, p_inv)?);
     }
     Ok(found)
+}
+
+/// Every stretch of a path of slots into `load`. A single-stage free stage
+/// whose ideal C_in lies beyond its sizes takes the end size, and since its
+/// input capacitance is then known, the stretch splits there and both parts
+/// are sized again; the stage furthest outside goes first.
+pub fn stretches(slots: &[Slot], load: f64, p_inv: f64) -> Result<Vec<Stretch>> {
+    let mut pins = Pins::new();
+    loop {
+        let found = split(slots, &pins, load, p_inv)?;
+        let mut furthest: Option<(f64, usize, usize, String)> = None;
+        for stretch in &found {
+            for at in 1..stretch.n {
+                let stage = stretch.first + at;
+                let slot = &slots[stage];
+                if !slot.free || slot.two_stage {
+                    continue;
+                }
+                let (chosen, note) = bracket(&slot.sizes, stretch.ideal[at]);
+                let (Some(note), [end]) = (note, chosen.as_slice()) else { continue };
+                let beyond = (stretch.ideal[at] / slot.sizes[*end].c_in).ln().abs();
+                if furthest.as_ref().is_none_or(|(most, ..)| beyond > *most) {
+                    furthest = Some((beyond, stage, *end, format!("stage {} ({}): {note}, and the stretch splits there", stage + 1, slot.label)));
+                }
+            }
+        }
+        match furthest {
+            Some((_, stage, end, note)) => {
+                pins.insert(stage, (end, note));
+            }
+            None => return Ok(found),
+        }
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -1051,11 +1091,41 @@ mod tests {
         let reversed: Vec<Size> = range.iter().rev().cloned().collect();
         assert_eq!(bracket(&reversed, 5.0 * FF), (vec![1, 0], None));
 
-        // the note names the stage in its stretch
+        // the stage takes its largest size and starts a stretch of its own
         let slots = vec![slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)), slot("free:A>Y", range)];
         let found = stretches(&slots, 200.0 * FF, 1.0).unwrap();
-        assert_eq!(found[0].candidates[1], vec![2]);
-        assert!(found[0].notes[0].starts_with("stage 2 (free:A>Y): ideal"), "{:?}", found[0].notes);
+        assert_eq!(found.iter().map(|s| (s.first, s.last)).collect::<Vec<_>>(), vec![(0, 0), (1, 1)]);
+        assert!(close(found[0].c_end / FF, 8.0, 1e-9) && close(found[1].c_start / FF, 8.0, 1e-9));
+        assert_eq!(found[1].candidates, vec![vec![2]]);
+        let note = &found[1].notes[0];
+        assert!(note.starts_with("stage 2 (free:A>Y): ideal") && note.ends_with("which is taken, and the stretch splits there"), "{note}");
+    }
+
+    // A fixed stage of 2 fF, a free stage of g 2 and p 2 at 2 or 4 fF, and a
+    // free inverter of 4 to 64 fF, into 100 fF. Sized whole, G = 2, H = 50, F
+    // = 100 and f = 4.6416: the inverter's ideal is 100 / f = 21.544 fF and
+    // the middle stage's 2 (21.544) / f = 9.283 fF, above its 4 fF. That stage
+    // takes 4 fF and the rest is sized again from it: F = 2 (100 / 4) = 50,
+    // f = 7.0711, and the inverter's ideal is 100 / f = 14.142 fF, between
+    // 8 and 16 fF, where whole it lay between 16 and 32 fF.
+    #[test]
+    fn a_stage_past_its_sizes_splits_the_stretch() {
+        let slots = vec![
+            slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
+            slot("middle:A>Y", sizes(&[2.0, 4.0], 2.0, 2.0)),
+            slot("last:A>Y", sizes(&[4.0, 8.0, 16.0, 32.0, 64.0], 1.0, 1.0)),
+        ];
+        let whole = stretch(&slots, &Pins::new(), 0, 2, 100.0 * FF, 1.0).unwrap();
+        assert!(close(whole.f, 4.6416, 1e-4) && close(whole.ideal[2] / FF, 21.544, 1e-3) && close(whole.ideal[1] / FF, 9.283, 1e-3));
+        assert_eq!(whole.candidates[2], vec![2, 3]);
+
+        let found = stretches(&slots, 100.0 * FF, 1.0).unwrap();
+        assert_eq!(found.iter().map(|s| (s.first, s.last)).collect::<Vec<_>>(), vec![(0, 0), (1, 2)]);
+        assert!(close(found[0].f, 2.0, 1e-12), "{:?}", found[0]);
+        assert!(close(found[1].f_path, 50.0, 1e-9) && close(found[1].f, 7.0711, 1e-4), "{:?}", found[1]);
+        assert!(close(found[1].ideal[1] / FF, 14.142, 1e-3));
+        assert_eq!(found[1].candidates, vec![vec![1], vec![1, 2]]);
+        assert!(found[1].notes[0].starts_with("stage 2 (middle:A>Y): ideal 9.283 fF lies above the largest size"), "{:?}", found[1].notes);
     }
 
     // ------------------------------------------------------------------------
