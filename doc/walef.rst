@@ -3861,9 +3861,17 @@ The following changes were made to the plan while it was built.
        at ss and 7.083 at ff, below 8, while inv_8 drives 200 fF at h = 9.3 and inv_1 drives inv_16 at
        h = 13.2, so the rule on f alone would append nothing and leave the path unsized.
    * - The smallest-size path puts every free stage at its smallest size that the domain allows.
-     - The timed combination of least total input capacitance of its free stages.
+     - The timed combination whose free stages have the least sum of size ranks (sizes in order of
+       drive strength), the first in path order where several tie.
      - Stages cannot each take their smallest size alone where that size puts a neighbour outside
        the domain.
+   * - A single-stage family offers the two sizes on either side of its ideal input capacitance.
+     - Where the ideal lies beyond the family's sizes, the stage takes the end size, the stretch
+       splits there and both parts are sized again, the stage furthest outside first.
+     - The stages after it then see its real input capacitance. In the run of the sizing cases at
+       commit 6370d6e, before the split, the effort sizing of ``mux_select`` kept inv_8, bracketing
+       an ideal worked back through a nor2 of 18.6 fF where nor2_2 has 5.4 fF, and lay 22.95 ps
+       (6.1 % and 6.5 %) above the best of every size at tt. With the split it takes inv_4, the best.
 
 10 Open items
 =============

@@ -710,10 +710,11 @@ fn pick(timed: &[Timed]) -> Option<&Timed> {
     fastest(&timed.iter().map(Timed::worst).collect::<Vec<_>>()).map(|at| &timed[at])
 }
 
-/// The timed combination of least total input capacitance of its free stages.
+/// The timed combination whose free stages have the least sum of size
+/// ranks (sizes in order of drive strength), the first where several tie.
 fn smallest<'a>(slots: &[Slot], timed: &'a [Timed]) -> Option<&'a Timed> {
     let total = |combination: &Timed| -> f64 {
-        combination.choice.iter().zip(slots).filter(|(_, slot)| slot.free).map(|(&index, slot)| slot.sizes[index].c_in).sum()
+        combination.choice.iter().zip(slots).filter(|(_, slot)| slot.free).map(|(&index, _)| index as f64).sum()
     };
     fastest(&timed.iter().map(total).collect::<Vec<_>>()).map(|at| &timed[at])
 }
@@ -1199,6 +1200,24 @@ mod tests {
         let over: Vec<Vec<usize>> = vec![(0..17).collect(), (0..241).collect()];
         let error = time_all(&library, &slots[..2], &over, 40e-12, 4.2 * FF, "test").unwrap_err().to_string();
         assert!(error.contains("4097 combinations"), "{error}");
+    }
+
+    #[test]
+    fn smallest_sizes_in_either_order() {
+        let slots = vec![
+            slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
+            slot("free:A>Y", sizes(&[2.0, 4.0, 8.0], 1.0, 1.0)),
+            slot("free:A>Y", sizes(&[2.0, 4.0, 8.0], 1.0, 1.0)),
+        ];
+        let timed = |choice: [usize; 3]| Timed { choice: choice.to_vec(), names: Vec::new(), delays: [1e-10, 1e-10] };
+        let list = vec![timed([0, 1, 2]), timed([0, 2, 0]), timed([0, 0, 1])];
+        assert_eq!(smallest(&slots, &list).unwrap().choice, vec![0, 0, 1]);
+        let reversed: Vec<Timed> = list.iter().rev().cloned().collect();
+        assert_eq!(smallest(&slots, &reversed).unwrap().choice, vec![0, 0, 1]);
+        // equal sums keep the first
+        let tied = vec![timed([0, 2, 0]), timed([0, 1, 1]), timed([0, 0, 2])];
+        assert_eq!(smallest(&slots, &tied).unwrap().choice, vec![0, 2, 0]);
+        assert!(smallest(&slots, &[]).is_none());
     }
 
     #[test]
