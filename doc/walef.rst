@@ -2629,6 +2629,153 @@ ngspice's for a rising cin and 3.82 % for a falling one. ngspice gives the figur
 inputs of the chain present against their Liberty capacitance may add to this, and this release does not
 separate the two on the adder.
 
+5.8 Sizing by effort
+--------------------
+
+``walef size`` chooses the drive strength of every stage that a path names by its family alone. The
+first stage is a cell, and a stage named with its size or whose family has one fitted size (nand3_1,
+xnor2_1, a221oi_1) is fixed. A stretch runs from a fixed stage to the next fixed input capacitance or
+to the load. It has path effort F = G·H, with G the product of its stages' g and H the ratio of its end
+capacitances, and every stage bears f = F^(1/n). Each size keeps its own fitted g and p, the mean of
+rise and fall of the pin's slowest side state (section 5.3), so the ideal input capacitances are
+worked back from the end with g of the size nearest each ideal, in rounds until the choice repeats. A
+single-stage family (inv, nand2, nor2) offers the two sizes on either side of its ideal. Where the
+ideal lies beyond the family's sizes, the end size is taken and named, and the stretch splits there,
+so that the stages after it are sized from its real capacitance. A two-stage family (buf, mux2),
+whose pin moves the output through an earlier stage, offers every size. The calculator times every
+combination of these candidates on both input edges and keeps the fastest by the slower edge, and it
+also times every combination of every size, at most 4096, for the best and for the smallest sizes that
+the domain allows. A combination with a stage outside h = 0.25 to 8 or outside the domain's slews is
+dropped and counted. ``--buffers`` appends inverter pairs at the end of the path where f exceeds 8, where
+the best stage count n̂ (from F and inv_1's p, with p + ρ(1 − ln ρ) = 0 and n̂ = ln F / ln ρ) exceeds n
+by two or more, or where no combination lies inside the domain (section 9).
+
+The following table gives the cases of ``tests/cases/sizing.txt`` and the sizes that the effort
+sizing chose at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Slew, load
+     - Path as given
+     - Effort sizing at tt
+     - Covers
+   * - ``nand_inv``
+     - 40 ps, 120 fF
+     - inv_1 nand2:B inv
+     - inv_1 nand2_2 inv_8
+     - nand2 free, past its largest size
+   * - ``buf_pair``
+     - 60 ps, 80 fF
+     - inv_1 buf buf
+     - inv_1 buf_8 buf_16
+     - two buffer stages, every size a candidate
+   * - ``nor_mux``
+     - 50 ps, 20 fF
+     - inv_1 nor2:A mux2:A0 inv
+     - inv_1 nor2_1 mux2_1 inv_2
+     - nor2 and mux2 free at the lightest load
+   * - ``mux_select``
+     - 80 ps, 60 fF
+     - buf_2 mux2:S nor2:B inv
+     - buf_2 mux2_1 nor2_2 inv_4
+     - mux2 S free, nor2 past its largest size splits the stretch
+   * - ``xnor_mux``
+     - 30 ps, 120 fF
+     - xnor2_1 mux2:A1 buf
+     - xnor2_1 mux2_2 buf_16
+     - a single-size first stage and mux2 A1
+   * - ``split_nand3``
+     - 40 ps, 100 fF
+     - inv_1 nand2:A nand3_1:B inv buf
+     - inv_1 nand2_2 nand3_1 inv_2 buf_16
+     - nand3_1 of one size splits the path into two stretches
+   * - ``above_inv16``
+     - 40 ps, 300 fF
+     - inv_1 inv inv
+     - inv_1 inv_4 inv_16
+     - the ideal last inverter (61.9 fF) above inv_16 (42.6 fF)
+   * - ``buffered``
+     - 40 ps, 200 fF
+     - inv_1 inv, ``buffers``
+     - inv_1 inv_4 inv_8 inv_16 (two inverters appended)
+     - review case 6.3
+
+``walef check`` sizes each case at its corner, runs the three sized paths (the effort sizing, the
+smallest sizes and the best of every size) chained in walef's engine at the calculator's side states,
+as in section 5.6, and gates the effort sizing's calculator figure against ngspice within the
+specification's 10 %. The smallest and best paths are reported beside it and are not gated. The
+following table gives the figures at tt from ``lib/check/tt.txt`` of ``make library-checks`` at commit
+2786a94, in ps, with the calculator's error against ngspice.
+
+.. csv-table::
+   :header: "Case, input", "Effort, calculator", "Effort, ngspice", "Error", "Smallest, ngspice", "Best, ngspice"
+
+   "nand_inv, rise", "160.68", "162.66", "-1.22 %", "205.35", "162.66"
+   "nand_inv, fall", "202.07", "204.25", "-1.07 %", "257.93", "204.25"
+   "buf_pair, rise", "193.65", "191.24", "+1.26 %", "210.68", "191.24"
+   "buf_pair, fall", "192.17", "193.08", "-0.47 %", "225.62", "193.08"
+   "nor_mux, rise", "242.51", "247.87", "-2.16 %", "258.24", "247.87"
+   "nor_mux, fall", "242.36", "243.86", "-0.61 %", "261.36", "243.86"
+   "mux_select, rise", "367.83", "374.43", "-1.76 %", "419.95", "374.43"
+   "mux_select, fall", "345.47", "351.77", "-1.79 %", "397.30", "351.77"
+   "xnor_mux, rise", "314.97", "310.40", "+1.47 %", "319.62", "310.40"
+   "xnor_mux, fall", "338.49", "333.98", "+1.35 %", "343.25", "333.98"
+   "split_nand3, rise", "289.71", "293.88", "-1.42 %", "314.36", "293.88"
+   "split_nand3, fall", "245.58", "251.42", "-2.32 %", "273.58", "251.42"
+   "above_inv16, rise", "180.09", "182.38", "-1.26 %", "212.70", "182.38"
+   "above_inv16, fall", "192.62", "195.05", "-1.25 %", "205.68", "195.05"
+   "buffered, rise", "175.60", "177.26", "-0.94 %", "209.53", "177.26"
+   "buffered, fall", "182.79", "186.48", "-1.98 %", "225.11", "186.48"
+
+With the sixteen gates of the sized paths, the check passed 130 of 130 gates at each corner in the same
+run. At every corner the effort sizing chose the same sizes as the best of every combination on all eight
+cases, so it leaves nothing against the exhaustive best here. The calculator lies from -2.32 % to
++1.47 % off ngspice at tt, -2.89 % to +1.61 % at ss and -1.59 % to +1.60 % at ff on the sized paths, well
+inside the 10 % gate. In ngspice the effort sizing is faster than the smallest sizes by 2.7 %
+(``xnor_mux`` falling at tt) to 22.1 % (``nand_inv`` falling at ss) of the smallest path's delay. The
+sizes chosen are the same at ss, and at ff ``split_nand3`` takes nand2_1 and ``buffered`` inv_2 where tt
+and ss take nand2_2 and inv_4. Before a stage past its sizes split its stretch, the effort sizing
+of ``mux_select`` kept inv_8 and lay 22.95 ps above the best at tt (section 9), the one gap seen on these
+cases. The ideal of a stretch's first free stage often lies past the largest size of nand2 and nor2
+(10.9 fF against nand2_2's 5.7 fF in ``nand_inv``), because the drive strengths of those families stop
+at 2.
+
+The tests of sizing are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - ``three_free_stages_by_hand``
+     - a fixed stage and three free stages with made-up g, p and sizes into 200 fF: G, H, F, f, each
+       ideal input capacitance, n·f + P and n̂ against the figures worked out in its comment
+   * - ``stretches_split_at_fixed_stages``, ``a_stage_past_its_sizes_splits_the_stretch``,
+       ``ideal_past_the_end_sizes``
+     - a stretch with no free stage, a fixed middle stage, and an ideal past the largest and below the
+       smallest size, where the end size is taken, named, and starts a stretch of its own
+   * - ``two_stage_family_by_the_load``
+     - made-up mux2_1 and mux2_2 of equal C_in, where mux2_2 is chosen into 20 fF and mux2_1 into 2 fF
+   * - ``h_on_the_domain_top_is_kept_and_past_it_dropped``
+     - a combination at h = 8.0 timed and one at h = 8.01 dropped and counted
+   * - ``at_most_4096_combinations``
+     - 4096 combinations timed and 4097 refused before any timing
+   * - ``fastest_in_either_order``, ``smallest_sizes_in_either_order``
+     - the best and the smallest path with unequal figures in both orders, and ties
+   * - ``pairs_for_the_domain_top_and_the_best_count``, ``buffers_where_no_size_fits``
+     - f at 8.01 (one pair) and 7.99 (none), n̂ above n by 1.5, 2.5, 3.5 and 4.5 (none, one, one and two
+       pairs), and a path that no size fits sized with two inverters appended
+   * - ``bad_paths_are_refused``, ``size_refuses_bad_input``
+     - ``nand9``, which the kit lacks, and2 of the kit without a fitted size, a garbled path, a free
+       first stage, and loads and slews outside the domain, each refused before any timing
+   * - ``sizing_file_is_read``, ``garbled_sizing_files_fail_naming_the_line``,
+       ``cases_that_cannot_be_sized_fail_with_the_reason``, ``a_failed_chained_run_fails_its_case``,
+       ``side_by_side_figures_on_made_up_delays``
+     - the check's case file, a case that cannot be sized or whose chained run fails failing the check
+       with its reason, and the side-by-side figures against a calculation in the test
+
 6 Results at ss and ff
 ======================
 
