@@ -2729,8 +2729,8 @@ following table gives the figures at tt from ``lib/check/tt.txt`` of ``make libr
    "buffered, rise", "175.60", "177.26", "-0.94 %", "209.53", "177.26"
    "buffered, fall", "182.79", "186.48", "-1.98 %", "225.11", "186.48"
 
-With the sixteen gates of the sized paths, the check passed 130 of 130 gates at each corner in the same
-run. At every corner the effort sizing chose the same sizes as the best of every combination on all eight
+With the sixteen gates of the sized paths, the check passed 130 of 130 gates at tt and ff and 124 of
+124 at ss (where the calculator does not time ``xnor_a``) in the same run. At every corner the effort sizing chose the same sizes as the best of every combination on all eight
 cases, so it leaves nothing against the exhaustive best here. The calculator lies from -2.32 % to
 +1.47 % off ngspice at tt, -2.89 % to +1.61 % at ss and -1.59 % to +1.60 % at ff on the sized paths, well
 inside the 10 % gate. In ngspice the effort sizing is faster than the smallest sizes by 2.7 %
