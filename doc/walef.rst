@@ -2753,17 +2753,19 @@ The tests of sizing are listed in the following table.
      - a fixed stage and three free stages with made-up g, p and sizes into 200 fF: G, H, F, f, each
        ideal input capacitance, n·f + P and n̂ against the figures worked out in its comment
    * - ``stretches_split_at_fixed_stages``, ``a_stage_past_its_sizes_splits_the_stretch``,
-       ``ideal_past_the_end_sizes``
+       ``ideal_past_the_end_sizes``, ``the_stage_furthest_outside_is_held_first``
      - a stretch with no free stage, a fixed middle stage, and an ideal past the largest and below the
-       smallest size, where the end size is taken, named, and starts a stretch of its own
+       smallest size, where the end size is taken, named, and starts a stretch of its own, the stage
+       furthest outside first, with two made-up paths whose order of holding shows in the result
    * - ``two_stage_family_by_the_load``
      - made-up mux2_1 and mux2_2 of equal C_in, where mux2_2 is chosen into 20 fF and mux2_1 into 2 fF
    * - ``h_on_the_domain_top_is_kept_and_past_it_dropped``
      - a combination at h = 8.0 timed and one at h = 8.01 dropped and counted
    * - ``at_most_4096_combinations``
      - 4096 combinations timed and 4097 refused before any timing
-   * - ``fastest_in_either_order``, ``smallest_sizes_in_either_order``
-     - the best and the smallest path with unequal figures in both orders, and ties
+   * - ``fastest_in_either_order``, ``smallest_sizes_in_either_order``, ``nearest_size_in_either_order``
+     - the best and the smallest path and the size nearest an ideal, with unequal figures in both
+       orders, and ties
    * - ``pairs_for_the_domain_top_and_the_best_count``, ``buffers_where_no_size_fits``
      - f at 8.01 (one pair) and 7.99 (none), n̂ above n by 1.5, 2.5, 3.5 and 4.5 (none, one, one and two
        pairs), and a path that no size fits sized with two inverters appended

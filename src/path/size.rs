@@ -1203,6 +1203,47 @@ mod tests {
     }
 
     #[test]
+    fn nearest_size_in_either_order() {
+        let range = sizes(&[2.0, 4.0, 8.0], 1.0, 1.0);
+        assert_eq!(nearest(&range, 3.5 * FF), 1);
+        assert_eq!(nearest(&range, 6.0 * FF), 2);
+        let reversed: Vec<Size> = range.iter().rev().cloned().collect();
+        assert_eq!(nearest(&reversed, 3.5 * FF), 1);
+        assert_eq!(nearest(&reversed, 6.0 * FF), 0);
+    }
+
+    // The stage furthest outside its sizes is held first. Into 1000 fF from a
+    // fixed 2 fF through A and B of g 1: sized whole, f = 500^(1/3) = 7.937, B's
+    // ideal is 126.0 fF and A's 15.87 fF.
+    #[test]
+    fn the_stage_furthest_outside_is_held_first() {
+        // A and B of 2 or 4 fF: B lies further out (126 / 4) and takes 4 fF;
+        // from there A's ideal is 4 / sqrt(2) = 2.83 fF, inside its sizes
+        let near = vec![
+            slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
+            slot("a:A>Y", sizes(&[2.0, 4.0], 1.0, 1.0)),
+            slot("b:A>Y", sizes(&[2.0, 4.0], 1.0, 1.0)),
+        ];
+        let found = stretches(&near, 1000.0 * FF, 1.0).unwrap();
+        assert_eq!(found.iter().map(|s| (s.first, s.last)).collect::<Vec<_>>(), vec![(0, 1), (2, 2)]);
+        assert!(close(found[0].ideal[1] / FF, 8f64.sqrt(), 1e-9) && found[0].candidates[1] == vec![0, 1], "{:?}", found[0]);
+        assert_eq!(found[1].candidates, vec![vec![1]]);
+
+        // A of 0.5 or 1 fF lies further out (15.87 / 1) than B of 50 or 100 fF
+        // (126 / 100): A takes 1 fF, and from it B's ideal is 1000 / 31.62 =
+        // 31.62 fF, below 50 fF, where B would take 100 fF if it went first
+        let far = vec![
+            slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
+            slot("a:A>Y", sizes(&[0.5, 1.0], 1.0, 1.0)),
+            slot("b:A>Y", sizes(&[50.0, 100.0], 1.0, 1.0)),
+        ];
+        let found = stretches(&far, 1000.0 * FF, 1.0).unwrap();
+        assert_eq!(found.iter().map(|s| (s.first, s.last)).collect::<Vec<_>>(), vec![(0, 0), (1, 1), (2, 2)]);
+        assert_eq!((found[1].candidates.clone(), found[2].candidates.clone()), (vec![vec![1]], vec![vec![0]]));
+        assert!(found[2].notes[0].contains("lies below the smallest size"), "{:?}", found[2].notes);
+    }
+
+    #[test]
     fn smallest_sizes_in_either_order() {
         let slots = vec![
             slot("fixed:A>Y", sizes(&[2.0], 1.0, 1.0)),
