@@ -64,35 +64,14 @@ impl Case {
 }
 
 pub fn parse_cases(text: &str, source: &str) -> Result<Vec<Case>> {
-    let mut cases: Vec<Case> = Vec::new();
-    for (number, line) in (1..).zip(text.lines()) {
-        let line = line.split('#').next().unwrap_or("").trim();
-        if line.is_empty() {
-            continue;
-        }
-        let at = || format!("{source} line {number}");
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() < 4 {
-            bail!("{}: '{line}' is not NAME SLEW LOAD STAGE..., such as 'example 40ps 8fF inv_1:A>Y nand3_1:B>Y'", at());
-        }
-        let name = words[0].to_string();
-        if !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
-            bail!("{}: path name '{name}' may hold only letters, digits, '_' and '-'", at());
-        }
-        if let Some(earlier) = cases.iter().find(|case| case.name == name) {
-            bail!("{}: path name {name} was given on line {} already", at(), earlier.line);
-        }
-        let slew = delay::parse_time(words[1]).with_context(|| format!("{}: slew", at()))?;
-        let load = delay::parse_load(words[2]).with_context(|| format!("{}: load", at()))?;
-        let names = delay::parse_path(&words[3..].join(" ")).with_context(at)?;
-        cases.push(Case { line: number, name, slew, load, names });
-    }
-    if cases.is_empty() {
-        bail!("{source} holds no path");
+    let form = "NAME SLEW LOAD STAGE..., such as 'example 40ps 8fF inv_1:A>Y nand3_1:B>Y'";
+    let mut cases = Vec::new();
+    for sizing::Line { line, name, slew, load, rest } in sizing::case_lines(text, source, form)? {
+        let names = delay::parse_path(&rest.join(" ")).with_context(|| format!("{source} line {line}"))?;
+        cases.push(Case { line, name, slew, load, names });
     }
     Ok(cases)
 }
-
 
 // ----------------------------------------------------------------------------
 // Plan
@@ -1261,8 +1240,8 @@ second  0.1ns 0.01pF  nand2_1:A>Y inv_1:A>Y   # a comment
         let twice = message(parse_cases("first 40ps 8fF inv_1:A>Y\nfirst 40ps 8fF inv_1:A>Y\n", "paths.txt"));
         assert!(twice.contains("line 2") && twice.contains("line 1 already"), "{twice}");
         let name = message(parse_cases("fir/st 40ps 8fF inv_1:A>Y\n", "paths.txt"));
-        assert!(name.contains("path name"), "{name}");
-        assert!(message(parse_cases("# nothing\n\n", "paths.txt")).contains("holds no path"));
+        assert!(name.contains("line 1: name 'fir/st' may hold only"), "{name}");
+        assert!(message(parse_cases("# nothing\n\n", "paths.txt")).contains("paths.txt holds no case"));
     }
 
     #[test]

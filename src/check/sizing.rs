@@ -47,8 +47,21 @@ impl Case {
     }
 }
 
-pub fn parse_cases(text: &str, source: &str) -> Result<Vec<Case>> {
-    let mut cases: Vec<Case> = Vec::new();
+/// The head of one case line, shared by the paths and sizing files: its line
+/// number, name, slew and load, and the words after them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Line {
+    pub line: usize,
+    pub name: String,
+    pub slew: f64,
+    pub load: f64,
+    pub rest: Vec<String>,
+}
+
+/// Every line of a case file that is not blank or a comment, each with at
+/// least one word after its load. `form` shows a line in the error.
+pub fn case_lines(text: &str, source: &str, form: &str) -> Result<Vec<Line>> {
+    let mut lines: Vec<Line> = Vec::new();
     for (number, line) in (1..).zip(text.lines()) {
         let line = line.split('#').next().unwrap_or("").trim();
         if line.is_empty() {
@@ -57,42 +70,52 @@ pub fn parse_cases(text: &str, source: &str) -> Result<Vec<Case>> {
         let at = || format!("{source} line {number}");
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.len() < 4 {
-            bail!("{}: '{line}' is not NAME SLEW LOAD STAGE... [buffers], such as 'nand_inv 40ps 120fF inv_1:A>Y nand2:B>Y inv:A>Y'", at());
+            bail!("{}: '{line}' is not {form}", at());
         }
         let name = words[0].to_string();
         if !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
-            bail!("{}: case name '{name}' may hold only letters, digits, '_' and '-'", at());
+            bail!("{}: name '{name}' may hold only letters, digits, '_' and '-'", at());
         }
-        if let Some(earlier) = cases.iter().find(|case| case.name == name) {
-            bail!("{}: case name {name} was given on line {} already", at(), earlier.line);
+        if let Some(earlier) = lines.iter().find(|found| found.name == name) {
+            bail!("{}: name {name} was given on line {} already", at(), earlier.line);
         }
         let slew = delay::parse_time(words[1]).with_context(|| format!("{}: slew", at()))?;
         let load = delay::parse_load(words[2]).with_context(|| format!("{}: load", at()))?;
+        lines.push(Line { line: number, name, slew, load, rest: words[3..].iter().map(|word| word.to_string()).collect() });
+    }
+    if lines.is_empty() {
+        bail!("{source} holds no case");
+    }
+    Ok(lines)
+}
+
+pub fn parse_cases(text: &str, source: &str) -> Result<Vec<Case>> {
+    let form = "NAME SLEW LOAD STAGE... [buffers], such as 'nand_inv 40ps 120fF inv_1:A>Y nand2:B>Y inv:A>Y'";
+    let mut cases = Vec::new();
+    for Line { line, name, slew, load, rest } in case_lines(text, source, form)? {
+        let at = || format!("{source} line {line}");
 
         // trailing words without a pin arc are flags
-        let mut stages = &words[3..];
+        let mut stages = rest.as_slice();
         let mut buffers = false;
-        while let Some((last, rest)) = stages.split_last() {
+        while let Some((last, others)) = stages.split_last() {
             if last.contains(':') {
                 break;
             }
-            if *last != BUFFERS {
+            if last != BUFFERS {
                 bail!("{}: '{last}' is neither a stage such as inv:A>Y nor the flag {BUFFERS}", at());
             }
             if buffers {
                 bail!("{}: the flag {BUFFERS} is given twice", at());
             }
             buffers = true;
-            stages = rest;
+            stages = others;
         }
         if stages.is_empty() {
             bail!("{}: the case has no stages", at());
         }
         let names = size::parse_path(&stages.join(" ")).with_context(at)?;
-        cases.push(Case { line: number, name, slew, load, names, buffers });
-    }
-    if cases.is_empty() {
-        bail!("{source} holds no case");
+        cases.push(Case { line, name, slew, load, names, buffers });
     }
     Ok(cases)
 }

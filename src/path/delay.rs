@@ -49,7 +49,7 @@ pub fn short(cell: &str) -> &str {
     cell.strip_prefix(PREFIX).unwrap_or(cell)
 }
 
-fn is_name(text: &str) -> bool {
+pub(crate) fn is_name(text: &str) -> bool {
     !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 

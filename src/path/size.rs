@@ -14,7 +14,7 @@ use crate::fit::effort;
 use crate::fit::report;
 use crate::kit::Kit;
 use crate::model_file;
-use crate::path::delay::{self, parse_load, parse_time, short, Library, Outside, Stage, StageName, Timing, PREFIX};
+use crate::path::delay::{self, is_name, parse_load, parse_time, short, Library, Outside, Stage, StageName, Timing, PREFIX};
 
 const PS: f64 = 1e-12;
 const FF: f64 = 1e-15;
@@ -53,10 +53,6 @@ pub fn family_of(cell: &str) -> Option<(&str, u32)> {
     let (family, size) = cell.rsplit_once('_')?;
     let size: u32 = size.parse().ok()?;
     (!family.is_empty() && family != PREFIX.trim_end_matches('_')).then_some((family, size))
-}
-
-fn is_name(text: &str) -> bool {
-    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
 fn parse_named(word: &str) -> Result<Named> {
