@@ -3617,6 +3617,15 @@ tt, ss and ff, the check at tt 1 min 8 s, the check at ss and ff 1 min 30 s and 
 cores. Taken as 8 busy cores, the floor costs about 2 min 10 s of CPU over the three corners, about 1 min 5 s
 of wall time on 2 cores.
 
+The clean-clone run of commit 83ca01a, pinned to cores 0 and 1 with nothing else running (2026-12-21),
+added the floor and the eight sizing cases of section 5.8 to the check at every corner. It took 34 min
+50 s, green and ending in ``SIGNOFF PASS`` with 5 of 5 faults caught. Its steps took 4 min 33 s (unit
+tests with their build), 35 s (domain check), 9 min 35 s (sample fits), 5 min 21 s (check at tt), 5 min
+17 s (check at ss and ff), 23 s (misses and crosscheck) and 9 min 6 s (``signoff``). Against the run of
+974dfe9 the check at tt took 40 s longer and the check at ss and ff 1 min 46 s longer. ``signoff`` took
+1 min 50 s longer with the same items, and its faults took 7 min 29 s against 5 min 59 s, so a share
+of each figure is the machine's own spread between runs, which was not measured.
+
 A clean clone with an empty HOME ran ``make`` (build, devices, the three libraries from the committed
 model files, the example path and the check at tt) in 2 min 27 s on 8 cores (commit ca8c362), 1 min
 10 s of it fetching and building the crates and 1 min 20 s the check. ``make libraries`` at commit
@@ -4062,13 +4071,14 @@ none fails a check:
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
-- CI pinned to 2 cores took 30 min 0 s of its 60 at commit 974dfe9, alone on the machine, against
-  57 min 50 s at a59aaa0, when it fitted the nineteen cells whole at tt (section 8). The sample fit and
-  the domain check no longer grow with the cell list, but ``signoff`` simulates every judged library
-  whole (7 min 16 s on 2 cores) and grows with the cells, and a further corner in CI adds its sample
-  fit, domain check, check and share of ``signoff``. The sizing cases, the hv devices and the level
-  shifters of architecture section 9's estimate are not in this run. The 42-point source of the driver
-  edge still costs more than a ramp (section 8);
+- CI pinned to 2 cores took 34 min 50 s of its 60 at commit 83ca01a, alone on the machine, with the
+  floor of the table model and the sizing cases, against 30 min 0 s at 974dfe9 and 57 min 50 s at
+  a59aaa0, when it fitted the nineteen cells whole at tt (section 8). The sample fit and the domain
+  check no longer grow with the cell list, but ``signoff`` simulates every judged library whole (9 min
+  6 s on 2 cores in the run of 83ca01a) and grows with the cells, and a further corner in CI adds its
+  sample fit, domain check, check and share of ``signoff``. The hv devices and the level shifters of
+  architecture section 9's estimate are not in this run. The 42-point source of the driver edge still
+  costs more than a ramp (section 8);
 - CI's domain check compares s_ref, slew_min, slew_max and the edge figures of each corner with the
   committed domain file to the last digit, and the identity test holds every entry of the sample's
   fresh model file byte for byte to the committed one. This holds on this machine, where the same runs
