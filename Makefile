@@ -32,7 +32,7 @@ build:
 
 devices: build
 	$(STAMP)
-	$(WALEF) devices --corner $(SECTIONS)
+	$(WALEF) devices --devices lv,hv --corner $(SECTIONS)
 
 # The part of each corner's domain step that does not grow with the cell
 # list, held to the committed file with the sample's probes.

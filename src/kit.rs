@@ -158,10 +158,9 @@ impl Kit {
         self.root.join("libs.tech").join("ngspice").join("models").join("cornerMOSlv.lib")
     }
 
-    /// The model sections of cornerMOSlv.lib, in file order.
-    pub fn sections(&self) -> Result<Vec<String>> {
-        let path = self.models();
-        let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    /// The model sections of a corner library of the kit, in file order.
+    pub fn sections_of(&self, path: &Path) -> Result<Vec<String>> {
+        let text = fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
         let sections = parse_sections(&text);
         if sections.is_empty() {
             bail!("{} holds no .LIB section", path.display());
@@ -187,7 +186,18 @@ impl Kit {
 // Netlist parser
 // ----------------------------------------------------------------------------
 
+/// A standard cell of the kit netlist, with its VDD and VSS ports.
 pub(crate) fn parse_subckt(text: &str, cell: &str, source: &Path) -> Result<Subckt> {
+    parse_block(text, cell, source, &["VDD", "VSS"])
+}
+
+/// A cell of a netlist whose supply ports are named otherwise, such as the io
+/// cells' vdd, iovdd and vss.
+pub(crate) fn parse_subckt_with(text: &str, cell: &str, source: &Path, supplies: &[&str]) -> Result<Subckt> {
+    parse_block(text, cell, source, supplies)
+}
+
+fn parse_block(text: &str, cell: &str, source: &Path, supplies: &[&str]) -> Result<Subckt> {
     let at = |number: usize| format!("{}:{}", source.display(), number);
 
     // Block bounds
@@ -242,7 +252,7 @@ pub(crate) fn parse_subckt(text: &str, cell: &str, source: &Path) -> Result<Subc
     if let Some(port) = ports.iter().find(|port| port.contains('=')) {
         bail!("{}: .subckt {cell} has a parameter ({port}), walef reads ports only", at(first_line));
     }
-    for supply in ["VDD", "VSS"] {
+    for supply in supplies {
         if !ports.iter().any(|port| port == supply) {
             bail!("{}: .subckt {cell} has no {supply} port", at(first_line));
         }
@@ -337,19 +347,17 @@ pub fn spice_number(text: &str) -> Option<f64> {
         }
     }
 
-    // Scale suffix
-    let scale = match &lower[index..] {
-        "" => 0,
-        "t" => 12,
-        "g" => 9,
-        "meg" => 6,
-        "k" => 3,
-        "m" => -3,
-        "u" => -6,
-        "n" => -9,
-        "p" => -12,
-        "f" => -15,
-        _ => return None,
+    // Scale suffix, and unit letters after it as in 0.13um, which SPICE ignores
+    const SCALES: [(&str, i32); 9] = [("meg", 6), ("t", 12), ("g", 9), ("k", 3), ("m", -3), ("u", -6), ("n", -9), ("p", -12), ("f", -15)];
+    let suffix = &lower[index..];
+    let scale = if suffix.is_empty() {
+        0
+    } else {
+        let (name, scale) = SCALES.iter().find(|(name, _)| suffix.starts_with(name))?;
+        if !suffix[name.len()..].bytes().all(|byte| byte.is_ascii_alphabetic()) {
+            return None;
+        }
+        *scale
     };
 
     // One decimal parse keeps 740.00n at the double nearest 7.4e-7.
@@ -565,7 +573,7 @@ XN0 Y A VDD VDD sg13_lv_nmos w=1u l=130n
     fn kit_model_sections() {
         let text = ".LIB mos_tt\n  .include mod.lib\n.ENDL mos_tt\n.lib other.lib mos_ss\n.lib mos_ff\n.endl\n";
         assert_eq!(parse_sections(text), ["mos_tt", "mos_ff"]);
-        let sections = kit().sections().unwrap();
+        let sections = kit().sections_of(&kit().models()).unwrap();
         for wanted in ["mos_tt", "mos_ss", "mos_ff"] {
             assert!(sections.iter().any(|section| section == wanted), "{wanted} not among {sections:?}");
         }
@@ -579,7 +587,11 @@ XN0 Y A VDD VDD sg13_lv_nmos w=1u l=130n
         assert_eq!(spice_number("5m"), Some(5e-3));
         assert_eq!(spice_number("3F"), Some(3e-15));
         assert_eq!(spice_number("16"), Some(16.0));
-        for garbled in ["", "u", "1x", "1.2.3", "1e", "{w}"] {
+        // unit letters after the scale, as the io netlist writes lengths
+        assert_eq!(spice_number("0.13um"), Some(0.13e-6));
+        assert_eq!(spice_number("1.9UM"), Some(1.9e-6));
+        assert_eq!(spice_number("2megohm"), Some(2e6));
+        for garbled in ["", "u", "1x", "1.2.3", "1e", "{w}", "1u2", "1um2"] {
             assert_eq!(spice_number(garbled), None, "{garbled}");
         }
     }

@@ -42,9 +42,12 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// K, µCox and Vth of the lv devices from a diode-connected current sweep
+    /// K, µCox and Vth of the lv and hv devices from a diode-connected current sweep
     Devices {
-        /// Model sections of cornerMOSlv.lib, comma-separated (mos_tt,mos_ff,mos_ss)
+        /// Device kinds, comma-separated: lv (cornerMOSlv.lib), hv (cornerMOShv.lib)
+        #[arg(long, value_name = "KINDS", default_value = devices::KINDS)]
+        devices: String,
+        /// Model sections of the kinds' corner libraries, comma-separated (mos_tt,mos_ff,mos_ss)
         #[arg(long, default_value = "mos_tt")]
         corner: String,
         /// The two sweep currents of the formula
@@ -239,7 +242,7 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let outcome = match cli.command {
-        Command::Devices { corner, points, temp, jobs } => devices::run(&cli.kit, &cli.build, &corner, &points, temp, jobs),
+        Command::Devices { devices, corner, points, temp, jobs } => devices::run(&cli.kit, &cli.build, &devices, &corner, &points, temp, jobs),
         Command::Domain { corner, cells, out, check, jobs } => {
             let options = domain::Options { cells: &cells, out: out.as_deref(), check, jobs };
             domain::run(&cli.kit, &cli.build, &corner, &options)

@@ -241,8 +241,12 @@ fn unknown_kit() {
 #[test]
 fn devices_refuse_bad_input() {
     let scratch = Scratch::new("devices_refuse_bad_input");
-    let cases: [(&[&str], &str); 6] = [
+    let cases: [(&[&str], &str); 10] = [
         (&["devices", "--corner", "mos_xx"], "unknown model section mos_xx"),
+        (&["devices", "--devices", "xv"], "unknown device kind \"xv\"; the kinds are lv, hv"),
+        (&["devices", "--devices", "hv", "--corner", "mos_xx"], "unknown model section mos_xx: cornerMOShv.lib holds mos_tt"),
+        (&["devices", "--devices", "lv,hv", "--corner", "mos_tt,mos_xx"], "unknown model section mos_xx"),
+        (&["--kit", "nokit", "devices", "--devices", "hv"], "nokit"),
         (&["devices", "--corner", "mos_tt,mos_xx"], "unknown model section mos_xx"),
         (&["devices", "--corner", "mos_tt,mos_tt"], "named twice"),
         (&["--kit", "nokit", "devices"], "nokit"),
@@ -349,6 +353,93 @@ print v(d) v(g) @n.xn.nsg13_lv_nmos[vth] @n.xp.nsg13_lv_pmos[vth]
         eprintln!("{figure} at 100 µA: walef {walef:.6} V, second simulation {second:.6} V");
         assert!((walef - second).abs() <= 1e-3, "{figure} at 100 µA: walef {walef:.6} V, second simulation {second:.6} V");
     }
+}
+
+/// The figures of one row of build/devices/devices.csv.
+fn extracted(csv: &str, device: &str, geometry: &str) -> std::collections::BTreeMap<String, f64> {
+    let mut lines = csv.lines();
+    let header: Vec<&str> = lines.next().expect("devices.csv is empty").split(',').collect();
+    let rows: Vec<Vec<&str>> = lines
+        .map(|line| line.split(',').collect::<Vec<&str>>())
+        .filter(|row| row[0] == "mos_tt" && row[2] == device && row[3] == geometry)
+        .collect();
+    assert_eq!(rows.len(), 1, "devices.csv holds {} rows of {device} {geometry} at mos_tt", rows.len());
+    header.iter().zip(&rows[0]).filter_map(|(name, value)| value.parse().ok().map(|value| (name.to_string(), value))).collect()
+}
+
+/// The hv devices: Vgs at 100 µA against an operating point of a deck of its
+/// own run by ngspice -b, K and Vth worked out again here from the two points
+/// of the run, the level shifter's output geometry, and the lv block of the
+/// report unchanged.
+#[test]
+fn devices_hv_against_second_simulation() {
+    let scratch = Scratch::new("devices_hv_against_second_simulation");
+    let both = succeeds(walef_kit(&scratch, &["devices", "--devices", "lv,hv", "--corner", "mos_tt", "--jobs", "1"]));
+    let csv = fs::read_to_string(scratch.path("build/devices/sweeps.csv")).unwrap();
+    let rows = fs::read_to_string(scratch.path("build/devices/devices.csv")).unwrap();
+
+    let kit = pdk_root().join(KIT);
+    let folder = scratch.path("second");
+    fs::create_dir_all(&folder).unwrap();
+    fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
+    let models = kit.join("libs.tech/ngspice/models/cornerMOShv.lib");
+    let deck = format!(
+        "* one point of the hv device sweep, as an operating point
+.lib {} mos_tt
+.temp 27
+.option reltol=1e-6
+xn d d 0 0 sg13_hv_nmos w=10u l=0.5u
+in 0 d dc 100u
+vs s 0 3.3
+xp g g s s sg13_hv_pmos w=10u l=0.5u
+ip g 0 dc 100u
+.control
+op
+print v(d) v(g)
+.endc
+.end
+",
+        models.display()
+    );
+    fs::write(folder.join("point.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "point.sp"])
+        .current_dir(&folder)
+        .env("PDK", KIT)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH for this test");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "ngspice -b point.sp failed:\n{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    let pairs = [
+        ("hv nMOS Vgs", swept(&csv, "sg13g2_hv_nmos", "vgs_v"), printed(&stdout, "v(d)")),
+        ("hv pMOS Vgs", swept(&csv, "sg13g2_hv_pmos", "vgs_v"), 3.3 - printed(&stdout, "v(g)")),
+    ];
+    for (figure, walef, second) in pairs {
+        eprintln!("{figure} at 100 µA: walef {walef:.6} V, second simulation {second:.6} V");
+        assert!((walef - second).abs() <= 0.1e-3, "{figure} at 100 µA: walef {walef:.6} V, second simulation {second:.6} V");
+    }
+
+    // K and Vth of the hv nMOS from its two points: m = (sqrt Id1 - sqrt Id2) / (Vgs1 - Vgs2)
+    let row = extracted(&rows, "sg13g2_hv_nmos", "reference");
+    let (id1, vgs1, id2, vgs2) = (row["id1_ua"] * 1e-6, row["vgs1_v"], row["id2_ua"] * 1e-6, row["vgs2_v"]);
+    let m = (id1.sqrt() - id2.sqrt()) / (vgs1 - vgs2);
+    let (k, vth) = (m * m, vgs1 - id1.sqrt() / m);
+    assert!((k - row["k_a_per_v2"]).abs() <= 1e-6 * k, "K {k:e} here, {:e} in devices.csv", row["k_a_per_v2"]);
+    assert!((vth - row["vth_v"]).abs() <= 1e-6, "Vth {vth} here, {} in devices.csv", row["vth_v"]);
+    assert!((row["ucox_a_per_v2"] - 2.0 * k * 0.5 / 10.0).abs() <= 1e-6 * k);
+
+    // the level shifter's output inverter, from the kit's io netlist
+    let shifter = extracted(&rows, "sg13g2_hv_nmos", "shifter");
+    assert_eq!((shifter["w_um"], shifter["l_um"]), (1.9, 0.45));
+    assert_eq!(extracted(&rows, "sg13g2_hv_pmos", "shifter")["w_um"], 3.9);
+
+    // the lv block of the report is the report of the lv devices alone
+    let lv = succeeds(walef_kit(&scratch, &["devices", "--corner", "mos_tt", "--jobs", "1"]));
+    assert!(both.stdout.starts_with("lv devices (cornerMOSlv.lib, pMOS source and bulk at 1.2 V)\n\n"), "{}", both.stdout);
+    assert!(both.stdout.contains(&lv.stdout), "{}\n---\n{}", both.stdout, lv.stdout);
+    assert!(both.stdout.contains("hv devices (cornerMOShv.lib, pMOS source and bulk at 3.3 V)"), "{}", both.stdout);
+    assert!(!lv.stdout.contains("hv"), "{}", lv.stdout);
 }
 
 // ----------------------------------------------------------------------------

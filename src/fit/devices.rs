@@ -1,5 +1,5 @@
 // ============================================================================
-// devices.rs    walef devices: K, µCox and Vth of the lv devices
+// devices.rs    walef devices: K, µCox and Vth of the lv and hv devices
 // ============================================================================
 
 use std::collections::BTreeSet;
@@ -33,8 +33,11 @@ pub const POINTS: &str = "100u,250u";
 pub const TEMP: f64 = 27.0;
 const REFERENCE_W: f64 = 10e-6;
 const REFERENCE_L: f64 = 0.5e-6;
-/// Source and bulk of the pMOS; only its gate's distance below this counts.
-const SUPPLY: f64 = 1.2;
+/// The kinds of `walef devices` with no --devices.
+pub const KINDS: &str = "lv";
+/// The level shifter whose output inverter gives the hv cell geometry, and its output.
+const SHIFTER: &str = "sg13g2_LevelUp";
+const SHIFTER_OUTPUT: &str = "o";
 /// Corners whose Vgs at the upper point lie closer than this rank equal. A DC
 /// operating point at reltol 1e-4 settles Vgs to about 50 µV.
 pub const TIE: f64 = 0.1e-3;
@@ -47,6 +50,57 @@ pub const FILES: [&str; 4] = ["devices.csv", "sweeps.csv", "devices.md", "sqrt_i
 // Devices
 // ----------------------------------------------------------------------------
 
+/// The low-voltage core devices or the high-voltage io devices.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Lv,
+    Hv,
+}
+
+impl Kind {
+    pub const ALL: [Kind; 2] = [Kind::Lv, Kind::Hv];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Lv => "lv",
+            Kind::Hv => "hv",
+        }
+    }
+
+    /// The corner library of the kind's models.
+    pub fn models(self, kit: &Kit) -> std::path::PathBuf {
+        match self {
+            Kind::Lv => kit.models(),
+            Kind::Hv => kit.models().with_file_name("cornerMOShv.lib"),
+        }
+    }
+
+    /// Source and bulk of the pMOS; only its gate's distance below this counts.
+    pub fn supply(self) -> f64 {
+        match self {
+            Kind::Lv => 1.2,
+            Kind::Hv => 3.3,
+        }
+    }
+}
+
+/// `--devices`: kinds such as `lv` or `lv,hv`, in the order given, none twice.
+pub fn parse_kinds(text: &str) -> Result<Vec<Kind>> {
+    let known: Vec<&str> = Kind::ALL.iter().map(|kind| kind.name()).collect();
+    let mut chosen = Vec::new();
+    for word in text.split(',').map(str::trim) {
+        let kind = Kind::ALL
+            .into_iter()
+            .find(|kind| kind.name() == word)
+            .ok_or_else(|| anyhow!("--devices {text}: unknown device kind {word:?}; the kinds are {}", known.join(", ")))?;
+        if chosen.contains(&kind) {
+            bail!("--devices {text}: {word} is named twice");
+        }
+        chosen.push(kind);
+    }
+    Ok(chosen)
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Polarity {
     N,
@@ -55,17 +109,21 @@ pub enum Polarity {
 
 impl Polarity {
     /// Subcircuit of the kit's models.
-    pub fn model(self) -> &'static str {
-        match self {
-            Polarity::N => "sg13_lv_nmos",
-            Polarity::P => "sg13_lv_pmos",
+    pub fn model(self, kind: Kind) -> &'static str {
+        match (kind, self) {
+            (Kind::Lv, Polarity::N) => "sg13_lv_nmos",
+            (Kind::Lv, Polarity::P) => "sg13_lv_pmos",
+            (Kind::Hv, Polarity::N) => "sg13_hv_nmos",
+            (Kind::Hv, Polarity::P) => "sg13_hv_pmos",
         }
     }
 
-    pub fn name(self) -> &'static str {
-        match self {
-            Polarity::N => "sg13g2_lv_nmos",
-            Polarity::P => "sg13g2_lv_pmos",
+    pub fn name(self, kind: Kind) -> &'static str {
+        match (kind, self) {
+            (Kind::Lv, Polarity::N) => "sg13g2_lv_nmos",
+            (Kind::Lv, Polarity::P) => "sg13g2_lv_pmos",
+            (Kind::Hv, Polarity::N) => "sg13g2_hv_nmos",
+            (Kind::Hv, Polarity::P) => "sg13g2_hv_pmos",
         }
     }
 
@@ -79,8 +137,10 @@ impl Polarity {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
+    pub kind: Kind,
     pub polarity: Polarity,
-    /// `reference` (the note's 10 µm by 0.5 µm) or `cell` (inv_1's own devices).
+    /// `reference` (the note's 10 µm by 0.5 µm), `cell` (inv_1's own devices)
+    /// or `shifter` (the level shifter's output inverter).
     pub geometry: &'static str,
     /// Metres.
     pub w: f64,
@@ -97,12 +157,20 @@ impl Device {
     }
 
     fn vth_vector(&self) -> String {
-        format!("@n.x{}.n{}[vth]", self.node(), self.polarity.model())
+        format!("@n.x{}.n{}[vth]", self.node(), self.model())
+    }
+
+    pub fn model(&self) -> &'static str {
+        self.polarity.model(self.kind)
+    }
+
+    pub fn name(&self) -> &'static str {
+        self.polarity.name(self.kind)
     }
 
     fn lines(&self) -> [String; 2] {
         let node = self.node();
-        let (model, w, l) = (self.polarity.model(), self.w, self.l);
+        let (model, w, l) = (self.model(), self.w, self.l);
         match self.polarity {
             Polarity::N => [
                 format!("x{node} {node} {node} 0 0 {model} w={w:e} l={l:e}"),
@@ -120,22 +188,54 @@ impl Device {
     }
 }
 
-/// The note's geometry for both devices, then inv_1's own nMOS and pMOS.
-pub fn devices(kit: &Kit) -> Result<Vec<Device>> {
+/// The kit's io netlist, which holds the level shifters.
+pub fn io_spice(kit: &Kit) -> std::path::PathBuf {
+    kit.root.join("libs.ref").join("sg13g2_io").join("spice").join("sg13g2_io.spi")
+}
+
+/// The one device of a polarity among `found`, of one finger.
+fn only(found: &[&crate::kit::Device], cell: &str, model: &str, what: &str) -> Result<(f64, f64)> {
+    let [device] = found else {
+        bail!("{cell} holds {} {model} devices {what}, where walef takes the cell geometry from one", found.len());
+    };
+    if device.ng != 1 || device.m != 1 {
+        bail!("{cell} {} has ng={} m={}, where walef reads one finger", device.name, device.ng, device.m);
+    }
+    Ok((device.w, device.l))
+}
+
+/// The note's geometry for both devices, then the cell geometry: inv_1's own
+/// nMOS and pMOS for the lv kind, the level shifter's output inverter for hv.
+pub fn devices(kit: &Kit, kind: Kind) -> Result<Vec<Device>> {
     let mut devices: Vec<Device> = [Polarity::N, Polarity::P]
         .into_iter()
-        .map(|polarity| Device { polarity, geometry: "reference", w: REFERENCE_W, l: REFERENCE_L })
+        .map(|polarity| Device { kind, polarity, geometry: "reference", w: REFERENCE_W, l: REFERENCE_L })
         .collect();
-    let inverter = kit.subckt(REFERENCE)?;
-    for polarity in [Polarity::N, Polarity::P] {
-        let found: Vec<_> = inverter.devices.iter().filter(|device| device.model == polarity.model()).collect();
-        let [device] = found.as_slice() else {
-            bail!("{REFERENCE} holds {} {} devices, where walef takes the cell geometry from one", found.len(), polarity.model());
-        };
-        if device.ng != 1 || device.m != 1 {
-            bail!("{REFERENCE} {} has ng={} m={}, where walef reads one finger", device.name, device.ng, device.m);
+    match kind {
+        Kind::Lv => {
+            let inverter = kit.subckt(REFERENCE)?;
+            for polarity in [Polarity::N, Polarity::P] {
+                let model = polarity.model(kind);
+                let found: Vec<_> = inverter.devices.iter().filter(|device| device.model == model).collect();
+                let (w, l) = only(&found, REFERENCE, model, "")?;
+                devices.push(Device { kind, polarity, geometry: "cell", w, l });
+            }
         }
-        devices.push(Device { polarity, geometry: "cell", w: device.w, l: device.l });
+        Kind::Hv => {
+            let path = io_spice(kit);
+            let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+            let shifter = crate::kit::parse_subckt_with(&text, SHIFTER, &path, &["vdd", "iovdd", "vss"])?;
+            for polarity in [Polarity::N, Polarity::P] {
+                let model = polarity.model(kind);
+                let found: Vec<_> = shifter
+                    .devices
+                    .iter()
+                    .filter(|device| device.model == model && [0, 2].iter().any(|&at| device.nodes.get(at).map(String::as_str) == Some(SHIFTER_OUTPUT)))
+                    .collect();
+                let (w, l) = only(&found, SHIFTER, model, &format!("on its output {SHIFTER_OUTPUT}"))?;
+                devices.push(Device { kind, polarity, geometry: "shifter", w, l });
+            }
+        }
     }
     Ok(devices)
 }
@@ -195,7 +295,7 @@ impl Sweep {
         let node = &values[SWEEP_POINTS..2 * SWEEP_POINTS];
         let vgs = match device.polarity {
             Polarity::N => node.to_vec(),
-            Polarity::P => node.iter().map(|volts| SUPPLY - volts).collect(),
+            Polarity::P => node.iter().map(|volts| device.kind.supply() - volts).collect(),
         };
         Ok(Sweep { current, vgs, vth_op: values[2 * SWEEP_POINTS..].to_vec() })
     }
@@ -270,15 +370,15 @@ pub fn parse_points(text: &str) -> Result<[usize; 2]> {
     Ok(points)
 }
 
-/// The model sections asked for, each a section of cornerMOSlv.lib, none twice.
-pub fn choose_sections(known: &[String], text: &str) -> Result<Vec<String>> {
+/// The model sections asked for, each a section of `file`, none twice.
+pub fn choose_sections(known: &[String], text: &str, file: &str) -> Result<Vec<String>> {
     let mut chosen: Vec<String> = Vec::new();
     for word in text.split(',').map(str::trim) {
         if word.is_empty() {
             bail!("--corner {text}: an empty model section");
         }
         if !known.iter().any(|section| section == word) {
-            bail!("unknown model section {word}: cornerMOSlv.lib holds {}", known.join(", "));
+            bail!("unknown model section {word}: {file} holds {}", known.join(", "));
         }
         if chosen.iter().any(|section| section == word) {
             bail!("--corner {text}: {word} is named twice");
@@ -416,7 +516,7 @@ pub fn report(rows: &[Row]) -> Result<String> {
             text,
             "{:<8}  {:<14}  {:<11}  {:>8}  {:>8.4}  {:>8}  {:>8.4}  {:>11.4e}  {:>12.4e}  {:>8.4}  {:>8.4} / {:.4}",
             row.section,
-            row.device.polarity.name(),
+            row.device.name(),
             row.device.size(),
             micro(row.id[0]),
             row.vgs[0],
@@ -454,7 +554,7 @@ pub fn report(rows: &[Row]) -> Result<String> {
             let low = values.iter().copied().fold(f64::INFINITY, f64::min);
             let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
             let mean = values.iter().sum::<f64>() / values.len() as f64;
-            let (name, size) = if index == 0 { (device.polarity.name(), device.size()) } else { ("", String::new()) };
+            let (name, size) = if index == 0 { (device.name(), device.size()) } else { ("", String::new()) };
             let spread = if *relative {
                 format!("{:.1} %", 100.0 * (high - low) / mean)
             } else {
@@ -484,7 +584,7 @@ fn rows_csv(rows: &[Row]) -> String {
             "{},{},{},{},{},{},{},{:.9},{},{:.9},{:.9e},{:.9e},{:.9e},{:.9},{:.9},{:.9}",
             row.section,
             row.temp,
-            row.device.polarity.name(),
+            row.device.name(),
             row.device.geometry,
             microns(row.device.w),
             microns(row.device.l),
@@ -511,7 +611,7 @@ fn sweeps_csv(rows: &[Row], sweeps: &[Sweep]) -> String {
                 text,
                 "{},{},{},{},{:.9},{:.9}",
                 row.section,
-                row.device.polarity.name(),
+                row.device.name(),
                 row.device.geometry,
                 micro(sweep.current[index]),
                 sweep.vgs[index],
@@ -542,7 +642,7 @@ fn chart(rows: &[Row], sweeps: &[Sweep]) -> String {
             }
         }
         panels.push(Panel {
-            title: format!("{}, W / L {} µm", device.polarity.name(), device.size()),
+            title: format!("{}, W / L {} µm", device.name(), device.size()),
             x_label: "Vgs (V)".into(),
             y_label: "√Id (√µA)".into(),
             series,
@@ -562,14 +662,28 @@ fn chart(rows: &[Row], sweeps: &[Sweep]) -> String {
 // Runs
 // ----------------------------------------------------------------------------
 
-fn deck(kit: &Kit, section: &str, temp: f64, devices: &[Device]) -> Result<Arc<Vec<String>>> {
+/// The model sections of a kind's corner library, in file order.
+pub fn sections(kit: &Kit, kind: Kind) -> Result<Vec<String>> {
+    kit.sections_of(&kind.models(kit))
+}
+
+/// The file name of a kind's corner library, for messages.
+fn models_name(kit: &Kit, kind: Kind) -> String {
+    kind.models(kit).file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default()
+}
+
+fn deck(kit: &Kit, kind: Kind, section: &str, temp: f64, devices: &[Device]) -> Result<Arc<Vec<String>>> {
+    if let Some(stray) = devices.iter().find(|device| device.kind != kind) {
+        bail!("a {} deck cannot hold the {} device {}", kind.name(), stray.kind.name(), stray.name());
+    }
     let lines: Vec<String> = devices.iter().flat_map(Device::lines).collect();
     let deck = TEMPLATE
+        .replace("%KIND%", kind.name())
         .replace("%SECTION%", section)
         .replace("%TEMP%", &format!("{temp}"))
-        .replace("%MODELS%", &kit.models().display().to_string())
+        .replace("%MODELS%", &kind.models(kit).display().to_string())
         .replace("%OPTIONS%", OPTIONS)
-        .replace("%SUPPLY%", &format!("{SUPPLY}"))
+        .replace("%SUPPLY%", &format!("{}", kind.supply()))
         .replace("%DEVICES%", &lines.join("\n"));
     if let Some(left) = bench::leftover(&deck) {
         bail!("device deck template left the placeholder {left}");
@@ -596,11 +710,11 @@ fn sweep_request(circuit: &Arc<Vec<String>>, device: &Device, devices: &[Device]
 /// K and Vth of the reference inverter's nMOS at one model section and
 /// temperature, by the same sweep and points as the command, on the caller's pool.
 pub fn reference_nmos(kit: &Kit, pool: &Pool, section: &str, temp: f64) -> Result<Row> {
-    let device = devices(kit)?
+    let device = devices(kit, Kind::Lv)?
         .into_iter()
         .find(|device| device.polarity == Polarity::N && device.geometry == "cell")
         .ok_or_else(|| anyhow!("no nMOS of {REFERENCE} among the devices"))?;
-    let circuit = deck(kit, section, temp, std::slice::from_ref(&device))?;
+    let circuit = deck(kit, Kind::Lv, section, temp, std::slice::from_ref(&device))?;
     let request = sweep_request(&circuit, &device, std::slice::from_ref(&device));
     let outcome = pool.run(&[request], "hand tau sweep").into_iter().next().ok_or_else(|| anyhow!("the sweep gave no outcome"))?;
     let values = outcome.map_err(|reason| anyhow!("sweep of the {REFERENCE} nMOS at {section} failed: {reason}"))?;
@@ -608,15 +722,52 @@ pub fn reference_nmos(kit: &Kit, pool: &Pool, section: &str, temp: f64) -> Resul
     Row::new(section, &device, temp, &sweep, parse_points(POINTS)?)
 }
 
-pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64, jobs: Option<usize>) -> Result<()> {
+/// The report of every kind: the lv devices alone as before, each kind under
+/// a heading of its own where hv is asked for.
+pub fn report_kinds(kit: &Kit, kinds: &[Kind], rows: &[Row]) -> Result<String> {
+    if kinds == [Kind::Lv] {
+        return report(rows);
+    }
+    let mut text = String::new();
+    for (index, &kind) in kinds.iter().enumerate() {
+        let own: Vec<Row> = rows.iter().filter(|row| row.device.kind == kind).cloned().collect();
+        if index > 0 {
+            text.push('\n');
+        }
+        writeln!(
+            text,
+            "{} devices ({}, pMOS source and bulk at {} V)\n",
+            kind.name(),
+            models_name(kit, kind),
+            kind.supply()
+        )?;
+        text.push_str(&report(&own)?);
+    }
+    Ok(text)
+}
+
+pub fn run(kit_name: &str, build: &Path, kinds: &str, corners: &str, points: &str, temp: f64, jobs: Option<usize>) -> Result<()> {
+    let kinds = parse_kinds(kinds)?;
     let kit = Kit::open(kit_name)?;
-    let sections = choose_sections(&kit.sections()?, corners)?;
+    let mut sections = Vec::new();
+    for &kind in &kinds {
+        let chosen = choose_sections(&self::sections(&kit, kind)?, corners, &models_name(&kit, kind))?;
+        if sections.is_empty() {
+            sections = chosen;
+        }
+    }
     let points = parse_points(points)?;
     if !(temp.is_finite() && temp > -273.15) {
         bail!("--temp {temp}: not a temperature in degrees Celsius");
     }
-    let devices = devices(&kit)?;
-    let jobs = pool::jobs(jobs)?.min(sections.len());
+    let mut circuits = Vec::new();
+    for &kind in &kinds {
+        let devices = devices(&kit, kind)?;
+        for section in &sections {
+            circuits.push((kind, section.clone(), devices.clone()));
+        }
+    }
+    let jobs = pool::jobs(jobs)?.min(circuits.len());
 
     let folder = build.join("devices");
     fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
@@ -624,13 +775,14 @@ pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64,
         files::remove(&folder.join(name))?;
     }
     let pool = Pool::new(&folder.join("run"), jobs, &kit.spiceinit())?;
-    eprintln!("walef: devices at {} and {temp} °C on {jobs} workers", sections.join(", "));
+    let names: Vec<&str> = kinds.iter().map(|kind| kind.name()).collect();
+    eprintln!("walef: {} devices at {} and {temp} °C on {jobs} workers", names.join(" and "), sections.join(", "));
 
-    // one circuit a section, loaded once for its four sweeps
+    // one circuit a kind and section, loaded once for its four sweeps
     let mut requests = Vec::new();
-    for section in &sections {
-        let circuit = deck(&kit, section, temp, &devices)?;
-        requests.push(devices.iter().map(|device| sweep_request(&circuit, device, &devices)).collect::<Vec<_>>());
+    for (kind, section, devices) in &circuits {
+        let circuit = deck(&kit, *kind, section, temp, devices)?;
+        requests.push(devices.iter().map(|device| sweep_request(&circuit, device, devices)).collect::<Vec<_>>());
     }
     let groups: Vec<&[Request]> = requests.iter().map(Vec::as_slice).collect();
     let outcomes = pool.run_groups(&groups, "devices");
@@ -638,7 +790,8 @@ pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64,
     let mut rows = Vec::new();
     let mut sweeps = Vec::new();
     let mut failures = Vec::new();
-    for (section, outcomes) in sections.iter().zip(outcomes) {
+    let total: usize = circuits.iter().map(|(_, _, devices)| devices.len()).sum();
+    for ((_, section, devices), outcomes) in circuits.iter().zip(outcomes) {
         for (device, outcome) in devices.iter().zip(outcomes) {
             let measured = outcome
                 .map_err(|reason| anyhow!(reason))
@@ -651,7 +804,7 @@ pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64,
                 }
                 Err(error) => failures.push(format!(
                     "{} {} ({} µm) at {section}: {error:#}",
-                    device.polarity.name(),
+                    device.name(),
                     device.geometry,
                     device.size()
                 )),
@@ -659,10 +812,10 @@ pub fn run(kit_name: &str, build: &Path, corners: &str, points: &str, temp: f64,
         }
     }
     if !failures.is_empty() {
-        bail!("{} of {} device sweeps failed, and no figure was written:\n  {}", failures.len(), sections.len() * devices.len(), failures.join("\n  "));
+        bail!("{} of {total} device sweeps failed, and no figure was written:\n  {}", failures.len(), failures.join("\n  "));
     }
 
-    let text = report(&rows)?;
+    let text = report_kinds(&kit, &kinds, &rows)?;
     files::write(&folder.join("devices.csv"), &rows_csv(&rows))?;
     files::write(&folder.join("sweeps.csv"), &sweeps_csv(&rows, &sweeps))?;
     files::write(&folder.join("devices.md"), &text)?;
@@ -803,7 +956,11 @@ mod tests {
     }
 
     fn device(polarity: Polarity) -> Device {
-        Device { polarity, geometry: "reference", w: REFERENCE_W, l: REFERENCE_L }
+        Device { kind: Kind::Lv, polarity, geometry: "reference", w: REFERENCE_W, l: REFERENCE_L }
+    }
+
+    fn hv(polarity: Polarity) -> Device {
+        Device { kind: Kind::Hv, ..device(polarity) }
     }
 
     fn values(node: impl Fn(usize) -> f64) -> Vec<f64> {
@@ -827,6 +984,11 @@ mod tests {
         assert!(pmos.check().is_ok());
         let wrong = Sweep::decode(&device(Polarity::P), &values(rising)).unwrap();
         assert!(wrong.check().is_err());
+
+        // the hv pMOS source sits at 3.3 V
+        let high = |index: usize| 2.5 - 0.01 * index as f64;
+        let pmos = Sweep::decode(&hv(Polarity::P), &values(high)).unwrap();
+        assert!((pmos.vgs[5] - 0.85).abs() < 1e-12, "{}", pmos.vgs[5]);
     }
 
     #[test]
@@ -883,12 +1045,47 @@ mod tests {
     #[test]
     fn sections_are_the_kit_files() {
         let known = names(&["mos_tt", "mos_ss", "mos_ff"]);
-        assert_eq!(choose_sections(&known, "mos_tt,mos_ff, mos_ss").unwrap(), names(&["mos_tt", "mos_ff", "mos_ss"]));
-        let error = format!("{:#}", choose_sections(&known, "mos_tt,mos_xx").unwrap_err());
-        assert!(error.contains("unknown model section mos_xx") && error.contains("mos_ss"), "{error}");
-        assert!(choose_sections(&known, "mos_tt,mos_tt").is_err());
-        assert!(choose_sections(&known, "").is_err());
-        assert!(choose_sections(&known, "mos_tt,").is_err());
+        let file = "cornerMOSlv.lib";
+        assert_eq!(choose_sections(&known, "mos_tt,mos_ff, mos_ss", file).unwrap(), names(&["mos_tt", "mos_ff", "mos_ss"]));
+        let error = format!("{:#}", choose_sections(&known, "mos_tt,mos_xx", file).unwrap_err());
+        assert!(error.contains("unknown model section mos_xx: cornerMOSlv.lib holds mos_tt, mos_ss, mos_ff"), "{error}");
+        let error = format!("{:#}", choose_sections(&known, "mos_xx", "cornerMOShv.lib").unwrap_err());
+        assert!(error.contains("cornerMOShv.lib holds"), "{error}");
+        assert!(choose_sections(&known, "mos_tt,mos_tt", file).is_err());
+        assert!(choose_sections(&known, "", file).is_err());
+        assert!(choose_sections(&known, "mos_tt,", file).is_err());
+    }
+
+    #[test]
+    fn one_output_device_of_each_polarity() {
+        let made = |name: &str, ng: u32| crate::kit::Device {
+            name: name.into(),
+            model: "sg13_hv_nmos".into(),
+            nodes: ["vss", "a", "o", "vss"].map(String::from).to_vec(),
+            w: 1.9e-6,
+            l: 0.45e-6,
+            ng,
+            m: 1,
+        };
+        let (first, second) = (made("Xn_out", 1), made("Xn_other", 1));
+        assert_eq!(only(&[&first], SHIFTER, "sg13_hv_nmos", "on its output o").unwrap(), (1.9e-6, 0.45e-6));
+        let error = only(&[&first, &second], SHIFTER, "sg13_hv_nmos", "on its output o").unwrap_err().to_string();
+        assert!(error.contains("sg13g2_LevelUp holds 2 sg13_hv_nmos devices on its output o"), "{error}");
+        assert!(only(&[], SHIFTER, "sg13_hv_nmos", "on its output o").unwrap_err().to_string().contains("holds 0"));
+        assert!(only(&[&made("Xn_fingers", 2)], SHIFTER, "sg13_hv_nmos", "").unwrap_err().to_string().contains("ng=2"));
+    }
+
+    #[test]
+    fn device_kinds() {
+        assert_eq!(parse_kinds("lv").unwrap(), vec![Kind::Lv]);
+        assert_eq!(parse_kinds("lv,hv").unwrap(), vec![Kind::Lv, Kind::Hv]);
+        assert_eq!(parse_kinds("hv, lv").unwrap(), vec![Kind::Hv, Kind::Lv]);
+        let error = format!("{:#}", parse_kinds("xv").unwrap_err());
+        assert!(error.contains("unknown device kind \"xv\"; the kinds are lv, hv"), "{error}");
+        assert!(parse_kinds("lv,lv").unwrap_err().to_string().contains("named twice"));
+        assert!(parse_kinds("").is_err() && parse_kinds("lv,").is_err());
+        assert_eq!((Kind::Lv.supply(), Kind::Hv.supply()), (1.2, 3.3));
+        assert_eq!((hv(Polarity::N).name(), hv(Polarity::P).model()), ("sg13g2_hv_nmos", "sg13_hv_pmos"));
     }
 
     #[test]
@@ -908,6 +1105,9 @@ mod tests {
         assert_eq!(pmos, "xp_reference p_reference p_reference supply supply sg13_lv_pmos w=1e-5 l=5e-7");
         assert_eq!(source, "ip_reference p_reference 0 dc 5e-5");
         assert_eq!(device(Polarity::P).vth_vector(), "@n.xp_reference.nsg13_lv_pmos[vth]");
+        let [pmos, _] = hv(Polarity::P).lines();
+        assert_eq!(pmos, "xp_reference p_reference p_reference supply supply sg13_hv_pmos w=1e-5 l=5e-7");
+        assert_eq!(hv(Polarity::N).vth_vector(), "@n.xn_reference.nsg13_hv_nmos[vth]");
         let request = sweep_request(&Arc::new(Vec::new()), &device(Polarity::N), &[device(Polarity::N)]);
         assert_eq!(request.analysis, "dc in_reference 5e-5 2.5e-4 1e-5");
         assert_eq!(request.measures.len(), 3 * SWEEP_POINTS);
@@ -943,6 +1143,20 @@ mod tests {
         assert_eq!(text.matches("stroke-dasharray").count(), 2);
         assert_eq!(text.matches("<circle").count(), 4);
         assert!(text.contains(">mos_tt<") && text.contains(">mos_ff<"));
+    }
+
+    // hv nMOS Vgs at 250 µA, made up around a review run's 1.079 V at tt
+    #[test]
+    fn hv_corners_in_either_order() {
+        let hv_row = |section: &str, vgs2: f64, k: f64| Row { device: hv(Polarity::N), ..row(section, vgs2, k) };
+        let rows = vec![hv_row("mos_tt", 1.079, 1.3e-3), hv_row("mos_ss", 1.142, 1.1e-3), hv_row("mos_ff", 1.021, 1.5e-3)];
+        let mut reversed = rows.clone();
+        reversed.reverse();
+        for list in [rows, reversed] {
+            let text = report(&list).unwrap();
+            assert!(text.contains("sg13g2_hv_nmos") && text.contains("fastest mos_ff, slowest mos_ss"), "{text}");
+            assert!(text.contains("121.0 mV"), "{text}");
+        }
     }
 
     #[test]

@@ -17,8 +17,8 @@ The following two commands set everything up on a machine that has the tools of 
 
 | command     | what it does |
 |-------------|--------------|
-| `make`      | builds walef, extracts the device parameters at mos_tt, mos_ff and mos_ss, writes every corner's whole library from the committed model files (`build/lib/<corner>/`), prints the delay of the specification's example path from `lib/model/tt.json` and runs `walef check` at tt; no cell is fitted |
-| `make test` | unit and command-line tests, the device parameters, the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, each with the floor of the table model and the sized paths of `tests/cases/sizing.txt`, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
+| `make`      | builds walef, extracts the lv and hv device parameters at mos_tt, mos_ff and mos_ss, writes every corner's whole library from the committed model files (`build/lib/<corner>/`), prints the delay of the specification's example path from `lib/model/tt.json` and runs `walef check` at tt; no cell is fitted |
+| `make test` | unit and command-line tests, the lv and hv device parameters, the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, each with the floor of the table model and the sized paths of `tests/cases/sizing.txt`, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
 
 A clean clone with an empty HOME ran `make` in 2 min 27 s on 8 cores, 1 min 10 s of it fetching and building the crates (datasheet, section 8).
 
@@ -41,7 +41,7 @@ The steps can also be run alone.
 
 | command | reads | writes |
 |---|---|---|
-| `walef devices --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib`, the inv_1 netlist | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
+| `walef devices [--devices lv,hv] --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib` and, for hv, `cornerMOShv.lib`, the inv_1 netlist and the level shifter of `sg13g2_io.spi` | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
 | `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list; with `--check`, the committed domain file | `domains/tt.toml`; with `--check`, `build/tt/domain-check.txt`, failing where s_ref, slew_min, slew_max or the driver edge differs from the committed file or an arc edge of the list passes slew_max |
 | `walef fit --cells FILE --corner tt [--domain FILE] [--budget 17400] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml`, the sources of the digest | `build/tt/fit/*.json`, `model.json`, `effort.csv`, `effort.md`, `families.csv`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt [--model FILE]` | `lib/model/tt.json` or `--model FILE`, and `build/tt/model.json` where `build/tt/fit.done` stands | `build/lib/tt/model.json`, the whole model file with the fresh fit's cells in place of their entries, and `build/tt/cells/<cell>.lib`, one whole library per cell |
@@ -153,7 +153,10 @@ waveform`. When `make libraries` writes a new edge, it must be copied there, and
 `walef devices` prints K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos at the geometry of
 "Estimating Hand Calculation Parameters (K, µCox, Vth)" (10 µm by 0.5 µm) and at inv_1's own. Given
 several model sections, it adds the spread of each figure and the fastest and slowest section of each
-device. `make lib` runs `walef liberty` and `walef merge`. Every library declares the benches' driver edge as
+device. `--devices lv,hv` adds the hv devices sg13g2_hv_nmos and sg13g2_hv_pmos of `cornerMOShv.lib`,
+with their pMOS source at 3.3 V, at the same reference geometry and at the geometry of sg13g2_LevelUp's
+output inverter read from the kit's io netlist, each kind under a heading of its own. With no
+`--devices` the lv report is as before. `make lib` runs `walef liberty` and `walef merge`. Every library declares the benches' driver edge as
 `normalized_driver_waveform` (`walef_driver_edge`) over every slew of the corner's fit grids, and every
 input pin names it for both edges. `make fit-time` times a whole fit of the
 cell list on `JOBS` workers (8 unless given) in a folder of its own, `build/fit-time/`. `--jobs` defaults to `WALEF_JOBS`, else the
