@@ -518,9 +518,10 @@ three corners came out fast against the chained kit netlists. Every part is buil
 These findings come from a review of the plan's changed sections on committed model files, a sample
 fitted at every corner, the high-voltage devices and the level shifters, after the 2-core CI run of
 the drive strengths took 57 min 50 s of its 60, with the whole tt fit as 24 minutes of it. Of these
-parts the model files with the sample at every corner (7.1, 7.5) and the early stop at 2 % (7.2) are
-built. The level shifters (7.3, 7.4) come with the issue "The level shifters sg13g2_LevelUp and
-sg13g2_LevelUpInv", and their rows name what stands for them now.
+parts the model files with the sample at every corner (7.1, 7.5), the early stop at 2 % (7.2) and the
+hand-calculation parameters of the hv devices (datasheet, section 3) are built. The level shifters
+(7.3, 7.4) come with the issue "The level shifters sg13g2_LevelUp and sg13g2_LevelUpInv", and their rows
+name what stands for them now.
 
 .. list-table::
    :header-rows: 1

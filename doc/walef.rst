@@ -16,8 +16,8 @@ tau and for the reference slew, sg13g2_nand3_1, sg13g2_a221oi_1 with its 21 side
 and sg13g2_xnor2_1, whose select and data pins have both senses, the two-stage sg13g2_buf_8,
 sg13g2_nand2_1 and sg13g2_nor2_1, and the drive strengths that sizing chooses from: sg13g2_inv_2, inv_4,
 inv_8 and inv_16, buf_1, buf_2, buf_4 and buf_16, nand2_2, nor2_2 and mux2_2, nineteen cells in all.
-Beside the cells, walef extracts the hand-calculation parameters K, µCox and Vth of the lv devices at
-the tt, ff and ss model sections. ``walef delay`` times a path of these cells stage by stage from the
+Beside the cells, walef extracts the hand-calculation parameters K, µCox and Vth of the lv and hv
+devices at the tt, ff and ss model sections. ``walef delay`` times a path of these cells stage by stage from the
 corner's model file, ``walef size`` chooses the drive strengths of a path's free stages by logical
 effort (section 5.8), and ``walef check`` holds the calculator, the sized paths and the written library
 to chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
@@ -31,8 +31,9 @@ The flow has seven steps. The first stands alone, and each later one reads the f
      - Command
      - Result
    * - 1
-     - ``walef devices --corner mos_tt,mos_ff,mos_ss``
-     - K, µCox and Vth of sg13g2_lv_nmos and sg13g2_lv_pmos, their spread over the sections
+     - ``walef devices --devices lv,hv --corner mos_tt,mos_ff,mos_ss``
+     - K, µCox and Vth of sg13g2_lv_nmos, sg13g2_lv_pmos, sg13g2_hv_nmos and sg13g2_hv_pmos, their
+       spread over the sections
    * - 2
      - ``walef domain --corner tt``
      - the corner's domain over the whole cell list, ``domains/tt.toml``
@@ -551,6 +552,18 @@ cell geometry is that of the devices of sg13g2_inv_1, read from the kit netlist 
 devices of one model section stand in one circuit, each with its own source and its own DC sweep, and one
 worker runs the four sweeps of a section in turn, so that the models of a section load once.
 
+``--devices lv,hv`` adds the hv devices (subcircuits sg13_hv_nmos and sg13_hv_pmos of
+``cornerMOShv.lib``, at the same model sections) with the same sweep, points and formula. Their pMOS
+source and bulk sit at the io supply of 3.3 V. The reference geometry is again 10 µm by 0.5 µm, above
+the hv minimum length of 0.45 µm, and the cell geometry is that of the output inverter of
+sg13g2_LevelUp, the two hv devices on its output ``o`` in the kit's io netlist ``sg13g2_io.spi`` (nMOS
+1.9 µm, pMOS 3.9 µm, both 0.45 µm long). The lv and hv devices of a section stand in two circuits, since
+each loads its own corner library and supply. The report gives each kind under a heading of its own,
+with the lv block as the lv run alone prints it. With no ``--devices`` the command runs the lv devices
+alone, and its report and files are those of the release before, byte for byte (both binaries run at
+mos_tt, mos_ff and mos_ss, ``cmp`` of the printed report and the four files). An unknown kind, or a
+model section that a kind's corner library lacks, is refused with the kinds or sections that exist.
+
 Given several sections, the report adds the spread of each figure and names the fastest and slowest
 section of each device by Vgs at the upper point. The current there is forced, so the lowest Vgs marks
 the strongest device. Sections whose Vgs lie within 0.1 mV of each other are named together, because a
@@ -744,6 +757,36 @@ note's two points (nMOS 121.6 and 244.2 µA, pMOS 89.3 and 245.6 µA).
      - 0.2011
      - 0.2494
 
+The following table gives the hv devices from ``walef devices --devices lv,hv --corner
+mos_tt,mos_ff,mos_ss`` at 27 °C (walef at commit 5591324, 2026-12-21, the ``devices`` step of ``make
+test`` from then on; ``build/devices/devices.md``). The lv rows of the same run are those of the table
+above to the digits given.
+
+.. csv-table::
+   :header: "Section", "Device", "W / L (µm)", "Vgs at 100 / 250 µA (V)", "K (A/V²)", "µCox (A/V²)", "Vth (V)", "PSP vth at 100 / 250 µA (V)"
+
+   "mos_tt", "hv_nmos", "10 / 0.5", "0.9155 / 1.0788", "1.267e-3", "1.267e-4", "0.6345", "0.6332 / 0.6312"
+   "mos_tt", "hv_pmos", "10 / 0.5", "1.1750 / 1.5090", "3.028e-4", "3.028e-5", "0.6004", "0.6379 / 0.6414"
+   "mos_tt", "hv_nmos", "1.9 / 0.45", "1.1877 / 1.6002", "1.985e-4", "9.403e-5", "0.4780", "0.6171 / 0.6104"
+   "mos_tt", "hv_pmos", "3.9 / 0.45", "1.4439 / 1.9657", "1.240e-4", "2.862e-5", "0.5458", "0.6294 / 0.6342"
+   "mos_ff", "hv_nmos", "10 / 0.5", "0.8478 / 1.0065", "1.342e-3", "1.342e-4", "0.5748", "0.5720 / 0.5701"
+   "mos_ff", "hv_pmos", "10 / 0.5", "1.1012 / 1.4229", "3.265e-4", "3.265e-5", "0.5478", "0.5775 / 0.5807"
+   "mos_ff", "hv_nmos", "1.9 / 0.45", "1.1029 / 1.4931", "2.218e-4", "1.051e-4", "0.4314", "0.5482 / 0.5418"
+   "mos_ff", "hv_pmos", "3.9 / 0.45", "1.3553 / 1.8473", "1.395e-4", "3.220e-5", "0.5088", "0.5651 / 0.5693"
+   "mos_ss", "hv_nmos", "10 / 0.5", "0.9824 / 1.1509", "1.190e-3", "1.190e-4", "0.6925", "0.6934 / 0.6914"
+   "mos_ss", "hv_pmos", "10 / 0.5", "1.2494 / 1.5971", "2.793e-4", "2.793e-5", "0.6510", "0.6980 / 0.7019"
+   "mos_ss", "hv_nmos", "1.9 / 0.45", "1.2753 / 1.7170", "1.731e-4", "8.202e-5", "0.5153", "0.6855 / 0.6785"
+   "mos_ss", "hv_pmos", "3.9 / 0.45", "1.5339 / 2.0939", "1.077e-4", "2.485e-5", "0.5701", "0.6934 / 0.6989"
+
+mos_ff is the fastest and mos_ss the slowest section of every hv device, as for the lv devices. Over
+the three sections K spreads by 12.0 % (nMOS) and 15.6 % (pMOS) at the reference geometry and by 24.6 %
+and 25.8 % at the level shifter's, and Vth by 117.7 mV, 103.3 mV, 83.9 mV and 61.3 mV. At the reference
+geometry the hv nMOS has 0.42 times the K of the lv nMOS at mos_tt and a Vth 0.39 V higher, and the hv
+pMOS 0.42 times the lv pMOS's K and a Vth 0.25 V higher. At the level shifter's short channel the
+extracted Vth lies 0.14 V (nMOS) and 0.08 V (pMOS) below PSP's own at mos_tt, where at 10 µm by
+0.5 µm the two agree within 0.002 V (nMOS) and 0.04 V (pMOS), so the square law of two points fits the
+short hv devices less well than the long ones.
+
 3.3 Checks
 ----------
 
@@ -774,6 +817,20 @@ following table gives its result at mos_tt, where the bound is 1 mV.
    * - PSP vth, lv_pmos
      - 0.365712 V
      - 0.365712 V
+
+The hv devices have a test of the same kind, ``devices_hv_against_second_simulation``. Its deck, at
+``reltol=1e-6`` with the pMOS source at the bench's 3.3 V, gives at mos_tt 0.915505 V for the hv nMOS
+and 1.175049 V for the hv pMOS, both equal to walef's to the microvolt, within its bound of 0.1 mV. The
+same test works K and Vth of the hv nMOS out again from the two points of its row in ``devices.csv``
+(within 1e-6 of each), holds the level shifter's geometry (1.9 µm and 3.9 µm by 0.45 µm) read from the
+io netlist, and holds the lv block of the ``lv,hv`` report equal to the report of the lv run alone. The
+unit tests ``hv_corners_in_either_order`` (mos_ff fastest and mos_ss slowest on unequal hv Vgs in both
+orders), ``device_kinds`` (``xv`` and a kind named twice refused), ``sections_are_the_kit_files`` (a
+section that ``cornerMOShv.lib`` lacks refused with its sections), ``one_output_device_of_each_polarity``
+and ``decoded_vgs_follows_the_polarity`` (the hv pMOS Vgs taken from 3.3 V) hold the rest, and
+``devices_refuse_bad_input`` refuses ``--devices xv``, an hv section that does not exist and the kit
+``nokit`` on the command line. Lengths in the io netlist carry a unit (``l=0.45um``), which the netlist
+reader takes as SPICE does, ignoring the letters after the scale (``kit_spice_numbers``).
 
 4 Characterisation
 ==================
@@ -4034,8 +4091,8 @@ The following changes were made to the plan while it was built.
 10 Open items
 =============
 
-``signoff/pending`` lists every part of the specification not built yet: the high-voltage devices,
-and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
+``signoff/pending`` lists every part of the specification not built yet: the cells of the
+high-voltage devices, whose K, µCox and Vth ``walef devices`` extracts (section 3), and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
 sg13g2_LevelUp and sg13g2_LevelUpInv at tt, ss and ff, which the locked ``walef_io.limits.toml`` names
 and which are not characterised yet. Eleven weaknesses stand here, with no row of their own because
 none fails a check:
