@@ -3688,7 +3688,10 @@ model files, the example path and the check at tt) in 2 min 27 s on 8 cores (com
 10 s of it fetching and building the crates and 1 min 20 s the check. ``make libraries`` at commit
 488881a took 26 min 13 s on 8 workers for the three corners of nineteen cells, against 32 min 0 s at
 commit f8a7cb3 with the 5 % stop. The share of the run-stop and of the machine's load in that
-difference was not measured.
+difference was not measured. ``make libraries`` after the hv devices (the sources of commit 5591324,
+committed as e247339) took 25 min 56 s on 8 workers, with the check of ``make library-checks`` at its
+end. Only the source digest of the three model files moved. Every library, domain, miss list, effort
+table and check summary was written byte for byte as committed.
 
 The following table gives the step times of the releases before, when CI fitted tt whole and the
 sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
