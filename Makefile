@@ -21,7 +21,7 @@ STAMP    = @echo "== $$(date -u +%T) $@"
 check_at = $(WALEF) check --corner $(1) --paths tests/cases/paths.txt \
            --model build/lib/$(1)/model.json --lib build/lib/$(1)/walef_sg13g2_$(1).lib
 
-.PHONY: all build devices domains fit lib identity delay check check-corners misses crosscheck unit signoff test \
+.PHONY: all build devices io domains fit lib identity delay check check-corners misses crosscheck unit signoff test \
         libraries library-checks benchmark fit-time clean
 
 all: build devices lib delay check
@@ -33,6 +33,12 @@ build:
 devices: build
 	$(STAMP)
 	$(WALEF) devices --devices lv,hv --corner $(SECTIONS)
+
+# The level shifters at every corner: the io header's supplies and
+# thresholds, their logic, area and slew axis, and one transient an edge.
+io: build
+	$(STAMP)
+	for corner in $(CORNERS); do $(WALEF) io --corner $$corner || exit 1; done
 
 # The part of each corner's domain step that does not grow with the cell
 # list, held to the committed file with the sample's probes.
@@ -99,7 +105,7 @@ signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
 
-test: unit devices domains fit lib identity delay check check-corners misses crosscheck signoff
+test: unit devices io domains fit lib identity delay check check-corners misses crosscheck signoff
 
 # The domain, whole fit, model file, library, miss list, effort table and
 # check summary of every corner, all to be committed. CI does not run this.

@@ -519,9 +519,9 @@ These findings come from a review of the plan's changed sections on committed mo
 fitted at every corner, the high-voltage devices and the level shifters, after the 2-core CI run of
 the drive strengths took 57 min 50 s of its 60, with the whole tt fit as 24 minutes of it. Of these
 parts the model files with the sample at every corner (7.1, 7.5), the early stop at 2 % (7.2) and the
-hand-calculation parameters of the hv devices (datasheet, section 3) are built. The level shifters
-(7.3, 7.4) come with the issue "The level shifters sg13g2_LevelUp and sg13g2_LevelUpInv", and their rows
-name what stands for them now.
+hand-calculation parameters of the hv devices (datasheet, section 3) are built. Of the level
+shifters (7.3, 7.4) the area, the io header, the logic, the slew axis and a first transient are built,
+and their rows name what stands for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -579,9 +579,11 @@ name what stands for them now.
        its generator. The lock holds ``walef_io.limits.toml``, and the configuration stands on the
        pending list until it is built.
      - Built in part: the lock's ``walef_io.limits.toml`` is copied to ``signoff/``, and ``signoff
-       lock`` passes with both limits files. No configuration includes it yet. The area and its test
-       come with the issue "The level shifters sg13g2_LevelUp and sg13g2_LevelUpInv", and until then
-       the two cells stand on ``signoff/pending`` in the six rows
+       lock`` passes with both limits files. No configuration includes it yet. ``lib/io/area.py``
+       writes ``lib/io/area.toml`` (95.19 µm² for each cell, 4.75 µm by 20.04 µm), which ``walef io``
+       reads, and unit test ``io_area_against_the_gds`` holds the file to the bounding boxes that a
+       klayout script of the test reads from the GDS. The libraries and their configuration are not
+       built, and the two cells stand on ``signoff/pending`` in the six rows
        ``walef_io:liberty:sg13g2_LevelUp/<corner>/present`` and
        ``walef_io:liberty:sg13g2_LevelUpInv/<corner>/present`` at tt, ss and ff.
    * - 7.4
@@ -591,9 +593,12 @@ name what stands for them now.
      - medium
      - The level shifter's slew axis is the core domain converted by the driver edge's own ratio of
        its 10 to 90 % interval to its 20 to 80 % one.
-     - Not built yet: it comes with the issue "The level shifters sg13g2_LevelUp and
-       sg13g2_LevelUpInv", and the two cells stand on ``signoff/pending`` in the six ``walef_io`` rows
-       of 7.3.
+     - Built in part: ``walef io`` converts the core domain's slews by the committed driver edge's
+       ratio (1.5102), for example 11.42 ps to 400.21 ps at tt to 17.25 ps to 604.40 ps, and unit
+       tests ``slews_from_20_80_to_10_90`` and ``slew_axis_converted_at_both_ends`` hold the conversion
+       on a made-up edge with known crossings at both ends of the axis. No level shifter is fitted on
+       that axis yet, and the two cells stand on ``signoff/pending`` in the six ``walef_io`` rows of
+       7.3.
    * - 7.5
      - With the sample fit, the domain step still probed every cell at every corner (592 runs a
        corner, 5 min 20 s for three corners in the 2-core CI run of commit a59aaa0), and ``signoff``

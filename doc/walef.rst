@@ -1477,6 +1477,103 @@ The tests of the model file and its digest are given in the following table.
      - each committed model file names the digest of the checked-out sources, else it fails naming
        ``make libraries``
 
+4.7 Level shifters
+------------------
+
+The kit's io library holds two level shifters, sg13g2_LevelUp and sg13g2_LevelUpInv, which take a core
+signal at VDD to the io supply through an lv inverter, a cross-coupled hv pair and an hv output
+inverter. They are the cells of the hv devices of section 3. ``walef io --corner C`` reads each as the
+kit's ``sg13g2_io.spi`` writes it (ports ``vdd``, ``iovdd``, ``vss``, ``i`` and ``o``), in a bench that
+loads ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's section. The supplies, thresholds and
+temperature come from the header of the corner's io Liberty file, which must map ``vdd`` to the core
+corner's VDD, ``vss`` to 0 V and ``iovdd`` above VDD. The function is found from two operating points
+(``i`` at 0 V and at VDD, the output read as 1 above half the io supply). The area is the bounding box
+of the GDS cell, which ``lib/io/area.py`` writes to ``lib/io/area.toml``, because the io LEF has no
+macro of either cell. The slew axis is the core domain's, converted from 20 to 80 % slews to the io
+header's 10 to 90 % by the ratio of the committed driver edge's own intervals. One transient for each
+input edge, driven by the driver edge at the converted s_ref into 20 fF, gives a first delay from 50 %
+of VDD at ``i`` to 50 % of the io supply at ``o`` and a slew between 10 % and 90 % of the io supply.
+The fit, the libraries and their sign-off are not built yet, and the two cells stand on
+``signoff/pending`` (section 10).
+
+The following table gives the figures of ``walef io`` at the three corners (``make test``'s ``io`` step,
+the sources of commit COMMIT, 2026-12-21; ``build/io/<corner>/io.md``). Every corner found LevelUp as
+``o = i`` and LevelUpInv as ``o = !i``, and the outputs settled at the rails (0.0000 V and the io
+supply) in every operating point. Both cells have 95.19 µm² (4.75 µm by 20.04 µm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - io header
+     - typ_1p2V_3p3V_25C
+     - slow_1p08V_3p0V_125C
+     - fast_1p32V_3p6V_m40C
+   * - VDD, io supply
+     - 1.2 V, 3.3 V
+     - 1.08 V, 3.0 V
+     - 1.32 V, 3.6 V
+   * - slew axis, 10 to 90 % (ps)
+     - 17.25 to 604.40
+     - 25.47 to 885.16
+     - 12.46 to 409.87
+   * - s_ref, 10 to 90 % (ps)
+     - 69.01
+     - 101.88
+     - 49.85
+   * - LevelUp delay, input rise / fall (ps)
+     - 582.25 / 668.69
+     - 1402.42 / 1315.02
+     - 302.58 / 437.32
+   * - LevelUp output slew, rise / fall (ps)
+     - 224.40 / 243.56
+     - 415.22 / 374.35
+     - 134.52 / 181.76
+   * - LevelUpInv delay, input rise / fall (ps)
+     - 662.72 / 590.69
+     - 1304.04 / 1409.33
+     - 435.43 / 308.57
+
+The delays of LevelUp at tt lie near the 579 ps and 670 ps of the review run of architecture section 4.9
+(a 45 ps ramp into 20 fF), where the input here is the driver edge of 69.01 ps between 10 % and 90 %,
+45.70 ps between 20 % and 80 %. The slow corner more than doubles the delay of tt, since its hv devices
+switch from a 1.08 V core signal and a 3.0 V io supply at 125 °C. The driver edge's ratio of its 10 to
+90 % interval to its 20 to 80 % one is 1.5102, so the core domain's top of 400.21 ps at tt stands for
+604.40 ps on the io axis (design review 7.4).
+
+The tests are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - ``io_header_at_tt``, ``io_headers_of_the_corners``
+     - the io header at tt (10 % and 90 % slews, 50 % trip points, units, 1.2 V, 3.3 V and 0 V), and
+       the supplies and temperature of each corner's header against the core corner
+   * - ``io_supplies_refused_without_voltage_map``, ``supplies_of_the_corner``
+     - a header without ``voltage_map`` or without ``iovdd``, a map given twice or garbled, and supplies
+       or a temperature that do not match the corner, each refused
+   * - ``io_cell_without_its_io_supply``, ``shifter_needs_its_pins_and_supplies``
+     - a level shifter without its ``iovdd`` port, or without its output, refused
+   * - ``slews_from_20_80_to_10_90``, ``slew_axis_converted_at_both_ends``
+     - the conversion on a made-up edge whose crossings are known (5/3), at both ends of the axis, and
+       the committed edge's ratio between 1.45 and 1.6
+   * - ``delay_between_two_supplies``
+     - the trip points of an input at 1.2 V and an output at 3.3 V and the delay and slew of made-up
+       crossings (130 ps, 80 ps), with unsettled and garbled runs refused
+   * - ``one_transient_against_ngspice_batch``
+     - LevelUp's rising transient at tt in walef's engine against the same circuit with its own
+       measure, run by ``ngspice -b`` at a 0.1 ps step, within 0.5 ps
+   * - ``io_area_file``, ``io_area_against_the_gds``
+     - the area file's reader (a missing cell, an area that is not width times height, a garbled file)
+       and the committed file against the GDS bounding boxes read by a klayout script of the test
+   * - ``function_from_two_levels``
+     - ``o = i`` and ``o = !i`` from the two output levels, and a cell whose output does not move refused
+
 5 Results at tt
 ===============
 
@@ -4095,7 +4192,8 @@ The following changes were made to the plan while it was built.
 =============
 
 ``signoff/pending`` lists every part of the specification not built yet: the cells of the
-high-voltage devices, whose K, µCox and Vth ``walef devices`` extracts (section 3), and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
+high-voltage devices, whose K, µCox and Vth ``walef devices`` extracts (section 3) and whose logic,
+area, slew axis and first transients ``walef io`` gives (section 4.7), and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
 sg13g2_LevelUp and sg13g2_LevelUpInv at tt, ss and ff, which the locked ``walef_io.limits.toml`` names
 and which are not characterised yet. Eleven weaknesses stand here, with no row of their own because
 none fails a check:

@@ -6,7 +6,7 @@ use std::ffi::OsStr;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 
 pub const KIT: &str = "ihp-sg13g2";
 
@@ -365,6 +365,30 @@ pub fn spice_number(text: &str) -> Option<f64> {
     value.is_finite().then_some(value)
 }
 
+/// The committed areas of the level shifters, which the io LEF lacks.
+pub const IO_AREA: &str = "lib/io/area.toml";
+
+/// Square micrometres of one cell of an io area file, written by lib/io/area.py.
+pub fn io_area(text: &str, cell: &str, source: &str) -> Result<f64> {
+    let table: toml::Table = text.parse().with_context(|| format!("{source} is not a TOML file"))?;
+    let entry = table
+        .get(cell)
+        .and_then(toml::Value::as_table)
+        .ok_or_else(|| anyhow!("{source} gives no area of {cell}; it holds {}", table.keys().cloned().collect::<Vec<_>>().join(", ")))?;
+    let figure = |key: &str| -> Result<f64> {
+        let value = entry.get(key).and_then(toml::Value::as_float).ok_or_else(|| anyhow!("{source}: {cell} has no number {key}"))?;
+        if !(value.is_finite() && value > 0.0) {
+            bail!("{source}: {cell} {key} = {value} is not a positive number");
+        }
+        Ok(value)
+    };
+    let (width, height, area) = (figure("width_um")?, figure("height_um")?, figure("area_um2")?);
+    if (width * height - area).abs() > 1e-3 {
+        bail!("{source}: {cell} area {area} µm² is not its width {width} µm times its height {height} µm");
+    }
+    Ok(area)
+}
+
 /// Names of `.LIB name` sections; a `.lib file section` line is an include, not a section.
 fn parse_sections(text: &str) -> Vec<String> {
     text.lines()
@@ -577,6 +601,52 @@ XN0 Y A VDD VDD sg13_lv_nmos w=1u l=130n
         for wanted in ["mos_tt", "mos_ss", "mos_ff"] {
             assert!(sections.iter().any(|section| section == wanted), "{wanted} not among {sections:?}");
         }
+    }
+
+    #[test]
+    fn io_area_file() {
+        let text = "[sg13g2_LevelUp]\nwidth_um = 4.75\nheight_um = 20.04\narea_um2 = 95.19\n";
+        assert_eq!(io_area(text, "sg13g2_LevelUp", "area.toml").unwrap(), 95.19);
+        let missing = io_area(text, "sg13g2_LevelUpInv", "area.toml").unwrap_err().to_string();
+        assert!(missing.contains("gives no area of sg13g2_LevelUpInv; it holds sg13g2_LevelUp"), "{missing}");
+        assert!(io_area(&text.replace("95.19", "96.19"), "sg13g2_LevelUp", "area.toml").is_err());
+        assert!(io_area(&text.replace("4.75", "\"4.75\""), "sg13g2_LevelUp", "area.toml").is_err());
+        assert!(io_area(&text.replace("20.04", "-20.04"), "sg13g2_LevelUp", "area.toml").is_err());
+        assert!(io_area("[sg13g2_LevelUp\n", "sg13g2_LevelUp", "area.toml").is_err());
+    }
+
+    /// The committed area file against the bounding boxes of the GDS cells,
+    /// read here by a klayout script of the test's own.
+    #[test]
+    fn io_area_against_the_gds() {
+        let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| panic!("PYTHON_EXE must name the Python that has klayout"));
+        let gds = kit().root.join("libs.ref/sg13g2_io/gds/sg13g2_io.gds");
+        let script = format!(
+            "import klayout.db as db\nl = db.Layout()\nl.read({:?})\nfor n in ['sg13g2_LevelUp', 'sg13g2_LevelUpInv']:\n    b = l.cell(n).dbbox()\n    print(n, b.width(), b.height())\n",
+            gds.display().to_string()
+        );
+        let output = std::process::Command::new(&python).arg("-c").arg(&script).output().expect("the Python of PYTHON_EXE must run");
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        let committed = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join(IO_AREA)).unwrap();
+        let printed = String::from_utf8_lossy(&output.stdout);
+        assert_eq!(printed.lines().count(), 2, "{printed}");
+        for line in printed.lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let (width, height): (f64, f64) = (words[1].parse().unwrap(), words[2].parse().unwrap());
+            let area = io_area(&committed, words[0], IO_AREA).unwrap();
+            assert!((area - width * height).abs() < 1e-3, "{}: {area} µm² committed, {width} by {height} µm in the GDS", words[0]);
+        }
+    }
+
+    /// A level shifter read without its io supply is refused.
+    #[test]
+    fn io_cell_without_its_io_supply() {
+        let text = ".subckt shifter vdd vss i o\nXn o i vss vss sg13_hv_nmos l=0.45um w=1.9um\n.ends shifter\n";
+        let source = Path::new("io.spi");
+        let error = parse_subckt_with(text, "shifter", source, &["vdd", "iovdd", "vss"]).unwrap_err().to_string();
+        assert!(error.contains(".subckt shifter has no iovdd port"), "{error}");
+        let found = parse_subckt_with(&text.replace("vdd vss", "vdd iovdd vss"), "shifter", source, &["vdd", "iovdd", "vss"]).unwrap();
+        assert_eq!((found.devices[0].w, found.devices[0].l), (1.9e-6, 0.45e-6));
     }
 
     #[test]

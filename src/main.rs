@@ -23,7 +23,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use check::{benchmark, crosscheck};
-use fit::{characterise, devices, domain, misses};
+use fit::{characterise, devices, domain, io, misses};
 
 #[derive(Parser)]
 #[command(name = "walef", version, about = "Logical-effort delay calculator for the IHP SG13G2 standard cells")]
@@ -56,6 +56,14 @@ enum Command {
         /// Degrees Celsius
         #[arg(long, default_value_t = devices::TEMP, allow_negative_numbers = true)]
         temp: f64,
+        /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// The level shifters of the io library at one corner: supplies, thresholds, area, logic and slew axis
+    Io {
+        #[arg(long, default_value = "tt")]
+        corner: String,
         /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
@@ -243,6 +251,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let outcome = match cli.command {
         Command::Devices { devices, corner, points, temp, jobs } => devices::run(&cli.kit, &cli.build, &devices, &corner, &points, temp, jobs),
+        Command::Io { corner, jobs } => io::run(&cli.kit, &cli.build, &corner, jobs),
         Command::Domain { corner, cells, out, check, jobs } => {
             let options = domain::Options { cells: &cells, out: out.as_deref(), check, jobs };
             domain::run(&cli.kit, &cli.build, &corner, &options)

@@ -9,6 +9,7 @@ pub mod domain;
 pub mod effort;
 pub mod forms;
 pub mod hand;
+pub mod io;
 pub mod misses;
 pub mod prepare;
 pub mod report;

@@ -48,12 +48,36 @@ pub struct Header {
     pub nom_temperature: f64,
     pub nom_voltage: f64,
     pub operating_conditions: OperatingConditions,
+    /// `voltage_map (name, volts)` entries in file order; the core headers have none.
+    pub voltage_map: Vec<(String, f64)>,
+}
+
+/// The supplies of an io header that a level shifter spans, in volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct IoSupplies {
+    pub vdd: f64,
+    pub iovdd: f64,
+    pub vss: f64,
 }
 
 impl Header {
     pub fn read(path: &Path) -> Result<Header> {
         let file = File::open(path).with_context(|| format!("cannot open Liberty file {}", path.display()))?;
         parse(BufReader::new(file), &path.display().to_string())
+    }
+
+    /// The core, io and ground supplies of an io header's voltage_map.
+    pub fn io_supplies(&self) -> Result<IoSupplies> {
+        if self.voltage_map.is_empty() {
+            bail!("library {} has no voltage_map, so the supplies of a level shifter are not known", self.library);
+        }
+        let volts = |name: &str| {
+            self.voltage_map.iter().find(|(found, _)| found == name).map(|(_, value)| *value).ok_or_else(|| {
+                let names: Vec<&str> = self.voltage_map.iter().map(|(found, _)| found.as_str()).collect();
+                anyhow!("library {} has no voltage_map of {name}; it maps {}", self.library, names.join(", "))
+            })
+        };
+        Ok(IoSupplies { vdd: volts("vdd")?, iovdd: volts("iovdd")?, vss: volts("vss")? })
     }
 
     pub fn thresholds(&self, edge: Edge) -> &Thresholds {
@@ -543,6 +567,25 @@ impl Reader<'_> {
         })
     }
 
+    /// Every `voltage_map (name, volts)` of the library group.
+    fn voltage_map(&self) -> Result<Vec<(String, f64)>> {
+        let mut found: Vec<(String, f64)> = Vec::new();
+        for item in self.items().iter().filter(|item| item.name == "voltage_map") {
+            let Body::Complex(values) = &item.body else {
+                return Err(self.error(item.line, "voltage_map is not a complex attribute"));
+            };
+            let [name, volts] = values.as_slice() else {
+                return Err(self.error(item.line, "voltage_map does not have a name and a voltage"));
+            };
+            let volts = number(volts).ok_or_else(|| self.error(item.line, format!("voltage_map of {name}: '{volts}' is not a number")))?;
+            if found.iter().any(|(earlier, _)| earlier == name) {
+                return Err(self.error(item.line, format!("voltage_map of {name} is given twice")));
+            }
+            found.push((name.clone(), volts));
+        }
+        Ok(found)
+    }
+
     fn header(&self) -> Result<Header> {
         let library = self.name();
         if library.is_empty() {
@@ -578,6 +621,7 @@ impl Reader<'_> {
             nom_temperature: self.number("nom_temperature")?,
             nom_voltage: self.number("nom_voltage")?,
             operating_conditions: self.operating_conditions()?,
+            voltage_map: self.voltage_map()?,
         })
     }
 }
@@ -669,6 +713,7 @@ continued string";
                 temperature: -10.0,
                 voltage: 0.9,
             },
+            voltage_map: Vec::new(),
         };
         assert_eq!(header, expected);
 
@@ -745,5 +790,41 @@ continued string";
         let end = SMALL.rfind('}').unwrap();
         let text = format!("{}  cell (inv) {{\n    area : @@ garbled\n  \"open string\n", &SMALL[..end]);
         assert_eq!(small(&text).unwrap(), small(SMALL).unwrap());
+    }
+
+    /// The io header of the tt corner: 10 % and 90 % slews, 50 % trip points,
+    /// the units walef writes, and the core, io and ground supplies.
+    #[test]
+    fn io_header_at_tt() {
+        let kit = crate::kit::Kit::open(crate::kit::KIT).unwrap_or_else(|error| panic!("this test reads the kit's io header: {error:#}"));
+        let path = kit.root.join("libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib");
+        let header = Header::read(&path).unwrap();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let found = header.thresholds(edge);
+            assert_eq!((found.slew_lower, found.slew_upper, found.input, found.output), (10.0, 90.0, 50.0, 50.0), "{edge:?}");
+        }
+        assert_eq!((header.time_unit.as_str(), header.voltage_unit.as_str()), ("1ns", "1V"));
+        assert_eq!(header.capacitive_load_unit.0, 1.0);
+        assert_eq!(header.io_supplies().unwrap(), IoSupplies { vdd: 1.2, iovdd: 3.3, vss: 0.0 });
+        assert_eq!(header.operating_conditions.temperature, 25.0);
+    }
+
+    #[test]
+    fn io_supplies_refused_without_voltage_map() {
+        let header = small(SMALL).unwrap();
+        assert!(header.voltage_map.is_empty());
+        let error = header.io_supplies().unwrap_err().to_string();
+        assert!(error.contains("library small_lib has no voltage_map"), "{error}");
+
+        let mapped = SMALL.replace("  // units", "  voltage_map (vdd, 1.2);\n  voltage_map (vss, 0);\n  // units");
+        let header = small(&mapped).unwrap();
+        assert_eq!(header.voltage_map, vec![("vdd".to_string(), 1.2), ("vss".to_string(), 0.0)]);
+        let error = header.io_supplies().unwrap_err().to_string();
+        assert!(error.contains("has no voltage_map of iovdd; it maps vdd, vss"), "{error}");
+
+        let twice = SMALL.replace("  // units", "  voltage_map (vdd, 1.2);\n  voltage_map (vdd, 1.3);\n  // units");
+        assert!(format!("{:#}", small(&twice).unwrap_err()).contains("voltage_map of vdd is given twice"));
+        let garbled = SMALL.replace("  // units", "  voltage_map (vdd, high);\n  // units");
+        assert!(format!("{:#}", small(&garbled).unwrap_err()).contains("'high' is not a number"));
     }
 }

@@ -18,7 +18,7 @@ use crate::kit::{self, Kit};
 use crate::model_file::{self, ModelFile};
 use crate::spice::driver;
 
-pub use header::Header;
+pub use header::{Header, IoSupplies};
 pub use writer::{cell_library, DriverWaveform, NoAcceptedArc};
 
 // ----------------------------------------------------------------------------

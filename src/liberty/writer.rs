@@ -546,6 +546,7 @@ pub(crate) mod tests {
                 temperature: 25.0,
                 voltage: 1.2,
             },
+            voltage_map: vec![("VDD".into(), 1.2), ("VSS".into(), 0.0)],
         }
     }
 

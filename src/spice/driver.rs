@@ -94,6 +94,19 @@ impl Shape {
         interval / (self.time_at(progress.1) - self.time_at(progress.0))
     }
 
+    /// The edge's time between the shares `to` over its time between the
+    /// shares `from`, such as its 10 to 90 % interval over its 20 to 80 % one.
+    pub fn interval_ratio(&self, from: (f64, f64), to: (f64, f64)) -> f64 {
+        (self.time_at(to.1) - self.time_at(to.0)) / (self.time_at(from.1) - self.time_at(from.0))
+    }
+
+    /// Slews measured between the shares `from` as slews of the same edge
+    /// measured between the shares `to`.
+    pub fn convert_slews(&self, slews: &[f64], from: (f64, f64), to: (f64, f64)) -> Vec<f64> {
+        let ratio = self.interval_ratio(from, to);
+        slews.iter().map(|slew| slew * ratio).collect()
+    }
+
     /// A PWL source's points from `from` to `to` volts, the edge starting at
     /// `start` and `scale` seconds a unit.
     pub fn pwl(&self, start: f64, scale: f64, from: f64, to: f64) -> String {
@@ -408,5 +421,24 @@ mod tests {
         let shape = Shape::new(vec![[0.0, 0.0], [0.12345678, 0.5], [2.0, 1.0]], "test").unwrap();
         let back = parse(&format!("edge = {}\n", shape.toml()), "t").unwrap();
         assert_eq!(back.points()[1], [0.1235, 0.5]);
+    }
+
+    // A made-up edge with crossings at known times: 10 % at 1, 20 % at 2,
+    // 80 % at 5 and 90 % at 6, so 10 to 90 % takes 5 units where 20 to 80 %
+    // takes 3, a ratio of 5/3.
+    #[test]
+    fn slews_from_20_80_to_10_90() {
+        let edge = Shape::new(vec![[0.0, 0.0], [1.0, 0.1], [2.0, 0.2], [5.0, 0.8], [6.0, 0.9], [8.0, 1.0]], "test").unwrap();
+        let (core, io) = ((0.2, 0.8), (0.1, 0.9));
+        assert!((edge.interval_ratio(core, io) - 5.0 / 3.0).abs() < 1e-12);
+        assert!((edge.interval_ratio(io, core) - 3.0 / 5.0).abs() < 1e-12);
+        // both ends of a domain's slew axis, 10 ps and 400 ps
+        let converted = edge.convert_slews(&[10e-12, 400e-12], core, io);
+        assert!((converted[0] - 16.6667e-12).abs() < 1e-16 && (converted[1] - 666.667e-12).abs() < 1e-15, "{converted:?}");
+        // a straight ramp stretches by 0.8 / 0.6
+        assert!((Shape::ramp().interval_ratio(core, io) - 0.8 / 0.6).abs() < 1e-12);
+        // the committed driver edge, whose upper tail is longer than a ramp's
+        let ratio = committed().unwrap().interval_ratio(core, io);
+        assert!(ratio > 1.45 && ratio < 1.6, "{ratio}");
     }
 }
