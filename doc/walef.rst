@@ -1497,7 +1497,7 @@ The fit, the libraries and their sign-off are not built yet, and the two cells s
 ``signoff/pending`` (section 10).
 
 The following table gives the figures of ``walef io`` at the three corners (``make test``'s ``io`` step,
-the sources of commit COMMIT, 2026-12-21; ``build/io/<corner>/io.md``). Every corner found LevelUp as
+the sources of commit ecc9a29, 2026-12-21; ``build/io/<corner>/io.md``). Every corner found LevelUp as
 ``o = i`` and LevelUpInv as ``o = !i``, and the outputs settled at the rails (0.0000 V and the io
 supply) in every operating point. Both cells have 95.19 µm² (4.75 µm by 20.04 µm).
 
