@@ -3788,7 +3788,8 @@ commit f8a7cb3 with the 5 % stop. The share of the run-stop and of the machine's
 difference was not measured. ``make libraries`` after the hv devices (the sources of commit 5591324,
 committed as e247339) took 25 min 56 s on 8 workers, with the check of ``make library-checks`` at its
 end. Only the source digest of the three model files moved. Every library, domain, miss list, effort
-table and check summary was written byte for byte as committed.
+table and check summary was written byte for byte as committed. The same held for ``make libraries``
+after ``walef io`` (commit ecc9a29), which took 25 min 1 s.
 
 The following table gives the step times of the releases before, when CI fitted tt whole and the
 sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
