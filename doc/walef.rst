@@ -4230,13 +4230,15 @@ none fails a check:
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
-- CI pinned to 2 cores took 34 min 50 s of its 60 at commit 83ca01a, alone on the machine, with the
-  floor of the table model and the sizing cases, against 30 min 0 s at 974dfe9 and 57 min 50 s at
+- CI pinned to 2 cores took 35 min 30 s of its 60 at commit a8de368, alone on the machine, with the
+  hv devices (1 s) and ``walef io`` (7 s) added, and 34 min 50 s at 83ca01a with the floor of the table
+  model and the sizing cases, against 30 min 0 s at 974dfe9 and 57 min 50 s at
   a59aaa0, when it fitted the nineteen cells whole at tt (section 8). The sample fit and the domain
   check no longer grow with the cell list, but ``signoff`` simulates every judged library whole (9 min
-  6 s on 2 cores in the run of 83ca01a) and grows with the cells, and a further corner in CI adds its
-  sample fit, domain check, check and share of ``signoff``. The hv devices and the level shifters of
-  architecture section 9's estimate are not in this run. The 42-point source of the driver edge still
+  6 s on 2 cores in the run of 83ca01a, 9 min 13 s in that of a8de368) and grows with the cells, and a
+  further corner in CI adds its sample fit, domain check, check and share of ``signoff``. The level
+  shifters' fit and ``signoff`` configuration of architecture section 9's estimate are not in these
+  runs. The 42-point source of the driver edge still
   costs more than a ramp (section 8);
 - CI's domain check compares s_ref, slew_min, slew_max and the edge figures of each corner with the
   committed domain file to the last digit, and the identity test holds every entry of the sample's
