@@ -299,6 +299,24 @@ fn swept(csv: &str, device: &str, column: &str) -> f64 {
     rows[0][at(column)].parse().unwrap()
 }
 
+/// Runs `point.sp` with ngspice -b in a folder of its own with the kit's
+/// .spiceinit, and gives its standard output.
+fn point_run(folder: &Path, deck: &str) -> String {
+    fs::create_dir_all(folder).unwrap();
+    fs::copy(pdk_root().join(KIT).join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
+    fs::write(folder.join("point.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "point.sp"])
+        .current_dir(folder)
+        .env("PDK", KIT)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH for this test");
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    assert!(output.status.success(), "ngspice -b point.sp failed:\n{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    stdout
+}
+
 /// Vgs at 100 µA against an operating point of a deck of its own, run by ngspice -b.
 #[test]
 fn devices_point_against_second_simulation() {
@@ -311,8 +329,6 @@ fn devices_point_against_second_simulation() {
 
     let kit = pdk_root().join(KIT);
     let folder = scratch.path("second");
-    fs::create_dir_all(&folder).unwrap();
-    fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
     let models = kit.join("libs.tech/ngspice/models/cornerMOSlv.lib");
     let deck = format!(
         "* one point of the device sweep, as an operating point
@@ -331,16 +347,7 @@ print v(d) v(g) @n.xn.nsg13_lv_nmos[vth] @n.xp.nsg13_lv_pmos[vth]
 ",
         models.display()
     );
-    fs::write(folder.join("point.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "point.sp"])
-        .current_dir(&folder)
-        .env("PDK", KIT)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH for this test");
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    assert!(output.status.success(), "ngspice -b point.sp failed:\n{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = point_run(&folder, &deck);
 
     // The pMOS source sits at 1.5 V here and at 1.2 V in walef's bench, so its Vgs is compared.
     let pairs = [
@@ -380,8 +387,6 @@ fn devices_hv_against_second_simulation() {
 
     let kit = pdk_root().join(KIT);
     let folder = scratch.path("second");
-    fs::create_dir_all(&folder).unwrap();
-    fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
     let models = kit.join("libs.tech/ngspice/models/cornerMOShv.lib");
     let deck = format!(
         "* one point of the hv device sweep, as an operating point
@@ -401,16 +406,7 @@ print v(d) v(g)
 ",
         models.display()
     );
-    fs::write(folder.join("point.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "point.sp"])
-        .current_dir(&folder)
-        .env("PDK", KIT)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH for this test");
-    let stdout = String::from_utf8_lossy(&output.stdout);
-    assert!(output.status.success(), "ngspice -b point.sp failed:\n{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = point_run(&folder, &deck);
     let pairs = [
         ("hv nMOS Vgs", swept(&csv, "sg13g2_hv_nmos", "vgs_v"), printed(&stdout, "v(d)")),
         ("hv pMOS Vgs", swept(&csv, "sg13g2_hv_pmos", "vgs_v"), 3.3 - printed(&stdout, "v(g)")),

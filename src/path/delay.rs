@@ -66,15 +66,17 @@ fn parse_stage(word: &str) -> Result<StageName> {
 
 /// Stages separated by white space, such as `inv_1:A>Y nand3_1:B>Y`.
 pub fn parse_path(text: &str) -> Result<Vec<StageName>> {
+    parse_stages(text, "inv_1:A>Y nand3_1:B>Y", parse_stage)
+}
+
+/// Stages separated by white space, each read by `parse`; `example` shows a
+/// path where none is given.
+pub(crate) fn parse_stages<T>(text: &str, example: &str, parse: fn(&str) -> Result<T>) -> Result<Vec<T>> {
     let words: Vec<&str> = text.split_whitespace().collect();
     if words.is_empty() {
-        bail!("the path is empty: give its stages, such as 'inv_1:A>Y nand3_1:B>Y'");
+        bail!("the path is empty: give its stages, such as '{example}'");
     }
-    words
-        .iter()
-        .enumerate()
-        .map(|(index, word)| parse_stage(word).with_context(|| format!("stage {} of the path", index + 1)))
-        .collect()
+    words.iter().enumerate().map(|(index, word)| parse(word).with_context(|| format!("stage {} of the path", index + 1))).collect()
 }
 
 /// A number and one of the given units, such as `40ps` or `0.04 ns`, in SI units.

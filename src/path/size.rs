@@ -68,15 +68,7 @@ fn parse_named(word: &str) -> Result<Named> {
 
 /// Stages separated by white space, such as `inv_1:A>Y nand2:B>Y inv:A>Y`.
 pub fn parse_path(text: &str) -> Result<Vec<Named>> {
-    let words: Vec<&str> = text.split_whitespace().collect();
-    if words.is_empty() {
-        bail!("the path is empty: give its stages, such as 'inv_1:A>Y nand2:B>Y inv:A>Y'");
-    }
-    words
-        .iter()
-        .enumerate()
-        .map(|(index, word)| parse_named(word).with_context(|| format!("stage {} of the path", index + 1)))
-        .collect()
+    delay::parse_stages(text, "inv_1:A>Y nand2:B>Y inv:A>Y", parse_named)
 }
 
 // ----------------------------------------------------------------------------
