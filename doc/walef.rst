@@ -2478,8 +2478,9 @@ error of sta is +6.59 % (``sample_all``, rising input). sta with the side arcs d
 ``sample_all``, it is 0.85 % to 7.51 % slower, because each passes xnor2_1 in its positive state and
 OpenSTA takes the output slew as the largest over both ``when`` groups of the stage's own pin. On
 ``sample_all`` the xnor2_1 stage hands on 111.00 ps in sta against the calculator's 52.97 ps, and buf_8
-after it takes 85.41 ps against 65.25 ps. Case analysis alone adds up to 3.57 % more (``aoi_chain``,
-falling input), from the slews of the arcs of the constant side inputs. The SDF read back equalled the
+after it takes 85.41 ps against 65.25 ps. Case analysis alone adds up to 3.57 % more on the check's paths (``aoi_chain``,
+falling input), from the slews of the arcs of the constant side inputs; elsewhere it can take a path
+past 10 % (section 10). The SDF read back equalled the
 calculator's total on every path and edge within 0.001 ps. The eleven paths of the run of commit 61dbc84
 give that run's whole-path figures again within 0.02 ps.
 
@@ -4219,10 +4220,14 @@ none fails a check:
   before and loads it with a real gate input, while the tables are measured from an ideal source into
   an ideal load. The floor of the table model gives -2.36 % to -3.44 % of it and the fit 0.73 to 0.90
   points (section 2.2), so no fit of these tables can bring it near zero;
-- under case analysis OpenSTA sets a stage's output slew to the largest over every arc into the pin,
-  also over the ``when`` groups of the pin's own other states, even with the arcs from the side inputs
-  disabled. This made sta up to 3.57 % slower than the calculator on the check's paths through
-  xnor2_1 (section 5.6). It is OpenSTA's own pessimism, reported and not corrected;
+- under case analysis OpenSTA hands on a stage's output slew as the largest over every arc into the
+  pin, the ``when`` groups of the pin's other states included, even with the arcs from the side inputs
+  disabled. This made sta up to 7.51 % slower than the calculator on the check's paths (section 5.6),
+  and more through a pin whose states' slews differ widely, such as a221oi_1 C1. With case analysis
+  alone sta also takes the slews of the arcs from the constant side inputs, and a path through
+  a221oi_1 C1 with its other inputs tied then fails the specification's 10 % on the slow side. The
+  path figures hold with those arcs disabled (``set_disable_timing``), as the check runs sta. It is
+  OpenSTA's own pessimism, reported and not corrected;
 - the carry path of the mapped adder is 5.24 % to 5.47 % fast in sta against ngspice for a rising cin
   at tt and ss, where the ramp gave 9.02 % and 9.51 % (section 2.3). The constant pins come from
   ``sta::pin_sim_logic_value``, a command of OpenSTA's ``sta`` namespace that its manual does not

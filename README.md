@@ -91,7 +91,8 @@ through walef's own workers, and by `sta` from the merged library (`tcl/path.tcl
 combination of side states in ngspice to find the simulator's own slowest path. The calculator and sta
 are each held to ngspice, and the calculator's slowest path to the simulator's slowest, within the
 specification's 10 % on the whole path. A second sta run reads the SDF of `walef delay --sdf` and must
-give the calculator's total within 0.1 ps. Stage figures, sta with case analysis alone, and the
+give the calculator's total within 0.1 ps. Stage figures, sta with case analysis alone (not gated,
+because it can pass 10 %, datasheet section 10), and the
 table's delay at each stage's simulated input slew are reported beside them. The report ends with
 histograms of the fit's proof-point errors by arc class and of the path errors, as text and PNG,
 and the list of misses. A paths file with a garbled line, a cell that the library lacks or a missed
