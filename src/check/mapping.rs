@@ -347,7 +347,7 @@ mod tests {
     use super::*;
     use crate::cell::{made_up_arc, made_up_fit, EdgeFit, FitFile, InputPin, Sense};
     use crate::files::Scratch;
-    use crate::liberty::{cell_library, merge};
+    use crate::liberty::{cell_library, merge, Power};
     use crate::liberty::writer::tests::{header, waveform, worst};
     use crate::model::{delay_line, slew_square};
 
@@ -411,9 +411,10 @@ mod tests {
 
     /// The merged library of made-up cells, written by walef's own writer.
     fn library(fits: &[FitFile]) -> String {
+        let power = Power::core(1.2);
         let libraries: Vec<(String, String)> = fits
             .iter()
-            .map(|fit| (fit.cell.clone(), cell_library(&header(), &waveform(), fit, &format!("walef_{}_tt", fit.cell)).unwrap()))
+            .map(|fit| (fit.cell.clone(), cell_library(&header(), &waveform(), fit, &format!("walef_{}_tt", fit.cell), &power).unwrap()))
             .collect();
         merge::merge("walef_test_tt", &libraries).unwrap()
     }

@@ -307,8 +307,9 @@ fn first_difference(a: &str, b: &str) -> usize {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::writer::tests::{header, oai, waveform};
-    use crate::liberty::writer::{cell_library, DriverWaveform};
+    use crate::cell::Sense;
+    use crate::liberty::writer::tests::{header, io_header, level_up, oai, waveform};
+    use crate::liberty::writer::{cell_library, DriverWaveform, Power};
 
     const WAVEFORM: &str = "  normalized_driver_waveform (t) {\n    index_1 (\"1, 2\");\n  }\n";
 
@@ -382,7 +383,7 @@ mod tests {
     fn written(cell: &str, waveform: &DriverWaveform) -> (String, String) {
         let mut fit = oai();
         fit.cell = cell.into();
-        (cell.to_string(), cell_library(&header(), waveform, &fit, &format!("walef_{cell}_tt")).unwrap())
+        (cell.to_string(), cell_library(&header(), waveform, &fit, &format!("walef_{cell}_tt"), &Power::core(1.2)).unwrap())
     }
 
     #[test]
@@ -428,6 +429,41 @@ mod tests {
         let twice = library("a", "inv_a", WAVEFORM);
         let error = format!("{:#}", merge("walef_test_tt", &[("inv_a".to_string(), twice)]).unwrap_err());
         assert!(error.contains("given twice"), "{error}");
+    }
+
+    /// The made-up level shifter under another name, inverting or not.
+    fn shifter(cell: &str, sense: Sense) -> (String, String) {
+        let mut fit = level_up();
+        fit.cell = cell.into();
+        fit.arcs[0].arc.sense = sense;
+        fit.outputs[0].function = if sense == Sense::NegativeUnate { "!i" } else { "i" }.into();
+        let power = Power::level_shifter(1.2, 3.3);
+        (cell.to_string(), cell_library(&io_header(), &waveform(), &fit, &format!("walef_{cell}_tt"), &power).unwrap())
+    }
+
+    #[test]
+    fn liberty_merge_level_shifters() {
+        let libraries = vec![shifter("level_up", Sense::PositiveUnate), shifter("level_up_inv", Sense::NegativeUnate)];
+        let merged = merge("walef_io_tt", &libraries).unwrap();
+        for map in ["voltage_map (vdd, 1.2);", "voltage_map (iovdd, 3.3);", "voltage_map (vss, 0);"] {
+            assert_eq!(merged.matches(map).count(), 1, "{map}: {merged}");
+        }
+        for ((_, text), group) in libraries.iter().zip(cell_groups(&merged).unwrap()) {
+            assert_eq!(group, cell_group(text).unwrap());
+        }
+        let parsed = liberty_parser::parse_lib(&merged).unwrap_or_else(|error| panic!("{error:?}"));
+        for cell in ["level_up", "level_up_inv"] {
+            let group = parsed[0].get_cell(cell).unwrap();
+            assert_eq!(group.iter_subgroups_of_type("pg_pin").count(), 3, "{cell}");
+            assert!(group.simple_attribute("level_shifter_type").is_some(), "{cell}");
+        }
+
+        // a core cell's header maps VDD and VSS, so it joins neither order
+        let core = written("oai_a", &waveform());
+        for (order, named) in [([libraries[0].clone(), core.clone()], "oai_a.lib"), ([core, libraries[0].clone()], "level_up.lib")] {
+            let error = format!("{:#}", merge("walef_io_tt", &order).unwrap_err());
+            assert!(error.contains(&format!("{named}: header differs")), "{error}");
+        }
     }
 
     #[test]

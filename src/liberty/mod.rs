@@ -19,7 +19,7 @@ use crate::model_file::{self, ModelFile};
 use crate::spice::driver;
 
 pub use header::{Header, IoSupplies};
-pub use writer::{cell_library, DriverWaveform, NoAcceptedArc};
+pub use writer::{cell_library, DriverWaveform, NoAcceptedArc, Power};
 
 // ----------------------------------------------------------------------------
 // Commands
@@ -69,9 +69,10 @@ pub fn run_liberty(kit_name: &str, build: &Path, corner_name: &str, model: Optio
     let waveform = DriverWaveform::read(Path::new(driver::EDGE_FILE), &fits)?;
 
     // libraries
+    let power = Power::core(corner.vdd);
     for fit in &fits {
         let library = format!("walef_{}_{}", fit.cell, corner.name);
-        match cell_library(&header, &waveform, fit, &library) {
+        match cell_library(&header, &waveform, fit, &library, &power) {
             Ok(text) => {
                 let target = cells.join(format!("{}.lib", fit.cell));
                 files::write(&target, &text)?;
@@ -163,4 +164,29 @@ pub fn run_merge(build: &Path, corner: &str) -> Result<()> {
     files::write(&target, &merged)?;
     println!("wrote {} ({} cells)", target.display(), libraries.len());
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::files::Scratch;
+
+    /// walef liberty and walef merge on the committed model files alone, with
+    /// every cell on the core supplies, give the committed libraries.
+    #[test]
+    fn liberty_core_supplies_write_the_committed_libraries() {
+        let scratch = Scratch::new("liberty-committed");
+        for corner in ["tt", "ss", "ff"] {
+            run_liberty(kit::KIT, &scratch.0, corner, None).unwrap_or_else(|error| panic!("{corner}: {error:#}"));
+            run_merge(&scratch.0, corner).unwrap_or_else(|error| panic!("{corner}: {error:#}"));
+            let written = fs::read_to_string(merged_path(&scratch.0, corner)).unwrap();
+            let committed = fs::read_to_string(format!("lib/walef_sg13g2_{corner}.lib")).unwrap();
+            let line = 1 + written.lines().zip(committed.lines()).take_while(|(a, b)| a == b).count();
+            assert!(written == committed, "lib/walef_sg13g2_{corner}.lib differs from the written library at line {line}");
+        }
+    }
 }

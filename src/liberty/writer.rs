@@ -235,6 +235,122 @@ impl fmt::Display for NoAcceptedArc {
 impl std::error::Error for NoAcceptedArc {}
 
 // ----------------------------------------------------------------------------
+// Supplies
+// ----------------------------------------------------------------------------
+
+/// Supplies closer than this, in volts, are one voltage.
+const SAME_VOLTS: f64 = 1e-9;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum PgType {
+    PrimaryPower,
+    PrimaryGround,
+}
+
+impl PgType {
+    fn name(self) -> &'static str {
+        match self {
+            PgType::PrimaryPower => "primary_power",
+            PgType::PrimaryGround => "primary_ground",
+        }
+    }
+}
+
+/// One pg_pin of a cell, which names its own voltage_map entry.
+#[derive(Clone, Debug, PartialEq)]
+struct Supply {
+    name: &'static str,
+    kind: PgType,
+    volts: f64,
+}
+
+/// The related_power_pin and related_ground_pin of a signal pin.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Rails {
+    power: &'static str,
+    ground: &'static str,
+}
+
+/// The supply pins of a cell and the rails of its inputs and outputs.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Power {
+    pins: Vec<Supply>,
+    inputs: Rails,
+    outputs: Rails,
+    /// level_shifter_type of a level shifter, None for a core cell.
+    level_shifter: Option<&'static str>,
+}
+
+impl Power {
+    /// VDD and VSS, as every core cell has them.
+    pub fn core(vdd: f64) -> Power {
+        let rails = Rails { power: "VDD", ground: "VSS" };
+        Power {
+            pins: vec![
+                Supply { name: "VDD", kind: PgType::PrimaryPower,  volts: vdd },
+                Supply { name: "VSS", kind: PgType::PrimaryGround, volts: 0.0 },
+            ],
+            inputs: rails,
+            outputs: rails,
+            level_shifter: None,
+        }
+    }
+
+    /// The core supply vdd and the io supply iovdd, both primary power, and
+    /// the ground vss. Inputs sit on vdd and outputs on iovdd, low to high.
+    // Only the tests call it until walef liberty writes the level shifters.
+    #[allow(dead_code)]
+    pub fn level_shifter(vdd: f64, iovdd: f64) -> Power {
+        Power {
+            pins: vec![
+                Supply { name: "vdd",   kind: PgType::PrimaryPower,  volts: vdd },
+                Supply { name: "iovdd", kind: PgType::PrimaryPower,  volts: iovdd },
+                Supply { name: "vss",   kind: PgType::PrimaryGround, volts: 0.0 },
+            ],
+            inputs: Rails { power: "vdd", ground: "vss" },
+            outputs: Rails { power: "iovdd", ground: "vss" },
+            level_shifter: Some("LH"),
+        }
+    }
+
+    /// NaN for a name that is not a supply pin of the cell.
+    fn volts(&self, name: &str) -> f64 {
+        self.pins.iter().find(|pin| pin.name == name).map_or(f64::NAN, |pin| pin.volts)
+    }
+
+    /// The inputs' supply must be the header's operating voltage, a low to
+    /// high shifter's output supply must lie above it, and a supply that the
+    /// header maps by the same name must have the header's voltage.
+    fn check(&self, header: &Header) -> Result<()> {
+        let conditions = &header.operating_conditions;
+        let core = self.volts(self.inputs.power);
+        if !((core - conditions.voltage).abs() <= SAME_VOLTS) {
+            bail!(
+                "supply {} is at {core} V but the kit header's operating conditions {} are at {} V",
+                self.inputs.power,
+                conditions.name,
+                conditions.voltage
+            );
+        }
+        let output = self.volts(self.outputs.power);
+        if self.level_shifter.is_some() && !(output > core) {
+            bail!(
+                "level shifter supply {} at {output} V is not above supply {} at {core} V",
+                self.outputs.power,
+                self.inputs.power
+            );
+        }
+        for (name, volts) in &header.voltage_map {
+            let own = self.volts(name);
+            if !own.is_nan() && !((own - volts).abs() <= SAME_VOLTS) {
+                bail!("supply {name} is at {own} V but library {} maps it to {volts} V", header.library);
+            }
+        }
+        Ok(())
+    }
+}
+
+// ----------------------------------------------------------------------------
 // Text
 // ----------------------------------------------------------------------------
 
@@ -310,7 +426,7 @@ fn write_body(text: &mut Text, depth: usize, table: &Table, index_2_scale: f64) 
 // Library
 // ----------------------------------------------------------------------------
 
-fn write_header(text: &mut Text, header: &Header, generator: &str, library: &str) -> Result<()> {
+fn write_header(text: &mut Text, header: &Header, power: &Power, generator: &str, library: &str) -> Result<()> {
     let conditions = &header.operating_conditions;
     let generator = quoted("generator", generator)?;
     if generator.contains("*/") {
@@ -355,8 +471,9 @@ fn write_header(text: &mut Text, header: &Header, generator: &str, library: &str
     text.line(2, format!("voltage : {};", conditions.voltage));
     text.line(1, "}");
     text.line(1, format!("default_operating_conditions : {};", conditions.name));
-    text.line(1, format!("voltage_map (VDD, {});", conditions.voltage));
-    text.line(1, "voltage_map (VSS, 0);");
+    for supply in &power.pins {
+        text.line(1, format!("voltage_map ({}, {});", supply.name, supply.volts));
+    }
 
     Ok(())
 }
@@ -398,9 +515,10 @@ fn write_waveform(text: &mut Text, table: &Table) -> Result<()> {
 
 /// One library holding the header, the driver waveform and one cell, or
 /// NoAcceptedArc where no timing group of the cell is accepted.
-pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, library: &str) -> Result<String> {
+pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, library: &str, power: &Power) -> Result<String> {
     let cell = identifier("cell", &fit.cell)?;
     let waveform_table = waveform.table(header)?;
+    power.check(header).with_context(|| format!("cell {cell}"))?;
     let conditions = &header.operating_conditions;
     if (fit.vdd - conditions.voltage).abs() > 1e-9 || (fit.temp - conditions.temperature).abs() > 1e-9 {
         bail!(
@@ -438,7 +556,7 @@ pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, l
     }
 
     let mut text = Text(String::new());
-    write_header(&mut text, header, &fit.generator, library)?;
+    write_header(&mut text, header, power, &fit.generator, library)?;
     let sizes: BTreeSet<(usize, usize)> = outputs
         .iter()
         .flatten()
@@ -450,10 +568,14 @@ pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, l
     // cell and power pins
     text.line(1, format!("cell ({cell}) {{"));
     text.line(2, format!("area : {};", fixed(fit.area)?));
-    for (name, kind) in [("VDD", "primary_power"), ("VSS", "primary_ground")] {
-        text.line(2, format!("pg_pin ({name}) {{"));
-        text.line(3, format!("pg_type : {kind};"));
-        text.line(3, format!("voltage_name : {name};"));
+    if let Some(kind) = power.level_shifter {
+        text.line(2, "is_level_shifter : true;");
+        text.line(2, format!("level_shifter_type : {kind};"));
+    }
+    for supply in &power.pins {
+        text.line(2, format!("pg_pin ({}) {{", supply.name));
+        text.line(3, format!("pg_type : {};", supply.kind.name()));
+        text.line(3, format!("voltage_name : {};", supply.name));
         text.line(2, "}");
     }
 
@@ -461,8 +583,11 @@ pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, l
     for pin in &fit.inputs {
         text.line(2, format!("pin ({}) {{", identifier("pin", &pin.name)?));
         text.line(3, "direction : input;");
-        text.line(3, "related_power_pin : VDD;");
-        text.line(3, "related_ground_pin : VSS;");
+        text.line(3, format!("related_power_pin : {};", power.inputs.power));
+        text.line(3, format!("related_ground_pin : {};", power.inputs.ground));
+        if power.level_shifter.is_some() {
+            text.line(3, "level_shifter_data_pin : true;");
+        }
         text.line(3, format!("capacitance : {};", fixed(pin.c_in() * PF)?));
         text.line(3, format!("rise_capacitance : {};", fixed(pin.rise_capacitance * PF)?));
         text.line(3, format!("fall_capacitance : {};", fixed(pin.fall_capacitance * PF)?));
@@ -477,8 +602,8 @@ pub fn cell_library(header: &Header, waveform: &DriverWaveform, fit: &FitFile, l
         written += groups.len();
         text.line(2, format!("pin ({}) {{", identifier("pin", &pin.name)?));
         text.line(3, "direction : output;");
-        text.line(3, "related_power_pin : VDD;");
-        text.line(3, "related_ground_pin : VSS;");
+        text.line(3, format!("related_power_pin : {};", power.outputs.power));
+        text.line(3, format!("related_ground_pin : {};", power.outputs.ground));
         text.line(3, format!("function : \"{}\";", quoted("function", &pin.function)?));
         let top = groups.iter().map(|(_, tables)| tables[0].index_2[tables[0].index_2.len() - 1]).reduce(f64::min);
         if let Some(top) = top {
@@ -520,6 +645,7 @@ pub(crate) mod tests {
     use crate::files::Scratch;
     use crate::liberty::header::{self, OperatingConditions, Thresholds};
     use crate::model::{delay_line, slew_square};
+    use crate::tool;
     use liberty_parser::Value;
 
     /// A tt header at 1.2 V and 25 C with 50 % trip points and 20 % to 80 % slews.
@@ -612,7 +738,7 @@ pub(crate) mod tests {
         // a 2 x 3 lattice: two slews, three loads
         let mut fit = oai();
         fit.grid.h = vec![1.0, 2.0, 4.0];
-        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
         let template = "  lu_table_template (delay_template_2x3) {\n    variable_1 : input_net_transition;\n    \
                         variable_2 : total_output_net_capacitance;\n    index_1 (\"0.001, 0.002\");\n    \
                         index_2 (\"0.001, 0.002, 0.003\");\n  }\n";
@@ -661,7 +787,8 @@ pub(crate) mod tests {
             for table in &tables {
                 assert_eq!(table.index_2, loads, "{share}");
             }
-            cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap_or_else(|error| panic!("{share}: {error:#}"));
+            cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2))
+                .unwrap_or_else(|error| panic!("{share}: {error:#}"));
         }
     }
 
@@ -684,7 +811,7 @@ pub(crate) mod tests {
             ] {
                 assert!(error.contains(&part), "{share}: {part} not in {error}");
             }
-            assert!(cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").is_err(), "{share}");
+            assert!(cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).is_err(), "{share}");
         }
     }
 
@@ -702,7 +829,7 @@ pub(crate) mod tests {
                 })
                 .collect();
             let fit = fit_file("test_nand2", inputs, "!A | !B", arcs);
-            let text = cell_library(&header(), &waveform(), &fit, "walef_test_nand2_tt").unwrap();
+            let text = cell_library(&header(), &waveform(), &fit, "walef_test_nand2_tt", &Power::core(1.2)).unwrap();
             let y = cell(&text, "test_nand2").get_pin("Y").unwrap().clone();
             assert!(close(number(&y, "max_capacitance"), 0.008), "{order:?}");
         }
@@ -722,8 +849,8 @@ pub(crate) mod tests {
     #[test]
     fn liberty_writer_cell() {
         let fit = oai();
-        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
-        assert_eq!(text, cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap());
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
+        assert_eq!(text, cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).unwrap());
         assert!(text.starts_with("/* Generated by walef test (walef liberty, merged by walef merge) from its model file. */\n"));
         let cell = cell(&text, "test_oai21");
 
@@ -774,7 +901,7 @@ pub(crate) mod tests {
         let mut fit = oai();
         fit.arcs[1].edges.get_mut(&Edge::Rise).unwrap().accepted = false;
         fit.arcs[2].edges.get_mut(&Edge::Fall).unwrap().accepted = true;
-        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
         let groups = timings(&text, "test_oai21");
         assert_eq!(groups.len(), 1);
         assert_eq!(attribute(&groups[0], "related_pin").as_deref(), Some("B"));
@@ -783,7 +910,7 @@ pub(crate) mod tests {
 
         // the same with the missed state first
         fit.arcs.swap(0, 1);
-        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
         let pins: Vec<_> = timings(&text, "test_oai21").iter().map(|timing| attribute(timing, "related_pin")).collect();
         assert_eq!(pins, vec![Some("B".to_string())]);
     }
@@ -804,7 +931,7 @@ pub(crate) mod tests {
             (vec![negative, positive], vec![negative_group, positive_group]),
         ] {
             let fit = fit_file("test_xnor2", inputs.clone(), "(A&B) | (!A&!B)", arcs);
-            let text = cell_library(&header(), &waveform(), &fit, "walef_test_xnor2_tt").unwrap();
+            let text = cell_library(&header(), &waveform(), &fit, "walef_test_xnor2_tt", &Power::core(1.2)).unwrap();
             let found: Vec<(Option<String>, Option<String>, Option<String>)> = timings(&text, "test_xnor2")
                 .iter()
                 .map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"), attribute(timing, "sdf_cond")))
@@ -823,7 +950,7 @@ pub(crate) mod tests {
         let fit = fit_file("test_mux2", inputs, "(A0&!S) | (A1&S)", vec![negative, positive]);
         assert_eq!(condition(&fit, &fit.arcs[0]).unwrap(), ("A0&!A1".to_string(), "A0 == 1'b1 && A1 == 1'b0".to_string()));
         assert_eq!(condition(&fit, &fit.arcs[1]).unwrap(), ("!A0&A1".to_string(), "A0 == 1'b0 && A1 == 1'b1".to_string()));
-        let text = cell_library(&header(), &waveform(), &fit, "walef_test_mux2_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &fit, "walef_test_mux2_tt", &Power::core(1.2)).unwrap();
         let senses: Vec<(Option<String>, Option<String>)> =
             timings(&text, "test_mux2").iter().map(|timing| (attribute(timing, "timing_sense"), attribute(timing, "when"))).collect();
         assert_eq!(
@@ -879,7 +1006,7 @@ pub(crate) mod tests {
         header.rise.slew_upper = 70.0;
         header.slew_derate_from_library = 0.5;
         let waveform = DriverWaveform { slews: vec![30e-12, 90e-12], ..waveform() };
-        let text = cell_library(&header, &waveform, &oai(), "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header, &waveform, &oai(), "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
         let library = library_group(&text);
         let group = library.iter_subgroups_of_type("normalized_driver_waveform").next().unwrap();
         let slews = &floats(group, "index_1")[0];
@@ -901,7 +1028,7 @@ pub(crate) mod tests {
 
     #[test]
     fn liberty_writer_pins_name_the_driver_waveform() {
-        let text = cell_library(&header(), &waveform(), &oai(), "walef_test_oai21_tt").unwrap();
+        let text = cell_library(&header(), &waveform(), &oai(), "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
         let library = library_group(&text);
 
         // template of the waveform's own size
@@ -969,10 +1096,10 @@ pub(crate) mod tests {
         let mut swapped = header();
         swapped.rise.slew_lower = 80.0;
         swapped.rise.slew_upper = 20.0;
-        let error = format!("{:#}", cell_library(&swapped, &waveform(), &oai(), "walef_test_oai21_tt").unwrap_err());
+        let error = format!("{:#}", cell_library(&swapped, &waveform(), &oai(), "walef_test_oai21_tt", &Power::core(1.2)).unwrap_err());
         assert!(error.contains("cannot be scaled"), "{error}");
         let unordered = DriverWaveform { slews: vec![100e-12, 10e-12], ..waveform() };
-        let error = format!("{:#}", cell_library(&header(), &unordered, &oai(), "walef_test_oai21_tt").unwrap_err());
+        let error = format!("{:#}", cell_library(&header(), &unordered, &oai(), "walef_test_oai21_tt", &Power::core(1.2)).unwrap_err());
         assert!(error.contains("driver waveform"), "{error}");
     }
 
@@ -982,8 +1109,146 @@ pub(crate) mod tests {
         for arc in &mut fit.arcs {
             arc.edges.get_mut(&Edge::Rise).unwrap().accepted = false;
         }
-        let error = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt").unwrap_err();
+        let error = cell_library(&header(), &waveform(), &fit, "walef_test_oai21_tt", &Power::core(1.2)).unwrap_err();
         assert_eq!(error.downcast_ref::<NoAcceptedArc>().unwrap().cell, "test_oai21");
+    }
+
+    // ------------------------------------------------------------------------
+    // Supplies
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn liberty_writer_core_supplies_as_before() {
+        let text = cell_library(&header(), &waveform(), &oai(), "walef_test_oai21_tt", &Power::core(1.2)).unwrap();
+        let pg_pins = "    area : 7.257600;\n    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : VDD;\n    }\n    \
+                       pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : VSS;\n    }\n    pin (A) {\n";
+        for part in [
+            "  default_operating_conditions : test_typ;\n  voltage_map (VDD, 1.2);\n  voltage_map (VSS, 0);\n  lu_table_template (",
+            pg_pins,
+            "      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      capacitance : ",
+            "      direction : output;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      function : ",
+        ] {
+            assert!(text.contains(part), "{part} not in {text}");
+        }
+        assert_eq!(text.matches("related_power_pin : VDD;").count(), 4, "{text}");
+        assert_eq!(text.matches("voltage_map").count(), 2, "{text}");
+        assert!(!text.contains("level_shifter"), "{text}");
+    }
+
+    /// o = i from vdd to iovdd.
+    pub(crate) fn level_up() -> FitFile {
+        let input = pin("i", 2e-15, 2e-15);
+        let c_in = input.c_in();
+        let mut shifter = arc("i", Sense::PositiveUnate, &[], edge([40.0, 2.0, 0.2], 25.0, true), edge([50.0, 3.0, 0.2], 16.0, true), c_in);
+        shifter.arc.output = "o".into();
+        let mut fit = fit_file("test_level_up", vec![input], "i", vec![shifter]);
+        fit.outputs[0].name = "o".into();
+        fit
+    }
+
+    /// The test header with the supplies of the kit's io header at tt.
+    pub(crate) fn io_header() -> Header {
+        let map = [("vdd", 1.2), ("iovdd", 3.3), ("iovss", 0.0), ("vss", 0.0), ("GND", 0.0)];
+        Header { voltage_map: map.iter().map(|(name, volts)| (name.to_string(), *volts)).collect(), ..header() }
+    }
+
+    fn shifter_library(header: &Header, power: &Power) -> Result<String> {
+        cell_library(header, &waveform(), &level_up(), "walef_test_level_up_tt", power)
+    }
+
+    #[test]
+    fn liberty_writer_level_shifter() {
+        let text = shifter_library(&io_header(), &Power::level_shifter(1.2, 3.3)).unwrap();
+        let cell = cell(&text, "test_level_up");
+        assert_eq!(attribute(&cell, "is_level_shifter").as_deref(), Some("Bool(true)"));
+        assert_eq!(attribute(&cell, "level_shifter_type").as_deref(), Some("LH"));
+
+        // pg pins in order, each naming its own voltage_map entry
+        let pg_pins: Vec<(String, Option<String>, Option<String>)> = cell
+            .iter_subgroups_of_type("pg_pin")
+            .map(|pin| (pin.name.clone(), attribute(pin, "pg_type"), attribute(pin, "voltage_name")))
+            .collect();
+        let some = |text: &str| Some(text.to_string());
+        assert_eq!(
+            pg_pins,
+            vec![
+                ("vdd".to_string(),   some("primary_power"),  some("vdd")),
+                ("iovdd".to_string(), some("primary_power"),  some("iovdd")),
+                ("vss".to_string(),   some("primary_ground"), some("vss")),
+            ]
+        );
+        let read = header::parse(text.as_bytes(), "written").unwrap();
+        assert_eq!(read.voltage_map, vec![("vdd".to_string(), 1.2), ("iovdd".to_string(), 3.3), ("vss".to_string(), 0.0)]);
+        assert_eq!(read.io_supplies().unwrap(), header::IoSupplies { vdd: 1.2, iovdd: 3.3, vss: 0.0 });
+
+        // the input on the core supply, the output on the io supply
+        let rails = |name: &str| {
+            let pin = cell.get_pin(name).unwrap();
+            (attribute(pin, "related_power_pin"), attribute(pin, "related_ground_pin"), attribute(pin, "level_shifter_data_pin"))
+        };
+        assert_eq!(rails("i"), (some("vdd"), some("vss"), some("Bool(true)")));
+        assert_eq!(rails("o"), (some("iovdd"), some("vss"), None));
+        assert_eq!(attribute(cell.get_pin("o").unwrap(), "function").as_deref(), Some("i"));
+        assert_eq!(cell.get_pin("o").unwrap().iter_subgroups_of_type("timing").count(), 1);
+    }
+
+    #[test]
+    fn liberty_writer_refuses_supplies_that_disagree() {
+        let refused = |header: &Header, power: &Power, says: &str| {
+            let error = format!("{:#}", shifter_library(header, power).unwrap_err());
+            assert!(error.contains("cell test_level_up") && error.contains(says), "{power:?}: {error}");
+        };
+
+        // core supply 0.5e-9 V off the operating conditions is one voltage, 2e-9 V is not, either way
+        for off in [0.5e-9, -0.5e-9] {
+            shifter_library(&header(), &Power::core(1.2 + off)).unwrap_or_else(|error| panic!("{off}: {error:#}"));
+            shifter_library(&header(), &Power::level_shifter(1.2 + off, 3.3)).unwrap_or_else(|error| panic!("{off}: {error:#}"));
+        }
+        for off in [2e-9, -2e-9] {
+            refused(&header(), &Power::core(1.2 + off), "supply VDD is at");
+            refused(&io_header(), &Power::level_shifter(1.2 + off, 3.3), "supply vdd is at");
+        }
+        refused(&header(), &Power::core(1.08), "supply VDD is at 1.08 V but the kit header's operating conditions test_typ are at 1.2 V");
+        refused(&header(), &Power::core(f64::NAN), "supply VDD is at NaN V");
+
+        // an io supply at or below the core supply, or none at all
+        for iovdd in [1.2, 1.1, f64::NAN] {
+            refused(&header(), &Power::level_shifter(1.2, iovdd), "supply iovdd at");
+        }
+        shifter_library(&header(), &Power::level_shifter(1.2, 1.2 + 1e-6)).unwrap();
+
+        // a supply that the header maps elsewhere, by its own name only
+        refused(&io_header(), &Power::level_shifter(1.2, 3.3 + 2e-9), "supply iovdd is at");
+        let mut mapped = header();
+        mapped.voltage_map[0].1 = 1.3;
+        refused(&mapped, &Power::core(1.2), "supply VDD is at 1.2 V but library test_lib maps it to 1.3 V");
+        shifter_library(&mapped, &Power::level_shifter(1.2, 3.3)).unwrap();
+    }
+
+    #[test]
+    fn liberty_writer_level_shifter_read_by_sta_and_yosys() {
+        let scratch = Scratch::new("level-shifter-tools");
+        let text = shifter_library(&io_header(), &Power::level_shifter(1.2, 3.3)).unwrap();
+        std::fs::write(scratch.0.join("shifter.lib"), &text).unwrap();
+        let clean = |tool: &str, output: &tool::Output| {
+            assert!(output.status.success(), "{tool} ended with {}: {}", output.status, output.text);
+            let faults: Vec<&str> = output.text.lines().filter(|line| tool::is_fault(line)).collect();
+            assert!(faults.is_empty(), "{tool} printed {faults:?}");
+        };
+
+        // sta
+        let run = "read.tcl";
+        let script = "read_liberty shifter.lib\nforeach pin [get_lib_pins walef_test_level_up_tt/test_level_up/*] {\n  \
+                      puts \"[get_name $pin] [get_property $pin direction]\"\n}\n";
+        std::fs::write(scratch.0.join(run), script).unwrap();
+        let output = tool::run("sta", "sta", &["-no_init", "-no_splash", "-exit", run], &scratch.0, "sta.log", &[]).unwrap();
+        clean("sta", &output);
+        assert_eq!(output.text, "i input\no output\n");
+
+        // yosys
+        let output = tool::run("yosys", "yosys", &["-Q", "-p", "read_liberty -lib shifter.lib"], &scratch.0, "yosys.log", &[]).unwrap();
+        clean("yosys", &output);
+        assert!(output.text.contains("Imported 1 cell types from liberty file."), "{}", output.text);
     }
 
     #[test]
