@@ -34,8 +34,8 @@ devices: build
 	$(STAMP)
 	$(WALEF) devices --devices lv,hv --corner $(SECTIONS)
 
-# The level shifters at every corner: the io header's supplies and
-# thresholds, their logic, area and slew axis, and one transient an edge.
+# The level shifters at every corner: their fit on the lv and hv devices and
+# their library of two supplies, held to the committed domain and model files.
 io: build
 	$(STAMP)
 	for corner in $(CORNERS); do $(WALEF) io --corner $$corner || exit 1; done
@@ -104,11 +104,13 @@ unit:
 signoff:
 	$(STAMP)
 	signoff run signoff/walef.toml
+	signoff run signoff/walef_io.toml
 
 test: unit devices io domains fit lib identity delay check check-corners misses crosscheck signoff
 
 # The domain, whole fit, model file, library, miss list, effort table and
-# check summary of every corner, all to be committed. CI does not run this.
+# check summary of every corner, and the level shifters' domain, model file,
+# library and report, all to be committed. CI does not run this.
 # The fresh model file is copied into lib/model/ first, so that walef
 # liberty and walef check read the committed one as everywhere else.
 libraries: build
@@ -124,6 +126,13 @@ libraries: build
 	    cp build/libraries/lib/$$corner/walef_sg13g2_$$corner.lib lib/ && \
 	    cp build/libraries/$$corner/misses.txt lib/misses/$$corner.txt && \
 	    cp build/libraries/$$corner/effort.md lib/effort/$$corner.md || exit 1; \
+	done
+	for corner in $(CORNERS); do \
+	    $(WALEF) --build build/libraries io --corner $$corner --fresh && \
+	    cp build/libraries/io/$$corner/domain.toml domains/io_$$corner.toml && \
+	    cp build/libraries/io/$$corner/model.json lib/model/io_$$corner.json && \
+	    cp build/libraries/io/$$corner/walef_sg13g2_io_$$corner.lib lib/ && \
+	    cp build/libraries/io/$$corner/io.md lib/io/$$corner.md || exit 1; \
 	done
 	$(MAKE) library-checks
 

@@ -60,13 +60,16 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// The level shifters of the io library at one corner: supplies, thresholds, area, logic and slew axis
+    /// Fit the level shifters of the io library at one corner and write their two-supply Liberty
     Io {
         #[arg(long, default_value = "tt")]
         corner: String,
         /// Parallel ngspice workers (default: $WALEF_JOBS, else the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
+        /// Leave out the comparison with the committed domain and model files (make libraries writes them)
+        #[arg(long)]
+        fresh: bool,
     },
     /// Find a corner's domain (s_ref, the slew and h ranges) over a cell list and write domains/CORNER.toml
     Domain {
@@ -251,7 +254,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let outcome = match cli.command {
         Command::Devices { devices, corner, points, temp, jobs } => devices::run(&cli.kit, &cli.build, &devices, &corner, &points, temp, jobs),
-        Command::Io { corner, jobs } => io::run(&cli.kit, &cli.build, &corner, jobs),
+        Command::Io { corner, jobs, fresh } => io::run(&cli.kit, &cli.build, &io::Options { corner: &corner, jobs, fresh }),
         Command::Domain { corner, cells, out, check, jobs } => {
             let options = domain::Options { cells: &cells, out: out.as_deref(), check, jobs };
             domain::run(&cli.kit, &cli.build, &corner, &options)

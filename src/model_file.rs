@@ -38,6 +38,9 @@ pub struct ModelFile {
     pub generator: String,
     pub corner: String,
     pub vdd: f64,
+    /// The io supply of a level shifter's model file; absent in the core ones.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub iovdd: Option<f64>,
     pub temp: f64,
     /// sha256 over the sources that the numbers come from (see `sources`).
     pub digest: String,
@@ -572,6 +575,7 @@ pub(crate) mod tests {
             generator: "walef test".into(),
             corner: "tt".into(),
             vdd: 1.2,
+            iovdd: None,
             temp: 25.0,
             digest: "sha256:0".into(),
             fresh: None,

@@ -14,6 +14,7 @@ use crate::spice::pool::Request;
 use crate::spice::wave::{self, Measure, Which};
 
 const TEMPLATE: &str = include_str!("../../decks/cell.sp");
+const IO_TEMPLATE: &str = include_str!("../../decks/io.sp");
 
 /// Simulator options of every walef run; signoff/walef.toml gives signoff the same.
 pub const OPTIONS: &str = "method=gear reltol=1e-4";
@@ -88,13 +89,23 @@ pub struct Bench {
     pub cell: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// Swing of the inputs.
     pub vdd: f64,
+    /// Swing of the outputs: vdd, or a level shifter's io supply.
+    pub output_swing: f64,
     pub thresholds: Thresholds,
     pub shape: Shape,
     settle: f64,
     /// The deck with every placeholder filled but the sources.
     template: String,
     circuit: Shared<Vec<String>>,
+}
+
+/// The supplies and models of a bench: a core cell on VDD, or a level
+/// shifter between VDD and its io supply with the lv and hv models.
+pub enum Supplies<'a> {
+    Core { models: &'a str },
+    Io { lv: &'a str, hv: &'a str, iovdd: f64 },
 }
 
 /// Whether an arc run counts the charge drawn by the switching pin. A run
@@ -148,6 +159,18 @@ impl Bench {
         thresholds: Thresholds,
         shape: &Shape,
     ) -> Result<Bench> {
+        Bench::with_supplies(subckt, inputs, outputs, corner, &Supplies::Core { models }, thresholds, shape)
+    }
+
+    pub fn with_supplies(
+        subckt: &Subckt,
+        inputs: &[String],
+        outputs: &[String],
+        corner: &Corner,
+        supplies: &Supplies,
+        thresholds: Thresholds,
+        shape: &Shape,
+    ) -> Result<Bench> {
         let levels = thresholds.lower.iter().chain(&thresholds.upper).chain(&thresholds.output);
         if let Some(level) = levels.into_iter().find(|&&level| level <= STOP || level >= 1.0 - STOP) {
             bail!("an output trip point of {level} lies within {STOP} of a rail, where the arc runs stop");
@@ -165,13 +188,24 @@ impl Bench {
         let loads: Vec<String> = outputs.iter().map(|pin| format!("cload_{0} {0} 0 {{load_{0}}}", node(pin))).collect();
         let ports: Vec<String> = subckt.ports.iter().map(|port| node(port)).collect();
 
-        let deck = TEMPLATE
+        let (template, output_swing) = match supplies {
+            Supplies::Core { models } => (TEMPLATE.replace("%MODELS%", models), corner.vdd),
+            Supplies::Io { lv, hv, iovdd } => {
+                if !(*iovdd > corner.vdd) {
+                    bail!("{}: the io supply of {iovdd} V is not above VDD's {} V", subckt.name, corner.vdd);
+                }
+                if !subckt.ports.iter().any(|port| port == "iovdd") {
+                    bail!("{} has no port iovdd for its io supply", subckt.name);
+                }
+                (IO_TEMPLATE.replace("%LV_MODELS%", lv).replace("%HV_MODELS%", hv).replace("%IOVDD%", &format!("{iovdd}")), *iovdd)
+            }
+        };
+        let deck = template
             .replace("%CELL%", &subckt.name)
             .replace("%CORNER%", corner.name)
             .replace("%SECTION%", corner.section)
             .replace("%VDD%", &format!("{}", corner.vdd))
             .replace("%TEMP%", &format!("{}", corner.temp))
-            .replace("%MODELS%", models)
             .replace("%OPTIONS%", OPTIONS)
             .replace("%PARAMS%", &params.join("\n"))
             .replace("%NETLIST%", subckt.text.trim_end())
@@ -183,6 +217,7 @@ impl Bench {
             inputs: inputs.to_vec(),
             outputs: outputs.to_vec(),
             vdd: corner.vdd,
+            output_swing,
             thresholds,
             shape: shape.clone(),
             settle: SETTLE,
@@ -211,6 +246,11 @@ impl Bench {
         self.shape = shape.clone();
         self.circuit = Shared::new(deck.lines().map(str::to_string).collect());
         Ok(())
+    }
+
+    /// Settle time after each input edge, in seconds.
+    pub fn set_settle(&mut self, seconds: f64) {
+        self.settle = seconds;
     }
 
     /// Shortens the runs once the largest output slew of the domain is known.
@@ -294,7 +334,8 @@ impl Bench {
         let source = format!("i(v{})", node(&arc.input));
         let th = &self.thresholds;
         let out_edge = arc.sense.output_edge(edge);
-        let (lower, upper) = (th.lower[slot(out_edge)] * self.vdd, th.upper[slot(out_edge)] * self.vdd);
+        let swing = self.output_swing;
+        let (lower, upper) = (th.lower[slot(out_edge)] * swing, th.upper[slot(out_edge)] * swing);
         let (early, late) = if out_edge == Edge::Rise { (lower, upper) } else { (upper, lower) };
         let mut measures = vec![Measure::Cross {
             vector: input.clone(),
@@ -304,7 +345,7 @@ impl Bench {
             from: T1,
             to: end,
         }];
-        for level in [th.output[slot(out_edge)] * self.vdd, early, late] {
+        for level in [th.output[slot(out_edge)] * swing, early, late] {
             measures.push(Measure::Cross { vector: output.clone(), level, edge: out_edge, which: Which::Last, from: T1, to: end });
         }
         // Pin charge is counted over the input's own edge, to within 1 % of its
@@ -326,9 +367,9 @@ impl Bench {
             Charge::Skipped => T1 + scale * self.shape.time_at(input_share),
         };
         let settled = if out_edge == Edge::Rise {
-            format!("{output} > {:.6e}", (1.0 - STOP) * self.vdd)
+            format!("{output} > {:.6e}", (1.0 - STOP) * swing)
         } else {
-            format!("{output} < {:.6e}", STOP * self.vdd)
+            format!("{output} < {:.6e}", STOP * swing)
         };
         let stop = format!("time > {:.9e} when {settled}", floor + 2.0 * STEP);
 
@@ -349,7 +390,7 @@ impl Bench {
         let end = self.arc_end(slew, edge);
         let output = format!("v({})", node(&arc.output));
         let out_edge = arc.sense.output_edge(edge);
-        request.measures = driver::levels(out_edge, self.vdd)
+        request.measures = driver::levels(out_edge, self.output_swing)
             .into_iter()
             .map(|(level, edge, which)| Measure::Cross { vector: output.clone(), level, edge, which, from: T1, to: end })
             .collect();
@@ -364,8 +405,8 @@ impl Bench {
         let Some((settled, times)) = values.split_last() else {
             bail!("an edge run gave no values");
         };
-        let rail = if arc.sense.output_edge(edge) == Edge::Rise { self.vdd } else { 0.0 };
-        if (settled - rail).abs() > EDGE_SETTLED * self.vdd {
+        let rail = if arc.sense.output_edge(edge) == Edge::Rise { self.output_swing } else { 0.0 };
+        if (settled - rail).abs() > EDGE_SETTLED * self.output_swing {
             bail!("{} output {} had not settled after the input {} edge: {settled:.4} V", self.cell, arc.output, edge.name());
         }
         if times.len() != driver::SHARES.len() {
@@ -385,11 +426,12 @@ impl Bench {
             _ => bail!("an arc run gave {} values, not {}", values.len(), if charge == Charge::Counted { 7 } else { 6 }),
         };
         let out_edge = arc.sense.output_edge(edge);
-        let rail = if out_edge == Edge::Rise { self.vdd } else { 0.0 };
-        let level = if out_edge == Edge::Rise { (1.0 - STOP) * self.vdd } else { STOP * self.vdd };
+        let swing = self.output_swing;
+        let rail = if out_edge == Edge::Rise { swing } else { 0.0 };
+        let level = if out_edge == Edge::Rise { (1.0 - STOP) * swing } else { STOP * swing };
         let reached = wave::ran_to_end(ended, self.arc_end(input_slew, edge))
             .map_err(|error| anyhow!("{} output {} after the input {} edge: {error:#}", self.cell, arc.output, edge.name()))?;
-        if reached || (settled - rail).abs() > STOP * self.vdd {
+        if reached || (settled - rail).abs() > STOP * swing {
             let how = if reached { "reached its settle time" } else { "stopped" };
             bail!(
                 "{} output {} had not settled after the input {} edge: the run {how} at {:.1} ps with the output at {settled:.4} V, \
@@ -705,15 +747,17 @@ mod tests {
 
     #[test]
     fn signoff_simulates_with_the_same_options() {
-        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/walef.toml");
-        let text = std::fs::read_to_string(path).expect("signoff/walef.toml must be readable");
-        let section = text.split("[spice]").nth(1).expect("signoff/walef.toml has no [spice] table");
-        let line = section
-            .lines()
-            .find(|line| line.trim_start().starts_with("options"))
-            .expect("the [spice] table has no options");
-        let value = line.split_once('=').map(|(_, value)| value.trim().trim_matches('"')).unwrap_or("");
-        assert_eq!(value, OPTIONS);
+        for name in ["signoff/walef.toml", "signoff/walef_io.toml"] {
+            let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(name);
+            let text = std::fs::read_to_string(path).unwrap_or_else(|error| panic!("{name} must be readable: {error}"));
+            let section = text.split("[spice]").nth(1).unwrap_or_else(|| panic!("{name} has no [spice] table"));
+            let line = section
+                .lines()
+                .find(|line| line.trim_start().starts_with("options"))
+                .unwrap_or_else(|| panic!("the [spice] table of {name} has no options"));
+            let value = line.split_once('=').map(|(_, value)| value.trim().trim_matches('"')).unwrap_or("");
+            assert_eq!(value, OPTIONS, "{name}");
+        }
     }
 
     #[test]

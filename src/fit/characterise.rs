@@ -41,7 +41,10 @@ fn hand_estimates(cell: &Cell, ratio: f64) -> Result<Vec<BTreeMap<Edge, HandG>>>
         .map(|arc| {
             Edge::BOTH
                 .iter()
-                .map(|&edge| Ok((edge, cell.netlist.hand_g(arc, edge, ratio).with_context(|| format!("hand g of {} {}", cell.name, arc.label()))?)))
+                .map(|&edge| {
+                    let netlist = cell.netlist.as_ref().ok_or_else(|| anyhow!("{} has no gate network for hand g", cell.name))?;
+                    Ok((edge, netlist.hand_g(arc, edge, ratio).with_context(|| format!("hand g of {} {}", cell.name, arc.label()))?))
+                })
                 .collect()
         })
         .collect()
@@ -411,6 +414,42 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
     let drawn = drawn_points(&domain);
 
     // points, fit and refinement
+    let fits = fit_rounds(&pool, &mut cells, corner, &domain, &drawn, options.budget, jobs)?;
+
+    // results
+    for fit in &fits {
+        for arc in &fit.arcs {
+            for (edge, fitted) in &arc.edges {
+                for note in fitted.delay.at_range_edge.iter().map(|note| ("delay", note)).chain(fitted.slew.at_range_edge.iter().map(|note| ("slew", note))) {
+                    eprintln!("walef: {} {} output {}: {} {}", fit.cell, arc.arc.label(), edge.name(), note.0, note.1);
+                }
+            }
+        }
+        write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
+    }
+    report::write(&folder, corner.name)?;
+    let fitted = fits;
+    let command = format!("walef fit --cells {} --corner {}", options.cells, corner.name);
+    let model = model_of(corner, &domain, &shape, &fitted, &command, &digest)?;
+    let model_path = model_file::built(&folder);
+    files::write(&model_path, &model.text()?)?;
+    eprintln!("walef: wrote {} ({} cells)", model_path.display(), model.cells.len());
+    eprintln!("walef: the fit at {} made {} runs of its budget of {}", corner.name, pool.runs(), options.budget);
+    files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", files::generator(), names.join(" "), corner.name))?;
+    Ok(())
+}
+
+/// Runs every cell's lattice, fits it and refines the lattice where a table
+/// misses between grid points, until no cell's lattice grows.
+pub fn fit_rounds(
+    pool: &Pool,
+    cells: &mut [Cell],
+    corner: &Corner,
+    domain: &Domain,
+    drawn: &[(f64, f64)],
+    budget: usize,
+    jobs: usize,
+) -> Result<Vec<FitFile>> {
     let mut runs: HashMap<Key, Result<ArcRun, String>> = HashMap::new();
     let mut settled = vec![false; cells.len()];
     let mut fits: Vec<Option<FitFile>> = vec![None; cells.len()];
@@ -425,7 +464,7 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
             }
             for (arc_index, arc) in cell.arcs.iter().enumerate() {
                 let c_in = pin_of(cell, &arc.input)?.c_in();
-                for (_, slew, h) in lattice_points(&cell.grid, &drawn) {
+                for (_, slew, h) in lattice_points(&cell.grid, drawn) {
                     let key = key(index, arc_index, slew, h);
                     if !runs.contains_key(&key) && wanted.insert(key) {
                         keys.push(key);
@@ -448,14 +487,14 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
         }
         let needed = pool.runs() + RUNS_A_POINT * jobs_wanted.len();
         let takers = if round > 1 { &refinement } else { &asked };
-        within_budget(needed, options.budget, corner.name, round, takers)?;
-        let outcomes = arc_runs(&pool, &jobs_wanted, &format!("arcs, round {round}"), Charge::Skipped)?;
+        within_budget(needed, budget, corner.name, round, takers)?;
+        let outcomes = arc_runs(pool, &jobs_wanted, &format!("arcs, round {round}"), Charge::Skipped)?;
         runs.extend(keys.into_iter().zip(outcomes));
 
         // every arc of the cells still refining, fitted side by side
         let mut tasks = Vec::new();
         for (index, cell) in cells.iter().enumerate().filter(|(index, _)| !settled[*index]) {
-            for (arc_index, (c_in, points)) in arc_points(index, cell, &drawn, &runs)?.into_iter().enumerate() {
+            for (arc_index, (c_in, points)) in arc_points(index, cell, drawn, &runs)?.into_iter().enumerate() {
                 tasks.push((index, arc_index, c_in, points));
             }
         }
@@ -473,7 +512,7 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
             if settled[index] {
                 continue;
             }
-            let mut fit = fit_file(cell, corner, &domain, arcs);
+            let mut fit = fit_file(cell, corner, domain, arcs);
             let misses = check_tables(&mut fit)?;
             let slews: Vec<f64> = misses.iter().map(|miss| miss.slew).collect();
             let efforts: Vec<f64> = misses.iter().map(|miss| miss.h).collect();
@@ -492,27 +531,7 @@ pub fn run(kit_name: &str, build: &Path, options: &Options) -> Result<()> {
         }
     }
 
-    // results
-    for fit in fits.iter().flatten() {
-        for arc in &fit.arcs {
-            for (edge, fitted) in &arc.edges {
-                for note in fitted.delay.at_range_edge.iter().map(|note| ("delay", note)).chain(fitted.slew.at_range_edge.iter().map(|note| ("slew", note))) {
-                    eprintln!("walef: {} {} output {}: {} {}", fit.cell, arc.arc.label(), edge.name(), note.0, note.1);
-                }
-            }
-        }
-        write_json(&fit_folder.join(format!("{}.json", fit.cell)), fit)?;
-    }
-    report::write(&folder, corner.name)?;
-    let fitted: Vec<FitFile> = fits.into_iter().flatten().collect();
-    let command = format!("walef fit --cells {} --corner {}", options.cells, corner.name);
-    let model = model_of(corner, &domain, &shape, &fitted, &command, &digest)?;
-    let model_path = model_file::built(&folder);
-    files::write(&model_path, &model.text()?)?;
-    eprintln!("walef: wrote {} ({} cells)", model_path.display(), model.cells.len());
-    eprintln!("walef: the fit at {} made {} runs of its budget of {}", corner.name, pool.runs(), options.budget);
-    files::write(&done_stamp(&folder), &format!("{} fit {} at {}\n", files::generator(), names.join(" "), corner.name))?;
-    Ok(())
+    Ok(fits.into_iter().flatten().collect())
 }
 
 /// The points of every arc of a cell on its present lattice.
@@ -553,7 +572,7 @@ fn fit_file(cell: &Cell, corner: &Corner, domain: &Domain, arcs: Vec<ArcFit>) ->
         grid: cell.grid.clone(),
         arcs,
         hand_tau: cell.hand_tau.clone(),
-        gate_width: cell.pins.iter().map(|pin| (pin.name.clone(), 1e-6 * cell.netlist.gate_width(&pin.name))).collect(),
+        gate_width: cell.pins.iter().filter_map(|pin| Some((pin.name.clone(), *cell.gate_width.get(&pin.name)?))).collect(),
     }
 }
 
@@ -594,6 +613,19 @@ fn parallel<T: Sync, R: Send>(items: &[T], threads: usize, work: impl Fn(&T) -> 
 /// reference inverter gives no tau, which a missed arc of it would cause.
 pub fn model_of(corner: &Corner, domain: &Domain, shape: &Shape, fits: &[FitFile], command: &str, digest: &str) -> Result<ModelFile> {
     let tau = fits.iter().find(|fit| fit.cell == REFERENCE).and_then(|reference| effort::tau(reference).ok());
+    model_with_tau(corner, domain, shape, fits, command, digest, tau)
+}
+
+/// The model file of fits whose g and p are taken against `tau`.
+pub fn model_with_tau(
+    corner: &Corner,
+    domain: &Domain,
+    shape: &Shape,
+    fits: &[FitFile],
+    command: &str,
+    digest: &str,
+    tau: Option<f64>,
+) -> Result<ModelFile> {
     let figures = |fit: &FitFile, arc: &ArcFit, edge: Edge| {
         let tau = tau?;
         let found = effort::edge_effort(arc.edges.get(&edge)?, arc.c_in, fit.domain.s_ref).ok()?;
@@ -605,6 +637,7 @@ pub fn model_of(corner: &Corner, domain: &Domain, shape: &Shape, fits: &[FitFile
         generator: format!("{}: {command}", files::generator()),
         corner: corner.name.to_string(),
         vdd: corner.vdd,
+        iovdd: None,
         temp: corner.temp,
         digest: digest.to_string(),
         fresh: None,

@@ -722,6 +722,24 @@ pub fn reference_nmos(kit: &Kit, pool: &Pool, section: &str, temp: f64) -> Resul
     Row::new(section, &device, temp, &sweep, parse_points(POINTS)?)
 }
 
+/// K and Vth of the level shifter's output devices, hv nMOS and pMOS, at one
+/// model section and temperature, by the same sweep and points as the command.
+pub fn shifter_rows(kit: &Kit, pool: &Pool, section: &str, temp: f64) -> Result<Vec<Row>> {
+    let devices: Vec<Device> = devices(kit, Kind::Hv)?.into_iter().filter(|device| device.geometry == "shifter").collect();
+    let circuit = deck(kit, Kind::Hv, section, temp, &devices)?;
+    let requests: Vec<Request> = devices.iter().map(|device| sweep_request(&circuit, device, &devices)).collect();
+    let outcomes = pool.run(&requests, "hand sweeps of the hv devices");
+    let points = parse_points(POINTS)?;
+    devices
+        .iter()
+        .zip(outcomes)
+        .map(|(device, outcome)| {
+            let values = outcome.map_err(|reason| anyhow!("sweep of the {} of {SHIFTER} at {section} failed: {reason}", device.name()))?;
+            Row::new(section, device, temp, &Sweep::decode(device, &values)?, points)
+        })
+        .collect()
+}
+
 /// The report of every kind: the lv devices alone as before, each kind under
 /// a heading of its own where hv is asked for.
 pub fn report_kinds(kit: &Kit, kinds: &[Kind], rows: &[Row]) -> Result<String> {

@@ -36,7 +36,10 @@ pub struct Cell {
     pub arcs: Vec<Arc>,
     pub pins: Vec<InputPin>,
     pub grid: Grid,
-    pub netlist: Netlist,
+    /// The gate network that hand g is taken from; a level shifter has none.
+    pub netlist: Option<Netlist>,
+    /// Drawn gate width on each input, nMOS and pMOS together (metres).
+    pub gate_width: BTreeMap<String, f64>,
     /// Hand g of each arc by output edge, in the order of arcs.
     pub hand_g: Vec<BTreeMap<Edge, HandG>>,
     pub hand_tau: Option<HandTau>,
@@ -73,6 +76,7 @@ pub fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds, s
     let area = kit.area(name)?;
     let (inputs, outputs) = classify_ports(&subckt)?;
     let netlist = Netlist::new(&subckt, &inputs)?;
+    let gate_width = inputs.iter().map(|pin| (pin.clone(), 1e-6 * netlist.gate_width(pin))).collect();
     let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds, shape)?;
     Ok(Cell {
         name: name.to_string(),
@@ -82,7 +86,8 @@ pub fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds, s
         arcs: Vec::new(),
         pins: Vec::new(),
         grid: Grid { slew: Vec::new(), h: Vec::new() },
-        netlist,
+        netlist: Some(netlist),
+        gate_width,
         hand_g: Vec::new(),
         hand_tau: None,
     })
@@ -169,7 +174,7 @@ pub fn find_logic(pool: &Pool, cells: &mut [Cell]) -> Result<()> {
         let cell = &cells[index];
         let volts = outcome.map_err(|reason| anyhow!("operating point of {} failed: {reason}", cell.name))?;
         for (pin, &value) in cell.bench.outputs.iter().zip(&volts) {
-            let level = logic_level(value, cell.bench.vdd).with_context(|| {
+            let level = logic_level(value, cell.bench.output_swing).with_context(|| {
                 format!("{} output {pin} for inputs {:?}", cell.name, logic::levels(&cell.bench.inputs, vector))
             })?;
             rows[index][vector].push(level);

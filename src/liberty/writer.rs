@@ -298,8 +298,6 @@ impl Power {
 
     /// The core supply vdd and the io supply iovdd, both primary power, and
     /// the ground vss. Inputs sit on vdd and outputs on iovdd, low to high.
-    // Only the tests call it until walef liberty writes the level shifters.
-    #[allow(dead_code)]
     pub fn level_shifter(vdd: f64, iovdd: f64) -> Power {
         Power {
             pins: vec![

@@ -396,10 +396,11 @@ mod tests {
     fn signoff_drives_with_the_domain_edge() {
         let root = env!("CARGO_MANIFEST_DIR");
         let domain = read(&Path::new(root).join(EDGE_FILE)).unwrap();
-        let path = Path::new(root).join("signoff/walef.toml");
-        let text = std::fs::read_to_string(&path).unwrap();
-        let signoff = signoff_waveform(&text, "signoff/walef.toml").unwrap();
-        assert_eq!(differs(&signoff, &domain), None, "signoff/walef.toml [models] waveform is not the edge of {EDGE_FILE}");
+        for name in ["signoff/walef.toml", "signoff/walef_io.toml"] {
+            let text = std::fs::read_to_string(Path::new(root).join(name)).unwrap_or_else(|error| panic!("{name}: {error}"));
+            let signoff = signoff_waveform(&text, name).unwrap();
+            assert_eq!(differs(&signoff, &domain), None, "{name} [models] waveform is not the edge of {EDGE_FILE}");
+        }
 
         // one point moved in the last decimal is found
         let mut moved = domain.points().to_vec();

@@ -18,7 +18,7 @@ The following two commands set everything up on a machine that has the tools of 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds walef, extracts the lv and hv device parameters at mos_tt, mos_ff and mos_ss, writes every corner's whole library from the committed model files (`build/lib/<corner>/`), prints the delay of the specification's example path from `lib/model/tt.json` and runs `walef check` at tt; no cell is fitted |
-| `make test` | unit and command-line tests, the lv and hv device parameters, the level shifters' logic and first transients at tt, ss and ff (`walef io`), the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, each with the floor of the table model and the sized paths of `tests/cases/sizing.txt`, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run signoff/walef.toml` |
+| `make test` | unit and command-line tests, the lv and hv device parameters, the fit and library of the level shifters at tt, ss and ff (`walef io`), each held to its committed domain and model file, the domain check of every corner, the fit of the sample of `tests/cases/sample.txt` at tt, ss and ff, every corner's whole library with the fresh sample in place of its committed entries, the identity test of the sample's entries, the example path, `walef check` at tt and (without the driver-edge study, `make check-corners`) at ss and ff, each with the floor of the table model and the sized paths of `tests/cases/sizing.txt`, the pending-list comparison, the crosscheck against separate ngspice runs, and `signoff run` of `signoff/walef.toml` and `signoff/walef_io.toml` |
 
 A clean clone with an empty HOME ran `make` in 2 min 27 s on 8 cores, 1 min 10 s of it fetching and building the crates (datasheet, section 8).
 
@@ -26,7 +26,9 @@ A clean clone with an empty HOME ran `make` in 2 min 27 s on 8 cores, 1 min 10 s
 what is committed for every corner (tt, ss and ff): the domain `domains/<corner>.toml`, the model file
 `lib/model/<corner>.json`, the whole library `lib/walef_sg13g2_<corner>.lib`, its miss list
 `lib/misses/<corner>.txt`, effort table `lib/effort/<corner>.md` and the summary of `walef check` on the
-whole fit `lib/check/<corner>.txt`. It took 26 minutes on 8 workers (datasheet, section 8).
+whole fit `lib/check/<corner>.txt`. It then fits the level shifters (`walef io --fresh`) and commits
+their domain `domains/io_<corner>.toml`, model file `lib/model/io_<corner>.json`, library
+`lib/walef_sg13g2_io_<corner>.lib` and report `lib/io/<corner>.md`. It took 26 minutes on 8 workers (datasheet, section 8).
 
 Each model file names the digest of the sources that its numbers come from (`digest`, datasheet
 section 4.6), and unit test `committed_model_files_name_the_sources_digest` fails, naming `make
@@ -42,7 +44,7 @@ The steps can also be run alone.
 | command | reads | writes |
 |---|---|---|
 | `walef devices [--devices lv,hv] --corner mos_tt,mos_ff,mos_ss [--points 100u,250u] [--temp 27] [--jobs N]` | model sections of `cornerMOSlv.lib` and, for hv, `cornerMOShv.lib`, the inv_1 netlist and the level shifter of `sg13g2_io.spi` | `build/devices/devices.csv`, `sweeps.csv`, `devices.md`, `sqrt_id.svg` |
-| `walef io --corner tt [--jobs N]` | the corner's io Liberty header, `sg13g2_io.spi`, `lib/io/area.toml`, `domains/tt.toml` and both corner libraries of the models | `build/io/tt/io.md`: supplies, thresholds, each level shifter's function, area and slew axis, and one transient an input edge into 20 fF |
+| `walef io --corner tt [--jobs N] [--fresh]` | the corner's io Liberty header, `sg13g2_io.spi`, `lib/io/area.toml`, `domains/tt.toml`, the core model file `lib/model/tt.json` (for tau) and both corner libraries of the models | `build/io/tt/`: `io.md` (supplies, thresholds, domain, each level shifter's function, area, C_in, accuracy, g, p and hand g), `domain.toml`, `model.json`, `cells/` and the library `walef_sg13g2_io_tt.lib` |
 | `walef domain --corner tt [--cells tests/cases/cells.txt] [--out FILE] [--check] [--jobs N]` | kit netlist and Liberty header, the cell list; with `--check`, the committed domain file | `domains/tt.toml`; with `--check`, `build/tt/domain-check.txt`, failing where s_ref, slew_min, slew_max or the driver edge differs from the committed file or an arc edge of the list passes slew_max |
 | `walef fit --cells FILE --corner tt [--domain FILE] [--budget 17400] [--jobs N]` | kit netlist, LEF and Liberty header, `domains/tt.toml`, the sources of the digest | `build/tt/fit/*.json`, `model.json`, `effort.csv`, `effort.md`, `families.csv`, `accuracy.md`, `unseen.csv`, `misses.txt`, `fit.done` |
 | `walef liberty --corner tt [--model FILE]` | `lib/model/tt.json` or `--model FILE`, and `build/tt/model.json` where `build/tt/fit.done` stands | `build/lib/tt/model.json`, the whole model file with the fresh fit's cells in place of their entries, and `build/tt/cells/<cell>.lib`, one whole library per cell |
@@ -158,7 +160,17 @@ several model sections, it adds the spread of each figure and the fastest and sl
 device. `--devices lv,hv` adds the hv devices sg13g2_hv_nmos and sg13g2_hv_pmos of `cornerMOShv.lib`,
 with their pMOS source at 3.3 V, at the same reference geometry and at the geometry of sg13g2_LevelUp's
 output inverter read from the kit's io netlist, each kind under a heading of its own. With no
-`--devices` the lv report is as before. `make lib` runs `walef liberty` and `walef merge`. Every library declares the benches' driver edge as
+`--devices` the lv report is as before.
+
+`walef io` fits the level shifters sg13g2_LevelUp and sg13g2_LevelUpInv on the lv and hv devices with
+the same lattice, fit, acceptance and refinement as `walef fit`, in a bench of two supplies
+(`decks/io.sp`). Their domain is the core domain's slews converted to the io header's 10 to 90 %
+thresholds, with h from 0.25 to 8 on their own C_in. Their library, `walef_sg13g2_io_<corner>.lib`,
+has a `pg_pin` for `vdd`, `iovdd` and `vss`, `related_power_pin` on `i` (`vdd`) and `o` (`iovdd`), and
+`is_level_shifter` with `level_shifter_type : LH`. A cell that misses its bound is left out of the library
+and must stand on `signoff/pending` as `walef_io:liberty:CELL/CORNER/present`. Without `--fresh` the run
+fails where its domain or model entries differ from the committed `domains/io_<corner>.toml` and
+`lib/model/io_<corner>.json`. `make lib` runs `walef liberty` and `walef merge`. Every library declares the benches' driver edge as
 `normalized_driver_waveform` (`walef_driver_edge`) over every slew of the corner's fit grids, and every
 input pin names it for both edges. `make fit-time` times a whole fit of the
 cell list on `JOBS` workers (8 unless given) in a folder of its own, `build/fit-time/`. `--jobs` defaults to `WALEF_JOBS`, else the
@@ -184,6 +196,9 @@ walef needs the following tools on the machine.
 `signoff run signoff/walef.toml` reads the three libraries that `make lib` wrote (`build/lib/<corner>/`) with OpenSTA and Yosys, checks functions and
 senses, simulates delays, slews and pin capacitance again on and between grid points, and compares the
 tables with the kit's. It ends with `SIGNOFF OPEN` while `signoff/pending` lists parts not built yet.
+`signoff run signoff/walef_io.toml` judges the level shifters' libraries that `walef io` wrote
+(`build/io/<corner>/`) in the same way, on the kit's io netlist with `iovdd` biased from the corner's
+`vddio`. The kit ships no timing of these cells, so its reference check has nothing to compare.
 
 The Liberty header is read by walef's own reader. The maintained crate liberty-parser 0.3.0 stops at
 line 170 of the kit's typical header (`wire_load_from_area (0, 635, 0_1k);`), so it does not read the
@@ -194,13 +209,13 @@ header cleanly. It is kept as a test dependency, where it reads back the librari
 | folder | holds |
 |---|---|
 | `src/` | the `walef` crate, in folders by flow step (table below) |
-| `decks/` | the SPICE deck templates of the cell testbench and the device sweep |
+| `decks/` | the SPICE deck templates of the cell testbench, the level shifters' testbench of two supplies and the device sweep |
 | `tests/cases/` | inputs that the project writes (`cells.txt`, `sample.txt`, `paths.txt`, `adder.v`, the deliberately wrong `adder_wrong.v`, bad inputs) |
 | `tcl/` | the sta and Yosys scripts of the check |
 | `tests/faults/` | deliberate test bugs, applied by `signoff` to a copy of the project |
-| `signoff/` | `walef.toml`, the locked `walef.limits.toml` and `walef_io.limits.toml` (the level shifters, which no configuration includes until they are built) and `pending`, the list of unmet figures |
-| `domains/` | the committed domain of each corner, generated by `make libraries` and found again in CI |
-| `lib/` | the committed model file (`model/`) and whole library of each corner with its miss list (`misses/`), effort table (`effort/`) and check summary (`check/`), all generated by `make libraries`; `signoff` judges the three whole libraries that `make lib` writes from the model files, and `[[rebuilt]]` holds each to the committed one; `io/` holds the level shifters' areas (`area.toml`) beside their generator `area.py`, run as `$PYTHON_EXE lib/io/area.py` |
+| `signoff/` | `walef.toml` and `walef_io.toml` (the level shifters), the locked `walef.limits.toml` and `walef_io.limits.toml`, and `pending`, the list of unmet figures |
+| `domains/` | the committed domain of each corner and the level shifters' `io_<corner>.toml`, generated by `make libraries` and found again in CI |
+| `lib/` | the committed model file (`model/`) and whole library of each corner with its miss list (`misses/`), effort table (`effort/`) and check summary (`check/`), all generated by `make libraries`; `signoff` judges the three whole libraries that `make lib` writes from the model files, and `[[rebuilt]]` holds each to the committed one; the level shifters' model files (`model/io_<corner>.json`) and libraries (`walef_sg13g2_io_<corner>.lib`) come from `make libraries` too; `io/` holds their areas (`area.toml`) beside their generator `area.py`, run as `$PYTHON_EXE lib/io/area.py`, and the report of each corner's fit (`<corner>.md`) |
 | `doc/` | the datasheet of results and the design review table |
 
 The crate's modules lie in the following folders. A folder imports only from the folders above it in
@@ -211,7 +226,7 @@ the table, and `tests/layout.rs` fails on any import circle between files or bet
 | `src/` | `main.rs`, the command line, and the shared ground: `kit.rs` (kit paths, netlists, LEF), `cell.rs` (arcs and fit files), `model_file.rs` (model files and the source digest), `cells.rs` (cell lists), `logic.rs` (truth tables and arcs), `model.rs` (model forms, their evaluation and the acceptance bound), `files.rs`, `tool.rs` (sta and Yosys runs), `plot.rs` |
 | `src/spice/` | ngspice in process (`ffi.rs`, `engine.rs`, `pool.rs`, `wave.rs`) and separate `ngspice -b` runs (`batch.rs`) |
 | `src/liberty/` | the kit header reader, tables, the per-cell writer and the merge |
-| `src/fit/` | steps 1 to 3: `devices.rs`, `domain.rs`, `prepare.rs` (benches, logic and pin capacitance of a cell list), `bench.rs`, `characterise.rs` (`walef fit`), `forms.rs` (fit of the model forms), `hand.rs`, `effort.rs`, `report.rs`, `misses.rs`, `io.rs` (`walef io`, the level shifters) |
+| `src/fit/` | steps 1 to 3: `devices.rs`, `domain.rs`, `prepare.rs` (benches, logic and pin capacitance of a cell list), `bench.rs`, `characterise.rs` (`walef fit`), `forms.rs` (fit of the model forms), `hand.rs`, `effort.rs`, `report.rs`, `misses.rs`, `io.rs` (`walef io`, the level shifters' fit and library) |
 | `src/path/` | step 5, the path calculator (`delay.rs`) and sizing by effort (`size.rs`) |
 | `src/check/` | step 7: `paths.rs` (`walef check`), `chain.rs`, `floor.rs` (the floor of the table model), `sizing.rs` (the sized paths), `study.rs` (the driver-edge study), `sta.rs`, `adder.rs`, `mapping.rs`, `histogram.rs`, `gate.rs` (the 10 % path bound), `crosscheck.rs`, `benchmark.rs` |
 
