@@ -78,19 +78,26 @@ pub fn prepare(kit: &Kit, corner: &Corner, name: &str, thresholds: Thresholds, s
     let netlist = Netlist::new(&subckt, &inputs)?;
     let gate_width = inputs.iter().map(|pin| (pin.clone(), 1e-6 * netlist.gate_width(pin))).collect();
     let bench = Bench::new(&subckt, &inputs, &outputs, corner, &kit.models().display().to_string(), thresholds, shape)?;
-    Ok(Cell {
-        name: name.to_string(),
-        area,
-        bench,
-        outputs: Vec::new(),
-        arcs: Vec::new(),
-        pins: Vec::new(),
-        grid: Grid { slew: Vec::new(), h: Vec::new() },
-        netlist: Some(netlist),
-        gate_width,
-        hand_g: Vec::new(),
-        hand_tau: None,
-    })
+    Ok(Cell::new(name, area, bench, Some(netlist), gate_width))
+}
+
+impl Cell {
+    /// A cell ready for its logic runs, with no arcs, pins or grid yet.
+    pub fn new(name: &str, area: f64, bench: Bench, netlist: Option<Netlist>, gate_width: BTreeMap<String, f64>) -> Cell {
+        Cell {
+            name: name.to_string(),
+            area,
+            bench,
+            outputs: Vec::new(),
+            arcs: Vec::new(),
+            pins: Vec::new(),
+            grid: Grid { slew: Vec::new(), h: Vec::new() },
+            netlist,
+            gate_width,
+            hand_g: Vec::new(),
+            hand_tau: None,
+        }
+    }
 }
 
 // ----------------------------------------------------------------------------
