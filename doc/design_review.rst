@@ -518,10 +518,9 @@ three corners came out fast against the chained kit netlists. Every part is buil
 These findings come from a review of the plan's changed sections on committed model files, a sample
 fitted at every corner, the high-voltage devices and the level shifters, after the 2-core CI run of
 the drive strengths took 57 min 50 s of its 60, with the whole tt fit as 24 minutes of it. Of these
-parts the model files with the sample at every corner (7.1, 7.5), the early stop at 2 % (7.2) and the
-hand-calculation parameters of the hv devices (datasheet, section 3) are built. Of the level
-shifters (7.3, 7.4) the area, the io header, the logic, the slew axis and a first transient are built,
-and their rows name what stands for the rest.
+parts the model files with the sample at every corner (7.1, 7.5), the early stop at 2 % (7.2), the
+hand-calculation parameters of the hv devices (datasheet, section 3) and the level shifters' fit and
+libraries (7.3, 7.4, datasheet section 4.7) are built.
 
 .. list-table::
    :header-rows: 1
@@ -578,14 +577,12 @@ and their rows name what stands for the rest.
      - The area is the bounding box of the GDS cell (95.2 µm²), written by a project script beside
        its generator. The lock holds ``walef_io.limits.toml``, and the configuration stands on the
        pending list until it is built.
-     - Built in part: the lock's ``walef_io.limits.toml`` is copied to ``signoff/``, and ``signoff
-       lock`` passes with both limits files. No configuration includes it yet. ``lib/io/area.py``
-       writes ``lib/io/area.toml`` (95.19 µm² for each cell, 4.75 µm by 20.04 µm), which ``walef io``
-       reads, and unit test ``io_area_against_the_gds`` holds the file to the bounding boxes that a
-       klayout script of the test reads from the GDS. The libraries and their configuration are not
-       built, and the two cells stand on ``signoff/pending`` in the six rows
-       ``walef_io:liberty:sg13g2_LevelUp/<corner>/present`` and
-       ``walef_io:liberty:sg13g2_LevelUpInv/<corner>/present`` at tt, ss and ff.
+     - ``lib/io/area.py`` writes ``lib/io/area.toml`` (95.19 µm² for each cell, 4.75 µm by
+       20.04 µm), which ``walef io`` reads, and unit test ``io_area_against_the_gds`` holds the file to
+       the bounding boxes that a klayout script of the test reads from the GDS. ``signoff/walef_io.toml``
+       includes the locked ``walef_io.limits.toml``, and ``signoff lock`` passes with both limits
+       files. CI runs ``signoff run signoff/walef_io.toml`` whole on the three libraries that
+       ``walef io`` writes, and its liberty check holds their area to the other views.
    * - 7.4
      - The core domain's top of 400 ps at tt is a 20 to 80 % slew. Scaled as a 10 to 90 % index it
        stands for an edge whose 10 to 90 % slew is near 600 ps, 50 % past the table's last index,
@@ -593,12 +590,14 @@ and their rows name what stands for the rest.
      - medium
      - The level shifter's slew axis is the core domain converted by the driver edge's own ratio of
        its 10 to 90 % interval to its 20 to 80 % one.
-     - Built in part: ``walef io`` converts the core domain's slews by the committed driver edge's
-       ratio (1.5102), for example 11.42 ps to 400.21 ps at tt to 17.25 ps to 604.40 ps, and unit
-       tests ``slews_from_20_80_to_10_90`` and ``slew_axis_converted_at_both_ends`` hold the conversion
-       on a made-up edge with known crossings at both ends of the axis. No level shifter is fitted on
-       that axis yet, and the two cells stand on ``signoff/pending`` in the six ``walef_io`` rows of
-       7.3.
+     - ``walef io`` converts the core domain's slews by the committed driver edge's ratio (1.5102),
+       for example 11.42 ps to 400.21 ps at tt to 17.25 ps to 604.40 ps, writes them to
+       ``domains/io_<corner>.toml``, and fits both level shifters on that axis. Unit tests
+       ``slews_from_20_80_to_10_90`` and ``slew_axis_converted_at_both_ends`` hold the conversion on a
+       made-up edge with known crossings at both ends of the axis, and ``make io`` in CI holds each
+       fresh domain file to the committed one. ``signoff``'s arcs check runs each table at one grid
+       point and one point between grid points, with the driver edge scaled to the io header's
+       thresholds.
    * - 7.5
      - With the sample fit, the domain step still probed every cell at every corner (592 runs a
        corner, 5 min 20 s for three corners in the 2-core CI run of commit a59aaa0), and ``signoff``

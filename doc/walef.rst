@@ -17,7 +17,8 @@ and sg13g2_xnor2_1, whose select and data pins have both senses, the two-stage s
 sg13g2_nand2_1 and sg13g2_nor2_1, and the drive strengths that sizing chooses from: sg13g2_inv_2, inv_4,
 inv_8 and inv_16, buf_1, buf_2, buf_4 and buf_16, nand2_2, nor2_2 and mux2_2, nineteen cells in all.
 Beside the cells, walef extracts the hand-calculation parameters K, µCox and Vth of the lv and hv
-devices at the tt, ff and ss model sections. ``walef delay`` times a path of these cells stage by stage from the
+devices at the tt, ff and ss model sections, and fits the kit's two level shifters on the hv devices,
+sg13g2_LevelUp and sg13g2_LevelUpInv, into a library of two supplies at each corner (section 4.7). ``walef delay`` times a path of these cells stage by stage from the
 corner's model file, ``walef size`` chooses the drive strengths of a path's free stages by logical
 effort (section 5.8), and ``walef check`` holds the calculator, the sized paths and the written library
 to chained ngspice runs and to sta on fixed paths, and maps, proves and times an adder on the library.
@@ -41,6 +42,9 @@ The flow has seven steps. The first stands alone, and each later one reads the f
      - ``walef fit --cells tests/cases/cells.txt --corner tt``
      - one fit file per cell, the corner's model file ``model.json`` (section 4.6), effort table,
        proof results, misses
+   * - 3
+     - ``walef io --corner tt``
+     - the level shifters' domain, fit, model file and library ``walef_sg13g2_io_tt.lib`` (section 4.7)
    * - 4
      - ``walef liberty``, then ``walef merge`` (``make lib``)
      - the corner's whole model file, the committed one with the entries of a finished fit in place of
@@ -60,19 +64,22 @@ The flow has seven steps. The first stands alone, and each later one reads the f
        ngspice, the SDF read back, error histograms by arc class, and the adder mapped by Yosys,
        proved and its carry path timed
    * - 7
-     - ``signoff run signoff/walef.toml``
-     - the sign-off verdict on the three libraries that ``make lib`` writes
+     - ``signoff run signoff/walef.toml``, ``signoff run signoff/walef_io.toml``
+     - the sign-off verdicts on the three libraries that ``make lib`` writes and on the three level
+       shifter libraries that ``walef io`` writes
 
 ``make libraries`` runs steps 2 to 4 and 6 at every corner on the whole cell list and commits the
 domains, the model files ``lib/model/C.json``, the libraries ``lib/walef_sg13g2_C.lib``, their miss
-lists, effort tables and check summaries (``lib/check/C.txt``). Step 5 reads the model file that step 3
+lists, effort tables and check summaries (``lib/check/C.txt``), then fits the level shifters at every
+corner and commits their domains, model files and libraries. Step 5 reads the model file that step 3
 writes, so on a fresh clone ``walef delay`` times the example path from the committed
 ``lib/model/tt.json`` as soon as walef is built, with no fit. ``make lib`` writes every corner's whole
 library from its committed model file, with the entry of every cell of a finished fit in
 ``build/C/`` put in place of its own. CI fits only the sample of ``tests/cases/sample.txt`` (inv_1,
 nand3_1, xnor2_1 and buf_8), at every corner, writes the three whole libraries in that way, holds
 every fresh entry byte for byte to the committed model file (the identity test, section 4.6) and runs
-the check at every corner. ``signoff`` judges the three libraries that ``make lib`` wrote in
+the check at every corner. It fits the two level shifters whole at every corner and holds each fresh
+domain and model entry to the committed one. ``signoff`` judges the three libraries that ``make lib`` wrote in
 ``build/lib/``, and its ``[[rebuilt]]`` view holds each to ``lib/walef_sg13g2_C.lib`` (Liberty figures
 within 1 %). Every bench drives its inputs with one gate-shaped driver edge (section 2.2), which the
 Liberty declares and ``signoff`` is given.
@@ -1270,6 +1277,8 @@ capacitances in farads, as in the fit files.
      - the program and command that wrote it, such as ``walef 0.1.0: walef fit --cells FILE --corner C``
    * - ``corner``, ``vdd``, ``temp``
      - the corner, its supply and its temperature
+   * - ``iovdd``
+     - only in a level shifter's model file (section 4.7), the io supply
    * - ``digest``
      - ``sha256:`` and 64 hex digits, the digest of the sources that its numbers come from (below)
    * - ``fresh``
@@ -1482,24 +1491,46 @@ The tests of the model file and its digest are given in the following table.
 
 The kit's io library holds two level shifters, sg13g2_LevelUp and sg13g2_LevelUpInv, which take a core
 signal at VDD to the io supply through an lv inverter, a cross-coupled hv pair and an hv output
-inverter. They are the cells of the hv devices of section 3. ``walef io --corner C`` reads each as the
-kit's ``sg13g2_io.spi`` writes it (ports ``vdd``, ``iovdd``, ``vss``, ``i`` and ``o``), in a bench that
-loads ``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's section. The supplies, thresholds and
-temperature come from the header of the corner's io Liberty file, which must map ``vdd`` to the core
-corner's VDD, ``vss`` to 0 V and ``iovdd`` above VDD. The function is found from two operating points
-(``i`` at 0 V and at VDD, the output read as 1 above half the io supply). The area is the bounding box
-of the GDS cell, which ``lib/io/area.py`` writes to ``lib/io/area.toml``, because the io LEF has no
-macro of either cell. The slew axis is the core domain's, converted from 20 to 80 % slews to the io
-header's 10 to 90 % by the ratio of the committed driver edge's own intervals. One transient for each
-input edge, driven by the driver edge at the converted s_ref into 20 fF, gives a first delay from 50 %
-of VDD at ``i`` to 50 % of the io supply at ``o`` and a slew between 10 % and 90 % of the io supply.
-The fit, the libraries and their sign-off are not built yet, and the two cells stand on
-``signoff/pending`` (section 10).
+inverter. They are the cells of the hv devices of section 3. ``walef io --corner C`` fits both with the
+lattice, fit, acceptance and refinement of sections 4.2 to 4.4, which it calls unchanged, and writes
+their library of two supplies.
 
-The following table gives the figures of ``walef io`` at the three corners (``make test``'s ``io`` step,
-the sources of commit ecc9a29, 2026-12-21; ``build/io/<corner>/io.md``). Every corner found LevelUp as
-``o = i`` and LevelUpInv as ``o = !i``, and the outputs settled at the rails (0.0000 V and the io
-supply) in every operating point. Both cells have 95.19 µm² (4.75 µm by 20.04 µm).
+The bench is the cell bench on the deck template ``decks/io.sp``. It reads each cell as the kit's
+``sg13g2_io.spi`` writes it (ports ``vdd``, ``iovdd``, ``vss``, ``i`` and ``o``), loads
+``cornerMOSlv.lib`` and ``cornerMOShv.lib`` at the corner's section, and feeds ``vdd`` and ``iovdd``
+from the header of the corner's io Liberty file. That header must map ``vdd`` to the core corner's
+VDD, ``vss`` to 0 V and ``iovdd`` above VDD, at the corner's temperature. The input swings to VDD and
+the output is measured against the io supply: delays run from 50 % of VDD at ``i`` to 50 % of the io
+supply at ``o``, slews lie between 10 % and 90 % of the io supply, and a run settles within 2 % of the io
+rail. The function comes from the operating points at both input levels, each output within 10 % of a
+rail of the io supply. The area is the bounding box of the GDS cell, which ``lib/io/area.py`` writes to
+``lib/io/area.toml``, because the io LEF has no macro of either cell.
+
+The domain, written to ``domains/io_C.toml``, takes h from 0.25 to 8 on each cell's own C_in, and the
+core domain's slews converted from 20 to 80 % to the io header's 10 to 90 % by the ratio of the
+committed driver edge's own intervals (1.5102, design review 7.4). C_in is the charge drawn over the
+input edge at the converted s_ref into four times C_in, over VDD, in two rounds from 20 fF. The lattice
+starts at 8 × 8 with its midpoints and the 8 drawn points of section 4.2, 242 runs a cell, within a
+budget of 3,000 runs a corner. g and p are the fitted delay's slope and intercept in h at s_ref over the
+tau of the corner's committed inv_1 (section 5.3). The hand g is C_in times C·V/(K (V − Vth)²) of the
+output inverter's hv device at the io supply, with K and Vth from the sweep of section 3 at the
+corner's section and temperature (the pMOS for a rising output, the nMOS for a falling one), over the
+same tau. It leaves out the cross-coupled stage, whose delay falls in p.
+
+The library ``walef_sg13g2_io_C.lib`` has the io header's units and thresholds, ``voltage_map`` of
+``vdd``, ``iovdd`` and ``vss``, a ``pg_pin`` for each (``vdd`` and ``iovdd`` primary power, ``vss``
+primary ground), ``related_power_pin`` ``vdd`` on ``i`` and ``iovdd`` on ``o``, ``level_shifter_data_pin``
+on ``i``, and ``is_level_shifter : true`` with ``level_shifter_type : LH``. A cell whose arc misses its
+bound is left out of the library, and ``walef io`` then fails unless ``signoff/pending`` holds its row
+``walef_io:liberty:CELL/C/present``, as it fails on a row of a cell that is written. In CI (``make io``)
+the run also fails where its domain file or a model entry differs from the committed one.
+``make libraries`` runs it with ``--fresh`` and commits the domain, ``lib/model/io_C.json``, the library
+and the report ``lib/io/C.md``.
+
+The following table gives the domain and pin capacitance at the three corners (``make libraries`` on
+the sources of commit 3a96f30, ``lib/io/<corner>.md``). Both cells were found as ``o = i`` (LevelUp) and
+``o = !i`` (LevelUpInv), have 95.19 µm² (4.75 µm by 20.04 µm), and settled in the first round of 498
+runs a corner, so no lattice grew.
 
 .. list-table::
    :header-rows: 1
@@ -1524,25 +1555,159 @@ supply) in every operating point. Both cells have 95.19 µm² (4.75 µm by 20.04
      - 69.01
      - 101.88
      - 49.85
-   * - LevelUp delay, input rise / fall (ps)
-     - 582.25 / 668.69
-     - 1402.42 / 1315.02
-     - 302.58 / 437.32
-   * - LevelUp output slew, rise / fall (ps)
-     - 224.40 / 243.56
-     - 415.22 / 374.35
-     - 134.52 / 181.76
-   * - LevelUpInv delay, input rise / fall (ps)
-     - 662.72 / 590.69
-     - 1304.04 / 1409.33
-     - 435.43 / 308.57
+   * - LevelUp C_in, rise / fall (fF)
+     - 18.131 / 18.275
+     - 17.134 / 17.297
+     - 19.283 / 19.405
+   * - LevelUpInv C_in, rise / fall (fF)
+     - 18.582 / 18.112
+     - 17.423 / 17.141
+     - 19.964 / 19.235
 
-The delays of LevelUp at tt lie near the 579 ps and 670 ps of the review run of architecture section 4.9
-(a 45 ps ramp into 20 fF), where the input here is the driver edge of 69.01 ps between 10 % and 90 %,
-45.70 ps between 20 % and 80 %. The slow corner more than doubles the delay of tt, since its hv devices
-switch from a 1.08 V core signal and a 3.0 V io supply at 125 °C. The driver edge's ratio of its 10 to
-90 % interval to its 20 to 80 % one is 1.5102, so the core domain's top of 400.21 ps at tt stands for
-604.40 ps on the io axis (design review 7.4).
+The following table gives the worst error of the model and of the written tables over every point of
+each arc edge, against the bound of 5 % or 2 ps, from the same run. Every edge was accepted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, output
+     - Delay, tt
+     - Slew, tt
+     - Delay, ss
+     - Slew, ss
+     - Delay, ff
+     - Slew, ff
+   * - LevelUp, rise
+     - -2.14 %
+     - +1.40 %
+     - -1.78 %
+     - -0.87 %
+     - -2.18 %
+     - +1.31 %
+   * - LevelUp, fall
+     - -2.47 %
+     - -0.91 %
+     - -1.99 %
+     - -0.84 %
+     - -2.60 %
+     - -1.05 %
+   * - LevelUpInv, rise
+     - -2.06 %
+     - +1.40 %
+     - -1.77 %
+     - -0.88 %
+     - -2.10 %
+     - -1.37 %
+   * - LevelUpInv, fall
+     - -2.49 %
+     - -0.91 %
+     - -1.99 %
+     - -0.84 %
+     - -2.69 %
+     - -1.05 %
+
+The largest share of the bound is 0.597 (LevelUpInv delay, output fall, ff). The following table gives g
+and p against each corner's tau (8.602 ps at tt, 12.963 ps at ss, 6.010 ps at ff), with the hand g
+beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, output
+     - g / p / hand g, tt
+     - g / p / hand g, ss
+     - g / p / hand g, ff
+   * - LevelUp, rise
+     - 4.993 / 61.25 / 7.390
+     - 5.205 / 101.05 / 7.605
+     - 5.054 / 44.28 / 7.371
+   * - LevelUp, fall
+     - 5.287 / 70.93 / 4.390
+     - 5.108 / 94.48 / 4.847
+     - 5.796 / 65.80 / 4.175
+   * - LevelUpInv, rise
+     - 5.032 / 62.23 / 7.449
+     - 5.232 / 101.57 / 7.634
+     - 5.114 / 45.30 / 7.469
+   * - LevelUpInv, fall
+     - 5.314 / 70.26 / 4.425
+     - 5.120 / 93.64 / 4.865
+     - 5.854 / 65.53 / 4.230
+
+A level shifter's delay is mostly parasitic. p is 44 to 102 tau, so at h = 4 the effort term is 17 % to
+31 % of the delay. The hand g lies 46 % to 48 % above the fitted g on the rise (the hv pMOS) and 5 % to
+28 % below it on the fall (the hv nMOS), so the square law of two points at the currents of the section 3
+sweep does not give the output devices' drive at the io supply to better than half. The hand figures are
+estimates and are not gated.
+
+Unit test ``each_shifter_against_ngspice_batch`` runs each cell at tt at the point of its pin
+capacitance (s_ref of ``domains/io_tt.toml``, four times its committed C_in) on both input edges, in
+walef's engine and in a deck written in the test and run by ``ngspice -b`` at a 0.1 ps step. The
+following table gives its figures (``cargo test -- --nocapture`` on commit 3a96f30, with the model and
+domain files that ``make libraries`` committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, input
+     - Delay, engine (ps)
+     - Delay, ngspice -b (ps)
+     - Delay, committed model (ps)
+     - C_in, committed (fF)
+     - Charge over VDD, ngspice -b (fF)
+   * - LevelUp, rise
+     - 704.753
+     - 704.766
+     - 698.662
+     - 18.1311
+     - 18.1380
+   * - LevelUp, fall
+     - 806.421
+     - 806.441
+     - 792.046
+     - 18.2751
+     - 18.2706
+   * - LevelUpInv, rise
+     - 801.700
+     - 801.714
+     - 787.284
+     - 18.5815
+     - 18.5871
+   * - LevelUpInv, fall
+     - 714.600
+     - 714.610
+     - 708.503
+     - 18.1118
+     - 18.1092
+
+The test holds the delays within 0.5 ps, the charges within 0.5 % and the committed model within the
+bound of 5 % or 2 ps of ``ngspice -b``. ``signoff run signoff/walef_io.toml`` judges the three libraries
+(section 8): OpenSTA and Yosys read them with no warning, the logic holds in ngspice on the kit's io
+netlist with ``iovdd`` biased from the corner's ``vddio``, and every delay and slew table at its grid
+and between-grid points lies within 5 % or 2 ps of signoff's own runs. Its pin charge over the swing is
+20.17 fF to 21.33 fF, 10 % to 11 % above the charge over the input edge that walef writes, within its
+factor of 1.35, for the reason of section 5.2. The kit ships no timing of these cells, so signoff's
+reference check has no kit table to compare with at any corner and reports that as not applicable. The
+crosscheck of the test above and the proof points of the fit stand in for it.
+
+``signoff/walef_io.toml`` carries two faults of its own, given in the following table with what caught
+them in a ``signoff run --only faults`` on the sources of commit 3a96f30 with the libraries of
+``make libraries``. With the bench's output measured against VDD, walef's own fit also misses its bound
+on the output fall's slew (1.077 and 1.093 of it), leaves both cells out and fails on their missing
+pending rows, so that fault is held by the unit test, which fails first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Failing item
+     - Measured
+   * - the output's ``related_power_pin`` written as the inputs' ``vdd``
+     - arcs, ``sg13g2_LevelUp/tt/delay/i-o/fall``
+     - table 736.1 ps against 863.9 ps in signoff's run (-14.8 %)
+   * - the bench's output measured against VDD in place of the io supply
+     - unit test ``delay_between_two_supplies``
+     - the test's trip points move from 1.65 V, 2.97 V and 0.33 V to those of 1.2 V
 
 The tests are listed in the following table.
 
@@ -1552,27 +1717,41 @@ The tests are listed in the following table.
    * - Test
      - Holds
    * - ``io_header_at_tt``, ``io_headers_of_the_corners``
-     - the io header at tt (10 % and 90 % slews, 50 % trip points, units, 1.2 V, 3.3 V and 0 V), and
-       the supplies and temperature of each corner's header against the core corner
+     - the io header at tt, and at every corner its 10 % and 90 % slews, 50 % trip points, units
+       (1 ns, 1 pF) and the three voltages, against the core corner's VDD and temperature
    * - ``io_supplies_refused_without_voltage_map``, ``supplies_of_the_corner``
      - a header without ``voltage_map`` or without ``iovdd``, a map given twice or garbled, and supplies
        or a temperature that do not match the corner, each refused
-   * - ``io_cell_without_its_io_supply``, ``shifter_needs_its_pins_and_supplies``
-     - a level shifter without its ``iovdd`` port, or without its output, refused
+   * - ``io_cell_without_its_io_supply``, ``shifter_needs_its_pins_and_supplies``,
+       ``bench_of_two_supplies``
+     - a level shifter without its ``iovdd`` port or its output refused; the bench deck with both model
+       libraries and both supplies, and an io supply not above VDD refused
    * - ``slews_from_20_80_to_10_90``, ``slew_axis_converted_at_both_ends``
      - the conversion on a made-up edge whose crossings are known (5/3), at both ends of the axis, and
        the committed edge's ratio between 1.45 and 1.6
    * - ``delay_between_two_supplies``
-     - the trip points of an input at 1.2 V and an output at 3.3 V and the delay and slew of made-up
-       crossings (130 ps, 80 ps), with unsettled and garbled runs refused
-   * - ``one_transient_against_ngspice_batch``
-     - LevelUp's rising transient at tt in walef's engine against the same circuit with its own
-       measure, run by ``ngspice -b`` at a 0.1 ps step, within 0.5 ps
+     - the bench's trip points for an input at 1.2 V and an output at 3.3 V (0.6 V, 1.65 V, 2.97 V and
+       0.33 V), its stop at 66 mV, the delay and slew of made-up crossings (130 ps, 80 ps), settling at
+       60 mV passed and at 70 mV refused, a rising output at 1.2 V refused, and a garbled run refused
+   * - ``io_domain_written_and_read_back``, ``committed_io_domains_parse``
+     - the domain file written and read back, a garbled or out-of-order file refused, and the three
+       committed files
+   * - ``hand_slopes_of_the_output_devices``
+     - the hand figure of K 2e-4 A/V² and Vth 0.5 V at 3.3 V (2104.59 s/F, 37.88 ps on 18 fF), the pMOS
+       for a rise and the nMOS for a fall with the rows in both orders, and a missing device or a Vth
+       above the supply refused
+   * - ``pending_rows_of_left_out_cells``
+     - a cell left out with and without its pending row, and a row for a written cell, in both orders
+   * - ``each_shifter_against_ngspice_batch``
+     - the table above
+   * - ``liberty_writer_level_shifter``, ``liberty_writer_refuses_supplies_that_disagree``,
+       ``liberty_writer_level_shifter_read_by_sta_and_yosys``, ``liberty_merge_level_shifters``
+     - the supply groups and attributes of a level shifter's library, read back; supplies that
+       disagree with the header refused; a library read by sta and Yosys with no warning; two level
+       shifters merged, and a core and a level shifter library refused in either order
    * - ``io_area_file``, ``io_area_against_the_gds``
      - the area file's reader (a missing cell, an area that is not width times height, a garbled file)
        and the committed file against the GDS bounding boxes read by a klayout script of the test
-   * - ``function_from_two_levels``
-     - ``o = i`` and ``o = !i`` from the two output levels, and a cell whose output does not move refused
 
 5 Results at tt
 ===============
@@ -4193,12 +4372,9 @@ The following changes were made to the plan while it was built.
 10 Open items
 =============
 
-``signoff/pending`` lists every part of the specification not built yet: the cells of the
-high-voltage devices, whose K, µCox and Vth ``walef devices`` extracts (section 3) and whose logic,
-area, slew axis and first transients ``walef io`` gives (section 4.7), and the six rows ``walef_io:liberty:CELL/CORNER/present`` of the level shifters
-sg13g2_LevelUp and sg13g2_LevelUpInv at tt, ss and ff, which the locked ``walef_io.limits.toml`` names
-and which are not characterised yet. Eleven weaknesses stand here, with no row of their own because
-none fails a check:
+``signoff/pending`` holds no row, because every part, cell and corner of the specification is built.
+The level shifters, the cells of the hv devices, left it with their fit and libraries (section 4.7).
+Eleven weaknesses stand here, with no row of their own because none fails a check:
 
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
   because the delay of a cell whose output inverter is driven by an internal net is concave in the load
