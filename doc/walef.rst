@@ -1528,7 +1528,7 @@ the run also fails where its domain file or a model entry differs from the commi
 and the report ``lib/io/C.md``.
 
 The following table gives the domain and pin capacitance at the three corners (``make libraries`` on
-the sources of commit 3a96f30, ``lib/io/<corner>.md``). Both cells were found as ``o = i`` (LevelUp) and
+the sources of commit b4e8b05, committed as 8fb1836, ``lib/io/<corner>.md``). Both cells were found as ``o = i`` (LevelUp) and
 ``o = !i`` (LevelUpInv), have 95.19 µm² (4.75 µm by 20.04 µm), and settled in the first round of 498
 runs a corner, so no lattice grew.
 
@@ -1643,8 +1643,7 @@ estimates and are not gated.
 Unit test ``each_shifter_against_ngspice_batch`` runs each cell at tt at the point of its pin
 capacitance (s_ref of ``domains/io_tt.toml``, four times its committed C_in) on both input edges, in
 walef's engine and in a deck written in the test and run by ``ngspice -b`` at a 0.1 ps step. The
-following table gives its figures (``cargo test -- --nocapture`` on commit 3a96f30, with the model and
-domain files that ``make libraries`` committed).
+following table gives its figures (``cargo test -- --nocapture`` on commit 8fb1836).
 
 .. list-table::
    :header-rows: 1
@@ -1681,18 +1680,19 @@ domain files that ``make libraries`` committed).
      - 18.1092
 
 The test holds the delays within 0.5 ps, the charges within 0.5 % and the committed model within the
-bound of 5 % or 2 ps of ``ngspice -b``. ``signoff run signoff/walef_io.toml`` judges the three libraries
-(section 8): OpenSTA and Yosys read them with no warning, the logic holds in ngspice on the kit's io
-netlist with ``iovdd`` biased from the corner's ``vddio``, and every delay and slew table at its grid
-and between-grid points lies within 5 % or 2 ps of signoff's own runs. Its pin charge over the swing is
+bound of 5 % or 2 ps of ``ngspice -b``. ``signoff run signoff/walef_io.toml`` judges the three libraries.
+In the clean-clone CI run of commit 8fb1836 (section 8) OpenSTA and Yosys read them with no warning,
+the logic held in ngspice on the kit's io netlist with ``iovdd`` biased from the corner's ``vddio``,
+and all 48 delay and slew items, at a grid point and between grid points of every table, lay within
+5 % or 2 ps of signoff's own runs. The largest were on the delay of an output fall: -2.35 % at tt
+(LevelUp), -1.91 % at ss (LevelUp) and +2.44 % at ff (LevelUpInv). No slew item passed 1.21 %. Its pin charge over the swing is
 20.17 fF to 21.33 fF, 10 % to 11 % above the charge over the input edge that walef writes, within its
 factor of 1.35, for the reason of section 5.2. The kit ships no timing of these cells, so signoff's
 reference check has no kit table to compare with at any corner and reports that as not applicable. The
 crosscheck of the test above and the proof points of the fit stand in for it.
 
 ``signoff/walef_io.toml`` carries two faults of its own, given in the following table with what caught
-them in a ``signoff run --only faults`` on the sources of commit 3a96f30 with the libraries of
-``make libraries``. With the bench's output measured against VDD, walef's own fit also misses its bound
+them in the same CI run. With the bench's output measured against VDD, walef's own fit also misses its bound
 on the output fall's slew (1.077 and 1.093 of it), leaves both cells out and fails on their missing
 pending rows, so that fault is held by the unit test, which fails first.
 
@@ -3969,7 +3969,18 @@ difference was not measured. ``make libraries`` after the hv devices (the source
 committed as e247339) took 25 min 56 s on 8 workers, with the check of ``make library-checks`` at its
 end. Only the source digest of the three model files moved. Every library, domain, miss list, effort
 table and check summary was written byte for byte as committed. The same held for ``make libraries``
-after ``walef io`` (commit ecc9a29), which took 25 min 1 s.
+after ``walef io`` (commit ecc9a29), which took 25 min 1 s. ``make libraries`` with the level
+shifters' fit (the sources of commit b4e8b05, committed as 8fb1836) took 9 min 2 s for the fits,
+libraries and level shifters of the three corners on 8 workers and 3 min 30 s for the check at its
+end, and again only the digests of the core model files moved.
+
+The clean-clone run of commit 8fb1836 on the machine's 8 cores (2026-12-21) fitted both level shifters
+whole at every corner and ran ``signoff/walef_io.toml`` beside ``signoff/walef.toml``. It took 6 min
+2 s, green, with both configurations ending in ``SIGNOFF PASS``, 5 of 5 and 2 of 2 faults caught. Its
+steps took 54 s (unit tests with their build), 36 s (the level shifters, ``make io``), 7 s (domain
+check), 1 min 3 s (sample fits), 35 s (check at tt), 46 s (check at ss and ff), 8 s (misses and
+crosscheck) and 1 min 53 s (both ``signoff`` runs). The same steps took 1 min 39 s to 2 min 38 s each
+in the 8-core runs before, so this run's machine was faster by a share that was not measured.
 
 The following table gives the step times of the releases before, when CI fitted tt whole and the
 sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
@@ -4374,8 +4385,12 @@ The following changes were made to the plan while it was built.
 
 ``signoff/pending`` holds no row, because every part, cell and corner of the specification is built.
 The level shifters, the cells of the hv devices, left it with their fit and libraries (section 4.7).
-Eleven weaknesses stand here, with no row of their own because none fails a check:
+Twelve weaknesses stand here, with no row of their own because none fails a check:
 
+- the kit ships no timing of the level shifters, so no median against the kit's tables is taken for
+  them and ``signoff``'s reference check reports them as not applicable. Their tables are held only to
+  walef's own proof points, to ``signoff``'s runs and to the separate ``ngspice -b`` runs of section 4.7,
+  and the hand g of their hv output devices lies 5 % to 48 % off the fitted g;
 - the delay form of mux2_1 A0 and A1, output fall, holds at 0.971 of the acceptance bound at tt,
   because the delay of a cell whose output inverter is driven by an internal net is concave in the load
   at fast inputs (section 4.3);
