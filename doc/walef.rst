@@ -3971,16 +3971,18 @@ end. Only the source digest of the three model files moved. Every library, domai
 table and check summary was written byte for byte as committed. The same held for ``make libraries``
 after ``walef io`` (commit ecc9a29), which took 25 min 1 s. ``make libraries`` with the level
 shifters' fit (the sources of commit b4e8b05, committed as 8fb1836) took 9 min 2 s for the fits,
-libraries and level shifters of the three corners on 8 workers and 3 min 30 s for the check at its
-end, and again only the digests of the core model files moved.
+libraries and level shifters of the three corners on 8 workers and 1 min 48 s for the check at its
+end (from its stamps and the time at which it wrote ``lib/check/ff.txt``), and again only the digests
+of the core model files moved.
 
 The clean-clone run of commit 8fb1836 on the machine's 8 cores (2026-12-21) fitted both level shifters
 whole at every corner and ran ``signoff/walef_io.toml`` beside ``signoff/walef.toml``. It took 6 min
 2 s, green, with both configurations ending in ``SIGNOFF PASS``, 5 of 5 and 2 of 2 faults caught. Its
 steps took 54 s (unit tests with their build), 36 s (the level shifters, ``make io``), 7 s (domain
 check), 1 min 3 s (sample fits), 35 s (check at tt), 46 s (check at ss and ff), 8 s (misses and
-crosscheck) and 1 min 53 s (both ``signoff`` runs). The same steps took 1 min 39 s to 2 min 38 s each
-in the 8-core runs before, so this run's machine was faster by a share that was not measured.
+crosscheck) and 1 min 53 s (both ``signoff`` runs). The 8-core run of 488881a took 1 min 39 s for
+the unit tests and 2 min 38 s for the sample fits, so the machine ran faster in this run, by a share
+that was not measured.
 
 The following table gives the step times of the releases before, when CI fitted tt whole and the
 sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
