@@ -3982,7 +3982,14 @@ steps took 54 s (unit tests with their build), 36 s (the level shifters, ``make 
 check), 1 min 3 s (sample fits), 35 s (check at tt), 46 s (check at ss and ff), 8 s (misses and
 crosscheck) and 1 min 53 s (both ``signoff`` runs). The 8-core run of 488881a took 1 min 39 s for
 the unit tests and 2 min 38 s for the sample fits, so the machine ran faster in this run, by a share
-that was not measured.
+that was not measured. The clean-clone run of commit db3ef50, which adds documents alone, pinned to
+cores 0 and 1 with nothing else running (2026-12-21), took 19 min 37 s, green, with both
+configurations ending in ``SIGNOFF PASS`` and 5 of 5 and 2 of 2 faults caught. Its steps took 2 min
+26 s (unit tests with their build), 2 min 17 s (the level shifters), 14 s (domain check), 4 min 9 s
+(sample fits), 2 min 16 s (check at tt), 2 min 14 s (check at ss and ff), 9 s (misses and
+crosscheck) and 5 min 51 s (both ``signoff`` runs, whose faults took 3 min 7 s and 2 min 3 s). Against
+the 35 min 30 s of a8de368 the level shifters' fit and sign-off cost about 4 min of this run, on a
+machine that ran the other steps in about half their earlier time.
 
 The following table gives the step times of the releases before, when CI fitted tt whole and the
 sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
@@ -4428,15 +4435,15 @@ Twelve weaknesses stand here, with no row of their own because none fails a chec
 - the delay of mux2_1, output fall, holds at 0.979 of the acceptance bound at ss (A1) and 0.967 at ff
   (A0 and A1) (sections 6.2 and 6.3), the same concave form as at tt, so a change of the fit that costs 2 % to
   3 % of the bound would leave those pins out of a library;
-- CI pinned to 2 cores took 35 min 30 s of its 60 at commit a8de368, alone on the machine, with the
-  hv devices (1 s) and ``walef io`` (7 s) added, and 34 min 50 s at 83ca01a with the floor of the table
+- CI pinned to 2 cores took 19 min 37 s of its 60 at commit db3ef50, alone on the machine, with the
+  level shifters' whole fit (2 min 17 s) and their ``signoff`` run, on a machine that ran the other steps
+  in about half the time of the runs before (section 8). It took 35 min 30 s at commit a8de368 with the
+  hv devices (1 s) and the first ``walef io`` (7 s) added, and 34 min 50 s at 83ca01a with the floor of the table
   model and the sizing cases, against 30 min 0 s at 974dfe9 and 57 min 50 s at
   a59aaa0, when it fitted the nineteen cells whole at tt (section 8). The sample fit and the domain
   check no longer grow with the cell list, but ``signoff`` simulates every judged library whole (9 min
   6 s on 2 cores in the run of 83ca01a, 9 min 13 s in that of a8de368) and grows with the cells, and a
-  further corner in CI adds its sample fit, domain check, check and share of ``signoff``. The level
-  shifters' fit and ``signoff`` configuration of architecture section 9's estimate are not in these
-  runs. The 42-point source of the driver edge still
+  further corner in CI adds its sample fit, domain check, check and share of ``signoff``. The 42-point source of the driver edge still
   costs more than a ramp (section 8);
 - CI's domain check compares s_ref, slew_min, slew_max and the edge figures of each corner with the
   committed domain file to the last digit, and the identity test holds every entry of the sample's
