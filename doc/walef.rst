@@ -3987,9 +3987,9 @@ cores 0 and 1 with nothing else running (2026-12-21), took 19 min 37 s, green, w
 configurations ending in ``SIGNOFF PASS`` and 5 of 5 and 2 of 2 faults caught. Its steps took 2 min
 26 s (unit tests with their build), 2 min 17 s (the level shifters), 14 s (domain check), 4 min 9 s
 (sample fits), 2 min 16 s (check at tt), 2 min 14 s (check at ss and ff), 9 s (misses and
-crosscheck) and 5 min 51 s (both ``signoff`` runs, whose faults took 3 min 7 s and 2 min 3 s). Against
-the 35 min 30 s of a8de368 the level shifters' fit and sign-off cost about 4 min of this run, on a
-machine that ran the other steps in about half their earlier time.
+crosscheck) and 5 min 51 s (both ``signoff`` runs, whose faults took 3 min 7 s and 2 min 3 s). The level
+shifters cost this run 2 min 17 s for their fit and at least the 2 min 3 s of their faults in
+``signoff``. The other steps took about half their time in the run of a8de368 (35 min 30 s).
 
 The following table gives the step times of the releases before, when CI fitted tt whole and the
 sample at ss and ff only. Commits 5d62371 and 7928723 (2026-12-20) hold
